@@ -1,0 +1,47 @@
+# Bhitti-Line: designer's verbs
+CONFIG  := signoff/bhitti_line.toml
+CORNER  ?= tt_027C_1v80
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: setup rtl test test-python test-rtl test-model line supply loop lock-typical signoff clean
+
+# python tools for the measurement scripts and plots
+setup: $(VENV)/.done rtl
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	touch $@
+
+# controller for d_cosim and the logic benches
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/bhitti_ctrl.vvp rtl/*.sv
+
+test: test-python test-rtl test-model
+
+test-python: $(VENV)/.done
+	$(PY) -m pytest -q tests
+
+test-rtl:
+	sh tests/rtl/run.sh
+
+test-model:
+	sh model/run_logic.sh
+
+# one bench at one corner while designing
+line supply loop:
+	$(SIM) $@ --corner $(CORNER)
+
+# the main job: the typical-corner lock at 667 and 800 MHz, then its table
+lock-typical: setup
+	$(SIM) loop --corner tt_027C_1v80
+	cat build/signoff/bhitti_line.sim.loop/spec/table.md
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

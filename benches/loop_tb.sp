@@ -1,0 +1,45 @@
+* loop bench: dll_core on transistors with bhitti_ctrl under d_cosim
+.include ${header}
+.include ${netlist}
+${includes}
+
+* supplies, capture flops on their own
+Vsup vdd 0 {vdd}
+Vcapture vcapture 0 {vdd}
+
+* reference, 50 ohm source with 50 ps edges
+Vref source 0 pulse(0 {vdd} ${ref_delay} 50p 50p ${ref_width} ${period})
+Rsource source clk_in 50
+
+Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run_n gate_trial_n step_rst
++ ${core_codes} vdd 0 dll_core
+
+* capture flops and wire on both taps
+${capture}
+Cwire_ref clk_ref_out 0 40f
+Cwire_q clk_q_out 0 40f
+
+* controller
+aclock [clk_div early] [clk_div_logic early_logic] to_logic
+acontroller [clk_div_logic early_logic]
++ [${controller_outputs}] controller
+adrive [${drive_inputs}]
++ [${drive_outputs}] to_driver
+
+.model to_logic adc_bridge in_low=${half_vdd} in_high=${half_vdd} rise_delay=1p fall_delay=1p
+.model to_driver dac_bridge out_low=0 out_high=${vdd} out_undef=${half_vdd} input_load=1f
++ t_rise=60p t_fall=60p
+* The controller outputs come 300 ps after clk_div, about the kit flop's clock-to-output.
+.model controller d_cosim simulation="ivlng" sim_args=["${vvp}"] delay=300p
+
+${initial}
+
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_ref_out) v(clk_q_out) i(Vsup) ${extra_saves}
+tran ${step} ${stop} 0 ${step}
+wrdata loop_waves.txt v(clk_ref_out) v(clk_q_out) i(Vsup)
+.endc
+.end

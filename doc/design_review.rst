@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below is a failing case worked by hand,
+the fix that went into the plan, and the test or run that covers it now. A
+second reading of the plan, also by hand, added the cases R2-1 to R2-6.
+
+Status words: *covered* means the named test or run exists and passes in CI,
+*partly covered* means some of the named runs exist, *not covered yet* means
+the run is still to be built and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - A four-stage segment with 16 entry gates on each tap node came to 320 to
+       800 ps at ss, against the 281 ps a segment that the lowest-code row
+       allows, so the line could not reach one 800 MHz period.
+     - fatal
+     - Turn-around NAND element (two NANDs at the lowest code, one segment
+       input on each tap node), fine bank on the segment output, line bench at
+       ss before any other block.
+     - ``line`` bench at ss (``line.delay_min_ps``), see ``doc/line.md``;
+       ``loop`` at ss and 800 MHz.
+     - STATUS_DR1
+   * - DR-1b
+     - With 63 fine units a coarse step of 185 ps at ss needs 3.7 ps units, a
+       14.7 ps line step against 12 ps.
+     - fatal
+     - 7-bit fine code, 127 units, range of at least 1.5 coarse steps.
+     - ``line`` bench at every corner (``fine_step_max_ps``,
+       ``fine_range_coarse_steps``).
+     - STATUS_DR1B
+   * - DR-2
+     - L0 carried about 52 fF and the copy output about 10 fF, so the detector
+       clock led and the quarter tap locked 11 to 34 ps early.
+     - serious
+     - Every tap node (L0 to L4, P0) has the same output stage and the same
+       load, dummies included.
+     - ``loop.quarter_error_ps`` at tt; the ``quarter`` bench at ss and ff is
+       not built yet.
+     - STATUS_DR2
+   * - DR-3
+     - With the copy always enabled the detector fired on every reference
+       edge, overwrote the trial result, and the loop pulled to 2T at ff 667.
+     - fatal
+     - The copy's run input is the ``sample`` strobe, so the detector fires
+       once per controller cycle through the same path as L0.
+     - Model scenario with the line between T and 2T; the transistor trial
+       bench at ff 667 and ss 800 is not built yet.
+     - STATUS_DR3
+   * - DR-4
+     - A launch retimed on a falling edge gave the step T/2 to cross the line,
+       and a launch through one flop biased the search by its clock-to-output.
+     - fatal
+     - Step flop A launches on a rising edge and an identical flop B clocks the
+       detector one period later through the gate copy.
+     - ``trial`` bench at tt: trial threshold against the free-running
+       threshold within 2 fine codes.
+     - STATUS_DR4
+   * - DR-5
+     - A lock code at a fine end let a 5% step or a droop force a carry that
+       moved the quarter tap by a coarse element with lock high.
+     - serious
+     - Coarse search at ``fine_offset``, carry moves coarse and fine in one
+       update and clears lock.
+     - Model scenarios locked near a fine end and through a carry.
+     - STATUS_DR5
+   * - DR-6
+     - A coarse release landing while the segment input is high makes a low
+       pulse up to one element wide on the tap.
+     - serious
+     - Code changes on a fixed reference phase, one coarse element per update,
+       and a glitch check. See R2-1, which shows that one fixed phase is not
+       enough.
+     - Line transient with coarse changes swept over one period at ss 667 and
+       ff 800 (not built yet).
+     - STATUS_DR6
+   * - DR-7
+     - At ss and 800 MHz the right lock is at coarse 0, and a flag taken from
+       the search result held lock low.
+     - serious
+     - ``out_of_range`` only after four votes past a code end, cleared when a
+       vote moves back.
+     - Model scenarios: ss 800 MHz lock at coarse 0 with the flag low, and
+       the cases that cannot succeed at both ends.
+     - STATUS_DR7
+   * - DR-8
+     - The transistor loop needs 12 to 100 minutes for a settle, and five full
+       ISF sweeps took 50 minutes a corner.
+     - fatal for the loop rows
+     - Time a 20-cycle loop first, preset within 4 codes, two-run form where a
+       settle passes 30 minutes, ISF pulses spaced in one transient.
+     - CPU time of each bench, recorded in ``doc/loop.md`` and the README.
+     - STATUS_DR8
+   * - DR-9
+     - A 5% step at 667 MHz is 19 to 20 fine codes at ff, more than five
+       geared votes cover.
+     - moderate
+     - Relock budgeted as six votes with overshoot.
+     - Model relock at ff and 667 MHz.
+     - STATUS_DR9
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R2-1
+     - An upward carry releases the turn NAND at once when its forward input
+       is high, while the return input falls two NAND delays later, so the
+       segment output gets a low pulse of about two NAND delays. The safe half
+       cycle flips with the parity of the code, so no fixed update phase
+       serves every carry.
+     - serious
+     - Retime the first segment's coarse controls on a reference edge chosen
+       by code parity.
+     - Upward carries from an odd and an even code on transistors at every
+       corner (not built yet).
+     - STATUS_R21
+   * - R2-2
+     - Tracking follows ripple aliased to a slow drift at the sampled cycle,
+       so the other cycles see the ripple shift minus the tracked shift, up to
+       twice the fixed-code figure.
+     - serious
+     - Include tracking in the supply-jitter figure, with ripple near
+       multiples of an eighth of the reference frequency.
+     - Model run with tracking under ripple (not built yet).
+     - STATUS_R22
+   * - R2-3
+     - The fine bank loaded L1 to L4 but not L0 or P0, so the taps saw
+       different edges and the error moved with the fine code.
+     - serious
+     - The same fine bank, driven by the same code, on L0 and P0.
+     - ``spice/line.spice`` and ``spice/dll_core.spice`` carry the bank on
+       every tap node; ``loop.quarter_error_ps``.
+     - STATUS_R23
+   * - R2-4
+     - Releasing an override resumes tracking from any code, so a line near 2T
+       locks with lock high, and a line under T/2 sticks at the lowest code.
+     - serious
+     - On release the controller checks the restored code with two bracketing
+       trials and restarts acquisition when they disagree.
+     - Model scenarios releasing from coarse 0 and from coarse 5 at tt
+       800 MHz.
+     - STATUS_R24
+   * - R2-5
+     - With a fine range of 1.5 coarse steps and a lock code at fine 20, a 5%
+       step at ff runs past fine 0 and needs a carry.
+     - moderate
+     - Fine range of at least 1.75 coarse steps at tt and ff, default
+       ``fine_offset`` of 27.
+     - ``line`` bench (``fine_range_coarse_steps``); model relock from both
+       ends of the lock-code range.
+     - STATUS_R25
+   * - R2-6
+     - A carry that moves fine by a per-corner number cannot be built, because
+       the chip does not know its corner; with a constant, carries land up to
+       20 codes off.
+     - moderate
+     - One fixed ``CarryFineCodes`` in the RTL for every corner.
+     - Model scenario with a drift-driven carry against each corner's line
+       model.
+     - STATUS_R26

@@ -1,0 +1,31 @@
+# bhitti_ctrl on sky130hd
+FLOW_DIR := $(realpath $(dir $(DESIGN_CONFIG)))
+RTL_DIR  := $(realpath $(FLOW_DIR)/../rtl)
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = bhitti_ctrl
+export DESIGN_NICKNAME = bhitti_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# Slow and fast corners
+# The kit has no Liberty at 1.71 V or 125 C, so we bound the specification's range with
+# ss at 1.60 V and 100 C, and ff at 1.95 V and -40 C.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.60
+
+# Repair margins
+export HOLD_SLACK_MARGIN      = 0.10
+export SETUP_SLACK_MARGIN     = 0.05
+export TNS_END_PERCENT        = 100
+
+export OR_SEED ?= 1

@@ -1,0 +1,570 @@
+// Loop harness: bhitti_ctrl closed around the real-number core model
+module bhitti_tb;
+  import bhitti_model_pkg::*;
+
+  // Clocks
+  logic ref_clk = 1'b0;
+  logic cfg_clk = 1'b0;
+  real period_ps = 1250.0;
+
+  initial forever begin
+    #(period_ps / 2.0) ref_clk = 1'b1;
+    #(period_ps / 2.0) ref_clk = 1'b0;
+  end
+
+  always #10000 cfg_clk = ~cfg_clk;
+
+  // Controller and core
+  logic rst_n = 1'b0;
+  logic cfg_rst_n = 1'b0;
+  logic cfg_we = 1'b0;
+  logic [2:0] cfg_addr = '0;
+  logic [15:0] cfg_wdata = '0;
+  wire [15:0] cfg_rdata;
+  wire [14:0] coarse_therm;
+  wire [126:0] fine_therm;
+  wire clk_div, launch, sample, early;
+  wire gate_run, gate_trial, step_rst_n, lock, out_of_range;
+  wire l0, l1, l2, l3, l4, p0;
+
+  bhitti_ctrl u_ctrl (
+    .clk_div(clk_div), .rst_n(rst_n), .early(early),
+    .coarse_therm(coarse_therm), .fine_therm(fine_therm),
+    .gate_run(gate_run), .gate_trial(gate_trial), .step_rst_n(step_rst_n),
+    .lock(lock), .out_of_range(out_of_range),
+    .cfg_clk(cfg_clk), .cfg_rst_n(cfg_rst_n), .cfg_we(cfg_we), .cfg_addr(cfg_addr),
+    .cfg_wdata(cfg_wdata), .cfg_rdata(cfg_rdata)
+  );
+
+  dll_core_model u_core (
+    .ref_clk(ref_clk), .coarse_therm(coarse_therm), .fine_therm(fine_therm),
+    .gate_run(gate_run), .gate_trial(gate_trial), .step_rst_n(step_rst_n),
+    .clk_div(clk_div), .launch(launch), .sample(sample),
+    .l0(l0), .l1(l1), .l2(l2), .l3(l3), .l4(l4), .p0(p0), .early(early)
+  );
+
+  // Check bookkeeping
+  int errors = 0;
+  string case_name = "lock";
+
+  function automatic void check(bit ok, string what);
+    if (!ok) begin
+      errors++;
+      if (errors <= 20) $display("ERROR %0.0f ps, cycle %0d: %s", $realtime, ref_cycles, what);
+    end
+  endfunction
+
+  function automatic void figure(string name, real value);
+    $display("figure %s = %0.2f", name, value);
+  endfunction
+
+  // Reference cycle count
+  int ref_cycles = 0;
+  int max_cycles = 20000;
+
+  always @(posedge ref_clk) begin
+    ref_cycles++;
+    if (ref_cycles > max_cycles) begin
+      check(1'b0, "case ran out of reference cycles");
+      figure("checks_failed", errors);
+      $display("RESULT FAIL %s", case_name);
+      $finish;
+    end
+  end
+
+  // Codes as numbers
+  int coarse = 0;
+  int fine = 0;
+
+  always @(coarse_therm) coarse = therm_value(127'(coarse_therm), 15);
+  always @(fine_therm) fine = therm_value(fine_therm, 127);
+
+  // Codes of the last eight controller cycles, for readback that crosses into cfg_clk
+  int recent_codes[8];
+
+  always @(posedge clk_div) begin
+    for (int i = 7; i > 0; i--) recent_codes[i] = recent_codes[i - 1];
+    recent_codes[0] = coarse * 128 + fine;
+  end
+
+  function automatic bit recent_code(int read_coarse, int read_fine);
+    foreach (recent_codes[i]) if (recent_codes[i] == read_coarse * 128 + read_fine) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  always @(negedge clk_div) if (rst_n) begin
+    check(coarse >= 0, $sformatf("coarse code not thermometer: %h", coarse_therm));
+    check(fine >= 0, $sformatf("fine code not thermometer: %h", fine_therm));
+  end
+
+  // Detector fires at most once per controller cycle
+  int p0_edges = 0;
+
+  always @(posedge clk_div) p0_edges = 0;
+
+  always @(posedge p0) begin
+    p0_edges++;
+    check(p0_edges <= 1, "detector clocked twice in one controller cycle");
+  end
+
+  // Tracking moves coarse by one element at most
+  bit coarse_jumps_allowed = 1'b0;
+  int carries_up = 0;
+  int carries_down = 0;
+  int last_coarse = 0;
+  logic last_run = 1'b0;
+
+  always @(negedge clk_div) begin
+    if (rst_n && gate_run && last_run && coarse >= 0 && last_coarse >= 0) begin
+      if (!coarse_jumps_allowed)
+        check(coarse - last_coarse <= 1 && last_coarse - coarse <= 1,
+              $sformatf("coarse jumped from %0d to %0d in run mode", last_coarse, coarse));
+      if (coarse > last_coarse) carries_up++;
+      if (coarse < last_coarse) carries_down++;
+    end
+    last_coarse = coarse;
+    last_run = gate_run;
+  end
+
+  // Every trial against the line equation
+  int trials = 0;
+  int trials_double = 0;
+  int trials_double_long = 0;
+
+  always @(posedge p0) if (u_core.trial_line) begin
+    automatic real line_ps = line_delay_ps(coarse, fine);
+    automatic real threshold_ps = period_ps - pd_offset_ps;
+    automatic bit expect_early = line_ps < threshold_ps;
+    automatic bit clear_cut = line_ps < threshold_ps - pd_aperture_ps || line_ps > threshold_ps + pd_aperture_ps;
+    automatic bit double_band = line_ps > period_ps && line_ps < 2.0 * period_ps;
+    #(pd_ps + 1.0);
+    trials++;
+    if (double_band) begin
+      trials_double++;
+      if (!early) trials_double_long++;
+    end
+    if (clear_cut)
+      check(early == expect_early,
+            $sformatf("trial at coarse %0d fine %0d (line %0.1f ps, period %0.1f ps) read %s",
+                      coarse, fine, line_ps, period_ps, early ? "short" : "long"));
+  end
+
+  // Quarter tap against T/4 on every running edge
+  real quarter_error_ps = 0.0;
+  int quarter_edges = 0;
+  real tolerance_ps = 0.0;
+
+  // Lock high with the quarter tap beyond the specification's 20 ps counts as a false lock
+  real lock_limit_ps = 20.0;
+
+  bit watch_hold = 1'b0;
+  real hold_worst_ps = 0.0;
+  bit watch_locked = 1'b0;
+  real locked_worst_ps = 0.0;
+  real watched_worst_ps = 0.0;
+  bit settled = 1'b0;
+  int settled_since = 0;
+
+  always @(posedge l1) if (u_core.run_line) begin
+    quarter_error_ps = u_core.u_seg1.u_delay.last_delay_ps - period_ps / 4.0;
+    quarter_edges++;
+
+    if (watch_hold) begin
+      check(lock, "lock dropped while holding");
+      check(!out_of_range, "out_of_range set while holding");
+      check(abs_ps(quarter_error_ps) <= tolerance_ps,
+            $sformatf("quarter error %0.2f ps while holding", quarter_error_ps));
+      if (abs_ps(quarter_error_ps) > hold_worst_ps) hold_worst_ps = abs_ps(quarter_error_ps);
+    end
+
+    if (watch_locked && abs_ps(quarter_error_ps) > watched_worst_ps)
+      watched_worst_ps = abs_ps(quarter_error_ps);
+
+    if (watch_locked && lock) begin
+      check(abs_ps(quarter_error_ps) <= lock_limit_ps,
+            $sformatf("lock high with quarter error %0.2f ps at coarse %0d fine %0d",
+                      quarter_error_ps, coarse, fine));
+      if (abs_ps(quarter_error_ps) > locked_worst_ps) locked_worst_ps = abs_ps(quarter_error_ps);
+    end
+
+    if (lock && abs_ps(quarter_error_ps) <= tolerance_ps) begin
+      if (!settled) settled_since = ref_cycles;
+      settled = 1'b1;
+    end else begin
+      settled = 1'b0;
+    end
+  end
+
+  function automatic real abs_ps(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // Host bus
+  task automatic cfg_write(input logic [2:0] addr, input logic [15:0] data);
+    @(negedge cfg_clk);
+    cfg_addr = addr;
+    cfg_wdata = data;
+    cfg_we = 1'b1;
+    @(negedge cfg_clk);
+    cfg_we = 1'b0;
+    repeat (4) @(negedge cfg_clk);
+  endtask
+
+  task automatic cfg_read(input logic [2:0] addr, output logic [15:0] data);
+    @(negedge cfg_clk);
+    cfg_addr = addr;
+    repeat (2) @(negedge cfg_clk);
+    data = cfg_rdata;
+  endtask
+
+  task automatic wait_cycles(int n);
+    repeat (n) @(posedge ref_clk);
+  endtask
+
+  // Reset, with the line trimmed first when a case asks for a lock code
+  int fine_offset = 27;
+  int reset_cycle = 0;
+
+  task automatic reset_loop();
+    logic [15:0] data;
+    rst_n = 1'b0;
+    cfg_rst_n = 1'b0;
+    wait_cycles(16);
+    cfg_rst_n = 1'b1;
+    cfg_read(3'd2, data);
+    fine_offset = int'(data[6:0]);
+    check(data[11:8] == 4'd8, $sformatf("CONFIG vote_gear_max reads %0d after reset", data[11:8]));
+    if (end_name != "") target_fine = end_name == "high" ? window_top() - 3 : fine_offset + 3;
+    trim_line();
+    @(posedge ref_clk);
+    rst_n = 1'b1;
+    reset_cycle = ref_cycles;
+  endtask
+
+  // Waits for lock, returns cycles from reset, or -1
+  task automatic wait_lock(int limit, output int cycles);
+    cycles = -1;
+    for (int i = 0; i < limit; i++) begin
+      @(posedge ref_clk);
+      if (lock) begin
+        cycles = ref_cycles - reset_cycle;
+        break;
+      end
+    end
+  endtask
+
+  // Lock codes at the two ends of the window the searches can reach
+  function automatic int window_top();
+    int top = fine_offset;
+    while (top < FineCodes &&
+           fine_delay_ps(top + 1) < tc_ps + fine_delay_ps(fine_offset)) top++;
+    return top;
+  endfunction
+
+  // Shift t0 within the corner so that the search lands on the target fine code.
+  // The detector offset moves the lock point, so the trim aims at (T - offset) / 4.
+  int target_fine = -1;
+
+  function automatic void trim_line();
+    real best_ps = 0.0;
+    real quarter_ps = (period_ps - pd_offset_ps) / 4.0;
+    bit found = 1'b0;
+    if (target_fine < 0) return;
+    for (int c = 0; c < 16; c++) begin
+      real candidate_ps = quarter_ps - c * tc_ps - fine_delay_ps(target_fine);
+      if (candidate_ps > 0.0 && (!found || abs_ps(candidate_ps - t0_ps) < abs_ps(best_ps - t0_ps))) begin
+        best_ps = candidate_ps;
+        found = 1'b1;
+      end
+    end
+    check(found, "no coarse code puts the target fine code at T/4");
+    figure("t0_trimmed_ps", best_ps);
+    t0_ps = best_ps;
+  endfunction
+
+  // Plusargs
+  `define REAL_ARG(name) if (!$value$plusargs(`"name=%f`", name)) check(1'b0, `"missing +name`");
+
+  real fref_mhz = 800.0;
+  string end_name = "";
+  int expect_coarse = -1;
+  int seed = 1;
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) check(1'b0, "missing +case");
+    `REAL_ARG(fref_mhz)
+
+    // Every corner parameter must be given
+    `REAL_ARG(t0_ps)
+    `REAL_ARG(tc_ps)
+    `REAL_ARG(tf_ps)
+    `REAL_ARG(bow)
+    `REAL_ARG(gate_ps)
+    `REAL_ARG(flop_ps)
+    `REAL_ARG(div_ps)
+    `REAL_ARG(code_ps)
+    `REAL_ARG(pd_ps)
+    `REAL_ARG(pd_offset_ps)
+    `REAL_ARG(pd_aperture_ps)
+
+    // The lock band allows the detector offset seen on one segment and a two-code move of the dither
+    tolerance_ps = pd_offset_ps / 4.0 + 2.0 * tf_ps * (1.0 + bow) + 0.5;
+    void'($value$plusargs("tolerance_ps=%f", tolerance_ps));
+
+    void'($value$plusargs("end=%s", end_name));
+    void'($value$plusargs("expect_coarse=%d", expect_coarse));
+    void'($value$plusargs("max_cycles=%d", max_cycles));
+    if ($value$plusargs("seed=%d", seed)) rng_state = 32'h9e37_79b9 ^ seed;
+    period_ps = 1.0e6 / fref_mhz;
+    figure("tolerance_ps", tolerance_ps);
+
+    case (case_name)
+      "lock": run_lock();
+      "range": run_range();
+      "relock": run_relock();
+      "override": run_override();
+      "drift": run_drift();
+      "fine_end": run_fine_end();
+      default: check(1'b0, {"unknown case ", case_name});
+    endcase
+
+    // Edges held back in the line mean the model ran outside its range
+    check(u_core.u_seg1.u_delay.reordered + u_core.u_seg2.u_delay.reordered +
+          u_core.u_seg3.u_delay.reordered + u_core.u_seg4.u_delay.reordered == 0,
+          "line delay fell faster than edges arrived");
+
+    figure("trials", trials);
+    figure("detector_metastable", u_core.u_pd.metastable);
+    figure("checks_failed", errors);
+    $display("RESULT %s %s", errors == 0 ? "PASS" : "FAIL", case_name);
+    $finish;
+  end
+
+  // Lock from reset, then hold
+  task automatic run_lock();
+    int cycles;
+    logic [15:0] data;
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    figure("lock_cycles", cycles);
+
+    wait_cycles(40);
+    watch_hold = 1'b1;
+    wait_cycles(2000);
+    watch_hold = 1'b0;
+    figure("quarter_error_ps", hold_worst_ps);
+    figure("lock_coarse", coarse);
+    figure("lock_fine", fine);
+
+    cfg_read(3'd3, data);
+    check(data[0] && !data[1] && data[12:10] == 3'd3,
+          $sformatf("STATUS reads %h in lock", data));
+    cfg_read(3'd4, data);
+    check(recent_code(int'(data[3:0]), int'(data[10:4])),
+          $sformatf("CODE reads %h, not a recent code (now coarse %0d fine %0d)", data, coarse, fine));
+
+    if (expect_coarse >= 0)
+      check(coarse == expect_coarse, $sformatf("locked at coarse %0d, expected %0d", coarse, expect_coarse));
+    if (case_name == "lock" && $test$plusargs("expect_double_trial")) begin
+      figure("trials_between_t_and_2t", trials_double);
+      check(trials_double > 0, "no trial had the line between T and 2T");
+      check(trials_double_long == trials_double, "a trial between T and 2T read short");
+    end
+  endtask
+
+  // Reference outside the line: out_of_range with lock low
+  task automatic run_range();
+    logic [15:0] data;
+    bit lock_seen = 1'b0;
+    reset_loop();
+    for (int i = 0; i < 3000; i++) begin
+      @(posedge ref_clk);
+      if (lock) lock_seen = 1'b1;
+    end
+    check(!lock_seen, "lock asserted with the reference outside the line");
+    check(out_of_range, "out_of_range low with the reference outside the line");
+    cfg_read(3'd3, data);
+    check(data[1] && !data[0], $sformatf("STATUS reads %h out of range", data));
+    figure("final_coarse", coarse);
+    figure("final_fine", fine);
+  endtask
+
+  // Lock near one end of the window, then a 5% frequency step
+  task automatic run_relock();
+    int cycles;
+    int step_cycle;
+    int coarse_before;
+    real factor = 1.0;
+    if (!$value$plusargs("period_factor=%f", factor)) check(1'b0, "relock case needs +period_factor");
+    check(end_name == "low" || end_name == "high", "case needs +end=low or +end=high");
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    figure("lock_cycles", cycles);
+    wait_cycles(400);
+    figure("lock_fine", fine);
+    check(end_name == "high" ? fine > window_top() - 12 : fine < fine_offset + 12,
+          $sformatf("lock at fine %0d is not near the %s end", fine, end_name));
+
+    coarse_before = coarse;
+    @(posedge ref_clk);
+    period_ps = period_ps * factor;
+    step_cycle = ref_cycles;
+    wait_cycles(1200);
+    check(settled, "not settled in lock 1200 cycles after the step");
+    check(coarse == coarse_before, "the 5% step needed a coarse carry");
+    if (!settled) return;
+    figure("relock_cycles", settled_since - step_cycle);
+    check(settled_since - step_cycle <= 400,
+          $sformatf("relock took %0d reference cycles", settled_since - step_cycle));
+    figure("relock_fine", fine);
+    watch_hold = 1'b1;
+    wait_cycles(800);
+    watch_hold = 1'b0;
+    figure("quarter_error_ps", hold_worst_ps);
+  endtask
+
+  // Release of a code override
+  task automatic run_override();
+    int cycles;
+    int release_cycle;
+    int override_coarse = 0;
+    int override_fine = 0;
+    logic [15:0] data;
+    void'($value$plusargs("override_coarse=%d", override_coarse));
+    void'($value$plusargs("override_fine=%d", override_fine));
+    coarse_jumps_allowed = 1'b1;
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+
+    cfg_write(3'd1, 16'((override_fine << 4) | override_coarse));
+    cfg_write(3'd0, 16'h0005);
+    for (int i = 0; i < 400 && !(coarse == override_coarse && fine == override_fine); i++)
+      @(posedge ref_clk);
+    check(coarse == override_coarse && fine == override_fine,
+          $sformatf("override not applied: coarse %0d fine %0d", coarse, fine));
+    wait_cycles(200);
+    cfg_read(3'd4, data);
+    check(data[10:0] == 11'((override_fine << 4) | override_coarse),
+          $sformatf("CODE reads %h under override", data));
+    cfg_read(3'd3, data);
+    check(data[12:10] == 3'd4 && !data[0], $sformatf("STATUS reads %h under override", data));
+
+    cfg_write(3'd0, 16'h0001);
+    release_cycle = ref_cycles;
+    watch_locked = 1'b1;
+    wait_cycles(2400);
+    check(lock, "no lock 2400 cycles after the override was released");
+    check(settled, $sformatf("ended at coarse %0d fine %0d with quarter error %0.2f ps",
+                             coarse, fine, quarter_error_ps));
+    watch_locked = 1'b0;
+    if (settled) figure("release_lock_cycles", settled_since - release_cycle);
+    figure("final_coarse", coarse);
+    figure("final_fine", fine);
+    figure("quarter_error_locked_ps", locked_worst_ps);
+  endtask
+
+  // Slow drift of the line through a carry each way
+  real drift_step = 0.0;
+
+  task automatic ramp_until_carry(real direction, real limit, output bit carried);
+    int up0 = carries_up;
+    int down0 = carries_down;
+    carried = 1'b0;
+    while (!carried) begin
+      @(posedge clk_div);
+      drift = drift + direction * drift_step;
+      if (direction > 0.0 ? drift > limit : drift < limit) return;
+      carried = carries_up != up0 || carries_down != down0;
+    end
+  endtask
+
+  task automatic ramp_codes(real direction, int codes);
+    for (int i = 0; i < codes * 10; i++) begin
+      @(posedge clk_div);
+      drift = drift + direction * drift_step;
+    end
+  endtask
+
+  task automatic ramp_to_one();
+    while (abs_ps(drift - 1.0) > drift_step) begin
+      @(posedge clk_div);
+      drift = drift + (drift < 1.0 ? drift_step : -drift_step);
+    end
+    drift = 1.0;
+  endtask
+
+  task automatic run_drift();
+    int cycles;
+    bit carried;
+    real first;
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    wait_cycles(400);
+
+    // One fine code of drift every ten controller cycles
+    drift_step = 0.1 * tf_ps / segment_delay_ps(coarse, fine);
+    first = coarse > 0 ? 1.0 : -1.0;
+    watch_locked = 1'b1;
+
+    ramp_until_carry(first, first > 0.0 ? 1.6 : 0.5, carried);
+    check(carried, "no carry on the first ramp");
+    ramp_codes(first, 20);
+    ramp_until_carry(-first, first > 0.0 ? 0.5 : 1.6, carried);
+    check(carried, "no carry on the return ramp");
+    ramp_codes(-first, 20);
+    ramp_to_one();
+    wait_cycles(1200);
+
+    watch_locked = 1'b0;
+    check(carries_up > 0 && carries_down > 0,
+          $sformatf("carries up %0d down %0d", carries_up, carries_down));
+    check(settled, "not settled in lock after the drift");
+    figure("carries_up", carries_up);
+    figure("carries_down", carries_down);
+    figure("quarter_error_locked_ps", locked_worst_ps);
+    figure("quarter_error_any_ps", watched_worst_ps);
+    figure("cycles", ref_cycles - reset_cycle);
+  endtask
+
+  // Lock held with the fine code a few codes from its end
+  task automatic run_fine_end();
+    int cycles;
+    int coarse_held;
+    real direction;
+    check(end_name == "low" || end_name == "high", "case needs +end=low or +end=high");
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    wait_cycles(400);
+
+    // A slower line needs fewer fine codes
+    drift_step = 0.1 * tf_ps / segment_delay_ps(coarse, fine);
+    direction = end_name == "high" ? -1.0 : 1.0;
+    coarse_held = coarse;
+    while (end_name == "high" ? fine < FineCodes - 4 : fine > 4) begin
+      @(posedge clk_div);
+      drift = drift + direction * drift_step;
+      if (ref_cycles - reset_cycle > 12000) break;
+    end
+    check(end_name == "high" ? fine >= FineCodes - 4 : fine <= 4,
+          $sformatf("fine code stopped at %0d", fine));
+    figure("end_fine", fine);
+
+    wait_cycles(200);
+    watch_hold = 1'b1;
+    wait_cycles(2000);
+    watch_hold = 1'b0;
+    check(coarse == coarse_held, "coarse carry while locked short of the fine end");
+    figure("quarter_error_ps", hold_worst_ps);
+    figure("final_fine", fine);
+  endtask
+
+endmodule

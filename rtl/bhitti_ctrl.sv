@@ -1,0 +1,126 @@
+`timescale 1ps / 1ps
+
+// Bhitti-Line loop controller. It runs on clk_div, acquires the line code by coarse and fine
+// binary search over detector trials, then tracks the fine code with a majority-vote filter that
+// reports lock, loss of lock and out of range. A host register block on cfg_clk gives override,
+// configuration and readback.
+module bhitti_ctrl #(
+  parameter int unsigned CarryFineCodes = 80
+) (
+  input  logic         clk_div,
+  input  logic         rst_n,
+  input  logic         early,
+  output logic [14:0]  coarse_therm,
+  output logic [126:0] fine_therm,
+  output logic         gate_run,
+  output logic         gate_trial,
+  output logic         step_rst_n,
+  output logic         lock,
+  output logic         out_of_range,
+  input  logic         cfg_clk,
+  input  logic         cfg_rst_n,
+  input  logic         cfg_we,
+  input  logic [2:0]   cfg_addr,
+  input  logic [15:0]  cfg_wdata,
+  output logic [15:0]  cfg_rdata
+);
+
+  // Resets
+  logic div_rst_n;
+  logic host_rst_n;
+
+  bhitti_reset_sync u_div_reset (
+    .clk      (clk_div),
+    .rst_n_in (rst_n),
+    .rst_n    (div_rst_n)
+  );
+
+  bhitti_reset_sync u_host_reset (
+    .clk      (cfg_clk),
+    .rst_n_in (cfg_rst_n),
+    .rst_n    (host_rst_n)
+  );
+
+  // Registers
+  logic       enable;
+  logic       restart;
+  logic       override_en;
+  logic [3:0] override_coarse;
+  logic [6:0] override_fine;
+  logic [6:0] fine_offset;
+  logic [3:0] gear_max;
+  logic [7:0] loss_count;
+  logic [2:0] state;
+  logic [3:0] coarse;
+  logic [6:0] fine;
+
+  bhitti_regs u_regs (
+    .cfg_clk         (cfg_clk),
+    .cfg_rst_n       (host_rst_n),
+    .cfg_we          (cfg_we),
+    .cfg_addr        (cfg_addr),
+    .cfg_wdata       (cfg_wdata),
+    .cfg_rdata       (cfg_rdata),
+    .clk_div         (clk_div),
+    .rst_n           (div_rst_n),
+    .enable          (enable),
+    .restart         (restart),
+    .override_en     (override_en),
+    .override_coarse (override_coarse),
+    .override_fine   (override_fine),
+    .fine_offset     (fine_offset),
+    .gear_max        (gear_max),
+    .lock            (lock),
+    .out_of_range    (out_of_range),
+    .loss_count      (loss_count),
+    .state           (state),
+    .coarse          (coarse),
+    .fine            (fine)
+  );
+
+  // Sequencer and tracking filter. The detector output is read without a synchroniser because
+  // it settles at reference edge 3, five reference cycles before the clk_div edge that reads it.
+  logic       track_move;
+  logic [3:0] track_coarse;
+  logic [6:0] track_fine;
+
+  bhitti_seq u_seq (
+    .clk_div         (clk_div),
+    .rst_n           (div_rst_n),
+    .early           (early),
+    .enable          (enable),
+    .restart         (restart),
+    .override_en     (override_en),
+    .override_coarse (override_coarse),
+    .override_fine   (override_fine),
+    .fine_offset     (fine_offset),
+    .track_move      (track_move),
+    .track_coarse    (track_coarse),
+    .track_fine      (track_fine),
+    .state           (state),
+    .coarse          (coarse),
+    .fine            (fine),
+    .coarse_therm    (coarse_therm),
+    .fine_therm      (fine_therm),
+    .gate_run        (gate_run),
+    .gate_trial      (gate_trial),
+    .step_rst_n      (step_rst_n)
+  );
+
+  bhitti_track #(.CarryFineCodes(CarryFineCodes)) u_track (
+    .clk_div      (clk_div),
+    .rst_n        (div_rst_n),
+    .active       (state == 3'd3),
+    .early        (early),
+    .gear_max     (gear_max),
+    .coarse       (coarse),
+    .fine         (fine),
+    .move         (track_move),
+    .coarse_next  (track_coarse),
+    .fine_next    (track_fine),
+    .lock         (lock),
+    .out_of_range (out_of_range),
+    .loss_count   (loss_count)
+  );
+
+endmodule

@@ -1,0 +1,257 @@
+`timescale 1ps / 1ps
+
+// Host register block on cfg_clk. Host fields travel to clk_div as one bundle under a toggle
+// handshake, and status and code travel back the same way. Because the status request toggle
+// only advances while clk_div runs and every step is acknowledged, it also serves as the
+// reference heartbeat, and it cannot alias against cfg_clk as a free-running toggle could.
+module bhitti_regs (
+  input  logic        cfg_clk,
+  input  logic        cfg_rst_n,
+  input  logic        cfg_we,
+  input  logic [2:0]  cfg_addr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0] cfg_wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [15:0] cfg_rdata,
+
+  input  logic        clk_div,
+  input  logic        rst_n,
+  output logic        enable,
+  output logic        restart,
+  output logic        override_en,
+  output logic [3:0]  override_coarse,
+  output logic [6:0]  override_fine,
+  output logic [6:0]  fine_offset,
+  output logic [3:0]  gear_max,
+
+  input  logic        lock,
+  input  logic        out_of_range,
+  input  logic [7:0]  loss_count,
+  input  logic [2:0]  state,
+  input  logic [3:0]  coarse,
+  input  logic [6:0]  fine
+);
+
+  localparam logic [2:0] AddrCtrl     = 3'd0;
+  localparam logic [2:0] AddrOverride = 3'd1;
+  localparam logic [2:0] AddrConfig   = 3'd2;
+  localparam logic [2:0] AddrStatus   = 3'd3;
+  localparam logic [2:0] AddrCode     = 3'd4;
+
+  localparam logic [6:0] FineOffsetReset = 7'd27;
+  localparam logic [3:0] GearMaxReset    = 4'd8;
+
+  // Host bundle: restart, enable, override_en, override coarse and fine, fine_offset, gear_max
+  localparam int HostBits = 25;
+  localparam logic [HostBits-1:0] HostReset =
+      {1'b0, 1'b1, 1'b0, 4'd0, 7'd0, FineOffsetReset, GearMaxReset};
+
+  // Host registers
+  logic       host_enable, host_enable_d;
+  logic       host_override_en, host_override_en_d;
+  logic [3:0] host_override_coarse, host_override_coarse_d;
+  logic [6:0] host_override_fine, host_override_fine_d;
+  logic [6:0] host_fine_offset, host_fine_offset_d;
+  logic [3:0] host_gear_max, host_gear_max_d;
+  logic       restart_pending, restart_pending_d;
+  logic       dirty, dirty_d;
+
+  logic                host_req;
+  logic                host_ack;
+  logic                host_req_sync;
+  logic                host_ack_sync;
+  logic [HostBits-1:0] host_bundle;
+  logic                launch;
+
+  // Write fields
+  logic       write_enable;
+  logic       write_restart;
+  logic       write_override_en;
+  logic [3:0] write_coarse;
+  logic [6:0] write_fine;
+  logic [6:0] write_fine_offset;
+  logic [3:0] write_gear_max;
+
+  assign write_enable      = cfg_wdata[0];
+  assign write_restart     = cfg_wdata[1];
+  assign write_override_en = cfg_wdata[2];
+  assign write_coarse      = cfg_wdata[3:0];
+  assign write_fine        = cfg_wdata[10:4];
+  assign write_fine_offset = cfg_wdata[6:0];
+  assign write_gear_max    = cfg_wdata[11:8];
+
+  always_comb begin
+    host_enable_d          = host_enable;
+    host_override_en_d     = host_override_en;
+    host_override_coarse_d = host_override_coarse;
+    host_override_fine_d   = host_override_fine;
+    host_fine_offset_d     = host_fine_offset;
+    host_gear_max_d        = host_gear_max;
+    restart_pending_d      = restart_pending;
+    dirty_d                = dirty;
+
+    if (cfg_we) begin
+      case (cfg_addr)
+        AddrCtrl: begin
+          host_enable_d      = write_enable;
+          host_override_en_d = write_override_en;
+          restart_pending_d  = restart_pending || write_restart;
+          dirty_d            = 1'b1;
+        end
+        AddrOverride: begin
+          host_override_coarse_d = write_coarse;
+          host_override_fine_d   = write_fine;
+          dirty_d                = 1'b1;
+        end
+        AddrConfig: begin
+          host_fine_offset_d = write_fine_offset;
+          host_gear_max_d    = write_gear_max;
+          dirty_d            = 1'b1;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // A write launches on its own clock edge, so a host may stop cfg_clk right after it. A write
+  // during a transfer leaves dirty set, and the newest values follow once the ack is back.
+  assign launch = dirty_d && host_req == host_ack_sync;
+
+  always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
+    if (!cfg_rst_n) begin
+      host_enable          <= 1'b1;
+      host_override_en     <= 1'b0;
+      host_override_coarse <= 4'd0;
+      host_override_fine   <= 7'd0;
+      host_fine_offset     <= FineOffsetReset;
+      host_gear_max        <= GearMaxReset;
+      restart_pending      <= 1'b0;
+      dirty                <= 1'b1;
+      host_req             <= 1'b0;
+      host_bundle          <= HostReset;
+    end else begin
+      host_enable          <= host_enable_d;
+      host_override_en     <= host_override_en_d;
+      host_override_coarse <= host_override_coarse_d;
+      host_override_fine   <= host_override_fine_d;
+      host_fine_offset     <= host_fine_offset_d;
+      host_gear_max        <= host_gear_max_d;
+      restart_pending      <= launch ? 1'b0 : restart_pending_d;
+      dirty                <= launch ? 1'b0 : dirty_d;
+      if (launch) begin
+        host_req    <= !host_req;
+        host_bundle <= {restart_pending_d, host_enable_d, host_override_en_d, host_override_coarse_d,
+                        host_override_fine_d, host_fine_offset_d, host_gear_max_d};
+      end
+    end
+  end
+
+  // Host fields into clk_div
+  bhitti_sync u_host_req_sync (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .d     (host_req),
+    .q     (host_req_sync)
+  );
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      host_ack <= 1'b0;
+      {restart, enable, override_en, override_coarse, override_fine, fine_offset, gear_max}
+          <= HostReset;
+    end else begin
+      restart <= 1'b0;
+      if (host_req_sync != host_ack) begin
+        host_ack <= host_req_sync;
+        {restart, enable, override_en, override_coarse, override_fine, fine_offset, gear_max}
+            <= host_bundle;
+      end
+    end
+  end
+
+  bhitti_sync u_host_ack_sync (
+    .clk   (cfg_clk),
+    .rst_n (cfg_rst_n),
+    .d     (host_ack),
+    .q     (host_ack_sync)
+  );
+
+  // Status and code into cfg_clk
+  localparam int StatusBits = 24;
+
+  logic                  status_req;
+  logic                  status_ack;
+  logic                  status_req_sync;
+  logic                  status_ack_sync;
+  logic [StatusBits-1:0] status_bundle;
+  logic [StatusBits-1:0] status_host;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      status_req    <= 1'b0;
+      status_bundle <= '0;
+    end else if (status_req == status_ack_sync) begin
+      status_req    <= !status_req;
+      status_bundle <= {lock, out_of_range, loss_count, state, coarse, fine};
+    end
+  end
+
+  bhitti_sync u_status_req_sync (
+    .clk   (cfg_clk),
+    .rst_n (cfg_rst_n),
+    .d     (status_req),
+    .q     (status_req_sync)
+  );
+
+  // Heartbeat timeout in cfg_clk cycles
+  logic [7:0] silent_cycles;
+  logic       ref_alive;
+
+  always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
+    if (!cfg_rst_n) begin
+      status_ack    <= 1'b0;
+      status_host   <= '0;
+      silent_cycles <= 8'hff;
+    end else if (status_req_sync != status_ack) begin
+      status_ack    <= status_req_sync;
+      status_host   <= status_bundle;
+      silent_cycles <= 8'd0;
+    end else if (silent_cycles != 8'hff) begin
+      silent_cycles <= silent_cycles + 8'd1;
+    end
+  end
+
+  assign ref_alive = silent_cycles != 8'hff;
+
+  bhitti_sync u_status_ack_sync (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .d     (status_ack),
+    .q     (status_ack_sync)
+  );
+
+  // Read mux
+  logic       host_lock;
+  logic       host_out_of_range;
+  logic [7:0] host_loss_count;
+  logic [2:0] host_state;
+  logic [3:0] host_coarse;
+  logic [6:0] host_fine;
+
+  assign {host_lock, host_out_of_range, host_loss_count, host_state, host_coarse, host_fine} =
+      status_host;
+
+  always_comb begin
+    cfg_rdata = '0;
+    case (cfg_addr)
+      AddrCtrl:     cfg_rdata[2:0]  = {host_override_en, 1'b0, host_enable};
+      AddrOverride: cfg_rdata[10:0] = {host_override_fine, host_override_coarse};
+      AddrConfig:   cfg_rdata[11:0] = {host_gear_max, 1'b0, host_fine_offset};
+      AddrStatus:   cfg_rdata[13:0] = {ref_alive, host_state, host_loss_count, host_out_of_range,
+                                       host_lock};
+      AddrCode:     cfg_rdata[10:0] = {host_fine, host_coarse};
+      default: ;
+    endcase
+  end
+
+endmodule

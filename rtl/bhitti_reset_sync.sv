@@ -1,0 +1,23 @@
+`timescale 1ps / 1ps
+
+// Reset synchroniser
+module bhitti_reset_sync (
+  input  logic clk,
+  input  logic rst_n_in,
+  output logic rst_n
+);
+
+  logic meta;
+
+  // Assert at once, release on the second clock edge
+  always_ff @(posedge clk or negedge rst_n_in) begin
+    if (!rst_n_in) begin
+      meta  <= 1'b0;
+      rst_n <= 1'b0;
+    end else begin
+      meta  <= 1'b1;
+      rst_n <= meta;
+    end
+  end
+
+endmodule

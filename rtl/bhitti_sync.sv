@@ -1,0 +1,25 @@
+`timescale 1ps / 1ps
+
+// Two-flop synchroniser
+module bhitti_sync #(
+  parameter int unsigned Width = 1
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [Width-1:0] d,
+  output logic [Width-1:0] q
+);
+
+  logic [Width-1:0] meta;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta <= '0;
+      q    <= '0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+  end
+
+endmodule

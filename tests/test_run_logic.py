@@ -1,0 +1,144 @@
+"""Tests of the loop harness runner's corner reader, output parser and summary."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+
+spec = importlib.util.spec_from_file_location("run_logic", ROOT / "model" / "run_logic.py")
+run_logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_logic)
+
+
+def outcome(passed=True, **figures):
+    figures.setdefault("checks_failed", 0.0 if passed else 1.0)
+    return run_logic.Outcome(passed, int(figures["checks_failed"]), [], figures)
+
+
+# Corner files
+
+def test_corner_values_read_exactly():
+    values = run_logic.read_corner(CASES / "corner_good.txt")
+    assert values["t0_ps"] == 130.0
+    assert values["tc_ps"] == 100.0
+    assert values["tf_ps"] == pytest.approx(1.378)
+    assert values["pd_offset_ps"] == 12.0
+    assert set(values) == set(run_logic.CORNER_KEYS)
+
+
+def test_corner_missing_parameter_fails():
+    with pytest.raises(ValueError, match="pd_aperture_ps"):
+        run_logic.read_corner(CASES / "corner_missing.txt")
+
+
+def test_corner_garbled_number_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        run_logic.read_corner(CASES / "corner_garbled.txt")
+
+
+def test_corner_absent_file_fails():
+    with pytest.raises(FileNotFoundError):
+        run_logic.read_corner(CASES / "no_such_corner.txt")
+
+
+def test_project_corners_are_complete():
+    for name in ("tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"):
+        values = run_logic.read_corner(run_logic.CORNERS / f"{name}.txt")
+        assert values["tc_ps"] > 0
+
+
+def test_plusargs_carry_corner_and_flags():
+    case = run_logic.Case(3, "lock", "tt_027C_1v80", 667, {"expect_double_trial": None, "end": "low"})
+    args = run_logic.plusargs(case, {"t0_ps": 130.0}, 7)
+    assert "+case=lock" in args
+    assert "+fref_mhz=667" in args
+    assert "+t0_ps=130.0" in args
+    assert "+expect_double_trial" in args
+    assert "+end=low" in args
+    assert "+seed=7" in args
+
+
+# Simulator output
+
+def test_passing_case_gives_its_figures():
+    result = run_logic.parse_output((CASES / "case_pass.log").read_text())
+    assert result.passed
+    assert result.checks_failed == 0
+    assert result.figures["lock_cycles"] == 292.0
+    assert result.figures["relock_cycles"] == 247.0
+
+
+def test_failing_case_counts_its_checks():
+    result = run_logic.parse_output((CASES / "case_fail.log").read_text())
+    assert not result.passed
+    assert result.checks_failed == 2
+    assert len(result.errors) == 2
+
+
+def test_cut_off_case_fails():
+    result = run_logic.parse_output((CASES / "case_cut.log").read_text())
+    assert not result.passed
+    assert result.checks_failed >= 1
+    assert "did not run to its end" in result.errors[-1]
+
+
+def test_empty_output_fails():
+    result = run_logic.parse_output("")
+    assert not result.passed
+    assert result.checks_failed >= 1
+
+
+def test_pass_line_with_bad_exit_code_fails():
+    result = run_logic.parse_output((CASES / "case_pass.log").read_text(), returncode=1)
+    assert not result.passed
+    assert result.checks_failed == 1
+
+
+# Summary
+
+def lock_case(fref, scenario=1):
+    return run_logic.Case(scenario, "lock", "tt_027C_1v80", fref)
+
+
+def relock_case(fref, factor):
+    return run_logic.Case(5, "relock", "ff_n40C_1v89", fref, {"end": "low", "period_factor": factor})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_and_relock_take_the_worst(order):
+    results = [
+        (lock_case(667), outcome(lock_cycles=250.0)),
+        (lock_case(667), outcome(lock_cycles=310.0)),
+        (lock_case(800), outcome(lock_cycles=280.0)),
+        (relock_case(667, 0.95), outcome(relock_cycles=120.0)),
+        (relock_case(667, 1.05), outcome(relock_cycles=260.0)),
+        (relock_case(800, 1.05), outcome(relock_cycles=90.0)),
+    ][::order]
+    summary = run_logic.summarize(results)
+    assert summary["lock_cycles_667"] == 310
+    assert summary["lock_cycles_800"] == 280
+    assert summary["relock_cycles"] == 260
+    assert summary["relock_cycles_667"] == 260
+    assert summary["relock_cycles_800"] == 90
+    assert summary["failures"] == 0
+
+
+def test_one_failed_case_fails_its_scenario():
+    results = [
+        (lock_case(667, 1), outcome(lock_cycles=250.0)),
+        (lock_case(800, 1), outcome(False, checks_failed=3.0)),
+        (lock_case(800, 2), outcome(lock_cycles=280.0)),
+    ]
+    summary = run_logic.summarize(results)
+    assert summary["failures"] == 3
+    assert summary["scenarios_passed"] == 1
+
+
+def test_no_results_report_no_figures():
+    summary = run_logic.summarize([])
+    assert summary["scenarios_passed"] == 0
+    assert "lock_cycles_667" not in summary
+    assert "relock_cycles" not in summary
