@@ -8,14 +8,14 @@
 * Fine sweep at coarse 0: 128 slots of tf, one reference edge each.
 * Coarse sweep at fine 0: 16 slots of tc, edge 3 ns after the code change
 * so that any runt from the coarse switch has left the line.
-.param t0=2n tf=4n tc=10n t1={t0+128*tf}
+.param t0=2n tf=3.5n tc=13n t1={t0+128*tf}
 .option method=trap
 
 Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
-Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 1n {tf} 128)
-Vcoarse ref_b ref_a pulse(0 {vdd} {t1+3n} 50p 50p 1n {tc} 16)
+Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 0.4n {tf} 128)
+Vcoarse ref_b ref_a pulse(0 {vdd} {t1+3n} 50p 50p 0.4n {tc} 16)
 Rsource ref_b ref 50
 Cref ref 0 10f
 
@@ -46,27 +46,14 @@ Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
 Xpd p0 l4 early vpwr 0 pd
 Xpd_cross l4 p0 early_cross vpwr 0 pd
 
-* reference and quarter tap buffers with eight capture flops each
+* reference and quarter tap buffers
+* Their capture flops are lumped as eight CLK pins (about 1.8 fF each) on top
+* of the 40 fF wire, because the flops do not reach back to the tap nodes and
+* their 380 devices would cost a quarter of the run.
 Xbuf_ref l0 clk_ref vpwr 0 tap_buffer
 Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
-Cwire_ref clk_ref 0 40f
-Cwire_quarter clk_q 0 40f
-Xff_ref0 clk_ref 0 0 0 vpwr vpwr ff_ref0 sky130_fd_sc_hd__dfxtp_1
-Xff_ref1 clk_ref 0 0 0 vpwr vpwr ff_ref1 sky130_fd_sc_hd__dfxtp_1
-Xff_ref2 clk_ref 0 0 0 vpwr vpwr ff_ref2 sky130_fd_sc_hd__dfxtp_1
-Xff_ref3 clk_ref 0 0 0 vpwr vpwr ff_ref3 sky130_fd_sc_hd__dfxtp_1
-Xff_ref4 clk_ref 0 0 0 vpwr vpwr ff_ref4 sky130_fd_sc_hd__dfxtp_1
-Xff_ref5 clk_ref 0 0 0 vpwr vpwr ff_ref5 sky130_fd_sc_hd__dfxtp_1
-Xff_ref6 clk_ref 0 0 0 vpwr vpwr ff_ref6 sky130_fd_sc_hd__dfxtp_1
-Xff_ref7 clk_ref 0 0 0 vpwr vpwr ff_ref7 sky130_fd_sc_hd__dfxtp_1
-Xff_q0 clk_q 0 0 0 vpwr vpwr ff_q0 sky130_fd_sc_hd__dfxtp_1
-Xff_q1 clk_q 0 0 0 vpwr vpwr ff_q1 sky130_fd_sc_hd__dfxtp_1
-Xff_q2 clk_q 0 0 0 vpwr vpwr ff_q2 sky130_fd_sc_hd__dfxtp_1
-Xff_q3 clk_q 0 0 0 vpwr vpwr ff_q3 sky130_fd_sc_hd__dfxtp_1
-Xff_q4 clk_q 0 0 0 vpwr vpwr ff_q4 sky130_fd_sc_hd__dfxtp_1
-Xff_q5 clk_q 0 0 0 vpwr vpwr ff_q5 sky130_fd_sc_hd__dfxtp_1
-Xff_q6 clk_q 0 0 0 vpwr vpwr ff_q6 sky130_fd_sc_hd__dfxtp_1
-Xff_q7 clk_q 0 0 0 vpwr vpwr ff_q7 sky130_fd_sc_hd__dfxtp_1
+Cload_ref clk_ref 0 55f
+Cload_quarter clk_q 0 55f
 
 * code drivers from logic levels, complemented because the driver inverts
 Vf0 fb0 0 pulse({vdd} 0 {t0+1*tf} 50p 50p {t1-t0-1*tf} 2u 1)
@@ -501,11 +488,11 @@ Cc14 c14 0 10f
 
 .control
 save v(l0) v(l1) v(l4) v(vpwr)
-tran 5p 676n 0 20p
+tran 50p 668n 0 200p
 
 let t0 = 2e-9
-let tf = 4e-9
-let tc = 10e-9
+let tf = 3.5e-9
+let tc = 13e-9
 let t1 = t0 + 128*tf
 let half = v(vpwr)[length(v(vpwr))-1]/2
 let delay = vector(144)

@@ -123,6 +123,8 @@ def write_deck(run_dir, args, preset, vvp):
     )
     analog_nodes = [name.removeprefix("logic_") for name in logic_nodes]
     controller_outputs = ["~" + name for name in logic_nodes] + ["logic_lock", "logic_out_of_range"]
+    fine_start = COARSE_BITS
+    controller_outputs.insert(fine_start, "logic_fine_spare")
 
     capture = []
     for tap in ("ref", "q"):

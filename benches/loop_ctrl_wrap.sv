@@ -11,7 +11,7 @@ module loop_ctrl_wrap #(
   input clk_div,
   input early,
   output [14:0] coarse_therm,
-  output [126:0] fine_therm,
+  output [127:0] fine_port,
   output gate_run,
   output gate_trial,
   output step_rst_n,
@@ -27,7 +27,13 @@ module loop_ctrl_wrap #(
   logic [15:0] cfg_wdata = 16'd0;
   logic [15:0] cfg_rdata;
   logic host_running = 1'b1;
+  logic [126:0] fine_therm;
   integer trace;
+
+  // The fine code leaves on a 128-bit port. Under ivlng, a d_cosim port wider
+  // than 32 bits that is not a whole number of 32-bit words stalls the
+  // transient when one of its upper bits changes.
+  assign fine_port = {1'b0, fine_therm};
 
   bhitti_ctrl controller (
     .clk_div(clk_div), .rst_n(rst_n), .early(early),

@@ -13,6 +13,10 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
+# The platform maps sums onto the kit's half and full adder cells as ripple chains, which put
+# the tracking filter 9 ns over at the slow corner. ABC maps them faster, so we drop the map.
+export ADDER_MAP_FILE =
+
 # Slow and fast corners
 # The kit has no Liberty at 1.71 V or 125 C, so we bound the specification's range with
 # ss at 1.60 V and 100 C, and ff at 1.95 V and -40 C.

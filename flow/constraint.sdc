@@ -32,10 +32,10 @@ set_load 0.010 $status_ports
 set_load 0.010 [get_ports {cfg_rdata[*]}]
 
 # Detector input
-# early settles three reference cycles after the clk_div edge (3.75 ns at 800 MHz, 4.5 ns at
-# 667 MHz) plus the detector latch, and holds until the next trial.
-set_input_delay -clock clk_div -max 5.0 [get_ports early]
-set_input_delay -clock clk_div -min 3.0 [get_ports early]
+# early changes three reference cycles after the clk_div edge (3.75 ns at 800 MHz), plus up to
+# 0.5 ns through the gate copy and the detector, and then holds until the next trial.
+set_input_delay -clock clk_div -max 4.25 [get_ports early]
+set_input_delay -clock clk_div -min 3.5 [get_ports early]
 
 # Line codes and gate controls
 # They must settle before the launch edge, reference edge 2, which is 2.5 ns after the clk_div
@@ -48,9 +48,10 @@ set_output_delay -clock clk_div -max [expr {$div_period / 2}] $status_ports
 set_output_delay -clock clk_div -min 0.0 $status_ports
 
 # Host bus
-set_input_delay -clock cfg_clk -max [expr {$cfg_period * 0.4}] $host_inputs
+# The read data is a combinational mux of cfg_addr, so each side gets 30% of the period.
+set_input_delay -clock cfg_clk -max [expr {$cfg_period * 0.3}] $host_inputs
 set_input_delay -clock cfg_clk -min 0.5 $host_inputs
-set_output_delay -clock cfg_clk -max [expr {$cfg_period * 0.4}] [get_ports {cfg_rdata[*]}]
+set_output_delay -clock cfg_clk -max [expr {$cfg_period * 0.3}] [get_ports {cfg_rdata[*]}]
 set_output_delay -clock cfg_clk -min 0.0 [get_ports {cfg_rdata[*]}]
 
 # rst_n and cfg_rst_n reach only the asynchronous pins of the reset synchronisers, whose release

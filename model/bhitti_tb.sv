@@ -253,7 +253,7 @@ module bhitti_tb;
     end
   endtask
 
-  // Lock codes at the two ends of the window the searches can reach
+  // Top of the fine window the searches can reach
   function automatic int window_top();
     int top = fine_offset;
     while (top < FineCodes &&
@@ -367,7 +367,7 @@ module bhitti_tb;
 
     if (expect_coarse >= 0)
       check(coarse == expect_coarse, $sformatf("locked at coarse %0d, expected %0d", coarse, expect_coarse));
-    if (case_name == "lock" && $test$plusargs("expect_double_trial")) begin
+    if ($test$plusargs("expect_double_trial")) begin
       figure("trials_between_t_and_2t", trials_double);
       check(trials_double > 0, "no trial had the line between T and 2T");
       check(trials_double_long == trials_double, "a trial between T and 2T read short");
@@ -395,6 +395,7 @@ module bhitti_tb;
   task automatic run_relock();
     int cycles;
     int step_cycle;
+    int relock;
     int coarse_before;
     real factor = 1.0;
     if (!$value$plusargs("period_factor=%f", factor)) check(1'b0, "relock case needs +period_factor");
@@ -417,9 +418,9 @@ module bhitti_tb;
     check(settled, "not settled in lock 1200 cycles after the step");
     check(coarse == coarse_before, "the 5% step needed a coarse carry");
     if (!settled) return;
-    figure("relock_cycles", settled_since - step_cycle);
-    check(settled_since - step_cycle <= 400,
-          $sformatf("relock took %0d reference cycles", settled_since - step_cycle));
+    relock = settled_since > step_cycle ? settled_since - step_cycle : 0;
+    figure("relock_cycles", relock);
+    check(relock <= 400, $sformatf("relock took %0d reference cycles", relock));
     figure("relock_fine", fine);
     watch_hold = 1'b1;
     wait_cycles(800);
@@ -434,8 +435,8 @@ module bhitti_tb;
     int override_coarse = 0;
     int override_fine = 0;
     logic [15:0] data;
-    void'($value$plusargs("override_coarse=%d", override_coarse));
-    void'($value$plusargs("override_fine=%d", override_fine));
+    if (!$value$plusargs("override_coarse=%d", override_coarse)) check(1'b0, "missing +override_coarse");
+    if (!$value$plusargs("override_fine=%d", override_fine)) check(1'b0, "missing +override_fine");
     coarse_jumps_allowed = 1'b1;
     reset_loop();
     wait_lock(800, cycles);

@@ -57,7 +57,7 @@ module bhitti_track #(
   logic [4:0] step_wanted;
   logic [1:0] reversals_d;
 
-  assign same        = run_q != 3'd0 && vote_up == last_up_q;
+  assign same        = run_q != 3'd0 && vote_up == last_up_q && (early_total == 2'd3 || early_total == 2'd0);
   assign reversal    = run_q != 3'd0 && vote_up != last_up_q;
   assign run_d       = !same ? 3'd1 : (run_q == 3'd7 ? 3'd7 : run_q + 3'd1);
   assign gear_limit  = gear_max == 4'd0 ? 4'd1 : gear_max;
@@ -68,6 +68,7 @@ module bhitti_track #(
   // Code arithmetic with coarse carry
   logic carry;
   logic blocked;
+  logic clamped;
 
   always_comb begin
     int target;
@@ -77,7 +78,11 @@ module bhitti_track #(
     carry       = 1'b0;
     blocked     = 1'b0;
 
-    if (target > FineMax) begin
+    clamped = 1'b0;
+    if (step_d != 4'd1 && ((target > FineMax && coarse != 4'd15) || (target < 0 && coarse != 4'd0))) begin
+      clamped = 1'b1;
+      target  = target > FineMax ? FineMax : 0;
+    end else if (target > FineMax) begin
       if (coarse == 4'd15) begin
         blocked = 1'b1;
         target  = FineMax;
@@ -138,7 +143,10 @@ module bhitti_track #(
       blocked_q    <= !blocked ? 3'd0 : (blocked_q == 3'd7 ? 3'd7 : blocked_q + 3'd1);
       out_of_range <= out_of_range_d;
 
-      if (carry) begin
+      if (clamped) begin
+        run_q  <= 3'd0;
+        step_q <= 4'd1;
+      end else if (carry) begin
         // Restart the gear and the settling count on the new coarse code
         run_q       <= 3'd0;
         step_q      <= 4'd1;

@@ -9,8 +9,8 @@
 * samples about 25 ps after clk crosses mid-rail.
 XBIP d_b d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBIN d_b d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBTP d_t d_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBTN d_t d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBTP d_t d_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.45 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBTN d_t d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail and input pair
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

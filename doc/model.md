@@ -1,0 +1,141 @@
+# Loop model
+
+The loop model is the analog core of Bhitti-Line written as real-number SystemVerilog and closed
+around the real controller, `rtl/bhitti_ctrl.sv`. Verilator builds it with `--timing`, so every
+clock and data edge travels through the model as its own event with its own delay. A trial step
+that needs more than one period to cross the line therefore reaches the detector late and reads
+"long", as it does on silicon. Nothing in the model is a clocked approximation of the line.
+
+We use it for what the transistor benches can't reach in a sensible run time: lock from reset,
+relock after a frequency step, override release, slow drift through a coarse carry, and the
+references outside the line's range.
+
+## What is modelled
+
+| Block | File under `model/` | Behaviour |
+|---|---|---|
+| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then a transport delay `gate_ps`. The copy gets `run = sample & gate_run`, as through the kit's and2 |
+| Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_ps` |
+| `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. Every output lags by `div_ps` |
+| Segment | `segment_model.sv` | Transport delay `D_seg(coarse, fine)`, taken from the codes when the edge enters the segment |
+| Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and a metastable aperture, answers after `pd_ps` and holds until the next P0 edge |
+| Code drivers | `dll_core_model.sv` | Every controller output reaches the line `code_ps` after the `clk_div` edge |
+
+`edge_delay.sv` holds the delay line itself. Each edge is queued with the time it is due and the
+delay it was given, and one process releases the queue in order. A single delayed assignment in
+Verilator would keep only the last edge, so the queue is what lets several edges be in flight in
+one segment. When a delay falls faster than edges arrive, a later edge would overtake the one ahead
+of it. The queue holds such an edge behind its predecessor and counts it, and every case fails if
+that count is not zero at its end.
+
+## Equations
+
+A segment at coarse code c (0 to 15) and fine code f (0 to 127) has the delay
+
+    D_seg = k * (t0 + c * tc + f * tf * (1 + b * (1 - f / 127)))
+
+and the line from L0 to L4 is 4 D_seg. The fine range at f = 127 is exactly 127 tf. The bow b makes
+the first fine steps (1 + b) tf long and the last ones (1 - b) tf, which keeps the code monotonic
+for any b below 1. The drift factor k is 1 except in the drift cases, where it stands for a slow
+supply or temperature change.
+
+The detector compares the time of P0's rising edge, t_P, with the level of L4 at t_P - offset. It
+answers `early = 1` when L4 is already high there. When L4 moved within half an aperture of that
+point, it answers with a bit from a seeded xorshift generator instead. The flop and gate delays are
+the same in the launch path (A, line gate) and the clock path (B, gate copy), so they cancel and a
+trial reads short exactly when 4 D_seg < T - offset. The loop settles where 4 D_seg = T - offset,
+which puts the quarter tap offset / 4 early in the model, plus the dither of the fine code.
+
+The quarter error is measured on every rising edge at L1 in run mode, as the delay that edge took
+through the first segment minus T/4.
+
+## Corner parameters
+
+The files `model/corners/CORNER.txt` hold one `name value` pair a line, and the runner passes them
+to the harness as plusargs. The values below are the planning values of the architecture budgets,
+not figures from the line bench, and must be replaced once the line bench reports the segment
+delay, coarse step and fine range at each corner.
+
+| Parameter | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|---|
+| t0_ps, segment at the lowest codes | 240 | 130 | 85 |
+| tc_ps, coarse step | 190 | 100 | 60 |
+| tf_ps, fine unit | 2.244 | 1.378 | 0.827 |
+| Fine range in coarse steps | 1.5 | 1.75 | 1.75 |
+| bow | 0.10 | 0.10 | 0.10 |
+| gate_ps, flop_ps | 170, 340 | 90, 180 | 60, 120 |
+| div_ps, code_ps, pd_ps | 285, 380, 285 | 150, 200, 150 | 100, 130, 100 |
+| pd_offset_ps, pd_aperture_ps | 12, 2 | 12, 2 | 12, 2 |
+
+The 12 ps offset is the detector's share of the quarter-tap budget (3 ps after division by 4).
+
+## Running it
+
+    sh model/run_logic.sh
+
+builds `bhitti_tb` with Verilator (two jobs) into `build/model/verilator`, runs every case, keeps
+one log per case in `build/model/logs`, and prints one PASS or FAIL line per case and per scenario.
+It ends with the figures below and exits non-zero on any failed check or on a case that did not
+reach its end. `--scenario N` (repeatable) runs a subset, `--seed N` moves every seed, and
+`--rtl DIR` builds against another copy of the controller.
+
+| Figure | Meaning |
+|---|---|
+| failures | Failed checks over every case, at least one for a case that stopped early |
+| scenarios_passed | Scenarios of the table below whose cases all passed |
+| lock_cycles_667, lock_cycles_800 | Worst reference cycles from the release of `rst_n` to `lock`, over every lock from reset at that frequency |
+| relock_cycles | Worst relock time over the relock cases at both frequencies, both step directions |
+| relock_cycles_667, relock_cycles_800 | The same, per frequency |
+| drift_quarter_error_ps | Worst quarter error with `lock` high in the drift cases |
+
+Relock time runs from the frequency step to the start of the final stretch in which `lock` is high
+and the quarter error stays inside the lock band. The band is offset / 4 plus two fine units with
+their bow, plus 0.5 ps (6.5 ps at tt, 8.4 ps at ss, 5.3 ps at ff). Independently, `lock` high with
+a quarter error beyond the specification's 20 ps is a false lock and fails the override and drift
+cases. A relock case also fails when the step takes a coarse carry, because the lock window is
+meant to cover a 5% step without one (DR-5). Every case also checks each trial against the equation
+above (a trial outside the aperture must read as the line says), that the detector is clocked at
+most once per controller cycle, that both codes stay thermometer codes, and that tracking moves the
+coarse code by at most one element.
+
+## Scenarios and results
+
+All figures in this section come from the model with the planning corners above, run by
+`sh model/run_logic.sh` (seed 1) against the controller RTL in `rtl/` as it stood at the time of
+the run.
+
+| # | Scenario | Cases | Result |
+|---|---|---|---|
+| 1 | Lock from reset at tt, 667 and 800 MHz, held for 2000 cycles | 2 | Pass. Lock in 324 and 273 cycles, worst quarter error 4.68 and 3.81 ps |
+| 2 | ss at 800 MHz locks at coarse 0 with `out_of_range` low | 1 | Pass. Coarse 0, fine 28, lock in 273 cycles |
+| 3 | ff at 667 MHz, first coarse trials with the line between T and 2T | 1 | Pass. Four such trials all read long, lock at coarse 4, fine 53 |
+| 4 | Reference outside the line: ss 1.2 GHz and tt 2.2 GHz (too fast), ff 200 MHz and tt 125 MHz (too slow) | 4 | Pass. `out_of_range` set, `lock` never high |
+| 5 | Relock after a 5% frequency step, up and down, at 667 and 800 MHz, from both ends of the lock window, at every corner, four seeds each | 96 | **Fail**, 4 of 96 cases. Worst relock 655 cycles (tt, 800 MHz, low end, period +5%). One case (ff, 667 MHz, high end, period +5%) needed a coarse carry |
+| 6 | Override release from coarse 0 fine 0 and from coarse 5 fine 0, tt at 800 MHz | 2 | Pass. Lock again 233 and 217 cycles after release, never locked off T/4 |
+| 7 | Drift through a coarse carry each way at every corner, 667 MHz, `CarryFineCodes` 80 | 3 | Pass. Quarter error with lock high at most 5.99 (tt), 6.91 (ss) and 5.10 ps (ff) |
+| 8 | Lock held with the fine code 4 codes from either end, every corner, 800 MHz | 6 | Pass. No carry, no `out_of_range`, quarter error at most 4.58 ps |
+
+The run printed `failures = 4`, `scenarios_passed = 7`, `lock_cycles_667 = 324`,
+`lock_cycles_800 = 321`, `relock_cycles = 655` (343 at 667 MHz, 655 at 800 MHz) and
+`drift_quarter_error_ps = 6.91`.
+The same run with `--seed 11` and `--seed 21` failed six relock cases each, with worst relock 439
+and 511 cycles. The cause is a hunting cycle of the geared tracking filter, described in
+`doc/notes/relock_gear_hunting.md`.
+
+In the drift cases the quarter error reached 12.43 ps (tt), 9.96 ps (ss) and 7.28 ps (ff), each
+time with `lock` low. That size matches the mismatch between the fixed 80-code carry and the 72.6
+codes per coarse step at tt and ff (84.7 at ss), which at tt is 7.4 codes or about 10 ps.
+
+## Special cases
+
+To start a relock from a chosen end of the lock window, the harness moves t0 within the corner so
+that the search lands three codes inside that end at the nominal frequency. The low end is
+`fine_offset` (read from CONFIG after reset) and the high end is the last code below one coarse
+step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
+
+With the planning values, 400 MHz is inside the line's range at every corner (the longest line is
+4.4 ns at ff and 7.2 ns at tt), and 1.2 GHz is too fast only at ss. Scenario 4 therefore uses
+references that lie outside the range of the corner they run at.
+
+The model has no jitter, no segment mismatch and no runt pulses, because every delay is a transport
+delay. The glitch check of coarse changes belongs to the line bench.
