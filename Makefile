@@ -1,19 +1,14 @@
 # Bhitti-Line: designer's verbs
 CONFIG  := signoff/bhitti_line.toml
 CORNER  ?= tt_027C_1v80
-VENV    := build/venv
-PY      := $(VENV)/bin/python
+PY      := python3
 SIM     := signoff sim $(CONFIG)
 
 .PHONY: setup rtl test test-python test-rtl test-model line supply loop lock-typical signoff clean
 
-# python tools for the measurement scripts and plots
-setup: $(VENV)/.done rtl
-
-$(VENV)/.done:
-	python3 -m venv $(VENV)
-	$(PY) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
-	touch $@
+# python packages of the measurement scripts and plots
+setup: rtl
+	$(PY) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
 
 # controller for d_cosim and the logic benches
 rtl:
@@ -22,7 +17,7 @@ rtl:
 
 test: test-python test-rtl test-model
 
-test-python: $(VENV)/.done
+test-python:
 	$(PY) -m pytest -q tests
 
 test-rtl:

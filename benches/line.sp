@@ -5,17 +5,19 @@
 .include $ROOT/spice/line.spice
 
 * Sweep timing. The .control block repeats these numbers.
-* Fine sweep at coarse 0: 128 slots of tf, one reference edge each.
-* Coarse sweep at fine 0: 16 slots of tc, edge 3 ns after the code change
-* so that any runt from the coarse switch has left the line.
-.param t0=2n tf=3.5n tc=13n t1={t0+128*tf}
+* Fine sweep at coarse 0: 128 slots of tf, one reference pulse each.
+* Coarse sweep at fine 0: 16 slots of tc. The pulse comes 11 ns after the code
+* change, longer than the line at coarse 15 and ss, so that a runt from the
+* coarse switch has left the line before the edge is timed.
+* Pulses narrower than about 1 ns shrink and vanish in the loaded line at ss.
+.param t0=2n tf=4n tc=24n t1={t0+128*tf}
 .option method=trap
 
 Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
-Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 0.4n {tf} 128)
-Vcoarse ref_b ref_a pulse(0 {vdd} {t1+3n} 50p 50p 0.4n {tc} 16)
+Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 1n {tf} 128)
+Vcoarse ref_b ref_a pulse(0 {vdd} {t1+11n} 50p 50p 2n {tc} 16)
 Rsource ref_b ref 50
 Cref ref 0 10f
 
@@ -488,11 +490,11 @@ Cc14 c14 0 10f
 
 .control
 save v(l0) v(l1) v(l4) v(vpwr)
-tran 50p 668n 0 200p
+tran 50p 900n 0 200p
 
 let t0 = 2e-9
-let tf = 3.5e-9
-let tc = 13e-9
+let tf = 4e-9
+let tc = 24e-9
 let t1 = t0 + 128*tf
 let half = v(vpwr)[length(v(vpwr))-1]/2
 let delay = vector(144)
@@ -503,8 +505,10 @@ let n = 0
 while n < 144
   if n < 128
     let start = t0 + n*tf
+    let stop = start + tf
   else
-    let start = t1 + (n-128)*tc + 2.5e-9
+    let start = t1 + (n-128)*tc + 10.5e-9
+    let stop = t1 + (n-127)*tc
   end
   let edge0 = -1
   let edge4 = -1
@@ -512,7 +516,7 @@ while n < 144
   if edge0 > 0
     meas tran edge4 when v(l4)=$&half rise=1 td=$&edge0
   end
-  if edge4 > edge0
+  if edge4 > edge0 and edge4 < stop
     let delay[n] = (edge4 - edge0)*1e12
   else
     let failed = failed + 1
@@ -534,11 +538,19 @@ if failed = 0
   let coarse_step_max_ps = vecmax(coarse_steps)
   let fine_range_coarse_steps = fine_range/coarse_step_max_ps
   let codes_per_coarse_step = mean(coarse_steps)/(fine_range/127)
-  print delay_min_ps delay_max_ps fine_step_max_ps fine_step_min_ps
-  print coarse_step_max_ps fine_range_coarse_steps codes_per_coarse_step
-  print fine_range
-  print fine
-  print coarse
+  print delay_min_ps
+  print delay_max_ps
+  print fine_step_max_ps
+  print fine_step_min_ps
+  print coarse_step_max_ps
+  print fine_range_coarse_steps
+  print codes_per_coarse_step
+  let n = 0
+  while n < 144
+    let value = delay[n]
+    echo slot $&n delay $&value
+    let n = n + 1
+  end
 else
   echo line bench: $&failed slots without an edge pair
 end

@@ -32,11 +32,12 @@ PRESETS = {
     ("tt_027C_1v80", 800): (0, 64),
 }
 
-# Controller cycles from reset to the release of the override, and the run
-# after it: two verification trials, tracking to lock and a few held votes.
-RESET_CYCLES = 2
-OVERRIDE_CYCLES = 4
+# Controller cycles of the run: up to the release of the override, then the
+# two verification trials, tracking to lock and two held votes.
+PRESET_CYCLES = 12
+OVERRIDE_CYCLES = 1
 RUN_CYCLES = 40
+HOLD_CYCLES = 6
 STEPS_PER_PERIOD = 50
 
 
@@ -55,24 +56,6 @@ def defined_subckts(path):
     return names
 
 
-def kit_cells(names, target):
-    """Copy the kit's own netlists of the standard cells that the deck needs."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    wanted = {name.lower() for name in names}
-    kept = []
-    keeping = False
-    with open(library) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-            if match:
-                keeping = match.group(1).lower() in wanted
-            if keeping:
-                kept.append(line)
-            if keeping and re.match(r"\s*\.ends", line, re.IGNORECASE):
-                keeping = False
-    target.write_text("".join(kept))
-
-
 def compile_controller(run_dir, preset):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -82,8 +65,8 @@ def compile_controller(run_dir, preset):
         "iverilog", "-g2012", "-s", "loop_ctrl_wrap",
         f"-Ploop_ctrl_wrap.PresetCoarse={preset[0]}",
         f"-Ploop_ctrl_wrap.PresetFine={preset[1]}",
-        f"-Ploop_ctrl_wrap.ResetCycles={RESET_CYCLES}",
         f"-Ploop_ctrl_wrap.OverrideCycles={OVERRIDE_CYCLES}",
+        f"-Ploop_ctrl_wrap.HoldCycles={HOLD_CYCLES}",
         "-o", str(vvp), str(ROOT / "benches/loop_ctrl_wrap.sv"), *sources,
     ]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -92,28 +75,22 @@ def compile_controller(run_dir, preset):
     return vvp
 
 
-def write_deck(run_dir, args, preset, vvp):
+def write_deck(run_dir, args, vvp):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     known = defined_subckts(netlist)
 
-    includes = []
-    for cell in LEAF_CELLS:
-        if cell not in known:
-            includes.append(ROOT / f"spice/{cell}.spice")
-    missing_kit = [cell for cell in KIT_CELLS if cell not in known]
-    if missing_kit:
-        kit_file = run_dir / "kit_cells.spice"
-        kit_cells(missing_kit, kit_file)
-        includes.append(kit_file)
-    for level in LEVELS:
-        includes.append(Path(args.core) if level == "dll_core" and args.core else ROOT / f"spice/{level}.spice")
+    missing = [cell for cell in LEAF_CELLS + KIT_CELLS if cell not in known]
+    if missing:
+        fail(f"{netlist} lacks {', '.join(missing)}")
+    includes = [Path(args.core) if level == "dll_core" and args.core else ROOT / f"spice/{level}.spice"
+                for level in LEVELS]
     for path in includes:
         if not path.exists():
             fail(f"missing netlist {path}")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / args.fref_mhz
-    cycles = 8 * (RESET_CYCLES + OVERRIDE_CYCLES + 4 + args.run_cycles)
+    cycles = args.ref_cycles or 8 * (PRESET_CYCLES + args.run_cycles)
 
     core_codes = [f"coarse_n{i}" for i in range(COARSE_BITS)] + [f"fine_n{i}" for i in range(FINE_BITS)]
     logic_nodes = (
@@ -122,7 +99,7 @@ def write_deck(run_dir, args, preset, vvp):
         + ["logic_gate_run_n", "logic_gate_trial_n", "logic_step_rst"]
     )
     analog_nodes = [name.removeprefix("logic_") for name in logic_nodes]
-    controller_outputs = ["~" + name for name in logic_nodes] + ["logic_lock", "logic_out_of_range"]
+    controller_outputs = ["~" + name for name in logic_nodes] + ["logic_lock", "logic_out_of_range", "logic_finished"]
     fine_start = COARSE_BITS
     controller_outputs.insert(fine_start, "logic_fine_spare")
 
@@ -156,7 +133,6 @@ def write_deck(run_dir, args, preset, vvp):
         vdd=f"{vdd:.4g}",
         vvp=vvp,
         initial=initial,
-        extra_saves="",
         step=f"{period / STEPS_PER_PERIOD:.4g}",
         stop=f"{cycles * period:.6g}",
     )
@@ -168,9 +144,14 @@ def write_deck(run_dir, args, preset, vvp):
 
 
 def simulate(run_dir, deck_path):
+    # one thread a run, whatever the caller's environment
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
@@ -187,6 +168,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-cycles", type=int, default=RUN_CYCLES,
                         help="controller cycles after the override is released")
+    parser.add_argument("--ref-cycles", type=int,
+                        help="stop after this many reference cycles, for a timing run")
     parser.add_argument("--core", help="another dll_core netlist, for experiments")
     parser.add_argument("--initial", help="file of .ic lines for the deck")
     args = parser.parse_args()
@@ -204,15 +187,15 @@ def main():
     preset = PRESETS[key]
 
     vvp = compile_controller(run_dir, preset)
-    deck_path, stop, period, vdd = write_deck(run_dir, args, preset, vvp)
+    deck_path, stop, period, vdd = write_deck(run_dir, args, vvp)
     cpu = simulate(run_dir, deck_path)
 
     try:
         waves = list(loop_measure.read_waves(run_dir / "loop_waves.txt").values())
         time, ref_wave, quarter_wave, supply_current = waves[:4]
-        if time[-1] < stop * 0.999:
+        preset_read, release, finish, cycles = loop_measure.read_trace(run_dir / "loop_trace.txt")
+        if time[-1] < stop * 0.999 and (finish is None or time[-1] < finish):
             raise loop_measure.MeasureError(f"transient stopped at {time[-1]:.4g} s of {stop:.4g} s")
-        preset_read, release, cycles = loop_measure.read_trace(run_dir / "loop_trace.txt")
     except (loop_measure.MeasureError, ValueError) as error:
         fail(str(error))
 
@@ -222,7 +205,7 @@ def main():
     start = loop_measure.lock_start(cycles)
     held = len(cycles) - start if start is not None else 0
     out_of_range = any(row["out_of_range"] == "1" for row in cycles[start or 0:])
-    locked = start is not None and held >= 4 and not out_of_range
+    locked = start is not None and held >= HOLD_CYCLES and not out_of_range
     print(f"locked = {int(locked)}")
     if not locked:
         return

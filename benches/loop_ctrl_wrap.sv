@@ -4,9 +4,10 @@
 module loop_ctrl_wrap #(
   parameter int unsigned PresetCoarse = 0,
   parameter int unsigned PresetFine = 64,
-  parameter int unsigned ResetCycles = 2,
-  parameter int unsigned OverrideCycles = 4,
-  parameter int unsigned HostHalfPeriodPs = 2000
+  parameter int unsigned ResetPs = 1000,
+  parameter int unsigned OverrideCycles = 1,
+  parameter int unsigned HoldCycles = 6,
+  parameter int unsigned HostHalfPeriodPs = 500
 ) (
   input clk_div,
   input early,
@@ -16,17 +17,19 @@ module loop_ctrl_wrap #(
   output gate_trial,
   output step_rst_n,
   output lock,
-  output out_of_range
+  output out_of_range,
+  output logic finished
 );
 
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic cfg_clk = 1'b0;
-  logic cfg_rst_n = 1'b0;
+  logic cfg_rst_n = 1'b1;
   logic cfg_we = 1'b0;
   logic [2:0] cfg_addr = 3'd0;
   logic [15:0] cfg_wdata = 16'd0;
   logic [15:0] cfg_rdata;
   logic host_running = 1'b1;
+  int unsigned held = 0;
   logic [126:0] fine_therm;
   integer trace;
 
@@ -70,28 +73,52 @@ module loop_ctrl_wrap #(
   initial begin
     trace = $fopen("loop_trace.txt", "w");
     $fdisplay(trace, "preset %0d %0d", PresetCoarse, PresetFine);
-    repeat (2) @(posedge cfg_clk);
+    // A reset pulse that ends before the first clk_div edge, and the writes
+    // then wait in the register block until the clk_div side takes them. The
+    // resets start high so that their fall is an event for the asynchronous
+    // resets.
+    #1;
+    rst_n = 1'b0;
+    cfg_rst_n = 1'b0;
+    #(ResetPs);
     cfg_rst_n = 1'b1;
-
-    repeat (ResetCycles) @(posedge clk_div);
     rst_n = 1'b1;
+    repeat (2) @(posedge cfg_clk);
 
     host_write(3'd1, 16'((PresetFine << 4) | PresetCoarse));
     host_write(3'd0, 16'b101);
+
+    // Release only once the override is in force, because a release written
+    // while the first transfer is in flight would merge with it. The bench
+    // reads the state inside the controller to save the STATUS round trip.
+    do @(posedge clk_div); while (controller.state != 3'd4);
     repeat (OverrideCycles) @(posedge clk_div);
     host_write(3'd0, 16'b001);
     $fdisplay(trace, "release %0t", $time);
     $fflush(trace);
 
+    do @(posedge clk_div); while (controller.state == 3'd4);
     host_running = 1'b0;
   end
 
   // One trace line per controller cycle
   always @(posedge clk_div) begin
-    $fdisplay(trace, "cycle %0t %0d %0d %b %b %b %b %b", $time,
+    $fdisplay(trace, "cycle %0t %0d %0d %b %b %b %0d", $time,
               ones(coarse_therm), ones(fine_therm), early, lock, out_of_range,
-              gate_run, gate_trial);
+              controller.state);
     $fflush(trace);
+  end
+
+  // The transient stops once lock has held for HoldCycles controller cycles.
+  initial finished = 1'b0;
+
+  always @(posedge clk_div) begin
+    held <= lock ? held + 1 : 0;
+    if (lock && held + 1 >= HoldCycles && !finished) begin
+      finished <= 1'b1;
+      $fdisplay(trace, "finished %0t", $time);
+      $fflush(trace);
+    end
   end
 
 endmodule

@@ -93,7 +93,7 @@ def average_power(time, current, supply, start, stop):
 
 
 def read_trace(path):
-    """Preset, release time (s) and per-cycle rows of the controller trace."""
+    """Preset, release time (s), finish time (s or None) and per-cycle rows of the controller trace."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -102,6 +102,7 @@ def read_trace(path):
 
     preset = None
     release = None
+    finish = None
     cycles = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
@@ -112,7 +113,9 @@ def read_trace(path):
                 preset = (int(fields[1]), int(fields[2]))
             elif fields[0] == "release" and len(fields) == 2:
                 release = int(fields[1]) * 1e-12
-            elif fields[0] == "cycle" and len(fields) == 9:
+            elif fields[0] == "finished" and len(fields) == 2:
+                finish = int(fields[1]) * 1e-12
+            elif fields[0] == "cycle" and len(fields) == 8:
                 cycles.append({
                     "time": int(fields[1]) * 1e-12,
                     "coarse": int(fields[2]),
@@ -120,6 +123,7 @@ def read_trace(path):
                     "early": fields[4],
                     "lock": fields[5],
                     "out_of_range": fields[6],
+                    "state": None if fields[7] in ("x", "z") else int(fields[7]),
                 })
             else:
                 raise ValueError("unknown line")
@@ -128,7 +132,7 @@ def read_trace(path):
 
     if preset is None or release is None:
         raise MeasureError(f"{path}: preset or release missing")
-    return preset, release, cycles
+    return preset, release, finish, cycles
 
 
 def lock_start(cycles):

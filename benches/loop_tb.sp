@@ -4,7 +4,7 @@
 ${includes}
 
 * supplies, capture flops on their own
-Vsup vdd 0 {vdd}
+Vsup vpwr 0 {vdd}
 Vcapture vcapture 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
@@ -12,7 +12,7 @@ Vref source 0 pulse(0 {vdd} ${ref_delay} 50p 50p ${ref_width} ${period})
 Rsource source clk_in 50
 
 Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run_n gate_trial_n step_rst
-+ ${core_codes} vdd 0 dll_core
++ ${core_codes} vpwr 0 dll_core
 
 * capture flops and wire on both taps
 ${capture}
@@ -25,6 +25,7 @@ acontroller [clk_div_logic early_logic]
 + [${controller_outputs}] controller
 adrive [${drive_inputs}]
 + [${drive_outputs}] to_driver
+afinish [logic_finished] [finished] to_driver
 
 .model to_logic adc_bridge in_low=${half_vdd} in_high=${half_vdd} rise_delay=1p fall_delay=1p
 .model to_driver dac_bridge out_low=0 out_high=${vdd} out_undef=${half_vdd} input_load=1f
@@ -34,11 +35,13 @@ adrive [${drive_inputs}]
 
 ${initial}
 
-.option method=trap
+* Device bypass and KLU take about a third off the transient of this deck.
+.option method=trap bypass=1 klu
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_ref_out) v(clk_q_out) i(Vsup) ${extra_saves}
+save v(clk_ref_out) v(clk_q_out) i(Vsup) v(finished)
+stop when v(finished) > ${half_vdd}
 tran ${step} ${stop} 0 ${step}
 wrdata loop_waves.txt v(clk_ref_out) v(clk_q_out) i(Vsup)
 .endc

@@ -1,9 +1,11 @@
-* pd bench: decision offset, metastability window, hold and clk-to-early
+* pd bench: skew sweep of the bang-bang detector
 
 .param skew_start=-40p skew_step=1p
 .option method=trap
 
 Vdd vdd 0 {vdd}
+Vpd vdd_pd 0 {vdd}
+Vdummy vdd_dummy 0 {vdd}
 Vss vss 0 0
 
 * sources
@@ -15,29 +17,30 @@ Rds dsrc dgen 50
 Rcs csrc cgen 50
 
 * tap-node drivers
-XDI1 dgen dmid vdd vss inverter wp=1 wn=0.5
-XDI2 dmid l4 vdd vss inverter wp=4 wn=2
-XCI1 cgen cmid vdd vss inverter wp=1 wn=0.5
-XCI2 cmid p0 vdd vss inverter wp=4 wn=2
-
-* estimated tap load besides the detectors
-XCL4 l4 vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-XCP0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+* Both nets copy the segment output stage and carry an estimate of the fine
+* bank at a middle code, the segment or dummy input and the tap buffer input.
+XDI dgen l4 vdd vss tap_stage
+XCI cgen p0 vdd vss tap_stage
+XCL4 l4 vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCP0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 * detector and its cross dummy
-* The zero-volt sources only meter the pin charge for the input capacitances.
+* The zero-volt sources meter the pin charge for the input capacitances. The
+* dummy fires on every reference cycle and has its own supply for that reason.
 Vimd l4 dpin 0
 Vimc p0 cpin 0
-XDUT cpin dpin early vdd vss pd
-XDUMMY l4 p0 early_dummy vdd vss pd
+XDUT cpin dpin early vdd_pd vss pd
+XDUMMY l4 p0 early_dummy vdd_dummy vss pd
 
 * controller input
 XCE early vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
-.subckt inverter in out vdd vss wp=1 wn=0.5
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends inverter
+.subckt tap_stage in out vdd vss
+XP1 drive in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN1 drive in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP2 out drive vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XN2 out drive vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+.ends tap_stage
 
 .control
 let npulse = 81
@@ -49,6 +52,14 @@ let half = vsup/2
 let sep = abs(v(xdut.outp)-v(xdut.outn))
 
 * input capacitance, from the charge of one rising edge
+let tclk0 = -99
+let td0 = -99
+let e10 = -99
+let e90 = -99
+let qclk = 99
+let qd = 99
+let ipd = 99
+let idummy = 99
 meas tran tclk0 when v(p0)=$&half rise=1
 let t1 = tclk0 - 200p
 let t2 = tclk0 + 300p
@@ -59,6 +70,16 @@ let t1 = td0 - 200p
 let t2 = td0 + 300p
 meas tran qd integ i(vimd) from=$&t1 to=$&t2
 
+* tap edge and supply
+let v10 = 0.1*vsup
+let v90 = 0.9*vsup
+meas tran e10 when v(l4)=$&v10 rise=2
+meas tran e90 when v(l4)=$&v90 rise=2
+let t1 = tclk0 + 10n
+let t2 = tclk0 + 50n
+meas tran ipd avg i(vpd) from=$&t1 to=$&t2
+meas tran idummy avg i(vdummy) from=$&t1 to=$&t2
+
 * one decision per controller cycle
 let skew = 0*vector(npulse)
 let decision = 0*vector(npulse)
@@ -67,6 +88,12 @@ let resolve_max = 0
 let hold_errors = 0
 let hold_droop = 0
 let bad = 0
+if (tclk0 < -9) | (td0 < -9) | (e10 < -9) | (e90 < -9)
+  let bad = bad + 1
+end
+if (qclk > 9) | (qd > 9) | (ipd > 9) | (idummy > 9)
+  let bad = bad + 1
+end
 let k = 0
 while k < npulse
   let kr = k + 1
@@ -152,7 +179,7 @@ if (first_high < 1) | (first_high > npulse - 1) | (last_low < 0)
 end
 
 if bad > 0
-  echo "pd bench: $&bad sweep measurements failed"
+  echo "pd bench: $&bad measurements of the sweep failed"
   quit 1
 end
 let lo = first_high - 1
@@ -164,8 +191,12 @@ let resolve_max_ps = resolve_max*1e12
 let hold_droop_mv = hold_droop*1e3
 let cin_clk_ff = qclk/vsup*1e15
 let cin_d_ff = qd/vsup*1e15
+let tap_rise_ps = (e90 - e10)*1e12
+let pd_power_uw = -ipd*vsup*1e6
+let pd_power_every_cycle_uw = -idummy*vsup*1e6
 print offset_ps window_ps skew_min_ps skew_max_ps resolve_max_ps
-print hold_errors hold_droop_mv cin_clk_ff cin_d_ff
+print hold_errors hold_droop_mv cin_clk_ff cin_d_ff tap_rise_ps
+print pd_power_uw pd_power_every_cycle_uw
 
 * clk-to-early
 * The clock moves to 150 ps after the rising and then after the falling edge

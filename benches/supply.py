@@ -275,7 +275,8 @@ def pulse_run(name, codes, lead, plan):
     reference, spread = isf.baseline(anchors, delays, first_edge(SETTLE - QUIET_EDGES),
                                      first_edge(SETTLE), QUIET_EDGES)
     taus, shifts = isf.pulse_shifts(anchors, delays, centres, reference)
-    return taus, shifts, spread
+    shifts, drift = isf.remove_drift(shifts)
+    return taus, shifts, spread, float(np.ptp(drift))
 
 
 def ripple_run(name, codes, frequency, tau, isf_values):
@@ -331,14 +332,14 @@ def main():
     # Full sweep, every stage together
     offsets = (np.arange(round(PERIOD / PULSE_STEP)) + 0.5) * PULSE_STEP
     plan = [(STAGES, offset, PULSE_HEIGHT) for offset in offsets]
-    taus, shifts, spread = pulse_run("sweep", codes, lead, plan)
+    taus, shifts, spread, drift = pulse_run("sweep", codes, lead, plan)
     tau, together = isf.assemble_isf(taus, shifts, PULSE_AREA, PERIOD)
     np.savetxt(WORK / "isf_together.csv", np.column_stack([tau, together]),
                delimiter=",", header="tau_s,isf_per_volt", comments="")
     pp, worst_frequency = isf.worst_jitter(tau, together, RIPPLE, PERIOD, FREQUENCIES)
-    print(f"sweep: quiet-edge spread {spread * 1e12:.3f} ps, largest shift "
-          f"{np.max(np.abs(shifts[:, 0])) * 1e12:.3f} ps on its own edge and "
-          f"{np.max(np.abs(shifts[:, 1])) * 1e12:.3f} ps on the next")
+    print(f"sweep: quiet-edge spread {spread * 1e12:.4f} ps, drift removed {drift * 1e12:.4f} ps, "
+          f"largest shift {np.max(np.abs(shifts[:, 0])) * 1e12:.3f} ps on its own edge and "
+          f"{np.max(np.abs(shifts[:, 1])) * 1e12:.4f} ps on the next")
     print()
 
     # Scaling, superposition and per-stage ISF
@@ -351,7 +352,7 @@ def main():
                                offsets[top])
     plan = [(STAGES, offset, height) for height in SCALED_HEIGHTS for offset in offsets[top]]
     plan += [((stage,), offset, PULSE_HEIGHT) for stage in STAGES for offset in stage_offsets]
-    _, check_shifts, _ = pulse_run("checks", codes, lead, plan)
+    _, check_shifts, _, _ = pulse_run("checks", codes, lead, plan)
 
     count = len(SCALED_HEIGHTS) * TOP_POINTS
     reference = main_shift[top]

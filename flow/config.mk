@@ -13,13 +13,13 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
-# The platform maps sums onto the kit's half and full adder cells as ripple chains, which put
-# the tracking filter 9 ns over at the slow corner. ABC maps them faster, so we drop the map.
+# The platform maps sums onto the kit's half and full adder cells as ripple chains, which left
+# the tracking filter 6 ns over at the slow corner. ABC maps them faster, so we drop the map.
 export ADDER_MAP_FILE =
 
 # Slow and fast corners
-# The kit has no Liberty at 1.71 V or 125 C, so we bound the specification's range with
-# ss at 1.60 V and 100 C, and ff at 1.95 V and -40 C.
+# The kit has no Liberty at 1.71 V or 125 C. We take ss at 1.60 V and 100 C, whose lower supply
+# outweighs the missing 25 C, and ff at 1.95 V and -40 C.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

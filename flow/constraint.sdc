@@ -9,7 +9,7 @@ set cfg_period 10.0
 
 create_clock -name clk_div -period $div_period [get_ports clk_div]
 create_clock -name cfg_clk -period $cfg_period [get_ports cfg_clk]
-set_clock_uncertainty -setup 0.20 [all_clocks]
+set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # The two clocks have no phase relation. Every crossing goes through a two-flop synchroniser
@@ -21,13 +21,21 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port environment
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports {clk_div cfg_clk}]
 
 set code_ports [get_ports {coarse_therm[*] fine_therm[*] gate_run gate_trial step_rst_n}]
 set status_ports [get_ports {lock out_of_range}]
 set host_inputs [get_ports {cfg_we cfg_addr[*] cfg_wdata[*]}]
 
-set_load 0.025 $code_ports
+# The flow script sets the code load from the code_driver netlist. Run by hand, the SDC takes
+# the value for the present inverter.
+if {[info exists ::env(BHITTI_CODE_LOAD_PF)]} {
+  set code_load $::env(BHITTI_CODE_LOAD_PF)
+} else {
+  set code_load 0.022
+}
+set_load $code_load $code_ports
 set_load 0.010 $status_ports
 set_load 0.010 [get_ports {cfg_rdata[*]}]
 
@@ -38,9 +46,10 @@ set_input_delay -clock clk_div -max 4.25 [get_ports early]
 set_input_delay -clock clk_div -min 3.5 [get_ports early]
 
 # Line codes and gate controls
-# They must settle before the launch edge, reference edge 2, which is 2.5 ns after the clk_div
-# edge at 800 MHz. We keep 0.5 ns of that for the code drivers and the line.
-set_output_delay -clock clk_div -max [expr {$div_period - 2.0}] $code_ports
+# They must settle by the launch edge, reference edge 2, which is 2.5 ns after the clk_div edge
+# at 800 MHz. The code drivers take about as long as the step flop and line gate in front of
+# the first switched node, so no margin is kept for them.
+set_output_delay -clock clk_div -max [expr {$div_period - 2.5}] $code_ports
 set_output_delay -clock clk_div -min 0.0 $code_ports
 
 # Status outputs

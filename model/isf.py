@@ -121,6 +121,21 @@ def pulse_shifts(anchors, delays, pulses, reference):
     return taus, shifts
 
 
+def remove_drift(shifts, window=21):
+    """Take out a slow drift of the delay, estimated from the edge after each pulse.
+
+    That edge sees the pulse only through the ISF a full period earlier, which is
+    negligible here, so a running median of its shift over `window` pulses is taken as
+    the drift and removed from both edges. Returns the corrected shifts and the drift."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 2 or shifts.shape[1] != 2 or shifts.shape[0] < window:
+        raise IsfError(f"need at least {window} pulses with two edges each to estimate drift")
+    half = window // 2
+    padded = np.pad(shifts[:, 1], half, mode="edge")
+    drift = np.array([np.median(padded[index:index + window]) for index in range(shifts.shape[0])])
+    return shifts - drift[:, None], drift
+
+
 def assemble_isf(taus, shifts, area, period):
     """ISF in 1/V (ps of shift per V ps of disturbance) on [-T, T):
     edge n gives h(tau) and edge n+1 gives h(tau - T)."""

@@ -205,8 +205,9 @@ def build(rtl_dir, out_dir):
     return Path(out_dir) / "bhitti_tb"
 
 
-def run_case(binary, case, seed, log_dir):
-    corner_values = read_corner(CORNERS / f"{case.corner}.txt")
+def run_case(binary, case, seed, log_dir, corner_values=None):
+    if corner_values is None:
+        corner_values = read_corner(CORNERS / f"{case.corner}.txt")
     command = [str(binary)] + plusargs(case, corner_values, seed + case.seed_offset)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=300)
@@ -224,7 +225,16 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "model"))
     parser.add_argument("--scenario", type=int, action="append", help="run only these scenarios")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--parameters", action="append", default=[], metavar="CORNER=FILE",
+                        help="take a corner's parameters from FILE instead of model/corners")
     options = parser.parse_args(argv)
+
+    overrides = {}
+    for item in options.parameters:
+        corner, _, path = item.partition("=")
+        if corner not in (TT, SS, FF) or not path:
+            parser.error(f"--parameters needs CORNER=FILE with a known corner, not {item!r}")
+        overrides[corner] = read_corner(path)
 
     out = Path(options.out)
     log_dir = out / "logs"
@@ -235,7 +245,7 @@ def main(argv=None):
     for case in all_cases():
         if options.scenario and case.scenario not in options.scenario:
             continue
-        outcome = run_case(binary, case, options.seed, log_dir)
+        outcome = run_case(binary, case, options.seed, log_dir, overrides.get(case.corner))
         results.append((case, outcome))
         shown = " ".join(f"{k}={v:g}" for k, v in outcome.figures.items()
                          if k in ("lock_cycles", "relock_cycles", "quarter_error_ps",

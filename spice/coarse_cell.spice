@@ -1,7 +1,7 @@
 * coarse_cell: turn-around NAND delay element
 .subckt coarse_cell fwd_in ctl ret_in fwd_out ret_out vdd vss
 
-* forward NAND
+* forward NAND, 1 um devices for a fanout of two NAND inputs
 XFP1 fwd_out fwd_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFP2 fwd_out ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN1 fwd_out fwd_in fwd_x vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

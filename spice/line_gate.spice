@@ -1,7 +1,7 @@
 * line_gate: run/trial NAND-NAND mux with the tap-node output stage
 .subckt line_gate ref step run trial out vdd vss
 
-* ref and run
+* ref and run, sized as the coarse cell NANDs
 XAP1 sel_ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAP2 sel_ref run vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN1 sel_ref ref ref_x vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

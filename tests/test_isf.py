@@ -89,6 +89,17 @@ def test_pulses_too_close_fail():
         isf.pulse_shifts(anchors, np.zeros(8), [2 * PERIOD + 1e-12, 3 * PERIOD + 1e-12], 0.0)
 
 
+def test_drift_is_removed_from_both_edges():
+    count = 60
+    drift = np.linspace(0.0, 8e-15, count)
+    own = np.where(np.arange(count) % 10 == 3, -1.2e-12, 0.0)
+    corrected, estimate = isf.remove_drift(np.column_stack([own + drift, drift]))
+    assert np.allclose(estimate, drift, atol=2e-16)
+    assert np.allclose(corrected[:, 0], own, atol=2e-16)
+    with pytest.raises(isf.IsfError):
+        isf.remove_drift(np.zeros((5, 2)))
+
+
 def test_baseline_needs_quiet_edges():
     anchors = PERIOD * np.arange(8)
     with pytest.raises(isf.IsfError):

@@ -1,0 +1,561 @@
+#!/usr/bin/env python3
+"""Loop model fitted to block simulations at the corner: lock, relock and area estimate."""
+
+import argparse
+import importlib.util
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import isf  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("run_logic", ROOT / "model" / "run_logic.py")
+run_logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(run_logic)
+
+EDGE = 50e-12
+
+# Line codes (coarse, fine): t0, fine mid-point for the bow, fine end, first and last coarse
+SLOTS = ((0, 0), (0, 64), (0, 127), (1, 0), (15, 0))
+CODE_SETTLE = 2e-9
+SLOT_HOLD = 5e-9
+# The line at coarse 15 is about 12 ns at ss, and its falling edge must clear L4 before
+# the next code change.
+LONG_HOLD = 18e-9
+LINE_STEP = 20e-12
+
+FLOP_CYCLES = 24
+RESET_RELEASE_CYCLES = 12.25
+FLOP_STEPS_PER_CYCLE = 100
+
+# Detector clock every fourth reference cycle. Four wide skews first, alternating, so that
+# every decision flips the latch and times clk to early, then the sweep.
+PD_CYCLES_PER_FIRE = 4
+PD_WIDE_SKEWS = (150e-12, -150e-12, 150e-12, -150e-12)
+PD_SWEEP_STEP = 2.5e-12
+PD_SWEEP = np.arange(-30e-12, 30.01e-12, PD_SWEEP_STEP)
+PD_STEP = 5e-12
+
+# Layout factor: the kit's sky130_fd_sc_hd__inv_1 is 3.75 um2 for 0.25 um2 of gate.
+LAYOUT_FACTOR = 15
+AREA_TOP = "dll_core"
+AREA_LEVELS = ("dll_core.spice", "line.spice", "segment.spice", "fine_bank.spice")
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+MODEL_CASE_TIMEOUT = 300
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Waveforms
+
+def falling_edges(time, signal, level):
+    return isf.rising_edges(time, -np.asarray(signal, dtype=float), -level)
+
+
+def last_before(edges, moment):
+    """Latest edge at or before `moment`."""
+    earlier = edges[edges <= moment]
+    if earlier.size == 0:
+        raise BenchError(f"no edge before {moment * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def first_after(edges, moment, before=np.inf, what="edge"):
+    later = edges[(edges > moment) & (edges < before)]
+    if later.size == 0:
+        raise BenchError(f"no {what} between {moment * 1e9:.3f} and {before * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def pwl(points):
+    pairs = [f"{time:.6e} {value:.5f}" for time, value in points]
+    rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def levels_pwl(changes, vdd):
+    """PWL of logic levels, `changes` a list of (time, level 0 or 1), first at time 0."""
+    points = [(0.0, changes[0][1] * vdd)]
+    level = changes[0][1]
+    for time, new in changes[1:]:
+        if new != level:
+            points += [(time, level * vdd), (time + EDGE, new * vdd)]
+            level = new
+    return pwl(points)
+
+
+def pulses_pwl(rises, width, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + width, vdd),
+                   (rise + 2 * EDGE + width, 0.0)]
+    return pwl(points)
+
+
+# Line
+
+def line_schedule():
+    """Code change, reference rise and reference fall of every slot."""
+    schedule, time = [], 1e-9
+    for coarse, _ in SLOTS:
+        hold = LONG_HOLD if coarse == 15 else SLOT_HOLD
+        rise = time + CODE_SETTLE
+        schedule.append((time, rise, rise + hold))
+        time = rise + 2 * hold
+    return schedule, time
+
+
+def code_bit(slot, wire, index):
+    coarse, fine = SLOTS[slot]
+    return int(index < (coarse if wire == "c" else fine))
+
+
+def line_codes(schedule, vdd):
+    """Code sources, flops, drivers and wire estimates of the line deck."""
+    clock_edges = [0.2e-9] + [start for start, _, _ in schedule]
+    lines = []
+    for wire, count in (("c", 15), ("f", 127)):
+        for index in range(count):
+            name = f"{wire}{index}"
+            bits = [code_bit(slot, wire, index) for slot in range(len(SLOTS))]
+            if index == 0:
+                # D leads each clk_div edge by half a slot and carries the next slot's level
+                changes = [(0.0, 1 - bits[0])]
+                changes += [(start + 1.5e-9, 1 - bits[slot + 1])
+                            for slot, (start, _, _) in enumerate(schedule[:-1])]
+                lines.append(f"Vd_{name} d_{name} 0 {levels_pwl(changes, vdd)}")
+                lines.append(f"Xflop_{name} clk_div d_{name} 0 0 vpwr vpwr {name}_n "
+                             "sky130_fd_sc_hd__dfxtp_1")
+            else:
+                changes = [(0.0, 1 - bits[0])]
+                changes += [(start, 1 - bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
+                lines.append(f"V{name} {name}_n 0 {levels_pwl(changes, vdd)}")
+            lines.append(f"Xdrive_{name} {name}_n {name} vpwr 0 code_driver")
+            lines.append(f"Cwire_{name} {name} 0 10f")
+    return "\n".join(lines), clock_edges
+
+
+def line_figures(time, signals, schedule, vdd):
+    """Segment delay per slot, gate delay and code delay from the line deck's waveforms."""
+    ref, l0, l4, clk_div, f0, c0 = signals
+    half = vdd / 2
+    ref_rises = isf.rising_edges(time, ref, half)
+    l0_rises = isf.rising_edges(time, l0, half)
+    l4_rises = isf.rising_edges(time, l4, half)
+    clock_rises = isf.rising_edges(time, clk_div, half)
+
+    segment, gate = [], []
+    for slot, (start, rise, fall) in enumerate(schedule):
+        edge = first_after(ref_rises, start, fall, f"ref edge in slot {slot}")
+        tap0 = first_after(l0_rises, edge, fall, f"L0 edge in slot {slot}")
+        tap4 = first_after(l4_rises, tap0, fall + (fall - rise), f"L4 edge in slot {slot}")
+        segment.append((tap4 - tap0) / 4)
+        gate.append(tap0 - edge)
+
+    # f0 rises at slot 1 and falls at slot 3, c0 rises at slot 3
+    code = []
+    for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
+        start, rise, _ = schedule[slot]
+        clock = first_after(clock_rises, start - 0.5e-9, rise, f"clk_div edge at slot {slot}")
+        wire = (isf.rising_edges if rising else falling_edges)(time, signal, half)
+        code.append(first_after(wire, clock, rise, f"code wire edge at slot {slot}") - clock)
+    return np.array(segment), np.array(gate), np.array(code)
+
+
+def fit_line(segment):
+    """t0, tc, tf and bow of the model's segment equation, delays in seconds."""
+    delay = dict(zip(SLOTS, segment))
+    t0 = delay[(0, 0)]
+    tc = (delay[(15, 0)] - t0) / 15
+    tf = (delay[(0, 127)] - t0) / 127
+    if tc <= 0 or tf <= 0:
+        raise BenchError(f"line delay does not grow with the code (tc {tc * 1e12:.2f} ps, "
+                         f"tf {tf * 1e12:.3f} ps)")
+    bow = ((delay[(0, 64)] - t0) / (64 * tf) - 1) * 127 / 63
+    if abs(bow) >= 1:
+        raise BenchError(f"fine bow {bow:.3f} is outside the model's monotonic range")
+    return {"t0_ps": t0 * 1e12, "tc_ps": tc * 1e12, "tf_ps": tf * 1e12, "bow": bow,
+            "tc_first_ps": (delay[(1, 0)] - t0) * 1e12}
+
+
+# Divider, step flops and gate copy
+
+def flop_sources(period, vdd):
+    start = 0.5e-9
+    clock = f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
+    release = start + RESET_RELEASE_CYCLES * period
+    reset = levels_pwl([(0.0, 1), (release, 0)], vdd)
+    return clock, reset, release, start + FLOP_CYCLES * period
+
+
+def flop_figures(time, signals, period, release, vdd):
+    ref, clk_div, launch, sample, step_a, step_b, p0, _ = signals
+    half = vdd / 2
+    ref_rises = isf.rising_edges(time, ref, half)
+    ref_falls = falling_edges(time, ref, half)
+
+    divided = isf.rising_edges(time, clk_div, half)
+    divided = divided[divided > 4 * period]
+    if divided.size < 2 or abs(divided[-1] - divided[-2] - 8 * period) > period / 2:
+        raise BenchError("div8 output does not rise once every eight reference cycles")
+    figures = {"div_out_ps": divided[-1] - last_before(ref_rises, divided[-1])}
+    for name, signal in (("div_launch_ps", launch), ("div_sample_ps", sample)):
+        rises = isf.rising_edges(time, signal, half)
+        rises = rises[rises > 4 * period]
+        if rises.size == 0:
+            raise BenchError(f"{name.split('_')[1]} never rises")
+        figures[name] = rises[-1] - last_before(ref_falls, rises[-1])
+
+    end = time[-1]
+    a_rise = first_after(isf.rising_edges(time, step_a, half), release, end, "step flop A edge")
+    b_rise = first_after(isf.rising_edges(time, step_b, half), a_rise, end, "step flop B edge")
+    p0_rise = first_after(isf.rising_edges(time, p0, half), b_rise, end, "P0 edge")
+    figures["flop_a_ps"] = a_rise - last_before(ref_rises, a_rise)
+    figures["flop_b_ps"] = b_rise - last_before(ref_rises, b_rise)
+    figures["gate_trial_ps"] = p0_rise - b_rise
+    return {name: value * 1e12 for name, value in figures.items()}
+
+
+# Detector
+
+def pd_schedule(period):
+    skews = list(PD_WIDE_SKEWS) + list(PD_SWEEP)
+    start = 0.5e-9
+    fires = [start + (PD_CYCLES_PER_FIRE * (number + 1)) * period + skew
+             for number, skew in enumerate(skews)]
+    stop = start + (PD_CYCLES_PER_FIRE * (len(skews) + 1)) * period
+    return skews, fires, stop
+
+
+def pd_sources(period, vdd):
+    skews, fires, stop = pd_schedule(period)
+    start = 0.5e-9
+    data = f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
+    return data, pulses_pwl(fires, period / 2 - EDGE, vdd), stop
+
+
+def pd_decisions(time, signals, period, vdd):
+    """Measured skew (P0 minus L4 edge), decision and clk-to-early delay of every fire."""
+    p0, l4, early = signals
+    half = vdd / 2
+    clock = isf.rising_edges(time, p0, half)
+    data = isf.rising_edges(time, l4, half)
+    early_edges = np.sort(np.concatenate([isf.rising_edges(time, early, half),
+                                          falling_edges(time, early, half)]))
+    skews, decisions, delays = [], [], []
+    for edge in clock:
+        nearest = data[np.argmin(np.abs(data - edge))]
+        read = edge + PD_CYCLES_PER_FIRE * period / 2
+        if read > time[-1]:
+            raise BenchError("detector run ends before the last decision")
+        skews.append(edge - nearest)
+        decisions.append(int(np.interp(read, time, early) > half))
+        flips = early_edges[(early_edges > edge) & (early_edges < read)]
+        delays.append(flips[0] - edge if flips.size else np.nan)
+    return np.array(skews), np.array(decisions), np.array(delays)
+
+
+def pd_threshold(skews, decisions, step):
+    """Offset and aperture from a skew sweep. early=1 is expected at large skew."""
+    skews, decisions = np.asarray(skews, dtype=float), np.asarray(decisions)
+    if skews.size != decisions.size or skews.size < 2:
+        raise BenchError("detector sweep is empty or garbled")
+    late, early = skews[decisions == 0], skews[decisions == 1]
+    if late.size == 0 or early.size == 0:
+        raise BenchError("detector sweep never changes its decision")
+    highest_late, lowest_early = late.max(), early.min()
+    if skews[decisions == 0].min() > skews[decisions == 1].max():
+        raise BenchError("detector reads early at small skew and late at large skew")
+    offset = (highest_late + lowest_early) / 2
+    aperture = max(step, highest_late - lowest_early + step)
+    return offset, aperture
+
+
+def pd_figures(skews, decisions, delays):
+    wide = len(PD_WIDE_SKEWS)
+    if skews.size != wide + PD_SWEEP.size:
+        raise BenchError(f"detector fired {skews.size} times, expected {wide + PD_SWEEP.size}")
+    expected = (np.array(PD_WIDE_SKEWS) > 0).astype(int)
+    if not np.array_equal(decisions[:wide], expected):
+        raise BenchError("detector misreads the wide skews")
+    flips = delays[1:wide]
+    if np.any(np.isnan(flips)):
+        raise BenchError("detector output did not follow a changed decision")
+    offset, aperture = pd_threshold(skews[wide:], decisions[wide:], PD_SWEEP_STEP)
+    return {"pd_ps": float(np.max(flips)) * 1e12, "pd_offset_ps": offset * 1e12,
+            "pd_aperture_ps": aperture * 1e12}
+
+
+# Runs
+
+class Simulator:
+    def __init__(self, work, header, netlist, vdd):
+        self.work, self.header, self.netlist, self.vdd = Path(work), header, netlist, vdd
+        self.cpu = 0.0
+
+    def run(self, name, template, fields, count, stop, step):
+        text = (ROOT / "benches" / template).read_text()
+        fields = dict(fields, HEADER=self.header, NETLIST=self.netlist, ROOT=str(ROOT),
+                      VDD=f"{self.vdd:g}", OUTPUT=f"{name}.txt", STOP=f"{stop:.6e}",
+                      STEP=f"{step:.4e}")
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", value)
+        leftover = re.search(r"@[A-Z_]+@", text)
+        if leftover:
+            raise BenchError(f"{template}: unfilled field {leftover.group()}")
+        deck, log, output = (self.work / f"{name}{suffix}" for suffix in (".sp", ".log", ".txt"))
+        deck.write_text(text)
+        output.unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        failed = [line for line in log.read_text(errors="replace").splitlines()
+                  if line.lower().startswith("error") or "timestep too small" in line.lower()
+                  or "simulation interrupted" in line.lower()]
+        if result.returncode != 0 or failed or not output.exists():
+            raise BenchError(f"ngspice failed on {deck.name} (see {log.name})")
+        try:
+            return isf.read_columns(output, count)
+        except isf.IsfError as error:
+            raise BenchError(str(error)) from error
+
+
+def measure(simulator, fref_mhz):
+    """Every model parameter at the simulator's corner, with the side figures."""
+    vdd = simulator.vdd
+    period = 1e-6 / fref_mhz
+
+    schedule, stop = line_schedule()
+    codes, clock_edges = line_codes(schedule, vdd)
+    ref_points = [(0.0, 0.0)]
+    for _, rise, fall in schedule:
+        ref_points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    fields = {"REF_PWL": pwl(ref_points), "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd),
+              "CODES": codes}
+    time, signals = simulator.run("line", "model_line.sp", fields, 6, stop, LINE_STEP)
+    segment, gate, code = line_figures(time, signals, schedule, vdd)
+    parameters = fit_line(segment)
+    side = {"tc_first_ps": parameters.pop("tc_first_ps")}
+    side.update({f"segment_c{c}_f{f}_ps": value * 1e12 for (c, f), value in zip(SLOTS, segment)})
+    parameters["gate_ps"] = gate[SLOTS.index((0, 64))] * 1e12
+    parameters["code_ps"] = float(np.max(code)) * 1e12
+
+    clock, reset, release, stop = flop_sources(period, vdd)
+    time, signals = simulator.run("flop", "model_flop.sp", {"CLK_PWL": clock, "RESET_PWL": reset},
+                                  8, stop, period / FLOP_STEPS_PER_CYCLE)
+    flops = flop_figures(time, signals, period, release, vdd)
+    parameters["div_ps"] = max(flops["div_out_ps"], flops["div_launch_ps"], flops["div_sample_ps"])
+    parameters["flop_ps"] = max(flops["flop_a_ps"], flops["flop_b_ps"])
+    side.update(flops)
+
+    data, clock, stop = pd_sources(period, vdd)
+    time, signals = simulator.run("pd", "model_pd.sp", {"DATA_PWL": data, "CLOCK_PWL": clock},
+                                  3, stop, PD_STEP)
+    parameters.update(pd_figures(*pd_decisions(time, signals, period, vdd)))
+
+    ordered = {name: parameters[name] for name in run_logic.CORNER_KEYS}
+    return ordered, side
+
+
+def write_parameters(path, parameters, title):
+    lines = [f"# {title}"] + [f"{name} {parameters[name]:.4g}" for name in run_logic.CORNER_KEYS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# Area
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise BenchError(f"unknown suffix in {text}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def read_subcircuits(text):
+    """Name to (device W*L sum in um2, child subcircuit names) for every .subckt in `text`."""
+    joined = re.sub(r"\n\+", " ", text)
+    circuits, current = {}, None
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            circuits[current] = [0.0, []]
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current and keyword.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            model = positional[-1]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if model.startswith("sky130_fd_pr__") and ("fet" in model):
+                if "w" not in values or "l" not in values:
+                    raise BenchError(f"{current}: device without w or l: {line.strip()}")
+                circuits[current][0] += spice_number(values["w"]) * spice_number(values["l"])
+            elif not model.startswith("sky130_fd_pr__"):
+                circuits[current][1].append(model)
+    return circuits
+
+
+def gate_area(circuits, name, seen=()):
+    if name not in circuits:
+        raise BenchError(f"subcircuit {name} is not in the netlist")
+    if name in seen:
+        raise BenchError(f"subcircuit {name} contains itself")
+    own, children = circuits[name]
+    return own + sum(gate_area(circuits, child, seen + (name,)) for child in children)
+
+
+def area_estimate(netlist):
+    circuits = {}
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    kit_text = kit.read_text()
+    for name in ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__dfxtp_1"):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", kit_text, re.M | re.S)
+        if not match:
+            raise BenchError(f"{name} is not in the kit's cell netlist")
+        circuits.update(read_subcircuits(match.group(0)))
+    circuits.update(read_subcircuits(Path(netlist).read_text()))
+    for level in AREA_LEVELS:
+        circuits.update(read_subcircuits((ROOT / "spice" / level).read_text()))
+    return gate_area(circuits, AREA_TOP) * LAYOUT_FACTOR
+
+
+# Loop model
+
+def model_cases(corner, fref_mhz):
+    cases = [run_logic.Case(1, "lock", corner, fref_mhz)]
+    for end in ("low", "high"):
+        for factor in (0.95, 1.05):
+            for seed_offset in range(run_logic.RELOCK_SEEDS):
+                cases.append(run_logic.Case(5, "relock", corner, fref_mhz,
+                                            {"end": end, "period_factor": factor}, seed_offset))
+    return cases
+
+
+def loop_figures(results):
+    """Worst lock and relock over (case, outcome) pairs. A case without its figure fails."""
+    lock, relock, failures = [], [], 0
+    for case, outcome in results:
+        if not outcome.passed:
+            failures += outcome.checks_failed
+        if "lock_cycles" not in outcome.figures:
+            raise BenchError(f"{case.label}: no lock within the model's 800 cycles "
+                             f"({'; '.join(outcome.errors[:2])})")
+        lock.append(outcome.figures["lock_cycles"])
+        if case.case == "relock":
+            if "relock_cycles" not in outcome.figures:
+                raise BenchError(f"{case.label}: did not settle after the step "
+                                 f"({'; '.join(outcome.errors[:2])})")
+            relock.append(outcome.figures["relock_cycles"])
+    if not lock or not relock:
+        raise BenchError("no lock or no relock case ran")
+    return {"lock_cycles": int(max(lock)), "relock_cycles": int(max(relock)),
+            "model_failures": failures}
+
+
+def run_model(work, corner, fref_mhz, parameters):
+    log_dir = Path(work) / "model_logs"
+    log_dir.mkdir(parents=True, exist_ok=True)
+    binary = run_logic.build(ROOT / "rtl", Path(work) / "verilator")
+    results = []
+    for case in model_cases(corner, fref_mhz):
+        outcome = run_logic.run_case(binary, case, 1, log_dir, parameters)
+        print(f"{'PASS' if outcome.passed else 'FAIL'} {case.label} "
+              + " ".join(f"{name}={outcome.figures[name]:g}"
+                         for name in ("lock_cycles", "relock_cycles") if name in outcome.figures))
+        for error in outcome.errors[:3]:
+            print(f"    {error}")
+        results.append((case, outcome))
+    return loop_figures(results)
+
+
+# Command
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run under signoff sim")
+    return value
+
+
+def measure_here(fref_mhz):
+    """Measure at the corner that signoff set up, and keep the parameter file in its folder."""
+    work = Path(environment("SIGNOFF_DIR"))
+    corner = environment("SIGNOFF_CORNER")
+    simulator = Simulator(work, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                          float(environment("SIGNOFF_VDD")))
+    parameters, side = measure(simulator, fref_mhz)
+    path = work / "parameters.txt"
+    write_parameters(path, parameters, f"{corner}: measured by benches/model.py at "
+                                       f"{fref_mhz:g} MHz")
+    return corner, path, parameters, side, simulator.cpu
+
+
+def write_corners(folder):
+    """Copy the measured parameters of the model bench's 800 MHz runs into model/corners."""
+    written = 0
+    for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
+        source = Path(folder) / f"{corner}_fref_mhz_800.0" / "parameters.txt"
+        if not source.exists():
+            raise BenchError(f"{source} is missing; run the model bench at {corner} first")
+        parameters = run_logic.read_corner(source)
+        write_parameters(run_logic.CORNERS / f"{corner}.txt", parameters,
+                         f"{corner}: generated by `signoff sim signoff/bhitti_line.toml model "
+                         f"--corner {corner}` and `python3 benches/model.py --write-corner`")
+        written += 1
+    print(f"wrote {written} corner files")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write-corner", nargs="?", metavar="FOLDER",
+                        const=str(ROOT / "build/signoff/bhitti_line.sim.model/spec/model"),
+                        help="copy measured parameters from the model bench's run folders "
+                             "into model/corners")
+    options = parser.parse_args(argv)
+    if options.write_corner:
+        write_corners(options.write_corner)
+        return 0
+
+    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ") or 800)
+    corner, path, parameters, side, cpu = measure_here(fref_mhz)
+    for name, value in side.items():
+        print(f"{name} = {value:.4g}")
+    print(f"measurement_cpu_s = {cpu:.1f}")
+    for name, value in parameters.items():
+        print(f"{name} = {value:.4g}")
+    print(f"area_estimate_um2 = {area_estimate(environment('SIGNOFF_NETLIST')):.0f}")
+
+    figures = run_model(Path(environment("SIGNOFF_DIR")), corner, fref_mhz,
+                        run_logic.read_corner(path))
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

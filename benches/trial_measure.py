@@ -1,0 +1,115 @@
+"""Detector decisions of the trial bench, one per controller cycle, and the code where they flip."""
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"no waveform file {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(columns, name):
+    for key, values in columns.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no column {name} in the waveform file")
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave passes level in one direction, linearly interpolated."""
+    found = []
+    for i in range(1, len(time)):
+        before, after = wave[i - 1], wave[i]
+        if rising and before < level <= after or not rising and before > level >= after:
+            fraction = (level - before) / (after - before)
+            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+    return found
+
+
+def value_at(time, wave, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s is outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    fraction = (when - time[low]) / span if span > 0 else 0.0
+    return wave[low] + fraction * (wave[high] - wave[low])
+
+
+def logic_level(value, vdd):
+    """1 or 0 for a settled logic node. A value between 30% and 70% of vdd fails."""
+    if value > 0.7 * vdd:
+        return 1
+    if value < 0.3 * vdd:
+        return 0
+    raise MeasureError(f"early is undecided at {value:.3f} V")
+
+
+def match_boundaries(planned, measured, before, after):
+    """The measured clk_div rise for each planned controller cycle boundary.
+
+    Each planned boundary is the time at which the bench changes the codes, so
+    the clk_div rise must come between `before` and `after` seconds ahead of it.
+    """
+    matched = []
+    for boundary in planned:
+        near = [edge for edge in measured if boundary - before <= edge <= boundary - after]
+        if len(near) != 1:
+            closest = min(measured, key=lambda edge: abs(edge - boundary), default=None)
+            seen = f"{closest * 1e9:.3f} ns" if closest is not None else "none"
+            raise MeasureError(
+                f"expected one clk_div rise from {before * 1e9:.2f} to {after * 1e9:.2f} ns before "
+                f"{boundary * 1e9:.3f} ns, found {len(near)} (closest rise {seen})")
+        matched.append(near[0])
+    return matched
+
+
+def count_between(edges, start, stop):
+    return sum(1 for edge in edges if start <= edge < stop)
+
+
+def flip_code(codes, decisions):
+    """First code that reads late, in a sweep that must read early and then late, with one flip."""
+    if len(codes) != len(decisions) or len(codes) < 2:
+        raise MeasureError("a sweep needs at least two codes with one decision each")
+    if any(later - earlier != 1 for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError("the codes of a sweep must rise one at a time")
+    if any(decision not in (0, 1) for decision in decisions):
+        raise MeasureError("a decision must be 0 or 1")
+    flips = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
+    if len(flips) != 1:
+        raise MeasureError(f"early flips {len(flips)} times inside the window: {decisions}")
+    if decisions[0] != 1:
+        raise MeasureError(f"early rises with the code, the wrong way: {decisions}")
+    return codes[flips[0]]

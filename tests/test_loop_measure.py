@@ -1,0 +1,106 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 1e-9
+
+
+def known_waves():
+    time, ref, quarter, current = loop_measure.read_waves(CASES / "loop_waves_known.txt").values()
+    return time, ref, quarter, current
+
+
+def test_crossings_rising_and_falling():
+    time, ref, quarter, _ = known_waves()
+    assert loop_measure.crossings(time, ref, 0.9) == pytest.approx([0.1e-9, 1.1e-9], abs=1e-15)
+    assert loop_measure.crossings(time, ref, 0.9, rising=False) == pytest.approx([0.55e-9, 1.55e-9], abs=1e-15)
+    assert loop_measure.crossings(time, quarter, 0.9) == pytest.approx([0.357e-9, 1.338e-9], abs=1e-15)
+
+
+def test_quarter_error_known_answer():
+    time, ref, quarter, _ = known_waves()
+    ref_edges = loop_measure.crossings(time, ref, 0.9)
+    quarter_edges = loop_measure.crossings(time, quarter, 0.9)
+
+    errors = loop_measure.quarter_errors(ref_edges, quarter_edges, PERIOD, start=0.0)
+    assert errors == pytest.approx([7e-12, -12e-12], abs=1e-16)
+    assert loop_measure.worst(errors) == pytest.approx(-12e-12, abs=1e-16)
+
+    # only the second edge after the start time
+    later = loop_measure.quarter_errors(ref_edges, quarter_edges, PERIOD, start=1.0e-9)
+    assert later == pytest.approx([-12e-12], abs=1e-16)
+
+
+def test_quarter_error_swapped_taps_differ():
+    time, ref, quarter, _ = known_waves()
+    ref_edges = loop_measure.crossings(time, ref, 0.9)
+    quarter_edges = loop_measure.crossings(time, quarter, 0.9)
+    swapped = loop_measure.quarter_errors(quarter_edges, ref_edges, PERIOD, start=0.0)
+    assert all(abs(error) > 100e-12 for error in swapped)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert loop_measure.worst([3e-12, -8e-12]) == -8e-12
+    assert loop_measure.worst([-8e-12, 3e-12]) == -8e-12
+    assert loop_measure.worst([9e-12, -4e-12]) == 9e-12
+    assert loop_measure.worst([-4e-12, 9e-12]) == 9e-12
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.worst([])
+
+
+def test_power_over_a_current_step():
+    time, _, _, current = known_waves()
+    # 1 mA to 0.55 ns of the window, a ramp to 3 mA, then 3 mA: 1.8 mA mean
+    power = loop_measure.average_power(time, current, 1.8, 0.5e-9, 1.5e-9)
+    assert power == pytest.approx(1.8 * 1.8e-3, rel=1e-9)
+    assert loop_measure.average_power(time, current, 1.8, 0.1e-9, 0.9e-9) == pytest.approx(1.8e-3, rel=1e-9)
+
+
+def test_power_window_outside_run_fails():
+    time, _, _, current = known_waves()
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.average_power(time, current, 1.8, 1.5e-9, 2.5e-9)
+
+
+def test_trace_known_answer():
+    preset, release, finish, cycles = loop_measure.read_trace(CASES / "loop_trace_known.txt")
+    assert preset == (1, 60)
+    assert release == pytest.approx(20.5e-9)
+    assert finish == pytest.approx(85e-9)
+    assert len(cycles) == 9
+    assert cycles[0]["state"] is None
+    assert cycles[3]["fine"] == 52
+
+    # lock rises at 45 ns but drops again, so it holds from 65 ns
+    start = loop_measure.lock_start(cycles)
+    assert start == 6
+    assert cycles[start]["time"] == pytest.approx(65e-9)
+
+
+def test_lock_start_none_when_lock_falls_last():
+    rows = [{"lock": value} for value in ("0", "1", "1", "0")]
+    assert loop_measure.lock_start(rows) is None
+    rows = [{"lock": value} for value in ("1", "1", "0", "1")]
+    assert loop_measure.lock_start(rows) == 3
+
+
+@pytest.mark.parametrize("name", ["loop_waves_garbled.txt", "no_such_waves.txt"])
+def test_bad_waves_fail(name):
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_waves(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["loop_trace_garbled.txt", "loop_trace_no_release.txt", "no_such_trace.txt"])
+def test_bad_trace_fails(name):
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_trace(CASES / name)

@@ -1,0 +1,116 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trial  # noqa: E402
+import trial_measure  # noqa: E402
+from trial_measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def known():
+    waves = trial_measure.read_waves(CASES / "trial_waves_known.txt")
+    time = trial_measure.column(waves, "time")
+    return waves, time
+
+
+def test_edges_of_known_waves():
+    waves, time = known()
+    edges = {name: trial_measure.crossings(time, trial_measure.column(waves, f"v({name})"), VDD / 2)
+             for name in ("clk_div", "xcore.l0", "xcore.l4", "xcore.p0")}
+    assert edges["clk_div"] == pytest.approx([1.05e-9, 9.05e-9], abs=1e-15)
+    assert edges["xcore.l0"] == pytest.approx([1.55e-9], abs=1e-15)
+    assert edges["xcore.l4"] == pytest.approx([2.5e-9], abs=1e-15)
+    assert edges["xcore.p0"] == pytest.approx([3.25e-9], abs=1e-15)
+
+    falling = trial_measure.crossings(time, trial_measure.column(waves, "v(early)"), VDD / 2, rising=False)
+    assert falling == pytest.approx([3.75e-9], abs=1e-15)
+
+
+def test_early_read_at_the_next_clk_div_rise():
+    waves, time = known()
+    early = trial_measure.column(waves, "v(early)")
+    assert trial_measure.logic_level(trial_measure.value_at(time, early, 1.05e-9), VDD) == 1
+    assert trial_measure.logic_level(trial_measure.value_at(time, early, 9.05e-9), VDD) == 0
+
+
+def test_undecided_early_fails():
+    with pytest.raises(MeasureError):
+        trial_measure.logic_level(0.9, VDD)
+    _, time = known()
+    with pytest.raises(MeasureError):
+        trial_measure.value_at(time, [0.0] * len(time), 11e-9)
+
+
+def test_boundaries_matched_and_missed():
+    rises = [1.05e-9, 9.05e-9]
+    matched = trial_measure.match_boundaries([1.5e-9, 9.5e-9], rises, 0.85e-9, 0.15e-9)
+    assert matched == pytest.approx(rises)
+
+    # a rise after the code change, or none at all, fails
+    with pytest.raises(MeasureError):
+        trial_measure.match_boundaries([1.0e-9], rises, 0.85e-9, 0.15e-9)
+    with pytest.raises(MeasureError):
+        trial_measure.match_boundaries([5e-9], rises, 0.85e-9, 0.15e-9)
+
+
+def test_flip_code_known_answer():
+    assert trial_measure.flip_code([50, 51, 52, 53, 54], [1, 1, 1, 0, 0]) == 53
+    assert trial_measure.flip_code([50, 51, 52, 53, 54], [1, 0, 0, 0, 0]) == 51
+
+
+def test_flip_code_rejects_bad_sweeps():
+    codes = [10, 11, 12, 13]
+    for bits in ([0, 0, 1, 1], [1, 0, 1, 0], [1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 0, 1]):
+        with pytest.raises(MeasureError):
+            trial_measure.flip_code(codes, bits)
+    with pytest.raises(MeasureError):
+        trial_measure.flip_code([10, 12, 13], [1, 0, 0])
+    with pytest.raises(MeasureError):
+        trial_measure.flip_code(codes, [1, 1, 0])
+
+
+def test_garbled_and_missing_waves_fail():
+    with pytest.raises(MeasureError):
+        trial_measure.read_waves(CASES / "trial_waves_garbled.txt")
+    with pytest.raises(MeasureError):
+        trial_measure.read_waves(CASES / "trial_waves_absent.txt")
+    waves, _ = known()
+    with pytest.raises(MeasureError):
+        trial_measure.column(waves, "v(xcore.l9)")
+
+
+def test_logic_levels_are_complemented_codes():
+    values = trial.logic_values(trial.cycle("trial", True, 2, 3))
+    assert values["gate_trial_n"] == 0 and values["gate_run_n"] == 1 and values["step_rst"] == 1
+    assert [values[f"coarse_n{i}"] for i in range(4)] == [0, 0, 1, 1]
+    assert [values[f"fine_n{i}"] for i in range(5)] == [0, 0, 0, 1, 1]
+
+    values = trial.logic_values(trial.cycle("run", False, 0, 0))
+    assert values["gate_run_n"] == 0 and values["gate_trial_n"] == 1 and values["step_rst"] == 0
+
+
+def test_sweep_reads_each_code_once_in_each_mode():
+    cycles = trial.sweep_schedule(1, [40, 41, 42])
+    reads = [state["read"] for state in cycles if state["read"]]
+    assert reads == [("trial", 40), ("trial", 41), ("trial", 42), ("run", 40), ("run", 41), ("run", 42)]
+    # every trial decision follows a cycle in reset at the same code
+    for before, state in zip(cycles, cycles[1:]):
+        if state["read"] and state["mode"] == "trial":
+            assert before["reset"] and not state["reset"] and before["fine"] == state["fine"]
+
+
+def test_sources_change_at_the_boundary():
+    cycles = [trial.cycle("trial", True, 0, 1), trial.cycle("trial", False, 0, 2)]
+    text = trial.sources(cycles, [0.0, 5e-9, 15e-9], VDD)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vlogic_fine_n0"].endswith(" 0")
+    assert lines["Vlogic_fine_n1"] == "Vlogic_fine_n1 fine_n1 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
+    assert lines["Vlogic_step_rst"] == "Vlogic_step_rst step_rst 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
+    assert lines["Vlogic_fine_n2"].endswith(" 1.8")

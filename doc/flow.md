@@ -1,0 +1,95 @@
+# Controller implementation flow
+
+The controller `bhitti_ctrl` is taken from the RTL in `rtl/` to a routed sky130hd layout by the
+stock OpenROAD-flow-scripts flow. Nothing of the flow is copied into the project. `flow/config.mk`
+and `flow/constraint.sdc` are the design's own inputs, and `flow/run_flow.py` runs the flow in a
+fresh folder and prints the three figures that the sign-off rows read.
+
+## Running it
+
+Under sign-off it is the command bench `flow`:
+
+```
+signoff sim signoff/bhitti_line.toml flow --corner tt_027C_1v80
+```
+
+Without the project's Makefile or signoff, from the project root:
+
+```
+python3 flow/run_flow.py --cores 4
+```
+
+This runs in `build/flow/` (under signoff, in the bench's own run folder) and prints
+`setup_slack_ns`, `hold_slack_ns` and `route_violations`. It exits non-zero if the flow fails or a
+report is missing or unreadable. `--report-only` reads the figures of an earlier run again. The
+flow itself can also be started by hand in an empty folder:
+
+```
+make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/project/flow/config.mk NUM_CORES=4
+```
+
+## Synthesis and corners
+
+Synthesis reads the SystemVerilog through Yosys's slang front end with `-noabc`. We clear the
+platform's `ADDER_MAP_FILE`, because its half and full adder cells turned the tracking
+arithmetic into ripple chains that missed setup by 6 ns (`doc/notes/flow-adder-chains.md`).
+
+Placement, the clock tree, repair and the final report use two Liberty corners in one session:
+
+| Corner | Liberty | Role |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | setup |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | hold |
+
+The kit has no Liberty at 1.71 V or 125 C. The slow view is 0.11 V below the specification's
+lowest supply, which outweighs the 25 C it is short of the hottest case, and the fast view lies
+above the highest supply at the coldest temperature. The flow repairs hold with a 0.10 ns margin
+and setup with 0.05 ns. The final figures come from the flow's own report on the routed layout,
+with parasitics from its OpenRCX extraction and the SDC's 5% early and late derate on cells and
+nets.
+
+## Clocks
+
+`clk_div` is the reference divided by eight, so its fastest rate is 100 MHz (10 ns) at an
+800 MHz reference. `cfg_clk` is the host clock and is also constrained at 100 MHz. The two are
+declared asynchronous. Every crossing between them goes through a two-flop synchroniser under a
+toggle handshake that holds its bundle steady, so no crossing path needs timing. Setup
+uncertainty is 0.10 ns and hold uncertainty 0.05 ns on both clocks.
+
+## Port budgets
+
+Budgets count from the clock edge at the port. Data inputs are driven by `buf_2`, clocks by
+`clkbuf_8`.
+
+| Ports | Clock | Max (ns) | Min (ns) | Load | Reason |
+|---|---|---|---|---|---|
+| `early` | clk_div | input 4.25 | input 3.5 | | the detector fires at reference edge 3 (3.75 ns), plus 0.5 ns through the gate copy and detector |
+| `coarse_therm`, `fine_therm`, `gate_run`, `gate_trial`, `step_rst_n` | clk_div | output 7.5 | output 0 | 22 fF | settled by the launch at reference edge 2, 2.5 ns after clk_div |
+| `lock`, `out_of_range` | clk_div | output 5.0 | output 0 | 10 fF | half a cycle for the system's logic |
+| `cfg_we`, `cfg_addr`, `cfg_wdata` | cfg_clk | input 3.0 | input 0.5 | | 30% of the period each way, because `cfg_rdata` is a combinational mux of `cfg_addr` |
+| `cfg_rdata` | cfg_clk | output 3.0 | output 0 | 10 fF | as above |
+| `rst_n`, `cfg_rst_n` | none | | | | false path, since they reach only the reset synchronisers' asynchronous pins |
+
+The load on the code outputs is a `code_driver` input plus 20 fF of estimated wire across to the
+line. The script reads the driver's gate area from the netlist that signoff hands it (or from
+`spice/code_driver.spice`) and takes 8.3 fF/um2 for the 1.8 V oxide, which gives 2.1 fF for the
+present inverter. Run by hand, the SDC falls back to 22 fF.
+
+## Results
+
+From `signoff sim signoff/bhitti_line.toml flow --corner tt_027C_1v80` on the routed layout,
+with the flow's extraction at its slow and fast corners, on 4 cores:
+
+| Figure | Value | Limit |
+|---|---|---|
+| `setup_slack_ns` | -1.282 | at least 0 |
+| `hold_slack_ns` | 0.0983 | at least 0 |
+| `route_violations` | 0 | 0 |
+| instances (tap cells included, fill excluded) | 2515 | |
+| wall time | 512 s | about 10 min |
+| CPU time | 946 s | |
+
+Setup is not met. The worst path starts at `early` and ends at a `u_seq.fine_therm` register
+(-1.28 ns at the slow corner), and the code outputs miss their 2.5 ns by up to 0.36 ns.
+Register-to-register paths and the host bus close. Both misses need RTL changes, which are
+described in `doc/notes/flow-early-path.md`.

@@ -1,0 +1,106 @@
+# Delay line
+
+The master line is a line gate followed by four identical segments. The gate
+(`line_gate`) picks the reference in run mode or the step flop in trial mode
+through a NAND-NAND mux and drives tap node L0. Each segment takes one tap node
+and drives the next, so the taps are L0 to L4 and the quarter tap is L1. The
+codes are shared by all four segments and by the fine banks on L0 and P0.
+
+## Coarse cells
+
+A segment is a chain of 16 `coarse_cell` elements. Each element has a forward
+NAND, a turn NAND and a return NAND. An edge runs forward through every element
+whose `ctl` is high, turns in the first element whose `ctl` is low, and comes
+back through the return NANDs. Coarse code k sets c0 to c(k-1), so the edge
+passes k elements and turns in element k. At code 0 the path is two NANDs, and
+every code step adds two more. Cell 15 has its `ctl` tied low, so it always
+turns. The turning element keeps its forward output high, which leaves the
+cells beyond it quiet.
+
+The return path of element 0 drives a two-inverter output stage, which drives
+the tap node. The line gate ends in the same stage with the same devices, so
+every tap node is driven alike.
+
+Only the NANDs and the output stages use `nfet_01v8_lvt`. The `ctl` inverter
+in each cell is static and uses regular devices.
+
+## Fine bank
+
+Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer
+code f0 to f126. A unit is a minimum nfet switch on the tap node with a pmos
+capacitor (0.6 by 0.5 um, gate behind the switch, source, drain and well at
+vdd) behind it. The pmos is inverted over the lower half of the swing, so a
+rising edge sees the whole capacitor up to the 50% point. Switched off, the tap
+node only sees the switch drain, which keeps the off-state bank light enough for
+`delay_min_ps` at ss. The bank file also holds 8 fF of estimated spine wiring.
+
+The line step for one fine code is four unit steps, because all four segments
+change together.
+
+## Tap-node loads
+
+Every tap node carries the same load:
+
+| Load | L0 | L1 | L2 | L3 | L4 | P0 |
+|---|---|---|---|---|---|---|
+| Segment input | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
+| Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
+| Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
+| Fine bank | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
+
+`spice/line.spice` contains the gate, the segments, the L0 bank and every dummy
+that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
+with its P0 loads, and the detector pair on L4 and P0 are placed by the level
+above (the core, or the line bench). The dummy coarse cells take c0 on `ctl`,
+as the first cell of a segment does.
+
+## Ports
+
+| Level | Ports |
+|---|---|
+| `fine_bank` | node f0 ... f126 vdd vss |
+| `segment` | in out c0 ... c14 f0 ... f126 vdd vss |
+| `line` | ref step run trial l0 l1 l2 l3 l4 c0 ... c14 f0 ... f126 vdd vss |
+
+Note that `segment` and `line` call their supply ports `vpwr` and `vgnd`
+inside, and benches connect them from a node that is not named `vdd`. ngspice
+rewrites a token that matches a parameter name when it sits far along a long
+instance line (see `doc/notes/long-instance-lines.md`).
+
+The codes reach the line through `code_driver` inverters, so a logic output
+that is low sets its control line high. The line bench drives the complemented
+code for that reason.
+
+## Line bench
+
+`benches/line.sp` runs the whole line with the loads above, the gate copy and
+detector pair on L4 and P0, and the tap buffers on L0 and L1. The tap buffers
+drive 55 fF each, which stands for eight flop clock pins and 40 fF of wire. The
+reference comes from a 50 ohm source with 50 ps edges, and the gate is in run
+mode. Every code line has its own `code_driver` and 10 fF of wire.
+
+One transient holds both sweeps. The fine code steps from 0 to 127 at coarse 0,
+with one 1 ns reference pulse in each 4 ns slot. The coarse code then steps from
+0 to 15 at fine 0 in 24 ns slots. There the pulse is 2 ns wide and comes 11 ns
+after the code change, which is longer than the whole line at coarse 15 and ss,
+so a runt from the coarse switch has left the line before the edge is timed.
+The delay is measured from the rising 50% crossing of L0 to the next rising
+crossing of L4 inside the same slot. A slot without both crossings counts as a
+failure, and the bench then prints no figures.
+
+Note that the reference pulse must stay wide. A first version used 0.4 ns
+pulses, and at ss with more than 37 fine units on they shrank and vanished
+inside the line.
+
+| Figure | Meaning |
+|---|---|
+| `delay_min_ps` | coarse 0, fine 0 |
+| `delay_max_ps` | coarse 15, fine 0 |
+| `fine_step_max_ps`, `fine_step_min_ps` | largest and smallest line step over the 127 fine steps |
+| `coarse_step_max_ps` | largest of the 15 coarse steps |
+| `fine_range_coarse_steps` | fine 127 less fine 0, over `coarse_step_max_ps` |
+| `codes_per_coarse_step` | mean coarse step over mean fine step |
+
+## Results
+
+RESULTS_TABLE
