@@ -9,14 +9,16 @@
 * Coarse sweep at fine 0: 16 slots of tc. The pulse comes 11 ns after the code
 * change, longer than the line at coarse 15 and ss, so that a runt from the
 * coarse switch has left the line before the edge is timed.
-* Pulses narrower than about 1 ns shrink and vanish in the loaded line at ss.
-.param t0=2n tf=4n tc=24n t1={t0+128*tf}
+* The fine bank slows rising edges far more than falling ones, so a high pulse
+* loses up to 0.8 ns across the line at fine 127 and ss. The pulses are 2 ns wide
+* to survive that.
+.param t0=2n tf=5n tc=24n t1={t0+128*tf}
 .option method=trap
 
 Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
-Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 1n {tf} 128)
+Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 2n {tf} 128)
 Vcoarse ref_b ref_a pulse(0 {vdd} {t1+11n} 50p 50p 2n {tc} 16)
 Rsource ref_b ref 50
 Cref ref 0 10f
@@ -490,10 +492,10 @@ Cc14 c14 0 10f
 
 .control
 save v(l0) v(l1) v(l4) v(vpwr)
-tran 50p 900n 0 200p
+tran 50p 1030n 0 200p
 
 let t0 = 2e-9
-let tf = 4e-9
+let tf = 5e-9
 let tc = 24e-9
 let t1 = t0 + 128*tf
 let half = v(vpwr)[length(v(vpwr))-1]/2

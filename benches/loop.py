@@ -26,10 +26,14 @@ COARSE_BITS = 15
 FINE_BITS = 127
 CAPTURE_FLOPS = 8
 
-# Preset codes (coarse, fine) near the lock code of each corner and frequency.
+# Preset codes (coarse, fine), three fine codes short of the lock code. The
+# lock codes come from `loop.py --calibrate` at tt_027C_1v80 (schematic, see
+# doc/loop.md): 1242.6 ps at (0, 70) and 1256.6 ps at (0, 72), 1495.4 ps at
+# (1, 50) and 1509.0 ps at (1, 52), so the line is one period near (0, 71) at
+# 800 MHz and (1, 51) at 667 MHz.
 PRESETS = {
-    ("tt_027C_1v80", 667): (0, 64),
-    ("tt_027C_1v80", 800): (0, 64),
+    ("tt_027C_1v80", 667): (1, 48),
+    ("tt_027C_1v80", 800): (0, 68),
 }
 
 # Controller cycles of the run: up to the release of the override, then the
@@ -75,24 +79,61 @@ def compile_controller(run_dir, preset):
     return vvp
 
 
-def write_deck(run_dir, args, vvp):
+def netlists():
+    """The signoff cell netlist and the levels above it, checked."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     known = defined_subckts(netlist)
-
     missing = [cell for cell in LEAF_CELLS + KIT_CELLS if cell not in known]
     if missing:
         fail(f"{netlist} lacks {', '.join(missing)}")
-    includes = [Path(args.core) if level == "dll_core" and args.core else ROOT / f"spice/{level}.spice"
-                for level in LEVELS]
-    for path in includes:
+    levels = [ROOT / f"spice/{level}.spice" for level in LEVELS]
+    for path in levels:
         if not path.exists():
             fail(f"missing netlist {path}")
+    return netlist, levels
 
+
+def wrapped(names, per_line=12):
+    lines = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
+    return "\n+ ".join(lines)
+
+
+def capture_flops():
+    lines = []
+    for tap in ("ref", "q"):
+        for i in range(CAPTURE_FLOPS):
+            lines.append(f"Xcapture_{tap}{i} clk_{tap}_out 0 0 0 vcapture vcapture capture_{tap}{i} "
+                         "sky130_fd_sc_hd__dfxtp_1")
+    return "\n".join(lines)
+
+
+def core_codes():
+    return [f"coarse_n{i}" for i in range(COARSE_BITS)] + [f"fine_n{i}" for i in range(FINE_BITS)]
+
+
+def fill(template_name, deck_name, run_dir, **fields):
+    netlist, levels = netlists()
+    template = string.Template((ROOT / "benches" / template_name).read_text())
+    deck = template.safe_substitute(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=netlist,
+        includes="\n".join(f".include {path}" for path in levels),
+        core_codes=wrapped(core_codes()),
+        capture=capture_flops(),
+        **fields,
+    )
+    if "${" in deck:
+        fail(f"{template_name} has an unfilled field")
+    deck_path = run_dir / deck_name
+    deck_path.write_text(deck)
+    return deck_path
+
+
+def write_deck(run_dir, args, vvp):
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / args.fref_mhz
     cycles = args.ref_cycles or 8 * (PRESET_CYCLES + args.run_cycles)
 
-    core_codes = [f"coarse_n{i}" for i in range(COARSE_BITS)] + [f"fine_n{i}" for i in range(FINE_BITS)]
     logic_nodes = (
         [f"logic_coarse_n{i}" for i in reversed(range(COARSE_BITS))]
         + [f"logic_fine_n{i}" for i in reversed(range(FINE_BITS))]
@@ -103,65 +144,114 @@ def write_deck(run_dir, args, vvp):
     fine_start = COARSE_BITS
     controller_outputs.insert(fine_start, "logic_fine_spare")
 
-    capture = []
-    for tap in ("ref", "q"):
-        for i in range(CAPTURE_FLOPS):
-            capture.append(
-                f"Xcapture_{tap}{i} clk_{tap}_out 0 0 0 vcapture vcapture capture_{tap}{i} sky130_fd_sc_hd__dfxtp_1"
-            )
-
-    initial = Path(args.initial).read_text() if args.initial else ""
-
-    def wrapped(names, per_line=12):
-        lines = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
-        return "\n+ ".join(lines)
-
-    template = string.Template((ROOT / "benches/loop_tb.sp").read_text())
-    deck = template.safe_substitute(
-        header=os.environ["SIGNOFF_HEADER"],
-        netlist=netlist,
-        includes="\n".join(f".include {path}" for path in includes),
+    deck_path = fill(
+        "loop_tb.sp", "loop.sp", run_dir,
         ref_delay="200p",
         ref_width=f"{period / 2 - 50e-12:.6g}",
         period=f"{period:.6g}",
-        core_codes=wrapped(core_codes),
-        capture="\n".join(capture),
         controller_outputs=wrapped(controller_outputs),
         drive_inputs=wrapped(logic_nodes),
         drive_outputs=wrapped(analog_nodes),
         half_vdd=f"{vdd / 2:.4g}",
         vdd=f"{vdd:.4g}",
-        vvp=vvp,
-        initial=initial,
+        vvp=vvp.name,
         step=f"{period / STEPS_PER_PERIOD:.4g}",
         stop=f"{cycles * period:.6g}",
     )
-    if "${" in deck:
-        fail("deck template has an unfilled field")
-    deck_path = run_dir / "loop.sp"
-    deck_path.write_text(deck)
     return deck_path, cycles * period, period, vdd
 
 
-def simulate(run_dir, deck_path):
-    # one thread a run, whatever the caller's environment
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+def simulate(run_dir, deck_path, outputs):
+    # results of an earlier run in this folder must never be read as this one's
+    for name in outputs:
+        (run_dir / name).unlink(missing_ok=True)
+
+    # One thread a run, whatever the caller's environment. XSPICE cuts trtol to 1
+    # when bridges or d_cosim are present, and we set it back to the usual 7.
+    (run_dir / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(run_dir / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=run_dir, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=run_dir, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+
+        # A controller that did not load leaves ngspice running for the whole
+        # transient with its outputs unknown, so we stop it as soon as it says so.
+        watching = True
+        while True:
+            try:
+                returncode = process.wait(timeout=15)
+                break
+            except subprocess.TimeoutExpired:
+                if not watching:
+                    continue
+                early = log_path.read_text(errors="replace")
+                if re.search(r"Unable to open|mismatched XSPICE/co-simulator", early):
+                    process.kill()
+                    process.wait()
+                    fail(f"the controller did not load under d_cosim, see {log_path}")
+                watching = "Initial Transient Solution" not in early
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    text = (run_dir / "loop.log").read_text(errors="replace")
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {run_dir / 'loop.log'}")
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses"):
+    text = log_path.read_text(errors="replace")
+    if returncode != 0:
+        fail(f"ngspice exited with {returncode}, see {log_path}")
+    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses",
+                    r"Unable to open", r"mismatched XSPICE/co-simulator"):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
-            fail(f"ngspice reported a failure ({pattern}), see {run_dir / 'loop.log'}")
+            fail(f"ngspice reported a failure ({pattern}), see {log_path}")
     return cpu
+
+
+def calibrate(run_dir, codes, vdd):
+    """L0 to L4 delay at fixed codes, one reference pulse in each slot."""
+    slot = 6e-9
+    ref_points = ["0 0"]
+    for k in range(len(codes)):
+        start = k * slot + 3e-9
+        for time, level in ((start, 0), (start + 50e-12, vdd), (start + 1.5e-9, vdd), (start + 1.55e-9, 0)):
+            ref_points.append(f"{time:.6g} {level:.4g}")
+
+    def source(name, bit_on):
+        points = []
+        previous = None
+        for k, code in enumerate(codes):
+            level = 0 if bit_on(code) else vdd
+            if previous is None:
+                points.append(f"0 {level:.4g}")
+            elif level != previous:
+                points += [f"{k * slot:.6g} {previous:.4g}", f"{k * slot + 60e-12:.6g} {level:.4g}"]
+            previous = level
+        return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+    sources = [source(f"coarse_n{i}", lambda code, i=i: i < code[0]) for i in range(COARSE_BITS)]
+    sources += [source(f"fine_n{i}", lambda code, i=i: i < code[1]) for i in range(FINE_BITS)]
+
+    deck_path = fill(
+        "loop_preset.sp", "loop_preset.sp", run_dir,
+        ref_points="\n+ ".join(ref_points),
+        code_sources="\n".join(sources),
+        step="25p",
+        stop=f"{len(codes) * slot:.6g}",
+    )
+    simulate(run_dir, deck_path, ["loop_preset_waves.txt"])
+
+    try:
+        time, tap0, tap4 = list(loop_measure.read_waves(run_dir / "loop_preset_waves.txt").values())[:3]
+    except (loop_measure.MeasureError, ValueError) as error:
+        fail(str(error))
+    starts = loop_measure.crossings(time, tap0, vdd / 2)
+    ends = loop_measure.crossings(time, tap4, vdd / 2)
+    for k, (coarse, fine) in enumerate(codes):
+        low, high = k * slot, (k + 1) * slot
+        start = [edge for edge in starts if low <= edge < high]
+        end = [edge for edge in ends if start and start[0] < edge < high]
+        if not start or not end:
+            fail(f"no L0 and L4 edge in the slot of code ({coarse}, {fine})")
+        print(f"delay_c{coarse}_f{fine}_ps = {(end[0] - start[0]) * 1e12:.1f}")
 
 
 def main():
@@ -170,15 +260,25 @@ def main():
                         help="controller cycles after the override is released")
     parser.add_argument("--ref-cycles", type=int,
                         help="stop after this many reference cycles, for a timing run")
-    parser.add_argument("--core", help="another dll_core netlist, for experiments")
-    parser.add_argument("--initial", help="file of .ic lines for the deck")
+    parser.add_argument("--calibrate", nargs="+", metavar="COARSE,FINE",
+                        help="print the L0 to L4 delay at these codes instead of running the loop")
     args = parser.parse_args()
 
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-                 "SIGNOFF_FREF_MHZ"):
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    if not args.calibrate:
+        needed += ["SIGNOFF_CORNER", "SIGNOFF_FREF_MHZ"]
+    for name in needed:
         if not os.environ.get(name):
             fail(f"{name} is not set")
     run_dir = Path(os.environ["SIGNOFF_DIR"])
+    if args.calibrate:
+        try:
+            codes = [tuple(int(part) for part in text.split(",")) for text in args.calibrate]
+        except ValueError:
+            fail("codes are given as COARSE,FINE")
+        calibrate(run_dir, codes, float(os.environ["SIGNOFF_VDD"]))
+        return
+
     corner = os.environ["SIGNOFF_CORNER"]
     args.fref_mhz = float(os.environ["SIGNOFF_FREF_MHZ"])
     key = (corner, round(args.fref_mhz))
@@ -188,7 +288,7 @@ def main():
 
     vvp = compile_controller(run_dir, preset)
     deck_path, stop, period, vdd = write_deck(run_dir, args, vvp)
-    cpu = simulate(run_dir, deck_path)
+    cpu = simulate(run_dir, deck_path, ["loop_waves.txt", "loop_trace.txt"])
 
     try:
         waves = list(loop_measure.read_waves(run_dir / "loop_waves.txt").values())
@@ -200,7 +300,7 @@ def main():
         fail(str(error))
 
     print(f"cpu_seconds = {cpu:.1f}")
-    print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
+    print(f"cpu_s_per_ns = {cpu / (time[-1] * 1e9):.3f}")
 
     start = loop_measure.lock_start(cycles)
     held = len(cycles) - start if start is not None else 0

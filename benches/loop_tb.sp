@@ -33,8 +33,6 @@ afinish [logic_finished] [finished] to_driver
 * The controller outputs come 300 ps after clk_div, about the kit flop's clock-to-output.
 .model controller d_cosim simulation="ivlng" sim_args=["${vvp}"] delay=300p
 
-${initial}
-
 * Device bypass and KLU take about a third off the transient of this deck.
 .option method=trap bypass=1 klu
 .control

@@ -22,14 +22,14 @@ _spec.loader.exec_module(run_logic)
 
 EDGE = 50e-12
 
-# Line codes (coarse, fine): t0, fine mid-point for the bow, fine end, first and last coarse
-SLOTS = ((0, 0), (0, 64), (0, 127), (1, 0), (15, 0))
+# Line codes (coarse, fine): t0, fine mid-point for the bow, fine end, last coarse
+SLOTS = ((0, 0), (0, 64), (0, 127), (15, 0))
 CODE_SETTLE = 2e-9
 SLOT_HOLD = 5e-9
 # The line at coarse 15 is about 12 ns at ss, and its falling edge must clear L4 before
 # the next code change.
 LONG_HOLD = 18e-9
-LINE_STEP = 20e-12
+LINE_STEP = 100e-12
 
 FLOP_CYCLES = 24
 RESET_RELEASE_CYCLES = 12.25
@@ -77,6 +77,13 @@ def first_after(edges, moment, before=np.inf, what="edge"):
     return float(later[0])
 
 
+def read_waves(path, count):
+    try:
+        return isf.read_columns(path, count)
+    except isf.IsfError as error:
+        raise BenchError(str(error)) from error
+
+
 def pwl(points):
     pairs = [f"{time:.6e} {value:.5f}" for time, value in points]
     rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
@@ -106,13 +113,13 @@ def pulses_pwl(rises, width, vdd):
 
 def line_schedule():
     """Code change, reference rise and reference fall of every slot."""
-    schedule, time = [], 1e-9
+    schedule, time = [], 2e-9
     for coarse, _ in SLOTS:
         hold = LONG_HOLD if coarse == 15 else SLOT_HOLD
         rise = time + CODE_SETTLE
         schedule.append((time, rise, rise + hold))
         time = rise + 2 * hold
-    return schedule, time
+    return schedule, schedule[-1][2]
 
 
 def code_bit(slot, wire, index):
@@ -158,11 +165,11 @@ def line_figures(time, signals, schedule, vdd):
     for slot, (start, rise, fall) in enumerate(schedule):
         edge = first_after(ref_rises, start, fall, f"ref edge in slot {slot}")
         tap0 = first_after(l0_rises, edge, fall, f"L0 edge in slot {slot}")
-        tap4 = first_after(l4_rises, tap0, fall + (fall - rise), f"L4 edge in slot {slot}")
+        tap4 = first_after(l4_rises, tap0, fall, f"L4 edge in slot {slot}")
         segment.append((tap4 - tap0) / 4)
         gate.append(tap0 - edge)
 
-    # f0 rises at slot 1 and falls at slot 3, c0 rises at slot 3
+    # f0 rises at fine 64 and falls at coarse 15, where c0 rises
     code = []
     for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
         start, rise, _ = schedule[slot]
@@ -184,8 +191,7 @@ def fit_line(segment):
     bow = ((delay[(0, 64)] - t0) / (64 * tf) - 1) * 127 / 63
     if abs(bow) >= 1:
         raise BenchError(f"fine bow {bow:.3f} is outside the model's monotonic range")
-    return {"t0_ps": t0 * 1e12, "tc_ps": tc * 1e12, "tf_ps": tf * 1e12, "bow": bow,
-            "tc_first_ps": (delay[(1, 0)] - t0) * 1e12}
+    return {"t0_ps": t0 * 1e12, "tc_ps": tc * 1e12, "tf_ps": tf * 1e12, "bow": bow}
 
 
 # Divider, step flops and gate copy
@@ -327,10 +333,7 @@ class Simulator:
                   or "simulation interrupted" in line.lower()]
         if result.returncode != 0 or failed or not output.exists():
             raise BenchError(f"ngspice failed on {deck.name} (see {log.name})")
-        try:
-            return isf.read_columns(output, count)
-        except isf.IsfError as error:
-            raise BenchError(str(error)) from error
+        return read_waves(output, count)
 
 
 def measure(simulator, fref_mhz):
@@ -348,8 +351,7 @@ def measure(simulator, fref_mhz):
     time, signals = simulator.run("line", "model_line.sp", fields, 6, stop, LINE_STEP)
     segment, gate, code = line_figures(time, signals, schedule, vdd)
     parameters = fit_line(segment)
-    side = {"tc_first_ps": parameters.pop("tc_first_ps")}
-    side.update({f"segment_c{c}_f{f}_ps": value * 1e12 for (c, f), value in zip(SLOTS, segment)})
+    side = {f"segment_c{c}_f{f}_ps": value * 1e12 for (c, f), value in zip(SLOTS, segment)}
     parameters["gate_ps"] = gate[SLOTS.index((0, 64))] * 1e12
     parameters["code_ps"] = float(np.max(code)) * 1e12
 
@@ -390,7 +392,7 @@ def spice_number(text):
 
 
 def read_subcircuits(text):
-    """Name to (device W*L sum in um2, child subcircuit names) for every .subckt in `text`."""
+    """Name to its default parameters, device (w, l) texts and child (name, parameters)."""
     joined = re.sub(r"\n\+", " ", text)
     circuits, current = {}, None
     for line in joined.splitlines():
@@ -398,31 +400,48 @@ def read_subcircuits(text):
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if keyword == ".subckt":
             current = words[1]
-            circuits[current] = [0.0, []]
+            circuits[current] = {"params": values, "devices": [], "children": []}
         elif keyword.startswith(".ends"):
             current = None
         elif current and keyword.startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            model = positional[-1]
-            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if model.startswith("sky130_fd_pr__") and ("fet" in model):
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model.startswith("sky130_fd_pr__") and "fet" in model:
                 if "w" not in values or "l" not in values:
                     raise BenchError(f"{current}: device without w or l: {line.strip()}")
-                circuits[current][0] += spice_number(values["w"]) * spice_number(values["l"])
+                circuits[current]["devices"].append((values["w"], values["l"]))
             elif not model.startswith("sky130_fd_pr__"):
-                circuits[current][1].append(model)
+                circuits[current]["children"].append((model, values))
     return circuits
 
 
-def gate_area(circuits, name, seen=()):
+def size(text, params):
+    """A device size in um, from a number or a {expression} of subcircuit parameters."""
+    if text.startswith("{") and text.endswith("}"):
+        expression = text[1:-1]
+        for name in sorted(params, key=len, reverse=True):
+            expression = re.sub(rf"\b{name}\b", f"({params[name]})", expression)
+        if not re.fullmatch(r"[0-9.eE+\-*/() ]+", expression):
+            raise BenchError(f"cannot evaluate {text}")
+        return float(eval(expression))  # arithmetic only, checked above
+    return spice_number(text)
+
+
+def gate_area(circuits, name, params=None, seen=()):
     if name not in circuits:
         raise BenchError(f"subcircuit {name} is not in the netlist")
     if name in seen:
         raise BenchError(f"subcircuit {name} contains itself")
-    own, children = circuits[name]
-    return own + sum(gate_area(circuits, child, seen + (name,)) for child in children)
+    circuit = circuits[name]
+    values = {key: size(value, {}) for key, value in circuit["params"].items()}
+    values.update(params or {})
+    total = sum(size(w, values) * size(l, values) for w, l in circuit["devices"])
+    for child, overrides in circuit["children"]:
+        given = {key: size(value, values) for key, value in overrides.items()}
+        total += gate_area(circuits, child, given, seen + (name,))
+    return total
 
 
 def area_estimate(netlist):
@@ -511,14 +530,16 @@ def measure_here(fref_mhz):
     return corner, path, parameters, side, simulator.cpu
 
 
-def write_corners(folder):
+def write_corners(folders):
     """Copy the measured parameters of the model bench's 800 MHz runs into model/corners."""
     written = 0
     for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
-        source = Path(folder) / f"{corner}_fref_mhz_800.0" / "parameters.txt"
-        if not source.exists():
-            raise BenchError(f"{source} is missing; run the model bench at {corner} first")
-        parameters = run_logic.read_corner(source)
+        sources = [Path(folder) / "spec" / "model" / f"{corner}_fref_mhz_800" / "parameters.txt"
+                   for folder in folders]
+        found = [source for source in sources if source.exists()]
+        if not found:
+            raise BenchError(f"no model bench run at {corner} in {', '.join(map(str, folders))}")
+        parameters = run_logic.read_corner(found[0])
         write_parameters(run_logic.CORNERS / f"{corner}.txt", parameters,
                          f"{corner}: generated by `signoff sim signoff/bhitti_line.toml model "
                          f"--corner {corner}` and `python3 benches/model.py --write-corner`")
@@ -528,23 +549,27 @@ def write_corners(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write-corner", nargs="?", metavar="FOLDER",
-                        const=str(ROOT / "build/signoff/bhitti_line.sim.model/spec/model"),
-                        help="copy measured parameters from the model bench's run folders "
-                             "into model/corners")
+    parser.add_argument("--write-corner", nargs="*", metavar="FOLDER",
+                        help="copy measured parameters from signoff sim output folders "
+                             "(default build/signoff/bhitti_line.sim.model) into model/corners")
     options = parser.parse_args(argv)
-    if options.write_corner:
-        write_corners(options.write_corner)
+    if options.write_corner is not None:
+        write_corners(options.write_corner or [ROOT / "build/signoff/bhitti_line.sim.model"])
         return 0
 
-    fref_mhz = float(os.environ.get("SIGNOFF_FREF_MHZ") or 800)
+    print(f"area_estimate_um2 = {area_estimate(environment('SIGNOFF_NETLIST')):.0f}")
+
+    # The area row runs without a reference frequency and needs no simulation
+    if not os.environ.get("SIGNOFF_FREF_MHZ"):
+        return 0
+
+    fref_mhz = float(environment("SIGNOFF_FREF_MHZ"))
     corner, path, parameters, side, cpu = measure_here(fref_mhz)
     for name, value in side.items():
         print(f"{name} = {value:.4g}")
     print(f"measurement_cpu_s = {cpu:.1f}")
     for name, value in parameters.items():
         print(f"{name} = {value:.4g}")
-    print(f"area_estimate_um2 = {area_estimate(environment('SIGNOFF_NETLIST')):.0f}")
 
     figures = run_model(Path(environment("SIGNOFF_DIR")), corner, fref_mhz,
                         run_logic.read_corner(path))

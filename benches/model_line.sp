@@ -5,7 +5,9 @@
 .include @ROOT@/spice/fine_bank.spice
 .include @ROOT@/spice/segment.spice
 .include @ROOT@/spice/line.spice
-.option method=trap
+* With a 100 ps step limit the default trtol of 7 put the coarse 15 delay 12% long at tt.
+* trtol=1 agrees with a 20 ps limit within 1% and costs less.
+.option method=trap trtol=1
 
 Vdd vpwr 0 @VDD@
 

@@ -31,24 +31,24 @@ STEPS_PER_PERIOD = 50
 # Coarse code and the fine code in the middle of the window, per corner and
 # reference, where the line is close to one period.
 WINDOWS = {
-    ("tt_027C_1v80", 800): (1, 55),
+    ("tt_027C_1v80", 800): (1, 11),
 }
-HALF_WIDTH = 5
+HALF_WIDTH = 4
 
 # reference source timing
 REF_DELAY = 200e-12
 REF_EDGE = 50e-12
 
-# With the divider started at count 0, clk_div first rises on reference edge 3.
-FIRST_DIV_EDGE = 3
+# With the divider started at count 0, clk_div first rises on reference edge 5.
+FIRST_DIV_EDGE = 5
 
 # The controller outputs change this long after the reference source edge that
 # raises clk_div, which puts them a few hundred ps after the clk_div rise, as
 # from the controller's flops. The clk_div rise must come inside the window
 # below ahead of each change, or the run fails.
-CHANGE_DELAY = 900e-12
-DIV_BEFORE_MAX = 850e-12
-DIV_BEFORE_MIN = 150e-12
+CHANGE_DELAY = 1100e-12
+DIV_BEFORE_MAX = 1000e-12
+DIV_BEFORE_MIN = 100e-12
 LOGIC_EDGE = 60e-12
 
 
@@ -95,7 +95,7 @@ def sweep_schedule(coarse, codes):
     and one released, at the end of which the decision is read. Run mode then
     takes one cycle to fill the line and one cycle a code.
     """
-    cycles = [cycle("trial", True, coarse, codes[0])]
+    cycles = []
     for code in codes:
         cycles.append(cycle("trial", True, coarse, code))
         cycles.append(cycle("trial", False, coarse, code, read=("trial", code)))
@@ -107,7 +107,7 @@ def sweep_schedule(coarse, codes):
 
 def scan_schedule(points):
     """Trials at listed (coarse, fine) codes, for finding the window."""
-    cycles = [cycle("trial", True, *points[0])]
+    cycles = []
     for coarse, fine in points:
         cycles.append(cycle("trial", True, coarse, fine))
         cycles.append(cycle("trial", False, coarse, fine, read=("scan", (coarse, fine))))

@@ -80,17 +80,19 @@ reference comes from a 50 ohm source with 50 ps edges, and the gate is in run
 mode. Every code line has its own `code_driver` and 10 fF of wire.
 
 One transient holds both sweeps. The fine code steps from 0 to 127 at coarse 0,
-with one 1 ns reference pulse in each 4 ns slot. The coarse code then steps from
-0 to 15 at fine 0 in 24 ns slots. There the pulse is 2 ns wide and comes 11 ns
-after the code change, which is longer than the whole line at coarse 15 and ss,
-so a runt from the coarse switch has left the line before the edge is timed.
-The delay is measured from the rising 50% crossing of L0 to the next rising
-crossing of L4 inside the same slot. A slot without both crossings counts as a
-failure, and the bench then prints no figures.
+with one 2 ns reference pulse in each 5 ns slot. The coarse code then steps from
+0 to 15 at fine 0 in 24 ns slots. There the pulse comes 11 ns after the code
+change, which is longer than the whole line at coarse 15 and ss, so a runt from
+the coarse switch has left the line before the edge is timed. The delay is
+measured from the rising 50% crossing of L0 to the next rising crossing of L4
+inside the same slot. A slot without both crossings counts as a failure, and the
+bench then prints no figures. Every slot's delay is echoed to the log as
+`slot N delay PS` (slots 0 to 127 are fine codes, 128 to 143 coarse codes).
 
-Note that the reference pulse must stay wide. A first version used 0.4 ns
-pulses, and at ss with more than 37 fine units on they shrank and vanished
-inside the line.
+The pulses are wide because the fine bank slows rising edges far more than
+falling ones, so high pulses shrink along the line (see
+`doc/notes/fine-unit-duty-cycle.md`). With 0.4 ns pulses every L4 edge was lost
+from fine code 38 at ss.
 
 | Figure | Meaning |
 |---|---|
@@ -104,3 +106,12 @@ inside the line.
 ## Results
 
 RESULTS_TABLE
+
+## Coarse switching
+
+`benches/line_glitch.sp` runs the line from a free-running reference (667 MHz by
+default, `fref_mhz`) and toggles the coarse code between 1 and 2 at fine 0. The
+16 changes step through one period in sixteenths. The deck counts rising
+crossings at 30% and 70% on L0, L1 and L4 and prints `extra_edges_l1`,
+`extra_edges_l4` and `runts`, which must all be 0. It is not yet in the sign-off
+configuration and has not been run.

@@ -1,0 +1,121 @@
+# Closed loop on transistors
+
+The loop bench closes Bhitti-Line with every analog block as transistors and the real controller
+RTL in the same transient. `spice/dll_core.spice` holds the analog core, and ngspice runs
+`bhitti_ctrl` under Icarus through the XSPICE `d_cosim` model. The reference enters the receiver
+from a 50 ohm source with 50 ps edges, the line is preset close to its lock code through the
+register block's override, and the run goes on until the controller has asserted lock and held it
+for two more votes. The bench then measures the quarter-tap edge and the supply power in lock.
+
+## The core
+
+`dll_core` contains the whole analog part of the IP:
+
+- `rx`, driving the ref net (10 fF of estimated wire),
+- `line` (gate, four segments, the L0 bank and the dummies of L0 to L4),
+- the gate copy, whose `run` input is `sample AND run` from a kit `sky130_fd_sc_hd__and2_1`, so the
+  detector is clocked once per controller cycle,
+- the P0 loads that match a tap node (a fine bank on the shared fine code, a dummy `coarse_cell`
+  on c0, a dummy `tap_buffer`),
+- the detector `pd` (clk = P0, d = L4) and a crossed dummy `pd` (clk = L4, d = P0), so L4 and P0
+  each carry one clk input and one d input,
+- step flops A (d = `launch`) and B (d = A), both on ref,
+- `div8`, giving `clk_div`, `launch` and `sample`,
+- the tap buffers on L0 (`clk_ref_out`) and L1 (`clk_q_out`),
+- one `code_driver` for every code bit and for `run`, `trial` and the step flops' reset, with 10 fF
+  of estimated wire on each coarse and fine line and 5 fF on the other three.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk_in` | in | Reference into `rx` |
+| `clk_ref_out`, `clk_q_out` | out | Reference-tap and quarter-tap buffer outputs |
+| `clk_div` | out | Controller clock from `div8` |
+| `early` | out | Detector decision |
+| `gate_run_n`, `gate_trial_n`, `step_rst` | in | Complemented `gate_run`, `gate_trial` and `step_rst_n` |
+| `coarse_n0` to `coarse_n14` | in | Complemented coarse thermometer code |
+| `fine_n0` to `fine_n126` | in | Complemented fine thermometer code |
+| `vpwr`, `vgnd` | supply | Named so because the instance line is long (see `doc/notes/long-instance-lines.md`) |
+
+The code drivers invert, so the logic side of every control is its complement. In silicon the
+controller flops would give that from their inverted outputs. In the bench the `d_cosim` outputs
+are inverted on the digital side with `~` before the DAC bridges.
+
+## The bench
+
+`benches/loop.py` is a command bench. For each corner and frequency it compiles the controller
+and the bench host `benches/loop_ctrl_wrap.sv` with `iverilog` into the run folder, fills
+`benches/loop_tb.sp` and runs ngspice in `$SIGNOFF_DIR` with one thread. The deck includes
+`$SIGNOFF_HEADER`, the cells of `$SIGNOFF_NETLIST` and the levels under `spice/`.
+
+The controller sees the analog core through XSPICE bridges. An `adc_bridge` at half the supply
+brings `clk_div` and `early` into the logic. A `dac_bridge` with 60 ps edges drives every code
+driver input, and `d_cosim` puts its outputs out 300 ps after the `clk_div` edge, which is about
+the clock-to-output of the kit's flop. Every bridge and `d_cosim` delay is set in the deck,
+because XSPICE defaults them to 1 ns. The capture flops, eight `sky130_fd_sc_hd__dfxtp_1` CLK pins
+on each tap buffer output with 40 fF of wire, sit on their own supply (`vcapture`), so the power
+figure holds only the IP.
+
+The host wrapper gives a reset pulse that ends before the first `clk_div` edge, runs `cfg_clk` at
+1 GHz, and writes the preset:
+
+1. OVERRIDE with the preset coarse and fine code, then CTRL with `enable` and `override_en`.
+2. Once the controller is in its override state (state 4, read inside the controller to save the
+   STATUS round trip), one more controller cycle.
+3. CTRL with `enable` alone. The controller checks the code with two bracketing trials (fine - 8
+   must read early, fine + 8 late) and starts tracking with lock low.
+
+The wrapper stops `cfg_clk` once the release has been taken, and it writes one line per
+controller cycle into `loop_trace.txt` (time, coarse and fine code, `early`, `lock`,
+`out_of_range`, state). After lock has been high for six controller cycles it raises `finished`,
+and a `stop when` in the deck ends the transient there.
+
+Note that the fine code leaves the wrapper on a 128-bit port with one spare bit. A 127-bit
+`d_cosim` port stalls the transient (see `doc/notes/cosim-port-width.md`).
+
+### Preset codes
+
+The preset is three fine codes short of the lock code, which is a phase error of about 20 ps on
+the line and 5 ps on the quarter tap. The lock codes come from `loop.py --calibrate`, which runs
+`benches/loop_preset.sp`: the same core with the gate in run mode, one reference pulse every 6 ns
+and the codes held by sources, and prints the L0 to L4 delay for each code. The table comes from
+`python3 benches/loop.py --calibrate 0,68 0,70 0,72 0,74 1,48 1,50 1,52 1,54`, run with the
+environment of a tt_027C_1v80 loop run folder (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`,
+`SIGNOFF_DIR`), on the schematic.
+
+| Code (coarse, fine) | L0 to L4 (ps) |
+|---|---|
+| (0, 68) | 1229.5 |
+| (0, 70) | 1242.6 |
+| (0, 72) | 1256.6 |
+| (0, 74) | 1270.3 |
+| (1, 48) | 1483.7 |
+| (1, 50) | 1495.4 |
+| (1, 52) | 1509.0 |
+| (1, 54) | 1523.3 |
+
+The line matches one period (1250 ps at 800 MHz, 1499 ps at 667 MHz) near (0, 71) and (1, 51),
+so the presets are (0, 68) and (1, 48).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `locked` | 1 when lock is high from some controller cycle to the end, for at least six cycles, with `out_of_range` low |
+| `quarter_error_ps` | Worst (largest magnitude, sign kept) of `clk_q_out` rising minus the last `clk_ref_out` rising before it, minus T/4, over the edges from one controller cycle after lock to the end |
+| `power_mw` | Mean power from the core supply over whole controller cycles in lock |
+| `settle_cycles` | Reference cycles from the override release to lock |
+| `preset_error_codes` | Fine code at lock less the preset fine code |
+| `cpu_seconds`, `cpu_s_per_ns` | CPU time of the run, and over the simulated time |
+
+All edges are taken at half the supply. A run whose transient fails, stops early or leaves a
+missing or garbled trace or waveform file exits non-zero and prints nothing but the CPU time.
+A run that ends without lock prints `locked = 0` and no quarter error or power.
+
+## Results
+
+RESULTS_TABLE
+
+## Run time
+
+Most of a run is the transient, and about four minutes go to expanding the kit's device
+subcircuits before it starts. Device bypass and KLU are on in the deck.

@@ -1,0 +1,97 @@
+# Trial bench
+
+During acquisition the controller never looks at the free-running line. It runs
+trials: the step flops are held in reset for one controller cycle, which empties
+the line, and are then released. Step flop A captures `launch` on reference edge 2
+and sends one step down the line, and step flop B captures A one edge later and
+clocks the detector through the gate copy. The detector therefore asks whether the
+line is shorter than one period. In tracking, the line carries every reference
+edge and the copy passes reference edge 3 only (`sample AND gate_run`), so the
+detector asks the same question of the running line.
+
+The two questions must give the same answer at the same code, or the search ends
+on a code that tracking then has to walk away from. The flop delays of A and B
+and the gate delays of the line gate and its copy should cancel, and the P0 and
+L0 loads are matched. The `trial` bench checks that on transistors. It takes the
+fine code where the detector flips in trial mode and in run mode, at the same
+coarse code, and the difference must be within 2 fine codes.
+
+## Bench
+
+`benches/trial.py` writes a deck from `benches/trial_tb.sp` around the whole
+`dll_core` and runs it in one transient. The reference comes from a 50 ohm source
+with 50 ps edges into `clk_in`. Each tap buffer drives eight
+`sky130_fd_sc_hd__dfxtp_1` clock pins on their own supply and 40 fF of wire, as in
+the loop bench. `clk_div` carries 5 fF for the controller input, and `early` drives
+the D pin of a kit flop clocked by `clk_div`.
+
+The controller outputs are PWL sources with 60 ps edges. They change once per
+controller cycle, 1.1 ns after the source edge that raises `clk_div`, which is
+0.6 ns after the `clk_div` rise at tt. The core's logic inputs are active low
+(they feed `code_driver` inverters), so the bench drives complemented levels:
+
+| Input | Trial, reset cycle | Trial, released cycle | Run |
+|---|---|---|---|
+| `gate_trial_n` | low | low | high |
+| `gate_run_n` | high | high | low |
+| `step_rst` | high | low | high |
+| `coarse_n0` ... `coarse_n14` | low below the coarse code | same | same |
+| `fine_n0` ... `fine_n126` | low below the fine code | same | same |
+
+The divider is started at count 0 with `.ic`, so `clk_div` first rises on
+reference edge 5 and then every eighth edge. The schedule is built on that, and
+the measurement checks every `clk_div` rise against it. A rise that is not
+between 0.1 and 1.0 ns ahead of its code change fails the run.
+
+The sweep has three parts:
+
+1. One trial per fine code across the window, each a reset cycle and a released
+   cycle at that code. `early` is read at the `clk_div` rise that ends the
+   released cycle.
+2. One run-mode cycle at the first code, to fill the line.
+3. One run-mode cycle per fine code across the same window, read the same way.
+
+In every cycle that is read, P0 must rise exactly once, and `early` must be above
+70% or below 30% of vdd. Each sweep must read early at its low end and late at its
+high end, with exactly one flip. The threshold is the first code that reads late.
+Anything else fails the run, and no figure is printed.
+
+The window is picked from a table in `trial.py` for each corner and reference
+frequency (coarse code, centre fine code, and 4 codes either side). `--scan`
+runs trials at a list of `coarse:fine` points instead and reports the L0 to L4
+delay of each, which is how a window is placed at a new corner.
+
+| Figure | Meaning |
+|---|---|
+| `trial_threshold_code` | first fine code that reads late in trial mode |
+| `run_threshold_code` | first fine code that reads late in run mode |
+| `trial_offset_codes` | trial less run, held to ±2 codes |
+| `threshold_line_delay_ps` | L0 to L4 delay of the trial at the trial threshold |
+| `cpu_seconds` | ngspice CPU time of the run |
+
+## Placing the window at tt and 800 MHz
+
+The L0 to L4 delays below come from a `--scan` run of this bench on the schematic
+at tt_027C_1v80 and 800 MHz (`python3 benches/trial.py --scan
+0:127,1:0,1:64,1:127,2:0`, with the signoff header of that corner). That run used
+an earlier guess of the divider phase and failed the `clk_div` check, so the
+delays were read from its waveform file. The codes were held steady across every
+launch, so the trials themselves are sound.
+
+| Coarse | Fine | L0 to L4 (ps) | `early` |
+|---|---|---|---|
+| 0 | 127 | 1620 | 0 |
+| 1 | 0 | 1175 | 1 |
+| 1 | 64 | 1585 | 0 |
+| 1 | 127 | 2009 | 0 |
+| 2 | 0 | 1541 | 0 |
+
+In every one of these trials P0 rose 1245 ps after L0, although the L0 edge itself
+moved by about 200 ps between fine 0 and fine 127 (the L0 bank). The P0 bank on the
+same code keeps the copy in step. The fine steps at coarse 1 are close to uniform
+(about 6.5 ps for the line), so the threshold at coarse 1 lies near fine 11, and
+the window runs from fine 7 to 15.
+
+## Results
+
+RESULTS
