@@ -26,7 +26,7 @@ COARSE_BITS = 15
 FINE_BITS = 127
 CAPTURE_FLOPS = 8
 
-# Preset codes (coarse, fine), three fine codes short of the lock code. The
+# Preset codes (coarse, fine), three fine codes short of one period. The
 # lock codes come from `loop.py --calibrate` at tt_027C_1v80 (schematic, see
 # doc/loop.md): 1242.6 ps at (0, 70) and 1256.6 ps at (0, 72), 1495.4 ps at
 # (1, 50) and 1509.0 ps at (1, 52), so the line is one period near (0, 71) at
@@ -313,8 +313,7 @@ def main():
     lock_time = cycles[start]["time"]
     settle = (lock_time - release) / period
     print(f"settle_cycles = {settle:.0f}")
-    lock_code = cycles[start]
-    print(f"preset_error_codes = {lock_code['fine'] - preset_read[1]}")
+    print(f"preset_error_codes = {cycles[start]['fine'] - preset_read[1]}")
 
     # edges from one controller cycle after lock, so the code in force is the locked one
     from_time = lock_time + 8 * period

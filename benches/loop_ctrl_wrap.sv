@@ -12,7 +12,10 @@ module loop_ctrl_wrap #(
   input clk_div,
   input early,
   output [14:0] coarse_therm,
-  output [127:0] fine_port,
+  output [31:0] fine_word3,
+  output [31:0] fine_word2,
+  output [31:0] fine_word1,
+  output [31:0] fine_word0,
   output gate_run,
   output gate_trial,
   output step_rst_n,
@@ -33,10 +36,10 @@ module loop_ctrl_wrap #(
   logic [126:0] fine_therm;
   integer trace;
 
-  // The fine code leaves on a 128-bit port. Under ivlng, a d_cosim port wider
-  // than 32 bits that is not a whole number of 32-bit words stalls the
-  // transient when one of its upper bits changes.
-  assign fine_port = {1'b0, fine_therm};
+  // The fine code leaves on four 32-bit ports with one spare bit on top. Under
+  // ivlng, d_cosim passes only one 32-bit word of a wider port, and a width
+  // that is not a whole number of words stalls the transient.
+  assign {fine_word3, fine_word2, fine_word1, fine_word0} = {1'b0, fine_therm};
 
   bhitti_ctrl controller (
     .clk_div(clk_div), .rst_n(rst_n), .early(early),

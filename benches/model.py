@@ -559,17 +559,18 @@ def main(argv=None):
 
     print(f"area_estimate_um2 = {area_estimate(environment('SIGNOFF_NETLIST')):.0f}")
 
-    # The area row runs without a reference frequency and needs no simulation
-    if not os.environ.get("SIGNOFF_FREF_MHZ"):
-        return 0
-
-    fref_mhz = float(environment("SIGNOFF_FREF_MHZ"))
+    # The area row runs without a reference frequency. It still measures the blocks, at
+    # 800 MHz, so that every run reads the corner, but it leaves the model out.
+    given = os.environ.get("SIGNOFF_FREF_MHZ")
+    fref_mhz = float(given) if given else 800.0
     corner, path, parameters, side, cpu = measure_here(fref_mhz)
     for name, value in side.items():
         print(f"{name} = {value:.4g}")
     print(f"measurement_cpu_s = {cpu:.1f}")
     for name, value in parameters.items():
         print(f"{name} = {value:.4g}")
+    if not given:
+        return 0
 
     figures = run_model(Path(environment("SIGNOFF_DIR")), corner, fref_mhz,
                         run_logic.read_corner(path))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Supply ISF of the quarter-tap edge: VDD pulses on the gate, first segment and tap buffers."""
 
+import argparse
 import math
 import os
 import resource
@@ -28,22 +29,29 @@ SCALED_HEIGHTS = (0.10, 0.15)
 TOP_POINTS = 4
 STAGE_STEP = 20e-12
 
-# A pulse in cycle n can move edges n and n+1 only, because the whole path
-# is shorter than a period. Two cycles a pulse keep every edge to one pulse.
-SPACING = 2
+# One pulse a cycle. A pulse that lands later than IDLE_MARGIN after the quarter-tap
+# crossing cannot move that edge, so those pulses measure the drift of the train.
 SETTLE = 8
 QUIET_EDGES = 4
+IDLE_MARGIN = 40e-12
+SWEEP_DRIFT_WINDOW = 9
+CHECK_IDLE = 12
+CHECK_DRIFT_WINDOW = 5
 
+# Ripple runs use half the jitter time step. Their agreement with the lookup, which
+# comes from the sweep at the full step, is the check on it.
 RIPPLE = 0.02
-RIPPLE_CYCLES = 48
-MAX_RIPPLE_CYCLES = 120
+RIPPLE_MIN_CYCLES = 8
+RIPPLE_SETTLE = 4
+RIPPLE_STEPS_PER_CYCLE = 100
 FREQUENCIES = np.arange(10e6, 1000e6 + 1, 0.5e6)
 
 # Long codes in the ramp may exceed half a period, so pairing is relaxed there.
-CALIBRATION_HOLD = 3
+CALIBRATION_STEPS_PER_CYCLE = 50
+CALIBRATION_HOLD = 2
 CALIBRATION_LIMIT = 0.95
-COARSE_RAMP = range(8)
-FINE_RAMP = list(range(0, 127, 16)) + [127]
+COARSE_RAMP = range(5)
+FINE_ENDS = (0, 127)
 
 
 class BenchError(RuntimeError):
@@ -132,7 +140,10 @@ def fixed_codes(coarse, fine):
 
 
 def stepped_codes(blocks):
-    """Codes held for CALIBRATION_HOLD cycles each, changed late in the cycle before."""
+    """Codes held for CALIBRATION_HOLD cycles each.
+
+    A code changes just after the source edge that opens its block, so the edge in
+    flight then is never measured and the last edge of the block before has crossed."""
     codes = {}
     for name, count in (("c", 15), ("f", 127)):
         for index in range(count):
@@ -140,7 +151,7 @@ def stepped_codes(blocks):
             for number, block in enumerate(blocks[1:], start=1):
                 level = VDD if index < block[name] else 0
                 if level != points[-1][1]:
-                    change = first_edge(SETTLE + number * CALIBRATION_HOLD - 1) + 0.8 * PERIOD
+                    change = first_edge(SETTLE + number * CALIBRATION_HOLD) + 0.1 * PERIOD
                     points += [(change, points[-1][1]), (change + 50e-12, level)]
             if len(points) == 1:
                 codes[f"{name}{index}"] = f"dc {points[0][1]}"
@@ -169,8 +180,8 @@ def ripple_source(frequency, phase):
     return f"sin({VDD} {RIPPLE} {frequency:.6e} 0 0 {math.degrees(phase):.4f})"
 
 
-def transient(lines, cycles, name):
-    step = PERIOD / STEPS_PER_CYCLE
+def transient(lines, cycles, name, steps=STEPS_PER_CYCLE):
+    step = PERIOD / steps
     stop = first_edge(cycles)
     return lines + [
         ".control",
@@ -185,10 +196,10 @@ def transient(lines, cycles, name):
 
 # Runs
 
-CPU = {"seconds": 0.0}
+RUNS = []
 
 
-def run_deck(name, lines, limit=0.5):
+def run_deck(name, lines, cycles, limit=0.5):
     deck = WORK / f"{name}.sp"
     log = WORK / f"{name}.log"
     output = WORK / f"{name}.txt"
@@ -199,7 +210,8 @@ def run_deck(name, lines, limit=0.5):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=WORK, stdout=handle,
                                 stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU["seconds"] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    RUNS.append((name, cycles, seconds))
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines()
               if line.lower().startswith("error") or "simulation interrupted" in line.lower()
@@ -210,11 +222,15 @@ def run_deck(name, lines, limit=0.5):
 
 
 def edges(path, limit):
+    """Ref net anchors, tap-to-tap delays and the reference tap's lag behind its anchor."""
     time, (ref, reference_tap, quarter_tap) = isf.read_columns(path, 3)
     level = VDD / 2
     anchors = isf.periodic_grid(isf.rising_edges(time, ref, level), PERIOD)
-    return isf.edge_delays(anchors, isf.rising_edges(time, reference_tap, level),
-                           isf.rising_edges(time, quarter_tap, level), PERIOD, limit)
+    reference_edges = isf.rising_edges(time, reference_tap, level)
+    anchors, delays = isf.edge_delays(anchors, reference_edges,
+                                      isf.rising_edges(time, quarter_tap, level), PERIOD, limit)
+    lags = reference_edges[np.searchsorted(reference_edges, anchors, side="right")] - anchors
+    return anchors, delays, lags
 
 
 def block_delays(anchors, delays, count):
@@ -230,69 +246,90 @@ def block_delays(anchors, delays, count):
 
 
 def calibrate():
-    """Coarse and fine code whose tap-to-tap delay is nearest T/4."""
+    """Coarse and fine code whose tap-to-tap delay is nearest T/4.
+
+    Every coarse code of the ramp is run at both ends of the fine range in one
+    transient, and the fine code is interpolated between the two ends."""
     target = PERIOD / 4
-    blocks = [{"c": coarse, "f": 0} for coarse in COARSE_RAMP]
+    blocks = [{"c": coarse, "f": fine} for fine in FINE_ENDS for coarse in COARSE_RAMP]
     cycles = SETTLE + len(blocks) * CALIBRATION_HOLD + 1
-    anchors, delays = run_deck("calibrate_coarse", transient(
-        circuit(stepped_codes(blocks), quiet()), cycles, "calibrate_coarse"), CALIBRATION_LIMIT)
+    anchors, delays, lags = run_deck("calibrate", transient(
+        circuit(stepped_codes(blocks), quiet()), cycles, "calibrate", CALIBRATION_STEPS_PER_CYCLE),
+        cycles, CALIBRATION_LIMIT)
     cycles_seen = np.rint((anchors - first_edge(0)) / PERIOD)
     lead = float(np.mean(anchors - first_edge(cycles_seen)))
-    coarse_delays = block_delays(anchors, delays, len(blocks))
-    if coarse_delays[0] > target:
+    shortest, longest = block_delays(anchors, delays, len(blocks)).reshape(len(FINE_ENDS), -1)
+    if shortest[0] > target:
         raise BenchError("the shortest segment is already longer than a quarter period")
     coarse = 0
-    while (coarse + 1 < len(blocks) and coarse_delays[coarse + 1] <= target
-           and coarse_delays[coarse + 1] > coarse_delays[coarse]):
+    while (coarse + 1 < len(COARSE_RAMP) and shortest[coarse + 1] <= target
+           and shortest[coarse + 1] > shortest[coarse]):
         coarse += 1
-
-    blocks = [{"c": coarse, "f": fine} for fine in FINE_RAMP]
-    cycles = SETTLE + len(blocks) * CALIBRATION_HOLD + 1
-    anchors, delays = run_deck("calibrate_fine", transient(
-        circuit(stepped_codes(blocks), quiet()), cycles, "calibrate_fine"), CALIBRATION_LIMIT)
-    fine_delays = block_delays(anchors, delays, len(blocks))
-    fine = int(round(np.interp(target, fine_delays, FINE_RAMP)))
-    if np.any(np.diff(fine_delays) <= 0):
-        raise BenchError("fine ramp is not monotonic")
-    return coarse, fine, lead, coarse_delays, fine_delays
+    if not shortest[coarse] <= target < longest[coarse]:
+        raise BenchError(f"the fine range at coarse {coarse} does not reach a quarter period")
+    span = FINE_ENDS[1] - FINE_ENDS[0]
+    fine = FINE_ENDS[0] + int(round(span * (target - shortest[coarse])
+                                    / (longest[coarse] - shortest[coarse])))
+    crossing = float(np.max(lags)) + target
+    return coarse, fine, lead, crossing, shortest, longest
 
 
-def pulse_run(name, codes, lead, plan):
-    """plan: (stages, offset, height) for each pulse, one every SPACING cycles.
+def train(name, codes, lead, active, idle_offsets, window):
+    """One pulse a cycle: `active` as (stages, offset, height), idle pulses interleaved.
 
-    Pulses are centred `offset` after the ref net edge, which trails the source by `lead`."""
+    Pulses are centred `offset` after the ref net edge, which trails the source by
+    `lead`. Returns the plan in run order, each pulse's tau, its drift-corrected
+    own-edge shift, the quiet-edge spread, the drift removed and the crossing."""
+    plan = isf.interleave([(stages, offset, height, False) for stages, offset, height in active],
+                          [(STAGES, offset, PULSE_HEIGHT, True) for offset in idle_offsets])
     by_stage = {stage: [] for stage in STAGES}
     centres = []
-    for number, (stages, offset, height) in enumerate(plan):
-        centre = first_edge(SETTLE + number * SPACING) + lead + offset
+    for number, (stages, offset, height, _) in enumerate(plan):
+        centre = first_edge(SETTLE + number) + lead + offset
         centres.append(centre)
         for stage in stages:
             by_stage[stage].append((centre - PULSE_WIDTH / 2, height))
     supplies = {stage: pulse_source(pulses) if pulses else f"dc {VDD}"
                 for stage, pulses in by_stage.items()}
-    cycles = SETTLE + len(plan) * SPACING + 1
-    anchors, delays = run_deck(name, transient(circuit(codes, supplies), cycles, name))
-    reference, spread = isf.baseline(anchors, delays, first_edge(SETTLE - QUIET_EDGES),
-                                     first_edge(SETTLE), QUIET_EDGES)
-    taus, shifts = isf.pulse_shifts(anchors, delays, centres, reference)
-    shifts, drift = isf.remove_drift(shifts)
-    return taus, shifts, spread, float(np.ptp(drift))
+    cycles = SETTLE + len(plan) + 2
+    anchors, delays, lags = run_deck(name, transient(circuit(codes, supplies), cycles, name), cycles)
+
+    quiet_start, quiet_stop = first_edge(SETTLE - QUIET_EDGES), first_edge(SETTLE)
+    reference, spread = isf.baseline(anchors, delays, quiet_start, quiet_stop, QUIET_EDGES)
+    quiet_lag, _ = isf.baseline(anchors, lags, quiet_start, quiet_stop, QUIET_EDGES)
+    crossing = quiet_lag + reference
+    idle = np.array([entry[3] for entry in plan])
+    offsets = np.array([entry[1] for entry in plan])
+    if np.any(offsets[idle] - PULSE_WIDTH < crossing):
+        raise BenchError(f"{name}: an idle pulse lands before the quarter-tap crossing "
+                         f"at {crossing * 1e12:.0f} ps")
+
+    taus, shifts = isf.pulse_shifts(anchors, delays, centres, reference, spacing=1)
+    corrected, drift = isf.drift_from_idle(shifts[:, 0], idle, window)
+    return plan, taus, corrected, spread, float(np.ptp(drift)), crossing
 
 
-def ripple_run(name, codes, frequency, tau, isf_values):
-    """Ripple on every branch, phased so that the window starts at a trough.
-
-    The window runs at least half a period of the ripple as the edges see it
-    (its alias against the reference), so it also holds a peak."""
+def ripple_window(frequency):
+    """Edges from a trough of the edge sequence past its next peak."""
     alias = abs(frequency - round(frequency / FREF) * FREF)
-    window = RIPPLE_CYCLES if alias == 0 else max(RIPPLE_CYCLES, math.ceil(0.5 / (alias * PERIOD)) + 4)
-    window = min(window, MAX_RIPPLE_CYCLES)
-    start = first_edge(SETTLE)
-    phase = -math.pi / 2 - 2 * math.pi * frequency * start
+    if alias == 0:
+        return RIPPLE_MIN_CYCLES
+    return max(RIPPLE_MIN_CYCLES, math.ceil(0.5 / (alias * PERIOD)) + 4)
+
+
+def ripple_run(name, codes, lead, frequency, tau, isf_values):
+    """Ripple on every branch, phased from the ISF so that the window opens at a trough
+    of the edge sequence."""
+    window = ripple_window(frequency)
+    start = first_edge(RIPPLE_SETTLE)
+    gain = isf.transfer(tau, isf_values, [frequency])[0]
+    phase = -math.pi / 2 - float(np.angle(gain)) - 2 * math.pi * frequency * (start + lead)
     supplies = {stage: ripple_source(frequency, phase) for stage in STAGES}
-    anchors, delays = run_deck(name, transient(circuit(codes, supplies), SETTLE + window + 1, name))
+    cycles = RIPPLE_SETTLE + window + 1
+    anchors, delays, _ = run_deck(name, transient(circuit(codes, supplies), cycles, name,
+                                                  RIPPLE_STEPS_PER_CYCLE), cycles)
     keep = anchors >= start
-    if np.count_nonzero(keep) < window - 2:
+    if np.count_nonzero(keep) < window - 1:
         raise BenchError(f"{name}: too few edges in the ripple window")
     simulated = float(np.ptp(delays[keep]))
 
@@ -300,7 +337,7 @@ def ripple_run(name, codes, frequency, tau, isf_values):
         return RIPPLE * np.sin(2 * math.pi * frequency * time + phase)
 
     predicted = isf.predicted_shifts(tau, isf_values, anchors[keep], ripple)
-    return simulated, float(np.ptp(predicted))
+    return simulated, float(np.ptp(predicted)), window
 
 
 # Report
@@ -314,79 +351,118 @@ def table(title, header, rows):
     print()
 
 
+def picoseconds(offset):
+    return f"{offset * 1e12:.0f}"
+
+
+def stage_table(name, codes, lead, together, offsets, idle_offsets):
+    """Each stage pulsed alone on a 20 ps grid over the active window."""
+    indices = np.round(offsets / PULSE_STEP - 0.5).astype(int)
+    active = np.abs(together) > 0.05 * np.max(np.abs(together))
+    stride = round(STAGE_STEP / PULSE_STEP)
+    chosen = np.arange(max(indices[active].min() - stride, 0),
+                       min(indices[active].max() + stride, indices.max()) + 1, stride)
+    grid = (chosen + 0.5) * PULSE_STEP
+    plan = [((stage,), offset, PULSE_HEIGHT) for stage in STAGES for offset in grid]
+    run_plan, taus, corrected, _, _, _ = train(name, codes, lead, plan, idle_offsets,
+                                               SWEEP_DRIFT_WINDOW)
+    idle = np.array([entry[3] for entry in run_plan])
+    per_stage = corrected[~idle].reshape(len(STAGES), grid.size) / PULSE_AREA
+    tau = taus[~idle][:grid.size]
+    np.savetxt(WORK / "isf_stages.csv", np.column_stack([tau, per_stage.T]), delimiter=",",
+               header="tau_s," + ",".join(STAGES), comments="")
+
+    lookup = dict(zip(indices, together))
+    rows = [[picoseconds(offset)] + [f"{value:.3f}" for value in per_stage[:, column]]
+            + [f"{per_stage[:, column].sum():.3f}", f"{lookup[index]:.3f}"]
+            for column, (index, offset) in enumerate(zip(chosen, grid))]
+    table("ISF per stage on a 20 ps grid (1/V), tau after the ref net edge",
+          ["tau ps"] + list(STAGES) + ["sum", "together"], rows)
+    areas = [np.trapezoid(row, grid) * 1e12 for row in per_stage]
+    table("Area of each stage's ISF over the active window (ps/V)",
+          list(STAGES), [[f"{value:.1f}" for value in areas]])
+
+
 def main():
     global VDD, HEADER, NETLIST, WORK
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stages", action="store_true",
+                        help="add the per-stage ISF on a 20 ps grid (one long transient more)")
+    arguments = parser.parse_args()
     VDD = float(env("SIGNOFF_VDD"))
     HEADER = env("SIGNOFF_HEADER")
     NETLIST = env("SIGNOFF_NETLIST")
     WORK = Path(env("SIGNOFF_DIR"))
 
     # Lock code for a quarter period
-    coarse, fine, lead, coarse_delays, fine_delays = calibrate()
+    coarse, fine, lead, crossing, shortest, longest = calibrate()
     codes = fixed_codes(coarse, fine)
     print(f"codes: coarse {coarse}, fine {fine}, receiver lead {lead * 1e12:.1f} ps")
-    print(f"coarse ramp at fine 0 (ps): {np.round(coarse_delays * 1e12, 1).tolist()}")
-    print(f"fine ramp at coarse {coarse} (ps): {np.round(fine_delays * 1e12, 1).tolist()}")
+    print(f"coarse ramp at fine {FINE_ENDS[0]} (ps): {np.round(shortest * 1e12, 1).tolist()}")
+    print(f"coarse ramp at fine {FINE_ENDS[1]} (ps): {np.round(longest * 1e12, 1).tolist()}")
     print()
 
     # Full sweep, every stage together
-    offsets = (np.arange(round(PERIOD / PULSE_STEP)) + 0.5) * PULSE_STEP
-    plan = [(STAGES, offset, PULSE_HEIGHT) for offset in offsets]
-    taus, shifts, spread, drift = pulse_run("sweep", codes, lead, plan)
-    tau, together = isf.assemble_isf(taus, shifts, PULSE_AREA, PERIOD)
+    indices = np.arange(round(PERIOD / PULSE_STEP))
+    offsets = (indices + 0.5) * PULSE_STEP
+    idle_offsets = offsets[offsets > crossing + IDLE_MARGIN]
+    active = [(STAGES, offset, PULSE_HEIGHT) for offset in offsets[offsets <= crossing + IDLE_MARGIN]]
+    plan, taus, corrected, spread, drift, crossing = train(
+        "sweep", codes, lead, active, idle_offsets, SWEEP_DRIFT_WINDOW)
+    idle = np.array([entry[3] for entry in plan])
+    tau, together = isf.one_cycle_isf(taus, corrected, PULSE_AREA)
     np.savetxt(WORK / "isf_together.csv", np.column_stack([tau, together]),
                delimiter=",", header="tau_s,isf_per_volt", comments="")
     pp, worst_frequency = isf.worst_jitter(tau, together, RIPPLE, PERIOD, FREQUENCIES)
-    print(f"sweep: quiet-edge spread {spread * 1e12:.4f} ps, drift removed {drift * 1e12:.4f} ps, "
-          f"largest shift {np.max(np.abs(shifts[:, 0])) * 1e12:.3f} ps on its own edge and "
-          f"{np.max(np.abs(shifts[:, 1])) * 1e12:.4f} ps on the next")
+    print(f"sweep: quarter-tap crossing {crossing * 1e12:.0f} ps after the ref net edge, "
+          f"{np.count_nonzero(idle)} idle pulses, quiet-edge spread {spread * 1e12:.4f} ps, "
+          f"drift removed {drift * 1e12:.4f} ps")
+    print(f"largest shift {np.max(np.abs(corrected)) * 1e12:.3f} ps, largest idle residual "
+          f"{np.max(np.abs(corrected[idle])) * 1e12:.4f} ps")
     print()
 
-    # Scaling, superposition and per-stage ISF
-    main_shift = shifts[:, 0]
-    top = np.argsort(np.abs(main_shift))[::-1][:TOP_POINTS]
-    active = offsets[np.abs(main_shift) > 0.05 * np.max(np.abs(main_shift))]
-    grid = np.arange(active.min() - STAGE_STEP, active.max() + 1.5 * STAGE_STEP, STAGE_STEP)
-    grid = grid[(grid > 0) & (grid < PERIOD)]
-    stage_offsets = np.union1d(np.round(grid / PULSE_STEP - 0.5) * PULSE_STEP + PULSE_STEP / 2,
-                               offsets[top])
-    plan = [(STAGES, offset, height) for height in SCALED_HEIGHTS for offset in offsets[top]]
-    plan += [((stage,), offset, PULSE_HEIGHT) for stage in STAGES for offset in stage_offsets]
-    _, check_shifts, _, _ = pulse_run("checks", codes, lead, plan)
-
-    count = len(SCALED_HEIGHTS) * TOP_POINTS
-    reference = main_shift[top]
-    scaled = check_shifts[:count, 0].reshape(len(SCALED_HEIGHTS), TOP_POINTS)
+    # Scaling and superposition at the largest points
+    top = np.argsort(np.abs(together))[::-1][:TOP_POINTS]
+    top_offsets = offsets[np.round(tau[top] / PULSE_STEP - 0.5).astype(int)]
+    reference = together[top] * PULSE_AREA
+    checks = [((stage,), offset, PULSE_HEIGHT) for stage in STAGES for offset in top_offsets]
+    checks += [(STAGES, offset, height) for height in SCALED_HEIGHTS for offset in top_offsets]
+    probes = idle_offsets[np.round(np.linspace(0, idle_offsets.size - 1, CHECK_IDLE)).astype(int)]
+    check_plan, _, check_corrected, _, _, _ = train("checks", codes, lead, checks, probes,
+                                                    CHECK_DRIFT_WINDOW)
+    check_idle = np.array([entry[3] for entry in check_plan])
+    check_shifts = check_corrected[~check_idle]
+    per_stage = check_shifts[:len(STAGES) * TOP_POINTS].reshape(len(STAGES), TOP_POINTS)
+    scaled = check_shifts[len(STAGES) * TOP_POINTS:].reshape(len(SCALED_HEIGHTS), TOP_POINTS)
     scaling_error = max(float(np.max(np.abs(scaled[row] * PULSE_HEIGHT / height - reference)
                                      / np.abs(reference))) * 100
                         for row, height in enumerate(SCALED_HEIGHTS))
-    per_stage = check_shifts[count:, 0].reshape(len(STAGES), stage_offsets.size)
-    positions = [int(np.argmin(np.abs(stage_offsets - offset))) for offset in offsets[top]]
-    summed = per_stage[:, positions].sum(axis=0)
+    summed = per_stage.sum(axis=0)
     superposition_error = float(np.max(np.abs(summed - reference) / np.abs(reference))) * 100
 
     # Ripple transients on transistors
     ripple_rows, simulated_pp, errors = [], [], []
     for frequency in sorted({10e6, worst_frequency, 1000e6}):
-        simulated, predicted = ripple_run(f"ripple_{frequency / 1e6:.1f}mhz", codes, frequency,
-                                          tau, together)
+        simulated, predicted, window = ripple_run(f"ripple_{frequency / 1e6:.1f}mhz", codes, lead,
+                                                  frequency, tau, together)
         simulated_pp.append(simulated)
         errors.append(isf.percent_error(simulated, predicted))
-        ripple_rows.append([f"{frequency / 1e6:.1f}", f"{simulated * 1e12:.2f}",
+        ripple_rows.append([f"{frequency / 1e6:.1f}", f"{window}", f"{simulated * 1e12:.2f}",
                             f"{predicted * 1e12:.2f}", f"{errors[-1]:.1f}"])
 
     # Tables
-    rows = []
-    for index, offset in enumerate(stage_offsets):
-        values = per_stage[:, index] / PULSE_AREA
-        total = np.interp(offset, offsets, main_shift) / PULSE_AREA
-        rows.append([f"{offset * 1e12:.0f}"] + [f"{value:.3f}" for value in values]
-                    + [f"{values.sum():.3f}", f"{total:.3f}"])
-    table("ISF per stage (1/V, ps per V ps), tau after the ref net edge",
-          ["tau ps"] + list(STAGES) + ["sum", "together"], rows)
-    areas = [np.trapezoid(row, stage_offsets) / PULSE_AREA * 1e12 for row in per_stage]
-    table("Area of each stage's ISF over the active window (ps/V)",
-          list(STAGES), [[f"{value:.1f}" for value in areas]])
+    order = np.argsort(top_offsets)
+    rows = [[picoseconds(top_offsets[column])]
+            + [f"{value / PULSE_AREA:.3f}" for value in per_stage[:, column]]
+            + [f"{summed[column] / PULSE_AREA:.3f}", f"{reference[column] / PULSE_AREA:.3f}"]
+            + [f"{scaled[row, column] / (height * PULSE_WIDTH):.3f}"
+               for row, height in enumerate(SCALED_HEIGHTS)]
+            for column in order]
+    table("Largest points: ISF per stage, sum, together and scaled pulses (1/V)",
+          ["tau ps"] + list(STAGES) + ["sum", "together"]
+          + [f"{height * 1e3:.0f} mV" for height in SCALED_HEIGHTS], rows)
+    if arguments.stages:
+        stage_table("stages", codes, lead, together, offsets, idle_offsets)
 
     rows = []
     for frequency in (10e6, 50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 790e6,
@@ -398,9 +474,11 @@ def main():
     table("Fourier table of the ISF (together), 20 mV peak ripple",
           ["f MHz", "gain ps/V", "phase deg", "edge pp ps"], rows)
     table("Ripple transients against the ISF lookup",
-          ["f MHz", "transistors pp ps", "lookup pp ps", "error %"], ripple_rows)
+          ["f MHz", "edges", "transistors pp ps", "lookup pp ps", "error %"], ripple_rows)
+    table("ngspice runs", ["run", "cycles", "CPU s"],
+          [[name, f"{cycles}", f"{seconds:.0f}"] for name, cycles, seconds in RUNS])
     print(f"worst ripple frequency {worst_frequency / 1e6:.1f} MHz, "
-          f"ngspice CPU {CPU['seconds']:.0f} s")
+          f"ngspice CPU {sum(run[2] for run in RUNS):.0f} s")
     print()
 
     print(f"jitter_pp_ps = {pp * 1e12:.3f}")

@@ -32,6 +32,7 @@ STEPS_PER_PERIOD = 50
 # reference, where the line is close to one period.
 WINDOWS = {
     ("tt_027C_1v80", 800): (1, 11),
+    ("ff_n40C_1v89", 800): (1, 53),
 }
 HALF_WIDTH = 4
 

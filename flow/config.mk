@@ -24,6 +24,18 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Port buffers
+# Left to itself, buffer_ports picked clkdlybuf4s15_1, a delay cell that the platform's footprint
+# rule then kept repair from swapping, and it added 0.7 ns to every code output. We buffer the
+# inputs with buf_4 and let the registers drive the outputs, because a buffer behind a code
+# register only adds a stage in front of the launch deadline.
+export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_4
+
+# Clock tree
+# Clusters of 30 registers shorten the clk_div tree by 0.15 ns at the slow corner, which the code
+# outputs need.
+export CTS_CLUSTER_SIZE = 30
+
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

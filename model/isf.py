@@ -1,6 +1,9 @@
 """Supply impulse sensitivity of the quarter-tap edge, its Fourier table and the ripple lookup."""
 
+import argparse
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -100,12 +103,12 @@ def baseline(anchors, delays, start, stop, least):
     return float(np.mean(quiet)), float(np.ptp(quiet))
 
 
-def pulse_shifts(anchors, delays, pulses, reference):
+def pulse_shifts(anchors, delays, pulses, reference, spacing=2):
     """Offset tau of each pulse from the last anchor edge n at or before it, and the shifts
     of edges n and n+1 against the quiet delay `reference`.
 
-    A pulse must be followed by the next pulse no sooner than two cycles later, so that
-    edge n+1 carries this pulse alone."""
+    With the default spacing of two cycles, edge n+1 carries this pulse alone. With one
+    cycle, edge n also carries the term of the pulse before from a cycle earlier."""
     anchors = np.asarray(anchors, dtype=float)
     delays = np.asarray(delays, dtype=float)
     pulses = np.asarray(pulses, dtype=float)
@@ -114,41 +117,53 @@ def pulse_shifts(anchors, delays, pulses, reference):
     cycles = np.searchsorted(anchors, pulses, side="right") - 1
     if np.any(cycles < 0) or np.any(cycles + 1 >= anchors.size):
         raise IsfError("a pulse has no edge before it or none after it")
-    if np.any(np.diff(cycles) < 2):
-        raise IsfError("pulses less than two cycles apart")
+    if spacing < 1 or np.any(np.diff(cycles) < spacing):
+        raise IsfError(f"pulses less than {spacing} cycles apart")
     taus = pulses - anchors[cycles]
     shifts = np.column_stack([delays[cycles], delays[cycles + 1]]) - reference
     return taus, shifts
 
 
-def remove_drift(shifts, window=21):
-    """Take out a slow drift of the delay, estimated from the edge after each pulse.
+def interleave(first, second):
+    """Merge two lists so that the items of each are spread evenly through the result."""
+    keys = [(number + 0.5) / len(first) for number in range(len(first))]
+    keys += [(number + 0.5) / len(second) for number in range(len(second))]
+    items = list(first) + list(second)
+    order = sorted(range(len(items)), key=lambda index: (keys[index], index >= len(first)))
+    return [items[index] for index in order]
 
-    That edge sees the pulse only through the ISF a full period earlier, which is
-    negligible here, so a running median of its shift over `window` pulses is taken as
-    the drift and removed from both edges. Returns the corrected shifts and the drift."""
+
+def drift_from_idle(shifts, idle, window=9):
+    """Take out a slow drift along a pulse train, estimated from its idle pulses.
+
+    An idle pulse lands after the measured crossing, so its own edge moves only by the
+    drift and by the small term of the pulse before. A running median over `window`
+    idle pulses is interpolated along the train and removed. Returns the corrected
+    shifts and the drift."""
     shifts = np.asarray(shifts, dtype=float)
-    if shifts.ndim != 2 or shifts.shape[1] != 2 or shifts.shape[0] < window:
-        raise IsfError(f"need at least {window} pulses with two edges each to estimate drift")
+    idle = np.asarray(idle, dtype=bool)
+    if shifts.ndim != 1 or idle.shape != shifts.shape:
+        raise IsfError("one idle flag is needed for every pulse")
+    positions = np.flatnonzero(idle)
+    if positions.size < window:
+        raise IsfError(f"need at least {window} idle pulses to estimate drift")
     half = window // 2
-    padded = np.pad(shifts[:, 1], half, mode="edge")
-    drift = np.array([np.median(padded[index:index + window]) for index in range(shifts.shape[0])])
-    return shifts - drift[:, None], drift
+    padded = np.pad(shifts[positions], half, mode="edge")
+    median = np.array([np.median(padded[index:index + window]) for index in range(positions.size)])
+    drift = np.interp(np.arange(shifts.size), positions, median)
+    return shifts - drift, drift
 
 
-def assemble_isf(taus, shifts, area, period):
-    """ISF in 1/V (ps of shift per V ps of disturbance) on [-T, T):
-    edge n gives h(tau) and edge n+1 gives h(tau - T)."""
+def one_cycle_isf(taus, shifts, area):
+    """ISF in 1/V on [0, T) from the own-edge shift of each pulse, sorted by tau."""
     taus = np.asarray(taus, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
     if area <= 0:
         raise IsfError("pulse area must be positive")
-    if shifts.ndim != 2 or shifts.shape != (taus.size, 2):
-        raise IsfError("shift table must have two columns per pulse")
-    grid = np.concatenate([taus - period, taus])
-    values = np.concatenate([shifts[:, 1], shifts[:, 0]]) / area
-    order = np.argsort(grid)
-    return grid[order], values[order]
+    if shifts.shape != taus.shape or taus.ndim != 1:
+        raise IsfError("one shift is needed for every pulse")
+    order = np.argsort(taus)
+    return taus[order], shifts[order] / area
 
 
 # Fourier table and ripple lookup
@@ -206,3 +221,55 @@ def percent_error(measured, predicted):
     if not math.isfinite(measured) or not math.isfinite(predicted) or measured <= 0:
         raise IsfError("cannot compare against a zero or missing measurement")
     return 100.0 * abs(predicted - measured) / measured
+
+
+
+# Plot of a run
+
+def read_isf(path):
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise IsfError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 3 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise IsfError(f"{path}: expected a tau column and at least one ISF column")
+    return data
+
+
+def plot(run, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    together = read_isf(Path(run) / "isf_together.csv")
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    axes.step(together[:, 0] * 1e12, together[:, 1], where="mid", color="black", label="together")
+    stages = Path(run) / "isf_stages.csv"
+    if stages.exists():
+        data = read_isf(stages)
+        names = stages.read_text().splitlines()[0].split(",")[1:]
+        for column, name in enumerate(names, start=1):
+            axes.plot(data[:, 0] * 1e12, data[:, column], linewidth=0.9, label=name)
+    axes.set_xlabel("pulse centre after the ref net edge (ps)")
+    axes.set_ylabel("ISF (1/V)")
+    axes.set_xlim(0, together[-1, 0] * 1e12 + 5)
+    axes.legend(fontsize=7, frameon=False)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", metavar="RUNDIR", required=True, help="run folder of the supply bench")
+    parser.add_argument("--output", default="doc/supply_isf_tt.png")
+    arguments = parser.parse_args()
+    try:
+        plot(arguments.plot, arguments.output)
+    except IsfError as error:
+        print(f"isf: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -80,9 +80,9 @@ module bhitti_ctrl #(
 
   // Sequencer and tracking filter. The detector output is read without a synchroniser because
   // it settles at reference edge 3, five reference cycles before the clk_div edge that reads it.
-  logic       track_move;
-  logic [3:0] track_coarse;
-  logic [6:0] track_fine;
+  logic            track_move;
+  logic [1:0][3:0] track_coarse;
+  logic [1:0][6:0] track_fine;
 
   bhitti_seq u_seq (
     .clk_div         (clk_div),

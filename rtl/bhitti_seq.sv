@@ -5,29 +5,29 @@
 // two-cycle trial per bit, and hands the code over to the tracking filter. It also applies the
 // host's override, checks the released code with two bracketing trials, and parks in idle.
 module bhitti_seq (
-  input  logic         clk_div,
-  input  logic         rst_n,
-  input  logic         early,
+  input  logic            clk_div,
+  input  logic            rst_n,
+  input  logic            early,
 
-  input  logic         enable,
-  input  logic         restart,
-  input  logic         override_en,
-  input  logic [3:0]   override_coarse,
-  input  logic [6:0]   override_fine,
-  input  logic [6:0]   fine_offset,
+  input  logic            enable,
+  input  logic            restart,
+  input  logic            override_en,
+  input  logic [3:0]      override_coarse,
+  input  logic [6:0]      override_fine,
+  input  logic [6:0]      fine_offset,
 
-  input  logic         track_move,
-  input  logic [3:0]   track_coarse,
-  input  logic [6:0]   track_fine,
+  input  logic            track_move,
+  input  logic [1:0][3:0] track_coarse,
+  input  logic [1:0][6:0] track_fine,
 
-  output logic [2:0]   state,
-  output logic [3:0]   coarse,
-  output logic [6:0]   fine,
-  output logic [14:0]  coarse_therm,
-  output logic [126:0] fine_therm,
-  output logic         gate_run,
-  output logic         gate_trial,
-  output logic         step_rst_n
+  output logic [2:0]      state,
+  output logic [3:0]      coarse,
+  output logic [6:0]      fine,
+  output logic [14:0]     coarse_therm,
+  output logic [126:0]    fine_therm,
+  output logic            gate_run,
+  output logic            gate_trial,
+  output logic            step_rst_n
 );
 
   typedef enum logic [2:0] {
@@ -42,136 +42,185 @@ module bhitti_seq (
 
   localparam logic [6:0] VerifyMargin = 7'd8;
 
-  state_t     state_q, state_d;
-  logic       wait_q, wait_d;
-  logic       phase_q, phase_d;
-  logic [2:0] bit_q, bit_d;
-  logic       upper_q, upper_d;
-  logic [3:0] coarse_q, coarse_d;
-  logic [6:0] fine_q, fine_d;
-  logic [6:0] saved_fine_q, saved_fine_d;
-  logic       start_search;
-  logic       trial_d;
+  typedef struct packed {
+    state_t       state;
+    logic         phase;
+    logic [2:0]   bit_index;
+    logic         upper;
+    logic [3:0]   coarse;
+    logic [6:0]   fine;
+    logic [14:0]  coarse_therm;
+    logic [126:0] fine_therm;
+    logic         run_off;
+    logic         gate_trial;
+    logic         step_rst_n;
+  } sequence_t;
+
+  state_t     state_q;
+  logic       wait_q;
+  logic       phase_q;
+  logic [2:0] bit_q;
+  logic       upper_q;
+  logic [3:0] coarse_q;
+  logic [6:0] fine_q;
+  logic [6:0] saved_fine_q;
+  logic       run_off_q;
+  logic       wait_d;
+  logic [6:0] saved_fine_d;
+  sequence_t  next [2];
+  sequence_t  next_d;
 
   // Successive approximation
   logic [6:0] mask, next_mask;
   logic [3:0] next_coarse_bit;
-  logic [3:0] kept_coarse;
-  logic [6:0] kept_fine;
 
   assign mask            = 7'd1 << bit_q;
   assign next_mask       = mask >> 1;
   assign next_coarse_bit = next_mask[3:0];
-  assign kept_coarse     = early ? coarse_q : coarse_q & ~mask[3:0];
-  assign kept_fine       = early ? fine_q : fine_q & ~mask;
 
-  // Next state
-  always_comb begin
-    state_d      = state_q;
-    wait_d       = wait_q;
-    phase_d      = phase_q;
-    bit_d        = bit_q;
-    upper_d      = upper_q;
-    coarse_d     = coarse_q;
-    fine_d       = fine_q;
-    saved_fine_d = saved_fine_q;
-    start_search = 1'b0;
+  assign wait_d       = wait_q || state_q == Reset;
+  assign saved_fine_d = state_q == Override && !override_en && enable && !restart ? fine_q : saved_fine_q;
 
-    if (state_q == Reset && !wait_q) begin
-      wait_d = 1'b1;
-    end else if (override_en) begin
-      state_d  = Override;
-      coarse_d = override_coarse;
-      fine_d   = override_fine;
-    end else if (!enable) begin
-      state_d = Idle;
-    end else if (restart || state_q == Reset || state_q == Idle) begin
-      start_search = 1'b1;
-    end else begin
-      case (state_q)
-        CoarseSearch: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            coarse_d = kept_coarse | next_coarse_bit;
-            bit_d    = bit_q - 3'd1;
-            if (bit_q == 3'd0) begin
-              state_d = FineSearch;
-              fine_d  = 7'd64;
-              bit_d   = 3'd6;
+  // The detector decision arrives late in the cycle, so both answers are worked out from the
+  // registered state and the decision only selects between them in front of the registers.
+  for (genvar answer = 0; answer < 2; answer++) begin : g_answer
+    localparam logic Early = 1'(answer);
+
+    logic [3:0] kept_coarse;
+    logic [6:0] kept_fine;
+    logic [3:0] tracked_coarse;
+    logic [6:0] tracked_fine;
+
+    assign kept_coarse    = Early ? coarse_q : coarse_q & ~mask[3:0];
+    assign kept_fine      = Early ? fine_q : fine_q & ~mask;
+    assign tracked_coarse = track_coarse[answer];
+    assign tracked_fine   = track_fine[answer];
+
+    // Next state
+    state_t     state_d;
+    logic       phase_d;
+    logic [2:0] bit_d;
+    logic       upper_d;
+    logic [3:0] coarse_d;
+    logic [6:0] fine_d;
+    logic       start_search;
+    logic       trial_d;
+
+    always_comb begin
+      state_d      = state_q;
+      phase_d      = phase_q;
+      bit_d        = bit_q;
+      upper_d      = upper_q;
+      coarse_d     = coarse_q;
+      fine_d       = fine_q;
+      start_search = 1'b0;
+
+      if (state_q == Reset && !wait_q) begin
+        // wait one cycle for the divider
+      end else if (override_en) begin
+        state_d  = Override;
+        coarse_d = override_coarse;
+        fine_d   = override_fine;
+      end else if (!enable) begin
+        state_d = Idle;
+      end else if (restart || state_q == Reset || state_q == Idle) begin
+        start_search = 1'b1;
+      end else begin
+        case (state_q)
+          CoarseSearch: begin
+            phase_d = !phase_q;
+            if (phase_q) begin
+              coarse_d = kept_coarse | next_coarse_bit;
+              bit_d    = bit_q - 3'd1;
+              if (bit_q == 3'd0) begin
+                state_d = FineSearch;
+                fine_d  = 7'd64;
+                bit_d   = 3'd6;
+              end
             end
           end
-        end
 
-        FineSearch: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            fine_d = kept_fine | next_mask;
-            bit_d  = bit_q - 3'd1;
-            if (bit_q == 3'd0) state_d = Tracking;
-          end
-        end
-
-        Tracking: begin
-          if (track_move) begin
-            coarse_d = track_coarse;
-            fine_d   = track_fine;
-          end
-        end
-
-        Override: begin
-          state_d      = Verify;
-          phase_d      = 1'b0;
-          upper_d      = 1'b0;
-          saved_fine_d = fine_q;
-          fine_d       = fine_q < VerifyMargin ? 7'd0 : fine_q - VerifyMargin;
-        end
-
-        // The restored code must read early at fine-8 and late at fine+8, otherwise it may sit
-        // on a second period or below the line's reach, so we search again from scratch.
-        Verify: begin
-          phase_d = !phase_q;
-          if (phase_q) begin
-            if (!upper_q && early) begin
-              upper_d = 1'b1;
-              fine_d  = saved_fine_q > 7'd127 - VerifyMargin ? 7'd127 : saved_fine_q + VerifyMargin;
-            end else if (upper_q && !early) begin
-              state_d = Tracking;
-              fine_d  = saved_fine_q;
-            end else begin
-              start_search = 1'b1;
+          FineSearch: begin
+            phase_d = !phase_q;
+            if (phase_q) begin
+              fine_d = kept_fine | next_mask;
+              bit_d  = bit_q - 3'd1;
+              if (bit_q == 3'd0) state_d = Tracking;
             end
           end
-        end
 
-        default: state_d = Reset;
-      endcase
+          Tracking: begin
+            if (track_move) begin
+              coarse_d = tracked_coarse;
+              fine_d   = tracked_fine;
+            end
+          end
+
+          Override: begin
+            state_d = Verify;
+            phase_d = 1'b0;
+            upper_d = 1'b0;
+            fine_d  = fine_q < VerifyMargin ? 7'd0 : fine_q - VerifyMargin;
+          end
+
+          // The restored code must read early at fine-8 and late at fine+8, otherwise it may sit
+          // on a second period or below the line's reach, so we search again from scratch.
+          Verify: begin
+            phase_d = !phase_q;
+            if (phase_q) begin
+              if (!upper_q && Early) begin
+                upper_d = 1'b1;
+                fine_d  = saved_fine_q > 7'd127 - VerifyMargin ? 7'd127 : saved_fine_q + VerifyMargin;
+              end else if (upper_q && !Early) begin
+                state_d = Tracking;
+                fine_d  = saved_fine_q;
+              end else begin
+                start_search = 1'b1;
+              end
+            end
+          end
+
+          default: state_d = Reset;
+        endcase
+      end
+
+      if (start_search) begin
+        state_d  = CoarseSearch;
+        phase_d  = 1'b0;
+        bit_d    = 3'd3;
+        coarse_d = 4'd8;
+        fine_d   = fine_offset;
+      end
     end
 
-    if (start_search) begin
-      state_d  = CoarseSearch;
-      phase_d  = 1'b0;
-      bit_d    = 3'd3;
-      coarse_d = 4'd8;
-      fine_d   = fine_offset;
-    end
+    assign trial_d = state_d == CoarseSearch || state_d == FineSearch || state_d == Verify;
+
+    // Line controls
+    logic [14:0]  coarse_therm_d;
+    logic [126:0] fine_therm_d;
+
+    bhitti_therm #(.CodeBits(4), .Width(15)) u_coarse_therm (
+      .code  (coarse_d),
+      .therm (coarse_therm_d)
+    );
+
+    bhitti_therm #(.CodeBits(7), .Width(127)) u_fine_therm (
+      .code  (fine_d),
+      .therm (fine_therm_d)
+    );
+
+    assign next[answer] = {state_d, phase_d, bit_d, upper_d, coarse_d, fine_d, coarse_therm_d,
+                           fine_therm_d, trial_d, trial_d, trial_d && phase_d};
   end
 
-  assign trial_d = state_d == CoarseSearch || state_d == FineSearch || state_d == Verify;
+  bhitti_pick #(.Width($bits(sequence_t))) u_pick (
+    .select (early),
+    .low    (next[0]),
+    .high   (next[1]),
+    .picked (next_d)
+  );
 
   // Line controls from flops
-  logic [14:0]  coarse_therm_d;
-  logic [126:0] fine_therm_d;
-
-  bhitti_therm #(.CodeBits(4), .Width(15)) u_coarse_therm (
-    .code  (coarse_d),
-    .therm (coarse_therm_d)
-  );
-
-  bhitti_therm #(.CodeBits(7), .Width(127)) u_fine_therm (
-    .code  (fine_d),
-    .therm (fine_therm_d)
-  );
-
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       state_q      <= Reset;
@@ -182,27 +231,32 @@ module bhitti_seq (
       coarse_q     <= 4'd0;
       fine_q       <= 7'd0;
       saved_fine_q <= 7'd0;
+      run_off_q    <= 1'b0;
       coarse_therm <= '0;
       fine_therm   <= '0;
-      gate_run     <= 1'b1;
       gate_trial   <= 1'b0;
       step_rst_n   <= 1'b0;
     end else begin
-      state_q      <= state_d;
+      state_q      <= next_d.state;
       wait_q       <= wait_d;
-      phase_q      <= phase_d;
-      bit_q        <= bit_d;
-      upper_q      <= upper_d;
-      coarse_q     <= coarse_d;
-      fine_q       <= fine_d;
+      phase_q      <= next_d.phase;
+      bit_q        <= next_d.bit_index;
+      upper_q      <= next_d.upper;
+      coarse_q     <= next_d.coarse;
+      fine_q       <= next_d.fine;
       saved_fine_q <= saved_fine_d;
-      coarse_therm <= coarse_therm_d;
-      fine_therm   <= fine_therm_d;
-      gate_run     <= !trial_d;
-      gate_trial   <= trial_d;
-      step_rst_n   <= trial_d && phase_d;
+      run_off_q    <= next_d.run_off;
+      coarse_therm <= next_d.coarse_therm;
+      fine_therm   <= next_d.fine_therm;
+      gate_trial   <= next_d.gate_trial;
+      step_rst_n   <= next_d.step_rst_n;
     end
   end
+
+  // A set flop is 0.3 ns slower to the port at the slow corner than a reset flop and an
+  // inverter, so gate_run is kept inverted. It has its own pick bit so that synthesis does
+  // not merge its flop with gate_trial, whose complement it always is.
+  assign gate_run = !run_off_q;
 
   assign state  = state_q;
   assign coarse = coarse_q;

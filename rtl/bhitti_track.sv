@@ -9,26 +9,43 @@
 module bhitti_track #(
   parameter int unsigned CarryFineCodes = 80
 ) (
-  input  logic       clk_div,
-  input  logic       rst_n,
-  input  logic       active,
-  input  logic       early,
-  input  logic [3:0] gear_max,
-  input  logic [3:0] coarse,
-  input  logic [6:0] fine,
+  input  logic            clk_div,
+  input  logic            rst_n,
+  input  logic            active,
+  input  logic            early,
+  input  logic [3:0]      gear_max,
+  input  logic [3:0]      coarse,
+  input  logic [6:0]      fine,
 
-  output logic       move,
-  output logic [3:0] coarse_next,
-  output logic [6:0] fine_next,
-  output logic       lock,
-  output logic       out_of_range,
-  output logic [7:0] loss_count
+  output logic            move,
+  output logic [1:0][3:0] coarse_next,
+  output logic [1:0][6:0] fine_next,
+  output logic            lock,
+  output logic            out_of_range,
+  output logic [7:0]      loss_count
 );
 
-  localparam int Carry        = int'(CarryFineCodes);
   localparam int FineMax      = 127;
   localparam int LossVotes    = 4;
   localparam int BlockedVotes = 4;
+
+  // A carry only happens on a unit step from a fine end, so its landing codes are fixed
+  localparam int CarryUp   = FineMax + 1 - int'(CarryFineCodes);
+  localparam int CarryDown = int'(CarryFineCodes) - 1;
+  localparam logic [6:0] LandUp   = 7'(CarryUp < 0 ? 0 : (CarryUp > FineMax ? FineMax : CarryUp));
+  localparam logic [6:0] LandDown = 7'(CarryDown < 0 ? 0 : (CarryDown > FineMax ? FineMax : CarryDown));
+
+  typedef struct packed {
+    logic [1:0] early_count;
+    logic       last_up;
+    logic [2:0] run;
+    logic [3:0] step;
+    logic [1:0] reversals;
+    logic [2:0] blocked;
+    logic       lock;
+    logic       out_of_range;
+    logic [7:0] loss_count;
+  } filter_t;
 
   logic [1:0] group_q;
   logic [1:0] early_q;
@@ -38,79 +55,166 @@ module bhitti_track #(
   logic [1:0] reversals_q;
   logic [2:0] blocked_q;
 
-  // Majority vote
   logic       vote;
-  logic       vote_up;
-  logic [1:0] early_total;
-
-  assign early_total = early_q + {1'b0, early};
-  assign vote        = active && group_q == 2'd2;
-  assign vote_up     = early_total >= 2'd2;
-  assign move        = vote;
-
-  // Gear
-  logic       same;
-  logic       reversal;
-  logic [2:0] run_d;
-  logic [3:0] step_d;
   logic [3:0] gear_limit;
-  logic [4:0] step_wanted;
-  logic [1:0] reversals_d;
+  typedef struct packed {
+    logic [3:0] coarse;
+    logic [6:0] fine;
+    logic       carry;
+    logic       blocked;
+    logic       clamped;
+  } code_move_t;
 
-  assign same        = run_q != 3'd0 && vote_up == last_up_q && (early_total == 2'd3 || early_total == 2'd0);
-  assign reversal    = run_q != 3'd0 && vote_up != last_up_q;
-  assign run_d       = !same ? 3'd1 : (run_q == 3'd7 ? 3'd7 : run_q + 3'd1);
-  assign gear_limit  = gear_max == 4'd0 ? 4'd1 : gear_max;
-  assign step_wanted = !same ? 5'd1 : (run_q >= 3'd2 ? {step_q, 1'b0} : {1'b0, step_q});
-  assign step_d      = step_wanted > {1'b0, gear_limit} ? gear_limit : step_wanted[3:0];
-  assign reversals_d = reversal && reversals_q != 2'd2 ? reversals_q + 2'd1 : reversals_q;
+  // One vote's move of the code. Past a fine end a longer step is clamped to the end, and a
+  // unit step carries into the coarse code unless that is at its own end too.
+  function automatic code_move_t move_code(input logic up, input logic [3:0] step,
+                                           input logic [3:0] from_coarse, input logic [6:0] from_fine);
+    logic [7:0] sum;
+    logic       coarse_end;
 
-  // Code arithmetic with coarse carry
-  logic carry;
-  logic blocked;
-  logic clamped;
+    sum        = up ? {1'b0, from_fine} + {4'b0, step} : {1'b0, from_fine} - {4'b0, step};
+    coarse_end = from_coarse == (up ? 4'd15 : 4'd0);
 
-  always_comb begin
-    int target;
+    move_code.coarse  = from_coarse;
+    move_code.fine    = sum[6:0];
+    move_code.carry   = 1'b0;
+    move_code.blocked = 1'b0;
+    move_code.clamped = 1'b0;
 
-    target      = vote_up ? int'(fine) + int'(step_d) : int'(fine) - int'(step_d);
-    coarse_next = coarse;
-    carry       = 1'b0;
-    blocked     = 1'b0;
-
-    clamped = 1'b0;
-    if (step_d != 4'd1 && ((target > FineMax && coarse != 4'd15) || (target < 0 && coarse != 4'd0))) begin
-      clamped = 1'b1;
-      target  = target > FineMax ? FineMax : 0;
-    end else if (target > FineMax) begin
-      if (coarse == 4'd15) begin
-        blocked = 1'b1;
-        target  = FineMax;
+    if (sum[7]) begin
+      if (step != 4'd1 && !coarse_end) begin
+        move_code.clamped = 1'b1;
+        move_code.fine    = up ? 7'd127 : 7'd0;
+      end else if (coarse_end) begin
+        move_code.blocked = 1'b1;
+        move_code.fine    = up ? 7'd127 : 7'd0;
       end else begin
-        carry       = 1'b1;
-        coarse_next = coarse + 4'd1;
-        target      = target - Carry;
+        move_code.carry  = 1'b1;
+        move_code.coarse = up ? from_coarse + 4'd1 : from_coarse - 4'd1;
+        move_code.fine   = up ? LandUp : LandDown;
       end
-    end else if (target < 0) begin
-      if (coarse == 4'd0) begin
-        blocked = 1'b1;
-        target  = 0;
+    end
+  endfunction
+
+  // Longer step after two moves the same way
+  logic [4:0] step_doubled;
+  logic       step_capped;
+  logic [3:0] step_far;
+
+  assign step_doubled = run_q >= 3'd2 ? {step_q, 1'b0} : {1'b0, step_q};
+  assign step_capped  = step_doubled > {1'b0, gear_limit};
+  assign step_far     = step_capped ? gear_limit : step_doubled[3:0];
+
+  filter_t    held;
+  filter_t    next [2];
+  filter_t    next_d;
+
+  assign vote       = active && group_q == 2'd2;
+  assign move       = vote;
+  assign gear_limit = gear_max == 4'd0 ? 4'd1 : gear_max;
+  assign held       = {early_q, last_up_q, run_q, step_q, reversals_q, blocked_q, lock, out_of_range,
+                       loss_count};
+
+  // The detector decision arrives late in the cycle, so both answers are worked out from the
+  // registered state and the decision only selects between them in front of the registers.
+  for (genvar answer = 0; answer < 2; answer++) begin : g_answer
+    logic [1:0] early_total;
+    logic       vote_up;
+
+    assign early_total = early_q + 2'(answer);
+    assign vote_up     = early_total >= 2'd2;
+
+    // Gear
+    logic       same;
+    logic       reversal;
+    logic [2:0] run_d;
+    logic [3:0] step_d;
+    logic [1:0] reversals_d;
+
+    assign same        = run_q != 3'd0 && vote_up == last_up_q && (early_total == 2'd3 || early_total == 2'd0);
+    assign reversal    = run_q != 3'd0 && vote_up != last_up_q;
+    assign run_d       = !same ? 3'd1 : (run_q == 3'd7 ? 3'd7 : run_q + 3'd1);
+    assign step_d      = same ? step_far : 4'd1;
+    assign reversals_d = reversal && reversals_q != 2'd2 ? reversals_q + 2'd1 : reversals_q;
+
+    // Every step length is tried at once to keep the adders off the gear decision
+    code_move_t unit_move;
+    code_move_t doubled_move;
+    code_move_t capped_move;
+    code_move_t moved;
+    logic       carry;
+    logic       blocked;
+    logic       clamped;
+
+    assign unit_move    = move_code(vote_up, 4'd1, coarse, fine);
+    assign doubled_move = move_code(vote_up, step_doubled[3:0], coarse, fine);
+    assign capped_move  = move_code(vote_up, gear_limit, coarse, fine);
+    assign moved        = !same ? unit_move : (step_capped ? capped_move : doubled_move);
+    assign carry        = moved.carry;
+    assign blocked      = moved.blocked;
+    assign clamped      = moved.clamped;
+
+    assign coarse_next[answer] = moved.coarse;
+    assign fine_next[answer]   = moved.fine;
+
+    // Lock, loss and range
+    logic    out_of_range_d;
+    filter_t candidate;
+
+    assign out_of_range_d = blocked ? (out_of_range || blocked_q >= 3'(BlockedVotes - 1)) : 1'b0;
+
+    always_comb begin
+      candidate = held;
+
+      if (!active) begin
+        candidate.early_count = 2'd0;
+        candidate.last_up     = 1'b0;
+        candidate.run         = 3'd0;
+        candidate.step        = 4'd1;
+        candidate.reversals   = 2'd0;
+        candidate.blocked     = 3'd0;
+        candidate.lock        = 1'b0;
+      end else if (!vote) begin
+        candidate.early_count = early_total;
       end else begin
-        carry       = 1'b1;
-        coarse_next = coarse - 4'd1;
-        target      = target + Carry;
+        candidate.early_count  = 2'd0;
+        candidate.last_up      = vote_up;
+        candidate.blocked      = !blocked ? 3'd0 : (blocked_q == 3'd7 ? 3'd7 : blocked_q + 3'd1);
+        candidate.out_of_range = out_of_range_d;
+
+        if (clamped) begin
+          candidate.run  = 3'd0;
+          candidate.step = 4'd1;
+        end else if (carry) begin
+          // Restart the gear and the settling count on the new coarse code
+          candidate.run       = 3'd0;
+          candidate.step      = 4'd1;
+          candidate.reversals = 2'd0;
+          candidate.lock      = 1'b0;
+        end else begin
+          candidate.run  = run_d;
+          candidate.step = step_d;
+          if (run_d >= 3'(LossVotes)) begin
+            candidate.reversals = 2'd0;
+            candidate.lock      = 1'b0;
+            if (lock && loss_count != 8'hff) candidate.loss_count = loss_count + 8'd1;
+          end else begin
+            candidate.reversals = reversals_d;
+            candidate.lock      = (lock || reversals_d == 2'd2) && !out_of_range_d;
+          end
+        end
       end
     end
 
-    if (target > FineMax) target = FineMax;
-    if (target < 0) target = 0;
-    fine_next = 7'(target);
+    assign next[answer] = candidate;
   end
 
-  // Lock, loss and range
-  logic out_of_range_d;
-
-  assign out_of_range_d = blocked ? (out_of_range || blocked_q >= 3'(BlockedVotes - 1)) : 1'b0;
+  bhitti_pick #(.Width($bits(filter_t))) u_pick (
+    .select (early),
+    .low    (next[0]),
+    .high   (next[1]),
+    .picked (next_d)
+  );
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
@@ -124,46 +228,17 @@ module bhitti_track #(
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       loss_count   <= 8'd0;
-    end else if (!active) begin
-      group_q     <= 2'd0;
-      early_q     <= 2'd0;
-      last_up_q   <= 1'b0;
-      run_q       <= 3'd0;
-      step_q      <= 4'd1;
-      reversals_q <= 2'd0;
-      blocked_q   <= 3'd0;
-      lock        <= 1'b0;
-    end else if (!vote) begin
-      group_q <= group_q + 2'd1;
-      early_q <= early_total;
     end else begin
-      group_q      <= 2'd0;
-      early_q      <= 2'd0;
-      last_up_q    <= vote_up;
-      blocked_q    <= !blocked ? 3'd0 : (blocked_q == 3'd7 ? 3'd7 : blocked_q + 3'd1);
-      out_of_range <= out_of_range_d;
-
-      if (clamped) begin
-        run_q  <= 3'd0;
-        step_q <= 4'd1;
-      end else if (carry) begin
-        // Restart the gear and the settling count on the new coarse code
-        run_q       <= 3'd0;
-        step_q      <= 4'd1;
-        reversals_q <= 2'd0;
-        lock        <= 1'b0;
-      end else begin
-        run_q  <= run_d;
-        step_q <= step_d;
-        if (run_d >= 3'(LossVotes)) begin
-          reversals_q <= 2'd0;
-          lock        <= 1'b0;
-          if (lock && loss_count != 8'hff) loss_count <= loss_count + 8'd1;
-        end else begin
-          reversals_q <= reversals_d;
-          lock        <= (lock || reversals_d == 2'd2) && !out_of_range_d;
-        end
-      end
+      group_q      <= !active || vote ? 2'd0 : group_q + 2'd1;
+      early_q      <= next_d.early_count;
+      last_up_q    <= next_d.last_up;
+      run_q        <= next_d.run;
+      step_q       <= next_d.step;
+      reversals_q  <= next_d.reversals;
+      blocked_q    <= next_d.blocked;
+      lock         <= next_d.lock;
+      out_of_range <= next_d.out_of_range;
+      loss_count   <= next_d.loss_count;
     end
   end
 

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Controller logic checks: Icarus reset test, directed test and a latch-free synthesis
+# Controller logic checks: Icarus tests and synthesis structure
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -24,6 +24,15 @@ if yosys -q -l "$work/synth.log" -p "read_slang $root/rtl/*.sv --top bhitti_ctrl
 else
   tail -n 20 "$work/synth.log"
   echo "synthesis: failed or latches inferred"
+  status=1
+fi
+
+# The detector decision may only drive the late-select muxes, which synthesis keeps whole
+if yosys -q -l "$work/pick.log" -p "read_slang --keep-hierarchy $root/rtl/*.sv --top bhitti_ctrl; synth -flatten -top bhitti_ctrl; cd bhitti_ctrl; select -assert-min 2 w:early %co1 c:* %i; select -assert-none w:early %co1 c:* %i t:bhitti_pick* %d" >/dev/null; then
+  echo "synthesis: early drives only the late-select muxes"
+else
+  tail -n 20 "$work/pick.log"
+  echo "synthesis: early reaches logic outside the late-select muxes"
   status=1
 fi
 

@@ -105,7 +105,36 @@ from fine code 38 at ss.
 
 ## Results
 
-RESULTS_TABLE
+No run of the current bench has finished. At ss_125C_1v71 and ff_n40C_1v89 the
+command `signoff sim signoff/bhitti_line.toml line --corner CORNER` was stopped
+by the 30-minute run limit after 1611 s of CPU time (1030 ns of transient,
+schematic). The bench must be shortened or given a longer limit.
+
+An earlier revision of the bench (0.4 ns pulses, 3 ns coarse settle, 668 ns in
+all, 806 s of CPU) finished at ss_125C_1v71 on the schematic. Its coarse sweep
+at fine 0 is usable, but its fine sweep lost the L4 edge from fine code 38.
+
+| Figure (ss_125C_1v71, earlier revision, schematic) | Value | Limit |
+|---|---|---|
+| `delay_min_ps` | 1068 | at most 1125 |
+| `delay_max_ps` | 9693 | at least 1650 |
+| Coarse steps, line (ps) | 492 to 793 | |
+
+The steps were uneven in that run (most near 500 ps, three from 667 to 793 ps),
+probably from runts of the coarse switch that were still in the line 3 ns after
+the change. The current bench waits 11 ns.
+
+A one-segment experiment deck (gate, one segment and full tap-node loads, fine
+lines from an ideal source, schematic, not committed) gave these per-segment
+figures. They are estimates for the line, not sign-off figures.
+
+| Per segment | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
+|---|---|---|---|
+| Delay at coarse 0, fine 0 (ps) | 259 | 198 | 159 |
+| Coarse step (ps) | 123 | 92 | 76 |
+| Fine unit (ps) | 1.77 | 1.61 | 1.38 |
+| Fine range over coarse step | 1.82 | 2.22 | 2.31 |
+| Fine codes per coarse step | 70 | 57 | 55 |
 
 ## Coarse switching
 

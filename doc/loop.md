@@ -69,8 +69,9 @@ controller cycle into `loop_trace.txt` (time, coarse and fine code, `early`, `lo
 `out_of_range`, state). After lock has been high for six controller cycles it raises `finished`,
 and a `stop when` in the deck ends the transient there.
 
-Note that the fine code leaves the wrapper on a 128-bit port with one spare bit. A 127-bit
-`d_cosim` port stalls the transient (see `doc/notes/cosim-port-width.md`).
+Note that the fine code leaves the wrapper on four 32-bit ports with one spare bit on top. A wider
+`d_cosim` port either stalls the transient or passes only one 32-bit word (see
+`doc/notes/cosim-port-width.md`).
 
 ### Preset codes
 
@@ -101,14 +102,14 @@ so the presets are (0, 68) and (1, 48).
 | Figure | Meaning |
 |---|---|
 | `locked` | 1 when lock is high from some controller cycle to the end, for at least six cycles, with `out_of_range` low |
-| `quarter_error_ps` | Worst (largest magnitude, sign kept) of `clk_q_out` rising minus the last `clk_ref_out` rising before it, minus T/4, over the edges from one controller cycle after lock to the end |
+| `quarter_error_ps` | Worst (largest magnitude, sign kept) of `clk_q_out` rising minus the last `clk_ref_out` rising before it, minus T/4, over the edges from one controller cycle after the first `clk_div` edge that reads lock high to the end |
 | `power_mw` | Mean power from the core supply over whole controller cycles in lock |
-| `settle_cycles` | Reference cycles from the override release to lock |
-| `preset_error_codes` | Fine code at lock less the preset fine code |
+| `settle_cycles` | Reference cycles from the override release to the first `clk_div` edge that reads lock high |
+| `preset_error_codes` | Fine code at that edge less the preset fine code |
 | `cpu_seconds`, `cpu_s_per_ns` | CPU time of the run, and over the simulated time |
 
 All edges are taken at half the supply. A run whose transient fails, stops early or leaves a
-missing or garbled trace or waveform file exits non-zero and prints nothing but the CPU time.
+missing or garbled trace or waveform file exits non-zero and prints no figure.
 A run that ends without lock prints `locked = 0` and no quarter error or power.
 
 ## Results

@@ -52,22 +52,116 @@ through the first segment minus T/4.
 ## Corner parameters
 
 The files `model/corners/CORNER.txt` hold one `name value` pair a line, and the runner passes them
-to the harness as plusargs. The values below are the planning values of the architecture budgets,
-not figures from the line bench, and must be replaced once the line bench reports the segment
-delay, coarse step and fine range at each corner.
+to the harness as plusargs. They are written from the model bench's block simulations (next
+section) and say so in their first line. We regenerate them whenever a block changes:
+
+    signoff sim signoff/bhitti_line.toml model --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89
+    python3 benches/model.py --write-corner
+
+The second command copies `parameters.txt` of each corner's 800 MHz run from
+`build/signoff/bhitti_line.sim.model` (other `--out` folders can be given as arguments), and fails
+if a corner is missing. The values below come from those runs on the schematic, at 800 MHz.
 
 | Parameter | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
 |---|---|---|---|
-| t0_ps, segment at the lowest codes | 240 | 130 | 85 |
-| tc_ps, coarse step | 190 | 100 | 60 |
-| tf_ps, fine unit | 2.244 | 1.378 | 0.827 |
-| Fine range in coarse steps | 1.5 | 1.75 | 1.75 |
-| bow | 0.10 | 0.10 | 0.10 |
-| gate_ps, flop_ps | 170, 340 | 90, 180 | 60, 120 |
-| div_ps, code_ps, pd_ps | 285, 380, 285 | 150, 200, 150 | 100, 130, 100 |
-| pd_offset_ps, pd_aperture_ps | 12, 2 | 12, 2 | 12, 2 |
+| t0_ps, segment at the lowest codes | 260.2 | 198.0 | 154.9 |
+| tc_ps, coarse step | 123.8 | 92.28 | 73.44 |
+| tf_ps, fine unit | 1.787 | 1.609 | 1.362 |
+| Fine range in coarse steps | 1.83 | 2.21 | 2.36 |
+| bow | -0.054 | -0.043 | -0.011 |
+| gate_ps, flop_ps | 342.3, 227.6 | 283.4, 161.8 | 234.8, 119.9 |
+| div_ps, code_ps, pd_ps | 500.7, 450.1, 362.6 | 378.9, 362.7, 224.1 | 294.9, 312.9, 149.9 |
+| pd_offset_ps, pd_aperture_ps | 3.76, 2.5 | 1.25, 2.5 | 1.26, 2.5 |
 
-The 12 ps offset is the detector's share of the quarter-tap budget (3 ps after division by 4).
+Note that the fine range is 1.8 to 2.4 coarse steps, more than the 1.5 that the architecture
+planned for, and that the bow is small and negative, so the last fine steps are slightly longer
+than the first. The detector offset moves by about 1 ps between the 667 and 800 MHz runs (2.35
+and 1.25 ps at tt), which is within one step of the sweep.
+
+## Model bench
+
+`benches/model.py` is the command bench `model`. At each corner it simulates the blocks through
+the netlist that signoff hands it, fits the parameters above, writes them to `parameters.txt` in
+its run folder, and runs the harness at the row's reference frequency. It uses three short decks.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| `benches/model_line.sp` | `spice/line.spice` with the gate copy, P0 loads and tap buffers of the line bench, every code wire through a `code_driver` with 10 fF of wire, f0 and c0 from kit `dfxtp_1` flops on `clk_div` | t0_ps, tc_ps, tf_ps, bow, gate_ps, code_ps |
+| `benches/model_flop.sp` | Receiver, `div8`, step flops A and B, line gate and copy in a trial, tap-node loads on L0 and P0 at code 0 | div_ps, flop_ps |
+| `benches/model_pd.sp` | Detector and its cross dummy, both inputs driven through a copy of the tap-node stage as in the pd bench | pd_ps, pd_offset_ps, pd_aperture_ps |
+
+The line deck holds the codes (coarse, fine) = (0, 0), (0, 64), (0, 127) and (15, 0) for one
+reference pulse each. D is a quarter of the rising-edge delay from L0 to L4, and the parameters
+follow from the segment equation:
+
+    t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15        tf = (D(0, 127) - D(0, 0)) / 127
+    bow = ((D(0, 64) - D(0, 0)) / (64 tf) - 1) * 127 / 63
+
+For example, the tt run gives D = 198.0, 298.8, 402.3 and 1582 ps, so tf is 1.609 ps and the
+middle code sits 0.8 ps below the straight line, which is a bow of -0.043.
+
+gate_ps is the delay from ref to L0 at fine 64. code_ps is the slowest of three wire edges (f0
+rising, f0 falling, c0 rising), each timed from `clk_div` at the flop's clock pin to the wire at
+the line. div_ps is the slowest of `clk_div` after a rising reference edge and `launch` and
+`sample` after a falling one, and flop_ps is the slower of A and B. The detector first sees four
+wide skews (+150, -150, +150 and -150 ps), which flip its latch and time clk to early, and then a
+sweep from -30 to +30 ps in 2.5 ps steps with one decision every fourth reference cycle. Skew is
+the P0 edge minus the L4 edge at the detector pins. The offset is the midpoint between the largest
+skew read late and the smallest read early, and the aperture is their spread plus one step, which
+is one step when the sweep is clean. A positive offset means that L4 must lead P0 by that much.
+
+Only rising edges are timed, because the trial step and the detector decision both hang on them.
+The line deck runs with `trtol=1` (see `doc/notes/model-bench-time-step.md`). A failed
+simulation, a missing edge, a divider that does not divide by 8, a fit outside the model's range
+(tc or tf not positive, or a bow of magnitude 1 or more) or a detector that misreads a wide skew
+stops the bench with exit code 1 before any model figure is printed.
+
+The harness then runs one lock from reset and the sixteen relock cases of scenario 5 at the
+corner and frequency of the run: both ends of the lock window, period steps of +5% and -5%, and
+four seeds each. A case that does not lock within 800 cycles, or does not settle after its step,
+also stops the bench with exit code 1.
+
+| Figure | Meaning |
+|---|---|
+| lock_cycles | Worst lock from reset over the 17 cases (the relock cases lock from reset first) |
+| relock_cycles | Worst relock over the 16 relock cases |
+| model_failures | Failed checks over those cases |
+| area_estimate_um2 | Estimated active area of `dll_core` |
+| measurement_cpu_s | ngspice CPU time of the three decks |
+
+The run also prints every parameter and the delays behind them (segment delays at the fitting
+codes, `div_out_ps`, `div_launch_ps`, `div_sample_ps`, `flop_a_ps`, `flop_b_ps` and
+`gate_trial_ps`, the step-to-P0 delay of the copy in a trial).
+
+The area figure is an estimate from the schematic. It is the sum of W times L over every
+transistor in `dll_core` (through `line`, `segment`, `fine_bank`, the leaf cells of the netlist and
+the kit's `sky130_fd_sc_hd__and2_1`), times a layout factor of 15. The factor is the ratio of cell
+area to gate area of the kit's `sky130_fd_sc_hd__inv_1` (3.75 um2 for 0.25 um2). The area row runs
+without a reference frequency. That run measures the blocks at 800 MHz and prints the parameters
+with the area, but leaves the model out.
+
+The `logic` bench takes its tt parameters from the same measurement. It calls the bench's
+measurement code at tt, writes `parameters.txt` in its own run folder, and passes it to
+`model/run_logic.py --parameters tt_027C_1v80=FILE`. Its ss and ff cases use the committed corner
+files.
+
+### Results
+
+All figures come from the model bench on the schematic, run by
+`signoff sim signoff/bhitti_line.toml model --corner CORNER` with `-j 1`.
+
+| Corner | fref (MHz) | lock_cycles | relock_cycles | model_failures | measurement_cpu_s |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 667 | 324 | 319 | 0 | 180.2 |
+| tt_027C_1v80 | 800 | 321 | 319 | 0 | 174.4 |
+| ss_125C_1v71 | 667 | 324 | 319 | 0 | 180.0 |
+| ss_125C_1v71 | 800 | 321 | 319 | 0 | 177.6 |
+| ff_n40C_1v89 | 667 | 324 | 199 | 0 | 212.6 |
+| ff_n40C_1v89 | 800 | 321 | 295 | 0 | 211.7 |
+
+The area estimate is 7703 um2 at every corner. The two reference frequencies took 6.5 minutes of
+CPU together at tt and about 14 minutes at ss and ff together, most of it in the line deck. The limits are 800 cycles for lock and 400 for
+relock.
 
 ## Running it
 

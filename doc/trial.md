@@ -94,4 +94,53 @@ the window runs from fine 7 to 15.
 
 ## Results
 
-RESULTS
+The run below is `signoff sim signoff/bhitti_line.toml trial --corner
+tt_027C_1v80` at 800 MHz, on the schematic (every block as transistors, estimated
+wire loads). The window was coarse 1, fine 7 to 15.
+
+| Fine code | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| `early`, trial | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| `early`, run | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 |
+
+| Figure | tt_027C_1v80, 800 MHz |
+|---|---|
+| `trial_threshold_code` | 13 |
+| `run_threshold_code` | 14 |
+| `trial_offset_codes` | -1 (limit ±2) |
+| `threshold_line_delay_ps` | 1256.8 |
+| `cpu_seconds` | 1209 |
+
+The trial reads late one code earlier than the running line, about 6.5 ps of
+line delay. At the trial threshold the step took 1256.8 ps from L0 to L4, which
+is 12 ps behind the P0 edge, so the detector still reads early with L4 arriving a
+few ps after its clock. That offset is common to both modes and drops out of the
+difference.
+
+The window sits near its upper end at tt, so a new window centred on fine 13
+would leave more margin.
+
+## Other corners
+
+The sweep has not been run at ff_n40C_1v89 or ss_125C_1v71. At ff a `--scan` run
+of this bench on the schematic at 800 MHz (`python3 benches/trial.py --scan
+1:127,2:0,2:64,2:127,3:0`, with the signoff header of that corner, 763 CPU
+seconds) gave these trials:
+
+| Coarse | Fine | L0 to L4 (ps) | `early` |
+|---|---|---|---|
+| 1 | 127 | 1672 | 0 |
+| 2 | 0 | 1264 | 0 |
+| 2 | 64 | 1620 | 0 |
+| 2 | 127 | 1981 | 0 |
+| 3 | 0 | 1569 | 0 |
+
+Coarse 2 at fine 0 is already longer than the threshold, so the threshold lies at
+coarse 1. Taking the coarse step from coarse 2 to 3 (305 ps) puts coarse 1 at
+fine 0 near 958 ps and the threshold near fine 53, and `trial.py` holds that
+window. It is an estimate from the scan and has not been run. If the flip falls
+outside it, the run fails and the window must be moved.
+
+At ss_125C_1v71 and 800 MHz the line locks at coarse 0 near the bottom of the
+fine range, and `trial.py` has no window there yet, so that corner fails with
+"no window" until one is placed.

@@ -3,7 +3,7 @@
 The first supply ISF sweep showed a small positive ISF, about 0.006 /V, everywhere the
 path is idle, on the pulsed edge and on the edge after it alike. The baseline was the
 mean of four quiet edges before the first pulse, and the delay of those edges agreed
-within 0.0004 ps, so the offset was not noise in the crossings. Plotting the edge that
+within 0.0004 ps, so the offset was not noise in the crossings. Listing the edge that
 follows each pulse against time showed a slow ramp of about 0.008 ps over the 250 cycles
 of the sweep, starting once the pulses reached the active part of the cycle. Summed over
 the whole cycle, the offset made the ISF area about 3% smaller than it should be.
