@@ -4,22 +4,40 @@
 .include $ROOT/spice/segment.spice
 .include $ROOT/spice/line.spice
 
-* Sweep timing. The .control block repeats these numbers.
-* Fine sweep at coarse 0: 128 slots of tf, one reference pulse each.
-* Coarse sweep at fine 0: 16 slots of tc. The pulse comes 11 ns after the code
-* change, longer than the line at coarse 15 and ss, so that a runt from the
-* coarse switch has left the line before the edge is timed.
+* Sweep timing, repeated in the control block.
+* Fine slots are tf long and the pulse starts 0.3 ns in. At fine 127 and ss the
+* rising edge reaches L4 about 2.8 ns into the slot. The falling edge may still
+* be in the line at the next code change, which a rising-edge figure ignores.
 * The fine bank slows rising edges far more than falling ones, so a high pulse
-* loses up to 0.8 ns across the line at fine 127 and ss. The pulses are 2 ns wide
+* loses up to 0.8 ns across the line at fine 127 and ss. Fine pulses are 2 ns wide
 * to survive that.
-.param t0=2n tf=5n tc=24n t1={t0+128*tf}
+* Coarse slot k is ta + k*tb long, and its 1 ns pulse starts wa + k*wb in.
+* The wait is longer than the line at code k and ss, so a runt from the code
+* change or the previous falling edge has left L4 before the edge is timed.
+.param t0=2n tf=3.2n t1={t0+128*tf}
+.param ta=3.5n tb=1.2n wa=1.5n wb=0.6n
 .option method=trap
 
 Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
-Vfine ref_a 0 pulse(0 {vdd} {t0+0.5n} 50p 50p 2n {tf} 128)
-Vcoarse ref_b ref_a pulse(0 {vdd} {t1+11n} 50p 50p 2n {tc} 16)
+Vfine ref_a 0 pulse(0 {vdd} {t0+0.3n} 50p 50p 2n {tf} 128)
+Vcoarse0 ref_c0 ref_a pulse(0 {vdd} {t1+0*ta+0*tb+wa+0*wb} 50p 50p 1n 1u 1)
+Vcoarse1 ref_c1 ref_c0 pulse(0 {vdd} {t1+1*ta+0*tb+wa+1*wb} 50p 50p 1n 1u 1)
+Vcoarse2 ref_c2 ref_c1 pulse(0 {vdd} {t1+2*ta+1*tb+wa+2*wb} 50p 50p 1n 1u 1)
+Vcoarse3 ref_c3 ref_c2 pulse(0 {vdd} {t1+3*ta+3*tb+wa+3*wb} 50p 50p 1n 1u 1)
+Vcoarse4 ref_c4 ref_c3 pulse(0 {vdd} {t1+4*ta+6*tb+wa+4*wb} 50p 50p 1n 1u 1)
+Vcoarse5 ref_c5 ref_c4 pulse(0 {vdd} {t1+5*ta+10*tb+wa+5*wb} 50p 50p 1n 1u 1)
+Vcoarse6 ref_c6 ref_c5 pulse(0 {vdd} {t1+6*ta+15*tb+wa+6*wb} 50p 50p 1n 1u 1)
+Vcoarse7 ref_c7 ref_c6 pulse(0 {vdd} {t1+7*ta+21*tb+wa+7*wb} 50p 50p 1n 1u 1)
+Vcoarse8 ref_c8 ref_c7 pulse(0 {vdd} {t1+8*ta+28*tb+wa+8*wb} 50p 50p 1n 1u 1)
+Vcoarse9 ref_c9 ref_c8 pulse(0 {vdd} {t1+9*ta+36*tb+wa+9*wb} 50p 50p 1n 1u 1)
+Vcoarse10 ref_c10 ref_c9 pulse(0 {vdd} {t1+10*ta+45*tb+wa+10*wb} 50p 50p 1n 1u 1)
+Vcoarse11 ref_c11 ref_c10 pulse(0 {vdd} {t1+11*ta+55*tb+wa+11*wb} 50p 50p 1n 1u 1)
+Vcoarse12 ref_c12 ref_c11 pulse(0 {vdd} {t1+12*ta+66*tb+wa+12*wb} 50p 50p 1n 1u 1)
+Vcoarse13 ref_c13 ref_c12 pulse(0 {vdd} {t1+13*ta+78*tb+wa+13*wb} 50p 50p 1n 1u 1)
+Vcoarse14 ref_c14 ref_c13 pulse(0 {vdd} {t1+14*ta+91*tb+wa+14*wb} 50p 50p 1n 1u 1)
+Vcoarse15 ref_b ref_c14 pulse(0 {vdd} {t1+15*ta+105*tb+wa+15*wb} 50p 50p 1n 1u 1)
 Rsource ref_b ref 50
 Cref ref 0 10f
 
@@ -187,21 +205,21 @@ Vf123 fb123 0 pulse({vdd} 0 {t0+124*tf} 50p 50p {t1-t0-124*tf} 2u 1)
 Vf124 fb124 0 pulse({vdd} 0 {t0+125*tf} 50p 50p {t1-t0-125*tf} 2u 1)
 Vf125 fb125 0 pulse({vdd} 0 {t0+126*tf} 50p 50p {t1-t0-126*tf} 2u 1)
 Vf126 fb126 0 pulse({vdd} 0 {t0+127*tf} 50p 50p {t1-t0-127*tf} 2u 1)
-Vc0 cb0 0 pulse({vdd} 0 {t1+1*tc} 50p 50p 1u 2u 1)
-Vc1 cb1 0 pulse({vdd} 0 {t1+2*tc} 50p 50p 1u 2u 1)
-Vc2 cb2 0 pulse({vdd} 0 {t1+3*tc} 50p 50p 1u 2u 1)
-Vc3 cb3 0 pulse({vdd} 0 {t1+4*tc} 50p 50p 1u 2u 1)
-Vc4 cb4 0 pulse({vdd} 0 {t1+5*tc} 50p 50p 1u 2u 1)
-Vc5 cb5 0 pulse({vdd} 0 {t1+6*tc} 50p 50p 1u 2u 1)
-Vc6 cb6 0 pulse({vdd} 0 {t1+7*tc} 50p 50p 1u 2u 1)
-Vc7 cb7 0 pulse({vdd} 0 {t1+8*tc} 50p 50p 1u 2u 1)
-Vc8 cb8 0 pulse({vdd} 0 {t1+9*tc} 50p 50p 1u 2u 1)
-Vc9 cb9 0 pulse({vdd} 0 {t1+10*tc} 50p 50p 1u 2u 1)
-Vc10 cb10 0 pulse({vdd} 0 {t1+11*tc} 50p 50p 1u 2u 1)
-Vc11 cb11 0 pulse({vdd} 0 {t1+12*tc} 50p 50p 1u 2u 1)
-Vc12 cb12 0 pulse({vdd} 0 {t1+13*tc} 50p 50p 1u 2u 1)
-Vc13 cb13 0 pulse({vdd} 0 {t1+14*tc} 50p 50p 1u 2u 1)
-Vc14 cb14 0 pulse({vdd} 0 {t1+15*tc} 50p 50p 1u 2u 1)
+Vc0 cb0 0 pulse({vdd} 0 {t1+1*ta+0*tb} 50p 50p 1u 2u 1)
+Vc1 cb1 0 pulse({vdd} 0 {t1+2*ta+1*tb} 50p 50p 1u 2u 1)
+Vc2 cb2 0 pulse({vdd} 0 {t1+3*ta+3*tb} 50p 50p 1u 2u 1)
+Vc3 cb3 0 pulse({vdd} 0 {t1+4*ta+6*tb} 50p 50p 1u 2u 1)
+Vc4 cb4 0 pulse({vdd} 0 {t1+5*ta+10*tb} 50p 50p 1u 2u 1)
+Vc5 cb5 0 pulse({vdd} 0 {t1+6*ta+15*tb} 50p 50p 1u 2u 1)
+Vc6 cb6 0 pulse({vdd} 0 {t1+7*ta+21*tb} 50p 50p 1u 2u 1)
+Vc7 cb7 0 pulse({vdd} 0 {t1+8*ta+28*tb} 50p 50p 1u 2u 1)
+Vc8 cb8 0 pulse({vdd} 0 {t1+9*ta+36*tb} 50p 50p 1u 2u 1)
+Vc9 cb9 0 pulse({vdd} 0 {t1+10*ta+45*tb} 50p 50p 1u 2u 1)
+Vc10 cb10 0 pulse({vdd} 0 {t1+11*ta+55*tb} 50p 50p 1u 2u 1)
+Vc11 cb11 0 pulse({vdd} 0 {t1+12*ta+66*tb} 50p 50p 1u 2u 1)
+Vc12 cb12 0 pulse({vdd} 0 {t1+13*ta+78*tb} 50p 50p 1u 2u 1)
+Vc13 cb13 0 pulse({vdd} 0 {t1+14*ta+91*tb} 50p 50p 1u 2u 1)
+Vc14 cb14 0 pulse({vdd} 0 {t1+15*ta+105*tb} 50p 50p 1u 2u 1)
 
 Xdf0 fb0 f0 vpwr 0 code_driver
 Xdf1 fb1 f1 vpwr 0 code_driver
@@ -491,16 +509,20 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l1) v(l4) v(vpwr)
-tran 50p 1030n 0 200p
+save v(l0) v(l4) v(vpwr)
+tran 50p 620n 0 200p
 
 let t0 = 2e-9
-let tf = 5e-9
-let tc = 24e-9
+let tf = 3.2e-9
 let t1 = t0 + 128*tf
+let ta = 3.5e-9
+let tb = 1.2e-9
+let wa = 1.5e-9
+let wb = 0.6e-9
 let half = v(vpwr)[length(v(vpwr))-1]/2
 let delay = vector(144)
 let failed = 0
+let margin = 1
 
 * one reference edge a slot, L0 first and then the next L4 edge
 let n = 0
@@ -509,8 +531,10 @@ while n < 144
     let start = t0 + n*tf
     let stop = start + tf
   else
-    let start = t1 + (n-128)*tc + 10.5e-9
-    let stop = t1 + (n-127)*tc
+    let k = n - 128
+    let slot = t1 + k*ta + k*(k-1)/2*tb
+    let start = slot + wa + k*wb
+    let stop = slot + ta + k*tb
   end
   let edge0 = -1
   let edge4 = -1
@@ -520,6 +544,9 @@ while n < 144
   end
   if edge4 > edge0 and edge4 < stop
     let delay[n] = (edge4 - edge0)*1e12
+    if (stop - edge4)/(stop - start) < margin
+      let margin = (stop - edge4)/(stop - start)
+    end
   else
     let failed = failed + 1
   end
@@ -547,6 +574,7 @@ if failed = 0
   print coarse_step_max_ps
   print fine_range_coarse_steps
   print codes_per_coarse_step
+  echo smallest slot margin $&margin
   let n = 0
   while n < 144
     let value = delay[n]

@@ -26,8 +26,7 @@ EDGE = 50e-12
 SLOTS = ((0, 0), (0, 64), (0, 127), (15, 0))
 CODE_SETTLE = 2e-9
 SLOT_HOLD = 5e-9
-# The line at coarse 15 is about 12 ns at ss, and its falling edge must clear L4 before
-# the next code change.
+# The line at coarse 15 is 8.5 ns at ss, and its L4 edge must arrive while ref is still high.
 LONG_HOLD = 18e-9
 LINE_STEP = 100e-12
 
@@ -48,8 +47,6 @@ LAYOUT_FACTOR = 15
 AREA_TOP = "dll_core"
 AREA_LEVELS = ("dll_core.spice", "line.spice", "segment.spice", "fine_bank.spice")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-MODEL_CASE_TIMEOUT = 300
 
 
 class BenchError(RuntimeError):
@@ -136,7 +133,7 @@ def line_codes(schedule, vdd):
             name = f"{wire}{index}"
             bits = [code_bit(slot, wire, index) for slot in range(len(SLOTS))]
             if index == 0:
-                # D leads each clk_div edge by half a slot and carries the next slot's level
+                # D takes the next slot's level 1.5 ns after each clk_div edge
                 changes = [(0.0, 1 - bits[0])]
                 changes += [(start + 1.5e-9, 1 - bits[slot + 1])
                             for slot, (start, _, _) in enumerate(schedule[:-1])]

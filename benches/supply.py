@@ -393,6 +393,7 @@ def main():
     HEADER = env("SIGNOFF_HEADER")
     NETLIST = env("SIGNOFF_NETLIST")
     WORK = Path(env("SIGNOFF_DIR"))
+    WORK.mkdir(parents=True, exist_ok=True)
 
     # Lock code for a quarter period
     coarse, fine, lead, crossing, shortest, longest = calibrate()

@@ -72,7 +72,7 @@ def all_cases():
         Case(2, "lock", SS, 800, {"expect_coarse": 0}),
         Case(3, "lock", FF, 667, {"expect_double_trial": None}),
         Case(4, "range", SS, 1200),
-        Case(4, "range", FF, 200),
+        Case(4, "range", FF, 150),
         Case(4, "range", TT, 2200),
         Case(4, "range", TT, 125),
     ]

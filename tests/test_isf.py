@@ -78,26 +78,58 @@ def test_pulse_shift_sign_and_placement():
     taus, shifts = isf.pulse_shifts(anchors, delays, [3 * PERIOD + 200e-12], 300e-12)
     assert np.allclose(taus, [200e-12])
     assert np.allclose(shifts, [[0.5e-12, -0.1e-12]])
-    grid, values = isf.assemble_isf(taus, shifts, 0.05 * 20e-12, PERIOD)
-    assert np.allclose(grid, [200e-12 - PERIOD, 200e-12])
-    assert np.allclose(values, [-0.1, 0.5])
+    grid, values = isf.one_cycle_isf(taus, shifts[:, 0], 0.05 * 20e-12)
+    assert np.allclose(grid, [200e-12])
+    assert np.allclose(values, [0.5])
+
+
+def test_one_cycle_isf_sorts_by_tau():
+    grid, values = isf.one_cycle_isf([300e-12, 100e-12], [-2e-12, 1e-12], 1e-12)
+    assert np.allclose(grid, [100e-12, 300e-12])
+    assert np.allclose(values, [1.0, -2.0])
+    with pytest.raises(isf.IsfError):
+        isf.one_cycle_isf([100e-12, 200e-12], [1e-12], 1e-12)
 
 
 def test_pulses_too_close_fail():
     anchors = PERIOD * np.arange(8)
     with pytest.raises(isf.IsfError):
         isf.pulse_shifts(anchors, np.zeros(8), [2 * PERIOD + 1e-12, 3 * PERIOD + 1e-12], 0.0)
+    with pytest.raises(isf.IsfError):
+        isf.pulse_shifts(anchors, np.zeros(8), [2 * PERIOD + 1e-12, 2 * PERIOD + 9e-12], 0.0,
+                         spacing=1)
 
 
-def test_drift_is_removed_from_both_edges():
+def test_one_cycle_spacing_keeps_each_edge():
+    anchors = PERIOD * np.arange(8)
+    delays = 1e-12 * np.arange(8)
+    taus, shifts = isf.pulse_shifts(anchors, delays, [2 * PERIOD + 5e-12, 3 * PERIOD + 15e-12],
+                                    0.0, spacing=1)
+    assert np.allclose(taus, [5e-12, 15e-12])
+    assert np.allclose(shifts[:, 0], [2e-12, 3e-12])
+
+
+def test_interleave_spreads_both_lists():
+    merged = isf.interleave(["a1", "a2", "a3", "a4"], ["b1", "b2"])
+    assert merged == ["a1", "b1", "a2", "a3", "b2", "a4"]
+    assert isf.interleave(["b1", "b2"], ["a1", "a2", "a3", "a4"]) == ["a1", "b1", "a2", "a3", "b2", "a4"]
+
+
+def test_drift_from_idle_pulses():
     count = 60
     drift = np.linspace(0.0, 8e-15, count)
-    own = np.where(np.arange(count) % 10 == 3, -1.2e-12, 0.0)
-    corrected, estimate = isf.remove_drift(np.column_stack([own + drift, drift]))
-    assert np.allclose(estimate, drift, atol=2e-16)
-    assert np.allclose(corrected[:, 0], own, atol=2e-16)
+    idle = np.arange(count) % 3 == 2
+    own = np.where(idle, 0.0, -1.2e-12)
+    corrected, estimate = isf.drift_from_idle(own + drift, idle)
+    assert np.allclose(estimate, drift, atol=4e-16)
+    assert np.allclose(corrected, own, atol=4e-16)
+
+
+def test_drift_needs_enough_idle_pulses():
     with pytest.raises(isf.IsfError):
-        isf.remove_drift(np.zeros((5, 2)))
+        isf.drift_from_idle(np.zeros(20), np.arange(20) < 4)
+    with pytest.raises(isf.IsfError):
+        isf.drift_from_idle(np.zeros(20), np.ones(19, dtype=bool))
 
 
 def test_baseline_needs_quiet_edges():
@@ -173,3 +205,13 @@ def test_percent_error_refuses_zero_measurement():
     assert isf.percent_error(10e-12, 11e-12) == pytest.approx(10.0)
     with pytest.raises(isf.IsfError):
         isf.percent_error(0.0, 1e-12)
+
+
+# Plot input
+
+def test_plot_refuses_garbled_run(tmp_path):
+    (tmp_path / "isf_together.csv").write_text("tau_s,isf_per_volt\n5e-12,zero\n")
+    with pytest.raises(isf.IsfError):
+        isf.plot(tmp_path, tmp_path / "isf.png")
+    with pytest.raises(isf.IsfError):
+        isf.plot(tmp_path / "missing", tmp_path / "isf.png")

@@ -33,6 +33,9 @@ make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/project/flow/config.mk NUM_CO
 Synthesis reads the SystemVerilog through Yosys's slang front end with `-noabc`. We clear the
 platform's `ADDER_MAP_FILE`, because its half and full adder cells turned the tracking
 arithmetic into ripple chains that missed setup by 6 ns (`doc/notes/flow-adder-chains.md`).
+The late-select muxes (`bhitti_pick`) carry `keep_hierarchy`, which the front end keeps, so
+the detector input `early` stays one mux away from the registers after synthesis
+(`doc/notes/flow-early-path.md`). Everything else is flattened.
 
 Placement, the clock tree, repair and the final report use two Liberty corners in one session:
 
@@ -47,6 +50,13 @@ above the highest supply at the coldest temperature. The flow repairs hold with 
 and setup with 0.05 ns. The final figures come from the flow's own report on the routed layout,
 with parasitics from its OpenRCX extraction and the SDC's 5% early and late derate on cells and
 nets.
+
+## Ports and clock tree
+
+The inputs get `buf_4` port buffers, and the code registers drive their outputs themselves. The
+platform would otherwise pick the delay cell `clkdlybuf4s15_1` for every port buffer, and its
+footprint rule keeps repair from replacing it (`doc/notes/flow-code-outputs.md`). Clock tree
+clusters of 30 registers keep the clk_div tree short for the code outputs.
 
 ## Clocks
 
@@ -78,18 +88,30 @@ present inverter. Run by hand, the SDC falls back to 22 fF.
 ## Results
 
 From `signoff sim signoff/bhitti_line.toml flow --corner tt_027C_1v80` on the routed layout,
-with the flow's extraction at its slow and fast corners, on 4 cores:
+with the flow's extraction at its slow and fast corners and the code load from the schematic of
+`code_driver`, on 4 cores:
 
 | Figure | Value | Limit |
 |---|---|---|
-| `setup_slack_ns` | -1.282 | at least 0 |
-| `hold_slack_ns` | 0.0983 | at least 0 |
+| `setup_slack_ns` | 0.1974 | at least 0 |
+| `hold_slack_ns` | 0.1074 | at least 0 |
 | `route_violations` | 0 | 0 |
-| instances (tap cells included, fill excluded) | 2515 | |
-| wall time | 512 s | about 10 min |
-| CPU time | 946 s | |
+| instances (tap cells included, fill excluded) | 3392 | |
+| wall time | 468 s | about 10 min |
+| CPU time | 984 s | |
 
-Setup is not met. The worst path starts at `early` and ends at a `u_seq.fine_therm` register
-(-1.28 ns at the slow corner), and the code outputs miss their 2.5 ns by up to 0.36 ns.
-Register-to-register paths and the host bus close. Both misses need RTL changes, which are
-described in `doc/notes/flow-early-path.md`.
+The worst setup path is the code output `fine_therm[81]` at the slow corner, whose register
+sees the clock 1.11 ns after the clk_div edge and settles the port 1.10 ns later. The flow's
+report and a second reading of the same routed database in OpenROAD (slow Liberty, the run's own
+SDC and parasitics) give the worst slack of each kind of path:
+
+| Path | Worst slack (ns) |
+|---|---|
+| `early` to a code register | 3.40 |
+| register to register (`u_track.run_q` to `u_seq.fine_therm`) | 0.22 |
+| code outputs (`fine_therm[81]`) | 0.20 |
+| `gate_run` | 0.23 |
+| host bus (`cfg_addr` to `cfg_rdata`) | 1.26 |
+
+The next-state logic is now built twice, and the instance count rose from 2515 before the fix. Hold is set by the reset release into `u_seq.run_off_q` at the
+fast corner.

@@ -98,7 +98,7 @@ follow from the segment equation:
     bow = ((D(0, 64) - D(0, 0)) / (64 tf) - 1) * 127 / 63
 
 For example, the tt run gives D = 198.0, 298.8, 402.3 and 1582 ps, so tf is 1.609 ps and the
-middle code sits 0.8 ps below the straight line, which is a bow of -0.043.
+middle code sits 2.2 ps below the straight line, which is a bow of -0.043.
 
 gate_ps is the delay from ref to L0 at fine 64. code_ps is the slowest of three wire edges (f0
 rising, f0 falling, c0 rising), each timed from `clk_div` at the flop's clock pin to the wire at
@@ -170,8 +170,9 @@ relock.
 builds `bhitti_tb` with Verilator (two jobs) into `build/model/verilator`, runs every case, keeps
 one log per case in `build/model/logs`, and prints one PASS or FAIL line per case and per scenario.
 It ends with the figures below and exits non-zero on any failed check or on a case that did not
-reach its end. `--scenario N` (repeatable) runs a subset, `--seed N` moves every seed, and
-`--rtl DIR` builds against another copy of the controller.
+reach its end. `--scenario N` (repeatable) runs a subset, `--seed N` moves every seed,
+`--rtl DIR` builds against another copy of the controller, and `--parameters CORNER=FILE`
+(repeatable) takes that corner's parameters from FILE in place of `model/corners`.
 
 | Figure | Meaning |
 |---|---|
@@ -194,31 +195,34 @@ coarse code by at most one element.
 
 ## Scenarios and results
 
-All figures in this section come from the model with the planning corners above, run by
+All figures in this section come from the model with the measured corner files above, run by
 `sh model/run_logic.sh` (seed 1) against the controller RTL in `rtl/` as it stood at the time of
 the run.
 
 | # | Scenario | Cases | Result |
 |---|---|---|---|
-| 1 | Lock from reset at tt, 667 and 800 MHz, held for 2000 cycles | 2 | Pass. Lock in 324 and 273 cycles, worst quarter error 4.68 and 3.81 ps |
-| 2 | ss at 800 MHz locks at coarse 0 with `out_of_range` low | 1 | Pass. Coarse 0, fine 28, lock in 273 cycles |
-| 3 | ff at 667 MHz, first coarse trials with the line between T and 2T | 1 | Pass. Four such trials all read long, lock at coarse 4, fine 53 |
-| 4 | Reference outside the line: ss 1.2 GHz and tt 2.2 GHz (too fast), ff 200 MHz and tt 125 MHz (too slow) | 4 | Pass. `out_of_range` set, `lock` never high |
-| 5 | Relock after a 5% frequency step, up and down, at 667 and 800 MHz, from both ends of the lock window, at every corner, four seeds each | 96 | **Fail**, 4 of 96 cases. Worst relock 655 cycles (tt, 800 MHz, low end, period +5%). One case (ff, 667 MHz, high end, period +5%) needed a coarse carry |
+| 1 | Lock from reset at tt, 667 and 800 MHz, held for 2000 cycles | 2 | Pass. Lock in 276 and 273 cycles, worst quarter error 1.37 and 0.83 ps |
+| 2 | ss at 800 MHz locks at coarse 0 with `out_of_range` low | 1 | Pass. Coarse 0, fine 29, lock in 321 cycles |
+| 3 | ff at 667 MHz, first coarse trials with the line between T and 2T | 1 | Pass. Lock at coarse 2, fine 53 |
+| 4 | Reference outside the line: ss 1.2 GHz and tt 2.2 GHz (too fast), ff 150 MHz and tt 125 MHz (too slow) | 4 | **Fail**, 2 of 4 cases. Both too-fast cases clock the detector twice in a controller cycle (`doc/notes/too-fast-reference-double-clock.md`) |
+| 5 | Relock after a 5% frequency step, up and down, at 667 and 800 MHz, from both ends of the lock window, at every corner, four seeds each | 96 | Pass. Worst relock 319 cycles |
 | 6 | Override release from coarse 0 fine 0 and from coarse 5 fine 0, tt at 800 MHz | 2 | Pass. Lock again 233 and 217 cycles after release, never locked off T/4 |
-| 7 | Drift through a coarse carry each way at every corner, 667 MHz, `CarryFineCodes` 80 | 3 | Pass. Quarter error with lock high at most 5.99 (tt), 6.91 (ss) and 5.10 ps (ff) |
-| 8 | Lock held with the fine code 4 codes from either end, every corner, 800 MHz | 6 | Pass. No carry, no `out_of_range`, quarter error at most 4.58 ps |
+| 7 | Drift through a coarse carry each way at every corner, 667 MHz, `CarryFineCodes` 80 | 3 | **Fail**, 2 of 3 cases. tt and ff run out of their 20000 reference cycles. ss passes with a quarter error of at most 3.68 ps while locked |
+| 8 | Lock held with the fine code 4 codes from either end, every corner, 800 MHz | 6 | Pass. No carry, no `out_of_range`, quarter error at most 1.66 ps |
 
-The run printed `failures = 4`, `scenarios_passed = 7`, `lock_cycles_667 = 324`,
-`lock_cycles_800 = 321`, `relock_cycles = 655` (343 at 667 MHz, 655 at 800 MHz) and
-`drift_quarter_error_ps = 6.91`.
-The same run with `--seed 11` and `--seed 21` failed six relock cases each, with worst relock 439
-and 511 cycles. The cause is a hunting cycle of the geared tracking filter, described in
-`doc/notes/relock_gear_hunting.md`.
+The run printed `failures = 729`, `scenarios_passed = 6`, `lock_cycles_667 = 324`,
+`lock_cycles_800 = 321`, `relock_cycles = 319` and `drift_quarter_error_ps = 3.68`. Most of the
+729 failed checks are the repeated double-clock errors of the two too-fast cases.
 
-In the drift cases the quarter error reached 12.43 ps (tt), 9.96 ps (ss) and 7.28 ps (ff), each
-time with `lock` low. That size matches the mismatch between the fixed 80-code carry and the 72.6
-codes per coarse step at tt and ff (84.7 at ss), which at tt is 7.4 codes or about 10 ps.
+The ff case of scenario 4 was moved from 200 to 150 MHz, because the measured line reaches 5.7 ns
+at ff (coarse 15, fine 127), so 200 MHz now lies inside its range.
+
+The drift cases at tt and ff have not been traced yet. Note that the controller carries by a
+fixed 80 fine codes, while the measured coarse step is 57 codes at tt, 54 at ff and 69 at ss.
+
+With the planning corner files, the same run had passed scenario 4 and 7 and failed 4 of the 96
+relock cases through a hunting cycle of the geared tracking filter
+(`doc/notes/relock_gear_hunting.md`). With the measured files every relock case passes.
 
 ## Special cases
 
@@ -227,9 +231,9 @@ that the search lands three codes inside that end at the nominal frequency. The 
 `fine_offset` (read from CONFIG after reset) and the high end is the last code below one coarse
 step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
 
-With the planning values, 400 MHz is inside the line's range at every corner (the longest line is
-4.4 ns at ff and 7.2 ns at tt), and 1.2 GHz is too fast only at ss. Scenario 4 therefore uses
-references that lie outside the range of the corner they run at.
+With the measured values the line runs from 1.04 to 9.4 ns at ss, from 0.79 to 7.1 ns at tt and
+from 0.62 to 5.7 ns at ff. Scenario 4 therefore uses references that lie outside the range of the
+corner they run at.
 
 The model has no jitter, no segment mismatch and no runt pulses, because every delay is a transport
 delay. The glitch check of coarse changes belongs to the line bench.

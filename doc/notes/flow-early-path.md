@@ -1,21 +1,34 @@
-# Late detector input and code outputs at the slow corner
+# Late detector input at the slow corner
 
-With the adder map cleared, the flow still misses setup at the slow corner on two kinds of port
-path. Both come from the controller's structure rather than from the flow. The figures here are
-from the routed layout of bench `flow`, timed with the flow's own extraction.
+The detector output `early` arrives 4.25 ns after the clk_div edge, because the detector fires
+at reference edge 3. In the first controller it chose the kept code near the start of the
+next-state logic in `bhitti_seq` and the vote direction in `bhitti_track`, so the rest of that
+logic and the thermometer decode followed it in the same cycle. That was about 7.7 ns of logic at
+ss, 1.60 V, 100 C, against about 6.4 ns left in the cycle once the capture register's clock tree
+delay and setup time are counted. The routed layout of bench `flow` missed setup by 1.28 ns from
+`early` to a `u_seq.fine_therm` register.
 
-The detector output `early` arrives about 4.25 ns after the clk_div edge, because the detector
-fires at reference edge 3. In `bhitti_seq` it selects the kept code near the start of the
-next-state logic, and the rest of that logic and the thermometer decode follow it in the same
-cycle. That is about 7.7 ns of logic at ss, 1.60 V, 100 C, against about 6.4 ns left in the
-cycle once the capture register's clock tree delay and setup time are counted.
+## Fix
 
-The line codes and gate controls must settle by the launch edge (reference edge 2, 2.5 ns after
-clk_div at 800 MHz). The clk_div tree alone takes about 1.1 ns at the slow corner and a reset
-flop's clock-to-output another 0.8 to 1.2 ns, so the registered codes arrive up to 0.36 ns late.
+We now work out both answers. Each of the two modules builds its next state twice from the
+registered state, once as if the decision were late and once as if it were early, thermometer
+codes included. `bhitti_pick` then selects with `early` right in front of the registers, so only
+a mux and a buffer tree follow the late input. `bhitti_pick` carries the `keep_hierarchy`
+attribute, which the flow's slang front end keeps, so that ABC cannot fold the select back into
+the logic. `tests/rtl/run.sh` checks after synthesis that `early` drives nothing but the two
+pick instances. From reset on, the controller behaves the same cycle for cycle. We checked this
+by running the old and the new RTL side by side in Icarus for 400,000 controller cycles under
+random detector decisions and host writes, with every output compared at each cycle.
 
-We have not fixed either in the flow, since both need the RTL. For `early`, both next states can
-be computed from the registered state, decoded, and selected by `early` in a final mux in front of
-the code registers, which leaves one mux level and a buffer tree behind the late input. For the
-codes, moving the launch to a later reference edge in `div8` (or retiming the codes on a
-reference-derived edge) would give them the time that the controller's clock tree takes.
+With the logic doubled, the register-to-register path became the longest. It runs from
+`u_track.step_q` through the step arithmetic and the fine decode, and in runs started by hand it
+kept less than 0.1 ns of slack after the clock tree. Two changes shortened it.
+
+- The tracking filter tries the unit, doubled and capped steps at once, so the adders no longer
+  wait for the gear decision. Its carry handling uses the fact that a carry only follows a unit
+  step from a fine end, so the landing codes are constants.
+- `bhitti_therm` predecodes the two halves of the code. Each code bit drives a few gates instead
+  of all 127 outputs, so placement no longer puts a buffer tree on the path.
+
+In the run of bench `flow` recorded in `doc/flow.md`, `early` keeps 3.40 ns of slack to the
+code registers and the register-to-register paths 0.22 ns.

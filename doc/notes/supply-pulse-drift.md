@@ -12,8 +12,13 @@ The pulses are all positive, so the supply carries a small mean offset during th
 and some slow node on the path follows it. We have not traced which node it is.
 A sinusoidal ripple has no mean, so the ripple transients do not show the creep.
 
-The bench now estimates the creep from the edge after each pulse, which sees the pulse
-only through the ISF a full period earlier, with a running median over 21 pulses. That
-estimate is removed from both edges of every pulse. After the correction the idle part
-of the ISF sits within 0.0003 /V of zero. The bench prints the size of the drift that
-it removed, so a larger creep in a later version of the line will be visible.
+The first fix estimated the creep from the edge after each pulse, which sees the pulse
+only through the ISF a full period earlier. That needs two cycles a pulse. The sweep now
+puts one pulse in every cycle to halve its run time, so that edge is no longer free.
+Instead the pulses that land after the quarter-tap crossing are spread evenly through
+the train. Such a pulse cannot move its own edge, so what that edge shows is the creep.
+A running median over nine of these idle pulses is interpolated along the train and
+removed from every pulse. The check transient gets twelve idle pulses of its own for the
+same purpose. The bench prints the size of the drift that it removed and the largest
+idle residual after the correction, so a larger creep in a later version of the line
+will be visible.
