@@ -2,6 +2,7 @@
 """Controller bench: loop scenarios around the model, Icarus reset and directed tests."""
 
 import importlib.util
+import os
 import re
 import subprocess
 import sys
@@ -31,23 +32,26 @@ def need(found, name, source):
     return int(found[name])
 
 
-def combine(model_text, rtl_text):
+def combine(model_text, rtl_text, rtl_status=0):
     model = figures(model_text)
     rtl = figures(rtl_text)
     failures = need(model, "failures", "model run") + need(rtl, "failures", "directed test")
-    if "synthesis: no latches" not in rtl_text:
+    if "synthesis: no latches" not in rtl_text or rtl_status != 0:
         failures += 1
     return {
         "failures": failures,
         "scenarios_passed": need(model, "scenarios_passed", "model run"),
+        "listed_misses": need(model, "listed_misses", "model run"),
         "unknown_outputs": need(rtl, "unknown_outputs", "reset test"),
     }
 
 
-def run(command):
+def run(command, log):
+    # The harness prints ERROR lines of its own, so its output goes to a log, not to the bench's
+    # output, where it would read as a failure of the bench itself.
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stderr.write(result.stdout + result.stderr)
-    return result.stdout
+    log.write_text(result.stdout + result.stderr)
+    return result.stdout, result.returncode
 
 
 def measured_tt():
@@ -72,10 +76,13 @@ def main():
     except ValueError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 2
-    model_text = run([sys.executable, "model/run_logic.py", "--parameters", f"{TT}={parameters}"])
-    rtl_text = run(["sh", "tests/rtl/run.sh"])
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work.mkdir(parents=True, exist_ok=True)
+    model_text, _ = run([sys.executable, "model/run_logic.py", "--parameters", f"{TT}={parameters}"],
+                        work / "model_run.log")
+    rtl_text, rtl_status = run(["sh", "tests/rtl/run.sh"], work / "rtl_tests.log")
     try:
-        result = combine(model_text, rtl_text)
+        result = combine(model_text, rtl_text, rtl_status)
     except ValueError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 2

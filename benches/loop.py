@@ -26,14 +26,14 @@ COARSE_BITS = 15
 FINE_BITS = 127
 CAPTURE_FLOPS = 8
 
-# Preset codes (coarse, fine), three fine codes short of one period. The
-# lock codes come from `loop.py --calibrate` at tt_027C_1v80 (schematic, see
-# doc/loop.md): 1242.6 ps at (0, 70) and 1256.6 ps at (0, 72), 1495.4 ps at
-# (1, 50) and 1509.0 ps at (1, 52), so the line is one period near (0, 71) at
-# 800 MHz and (1, 51) at 667 MHz.
+# Preset codes (coarse, fine), three or four fine codes short of lock. The
+# first guesses came from `loop.py --calibrate` at tt_027C_1v80 (schematic,
+# doc/loop.md), where the line is one period near (0, 71) and (1, 51). A loop
+# run preset at (0, 68) then settled between fine 67 and 69 at 800 MHz, so the
+# 800 MHz preset sits three codes below that.
 PRESETS = {
     ("tt_027C_1v80", 667): (1, 48),
-    ("tt_027C_1v80", 800): (0, 68),
+    ("tt_027C_1v80", 800): (0, 65),
 }
 
 # Controller cycles of the run: up to the release of the override, then the
@@ -199,8 +199,10 @@ def simulate(run_dir, deck_path, outputs):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         fail(f"ngspice exited with {returncode}, see {log_path}")
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses",
-                    r"Unable to open", r"mismatched XSPICE/co-simulator"):
+    # The stop on the finished flag logs "doAnalyses: pause requested", which is
+    # the normal end of a loop run.
+    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
+                    r"doAnalyses:(?! pause requested)", r"Unable to open", r"mismatched XSPICE/co-simulator"):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             fail(f"ngspice reported a failure ({pattern}), see {log_path}")
     return cpu

@@ -51,7 +51,7 @@ CALIBRATION_STEPS_PER_CYCLE = 50
 CALIBRATION_HOLD = 2
 CALIBRATION_LIMIT = 0.95
 COARSE_RAMP = range(5)
-FINE_ENDS = (0, 127)
+FINE_MARGIN = 4
 
 
 class BenchError(RuntimeError):
@@ -245,33 +245,42 @@ def block_delays(anchors, delays, count):
     return np.array(result)
 
 
+def ramp(name, blocks):
+    cycles = SETTLE + len(blocks) * CALIBRATION_HOLD + 1
+    anchors, delays, lags = run_deck(name, transient(
+        circuit(stepped_codes(blocks), quiet()), cycles, name, CALIBRATION_STEPS_PER_CYCLE),
+        cycles, CALIBRATION_LIMIT)
+    return anchors, block_delays(anchors, delays, len(blocks)), float(np.max(lags))
+
+
 def calibrate():
     """Coarse and fine code whose tap-to-tap delay is nearest T/4.
 
-    Every coarse code of the ramp is run at both ends of the fine range in one
-    transient, and the fine code is interpolated between the two ends."""
+    The fine ramp stops at the code that covers one coarse step, because long fine
+    codes at ss can leave the quarter tap without full swings at 800 MHz."""
     target = PERIOD / 4
-    blocks = [{"c": coarse, "f": fine} for fine in FINE_ENDS for coarse in COARSE_RAMP]
-    cycles = SETTLE + len(blocks) * CALIBRATION_HOLD + 1
-    anchors, delays, lags = run_deck("calibrate", transient(
-        circuit(stepped_codes(blocks), quiet()), cycles, "calibrate", CALIBRATION_STEPS_PER_CYCLE),
-        cycles, CALIBRATION_LIMIT)
+    anchors, shortest, lag = ramp("calibrate_coarse", [{"c": coarse, "f": 0} for coarse in COARSE_RAMP])
     cycles_seen = np.rint((anchors - first_edge(0)) / PERIOD)
     lead = float(np.mean(anchors - first_edge(cycles_seen)))
-    shortest, longest = block_delays(anchors, delays, len(blocks)).reshape(len(FINE_ENDS), -1)
     if shortest[0] > target:
         raise BenchError("the shortest segment is already longer than a quarter period")
     coarse = 0
     while (coarse + 1 < len(COARSE_RAMP) and shortest[coarse + 1] <= target
            and shortest[coarse + 1] > shortest[coarse]):
         coarse += 1
-    if not shortest[coarse] <= target < longest[coarse]:
-        raise BenchError(f"the fine range at coarse {coarse} does not reach a quarter period")
-    span = FINE_ENDS[1] - FINE_ENDS[0]
-    fine = FINE_ENDS[0] + int(round(span * (target - shortest[coarse])
-                                    / (longest[coarse] - shortest[coarse])))
-    crossing = float(np.max(lags)) + target
-    return coarse, fine, lead, crossing, shortest, longest
+    if coarse + 1 == len(COARSE_RAMP):
+        raise BenchError("the coarse ramp ends before a quarter period")
+
+    # the fine range is at least one coarse step, so this end lies past the target
+    step = shortest[coarse + 1] - shortest[coarse]
+    end = min(127, math.ceil(127 * (target - shortest[coarse]) / step) + FINE_MARGIN)
+    _, fine_delays, fine_lag = ramp("calibrate_fine", [{"c": coarse, "f": 0}, {"c": coarse, "f": end}])
+    low, high = fine_delays
+    if not low <= target < high:
+        raise BenchError(f"fine code {end} at coarse {coarse} does not reach a quarter period")
+    fine = int(round(end * (target - low) / (high - low)))
+    crossing = max(lag, fine_lag) + target
+    return coarse, fine, lead, crossing, shortest, (end, high)
 
 
 def train(name, codes, lead, active, idle_offsets, window):
@@ -396,11 +405,11 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
 
     # Lock code for a quarter period
-    coarse, fine, lead, crossing, shortest, longest = calibrate()
+    coarse, fine, lead, crossing, shortest, (end, longest) = calibrate()
     codes = fixed_codes(coarse, fine)
     print(f"codes: coarse {coarse}, fine {fine}, receiver lead {lead * 1e12:.1f} ps")
-    print(f"coarse ramp at fine {FINE_ENDS[0]} (ps): {np.round(shortest * 1e12, 1).tolist()}")
-    print(f"coarse ramp at fine {FINE_ENDS[1]} (ps): {np.round(longest * 1e12, 1).tolist()}")
+    print(f"coarse ramp at fine 0 (ps): {np.round(shortest * 1e12, 1).tolist()}")
+    print(f"coarse {coarse} at fine {end}: {longest * 1e12:.1f} ps")
     print()
 
     # Full sweep, every stage together

@@ -5,7 +5,9 @@
 // reports lock, loss of lock and out of range. A host register block on cfg_clk gives override,
 // configuration and readback.
 module bhitti_ctrl #(
-  parameter int unsigned CarryFineCodes = 80
+  // One count for every corner, because the chip cannot tell its corner. The model bench measured
+  // 54 (ff) to 69 (ss) fine codes a coarse step, so a carry lands at most 9 codes off.
+  parameter int unsigned CarryFineCodes = 60
 ) (
   input  logic         clk_div,
   input  logic         rst_n,

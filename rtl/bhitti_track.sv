@@ -7,7 +7,7 @@
 // carries into the coarse code, and votes that push past either end of the whole range set
 // out_of_range.
 module bhitti_track #(
-  parameter int unsigned CarryFineCodes = 80
+  parameter int unsigned CarryFineCodes = 60
 ) (
   input  logic            clk_div,
   input  logic            rst_n,

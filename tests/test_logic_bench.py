@@ -16,7 +16,7 @@ def read(name):
 
 def test_counts_add_up():
     result = logic.combine(read("model_ok.txt"), read("rtl_ok.txt"))
-    assert result == {"failures": 3, "scenarios_passed": 7, "unknown_outputs": 3}
+    assert result == {"failures": 3, "scenarios_passed": 7, "listed_misses": 2, "unknown_outputs": 3}
 
 
 def test_latch_report_missing_counts_as_failure():
@@ -39,3 +39,7 @@ def test_garbled_count_fails():
 def test_conflicting_repeat_fails():
     with pytest.raises(ValueError, match="twice"):
         logic.figures("failures = 0\nfailures = 1\n")
+
+
+def test_failed_rtl_script_counts_as_failure():
+    assert logic.combine(read("model_ok.txt"), read("rtl_ok.txt"), rtl_status=1)["failures"] == 4

@@ -142,3 +142,32 @@ def test_no_results_report_no_figures():
     assert summary["scenarios_passed"] == 0
     assert "lock_cycles_667" not in summary
     assert "relock_cycles" not in summary
+
+
+# Listed misses
+
+def range_case(corner, fref):
+    return run_logic.Case(4, "range", corner, fref)
+
+
+def test_listed_miss_is_counted_apart_from_failures():
+    results = [
+        (range_case(run_logic.SS, 1200), outcome(False, checks_failed=5.0)),
+        (range_case(run_logic.TT, 125), outcome()),
+    ]
+    summary = run_logic.summarize(results)
+    assert summary["failures"] == 0
+    assert summary["listed_misses"] == 1
+    assert summary["scenarios_passed"] == 0
+
+
+def test_listed_case_that_passes_is_a_failure():
+    results = [(range_case(run_logic.TT, 2200), outcome())]
+    summary = run_logic.summarize(results)
+    assert summary["failures"] == 1
+    assert summary["listed_misses"] == 0
+
+
+def test_unlisted_failure_still_counts():
+    results = [(range_case(run_logic.SS, 980), outcome(False, checks_failed=2.0))]
+    assert run_logic.summarize(results)["failures"] == 2

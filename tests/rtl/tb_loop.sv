@@ -28,7 +28,7 @@ module tb_loop;
   logic         out_of_range;
   logic [15:0]  cfg_rdata;
 
-  bhitti_ctrl #(.CarryFineCodes(80)) dut (.*);
+  bhitti_ctrl #(.CarryFineCodes(60)) dut (.*);
 
   int failures = 0;
   int seed = 7;
@@ -205,7 +205,7 @@ module tb_loop;
     previous_fine   = fine_code();
   end
 
-  // The carry must move fine by 80 codes against the coarse step, after the vote's own step
+  // The carry must move fine by 60 codes against the coarse step, after the vote's own step
   task automatic drift(input int direction);
     int start_coarse;
     int before_fine;
@@ -222,7 +222,7 @@ module tb_loop;
       fail($sformatf("drift %0d: no coarse carry", direction));
       return;
     end
-    carried = direction * (fine_code() - before_fine) + 80;
+    carried = direction * (fine_code() - before_fine) + 60;
     if (carried != 1 && carried != 2 && carried != 4 && carried != 8)
       fail($sformatf("drift %0d: fine went from %0d to %0d", direction, before_fine, fine_code()));
     if (lock) fail($sformatf("drift %0d: lock still high after the carry", direction));

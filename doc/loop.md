@@ -75,13 +75,13 @@ Note that the fine code leaves the wrapper on four 32-bit ports with one spare b
 
 ### Preset codes
 
-The preset is three fine codes short of the lock code, which is a phase error of about 20 ps on
-the line and 5 ps on the quarter tap. The lock codes come from `loop.py --calibrate`, which runs
-`benches/loop_preset.sp`: the same core with the gate in run mode, one reference pulse every 6 ns
-and the codes held by sources, and prints the L0 to L4 delay for each code. The table comes from
-`python3 benches/loop.py --calibrate 0,68 0,70 0,72 0,74 1,48 1,50 1,52 1,54`, run with the
-environment of a tt_027C_1v80 loop run folder (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD`,
-`SIGNOFF_DIR`), on the schematic.
+The preset sits three or four fine codes short of lock, which is a phase error of 20 to 25 ps on
+the line and 5 to 6 ps on the quarter tap. The first guesses come from `loop.py --calibrate`,
+which runs `benches/loop_preset.sp`: the same core with the gate in run mode, one reference pulse
+every 6 ns and the codes held by sources, and prints the L0 to L4 delay for each code. The table
+below comes from `python3 benches/loop.py --calibrate 0,68 0,70 0,72 0,74 1,48 1,50 1,52 1,54`,
+run with the environment of a tt_027C_1v80 loop run folder (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`,
+`SIGNOFF_VDD`, `SIGNOFF_DIR`), on the schematic.
 
 | Code (coarse, fine) | L0 to L4 (ps) |
 |---|---|
@@ -94,8 +94,12 @@ environment of a tt_027C_1v80 loop run folder (`SIGNOFF_HEADER`, `SIGNOFF_NETLIS
 | (1, 52) | 1509.0 |
 | (1, 54) | 1523.3 |
 
-The line matches one period (1250 ps at 800 MHz, 1499 ps at 667 MHz) near (0, 71) and (1, 51),
-so the presets are (0, 68) and (1, 48).
+The line matches one period (1250 ps at 800 MHz, 1499 ps at 667 MHz) near (0, 71) and (1, 51).
+At 667 MHz the loop settles there, so the preset is (1, 48). At 800 MHz a loop run preset at
+(0, 68), with the same deck and controller, verified the code and then settled between fine 67 and
+69, where the line is 15 to 30 ps short of one period. At 800 MHz the detector therefore flips
+with the line that much short, which shows in the quarter error below, and the preset was moved
+to (0, 65).
 
 ## Figures
 

@@ -159,8 +159,11 @@ All figures come from the model bench on the schematic, run by
 | ff_n40C_1v89 | 667 | 324 | 199 | 0 | 212.6 |
 | ff_n40C_1v89 | 800 | 321 | 295 | 0 | 211.7 |
 
-The area estimate is 7703 um2 at every corner. The two reference frequencies took 6.5 minutes of
-CPU together at tt and about 14 minutes at ss and ff together, most of it in the line deck. The limits are 800 cycles for lock and 400 for
+The area estimate is 7703 um2 at every corner. The whole bench took 10.6 minutes of CPU at tt (three
+runs, the area run included), most of it in the line deck. The ss and ff figures come from the
+bench as it was before the area run measured the blocks, which took 14.3 minutes of CPU for both
+corners, and the area row was not judged in that run. The tt run was repeated with the final
+bench and gave the same figures. The limits are 800 cycles for lock and 400 for
 relock.
 
 ## Running it

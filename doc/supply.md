@@ -22,39 +22,62 @@ its own supply branch. Everything else runs from a quiet supply.
 
 The receiver (`rx`) is fed from an 800 MHz source through 50 ohm with 50 ps edges and
 drives the ref net from the quiet supply. The capture flops, detector dummies, the next
-segment's cell and the code lines are quiet too. The bench finds its own lock code at
-the start of every run. It simulates a ramp of coarse codes and then one of fine codes,
-each in one transient, and keeps the code whose delay is nearest a quarter period.
+segment's cell and the code lines are quiet too.
 
 Each branch has its own source, about 1 ohm of metal-4 strap (`res_generic_m4`,
 w = 2 um, l = 43.5 um) and 2 pF of MIM decoupling. The RC of about 2 ps rounds a 20 ps
 pulse but keeps its area, and it costs under 1% at 1 GHz. Pulses and ripple are
 applied at the sources. In the "together" case all four sources carry the same
 waveform, which is our model of one shared core supply. If the tap buffers get a supply
-of their own, their rows below become a separate term with its own ripple.
+of their own, their part becomes a separate term with its own ripple.
+
+## Lock code
+
+The bench finds its own lock code at the start of every run. A first transient steps
+coarse codes 0 to 4 at fine code 0, two cycles a code, and keeps the largest coarse code
+whose delay is still below a quarter period. The fine range is at least one coarse
+step, so a second transient measures that coarse code at fine 0 and at the fine code
+that spans the missing delay on a linear scale, plus four codes. The lock code is
+interpolated linearly between those two points. For example, at ss the first transient
+gave 261 ps at coarse 0 and 386 ps at coarse 1, so the second one measured fine 57
+and the bench chose fine 30.
+
+The fine ramp deliberately stops short of the top code. At ss_125C_1v71 with coarse 0
+and fine 127 the quarter tap only swung between 0.3 and 0.65 V at 800 MHz in the
+calibration transient, which broke the edge pairing (see
+`doc/notes/supply-fine-end-ss.md`).
 
 ## Pulses and the ISF
 
 A pulse is 50 mV high and 20 ps wide (5 ps edges, area 1 mV ns). Its centre is stepped
-by 10 ps across one reference cycle, which gives 125 pulses in one transient, one every
-second cycle. The path from the ref net to `clk_q_out` takes 672 ps, less than a
-period, so a pulse in cycle n can move only edges n and n+1. Edge n gives h(tau), and
-edge n+1 gives h(tau - T) for disturbances a full cycle ahead of the edge. Tau is
-counted from the rising crossing of the ref net, which is quiet.
-
+by 10 ps across one reference cycle, which gives 125 pulses in one transient, one in
+every cycle. Tau is counted from the rising crossing of the ref net, which is quiet.
 The ISF is the shift divided by the pulse area, h = shift / (50 mV × 20 ps), in 1/V
 (picoseconds of shift per volt-picosecond). A positive value means that the quarter
 tap moves later against the reference tap.
 
-The baseline comes from the four quiet edges before the first pulse. During the train
-the delay also creeps by a few thousandths of a picosecond, which would bias the ISF
-area by a few percent. The creep is estimated from the edge after each pulse and
-removed (see `doc/notes/supply-pulse-drift.md`).
+Pulses that land more than 40 ps after the estimated quarter-tap crossing cannot move
+their own edge. We call them idle pulses and spread them evenly through the train.
+Their edges carry only the slow creep of the delay during the train and the term of
+the pulse before. A running median over nine idle pulses is taken as the creep and
+removed from every pulse (see `doc/notes/supply-pulse-drift.md`). The bench also checks
+on the quiet edges that no idle pulse starts before the measured crossing.
 
-Scaling is checked at the four largest points with 100 and 150 mV pulses scaled back
-to 50 mV. For superposition each stage is pulsed alone on a 20 ps grid over the active
-part of the cycle, and the sum of the four is compared with the together ISF at the
-same four points. Both checks share one further transient.
+The baseline comes from the four quiet edges before the first pulse.
+
+## Checks at the largest points
+
+Scaling and superposition are checked at the four points of largest ISF. One further
+transient, again one pulse a cycle, holds each stage pulsed alone at those four points,
+then the same points at 100 mV and at 150 mV, with twelve idle pulses spread through it
+for its own creep estimate (median over five). The scaling error compares the 100 and
+150 mV shifts, scaled back to 50 mV, with the sweep. The superposition error compares
+the sum of the four stages with the together ISF at the same points.
+
+A pulse on a branch whose stage is idle still moves the edge by up to 0.015 ps at tt.
+The gate and the reference buffer show the same value at each point to within 0.002 ps,
+so it is most likely the change of time-step pattern that the pulse's breakpoints cause,
+and not a circuit effect. It sets the floor of the superposition check.
 
 ## Fourier table and jitter lookup
 
@@ -67,94 +90,128 @@ which is a fixed offset and not jitter. `jitter_pp_ps` is the worst sequence for
 peak from 10 MHz to 1 GHz on a 0.5 MHz grid.
 
 The lookup is confirmed by ripple transients on transistors at 10 MHz, at the table's
-worst frequency and at 1 GHz. Each ripple is phased so that the measured window opens
-at a trough, and the window lasts at least half a period of the aliased ripple, so it
-also holds a peak. The lookup is evaluated on the same edges as the transient.
+worst frequency and at 1 GHz. Each ripple is phased with arg G so that the edge sequence
+starts at a trough. The window then runs half a period of the aliased ripple plus four
+edges, so it also holds the next peak, and it is never shorter than eight edges. At
+10 MHz that is 44 edges, and at 1 GHz, where the sequence repeats every four edges,
+it is 8. The lookup is evaluated on the same edges as the transient.
 
-## Results at tt
+## Run time and what was simplified
+
+The bench had taken 2636 s of ngspice CPU at tt. The following changes bring it down to
+the figures in the results table.
+
+- The sweep puts one pulse in every cycle instead of every second one. Edge n therefore
+  also carries the term of the pulse before from a full period earlier, and the ISF is
+  tabulated on one cycle only, with that term folded in. The idle edges, which carry
+  that term and the creep alone, stayed within 0.004 ps of each other at tt.
+- The creep is estimated from idle pulses rather than from the edge after each pulse.
+- Scaling and superposition are checked at the four largest points only, in one
+  transient, and the per-stage ISF on a 20 ps grid is no longer part of CI.
+- The lock code comes from two short transients at 50 steps a cycle, with the fine
+  code interpolated between two points.
+- The ripple transients use 100 steps a cycle rather than 200, and their windows are
+  cut to the edges between a trough and the next peak. Their agreement with the lookup,
+  which comes from the sweep at 200 steps a cycle, is the check on that step.
+
+The sweep and the checks keep 200 steps a cycle. The transients run one after another
+with one ngspice thread each.
+
+## Results
 
 Every figure in this section is from the schematic, made by
-`signoff sim signoff/bhitti_line.toml supply --corner tt_027C_1v80`. That run locked
-the segment at coarse 1, fine 15 (tap-to-tap delay 313 ps), and used 2636 s of
-ngspice CPU (44 minutes on a loaded machine).
+`signoff sim signoff/bhitti_line.toml supply --corner CORNER` with the cells in
+`spice/` at the time of the run. CPU is the ngspice CPU time that the bench prints,
+measured on the shared machine while other benches were running.
 
-| Figure | Value | Limit of the specification |
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit of the specification |
+|---|---|---|---|---|
+| Lock code (coarse, fine) | 1, 11 | SS_CODE | FF_CODE | |
+| `supply.jitter_pp_ps` (lookup) | 11.33 ps | SS_JIT | FF_JIT | 25 ps, stretch 12 ps |
+| Worst ripple frequency | 791 MHz | SS_WORST | FF_WORST | |
+| `supply.ripple_pp_ps` (transistors) | 11.15 ps | SS_RIP | FF_RIP | 25 ps |
+| `supply.isf_error_pct` | 3.4% | SS_ISF | FF_ISF | 20% |
+| `supply.scaling_error_pct` | 4.3% | SS_SCA | FF_SCA | 20% |
+| `supply.superposition_error_pct` | 4.2% | SS_SUP | FF_SUP | 20% |
+| ngspice CPU | 976 s | SS_CPU | FF_CPU | |
+
+The tt column was run before the calibration was split into two transients. That run
+found its code from one transient that held coarse 0 to 4 at fine 0 and at fine 127,
+and everything after the lock code was the same as now.
+
+The CPU time of the tt run split as follows.
+
+| Transient | Cycles | CPU (s) |
 |---|---|---|
-| `supply.jitter_pp_ps` (lookup, worst at 767 MHz) | 11.65 ps | 25 ps, stretch 12 ps |
-| `supply.ripple_pp_ps` (transistors) | 11.58 ps | 25 ps |
-| `supply.isf_error_pct` | 2.7% | 20% |
-| `supply.scaling_error_pct` | 4.6% | 20% |
-| `supply.superposition_error_pct` | 3.7% | 20% |
+| calibration | 29 | 41 |
+| sweep | 135 | 465 |
+| checks | 46 | 207 |
+| ripple at 10 MHz | 49 | 113 |
+| ripple at 791 MHz | 54 | 121 |
+| ripple at 1 GHz | 13 | 29 |
 
-The Fourier table of the together ISF for 20 mV peak ripple is as follows.
+This is above the 12 minutes a corner that we aim at. The checks transient costs more
+per cycle than the sweep because each stage has its own pulse source there. The next
+cuts would be fewer idle pulses in the checks and a sparser step for the 10 MHz ripple.
+
+The Fourier table of the together ISF at tt for 20 mV peak ripple is as follows.
 
 | f (MHz) | abs(G) (ps/V) | arg G (deg) | Edge sequence pp (ps) |
 |---|---|---|---|
-| 10 | 289.2 | -178.0 | 11.57 |
-| 100 | 289.2 | -160.0 | 11.57 |
-| 200 | 289.4 | -139.9 | 11.58 |
-| 400 | 290.1 | -100.1 | 11.60 |
-| 600 | 290.8 | -60.7 | 11.63 |
-| 790 | 291.2 | -23.9 | 11.65 |
-| 800 | 291.2 | -22.0 | 0.00 |
-| 900 | 290.9 | -2.8 | 11.63 |
-| 1000 | 290.1 | 16.1 | 11.60 |
+| 10 | 280.0 | -178.0 | 11.20 |
+| 100 | 280.1 | -160.4 | 11.20 |
+| 200 | 280.4 | -140.8 | 11.22 |
+| 400 | 281.4 | -101.8 | 11.26 |
+| 600 | 282.6 | -63.2 | 11.30 |
+| 790 | 283.2 | -27.1 | 11.33 |
+| 800 | 283.2 | -25.2 | 0.00 |
+| 900 | 282.9 | -6.5 | 11.32 |
+| 1000 | 282.1 | 12.0 | 11.29 |
 
-The gain stays almost flat up to 1 GHz. The segment's ISF alone rolls off (its own
-worst frequency is 10 MHz), but the positive lobe of the gate and reference buffer comes
-about 250 ps earlier and adds back as the phase turns. The phase near -180° at low
-frequency means that a rising supply pulls the quarter tap early.
+The gain stays almost flat up to 1 GHz, and the phase near -180° at low frequency means
+that a rising supply pulls the quarter tap early. The ripple transients at tt agree
+with the lookup as follows.
 
-| Ripple (MHz) | Transistors pp (ps) | Lookup pp (ps) | Error |
-|---|---|---|---|
-| 10 | 11.27 | 11.56 | 2.6% |
-| 767 | 11.57 | 11.64 | 0.6% |
-| 1000 | 9.54 | 9.28 | 2.7% |
+| Ripple (MHz) | Edges | Transistors pp (ps) | Lookup pp (ps) | Error |
+|---|---|---|---|---|
+| 10 | 44 | 10.83 | 11.20 | 3.4% |
+| 791 | 49 | 11.15 | 11.32 | 1.5% |
+| 1000 | 8 | 11.12 | 11.29 | 1.5% |
 
-At 1 GHz the 48-edge window samples only four ripple phases, so both columns are below
-the table's 11.60 ps.
+At the four largest points (495 to 525 ps after the ref net edge) the first segment
+carries almost all of the ISF at tt (-1.28 to -1.52 /V). The quarter buffer adds
++0.21 /V at 495 ps, where it starts to switch, and the gate and reference buffer are at
+the floor described above.
 
-## Which stage dominates
+## ISF plot
 
-Pulsing one stage at a time gives the ISF areas below (the low-frequency sensitivity
-of each stage alone). The jitter columns are computed with `model/isf.py` from the
-per-stage ISFs that the same run printed, for 20 mV peak on that stage's supply alone.
+![Supply ISF at tt](supply_isf_tt.png)
 
-| Stage | Active span after the ref net (ps) | ISF area (ps/V) | Jitter alone (ps pp) |
-|---|---|---|---|
-| gate | 185 to 305 | +59 | 2.6 |
-| segment | 245 to 625 | -359 | 14.4 |
-| ref_buffer | 145 to 365 | +32 | 1.9 |
-| quarter_buffer | 425 to 665 | -47 | 2.0 |
+The plot shows the together ISF of the tt run. It was made from the run folder by
+`python3 model/isf.py --plot build/signoff/bhitti_line.sim.supply/spec/supply/tt_027C_1v80 --output doc/supply_isf_tt.png`.
+The ISF has a positive lobe from 200 to 320 ps and a negative one from 340 to 670 ps,
+whose middle is the first segment (see the largest points above). Past the quarter-tap
+crossing (659 ps at tt) it is zero.
 
-The first segment carries the sensitivity. Its ISF is large from 325 to 585 ps, while
-the edge runs through the coarse cells, and falls off as the output stage finishes
-driving L1. The gate is common to both taps, yet it pulls the other way (+59 ps/V) and takes back
-a sixth of the segment's cost. The likely reason is that a sharper L0 edge shortens the
-reference buffer more than the first coarse cell, but we have not separated the two.
-The two buffers have opposite signs and partly cancel each other. Gate and segment
-together give 12.1 ps. The buffer pair alone gives 3.2 ps, worst at 1 GHz, because
-their opposite lobes are 313 ps apart and cancel less as the frequency rises.
+## Per-stage ISF for the datasheet
 
-## Sizing advice
+The per-stage ISF on a 20 ps grid over the active window is kept as an option of the
+bench and is not run in CI. It adds one transient of about 160 cycles. It needs the
+environment that `signoff sim` sets, so we run it with the header and netlist of an
+earlier run folder:
 
-For the tap buffers, sizing up for supply noise buys little. On a shared supply their
-net area is -15 ps/V against -359 ps/V for the segment. It is more useful to keep the
-two buffers matched and on the same branch, so that their terms keep cancelling. If
-the buffers move to a supply of their own, as the power budget assumes, that supply
-needs its own ripple term of about 3.2 ps for 20 mV peak. The core term then rises
-from 11.6 to 12.1 ps, which misses the 12 ps stretch row.
+```
+RUN=build/signoff/bhitti_line.sim.supply/spec/supply/tt_027C_1v80
+SIGNOFF_VDD=1.8 SIGNOFF_HEADER=$RUN/header.spice SIGNOFF_NETLIST=$RUN/cells.spice \
+SIGNOFF_DIR=build/supply_stages python3 benches/supply.py --stages
+```
 
-For the segment output stage, the part of the segment ISF after 585 ps (the output
-stage completing the L1 edge) is only -14 ps/V of the -359 ps/V. A stronger output
-stage would therefore gain under 5%, and it would have to change in the gate and every
-segment together to keep the tap nodes matched. The lever is the coarse chain itself,
-whose cost scales with its delay per volt. Keeping the gate and first segment on one
-branch keeps the gate's opposite term as well.
+It prints the per-stage table and the ISF area of each stage, and writes
+`isf_stages.csv`, which the plot command adds to the figure. It has not been run on the
+present cells, so this document gives no per-stage areas.
 
-## Limits of this run
+## Limits of these runs
 
-Only the typical corner has been run. The loop's tracking is ignored, which is
-conservative for ripple below a few megahertz. The code lines sit on the quiet supply,
-so ripple on the fine-unit switch gates is not modelled. The blocks were those in
-`spice/` at the time of the run, and the figures will move as the line changes.
+The loop's tracking is ignored, which is conservative for ripple below a few megahertz.
+The code lines sit on the quiet supply, so ripple on the fine-unit switch gates is not
+modelled. The figures will move as the cells in `spice/` change.
