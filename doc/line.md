@@ -80,16 +80,22 @@ reference comes from a 50 ohm source with 50 ps edges, and the gate is in run
 mode. Every code line has its own `code_driver` and 10 fF of wire.
 
 One transient holds both sweeps. The fine code steps from 0 to 127 at coarse 0,
-with one 2 ns reference pulse in each 5 ns slot. The coarse code then steps from
-0 to 15 at fine 0 in 24 ns slots. There the pulse comes 11 ns after the code
-change, which is longer than the whole line at coarse 15 and ss, so a runt from
-the coarse switch has left the line before the edge is timed. The delay is
+with one 2 ns reference pulse in each 3.2 ns slot, starting 0.3 ns after the code
+change. At fine 127 and ss the rising edge reaches L4 about 2.8 ns into the slot.
+The falling edge may still be in the line at the next code change, which does not
+matter for a rising-edge figure. The coarse code then steps from 0 to 15 at
+fine 0. Coarse slot k is 3.5 ns plus 1.2 ns a code long, and its 1 ns pulse comes
+1.5 ns plus 0.6 ns a code after the change. That wait is longer than the line at
+code k and ss, so a runt from the coarse switch, or the falling edge of the
+previous pulse, has left the line before the edge is timed. The delay is
 measured from the rising 50% crossing of L0 to the next rising crossing of L4
 inside the same slot. A slot without both crossings counts as a failure, and the
 bench then prints no figures. Every slot's delay is echoed to the log as
-`slot N delay PS` (slots 0 to 127 are fine codes, 128 to 143 coarse codes).
+`slot N delay PS` (slots 0 to 127 are fine codes, 128 to 143 coarse codes), and
+`smallest slot margin` gives the least time left between the L4 edge and the end
+of its slot, as a fraction of the measuring window.
 
-The pulses are wide because the fine bank slows rising edges far more than
+The fine pulses are wide because the fine bank slows rising edges far more than
 falling ones, so high pulses shrink along the line (see
 `doc/notes/fine-unit-duty-cycle.md`). With 0.4 ns pulses every L4 edge was lost
 from fine code 38 at ss.
@@ -105,24 +111,32 @@ from fine code 38 at ss.
 
 ## Results
 
-No run of the current bench has finished. At ss_125C_1v71 and ff_n40C_1v89 the
-command `signoff sim signoff/bhitti_line.toml line --corner CORNER` was stopped
-by the 30-minute run limit after 1611 s of CPU time (1030 ns of transient,
-schematic). The bench must be shortened or given a longer limit.
+The figures below come from `signoff sim signoff/bhitti_line.toml line --corner
+CORNER` on the schematic. CPU time is that of the ngspice process, on a machine
+shared with other runs.
 
-An earlier revision of the bench (0.4 ns pulses, 3 ns coarse settle, 668 ns in
-all, 806 s of CPU) finished at ss_125C_1v71 on the schematic. Its coarse sweep
-at fine 0 is usable, but its fine sweep lost the L4 edge from fine code 38.
+| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 1072.9 | TT_MIN | no result | at most 1125 |
+| `delay_max_ps` | 9335.3 | TT_MAX | no result | at least 1650 |
+| `fine_step_max_ps` | 35.52 (missed) | TT_SMAX | no result | at most 12 |
+| `fine_step_min_ps` | -15.4 (missed) | TT_SMIN | no result | at least 0 |
+| `fine_range_coarse_steps` | 1.2526 | TT_RANGE | no result | at least 1.25 |
+| `coarse_step_max_ps` | 705.2 | TT_CMAX | no result | |
+| `codes_per_coarse_step` | 79.19 | TT_CODES | no result | |
+| CPU time (s) | about 1360 | TT_CPU | 1792, stopped | |
 
-| Figure (ss_125C_1v71, earlier revision, schematic) | Value | Limit |
-|---|---|---|
-| `delay_min_ps` | 1068 | at most 1125 |
-| `delay_max_ps` | 9693 | at least 1650 |
-| Coarse steps, line (ps) | 492 to 793 | |
+The fine steps at ss scatter by about 10 ps around their mean of 6.96 ps, and
+the coarse steps by about 100 ps around 551 ps. We read that as numerical error
+of the time step rather than a property of the line (see
+`doc/notes/line-fine-step-scatter.md`), so the two fine-step rows stay open until
+the bench times its edges more finely. The fine range row passes at ss by a thin
+margin only because its divisor is the largest of the scattered coarse steps.
 
-The steps were uneven in that run (most near 500 ps, three from 667 to 793 ps),
-probably from runts of the coarse switch that were still in the line 3 ns after
-the change. The current bench waits 11 ns.
+The ff run was stopped by the 30-minute limit that was in force when it started,
+after 1792 s of CPU time, which is more than the whole ss run took. The stanza
+now allows 45 minutes. The shorter transient is described in
+`doc/notes/line-bench-run-time.md`.
 
 A one-segment experiment deck (gate, one segment and full tap-node loads, fine
 lines from an ideal source, schematic, not committed) gave these per-segment
@@ -140,7 +154,18 @@ figures. They are estimates for the line, not sign-off figures.
 
 `benches/line_glitch.sp` runs the line from a free-running reference (667 MHz by
 default, `fref_mhz`) and toggles the coarse code between 1 and 2 at fine 0. The
-16 changes step through one period in sixteenths. The deck counts rising
-crossings at 30% and 70% on L0, L1 and L4 and prints `extra_edges_l1`,
-`extra_edges_l4` and `runts`, which must all be 0. It is not yet in the sign-off
-configuration and has not been run.
+16 changes step through one period in sixteenths, the upward ones on even
+sixteenths and the downward ones on odd sixteenths. Every tap is read with
+hysteresis between 30% and 70% of the supply. A rising edge is counted when the
+node goes from below 30% to above 70%, and a runt when it crosses one threshold
+and returns without reaching the other. The deck prints `extra_edges_l1` and
+`extra_edges_l4` (edges at the tap less edges at L0) and `runts` (on L1 and L4
+together), which must all be 0.
+
+We expect runts with the present fixed update phase. An upward change turns the
+old turning element into a passing one. When its forward input is high, its turn
+NAND rises about two NAND delays after the control, while the return input from
+the next element only falls a NAND delay later, so the return output dips low
+for about that long. The bench is in the sign-off configuration, to be run at
+ss_125C_1v71 with `--at fref_mhz=667` and at ff_n40C_1v89 with `--at
+fref_mhz=800`. It has not been run yet.

@@ -118,9 +118,38 @@ A run that ends without lock prints `locked = 0` and no quarter error or power.
 
 ## Results
 
-RESULTS_TABLE
+The runs below are `signoff sim signoff/bhitti_line.toml loop --corner tt_027C_1v80 --at
+fref_mhz=800` and the same with `--at fref_mhz=667`, on the schematic (every block as transistors,
+estimated wire loads). The two ran at the same time on a shared machine. They compiled the
+controller with `CarryFineCodes` at 80. It is 60 now, which only moves the code on a coarse carry,
+and neither run came near a fine end.
+
+| Figure | 667 MHz | 800 MHz |
+|---|---|---|
+| `locked` | 1 | 1 |
+| `quarter_error_ps` | 2.65 | -5.48 |
+| `power_mw` | 3.376 | 4.161 |
+| `settle_cycles` | 215 | 215 |
+| `preset_error_codes` | 3 | 3 |
+| `cpu_seconds` | 1305.7 | 1183.7 |
+| `cpu_s_per_ns` | 2.556 | 2.779 |
+
+At 800 MHz the release leaves the code at (0, 65). Both bracketing trials pass (57 reads early, 73
+late), and tracking moves the fine code 65, 66, 67, 69, 68, 67, 68. Lock is asserted after the
+second reversal and holds at 68 and 69. At 667 MHz the code goes from (1, 48) through 49, 50, 52,
+51 and 50, and lock holds at 50 and 51. The quarter tap lands 5.5 ps early at 800 MHz, which
+matches the line locking short of a period there, and 2.7 ps late at 667 MHz. The tt power at
+800 MHz is about half the specification's 8 mW.
+
+The rows `lock_corners` and `quarter_error` at ss_125C_1v71 and ff_n40C_1v89 have not been run.
+`loop.py` has no preset for those corners yet and fails there with "no preset code".
 
 ## Run time
 
-Most of a run is the transient, and about four minutes go to expanding the kit's device
-subcircuits before it starts. Device bypass and KLU are on in the deck.
+A run spends a few minutes expanding the kit's device subcircuits before the transient starts,
+and that part grows faster than the device count. The deck sets device bypass and KLU, and it puts
+`trtol` back to 7 for the XSPICE devices (ngspice cuts it to 1 when bridges are present). At tt a
+whole run takes 2.6 to 2.8 s of CPU per simulated nanosecond, setup included, so a settle from a
+preset error of three codes takes 20 to 22 minutes of CPU (table above). That is inside the 30 minutes
+that the specification allows for one transistor run, so the loop rows need no two-run form at tt.
+The bench allows 45 minutes a run, because the slow corner will be slower.

@@ -60,10 +60,9 @@ Pulses that land more than 40 ps after the estimated quarter-tap crossing cannot
 their own edge. We call them idle pulses and spread them evenly through the train.
 Their edges carry only the slow creep of the delay during the train and the term of
 the pulse before. A running median over nine idle pulses is taken as the creep and
-removed from every pulse (see `doc/notes/supply-pulse-drift.md`). The bench also checks
-on the quiet edges that no idle pulse starts before the measured crossing.
-
-The baseline comes from the four quiet edges before the first pulse.
+removed from every pulse (see `doc/notes/supply-pulse-drift.md`). The baseline comes
+from the four quiet edges before the first pulse, and the bench checks on them that no
+idle pulse starts before the measured crossing.
 
 ## Checks at the largest points
 
@@ -98,13 +97,14 @@ it is 8. The lookup is evaluated on the same edges as the transient.
 
 ## Run time and what was simplified
 
-The bench had taken 2636 s of ngspice CPU at tt. The following changes bring it down to
-the figures in the results table.
+The bench had taken 2636 s of ngspice CPU at tt with the earlier cells and the same
+command. The following changes bring it down to the figures in the results table.
 
 - The sweep puts one pulse in every cycle instead of every second one. Edge n therefore
   also carries the term of the pulse before from a full period earlier, and the ISF is
-  tabulated on one cycle only, with that term folded in. The idle edges, which carry
-  that term and the creep alone, stayed within 0.004 ps of each other at tt.
+  tabulated on one cycle only, with that term folded in. The creep that the bench
+  removed, taken from the idle edges that carry that term and the creep alone, spanned
+  0.0036 ps at tt and 0.0049 ps at ss.
 - The creep is estimated from idle pulses rather than from the edge after each pulse.
 - Scaling and superposition are checked at the four largest points only, in one
   transient, and the per-stage ISF on a 20 ps grid is no longer part of CI.
@@ -126,14 +126,19 @@ measured on the shared machine while other benches were running.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit of the specification |
 |---|---|---|---|---|
-| Lock code (coarse, fine) | 1, 11 | SS_CODE | FF_CODE | |
-| `supply.jitter_pp_ps` (lookup) | 11.33 ps | SS_JIT | FF_JIT | 25 ps, stretch 12 ps |
-| Worst ripple frequency | 791 MHz | SS_WORST | FF_WORST | |
-| `supply.ripple_pp_ps` (transistors) | 11.15 ps | SS_RIP | FF_RIP | 25 ps |
-| `supply.isf_error_pct` | 3.4% | SS_ISF | FF_ISF | 20% |
-| `supply.scaling_error_pct` | 4.3% | SS_SCA | FF_SCA | 20% |
-| `supply.superposition_error_pct` | 4.2% | SS_SUP | FF_SUP | 20% |
-| ngspice CPU | 976 s | SS_CPU | FF_CPU | |
+| Lock code (coarse, fine) | 1, 11 | 0, 30 | FF_CODE | |
+| `supply.jitter_pp_ps` (lookup) | 11.33 ps | 13.88 ps | FF_JIT | 25 ps, stretch 12 ps |
+| Worst ripple frequency | 791 MHz | 1000 MHz | FF_WORST | |
+| `supply.ripple_pp_ps` (transistors) | 11.15 ps | 14.17 ps | FF_RIP | 25 ps |
+| `supply.isf_error_pct` | 3.4% | 2.1% | FF_ISF | 20% |
+| `supply.scaling_error_pct` | 4.3% | 5.8% | FF_SCA | 20% |
+| `supply.superposition_error_pct` | 4.2% | 1.5% | FF_SUP | 20% |
+| ngspice CPU | 976 s | 862 s | FF_CPU | |
+
+At ss the worst frequency of the table is 1 GHz, so that run has two ripple transients
+(10 MHz and 1 GHz). The ss figure misses the 12 ps stretch row, which gates nothing.
+At ss the ISF is larger and later (quarter-tap crossing 808 ps after the ref net edge,
+against 659 ps at tt), and its gain rises from 316 ps/V at 10 MHz to 347 ps/V at 1 GHz.
 
 The tt column was run before the calibration was split into two transients. That run
 found its code from one transient that held coarse 0 to 4 at fine 0 and at fine 127,
