@@ -22,6 +22,7 @@ Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
 Vfine ref_a 0 pulse(0 {vdd} {t0+0.3n} 50p 50p 2n {tf} 128)
+* one pulse a coarse slot, sources in series
 Vcoarse0 ref_c0 ref_a pulse(0 {vdd} {t1+0*ta+0*tb+wa+0*wb} 50p 50p 1n 1u 1)
 Vcoarse1 ref_c1 ref_c0 pulse(0 {vdd} {t1+1*ta+0*tb+wa+1*wb} 50p 50p 1n 1u 1)
 Vcoarse2 ref_c2 ref_c1 pulse(0 {vdd} {t1+2*ta+1*tb+wa+2*wb} 50p 50p 1n 1u 1)

@@ -164,8 +164,8 @@ together), which must all be 0.
 
 We expect runts with the present fixed update phase. An upward change turns the
 old turning element into a passing one. When its forward input is high, its turn
-NAND rises about two NAND delays after the control, while the return input from
-the next element only falls a NAND delay later, so the return output dips low
-for about that long. The bench is in the sign-off configuration, to be run at
+NAND rises after the control inverter and one NAND, while the return input from
+the next element falls only after three NANDs (forward, turn and return). The
+return output dips low in between, and the runt travels back to the tap. The bench is in the sign-off configuration, to be run at
 ss_125C_1v71 with `--at fref_mhz=667` and at ff_n40C_1v89 with `--at
 fref_mhz=800`. It has not been run yet.
