@@ -31,9 +31,19 @@ CAPTURE_FLOPS = 8
 # doc/loop.md), where the line is one period near (0, 71) and (1, 51). A loop
 # run preset at (0, 68) then settled between fine 67 and 69 at 800 MHz, so the
 # 800 MHz preset sits three codes below that.
+#
+# The ss_125C_1v71 and ff_n40C_1v89 presets come from `loop.py --calibrate`
+# in a loop run folder of that corner (schematic, tables in doc/loop.md) and
+# keep the tt offsets from the codes where the line is one period: (0, 31) and
+# (0, 66) at ss, (1, 52.5) and (2, 43) at ff. At ss both frequencies lock at
+# coarse 0, because coarse 1 puts the line well past the 667 MHz period.
 PRESETS = {
     ("tt_027C_1v80", 667): (1, 48),
     ("tt_027C_1v80", 800): (0, 65),
+    ("ss_125C_1v71", 667): (0, 63),
+    ("ss_125C_1v71", 800): (0, 25),
+    ("ff_n40C_1v89", 667): (2, 40),
+    ("ff_n40C_1v89", 800): (1, 47),
 }
 
 # Controller cycles of the run: up to the release of the override, then the

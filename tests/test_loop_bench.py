@@ -1,5 +1,6 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,3 +48,28 @@ def test_unknown_frequency_fails(tmp_path):
     assert result.returncode != 0
     assert "no preset" in result.stderr
     assert " = " not in result.stdout
+
+
+def load_presets():
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    return loop.PRESETS, loop.COARSE_BITS, loop.FINE_BITS
+
+
+def test_every_corner_has_presets():
+    limits = tomllib.loads((ROOT / "signoff" / "bhitti_line.limits.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    assert len(corners) == 3
+    presets, coarse_bits, fine_bits = load_presets()
+    for corner in corners:
+        for fref_mhz in (667, 800):
+            coarse, fine = presets[(corner, fref_mhz)]
+            assert 0 <= coarse <= coarse_bits
+            # the verify trials go 8 codes either side of the preset
+            assert 8 <= fine <= fine_bits - 8
+
+
+def test_slow_corner_presets_are_at_coarse_zero():
+    presets, _, _ = load_presets()
+    assert presets[("ss_125C_1v71", 800)][0] == 0
+    assert presets[("ss_125C_1v71", 800)][1] < presets[("ss_125C_1v71", 667)][1]

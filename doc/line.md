@@ -117,23 +117,24 @@ shared with other runs.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| `delay_min_ps` | 1072.9 | TT_MIN | no result | at most 1125 |
-| `delay_max_ps` | 9335.3 | TT_MAX | no result | at least 1650 |
-| `fine_step_max_ps` | 35.52 (missed) | TT_SMAX | no result | at most 12 |
-| `fine_step_min_ps` | -15.4 (missed) | TT_SMIN | no result | at least 0 |
-| `fine_range_coarse_steps` | 1.2526 | TT_RANGE | no result | at least 1.25 |
-| `coarse_step_max_ps` | 705.2 | TT_CMAX | no result | |
-| `codes_per_coarse_step` | 79.19 | TT_CODES | no result | |
-| CPU time (s) | about 1360 | TT_CPU | 1792, stopped | |
+| `delay_min_ps` | 1072.9 | 813.9 | no result | at most 1125 |
+| `delay_max_ps` | 9335.3 | 7011.9 | no result | at least 1650 |
+| `fine_step_max_ps` | 35.52 (missed) | 53.2 (missed) | no result | at most 12 |
+| `fine_step_min_ps` | -15.4 (missed) | -34.7 (missed) | no result | at least 0 |
+| `fine_range_coarse_steps` | 1.2526 | 1.5467 | no result | at least 1.25 |
+| `coarse_step_max_ps` | 705.2 | 556.4 | no result | |
+| `codes_per_coarse_step` | 79.19 | 60.98 | no result | |
+| CPU time (s) | about 1360 | about 1515 | 1792, stopped | |
 
 The fine steps at ss scatter by about 10 ps around their mean of 6.96 ps, and
 the coarse steps by about 100 ps around 551 ps. We read that as numerical error
-of the time step rather than a property of the line (see
+of the time step rather than a property of the line. A scratch deck of five fine
+codes with `trtol=1` gave smooth steps of 6.2 to 7.6 ps (see
 `doc/notes/line-fine-step-scatter.md`), so the two fine-step rows stay open until
-the bench times its edges more finely. The fine range row passes at ss by a thin
+the bench is rerun with that tolerance. The fine range row passes at ss by a thin
 margin only because its divisor is the largest of the scattered coarse steps.
 
-The ff run was stopped by the 30-minute limit that was in force when it started,
+The tt run scatters even more (steps from -34.7 to 53.2 ps). The ff run was stopped by the 30-minute limit that was in force when it started,
 after 1792 s of CPU time, which is more than the whole ss run took. The stanza
 now allows 45 minutes. The shorter transient is described in
 `doc/notes/line-bench-run-time.md`.
@@ -168,4 +169,12 @@ NAND rises after the control inverter and one NAND, while the return input from
 the next element falls only after three NANDs (forward, turn and return). The
 return output dips low in between, and the runt travels back to the tap. The bench is in the sign-off configuration, to be run at
 ss_125C_1v71 with `--at fref_mhz=667` and at ff_n40C_1v89 with `--at
-fref_mhz=800`. It has not been run yet.
+fref_mhz=800`.
+
+At ss_125C_1v71 and 667 MHz (`signoff sim signoff/bhitti_line.toml line_glitch
+--corner ss_125C_1v71 --at fref_mhz=667`, schematic, about 580 s of CPU time) the
+bench counted 110 rising edges on each of L0, L1 and L4 and no runt, so
+`extra_edges_l1`, `extra_edges_l4` and `runts` were all 0. Note that the upward
+changes only sample even sixteenths of the period, so a window narrower than an
+eighth of the period can fall between them. The ff_n40C_1v89 run at 800 MHz has
+not been made yet.

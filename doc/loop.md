@@ -101,6 +101,62 @@ At 667 MHz the loop settles there, so the preset is (1, 48). At 800 MHz a loop r
 with the line that much short, which shows in the quarter error below, and the preset was moved
 to (0, 65).
 
+At the other two corners we ran the same calibration with the environment of a loop run folder
+of that corner, on the schematic, around the codes that the model's line parameters
+(`model/corners/*.txt`) give for one period. Each calibration took 5 to 6 CPU minutes.
+
+| Code (coarse, fine) | L0 to L4 (ps) |
+|---|---|
+| (0, 22) | 1189.2 |
+| (0, 26) | 1215.4 |
+| (0, 30) | 1243.5 |
+| (0, 34) | 1271.8 |
+| (0, 56) | 1427.2 |
+| (0, 60) | 1455.7 |
+| (0, 64) | 1484.0 |
+| (0, 68) | 1514.1 |
+| (0, 72) | 1541.9 |
+
+The ss_125C_1v71 table above comes from `python3 benches/loop.py --calibrate 0,22 0,26 0,30
+0,34 0,56 0,60 0,64 0,68 0,72`. The line is one period near (0, 31) at 800 MHz and (0, 66) at
+667 MHz. Both lock at coarse 0, because the coarse search runs at fine 27 and coarse 1 there
+puts the line far past 1499 ps. This is the case of DR-7 at 800 MHz.
+
+| Code (coarse, fine) | L0 to L4 (ps) |
+|---|---|
+| (1, 44) | 1201.5 |
+| (1, 48) | 1224.2 |
+| (1, 52) | 1247.5 |
+| (1, 54) | 1256.9 |
+| (1, 58) | 1280.7 |
+| (1, 62) | 1296.8 |
+| (1, 66) | 1324.7 |
+| (1, 70) | 1347.2 |
+| (2, 27) | 1407.8 |
+| (2, 34) | 1448.5 |
+| (2, 38) | 1468.4 |
+| (2, 42) | 1495.0 |
+| (2, 46) | 1512.4 |
+| (2, 50) | 1537.0 |
+| (2, 54) | 1562.3 |
+| (2, 58) | 1588.6 |
+| (2, 62) | 1603.9 |
+
+The ff_n40C_1v89 table comes from two runs, `--calibrate 1,54 1,58 1,62 1,66 1,70 2,46 2,50 2,54
+2,58 2,62` and then `--calibrate 1,44 1,48 1,52 2,27 2,34 2,38 2,42`, because the first guess
+was too long. The line is one period near (1, 52.5) at 800 MHz and (2, 43) at 667 MHz. With
+(2, 27) at 1408 ps the coarse search ends at coarse 1 for 800 MHz and at coarse 2 for 667 MHz.
+
+Note that the model's line is about 4% short of the schematic at ff (1207 ps against 1257 ps at
+(1, 54)) and 1% long at ss (1255 ps against 1244 ps at (0, 30)), so its codes are only a start.
+We kept the tt offsets from the one-period codes for the presets:
+
+| Corner | 667 MHz | 800 MHz |
+|---|---|---|
+| tt_027C_1v80 | (1, 48) | (0, 65) |
+| ss_125C_1v71 | (0, 63) | (0, 25) |
+| ff_n40C_1v89 | (2, 40) | (1, 47) |
+
 ## Figures
 
 | Figure | Meaning |

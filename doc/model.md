@@ -179,7 +179,8 @@ reach its end. `--scenario N` (repeatable) runs a subset, `--seed N` moves every
 
 | Figure | Meaning |
 |---|---|
-| failures | Failed checks over every case, at least one for a case that stopped early |
+| failures | Failed checks over every case that is not a listed miss, at least one for a case that stopped early, plus one for each listed miss that passes |
+| listed_misses | Listed cases that failed as expected |
 | scenarios_passed | Scenarios of the table below whose cases all passed |
 | lock_cycles_667, lock_cycles_800 | Worst reference cycles from the release of `rst_n` to `lock`, over every lock from reset at that frequency |
 | relock_cycles | Worst relock time over the relock cases at both frequencies, both step directions |

@@ -121,24 +121,31 @@ with one ngspice thread each.
 
 Every figure in this section is from the schematic, made by
 `signoff sim signoff/bhitti_line.toml supply --corner CORNER` with the cells in
-`spice/` at the time of the run. CPU is the ngspice CPU time that the bench prints,
-measured on the shared machine while other benches were running.
+`spice/` at the time of the run. The ss and ff runs were given
+`--out build/signoff/bhitti_line.sim.supply_CORNER`. CPU is the ngspice CPU time that
+the bench prints, measured on the shared machine while other benches were running.
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit of the specification |
 |---|---|---|---|---|
-| Lock code (coarse, fine) | 1, 11 | 0, 30 | FF_CODE | |
-| `supply.jitter_pp_ps` (lookup) | 11.33 ps | 13.88 ps | FF_JIT | 25 ps, stretch 12 ps |
-| Worst ripple frequency | 791 MHz | 1000 MHz | FF_WORST | |
-| `supply.ripple_pp_ps` (transistors) | 11.15 ps | 14.17 ps | FF_RIP | 25 ps |
-| `supply.isf_error_pct` | 3.4% | 2.1% | FF_ISF | 20% |
-| `supply.scaling_error_pct` | 4.3% | 5.8% | FF_SCA | 20% |
-| `supply.superposition_error_pct` | 4.2% | 1.5% | FF_SUP | 20% |
-| ngspice CPU | 976 s | 862 s | FF_CPU | |
+| Lock code (coarse, fine) | 1, 11 | 0, 30 | 2, 4 | |
+| `supply.jitter_pp_ps` (lookup) | 11.33 ps | 13.88 ps | 9.48 ps | 25 ps, stretch 12 ps |
+| Worst ripple frequency | 791 MHz | 1000 MHz | 1000 MHz | |
+| `supply.ripple_pp_ps` (transistors) | 11.15 ps | 14.17 ps | 9.47 ps | 25 ps |
+| `supply.isf_error_pct` | 3.4% | 2.1% | 8.5% | 20% |
+| `supply.scaling_error_pct` | 4.3% | 5.8% | 3.8% | 20% |
+| `supply.superposition_error_pct` | 4.2% | 1.5% | 5.3% | 20% |
+| ngspice CPU | 976 s | 862 s | 873 s | |
 
-At ss the worst frequency of the table is 1 GHz, so that run has two ripple transients
-(10 MHz and 1 GHz). The ss figure misses the 12 ps stretch row, which gates nothing.
+Every binding row is met at the three corners. At ss and ff the worst frequency of the
+table is 1 GHz, so those runs have two ripple transients (10 MHz and 1 GHz). The ss
+figure misses the 12 ps stretch row, which gates nothing.
+
 At ss the ISF is larger and later (quarter-tap crossing 808 ps after the ref net edge,
 against 659 ps at tt), and its gain rises from 316 ps/V at 10 MHz to 347 ps/V at 1 GHz.
+At ff the 10 MHz transient gave 9.15 ps against 8.38 ps from the lookup (8.5%), while
+1 GHz agreed within 0.1%. The ff sweep also removed the largest creep of the three
+(0.0093 ps). We have not separated whether the low-frequency gap comes from the ISF
+area or from the coarser step of the ripple run.
 
 The tt column was run before the calibration was split into two transients. That run
 found its code from one transient that held coarse 0 to 4 at fine 0 and at fine 127,
@@ -155,9 +162,10 @@ The CPU time of the tt run split as follows.
 | ripple at 791 MHz | 54 | 121 |
 | ripple at 1 GHz | 13 | 29 |
 
-This is above the 12 minutes a corner that we aim at. The checks transient costs more
-per cycle than the sweep because each stage has its own pulse source there. The next
-cuts would be fewer idle pulses in the checks and a sparser step for the 10 MHz ripple.
+All three corners took 14 to 16 minutes of CPU on the shared machine, which is above
+the 12 minutes a corner that we aim at. We have not timed the bench on an idle core.
+The sweep alone takes about half. The next cuts would be fewer idle pulses in the
+checks and a sparser step for the 10 MHz ripple.
 
 The Fourier table of the together ISF at tt for 20 mV peak ripple is as follows.
 
@@ -201,9 +209,9 @@ crossing (659 ps at tt) it is zero.
 ## Per-stage ISF for the datasheet
 
 The per-stage ISF on a 20 ps grid over the active window is kept as an option of the
-bench and is not run in CI. It adds one transient of about 160 cycles. It needs the
-environment that `signoff sim` sets, so we run it with the header and netlist of an
-earlier run folder:
+bench and is not run in CI. It adds one transient with a pulse for every stage and grid
+point, plus the idle pulses of the sweep. It needs the environment that `signoff sim`
+sets, so we run it with the header and netlist of an earlier run folder:
 
 ```
 RUN=build/signoff/bhitti_line.sim.supply/spec/supply/tt_027C_1v80
@@ -212,8 +220,9 @@ SIGNOFF_DIR=build/supply_stages python3 benches/supply.py --stages
 ```
 
 It prints the per-stage table and the ISF area of each stage, and writes
-`isf_stages.csv`, which the plot command adds to the figure. It has not been run on the
-present cells, so this document gives no per-stage areas.
+`isf_stages.csv`, which the plot command adds to the figure. The option has only been
+exercised with a stand-in for ngspice, never on the present cells, so this document
+gives no per-stage areas.
 
 ## Limits of these runs
 

@@ -22,4 +22,6 @@ supply are saved. The transient is now 620 ns.
 The gain in CPU time is smaller than the gain in transient. ngspice spends its
 time steps on edges in flight, and the bench still sends 144 rising and 144
 falling edges through the line. At ss the shorter bench ran in about 1360 s of
-CPU time on a machine shared with other runs, so the stanza allows 45 minutes.
+CPU time on a machine shared with other runs. At ff it had not finished after
+1792 s, when the 30-minute default stopped it, so the stanza now allows 45
+minutes.

@@ -23,10 +23,16 @@ step differs between the two, so we read the scatter as numerical error of about
 for each edge, which crosses 17 stages at coarse 0. That is a few points for each
 stage transition, and the 50% crossings are interpolated between them.
 
-The rows need a delay error well under 1 ps, because a fine step is about 7 ps at
-ss and less at ff. That takes a tighter time step on the edges. A tighter step
-costs CPU time in proportion, and the bench already needs about 1360 s at ss, so
-the fine sweep cannot simply be run with a smaller maximum step. Until that is
-solved the two fine-step rows stay open, and `fine_range_coarse_steps` (1.2526
-at ss) is pulled down by the largest coarse step, which carries the same error.
-Against the mean coarse step of 551 ps the fine range would be 1.60 coarse steps.
+The same scratch deck with `.option trtol=1` (the ngspice default is 7) gave
+1132.2, 1139.2, 1145.4, 1152.0 and 1159.6 ps for codes 14 to 18, so steps of 6.2
+to 7.6 ps, smooth and close to the mean. It took 980 time points where the
+bench's tolerances took 430. The delays came out 33 to 43 ps lower, which
+suggests that the bench's tolerances also bias the absolute delays upwards,
+`delay_min_ps` included.
+
+The fix is to run the bench with `trtol=1`. With 2.3 times the time points the
+bench would need roughly 2.3 times its present 1360 s at ss, well over the
+30-minute default, so its `minutes` must rise with it. Until that run is made the
+two fine-step rows stay open, and `fine_range_coarse_steps` (1.2526 at ss) is
+pulled down by the largest coarse step, which carries the same error. Against
+the mean coarse step of 551 ps the fine range would be 1.60 coarse steps.
