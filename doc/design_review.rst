@@ -33,7 +33,7 @@ First review
        ss before any other block.
      - ``line`` bench at ss (``line.delay_min_ps``), see ``doc/line.md``;
        ``loop`` at ss and 800 MHz.
-     - STATUS_DR1
+     - partly covered: ``line`` at ss gives 1072.9 ps against 1125; the loop at ss is not run yet
    * - DR-1b
      - With 63 fine units a coarse step of 185 ps at ss needs 3.7 ps units, a
        14.7 ps line step against 12 ps.
@@ -41,7 +41,7 @@ First review
      - 7-bit fine code, 127 units, range of at least 1.5 coarse steps.
      - ``line`` bench at every corner (``fine_step_max_ps``,
        ``fine_range_coarse_steps``).
-     - STATUS_DR1B
+     - partly covered: fine range met at ss and tt; the fine-step rows are open through time-step error of the bench
    * - DR-2
      - L0 carried about 52 fF and the copy output about 10 fF, so the detector
        clock led and the quarter tap locked 11 to 34 ps early.
@@ -50,7 +50,7 @@ First review
        load, dummies included.
      - ``loop.quarter_error_ps`` at tt; the ``quarter`` bench at ss and ff is
        not built yet.
-     - STATUS_DR2
+     - partly covered: quarter error -5.5 ps (800 MHz) and +2.7 ps (667 MHz) at tt; ss and ff not run
    * - DR-3
      - With the copy always enabled the detector fired on every reference
        edge, overwrote the trial result, and the loop pulled to 2T at ff 667.
@@ -59,7 +59,7 @@ First review
        once per controller cycle through the same path as L0.
      - Model scenario with the line between T and 2T; the transistor trial
        bench at ff 667 and ss 800 is not built yet.
-     - STATUS_DR3
+     - partly covered: model scenario 3 passes; transistor trials not built
    * - DR-4
      - A launch retimed on a falling edge gave the step T/2 to cross the line,
        and a launch through one flop biased the search by its clock-to-output.
@@ -68,7 +68,7 @@ First review
        detector one period later through the gate copy.
      - ``trial`` bench at tt: trial threshold against the free-running
        threshold within 2 fine codes.
-     - STATUS_DR4
+     - partly covered: trial offset -1 code at tt; ss and ff windows not found yet
    * - DR-5
      - A lock code at a fine end let a 5% step or a droop force a carry that
        moved the quarter tap by a coarse element with lock high.
@@ -76,7 +76,7 @@ First review
      - Coarse search at ``fine_offset``, carry moves coarse and fine in one
        update and clears lock.
      - Model scenarios locked near a fine end and through a carry.
-     - STATUS_DR5
+     - partly covered: model scenarios 7 and 8 pass; the loop started near a fine end is not run
    * - DR-6
      - A coarse release landing while the segment input is high makes a low
        pulse up to one element wide on the tap.
@@ -86,7 +86,7 @@ First review
        enough.
      - Line transient with coarse changes swept over one period at ss 667 and
        ff 800 (not built yet).
-     - STATUS_DR6
+     - partly covered: ``line_glitch`` at ss 667 MHz counted no runt; ff 800 not run, and no row judges it
    * - DR-7
      - At ss and 800 MHz the right lock is at coarse 0, and a flag taken from
        the search result held lock low.
@@ -95,7 +95,7 @@ First review
        vote moves back.
      - Model scenarios: ss 800 MHz lock at coarse 0 with the flag low, and
        the cases that cannot succeed at both ends.
-     - STATUS_DR7
+     - covered: model scenarios 2 and 4
    * - DR-8
      - The transistor loop needs 12 to 100 minutes for a settle, and five full
        ISF sweeps took 50 minutes a corner.
@@ -103,14 +103,14 @@ First review
      - Time a 20-cycle loop first, preset within 4 codes, two-run form where a
        settle passes 30 minutes, ISF pulses spaced in one transient.
      - CPU time of each bench, recorded in ``doc/loop.md`` and the README.
-     - STATUS_DR8
+     - covered: CPU time of each bench in the README
    * - DR-9
      - A 5% step at 667 MHz is 19 to 20 fine codes at ff, more than five
        geared votes cover.
      - moderate
      - Relock budgeted as six votes with overshoot.
      - Model relock at ff and 667 MHz.
-     - STATUS_DR9
+     - covered: model relock at ff 667 MHz, 199 cycles
 
 Second review
 -------------
@@ -136,7 +136,7 @@ Second review
        by code parity.
      - Upward carries from an odd and an even code on transistors at every
        corner (not built yet).
-     - STATUS_R21
+     - not covered yet (``carry_runt`` in ``signoff/pending``)
    * - R2-2
      - Tracking follows ripple aliased to a slow drift at the sampled cycle,
        so the other cycles see the ripple shift minus the tracked shift, up to
@@ -145,7 +145,7 @@ Second review
      - Include tracking in the supply-jitter figure, with ripple near
        multiples of an eighth of the reference frequency.
      - Model run with tracking under ripple (not built yet).
-     - STATUS_R22
+     - not covered yet (``supply_tracking`` in ``signoff/pending``)
    * - R2-3
      - The fine bank loaded L1 to L4 but not L0 or P0, so the taps saw
        different edges and the error moved with the fine code.
@@ -153,7 +153,7 @@ Second review
      - The same fine bank, driven by the same code, on L0 and P0.
      - ``spice/line.spice`` and ``spice/dll_core.spice`` carry the bank on
        every tap node; ``loop.quarter_error_ps``.
-     - STATUS_R23
+     - covered: bank on every tap node; quarter error at tt within 5.5 ps
    * - R2-4
      - Releasing an override resumes tracking from any code, so a line near 2T
        locks with lock high, and a line under T/2 sticks at the lowest code.
@@ -162,7 +162,7 @@ Second review
        trials and restarts acquisition when they disagree.
      - Model scenarios releasing from coarse 0 and from coarse 5 at tt
        800 MHz.
-     - STATUS_R24
+     - covered: model scenario 6 and the logic fault ``override_skips_verify``
    * - R2-5
      - With a fine range of 1.5 coarse steps and a lock code at fine 20, a 5%
        step at ff runs past fine 0 and needs a carry.
@@ -171,7 +171,7 @@ Second review
        ``fine_offset`` of 27.
      - ``line`` bench (``fine_range_coarse_steps``); model relock from both
        ends of the lock-code range.
-     - STATUS_R25
+     - partly covered: fine range 2.21 (tt) and 2.36 (ff) coarse steps in the model bench, ``fine_offset`` 27, relock from both ends passes; the line bench at ff is still to confirm it
    * - R2-6
      - A carry that moves fine by a per-corner number cannot be built, because
        the chip does not know its corner; with a constant, carries land up to
@@ -180,4 +180,4 @@ Second review
      - One fixed ``CarryFineCodes`` in the RTL for every corner.
      - Model scenario with a drift-driven carry against each corner's line
        model.
-     - STATUS_R26
+     - covered: ``CarryFineCodes`` is 60 at every corner, model scenario 7 passes at every corner

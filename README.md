@@ -29,7 +29,61 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (no block is drawn yet), from a run of
+`signoff sim signoff/bhitti_line.toml BENCH --corner CORNER` (the bench is named in the table),
+except where the model is named. Limits are the specification's. The whole list of what is not met
+or not built yet is `signoff/pending`.
+
+| Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Bench, source |
+|---|---|---|---|---|---|---|
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1072.9 | 813.9 | see `doc/line.md` | `line`, schematic |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 9335.3 | 7011.9 | see `doc/line.md` | `line`, schematic |
+| fine_step | `line.fine_step_max_ps` | at most 12 ps | 35.5, open | 53.2, open | see `doc/line.md` | `line`, schematic; time-step error of the bench, see pending |
+| fine_monotonic | `line.fine_step_min_ps` | at least 0 | -15.4, open | -34.7, open | see `doc/line.md` | `line`, schematic; as above |
+| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.253 | 1.547 | see `doc/line.md` | `line`, schematic |
+| lock_typical | `loop.locked` | 1 | | 1 at 667 and 800 MHz | | `loop`, schematic, controller RTL in `d_cosim` |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | not run | +2.65 (667), -5.48 (800) | not run | `loop`, schematic |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz | | 4.161 | | `loop`, schematic |
+| supply_jitter | `supply.jitter_pp_ps` | at most 25 ps (stretch 12) | 13.88 | 11.33 | 9.48 | `supply`, ISF lookup from schematic sensitivities |
+| ripple_jitter | `supply.ripple_pp_ps` | at most 25 ps | 14.17 | 11.15 | 9.47 | `supply`, schematic ripple transients |
+| ripple_agreement | `supply.isf_error_pct` | at most 20% | 2.1 | 3.4 | 8.5 | `supply`, schematic |
+| isf_scaling | `supply.scaling_error_pct` | at most 20% | 5.8 | 4.3 | 3.8 | `supply`, schematic |
+| isf_superposition | `supply.superposition_error_pct` | at most 20% | 1.5 | 4.2 | 5.3 | `supply`, schematic |
+| lock_time | `model.lock_cycles` | at most 800 cycles | 324 / 321 | 324 / 321 | 324 / 321 | `model`, model fitted to schematic block runs (667 / 800 MHz) |
+| relock_time | `model.relock_cycles` | at most 400 cycles | 319 / 319 | 319 / 319 | 199 / 295 | `model`, as above |
+| area (stretch) | `model.area_estimate_um2` | reported | | 7703 | | `model`, estimate from device areas |
+| logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 7, 0 | | `logic`, model with tt parameters measured in the run, Icarus reset test |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.197 ns, +0.107 ns, 0 | | `flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | -1 | | `trial`, schematic, 800 MHz |
+| random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | the noise bench is still to be built |
+| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | not built | | the quarter bench is still to be built |
+| model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | the agreement bench is still to be built |
+
+The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
+edge. In the first-cut supply run at tt (schematic, with an earlier revision of `coarse_cell` and
+`line_gate`, per-stage table of `benches/supply.py`), the first segment gave about -359 ps/V of the
+path's -289 ps/V, the line gate +59 ps/V, and the two tap buffers +32 and -47 ps/V, which partly
+cancel. The segment's output stage carries only about -14 ps/V of the segment's share, so neither
+the tap buffers nor the output stage were upsized for supply noise, and the two tap buffers were
+kept identical and on the line's supply branch so that their terms cancel. The per-stage table has
+not been rerun on the present cells (`doc/supply.md`). On the present cells the together ISF has
+its negative lobe, the larger one, across the first segment's transition. Random jitter is not
+estimated yet.
+
+CPU time of each bench a run (one ngspice thread, on a shared machine):
+
+| Bench | CPU time |
+|---|---|
+| `line` | 1360 s (ss), 1515 s (tt) |
+| `supply` | 862 s (ss), 976 s (tt), 873 s (ff) |
+| `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 2.6 to 2.8 s a simulated ns |
+| `trial` | 1209 s (tt) |
+| `model` | 174 to 213 s of block simulation a run, three runs a corner |
+| `logic` | 194 s |
+| `flow` | 984 s on 4 cores (468 s wall) |
+| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 68 s, 14 s, 3 s, 10 s, 6 s |
+
+![Lock transient at 800 MHz](doc/lock_tt_800.png)
 
 ## Running it
 
