@@ -12,19 +12,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure  # noqa: E402
+from core_deck import (  # noqa: E402
+    CAPTURE_FLOPS, COARSE_BITS, FINE_BITS, KIT_CELLS, LEAF_CELLS, LEVELS, defined_subckts,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LEAF_CELLS = [
-    "rx", "line_gate", "step_flop", "coarse_cell", "fine_unit", "pd", "div8",
-    "tap_buffer", "code_driver",
-]
-KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__and2_1"]
-LEVELS = ["fine_bank", "segment", "line", "dll_core"]
-
-COARSE_BITS = 15
-FINE_BITS = 127
-CAPTURE_FLOPS = 8
 
 # Preset codes (coarse, fine), three or four fine codes short of lock. The
 # first guesses came from `loop.py --calibrate` at tt_027C_1v80 (schematic,
@@ -58,16 +51,6 @@ STEPS_PER_PERIOD = 50
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def defined_subckts(path):
-    names = set()
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-            if match:
-                names.add(match.group(1).lower())
-    return names
 
 
 def compile_controller(run_dir, preset):

@@ -12,20 +12,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trial_measure  # noqa: E402
+from core_deck import (  # noqa: E402
+    CAPTURE_FLOPS, COARSE_BITS, FINE_BITS, KIT_CELLS, LEAF_CELLS, LEVELS, defined_subckts,
+)
 from trial_measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-LEAF_CELLS = [
-    "rx", "line_gate", "step_flop", "coarse_cell", "fine_unit", "pd", "div8",
-    "tap_buffer", "code_driver",
-]
-KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__and2_1"]
-LEVELS = ["fine_bank", "segment", "line", "dll_core"]
-
-COARSE_BITS = 15
-FINE_BITS = 127
-CAPTURE_FLOPS = 8
 STEPS_PER_PERIOD = 50
 
 # Coarse code and the fine code in the middle of the window, per corner and
@@ -56,16 +49,6 @@ LOGIC_EDGE = 60e-12
 def fail(message):
     print(f"trial: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def defined_subckts(path):
-    names = set()
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-            if match:
-                names.add(match.group(1).lower())
-    return names
 
 
 def kit_cells(names, target):

@@ -1,37 +1,10 @@
 """Detector decisions of the trial bench, one per controller cycle, and the code where they flip."""
 
-import math
+import sys
+from pathlib import Path
 
-
-class MeasureError(Exception):
-    pass
-
-
-def read_waves(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no waveform file {path}: {error}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two time points")
-
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_measure import MeasureError, read_waves  # noqa: E402,F401
 
 
 def column(columns, name):
