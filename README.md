@@ -53,7 +53,7 @@ or not built yet is `signoff/pending`.
 | relock_time | `model.relock_cycles` | at most 400 cycles | 319 / 319 | 319 / 319 | 199 / 295 | `model`, as above |
 | area (stretch) | `model.area_estimate_um2` | reported | | 7703 | | `model`, estimate from device areas |
 | logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 7, 0 | | `logic`, model with tt parameters measured in the run, Icarus reset test |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.197 ns, +0.107 ns, 0 | | `flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.173 ns, +0.128 ns, 0 | | `flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
 | trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | -1 | | `trial`, schematic, 800 MHz |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | the noise bench is still to be built |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | not built | | the quarter bench is still to be built |

@@ -100,6 +100,10 @@ with the flow's extraction at its slow and fast corners and the code load from t
 | wall time | 468 s | about 10 min |
 | CPU time | 984 s | |
 
+A rerun after `CarryFineCodes` went from 80 to 60 (same command, `--out
+build/signoff/bhitti_line.sim.flow2`) gave 0.1725 ns of setup slack, 0.1282 ns of hold slack and no
+route violation. The rest of this section is from the first run.
+
 The worst setup path is the code output `fine_therm[81]` at the slow corner, whose register
 sees the clock 1.11 ns after the clk_div edge and settles the port 1.10 ns later. The flow's
 report and a second reading of the same routed database in OpenROAD (slow Liberty, the run's own
