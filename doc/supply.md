@@ -149,7 +149,11 @@ area or from the coarser step of the ripple run.
 
 The tt column was run before the calibration was split into two transients. That run
 found its code from one transient that held coarse 0 to 4 at fine 0 and at fine 127,
-and everything after the lock code was the same as now.
+and everything after the lock code was the same as now. A rerun at tt with the present bench
+(`--out build/signoff/bhitti_line.sim.supply_tt_027C_1v80`, schematic) locked at coarse 1,
+fine 12 and gave 11.46 ps from the lookup (worst at 1 GHz), 11.33 ps on transistors,
+3.5% ripple agreement, 4.0% scaling and 4.2% superposition error, in 911 s of CPU.
+The tables and the plot below are from the first tt run.
 
 The CPU time of the tt run split as follows.
 
