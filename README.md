@@ -44,11 +44,11 @@ or not built yet is `signoff/pending`.
 | lock_typical | `loop.locked` | 1 | | 1 at 667 and 800 MHz | | `loop`, schematic, controller RTL in `d_cosim` |
 | quarter_error | `loop.quarter_error_ps` | within 20 ps | not run | +2.65 (667), -5.48 (800) | not run | `loop`, schematic |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz | | 4.161 | | `loop`, schematic |
-| supply_jitter | `supply.jitter_pp_ps` | at most 25 ps (stretch 12) | 13.88 | 11.33 | 9.48 | `supply`, ISF lookup from schematic sensitivities |
-| ripple_jitter | `supply.ripple_pp_ps` | at most 25 ps | 14.17 | 11.15 | 9.47 | `supply`, schematic ripple transients |
-| ripple_agreement | `supply.isf_error_pct` | at most 20% | 2.1 | 3.4 | 8.5 | `supply`, schematic |
-| isf_scaling | `supply.scaling_error_pct` | at most 20% | 5.8 | 4.3 | 3.8 | `supply`, schematic |
-| isf_superposition | `supply.superposition_error_pct` | at most 20% | 1.5 | 4.2 | 5.3 | `supply`, schematic |
+| supply_jitter | `supply.jitter_pp_ps` | at most 25 ps (stretch 12) | 13.88 | 11.46 | 9.48 | `supply`, ISF lookup from schematic sensitivities |
+| ripple_jitter | `supply.ripple_pp_ps` | at most 25 ps | 14.17 | 11.33 | 9.47 | `supply`, schematic ripple transients |
+| ripple_agreement | `supply.isf_error_pct` | at most 20% | 2.1 | 3.45 | 8.5 | `supply`, schematic |
+| isf_scaling | `supply.scaling_error_pct` | at most 20% | 5.8 | 4.03 | 3.8 | `supply`, schematic |
+| isf_superposition | `supply.superposition_error_pct` | at most 20% | 1.5 | 4.22 | 5.3 | `supply`, schematic |
 | lock_time | `model.lock_cycles` | at most 800 cycles | 324 / 321 | 324 / 321 | 324 / 321 | `model`, model fitted to schematic block runs (667 / 800 MHz) |
 | relock_time | `model.relock_cycles` | at most 400 cycles | 319 / 319 | 319 / 319 | 199 / 295 | `model`, as above |
 | area (stretch) | `model.area_estimate_um2` | reported | | 7703 | | `model`, estimate from device areas |
@@ -75,7 +75,7 @@ CPU time of each bench a run (one ngspice thread, on a shared machine):
 | Bench | CPU time |
 |---|---|
 | `line` | 1360 s (ss), 1515 s (tt) |
-| `supply` | 862 s (ss), 976 s (tt), 873 s (ff) |
+| `supply` | 862 s (ss), 911 s (tt), 873 s (ff) |
 | `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 2.6 to 2.8 s a simulated ns |
 | `trial` | 1209 s (tt) |
 | `model` | 174 to 213 s of block simulation a run, three runs a corner |
