@@ -29,7 +29,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # in a loop run folder of that corner (schematic, tables in doc/loop.md) and
 # keep the tt offsets from the codes where the line is one period: (0, 31) and
 # (0, 66) at ss, (1, 52.5) and (2, 43) at ff. At ss both frequencies lock at
-# coarse 0, because coarse 1 puts the line well past the 667 MHz period.
+# coarse 0, because coarse 1 puts the line well past the 667 MHz period. The
+# ss 800 MHz loop then locked at fine 32, seven codes above its preset, and
+# still settled in 19 CPU minutes.
 PRESETS = {
     ("tt_027C_1v80", 667): (1, 48),
     ("tt_027C_1v80", 800): (0, 65),

@@ -197,8 +197,46 @@ second reversal and holds at 68 and 69. At 667 MHz the code goes from (1, 48) th
 matches the line locking short of a period there, and 2.7 ps late at 667 MHz. The tt power at
 800 MHz is about half the specification's 8 mW.
 
-The rows `lock_corners` and `quarter_error` at ss_125C_1v71 and ff_n40C_1v89 have not been run.
-`loop.py` has no preset for those corners yet and fails there with "no preset code".
+### Slow and fast corners
+
+The corner runs are `signoff sim signoff/bhitti_line.toml loop --corner ss_125C_1v71 --at
+fref_mhz=800 --out build/signoff/bhitti_line.sim.loop_ss800` and the same form for the other
+corner and frequency, on the schematic with the presets of the table above and `CarryFineCodes`
+at 60. Several other simulations shared the machine during these runs.
+
+| Figure | ss_125C_1v71, 667 MHz | ss_125C_1v71, 800 MHz |
+|---|---|---|
+| `locked` | 1 | 1 |
+| `quarter_error_ps` | 2.57 | 3.48 |
+| `power_mw` | 3.207 | 3.263 |
+| `settle_cycles` | 215 | 239 |
+| `preset_error_codes` | 3 | 7 |
+| `cpu_seconds` | 971.3 | 1129.3 |
+| `cpu_s_per_ns` | 1.901 | 2.476 |
+
+At ss and 800 MHz the loop locks at coarse 0 with `out_of_range` low, as DR-7 requires. The
+release leaves the code at (0, 25), and both trials pass (17 reads early, 33 late). Tracking
+moves the fine code 25, 26, 27, 29, 33, 32, 31, 32, and lock is asserted at 32 and holds at 32
+and 33. Unlike tt at 800 MHz, where the detector flips with the line short of a period, at ss it
+flips about one code past the one-period code of the calibration (fine 31). The preset, placed
+with the tt offset, therefore ended up seven codes short instead of three. The run still settled
+in 19 CPU minutes. The quarter tap lands 3.5 ps late, which fits a line locked slightly long.
+
+At ss and 667 MHz the release leaves (0, 63), the trials pass (55 early, 71 late), and the fine
+code goes 63, 64, 65, 67, 66, 65, 66. Lock is asserted at 66 and holds at 66 and 67, again at the
+one-period code of the calibration. The quarter tap lands 2.6 ps late.
+
+At ff and 667 MHz the loop locked, but the bench exited non-zero and printed no figure, because
+ngspice ended the transient with a convergence message right after the stop on `finished` (see
+`doc/notes/loop-stop-iterlim.md`). From its trace, the release leaves (2, 40), both trials pass
+(32 early, 48 late), and tracking moves the fine code 40, 41, 42, 44, 43. Lock is asserted at 44,
+191 reference cycles after the release and four codes above the preset, and holds at 43 and 44
+for six cycles with `out_of_range` low, so the line locks at the one-period code (2, 43) here
+too. The bench printed no CPU time, and `time` gave 1606 CPU seconds for the whole `signoff sim`
+over 475 ns of transient (3.4 s/ns).
+
+The loop has not been run at ff_n40C_1v89 and 800 MHz. Its preset (1, 47) comes from the
+calibration alone.
 
 ## Run time
 
@@ -208,4 +246,8 @@ and that part grows faster than the device count. The deck sets device bypass an
 whole run takes 2.6 to 2.8 s of CPU per simulated nanosecond, setup included, so a settle from a
 preset error of three codes takes 20 to 22 minutes of CPU (table above). That is inside the 30 minutes
 that the specification allows for one transistor run, so the loop rows need no two-run form at tt.
-The bench allows 45 minutes a run, because the slow corner will be slower.
+The slow corner is no slower per nanosecond than tt (1.9 and 2.5 s/ns at ss), and its longest
+settle, 239 cycles from seven codes at 800 MHz, took 19 minutes. The fast corner is slower, at
+3.4 s/ns, and its 667 MHz run took 27 minutes, close to the 30-minute limit for one transistor
+run, so a longer settle at ff would pass it.
+The bench allows 45 minutes a run as a margin for a longer settle.

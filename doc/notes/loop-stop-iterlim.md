@@ -1,0 +1,17 @@
+# Loop run at ff rejected at its stop
+
+The loop run at ff_n40C_1v89 and 667 MHz (`signoff sim signoff/bhitti_line.toml loop --corner
+ff_n40C_1v89 --at fref_mhz=667 --out build/signoff/bhitti_line.sim.loop_ff667`) locked, but the
+bench exited non-zero and printed no figure. The trace shows lock asserted at 414.4 ns and held
+for six controller cycles with `out_of_range` low, and the wrapper raised `finished` at 474.4 ns.
+ngspice then logged the stop condition on `finished` and, on the next line, "doAnalyses: Too
+many iterations without convergence" instead of the usual "doAnalyses: pause requested". The
+time steps had shrunk to tens of femtoseconds just before, where the controller outputs switch
+300 ps after the `clk_div` edge.
+
+We have not found whether the stop ends a step that was being retried, in which case every
+saved point before it is good, or whether the circuit really failed to converge there. Until
+that is known, `loop.py` keeps treating the message as a failure, so the run has no figure.
+Two fixes can be tried. One is to raise `finished` half a controller cycle away from the
+code edges, so the stop never lands on a retried step. The other is to accept the message only
+when it directly follows the stop on `finished` and the waveform reaches the finished time.
