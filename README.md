@@ -41,9 +41,9 @@ or not built yet is `signoff/pending`.
 | fine_step | `line.fine_step_max_ps` | at most 12 ps | 35.5, open | 53.2, open | see `doc/line.md` | `line`, schematic; time-step error of the bench, see pending |
 | fine_monotonic | `line.fine_step_min_ps` | at least 0 | -15.4, open | -34.7, open | see `doc/line.md` | `line`, schematic; as above |
 | fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.253 | 1.547 | see `doc/line.md` | `line`, schematic |
-| lock_typical | `loop.locked` | 1 | | 1 at 667 and 800 MHz | | `loop`, schematic, controller RTL in `d_cosim` |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | not run | +2.65 (667), -5.48 (800) | not run | `loop`, schematic |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz | | 4.161 | | `loop`, schematic |
+| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open, see pending | `loop`, schematic, controller RTL in `d_cosim` |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | `loop`, schematic |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | 3.263 | 4.161 | | `loop`, schematic |
 | supply_jitter | `supply.jitter_pp_ps` | at most 25 ps (stretch 12) | 13.88 | 11.46 | 9.48 | `supply`, ISF lookup from schematic sensitivities |
 | ripple_jitter | `supply.ripple_pp_ps` | at most 25 ps | 14.17 | 11.33 | 9.47 | `supply`, schematic ripple transients |
 | ripple_agreement | `supply.isf_error_pct` | at most 20% | 2.1 | 3.45 | 8.5 | `supply`, schematic |
@@ -76,7 +76,7 @@ CPU time of each bench a run (one ngspice thread, on a shared machine):
 |---|---|
 | `line` | 1360 s (ss), 1515 s (tt) |
 | `supply` | 862 s (ss), 911 s (tt), 873 s (ff) |
-| `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 2.6 to 2.8 s a simulated ns |
+| `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 971 s (ss, 667 MHz), 1129 s (ss, 800 MHz), about 1606 s (ff, 667 MHz), 1.9 to 3.4 s a simulated ns |
 | `trial` | 1209 s (tt) |
 | `model` | 174 to 213 s of block simulation a run, three runs a corner |
 | `logic` | 194 s |
