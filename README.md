@@ -36,11 +36,11 @@ or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Bench, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1072.9 | 813.9 | see `doc/line.md` | `line`, schematic |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 9335.3 | 7011.9 | see `doc/line.md` | `line`, schematic |
-| fine_step | `line.fine_step_max_ps` | at most 12 ps | 35.5, open | 53.2, open | see `doc/line.md` | `line`, schematic; time-step error of the bench, see pending |
-| fine_monotonic | `line.fine_step_min_ps` | at least 0 | -15.4, open | -34.7, open | see `doc/line.md` | `line`, schematic; as above |
-| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.253 | 1.547 | see `doc/line.md` | `line`, schematic |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1072.9 | 813.9 | 635.1 | `line`, schematic |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 9335.3 | 7011.9 | 5284.3 | `line`, schematic |
+| fine_step | `line.fine_step_max_ps` | at most 12 ps | 35.5, open | 53.2, open | 51.0, open | `line`, schematic; time-step error of the bench, see pending |
+| fine_monotonic | `line.fine_step_min_ps` | at least 0 | -15.4, open | -34.7, open | -49.7, open | `line`, schematic; as above |
+| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.253 | 1.547 | 1.784 | `line`, schematic |
 | lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open, see pending | `loop`, schematic, controller RTL in `d_cosim` |
 | quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | `loop`, schematic |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | 3.263 | 4.161 | | `loop`, schematic |
@@ -74,7 +74,7 @@ CPU time of each bench a run (one ngspice thread, on a shared machine):
 
 | Bench | CPU time |
 |---|---|
-| `line` | 1360 s (ss), 1515 s (tt) |
+| `line` | 1360 s (ss), 1515 s (tt), about 2900 s (ff) |
 | `supply` | 862 s (ss), 911 s (tt), 873 s (ff) |
 | `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 971 s (ss, 667 MHz), 1129 s (ss, 800 MHz), about 1606 s (ff, 667 MHz), 1.9 to 3.4 s a simulated ns |
 | `trial` | 1209 s (tt) |

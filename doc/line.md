@@ -117,14 +117,14 @@ shared with other runs.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| `delay_min_ps` | 1072.9 | 813.9 | no result | at most 1125 |
-| `delay_max_ps` | 9335.3 | 7011.9 | no result | at least 1650 |
-| `fine_step_max_ps` | 35.52 (missed) | 53.2 (missed) | no result | at most 12 |
-| `fine_step_min_ps` | -15.4 (missed) | -34.7 (missed) | no result | at least 0 |
-| `fine_range_coarse_steps` | 1.2526 | 1.5467 | no result | at least 1.25 |
-| `coarse_step_max_ps` | 705.2 | 556.4 | no result | |
-| `codes_per_coarse_step` | 79.19 | 60.98 | no result | |
-| CPU time (s) | about 1360 | about 1515 | 1792, stopped | |
+| `delay_min_ps` | 1072.9 | 813.9 | 635.1 | at most 1125 |
+| `delay_max_ps` | 9335.3 | 7011.9 | 5284.3 | at least 1650 |
+| `fine_step_max_ps` | 35.52 (missed) | 53.2 (missed) | 51.0 (missed) | at most 12 |
+| `fine_step_min_ps` | -15.4 (missed) | -34.7 (missed) | -49.7 (missed) | at least 0 |
+| `fine_range_coarse_steps` | 1.2526 | 1.5467 | 1.7839 | at least 1.25 |
+| `coarse_step_max_ps` | 705.2 | 556.4 | 374.3 | |
+| `codes_per_coarse_step` | 79.19 | 60.98 | 58.95 | |
+| CPU time (s) | about 1360 | about 1515 | about 2900 | |
 
 The fine steps at ss scatter by about 10 ps around their mean of 6.96 ps, and
 the coarse steps by about 100 ps around 551 ps. We read that as numerical error
@@ -134,9 +134,11 @@ codes with `trtol=1` gave smooth steps of 6.2 to 7.6 ps (see
 the bench is rerun with that tolerance. The fine range row passes at ss by a thin
 margin only because its divisor is the largest of the scattered coarse steps.
 
-The tt run scatters even more (steps from -34.7 to 53.2 ps). The ff run was stopped by the 30-minute limit that was in force when it started,
-after 1792 s of CPU time, which is more than the whole ss run took. The stanza
-now allows 45 minutes. The shorter transient is described in
+The tt and ff runs scatter even more (steps from -34.7 to 53.2 ps at tt, -49.7 to 51.0 ps at ff).
+The ff figures come from a rerun of the same command with `--out
+build/signoff/bhitti_line.sim.line_ff2`, which took about 2900 s of CPU on the shared machine, so
+the stanza now allows 100 minutes for this deck. An earlier ff run had been stopped by the
+30-minute limit in force when it started. The shorter transient is described in
 `doc/notes/line-bench-run-time.md`.
 
 A one-segment experiment deck (gate, one segment and full tap-node loads, fine
