@@ -36,7 +36,7 @@ lock-typical: setup
 	cat build/signoff/bhitti_line.sim.loop/spec/table.md
 
 signoff: setup
-	signoff run $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 clean:
 	rm -rf build
