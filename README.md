@@ -106,6 +106,12 @@ what the project has built against the locked limits in `signoff/bhitti_line.lim
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with
 its reason.
 
+The last whole sign-off from a clean clone (`bash .ci/run`, eight runs at once) took 62 minutes
+and 327 CPU minutes and ended SIGNOFF OPEN, with 29 of 36 specification items passed and the
+planted logic fault caught. Its two ss loop runs were killed for memory
+(`doc/notes/signoff-memory.md`), so the sign-off now runs six benches at once, which has not been
+timed yet.
+
 ## Documents
 
 | File | Contents |
