@@ -9,4 +9,7 @@ run outside the sign-off was still going, so the decks that were expanding toget
 memory.
 
 `.ci/run` and `make signoff` now start `signoff run -j 6`, which keeps six runs at once inside
-the memory at the cost of a longer sign-off. That run has not been repeated yet.
+the memory at the cost of a longer sign-off. A start of that run from a clean clone, stopped after
+eight minutes, peaked at 16 GB used with three loop decks (3.2 GB each) and three line decks
+(2.2 GB each) running together, so six loop-sized decks would still fit. The whole run has not
+been repeated.
