@@ -33,7 +33,7 @@ First review
        ss before any other block.
      - ``line`` bench at ss (``line.delay_min_ps``), see ``doc/line.md``;
        ``loop`` at ss and 800 MHz.
-     - partly covered: ``line`` at ss gives 1072.9 ps against 1125; the loop at ss is not run yet
+     - covered: ``line`` at ss gives 1072.9 ps against 1125, and ``loop`` at ss 800 MHz locks at coarse 0 (``--out build/signoff/bhitti_line.sim.loop_ss800``)
    * - DR-1b
      - With 63 fine units a coarse step of 185 ps at ss needs 3.7 ps units, a
        14.7 ps line step against 12 ps.
@@ -50,7 +50,7 @@ First review
        load, dummies included.
      - ``loop.quarter_error_ps`` at tt; the ``quarter`` bench at ss and ff is
        not built yet.
-     - partly covered: quarter error -5.5 ps (800 MHz) and +2.7 ps (667 MHz) at tt; ss and ff not run
+     - partly covered: quarter error -5.5 ps (800 MHz) and +2.7 ps (667 MHz) at tt, +3.5 and +2.6 ps at ss; ff gives no figure yet, and the quarter bench is not built
    * - DR-3
      - With the copy always enabled the detector fired on every reference
        edge, overwrote the trial result, and the loop pulled to 2T at ff 667.
@@ -95,7 +95,7 @@ First review
        vote moves back.
      - Model scenarios: ss 800 MHz lock at coarse 0 with the flag low, and
        the cases that cannot succeed at both ends.
-     - covered: model scenarios 2 and 4
+     - covered: model scenarios 2 and 4, and the transistor loop at ss 800 MHz locks at coarse 0 with ``out_of_range`` low
    * - DR-8
      - The transistor loop needs 12 to 100 minutes for a settle, and five full
        ISF sweeps took 50 minutes a corner.
