@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_measure import MeasureError, read_waves  # noqa: E402,F401
+from loop_measure import MeasureError, crossings, read_waves  # noqa: E402,F401
 
 
 def column(columns, name):
@@ -12,17 +12,6 @@ def column(columns, name):
         if key.lower() == name.lower():
             return values
     raise MeasureError(f"no column {name} in the waveform file")
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave passes level in one direction, linearly interpolated."""
-    found = []
-    for i in range(1, len(time)):
-        before, after = wave[i - 1], wave[i]
-        if rising and before < level <= after or not rising and before > level >= after:
-            fraction = (level - before) / (after - before)
-            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
-    return found
 
 
 def value_at(time, wave, when):
