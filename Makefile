@@ -10,12 +10,12 @@ SIM     := signoff sim $(CONFIG)
 setup: rtl
 	$(PY) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
 
-# controller for d_cosim and the logic benches
+# controller compile check (the loop and logic benches compile their own copies)
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/bhitti_ctrl.vvp rtl/*.sv
 
-test: test-python test-rtl test-model
+test: setup test-python test-rtl test-model
 
 test-python:
 	$(PY) -m pytest -q tests
