@@ -144,7 +144,8 @@ def line_codes(schedule, vdd):
                 changes = [(0.0, 1 - bits[0])]
                 changes += [(start, 1 - bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
                 lines.append(f"V{name} {name}_n 0 {levels_pwl(changes, vdd)}")
-            lines.append(f"Xdrive_{name} {name}_n {name} vpwr 0 code_driver")
+            complement = f"fb{index}" if wire == "f" else f"{name}_b"
+            lines.append(f"Xdrive_{name} {name}_n {name} {complement} vpwr 0 code_driver")
             lines.append(f"Cwire_{name} {name} 0 10f")
     return "\n".join(lines), clock_edges
 

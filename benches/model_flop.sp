@@ -24,9 +24,9 @@ Vtrial_n trial_n 0 0
 Vrun_n run_n 0 @VDD@
 Vgate_run gate_run 0 0
 Vrst step_rst 0 @RESET_PWL@
-Xdrive_trial trial_n trial vpwr 0 code_driver
-Xdrive_run run_n run vpwr 0 code_driver
-Xdrive_step step_rst step_rst_n vpwr 0 code_driver
+Xdrive_trial trial_n trial trial_b vpwr 0 code_driver
+Xdrive_run run_n run run_b vpwr 0 code_driver
+Xdrive_step step_rst step_rst_n step_rst_n_b vpwr 0 code_driver
 
 * line gate and its copy
 Xrun_sample sample gate_run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1
@@ -35,6 +35,7 @@ Xcopy ref step_b run_sample trial p0 vpwr 0 line_gate
 
 * tap-node loads on l0 and p0 at coarse 0, fine 0
 Vfine_off fine_off 0 0
+Vfine_off_b fine_off_b 0 @VDD@
 Vcoarse_off coarse_off 0 0
 Xbank_l0 l0 fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
@@ -47,7 +48,22 @@ Xbank_l0 l0 fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
-+ fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off vpwr 0 fine_bank
++ fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b vpwr 0
++ fine_bank
 Xcell_l0 l0 coarse_off vpwr cell_l0_fwd cell_l0_ret vpwr 0 coarse_cell
 Xbuf_l0 l0 buf_l0 vpwr 0 tap_buffer
 Xpd_l0 l0 l0 early_l0 vpwr 0 pd
@@ -62,7 +78,22 @@ Xbank_p0 p0 fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
-+ fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off vpwr 0 fine_bank
++ fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b
++ fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b fine_off_b vpwr 0
++ fine_bank
 Xcell_p0 p0 coarse_off vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell
 Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
 Xpd_p0 p0 p0 early_p0 vpwr 0 pd

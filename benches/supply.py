@@ -70,7 +70,7 @@ def env(name):
 def circuit(codes, supplies):
     half = PERIOD / 2
     coarse_bus = " ".join(f"c{index}" for index in range(15))
-    fine_bus = " ".join(f"f{index}" for index in range(127))
+    fine_bus = " ".join([f"f{index}" for index in range(127)] + [f"fb{index}" for index in range(127)])
     lines = [
         "* supply: quarter-tap edge against disturbances on the core supply",
         f".include {HEADER}",
@@ -99,8 +99,8 @@ def circuit(codes, supplies):
             f"Xdecap_{stage} vdd_{stage} 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32",
         ]
 
-    lines += ["", "* codes from the quiet supply"]
-    for net, source in codes.items():
+    lines += ["", "* codes from the quiet supply, fine codes with their complements"]
+    for net, source in with_complements(codes).items():
         lines.append(f"Vcode_{net} {net} 0 {source}")
 
     lines += [
@@ -158,6 +158,23 @@ def stepped_codes(blocks):
             else:
                 codes[f"{name}{index}"] = "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
     return codes
+
+
+def with_complements(codes):
+    """Adds fb<n>, the complement of each fine code wire f<n>."""
+    result = dict(codes)
+    for net, source in codes.items():
+        if not net.startswith("f"):
+            continue
+        kind, _, values = source.partition(" ")
+        if kind == "dc":
+            complement = f"dc {VDD - float(values)}"
+        else:
+            numbers = source[source.index("(") + 1:source.rindex(")")].split()
+            pairs = [(numbers[i], VDD - float(numbers[i + 1])) for i in range(0, len(numbers), 2)]
+            complement = "pwl(" + " ".join(f"{t} {v}" for t, v in pairs) + ")"
+        result["fb" + net[1:]] = complement
+    return result
 
 
 def quiet():

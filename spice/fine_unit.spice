@@ -1,9 +1,9 @@
-* fine_unit: switched MOS capacitor on a tap node
-.subckt fine_unit node ctl vdd vss
+* fine_unit: MOS capacitor pair on a tap node, channels on the code wires
+.subckt fine_unit node ctl ctl_b vdd vss
 
-* switch on the node side keeps the off-state load to one small drain
-XS node ctl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* nmos capacitor, inverted above its threshold when ctl_b is low
+XN ctl_b node ctl_b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos capacitor to vdd, inverted over the whole lower half of the swing
-XC vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* pmos capacitor, inverted below vdd less its threshold when ctl is high
+XP ctl node ctl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
