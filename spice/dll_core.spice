@@ -25,6 +25,7 @@ Cwire_ref ref vgnd 10f
 Xdiv ref clk_div launch sample vpwr vgnd div8
 Xstep_a ref launch step_rst_n step_a vpwr vgnd step_flop
 Xstep_b ref step_a step_rst_n step_b vpwr vgnd step_flop
+Xstep_dummy ref step_b step_rst_n step_dummy vpwr vgnd step_flop $ dummy d input, so step_a and step_b carry equal loads
 
 * line
 Xline ref step_a run trial l0 l1 l2 l3 l4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2
