@@ -1,14 +1,28 @@
 # Bhitti-Line: designer's verbs
 CONFIG  := signoff/bhitti_line.toml
 CORNER  ?= tt_027C_1v80
-PY      := python3
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: setup rtl test test-python test-rtl test-model line supply loop lock-typical signoff clean
+# Debian refuses pip into the system python3, so the packages go into a venv under build/.
+# Its bin comes first on PATH for every verb, so the benches' python3 under signoff is this one.
+VENV    := build/venv
+BASE_PY ?= $(firstword $(wildcard /usr/bin/python3) python3)
+PY      := $(VENV)/bin/python3
+PACKAGES := pytest "numpy>=2" matplotlib
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+JOBS    ?= $(shell sh .ci/jobs)
+
+.PHONY: setup rtl test test-python test-rtl test-model line supply loop lock-typical signoff run-cost clean
 
 # python packages of the measurement scripts and plots
-setup: rtl
-	$(PY) -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest numpy matplotlib
+setup: rtl $(VENV)/installed
+
+$(VENV)/installed:
+	$(BASE_PY) -m venv $(VENV)
+	$(PY) -m pip install -q --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	$(PY) -c "import numpy, matplotlib, pytest"
+	touch $@
 
 # controller compile check (the loop and logic benches compile their own copies)
 rtl:
@@ -17,17 +31,17 @@ rtl:
 
 test: setup test-python test-rtl test-model
 
-test-python:
+test-python: setup
 	$(PY) -m pytest -q tests
 
 test-rtl:
 	sh tests/rtl/run.sh
 
-test-model:
+test-model: setup
 	sh model/run_logic.sh
 
 # one bench at one corner while designing
-line supply loop:
+line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
 
 # the main job: the typical-corner lock at 667 and 800 MHz, then its table
@@ -36,7 +50,11 @@ lock-typical: setup
 	cat build/signoff/bhitti_line.sim.loop/spec/table.md
 
 signoff: setup
-	signoff run -j 6 $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
+	$(PY) benches/run_cost.py build/signoff/bhitti_line
+
+run-cost:
+	$(PY) benches/run_cost.py build/signoff/bhitti_line
 
 clean:
 	rm -rf build
