@@ -289,16 +289,11 @@ def main():
     for kind, (codes, bits) in sweeps.items():
         print(f"trial: {kind} sweep at coarse {coarse}, codes {codes[0]} to {codes[-1]}: {bits}", file=sys.stderr)
     try:
-        trial_code = trial_measure.flip_code(*sweeps["trial"])
-        run_code = trial_measure.flip_code(*sweeps["run"])
+        figures = trial_measure.sweep_figures(sweeps, delays)
     except MeasureError as error:
         fail(str(error))
-
-    print(f"trial_threshold_code = {trial_code}")
-    print(f"run_threshold_code = {run_code}")
-    print(f"trial_offset_codes = {trial_code - run_code}")
-    if delays.get(trial_code) is not None:
-        print(f"threshold_line_delay_ps = {delays[trial_code] * 1e12:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_seconds = {cpu:.1f}")
 
 

@@ -75,3 +75,14 @@ def flip_code(codes, decisions):
     if decisions[0] != 1:
         raise MeasureError(f"early rises with the code, the wrong way: {decisions}")
     return codes[flips[0]]
+
+
+def sweep_figures(sweeps, delays):
+    """Thresholds of the trial and run sweeps, trial less run, and the line delay at the trial threshold."""
+    trial_code = flip_code(*sweeps["trial"])
+    run_code = flip_code(*sweeps["run"])
+    figures = {"trial_threshold_code": trial_code, "run_threshold_code": run_code,
+               "trial_offset_codes": trial_code - run_code}
+    if delays.get(trial_code) is not None:
+        figures["threshold_line_delay_ps"] = delays[trial_code] * 1e12
+    return figures

@@ -114,3 +114,21 @@ def test_sources_change_at_the_boundary():
     assert lines["Vlogic_fine_n1"] == "Vlogic_fine_n1 fine_n1 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
     assert lines["Vlogic_step_rst"] == "Vlogic_step_rst step_rst 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
     assert lines["Vlogic_fine_n2"].endswith(" 1.8")
+
+
+def test_offset_is_trial_less_run():
+    trial_late = {"trial": ([50, 51, 52, 53], [1, 1, 1, 0]), "run": ([50, 51, 52, 53], [1, 0, 0, 0])}
+    figures = trial_measure.sweep_figures(trial_late, {53: 1.2501e-9, 51: 1.2402e-9})
+    assert figures["trial_threshold_code"] == 53
+    assert figures["run_threshold_code"] == 51
+    assert figures["trial_offset_codes"] == 2
+    assert figures["threshold_line_delay_ps"] == pytest.approx(1250.1)
+
+    run_late = {"trial": trial_late["run"], "run": trial_late["trial"]}
+    assert trial_measure.sweep_figures(run_late, {})["trial_offset_codes"] == -2
+    assert "threshold_line_delay_ps" not in trial_measure.sweep_figures(run_late, {})
+
+
+def test_offset_of_a_bad_sweep_fails():
+    with pytest.raises(MeasureError):
+        trial_measure.sweep_figures({"trial": ([50, 51], [0, 1]), "run": ([50, 51], [1, 0])}, {})
