@@ -3,7 +3,7 @@
 // Bhitti-Line loop controller. It runs on clk_div, acquires the line code by coarse and fine
 // binary search over detector trials, then tracks the fine code with a majority-vote filter that
 // reports lock, loss of lock and out of range. A host register block on cfg_clk gives override,
-// configuration and readback.
+// configuration and readback, and latches a stopped reference for the clk_div side.
 module bhitti_ctrl #(
   // One count for every corner, because the chip cannot tell its corner. The model bench measured
   // 54 (ff) to 69 (ss) fine codes a coarse step, so a carry lands at most 9 codes off.
@@ -44,15 +44,19 @@ module bhitti_ctrl #(
   );
 
   // Registers
+  bhitti_common_pkg::state_t state;
+
   logic       enable;
   logic       restart;
+  logic       hold;
+  logic       clear_loss;
+  logic       ref_lost;
   logic       override_en;
   logic [3:0] override_coarse;
   logic [6:0] override_fine;
   logic [6:0] fine_offset;
   logic [3:0] gear_max;
   logic [7:0] loss_count;
-  logic [2:0] state;
   logic [3:0] coarse;
   logic [6:0] fine;
 
@@ -67,6 +71,9 @@ module bhitti_ctrl #(
     .rst_n           (div_rst_n),
     .enable          (enable),
     .restart         (restart),
+    .hold            (hold),
+    .clear_loss      (clear_loss),
+    .ref_lost        (ref_lost),
     .override_en     (override_en),
     .override_coarse (override_coarse),
     .override_fine   (override_fine),
@@ -82,6 +89,9 @@ module bhitti_ctrl #(
 
   // Sequencer and tracking filter. The detector output is read without a synchroniser because
   // it settles at reference edge 3, five reference cycles before the clk_div edge that reads it.
+  logic            tracking;
+  logic            leave_tracking;
+  logic            first_run;
   logic            track_move;
   logic [1:0][3:0] track_coarse;
   logic [1:0][6:0] track_fine;
@@ -92,6 +102,8 @@ module bhitti_ctrl #(
     .early           (early),
     .enable          (enable),
     .restart         (restart),
+    .hold            (hold),
+    .ref_lost        (ref_lost),
     .override_en     (override_en),
     .override_coarse (override_coarse),
     .override_fine   (override_fine),
@@ -100,6 +112,9 @@ module bhitti_ctrl #(
     .track_coarse    (track_coarse),
     .track_fine      (track_fine),
     .state           (state),
+    .tracking        (tracking),
+    .leave_tracking  (leave_tracking),
+    .first_run       (first_run),
     .coarse          (coarse),
     .fine            (fine),
     .coarse_therm    (coarse_therm),
@@ -112,7 +127,11 @@ module bhitti_ctrl #(
   bhitti_track #(.CarryFineCodes(CarryFineCodes)) u_track (
     .clk_div      (clk_div),
     .rst_n        (div_rst_n),
-    .active       (state == 3'd3),
+    .active       (tracking),
+    .leave        (leave_tracking),
+    .skip         (first_run),
+    .ref_lost     (ref_lost),
+    .clear_loss   (clear_loss),
     .early        (early),
     .gear_max     (gear_max),
     .coarse       (coarse),

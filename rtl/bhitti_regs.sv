@@ -18,6 +18,9 @@ module bhitti_regs (
   input  logic        rst_n,
   output logic        enable,
   output logic        restart,
+  output logic        hold,
+  output logic        clear_loss,
+  output logic        ref_lost,
   output logic        override_en,
   output logic [3:0]  override_coarse,
   output logic [6:0]  override_fine,
@@ -41,19 +44,22 @@ module bhitti_regs (
   localparam logic [6:0] FineOffsetReset = 7'd27;
   localparam logic [3:0] GearMaxReset    = 4'd8;
 
-  // Host bundle: restart, enable, override_en, override coarse and fine, fine_offset, gear_max
-  localparam int HostBits = 25;
+  // Host bundle: restart, clear_loss, enable, override_en, hold, override coarse and fine,
+  // fine_offset, gear_max
+  localparam int HostBits = 27;
   localparam logic [HostBits-1:0] HostReset =
-      {1'b0, 1'b1, 1'b0, 4'd0, 7'd0, FineOffsetReset, GearMaxReset};
+      {1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 4'd0, 7'd0, FineOffsetReset, GearMaxReset};
 
   // Host registers
   logic       host_enable, host_enable_d;
   logic       host_override_en, host_override_en_d;
+  logic       host_hold, host_hold_d;
   logic [3:0] host_override_coarse, host_override_coarse_d;
   logic [6:0] host_override_fine, host_override_fine_d;
   logic [6:0] host_fine_offset, host_fine_offset_d;
   logic [3:0] host_gear_max, host_gear_max_d;
   logic       restart_pending, restart_pending_d;
+  logic       clear_pending, clear_pending_d;
   logic       dirty, dirty_d;
 
   logic                host_req;
@@ -61,12 +67,14 @@ module bhitti_regs (
   logic                host_req_sync;
   logic                host_ack_sync;
   logic [HostBits-1:0] host_bundle;
+  logic                host_ready;
   logic                launch;
 
   // Write fields
   logic       write_enable;
   logic       write_restart;
   logic       write_override_en;
+  logic       write_hold;
   logic [3:0] write_coarse;
   logic [6:0] write_fine;
   logic [6:0] write_fine_offset;
@@ -75,26 +83,39 @@ module bhitti_regs (
   assign write_enable      = cfg_wdata[0];
   assign write_restart     = cfg_wdata[1];
   assign write_override_en = cfg_wdata[2];
+  assign write_hold        = cfg_wdata[3];
   assign write_coarse      = cfg_wdata[3:0];
   assign write_fine        = cfg_wdata[10:4];
   assign write_fine_offset = cfg_wdata[6:0];
   assign write_gear_max    = cfg_wdata[11:8];
 
+  // A reset of either domain leaves the two sides of the handshake out of step, and a reset of
+  // clk_div alone also returns the controller to the reset values. We hold launches until both
+  // sides are out of reset and the acknowledge has crossed again, then send every field anew.
+  bhitti_reset_sync u_host_ready (
+    .clk      (cfg_clk),
+    .rst_n_in (cfg_rst_n && rst_n),
+    .rst_n    (host_ready)
+  );
+
   always_comb begin
     host_enable_d          = host_enable;
     host_override_en_d     = host_override_en;
+    host_hold_d            = host_hold;
     host_override_coarse_d = host_override_coarse;
     host_override_fine_d   = host_override_fine;
     host_fine_offset_d     = host_fine_offset;
     host_gear_max_d        = host_gear_max;
     restart_pending_d      = restart_pending;
-    dirty_d                = dirty;
+    clear_pending_d        = clear_pending;
+    dirty_d                = dirty || !host_ready;
 
     if (cfg_we) begin
       case (cfg_addr)
         AddrCtrl: begin
           host_enable_d      = write_enable;
           host_override_en_d = write_override_en;
+          host_hold_d        = write_hold;
           restart_pending_d  = restart_pending || write_restart;
           dirty_d            = 1'b1;
         end
@@ -108,6 +129,10 @@ module bhitti_regs (
           host_gear_max_d    = write_gear_max;
           dirty_d            = 1'b1;
         end
+        AddrStatus: begin
+          clear_pending_d = 1'b1;
+          dirty_d         = 1'b1;
+        end
         default: ;
       endcase
     end
@@ -115,33 +140,38 @@ module bhitti_regs (
 
   // A write launches on its own clock edge, so a host may stop cfg_clk right after it. A write
   // during a transfer leaves dirty set, and the newest values follow once the ack is back.
-  assign launch = dirty_d && host_req == host_ack_sync;
+  assign launch = dirty_d && host_ready && host_req == host_ack_sync;
 
   always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
     if (!cfg_rst_n) begin
       host_enable          <= 1'b1;
       host_override_en     <= 1'b0;
+      host_hold            <= 1'b0;
       host_override_coarse <= 4'd0;
       host_override_fine   <= 7'd0;
       host_fine_offset     <= FineOffsetReset;
       host_gear_max        <= GearMaxReset;
       restart_pending      <= 1'b0;
+      clear_pending        <= 1'b0;
       dirty                <= 1'b1;
       host_req             <= 1'b0;
       host_bundle          <= HostReset;
     end else begin
       host_enable          <= host_enable_d;
       host_override_en     <= host_override_en_d;
+      host_hold            <= host_hold_d;
       host_override_coarse <= host_override_coarse_d;
       host_override_fine   <= host_override_fine_d;
       host_fine_offset     <= host_fine_offset_d;
       host_gear_max        <= host_gear_max_d;
       restart_pending      <= launch ? 1'b0 : restart_pending_d;
+      clear_pending        <= launch ? 1'b0 : clear_pending_d;
       dirty                <= launch ? 1'b0 : dirty_d;
       if (launch) begin
         host_req    <= !host_req;
-        host_bundle <= {restart_pending_d, host_enable_d, host_override_en_d, host_override_coarse_d,
-                        host_override_fine_d, host_fine_offset_d, host_gear_max_d};
+        host_bundle <= {restart_pending_d, clear_pending_d, host_enable_d, host_override_en_d,
+                        host_hold_d, host_override_coarse_d, host_override_fine_d,
+                        host_fine_offset_d, host_gear_max_d};
       end
     end
   end
@@ -157,14 +187,15 @@ module bhitti_regs (
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       host_ack <= 1'b0;
-      {restart, enable, override_en, override_coarse, override_fine, fine_offset, gear_max}
-          <= HostReset;
+      {restart, clear_loss, enable, override_en, hold, override_coarse, override_fine, fine_offset,
+       gear_max} <= HostReset;
     end else begin
-      restart <= 1'b0;
+      restart    <= 1'b0;
+      clear_loss <= 1'b0;
       if (host_req_sync != host_ack) begin
         host_ack <= host_req_sync;
-        {restart, enable, override_en, override_coarse, override_fine, fine_offset, gear_max}
-            <= host_bundle;
+        {restart, clear_loss, enable, override_en, hold, override_coarse, override_fine,
+         fine_offset, gear_max} <= host_bundle;
       end
     end
   end
@@ -176,15 +207,36 @@ module bhitti_regs (
     .q     (host_ack_sync)
   );
 
+  // Lost reference into clk_div. The loss is raised once when the latch arrives, and the
+  // acknowledge goes back inside the status bundle, so the host clears its latch only with
+  // status taken after the controller dropped lock.
+  logic lost_latch;
+  logic lost_sync;
+  logic lost_ack;
+
+  bhitti_sync u_lost_sync (
+    .clk   (clk_div),
+    .rst_n (rst_n),
+    .d     (lost_latch),
+    .q     (lost_sync)
+  );
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) lost_ack <= 1'b0;
+    else        lost_ack <= lost_sync;
+  end
+
+  assign ref_lost = lost_sync && !lost_ack;
+
   // Status and code into cfg_clk
-  localparam int StatusBits = 24;
+  localparam int StatusBits = 25;
 
   logic                  status_req;
   logic                  status_ack;
   logic                  status_req_sync;
   logic                  status_ack_sync;
   logic [StatusBits-1:0] status_bundle;
-  logic [StatusBits-1:0] status_host;
+  logic [StatusBits-2:0] status_host;
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
@@ -192,7 +244,7 @@ module bhitti_regs (
       status_bundle <= '0;
     end else if (status_req == status_ack_sync) begin
       status_req    <= !status_req;
-      status_bundle <= {lock, out_of_range, loss_count, state, coarse, fine};
+      status_bundle <= {lost_ack, lock, out_of_range, loss_count, state, coarse, fine};
     end
   end
 
@@ -203,25 +255,37 @@ module bhitti_regs (
     .q     (status_req_sync)
   );
 
-  // Heartbeat timeout in cfg_clk cycles
-  logic [7:0] silent_cycles;
+  // Heartbeat timeout, for cfg_clk from 10 to 100 MHz. A status round trip takes at most three
+  // cycles of each clock, under 8 cfg_clk cycles at 100 MHz with clk_div at 83 MHz. At 10 MHz the
+  // 64 cycles are 6.4 us, so every stop of the reference longer than that is latched.
+  localparam logic [6:0] SilentLimit = 7'd64;
+
+  logic [6:0] silent_cycles;
   logic       ref_alive;
+
+  logic arriving_lost_ack;
+
+  assign arriving_lost_ack = status_bundle[StatusBits-1];
 
   always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
     if (!cfg_rst_n) begin
       status_ack    <= 1'b0;
       status_host   <= '0;
-      silent_cycles <= 8'hff;
+      silent_cycles <= 7'd0;
+      lost_latch    <= 1'b0;
     end else if (status_req_sync != status_ack) begin
       status_ack    <= status_req_sync;
-      status_host   <= status_bundle;
-      silent_cycles <= 8'd0;
-    end else if (silent_cycles != 8'hff) begin
-      silent_cycles <= silent_cycles + 8'd1;
+      status_host   <= status_bundle[StatusBits-2:0];
+      silent_cycles <= 7'd0;
+      if (arriving_lost_ack) lost_latch <= 1'b0;
+    end else if (silent_cycles != SilentLimit) begin
+      silent_cycles <= silent_cycles + 7'd1;
+    end else begin
+      lost_latch <= 1'b1;
     end
   end
 
-  assign ref_alive = silent_cycles != 8'hff;
+  assign ref_alive = silent_cycles != SilentLimit;
 
   bhitti_sync u_status_ack_sync (
     .clk   (clk_div),
@@ -230,7 +294,8 @@ module bhitti_regs (
     .q     (status_ack_sync)
   );
 
-  // Read mux
+  // Read mux. Lock reads low from the moment the loss is latched, because the status taken
+  // before the controller saw the loss still carries its frozen lock.
   logic       host_lock;
   logic       host_out_of_range;
   logic [7:0] host_loss_count;
@@ -244,11 +309,11 @@ module bhitti_regs (
   always_comb begin
     cfg_rdata = '0;
     case (cfg_addr)
-      AddrCtrl:     cfg_rdata[2:0]  = {host_override_en, 1'b0, host_enable};
+      AddrCtrl:     cfg_rdata[3:0]  = {host_hold, host_override_en, 1'b0, host_enable};
       AddrOverride: cfg_rdata[10:0] = {host_override_fine, host_override_coarse};
       AddrConfig:   cfg_rdata[11:0] = {host_gear_max, 1'b0, host_fine_offset};
       AddrStatus:   cfg_rdata[13:0] = {ref_alive, host_state, host_loss_count, host_out_of_range,
-                                       host_lock};
+                                       host_lock && !lost_latch};
       AddrCode:     cfg_rdata[10:0] = {host_fine, host_coarse};
       default: ;
     endcase

@@ -1,46 +1,50 @@
 `timescale 1ps / 1ps
 
-// Start-up and acquisition sequencer of the controller. After reset it waits two controller
-// cycles for the divider, then finds the coarse code and the fine code by binary search, one
-// two-cycle trial per bit, and hands the code over to the tracking filter. It also applies the
-// host's override, checks the released code with two bracketing trials, and parks in idle.
+// Start-up and acquisition sequencer of the controller. After reset it waits one controller
+// cycle for the divider, then finds the coarse code and the fine code by binary search, one
+// two-cycle trial per bit, and hands the code over to the tracking filter. A host override moves
+// the coarse code one element a cycle, and a released code is checked with two bracketing trials
+// before tracking resumes, unless hold is set. With enable low it parks in idle.
 module bhitti_seq (
-  input  logic            clk_div,
-  input  logic            rst_n,
-  input  logic            early,
+  input  logic                     clk_div,
+  input  logic                     rst_n,
+  input  logic                     early,
 
-  input  logic            enable,
-  input  logic            restart,
-  input  logic            override_en,
-  input  logic [3:0]      override_coarse,
-  input  logic [6:0]      override_fine,
-  input  logic [6:0]      fine_offset,
+  input  logic                     enable,
+  input  logic                     restart,
+  input  logic                     hold,
+  input  logic                     ref_lost,
+  input  logic                     override_en,
+  input  logic [3:0]               override_coarse,
+  input  logic [6:0]               override_fine,
+  input  logic [6:0]               fine_offset,
 
-  input  logic            track_move,
-  input  logic [1:0][3:0] track_coarse,
-  input  logic [1:0][6:0] track_fine,
+  input  logic                     track_move,
+  input  logic [1:0][3:0]          track_coarse,
+  input  logic [1:0][6:0]          track_fine,
 
-  output logic [2:0]      state,
-  output logic [3:0]      coarse,
-  output logic [6:0]      fine,
-  output logic [14:0]     coarse_therm,
-  output logic [126:0]    fine_therm,
-  output logic            gate_run,
-  output logic            gate_trial,
-  output logic            step_rst_n
+  output bhitti_common_pkg::state_t state,
+  output logic                     tracking,
+  output logic                     leave_tracking,
+  output logic                     first_run,
+  output logic [3:0]               coarse,
+  output logic [6:0]               fine,
+  output logic [14:0]              coarse_therm,
+  output logic [126:0]             fine_therm,
+  output logic                     gate_run,
+  output logic                     gate_trial,
+  output logic                     step_rst_n
 );
 
-  typedef enum logic [2:0] {
-    Reset        = 3'd0,
-    CoarseSearch = 3'd1,
-    FineSearch   = 3'd2,
-    Tracking     = 3'd3,
-    Override     = 3'd4,
-    Verify       = 3'd5,
-    Idle         = 3'd6
-  } state_t;
+  import bhitti_common_pkg::*;
 
   localparam logic [6:0] VerifyMargin = 7'd8;
+
+  // Searches start from the middle of each code
+  localparam logic [2:0] CoarseTopBit = 3'(CoarseBits - 1);
+  localparam logic [2:0] FineTopBit   = 3'(FineBits - 1);
+  localparam logic [3:0] CoarseStart  = 4'(1) << CoarseTopBit;
+  localparam logic [6:0] FineStart    = 7'(1) << FineTopBit;
 
   typedef struct packed {
     state_t       state;
@@ -65,6 +69,7 @@ module bhitti_seq (
   logic [6:0] fine_q;
   logic [6:0] saved_fine_q;
   logic       run_off_q;
+  logic       trial_before_q;
   logic       wait_d;
   logic [6:0] saved_fine_d;
   sequence_t  next [2];
@@ -79,7 +84,22 @@ module bhitti_seq (
   assign next_coarse_bit = next_mask[3:0];
 
   assign wait_d       = wait_q || state_q == Reset;
-  assign saved_fine_d = state_q == Override && !override_en && enable && !restart ? fine_q : saved_fine_q;
+  assign saved_fine_d = state_q == Override ? fine_q : saved_fine_q;
+
+  // Override steps
+  logic [3:0] coarse_toward;
+
+  assign coarse_toward = override_coarse > coarse_q ? coarse_q + 4'd1 :
+                         override_coarse < coarse_q ? coarse_q - 4'd1 : coarse_q;
+
+  // Requests that end tracking. With hold set a lost reference keeps tracking on the same code,
+  // and the filter starts over.
+  logic lost_restart;
+  logic search_request;
+
+  assign lost_restart   = ref_lost && !(hold && state_q == Tracking);
+  assign search_request = restart || lost_restart;
+  assign leave_tracking = state_q == Tracking && (override_en || !enable || search_request);
 
   // The detector decision arrives late in the cycle, so both answers are worked out from the
   // registered state and the decision only selects between them in front of the registers.
@@ -119,11 +139,11 @@ module bhitti_seq (
         // wait one cycle for the divider
       end else if (override_en) begin
         state_d  = Override;
-        coarse_d = override_coarse;
+        coarse_d = coarse_toward;
         fine_d   = override_fine;
       end else if (!enable) begin
         state_d = Idle;
-      end else if (restart || state_q == Reset || state_q == Idle) begin
+      end else if (search_request || state_q == Reset || state_q == Idle) begin
         start_search = 1'b1;
       end else begin
         case (state_q)
@@ -134,8 +154,8 @@ module bhitti_seq (
               bit_d    = bit_q - 3'd1;
               if (bit_q == 3'd0) begin
                 state_d = FineSearch;
-                fine_d  = 7'd64;
-                bit_d   = 3'd6;
+                fine_d  = FineStart;
+                bit_d   = FineTopBit;
               end
             end
           end
@@ -157,10 +177,14 @@ module bhitti_seq (
           end
 
           Override: begin
-            state_d = Verify;
-            phase_d = 1'b0;
-            upper_d = 1'b0;
-            fine_d  = fine_q < VerifyMargin ? 7'd0 : fine_q - VerifyMargin;
+            if (hold) begin
+              state_d = Tracking;
+            end else begin
+              state_d = Verify;
+              phase_d = 1'b0;
+              upper_d = 1'b0;
+              fine_d  = fine_q < VerifyMargin ? 7'd0 : fine_q - VerifyMargin;
+            end
           end
 
           // The restored code must read early at fine-8 and late at fine+8, otherwise it may sit
@@ -170,7 +194,7 @@ module bhitti_seq (
             if (phase_q) begin
               if (!upper_q && Early) begin
                 upper_d = 1'b1;
-                fine_d  = saved_fine_q > 7'd127 - VerifyMargin ? 7'd127 : saved_fine_q + VerifyMargin;
+                fine_d  = saved_fine_q > FineMax - VerifyMargin ? FineMax : saved_fine_q + VerifyMargin;
               end else if (upper_q && !Early) begin
                 state_d = Tracking;
                 fine_d  = saved_fine_q;
@@ -187,8 +211,8 @@ module bhitti_seq (
       if (start_search) begin
         state_d  = CoarseSearch;
         phase_d  = 1'b0;
-        bit_d    = 3'd3;
-        coarse_d = 4'd8;
+        bit_d    = CoarseTopBit;
+        coarse_d = CoarseStart;
         fine_d   = fine_offset;
       end
     end
@@ -199,12 +223,12 @@ module bhitti_seq (
     logic [14:0]  coarse_therm_d;
     logic [126:0] fine_therm_d;
 
-    bhitti_therm #(.CodeBits(4), .Width(15)) u_coarse_therm (
+    bhitti_therm #(.CodeBits(CoarseBits), .Width(15)) u_coarse_therm (
       .code  (coarse_d),
       .therm (coarse_therm_d)
     );
 
-    bhitti_therm #(.CodeBits(7), .Width(127)) u_fine_therm (
+    bhitti_therm #(.CodeBits(FineBits), .Width(127)) u_fine_therm (
       .code  (fine_d),
       .therm (fine_therm_d)
     );
@@ -223,33 +247,35 @@ module bhitti_seq (
   // Line controls from flops
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      state_q      <= Reset;
-      wait_q       <= 1'b0;
-      phase_q      <= 1'b0;
-      bit_q        <= 3'd0;
-      upper_q      <= 1'b0;
-      coarse_q     <= 4'd0;
-      fine_q       <= 7'd0;
-      saved_fine_q <= 7'd0;
-      run_off_q    <= 1'b0;
-      coarse_therm <= '0;
-      fine_therm   <= '0;
-      gate_trial   <= 1'b0;
-      step_rst_n   <= 1'b0;
+      state_q        <= Reset;
+      wait_q         <= 1'b0;
+      phase_q        <= 1'b0;
+      bit_q          <= 3'd0;
+      upper_q        <= 1'b0;
+      coarse_q       <= 4'd0;
+      fine_q         <= 7'd0;
+      saved_fine_q   <= 7'd0;
+      run_off_q      <= 1'b0;
+      trial_before_q <= 1'b0;
+      coarse_therm   <= '0;
+      fine_therm     <= '0;
+      gate_trial     <= 1'b0;
+      step_rst_n     <= 1'b0;
     end else begin
-      state_q      <= next_d.state;
-      wait_q       <= wait_d;
-      phase_q      <= next_d.phase;
-      bit_q        <= next_d.bit_index;
-      upper_q      <= next_d.upper;
-      coarse_q     <= next_d.coarse;
-      fine_q       <= next_d.fine;
-      saved_fine_q <= saved_fine_d;
-      run_off_q    <= next_d.run_off;
-      coarse_therm <= next_d.coarse_therm;
-      fine_therm   <= next_d.fine_therm;
-      gate_trial   <= next_d.gate_trial;
-      step_rst_n   <= next_d.step_rst_n;
+      state_q        <= next_d.state;
+      wait_q         <= wait_d;
+      phase_q        <= next_d.phase;
+      bit_q          <= next_d.bit_index;
+      upper_q        <= next_d.upper;
+      coarse_q       <= next_d.coarse;
+      fine_q         <= next_d.fine;
+      saved_fine_q   <= saved_fine_d;
+      run_off_q      <= next_d.run_off;
+      trial_before_q <= gate_trial;
+      coarse_therm   <= next_d.coarse_therm;
+      fine_therm     <= next_d.fine_therm;
+      gate_trial     <= next_d.gate_trial;
+      step_rst_n     <= next_d.step_rst_n;
     end
   end
 
@@ -258,8 +284,13 @@ module bhitti_seq (
   // not merge its flop with gate_trial, whose complement it always is.
   assign gate_run = !run_off_q;
 
-  assign state  = state_q;
-  assign coarse = coarse_q;
-  assign fine   = fine_q;
+  // The first run decision after a trial comes from a line that has just carried the step, and
+  // it reads late, so the tracking filter drops it
+  assign first_run = state_q == Tracking && trial_before_q;
+
+  assign state    = state_q;
+  assign tracking = state_q == Tracking;
+  assign coarse   = coarse_q;
+  assign fine     = fine_q;
 
 endmodule

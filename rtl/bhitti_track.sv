@@ -3,15 +3,19 @@
 // Tracking filter for run mode. Every controller cycle gives one detector decision, and each
 // group of three (not overlapping) gives a majority vote that moves the fine code up on early
 // and down on late, by a step that doubles after two moves the same way up to gear_max. Lock
-// follows two reversals of the vote and is lost after four votes one way. Drift past a fine end
-// carries into the coarse code, and votes that push past either end of the whole range set
-// out_of_range.
+// follows two reversals of the vote and is lost after four votes one way or a lost reference.
+// Drift past a fine end carries into the coarse code, and votes that push past either end of the
+// whole range set out_of_range until a vote moves back or tracking ends.
 module bhitti_track #(
   parameter int unsigned CarryFineCodes = 60
 ) (
   input  logic            clk_div,
   input  logic            rst_n,
   input  logic            active,
+  input  logic            leave,
+  input  logic            skip,
+  input  logic            ref_lost,
+  input  logic            clear_loss,
   input  logic            early,
   input  logic [3:0]      gear_max,
   input  logic [3:0]      coarse,
@@ -25,15 +29,17 @@ module bhitti_track #(
   output logic [7:0]      loss_count
 );
 
-  localparam int FineMax      = 127;
+  import bhitti_common_pkg::*;
+
+  localparam int FineTop      = int'(FineMax);
   localparam int LossVotes    = 4;
   localparam int BlockedVotes = 4;
 
   // A carry only happens on a unit step from a fine end, so its landing codes are fixed
-  localparam int CarryUp   = FineMax + 1 - int'(CarryFineCodes);
+  localparam int CarryUp   = FineTop + 1 - int'(CarryFineCodes);
   localparam int CarryDown = int'(CarryFineCodes) - 1;
-  localparam logic [6:0] LandUp   = 7'(CarryUp < 0 ? 0 : (CarryUp > FineMax ? FineMax : CarryUp));
-  localparam logic [6:0] LandDown = 7'(CarryDown < 0 ? 0 : (CarryDown > FineMax ? FineMax : CarryDown));
+  localparam logic [6:0] LandUp   = 7'(CarryUp < 0 ? 0 : (CarryUp > FineTop ? FineTop : CarryUp));
+  localparam logic [6:0] LandDown = 7'(CarryDown < 0 ? 0 : (CarryDown > FineTop ? FineTop : CarryDown));
 
   typedef struct packed {
     logic [1:0] early_count;
@@ -73,7 +79,7 @@ module bhitti_track #(
     logic       coarse_end;
 
     sum        = up ? {1'b0, from_fine} + {4'b0, step} : {1'b0, from_fine} - {4'b0, step};
-    coarse_end = from_coarse == (up ? 4'd15 : 4'd0);
+    coarse_end = from_coarse == (up ? CoarseMax : 4'd0);
 
     move_code.coarse  = from_coarse;
     move_code.fine    = sum[6:0];
@@ -84,10 +90,10 @@ module bhitti_track #(
     if (sum[7]) begin
       if (step != 4'd1 && !coarse_end) begin
         move_code.clamped = 1'b1;
-        move_code.fine    = up ? 7'd127 : 7'd0;
+        move_code.fine    = up ? FineMax : 7'd0;
       end else if (coarse_end) begin
         move_code.blocked = 1'b1;
-        move_code.fine    = up ? 7'd127 : 7'd0;
+        move_code.fine    = up ? FineMax : 7'd0;
       end else begin
         move_code.carry  = 1'b1;
         move_code.coarse = up ? from_coarse + 4'd1 : from_coarse - 4'd1;
@@ -166,14 +172,17 @@ module bhitti_track #(
     always_comb begin
       candidate = held;
 
-      if (!active) begin
+      if (!active || ref_lost) begin
+        candidate.early_count  = 2'd0;
+        candidate.last_up      = 1'b0;
+        candidate.run          = 3'd0;
+        candidate.step         = 4'd1;
+        candidate.reversals    = 2'd0;
+        candidate.blocked      = 3'd0;
+        candidate.lock         = 1'b0;
+        candidate.out_of_range = 1'b0;
+      end else if (skip) begin
         candidate.early_count = 2'd0;
-        candidate.last_up     = 1'b0;
-        candidate.run         = 3'd0;
-        candidate.step        = 4'd1;
-        candidate.reversals   = 2'd0;
-        candidate.blocked     = 3'd0;
-        candidate.lock        = 1'b0;
       end else if (!vote) begin
         candidate.early_count = early_total;
       end else begin
@@ -197,13 +206,22 @@ module bhitti_track #(
           if (run_d >= 3'(LossVotes)) begin
             candidate.reversals = 2'd0;
             candidate.lock      = 1'b0;
-            if (lock && loss_count != 8'hff) candidate.loss_count = loss_count + 8'd1;
+            if (lock && loss_count != '1) candidate.loss_count = loss_count + 8'd1;
           end else begin
             candidate.reversals = reversals_d;
             candidate.lock      = (lock || reversals_d == 2'd2) && !out_of_range_d;
           end
         end
       end
+
+      // Lock and the range flag fall on the edge that leaves tracking, not one cycle later
+      if (leave) begin
+        candidate.lock         = 1'b0;
+        candidate.out_of_range = 1'b0;
+      end
+
+      if (ref_lost && lock && loss_count != '1) candidate.loss_count = loss_count + 8'd1;
+      if (clear_loss) candidate.loss_count = 8'd0;
     end
 
     assign next[answer] = candidate;
@@ -229,7 +247,7 @@ module bhitti_track #(
       out_of_range <= 1'b0;
       loss_count   <= 8'd0;
     end else begin
-      group_q      <= !active || vote ? 2'd0 : group_q + 2'd1;
+      group_q      <= !active || vote || skip || ref_lost ? 2'd0 : group_q + 2'd1;
       early_q      <= next_d.early_count;
       last_up_q    <= next_d.last_up;
       run_q        <= next_d.run;

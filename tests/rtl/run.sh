@@ -1,5 +1,5 @@
 #!/bin/sh
-# Controller logic checks: Icarus tests and synthesis structure
+# Controller logic checks: Icarus tests, the reset test on the synthesised netlist, synthesis structure
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -7,17 +7,61 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 status=0
 
+# Gate netlist of the RTL in $1, written to $2. Icarus takes an unknown enable in an if as false,
+# so dffunmap turns every enable into a mux, where an unknown reaches the outputs.
+netlist() {
+  yosys -q -l "$2.log" -p "read_slang $1/*.sv --top bhitti_ctrl; synth -flatten -top bhitti_ctrl; dffunmap; write_verilog -noattr $2" >/dev/null
+}
+
+# Reset test on the netlist in $1, with figure prefix $2
+reset_test() {
+  iverilog -g2012 -o "$work/reset.vvp" -s tb_reset "$1" "$root/tests/rtl/tb_reset.sv" &&
+    vvp -n "$work/reset.vvp" "+prefix=$2"
+}
+
+# RTL tests
 for bench in tb_reset tb_loop; do
   if ! iverilog -g2012 -o "$work/$bench.vvp" -s "$bench" "$root"/rtl/*.sv "$root/tests/rtl/$bench.sv"; then
     echo "$bench: compile failed"
     status=1
     continue
   fi
-  if ! vvp -n "$work/$bench.vvp"; then
+  if ! vvp -n "$work/$bench.vvp" +prefix=rtl_; then
     echo "$bench: failed"
     status=1
   fi
 done
+
+# Reset test on the synthesised netlist
+if ! netlist "$root/rtl" "$work/netlist.v"; then
+  tail -n 20 "$work/netlist.v.log"
+  echo "reset test: synthesis failed"
+  status=1
+elif ! reset_test "$work/netlist.v" ""; then
+  echo "reset test: failed"
+  status=1
+fi
+
+# The reset test must fail on a control flop without reset
+mkdir -p "$work/host_ack"
+cp -r "$root/rtl" "$work/host_ack/rtl"
+if ! patch -s -p1 -d "$work/host_ack" < "$root/tests/cases/logic/host_ack_no_reset.patch"; then
+  echo "reset test case host_ack reset deleted: patch does not apply"
+  status=1
+elif ! netlist "$work/host_ack/rtl" "$work/host_ack.v"; then
+  echo "reset test case host_ack reset deleted: synthesis failed"
+  status=1
+elif reset_test "$work/host_ack.v" "host_ack_deleted_" >"$work/host_ack.log" 2>&1; then
+  echo "reset test case host_ack reset deleted: not caught"
+  status=1
+elif grep -q "^host_ack_deleted_unknown_outputs = [1-9]" "$work/host_ack.log"; then
+  grep "^host_ack_deleted_" "$work/host_ack.log"
+  echo "reset test case host_ack reset deleted: caught"
+else
+  tail -n 5 "$work/host_ack.log"
+  echo "reset test case host_ack reset deleted: did not run to its end"
+  status=1
+fi
 
 if yosys -q -l "$work/synth.log" -p "read_slang $root/rtl/*.sv --top bhitti_ctrl; synth -top bhitti_ctrl; select -assert-none t:\$*latch* t:\$_DLATCH* t:\$_SR_*" >/dev/null; then
   echo "synthesis: no latches"

@@ -2,6 +2,7 @@
 
 // Directed test of search, tracking, override and registers against a threshold line
 module tb_loop;
+  import bhitti_common_pkg::*;
 
   // Behavioural line: delay = base + coarse * coarse_step + fine * fine_step
   real base_ps        = 520.0;
@@ -39,6 +40,14 @@ module tb_loop;
     $display("FAIL at %0t: %s", $time, what);
   endtask
 
+  // Continuous checks count once each, to keep the log short
+  bit [3:0] reported = '0;
+
+  task automatic fail_once(input int kind, input string what);
+    if (!reported[kind]) fail(what);
+    reported[kind] = 1'b1;
+  endtask
+
   // Reference, divider and detector
   int ref_count = 0;
 
@@ -61,10 +70,12 @@ module tb_loop;
 
   // Step flop A launches at reference edge 2 and B clocks the detector at edge 3 in a trial,
   // while in run the copy passes the sample edge 3. A trial whose line was not emptied first
-  // sees the old step already at the far end and reads early.
+  // sees the old step already at the far end and reads early. The first run decision after a
+  // trial reads late, as in the transistor loop, where the line has just carried the step.
   logic step_a = 1'b0;
   logic step_b = 1'b0;
   logic line_empty = 1'b0;
+  logic trial_before = 1'b0;
 
   always @(posedge ref_clk) begin
     real noise;
@@ -87,7 +98,8 @@ module tb_loop;
       step_b = step_a;
     end
 
-    if (ref_count == 3 && gate_run) early <= early_line;
+    if (ref_count == 3 && gate_run) early <= trial_before ? 1'b0 : early_line;
+    if (ref_count == 7) trial_before = gate_trial;
     ref_count = (ref_count + 1) % 8;
   end
 
@@ -176,10 +188,10 @@ module tb_loop;
   task automatic check_search(input string what);
     int want_coarse;
     int want_fine;
-    wait_state(1, 10, what);
+    wait_state(CoarseSearch, 10, what);
     want_coarse = expected_coarse(27);
     want_fine   = expected_fine(want_coarse);
-    wait_state(3, 40, what);
+    wait_state(Tracking, 40, what);
     @(negedge clk_div);
     if (coarse_code() != want_coarse || fine_code() != want_fine)
       fail($sformatf("%s: search gave %0d/%0d, expected %0d/%0d", what, coarse_code(), fine_code(),
@@ -191,18 +203,41 @@ module tb_loop;
   int largest_step = 0;
   int previous_coarse = 0;
   int previous_fine = 0;
+  logic previous_run = 1'b0;
+  logic previous_trial = 1'b0;
+  int since_trial = 0;
 
   always @(negedge clk_div) begin
     int step;
+    bit moved;
     controller_cycles++;
-    step = fine_code() > previous_fine ? fine_code() - previous_fine : previous_fine - fine_code();
-    if (dut.state == 3'd3 && coarse_code() == previous_coarse && step != 0) begin
+    step  = fine_code() > previous_fine ? fine_code() - previous_fine : previous_fine - fine_code();
+    moved = step != 0 || coarse_code() != previous_coarse;
+    if (dut.state == Tracking && coarse_code() == previous_coarse && step != 0) begin
       if (step != 1 && step != 2 && step != 4 && step != 8)
         fail($sformatf("tracking moved the fine code by %0d", step));
       if (step > largest_step) largest_step = step;
     end
+
+    // Lock and out_of_range belong to tracking alone
+    if (rst_n && lock && dut.state != Tracking) fail_once(0, $sformatf("lock high in state %0d", dut.state));
+    if (rst_n && out_of_range && dut.state != Tracking)
+      fail_once(1, $sformatf("out_of_range high in state %0d", dut.state));
+
+    // While the line runs, coarse moves by one element at most
+    if (rst_n && gate_run && previous_run && (coarse_code() > previous_coarse + 1 || coarse_code() + 1 < previous_coarse))
+      fail_once(2, $sformatf("coarse moved from %0d to %0d in run mode", previous_coarse, coarse_code()));
+
+    // The first vote after a trial leaves out the first run decision, so the code holds for
+    // three cycles after the one that enters tracking
+    since_trial = dut.state != Tracking ? 0 : previous_trial ? 1 : since_trial == 0 ? 0 : since_trial + 1;
+    if (since_trial >= 2 && since_trial <= 4 && moved)
+      fail_once(3, $sformatf("tracking moved %0d cycles after a trial", since_trial - 1));
+
     previous_coarse = coarse_code();
     previous_fine   = fine_code();
+    previous_run    = gate_run;
+    previous_trial  = gate_trial;
   end
 
   // The carry must move fine by 60 codes against the coarse step, after the vote's own step
@@ -235,6 +270,46 @@ module tb_loop;
   int cycles;
   logic [15:0] data;
   int loss_before;
+
+  // Override codes arrive one coarse element a cycle
+  task automatic wait_code(input int coarse, input int fine, input int limit, input string what);
+    int cycles = 0;
+    while ((coarse_code() != coarse || fine_code() != fine) && cycles < limit) begin
+      @(negedge clk_div);
+      cycles++;
+    end
+    if (coarse_code() != coarse || fine_code() != fine)
+      fail($sformatf("%s: code %0d/%0d, not %0d/%0d", what, coarse_code(), fine_code(), coarse, fine));
+  endtask
+
+  // Reset of clk_div alone, then the host fields must arrive again
+  task automatic reset_controller();
+    @(negedge clk_div) rst_n = 1'b0;
+    wait_cycles(3);
+    @(negedge clk_div) rst_n = 1'b1;
+    wait_cycles(20);
+  endtask
+
+  // Reference stopped long enough for the heartbeat timeout, back at a new period
+  task automatic stop_reference(input real new_period_ps);
+    logic [15:0] status;
+    int          cycles;
+    if (!lock) fail("stop: not in lock before the stop");
+    ref_running = 1'b0;
+    repeat (300) @(posedge cfg_clk);
+    read_reg(3'd3, status);
+    if (status[13] || status[0]) fail($sformatf("stop: STATUS reads %h with the reference stopped", status));
+    period_ps   = new_period_ps;
+    ref_running = 1'b1;
+    cycles = 0;
+    while (lock && cycles < 4) begin
+      @(negedge clk_div);
+      cycles++;
+    end
+    if (lock) fail("stop: lock still high four controller cycles after the return");
+    if (dut.loss_count != loss_before + 1) fail("stop: loss not counted");
+  endtask
+
 
   initial begin
     // Typical case from reset
@@ -293,31 +368,33 @@ module tb_loop;
 
     // Enable low parks the controller
     write_reg(3'd0, 16'h0000);
-    wait_state(6, 20, "idle");
+    wait_state(Idle, 20, "idle");
     wait_cycles(2);
     if (lock || !gate_run || gate_trial) fail("idle: lock high or gate wrong");
     write_reg(3'd0, 16'h0001);
-    wait_state(1, 20, "enable");
+    wait_state(CoarseSearch, 20, "enable");
     wait_lock(100, "enable", cycles);
     check_locked("enable", 30);
 
-    // Restart
+    // Restart: lock falls before the search starts again
     write_reg(3'd0, 16'h0003);
-    wait_state(1, 20, "restart");
+    wait_unlock(20, "restart");
+    wait_state(CoarseSearch, 20, "restart");
     wait_lock(100, "restart", cycles);
     read_reg(3'd0, data);
     if (data[1]) fail("restart bit did not clear");
 
-    // Override to a long code: verification fails and the search runs again
+    // Override to a long code, one coarse element a cycle: verification fails and the search
+    // runs again
     period_ps = 1250.0;
     write_reg(3'd1, {5'd0, 7'd100, 4'd9});
     write_reg(3'd0, 16'h0005);
-    wait_state(4, 20, "override");
-    wait_cycles(2);
-    if (coarse_code() != 9 || fine_code() != 100 || lock || !gate_run) fail("override: code or gate wrong");
+    wait_state(Override, 20, "override");
+    wait_code(9, 100, 20, "override");
+    if (lock || !gate_run) fail("override: lock high or gate wrong");
     write_reg(3'd0, 16'h0001);
-    wait_state(5, 20, "override release");
-    wait_state(1, 20, "failed verify");
+    wait_state(Verify, 20, "override release");
+    wait_state(CoarseSearch, 20, "failed verify");
     wait_lock(100, "failed verify", cycles);
     check_locked("failed verify", 30);
 
@@ -325,26 +402,43 @@ module tb_loop;
     // tracking resumes
     write_reg(3'd1, {5'd0, 7'(expected_fine(6) - 3), 4'd6});
     write_reg(3'd0, 16'h0005);
-    wait_state(4, 20, "override near");
+    wait_state(Override, 20, "override near");
     repeat (4) @(posedge cfg_clk);
     write_reg(3'd0, 16'h0001);
     cfg_running = 1'b0;
-    wait_state(5, 20, "override near release with cfg_clk stopped");
-    while (dut.state == 3'd5) begin
+    wait_state(Verify, 20, "override near release with cfg_clk stopped");
+    while (dut.state == Verify) begin
       @(posedge clk_div);
     end
-    if (dut.state != 3'd3) fail($sformatf("verify: went to state %0d instead of tracking", dut.state));
+    if (dut.state != Tracking) fail($sformatf("verify: went to state %0d instead of tracking", dut.state));
     wait_lock(60, "verified resume", cycles);
     check_locked("verified resume", 30);
     cfg_running = 1'b1;
 
+    // With hold set, a release goes back to tracking without trials
+    write_reg(3'd1, {5'd0, 7'(expected_fine(6) - 3), 4'd6});
+    write_reg(3'd0, 16'h000d);
+    wait_state(Override, 20, "override with hold");
+    wait_code(6, expected_fine(6) - 3, 20, "override with hold");
+    write_reg(3'd0, 16'h0009);
+    while (dut.state == Override) begin
+      @(posedge clk_div);
+      if (gate_trial) fail("hold: trial after the release");
+    end
+    if (dut.state != Tracking) fail($sformatf("hold: went to state %0d instead of tracking", dut.state));
+    wait_lock(60, "hold release", cycles);
+    check_locked("hold release", 30);
+    read_reg(3'd0, data);
+    if (data != 16'h0009) fail($sformatf("CTRL reads %h with hold set", data));
+    write_reg(3'd0, 16'h0001);
+
     // Override well below the threshold: the upper bracket reads early, so search again
     write_reg(3'd1, {5'd0, 7'(expected_fine(6) - 40), 4'd6});
     write_reg(3'd0, 16'h0005);
-    wait_state(4, 20, "override low");
+    wait_state(Override, 20, "override low");
     write_reg(3'd0, 16'h0001);
-    wait_state(5, 20, "override low release");
-    wait_state(1, 20, "failed upper bracket");
+    wait_state(Verify, 20, "override low release");
+    wait_state(CoarseSearch, 20, "failed upper bracket");
     wait_lock(100, "failed upper bracket", cycles);
     check_locked("failed upper bracket", 30);
 
@@ -359,6 +453,33 @@ module tb_loop;
     if (dut.loss_count != loss_before + 1) fail("7-code shift: loss not counted");
     check_locked("7-code shift", 30);
 
+    // Writing STATUS clears the loss count
+    write_reg(3'd3, 16'h0000);
+    wait_cycles(10);
+    if (dut.loss_count != 0) fail($sformatf("loss_count %0d after STATUS was written", dut.loss_count));
+    wait_cycles(40);
+    read_reg(3'd3, data);
+    if (data[9:2] != 8'd0) fail($sformatf("STATUS reads %h after it was written", data));
+
+    // A reset of clk_div alone keeps the host settings, whatever the number of writes before it
+    write_reg(3'd2, {4'd0, 4'd4, 1'b0, 7'd27});
+    reset_controller();
+    if (dut.gear_max != 4'd4) fail($sformatf("clk_div reset: gear_max %0d, CONFIG holds 4", dut.gear_max));
+    write_reg(3'd2, {4'd0, 4'd5, 1'b0, 7'd27});
+    reset_controller();
+    if (dut.gear_max != 4'd5) fail($sformatf("clk_div reset: gear_max %0d, CONFIG holds 5", dut.gear_max));
+    wait_lock(100, "clk_div reset", cycles);
+
+    // A reset of cfg_clk alone returns both sides to the reset values
+    @(negedge cfg_clk) cfg_rst_n = 1'b0;
+    repeat (2) @(negedge cfg_clk);
+    cfg_rst_n = 1'b1;
+    wait_cycles(20);
+    read_reg(3'd2, data);
+    if (data != 16'h081b || dut.gear_max != 4'd8)
+      fail($sformatf("cfg_clk reset: CONFIG reads %h, gear_max %0d", data, dut.gear_max));
+    check_locked("cfg_clk reset", 30);
+
     // Lock at coarse 0 is in range
     period_ps = 560.0;
     write_reg(3'd0, 16'h0003);
@@ -370,8 +491,8 @@ module tb_loop;
     // Reference too slow for the line
     period_ps = 3000.0;
     write_reg(3'd0, 16'h0003);
-    wait_state(1, 20, "too slow");
-    wait_state(3, 40, "too slow");
+    wait_state(CoarseSearch, 20, "too slow");
+    wait_state(Tracking, 40, "too slow");
     wait_cycles(30);
     if (!out_of_range || lock) fail("too slow: out_of_range low or lock high");
     if (coarse_code() != 15 || fine_code() != 127) fail("too slow: code not at the top");
@@ -384,19 +505,64 @@ module tb_loop;
     // Reference too fast for the line
     period_ps = 400.0;
     write_reg(3'd0, 16'h0003);
-    wait_state(1, 20, "too fast");
-    wait_state(3, 40, "too fast");
+    wait_state(CoarseSearch, 20, "too fast");
+    wait_state(Tracking, 40, "too fast");
     wait_cycles(30);
     if (!out_of_range || lock) fail("too fast: out_of_range low or lock high");
     if (coarse_code() != 0 || fine_code() != 0) fail("too fast: code not at the bottom");
 
-    // Stopped reference
+    // Leaving tracking clears out_of_range, in override and in idle
+    write_reg(3'd1, 16'h0000);
+    write_reg(3'd0, 16'h0005);
+    wait_state(Override, 20, "override out of range");
+    @(negedge clk_div);
+    if (out_of_range) fail("override: out_of_range still set");
+    write_reg(3'd0, 16'h0001);
+    wait_state(Tracking, 60, "too fast again");
+    wait_cycles(30);
+    if (!out_of_range) fail("too fast again: out_of_range low");
+    write_reg(3'd0, 16'h0000);
+    wait_state(Idle, 20, "idle out of range");
+    @(negedge clk_div);
+    if (out_of_range) fail("idle: out_of_range still set");
+
+    // Stopped reference with hold clear: lock falls within three controller cycles of the
+    // return, STATUS reads lock low meanwhile, and the search runs again
+    period_ps = 1250.0;
+    write_reg(3'd0, 16'h0001);
+    wait_lock(100, "before the stop", cycles);
+    check_locked("before the stop", 30);
     read_reg(3'd3, data);
-    if (!data[13]) fail("ref_alive low with the reference running");
+    if (!data[13] || !data[0]) fail($sformatf("STATUS reads %h with the reference running", data));
+    loss_before = dut.loss_count;
+    stop_reference(1250.0 * 0.9);
+    wait_state(CoarseSearch, 4, "search after the stop");
+    wait_lock(100, "after the stop", cycles);
+    check_locked("after the stop", 30);
+    wait_cycles(40);
+    read_reg(3'd3, data);
+    if (!data[13] || !data[0] || data[9:2] != 8'(loss_before + 1))
+      fail($sformatf("STATUS reads %h after the return", data));
+
+    // With hold set, tracking goes on without trials and lock waits for two reversals
+    write_reg(3'd0, 16'h0009);
+    wait_cycles(10);
+    loss_before = dut.loss_count;
+    stop_reference(period_ps + 20 * fine_step_ps);
+    cycles = 0;
+    while (!lock && cycles < 100) begin
+      @(posedge clk_div);
+      cycles++;
+      if (dut.state != Tracking) fail($sformatf("hold: state %0d after the stop", dut.state));
+    end
+    if (cycles < 6) fail($sformatf("hold: lock back %0d cycles after it fell", cycles));
+    check_locked("hold after the stop", 30);
+
+    // Reference stopped for good
     ref_running = 1'b0;
     repeat (300) @(posedge cfg_clk);
     read_reg(3'd3, data);
-    if (data[13]) fail("ref_alive high with the reference stopped");
+    if (data[13] || data[0]) fail($sformatf("STATUS reads %h with the reference stopped", data));
 
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "directed test failed");

@@ -33,6 +33,7 @@ module tb_reset;
   bit                    random_inputs = 1'b0;
   int                    checks = 0;
   int                    seed = 20261;
+  string                 prefix = "";
 
   assign outputs = {coarse_therm, fine_therm, gate_run, gate_trial, step_rst_n, lock, out_of_range,
                     cfg_rdata};
@@ -58,14 +59,16 @@ module tb_reset;
     end
   end
 
+  // cfg_rdata is a mux of cfg_addr, so the address stays known
   task automatic drive_unknown();
     early     = 1'bx;
     cfg_we    = 1'bx;
-    cfg_addr  = 3'bx;
+    cfg_addr  = 3'($random(seed));
     cfg_wdata = 16'bx;
   endtask
 
   initial begin
+    void'($value$plusargs("prefix=%s", prefix));
     unknown   = '0;
     rst_n     = 1'b0;
     cfg_rst_n = 1'b0;
@@ -117,8 +120,8 @@ module tb_reset;
     for (int i = 0; i < OutputBits; i++) begin
       if (unknown[i]) $display("unknown output bit %0d of {coarse_therm, fine_therm, gate_run, gate_trial, step_rst_n, lock, out_of_range, cfg_rdata}", OutputBits - 1 - i);
     end
-    $display("checks = %0d", checks);
-    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("%schecks = %0d", prefix, checks);
+    $display("%sunknown_outputs = %0d", prefix, $countones(unknown));
     if (checks == 0) $fatal(1, "no output was checked");
     if ($countones(unknown) != 0) $fatal(1, "outputs unknown after reset");
     $finish;
