@@ -30,38 +30,9 @@ XCwire ref 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 .option method=trap
 .control
 tran 2p 5n
-let vnom = v(vdd)[0]
-let vmid = vnom/2
-let vlow = 0.2*vnom
-let vhigh = 0.8*vnom
-set vmid = "$&vmid"
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
-
-* third cycle edges
-meas tran rise_delay trig v(clk_in) val=$vmid rise=3 targ v(ref) val=$vmid rise=3
-meas tran fall_delay trig v(clk_in) val=$vmid fall=3 targ v(ref) val=$vmid fall=3
-meas tran rise_edge trig v(ref) val=$vlow rise=3 targ v(ref) val=$vhigh rise=3
-meas tran fall_edge trig v(ref) val=$vhigh fall=3 targ v(ref) val=$vlow fall=3
-meas tran high_time trig v(ref) val=$vmid rise=3 targ v(ref) val=$vmid fall=3
-
-* input charge over one rising edge
-meas tran t_in when v(clk_in)=$vmid rise=3
-let q_from = t_in - 100p
-let q_to = t_in + 400p
-meas tran q_in integ i(Vclk_sense) from=$&q_from to=$&q_to
-meas tran q_ref integ i(Vref_sense) from=$&q_from to=$&q_to
-meas tran i_supply avg i(Vsupply) from=1.75n to=4.25n
-
-let tpd_rise_ps = rise_delay*1e12
-let tpd_fall_ps = fall_delay*1e12
-let tpd_ps = (rise_delay + fall_delay)/2*1e12
-let rise_ps = rise_edge*1e12
-let fall_ps = fall_edge*1e12
-let duty_pct = high_time/1.25n*100
-let cin_ff = q_in/vnom*1e15
-let ref_load_ff = q_ref/vnom*1e15
-let power_uw = -i_supply*vnom*1e6
-print tpd_rise_ps tpd_fall_ps tpd_ps rise_ps fall_ps duty_pct cin_ff ref_load_ff power_uw
+set wr_singlescale
+set wr_vecnames
+wrdata rx_waves.txt v(clk_in) v(ref) i(Vclk_sense) i(Vref_sense) i(Vsupply)
+shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end
