@@ -98,6 +98,46 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make signoff` (the whole sign-off). CI runs `.ci/run`.
 
+## Registers
+
+The host reaches the controller through `cfg_addr` (3 bits) and 16-bit data on its own clock
+`cfg_clk`, which may run from 10 to 100 MHz. A write to CTRL, OVERRIDE or CONFIG travels to the
+`clk_div` side as one bundle and takes effect a few controller cycles later. The host must keep
+`cfg_clk` running until the controller has taken the write, for instance until STATUS.state has
+changed (`doc/notes/host_write_launch.md`). After a reset of either clock domain the register
+block sends every field again, so the controller always runs with what the host reads back.
+Bits not listed read 0 and are ignored on write.
+
+| Address | Register | Bits | Field | Access | Reset | Function |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | RW | 1 | Low parks the controller in idle with the codes held |
+| | | 1 | restart | W | 0 | A 1 starts acquisition again (reads 0) |
+| | | 2 | override_en | RW | 0 | The line takes the OVERRIDE code, the coarse code one element a controller cycle |
+| | | 3 | hold | RW | 0 | An override release or a lost reference resumes tracking on the code in force, without trials |
+| 1 | OVERRIDE | 3:0 | coarse | RW | 0 | Coarse code under override |
+| | | 10:4 | fine | RW | 0 | Fine code under override |
+| 2 | CONFIG | 6:0 | fine_offset | RW | 27 | Fine code during the coarse search |
+| | | 11:8 | vote_gear_max | RW | 8 | Largest tracking step in fine codes (0 acts as 1) |
+| 3 | STATUS | 0 | lock | R | 0 | Lock, read as 0 from the moment a lost reference is latched |
+| | | 1 | out_of_range | R | 0 | Set after four votes past a code end, cleared by a vote back inside or when tracking ends |
+| | | 9:2 | loss_count | R, write clears | 0 | Losses of lock (four votes one way, or a lost reference while locked), saturating at 255 |
+| | | 12:10 | state | R | 0 | Sequencer state, coded as below |
+| | | 13 | ref_alive | R | 1 | 0 once 64 cfg_clk cycles pass without a status handshake, which is 0.64 to 6.4 us for cfg_clk at 100 to 10 MHz |
+| 4 | CODE | 3:0 | coarse | R | 0 | Coarse code in force |
+| | | 10:4 | fine | R | 0 | Fine code in force |
+
+STATUS and CODE are copies taken on the `clk_div` side, so a read can be up to about eight
+`cfg_clk` cycles old. The states are 0 reset, 1 coarse search, 2 fine search, 3 tracking,
+4 override, 5 verify (the two bracketing trials after an override release) and 6 idle.
+
+The status handshake only advances while `clk_div` runs, so it serves as the heartbeat of the
+reference. A status round trip takes under 8 `cfg_clk` cycles at 100 MHz, and a stop of the
+reference longer than 6.4 us is latched at every `cfg_clk` rate in the range. When the reference
+comes back, the latched loss reaches `clk_div` and lock falls within three controller cycles.
+The loss is counted if the loop was locked, and acquisition starts again, or with hold set
+tracking starts over on the same code. Either way lock returns only after two reversals of the
+vote.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines. It judges
