@@ -354,16 +354,51 @@ def ripple_run(name, codes, lead, frequency, tau, isf_values):
     cycles = RIPPLE_SETTLE + window + 1
     anchors, delays, _ = run_deck(name, transient(circuit(codes, supplies), cycles, name,
                                                   RIPPLE_STEPS_PER_CYCLE), cycles)
-    keep = anchors >= start
-    if np.count_nonzero(keep) < window - 1:
-        raise BenchError(f"{name}: too few edges in the ripple window")
-    simulated = float(np.ptp(delays[keep]))
+    simulated, keep = ripple_spread(anchors, delays, start, window, name)
 
     def ripple(time):
         return RIPPLE * np.sin(2 * math.pi * frequency * time + phase)
 
     predicted = isf.predicted_shifts(tau, isf_values, anchors[keep], ripple)
     return simulated, float(np.ptp(predicted)), window
+
+
+def ripple_spread(anchors, delays, start, window, name):
+    """Peak-to-peak tap-to-tap delay over the edges from start on, and which edges those are."""
+    anchors, delays = np.asarray(anchors, dtype=float), np.asarray(delays, dtype=float)
+    if anchors.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise BenchError(f"{name}: edges and delays do not match or are not finite")
+    keep = anchors >= start
+    if np.count_nonzero(keep) < window - 1:
+        raise BenchError(f"{name}: too few edges in the ripple window")
+    return float(np.ptp(delays[keep])), keep
+
+
+def shift_points(values, reference):
+    values, reference = np.asarray(values, dtype=float), np.asarray(reference, dtype=float)
+    if values.ndim != 2 or values.shape[1] != reference.size or reference.size == 0:
+        raise BenchError("check shifts do not match the reference points")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(reference)) or np.any(reference == 0):
+        raise BenchError("a check shift or reference point is missing or zero")
+    return values, reference
+
+
+def scaling_error_pct(scaled, reference, heights):
+    """Worst error of the taller pulses' shifts, scaled to PULSE_HEIGHT, against the reference (%).
+
+    scaled has one row a height and one column a reference point."""
+    scaled, reference = shift_points(scaled, reference)
+    if len(heights) != scaled.shape[0]:
+        raise BenchError("one row of scaled shifts is needed for each height")
+    return max(float(np.max(np.abs(row * PULSE_HEIGHT / height - reference) / np.abs(reference)))
+               for row, height in zip(scaled, heights)) * 100
+
+
+def superposition_error_pct(per_stage, reference):
+    """Worst error of the summed one-stage shifts against every stage pulsed together (%)."""
+    per_stage, reference = shift_points(per_stage, reference)
+    summed = per_stage.sum(axis=0)
+    return float(np.max(np.abs(summed - reference) / np.abs(reference))) * 100
 
 
 # Report
@@ -461,11 +496,9 @@ def main():
     check_shifts = check_corrected[~check_idle]
     per_stage = check_shifts[:len(STAGES) * TOP_POINTS].reshape(len(STAGES), TOP_POINTS)
     scaled = check_shifts[len(STAGES) * TOP_POINTS:].reshape(len(SCALED_HEIGHTS), TOP_POINTS)
-    scaling_error = max(float(np.max(np.abs(scaled[row] * PULSE_HEIGHT / height - reference)
-                                     / np.abs(reference))) * 100
-                        for row, height in enumerate(SCALED_HEIGHTS))
+    scaling_error = scaling_error_pct(scaled, reference, SCALED_HEIGHTS)
     summed = per_stage.sum(axis=0)
-    superposition_error = float(np.max(np.abs(summed - reference) / np.abs(reference))) * 100
+    superposition_error = superposition_error_pct(per_stage, reference)
 
     # Ripple transients on transistors
     ripple_rows, simulated_pp, errors = [], [], []

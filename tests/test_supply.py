@@ -1,0 +1,126 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import isf  # noqa: E402
+import supply  # noqa: E402
+
+HEIGHT = supply.PULSE_HEIGHT
+PERIOD = 1.25e-9
+
+
+# Scaling
+
+def test_scaling_known_answer():
+    # shifts in ps: the 100 mV row is 10% high at the first point, the 150 mV row exact
+    reference = np.array([-2.0e-12, 1.0e-12])
+    scaled = np.array([reference * 0.10 / HEIGHT * np.array([1.10, 1.0]),
+                       reference * 0.15 / HEIGHT])
+    assert supply.scaling_error_pct(scaled, reference, (0.10, 0.15)) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_scaling_takes_the_worst_row_in_either_order(order):
+    reference = np.array([-2.0e-12, 1.0e-12])
+    rows = [reference * 0.10 / HEIGHT * 1.04, reference * 0.15 / HEIGHT * 0.88]
+    heights = [0.10, 0.15]
+    error = supply.scaling_error_pct(np.array(rows[::order]), reference, heights[::order])
+    assert error == pytest.approx(12.0)
+
+
+def test_scaling_catches_unscaled_and_inverted_shifts():
+    reference = np.array([-2.0e-12, 1.0e-12])
+    # shifts that did not grow with the pulse are off by the height ratio
+    unscaled = np.array([reference, reference])
+    assert supply.scaling_error_pct(unscaled, reference, (0.10, 0.15)) == pytest.approx(100 * (1 - 1 / 3))
+    inverted = -np.array([reference * 0.10 / HEIGHT, reference * 0.15 / HEIGHT])
+    assert supply.scaling_error_pct(inverted, reference, (0.10, 0.15)) == pytest.approx(200.0)
+
+
+# Superposition
+
+def test_superposition_known_answer():
+    reference = np.array([-4.0e-12, 2.0e-12, 1.0e-12])
+    per_stage = np.array([[-1.0e-12, 1.0e-12, 0.2e-12],
+                          [-2.0e-12, 0.5e-12, 0.3e-12],
+                          [-0.5e-12, 0.3e-12, 0.2e-12],
+                          [-0.5e-12, 0.3e-12, 0.2e-12]])
+    # sums are -4.0, 2.1 and 0.9 ps
+    assert supply.superposition_error_pct(per_stage, reference) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_superposition_worst_point_in_either_order(order):
+    reference = np.array([1.0e-12, -3.0e-12])[::order]
+    per_stage = np.array([[1.2e-12, -1.5e-12], [0.0, -1.5e-12]])[:, ::order]
+    assert supply.superposition_error_pct(per_stage, reference) == pytest.approx(20.0)
+
+
+def test_superposition_catches_a_stage_with_the_wrong_sign():
+    reference = np.array([-3.0e-12])
+    per_stage = np.array([[-1.0e-12], [-1.0e-12], [-0.5e-12], [0.5e-12]])
+    assert supply.superposition_error_pct(per_stage, reference) == pytest.approx(100 / 3)
+
+
+# Ripple
+
+def test_ripple_spread_known_answer():
+    anchors = PERIOD * np.arange(24)
+    delays = 310e-12 + 3e-12 * np.sin(2 * math.pi * anchors / (12 * PERIOD))
+    delays[:4] = 400e-12
+    spread, keep = supply.ripple_spread(anchors, delays, 4 * PERIOD, 12, "ripple")
+    assert spread == pytest.approx(6e-12, rel=0.01)
+    assert np.count_nonzero(keep) == 20
+
+
+def test_ripple_agreement_is_measured_against_the_transistors():
+    # ripple_pp_ps and isf_error_pct take the worst run, so the order of the runs must not matter
+    simulated, predicted = [6.0e-12, 4.0e-12, 8.0e-12], [6.6e-12, 4.2e-12, 7.0e-12]
+    for order in (1, -1):
+        errors = [isf.percent_error(s, p) for s, p in zip(simulated[::order], predicted[::order])]
+        assert max(simulated[::order]) == 8.0e-12
+        assert max(errors) == pytest.approx(12.5)
+    assert isf.percent_error(8.0e-12, 7.0e-12) != pytest.approx(isf.percent_error(7.0e-12, 8.0e-12))
+
+
+# Missing or garbled input
+
+@pytest.mark.parametrize("scaled, reference, heights", [
+    ([[1e-12, np.nan], [1e-12, 1e-12]], [1e-12, 1e-12], (0.10, 0.15)),
+    ([[1e-12, 1e-12], [1e-12, 1e-12]], [1e-12, 0.0], (0.10, 0.15)),
+    ([[1e-12, 1e-12]], [1e-12, 1e-12], (0.10, 0.15)),
+    ([[1e-12], [1e-12]], [1e-12, 1e-12], (0.10, 0.15)),
+    ([[]], [], (0.10,)),
+])
+def test_scaling_refuses_garbled_shifts(scaled, reference, heights):
+    with pytest.raises(supply.BenchError):
+        supply.scaling_error_pct(scaled, reference, heights)
+
+
+@pytest.mark.parametrize("per_stage, reference", [
+    ([[1e-12, 1e-12]], [1e-12]),
+    ([[1e-12], [np.inf]], [1e-12]),
+    ([1e-12, 1e-12], [1e-12, 1e-12]),
+])
+def test_superposition_refuses_garbled_shifts(per_stage, reference):
+    with pytest.raises(supply.BenchError):
+        supply.superposition_error_pct(per_stage, reference)
+
+
+def test_ripple_spread_refuses_short_or_garbled_runs():
+    anchors = PERIOD * np.arange(10)
+    with pytest.raises(supply.BenchError):
+        supply.ripple_spread(anchors, np.full(10, 300e-12), 4 * PERIOD, 12, "ripple")
+    delays = np.full(10, 300e-12)
+    delays[6] = np.nan
+    with pytest.raises(supply.BenchError):
+        supply.ripple_spread(anchors, delays, 0.0, 8, "ripple")
+    with pytest.raises(supply.BenchError):
+        supply.ripple_spread(anchors, np.full(9, 300e-12), 0.0, 8, "ripple")
