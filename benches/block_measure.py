@@ -428,7 +428,7 @@ def show(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.8g}")
 
 
 def main(bench):
