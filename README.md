@@ -81,7 +81,7 @@ CPU time of each bench a run (one ngspice thread, on a shared machine):
 | `model` | 174 to 213 s of block simulation a run, three runs a corner |
 | `logic` | 194 s |
 | `flow` | 984 s on 4 cores (468 s wall) |
-| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 68 s, 14 s, 3 s, 10 s, 6 s |
+| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 167 to 204 s, 28 to 34 s a frequency, 3 s, 16 to 21 s, 9 to 14 s at the three corners (schematic, commits 3a59d58 and 4618f74, ngspice's own `run cost` line, `--out build/runs/ci-post-BENCH-CORNER`), peaks of 420, 135, 92, 166 and 125 MB |
 
 ![Lock transient at 800 MHz](doc/lock_tt_800.png)
 
@@ -97,6 +97,17 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make signoff` (the whole sign-off). CI runs `.ci/run`.
+
+Debian refuses `pip install` into the system python3, so `make setup` builds a venv in
+`build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
+benches that signoff starts as `python3 benches/...` therefore run in the venv too. `.ci/run` and
+`make signoff` take the number of runs at once from the cores and the available memory, allowing
+4 GB a run (`.ci/jobs`), because a line or loop deck holds up to 3.3 GB while ngspice expands it.
+After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
+and peak memory of every run from its logs, or says that a run left none. A deck reports its own
+ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its
+control block, and a command bench can print the same `run cost:` line or a `/usr/bin/time -v`
+block.
 
 ## Registers
 
@@ -149,8 +160,8 @@ its reason.
 The last whole sign-off from a clean clone (`bash .ci/run`, eight runs at once) took 62 minutes
 and 327 CPU minutes and ended SIGNOFF OPEN, with 29 of 36 specification items passed and the
 planted logic fault caught. Its two ss loop runs were killed for memory
-(`doc/notes/signoff-memory.md`), so the sign-off now runs six benches at once, which has not been
-timed yet.
+(`doc/notes/signoff-memory.md`), so the sign-off now takes the number of runs at once from the
+memory found, which has not been timed yet.
 
 ## Documents
 
