@@ -50,8 +50,8 @@ lock-typical: setup
 	cat build/signoff/bhitti_line.sim.loop/spec/table.md
 
 signoff: setup
-	signoff run -j $(JOBS) $(CONFIG)
-	$(PY) benches/run_cost.py build/signoff/bhitti_line
+	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	$(PY) benches/run_cost.py build/signoff/bhitti_line || status=1; exit $$status
 
 run-cost:
 	$(PY) benches/run_cost.py build/signoff/bhitti_line
