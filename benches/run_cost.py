@@ -4,13 +4,16 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 # One line a process, printed by the probe below from inside an ngspice deck
 # (shell python3 $ROOT/benches/run_cost.py --probe) or by a bench of its own.
+# A line that ends "with children" covers the processes that bench waited for.
 # ngspice's progress messages end without a newline, so the line may start mid-line.
-COST_LINE = re.compile(r"run cost: (\S+) CPU s, (\S+) MB peak\b")
+COST_LINE = re.compile(r"run cost: (\S+) CPU s, (\S+) MB peak\b(.*)$")
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$")
 NO_COST = re.compile(r"run cost: none \((.+)\)\s*$")
 TIME_USER = re.compile(r"^\s*User time \(seconds\): (\S+)\s*$")
 TIME_SYSTEM = re.compile(r"^\s*System time \(seconds\): (\S+)\s*$")
@@ -53,10 +56,11 @@ def gnu_time(lines, where):
 
 
 def cost_lines(lines, where):
-    """(CPU s, peak MB) of each run cost line, and the reasons of the probes that found none.
+    """(CPU s, peak MB) of each run cost line, of each line that covers children too, and the
+    reasons of the probes that found none.
 
     A line that starts so but does not parse fails."""
-    found, failed = [], []
+    found, whole, failed = [], [], []
     for number_, line in enumerate(lines, start=1):
         if "run cost:" not in line:
             continue
@@ -64,18 +68,25 @@ def cost_lines(lines, where):
         if match := NO_COST.search(line):
             failed.append(f"{here}: {match[1]}")
         elif match := COST_LINE.search(line):
-            found.append((number(match[1], here), number(match[2], here)))
+            figure = (number(match[1], here), number(match[2], here))
+            (whole if "with children" in match[3] else found).append(figure)
         else:
             raise CostError(f"{here}: unreadable cost line {line.strip()!r}")
-    return found, failed
+    return found, whole, failed
+
+
+def elapsed(lines, where):
+    """Seconds of ngspice's own 'rusage totaltime' lines, which are wall time and not CPU."""
+    return [number(match[1], f"{where}:{index}")
+            for index, line in enumerate(lines, start=1) if (match := ELAPSED.match(line))]
 
 
 def run_cost(folder):
     """(CPU s, peak MB, source) of one run folder, or (None, None, reason).
 
-    A time -v block covers the command and every process it waited for, so where
-    there is one, the cost lines of the same run are already inside it."""
-    timed, probed, failed = [], [], []
+    A time -v block or a line with children covers the command and every process it
+    waited for, so where there is one, the other cost lines of the run are inside it."""
+    timed, probed, failed, walls = [], [], [], []
     for log in sorted(folder.rglob("*.log")):
         try:
             lines = log.read_text(errors="replace").splitlines()
@@ -83,16 +94,30 @@ def run_cost(folder):
             raise CostError(f"{log}: {error}") from None
         where = str(log.relative_to(folder))
         timed += gnu_time(lines, where)
-        found, reasons = cost_lines(lines, where)
+        found, whole, reasons = cost_lines(lines, where)
+        timed += whole
         probed += found
         failed += reasons
+        walls += elapsed(lines, where)
     if timed:
-        return sum(cpu for cpu, _ in timed), max(peak for _, peak in timed), "time -v"
+        return sum(cpu for cpu, _ in timed), max(peak for _, peak in timed), "whole command"
     if failed:
         return None, None, f"the probe found no figure ({failed[0]})"
     if probed:
         return sum(cpu for cpu, _ in probed), max(peak for _, peak in probed), "run cost lines"
+    if walls:
+        return None, None, f"no CPU figure in its logs, ngspice elapsed {sum(walls):.0f} s"
     return None, None, "no CPU figure in its logs"
+
+
+def own_cost():
+    """The cost line of this process with the children it has waited for, for a command
+    bench to print as its last line."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    peak = max(own.ru_maxrss, children.ru_maxrss) / 1024
+    return f"run cost: {cpu:.2f} CPU s, {peak:.1f} MB peak, process {os.getpid()} with children"
 
 
 def runs(output):

@@ -35,31 +35,31 @@ def test_time_block_wins_over_the_lines_inside_it():
     cpu, peak, source = by_run(rows)[("supply", "tt_027C_1v80")]
     assert cpu == pytest.approx(620.75)
     assert peak == pytest.approx(2048.0)
-    assert source == "time -v"
+    assert source == "whole command"
 
 
 def test_run_without_figures_says_so():
     rows, totals = run_cost.report(CASES / "known")
     cpu, peak, source = by_run(rows)[("line", "tt_027C_1v80")]
     assert cpu is None and peak is None
-    assert source == "no CPU figure in its logs"
+    assert source == "no CPU figure in its logs, ngspice elapsed 1520 s"
     assert totals["line"] == [0.0, 0.0, 1, 0]
 
 
 def test_table_prints_none_and_never_zero(capsys):
     run_cost.show(*run_cost.report(CASES / "known"))
     printed = capsys.readouterr().out
-    assert "| line | tt_027C_1v80 | none | none | no CPU figure in its logs |" in printed
+    assert "| line | tt_027C_1v80 | none | none | no CPU figure in its logs, ngspice elapsed 1520 s |" in printed
     assert "| line | 0 of 1 | none | none | none |" in printed
-    assert "| supply | tt_027C_1v80 | 620.8 | 2048 | time -v |" in printed
+    assert "| supply | tt_027C_1v80 | 620.8 | 2048 | whole command |" in printed
     assert "benches with runs that left no CPU figure: line" in printed
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_peak_in_either_order(order):
     lines = ["run cost: 1.00 CPU s, 900.0 MB peak", "run cost: 2.00 CPU s, 300.0 MB peak"][::order]
-    found, failed = run_cost.cost_lines(lines, "log")
-    assert failed == []
+    found, whole, failed = run_cost.cost_lines(lines, "log")
+    assert failed == [] and whole == []
     assert max(peak for _, peak in found) == 900.0
     assert sum(cpu for cpu, _ in found) == pytest.approx(3.0)
 
@@ -129,3 +129,26 @@ def test_probe_reads_a_live_process():
 def test_probe_names_the_missing_process():
     with pytest.raises(run_cost.CostError):
         run_cost.probe("no_such_process_name")
+
+
+def test_line_with_children_covers_the_probes(tmp_path):
+    folder = tmp_path / "spec" / "loop" / "tt_027C_1v80"
+    (folder / "runs").mkdir(parents=True)
+    (folder / "runs" / "loop.log").write_text("run cost: 900.00 CPU s, 3300.0 MB peak (ngspice process 7)\n")
+    (folder / "command.log").write_text("locked = 1\n"
+                                        "run cost: 950.50 CPU s, 3310.0 MB peak, process 5 with children\n")
+    assert run_cost.run_cost(folder) == (pytest.approx(950.5), pytest.approx(3310.0), "whole command")
+
+
+def test_own_cost_counts_this_process():
+    line = run_cost.own_cost()
+    found, whole, failed = run_cost.cost_lines([line], "log")
+    assert found == [] and failed == []
+    cpu, peak = whole[0]
+    assert cpu > 0
+    assert 5 < peak < 4096
+
+
+def test_garbled_elapsed_line_fails():
+    with pytest.raises(run_cost.CostError):
+        run_cost.elapsed(["Total elapsed time (seconds) = many"], "log")

@@ -106,8 +106,8 @@ benches that signoff starts as `python3 benches/...` therefore run in the venv t
 After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
 and peak memory of every run from its logs, or says that a run left none. A deck reports its own
 ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its
-control block, and a command bench can print the same `run cost:` line or a `/usr/bin/time -v`
-block.
+control block. A command bench can print `run_cost.own_cost()` as its last line, which covers
+the ngspice runs it waited for, or a `/usr/bin/time -v` block.
 
 ## Registers
 
