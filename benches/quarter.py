@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Quarter-tap error at the detector's lock code, one mismatch sample a run.
+
+The line, gate copy, detector and tap buffers are expanded once in an ngspice
+process that we drive through a pipe. Each transient holds one code and runs two
+periods, and the next code comes from the detector's decision and the L4-to-P0
+margin, until two adjacent fine codes read early and late.
+"""
+
+import argparse
+import os
+import re
+import resource
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import quarter_measure as measure  # noqa: E402
+from core_deck import COARSE_BITS, FINE_BITS, defined_subckts  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ["rx", "line_gate", "coarse_cell", "fine_unit", "pd", "tap_buffer", "code_driver"]
+LEVELS = ["fine_bank", "segment", "line"]
+
+# Starting code (coarse, fine) and the line's step per fine code in ps, from
+# nominal runs of this bench on the schematic (doc/quarter.md). The search only
+# starts there, so a stale entry costs probes, not accuracy.
+START = {
+    ("tt_027C_1v80", 667): (1, 50, 7.0),
+    ("tt_027C_1v80", 800): (0, 60, 7.0),
+    ("ss_125C_1v71", 667): (0, 66, 8.0),
+    ("ss_125C_1v71", 800): (0, 31, 8.0),
+    ("ff_n40C_1v89", 667): (2, 43, 6.0),
+    ("ff_n40C_1v89", 800): (1, 52, 6.0),
+}
+
+REF_DELAY = 100e-12
+SETTLE = 250e-12
+FIRST_STOP_EXTRA = 0.9e-9
+MAX_STEP = "5p"
+MAX_PROBES = 14
+OUTPUT = "quarter_probe.txt"
+
+FAILURES = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses:",
+            r"singular matrix", r"can't find", r"unknown subckt")
+
+
+def fail(message):
+    print(f"quarter: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def wrapped(names, per_line=12):
+    lines = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
+    return "\n+ ".join(lines)
+
+
+def write_deck(run_dir, period):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    known = defined_subckts(netlist)
+    missing = [cell for cell in LEAF_CELLS if cell not in known]
+    if missing:
+        fail(f"{netlist} lacks {', '.join(missing)}")
+    levels = [ROOT / f"spice/{level}.spice" for level in LEVELS]
+    for path in levels:
+        if not path.exists():
+            fail(f"missing netlist {path}")
+
+    coarse = [f"c{i}" for i in range(COARSE_BITS)]
+    fine = [f"f{i}" for i in range(FINE_BITS)] + [f"fb{i}" for i in range(FINE_BITS)]
+
+    drivers = []
+    levels_text = []
+    for i in range(COARSE_BITS):
+        drivers += [f"Xdrive_c{i} coarse_n{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
+        levels_text.append(f"Bcoarse_n{i} coarse_n{i} 0 V = v(coarse_code) > {i + 0.5} ? 0 : vdd")
+    for i in range(FINE_BITS):
+        drivers += [f"Xdrive_f{i} fine_n{i} f{i} fb{i} vpwr 0 code_driver",
+                    f"Cwire_f{i} f{i} 0 10f", f"Cwire_fb{i} fb{i} 0 10f"]
+        levels_text.append(f"Bfine_n{i} fine_n{i} 0 V = v(fine_code) > {i + 0.5} ? 0 : vdd")
+
+    template = string.Template((ROOT / "benches/quarter_tb.sp").read_text())
+    deck = template.safe_substitute(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=netlist,
+        includes="\n".join(f".include {path}" for path in levels),
+        ref_delay=f"{REF_DELAY:.6g}",
+        ref_width=f"{period / 2 - 50e-12:.6g}",
+        period=f"{period:.6g}",
+        line_codes=wrapped(coarse + fine),
+        fine_codes=wrapped(fine),
+        drivers="\n".join(drivers),
+        code_levels="\n".join(levels_text),
+    )
+    if "${" in deck:
+        fail("quarter_tb.sp has an unfilled field")
+    path = run_dir / "quarter.sp"
+    path.write_text(deck)
+    return path
+
+
+class Simulator:
+    """One ngspice process in pipe mode, with its output logged."""
+
+    def __init__(self, run_dir, deck):
+        self.run_dir = run_dir
+        (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.log = open(run_dir / "quarter.log", "w")
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", str(deck)], cwd=run_dir, env=environment, text=True, bufsize=1,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            fail(f"cannot start ngspice: {error}")
+        self.count = 0
+        self.transients = 0
+        self.send(["set wr_singlescale", "set wr_vecnames",
+                   "save " + " ".join(measure.COLUMNS)])
+
+    def cpu_seconds(self):
+        """CPU time of the running ngspice process so far."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return float("nan")
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def send(self, commands):
+        self.count += 1
+        marker = f"quarter_done_{self.count}"
+        try:
+            for command in commands + [f"echo {marker}"]:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            fail("ngspice stopped, see quarter.log")
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                fail("ngspice stopped, see quarter.log")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            text.append(line)
+        self.log.flush()
+        joined = "".join(text)
+        for pattern in FAILURES:
+            if re.search(pattern, joined, re.MULTILINE | re.IGNORECASE):
+                fail(f"ngspice reported a failure ({pattern}), see quarter.log")
+        return joined
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        return self.process.wait()
+
+
+def probe(sim, coarse, fine, stop, period, vdd, max_step):
+    path = sim.run_dir / OUTPUT
+    path.unlink(missing_ok=True)
+    before = sim.cpu_seconds()
+    sim.send([f"alter vcoarse_code = {coarse}", f"alter vfine_code = {fine}",
+              f"tran 1p {stop:.6g} 0 {max_step}",
+              f"wrdata {OUTPUT} " + " ".join(measure.COLUMNS),
+              "destroy all"])
+    columns = measure.read_waves(path)
+    result = measure.probe_figures(columns, period, vdd, SETTLE)
+    result["p0_delay"] = measure.crossings(columns["time"], columns["v(p0)"], vdd / 2)[0] - REF_DELAY
+    sim.transients += 1
+    print(f"probe coarse {coarse} fine {fine} step {max_step}: early {result['early']}, "
+          f"margin {result['margin_ps']:.2f} ps, rise {result['error_rise_ps']:.2f} ps, "
+          f"fall {result['error_fall_ps']:.2f} ps, {sim.cpu_seconds() - before:.0f} CPU s", file=sys.stderr)
+    return result
+
+
+def search(sim, coarse, fine, slope, period, vdd, args):
+    """Coarse code of lock and its probes, with two adjacent fine codes reading early and late."""
+    results = {}
+    stop = REF_DELAY + 2 * period + FIRST_STOP_EXTRA
+
+    def run(coarse, fine):
+        nonlocal stop
+        if sim.transients >= MAX_PROBES:
+            fail(f"no flip after {MAX_PROBES} transients")
+        result = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
+        stop = REF_DELAY + 2 * period + result["p0_delay"] + SETTLE + 50e-12
+        return result
+
+    while True:
+        probes = results.setdefault(coarse, {})
+        while measure.flip(probes) is None:
+            probes[fine] = run(coarse, fine)
+            if measure.flip(probes) is not None:
+                break
+            fine = measure.next_fine(probes, slope)
+            if fine in ("up", "down"):
+                break
+        if fine in ("up", "down"):
+            step = 1 if fine == "up" else -1
+            if not 0 <= coarse + step <= measure.COARSE_MAX or coarse + step in results:
+                fail(f"the flip is beyond fine {'127' if step > 0 else '0'} at coarse {coarse}")
+            coarse += step
+            fine = 20 if step > 0 else 100
+            continue
+
+        # The controller's coarse search keeps the largest coarse code that reads
+        # early at fine 27, so a flip below 27 belongs to the coarse code under it.
+        if measure.flip(probes) < measure.COARSE_SEARCH_FINE and coarse > 0 and coarse - 1 not in results:
+            coarse -= 1
+            fine = 100
+            continue
+        if args.check_coarse and coarse < measure.COARSE_MAX and coarse + 1 not in results:
+            above = run(coarse + 1, measure.COARSE_SEARCH_FINE)
+            results[coarse + 1] = {measure.COARSE_SEARCH_FINE: above}
+            if above["early"]:
+                coarse += 1
+                fine = measure.next_fine(results[coarse], slope)
+                if fine in ("up", "down"):
+                    fail(f"the flip is beyond the fine range at coarse {coarse}")
+                continue
+        return coarse, results[coarse]
+
+
+def convergence(sim, codes, period, vdd, args):
+    """Figures at each code with the usual step, half of it, and device bypass."""
+    stop = REF_DELAY + 2 * period + FIRST_STOP_EXTRA
+    half = f"{float(args.max_step.rstrip('p')) / 2:g}p"
+    for coarse, fine in codes:
+        base = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
+        finer = probe(sim, coarse, fine, stop, period, vdd, half)
+        sim.send(["option bypass=1"])
+        bypass = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
+        sim.send(["option bypass=0"])
+        for name in ("margin_ps", "error_rise_ps", "error_fall_ps"):
+            print(f"c{coarse}_f{fine}_{name} = {base[name]:.3f}")
+            print(f"c{coarse}_f{fine}_{name}_half_step_change = {finer[name] - base[name]:.3f}")
+            print(f"c{coarse}_f{fine}_{name}_bypass_change = {bypass[name] - base[name]:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", default=MAX_STEP, help="largest time step, in ps with its unit")
+    parser.add_argument("--check-coarse", action="store_true",
+                        help="also probe one coarse code up at fine 27, as the controller's coarse search does")
+    parser.add_argument("--convergence", nargs="+", metavar="COARSE,FINE",
+                        help="print the figures at these codes with the time step halved and with bypass, "
+                             "instead of searching")
+    args = parser.parse_args()
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER", "SIGNOFF_FREF_MHZ"):
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fref = float(os.environ["SIGNOFF_FREF_MHZ"])
+    key = (corner, round(fref))
+    if key not in START:
+        fail(f"no starting code for {corner} at {fref} MHz")
+    coarse, fine, slope = START[key]
+    period = 1e-6 / fref
+    codes = []
+    if args.convergence:
+        try:
+            codes = [tuple(int(part) for part in text.split(",")) for text in args.convergence]
+        except ValueError:
+            fail("codes are given as COARSE,FINE")
+
+    sim = Simulator(run_dir, write_deck(run_dir, period))
+    print(f"setup: {sim.cpu_seconds():.0f} CPU s", file=sys.stderr)
+    try:
+        if codes:
+            convergence(sim, codes, period, vdd, args)
+        else:
+            coarse, probes = search(sim, coarse, fine, slope, period, vdd, args)
+    finally:
+        returncode = sim.close()
+    if returncode != 0:
+        fail(f"ngspice exited with {returncode}, see quarter.log")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not codes:
+        last_early = measure.flip(probes)
+        pair = (probes[last_early], probes[last_early + 1])
+        print(f"lock_coarse = {coarse}")
+        print(f"lock_fine = {last_early}")
+        print(f"error_ps = {measure.worst([p['error_rise_ps'] for p in pair]):.2f}")
+        print(f"error_fall_ps = {measure.worst([p['error_fall_ps'] for p in pair]):.2f}")
+        print(f"margin_early_ps = {pair[0]['margin_ps']:.2f}")
+        print(f"margin_late_ps = {pair[1]['margin_ps']:.2f}")
+        print(f"transients = {sim.transients}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
+
+
+if __name__ == "__main__":
+    main()

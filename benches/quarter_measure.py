@@ -1,0 +1,140 @@
+"""Figures of one quarter-bench transient, and the search for the detector's flip code."""
+
+import math
+
+from loop_measure import MeasureError, crossings, read_waves  # noqa: F401
+
+FINE_MAX = 127
+COARSE_MAX = 15
+COARSE_SEARCH_FINE = 27
+
+# The first edge through the line comes from the operating point and lands up to
+# 2.3 ps away from the periodic edges at tt, so every figure uses the second
+# reference edge, which is within 0.05 ps of the fifth.
+STEADY_EDGE = 1
+
+# columns of a probe's waveform file
+COLUMNS = ("v(clk_ref)", "v(clk_q)", "v(l4)", "v(p0)", "v(early)")
+
+
+def _column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"waveform file has no column {name}")
+    return columns[name]
+
+
+def _edge(edges, index, what):
+    if len(edges) <= index:
+        raise MeasureError(f"{what}: {len(edges)} edges, edge {index} needed")
+    return edges[index]
+
+
+def _after(edges, start, what):
+    later = [edge for edge in edges if edge > start]
+    if not later:
+        raise MeasureError(f"{what}: no edge after {start:.4g} s")
+    return later[0]
+
+
+def probe_figures(columns, period, vdd, settle):
+    """Detector decision, L4-to-P0 margin and quarter errors of one transient.
+
+    The decision is the level of the detector output at the end of the run, which
+    must come at least settle after the P0 edge that samples the steady L4 edge and
+    before the next one. The margin is positive when L4 trails P0 (a long line).
+    """
+    time = _column(columns, "time")
+    level = vdd / 2
+
+    l4 = crossings(time, _column(columns, "v(l4)"), level)
+    p0 = crossings(time, _column(columns, "v(p0)"), level)
+    l4_edge = _edge(l4, STEADY_EDGE, "L4 rising")
+    p0_edge = _edge(p0, STEADY_EDGE + 1, "P0 rising")
+    if len(p0) > STEADY_EDGE + 2:
+        raise MeasureError("the run goes past the P0 edge after the sampling one")
+    if time[-1] - p0_edge < settle:
+        raise MeasureError(f"the run ends {(time[-1] - p0_edge) * 1e12:.0f} ps after the sampling P0 edge")
+
+    early = _column(columns, "v(early)")[-1]
+    if abs(early - level) < 0.3 * vdd:
+        raise MeasureError(f"detector output unresolved at {early:.3f} V")
+
+    figures = {
+        "early": int(early > level),
+        "margin_ps": (l4_edge - p0_edge) * 1e12,
+    }
+    ref_wave = _column(columns, "v(clk_ref)")
+    quarter_wave = _column(columns, "v(clk_q)")
+    for name, rising in (("rise", True), ("fall", False)):
+        ref_edge = _edge(crossings(time, ref_wave, level, rising), STEADY_EDGE, f"reference tap {name}")
+        quarter_edge = _after(crossings(time, quarter_wave, level, rising), ref_edge, f"quarter tap {name}")
+        figures[f"error_{name}_ps"] = (quarter_edge - ref_edge - period / 4) * 1e12
+    return figures
+
+
+def flip(probes):
+    """Last early code of the lowest early-to-late pair of adjacent probed codes, else None."""
+    for fine in sorted(probes):
+        if probes[fine]["early"] and fine + 1 in probes and not probes[fine + 1]["early"]:
+            return fine
+    return None
+
+
+def check_monotonic(probes):
+    """Every early code must lie below every late code."""
+    early = [fine for fine, probe in probes.items() if probe["early"]]
+    late = [fine for fine, probe in probes.items() if not probe["early"]]
+    if early and late and max(early) > min(late):
+        raise MeasureError(f"code {max(early)} reads early above code {min(late)}, which reads late")
+
+
+def next_fine(probes, slope_ps):
+    """The next fine code to probe at this coarse code.
+
+    Returns a code in 0 to FINE_MAX, or "up" or "down" when the flip lies beyond
+    the fine range. Until both sides are seen, the guess moves by the margin over
+    the line's step per code (slope_ps, refined from the probes once two codes are
+    known), and by two codes where the detector's offset outweighs the margin.
+    Once early and late codes are both known, it halves the gap.
+    """
+    if not probes:
+        raise MeasureError("no probe to search from")
+    if slope_ps <= 0:
+        raise MeasureError(f"line step per code must be positive, got {slope_ps}")
+    check_monotonic(probes)
+    if flip(probes) is not None:
+        raise MeasureError("the flip is already bracketed")
+
+    codes = sorted(probes)
+    if len(codes) >= 2:
+        low, high = codes[0], codes[-1]
+        measured = (probes[high]["margin_ps"] - probes[low]["margin_ps"]) / (high - low)
+        if measured > 0:
+            slope_ps = measured
+
+    early = [fine for fine in codes if probes[fine]["early"]]
+    late = [fine for fine in codes if not probes[fine]["early"]]
+    if early and late:
+        return (max(early) + min(late)) // 2
+    if early:
+        low = max(early)
+        if low == FINE_MAX:
+            return "up"
+        margin = probes[low]["margin_ps"]
+        step = max(1, round(-margin / slope_ps)) if margin < 0 else 2
+        return min(low + step, FINE_MAX)
+    high = min(late)
+    if high == 0:
+        return "down"
+    margin = probes[high]["margin_ps"]
+    step = max(1, round(margin / slope_ps)) if margin > 0 else 2
+    return max(high - step, 0)
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a value is not finite")
+    return max(values, key=abs)

@@ -1,0 +1,61 @@
+* quarter bench: line, gate copy, detector and tap buffers at one code a transient
+.include ${header}
+.include ${netlist}
+${includes}
+
+Vsup vpwr 0 {vdd}
+
+* reference, 50 ohm source with 50 ps edges, into the receiver
+Vref source 0 pulse(0 {vdd} ${ref_delay} 50p 50p ${ref_width} ${period})
+Rsource source clk_in 50
+Xrx clk_in ref vpwr 0 rx
+Cwire_ref ref 0 10f
+
+* gate and copy in run mode, step inputs low
+* The copy runs on every reference edge here, so each transient gets a
+* detector decision two periods in.
+Vrun_n run_n 0 0
+Vtrial_n trial_n 0 {vdd}
+Vstep_n step_n 0 {vdd}
+Xdrive_run run_n run run_b vpwr 0 code_driver
+Xdrive_trial trial_n trial trial_b vpwr 0 code_driver
+Xdrive_step step_n step step_b vpwr 0 code_driver
+Cwire_run run 0 5f
+Cwire_trial trial 0 5f
+Cwire_step step 0 5f
+
+* line
+Xline ref step run trial l0 l1 l2 l3 l4
++ ${line_codes} vpwr 0 line
+
+* gate copy and its P0 loads, matched to a tap node
+Xcopy ref step run trial p0 vpwr 0 line_gate
+Xbank_p0 p0
++ ${fine_codes} vpwr 0 fine_bank
+Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell
+Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
+
+* detector and its crossed dummy
+Xpd p0 l4 early vpwr 0 pd
+Xpd_cross l4 p0 early_cross vpwr 0 pd
+Cearly early 0 2f
+
+* reference and quarter tap buffers
+* Eight capture flop clock pins and their wire are lumped as in the line bench.
+Xbuf_ref l0 clk_ref vpwr 0 tap_buffer
+Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
+Cload_ref clk_ref 0 55f
+Cload_quarter clk_q 0 55f
+
+* code drivers and code wires
+${drivers}
+
+* controller code levels
+* Each bit is a logic level from one control voltage, so a single alter moves
+* the whole thermometer code between transients.
+Vcoarse_code coarse_code 0 0
+Vfine_code fine_code 0 0
+${code_levels}
+
+.option method=trap reltol=1e-4 trtol=1 klu
+.end
