@@ -27,8 +27,8 @@ COARSE_GUARD = 0.2e-9
 
 MAX_STEP = 20e-12
 
-# Coarse code of the fine sweep, picked from the supply of the corner (ss 1.71 V,
-# tt 1.8 V, ff 1.89 V). Each is the code at which the loop locks at 800 MHz.
+# The corner is told apart by its supply, and line_measure.py fails when the code
+# does not span the 800 MHz lock delay.
 FINE_SWEEP_COARSE = "{vdd < 1.75 ? 0 : vdd < 1.85 ? 1 : 2}"
 SWEEP = "sweep"
 
@@ -161,6 +161,8 @@ def deck(plan, max_step=MAX_STEP):
         ".include $ROOT/spice/segment.spice",
         ".include $ROOT/spice/line.spice",
         "",
+        "* coarse code of the fine sweep, where the loop locks at 800 MHz",
+        "* (ss 1.71 V, tt 1.8 V, ff 1.89 V)",
         f".param fine_sweep_coarse={FINE_SWEEP_COARSE}",
         "",
         "* Delays are timed to a fraction of a picosecond, so the truncation error is",

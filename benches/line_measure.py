@@ -173,7 +173,7 @@ def steps_per_code(delays):
 
 
 def schedule_of(deck_path):
-    """The plan of the deck as run, from its schedule comment."""
+    """The plan of a deck from its schedule comment, which signoff drops from the deck it runs."""
     try:
         text = Path(deck_path).read_text()
     except OSError as error:
@@ -190,7 +190,7 @@ def measure(waves, plan):
     vdd = max(column(waves, "v(vpwr)"))
     level = vdd / 2
     period = line_deck.PERIOD
-    if time[-1] < plan.stop:
+    if time[-1] < plan.stop - 1e-12:
         raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the last slot")
 
     # fine codes under the continuous clock
@@ -242,9 +242,7 @@ def measure(waves, plan):
     }
     figures["high_time_min_pct"] = min(figures["high_time_l4_min_pct"], figures["high_time_p0_min_pct"])
     locked = lock_fine(rise, period)
-    if locked is None or rise[0] > period:
-        raise MeasureError(f"coarse code {sweep_coarse} does not reach the {period * 1e12:.0f} ps lock delay")
-    figures["lock_fine_code"] = codes[locked]
+    figures["lock_fine_code"] = None if locked is None or rise[0] > period else codes[locked]
     table = {
         "fine": list(zip(codes, rise, fall)),
         "coarse": [(code, coarse_rise[code], coarse_fall[code]) for code in sorted(coarse_rise)],
@@ -252,13 +250,14 @@ def measure(waves, plan):
     return figures, table
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
     run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("line_measure: SIGNOFF_DIR is not set", file=sys.stderr)
+    if not run_dir or len(arguments) != 1:
+        print("usage: SIGNOFF_DIR=RUN line_measure.py DECK", file=sys.stderr)
         return 2
     try:
-        plan = schedule_of(Path(run_dir) / "run.sp")
+        plan = schedule_of(arguments[0])
         figures, table = measure(read_waves(Path(run_dir) / WAVES), plan)
     except MeasureError as error:
         print(f"line_measure: {error}", file=sys.stderr)
@@ -268,6 +267,12 @@ def main():
         print(f"fine {code}: rising {rise * 1e12:.2f} ps, falling {fall * 1e12:.2f} ps")
     for code, rise, fall in table["coarse"]:
         print(f"coarse {code}: rising {rise * 1e12:.2f} ps, falling {fall * 1e12:.2f} ps")
+
+    # The fine sweep stands for the loop only at the coarse code where it locks.
+    if figures["lock_fine_code"] is None:
+        print(f"line_measure: coarse code {figures['fine_sweep_coarse_code']} does not span the "
+              f"{line_deck.PERIOD * 1e12:.0f} ps lock delay over its fine codes", file=sys.stderr)
+        return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -174,9 +174,13 @@ def test_missing_column_fails():
         measure(waves)
 
 
-def test_no_lock_code_fails():
-    with pytest.raises(MeasureError, match="lock"):
-        measure(build_waves(fine_rise=lambda code: 0.9e-9 + 20e-12 * code))
+def test_no_lock_code_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.sp").write_text(line_deck.deck(PLAN))
+    write_waves(tmp_path / line_measure.WAVES, build_waves(fine_rise=lambda code: 0.9e-9 + 20e-12 * code))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert line_measure.main([str(tmp_path / "run.sp")]) != 0
+    output = capsys.readouterr()
+    assert " = " not in output.out and "lock delay" in output.err
 
 
 def test_schedule_line(tmp_path):
@@ -193,7 +197,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.sp").write_text(line_deck.deck(PLAN))
     write_waves(tmp_path / line_measure.WAVES, build_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert line_measure.main() == 0
+    assert line_measure.main([str(tmp_path / "run.sp")]) == 0
     assert "delay_min_ps = 1000.0000" in capsys.readouterr().out
 
 
@@ -203,13 +207,13 @@ def test_bad_waveform_file_fails(tmp_path, monkeypatch, capsys, waves):
     if (CASES / waves).exists():
         (tmp_path / line_measure.WAVES).write_text((CASES / waves).read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert line_measure.main() != 0
+    assert line_measure.main([str(tmp_path / "run.sp")]) != 0
     assert " = " not in capsys.readouterr().out
 
 
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert line_measure.main() != 0
+    assert line_measure.main(["benches/line.sp"]) != 0
 
 
 def test_inverted_fine_code_fails():
