@@ -1,5 +1,6 @@
 """Figures of the line bench from the waveforms that benches/line.sp writes."""
 
+import bisect
 import os
 import re
 import sys
@@ -39,11 +40,7 @@ def cubic_root(times, values, level, low, high):
 
 
 def crossings(time, wave, level, rising=True):
-    """Times at which wave passes level in one direction.
-
-    The crossing is taken on the cubic through the two samples either side, so
-    that the figure does not depend on where the time steps happen to fall.
-    """
+    """Times at which wave passes level in one direction, on the cubic through the two samples either side."""
     found = []
     for i in range(1, len(time)):
         before, after = wave[i - 1], wave[i]
@@ -79,10 +76,10 @@ def between(found, start, stop):
 
 
 def value_at(time, wave, when):
-    for index in range(1, len(time)):
-        if time[index] >= when:
-            return wave[index]
-    raise MeasureError(f"no sample at {when:.4e} s")
+    index = bisect.bisect_left(time, when)
+    if index >= len(time):
+        raise MeasureError(f"no sample at {when:.4e} s")
+    return wave[index]
 
 
 def coarse_code(waves, when, vdd):
