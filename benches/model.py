@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop model fitted to block simulations at the corner: lock, relock and area estimate."""
 
-import argparse
 import importlib.util
 import os
 import re
@@ -24,23 +23,32 @@ EDGE = 50e-12
 
 # Line codes (coarse, fine): t0, fine mid-point for the bow, fine end, last coarse
 SLOTS = ((0, 0), (0, 64), (0, 127), (15, 0))
-CODE_SETTLE = 2e-9
-SLOT_HOLD = 5e-9
-# The line at coarse 15 is 8.5 ns at ss, and its L4 edge must arrive while ref is still high.
-LONG_HOLD = 18e-9
-LINE_STEP = 100e-12
+CODE_SETTLE = 1.2e-9
+# Each slot clocks the segment continuously for a few periods, so both edges are timed in steady
+# running, and then lets the last pulse leave L1 before the codes change. The wait grows with
+# the coarse code by more than the coarse step at any corner (about 125 ps at ss).
+BURST_CYCLES = 3
+FLUSH = 1e-9
+FLUSH_PER_COARSE = 150e-12
+LINE_STEP = 10e-12
 
 FLOP_CYCLES = 24
 RESET_RELEASE_CYCLES = 12.25
-FLOP_STEPS_PER_CYCLE = 100
+FLOP_STEP = 5e-12
 
-# Detector clock every fourth reference cycle. Four wide skews first, alternating, so that
-# every decision flips the latch and times clk to early, then the sweep.
-PD_CYCLES_PER_FIRE = 4
+# Detector clock every second reference cycle. Four wide skews first, alternating, so that
+# every decision flips the latch and times clk to early. Near its threshold the detector keeps
+# its last answer over a few ps, so the skew is swept upwards from a late answer and then
+# downwards from an early one, first in 10 ps steps wide enough for a badly offset detector,
+# then in 0.5 ps steps across each of the two coarse thresholds.
+PD_CYCLES_PER_FIRE = 2
 PD_WIDE_SKEWS = (150e-12, -150e-12, 150e-12, -150e-12)
-PD_SWEEP_STEP = 2.5e-12
-PD_SWEEP = np.arange(-30e-12, 30.01e-12, PD_SWEEP_STEP)
+PD_COARSE_STEP = 10e-12
+PD_COARSE_SWEEP = np.arange(-200e-12, 200.01e-12, PD_COARSE_STEP)
 PD_STEP = 5e-12
+PD_FINE_STEP = 0.5e-12
+PD_FINE_SWEEP = np.arange(-7.5e-12, 7.51e-12, PD_FINE_STEP)
+PD_FINE_RUN_STEP = 2e-12
 
 # Layout factor: the kit's sky130_fd_sc_hd__inv_1 is 3.75 um2 for 0.25 um2 of gate.
 LAYOUT_FACTOR = 15
@@ -108,15 +116,25 @@ def pulses_pwl(rises, width, vdd):
 
 # Line
 
-def line_schedule():
-    """Code change, reference rise and reference fall of every slot."""
-    schedule, time = [], 2e-9
+def line_schedule(period):
+    """Code change, first reference rise and end of every slot."""
+    schedule, time = [], 1e-9
     for coarse, _ in SLOTS:
-        hold = LONG_HOLD if coarse == 15 else SLOT_HOLD
         rise = time + CODE_SETTLE
-        schedule.append((time, rise, rise + hold))
-        time = rise + 2 * hold
-    return schedule, schedule[-1][2]
+        end = rise + BURST_CYCLES * period + FLUSH + coarse * FLUSH_PER_COARSE
+        schedule.append((time, rise, end))
+        time = end
+    return schedule, time
+
+
+def reference_pwl(schedule, period, vdd):
+    points = [(0.0, 0.0)]
+    for _, rise, _ in schedule:
+        for cycle in range(BURST_CYCLES):
+            edge = rise + cycle * period
+            points += [(edge, 0.0), (edge + EDGE, vdd), (edge + period / 2, vdd),
+                       (edge + period / 2 + EDGE, 0.0)]
+    return pwl(points)
 
 
 def code_bit(slot, wire, index):
@@ -150,46 +168,78 @@ def line_codes(schedule, vdd):
     return "\n".join(lines), clock_edges
 
 
-def line_figures(time, signals, schedule, vdd):
-    """Segment delay per slot, gate delay and code delay from the line deck's waveforms."""
-    ref, l0, l4, clk_div, f0, c0 = signals
-    half = vdd / 2
-    ref_rises = isf.rising_edges(time, ref, half)
-    l0_rises = isf.rising_edges(time, l0, half)
-    l4_rises = isf.rising_edges(time, l4, half)
-    clock_rises = isf.rising_edges(time, clk_div, half)
+def slot_edges(edges, start, end, slot, what):
+    found = edges[(edges >= start) & (edges < end)]
+    if found.size != BURST_CYCLES:
+        raise BenchError(f"slot {slot}: {found.size} {what} for {BURST_CYCLES} reference pulses "
+                         "(a pulse lost, or the segment longer than the slot)")
+    return found
 
-    segment, gate = [], []
-    for slot, (start, rise, fall) in enumerate(schedule):
-        edge = first_after(ref_rises, start, fall, f"ref edge in slot {slot}")
-        tap0 = first_after(l0_rises, edge, fall, f"L0 edge in slot {slot}")
-        tap4 = first_after(l4_rises, tap0, fall, f"L4 edge in slot {slot}")
-        segment.append((tap4 - tap0) / 4)
-        gate.append(tap0 - edge)
+
+def line_figures(time, signals, schedule, vdd):
+    """Rise and fall delays of the segment and of the gate in every slot, the narrowest pulse at
+    L1, and the code delays, all in seconds. The first pulse of each burst is not timed."""
+    ref, l0, l1, clk_div, f0, c0 = signals
+    half = vdd / 2
+    edges = {}
+    for name, signal in (("ref", ref), ("l0", l0), ("l1", l1)):
+        edges[name] = (isf.rising_edges(time, signal, half), falling_edges(time, signal, half))
+
+    figures = {name: [] for name in ("segment_rise", "segment_fall", "gate_rise", "gate_fall")}
+    high, low = [], []
+    for slot, (start, _, end) in enumerate(schedule):
+        found = {}
+        for name, (rises, falls) in edges.items():
+            found[name] = (slot_edges(rises, start, end, slot, f"{name} rising edges"),
+                           slot_edges(falls, start, end, slot, f"{name} falling edges"))
+        for index, edge in enumerate(("rise", "fall")):
+            l0_edges, l1_edges = found["l0"][index], found["l1"][index]
+            figures[f"segment_{edge}"].append(np.mean((l1_edges - l0_edges)[1:]))
+            figures[f"gate_{edge}"].append(np.mean((l0_edges - found["ref"][index])[1:]))
+        l1_rises, l1_falls = found["l1"]
+        if np.any(l1_falls <= l1_rises):
+            raise BenchError(f"slot {slot}: L1 falls before it rises")
+        high.append(np.min(l1_falls - l1_rises))
+        low.append(np.min(l1_rises[1:] - l1_falls[:-1]))
+    figures = {name: np.array(values) for name, values in figures.items()}
+    figures["l1_high_min"] = float(np.min(high))
+    figures["l1_low_min"] = float(np.min(low))
 
     # f0 rises at fine 64 and falls at coarse 15, where c0 rises
+    clock_rises = isf.rising_edges(time, clk_div, half)
     code = []
     for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
         start, rise, _ = schedule[slot]
         clock = first_after(clock_rises, start - 0.5e-9, rise, f"clk_div edge at slot {slot}")
         wire = (isf.rising_edges if rising else falling_edges)(time, signal, half)
         code.append(first_after(wire, clock, rise, f"code wire edge at slot {slot}") - clock)
-    return np.array(segment), np.array(gate), np.array(code)
+    figures["code"] = np.array(code)
+    return figures
 
 
-def fit_line(segment):
-    """t0, tc, tf and bow of the model's segment equation, delays in seconds."""
+def fit_edge(segment, edge):
+    """t0, tc, tf and bow of one edge's segment equation, delays in seconds."""
     delay = dict(zip(SLOTS, segment))
     t0 = delay[(0, 0)]
     tc = (delay[(15, 0)] - t0) / 15
     tf = (delay[(0, 127)] - t0) / 127
     if tc <= 0 or tf <= 0:
-        raise BenchError(f"line delay does not grow with the code (tc {tc * 1e12:.2f} ps, "
+        raise BenchError(f"{edge} delay does not grow with the code (tc {tc * 1e12:.2f} ps, "
                          f"tf {tf * 1e12:.3f} ps)")
     bow = ((delay[(0, 64)] - t0) / (64 * tf) - 1) * 127 / 63
     if abs(bow) >= 1:
-        raise BenchError(f"fine bow {bow:.3f} is outside the model's monotonic range")
-    return {"t0_ps": t0 * 1e12, "tc_ps": tc * 1e12, "tf_ps": tf * 1e12, "bow": bow}
+        raise BenchError(f"{edge} fine bow {bow:.3f} is outside the model's monotonic range")
+    return t0 * 1e12, tc * 1e12, tf * 1e12, bow
+
+
+def fit_line(rise, fall):
+    """Segment equations of both edges, named as the model's parameters."""
+    fitted = {}
+    for suffix, segment, edge in (("", rise, "rising"), ("_fall", fall, "falling")):
+        t0, tc, tf, bow = fit_edge(segment, edge)
+        fitted.update({f"t0{suffix}_ps": t0, f"tc{suffix}_ps": tc, f"tf{suffix}_ps": tf,
+                       f"bow{suffix}": bow})
+    return fitted
 
 
 # Divider, step flops and gate copy
@@ -203,7 +253,7 @@ def flop_sources(period, vdd):
 
 
 def flop_figures(time, signals, period, release, vdd):
-    ref, clk_div, launch, sample, step_a, step_b, p0, _ = signals
+    ref, clk_div, launch, sample, step_a, step_b, _ = signals
     half = vdd / 2
     ref_rises = isf.rising_edges(time, ref, half)
     ref_falls = falling_edges(time, ref, half)
@@ -212,7 +262,7 @@ def flop_figures(time, signals, period, release, vdd):
     divided = divided[divided > 4 * period]
     if divided.size < 2 or abs(divided[-1] - divided[-2] - 8 * period) > period / 2:
         raise BenchError("div8 output does not rise once every eight reference cycles")
-    figures = {"div_out_ps": divided[-1] - last_before(ref_rises, divided[-1])}
+    figures = {"div_clk_ps": divided[-1] - last_before(ref_rises, divided[-1])}
     for name, signal in (("div_launch_ps", launch), ("div_sample_ps", sample)):
         rises = isf.rising_edges(time, signal, half)
         rises = rises[rises > 4 * period]
@@ -223,32 +273,42 @@ def flop_figures(time, signals, period, release, vdd):
     end = time[-1]
     a_rise = first_after(isf.rising_edges(time, step_a, half), release, end, "step flop A edge")
     b_rise = first_after(isf.rising_edges(time, step_b, half), a_rise, end, "step flop B edge")
-    p0_rise = first_after(isf.rising_edges(time, p0, half), b_rise, end, "P0 edge")
     figures["flop_a_ps"] = a_rise - last_before(ref_rises, a_rise)
     figures["flop_b_ps"] = b_rise - last_before(ref_rises, b_rise)
-    figures["gate_trial_ps"] = p0_rise - b_rise
     return {name: value * 1e12 for name, value in figures.items()}
 
 
 # Detector
 
-def pd_schedule(period):
-    skews = list(PD_WIDE_SKEWS) + list(PD_SWEEP)
+def coarse_skews():
+    """Wide skews, the coarse sweep upwards and then downwards."""
+    return np.concatenate([PD_WIDE_SKEWS, PD_COARSE_SWEEP, PD_COARSE_SWEEP[::-1]])
+
+
+def fine_skews(centres):
+    """A wide late skew, the upward sweep around the first centre, a wide early skew, the
+    downward sweep around the second."""
+    up, down = centres
+    return np.concatenate([[PD_WIDE_SKEWS[1]], up + PD_FINE_SWEEP, [PD_WIDE_SKEWS[0]],
+                           (down + PD_FINE_SWEEP)[::-1]])
+
+
+def split_sweeps(values, first, count, gap=0):
+    """The upward and the downward sweep, which start at `first` and lie `gap` fires apart."""
+    return values[first:first + count], values[first + count + gap:]
+
+
+def pd_sources(period, skews, vdd, cycles=PD_CYCLES_PER_FIRE):
+    """L4 as a free-running clock, and one P0 pulse every few cycles at each planned skew."""
     start = 0.5e-9
-    fires = [start + (PD_CYCLES_PER_FIRE * (number + 1)) * period + skew
+    fires = [start + (cycles * (number + 1)) * period + skew
              for number, skew in enumerate(skews)]
-    stop = start + (PD_CYCLES_PER_FIRE * (len(skews) + 1)) * period
-    return skews, fires, stop
-
-
-def pd_sources(period, vdd):
-    skews, fires, stop = pd_schedule(period)
-    start = 0.5e-9
+    stop = start + (cycles * (len(skews) + 1)) * period
     data = f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
     return data, pulses_pwl(fires, period / 2 - EDGE, vdd), stop
 
 
-def pd_decisions(time, signals, period, vdd):
+def pd_decisions(time, signals, period, vdd, cycles=PD_CYCLES_PER_FIRE):
     """Measured skew (P0 minus L4 edge), decision and clk-to-early delay of every fire."""
     p0, l4, early = signals
     half = vdd / 2
@@ -259,7 +319,7 @@ def pd_decisions(time, signals, period, vdd):
     skews, decisions, delays = [], [], []
     for edge in clock:
         nearest = data[np.argmin(np.abs(data - edge))]
-        read = edge + PD_CYCLES_PER_FIRE * period / 2
+        read = edge + cycles * period / 2
         if read > time[-1]:
             raise BenchError("detector run ends before the last decision")
         skews.append(edge - nearest)
@@ -285,19 +345,43 @@ def pd_threshold(skews, decisions, step):
     return offset, aperture
 
 
-def pd_figures(skews, decisions, delays):
+def pd_coarse_figures(skews, decisions, delays, planned):
+    """Early-path delay, and the planned skews at which the upward and the downward coarse
+    sweeps flip (seconds)."""
     wide = len(PD_WIDE_SKEWS)
-    if skews.size != wide + PD_SWEEP.size:
-        raise BenchError(f"detector fired {skews.size} times, expected {wide + PD_SWEEP.size}")
+    if skews.size != len(planned):
+        raise BenchError(f"detector fired {skews.size} times, expected {len(planned)}")
     expected = (np.array(PD_WIDE_SKEWS) > 0).astype(int)
     if not np.array_equal(decisions[:wide], expected):
         raise BenchError("detector misreads the wide skews")
     flips = delays[1:wide]
     if np.any(np.isnan(flips)):
         raise BenchError("detector output did not follow a changed decision")
-    offset, aperture = pd_threshold(skews[wide:], decisions[wide:], PD_SWEEP_STEP)
-    return {"pd_ps": float(np.max(flips)) * 1e12, "pd_offset_ps": offset * 1e12,
-            "pd_aperture_ps": aperture * 1e12}
+    shift = float(np.mean(skews - planned))
+    centres = []
+    for sweep_skews, sweep_decisions in zip(split_sweeps(skews, wide, PD_COARSE_SWEEP.size),
+                                            split_sweeps(decisions, wide, PD_COARSE_SWEEP.size)):
+        offset, _ = pd_threshold(sweep_skews, sweep_decisions, PD_COARSE_STEP)
+        centres.append(offset - shift)
+    return {"pd_ps": float(np.max(flips)) * 1e12}, tuple(centres)
+
+
+def pd_fine_figures(skews, decisions, planned):
+    """Offset and aperture from both fine sweeps. The aperture spans every skew whose answer
+    depended on the sweep direction, plus one step."""
+    if skews.size != len(planned):
+        raise BenchError(f"detector fired {skews.size} times, expected {len(planned)}")
+    turn = PD_FINE_SWEEP.size + 1
+    if decisions[0] != 0 or decisions[turn] != 1:
+        raise BenchError("detector misreads a wide skew of the fine sweep")
+    for name, part in zip(("upward", "downward"),
+                          split_sweeps(decisions, 1, PD_FINE_SWEEP.size, gap=1)):
+        if part.min() == part.max():
+            raise BenchError(f"the {name} fine sweep never changes its decision")
+    sweep = np.ones(skews.size, dtype=bool)
+    sweep[[0, turn]] = False
+    offset, aperture = pd_threshold(skews[sweep], decisions[sweep], PD_FINE_STEP)
+    return {"pd_offset_ps": offset * 1e12, "pd_aperture_ps": aperture * 1e12}
 
 
 # Runs
@@ -334,44 +418,67 @@ class Simulator:
         return read_waves(output, count)
 
 
+def model_parameters(line, flops, detector):
+    """The model's parameters (ps) from the figures of the line, flop and detector decks."""
+    parameters = fit_line(line["segment_rise"], line["segment_fall"])
+    middle = SLOTS.index((0, 64))
+    parameters["gate_ps"] = line["gate_rise"][middle] * 1e12
+    parameters["gate_fall_ps"] = line["gate_fall"][middle] * 1e12
+    parameters["code_ps"] = float(np.max(line["code"])) * 1e12
+    for name in ("flop_a_ps", "flop_b_ps", "div_clk_ps", "div_launch_ps", "div_sample_ps"):
+        parameters[name] = flops[name]
+    parameters.update(detector)
+    return {name: parameters[name] for name in run_logic.CORNER_KEYS}
+
+
+def line_side_figures(line):
+    side = {}
+    for edge in ("rise", "fall"):
+        for (coarse, fine), value in zip(SLOTS, line[f"segment_{edge}"]):
+            side[f"segment_{edge}_c{coarse}_f{fine}_ps"] = value * 1e12
+    side["l1_high_min_ps"] = line["l1_high_min"] * 1e12
+    side["l1_low_min_ps"] = line["l1_low_min"] * 1e12
+    return side
+
+
 def measure(simulator, fref_mhz):
     """Every model parameter at the simulator's corner, with the side figures."""
     vdd = simulator.vdd
     period = 1e-6 / fref_mhz
 
-    schedule, stop = line_schedule()
+    schedule, stop = line_schedule(period)
     codes, clock_edges = line_codes(schedule, vdd)
-    ref_points = [(0.0, 0.0)]
-    for _, rise, fall in schedule:
-        ref_points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    fields = {"REF_PWL": pwl(ref_points), "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd),
-              "CODES": codes}
+    fields = {"REF_PWL": reference_pwl(schedule, period, vdd),
+              "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd), "CODES": codes}
     time, signals = simulator.run("line", "model_line.sp", fields, 6, stop, LINE_STEP)
-    segment, gate, code = line_figures(time, signals, schedule, vdd)
-    parameters = fit_line(segment)
-    side = {f"segment_c{c}_f{f}_ps": value * 1e12 for (c, f), value in zip(SLOTS, segment)}
-    parameters["gate_ps"] = gate[SLOTS.index((0, 64))] * 1e12
-    parameters["code_ps"] = float(np.max(code)) * 1e12
+    line = line_figures(time, signals, schedule, vdd)
+    side = line_side_figures(line)
 
     clock, reset, release, stop = flop_sources(period, vdd)
     time, signals = simulator.run("flop", "model_flop.sp", {"CLK_PWL": clock, "RESET_PWL": reset},
-                                  8, stop, period / FLOP_STEPS_PER_CYCLE)
+                                  7, stop, FLOP_STEP)
     flops = flop_figures(time, signals, period, release, vdd)
-    parameters["div_ps"] = max(flops["div_out_ps"], flops["div_launch_ps"], flops["div_sample_ps"])
-    parameters["flop_ps"] = max(flops["flop_a_ps"], flops["flop_b_ps"])
-    side.update(flops)
 
-    data, clock, stop = pd_sources(period, vdd)
-    time, signals = simulator.run("pd", "model_pd.sp", {"DATA_PWL": data, "CLOCK_PWL": clock},
-                                  3, stop, PD_STEP)
-    parameters.update(pd_figures(*pd_decisions(time, signals, period, vdd)))
+    planned = coarse_skews()
+    data, clock, stop = pd_sources(period, planned, vdd)
+    time, signals = simulator.run("pd_coarse", "model_pd.sp",
+                                  {"DATA_PWL": data, "CLOCK_PWL": clock}, 3, stop, PD_STEP)
+    skews, decisions, delays = pd_decisions(time, signals, period, vdd)
+    detector, centres = pd_coarse_figures(skews, decisions, delays, planned)
 
-    ordered = {name: parameters[name] for name in run_logic.CORNER_KEYS}
-    return ordered, side
+    planned = fine_skews(centres)
+    data, clock, stop = pd_sources(period, planned, vdd)
+    time, signals = simulator.run("pd_fine", "model_pd.sp",
+                                  {"DATA_PWL": data, "CLOCK_PWL": clock}, 3, stop,
+                                  PD_FINE_RUN_STEP)
+    skews, decisions, _ = pd_decisions(time, signals, period, vdd)
+    detector.update(pd_fine_figures(skews, decisions, planned))
+
+    return model_parameters(line, flops, detector), side
 
 
 def write_parameters(path, parameters, title):
-    lines = [f"# {title}"] + [f"{name} {parameters[name]:.4g}" for name in run_logic.CORNER_KEYS]
+    lines = [f"# {title}"] + [f"{name} {parameters[name]:.6g}" for name in run_logic.CORNER_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -459,22 +566,13 @@ def area_estimate(netlist):
 
 # Loop model
 
-def model_cases(corner, fref_mhz):
-    cases = [run_logic.Case(1, "lock", corner, fref_mhz)]
-    for end in ("low", "high"):
-        for factor in (0.95, 1.05):
-            for seed_offset in range(run_logic.RELOCK_SEEDS):
-                cases.append(run_logic.Case(5, "relock", corner, fref_mhz,
-                                            {"end": end, "period_factor": factor}, seed_offset))
-    return cases
-
-
 def loop_figures(results):
-    """Worst lock and relock over (case, outcome) pairs. A case without its figure fails."""
-    lock, relock, failures = [], [], 0
+    """Worst lock and relock, and the failed checks, over (case, outcome) pairs. A lock or
+    relock case without its figure stops the bench."""
+    lock, relock = [], []
     for case, outcome in results:
-        if not outcome.passed:
-            failures += outcome.checks_failed
+        if case.case not in ("lock", "relock"):
+            continue
         if "lock_cycles" not in outcome.figures:
             raise BenchError(f"{case.label}: no lock within the model's 800 cycles "
                              f"({'; '.join(outcome.errors[:2])})")
@@ -486,20 +584,27 @@ def loop_figures(results):
             relock.append(outcome.figures["relock_cycles"])
     if not lock or not relock:
         raise BenchError("no lock or no relock case ran")
+    summary = run_logic.summarize(results)
     return {"lock_cycles": int(max(lock)), "relock_cycles": int(max(relock)),
-            "model_failures": failures}
+            "scenario_failures": summary["failures"], "listed_misses": summary["listed_misses"],
+            "cases_run": len(results)}
 
 
 def run_model(work, corner, fref_mhz, parameters):
+    """Every case of the corner at this reference, on the given parameters."""
     log_dir = Path(work) / "model_logs"
     log_dir.mkdir(parents=True, exist_ok=True)
     binary = run_logic.build(ROOT / "rtl", Path(work) / "verilator")
     results = []
-    for case in model_cases(corner, fref_mhz):
+    for case in run_logic.corner_cases(corner, fref_mhz):
         outcome = run_logic.run_case(binary, case, 1, log_dir, parameters)
-        print(f"{'PASS' if outcome.passed else 'FAIL'} {case.label} "
+        verdict = "PASS" if outcome.passed else "FAIL"
+        if run_logic.listed(case):
+            verdict = "STALE" if outcome.passed else "MISS"
+        print(f"{verdict} {case.scenario} {case.label} "
               + " ".join(f"{name}={outcome.figures[name]:g}"
-                         for name in ("lock_cycles", "relock_cycles") if name in outcome.figures))
+                         for name in ("lock_cycles", "relock_cycles", "quarter_error_ps")
+                         if name in outcome.figures))
         for error in outcome.errors[:3]:
             print(f"    {error}")
         results.append((case, outcome))
@@ -528,47 +633,22 @@ def measure_here(fref_mhz):
     return corner, path, parameters, side, simulator.cpu
 
 
-def write_corners(folders):
-    """Copy the measured parameters of the model bench's 800 MHz runs into model/corners."""
-    written = 0
-    for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
-        sources = [Path(folder) / "spec" / "model" / f"{corner}_fref_mhz_800" / "parameters.txt"
-                   for folder in folders]
-        found = [source for source in sources if source.exists()]
-        if not found:
-            raise BenchError(f"no model bench run at {corner} in {', '.join(map(str, folders))}")
-        parameters = run_logic.read_corner(found[0])
-        write_parameters(run_logic.CORNERS / f"{corner}.txt", parameters,
-                         f"{corner}: generated by `signoff sim signoff/bhitti_line.toml model "
-                         f"--corner {corner}` and `python3 benches/model.py --write-corner`")
-        written += 1
-    print(f"wrote {written} corner files")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write-corner", nargs="*", metavar="FOLDER",
-                        help="copy measured parameters from signoff sim output folders "
-                             "(default build/signoff/bhitti_line.sim.model) into model/corners")
-    options = parser.parse_args(argv)
-    if options.write_corner is not None:
-        write_corners(options.write_corner or [ROOT / "build/signoff/bhitti_line.sim.model"])
-        return 0
-
+def main():
     print(f"area_estimate_um2 = {area_estimate(environment('SIGNOFF_NETLIST')):.0f}")
 
-    # The area row runs without a reference frequency. It still measures the blocks, at
-    # 800 MHz, so that every run reads the corner, but it leaves the model out.
+    # The area row runs without a reference frequency and needs no simulation
     given = os.environ.get("SIGNOFF_FREF_MHZ")
-    fref_mhz = float(given) if given else 800.0
+    if not given:
+        print("no reference frequency: area only", file=sys.stderr)
+        return 0
+
+    fref_mhz = float(given)
     corner, path, parameters, side, cpu = measure_here(fref_mhz)
     for name, value in side.items():
         print(f"{name} = {value:.4g}")
     print(f"measurement_cpu_s = {cpu:.1f}")
     for name, value in parameters.items():
         print(f"{name} = {value:.4g}")
-    if not given:
-        return 0
 
     figures = run_model(Path(environment("SIGNOFF_DIR")), corner, fref_mhz,
                         run_logic.read_corner(path))

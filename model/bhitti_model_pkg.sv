@@ -1,29 +1,44 @@
 // Corner parameters and delay equations of the real-number loop model
 package bhitti_model_pkg;
 
-  // Line, per segment (ps)
+  // Line, per segment, rising edges (ps)
   real t0_ps = 130.0;
   real tc_ps = 100.0;
   real tf_ps = 1.378;
   real bow = 0.10;
+
+  // Line, per segment, falling edges (ps)
+  real t0_fall_ps = 130.0;
+  real tc_fall_ps = 100.0;
+  real tf_fall_ps = 1.378;
+  real bow_fall = 0.10;
 
   // Slow supply or temperature drift scales every line delay
   real drift = 1.0;
 
   // Blocks around the line (ps)
   real gate_ps = 90.0;
-  real flop_ps = 180.0;
-  real div_ps = 150.0;
+  real gate_fall_ps = 90.0;
+  real flop_a_ps = 180.0;
+  real flop_b_ps = 180.0;
+  real div_clk_ps = 150.0;
+  real div_launch_ps = 150.0;
+  real div_sample_ps = 150.0;
   real code_ps = 200.0;
   real pd_ps = 150.0;
   real pd_offset_ps = 4.0;
-  real pd_aperture_ps = 2.0;
+  real pd_aperture_ps = 0.5;
 
   localparam int FineCodes = 127;
 
-  function automatic real fine_delay_ps(int fine);
+  function automatic real bowed_ps(int fine, real unit_ps, real bend);
     real f = real'(fine);
-    return f * tf_ps * (1.0 + bow * (1.0 - f / FineCodes));
+    return f * unit_ps * (1.0 + bend * (1.0 - f / FineCodes));
+  endfunction
+
+  // Rising edges: the trial step, the detector and the quarter tap all hang on them
+  function automatic real fine_delay_ps(int fine);
+    return bowed_ps(fine, tf_ps, bow);
   endfunction
 
   function automatic real segment_delay_ps(int coarse, int fine);
@@ -32,6 +47,22 @@ package bhitti_model_pkg;
 
   function automatic real line_delay_ps(int coarse, int fine);
     return 4.0 * segment_delay_ps(coarse, fine);
+  endfunction
+
+  function automatic real segment_fall_delay_ps(int coarse, int fine);
+    return drift * (t0_fall_ps + coarse * tc_fall_ps + bowed_ps(fine, tf_fall_ps, bow_fall));
+  endfunction
+
+  // A segment cannot pass a pulse narrower than half its least delay (two NANDs and the tap
+  // stage). This is the model's own rule, not a measured figure.
+  function automatic real segment_shortest_ps();
+    return 0.5 * (t0_ps < t0_fall_ps ? t0_ps : t0_fall_ps);
+  endfunction
+
+  // Trims move both edges alike
+  function automatic void shift_line_ps(real shift_ps);
+    t0_ps += shift_ps;
+    t0_fall_ps += shift_ps;
   endfunction
 
   // Number of ones in a thermometer code, or -1 when the ones are not contiguous from bit 0

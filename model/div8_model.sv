@@ -9,7 +9,7 @@ module div8_model (
   logic divided = 1'b0;
   logic launch_early = 1'b0;
   logic sample_early = 1'b0;
-  real delay_ps;
+  real clk_ps, launch_ps, sample_ps;
 
   // Edge index 0 raises the divided clock
   always @(posedge clk) begin
@@ -23,10 +23,17 @@ module div8_model (
     sample_early <= count == 3'd2;
   end
 
-  always_comb delay_ps = bhitti_model_pkg::div_ps;
+  // Each output has its own delay
+  always_comb begin
+    clk_ps = bhitti_model_pkg::div_clk_ps;
+    launch_ps = bhitti_model_pkg::div_launch_ps;
+    sample_ps = bhitti_model_pkg::div_sample_ps;
+  end
 
-  edge_delay u_out (.in(divided), .delay_ps(delay_ps), .out(out));
-  edge_delay u_launch (.in(launch_early), .delay_ps(delay_ps), .out(launch));
-  edge_delay u_sample (.in(sample_early), .delay_ps(delay_ps), .out(sample));
+  edge_delay u_out (.in(divided), .rise_ps(clk_ps), .fall_ps(clk_ps), .shortest_ps(0.0), .out(out));
+  edge_delay u_launch (.in(launch_early), .rise_ps(launch_ps), .fall_ps(launch_ps), .shortest_ps(0.0),
+                       .out(launch));
+  edge_delay u_sample (.in(sample_early), .rise_ps(sample_ps), .fall_ps(sample_ps), .shortest_ps(0.0),
+                       .out(sample));
 
 endmodule

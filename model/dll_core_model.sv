@@ -35,8 +35,10 @@ module dll_core_model (
 
   div8_model u_div8 (.clk(ref_clk), .out(clk_div), .launch(launch), .sample(sample));
 
-  step_flop_model u_step_a (.clk(ref_clk), .d(launch), .reset_n(step_reset_n), .q(step_a));
-  step_flop_model u_step_b (.clk(ref_clk), .d(step_a), .reset_n(step_reset_n), .q(step_b));
+  step_flop_model u_step_a (.clk(ref_clk), .d(launch), .reset_n(step_reset_n),
+                            .delay_ps(bhitti_model_pkg::flop_a_ps), .q(step_a));
+  step_flop_model u_step_b (.clk(ref_clk), .d(step_a), .reset_n(step_reset_n),
+                            .delay_ps(bhitti_model_pkg::flop_b_ps), .q(step_b));
 
   // Gate and its copy
   assign copy_run = sample & run_line;

@@ -7,11 +7,16 @@ module line_gate_model (
   output logic out
 );
   logic selected;
-  real delay_ps;
+  real rise_ps, fall_ps;
 
   assign selected = (ref_clk & run) | (step & trial);
-  always_comb delay_ps = bhitti_model_pkg::gate_ps;
 
-  edge_delay u_delay (.in(selected), .delay_ps(delay_ps), .out(out));
+  always_comb begin
+    rise_ps = bhitti_model_pkg::gate_ps;
+    fall_ps = bhitti_model_pkg::gate_fall_ps;
+  end
+
+  edge_delay u_delay (.in(selected), .rise_ps(rise_ps), .fall_ps(fall_ps), .shortest_ps(0.0),
+                      .out(out));
 
 endmodule

@@ -10,12 +10,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
-CORNERS = MODEL / "corners"
 
+# Parameters of a corner, all measured by benches/model.py in the run that uses them. Line
+# parameters without "fall" are the rising edge's.
 CORNER_KEYS = (
-    "t0_ps", "tc_ps", "tf_ps", "bow", "gate_ps", "flop_ps", "div_ps",
-    "code_ps", "pd_ps", "pd_offset_ps", "pd_aperture_ps",
+    "t0_ps", "tc_ps", "tf_ps", "bow", "t0_fall_ps", "tc_fall_ps", "tf_fall_ps", "bow_fall",
+    "gate_ps", "gate_fall_ps", "flop_a_ps", "flop_b_ps", "div_clk_ps", "div_launch_ps",
+    "div_sample_ps", "code_ps", "pd_ps", "pd_offset_ps", "pd_aperture_ps",
 )
+POSITIVE_KEYS = tuple(name for name in CORNER_KEYS
+                      if name.endswith("_ps") and name != "pd_offset_ps")
 
 MODEL_SOURCES = (
     "bhitti_model_pkg.sv", "edge_delay.sv", "line_gate_model.sv", "step_flop_model.sv",
@@ -29,7 +33,7 @@ RELOCK_SEEDS = 4
 TT, SS, FF = "tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"
 
 SCENARIOS = {
-    1: "lock from reset at tt",
+    1: "lock from reset",
     2: "ss at 800 MHz locks at coarse 0",
     3: "trial with the line between T and 2T",
     4: "reference outside the line",
@@ -37,6 +41,9 @@ SCENARIOS = {
     6: "override release",
     7: "drift through a coarse carry",
     8: "locked near a fine end",
+    9: "reset of one clock domain alone",
+    10: "stopped reference",
+    11: "override released near the lock code",
 }
 
 
@@ -79,9 +86,8 @@ class Outcome:
 
 
 def all_cases():
-    cases = [
-        Case(1, "lock", TT, 667),
-        Case(1, "lock", TT, 800),
+    cases = [Case(1, "lock", corner, fref) for corner in (TT, SS, FF) for fref in (667, 800)]
+    cases += [
         Case(2, "lock", SS, 800, {"expect_coarse": 0}),
         Case(3, "lock", FF, 667, {"expect_double_trial": None}),
         Case(4, "range", SS, 1200),
@@ -99,6 +105,8 @@ def all_cases():
                                           {"end": end, "period_factor": factor}, seed_offset))
     for coarse in (0, 5):
         cases.append(Case(6, "override", TT, 800, {"override_coarse": coarse, "override_fine": 0}))
+    cases.append(Case(6, "override", TT, 800, {"override_coarse": 9, "override_fine": 100}))
+    cases.append(Case(6, "override", FF, 667, {"override_coarse": 0, "override_fine": 0}))
     # Each ramp drifts one fine code every ten controller cycles across the whole fine range and
     # back, which takes far more than the default run length.
     for corner in (TT, SS, FF):
@@ -106,7 +114,26 @@ def all_cases():
     for corner in (TT, SS, FF):
         for end in ("low", "high"):
             cases.append(Case(8, "fine_end", corner, 800, {"end": end}))
+    cases.append(Case(9, "domain_reset", TT, 800))
+    for corner in (TT, SS, FF):
+        for hold in ({}, {"hold": None}):
+            cases.append(Case(10, "ref_stop", corner, 667, {"period_factor": 0.9, **hold}))
+            cases.append(Case(10, "ref_stop", corner, 800, {"period_factor": 1.1, **hold}))
+            cases.append(Case(11, "override_near", corner, 800, dict(hold)))
     return cases
+
+
+# The model bench runs at 667 and 800 MHz. References outside the band go with its 800 MHz run.
+BAND_MHZ = (667, 800)
+
+
+def corner_cases(corner, fref_mhz=None):
+    """Cases of one corner, or of one of the model bench's runs at that corner."""
+    cases = [case for case in all_cases() if case.corner == corner]
+    if fref_mhz is None:
+        return cases
+    return [case for case in cases if case.fref_mhz == fref_mhz
+            or (fref_mhz == max(BAND_MHZ) and case.fref_mhz not in BAND_MHZ)]
 
 
 def read_corner(path):
@@ -130,7 +157,7 @@ def read_corner(path):
     missing = [k for k in CORNER_KEYS if k not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
-    for name in ("t0_ps", "tc_ps", "tf_ps", "gate_ps", "flop_ps", "div_ps", "code_ps", "pd_ps"):
+    for name in POSITIVE_KEYS:
         if values[name] <= 0:
             raise ValueError(f"{path}: {name} must be positive")
     return values
@@ -224,9 +251,7 @@ def build(rtl_dir, out_dir):
     return Path(out_dir) / "bhitti_tb"
 
 
-def run_case(binary, case, seed, log_dir, corner_values=None):
-    if corner_values is None:
-        corner_values = read_corner(CORNERS / f"{case.corner}.txt")
+def run_case(binary, case, seed, log_dir, corner_values):
     command = [str(binary)] + plusargs(case, corner_values, seed + case.seed_offset)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=300)
@@ -245,8 +270,12 @@ def main(argv=None):
     parser.add_argument("--scenario", type=int, action="append", help="run only these scenarios")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--parameters", action="append", default=[], metavar="CORNER=FILE",
-                        help="take a corner's parameters from FILE instead of model/corners")
+                        help="parameters of a corner, as the model bench writes them; only the "
+                             "corners given run")
     options = parser.parse_args(argv)
+    if not options.parameters:
+        parser.error("no --parameters CORNER=FILE given: the model and logic benches measure them "
+                     "(sh model/run_logic.sh runs the logic bench)")
 
     overrides = {}
     for item in options.parameters:
@@ -260,11 +289,11 @@ def main(argv=None):
     log_dir.mkdir(parents=True, exist_ok=True)
     binary = build(options.rtl, out / "verilator")
 
+    cases = [case for corner in overrides for case in corner_cases(corner)
+             if not options.scenario or case.scenario in options.scenario]
     results = []
-    for case in all_cases():
-        if options.scenario and case.scenario not in options.scenario:
-            continue
-        outcome = run_case(binary, case, options.seed, log_dir, overrides.get(case.corner))
+    for case in cases:
+        outcome = run_case(binary, case, options.seed, log_dir, overrides[case.corner])
         results.append((case, outcome))
         shown = " ".join(f"{k}={v:g}" for k, v in outcome.figures.items()
                          if k in ("lock_cycles", "relock_cycles", "quarter_error_ps",
@@ -287,7 +316,7 @@ def main(argv=None):
         print(f"{name} = {value}")
 
     ran = {c.scenario for c, _ in results}
-    wanted = set(options.scenario or SCENARIOS)
+    wanted = set(options.scenario) if options.scenario else {case.scenario for case in cases}
     return 0 if summary["failures"] == 0 and ran == wanted else 1
 
 

@@ -36,65 +36,87 @@ def segment_delays(t0, tc, tf, bow):
     return np.array(delays) * PS
 
 
-def test_fit_returns_the_equation_it_was_built_from():
-    fit = bench.fit_line(segment_delays(200, 95, 1.6, 0.12))
+def test_fit_returns_the_equations_it_was_built_from():
+    fit = bench.fit_line(segment_delays(200, 95, 1.6, 0.12), segment_delays(190, 97, 1.7, -0.2))
     assert fit["t0_ps"] == pytest.approx(200)
     assert fit["tc_ps"] == pytest.approx(95)
     assert fit["tf_ps"] == pytest.approx(1.6)
     assert fit["bow"] == pytest.approx(0.12)
+    assert fit["t0_fall_ps"] == pytest.approx(190)
+    assert fit["tc_fall_ps"] == pytest.approx(97)
+    assert fit["tf_fall_ps"] == pytest.approx(1.7)
+    assert fit["bow_fall"] == pytest.approx(-0.2)
 
 
 def test_fit_keeps_the_sign_of_the_bow():
-    assert bench.fit_line(segment_delays(200, 95, 1.6, -0.3))["bow"] == pytest.approx(-0.3)
+    delays = segment_delays(200, 95, 1.6, -0.3)
+    assert bench.fit_line(delays, delays)["bow"] == pytest.approx(-0.3)
 
 
 def test_fit_rejects_a_line_that_shrinks_with_coarse_code():
-    delays = segment_delays(200, 95, 1.6, 0.1)
-    delays[0], delays[3] = delays[3], delays[0]
-    with pytest.raises(bench.BenchError):
-        bench.fit_line(delays)
+    good = segment_delays(200, 95, 1.6, 0.1)
+    bad = good.copy()
+    bad[0], bad[3] = bad[3], bad[0]
+    with pytest.raises(bench.BenchError, match="falling"):
+        bench.fit_line(good, bad)
 
 
 def test_fit_rejects_a_non_monotonic_fine_range():
-    with pytest.raises(bench.BenchError):
-        bench.fit_line(segment_delays(200, 95, 1.6, 1.4))
+    with pytest.raises(bench.BenchError, match="rising"):
+        bench.fit_line(segment_delays(200, 95, 1.6, 1.4), segment_delays(200, 95, 1.6, 0.1))
 
 
 # Line waveforms
 
-def line_waves(segment_ps, gate_ps, code_ps, drop_l4_slot=None):
-    schedule, stop = bench.line_schedule()
+def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=None):
+    """Bursts through a line whose segments take rise_ps and fall_ps at each slot."""
+    schedule, stop = bench.line_schedule(period)
     time = np.arange(0, stop + 1e-9, 2 * PS)
-    ref_r = [rise for _, rise, _ in schedule]
-    ref_f = [fall for _, _, fall in schedule]
-    l0_r = [rise + gate_ps * PS for rise in ref_r]
-    l0_f = [fall + gate_ps * PS for fall in ref_f]
-    l4_r = [edge + 4 * delay * PS for edge, delay in zip(l0_r, segment_ps)]
-    l4_f = [edge + 4 * delay * PS for edge, delay in zip(l0_f, segment_ps)]
-    if drop_l4_slot is not None:
-        del l4_r[drop_l4_slot], l4_f[drop_l4_slot]
+    refs, l0s, l1s = ([], []), ([], []), ([], [])
+    for slot, (_, first, _) in enumerate(schedule):
+        for cycle in range(bench.BURST_CYCLES):
+            edges = (first + cycle * period + bench.EDGE / 2,
+                     first + (cycle + 0.5) * period + bench.EDGE / 2)
+            for index, (edge, segment) in enumerate(zip(edges, (rise_ps[slot], fall_ps[slot]))):
+                refs[index].append(edge)
+                l0s[index].append(edge + gate_ps[index] * PS)
+                if slot != drop_l1_slot or cycle != 2:
+                    l1s[index].append(edge + (gate_ps[index] + segment) * PS)
     clocks = [start for start, _, _ in schedule]
     f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
     c0 = square(time, [clocks[3] + code_ps[2] * PS], [])
     clk = square(time, clocks, [clock + 1e-9 for clock in clocks])
-    signals = [square(time, ref_r, ref_f), square(time, l0_r, l0_f), square(time, l4_r, l4_f),
-               clk, f0, c0]
+    signals = [square(time, *refs), square(time, *l0s), square(time, *l1s), clk, f0, c0]
     return time, signals, schedule
 
 
-def test_line_delays_per_segment_and_path():
-    segment = [200, 300, 400, 1600]
-    time, signals, schedule = line_waves(segment, 190, (250, 270, 360))
-    found, gate, code = bench.line_figures(time, signals, schedule, VDD)
-    assert found / PS == pytest.approx(segment, abs=0.05)
-    assert gate / PS == pytest.approx([190] * 4, abs=0.05)
-    assert code / PS == pytest.approx([250, 270, 360], abs=0.05)
+def test_line_rise_and_fall_per_segment_and_gate():
+    rise, fall = [200, 300, 400, 1600], [190, 310, 380, 1580]
+    time, signals, schedule = line_waves(rise, fall, (190, 170), (250, 270, 360))
+    found = bench.line_figures(time, signals, schedule, VDD)
+    assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
+    assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
+    assert found["gate_rise"] / PS == pytest.approx([190] * 4, abs=0.05)
+    assert found["gate_fall"] / PS == pytest.approx([170] * 4, abs=0.05)
+    assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
 
 
-def test_line_slot_without_an_l4_edge_fails():
-    time, signals, schedule = line_waves([200, 300, 400, 1600], 190, (250, 270, 360),
-                                         drop_l4_slot=2)
-    with pytest.raises(bench.BenchError):
+@pytest.mark.parametrize("fall", [[190, 250, 430, 1580], [230, 310, 350, 1580]])
+def test_line_high_time_is_the_least_over_slots(fall):
+    # The pulse is 625 ps high at the gate, and the segment adds fall - rise to it
+    rise = [200, 300, 400, 1600]
+    time, signals, schedule = line_waves(rise, fall, (190, 190), (250, 270, 360))
+    found = bench.line_figures(time, signals, schedule, VDD)
+    change = np.array(fall) - np.array(rise)
+    assert sorted(change)[0] == -50 and sorted(change)[-1] == 30
+    assert found["l1_high_min"] / PS == pytest.approx(625 - 50, abs=0.05)
+    assert found["l1_low_min"] / PS == pytest.approx(625 - 30, abs=0.05)
+
+
+def test_line_slot_with_a_lost_pulse_fails():
+    time, signals, schedule = line_waves([200, 300, 400, 1600], [200, 300, 400, 1600], (190, 190),
+                                         (250, 270, 360), drop_l1_slot=2)
+    with pytest.raises(bench.BenchError, match="slot 2"):
         bench.line_figures(time, signals, schedule, VDD)
 
 
@@ -110,14 +132,14 @@ def test_missing_waveform_file_fails(tmp_path):
 
 # Divider and flops
 
-def flop_waves(period, div_ps, launch_ps, flop_ps, gate_ps, ratio=8):
+def flop_waves(period, div_ps, launch_ps, flop_ps, ratio=8):
     time = np.arange(0, 24.5 * period, 2 * PS)
     start = 0.5e-9
     rises = [start + k * period for k in range(25)]
     falls = [rise + period / 2 for rise in rises]
     divided = [rises[k] + div_ps * PS for k in range(2, 25, ratio)]
     launch = [falls[k] + launch_ps * PS for k in range(1, 24, 8)]
-    sample = [falls[k] + launch_ps * PS for k in range(2, 24, 8)]
+    sample = [falls[k] + (launch_ps - 12) * PS for k in range(2, 24, 8)]
     release = start + 12.25 * period
     a_rise = rises[18] + flop_ps * PS
     b_rise = rises[19] + (flop_ps + 3) * PS
@@ -125,26 +147,24 @@ def flop_waves(period, div_ps, launch_ps, flop_ps, gate_ps, ratio=8):
                square(time, divided, [edge + 4 * period for edge in divided]),
                square(time, launch, [edge + period for edge in launch]),
                square(time, sample, [edge + period for edge in sample]),
-               square(time, [a_rise], []), square(time, [b_rise], []),
-               square(time, [b_rise + gate_ps * PS], []), square(time, [release], [])]
+               square(time, [a_rise], []), square(time, [b_rise], []), square(time, [release], [])]
     return time, signals, release
 
 
 def test_divider_and_flop_delays():
     period = 1.25e-9
-    time, signals, release = flop_waves(period, 380, 230, 160, 200)
+    time, signals, release = flop_waves(period, 380, 230, 160)
     figures = bench.flop_figures(time, signals, period, release, VDD)
-    assert figures["div_out_ps"] == pytest.approx(380, abs=0.05)
+    assert figures["div_clk_ps"] == pytest.approx(380, abs=0.05)
     assert figures["div_launch_ps"] == pytest.approx(230, abs=0.05)
-    assert figures["div_sample_ps"] == pytest.approx(230, abs=0.05)
+    assert figures["div_sample_ps"] == pytest.approx(218, abs=0.05)
     assert figures["flop_a_ps"] == pytest.approx(160, abs=0.05)
     assert figures["flop_b_ps"] == pytest.approx(163, abs=0.05)
-    assert figures["gate_trial_ps"] == pytest.approx(200, abs=0.05)
 
 
 def test_divider_with_the_wrong_ratio_fails():
     period = 1.25e-9
-    time, signals, release = flop_waves(period, 380, 230, 160, 200, ratio=4)
+    time, signals, release = flop_waves(period, 380, 230, 160, ratio=4)
     with pytest.raises(bench.BenchError):
         bench.flop_figures(time, signals, period, release, VDD)
 
@@ -181,24 +201,88 @@ def test_threshold_without_a_flip_fails():
         bench.pd_threshold(skews, np.ones(skews.size, dtype=int), 2.5 * PS)
 
 
-def test_detector_figures_take_the_slowest_flip():
-    wide = len(bench.PD_WIDE_SKEWS)
-    skews = np.concatenate([bench.PD_WIDE_SKEWS, bench.PD_SWEEP])
-    decisions = np.concatenate([[1, 0, 1, 0], (bench.PD_SWEEP > 4 * PS).astype(int)])
+def detector_sweep(up_ps, down_ps=None, order=(220, 260, 240)):
+    """Coarse run whose upward sweep flips above up_ps and downward sweep below down_ps, with
+    every measured skew 1.5 ps later than planned."""
+    down_ps = up_ps if down_ps is None else down_ps
+    planned = bench.coarse_skews()
+    skews = planned + 1.5 * PS
+    wide, count = len(bench.PD_WIDE_SKEWS), bench.PD_COARSE_SWEEP.size
+    up, down = skews[wide:wide + count], skews[wide + count:]
+    decisions = np.concatenate([[1, 0, 1, 0], (up > up_ps * PS).astype(int),
+                                (down > down_ps * PS).astype(int)])
     delays = np.full(skews.size, np.nan)
-    delays[1:wide] = np.array([220, 260, 240]) * PS
-    figures = bench.pd_figures(skews, decisions, delays)
+    delays[1:wide] = np.array(order) * PS
+    return skews, decisions, delays, planned
+
+
+@pytest.mark.parametrize("order", [(220, 260, 240), (260, 240, 220), (220, 240, 260)])
+def test_detector_takes_the_slowest_flip(order):
+    figures, _ = bench.pd_coarse_figures(*detector_sweep(4, order=order))
     assert figures["pd_ps"] == pytest.approx(260)
-    assert figures["pd_offset_ps"] == pytest.approx(3.75)
-    assert figures["pd_aperture_ps"] == pytest.approx(2.5)
+
+
+def test_coarse_sweeps_centre_the_fine_sweeps_on_the_planned_skew():
+    # Upwards the flip lies between measured 1.5 and 11.5 ps, downwards between -8.5 and 1.5
+    _, centres = bench.pd_coarse_figures(*detector_sweep(4, -3))
+    assert centres[0] / PS == pytest.approx(5.0)
+    assert centres[1] / PS == pytest.approx(-5.0)
+
+
+def test_coarse_sweep_finds_a_large_offset():
+    _, centres = bench.pd_coarse_figures(*detector_sweep(-96))
+    assert centres[0] / PS == pytest.approx(-95.0)
+    assert centres[1] / PS == pytest.approx(-95.0)
 
 
 def test_detector_misreading_a_wide_skew_fails():
-    skews = np.concatenate([bench.PD_WIDE_SKEWS, bench.PD_SWEEP])
-    decisions = np.concatenate([[0, 1, 1, 0], (bench.PD_SWEEP > 0).astype(int)])
-    delays = np.full(skews.size, 200 * PS)
+    skews, decisions, delays, planned = detector_sweep(4)
+    decisions[:4] = [0, 1, 1, 0]
     with pytest.raises(bench.BenchError):
-        bench.pd_figures(skews, decisions, delays)
+        bench.pd_coarse_figures(skews, decisions, delays, planned)
+
+
+def test_detector_run_with_a_missing_fire_fails():
+    skews, decisions, delays, planned = detector_sweep(4)
+    with pytest.raises(bench.BenchError, match="fired"):
+        bench.pd_coarse_figures(skews[:-1], decisions[:-1], delays[:-1], planned)
+
+
+def fine_decisions(planned, up_ps, down_ps):
+    """Answers of the fine run whose upward sweep flips above up_ps, downward below down_ps."""
+    count = bench.PD_FINE_SWEEP.size
+    up, down = planned[1:1 + count], planned[2 + count:]
+    return np.concatenate([[0], (up > up_ps * PS).astype(int), [1],
+                           (down > down_ps * PS).astype(int)])
+
+
+def test_fine_sweep_gives_offset_and_aperture_on_its_grid():
+    planned = bench.fine_skews((3 * PS, 3 * PS))
+    figures = bench.pd_fine_figures(planned, fine_decisions(planned, 3.2, 3.2), planned)
+    assert figures["pd_offset_ps"] == pytest.approx(3.25)
+    assert figures["pd_aperture_ps"] == pytest.approx(0.5)
+
+
+def test_fine_sweep_spans_the_band_that_keeps_the_last_answer():
+    # Late up to 4.0 ps going up, early down to -2.0 ps going down
+    planned = bench.fine_skews((4 * PS, -2 * PS))
+    figures = bench.pd_fine_figures(planned, fine_decisions(planned, 4.2, -2.2), planned)
+    assert figures["pd_offset_ps"] == pytest.approx(1.0)
+    assert figures["pd_aperture_ps"] == pytest.approx(6.5)
+
+
+def test_fine_sweep_with_a_misread_wide_skew_fails():
+    planned = bench.fine_skews((3 * PS, 3 * PS))
+    decisions = fine_decisions(planned, 3.2, 3.2)
+    decisions[0] = 1
+    with pytest.raises(bench.BenchError, match="wide"):
+        bench.pd_fine_figures(planned, decisions, planned)
+
+
+def test_fine_sweep_that_misses_the_downward_flip_fails():
+    planned = bench.fine_skews((3 * PS, 3 * PS))
+    with pytest.raises(bench.BenchError, match="downward"):
+        bench.pd_fine_figures(planned, fine_decisions(planned, 3.2, -20), planned)
 
 
 # Area
@@ -248,11 +332,25 @@ def test_model_figures_take_the_worst_in_either_order():
     lock = bench.run_logic.Case(1, "lock", "tt_027C_1v80", 800)
     up = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 800, {"period_factor": 1.05})
     down = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 800, {"period_factor": 0.95})
+    other = bench.run_logic.Case(8, "fine_end", "tt_027C_1v80", 800, {"end": "low"})
     results = [(lock, outcome(lock_cycles=300)), (up, outcome(lock_cycles=310, relock_cycles=120)),
-               (down, outcome(lock_cycles=290, relock_cycles=210, checks_failed=1))]
+               (down, outcome(lock_cycles=290, relock_cycles=210, checks_failed=1)),
+               (other, outcome(checks_failed=2))]
     for ordered in (results, results[::-1]):
         figures = bench.loop_figures(ordered)
-        assert figures == {"lock_cycles": 310, "relock_cycles": 210, "model_failures": 1}
+        assert figures == {"lock_cycles": 310, "relock_cycles": 210, "scenario_failures": 3,
+                           "listed_misses": 0, "cases_run": 4}
+
+
+def test_listed_miss_is_not_a_scenario_failure():
+    lock = bench.run_logic.Case(1, "lock", "ss_125C_1v71", 800)
+    relock = bench.run_logic.Case(5, "relock", "ss_125C_1v71", 800, {"period_factor": 1.05})
+    miss = bench.run_logic.Case(4, "range", "ss_125C_1v71", 1200)
+    figures = bench.loop_figures([(lock, outcome(lock_cycles=300)),
+                                  (relock, outcome(lock_cycles=300, relock_cycles=90)),
+                                  (miss, outcome(checks_failed=4))])
+    assert figures["scenario_failures"] == 0
+    assert figures["listed_misses"] == 1
 
 
 def test_relock_case_without_its_figure_fails():
@@ -263,25 +361,35 @@ def test_relock_case_without_its_figure_fails():
                             (relock, outcome(lock_cycles=300, checks_failed=1))])
 
 
-def test_corner_files_come_from_the_800_mhz_runs(tmp_path, monkeypatch):
-    corners = tmp_path / "corners"
-    corners.mkdir()
-    monkeypatch.setattr(bench.run_logic, "CORNERS", corners)
-    values = {name: 2.0 for name in bench.run_logic.CORNER_KEYS}
-    for folder, names in (("first", ("tt_027C_1v80",)), ("second", ("ss_125C_1v71", "ff_n40C_1v89"))):
-        for corner in names:
-            for fref, t0 in (("667", 111.0), ("800", 222.0)):
-                run = tmp_path / folder / "spec" / "model" / f"{corner}_fref_mhz_{fref}"
-                run.mkdir(parents=True)
-                bench.write_parameters(run / "parameters.txt", dict(values, t0_ps=t0), corner)
-    bench.write_corners([tmp_path / "first", tmp_path / "second"])
-    for corner in ("tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"):
-        text = (corners / f"{corner}.txt").read_text()
-        assert text.startswith(f"# {corner}: generated by")
-        assert bench.run_logic.read_corner(corners / f"{corner}.txt")["t0_ps"] == 222.0
+# Parameters from the deck figures
+
+def deck_figures(code_ps=(250, 270, 360)):
+    line = {"segment_rise": segment_delays(200, 95, 1.6, 0.1),
+            "segment_fall": segment_delays(195, 96, 1.62, 0.05),
+            "gate_rise": np.array([300, 310, 320, 330]) * PS,
+            "gate_fall": np.array([280, 290, 300, 305]) * PS,
+            "code": np.array(code_ps) * PS}
+    flops = {"flop_a_ps": 160.0, "flop_b_ps": 163.0, "div_clk_ps": 380.0, "div_launch_ps": 230.0,
+             "div_sample_ps": 220.0}
+    detector = {"pd_ps": 224.0, "pd_offset_ps": 1.25, "pd_aperture_ps": 0.5}
+    return line, flops, detector
 
 
-def test_corner_files_need_every_corner(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench.run_logic, "CORNERS", tmp_path)
-    with pytest.raises(bench.BenchError):
-        bench.write_corners([tmp_path / "empty"])
+@pytest.mark.parametrize("code_ps", [(250, 270, 360), (360, 270, 250), (270, 360, 250)])
+def test_code_delay_is_the_slowest_wire(code_ps):
+    parameters = bench.model_parameters(*deck_figures(code_ps))
+    assert parameters["code_ps"] == pytest.approx(360)
+
+
+def test_parameters_keep_each_block_apart():
+    parameters = bench.model_parameters(*deck_figures())
+    assert list(parameters) == list(bench.run_logic.CORNER_KEYS)
+    assert parameters["gate_ps"] == pytest.approx(310)
+    assert parameters["gate_fall_ps"] == pytest.approx(290)
+    assert parameters["flop_a_ps"] == 160.0
+    assert parameters["flop_b_ps"] == 163.0
+    assert parameters["div_clk_ps"] == 380.0
+    assert parameters["div_launch_ps"] == 230.0
+    assert parameters["div_sample_ps"] == 220.0
+    assert parameters["tf_ps"] == pytest.approx(1.6)
+    assert parameters["tf_fall_ps"] == pytest.approx(1.62)

@@ -25,7 +25,13 @@ def test_corner_values_read_exactly():
     assert values["t0_ps"] == 130.0
     assert values["tc_ps"] == 100.0
     assert values["tf_ps"] == pytest.approx(1.378)
+    assert values["tf_fall_ps"] == pytest.approx(1.402)
+    assert values["bow_fall"] == pytest.approx(-0.05)
+    assert values["div_launch_ps"] == 120.0
+    assert values["div_sample_ps"] == 125.0
+    assert values["flop_b_ps"] == 176.0
     assert values["pd_offset_ps"] == 12.0
+    assert values["pd_aperture_ps"] == 0.5
     assert set(values) == set(run_logic.CORNER_KEYS)
 
 
@@ -44,10 +50,45 @@ def test_corner_absent_file_fails():
         run_logic.read_corner(CASES / "no_such_corner.txt")
 
 
-def test_project_corners_are_complete():
-    for name in ("tt_027C_1v80", "ss_125C_1v71", "ff_n40C_1v89"):
-        values = run_logic.read_corner(run_logic.CORNERS / f"{name}.txt")
-        assert values["tc_ps"] > 0
+def test_corner_with_a_zero_delay_fails(tmp_path):
+    text = (CASES / "corner_good.txt").read_text().replace("flop_b_ps 176", "flop_b_ps 0")
+    (tmp_path / "corner.txt").write_text(text)
+    with pytest.raises(ValueError, match="flop_b_ps"):
+        run_logic.read_corner(tmp_path / "corner.txt")
+
+
+# Cases of each run
+
+@pytest.mark.parametrize("corner", [run_logic.TT, run_logic.SS, run_logic.FF])
+def test_the_two_model_runs_share_out_the_corner(corner):
+    every = run_logic.corner_cases(corner)
+    low = run_logic.corner_cases(corner, 667)
+    high = run_logic.corner_cases(corner, 800)
+    assert len(low) + len(high) == len(every)
+    assert {case.label for case in low} | {case.label for case in high} == {c.label for c in every}
+    assert all(case.corner == corner for case in every)
+
+
+def test_references_outside_the_band_go_with_the_800_mhz_run():
+    high = run_logic.corner_cases(run_logic.SS, 800)
+    low = run_logic.corner_cases(run_logic.SS, 667)
+    assert any(case.fref_mhz == 1200 for case in high)
+    assert not any(case.fref_mhz == 1200 for case in low)
+    assert all(case.fref_mhz == 667 for case in low)
+
+
+def test_each_run_has_its_lock_and_relock_cases():
+    for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
+        for fref in (667, 800):
+            cases = run_logic.corner_cases(corner, fref)
+            assert any(case.case == "lock" for case in cases)
+            assert any(case.case == "relock" for case in cases)
+
+
+def test_harness_without_parameters_fails():
+    with pytest.raises(SystemExit) as stopped:
+        run_logic.main([])
+    assert stopped.value.code != 0
 
 
 def test_plusargs_carry_corner_and_flags():
@@ -135,6 +176,14 @@ def test_one_failed_case_fails_its_scenario():
     summary = run_logic.summarize(results)
     assert summary["failures"] == 3
     assert summary["scenarios_passed"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_takes_the_worst_quarter_error(order):
+    drift = [run_logic.Case(7, "drift", corner, 667) for corner in (run_logic.TT, run_logic.SS)]
+    results = [(drift[0], outcome(quarter_error_locked_ps=4.25)),
+               (drift[1], outcome(quarter_error_locked_ps=1.5))][::order]
+    assert run_logic.summarize(results)["drift_quarter_error_ps"] == 4.25
 
 
 def test_no_results_report_no_figures():
