@@ -22,7 +22,8 @@ def main():
     options = parser.parse_args()
 
     run = Path(options.run)
-    preset, release, _, cycles = loop_measure.read_trace(run / "loop_trace.txt")
+    trace = loop_measure.read_trace(run / "loop_trace.txt")
+    release, cycles = trace.release, trace.cycles
     waves = loop_measure.read_waves(run / "loop_waves.txt")
     time = waves[next(iter(waves))]
     half = max(waves["v(clk_ref_out)"]) / 2

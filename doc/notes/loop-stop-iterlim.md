@@ -15,3 +15,12 @@ that is known, `loop.py` keeps treating the message as a failure, so the run has
 Two fixes can be tried. One is to raise `finished` half a controller cycle away from the
 code edges, so the stop never lands on a retried step. The other is to accept the message only
 when it directly follows the stop on `finished` and the waveform reaches the finished time.
+
+## Fix
+
+The wrapper now raises `finished` on the falling `clk_div` edge, half a controller cycle after
+the last code change and half a cycle before the next, so the stop never lands where the code
+drivers switch. `loop.py` also fails the run on any convergence message in the log ("without
+convergence", iteration limit, timestep too small, gmin or source stepping, or a `doAnalyses`
+message other than the pause), at the stop or anywhere else, so a run can never end in one and
+still print figures.
