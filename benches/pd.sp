@@ -17,7 +17,7 @@ Rds dsrc dgen 50
 Rcs csrc cgen 50
 
 * tap-node drivers
-* Both nets copy the segment output stage and carry an estimate of the fine
+* Both nets are driven by the tap stage and carry an estimate of the fine
 * bank at a middle code, the segment or dummy input and the tap buffer input.
 XDI dgen l4 vdd vss tap_stage
 XCI cgen p0 vdd vss tap_stage
@@ -34,13 +34,6 @@ XDUMMY l4 p0 early_dummy vdd_dummy vss pd
 
 * controller input
 XCE early vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
-
-.subckt tap_stage in out vdd vss
-XP1 drive in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN1 drive in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2 out drive vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XN2 out drive vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-.ends tap_stage
 
 .control
 set wr_singlescale

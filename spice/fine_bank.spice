@@ -141,6 +141,9 @@ X124 node f124 fb124 vdd vss fine_unit
 X125 node f125 fb125 vdd vss fine_unit
 X126 node f126 fb126 vdd vss fine_unit
 
-* bank spine and tap-node routing, estimated
-Cwire node vss 8f
+* tap-node wire, estimated
+* The units sit in two rows of 64 along a 100 um spine (1.6 um unit pitch), about
+* 20 fF with the unit stubs and the crossing code wires, and the routes to the next
+* segment, the tap buffer and the detector add about 5 fF.
+Cwire node vss 25f
 .ends

@@ -18,22 +18,23 @@
 * instance line. Connect them from a node that is not named vdd for the same reason.
 
 * coarse chain, cell 15 always turns
+* Cell 0 keeps the 2 um turn and return NANDs of the tap node, the others take 1 um.
 X0 in c0 ret1 fwd1 ret0 vpwr vgnd coarse_cell
-X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell
-X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell
-X3 fwd3 c3 ret4 fwd4 ret3 vpwr vgnd coarse_cell
-X4 fwd4 c4 ret5 fwd5 ret4 vpwr vgnd coarse_cell
-X5 fwd5 c5 ret6 fwd6 ret5 vpwr vgnd coarse_cell
-X6 fwd6 c6 ret7 fwd7 ret6 vpwr vgnd coarse_cell
-X7 fwd7 c7 ret8 fwd8 ret7 vpwr vgnd coarse_cell
-X8 fwd8 c8 ret9 fwd9 ret8 vpwr vgnd coarse_cell
-X9 fwd9 c9 ret10 fwd10 ret9 vpwr vgnd coarse_cell
-X10 fwd10 c10 ret11 fwd11 ret10 vpwr vgnd coarse_cell
-X11 fwd11 c11 ret12 fwd12 ret11 vpwr vgnd coarse_cell
-X12 fwd12 c12 ret13 fwd13 ret12 vpwr vgnd coarse_cell
-X13 fwd13 c13 ret14 fwd14 ret13 vpwr vgnd coarse_cell
-X14 fwd14 c14 ret15 fwd15 ret14 vpwr vgnd coarse_cell
-X15 fwd15 vgnd vpwr fwd_end ret15 vpwr vgnd coarse_cell
+X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell width=1
+X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell width=1
+X3 fwd3 c3 ret4 fwd4 ret3 vpwr vgnd coarse_cell width=1
+X4 fwd4 c4 ret5 fwd5 ret4 vpwr vgnd coarse_cell width=1
+X5 fwd5 c5 ret6 fwd6 ret5 vpwr vgnd coarse_cell width=1
+X6 fwd6 c6 ret7 fwd7 ret6 vpwr vgnd coarse_cell width=1
+X7 fwd7 c7 ret8 fwd8 ret7 vpwr vgnd coarse_cell width=1
+X8 fwd8 c8 ret9 fwd9 ret8 vpwr vgnd coarse_cell width=1
+X9 fwd9 c9 ret10 fwd10 ret9 vpwr vgnd coarse_cell width=1
+X10 fwd10 c10 ret11 fwd11 ret10 vpwr vgnd coarse_cell width=1
+X11 fwd11 c11 ret12 fwd12 ret11 vpwr vgnd coarse_cell width=1
+X12 fwd12 c12 ret13 fwd13 ret12 vpwr vgnd coarse_cell width=1
+X13 fwd13 c13 ret14 fwd14 ret13 vpwr vgnd coarse_cell width=1
+X14 fwd14 c14 ret15 fwd15 ret14 vpwr vgnd coarse_cell width=1
+X15 fwd15 vgnd vpwr fwd_end ret15 vpwr vgnd coarse_cell width=1
 
 * cell-to-cell wiring, estimated
 Cf1 fwd1 vgnd 0.5f
@@ -68,12 +69,8 @@ Cr13 ret13 vgnd 0.5f
 Cr14 ret14 vgnd 0.5f
 Cr15 ret15 vgnd 0.5f
 
-* output stage, matched to the line gate's
-* inv2 is sized for delay_min at ss with the fine bank off, inv1 for a fanout of 3
-XOP1 drive ret0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XON1 drive ret0 vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XOP2 out drive vpwr vpwr sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XON2 out drive vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* tap node driver, shared with the line gate
+Xstage ret0 out vpwr vgnd tap_stage
 
 * fine bank
 Xbank out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24
