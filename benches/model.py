@@ -42,9 +42,9 @@ FLOP_STEP = 5e-12
 # downwards from an early one, first in 10 ps steps wide enough for a badly offset detector,
 # then in 0.5 ps steps across each of the two coarse thresholds.
 PD_CYCLES_PER_FIRE = 2
-PD_WIDE_SKEWS = (150e-12, -150e-12, 150e-12, -150e-12)
+PD_WIDE_SKEWS = (300e-12, -300e-12, 300e-12, -300e-12)
 PD_COARSE_STEP = 10e-12
-PD_COARSE_SWEEP = np.arange(-200e-12, 200.01e-12, PD_COARSE_STEP)
+PD_COARSE_SWEEP = np.arange(-250e-12, 250.01e-12, PD_COARSE_STEP)
 PD_STEP = 5e-12
 PD_FINE_STEP = 0.5e-12
 PD_FINE_SWEEP = np.arange(-7.5e-12, 7.51e-12, PD_FINE_STEP)

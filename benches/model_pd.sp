@@ -2,7 +2,7 @@
 
 .include @HEADER@
 .include @NETLIST@
-.option method=trap
+.option method=trap trtol=1 reltol=1e-4
 
 Vdd vpwr 0 @VDD@
 
