@@ -62,6 +62,7 @@ CALIBRATION_HOLD = 2
 CALIBRATION_LIMIT = 0.95
 COARSE_RAMP = range(5)
 FINE_MARGIN = 4
+FINE_RANGE_GUESS = 2.0
 
 
 class BenchError(RuntimeError):
@@ -422,9 +423,11 @@ def calibrate(references):
         if coarse + 1 == len(COARSE_RAMP):
             raise BenchError(f"the coarse ramp ends before a quarter period at {mhz} MHz")
 
-        # the fine range is at least one coarse step, so this end lies past the target
+        # The probe assumes a fine range of two coarse steps. A larger guess overshoots, and
+        # at ss a code near 113 at 667 MHz left the quarter tap without its high time.
         step = shortest[coarse + 1] - shortest[coarse]
-        end = min(127, math.ceil(127 * (target - shortest[coarse]) / step) + FINE_MARGIN)
+        end = min(127, math.ceil(127 * (target - shortest[coarse]) / (FINE_RANGE_GUESS * step))
+                  + FINE_MARGIN)
         plans.append((mhz, target, coarse, end))
 
     # a block at fine 0 first, because the first edges after the operating point can be lost
@@ -433,10 +436,14 @@ def calibrate(references):
     result = {}
     for (mhz, target, coarse, end), high, end_lag in zip(plans, longest[1:], end_lags[1:]):
         low = shortest[coarse]
-        if not low <= target < high:
-            raise BenchError(f"fine code {end} at coarse {coarse} does not reach a quarter period "
-                             f"at {mhz} MHz")
+        if not low <= target or high <= low:
+            raise BenchError(f"fine code {end} at coarse {coarse} gives no usable slope at {mhz} MHz")
+
+        # inside the probe an interpolation, beyond it a short extrapolation
         fine = int(round(end * (target - low) / (high - low)))
+        if fine > 127:
+            raise BenchError(f"the fine range at coarse {coarse} ends before a quarter period "
+                             f"at {mhz} MHz")
 
         # The L0 bank slows the reference tap too, so its lag is interpolated like the delay.
         lag = lags[coarse] + (end_lag - lags[coarse]) * fine / end
