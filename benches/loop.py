@@ -506,6 +506,11 @@ def main():
     print(f"peak_memory_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.0f}")
     for name, value in bench_figures(settled, figures, hold_only=bool(args.hold_from)).items():
         print(f"{name} = {value}")
+    if not args.hold_from:
+        settle_run = "transistors, settle/" if corner in TRANSISTOR_SETTLE else "the model, model_settle/"
+        note(f"settle_cycles and preset_error_codes come from the settling run on {settle_run}; "
+             "the quarter errors, power and hold_* figures from the hold run on transistors, hold/; "
+             "locked needs both")
 
 
 def parse_code(text):
