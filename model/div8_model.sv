@@ -30,10 +30,11 @@ module div8_model (
     sample_ps = bhitti_model_pkg::div_sample_ps;
   end
 
-  edge_delay u_out (.in(divided), .rise_ps(clk_ps), .fall_ps(clk_ps), .shortest_ps(0.0), .out(out));
+  edge_delay u_out (.in(divided), .rise_ps(clk_ps), .fall_ps(clk_ps), .shortest_ps(0.0), .report(1'b1),
+               .out(out));
   edge_delay u_launch (.in(launch_early), .rise_ps(launch_ps), .fall_ps(launch_ps), .shortest_ps(0.0),
-                       .out(launch));
+                       .report(1'b1), .out(launch));
   edge_delay u_sample (.in(sample_early), .rise_ps(sample_ps), .fall_ps(sample_ps), .shortest_ps(0.0),
-                       .out(sample));
+                       .report(1'b1), .out(sample));
 
 endmodule

@@ -4,6 +4,7 @@ module edge_delay (
   input  real  rise_ps,
   input  real  fall_ps,
   input  real  shortest_ps,
+  input  bit   report,
   output logic out = 1'b0
 );
   real due_ps[$];
@@ -23,8 +24,9 @@ module edge_delay (
     // queued pulse goes away whole, and one already half out leaves a runt, as a real stage would.
     if (due < ahead + shortest_ps) begin
       lost++;
-      $display("ERROR %0.0f ps: %s pulse of %0.1f ps lost in %m", $realtime,
-               in ? "low" : "high", due - ahead);
+      if (report)
+        $display("ERROR %0.0f ps: %s pulse of %0.1f ps lost in %m", $realtime,
+                 in ? "low" : "high", due - ahead);
       if (due_ps.size() != 0) begin
         void'(due_ps.pop_back());
         void'(taken_ps.pop_back());

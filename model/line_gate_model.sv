@@ -16,7 +16,9 @@ module line_gate_model (
     fall_ps = bhitti_model_pkg::gate_fall_ps;
   end
 
+  // A select change inside a ref pulse can leave a sliver shorter than the gate's rise and fall
+  // difference. The NANDs swallow it, so it is not reported.
   edge_delay u_delay (.in(selected), .rise_ps(rise_ps), .fall_ps(fall_ps), .shortest_ps(0.0),
-                      .out(out));
+                      .report(1'b0), .out(out));
 
 endmodule

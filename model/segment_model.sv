@@ -14,6 +14,6 @@ module segment_model (
   end
 
   edge_delay u_delay (.in(in), .rise_ps(rise_ps), .fall_ps(fall_ps), .shortest_ps(shortest_ps),
-                      .out(out));
+                      .report(1'b1), .out(out));
 
 endmodule

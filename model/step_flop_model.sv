@@ -13,6 +13,6 @@ module step_flop_model (
     else state <= d;
 
   edge_delay u_delay (.in(state), .rise_ps(delay_ps), .fall_ps(delay_ps), .shortest_ps(0.0),
-                      .out(q));
+                      .report(1'b1), .out(q));
 
 endmodule
