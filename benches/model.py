@@ -450,25 +450,25 @@ def measure(simulator, fref_mhz):
     codes, clock_edges = line_codes(schedule, vdd)
     fields = {"REF_PWL": reference_pwl(schedule, period, vdd),
               "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd), "CODES": codes}
-    time, signals = simulator.run("line", "model_line.sp", fields, 6, stop, LINE_STEP)
+    time, signals = simulator.run("model_segment", "model_line.sp", fields, 6, stop, LINE_STEP)
     line = line_figures(time, signals, schedule, vdd)
     side = line_side_figures(line)
 
     clock, reset, release, stop = flop_sources(period, vdd)
-    time, signals = simulator.run("flop", "model_flop.sp", {"CLK_PWL": clock, "RESET_PWL": reset},
-                                  7, stop, FLOP_STEP)
+    time, signals = simulator.run("model_flop", "model_flop.sp",
+                                  {"CLK_PWL": clock, "RESET_PWL": reset}, 7, stop, FLOP_STEP)
     flops = flop_figures(time, signals, period, release, vdd)
 
     planned = coarse_skews()
     data, clock, stop = pd_sources(period, planned, vdd)
-    time, signals = simulator.run("pd_coarse", "model_pd.sp",
+    time, signals = simulator.run("model_pd_coarse", "model_pd.sp",
                                   {"DATA_PWL": data, "CLOCK_PWL": clock}, 3, stop, PD_STEP)
     skews, decisions, delays = pd_decisions(time, signals, period, vdd)
     detector, centres = pd_coarse_figures(skews, decisions, delays, planned)
 
     planned = fine_skews(centres)
     data, clock, stop = pd_sources(period, planned, vdd)
-    time, signals = simulator.run("pd_fine", "model_pd.sp",
+    time, signals = simulator.run("model_pd_fine", "model_pd.sp",
                                   {"DATA_PWL": data, "CLOCK_PWL": clock}, 3, stop,
                                   PD_FINE_RUN_STEP)
     skews, decisions, _ = pd_decisions(time, signals, period, vdd)
