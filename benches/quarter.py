@@ -28,8 +28,8 @@ LEVELS = ["fine_bank", "segment", "line"]
 # nominal runs of this bench on the schematic (doc/quarter.md). The search only
 # starts there, so a stale entry costs probes, not accuracy.
 START = {
-    ("tt_027C_1v80", 667): (1, 50, 7.0),
-    ("tt_027C_1v80", 800): (0, 60, 7.0),
+    ("tt_027C_1v80", 667): (1, 40, 5.0),
+    ("tt_027C_1v80", 800): (0, 62, 5.0),
     ("ss_125C_1v71", 667): (0, 66, 8.0),
     ("ss_125C_1v71", 800): (0, 31, 8.0),
     ("ff_n40C_1v89", 667): (2, 43, 6.0),
@@ -141,7 +141,8 @@ class Simulator:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                fail("ngspice stopped, see quarter.log")
+                self.log.close()
+                fail(f"ngspice stopped with status {self.process.wait()}, see quarter.log")
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -172,12 +173,16 @@ def probe(sim, coarse, fine, stop, period, vdd, max_step):
               f"tran 1p {stop:.6g} 0 {max_step}",
               f"wrdata {OUTPUT} " + " ".join(measure.COLUMNS),
               "destroy all"])
-    columns = measure.read_waves(path)
-    result = measure.probe_figures(columns, period, vdd, SETTLE)
+    try:
+        columns = measure.read_waves(path)
+        result = measure.probe_figures(columns, period, vdd, SETTLE)
+    except measure.MeasureError as error:
+        fail(f"coarse {coarse}, fine {fine}: {error}")
     result["p0_delay"] = measure.crossings(columns["time"], columns["v(p0)"], vdd / 2)[0] - REF_DELAY
     sim.transients += 1
+    margin = "none (no L4 edge)" if result["margin_ps"] is None else f"{result['margin_ps']:.2f} ps"
     print(f"probe coarse {coarse} fine {fine} step {max_step}: early {result['early']}, "
-          f"margin {result['margin_ps']:.2f} ps, rise {result['error_rise_ps']:.2f} ps, "
+          f"margin {margin}, rise {result['error_rise_ps']:.2f} ps, "
           f"fall {result['error_fall_ps']:.2f} ps, {sim.cpu_seconds() - before:.0f} CPU s", file=sys.stderr)
     return result
 
@@ -230,20 +235,18 @@ def search(sim, coarse, fine, slope, period, vdd, args):
         return coarse, results[coarse]
 
 
-def convergence(sim, codes, period, vdd, args):
-    """Figures at each code with the usual step, half of it, and device bypass."""
-    stop = REF_DELAY + 2 * period + FIRST_STOP_EXTRA
+def check_numerics(sim, coarse, fine, stop, period, vdd, args, base):
+    """Changes of the figures at one code with the time step halved, and with device bypass."""
     half = f"{float(args.max_step.rstrip('p')) / 2:g}p"
-    for coarse, fine in codes:
-        base = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
-        finer = probe(sim, coarse, fine, stop, period, vdd, half)
-        sim.send(["option bypass=1"])
-        bypass = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
-        sim.send(["option bypass=0"])
-        for name in ("margin_ps", "error_rise_ps", "error_fall_ps"):
-            print(f"c{coarse}_f{fine}_{name} = {base[name]:.3f}")
-            print(f"c{coarse}_f{fine}_{name}_half_step_change = {finer[name] - base[name]:.3f}")
-            print(f"c{coarse}_f{fine}_{name}_bypass_change = {bypass[name] - base[name]:.3f}")
+    finer = probe(sim, coarse, fine, stop, period, vdd, half)
+    sim.send(["option bypass=1"])
+    bypass = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
+    sim.send(["option bypass=0"])
+    for name in ("margin_ps", "error_rise_ps", "error_fall_ps"):
+        if base[name] is None or finer[name] is None or bypass[name] is None:
+            continue
+        print(f"{name.removesuffix('_ps')}_half_step_change_ps = {finer[name] - base[name]:.3f}")
+        print(f"{name.removesuffix('_ps')}_bypass_change_ps = {bypass[name] - base[name]:.3f}")
 
 
 def main():
@@ -251,9 +254,8 @@ def main():
     parser.add_argument("--max-step", default=MAX_STEP, help="largest time step, in ps with its unit")
     parser.add_argument("--check-coarse", action="store_true",
                         help="also probe one coarse code up at fine 27, as the controller's coarse search does")
-    parser.add_argument("--convergence", nargs="+", metavar="COARSE,FINE",
-                        help="print the figures at these codes with the time step halved and with bypass, "
-                             "instead of searching")
+    parser.add_argument("--check-numerics", action="store_true",
+                        help="rerun the last early code with the time step halved and with device bypass")
     args = parser.parse_args()
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
@@ -269,35 +271,31 @@ def main():
         fail(f"no starting code for {corner} at {fref} MHz")
     coarse, fine, slope = START[key]
     period = 1e-6 / fref
-    codes = []
-    if args.convergence:
-        try:
-            codes = [tuple(int(part) for part in text.split(",")) for text in args.convergence]
-        except ValueError:
-            fail("codes are given as COARSE,FINE")
 
     sim = Simulator(run_dir, write_deck(run_dir, period))
     print(f"setup: {sim.cpu_seconds():.0f} CPU s", file=sys.stderr)
     try:
-        if codes:
-            convergence(sim, codes, period, vdd, args)
-        else:
-            coarse, probes = search(sim, coarse, fine, slope, period, vdd, args)
+        coarse, probes = search(sim, coarse, fine, slope, period, vdd, args)
+        if args.check_numerics:
+            last_early = measure.flip(probes)
+            stop = REF_DELAY + 2 * period + probes[last_early]["p0_delay"] + SETTLE + 50e-12
+            check_numerics(sim, coarse, last_early, stop, period, vdd, args, probes[last_early])
     finally:
         returncode = sim.close()
     if returncode != 0:
         fail(f"ngspice exited with {returncode}, see quarter.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if not codes:
-        last_early = measure.flip(probes)
-        pair = (probes[last_early], probes[last_early + 1])
-        print(f"lock_coarse = {coarse}")
-        print(f"lock_fine = {last_early}")
-        print(f"error_ps = {measure.worst([p['error_rise_ps'] for p in pair]):.2f}")
-        print(f"error_fall_ps = {measure.worst([p['error_fall_ps'] for p in pair]):.2f}")
-        print(f"margin_early_ps = {pair[0]['margin_ps']:.2f}")
+    last_early = measure.flip(probes)
+    pair = (probes[last_early], probes[last_early + 1])
+    print(f"lock_coarse = {coarse}")
+    print(f"lock_fine = {last_early}")
+    print(f"error_ps = {measure.worst([p['error_rise_ps'] for p in pair]):.2f}")
+    print(f"error_fall_ps = {measure.worst([p['error_fall_ps'] for p in pair]):.2f}")
+    print(f"margin_early_ps = {pair[0]['margin_ps']:.2f}")
+    print(f"l4_pulse_lost = {int(pair[1]['margin_ps'] is None)}")
+    if pair[1]["margin_ps"] is not None:
         print(f"margin_late_ps = {pair[1]['margin_ps']:.2f}")
-        print(f"transients = {sim.transients}")
+    print(f"transients = {sim.transients}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
 

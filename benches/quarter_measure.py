@@ -41,14 +41,14 @@ def probe_figures(columns, period, vdd, settle):
 
     The decision is the level of the detector output at the end of the run, which
     must come at least settle after the P0 edge that samples the steady L4 edge and
-    before the next one. The margin is positive when L4 trails P0 (a long line).
+    before the next one. The margin is positive when L4 trails P0 (a long line),
+    and None when L4 has no steady edge.
     """
     time = _column(columns, "time")
     level = vdd / 2
 
     l4 = crossings(time, _column(columns, "v(l4)"), level)
     p0 = crossings(time, _column(columns, "v(p0)"), level)
-    l4_edge = _edge(l4, STEADY_EDGE, "L4 rising")
     p0_edge = _edge(p0, STEADY_EDGE + 1, "P0 rising")
     if len(p0) > STEADY_EDGE + 2:
         raise MeasureError("the run goes past the P0 edge after the sampling one")
@@ -59,10 +59,14 @@ def probe_figures(columns, period, vdd, settle):
     if abs(early - level) < 0.3 * vdd:
         raise MeasureError(f"detector output unresolved at {early:.3f} V")
 
+    # Where the fine bank has eaten the high pulse, L4 never crosses mid-rail and
+    # the detector reads late, as it would in the loop. The margin is then unknown.
     figures = {
         "early": int(early > level),
-        "margin_ps": (l4_edge - p0_edge) * 1e12,
+        "margin_ps": (l4[STEADY_EDGE] - p0_edge) * 1e12 if len(l4) > STEADY_EDGE else None,
     }
+    if figures["margin_ps"] is None and figures["early"]:
+        raise MeasureError("the detector reads early with no L4 edge to sample")
     ref_wave = _column(columns, "v(clk_ref)")
     quarter_wave = _column(columns, "v(clk_q)")
     for name, rising in (("rise", True), ("fall", False)):
@@ -94,7 +98,8 @@ def next_fine(probes, slope_ps):
     Returns a code in 0 to FINE_MAX, or "up" or "down" when the flip lies beyond
     the fine range. Until both sides are seen, the guess moves by the margin over
     the line's step per code (slope_ps, refined from the probes once two codes are
-    known), and by two codes where the detector's offset outweighs the margin.
+    known), and by two codes where the detector's offset outweighs the margin or
+    L4 has no edge.
     Once early and late codes are both known, it halves the gap.
     """
     if not probes:
@@ -106,8 +111,9 @@ def next_fine(probes, slope_ps):
         raise MeasureError("the flip is already bracketed")
 
     codes = sorted(probes)
-    if len(codes) >= 2:
-        low, high = codes[0], codes[-1]
+    timed = [fine for fine in codes if probes[fine]["margin_ps"] is not None]
+    if len(timed) >= 2:
+        low, high = timed[0], timed[-1]
         measured = (probes[high]["margin_ps"] - probes[low]["margin_ps"]) / (high - low)
         if measured > 0:
             slope_ps = measured
@@ -127,7 +133,7 @@ def next_fine(probes, slope_ps):
     if high == 0:
         return "down"
     margin = probes[high]["margin_ps"]
-    step = max(1, round(margin / slope_ps)) if margin > 0 else 2
+    step = max(1, round(margin / slope_ps)) if margin is not None and margin > 0 else 2
     return max(high - step, 0)
 
 

@@ -43,12 +43,6 @@ def test_unknown_frequency_fails(tmp_path):
     assert " = " not in result.stdout
 
 
-def test_garbled_code_fails(tmp_path):
-    result = run_bench(tmp_path, ["--convergence", "0;41"])
-    assert result.returncode != 0
-    assert "COARSE,FINE" in result.stderr
-
-
 def test_missing_simulator_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in (

@@ -31,13 +31,13 @@ def wave(rising, falling, end, start_high=False):
     return samples
 
 
-def probe_columns(early_at=None, end=3.4e-9, p0_extra=(), ref_q_swapped=False):
+def probe_columns(early_at=None, end=3.4e-9, p0_extra=(), ref_q_swapped=False, l4_dead=False):
     quarter = PERIOD / 4
     ref = wave([0.5e-9, 1.75e-9], [1.1e-9, 2.35e-9], end)
     # edge 0 is 20 ps late on purpose; edge 1 is 7 ps late rising and 4 ps early falling
     q = wave([0.5e-9 + quarter + 20e-12, 1.75e-9 + quarter + 7e-12],
              [1.1e-9 + quarter + 20e-12, 2.35e-9 + quarter - 4e-12], end)
-    l4 = wave([1.9e-9, 3.15e-9], [2.5e-9], end)
+    l4 = [0.3] * (round(end / STEP) + 1) if l4_dead else wave([1.9e-9, 3.15e-9], [2.5e-9], end)
     p0 = wave([0.6e-9, 1.85e-9, 3.1e-9, *p0_extra], [1.2e-9, 2.45e-9], end)
     early = wave([early_at] if early_at else [], [], end)
     columns = {
@@ -68,6 +68,18 @@ def test_probe_swapped_taps_fail():
     # the reference edge would then come after the last quarter edge
     with pytest.raises(measure.MeasureError):
         measure.probe_figures(probe_columns(ref_q_swapped=True), PERIOD, VDD, SETTLE)
+
+
+def test_probe_dead_l4_reads_late_without_margin():
+    figures = measure.probe_figures(probe_columns(l4_dead=True), PERIOD, VDD, SETTLE)
+    assert figures["early"] == 0
+    assert figures["margin_ps"] is None
+    assert figures["error_rise_ps"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_probe_dead_l4_read_early_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.probe_figures(probe_columns(l4_dead=True, early_at=3.2e-9), PERIOD, VDD, SETTLE)
 
 
 def test_probe_ends_too_early():
@@ -145,6 +157,13 @@ def test_next_fine_halves_bracket():
     assert measure.next_fine({60: row(1, -23.1), 66: row(0, 18.9)}, 7.0) == 63
     assert measure.next_fine({66: row(0, 18.9), 60: row(1, -23.1)}, 7.0) == 63
     assert measure.next_fine({60: row(1, -60), 62: row(0, -40)}, 7.0) == 61
+
+
+def test_next_fine_past_a_dead_l4():
+    # no margin at the late code: two codes down, and the slope comes from timed codes only
+    assert measure.next_fine({71: row(0, None)}, 7.0) == 69
+    assert measure.next_fine({42: row(1, -147), 71: row(0, None)}, 7.0) == 56
+    assert measure.next_fine({71: row(0, None), 42: row(1, -147)}, 7.0) == 56
 
 
 def test_next_fine_at_range_ends():
