@@ -2,13 +2,14 @@
 module bhitti_tb;
   import bhitti_model_pkg::*;
 
-  // Clocks
+  // Clocks. A stopped reference stays low.
   logic ref_clk = 1'b0;
   logic cfg_clk = 1'b0;
   real period_ps = 1250.0;
+  bit ref_stopped = 1'b0;
 
   initial forever begin
-    #(period_ps / 2.0) ref_clk = 1'b1;
+    #(period_ps / 2.0) if (!ref_stopped) ref_clk = 1'b1;
     #(period_ps / 2.0) ref_clk = 1'b0;
   end
 
@@ -79,11 +80,13 @@ module bhitti_tb;
   always @(coarse_therm) coarse = therm_value(127'(coarse_therm), 15);
   always @(fine_therm) fine = therm_value(fine_therm, 127);
 
-  // Codes of the last eight controller cycles, for readback that crosses into cfg_clk
-  int recent_codes[8];
+  // Codes of the last 24 controller cycles, for readback that crosses into cfg_clk. A status
+  // bundle can be up to three cfg_clk cycles in transit, wait as long again for the next one and
+  // then be read two cfg_clk cycles later, which is 20 controller cycles with the 50 MHz host.
+  int recent_codes[24];
 
   always @(posedge clk_div) begin
-    for (int i = 7; i > 0; i--) recent_codes[i] = recent_codes[i - 1];
+    for (int i = 23; i > 0; i--) recent_codes[i] = recent_codes[i - 1];
     recent_codes[0] = coarse * 128 + fine;
   end
 
@@ -95,6 +98,8 @@ module bhitti_tb;
   always @(negedge clk_div) if (rst_n) begin
     check(coarse >= 0, $sformatf("coarse code not thermometer: %h", coarse_therm));
     check(fine >= 0, $sformatf("fine code not thermometer: %h", fine_therm));
+    check(!(lock && gate_trial), "lock high in a trial");
+    check(!(out_of_range && gate_trial), "out_of_range high in a trial");
   end
 
   // Detector fires at most once per controller cycle
@@ -107,8 +112,7 @@ module bhitti_tb;
     check(p0_edges <= 1, "detector clocked twice in one controller cycle");
   end
 
-  // Tracking moves coarse by one element at most
-  bit coarse_jumps_allowed = 1'b0;
+  // While the line runs, coarse moves by one element at most
   int carries_up = 0;
   int carries_down = 0;
   int last_coarse = 0;
@@ -116,9 +120,8 @@ module bhitti_tb;
 
   always @(negedge clk_div) begin
     if (rst_n && gate_run && last_run && coarse >= 0 && last_coarse >= 0) begin
-      if (!coarse_jumps_allowed)
-        check(coarse - last_coarse <= 1 && last_coarse - coarse <= 1,
-              $sformatf("coarse jumped from %0d to %0d in run mode", last_coarse, coarse));
+      check(coarse - last_coarse <= 1 && last_coarse - coarse <= 1,
+            $sformatf("coarse jumped from %0d to %0d in run mode", last_coarse, coarse));
       if (coarse > last_coarse) carries_up++;
       if (coarse < last_coarse) carries_down++;
     end
@@ -133,7 +136,7 @@ module bhitti_tb;
 
   always @(posedge p0) if (u_core.trial_line) begin
     automatic real line_ps = line_delay_ps(coarse, fine);
-    automatic real threshold_ps = period_ps - pd_offset_ps;
+    automatic real threshold_ps = period_ps + flop_b_ps - flop_a_ps - pd_offset_ps;
     automatic bit expect_early = line_ps < threshold_ps;
     automatic bit clear_cut = line_ps < threshold_ps - pd_aperture_ps || line_ps > threshold_ps + pd_aperture_ps;
     automatic bit double_band = line_ps > period_ps && line_ps < 2.0 * period_ps;
@@ -279,7 +282,7 @@ module bhitti_tb;
     end
     check(found, "no coarse code puts the target fine code at T/4");
     figure("t0_trimmed_ps", best_ps);
-    t0_ps = best_ps;
+    shift_line_ps(best_ps - t0_ps);
   endfunction
 
   // Plusargs
@@ -299,16 +302,25 @@ module bhitti_tb;
     `REAL_ARG(tc_ps)
     `REAL_ARG(tf_ps)
     `REAL_ARG(bow)
+    `REAL_ARG(t0_fall_ps)
+    `REAL_ARG(tc_fall_ps)
+    `REAL_ARG(tf_fall_ps)
+    `REAL_ARG(bow_fall)
     `REAL_ARG(gate_ps)
-    `REAL_ARG(flop_ps)
-    `REAL_ARG(div_ps)
+    `REAL_ARG(gate_fall_ps)
+    `REAL_ARG(flop_a_ps)
+    `REAL_ARG(flop_b_ps)
+    `REAL_ARG(div_clk_ps)
+    `REAL_ARG(div_launch_ps)
+    `REAL_ARG(div_sample_ps)
     `REAL_ARG(code_ps)
     `REAL_ARG(pd_ps)
     `REAL_ARG(pd_offset_ps)
     `REAL_ARG(pd_aperture_ps)
 
-    // The lock band allows the detector offset seen on one segment and a two-code move of the dither
-    tolerance_ps = pd_offset_ps / 4.0 + 2.0 * tf_ps * (1.0 + bow) + 0.5;
+    // The lock band allows the detector offset seen on one segment, either sign, a quarter of its
+    // aperture, in which the answer is a coin toss, and a two-code move of the dither
+    tolerance_ps = abs_ps(pd_offset_ps) / 4.0 + pd_aperture_ps / 4.0 + 2.0 * tf_ps * (1.0 + bow) + 0.5;
     void'($value$plusargs("tolerance_ps=%f", tolerance_ps));
 
     void'($value$plusargs("end=%s", end_name));
@@ -325,13 +337,16 @@ module bhitti_tb;
       "override": run_override();
       "drift": run_drift();
       "fine_end": run_fine_end();
+      "domain_reset": run_domain_reset();
+      "ref_stop": run_ref_stop();
+      "override_near": run_override_near();
       default: check(1'b0, {"unknown case ", case_name});
     endcase
 
     // Edges held back in the line mean the model ran outside its range
-    check(u_core.u_seg1.u_delay.reordered + u_core.u_seg2.u_delay.reordered +
-          u_core.u_seg3.u_delay.reordered + u_core.u_seg4.u_delay.reordered == 0,
-          "line delay fell faster than edges arrived");
+    check(u_core.u_seg1.u_delay.lost + u_core.u_seg2.u_delay.lost +
+          u_core.u_seg3.u_delay.lost + u_core.u_seg4.u_delay.lost == 0,
+          "pulses lost in the line");
 
     figure("trials", trials);
     figure("detector_metastable", u_core.u_pd.metastable);
@@ -355,6 +370,8 @@ module bhitti_tb;
     wait_cycles(2000);
     watch_hold = 1'b0;
     figure("quarter_error_ps", hold_worst_ps);
+    check(hold_worst_ps <= lock_limit_ps,
+          $sformatf("quarter error %0.2f ps in lock, beyond %0.0f ps", hold_worst_ps, lock_limit_ps));
     figure("lock_coarse", coarse);
     figure("lock_fine", fine);
 
@@ -437,7 +454,6 @@ module bhitti_tb;
     logic [15:0] data;
     if (!$value$plusargs("override_coarse=%d", override_coarse)) check(1'b0, "missing +override_coarse");
     if (!$value$plusargs("override_fine=%d", override_fine)) check(1'b0, "missing +override_fine");
-    coarse_jumps_allowed = 1'b1;
     reset_loop();
     wait_lock(800, cycles);
     check(cycles >= 0, "no lock within 800 reference cycles of reset");
@@ -566,6 +582,184 @@ module bhitti_tb;
     check(coarse == coarse_held, "coarse carry while locked short of the fine end");
     figure("quarter_error_ps", hold_worst_ps);
     figure("final_fine", fine);
+  endtask
+
+  // Host registers against the fields that the controller runs with
+  task automatic check_host_fields(string when);
+    logic [15:0] ctrl;
+    logic [15:0] override;
+    logic [15:0] configuration;
+    cfg_read(3'd0, ctrl);
+    cfg_read(3'd1, override);
+    cfg_read(3'd2, configuration);
+    check(u_ctrl.enable == ctrl[0] && u_ctrl.override_en == ctrl[2] && u_ctrl.hold == ctrl[3] &&
+          u_ctrl.override_coarse == override[3:0] && u_ctrl.override_fine == override[10:4] &&
+          u_ctrl.fine_offset == configuration[6:0] && u_ctrl.gear_max == configuration[11:8],
+          $sformatf("%s: the host reads CTRL %h OVERRIDE %h CONFIG %h, the controller runs with enable %b override %b hold %b code %0d/%0d fine_offset %0d gear %0d",
+                    when, ctrl, override, configuration, u_ctrl.enable, u_ctrl.override_en, u_ctrl.hold,
+                    u_ctrl.override_coarse, u_ctrl.override_fine, u_ctrl.fine_offset, u_ctrl.gear_max));
+  endtask
+
+  task automatic pulse_reset(bit controller_side);
+    @(posedge ref_clk);
+    if (controller_side) rst_n = 1'b0;
+    else cfg_rst_n = 1'b0;
+    wait_cycles(16);
+    rst_n = 1'b1;
+    cfg_rst_n = 1'b1;
+    if (controller_side) reset_cycle = ref_cycles;
+  endtask
+
+  // Reset of each clock domain alone, with host settings away from their reset values
+  task automatic run_domain_reset();
+    int cycles;
+    int held_coarse;
+    int held_fine;
+    logic [15:0] data;
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+
+    cfg_write(3'd2, 16'((4 << 8) | fine_offset));
+    wait_cycles(100);
+    check_host_fields("before any reset");
+
+    pulse_reset(1'b1);
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of the clk_div reset");
+    check_host_fields("after a clk_div reset");
+
+    // An override in force across a clk_div reset
+    wait_cycles(200);
+    held_coarse = coarse;
+    held_fine = fine;
+    cfg_write(3'd1, 16'((held_fine << 4) | held_coarse));
+    cfg_write(3'd0, 16'h0005);
+    wait_cycles(100);
+    pulse_reset(1'b1);
+    wait_cycles(200);
+    check(u_ctrl.state == bhitti_common_pkg::Override && coarse == held_coarse && fine == held_fine,
+          $sformatf("override lost in a clk_div reset: state %0d code %0d/%0d", u_ctrl.state, coarse, fine));
+    check_host_fields("after a clk_div reset under override");
+
+    // A cfg_clk reset returns the host and the controller to the reset values
+    pulse_reset(1'b0);
+    wait_cycles(200);
+    check_host_fields("after a cfg_clk reset");
+    cfg_read(3'd2, data);
+    check(data == 16'h081b, $sformatf("CONFIG reads %h after a cfg_clk reset", data));
+    watch_locked = 1'b1;
+    wait_cycles(1600);
+    watch_locked = 1'b0;
+    check(settled, "not settled in lock after the cfg_clk reset ended the override");
+    figure("quarter_error_locked_ps", locked_worst_ps);
+  endtask
+
+  // Reference stopped for 8 us in lock, back a step faster or slower
+  task automatic run_ref_stop();
+    int cycles;
+    int return_cycle;
+    int fall_cycle;
+    int trials_before;
+    real factor = 1.0;
+    bit hold = $test$plusargs("hold");
+    logic [15:0] data;
+    logic [15:0] status_before;
+    if (!$value$plusargs("period_factor=%f", factor)) check(1'b0, "ref_stop case needs +period_factor");
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    if (hold) cfg_write(3'd0, 16'h0009);
+    wait_cycles(400);
+    cfg_read(3'd3, status_before);
+    check(status_before[0] && status_before[13], $sformatf("STATUS reads %h before the stop", status_before));
+
+    @(posedge ref_clk);
+    ref_stopped = 1'b1;
+    #8000000;
+    cfg_read(3'd3, data);
+    check(!data[0], $sformatf("STATUS reads lock with the reference stopped (%h)", data));
+    check(!data[13], $sformatf("STATUS reads ref_alive with the reference stopped (%h)", data));
+
+    period_ps = period_ps * factor;
+    ref_stopped = 1'b0;
+    @(posedge ref_clk);
+    return_cycle = ref_cycles;
+    trials_before = trials;
+
+    // The loss crosses into clk_div within three controller cycles
+    while (lock && ref_cycles - return_cycle < 64) @(posedge ref_clk);
+    fall_cycle = ref_cycles - return_cycle;
+    figure("lock_fall_cycles", fall_cycle);
+    check(!lock, "lock still high 64 reference cycles after the reference came back");
+    check(fall_cycle <= 32, $sformatf("lock fell %0d reference cycles after the return", fall_cycle));
+
+    watch_locked = 1'b1;
+    for (int i = 0; i < 2400 && !settled; i++) @(posedge ref_clk);
+    check(settled, "not settled in lock 2400 reference cycles after the return");
+    if (settled) figure("relock_cycles", settled_since - return_cycle);
+    wait_cycles(400);
+    watch_locked = 1'b0;
+    figure("quarter_error_locked_ps", locked_worst_ps);
+
+    if (hold) check(trials == trials_before, $sformatf("%0d trials with hold set", trials - trials_before));
+    else check(trials > trials_before, "no new search after the stop with hold clear");
+
+    cfg_read(3'd3, data);
+    check(data[0] && data[13] && data[9:2] == status_before[9:2] + 8'd1,
+          $sformatf("STATUS reads %h after relock, %h before the stop", data, status_before));
+
+    // Writing STATUS clears the loss count
+    cfg_write(3'd3, 16'h0000);
+    wait_cycles(100);
+    cfg_read(3'd3, data);
+    check(data[9:2] == 8'd0, $sformatf("STATUS reads %h after it was written", data));
+  endtask
+
+  // Override released near the lock code, so both verify trials pass
+  task automatic run_override_near();
+    int cycles;
+    int release_cycle;
+    int trials_before;
+    int near_coarse;
+    int near_fine;
+    bit hold = $test$plusargs("hold");
+    bit searched = 1'b0;
+    reset_loop();
+    wait_lock(800, cycles);
+    check(cycles >= 0, "no lock within 800 reference cycles of reset");
+    if (cycles < 0) return;
+    wait_cycles(400);
+
+    near_coarse = coarse;
+    near_fine = fine > 2 ? fine - 2 : 0;
+    cfg_write(3'd1, 16'((near_fine << 4) | near_coarse));
+    cfg_write(3'd0, hold ? 16'h000d : 16'h0005);
+    for (int i = 0; i < 400 && !(coarse == near_coarse && fine == near_fine); i++) @(posedge ref_clk);
+    check(coarse == near_coarse && fine == near_fine,
+          $sformatf("override not applied: coarse %0d fine %0d", coarse, fine));
+    wait_cycles(100);
+
+    trials_before = trials;
+    cfg_write(3'd0, hold ? 16'h0009 : 16'h0001);
+    release_cycle = ref_cycles;
+    watch_locked = 1'b1;
+    for (int i = 0; i < 2400 && !settled; i++) begin
+      @(posedge ref_clk);
+      if (u_ctrl.state == bhitti_common_pkg::CoarseSearch) searched = 1'b1;
+    end
+    check(!searched, "the verify trials failed next to the lock code");
+    check(settled, $sformatf("ended at coarse %0d fine %0d with quarter error %0.2f ps",
+                             coarse, fine, quarter_error_ps));
+    if (settled) figure("release_lock_cycles", settled_since - release_cycle);
+    wait_cycles(400);
+    watch_locked = 1'b0;
+    figure("verify_trials", trials - trials_before);
+    check(trials - trials_before == (hold ? 0 : 2),
+          $sformatf("%0d trials after the release", trials - trials_before));
+    figure("quarter_error_locked_ps", locked_worst_ps);
   endtask
 
 endmodule
