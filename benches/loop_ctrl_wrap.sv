@@ -109,11 +109,12 @@ module loop_ctrl_wrap #(
     end
   end
 
-  // Hold run: tracking in lock from the start
+  // Hold run
   // The sequencer and filter registers are forced to tracking at the preset
   // code with lock high, because the host path would spend about ten
-  // controller cycles of converged transient on the override. The host clock
-  // never runs, so the register block keeps its reset values (enable high).
+  // controller cycles of the hold run's fine-step transient on the override.
+  // The host clock never runs, so the register block keeps its reset values
+  // (enable high).
   localparam logic [3:0] HoldCoarse = 4'(PresetCoarse);
   localparam logic [6:0] HoldFine = 7'(PresetFine);
   localparam bhitti_common_pkg::state_t HoldState = bhitti_common_pkg::Tracking;
