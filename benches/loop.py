@@ -35,10 +35,12 @@ PRESETS = {
 }
 
 # Controller cycles of the settling run: up to the release of the override,
-# then the two verification trials, tracking to lock and held votes.
+# then the two verification trials, tracking to lock and held votes. The run
+# stops on the finished flag, so the margin for a preset that fails its
+# verification and searches from scratch costs nothing when lock comes early.
 PRESET_CYCLES = 12
 OVERRIDE_CYCLES = 1
-RUN_CYCLES = 40
+RUN_CYCLES = 60
 HOLD_CYCLES = 6
 STEPS_PER_PERIOD = 50
 
