@@ -1,11 +1,12 @@
-"""Delay of one tap node at every fine code, from the fine_bank bench's waveforms."""
+"""Delay of one tap node against the fine code, from the fine_bank bench's waveforms."""
 
 import os
 import sys
 
 import numpy as np
 
-CODES = 128
+from gen_fine_bank import CODES
+
 WINDOW_FROM = 16
 
 
@@ -43,20 +44,28 @@ def crossings(time, wave, level, rising):
 def edge_delays(time, vin, vnode, level, rising):
     starts = crossings(time, vin, level, rising)
     ends = crossings(time, vnode, level, rising)
-    if len(starts) != CODES:
-        raise ValueError(f"expected {CODES} {'rising' if rising else 'falling'} input edges, found {len(starts)}")
-    if len(ends) != CODES:
-        raise ValueError(f"expected {CODES} {'rising' if rising else 'falling'} node edges, found {len(ends)}")
+    kind = "rising" if rising else "falling"
+    if len(starts) != len(CODES):
+        raise ValueError(f"expected {len(CODES)} {kind} input edges, found {len(starts)}")
+    if len(ends) != len(CODES):
+        raise ValueError(f"expected {len(CODES)} {kind} node edges, found {len(ends)}")
     delays = ends - starts
     if np.any(delays <= 0) or np.any(ends[:-1] >= starts[1:]):
         raise ValueError("a node edge is not inside its own input cycle")
     return delays * 1e12
 
 
+def single_steps(delays):
+    codes = np.array(CODES)
+    adjacent = np.diff(codes) == 1
+    return np.diff(delays)[adjacent]
+
+
 def mismatch_pct(rise, fall):
     """Largest difference of the rising and falling increments from code 0, signed, in percent."""
-    rise_gain = rise[WINDOW_FROM:] - rise[0]
-    fall_gain = fall[WINDOW_FROM:] - fall[0]
+    late = np.array(CODES) >= WINDOW_FROM
+    rise_gain = rise[late] - rise[0]
+    fall_gain = fall[late] - fall[0]
     mean = (rise_gain + fall_gain) / 2
     if np.any(mean <= 0):
         raise ValueError("the bank adds no delay at a code past the window start")
@@ -68,8 +77,8 @@ def figures(time, vin, vnode, vdd):
     level = vdd / 2
     rise = edge_delays(time, vin, vnode, level, True)
     fall = edge_delays(time, vin, vnode, level, False)
-    rise_step = np.diff(rise)
-    fall_step = np.diff(fall)
+    rise_step = single_steps(rise)
+    fall_step = single_steps(fall)
     return {
         "rise_delay_code0_ps": rise[0],
         "fall_delay_code0_ps": fall[0],

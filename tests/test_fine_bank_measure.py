@@ -18,16 +18,16 @@ EDGE = 60e-12
 def write_waves(path, rise_ps, fall_ps):
     """Trapezoid clock and a node that copies it with the given delays per code."""
     points = []
-    for code in range(measure.CODES):
-        start = code * PERIOD + 0.1e-9
+    for cycle in range(len(measure.CODES)):
+        start = cycle * PERIOD + 0.1e-9
         fall_start = start + 0.8e-9
         for moment, value in ((start, 0), (start + EDGE, VDD), (fall_start, VDD), (fall_start + EDGE, 0)):
             points.append((moment, value, "in"))
-        rise_at = start + rise_ps[code] * 1e-12
-        fall_at = fall_start + fall_ps[code] * 1e-12
+        rise_at = start + rise_ps[cycle] * 1e-12
+        fall_at = fall_start + fall_ps[cycle] * 1e-12
         for moment, value in ((rise_at, 0), (rise_at + EDGE, VDD), (fall_at, VDD), (fall_at + EDGE, 0)):
             points.append((moment, value, "node"))
-    end = measure.CODES * PERIOD + 0.1e-9
+    end = len(measure.CODES) * PERIOD + 0.1e-9
     times = sorted({round(moment, 16) for moment, _, _ in points} | {0.0, end})
     columns = {}
     for name in ("in", "node"):
@@ -42,7 +42,7 @@ def write_waves(path, rise_ps, fall_ps):
 
 
 def codes():
-    return np.arange(measure.CODES, dtype=float)
+    return np.array(measure.CODES, dtype=float)
 
 
 def run_figures(tmp_path, rise, fall):
@@ -71,7 +71,7 @@ def test_mismatch_sign_in_both_orders(tmp_path):
 def test_worst_step_in_both_edges(tmp_path):
     rise = 100 + 2.0 * codes()
     fall = 100 + 2.0 * codes()
-    rise[65:] -= 5
+    rise[codes() >= 65] -= 5
     first = run_figures(tmp_path, rise, fall)
     second = run_figures(tmp_path, fall, rise)
     assert first["rise_step_min_ps"] == pytest.approx(-3.0, abs=0.05)
@@ -84,7 +84,7 @@ def test_missing_edge_fails(tmp_path):
     path = tmp_path / "waves.txt"
     write_waves(path, 100 + 2.0 * codes(), 100 + 2.0 * codes())
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-40]) + "\n")
+    path.write_text("\n".join(lines[:-12]) + "\n")
     with pytest.raises(ValueError):
         measure.figures(*measure.read_waves(path), VDD)
 
