@@ -90,7 +90,7 @@ def read_waves(path, count):
 
 
 def pwl(points):
-    pairs = [f"{time:.6e} {value:.5f}" for time, value in points]
+    pairs = [f"{time:.9e} {value:.5f}" for time, value in points]
     rows = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
     return "pwl(" + "\n+ ".join(rows) + ")"
 
@@ -246,7 +246,8 @@ def fit_line(rise, fall):
 
 def flop_sources(period, vdd):
     start = 0.5e-9
-    clock = f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
+    clock = (f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.9e} "
+               f"{period:.9e})")
     release = start + RESET_RELEASE_CYCLES * period
     reset = levels_pwl([(0.0, 1), (release, 0)], vdd)
     return clock, reset, release, start + FLOP_CYCLES * period
@@ -304,7 +305,9 @@ def pd_sources(period, skews, vdd, cycles=PD_CYCLES_PER_FIRE):
     fires = [start + (cycles * (number + 1)) * period + skew
              for number, skew in enumerate(skews)]
     stop = start + (cycles * (len(skews) + 1)) * period
-    data = f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.4e} {period:.4e})"
+    # Nine digits, because a period rounded to four drifts the skews by 10 ps over the run
+    data = (f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.9e} "
+              f"{period:.9e})")
     return data, pulses_pwl(fires, period / 2 - EDGE, vdd), stop
 
 

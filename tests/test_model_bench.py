@@ -248,6 +248,13 @@ def test_detector_run_with_a_missing_fire_fails():
         bench.pd_coarse_figures(skews[:-1], decisions[:-1], delays[:-1], planned)
 
 
+def test_detector_clock_period_is_not_rounded():
+    period = 1e-6 / 667
+    data, _, _ = bench.pd_sources(period, bench.coarse_skews(), VDD)
+    written = float(data.rstrip(")").split()[-1])
+    assert written * 200 == pytest.approx(period * 200, abs=0.01 * PS)
+
+
 def fine_decisions(planned, up_ps, down_ps):
     """Answers of the fine run whose upward sweep flips above up_ps, downward below down_ps."""
     count = bench.PD_FINE_SWEEP.size
