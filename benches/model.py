@@ -21,8 +21,10 @@ _spec.loader.exec_module(run_logic)
 
 EDGE = 50e-12
 
-# Line codes (coarse, fine): t0, fine mid-point for the bow, fine end, last coarse
-SLOTS = ((0, 0), (0, 64), (0, 127), (15, 0))
+# Line codes (coarse, fine): t0, two fine codes for the unit and its bow, last coarse. The fine
+# codes stop at 64, because at fine 127 and 800 MHz the tap node no longer swings fully at tt
+# (doc/notes/model-fine-end-swing.md), and the model carries the equation up to 127.
+SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
 CODE_SETTLE = 1.2e-9
 # Each slot clocks the segment continuously for a few periods, so both edges are timed in steady
 # running, and then lets the last pulse leave L1 before the codes change. The wait grows with
@@ -205,7 +207,7 @@ def line_figures(time, signals, schedule, vdd):
     figures["l1_high_min"] = float(np.min(high))
     figures["l1_low_min"] = float(np.min(low))
 
-    # f0 rises at fine 64 and falls at coarse 15, where c0 rises
+    # f0 rises in slot 1 and falls in slot 3, where c0 rises
     clock_rises = isf.rising_edges(time, clk_div, half)
     code = []
     for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
@@ -218,15 +220,17 @@ def line_figures(time, signals, schedule, vdd):
 
 
 def fit_edge(segment, edge):
-    """t0, tc, tf and bow of one edge's segment equation, delays in seconds."""
-    delay = dict(zip(SLOTS, segment))
-    t0 = delay[(0, 0)]
-    tc = (delay[(15, 0)] - t0) / 15
-    tf = (delay[(0, 127)] - t0) / 127
+    """t0, tc, tf and bow of one edge's segment equation, delays in seconds. The two fine slots
+    give f tf + f (1 - f / 127) tf bow at each code, two equations in tf and tf bow."""
+    (_, t0), (_, low), (_, high), (coarse, top) = zip(SLOTS, segment)
+    tc = (top - t0) / coarse[0]
+    codes = [SLOTS[1][1], SLOTS[2][1]]
+    matrix = np.array([[code, code * (1 - code / 127)] for code in codes], dtype=float)
+    tf, bend = np.linalg.solve(matrix, np.array([low - t0, high - t0]))
     if tc <= 0 or tf <= 0:
         raise BenchError(f"{edge} delay does not grow with the code (tc {tc * 1e12:.2f} ps, "
                          f"tf {tf * 1e12:.3f} ps)")
-    bow = ((delay[(0, 64)] - t0) / (64 * tf) - 1) * 127 / 63
+    bow = bend / tf
     if abs(bow) >= 1:
         raise BenchError(f"{edge} fine bow {bow:.3f} is outside the model's monotonic range")
     return t0 * 1e12, tc * 1e12, tf * 1e12, bow

@@ -391,8 +391,8 @@ def test_code_delay_is_the_slowest_wire(code_ps):
 def test_parameters_keep_each_block_apart():
     parameters = bench.model_parameters(*deck_figures())
     assert list(parameters) == list(bench.run_logic.CORNER_KEYS)
-    assert parameters["gate_ps"] == pytest.approx(310)
-    assert parameters["gate_fall_ps"] == pytest.approx(290)
+    assert parameters["gate_ps"] == pytest.approx(320)
+    assert parameters["gate_fall_ps"] == pytest.approx(300)
     assert parameters["flop_a_ps"] == 160.0
     assert parameters["flop_b_ps"] == 163.0
     assert parameters["div_clk_ps"] == 380.0
