@@ -17,25 +17,69 @@ every code step adds two more. Cell 15 has its `ctl` tied low, so it always
 turns. The turning element keeps its forward output high, which leaves the
 cells beyond it quiet.
 
-The return path of element 0 drives a two-inverter output stage, which drives
-the tap node. The line gate ends in the same stage with the same devices, so
-every tap node is driven alike.
+The turn and return NANDs take a `width` parameter. It is 1 um in cells 1 to
+15 and 2 um in cell 0, whose turn NAND sits on the tap node and whose return
+NAND drives the tap stage. Only the NANDs and the tap stage use
+`nfet_01v8_lvt`. The `ctl` inverter in each cell is static and uses regular
+devices.
 
-Only the NANDs and the output stages use `nfet_01v8_lvt`. The `ctl` inverter
-in each cell is static and uses regular devices.
+## Tap stage
+
+Every tap node is driven by the same two-inverter `tap_stage` (4.5/2.25 um and
+18/9 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
+line gate from its merge NAND, which is 2 um like that return NAND. The
+detector bench and the model's detector run include the same cell, so a change
+of the stage reaches them too.
 
 ## Fine bank
 
 Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer
-code f0 to f126. A unit is a minimum nfet switch on the tap node with a pmos
-capacitor (0.6 by 0.5 um, gate behind the switch, source, drain and well at
-vdd) behind it. The pmos is inverted over the lower half of the swing, so a
-rising edge sees the whole capacitor up to the 50% point. Switched off, the tap
-node only sees the switch drain, which keeps the off-state bank light enough for
-`delay_min_ps` at ss. The bank file also holds 8 fF of estimated spine wiring.
+code, true on f0 to f126 and complement on fb0 to fb126. A unit is an nfet
+switch (0.55 um) to a pmos capacitor (1.15 by 1 um, source, drain and well at
+vdd) and a pfet switch (1 um) to an nmos capacitor (1.2 by 1 um, source, drain
+and body at vss). The pmos capacitor is inverted over the lower part of the
+swing, where the nfet passes, so it loads the rising edge. The nmos capacitor
+is inverted over the upper part, where the pfet passes, so it loads the falling
+edge. Switched off, the node only sees the two switch drains. Neighbouring units
+are drawn mirrored so that two switches share each node-side diffusion, and the
+netlist gives each switch half of a lone drain's area and perimeter. The drawn
+bank must keep that pairing.
 
 The line step for one fine code is four unit steps, because all four segments
 change together.
+
+We chose the unit on a one-segment deck at ss_125C_1v71 (line gate, L0 with its
+bank and loads, one segment, L1 loaded as in the line, every code wire from a
+`code_driver` with 10 fF, maximum step 2 ps, trtol 1, reltol 1e-4). Each figure
+is L0 to L1 at coarse 0. The first two rows ran on the old tap stage (3/1.5 and
+9/4.5 um) with 8 fF of wire on the node, the last on the present cells with
+25 fF.
+
+| Unit | Devices | Rising step, code 0 to 1 (ps) | Falling step (ps) | Fine 0 (ps) | Cost at fine 0 (ps) | Run |
+|---|---|---|---|---|---|---|
+| No bank | 0 | | | 203.8 rise, 196.1 fall | 0 | `build/runs/cells-seg_a0_nobank-ss` |
+| (a) nmos and pmos capacitor, channels on the code wires, 0.5 by 0.5 um | 2 | 1.67 | 1.33 | 325.5 rise, 306.8 fall | 122 | `build/runs/cells-seg_a0-ss` |
+| (b) nfet switch to pmos capacitor, pfet switch to nmos capacitor, 0.42 um switches, 0.6 by 0.5 and 0.5 by 0.5 um capacitors | 4 | 1.80 | 1.45 | 285.1 rise, 269.9 fall | 81 | `build/runs/cells-seg_b1-ss` |
+| (b) as chosen, present tap stage and wire | 4 | 1.98 | 2.04 | 243.7 rise, 243.6 fall | see the budget | `build/runs/cells-seg_s8-ss` |
+
+The two-capacitor unit (a) costs more than half of its own fine range at fine
+0, and its channel charge lands on the shared code wires. Fewer, larger units
+would leave fine codes that switch nothing. The reasons are in
+`doc/notes/fine-unit-choice.md`.
+
+In the chosen unit the code wires carry only the switch gates, so a tap node's
+edge reaches a code wire through the gate overlap and channel of two small
+switches instead of through a whole capacitor channel as in (a). The bounce of a
+code wire and its coupling into another tap node have not been measured yet.
+Three tries of a one-segment deck with a bank on a held quiet node were stopped
+for memory on the shared machine (`build/runs/cells-seg_fin_quiet-ss`).
+
+A first sizing with 0.42 um switches and the same capacitors gave 1.39 ps
+rising and only 1.03 ps falling at ss (`build/runs/cells-seg_s7-ss`), because the
+minimum pfet switch could not move the nmos capacitor within the edge. Doubling
+the capacitors with 0.42 um switches moved the falling step from 0.99 to 1.03 ps,
+so the pfet switch is the lever, and its drain is what the wider switch costs at
+fine 0 (227.7 ps with 0.42 um switches against 243.7 ps).
 
 ## Tap-node loads
 
@@ -43,33 +87,139 @@ Every tap node carries the same load:
 
 | Load | L0 | L1 | L2 | L3 | L4 | P0 |
 |---|---|---|---|---|---|---|
-| Segment input | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
+| Segment input (2 um turn and forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
 | Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
 | Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
-| Fine bank | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
+| Fine bank with 25 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
 
 `spice/line.spice` contains the gate, the segments, the L0 bank and every dummy
 that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
 with its P0 loads, and the detector pair on L4 and P0 are placed by the level
 above (the core, or the line bench). The dummy coarse cells take c0 on `ctl`,
-as the first cell of a segment does.
+as the first cell of a segment does, and keep the default 2 um width of cell 0.
+
+The wire estimates are placed in the cells that own the nets:
+
+| Net | Estimate | Reason |
+|---|---|---|
+| Tap node (in `fine_bank`) | 25 fF | two rows of 64 units along a 100 um spine at a 1.6 um unit pitch, about 20 fF with the unit stubs and the crossing code wires, and about 50 um of route to the next segment, the tap buffer and the detector |
+| `drive` between the tap-stage inverters | 1 fF | about 10 um inside the stage |
+| `fwd1` to `fwd15`, `ret0` to `ret15` | 0.5 fF each | abutted cells, a few um of local wire |
+| Code wires f and fb (in `dll_core` and the benches) | 10 fF each | one wire reaches the same unit of six banks |
+| `ref` (in `dll_core`) | 10 fF | receiver to the gate and its copy |
+
+## Least delay at ss
+
+The least delay of the line is four segments at coarse 0 and fine 0. The
+architecture holds one segment to 250 ps at ss on the schematic with wire
+estimates, so that the line stays under 1000 ps and leaves 125 ps of the
+specification's 1125 ps for layout. The drawn segment will be held to 281 ps
+extracted by `signoff/segment.limits.toml`.
+
+The budget below comes from the one-segment deck described under Fine bank, at
+ss_125C_1v71 on the schematic, with the present cells (L0 to L1, rising edge,
+the falling edge within 0.3 ps of it). Each stage is timed from the 50% crossing
+of its input to that of its output. The three runs add the bank and then its
+wire to a segment that has neither.
+
+| Item | ps | Run |
+|---|---|---|
+| Turn NAND of cell 0, from the tap node (2 um) | 40.2 | `build/runs/cells-seg_fin-ss` |
+| Return NAND of cell 0, into the tap stage (2 um) | 61.7 | as above |
+| Tap stage, first inverter (4.5/2.25 um) | 63.6 | as above |
+| Tap stage, second inverter into the tap node (18/9 um) | 79.1 | as above |
+| Segment, L0 to L1 | 244.5 | as above |
+| Of that, the 127 off units on L0 and L1 | 44.6 | 233.4 ps with the bank and no wire (`cells-seg_fin_w0-ss`) less 188.8 ps with neither (`cells-seg_fin_nobank-ss`) |
+| Of that, 25 fF of wire on L0 and L1 | 11.1 | 244.5 less 233.4 ps |
+| Four segments | 978 | |
+
+The off units cost 0.35 ps each, almost all of it the two switch drains. The
+wire costs 0.44 ps/fF on each node. Most of the headroom came from the NANDs of
+cell 0 and the tap stage. On the old 1 um return NAND, the 18/9 um stage gave
+287 ps, because the return NAND then took 91 ps to drive the larger first
+inverter (`build/runs/cells-seg_s2-ss`). The same segment at the other corners
+took 186.6 ps at tt and 144.1 ps at ff (`build/runs/cells-seg_s8_r-tt` and
+`cells-seg_s8_r-ff`, the chosen unit with 1 um dummies on L1, which the present
+cells make 2 um).
+
+The coarse step from code 0 to code 1 is the largest, because cell 1's return
+NAND drives the 2 um input of cell 0. It was 145.4 ps rising at ss and 84.7 ps
+at ff on the first sizing of the chosen unit with 0.42 um switches
+(`build/runs/cells-seg_s6_c1-ss` and `cells-seg_s6_c1-ff`). With the chosen
+unit's step of 1.98 ps at ss, 127 codes span about 250 ps, or 1.7 coarse steps.
+At ff the rising step was 1.44 ps from code 0 to 1 and the rising delay grew by
+246 ps from code 0 to 127 (`build/runs/cells-seg_s8_r-ff`), about 2.9 coarse
+steps, and a line step of 4 units stays under 8 ps.
 
 ## Ports
 
 | Level | Ports |
 |---|---|
-| `fine_bank` | node f0 ... f126 vdd vss |
-| `segment` | in out c0 ... c14 f0 ... f126 vdd vss |
-| `line` | ref step run trial l0 l1 l2 l3 l4 c0 ... c14 f0 ... f126 vdd vss |
+| `fine_unit` | node ctl ctl_b vdd vss |
+| `fine_bank` | node f0 ... f126 fb0 ... fb126 vdd vss |
+| `tap_stage` | in out vdd vss |
+| `segment` | in out c0 ... c14 f0 ... f126 fb0 ... fb126 vdd vss |
+| `line` | ref step run trial l0 l1 l2 l3 l4 c0 ... c14 f0 ... f126 fb0 ... fb126 vdd vss |
 
 Note that `segment` and `line` call their supply ports `vpwr` and `vgnd`
 inside, and benches connect them from a node that is not named `vdd`. ngspice
 rewrites a token that matches a parameter name when it sits far along a long
 instance line (see `doc/notes/long-instance-lines.md`).
 
-The codes reach the line through `code_driver` inverters, so a logic output
-that is low sets its control line high. The line bench drives the complemented
-code for that reason.
+Every code wire is driven by a `code_driver` (out is the inverse of in, out_b
+the inverse of out), so a logic output that is low turns its unit on.
+
+## Fine bank bench
+
+`benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is the short
+check of one tap node. A `tap_stage` driven from a 50 ohm source with 60 ps
+edges drives one bank with the node's other loads (a dummy `coarse_cell`, a tap
+buffer into 55 fF and a dummy detector), and every code wire comes from its own
+`code_driver` with 10 fF. The clock runs continuously at 1.6 ns, and each
+cycle times both edges at one code. The codes are 0 to 3, 62 to 67 and 122 to
+127, so the bench sees single steps at both ends and in the middle of the range
+and the increment over the whole range. A sweep of all 128 codes took more than
+11 CPU minutes a corner and was stopped. The code changes 0.4 ns after each
+falling edge. The deck writes v(in) and v(node) with `wrdata`, and
+`benches/fine_bank_measure.py` finds the 50% crossings and prints:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `rise_step_min_ps`, `fall_step_min_ps` | smallest single-code step of the rising and falling delay | `fine_bank_rise_monotonic`, `fine_bank_fall_monotonic`, at least 0 |
+| `rise_step_max_ps`, `fall_step_max_ps` | largest step | |
+| `rise_range_ps`, `fall_range_ps` | code 127 less code 0 | |
+| `rise_fall_mismatch_pct` | the largest difference of the rising and falling increments from code 0, over their mean, at the codes from 62 up, signed (positive when the rising edge gains more) | `fine_bank_mismatch`, within 15% |
+
+The measurement fails when it does not find exactly 16 edges of each kind on
+both nets, or when a node edge falls outside its own input cycle. The fault
+`fault_circuit_line` puts unit 64 on the wrong code phase, which makes the step
+to code 65 negative.
+
+At ss_125C_1v71 on the present cells (`signoff sim signoff/bhitti_line.toml
+fine_bank --corner ss_125C_1v71 --out build/runs/cells-fine_bank-ss8`,
+schematic, 208 s of CPU, 1.05 GB) the bench gave:
+
+| Code | 0 | 1 | 2 | 3 | 62 | 63 | 67 | 122 | 123 | 127 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Rising delay (ps) | 128.4 | 129.5 | 130.9 | 132.5 | 206.0 | 256.7 | 265.7 | 322.1 | 361.0 | 374.9 |
+| Falling delay (ps) | 139.8 | 140.9 | 142.0 | 143.1 | 213.7 | 202.8 | 202.8 | 190.9 | 169.3 | 162.1 |
+
+From code 0 to 3 both edges gain 1.1 to 1.5 ps a code. Above about code 62 the
+node no longer settles in the 0.8 ns half period. At code 127 it reaches only
+1.25 V before its falling edge and falls from there, so the falling delay
+shrinks as the code rises, and the jumps after the two large code steps (3 to
+62 and 67 to 122) show a settling that lasts several cycles. The two falling
+rows therefore fail at ss (`fall_step_min_ps` = -21.6 ps,
+`rise_fall_mismatch_pct` = 166.8%), and `rise_step_min_ps` = 1.07 ps meets its
+row. A node loaded for 250 ps of fine range has a time constant of the same
+order as the 625 ps half period at 800 MHz, which the line bench's pulse-width
+row judges along the whole line. The bench has not been run at tt or ff.
+
+With the fault patch applied to a copy, the same bench at tt gave a step of
+-1.89 ps from code 64 to 65 and positive steps elsewhere, so
+`fine_bank_rise_monotonic` fails as the fault entry expects
+(`build/runs/cells-faultcheck4-tt`, 218 s of CPU). It was run with `signoff
+sim` on the copy, not with `signoff run --only`.
 
 ## Line bench
 
@@ -110,6 +260,10 @@ from fine code 38 at ss.
 | `codes_per_coarse_step` | mean coarse step over mean fine step |
 
 ## Results
+
+The figures in this section were measured on the previous revision of the cells
+(an nfet switch to a pmos capacitor as the fine unit, a 3/1.5 and 9/4.5 um output
+stage and 8 fF of tap-node wire). They have not been rerun on the present cells.
 
 The figures below come from `signoff sim signoff/bhitti_line.toml line --corner
 CORNER` on the schematic. CPU time is that of the ngspice process, on a machine
