@@ -51,7 +51,7 @@ change together.
 We chose the unit on a one-segment deck at ss_125C_1v71 (line gate, L0 with its
 bank and loads, one segment, L1 loaded as in the line, every code wire from a
 `code_driver` with 10 fF, maximum step 2 ps, trtol 1, reltol 1e-4). Each figure
-is L0 to L1 at coarse 0. The first two rows ran on the old tap stage (3/1.5 and
+is L0 to L1 at coarse 0. The first three rows ran on the old tap stage (3/1.5 and
 9/4.5 um) with 8 fF of wire on the node, the last on the present cells with
 25 fF.
 
