@@ -95,10 +95,12 @@ module loop_ctrl_wrap #(
       host_write(3'd1, 16'((PresetFine << 4) | PresetCoarse));
       host_write(3'd0, 16'b101);
 
-      // Release only once the override is in force, because a release written
-      // while the first transfer is in flight would merge with it. The bench
-      // reads the state inside the controller to save the STATUS round trip.
-      do @(posedge clk_div); while (controller.state != 3'd4);
+      // Release only once the override is in force and the coarse code has
+      // stepped to the preset, because a release written while the first
+      // transfer is in flight would merge with it, and the search that starts
+      // after reset may have moved the coarse code several elements away. The
+      // bench reads the controller's own state to save the STATUS round trip.
+      do @(posedge clk_div); while (controller.state != 3'd4 || controller.coarse != 4'(PresetCoarse));
       repeat (OverrideCycles) @(posedge clk_div);
       host_write(3'd0, 16'b001);
       $fdisplay(trace, "release %0t", $time);
