@@ -83,8 +83,10 @@ The host wrapper gives a reset pulse that ends before the first `clk_div` edge, 
 writes the preset:
 
 1. OVERRIDE with the preset coarse and fine code, then CTRL with `enable` and `override_en`.
-2. Once the controller is in its override state (state 4, read inside the controller to save the
-   STATUS round trip), one more controller cycle.
+2. Once the controller is in its override state (state 4) and its coarse code has stepped one
+   element a cycle to the preset (both read inside the controller to save the STATUS round trip),
+   one more controller cycle. The search that starts after reset has by then moved the coarse code
+   up to twelve elements away, and a release before it is back would verify the wrong code.
 3. CTRL with `enable` alone. The controller checks the code with two bracketing trials (fine - 8
    must read early, fine + 8 late) and starts tracking with lock low.
 
