@@ -55,3 +55,22 @@ def test_hold_mode_votes_and_stop(tmp_path):
     waves = loop_measure.read_waves(tmp_path / "waves.txt")
     loop_measure.check_finished(waves, trace, 100e-9)
     assert loop_measure.column(waves, "time")[-1] < 52e-9
+
+
+def test_settle_mode_on_a_stand_in_core(tmp_path):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_fake_core_tb", "-o", str(tmp_path / "fake.vvp"), *sources,
+                    str(CASES / "loop_fake_core_tb.sv"), str(ROOT / "benches" / "loop_ctrl_wrap.sv")], check=True)
+    subprocess.run(["vvp", "-n", str(tmp_path / "fake.vvp")], cwd=tmp_path, check=True, capture_output=True,
+                   timeout=120)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    trace = loop_measure.read_trace(tmp_path / "loop_trace.txt")
+    # the release waits until the override has stepped the coarse code back to 0
+    before_release = [row for row in trace.cycles if row["time"] < trace.release]
+    assert before_release[-1]["coarse"] == 0 and before_release[-1]["state"] == 4
+    assert max(row["coarse"] for row in before_release) > 0
+    # lock dithers between 70 and 71, and the flag rises half a controller cycle after a clk_div edge
+    assert loop.settle_figures(trace, 1.25e-9)["lock_code"] == (0, 70)
+    assert (trace.finish - trace.cycles[-1]["time"]) == pytest.approx(5e-9, abs=2e-12)
