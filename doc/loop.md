@@ -128,6 +128,10 @@ From the trace and the waveforms the bench checks:
   apart (the detector offset that the `pd_offset` row allows), the decision must read early
   exactly when L4 leads. At least one vote must be judged so.
 
+`tests/test_loop_wrapper.py` runs the wrapper in this mode under `d_cosim` with sources in place
+of `clk_div` and `early`, and checks the three moves, lock and the stop on the falling edge. It
+also runs the settling run's host sequence on a stand-in core in Icarus.
+
 `locked` is 1 only when the settle held lock and the hold run has no count or sign error with at
 least one judged vote. The quarter errors are taken over the edges from three reference cycles
 after the clk_div edge of the last vote to the end of the run, and the power over the last
