@@ -21,9 +21,9 @@ _spec.loader.exec_module(run_logic)
 
 EDGE = 50e-12
 
-# Line codes (coarse, fine): t0, two fine codes for the unit and its bow, last coarse. The fine
-# codes stop at 64, because at fine 127 and 800 MHz the tap node no longer swings fully at tt
-# (doc/notes/model-fine-end-swing.md), and the model carries the equation up to 127.
+# Line codes (coarse, fine): t0, the fine knee of the model, a fine code above it, last coarse.
+# The fine codes stop at 64, because at fine 127 and 800 MHz the tap node no longer swings fully
+# at tt (doc/notes/model-fine-end-swing.md), and the model carries the upper unit up to 127.
 SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
 CODE_SETTLE = 1.2e-9
 # Each slot clocks the segment continuously for a few periods, so both edges are timed in steady
@@ -220,19 +220,17 @@ def line_figures(time, signals, schedule, vdd):
 
 
 def fit_edge(segment, edge):
-    """t0, tc, tf and bow of one edge's segment equation, delays in seconds. The two fine slots
-    give f tf + f (1 - f / 127) tf bow at each code, two equations in tf and tf bow."""
-    (_, t0), (_, low), (_, high), (coarse, top) = zip(SLOTS, segment)
-    tc = (top - t0) / coarse[0]
-    codes = [SLOTS[1][1], SLOTS[2][1]]
-    matrix = np.array([[code, code * (1 - code / 127)] for code in codes], dtype=float)
-    tf, bend = np.linalg.solve(matrix, np.array([low - t0, high - t0]))
+    """t0, tc, tf and bow of one edge's segment equation, delays in seconds. tf is the unit up to
+    the knee at the first fine slot, and tf (1 + bow) the unit from there to the second."""
+    (_, t0), ((_, knee), low), ((_, fine), high), ((coarse, _), top) = zip(SLOTS, segment)
+    tc = (top - t0) / coarse
+    tf = (low - t0) / knee
     if tc <= 0 or tf <= 0:
         raise BenchError(f"{edge} delay does not grow with the code (tc {tc * 1e12:.2f} ps, "
                          f"tf {tf * 1e12:.3f} ps)")
-    bow = bend / tf
-    if abs(bow) >= 1:
-        raise BenchError(f"{edge} fine bow {bow:.3f} is outside the model's monotonic range")
+    bow = (high - low) / (fine - knee) / tf - 1
+    if bow <= -1:
+        raise BenchError(f"{edge} fine bow {bow:.3f}: the delay does not grow above fine {knee}")
     return t0 * 1e12, tc * 1e12, tf * 1e12, bow
 
 

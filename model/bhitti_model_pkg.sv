@@ -31,9 +31,12 @@ package bhitti_model_pkg;
 
   localparam int FineCodes = 127;
 
+  // Fine delay: unit_ps a code up to the knee, unit_ps * (1 + bend) a code above it
+  localparam int FineKnee = 32;
+
   function automatic real bowed_ps(int fine, real unit_ps, real bend);
-    real f = real'(fine);
-    return f * unit_ps * (1.0 + bend * (1.0 - f / FineCodes));
+    if (fine <= FineKnee) return real'(fine) * unit_ps;
+    return FineKnee * unit_ps + real'(fine - FineKnee) * unit_ps * (1.0 + bend);
   endfunction
 
   // Rising edges: the trial step, the detector and the quarter tap all hang on them

@@ -32,7 +32,8 @@ def square(time, rises, falls, slope=40 * PS):
 def segment_delays(t0, tc, tf, bow):
     delays = []
     for coarse, fine in bench.SLOTS:
-        delays.append(t0 + coarse * tc + fine * tf * (1 + bow * (1 - fine / 127)))
+        upper = max(fine - 32, 0)
+        delays.append(t0 + coarse * tc + (fine - upper) * tf + upper * tf * (1 + bow))
     return np.array(delays) * PS
 
 
@@ -63,7 +64,7 @@ def test_fit_rejects_a_line_that_shrinks_with_coarse_code():
 
 def test_fit_rejects_a_non_monotonic_fine_range():
     with pytest.raises(bench.BenchError, match="rising"):
-        bench.fit_line(segment_delays(200, 95, 1.6, 1.4), segment_delays(200, 95, 1.6, 0.1))
+        bench.fit_line(segment_delays(200, 95, 1.6, -1.4), segment_delays(200, 95, 1.6, 0.1))
 
 
 # Line waveforms
