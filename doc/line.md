@@ -213,7 +213,10 @@ rows therefore fail at ss (`fall_step_min_ps` = -21.6 ps,
 `rise_fall_mismatch_pct` = 166.8%), and `rise_step_min_ps` = 1.07 ps meets its
 row. A node loaded for 250 ps of fine range has a time constant of the same
 order as the 625 ps half period at 800 MHz, which the line bench's pulse-width
-row judges along the whole line. The bench has not been run at tt or ff.
+row judges along the whole line. At ff_n40C_1v89 (`build/runs/cells-fine_bank-ff2`,
+268 s of CPU) it gave `rise_step_min_ps` = 1.29 ps, `fall_step_min_ps` = -6.48 ps
+and `rise_fall_mismatch_pct` = 135.3%, with rising and falling ranges of 254.6
+and 49.2 ps. The bench has not been run at tt on the unpatched cells.
 
 With the fault patch applied to a copy, the same bench at tt gave a step of
 -1.89 ps from code 64 to 65 and positive steps elsewhere, so
