@@ -28,8 +28,8 @@ LEVELS = ["fine_bank", "segment", "line"]
 # nominal runs of this bench on the schematic (doc/quarter.md). The search only
 # starts there, so a stale entry costs probes, not accuracy.
 START = {
-    ("tt_027C_1v80", 667): (1, 40, 5.0),
-    ("tt_027C_1v80", 800): (0, 62, 5.0),
+    ("tt_027C_1v80", 667): (1, 33, 9.6),
+    ("tt_027C_1v80", 800): (0, 54, 9.6),
     ("ss_125C_1v71", 667): (0, 66, 8.0),
     ("ss_125C_1v71", 800): (0, 31, 8.0),
     ("ff_n40C_1v89", 667): (2, 43, 6.0),
@@ -37,8 +37,9 @@ START = {
 }
 
 REF_DELAY = 100e-12
-SETTLE = 250e-12
-FIRST_STOP_EXTRA = 0.9e-9
+# The detector took 290 ps from P0 to mid-rail on a 25 ps margin at tt.
+SETTLE = 600e-12
+FIRST_STOP_EXTRA = 1.1e-9
 MAX_STEP = "5p"
 MAX_PROBES = 14
 OUTPUT = "quarter_probe.txt"
@@ -141,7 +142,7 @@ class Simulator:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                self.log.close()
+                self.log.flush()
                 fail(f"ngspice stopped with status {self.process.wait()}, see quarter.log")
             self.log.write(line)
             if line.strip() == marker:
@@ -158,7 +159,7 @@ class Simulator:
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
-        except BrokenPipeError:
+        except (BrokenPipeError, ValueError):
             pass
         self.log.write(self.process.stdout.read())
         self.log.close()

@@ -98,8 +98,8 @@ def next_fine(probes, slope_ps):
     Returns a code in 0 to FINE_MAX, or "up" or "down" when the flip lies beyond
     the fine range. Until both sides are seen, the guess moves by the margin over
     the line's step per code (slope_ps, refined from the probes once two codes are
-    known), and by two codes where the detector's offset outweighs the margin or
-    L4 has no edge.
+    known), by two codes where the detector's offset outweighs the margin, and by
+    four below a code whose L4 pulse was lost.
     Once early and late codes are both known, it halves the gap.
     """
     if not probes:
@@ -133,7 +133,10 @@ def next_fine(probes, slope_ps):
     if high == 0:
         return "down"
     margin = probes[high]["margin_ps"]
-    step = max(1, round(margin / slope_ps)) if margin is not None and margin > 0 else 2
+    if margin is None:
+        step = 4
+    else:
+        step = max(1, round(margin / slope_ps)) if margin > 0 else 2
     return max(high - step, 0)
 
 

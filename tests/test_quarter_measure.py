@@ -160,8 +160,8 @@ def test_next_fine_halves_bracket():
 
 
 def test_next_fine_past_a_dead_l4():
-    # no margin at the late code: two codes down, and the slope comes from timed codes only
-    assert measure.next_fine({71: row(0, None)}, 7.0) == 69
+    # no margin at the late code: four codes down, and the slope comes from timed codes only
+    assert measure.next_fine({71: row(0, None)}, 7.0) == 67
     assert measure.next_fine({42: row(1, -147), 71: row(0, None)}, 7.0) == 56
     assert measure.next_fine({71: row(0, None), 42: row(1, -147)}, 7.0) == 56
 
