@@ -18,7 +18,6 @@
 * instance line. Connect them from a node that is not named vdd for the same reason.
 
 * coarse chain, cell 15 always turns
-* Cell 0 keeps the 2 um turn and return NANDs of the tap node, the others take 1 um.
 X0 in c0 ret1 fwd1 ret0 vpwr vgnd coarse_cell
 X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell width=1
 X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell width=1
