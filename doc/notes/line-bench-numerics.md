@@ -128,6 +128,9 @@ the slots gave 978 ps at coarse 0 and fine 0 (rising), 1569 ps at coarse 1 and 8
 coarse 15, so a first coarse step of 591 ps and a mean of 488 ps over codes 1 to 15. The clock
 sweep lost the pulse at L4 from fine 64 (`doc/notes/line-pulse-loss-ss.md`), so the measurer
 printed no figure for that run.
+At tt (`--out build/runs/linebench-d94-tt`, 1184 s, 3.8 GB) the slots gave 750 ps, 1183 ps
+and 6314 ps, and the sweep at coarse 1 lost the pulse the same way (L0 high time 364 ps at fine
+127). The ff run was stopped unfinished.
 
 ## Cost
 
