@@ -24,7 +24,9 @@ the falling edge. A single wide pulse or a slow clock would not show it. Five ba
 series lose far more than the 125 ps that the 40% row leaves, and the pulse dies.
 
 The fix belongs to the fine unit: its rising and falling increments must match at ss under a
-continuous 800 MHz clock, from the first cycle after a code change to the steady state. The tt run of the same plan (`build/runs/linebench-d94-tt`, coarse 1) lost L4 the same
-way, with 378 and 364 ps of high time at L0 at fine 127. Until
-then `line_pulse_width` fails at ss and tt, and because the measurer stops on a lost edge, the line
-bench gives no figure at all at ss.
+continuous 800 MHz clock, from the first cycle after a code change to the steady state.
+
+The tt run of the same plan (`build/runs/linebench-d94-tt`, coarse 1) lost L4 the same way,
+with 378 and 364 ps of high time at L0 at fine 127. Until the unit is fixed, `line_pulse_width`
+fails at ss and tt, and because the measurer stops on a lost edge, the line bench gives no
+figure at all at those corners.
