@@ -15,3 +15,12 @@ coarse step of fine 0. The bench now ramps the coarse code at fine 0 first. It t
 measures the chosen coarse code at one fine code only, the one that spans the missing
 delay on a linear scale plus four codes (57 at ss), and interpolates between the two.
 The line bench is the place where the top fine code at ss should be covered.
+
+The same loss came back with the switched complementary fine unit (cells of commit
+d94277e), whose fine range is about two coarse steps. At ss_125C_1v71 and 667 MHz the
+probe for a quarter period landed at coarse 0, fine 113, because the bench still assumed
+a range of one step. The reference tap then lagged the ref net by 873 ps, and the quarter
+tap lost its next high pulse, so the run stopped with "tap edge not found in time after
+its anchor" (`signoff sim signoff/bhitti_line.toml supply --corner ss_125C_1v71`, commit
+3273c0d). The probe now assumes a range of two coarse steps (fine 59 at ss for 667 MHz)
+and extrapolates a little past it when the range is shorter, which gave fine 51 there.
