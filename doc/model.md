@@ -7,247 +7,238 @@ that needs more than one period to cross the line therefore reaches the detector
 "long", as it does on silicon. Nothing in the model is a clocked approximation of the line.
 
 We use it for what the transistor benches can't reach in a sensible run time: lock from reset,
-relock after a frequency step, override release, slow drift through a coarse carry, and the
-references outside the line's range.
+relock after a frequency step, override release, slow drift through a coarse carry, a stopped
+reference, and references outside the line's range. Its parameters are never stored in the tree.
+Every run that uses the model first measures them on the blocks at its own corner.
 
 ## What is modelled
 
 | Block | File under `model/` | Behaviour |
 |---|---|---|
-| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then a transport delay `gate_ps`. The copy gets `run = sample & gate_run`, as through the kit's and2 |
-| Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_ps` |
-| `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. Every output lags by `div_ps` |
-| Segment | `segment_model.sv` | Transport delay `D_seg(coarse, fine)`, taken from the codes when the edge enters the segment |
-| Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and a metastable aperture, answers after `pd_ps` and holds until the next P0 edge |
+| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. A pulse that the segment would make narrower than half of its least delay is lost |
+| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. The copy gets `run = sample & gate_run`, as through the kit's and2 |
+| Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_a_ps` and `flop_b_ps` |
+| `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. The outputs lag by `div_clk_ps`, `div_launch_ps` and `div_sample_ps` |
+| Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and an aperture, answers on `early` after `pd_ps` (the early path) and holds until the next P0 edge |
 | Code drivers | `dll_core_model.sv` | Every controller output reaches the line `code_ps` after the `clk_div` edge |
 
-`edge_delay.sv` holds the delay line itself. Each edge is queued with the time it is due and the
-delay it was given, and one process releases the queue in order. A single delayed assignment in
-Verilator would keep only the last edge, so the queue is what lets several edges be in flight in
-one segment. When a delay falls faster than edges arrive, a later edge would overtake the one ahead
-of it. The queue holds such an edge behind its predecessor and counts it, and every case fails if
-that count is not zero at its end.
+`edge_delay.sv` holds the delay itself. Each edge is queued with the time it is due and the delay
+it was given, and one process releases the queue in order, so several edges can be in flight in
+one segment. When an edge would leave less than a minimum width after the edge ahead of it, the
+pulse between them is eaten: a queued pulse is removed whole, and one whose first edge has
+already left becomes a runt. Either way the block counts it and prints an `ERROR` line, so the
+case fails. That is how the model shows a clock pulse that the fine bank has squeezed to nothing
+(DR-10, DR-21).
 
 ## Equations
 
-A segment at coarse code c (0 to 15) and fine code f (0 to 127) has the delay
+A segment at coarse code c (0 to 15) and fine code f (0 to 127) delays a rising edge by
 
-    D_seg = k * (t0 + c * tc + f * tf * (1 + b * (1 - f / 127)))
+    D_rise = k * (t0 + c * tc + F(f))
+    F(f) = f * tf                                    for f up to 32
+    F(f) = 32 * tf + (f - 32) * tf * (1 + b)         above 32
 
-and the line from L0 to L4 is 4 D_seg. The fine range at f = 127 is exactly 127 tf. The bow b makes
-the first fine steps (1 + b) tf long and the last ones (1 - b) tf, which keeps the code monotonic
-for any b below 1. The drift factor k is 1 except in the drift cases, where it stands for a slow
-supply or temperature change.
+and a falling edge by the same equations with `t0_fall`, `tc_fall`, `tf_fall` and `b_fall`. The
+fine delay is thus two straight pieces that meet at fine 32, and it stays monotonic for any b
+above -1. We chose the knee because the falling step of the final fine unit saturates: at tt it
+is 1.64 ps a code up to fine 32 and 0.60 ps from 32 to 64, which no single bow could follow. The
+drift factor k is 1 except in the drift cases, where it stands for a slow supply or temperature
+change.
+
+A high pulse of width W leaves a segment with width W + D_fall - D_rise. We take a pulse narrower
+than half of the smaller of t0 and t0_fall as lost, because the two NANDs and the output stage
+cannot swing in less. That threshold is the model's own rule, not a measured figure.
 
 The detector compares the time of P0's rising edge, t_P, with the level of L4 at t_P - offset. It
 answers `early = 1` when L4 is already high there. When L4 moved within half an aperture of that
-point, it answers with a bit from a seeded xorshift generator instead. The flop and gate delays are
-the same in the launch path (A, line gate) and the clock path (B, gate copy), so they cancel and a
-trial reads short exactly when 4 D_seg < T - offset. The loop settles where 4 D_seg = T - offset,
-which puts the quarter tap offset / 4 early in the model, plus the dither of the fine code.
+point, it answers with a bit from a seeded xorshift generator instead. In run mode P0 and L4 both
+come from ref through the same gate delay, so the loop settles where 4 D_rise = T - offset, which
+puts the quarter tap offset / 4 off T/4, plus the dither of the fine code. In a trial the step
+reaches L0 through flop A and P0 through flop B one period later, so a trial reads short exactly
+when 4 D_rise < T + flop_b - flop_a - offset.
 
 The quarter error is measured on every rising edge at L1 in run mode, as the delay that edge took
 through the first segment minus T/4.
 
-## Corner parameters
-
-The files `model/corners/CORNER.txt` hold one `name value` pair a line, and the runner passes them
-to the harness as plusargs. They are written from the model bench's block simulations (next
-section) and say so in their first line. We regenerate them whenever a block changes:
-
-    signoff sim signoff/bhitti_line.toml model --corner tt_027C_1v80,ss_125C_1v71,ff_n40C_1v89
-    python3 benches/model.py --write-corner
-
-The second command copies `parameters.txt` of each corner's 800 MHz run from
-`build/signoff/bhitti_line.sim.model` (other `--out` folders can be given as arguments), and fails
-if a corner is missing. The values below come from those runs on the schematic, at 800 MHz.
-
-| Parameter | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
-|---|---|---|---|
-| t0_ps, segment at the lowest codes | 260.2 | 198.0 | 154.9 |
-| tc_ps, coarse step | 123.8 | 92.28 | 73.44 |
-| tf_ps, fine unit | 1.787 | 1.609 | 1.362 |
-| Fine range in coarse steps | 1.83 | 2.21 | 2.36 |
-| bow | -0.054 | -0.043 | -0.011 |
-| gate_ps, flop_ps | 342.3, 227.6 | 283.4, 161.8 | 234.8, 119.9 |
-| div_ps, code_ps, pd_ps | 500.7, 450.1, 362.6 | 378.9, 362.7, 224.1 | 294.9, 312.9, 149.9 |
-| pd_offset_ps, pd_aperture_ps | 3.76, 2.5 | 1.25, 2.5 | 1.26, 2.5 |
-
-Note that the fine range is 1.8 to 2.4 coarse steps, more than the 1.5 that the architecture
-planned for, and that the bow is small and negative, so the last fine steps are slightly longer
-than the first. The detector offset moves by about 1 ps between the 667 and 800 MHz runs (2.35
-and 1.25 ps at tt), which is within one step of the sweep.
-
 ## Model bench
 
-`benches/model.py` is the command bench `model`. At each corner it simulates the blocks through
-the netlist that signoff hands it, fits the parameters above, writes them to `parameters.txt` in
-its run folder, and runs the harness at the row's reference frequency. It uses three short decks.
+`benches/model.py` is the command bench `model`. At each corner and reference frequency it
+simulates the blocks through the netlist that signoff hands it, fits the parameters, writes them
+to `parameters.txt` in its run folder, and runs every model case of that corner and frequency on
+them. The area row runs without a reference frequency, and that run only sums the area.
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| `benches/model_line.sp` | `spice/line.spice` with the gate copy, P0 loads and tap buffers of the line bench, every code wire through a `code_driver` with 10 fF of wire, f0 and c0 from kit `dfxtp_1` flops on `clk_div` | t0_ps, tc_ps, tf_ps, bow, gate_ps, code_ps |
-| `benches/model_flop.sp` | Receiver, `div8`, step flops A and B, line gate and copy in a trial, tap-node loads on L0 and P0 at code 0 | div_ps, flop_ps |
-| `benches/model_pd.sp` | Detector and its cross dummy, both inputs driven through a copy of the tap-node stage as in the pd bench | pd_ps, pd_offset_ps, pd_aperture_ps |
+| `benches/model_line.sp` | The line gate and the first segment of `spice/segment.spice`, L0 and L1 each loaded as in the line (own fine bank, tap buffer with its capture flops lumped, detector dummy, next segment input), every code wire through a `code_driver` with 10 fF of wire, f0 and c0 from kit `dfxtp_1` flops on `clk_div` | t0, tc, tf and bow of each edge, gate_ps, gate_fall_ps, code_ps |
+| `benches/model_flop.sp` | Receiver, `div8`, step flops A and B (B with the dummy flop input that `dll_core` gives it), line gate and copy as their loads | div_clk_ps, div_launch_ps, div_sample_ps, flop_a_ps, flop_b_ps |
+| `benches/model_pd.sp`, two runs | Detector and its cross dummy, both inputs driven through the tap-node stage | pd_ps, pd_offset_ps, pd_aperture_ps |
 
-The line deck holds the codes (coarse, fine) = (0, 0), (0, 64), (0, 127) and (15, 0) for one
-reference pulse each. D is a quarter of the rising-edge delay from L0 to L4, and the parameters
-follow from the segment equation:
+The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64) and (15, 0) in turn.
+In each slot the reference runs for three periods at the frequency of the run, so both edges are
+timed in steady running, and the first pulse of each burst is not timed. D is the delay from L0 to
+L1, and each edge's parameters follow from its four delays:
 
-    t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15        tf = (D(0, 127) - D(0, 0)) / 127
-    bow = ((D(0, 64) - D(0, 0)) / (64 tf) - 1) * 127 / 63
+    t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15
+    tf = (D(0, 32) - D(0, 0)) / 32        b = (D(0, 64) - D(0, 32)) / (32 tf) - 1
 
-For example, the tt run gives D = 198.0, 298.8, 402.3 and 1582 ps, so tf is 1.609 ps and the
-middle code sits 2.2 ps below the straight line, which is a bow of -0.043.
+The fine codes stop at 64 because at fine 127 and 800 MHz the tap node no longer swings fully
+(`doc/notes/model-fine-end-swing.md`), and the equation carries the fit up to 127.
 
-gate_ps is the delay from ref to L0 at fine 64. code_ps is the slowest of three wire edges (f0
-rising, f0 falling, c0 rising), each timed from `clk_div` at the flop's clock pin to the wire at
-the line. div_ps is the slowest of `clk_div` after a rising reference edge and `launch` and
-`sample` after a falling one, and flop_ps is the slower of A and B. The detector first sees four
-wide skews (+150, -150, +150 and -150 ps), which flip its latch and time clk to early, and then a
-sweep from -30 to +30 ps in 2.5 ps steps with one decision every fourth reference cycle. Skew is
-the P0 edge minus the L4 edge at the detector pins. The offset is the midpoint between the largest
-skew read late and the smallest read early, and the aperture is their spread plus one step, which
-is one step when the sweep is clean. A positive offset means that L4 must lead P0 by that much.
+The four segments of the line are identical and each tap node carries the same load, so one
+segment stands for all four at about a third of the whole line's memory. gate_ps and
+gate_fall_ps are the delays from ref to L0 at fine 64. code_ps is the slowest of three wire edges
+(f0 rising, f0 falling, c0 rising), each timed from `clk_div` at the flop's clock pin to the wire
+at the line. The deck also prints the narrowest high and low time at L1 over the four slots
+(`l1_high_min_ps`, `l1_low_min_ps`).
 
-Only rising edges are timed, because the trial step and the detector decision both hang on them.
-The line deck runs with `trtol=1` (see `doc/notes/model-bench-time-step.md`). A failed
-simulation, a missing edge, a divider that does not divide by 8, a fit outside the model's range
-(tc or tf not positive, or a bow of magnitude 1 or more) or a detector that misreads a wide skew
-stops the bench with exit code 1 before any model figure is printed.
+The detector is clocked every second reference cycle while L4 runs freely. Four wide skews
+(+300, -300, +300 and -300 ps) flip its latch and time the early path, and pd_ps is the slowest of
+those flips. Near its threshold the detector keeps its last answer over a few picoseconds, so the
+skew is swept upwards from a late answer and then downwards from an early one. The first run does
+both sweeps from -250 to +250 ps in 10 ps steps, which finds even a badly offset detector. The
+second run repeats them in 0.5 ps steps across each of the two coarse thresholds, each sweep
+started by a wide skew of the opposite sense. Skew is the P0 edge minus the L4 edge at the
+detector pins. The offset is the midpoint between the largest skew read late and the smallest
+read early over both fine sweeps, and the aperture is their spread plus one step, so it covers
+every skew whose answer depended on the direction. A positive offset means that L4 must lead P0
+by that much.
 
-The harness then runs one lock from reset and the sixteen relock cases of scenario 5 at the
-corner and frequency of the run: both ends of the lock window, period steps of +5% and -5%, and
-four seeds each. A case that does not lock within 800 cycles, or does not settle after its step,
-also stops the bench with exit code 1.
+A failed simulation, a missing or extra edge in a slot (a pulse lost in the segment), a divider
+that does not divide by 8, a fit outside the model's range (tc or tf not positive, or a bow of
+-1 or less), a detector that misreads a wide skew, or a fine sweep that does not flip in
+either direction stops the bench with exit code 1 before any model figure is printed.
 
-| Figure | Meaning |
-|---|---|
-| lock_cycles | Worst lock from reset over the 17 cases (the relock cases lock from reset first) |
-| relock_cycles | Worst relock over the 16 relock cases |
-| model_failures | Failed checks over those cases |
-| area_estimate_um2 | Estimated active area of `dll_core` |
-| measurement_cpu_s | ngspice CPU time of the three decks |
+### Cases and figures
 
-The run also prints every parameter and the delays behind them (segment delays at the fitting
-codes, `div_out_ps`, `div_launch_ps`, `div_sample_ps`, `flop_a_ps`, `flop_b_ps` and
-`gate_trial_ps`, the step-to-P0 delay of the copy in a trial).
+The harness then runs every case of the corner at the run's frequency (`run_logic.corner_cases`),
+and the references outside 667 to 800 MHz go with the 800 MHz run. At every corner that is a
+lock from reset, the sixteen relock cases of scenario 5 (both ends of the lock window, period
+steps of +5% and -5%, four seeds each), and the other scenarios of the table below that list the
+corner. The logic bench runs the tt cases once more with its own tt measurement.
 
-The area figure is an estimate from the schematic. It is the sum of W times L over every
-transistor in `dll_core` (through `line`, `segment`, `fine_bank`, the leaf cells of the netlist and
-the kit's `sky130_fd_sc_hd__and2_1`), times a layout factor of 15. The factor is the ratio of cell
-area to gate area of the kit's `sky130_fd_sc_hd__inv_1` (3.75 um2 for 0.25 um2). The area row runs
-without a reference frequency. That run measures the blocks at 800 MHz and prints the parameters
-with the area, but leaves the model out.
+| Figure | Meaning | Row |
+|---|---|---|
+| lock_cycles | Worst lock from reset over the lock and relock cases (the relock cases lock from reset first) | lock_time, at most 800 |
+| relock_cycles | Worst relock over the sixteen relock cases | relock_time, at most 400 |
+| scenario_failures | Failed checks over every case of the run that is not a listed miss, plus one for each listed miss that passes | scenario_failures, 0 (a row of the project's own) |
+| listed_misses | Listed cases that failed as expected | |
+| cases_run | Cases of the run | |
+| area_estimate_um2 | Estimated active area of `dll_core`, from the run without a reference frequency | area (reported) |
+| measurement_cpu_s | ngspice CPU time of the four decks | |
 
-The `logic` bench takes its tt parameters from the same measurement. It calls the bench's
-measurement code at tt, writes `parameters.txt` in its own run folder, and passes it to
-`model/run_logic.py --parameters tt_027C_1v80=FILE`. Its ss and ff cases use the committed corner
-files.
+A lock or relock case that ends without its figure stops the bench with exit code 1. The area
+figure is an estimate from the schematic: the sum of W times L over every transistor in
+`dll_core` (through `line`, `segment`, `fine_bank`, the leaf cells of the netlist and the kit's
+`sky130_fd_sc_hd__and2_1`), times a layout factor of 15, the ratio of cell area to gate area of
+the kit's `sky130_fd_sc_hd__inv_1` (3.75 um2 for 0.25 um2).
+
+Every case checks each trial against the trial equation above (a trial outside the aperture must
+read as the line says), that the detector is clocked at most once per controller cycle, that both
+codes stay thermometer codes, that tracking moves the coarse code by at most one element, and that
+no segment lost a pulse. While a case holds lock, the quarter error must stay inside the lock
+band, |offset| / 4 + aperture / 4 + two fine units + 0.5 ps, and the lock cases also hold it to the
+specification's 20 ps. `lock` high with a quarter error beyond 20 ps is a false lock in the
+override and drift cases. Relock time runs from the frequency step to the start of the final
+stretch in which `lock` is high and the quarter error stays inside the lock band, and a relock
+case fails when the step takes a coarse carry (DR-5).
+
+### Planted fault
+
+`tests/faults/pd_slow_tail.patch` draws the detector's tail device at l = 1.5 um instead of
+0.15 um (entry `fault_circuit_model`, which must fail `scenario_failures`). The sense amplifier
+then starts late, so the detector reads early although L4 arrives after P0, and the model bench
+measures that as a large negative offset. The loop then locks with the line longer than one
+period, and the lock cases fail on the 20 ps quarter check.
 
 ### Results
 
-All figures come from the model bench on the schematic, run by
-`signoff sim signoff/bhitti_line.toml model --corner CORNER` with `-j 1`.
+Every figure here comes from the model bench on the schematic of the cells of d94277e ("Line
+cells final"), run by `signoff sim signoff/bhitti_line.toml model --corner CORNER --at
+fref_mhz=800 --out build/runs/model-model-CORNER-800`, tt with the bench code of b320705 and ss
+with that of 26fe51f. The 667 MHz runs and the ff run were not finished in time.
 
-| Corner | fref (MHz) | lock_cycles | relock_cycles | model_failures | measurement_cpu_s |
-|---|---|---|---|---|---|
-| tt_027C_1v80 | 667 | 324 | 319 | 0 | 180.2 |
-| tt_027C_1v80 | 800 | 321 | 319 | 0 | 174.4 |
-| ss_125C_1v71 | 667 | 324 | 319 | 0 | 180.0 |
-| ss_125C_1v71 | 800 | 321 | 319 | 0 | 177.6 |
-| ff_n40C_1v89 | 667 | 324 | 199 | 0 | 212.6 |
-| ff_n40C_1v89 | 800 | 321 | 295 | 0 | 211.7 |
+| Parameter (ps) | tt_027C_1v80, 800 MHz |
+|---|---|
+| t0, tc, tf, bow (rising) | 211.4, 90.80, 1.557, 0.042 |
+| t0_fall, tc_fall, tf_fall, bow_fall | 195.9, 90.55, 0.467, -0.120 |
+| gate_ps, gate_fall_ps | 296.9, 183.1 |
+| flop_a_ps, flop_b_ps | 160.9, 161.2 |
+| div_clk_ps, div_launch_ps, div_sample_ps | 377.5, 233.4, 216.9 |
+| code_ps, pd_ps | 289.7, 223.7 |
+| pd_offset_ps, pd_aperture_ps | -0.24, 4.02 |
+| l1_high_min_ps, l1_low_min_ps (deck, fine 0 to 64) | 422.0, 655.3 |
 
-The area estimate is 7703 um2 at every corner. The whole bench took 10.6 minutes of CPU at tt (three
-runs, the area run included), most of it in the line deck. The ss and ff figures come from the
-bench as it was before the area run measured the blocks, which took 14.3 minutes of CPU for both
-corners, and the area row was not judged in that run. The tt run was repeated with the final
-bench and gave the same figures. The limits are 800 cycles for lock and 400 for
-relock.
+On these cells the rising fine unit is more than three times the falling one at tt, so every
+segment takes about 1.1 ps of high time a fine code, and the gate another 114 ps. The model
+therefore loses the clock pulse in the fourth segment near the top of the lock window. Of the 29
+cases of the run, 17 passed, the too-fast reference failed as listed, and eleven failed with a
+high pulse lost in `u_seg4`: the eight relock cases that start from the high end, the override
+to fine 100, the hold near fine 127 and the domain reset case. The bench stopped because the
+relock cases gave no relock figure. So the tt run printed
+the parameters above but no lock, relock or scenario figure. The ss run stopped earlier, because
+at ss the segment's falling delay is no longer monotonic between fine 32 and 64
+(`doc/notes/model-fine-end-swing.md`). Both are findings on the fine unit, and the rows
+lock_time, relock_time and scenario_failures stay in `signoff/pending` until it changes.
+
+On the cells of 05:10 UTC (a scratch run of the same bench code outside signoff, folder
+`build/scratch/model/full_tt`, tt and 800 MHz) the bench printed lock_cycles 329, relock_cycles
+319, scenario_failures 1 (a sliver in the line gate, since swallowed without an error) and one
+listed miss, over 29 cases.
+
+| Run | CPU time | Peak memory |
+|---|---|---|
+| tt, 800 MHz, measurement and cases (`build/runs/model-model-tt-800`) | 389 s (327 s of ngspice) | 1.16 GB |
+| ss, 800 MHz, stopped at the fit (`build/runs/model-model-ss-800`) | 448 s | 1.57 GB |
+| tt, 800 MHz, cells of 05:10 UTC, measurement and 29 cases | 576 s | 1.98 GB |
+
+A corner with both frequencies therefore takes about 13 to 20 CPU minutes, more than the 10 that
+were aimed at. Most of it is the segment deck, about 5 to 6.5 minutes a run, whose time is set by
+the edges and not by the step limit (`doc/notes/model-bench-time-step.md`). The area run takes
+seconds and prints 33982 um2 on these cells.
 
 ## Running it
 
+No parameters are kept in the tree, so every run of the harness starts from a measurement.
+
     sh model/run_logic.sh
 
-builds `bhitti_tb` with Verilator (two jobs) into `build/model/verilator`, runs every case, keeps
-one log per case in `build/model/logs`, and prints one PASS or FAIL line per case and per scenario.
-It ends with the figures below and exits non-zero on any failed check or on a case that did not
-reach its end. `--scenario N` (repeatable) runs a subset, `--seed N` moves every seed,
-`--rtl DIR` builds against another copy of the controller, and `--parameters CORNER=FILE`
-(repeatable) takes that corner's parameters from FILE in place of `model/corners`.
+runs the `logic` bench at tt through `signoff sim` (into `build/model/logic`), which measures the
+tt parameters with the model bench's code, runs every tt case and the RTL tests, and then prints
+the harness log. With arguments the script passes them to `model/run_logic.py`, which builds
+`bhitti_tb` with Verilator (two jobs) into `build/model/verilator`, runs the cases of each corner
+given by `--parameters CORNER=FILE` (repeatable, for example the `parameters.txt` of a model bench
+run folder), keeps one log per case in `build/model/logs`, and prints one PASS or FAIL line per
+case and per scenario. Without `--parameters` it stops with an error. `--scenario N` (repeatable)
+runs a subset, `--seed N` moves every seed, and `--rtl DIR` builds against another copy of the
+controller.
 
 | Figure | Meaning |
 |---|---|
 | failures | Failed checks over every case that is not a listed miss, at least one for a case that stopped early, plus one for each listed miss that passes |
 | listed_misses | Listed cases that failed as expected |
-| scenarios_passed | Scenarios of the table below whose cases all passed |
-| lock_cycles_667, lock_cycles_800 | Worst reference cycles from the release of `rst_n` to `lock`, over every lock from reset at that frequency |
-| relock_cycles | Worst relock time over the relock cases at both frequencies, both step directions |
-| relock_cycles_667, relock_cycles_800 | The same, per frequency |
+| scenarios_passed | Scenarios whose cases all passed |
+| lock_cycles_667, lock_cycles_800 | Worst reference cycles from the release of `rst_n` to `lock` at that frequency |
+| relock_cycles, relock_cycles_667, relock_cycles_800 | Worst relock time, over both frequencies and per frequency |
 | drift_quarter_error_ps | Worst quarter error with `lock` high in the drift cases |
-
-Relock time runs from the frequency step to the start of the final stretch in which `lock` is high
-and the quarter error stays inside the lock band. The band is offset / 4 plus two fine units with
-their bow, plus 0.5 ps (6.5 ps at tt, 8.4 ps at ss, 5.3 ps at ff). Independently, `lock` high with
-a quarter error beyond the specification's 20 ps is a false lock and fails the override and drift
-cases. A relock case also fails when the step takes a coarse carry, because the lock window is
-meant to cover a 5% step without one (DR-5). Every case also checks each trial against the equation
-above (a trial outside the aperture must read as the line says), that the detector is clocked at
-most once per controller cycle, that both codes stay thermometer codes, and that tracking moves the
-coarse code by at most one element.
-
-## Scenarios and results
-
-All figures in this section come from the model with the measured corner files above, run by
-`sh model/run_logic.sh` (seed 1) against the controller RTL in `rtl/` as it stood at the time of
-the run.
-
-| # | Scenario | Cases | Result |
-|---|---|---|---|
-| 1 | Lock from reset at tt, 667 and 800 MHz, held for 2000 cycles | 2 | Pass. Lock in 276 and 273 cycles, worst quarter error 1.37 and 0.83 ps |
-| 2 | ss at 800 MHz locks at coarse 0 with `out_of_range` low | 1 | Pass. Coarse 0, fine 29, lock in 321 cycles |
-| 3 | ff at 667 MHz, first coarse trials with the line between T and 2T | 1 | Pass. Lock at coarse 2, fine 53 |
-| 4 | Reference outside the line: ss 1.2 GHz, ss 980 MHz and tt 2.2 GHz (too fast), ff 150 MHz and tt 125 MHz (too slow) | 5 | Three cases pass with `out_of_range` set and `lock` low. The ss 1.2 GHz and tt 2.2 GHz cases clock the detector twice in a controller cycle and stay in as listed misses (`doc/notes/too-fast-reference-double-clock.md`) |
-| 5 | Relock after a 5% frequency step, up and down, at 667 and 800 MHz, from both ends of the lock window, at every corner, four seeds each | 96 | Pass. Worst relock 319 cycles |
-| 6 | Override release from coarse 0 fine 0 and from coarse 5 fine 0, tt at 800 MHz | 2 | Pass. Lock again 233 and 217 cycles after release, never locked off T/4 |
-| 7 | Drift through a coarse carry each way at every corner, 667 MHz, `CarryFineCodes` 60 | 3 | Pass. Quarter error at most 4.2 ps while locked (ss), 20.7 ps in the cycles after a carry while `lock` is low |
-| 8 | Lock held with the fine code 4 codes from either end, every corner, 800 MHz | 6 | Pass. No carry, no `out_of_range`, quarter error at most 1.66 ps |
-
-The run printed `failures = 0`, `listed_misses = 2`, `scenarios_passed = 7`,
-`lock_cycles_667 = 324`, `lock_cycles_800 = 321`, `relock_cycles = 319` and
-`drift_quarter_error_ps = 4.2`.
 
 A listed miss is a case that fails today and stays in the run. `model/run_logic.py` keeps them in
 `LISTED_MISSES`, each with the note that explains it, prints them as `MISS` and counts them apart
 from `failures`, and a listed case that passes again counts as a failure until it is taken off
-the list.
-
-The ff case of scenario 4 was moved from 200 to 150 MHz, because the measured line reaches 5.7 ns
-at ff (coarse 15, fine 127), so 200 MHz now lies inside its range. The ss 980 MHz case was added
-beside the ss 1.2 GHz miss: it is too fast for the line (1.04 ns at the lowest codes) but slow
-enough for the divider's strobes.
-
-The drift cases ramp the line one fine code every ten controller cycles across the fine range and
-back, so they run for up to 80000 reference cycles instead of the default 20000, which had cut
-them off at tt and ff. The controller carries by a fixed 60 fine codes at every corner, because
-the chip cannot know its corner. The measured coarse step is 57 codes at tt, 54 at ff and 69 at
-ss, so a carry lands at most 9 codes off and tracking takes it up from there.
-
-With the planning corner files, an earlier run had failed 4 of the 96 relock cases through a
-hunting cycle of the geared tracking filter (`doc/notes/relock_gear_hunting.md`). With the
-measured files every relock case passes.
+the list. The listed misses are the too-fast references at ss 1.2 GHz and tt 2.2 GHz
+(`doc/notes/too-fast-reference-double-clock.md`).
 
 ## Special cases
 
-To start a relock from a chosen end of the lock window, the harness moves t0 within the corner so
-that the search lands three codes inside that end at the nominal frequency. The low end is
-`fine_offset` (read from CONFIG after reset) and the high end is the last code below one coarse
-step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
+To start a relock from a chosen end of the lock window, the harness moves t0 and t0_fall together
+within the corner so that the search lands three codes inside that end at the nominal frequency.
+The low end is `fine_offset` (read from CONFIG after reset) and the high end is the last code
+below one coarse step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
 
-With the measured values the line runs from 1.04 to 9.4 ns at ss, from 0.79 to 7.1 ns at tt and
-from 0.62 to 5.7 ns at ff. Scenario 4 therefore uses references that lie outside the range of the
-corner they run at.
+The drift cases ramp the line one fine code every ten controller cycles across the fine range and
+back, so they run for up to 80000 reference cycles. The controller carries by a fixed 60 fine
+codes at every corner, because the chip cannot know its corner.
 
-The model has no jitter, no segment mismatch and no runt pulses, because every delay is a transport
-delay. The glitch check of coarse changes belongs to the line bench.
+The model has no jitter, no segment mismatch and no supply noise. A pulse lost by the model's
+rule is reported, but a runt that a real node would still pass is not, and the swing of a heavily
+loaded tap node is not modelled at all. The glitch check of coarse changes belongs to the line
+bench.
