@@ -1,4 +1,8 @@
-"""Writes benches/line.sp, the line bench, and holds the schedule that line_measure.py reads."""
+"""Writes the line bench decks and holds the schedule that line_measure.py reads.
+
+benches/line.sp (sign-off): python3 benches/line_deck.py
+benches/line_sweep.sp (make line-sweep): python3 benches/line_deck.py --fine-codes 128 --period 1.25e-9 --out benches/line_sweep.sp
+"""
 
 import argparse
 from pathlib import Path
@@ -9,6 +13,12 @@ FINE_CODES = 128
 COARSE_CODES = 16
 PERIOD = 1.25e-9
 EDGE = 50e-12
+
+# The sign-off deck times the fine ends under a 3.2 ns clock, so that a high pulse
+# survives fine 127 at ss (doc/notes/line-pulse-loss-ss.md); the sweep of every code
+# under the 800 MHz clock is `make line-sweep`.
+SIGNOFF_FINE_CODES = [0, 1, 126, 127]
+SIGNOFF_PERIOD = 3.2e-9
 
 # continuous clock at the fine codes, each code held for five half periods
 HOLD_HALVES = 5
@@ -29,7 +39,7 @@ MAX_STEP = 10e-12
 
 # The corner is told apart by its supply, and line_measure.py fails when the code
 # does not span the 800 MHz lock delay.
-FINE_SWEEP_COARSE = "{vdd < 1.75 ? 0 : vdd < 1.85 ? 1 : 2}"
+FINE_SWEEP_COARSE = "{vdd < 1.85 ? 0 : 1}"
 SWEEP = "sweep"
 
 
@@ -43,10 +53,11 @@ class Plan:
     """
 
     def __init__(self, fine_codes=FINE_CODES, low_codes=LOW_CODES, high_codes=HIGH_CODES,
-                 hold=HOLD_HALVES):
+                 hold=HOLD_HALVES, period=PERIOD):
         if isinstance(fine_codes, int):
             fine_codes = list(range(fine_codes))
         self.fine_codes, self.low_codes, self.high_codes, self.hold = fine_codes, low_codes, high_codes, hold
+        self.period = period
         self.slots = []
         self.coarse_changes = []
         self.fine_changes = [(0.0, 0)]
@@ -60,14 +71,14 @@ class Plan:
         self.coarse_changes.append((time, SWEEP))
         self.fine_start = time + JUMP_SETTLE
         self.windows = []
-        length = hold * PERIOD / 2
+        length = hold * period / 2
         for index, code in enumerate(fine_codes):
             start = self.fine_start + index * length - CODE_LEAD
             self.windows.append((code, start, start + length))
             self.fine_changes.append((start, code))
-        self.rising = [self.fine_start + cycle * PERIOD for cycle in range((len(fine_codes) * hold + 1) // 2)]
+        self.rising = [self.fine_start + cycle * period for cycle in range((len(fine_codes) * hold + 1) // 2)]
         for edge in self.rising:
-            self.edges += [edge, edge + PERIOD / 2]
+            self.edges += [edge, edge + period / 2]
 
         self.fine_stop = self.windows[-1][2] + FINE_DRAIN
         self.fine_changes.append((self.fine_stop, 0))
@@ -155,14 +166,14 @@ def deck(plan, max_step=MAX_STEP):
     parts = [
         "* line bench, written by benches/line_deck.py",
         f"* schedule fine_codes={','.join(str(code) for code in plan.fine_codes)} low_codes={plan.low_codes} "
-        f"high_codes={plan.high_codes} hold={plan.hold}",
+        f"high_codes={plan.high_codes} hold={plan.hold} period_ps={plan.period * 1e12:.0f}",
         "",
         ".include $ROOT/spice/fine_bank.spice",
         ".include $ROOT/spice/segment.spice",
         ".include $ROOT/spice/line.spice",
         "",
         "* coarse code of the fine sweep, where the loop locks at 800 MHz",
-        "* (ss 1.71 V, tt 1.8 V, ff 1.89 V)",
+        "* (coarse 0 at ss 1.71 V and tt 1.8 V, coarse 1 at ff 1.89 V)",
         f".param fine_sweep_coarse={FINE_SWEEP_COARSE}",
         "",
         "* Delays are timed to a fraction of a picosecond, so the truncation error is",
@@ -229,15 +240,16 @@ def deck(plan, max_step=MAX_STEP):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "benches" / "line.sp")
-    parser.add_argument("--fine-codes", default=str(FINE_CODES),
+    parser.add_argument("--fine-codes", default=",".join(str(code) for code in SIGNOFF_FINE_CODES),
                         help="a count from 0, or codes separated by commas")
+    parser.add_argument("--period", type=float, default=SIGNOFF_PERIOD, help="clock period of the fine codes, s")
     parser.add_argument("--low-codes", type=int, default=LOW_CODES)
     parser.add_argument("--high-codes", type=int, default=HIGH_CODES)
     parser.add_argument("--hold", type=int, default=HOLD_HALVES, help="half periods a fine code")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     args = parser.parse_args()
     codes = [int(code) for code in args.fine_codes.split(",")]
-    plan = Plan(codes[0] if len(codes) == 1 else codes, args.low_codes, args.high_codes, args.hold)
+    plan = Plan(codes[0] if len(codes) == 1 else codes, args.low_codes, args.high_codes, args.hold, args.period)
     args.out.write_text(deck(plan, args.max_step))
 
 

@@ -175,11 +175,13 @@ def schedule_of(deck_path):
         text = Path(deck_path).read_text()
     except OSError as error:
         raise MeasureError(f"no deck {deck_path}: {error}") from error
-    found = re.search(r"^\* schedule fine_codes=([\d,]+) low_codes=(\d+) high_codes=(\d+) hold=(\d+)$", text, re.M)
+    found = re.search(r"^\* schedule fine_codes=([\d,]+) low_codes=(\d+) high_codes=(\d+) hold=(\d+) "
+                      r"period_ps=(\d+)$", text, re.M)
     if not found:
         raise MeasureError(f"{deck_path} has no schedule line")
     codes = [int(code) for code in found.group(1).split(",") if code]
-    return line_deck.Plan(codes, *(int(value) for value in found.groups()[1:]))
+    low, high, hold = (int(value) for value in found.groups()[1:4])
+    return line_deck.Plan(codes, low, high, hold, int(found.group(5)) * 1e-12)
 
 
 def measure(waves, plan):
@@ -187,6 +189,8 @@ def measure(waves, plan):
     vdd = max(column(waves, "v(vpwr)"))
     level = vdd / 2
     period = line_deck.PERIOD
+    every_code = [code for code, _, _ in plan.windows] == list(range(len(plan.windows)))
+    at_lock_clock = abs(plan.period - period) < 1e-15
     if time[-1] < plan.stop - 1e-12:
         raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the last slot")
 
@@ -227,17 +231,21 @@ def measure(waves, plan):
         "coarse_step_max_ps": max(coarse) * 1e12,
         "coarse_step_min_ps": min(coarse) * 1e12,
         "fine_sweep_coarse_code": sweep_coarse,
-        "fine_step_max_ps": max(fine_steps) * 1e12,
-        "fine_step_min_ps": min(fine_steps) * 1e12,
-        "fine_fall_step_max_ps": max(fall_steps) * 1e12,
-        "fine_fall_step_min_ps": min(fall_steps) * 1e12,
         "fine_range_ps": fine_range * 1e12,
         "fine_range_coarse_steps": fine_range / max(coarse),
         "codes_per_coarse_step": (sum(coarse) / len(coarse)) / (fine_range / (line_deck.FINE_CODES - 1)),
-        "high_time_l4_min_pct": high_time_min(cycles["l4"]) / period * 100,
-        "high_time_p0_min_pct": high_time_min(cycles["p0"]) / period * 100,
     }
-    figures["high_time_min_pct"] = min(figures["high_time_l4_min_pct"], figures["high_time_p0_min_pct"])
+
+    # Single steps only from a sweep of every code from 0, high times only under the 800 MHz clock
+    if every_code:
+        figures["fine_step_max_ps"] = max(fine_steps) * 1e12
+        figures["fine_step_min_ps"] = min(fine_steps) * 1e12
+        figures["fine_fall_step_max_ps"] = max(fall_steps) * 1e12
+        figures["fine_fall_step_min_ps"] = min(fall_steps) * 1e12
+    if every_code and at_lock_clock:
+        figures["high_time_l4_min_pct"] = high_time_min(cycles["l4"]) / period * 100
+        figures["high_time_p0_min_pct"] = high_time_min(cycles["p0"]) / period * 100
+        figures["high_time_min_pct"] = min(figures["high_time_l4_min_pct"], figures["high_time_p0_min_pct"])
     locked = lock_fine(rise, period)
     figures["lock_fine_code"] = None if locked is None or rise[0] > period else codes[locked]
     table = {

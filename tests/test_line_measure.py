@@ -53,22 +53,22 @@ def sample(points, time):
     return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
 
 
-def code_at(time):
-    return max(code for code, start, _ in PLAN.windows if start <= time or code == 0)
+def code_at(time, plan=PLAN):
+    return max(code for code, start, _ in plan.windows if start <= time or code == plan.windows[0][0])
 
 
 def build_waves(fine_rise=fine_rise, fine_fall=fine_fall, coarse_rise=COARSE_RISE,
-                p0_high=0.6e-9, drop_l4_slot=None):
+                p0_high=0.6e-9, drop_l4_slot=None, plan=PLAN):
     """Waveforms of an ideal line that follows the bench plan with known delays."""
-    period = line_deck.PERIOD
+    period = plan.period
     l0, l4, p0 = [], [], []
-    for edge in PLAN.rising:
+    for edge in plan.rising:
         up, down = edge + GATE, edge + GATE + period / 2
-        rise_code, fall_code = code_at(edge), code_at(edge + period / 2)
+        rise_code, fall_code = code_at(edge, plan), code_at(edge + period / 2, plan)
         l0 += [(up, True), (down, False)]
         l4 += [(up + fine_rise(rise_code), True), (down + fine_fall(fall_code), False)]
         p0 += [(up, True), (up + p0_high, False)]
-    for code, _, _, slot_edges, first_rising in PLAN.slots:
+    for code, _, _, slot_edges, first_rising in plan.slots:
         for index, edge in enumerate(slot_edges):
             rising_edge = first_rising == (index % 2 == 0)
             delay = coarse_rise[code] if rising_edge else COARSE_FALL[code]
@@ -82,11 +82,11 @@ def build_waves(fine_rise=fine_rise, fine_fall=fine_fall, coarse_rise=COARSE_RIS
         def level(code):
             code = SWEEP_COARSE if code == line_deck.SWEEP else code
             return VDD if bit < code else 0.0
-        nodes[f"v(c{bit})"] = line_deck.steps_of(PLAN.coarse_changes, level)
-    nodes["v(f0)"] = line_deck.steps_of(PLAN.fine_changes, lambda code: VDD if code > 0 else 0.0)
+        nodes[f"v(c{bit})"] = line_deck.steps_of(plan.coarse_changes, level)
+    nodes["v(f0)"] = line_deck.steps_of(plan.fine_changes, lambda code: VDD if code > 0 else 0.0)
     nodes["v(f126)"] = [(0.0, 0.0)]
 
-    stop = PLAN.stop + 1e-9
+    stop = plan.stop + 1e-9
     times = sorted({0.0, stop} | {time for points in nodes.values() for time, _ in points if 0 <= time <= stop})
     waves = {"time": times}
     for name, points in nodes.items():
@@ -125,6 +125,16 @@ def test_known_line():
     assert figures["high_time_p0_min_pct"] == pytest.approx(48.0, abs=1e-3)
     assert figures["high_time_min_pct"] == pytest.approx(42.0, abs=1e-3)
     assert figures["lock_fine_code"] == 3
+
+
+def test_sparse_slow_plan_gives_range_only():
+    plan = line_deck.Plan(fine_codes=[0, 1, 4, 5], low_codes=3, high_codes=1, hold=5, period=3.2e-9)
+    figures = line_measure.measure(build_waves(plan=plan), plan)[0]
+    # 100 ps over codes 0 to 5, taken over the 127 codes of the line
+    assert figures["fine_range_coarse_steps"] == pytest.approx(20.0 * 127 / 450.0, abs=1e-4)
+    assert figures["delay_min_ps"] == pytest.approx(1000.0, abs=0.05)
+    assert "fine_step_max_ps" not in figures and "fine_step_min_ps" not in figures
+    assert "high_time_min_pct" not in figures
 
 
 def test_steps_in_either_order():
@@ -188,6 +198,7 @@ def test_schedule_line(tmp_path):
     deck.write_text(line_deck.deck(PLAN))
     plan = line_measure.schedule_of(deck)
     assert (plan.fine_codes, plan.low_codes, plan.high_codes, plan.hold) == (list(range(6)), 3, 1, 5)
+    assert plan.period == pytest.approx(line_deck.PERIOD)
     deck.write_text("* a deck without its schedule\n.end\n")
     with pytest.raises(MeasureError):
         line_measure.schedule_of(deck)
