@@ -148,7 +148,10 @@ case fails when the step takes a coarse carry (DR-5).
 0.15 um (entry `fault_circuit_model`, which must fail `scenario_failures`). The sense amplifier
 then starts late, so the detector reads early although L4 arrives after P0, and the model bench
 measures that as a large negative offset. The loop then locks with the line longer than one
-period, and the lock cases fail on the 20 ps quarter check.
+period, and the lock cases fail on the 20 ps quarter check. With the patched detector the bench's
+detector decks measured -134.6 ps of offset (aperture 8.5 ps) at tt and -169.8 ps at ss, and
+the tt lock case on the other parameters of `build/runs/model-model-tt-800` failed at a quarter
+error of 34.9 ps. That check ran outside signoff, and ff was not checked.
 
 ### Results
 
