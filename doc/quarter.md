@@ -109,14 +109,31 @@ simulations filled its memory, so the table gives each transient that completed.
 | (0, 62) | 800 | 0 | no L4 edge | +11.09 | -57.92 | 136 | `build/runs/quarter-quarter-tt_027C_1v80-800` |
 | (0, 60) | 800 | 0 | no L4 edge | +6.27 | -57.07 | 115 | same run |
 | (0, 58) | 800 | 0 | no L4 edge | +1.33 | -56.49 | 136 | same run |
+| (0, 54) | 800 | 1 | -29.65 | -8.73 | -56.27 | 126 | `build/runs/quarter-quarter-tt_027C_1v80-800b` |
+| (0, 57) | 800 | 0 | no L4 edge | -1.18 | -56.32 | 144 | same run |
+| (0, 55) | 800 | 1 | -19.17 | -6.22 | -56.21 | 130 | same run |
+| (0, 56) | 800 | 0 | no L4 edge | -3.70 | -56.23 | 132 | same run |
 | (1, 40) | 667 | 0 | +52.06 | +13.29 | -4.88 | 222 | `build/runs/quarter-quarter-tt_027C_1v80-667` |
 | (1, 30) | 667 | 1 | -44.44 | -10.97 | -23.12 | 219 | same run |
 | (1, 35) | 667 | 0 | +3.74 | +1.26 | -13.67 | 150 | same run |
 | (1, 32) | 667 | 1 | -25 | | | | same run, read from its waveform file |
 
 The runs are `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 0
---at fref_mhz=800` (and `=667`) with the `--out` folder of the table. The 800 MHz run was killed
-(signal 9) during its fourth transient. The 667 MHz run stopped at (1, 32), where the detector
+--at fref_mhz=800` (and `=667`) with the `--out` folder of the table. The first 800 MHz run was
+killed (signal 9) during its fourth transient, and the second (`-800b`, bench of commit cbdcbb5)
+finished with these figures:
+
+| Figure | tt_027C_1v80, 800 MHz |
+|---|---|
+| `lock_coarse`, `lock_fine` | 0, 55 |
+| `error_ps` | -6.22 |
+| `error_fall_ps` | -56.23 |
+| `margin_early_ps` | -19.17 |
+| `l4_pulse_lost` | 1 |
+| `transients` | 4 |
+| `cpu_seconds` | 1142.5 (608 of them before the first transient) |
+| `peak_memory_mb` | 4707 (4.82 GB resident for the whole `signoff sim`, from `/usr/bin/time -v`) |
+ The 667 MHz run stopped at (1, 32), where the detector
 output had only reached 1.23 V when the transient ended 310 ps after the sampling P0 edge, which is
 why the bench now waits 600 ps. The scratch run used the same cells and the nominal tt header.
 
@@ -124,8 +141,10 @@ At 667 MHz the flip lies between fine 32 and 35 at coarse 1. The rising error mo
 there, so the lock code puts the quarter tap within about -4 and +1 ps of T/4, well inside the
 row's 30 ps before mismatch. The falling quarter edge is 14 to 23 ps early at the same codes.
 
-At 800 MHz the rising quarter error crosses zero near fine 57.5 at coarse 0, but the L4 pulse is
-already lost at fine 58, 60 and 62. The loop then locks where the pulse dies, short of one period. The falling quarter edge is 56 to
+At 800 MHz the L4 pulse is lost from fine 56 up, so the flip is the pulse loss between fine 55
+and 56, not the timing. The line is still short there (L4 leads P0 by 19 ps at fine 55), and the
+quarter tap lands 6.2 ps early. The rising error would cross zero near fine 57.5. The lock thus
+sits one or two codes from a dead L4, with no room left for mismatch or a slower corner (DR-10). The falling quarter edge is 56 to
 63 ps early at every code tried, against the project's 20 ps for DR-34, because each banked tap
 node still slows its rising edge more than its falling edge.
 
@@ -133,6 +152,8 @@ node still slows its rising edge more than its falling edge.
 
 - The mismatch samples of the `quarter_mismatch` row (20 a frequency at tt). No sample run has
   completed on the final line cells.
+- A whole zero-mismatch run at 667 MHz with the present bench (the run above stopped at its fourth
+  transient).
 - The zero-mismatch runs at ss_125C_1v71 and ff_n40C_1v89 that DR-2 asks for. A nominal run is
   `signoff sim signoff/bhitti_line.toml quarter --corner ss_125C_1v71 --samples 0 --at
   fref_mhz=800`, because the row's frequencies are left out with its samples.
