@@ -43,14 +43,15 @@ operating point and lasts two periods, plus the time from the source edge to P0 
 detector to resolve. The transient reads the detector output at its end, which holds the decision
 on P0's third edge about L4's second edge. The first edge through the line comes from the
 operating point and lands up to 2.3 ps away from the periodic edges, while the second is within
-0.05 ps of the fifth (tt, 800 MHz). Every figure is therefore taken on the second edge.
+0.05 ps of the fifth (a 6.45 ns scratch transient at tt and 800 MHz, on the cells before
+d94277e). Every figure is therefore taken on the second edge.
 
 The search runs at the coarse code of lock. It starts at a code from a table in `quarter.py` for
 each corner and frequency, and then moves by the L4-to-P0 margin over the line's step per code,
 measured from the probes themselves. Where the detector's offset outweighs the margin it moves two
 codes, below a code whose L4 pulse was lost it moves four, and once early and late codes are both
-known it halves the gap. It ends when two adjacent
-fine codes read early and late, which usually takes three to five transients. The controller's
+known it halves the gap. It ends when two adjacent fine codes read early and late, which took four
+transients at tt and 800 MHz. The controller's
 coarse search keeps the largest coarse code that reads early at fine 27, so a flip below fine 27
 moves the search one coarse code down, and a flip beyond fine 127 one code up. With
 `--check-coarse` the bench also probes one coarse code up at fine 27 and moves there if that reads
