@@ -165,6 +165,11 @@ netlist of the first (`build/runs/supply-supply-ss_125C_1v71-800`). The first ss
 stopped before its summary, so its 667 MHz errors are taken from the tables that it
 printed (rounded to 0.001 /V). The ff corner has not been run on these cells.
 
+The line cells changed again after these runs (commit 8c077e6, back to an nfet switch
+to a pmos capacitor), so the table does not hold for the present `spice/`. A first ff
+run on those cells stopped at 800 MHz with a model error of the widened switch
+(`doc/notes/supply-widened-switch-ff.md`).
+
 | Figure | tt, 667 MHz | tt, 800 MHz | ss, 667 MHz | ss, 800 MHz | Limit of the specification |
 |---|---|---|---|---|---|
 | Lock code (coarse, fine) | 1, 31 | 1, 5 | 0, 51 | 0, 26 | |
