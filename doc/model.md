@@ -183,7 +183,7 @@ pulse lost in `u_seg4`: the eight relock cases that start from the high end, the
 fine 100, the hold near fine 127 and the domain reset case. The bench stopped because the relock
 cases gave no relock figure. At ff the lock windows sit lower and every lock and relock case
 passed, and the one failure is the stopped-reference case at a 10% longer period, where a sliver
-that the gate's select left at L0 is reported as a pulse lost in `u_seg1`. The ss run stopped at
+that the gate's select left at L0 is reported as a pulse lost in `u_seg1`. The ff run at 667 MHz (`build/runs/model-model-ff-667`, 479 s, 1.16 GB) gave lock_cycles 332 and relock_cycles 223, and 22 failed checks, every one a sliver of 60 to 75 ps that the gate leaves at L0 when run mode starts inside a ref pulse. The loss rule must still learn to tell such a sliver from a pulse that the line eats. The ss run stopped at
 the fit, because on the cells of d94277e the segment's falling delay is not monotonic between
 fine 32 and 64 (`doc/notes/model-fine-end-swing.md`). lock_time, relock_time and
 scenario_failures stay in `signoff/pending` until the fine unit changes.
