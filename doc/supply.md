@@ -168,7 +168,12 @@ printed (rounded to 0.001 /V). The ff corner has not been run on these cells.
 The line cells changed again after these runs (commit 8c077e6, back to an nfet switch
 to a pmos capacitor), so the table does not hold for the present `spice/`. A first ff
 run on those cells stopped at 800 MHz with a model error of the widened switch
-(`doc/notes/supply-widened-switch-ff.md`).
+(`doc/notes/supply-widened-switch-ff.md`). A run at ff and 667 MHz alone on the same
+header and netlist (`build/runs/supply-supply-ff_n40C_1v89-667`, bench of commit 9d4e32a)
+locked at coarse 2, fine 33 and finished its sweep, with the quarter-tap crossing 690 ps
+after the ref net edge. The lookup on that sweep's ISF gives 11.42 ps at 970.5 MHz,
+computed from its `isf_together_667.csv` with `isf.worst_jitter`. That run was stopped
+before its checks and ripple transients, so ff has no judged figure yet.
 
 | Figure | tt, 667 MHz | tt, 800 MHz | ss, 667 MHz | ss, 800 MHz | Limit of the specification |
 |---|---|---|---|---|---|
