@@ -202,8 +202,8 @@ model settle starts from the presets of the earlier calibrations, (0, 63) and (0
 
 ## Results
 
-No loop run has finished on the final line cells (d94277e) yet, so the bench has no figure on
-them at any corner. The attempts, each with one ngspice thread on a machine shared with other
+No whole loop run (settle and hold) has finished on the final line cells (d94277e) yet, so the
+bench has no lock figure on them at any corner. The attempts, each with one ngspice thread on a machine shared with other
 simulations:
 
 | Run | Where it stopped | CPU, peak memory |
@@ -216,6 +216,25 @@ The model bench fits the falling-edge fine delay with a bow term that it limits 
 the model stays monotonic, and the final fine unit's falling-edge curve lies outside it at ss and
 ff. The loop's settle only needs the rising-edge line, but it takes its parameters from
 `measure_here` as a whole, so the two-run form at ss and ff waits for that fit.
+
+One hold run has finished on the final line cells: tt_027C_1v80 at 800 MHz, `python3
+benches/loop.py --hold-from 1,19` with the environment of `build/runs/loop-tt800` (bench of
+0c7dac3, run folder `build/runs/loop-hold-tt800`), so started at (1, 16) without a settle. Its
+start came from the calibration above, which the final cells have moved: every decision read late,
+and the code walked down three votes to (1, 13), still about 41 ps long. The run shows the hold
+run working on transistors, with the right count and sign, but its quarter errors are those of a
+line four or five codes long, not of lock, and its numerics lack their halving check.
+
+| Figure | Value |
+|---|---|
+| votes, fine code and L4 less P0 | 16 to 15 at +68.8 ps, 15 to 14 at +59.7 ps, 14 to 13 at +50.6 ps, all read late |
+| `hold_count_errors`, `hold_sign_errors`, `hold_judged_votes`, `divide_errors` | 0, 0, 3, 0 |
+| `quarter_error_ps`, `quarter_fall_error_ps` (at (1, 13)) | +10.86, +5.09 |
+| `power_mw` | 6.165 |
+| CPU, peak memory | 1926 s (about 16 minutes of it before the transient began, 37.8 s a simulated ns overall), 5.28 GB |
+
+The line step of about 9.1 ps a code from those votes puts the lock code near (1, 8) at tt and
+800 MHz on the final cells, so the tt presets must be placed again before the next settle.
 
 Two hold runs on the cells of about 05:00 (before d94277e) at tt and 800 MHz, started from
 (0, 66) with four preset votes, gave the cost of the hold run's numerics. With a largest step of
