@@ -149,6 +149,13 @@ sits one or two codes from a dead L4, with no room left for mismatch or a slower
 63 ps early at every code tried, against the project's 20 ps for DR-34, because each banked tap
 node still slows its rising edge more than its falling edge.
 
+The line cells changed again in commit 8c077e6 (switched pmos capacitor unit, 3/9 um tap stage).
+On those cells `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 0
+--at fref_mhz=667 --out build/runs/quarter-quarter-tt_027C_1v80-667b` (schematic, zero mismatch,
+bench of commit cbdcbb5) locked at coarse 1, fine 43 with `error_ps` -1.55, `error_fall_ps`
+-66.10, margins -5.76 and +0.94 ps, no lost L4 pulse, 5 transients, 866.3 CPU seconds (292 before
+the first transient) and 3163 MB. The 800 MHz run has not been repeated on these cells.
+
 ## Not run yet
 
 - The mismatch samples of the `quarter_mismatch` row (20 a frequency at tt). No sample run has
