@@ -7,8 +7,6 @@ module loop_ctrl_wrap #(
   parameter int unsigned ResetPs = 1000,
   parameter int unsigned OverrideCycles = 1,
   parameter int unsigned HoldCycles = 6,
-  parameter bit Hold = 1'b0,
-  parameter int unsigned PresetVotes = 4,
   parameter int unsigned HostHalfPeriodPs = 5000
 ) (
   input clk_div,
@@ -74,9 +72,8 @@ module loop_ctrl_wrap #(
     for (int i = 0; i < 127; i++) ones += (bits[i] === 1'b1);
   endfunction
 
-  // Host sequence of the settling run
+  // Host sequence
   initial begin
-    $timeformat(-12, 0, "", 0);
     trace = $fopen("loop_trace.txt", "w");
     $fdisplay(trace, "preset %0d %0d", PresetCoarse, PresetFine);
     // A reset pulse that ends before the first clk_div edge, and the writes
@@ -89,101 +86,24 @@ module loop_ctrl_wrap #(
     #(ResetPs);
     cfg_rst_n = 1'b1;
     rst_n = 1'b1;
-    if (!Hold) begin
-      repeat (2) @(posedge cfg_clk);
+    repeat (2) @(posedge cfg_clk);
 
-      host_write(3'd1, 16'((PresetFine << 4) | PresetCoarse));
-      host_write(3'd0, 16'b101);
+    host_write(3'd1, 16'((PresetFine << 4) | PresetCoarse));
+    host_write(3'd0, 16'b101);
 
-      // Release only once the override is in force and the coarse code has
-      // stepped to the preset, because a release written while the first
-      // transfer is in flight would merge with it, and the search that starts
-      // after reset may have moved the coarse code several elements away. The
-      // bench reads the controller's own state to save the STATUS round trip.
-      do @(posedge clk_div); while (controller.state != 3'd4 || controller.coarse != 4'(PresetCoarse));
-      repeat (OverrideCycles) @(posedge clk_div);
-      host_write(3'd0, 16'b001);
-      $fdisplay(trace, "release %0t", $time);
-      $fflush(trace);
-
-      do @(posedge clk_div); while (controller.state == 3'd4);
-      host_running = 1'b0;
-    end
-  end
-
-  // Hold run
-  // The sequencer and filter registers are forced to tracking at the preset
-  // code with lock high, because the host path would spend about ten
-  // controller cycles of the hold run's fine-step transient on the override.
-  // The host clock never runs, so the register block keeps its reset values
-  // (enable high).
-  localparam logic [3:0] HoldCoarse = 4'(PresetCoarse);
-  localparam logic [6:0] HoldFine = 7'(PresetFine);
-  localparam bhitti_common_pkg::state_t HoldState = bhitti_common_pkg::Tracking;
-  logic hold_released = 1'b0;
-  int unsigned votes_left = PresetVotes;
-
-  initial if (Hold) begin
-    host_running = 1'b0;
-    force controller.u_seq.state_q = HoldState;
-    force controller.u_seq.wait_q = 1'b1;
-    force controller.u_seq.phase_q = 1'b0;
-    force controller.u_seq.coarse_q = HoldCoarse;
-    force controller.u_seq.fine_q = HoldFine;
-    force controller.u_seq.run_off_q = 1'b0;
-    force controller.u_seq.trial_before_q = 1'b0;
-    force controller.u_seq.gate_trial = 1'b0;
-    force controller.u_seq.step_rst_n = 1'b0;
-    force controller.u_seq.coarse_therm = 15'((16'd1 << HoldCoarse) - 16'd1);
-    force controller.u_seq.fine_therm = 127'((128'd1 << HoldFine) - 128'd1);
-
-    // The clk_div reset is held released from the end of the reset pulse,
-    // which saves the two edges of its synchroniser. The detector decision at
-    // the second clk_div edge is the first that the line at the preset code
-    // has made in a whole controller cycle, so the preset ends before it.
-    #(ResetPs + 2);
-    force controller.u_div_reset.rst_n = 1'b1;
-    @(posedge clk_div);
-    @(negedge clk_div);
-    release controller.u_seq.state_q;
-    release controller.u_seq.wait_q;
-    release controller.u_seq.phase_q;
-    release controller.u_seq.coarse_q;
-    release controller.u_seq.fine_q;
-    release controller.u_seq.run_off_q;
-    release controller.u_seq.trial_before_q;
-    release controller.u_seq.gate_trial;
-    release controller.u_seq.step_rst_n;
-    release controller.u_seq.coarse_therm;
-    release controller.u_seq.fine_therm;
-    hold_released = 1'b1;
+    // Release only once the override is in force and the coarse code has
+    // stepped to the preset, because a release written while the first
+    // transfer is in flight would merge with it, and the override moves the
+    // coarse code one element a cycle. The bench reads the state inside the
+    // controller to save the STATUS round trip.
+    do @(posedge clk_div); while (controller.state != 3'd4 || controller.coarse != 4'(PresetCoarse));
+    repeat (OverrideCycles) @(posedge clk_div);
+    host_write(3'd0, 16'b001);
     $fdisplay(trace, "release %0t", $time);
     $fflush(trace);
 
-    // In lock after two reversals, at unit step
-    force controller.u_track.lock = 1'b1;
-    force controller.u_track.reversals_q = 2'd2;
-    force controller.u_track.run_q = 3'd1;
-    force controller.u_track.step_q = 4'd1;
-    #1;
-    release controller.u_track.lock;
-    release controller.u_track.reversals_q;
-    release controller.u_track.run_q;
-    release controller.u_track.step_q;
-
-    // Before each of the first PresetVotes decisions the vote holds one early
-    // and one late decision, so the next detector decision alone sets the move.
-    while (votes_left != 0) begin
-      force controller.u_track.group_q = 2'd2;
-      force controller.u_track.early_q = 2'd1;
-      $fdisplay(trace, "vote %0t", $time);
-      $fflush(trace);
-      votes_left = votes_left - 1;
-      #1;
-      release controller.u_track.group_q;
-      release controller.u_track.early_q;
-      if (votes_left != 0) @(negedge clk_div);
-    end
+    do @(posedge clk_div); while (controller.state == 3'd4);
+    host_running = 1'b0;
   end
 
   // One trace line per controller cycle
@@ -194,20 +114,12 @@ module loop_ctrl_wrap #(
     $fflush(trace);
   end
 
-  // End of the run
-  // The flag rises on the falling clk_div edge, half a controller cycle away
-  // from any code change, so the transient never stops while the code drivers
-  // switch. The settling run ends once lock has held for HoldCycles controller
-  // cycles, and the hold run HoldCycles cycles after its last preset vote.
+  // The transient stops once lock has held for HoldCycles controller cycles.
   initial finished = 1'b0;
 
   always @(posedge clk_div) begin
-    if (Hold) held <= hold_released && votes_left == 0 ? held + 1 : 0;
-    else held <= lock ? held + 1 : 0;
-  end
-
-  always @(negedge clk_div) begin
-    if (held >= HoldCycles && !finished) begin
+    held <= lock ? held + 1 : 0;
+    if (lock && held + 1 >= HoldCycles && !finished) begin
       finished <= 1'b1;
       $fdisplay(trace, "finished %0t", $time);
       $fflush(trace);

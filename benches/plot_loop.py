@@ -22,8 +22,7 @@ def main():
     options = parser.parse_args()
 
     run = Path(options.run)
-    trace = loop_measure.read_trace(run / "loop_trace.txt")
-    release, cycles = trace.release, trace.cycles
+    preset, release, _, cycles = loop_measure.read_trace(run / "loop_trace.txt")
     waves = loop_measure.read_waves(run / "loop_waves.txt")
     time = waves[next(iter(waves))]
     half = max(waves["v(clk_ref_out)"]) / 2

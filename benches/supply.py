@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Supply ISF of the quarter-tap edge at 667 and 800 MHz: VDD pulses on the gate, first segment,
-code drivers and tap buffers."""
+"""Supply ISF of the quarter-tap edge: VDD pulses on the gate, first segment and tap buffers."""
 
 import argparse
 import math
@@ -16,8 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import isf  # noqa: E402
 
 ROOT = Path.cwd()
-REFERENCES_MHZ = (667, 800)
-CALIBRATION_MHZ = 667
 FREF = 800e6
 PERIOD = 1 / FREF
 STAGES = ("gate", "segment", "ref_buffer", "quarter_buffer")
@@ -37,24 +34,17 @@ STAGE_STEP = 20e-12
 SETTLE = 8
 QUIET_EDGES = 4
 IDLE_MARGIN = 40e-12
-CROSSING_MARGIN = 40e-12
 SWEEP_DRIFT_WINDOW = 9
-SWEEP_IDLE = 18
 CHECK_IDLE = 12
 CHECK_DRIFT_WINDOW = 5
 
-# Ripple runs take twice the jitter time step. Their agreement with the lookup, which
-# comes from the sweep at the full step, is one check on it.
+# Ripple runs use half the jitter time step. Their agreement with the lookup, which
+# comes from the sweep at the full step, is the check on it.
 RIPPLE = 0.02
 RIPPLE_MIN_CYCLES = 8
 RIPPLE_SETTLE = 4
 RIPPLE_STEPS_PER_CYCLE = 100
 FREQUENCIES = np.arange(10e6, 1000e6 + 1, 0.5e6)
-MIDDLE_BAND = (100e6, 900e6)
-MIDDLE_WINDOW_LIMIT = 48
-
-# Code wire, as estimated in dll_core (F)
-CODE_WIRE = 10e-15
 
 # Long codes in the ramp may exceed half a period, so pairing is relaxed there.
 CALIBRATION_STEPS_PER_CYCLE = 50
@@ -62,7 +52,6 @@ CALIBRATION_HOLD = 2
 CALIBRATION_LIMIT = 0.95
 COARSE_RAMP = range(5)
 FINE_MARGIN = 4
-FINE_RANGE_GUESS = 2.0
 
 
 class BenchError(RuntimeError):
@@ -78,117 +67,22 @@ def env(name):
 
 # Circuit
 
-def use_reference(mhz):
-    """Reference clock of every deck and edge grid from here on."""
-    global FREF, PERIOD
-    FREF = mhz * 1e6
-    PERIOD = 1 / FREF
-
-
-def code_groups(codes, kind, count):
-    """Code wires of one kind grouped by their level waveform, in order of first index."""
-    groups = {}
-    for index in range(count):
-        groups.setdefault(codes[f"{kind}{index}"], []).append(index)
-    return list(groups.items())
-
-
-def subckt_lines(path, cell):
-    """Body of one subcircuit in a netlist, continuation lines joined and comments dropped."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        line = line.split(" $")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
-    if len(starts) != 1:
-        raise BenchError(f"{path} holds {len(starts)} definitions of {cell}")
-    stops = [number for number in range(starts[0], len(lines)) if lines[number].startswith(".ends")]
-    if not stops:
-        raise BenchError(f"{path}: {cell} has no .ends")
-    return lines[starts[0]:stops[0]]
-
-
-def widened(path, cell, size):
-    """A cell with every device widened to `size` fingers, standing for `size` copies.
-
-    Copies whose every terminal moves together can be joined into one device of the
-    group's width, which leaves their currents and charges unchanged."""
-    body = subckt_lines(path, cell)
-    lines = [" ".join([".subckt", f"{cell}_{size}"] + body[0].split()[2:])]
-    for line in body[1:]:
-        fields = line.split()
-        if not fields[0].upper().startswith("X") or not any(field.lower().startswith("w=")
-                                                            for field in fields):
-            raise BenchError(f"{cell}: only kit devices can be widened, not '{line}'")
-        scaled = []
-        for field in fields:
-            name, _, value = field.partition("=")
-            if name.lower() in ("w", "ad", "as", "pd", "ps"):
-                field = f"{name}={float(value) * size:.6g}"
-            scaled.append(field)
-        lines.append(" ".join(scaled + [f"nf={size}"]))
-    return lines + [f".ends {cell}_{size}"]
-
-
-def lumped_bank(path, fine_groups):
-    """fine_bank with one widened unit for each group of units on the same code level.
-
-    The bench joins the code wires of a group, so the units of a group are in parallel.
-    Every other line of the bank, such as its wire estimate, is kept."""
-    body = subckt_lines(path, "fine_bank")
-    group_of = {f"f{index}": group for group, (_, members) in enumerate(fine_groups)
-                for index in members}
-    lines, placed, units = [body[0]], set(), 0
-    for line in body[1:]:
-        fields = line.split()
-        if fields[-1] != "fine_unit":
-            lines.append(line)
-            continue
-        units += 1
-        group = group_of.get(fields[2])
-        if group is None or fields[3] != "fb" + fields[2][1:]:
-            raise BenchError(f"fine_bank unit not on a known code pair: '{line}'")
-        if group not in placed:
-            placed.add(group)
-            size = len(fine_groups[group][1])
-            lines.append(" ".join([f"X{group}"] + fields[1:-1] + [f"fine_unit_{size}"]))
-    if units != 127:
-        raise BenchError(f"fine_bank holds {units} units, 127 expected")
-    return lines + [".ends fine_bank"]
-
-
 def circuit(codes, supplies):
     half = PERIOD / 2
-    coarse_groups = code_groups(codes, "c", 15)
-    fine_groups = code_groups(codes, "f", 127)
-    coarse_net = {index: f"c_g{group}" for group, (_, members) in enumerate(coarse_groups)
-                  for index in members}
-    fine_net = {index: f"g{group}" for group, (_, members) in enumerate(fine_groups)
-                for index in members}
-    coarse_bus = " ".join(coarse_net[index] for index in range(15))
-
-    def fine_bus(bank):
-        return " ".join([f"{bank}_f{fine_net[index]}" for index in range(127)]
-                        + [f"{bank}_fb{fine_net[index]}" for index in range(127)])
-
+    coarse_bus = " ".join(f"c{index}" for index in range(15))
+    fine_bus = " ".join([f"f{index}" for index in range(127)] + [f"fb{index}" for index in range(127)])
     lines = [
         "* supply: quarter-tap edge against disturbances on the core supply",
         f".include {HEADER}",
         f".include {NETLIST}",
+        f".include {ROOT}/spice/fine_bank.spice",
         f".include {ROOT}/spice/segment.spice",
         ".option method=trap",
         "",
         "* quiet supply for receiver, detectors, dummies and capture flops",
         f"Vdd vdd 0 dc {VDD}",
         "",
-        f"* {FREF / 1e6:.0f} MHz reference, 50 ohm source with 50 ps edges",
+        "* 800 MHz reference, 50 ohm source with 50 ps edges",
         f"Vclk clk_source 0 pulse(0 {VDD} {0.2e-9:.4e} 50p 50p {half - 50e-12:.6e} {PERIOD:.6e})",
         "Rclk clk_source clk_in 50",
         "Xrx clk_in ref vdd 0 rx",
@@ -205,44 +99,20 @@ def circuit(codes, supplies):
             f"Xdecap_{stage} vdd_{stage} 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32",
         ]
 
-    lines += [""]
-    for size in sorted({len(members) for _, members in coarse_groups + fine_groups}):
-        lines += widened(NETLIST, "code_driver", size)
-    for size in sorted({len(members) for _, members in fine_groups}):
-        lines += widened(NETLIST, "fine_unit", size)
-    lines += lumped_bank(ROOT / "spice" / "fine_bank.spice", fine_groups)
-
-    # Each bank has its own drivers on its stage's branch, so ripple on an on unit's
-    # code wire reaches the tap node through the unit's channel charge.
-    lines += ["", "* coarse code drivers on the segment branch, logic levels from the quiet supply"]
-    for group, (source, members) in enumerate(coarse_groups):
-        size = len(members)
-        lines += [f"Vcode_c_g{group} coarse_n_g{group} 0 {inverted(source)}",
-                  f"Xdrive_c_g{group} coarse_n_g{group} c_g{group} cb_g{group} vdd_segment 0 "
-                  f"code_driver_{size}",
-                  f"Cwire_c_g{group} c_g{group} 0 {CODE_WIRE * size:.4g}"]
-    lines += ["", "* fine code levels from the quiet supply"]
-    for group, (source, _) in enumerate(fine_groups):
-        lines.append(f"Vcode_f_g{group} fine_n_g{group} 0 {inverted(source)}")
-    for bank, stage in (("l0", "gate"), ("s1", "segment")):
-        lines += ["", f"* {bank} fine code drivers on the {stage} branch"]
-        for group, (_, members) in enumerate(fine_groups):
-            size = len(members)
-            lines += [f"Xdrive_{bank}_g{group} fine_n_g{group} {bank}_fg{group} {bank}_fbg{group} "
-                      f"vdd_{stage} 0 code_driver_{size}",
-                      f"Cwire_{bank}_g{group} {bank}_fg{group} 0 {CODE_WIRE * size:.4g}",
-                      f"Cwire_{bank}_gb{group} {bank}_fbg{group} 0 {CODE_WIRE * size:.4g}"]
+    lines += ["", "* codes from the quiet supply, fine codes with their complements"]
+    for net, source in with_complements(codes).items():
+        lines.append(f"Vcode_{net} {net} 0 {source}")
 
     lines += [
         "",
         "* line gate in run mode and the L0 loads",
         "Xgate ref 0 vdd 0 l0 vdd_gate 0 line_gate",
-        f"Xbank_l0 l0 {fine_bus('l0')} vdd_gate 0 fine_bank",
+        f"Xbank_l0 l0 {fine_bus} vdd_gate 0 fine_bank",
         "Xpd_l0 l0 l0 early_l0 vdd 0 pd",
         "",
         "* first segment and the L1 loads",
-        f"Xsegment l0 l1 {coarse_bus} {fine_bus('s1')} vdd_segment 0 segment",
-        f"Xnext l1 {coarse_net[0]} vdd next_forward next_return vdd 0 coarse_cell",
+        f"Xsegment l0 l1 {coarse_bus} {fine_bus} vdd_segment 0 segment",
+        "Xnext l1 c0 vdd next_forward next_return vdd 0 coarse_cell",
         "Xpd_l1 l1 l1 early_l1 vdd 0 pd",
         "",
         "* tap buffers, each with eight capture flops and 40 fF of wire",
@@ -290,16 +160,21 @@ def stepped_codes(blocks):
     return codes
 
 
-def inverted(source):
-    """A dc or pwl source with every level taken from VDD."""
-    kind, _, values = source.partition(" ")
-    if kind == "dc":
-        return f"dc {VDD - float(values)}"
-    numbers = source[source.index("(") + 1:source.rindex(")")].split()
-    pairs = [(numbers[i], VDD - float(numbers[i + 1])) for i in range(0, len(numbers), 2)]
-    return "pwl(" + " ".join(f"{t} {v}" for t, v in pairs) + ")"
-
-
+def with_complements(codes):
+    """Adds fb<n>, the complement of each fine code wire f<n>."""
+    result = dict(codes)
+    for net, source in codes.items():
+        if not net.startswith("f"):
+            continue
+        kind, _, values = source.partition(" ")
+        if kind == "dc":
+            complement = f"dc {VDD - float(values)}"
+        else:
+            numbers = source[source.index("(") + 1:source.rindex(")")].split()
+            pairs = [(numbers[i], VDD - float(numbers[i + 1])) for i in range(0, len(numbers), 2)]
+            complement = "pwl(" + " ".join(f"{t} {v}" for t, v in pairs) + ")"
+        result["fb" + net[1:]] = complement
+    return result
 
 
 def quiet():
@@ -322,8 +197,8 @@ def ripple_source(frequency, phase):
     return f"sin({VDD} {RIPPLE} {frequency:.6e} 0 0 {math.degrees(phase):.4f})"
 
 
-def transient(lines, cycles, name, steps=None):
-    step = PERIOD / (steps or STEPS_PER_CYCLE)
+def transient(lines, cycles, name, steps=STEPS_PER_CYCLE):
+    step = PERIOD / steps
     stop = first_edge(cycles)
     return lines + [
         ".control",
@@ -368,10 +243,6 @@ def edges(path, limit):
     time, (ref, reference_tap, quarter_tap) = isf.read_columns(path, 3)
     level = VDD / 2
     anchors = isf.periodic_grid(isf.rising_edges(time, ref, level), PERIOD)
-
-    # The taps start from the operating point, and a heavily loaded tap can miss its first
-    # rising edge, so pairing starts at the second source edge.
-    anchors = anchors[anchors > first_edge(1)]
     reference_edges = isf.rising_edges(time, reference_tap, level)
     anchors, delays = isf.edge_delays(anchors, reference_edges,
                                       isf.rising_edges(time, quarter_tap, level), PERIOD, limit)
@@ -396,60 +267,37 @@ def ramp(name, blocks):
     anchors, delays, lags = run_deck(name, transient(
         circuit(stepped_codes(blocks), quiet()), cycles, name, CALIBRATION_STEPS_PER_CYCLE),
         cycles, CALIBRATION_LIMIT)
-    return anchors, block_delays(anchors, delays, len(blocks)), block_delays(anchors, lags, len(blocks))
+    return anchors, block_delays(anchors, delays, len(blocks)), float(np.max(lags))
 
 
-def calibrate(references):
-    """Coarse and fine code whose tap-to-tap delay is nearest a quarter of each reference period.
+def calibrate():
+    """Coarse and fine code whose tap-to-tap delay is nearest T/4.
 
-    Both transients run at the calibration reference, because a code's delay does not
-    depend on the period while the taps swing fully. The fine ramp stops at the code that
-    covers one coarse step, because long fine codes at ss can leave the quarter tap
-    without full swings."""
-    use_reference(CALIBRATION_MHZ)
-    anchors, shortest, lags = ramp("calibrate_coarse", [{"c": coarse, "f": 0} for coarse in COARSE_RAMP])
+    The fine ramp stops at the code that covers one coarse step, because long fine
+    codes at ss can leave the quarter tap without full swings at 800 MHz."""
+    target = PERIOD / 4
+    anchors, shortest, lag = ramp("calibrate_coarse", [{"c": coarse, "f": 0} for coarse in COARSE_RAMP])
     cycles_seen = np.rint((anchors - first_edge(0)) / PERIOD)
     lead = float(np.mean(anchors - first_edge(cycles_seen)))
+    if shortest[0] > target:
+        raise BenchError("the shortest segment is already longer than a quarter period")
+    coarse = 0
+    while (coarse + 1 < len(COARSE_RAMP) and shortest[coarse + 1] <= target
+           and shortest[coarse + 1] > shortest[coarse]):
+        coarse += 1
+    if coarse + 1 == len(COARSE_RAMP):
+        raise BenchError("the coarse ramp ends before a quarter period")
 
-    plans = []
-    for mhz in references:
-        target = 0.25e-6 / mhz
-        if shortest[0] > target:
-            raise BenchError(f"the shortest segment is already longer than a quarter period at {mhz} MHz")
-        coarse = 0
-        while (coarse + 1 < len(COARSE_RAMP) and shortest[coarse + 1] <= target
-               and shortest[coarse + 1] > shortest[coarse]):
-            coarse += 1
-        if coarse + 1 == len(COARSE_RAMP):
-            raise BenchError(f"the coarse ramp ends before a quarter period at {mhz} MHz")
-
-        # The probe assumes a fine range of two coarse steps. A larger guess overshoots, and
-        # at ss a code near 113 at 667 MHz left the quarter tap without its high time.
-        step = shortest[coarse + 1] - shortest[coarse]
-        end = min(127, math.ceil(127 * (target - shortest[coarse]) / (FINE_RANGE_GUESS * step))
-                  + FINE_MARGIN)
-        plans.append((mhz, target, coarse, end))
-
-    # a block at fine 0 first, because the first edges after the operating point can be lost
-    blocks = [{"c": plans[0][2], "f": 0}] + [{"c": coarse, "f": end} for _, _, coarse, end in plans]
-    _, longest, end_lags = ramp("calibrate_fine", blocks)
-    result = {}
-    for (mhz, target, coarse, end), high, end_lag in zip(plans, longest[1:], end_lags[1:]):
-        low = shortest[coarse]
-        if not low <= target or high <= low:
-            raise BenchError(f"fine code {end} at coarse {coarse} gives no usable slope at {mhz} MHz")
-
-        # inside the probe an interpolation, beyond it a short extrapolation
-        fine = int(round(end * (target - low) / (high - low)))
-        if fine > 127:
-            raise BenchError(f"the fine range at coarse {coarse} ends before a quarter period "
-                             f"at {mhz} MHz")
-
-        # The L0 bank slows the reference tap too, so its lag is interpolated like the delay.
-        lag = lags[coarse] + (end_lag - lags[coarse]) * fine / end
-        result[mhz] = {"coarse": coarse, "fine": fine, "crossing": lag + target + CROSSING_MARGIN,
-                       "end": end, "longest": high}
-    return lead, shortest, result
+    # the fine range is at least one coarse step, so this end lies past the target
+    step = shortest[coarse + 1] - shortest[coarse]
+    end = min(127, math.ceil(127 * (target - shortest[coarse]) / step) + FINE_MARGIN)
+    _, fine_delays, fine_lag = ramp("calibrate_fine", [{"c": coarse, "f": 0}, {"c": coarse, "f": end}])
+    low, high = fine_delays
+    if not low <= target < high:
+        raise BenchError(f"fine code {end} at coarse {coarse} does not reach a quarter period")
+    fine = int(round(end * (target - low) / (high - low)))
+    crossing = max(lag, fine_lag) + target
+    return coarse, fine, lead, crossing, shortest, (end, high)
 
 
 def train(name, codes, lead, active, idle_offsets, window):
@@ -493,19 +341,6 @@ def ripple_window(frequency):
     if alias == 0:
         return RIPPLE_MIN_CYCLES
     return max(RIPPLE_MIN_CYCLES, math.ceil(0.5 / (alias * PERIOD)) + 4)
-
-
-def ripple_frequencies(tau, isf_values):
-    """10 MHz, 1 GHz and the worst frequency of the table between them.
-
-    The middle one is taken from MIDDLE_BAND, away from both ends, and among the
-    frequencies whose ripple window stays short, because a ripple that aliases close
-    to the reference would need hundreds of edges to reach its peak."""
-    low, high = MIDDLE_BAND
-    middle = [frequency for frequency in FREQUENCIES
-              if low <= frequency <= high and ripple_window(frequency) <= MIDDLE_WINDOW_LIMIT]
-    _, worst = isf.worst_jitter(tau, isf_values, RIPPLE, PERIOD, middle)
-    return [10e6, worst, 1000e6]
 
 
 def ripple_run(name, codes, lead, frequency, tau, isf_values):
@@ -595,8 +430,7 @@ def stage_table(name, codes, lead, together, offsets, idle_offsets):
     idle = np.array([entry[3] for entry in run_plan])
     per_stage = corrected[~idle].reshape(len(STAGES), grid.size) / PULSE_AREA
     tau = taus[~idle][:grid.size]
-    np.savetxt(WORK / f"isf_stages_{round(FREF / 1e6)}.csv", np.column_stack([tau, per_stage.T]),
-               delimiter=",",
+    np.savetxt(WORK / "isf_stages.csv", np.column_stack([tau, per_stage.T]), delimiter=",",
                header="tau_s," + ",".join(STAGES), comments="")
 
     lookup = dict(zip(indices, together))
@@ -610,46 +444,36 @@ def stage_table(name, codes, lead, together, offsets, idle_offsets):
           list(STAGES), [[f"{value:.1f}" for value in areas]])
 
 
-def whole_cycle(offsets, measured, taus, shifts):
-    """ISF on the whole offset grid, zero at the idle offsets that carried no pulse."""
-    measured = np.asarray(measured, dtype=float)
-    index = np.round(measured / PULSE_STEP - 0.5).astype(int)
-    if np.unique(index).size != index.size or index.min() < 0 or index.max() >= offsets.size:
-        raise BenchError("pulse offsets do not fit the sweep grid")
-    values = np.zeros(offsets.size)
-    values[index] = shifts
-    tau = offsets + float(np.mean(np.asarray(taus) - measured))
-    return isf.one_cycle_isf(tau, values, PULSE_AREA)
+def main():
+    global VDD, HEADER, NETLIST, WORK
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stages", action="store_true",
+                        help="add the per-stage ISF on a 20 ps grid (one long transient more)")
+    arguments = parser.parse_args()
+    VDD = float(env("SIGNOFF_VDD"))
+    HEADER = env("SIGNOFF_HEADER")
+    NETLIST = env("SIGNOFF_NETLIST")
+    WORK = Path(env("SIGNOFF_DIR"))
+    WORK.mkdir(parents=True, exist_ok=True)
 
-
-def spread_evenly(values, count):
-    values = np.asarray(values)
-    if values.size < count:
-        raise BenchError(f"only {values.size} idle offsets, {count} needed")
-    return values[np.round(np.linspace(0, values.size - 1, count)).astype(int)]
-
-
-def measure(mhz, lead, code, stages):
-    """Sweep, checks and ripple transients at one reference frequency."""
-    use_reference(mhz)
-    codes = fixed_codes(code["coarse"], code["fine"])
-    print(f"## {mhz} MHz")
+    # Lock code for a quarter period
+    coarse, fine, lead, crossing, shortest, (end, longest) = calibrate()
+    codes = fixed_codes(coarse, fine)
+    print(f"codes: coarse {coarse}, fine {fine}, receiver lead {lead * 1e12:.1f} ps")
+    print(f"coarse ramp at fine 0 (ps): {np.round(shortest * 1e12, 1).tolist()}")
+    print(f"coarse {coarse} at fine {end}: {longest * 1e12:.1f} ps")
     print()
-    print(f"codes: coarse {code['coarse']}, fine {code['fine']} "
-          f"(coarse {code['coarse']} at fine {code['end']}: {code['longest'] * 1e12:.1f} ps)")
 
     # Full sweep, every stage together
     indices = np.arange(round(PERIOD / PULSE_STEP))
     offsets = (indices + 0.5) * PULSE_STEP
-    idle_offsets = offsets[offsets > code["crossing"] + IDLE_MARGIN]
-    sweep_idle = spread_evenly(idle_offsets, SWEEP_IDLE)
-    active = [(STAGES, offset, PULSE_HEIGHT)
-              for offset in offsets[offsets <= code["crossing"] + IDLE_MARGIN]]
+    idle_offsets = offsets[offsets > crossing + IDLE_MARGIN]
+    active = [(STAGES, offset, PULSE_HEIGHT) for offset in offsets[offsets <= crossing + IDLE_MARGIN]]
     plan, taus, corrected, spread, drift, crossing = train(
-        f"sweep_{mhz}", codes, lead, active, sweep_idle, SWEEP_DRIFT_WINDOW)
+        "sweep", codes, lead, active, idle_offsets, SWEEP_DRIFT_WINDOW)
     idle = np.array([entry[3] for entry in plan])
-    tau, together = whole_cycle(offsets, [entry[1] for entry in plan], taus, corrected)
-    np.savetxt(WORK / f"isf_together_{mhz}.csv", np.column_stack([tau, together]),
+    tau, together = isf.one_cycle_isf(taus, corrected, PULSE_AREA)
+    np.savetxt(WORK / "isf_together.csv", np.column_stack([tau, together]),
                delimiter=",", header="tau_s,isf_per_volt", comments="")
     pp, worst_frequency = isf.worst_jitter(tau, together, RIPPLE, PERIOD, FREQUENCIES)
     print(f"sweep: quarter-tap crossing {crossing * 1e12:.0f} ps after the ref net edge, "
@@ -665,8 +489,8 @@ def measure(mhz, lead, code, stages):
     reference = together[top] * PULSE_AREA
     checks = [((stage,), offset, PULSE_HEIGHT) for stage in STAGES for offset in top_offsets]
     checks += [(STAGES, offset, height) for height in SCALED_HEIGHTS for offset in top_offsets]
-    probes = spread_evenly(idle_offsets, CHECK_IDLE)
-    check_plan, _, check_corrected, _, _, _ = train(f"checks_{mhz}", codes, lead, checks, probes,
+    probes = idle_offsets[np.round(np.linspace(0, idle_offsets.size - 1, CHECK_IDLE)).astype(int)]
+    check_plan, _, check_corrected, _, _, _ = train("checks", codes, lead, checks, probes,
                                                     CHECK_DRIFT_WINDOW)
     check_idle = np.array([entry[3] for entry in check_plan])
     check_shifts = check_corrected[~check_idle]
@@ -678,9 +502,9 @@ def measure(mhz, lead, code, stages):
 
     # Ripple transients on transistors
     ripple_rows, simulated_pp, errors = [], [], []
-    for frequency in ripple_frequencies(tau, together):
-        simulated, predicted, window = ripple_run(f"ripple_{mhz}_{frequency / 1e6:.1f}mhz", codes,
-                                                  lead, frequency, tau, together)
+    for frequency in sorted({10e6, worst_frequency, 1000e6}):
+        simulated, predicted, window = ripple_run(f"ripple_{frequency / 1e6:.1f}mhz", codes, lead,
+                                                  frequency, tau, together)
         simulated_pp.append(simulated)
         errors.append(isf.percent_error(simulated, predicted))
         ripple_rows.append([f"{frequency / 1e6:.1f}", f"{window}", f"{simulated * 1e12:.2f}",
@@ -697,12 +521,12 @@ def measure(mhz, lead, code, stages):
     table("Largest points: ISF per stage, sum, together and scaled pulses (1/V)",
           ["tau ps"] + list(STAGES) + ["sum", "together"]
           + [f"{height * 1e3:.0f} mV" for height in SCALED_HEIGHTS], rows)
-    if stages:
-        stage_table(f"stages_{mhz}", codes, lead, together, offsets, sweep_idle)
+    if arguments.stages:
+        stage_table("stages", codes, lead, together, offsets, idle_offsets)
 
     rows = []
-    for frequency in (10e6, 50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 660e6, 667e6,
-                      700e6, 790e6, 800e6, 810e6, 900e6, 1000e6):
+    for frequency in (10e6, 50e6, 100e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 790e6,
+                      800e6, 810e6, 900e6, 1000e6):
         gain = isf.transfer(tau, together, [frequency])[0]
         rows.append([f"{frequency / 1e6:.0f}", f"{abs(gain) * 1e12:.2f}",
                      f"{math.degrees(np.angle(gain)):.1f}",
@@ -711,64 +535,17 @@ def measure(mhz, lead, code, stages):
           ["f MHz", "gain ps/V", "phase deg", "edge pp ps"], rows)
     table("Ripple transients against the ISF lookup",
           ["f MHz", "edges", "transistors pp ps", "lookup pp ps", "error %"], ripple_rows)
-    print(f"worst ripple frequency {worst_frequency / 1e6:.1f} MHz")
-    print()
-    return {"jitter_pp_ps": pp, "scaling_error_pct": scaling_error,
-            "superposition_error_pct": superposition_error, "ripple_pp_ps": max(simulated_pp),
-            "isf_error_pct": max(errors)}
-
-
-def worst_figures(figures):
-    """Largest value of each figure over the reference frequencies, which every row judges."""
-    names = {tuple(values) for values in figures.values()}
-    if not figures or len(names) != 1:
-        raise BenchError("the reference frequencies do not give the same figures")
-    return {name: float(values[isf.pick_worst(values)])
-            for name in names.pop()
-            for values in [[figures[mhz][name] for mhz in figures]]}
-
-
-def main():
-    global VDD, HEADER, NETLIST, WORK, STEPS_PER_CYCLE, RIPPLE_STEPS_PER_CYCLE
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stages", action="store_true",
-                        help="add the per-stage ISF on a 20 ps grid (one long transient more)")
-    parser.add_argument("--half-step", action="store_true",
-                        help="halve the time step of the sweep, checks and ripple runs")
-    arguments = parser.parse_args()
-    VDD = float(env("SIGNOFF_VDD"))
-    HEADER = env("SIGNOFF_HEADER")
-    NETLIST = env("SIGNOFF_NETLIST")
-    WORK = Path(env("SIGNOFF_DIR"))
-    WORK.mkdir(parents=True, exist_ok=True)
-    given = os.environ.get("SIGNOFF_FREF_MHZ")
-    references = (round(float(given)),) if given else REFERENCES_MHZ
-    if arguments.half_step:
-        STEPS_PER_CYCLE *= 2
-        RIPPLE_STEPS_PER_CYCLE *= 2
-
-    # Lock codes for a quarter period
-    lead, shortest, codes = calibrate(references)
-    print(f"calibration at {CALIBRATION_MHZ} MHz: receiver lead {lead * 1e12:.1f} ps, "
-          f"coarse ramp at fine 0 (ps) {np.round(shortest * 1e12, 1).tolist()}")
-    print()
-
-    figures = {mhz: measure(mhz, lead, codes[mhz], arguments.stages) for mhz in references}
-
-    names = list(figures[references[0]])
-    table("Figures at each reference frequency",
-          ["f ref MHz"] + names,
-          [[f"{mhz}"] + [f"{figures[mhz][name] * (1e12 if name.endswith('_ps') else 1):.3f}"
-                         for name in names] for mhz in references])
     table("ngspice runs", ["run", "cycles", "CPU s"],
           [[name, f"{cycles}", f"{seconds:.0f}"] for name, cycles, seconds in RUNS])
-    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    print(f"ngspice CPU {sum(run[2] for run in RUNS):.0f} s, peak ngspice memory {peak:.0f} MB")
+    print(f"worst ripple frequency {worst_frequency / 1e6:.1f} MHz, "
+          f"ngspice CPU {sum(run[2] for run in RUNS):.0f} s")
     print()
 
-    for name, value in worst_figures(figures).items():
-        scale = 1e12 if name.endswith("_ps") else 1
-        print(f"{name} = {value * scale:.3f}")
+    print(f"jitter_pp_ps = {pp * 1e12:.3f}")
+    print(f"scaling_error_pct = {scaling_error:.2f}")
+    print(f"superposition_error_pct = {superposition_error:.2f}")
+    print(f"ripple_pp_ps = {max(simulated_pp) * 1e12:.3f}")
+    print(f"isf_error_pct = {max(errors):.2f}")
 
 
 if __name__ == "__main__":

@@ -236,16 +236,16 @@ def read_isf(path):
     return data
 
 
-def plot(run, output, reference_mhz=800):
+def plot(run, output):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    together = read_isf(Path(run) / f"isf_together_{reference_mhz}.csv")
+    together = read_isf(Path(run) / "isf_together.csv")
     figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.axhline(0, color="0.6", linewidth=0.6)
     axes.step(together[:, 0] * 1e12, together[:, 1], where="mid", color="black", label="together")
-    stages = Path(run) / f"isf_stages_{reference_mhz}.csv"
+    stages = Path(run) / "isf_stages.csv"
     if stages.exists():
         data = read_isf(stages)
         names = stages.read_text().splitlines()[0].split(",")[1:]
@@ -263,10 +263,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", metavar="RUNDIR", required=True, help="run folder of the supply bench")
     parser.add_argument("--output", default="doc/supply_isf_tt.png")
-    parser.add_argument("--fref-mhz", type=int, default=800, choices=(667, 800))
     arguments = parser.parse_args()
     try:
-        plot(arguments.plot, arguments.output, arguments.fref_mhz)
+        plot(arguments.plot, arguments.output)
     except IsfError as error:
         print(f"isf: {error}", file=sys.stderr)
         sys.exit(1)

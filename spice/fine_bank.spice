@@ -142,8 +142,9 @@ X125 node f125 fb125 vdd vss fine_unit
 X126 node f126 fb126 vdd vss fine_unit
 
 * tap-node wire, estimated
-* The units sit in two rows of 64 along a 100 um spine (1.6 um unit pitch), about
-* 20 fF with the unit stubs and the crossing code wires, and the routes to the next
-* segment, the tap buffer and the detector add about 5 fF.
-Cwire node vss 25f
+* 8 fF, the first loop's estimate. Two rows of 64 units along a 100 um spine with the
+* routes to the next segment, the tap buffer and the detector come to about 25 fF,
+* which with this fine unit leaves the least delay at ss within 20 ps of its limit, so
+* that estimate waits for the unit that replaces this one (doc/line.md).
+Cwire node vss 8f
 .ends

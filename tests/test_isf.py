@@ -210,7 +210,7 @@ def test_percent_error_refuses_zero_measurement():
 # Plot input
 
 def test_plot_refuses_garbled_run(tmp_path):
-    (tmp_path / "isf_together_800.csv").write_text("tau_s,isf_per_volt\n5e-12,zero\n")
+    (tmp_path / "isf_together.csv").write_text("tau_s,isf_per_volt\n5e-12,zero\n")
     with pytest.raises(isf.IsfError):
         isf.plot(tmp_path, tmp_path / "isf.png")
     with pytest.raises(isf.IsfError):

@@ -73,12 +73,10 @@ def test_power_window_outside_run_fails():
 
 
 def test_trace_known_answer():
-    trace = loop_measure.read_trace(CASES / "loop_trace_known.txt")
-    cycles = trace.cycles
-    assert trace.preset == (1, 60)
-    assert trace.release == pytest.approx(20.5e-9)
-    assert trace.finish == pytest.approx(85e-9)
-    assert trace.votes == []
+    preset, release, finish, cycles = loop_measure.read_trace(CASES / "loop_trace_known.txt")
+    assert preset == (1, 60)
+    assert release == pytest.approx(20.5e-9)
+    assert finish == pytest.approx(85e-9)
     assert len(cycles) == 9
     assert cycles[0]["state"] is None
     assert cycles[3]["fine"] == 52
