@@ -573,10 +573,11 @@ def area_estimate(netlist):
 
 def loop_figures(results):
     """Worst lock and relock, and the failed checks, over (case, outcome) pairs. A lock or
-    relock case without its figure stops the bench."""
+    relock case without its figure stops the bench; a listed miss gives no figure and is counted
+    in listed_misses."""
     lock, relock = [], []
     for case, outcome in results:
-        if case.case not in ("lock", "relock"):
+        if case.case not in ("lock", "relock") or run_logic.listed(case):
             continue
         if "lock_cycles" not in outcome.figures:
             raise BenchError(f"{case.label}: no lock within the model's 800 cycles "

@@ -66,7 +66,8 @@ class Case:
 
 # Cases that fail today and stay in, each with the note that explains it. They are printed and
 # counted as listed_misses, not as failures, and a listed case that passes again is a failure
-# until it is taken off this list.
+# until it is taken off this list. A fifth entry narrows a key to the cases whose arguments
+# hold those values.
 LISTED_MISSES = {
     (4, "range", SS, 1200): "doc/notes/too-fast-reference-double-clock.md",
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
@@ -74,7 +75,12 @@ LISTED_MISSES = {
 
 
 def listed(case):
-    return (case.scenario, case.case, case.corner, case.fref_mhz) in LISTED_MISSES
+    for key in LISTED_MISSES:
+        if key[:4] != (case.scenario, case.case, case.corner, case.fref_mhz):
+            continue
+        if all(case.args.get(name, "") == value for name, value in (key[4] if len(key) > 4 else ())):
+            return True
+    return False
 
 
 @dataclass

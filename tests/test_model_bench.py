@@ -369,6 +369,20 @@ def test_relock_case_without_its_figure_fails():
                             (relock, outcome(lock_cycles=300, checks_failed=1))])
 
 
+def test_listed_relock_case_gives_no_figure(monkeypatch):
+    key = (5, "relock", "tt_027C_1v80", 800, (("end", "high"),))
+    monkeypatch.setitem(bench.run_logic.LISTED_MISSES, key, "a note")
+    lock = bench.run_logic.Case(1, "lock", "tt_027C_1v80", 800)
+    low = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 800, {"end": "low", "period_factor": 1.05})
+    high = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 800, {"end": "high", "period_factor": 1.05})
+    results = [(lock, outcome(lock_cycles=300)), (low, outcome(lock_cycles=300, relock_cycles=250)),
+               (high, outcome(lock_cycles=390, checks_failed=2))]
+    for ordered in (results, results[::-1]):
+        figures = bench.loop_figures(ordered)
+        assert figures["lock_cycles"] == 300 and figures["relock_cycles"] == 250
+        assert figures["scenario_failures"] == 0 and figures["listed_misses"] == 1
+
+
 # Parameters from the deck figures
 
 def deck_figures(code_ps=(250, 270, 360)):

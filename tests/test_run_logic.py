@@ -220,3 +220,18 @@ def test_listed_case_that_passes_is_a_failure():
 def test_unlisted_failure_still_counts():
     results = [(range_case(run_logic.SS, 980), outcome(False, checks_failed=2.0))]
     assert run_logic.summarize(results)["failures"] == 2
+
+
+def test_listing_narrowed_by_arguments(monkeypatch):
+    key = (5, "relock", run_logic.TT, 800, (("end", "high"),))
+    monkeypatch.setitem(run_logic.LISTED_MISSES, key, "a note")
+    high = run_logic.Case(5, "relock", run_logic.TT, 800, {"end": "high", "period_factor": 1.05})
+    low = run_logic.Case(5, "relock", run_logic.TT, 800, {"end": "low", "period_factor": 1.05})
+    other = run_logic.Case(5, "relock", run_logic.TT, 667, {"end": "high", "period_factor": 1.05})
+    assert run_logic.listed(high)
+    assert not run_logic.listed(low)
+    assert not run_logic.listed(other)
+    results = [(high, outcome(False, checks_failed=3.0)), (low, outcome(False, checks_failed=1.0))]
+    summary = run_logic.summarize(results)
+    assert summary["failures"] == 1
+    assert summary["listed_misses"] == 1
