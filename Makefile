@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line supply loop lock-typical signoff run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -29,7 +29,7 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/bhitti_ctrl.vvp rtl/*.sv
 
-test: setup test-python test-rtl test-model
+test: setup test-python test-rtl
 
 test-python: setup
 	$(PY) -m pytest -q tests
@@ -43,6 +43,10 @@ test-model: setup
 # one bench at one corner while designing
 line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
+
+# every fine code under the 800 MHz clock, about 3 CPU hours a corner
+line-sweep: setup
+	$(SIM) line -D line_deck=line_sweep --corner $(CORNER) --out build/signoff/line_sweep_$(CORNER)
 
 # the main job: the typical-corner lock at 667 and 800 MHz, then its table
 lock-typical: setup

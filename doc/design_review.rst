@@ -181,3 +181,226 @@ Second review
      - Model scenario with a drift-driven carry against each corner's line
        model.
      - covered: ``CarryFineCodes`` is 60 at every corner, model scenario 7 passes at every corner
+
+Review of the first loop on transistors
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-10
+     - The nfet switch and pmos capacitor of the fine unit load rising edges
+       far more than falling ones; at ss and 800 MHz the pulse at L4 dies near
+       fine 76.
+     - fatal
+     - A fine unit with matched rise and fall increments. Two candidates were
+       built and measured: a two-capacitor unit on the true and complement code
+       (2 devices, 122 ps a segment at fine 0) and a switched complementary
+       unit (4 devices). The switched unit matched the first steps at ss but
+       its capacitors do not settle within an 800 MHz half period at high
+       codes, so the pulse died from fine 64 at ss and tt. The line keeps the
+       first unit until a fix is found (``doc/notes/fine-unit-choice.md``,
+       ``doc/notes/line-pulse-loss-ss.md``).
+     - ``line`` row ``line_pulse_width`` (``benches/line_sweep.sp``, every code
+       under 800 MHz); ``fine_bank`` rows; the model's pulse-loss check.
+     - not covered yet: open, ``line_pulse_width``, ``fine_bank_*`` and
+       ``fine_unit_duty`` in ``signoff/pending``
+   * - DR-11
+     - 8 fF on a tap node that carries a 127-unit spine; the least delay at ss
+       had 52 ps of margin.
+     - serious
+     - Wire estimates with reasons for every node (25 fF on a tap node,
+       ``doc/line.md``); the 1000 ps schematic target was met only with the
+       switched unit and its stronger tap stage, which were withdrawn.
+     - ``line`` at ss (``line.delay_min_ps``); ``segment`` extracted.
+     - partly covered: wire estimates in; the 1000 ps target is open
+   * - DR-12
+     - ``tran 50p ... 200p`` with trtol 7 put a stage delay 14 ps early and a
+       unit step 10 to 30% off.
+     - serious
+     - trtol 1, reltol 1e-4, 10 ps maximum step, with the halving check
+       recorded.
+     - ``doc/notes/line-bench-numerics.md`` (line at tt and ss);
+       ``doc/notes/loop-convergence.md``.
+     - partly covered: the line check is recorded; the loop's hold run still
+       lacks its halving check
+   * - DR-13
+     - Step flop B had no dummy load in the core, so A rose 4.2 ps after B at
+       ss.
+     - moderate
+     - Dummy flop input on B in ``dll_core``.
+     - ``trial`` bench at tt (``trial.trial_offset_codes``).
+     - partly covered: ss and ff trials are open (``trial_corners``)
+   * - DR-14
+     - The loop's finish flag fell while every code driver switched, and the ff
+       run ended in a convergence failure.
+     - serious
+     - Stop on a flag raised on the falling ``clk_div`` edge with the codes
+       held; any convergence message is an error of the bench.
+     - ``loop`` at every corner; ``tests/test_loop_*``.
+     - see ``lock_corners`` in ``signoff/pending``
+   * - DR-15
+     - A reset of one clock domain alone dropped host settings.
+     - serious
+     - Host fields resent after either reset.
+     - Model scenario 9 ``domain_reset``; ``tb_loop`` resets of each domain.
+     - covered
+   * - DR-16
+     - An override moved the coarse code several elements in one edge while
+       the line ran.
+     - serious
+     - One coarse element a controller cycle; the model's coarse-jump check is
+       always on.
+     - Model scenario 6 (overrides to coarse 5, 9 and 0); ``tb_loop``
+       coarse-step check.
+     - covered
+   * - DR-17
+     - Lock stayed high with the reference stopped.
+     - serious
+     - See DR-33.
+     - Model scenario 10 ``ref_stop``; ``tb_loop`` ``stop_reference``.
+     - covered
+   * - DR-18
+     - Lock stayed high for one cycle after tracking was left.
+     - moderate
+     - Lock from the next state; the restart test waits for lock to fall.
+     - ``tb_loop`` lock check outside tracking; model check in trials.
+     - covered
+   * - DR-19
+     - ``out_of_range`` stayed set outside tracking.
+     - moderate
+     - Cleared when tracking is left.
+     - ``tb_loop``.
+     - covered
+   * - DR-20
+     - The reset test could not see unknown control flops.
+     - moderate
+     - Reset test on the synthesised netlist as well.
+     - ``tests/rtl/run.sh``; the deletion of the ``host_ack`` reset gives 160
+       unknown outputs there (``tests/cases/logic/host_ack_no_reset.patch``).
+     - covered
+   * - DR-21
+     - The model could not show pulse loss: one delay for both edges, a
+       2.5 ps detector aperture, one divider delay.
+     - moderate
+     - Rise and fall equations with a pulse-loss check, the aperture from a
+       0.5 ps sweep in both directions, a delay for each divider output.
+     - ``model`` at every corner; ``tests/test_model_pulse.py``.
+     - covered; the check now fails the relock cases from the high end of the
+       lock window at tt (DR-10)
+   * - DR-22
+     - The logic bench read committed ss and ff parameters.
+     - serious
+     - The ss and ff cases run in the ``model`` bench at their corner, on the
+       parameters measured in that run; ``model/corners`` is gone.
+     - ``model.scenario_failures`` at every corner.
+     - partly covered: the row is open (``signoff/pending``)
+   * - DR-23
+     - Tests missed the code that prints the figures.
+     - serious
+     - Known-answer tests of the worst-case picks, the trial offset sign,
+       ``locked``, the quarter window and the supply figures; block decks
+       measured in python.
+     - ``tests/test_model_bench.py``, ``test_trial.py``, ``test_loop_*.py``,
+       ``test_supply.py``, ``test_block_measure.py``,
+       ``test_line_measure.py``.
+     - partly covered: ``line_glitch.sp`` still measures in the deck
+       (``deck_measure_tests``)
+   * - DR-24
+     - CI did not fit a smaller machine.
+     - serious
+     - ``-j`` from cores and memory (``.ci/jobs``), a cost table of every run
+       (``benches/run_cost.py``), the line sweep of every code as a make target.
+     - CI's log.
+     - covered by the run cost table in CI's log
+   * - DR-25
+     - ``pip install`` into the system python3 is refused on Debian.
+     - serious
+     - A venv under ``build/`` made from ``/usr/bin/python3``.
+     - ``.ci/run`` checks that ``python3`` is the venv's.
+     - covered
+   * - DR-26
+     - The supply bench ran at 800 MHz only, two ripple frequencies at ss and
+       ff, code drivers on a quiet supply.
+     - serious
+     - 667 and 800 MHz, three ripple frequencies at every corner, code drivers
+       on the stage's supply branch.
+     - ``supply`` at every corner.
+     - covered by the bench; see ``doc/supply.md`` for the figures
+   * - DR-27
+     - The README's figures mixed code states.
+     - moderate
+     - The README names the run and commit of its figures.
+     - README.
+     - covered
+   * - DR-28
+     - The first run decision after a trial read late.
+     - moderate
+     - The first run decision after any trial is dropped; a model case whose
+       override lands near the lock code.
+     - ``tb_loop`` first-vote timing; model scenario 11 ``override_near``.
+     - covered
+   * - DR-29
+     - ``clk_div`` and ``early`` drove only the bridges in the loop deck.
+     - moderate
+     - Loaded as in the trial bench.
+     - ``loop``.
+     - covered by the deck
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-30
+     - The CI budget did not add up, and a four-device unit takes a loop deck
+       near 5 GB.
+     - serious
+     - ``-j`` from memory, the two-run loop form at ss and ff, device count as
+       a criterion (the four-device unit took 5.3 GB and was withdrawn).
+     - CI's log.
+     - covered by the run cost table in CI's log
+   * - DR-31
+     - The agreement row had no defined stimulus.
+     - serious
+     - Codes preset one coarse element above lock, released through the hold
+       path.
+     - ``agreement`` bench.
+     - not covered yet (``agreement`` in ``signoff/pending``)
+   * - DR-32
+     - The least delay at ss does not close with a switched pair.
+     - serious
+     - Itemised ss budget (``doc/line.md``), fine-0 cost of each unit measured
+       on a one-segment deck.
+     - ``line`` at ss.
+     - partly covered: budget and candidates measured; the unit is open (DR-10)
+   * - DR-33
+     - Qualifying lock by ``ref_alive`` did not fix DR-17.
+     - serious
+     - A lost reference latched in ``cfg_clk``, synchronised into ``clk_div``,
+       where it drops lock and counts a loss; restart with hold clear, track
+       without trials with hold set; lock again after two reversals. The
+       timeout is 64 ``cfg_clk`` cycles for a host clock of 10 to 100 MHz.
+     - Model scenario 10 ``ref_stop`` (lock port and STATUS).
+     - covered
+   * - DR-34
+     - Nothing timed the falling quarter edge.
+     - serious
+     - A row of the project's own for the falling quarter edge.
+     - ``loop.quarter_fall_error_ps``.
+     - see ``quarter_fall`` in ``signoff/pending``

@@ -70,7 +70,6 @@ class Case:
 # hold those values.
 PULSE_LOSS = "doc/notes/model-pulse-loss-tt.md"
 LISTED_MISSES = {
-    (4, "range", SS, 1200): "doc/notes/too-fast-reference-double-clock.md",
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
     (5, "relock", TT, 800, (("end", "high"),)): PULSE_LOSS,
     (6, "override", TT, 800, (("override_coarse", 9), ("override_fine", 100))): PULSE_LOSS,
@@ -78,6 +77,8 @@ LISTED_MISSES = {
     (8, "fine_end", TT, 800, (("end", "high"),)): PULSE_LOSS,
     (9, "domain_reset", TT, 800): PULSE_LOSS,
     (10, "ref_stop", TT, 800, (("period_factor", 1.1), ("hold", None))): PULSE_LOSS,
+    (5, "relock", SS, 800, (("end", "high"),)): PULSE_LOSS,
+    (8, "fine_end", SS, 800, (("end", "high"),)): PULSE_LOSS,
 }
 
 

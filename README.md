@@ -30,58 +30,58 @@ the gate copy, so the gate's delay drops out of the lock condition.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), from a run of
-`signoff sim signoff/bhitti_line.toml BENCH --corner CORNER` (the bench is named in the table),
-except where the model is named. Limits are the specification's. The whole list of what is not met
-or not built yet is `signoff/pending`.
+`signoff sim signoff/bhitti_line.toml BENCH --corner CORNER`, except where the model is named.
+Each run is named by its `--out` folder under `build/runs/`, made on commit 25e11c1 or later
+with the same cells, except where an earlier run is named. Limits are the specification's. The
+whole list of what is not met or not built yet is `signoff/pending`, and the figures of the
+last whole sign-off are in CI's log.
 
-| Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Bench, source |
+| Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1072.9 | 813.9 | 635.1 | `line`, schematic |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 9335.3 | 7011.9 | 5284.3 | `line`, schematic |
-| fine_step | `line.fine_step_max_ps` | at most 12 ps | 35.5, open | 53.2, open | 51.0, open | `line`, schematic; time-step error of the bench, see pending |
-| fine_monotonic | `line.fine_step_min_ps` | at least 0 | -15.4, open | -34.7, open | -49.7, open | `line`, schematic; as above |
-| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.253 | 1.547 | 1.784 | `line`, schematic |
-| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open, see pending | `loop`, schematic, controller RTL in `d_cosim` |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | `loop`, schematic |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | 3.263 | 4.161 | | `loop`, schematic |
-| supply_jitter | `supply.jitter_pp_ps` | at most 25 ps (stretch 12) | 13.88 | 11.46 | 9.48 | `supply`, ISF lookup from schematic sensitivities |
-| ripple_jitter | `supply.ripple_pp_ps` | at most 25 ps | 14.17 | 11.33 | 9.47 | `supply`, schematic ripple transients |
-| ripple_agreement | `supply.isf_error_pct` | at most 20% | 2.1 | 3.45 | 8.5 | `supply`, schematic |
-| isf_scaling | `supply.scaling_error_pct` | at most 20% | 5.8 | 4.03 | 3.8 | `supply`, schematic |
-| isf_superposition | `supply.superposition_error_pct` | at most 20% | 1.5 | 4.22 | 5.3 | `supply`, schematic |
-| lock_time | `model.lock_cycles` | at most 800 cycles | 324 / 321 | 324 / 321 | 324 / 321 | `model`, model fitted to schematic block runs (667 / 800 MHz) |
-| relock_time | `model.relock_cycles` | at most 400 cycles | 319 / 319 | 319 / 319 | 199 / 295 | `model`, as above |
-| area (stretch) | `model.area_estimate_um2` | reported | | 7703 | | `model`, estimate from device areas |
-| logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 7, 0 | | `logic`, model with tt parameters measured in the run, Icarus reset test |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.173 ns, +0.128 ns, 0 | | `flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | -1 | | `trial`, schematic, 800 MHz |
-| random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | the noise bench is still to be built |
-| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | not built | | the quarter bench is still to be built |
-| model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | the agreement bench is still to be built |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1105.1 | | | `coord-line-ss_125C_1v71`, schematic, 25 fF tap-node wire (now 8 fF) |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8443.7 | | | as above |
+| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.667 | | | as above |
+| fine_step, fine_monotonic | `line.fine_step_*` | at most 12 ps, at least 0 | open | open | | the sweep of every code is `make line-sweep`, not run at full length; short runs gave 5.62 to 5.68 ps at tt and 6.75 to 6.80 ps at ss (`doc/notes/line-bench-numerics.md`) |
+| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open | earlier runs of this loop bench on these cells with 8 fF and the controller before its repairs (`doc/loop.md`) |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.161 | | as above |
+| supply rows | `supply.*` | see `doc/supply.md` | met | met | met | earlier runs of this supply bench, 800 MHz only (`doc/supply.md`) |
+| lock_time | `model.lock_cycles` | at most 800 cycles | | 332 / 329 | | `coord-model-tt667` and `coord-model-tt800`, model fitted to schematic block runs in the same bench (667 / 800 MHz) |
+| relock_time | `model.relock_cycles` | at most 400 cycles | | 319 / 319 | | as above |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | open | open | open | cases at the top of the fine range lose the clock (DR-10, `doc/notes/model-pulse-loss-tt.md`) |
+| area (stretch) | `model.area_estimate_um2` | reported | | 8274 | | `coord-model-tt800`, estimate from device areas |
+| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | `coord-logic`, Icarus reset test and the synthesised netlist |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | `logic-flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, RTL of 0f31aa1 |
+| fine_bank (own rows) | `fine_bank.rise_step_min_ps` | at least 0 | 1.254 | 1.271 | 1.114 | `coord-fb-CORNER`, one banked tap node; the falling rows are open (DR-10) |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | -1 | | earlier run, 800 MHz (`doc/trial.md`) |
+| random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
+| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
+| model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | |
+
+The fine unit is the open problem of the line. The switched pmos capacitor loads a rising edge
+with about 1.6 ps a code at tt and a falling edge hardly at all (`fine_bank` bench), so every
+banked tap node eats high time at high fine codes, and at 800 MHz the clock dies in the line
+near the top of the fine range (DR-10). The model now shows that loss, so the cases that drive the
+fine code to its top end are listed misses. Two replacements were built and withdrawn
+(`doc/notes/fine-unit-choice.md`, `doc/notes/line-pulse-loss-ss.md`).
 
 The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
-edge. In the first-cut supply run at tt (schematic, with an earlier revision of `coarse_cell` and
-`line_gate`, per-stage table of `benches/supply.py`), the first segment gave about -359 ps/V of the
-path's -289 ps/V, the line gate +59 ps/V, and the two tap buffers +32 and -47 ps/V, which partly
-cancel. The segment's output stage carries only about -14 ps/V of the segment's share, so neither
-the tap buffers nor the output stage were upsized for supply noise, and the two tap buffers were
-kept identical and on the line's supply branch so that their terms cancel. The per-stage table has
-not been rerun on the present cells (`doc/supply.md`). On the present cells the together ISF has
-its negative lobe, the larger one, across the first segment's transition. Random jitter is not
-estimated yet.
+edge (`doc/supply.md`). Random jitter is not estimated yet.
 
-CPU time of each bench a run (one ngspice thread, on a shared machine):
+CPU time and peak memory of each bench a run, from this session's runs on a shared machine
+(one ngspice thread a run):
 
-| Bench | CPU time |
+| Bench | CPU time, peak memory |
 |---|---|
-| `line` | 1360 s (ss), 1515 s (tt), about 2900 s (ff) |
-| `supply` | 862 s (ss), 911 s (tt), 873 s (ff) |
-| `loop` | 1306 s (tt, 667 MHz), 1184 s (tt, 800 MHz), 971 s (ss, 667 MHz), 1129 s (ss, 800 MHz), about 1606 s (ff, 667 MHz), 1.9 to 3.4 s a simulated ns |
-| `trial` | 1209 s (tt) |
-| `model` | 174 to 213 s of block simulation a run, three runs a corner |
-| `logic` | 194 s |
-| `flow` | 984 s on 4 cores (468 s wall) |
-| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 167 to 204 s, 28 to 34 s a frequency, 3 s, 16 to 21 s, 9 to 14 s at the three corners (schematic, commits 3a59d58 and 4618f74, ngspice's own `run cost` line, `--out build/runs/ci-post-BENCH-CORNER`), peaks of 420, 135, 92, 166 and 125 MB |
+| `line` | 1492 s, 2.6 GB (ss, `coord-line-ss_125C_1v71`) |
+| `fine_bank` | about 200 to 270 s, 1.05 GB |
+| `model` | 13 to 16 CPU minutes a run, 1.2 to 1.6 GB |
+| `logic` | 325 to 727 s, 1.1 to 1.6 GB |
+| `flow` | 2300 s on 4 cores, 0.97 GB (loaded machine) |
+| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 167 to 204 s, 28 to 34 s a frequency, 3 s, 16 to 21 s, 9 to 14 s at the three corners, peaks of 420, 135, 92, 166 and 125 MB (`ci-post-BENCH-CORNER`) |
+| `loop`, `supply`, `trial` | about 16 to 27, 15 and 20 CPU minutes a run in earlier runs (`doc/loop.md`, `doc/supply.md`, `doc/trial.md`) |
+
+`benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
 ![Lock transient at 800 MHz](doc/lock_tt_800.png)
 
@@ -93,10 +93,12 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 | Command | What it does |
 |---|---|
 | `make lock-typical` | Installs the python packages, compiles the controller, runs the closed loop on transistors at tt_027C_1v80 at 667 and 800 MHz, and prints the table of its figures |
-| `make test` | The tests: pytest for every measurement script, the controller's Icarus reset and directed tests with a latch check, and the loop model's scenarios in Verilator |
+| `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
-tt_027C_1v80), `make signoff` (the whole sign-off). CI runs `.ci/run`.
+tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock, about 3 CPU hours a
+corner), `make test-model` (the loop model's scenarios in Verilator through the `logic` bench,
+which the sign-off also runs), `make signoff` (the whole sign-off). CI runs `.ci/run`.
 
 Debian refuses `pip install` into the system python3, so `make setup` builds a venv in
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
@@ -157,11 +159,8 @@ what the project has built against the locked limits in `signoff/bhitti_line.lim
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with
 its reason.
 
-The last whole sign-off from a clean clone (`bash .ci/run`, eight runs at once) took 62 minutes
-and 327 CPU minutes and ended SIGNOFF OPEN, with 29 of 36 specification items passed and the
-planted logic fault caught. Its two ss loop runs were killed for memory
-(`doc/notes/signoff-memory.md`), so the sign-off now takes the number of runs at once from the
-memory found, which has not been timed yet.
+The sign-off takes the number of runs at once from the cores and the memory found
+(`.ci/jobs`), and prints the CPU time and peak memory of every run after it.
 
 ## Documents
 

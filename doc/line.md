@@ -6,6 +6,23 @@ through a NAND-NAND mux and drives tap node L0. Each segment takes one tap node
 and drives the next, so the taps are L0 to L4 and the quarter tap is L1. The
 codes are shared by all four segments and by the fine banks on L0 and P0.
 
+## Present cells and the withdrawn unit
+
+The cells in `spice/` are the first loop's: a fine unit of a 0.42 um nfet switch to a
+0.6 by 0.5 um pmos capacitor, a tap stage of 3/1.5 and 9/4.5 um inverters (now one `tap_stage`
+subcircuit), 1 um NANDs in every coarse cell and 8 fF of wire on each tap node. The unit loads
+rising edges far more than falling ones (DR-10): the `fine_bank` bench gives rising steps of
+1.1 to 3.5 ps and falling steps of 0.0 +- 0.08 ps at every corner (`build/runs/coord-fb-*`).
+
+The sections below on the fine bank, the tap stage, the wires and the least delay describe the
+switched complementary unit of commit d94277e with its 18/9 um tap stage, 2 um cell-0 NANDs and
+25 fF of wire. That unit met the 1000 ps least-delay target at ss on one segment (978 ps for
+four) and matched its first rising and falling steps at ss, but its capacitors do not settle
+within an 800 MHz half period at high codes, so the clock died at L4 from fine 64 at ss and tt
+(`doc/notes/line-pulse-loss-ss.md`), and its loop deck took 5.3 GB. It was withdrawn, and the
+line went back to the first loop's cells (commits 8c077e6 and 25e11c1). Those sections stay as the
+record of that attempt, with their runs.
+
 ## Coarse cells
 
 A segment is a chain of 16 `coarse_cell` elements. Each element has a forward

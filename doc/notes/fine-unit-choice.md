@@ -29,3 +29,15 @@ leave 52 fine codes that switch nothing. Those steps are zero up to numerical
 noise, and `fine_monotonic` allows no step below 0 ps, so a noise of a few
 hundredths of a picosecond could fail it. The switched pair closed the budget
 with 127 units, so we kept one unit per code wire.
+
+## Withdrawn
+
+The switched pair was withdrawn after the line bench and the model ran on it. At ss and tt under
+a continuous 800 MHz clock its capacitors carried charge from one cycle into the next, L0 kept
+only 388 ps of high time at fine 127 at ss, and L4 stopped toggling from fine 64
+(`doc/notes/line-pulse-loss-ss.md`). Two banked tap nodes in a scratch deck at ss and fine 127
+lost the pulse at the second node, where the two-capacitor unit at 0.75 by 0.8 um (nmos) and
+0.6 by 0.8 um (pmos) kept it but rose in 458 ps against 296 ps falling, with 225 ps a stage at
+fine 0 (`build/runs/coord-a-f127`, `coord-a-f0`, `coord-b-f127`). The line is back on the
+first loop's unit until a unit is found whose node settles within a half period at the top code,
+for example with the fine range spread over more nodes than the tap node alone.
