@@ -68,7 +68,7 @@ class Case:
 # counted as listed_misses, not as failures, and a listed case that passes again is a failure
 # until it is taken off this list. A fifth entry narrows a key to the cases whose arguments
 # hold those values.
-PULSE_LOSS = "doc/notes/model-pulse-loss-tt.md"
+PULSE_LOSS = "doc/notes/model-pulse-loss.md"
 LISTED_MISSES = {
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
     (5, "relock", TT, 800, (("end", "high"),)): PULSE_LOSS,
@@ -79,6 +79,8 @@ LISTED_MISSES = {
     (10, "ref_stop", TT, 800, (("period_factor", 1.1), ("hold", None))): PULSE_LOSS,
     (5, "relock", SS, 800, (("end", "high"),)): PULSE_LOSS,
     (8, "fine_end", SS, 800, (("end", "high"),)): PULSE_LOSS,
+    (5, "relock", SS, 667, (("end", "high"),)): PULSE_LOSS,
+    (7, "drift", SS, 667): PULSE_LOSS,
 }
 
 

@@ -353,7 +353,7 @@ def test_model_figures_take_the_worst_in_either_order():
 def test_listed_miss_is_not_a_scenario_failure():
     lock = bench.run_logic.Case(1, "lock", "ss_125C_1v71", 800)
     relock = bench.run_logic.Case(5, "relock", "ss_125C_1v71", 800, {"period_factor": 1.05})
-    miss = bench.run_logic.Case(4, "range", "ss_125C_1v71", 1200)
+    miss = bench.run_logic.Case(4, "range", "tt_027C_1v80", 2200)
     figures = bench.loop_figures([(lock, outcome(lock_cycles=300)),
                                   (relock, outcome(lock_cycles=300, relock_cycles=90)),
                                   (miss, outcome(checks_failed=4))])

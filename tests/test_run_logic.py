@@ -201,7 +201,7 @@ def range_case(corner, fref):
 
 def test_listed_miss_is_counted_apart_from_failures():
     results = [
-        (range_case(run_logic.SS, 1200), outcome(False, checks_failed=5.0)),
+        (range_case(run_logic.TT, 2200), outcome(False, checks_failed=5.0)),
         (range_case(run_logic.TT, 125), outcome()),
     ]
     summary = run_logic.summarize(results)

@@ -48,7 +48,7 @@ last whole sign-off are in CI's log.
 | supply rows | `supply.*` | see `doc/supply.md` | met | met | met | earlier runs of this supply bench, 800 MHz only (`doc/supply.md`) |
 | lock_time | `model.lock_cycles` | at most 800 cycles | | 332 / 329 | | `coord-model-tt667` and `coord-model-tt800`, model fitted to schematic block runs in the same bench (667 / 800 MHz) |
 | relock_time | `model.relock_cycles` | at most 400 cycles | | 319 / 319 | | as above |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | open | open | open | cases at the top of the fine range lose the clock (DR-10, `doc/notes/model-pulse-loss-tt.md`) |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | open | open | open | cases at the top of the fine range lose the clock (DR-10, `doc/notes/model-pulse-loss.md`) |
 | area (stretch) | `model.area_estimate_um2` | reported | | 8274 | | `coord-model-tt800`, estimate from device areas |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | `coord-logic`, Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | `logic-flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, RTL of 0f31aa1 |

@@ -1,4 +1,4 @@
-# Cases that lose the clock at the top of the fine range at tt
+# Cases that lose the clock at the top of the fine range
 
 The model's segments now carry separate rising and falling fine increments and drop a pulse
 that the line eats (DR-21). At tt_027C_1v80 the segment deck of the model bench gives about 1.59 ps
@@ -22,6 +22,12 @@ cases fail, each with "high pulse ... lost in u_seg4":
 The same cases at 800 MHz failed in the model bench at tt
 (`build/runs/coord-model-tt800`), where lock took 329 cycles and relock 319. The lock,
 relock from the low end, and every 667 MHz case but the drift passed.
+
+At ss the model bench lost the clock in the same way in the relock cases from the high end of
+the lock window at both frequencies (at 800 MHz they did not even lock), in the high fine end
+case at 800 MHz and in the drift at 667 MHz (`build/runs/coord-model-ss800` and
+`coord-model-ss667`). Those cases are listed too. At ff every lock and relock case gave its
+figure (`coord-model-ff800`, `coord-model-ff667`).
 
 These cases stay in as listed misses of `model/run_logic.py`. They are run and printed in every
 logic and model run, and a listed case that passes again counts as a failure until it is taken
