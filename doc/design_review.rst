@@ -229,8 +229,8 @@ Review of the first loop on transistors
        recorded.
      - ``doc/notes/line-bench-numerics.md`` (line at tt and ss);
        ``doc/notes/loop-convergence.md``.
-     - partly covered: the line check is recorded; the loop's hold run still
-       lacks its halving check
+     - partly covered: the line check is recorded; the loop's timing figures
+       still come from a 25 ps step without a halving check
    * - DR-13
      - Step flop B had no dummy load in the core, so A rose 4.2 ps after B at
        ss.
@@ -244,8 +244,10 @@ Review of the first loop on transistors
      - serious
      - Stop on a flag raised on the falling ``clk_div`` edge with the codes
        held; any convergence message is an error of the bench.
-     - ``loop`` at every corner; ``tests/test_loop_*``.
-     - see ``lock_corners`` in ``signoff/pending``
+     - ``loop`` at ff.
+     - not covered yet: built in the settle and hold form of the loop bench,
+       which was withdrawn with the switched fine unit (``doc/loop.md``);
+       ``lock_corners`` in ``signoff/pending``
    * - DR-15
      - A reset of one clock domain alone dropped host settings.
      - serious
@@ -305,14 +307,13 @@ Review of the first loop on transistors
    * - DR-23
      - Tests missed the code that prints the figures.
      - serious
-     - Known-answer tests of the worst-case picks, the trial offset sign,
-       ``locked``, the quarter window and the supply figures; block decks
-       measured in python.
-     - ``tests/test_model_bench.py``, ``test_trial.py``, ``test_loop_*.py``,
-       ``test_supply.py``, ``test_block_measure.py``,
-       ``test_line_measure.py``.
-     - partly covered: ``line_glitch.sp`` still measures in the deck
-       (``deck_measure_tests``)
+     - Known-answer tests of the worst-case picks, the trial offset sign and
+       the supply figures; block decks and the line measured in python.
+     - ``tests/test_model_bench.py``, ``test_trial.py``, ``test_supply.py``,
+       ``test_block_measure.py``, ``test_line_measure.py``.
+     - partly covered: the tests of ``locked`` and the quarter window went
+       out with the withdrawn loop bench form, and ``line_glitch.sp`` still
+       measures in the deck (``deck_measure_tests``)
    * - DR-24
      - CI did not fit a smaller machine.
      - serious
@@ -333,7 +334,9 @@ Review of the first loop on transistors
      - 667 and 800 MHz, three ripple frequencies at every corner, code drivers
        on the stage's supply branch.
      - ``supply`` at every corner.
-     - covered by the bench; see ``doc/supply.md`` for the figures
+     - not covered yet: built on the withdrawn fine unit and failed at ff on a
+       widened switch; the bench is back at 800 MHz (``supply_reach`` in
+       ``signoff/pending``)
    * - DR-27
      - The README's figures mixed code states.
      - moderate
@@ -352,7 +355,8 @@ Review of the first loop on transistors
      - moderate
      - Loaded as in the trial bench.
      - ``loop``.
-     - covered by the deck
+     - not covered yet: went out with the withdrawn loop bench form
+       (``doc/loop.md``)
 
 Review of the revised plan
 --------------------------
@@ -374,7 +378,8 @@ Review of the revised plan
      - ``-j`` from memory, the two-run loop form at ss and ff, device count as
        a criterion (the four-device unit took 5.3 GB and was withdrawn).
      - CI's log.
-     - covered by the run cost table in CI's log
+     - partly covered: ``-j`` from memory and the run cost table are in; the
+       two-run loop form went out with the withdrawn bench
    * - DR-31
      - The agreement row had no defined stimulus.
      - serious
@@ -403,4 +408,6 @@ Review of the revised plan
      - serious
      - A row of the project's own for the falling quarter edge.
      - ``loop.quarter_fall_error_ps``.
-     - see ``quarter_fall`` in ``signoff/pending``
+     - not covered yet: the row stands, the present loop bench does not time
+       that edge, and the quarter bench put it 56 to 66 ps early at tt
+       (``quarter_fall`` in ``signoff/pending``)

@@ -171,6 +171,7 @@ The sign-off takes the number of runs at once from the cores and the memory foun
 | `doc/loop.md` | Closed loop on transistors with the controller through `d_cosim` |
 | `doc/trial.md` | Trial threshold against the free-running threshold |
 | `doc/model.md` | Loop model, its equations and scenarios |
+| `doc/quarter.md` | Quarter bench: lock code from the detector's flip, zero-mismatch figures |
 | `doc/flow.md` | Controller through the stock OpenROAD flow |
 | `doc/design_review.rst` | Findings of the design reviews and what covers each |
 | `doc/notes/` | Design failures met on the way, each with its cause and fix |

@@ -1,5 +1,8 @@
 # Convergence of the loop's hold run
 
+This concerns the hold run of the settle and hold form of the loop bench, which was withdrawn
+with the switched fine unit (`doc/loop.md`); the present bench has no hold run.
+
 The quarter errors of the loop bench come from its hold run, which must use converged numerics
 (DR-12): a largest step of 5 ps, `trtol` 1 and `reltol` 1e-4, or settings for which halving the
 step moves each figure by less than 0.3 ps. On the loop deck the tight settings ran at about

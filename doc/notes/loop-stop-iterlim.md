@@ -18,9 +18,11 @@ when it directly follows the stop on `finished` and the waveform reaches the fin
 
 ## Fix
 
-The wrapper now raises `finished` on the falling `clk_div` edge, half a controller cycle after
+The fix was built in the settle and hold form of the bench, which was withdrawn with the
+switched fine unit (`doc/loop.md`), so the present bench still stops on the rising edge. In
+that form the wrapper raised `finished` on the falling `clk_div` edge, half a controller cycle after
 the last code change and half a cycle before the next, so the stop never lands where the code
-drivers switch. `loop.py` also fails the run on any convergence message in the log ("without
+drivers switch. `loop.py` also failed the run on any convergence message in the log ("without
 convergence", iteration limit, timestep too small, gmin or source stepping, or a `doAnalyses`
 message other than the pause), at the stop or anywhere else, so a run can never end in one and
 still print figures.
