@@ -103,7 +103,7 @@ to (0, 65).
 
 At the other two corners we ran the same calibration with the environment of a loop run folder
 of that corner, on the schematic, around the codes that the model's line parameters
-(`model/corners/*.txt`) give for one period. Each calibration took 5 to 6 CPU minutes.
+of that time (corner files that have since been removed, DR-22) gave for one period. Each calibration took 5 to 6 CPU minutes.
 
 | Code (coarse, fine) | L0 to L4 (ps) |
 |---|---|
