@@ -251,6 +251,9 @@ def calibrate(run_dir, codes, vdd):
         print(f"delay_c{coarse}_f{fine}_ps = {(end[0] - start[0]) * 1e12:.1f}")
 
 
+SETTLE_CORNERS = ("tt_027C_1v80",)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-cycles", type=int, default=RUN_CYCLES,
@@ -278,6 +281,11 @@ def main():
 
     corner = os.environ["SIGNOFF_CORNER"]
     args.fref_mhz = float(os.environ["SIGNOFF_FREF_MHZ"])
+    # A full transistor settle at ss or ff takes 40 to 60 CPU minutes with the repaired
+    # controller, more than the sign-off can hold, and the two-run form is not in this bench.
+    if corner not in SETTLE_CORNERS and not os.environ.get("LOOP_FULL_SETTLE"):
+        fail(f"no settle at {corner} in the sign-off: the full transistor settle there passes the "
+             "run budget and the two-run form is not built (set LOOP_FULL_SETTLE=1 to run it)")
     key = (corner, round(args.fref_mhz))
     if key not in PRESETS:
         fail(f"no preset code for {corner} at {args.fref_mhz} MHz")

@@ -73,3 +73,9 @@ def test_slow_corner_presets_are_at_coarse_zero():
     presets, _, _ = load_presets()
     assert presets[("ss_125C_1v71", 800)][0] == 0
     assert presets[("ss_125C_1v71", 800)][1] < presets[("ss_125C_1v71", 667)][1]
+
+
+def test_corner_without_a_settle_fails(tmp_path):
+    result = run_bench(tmp_path, [], SIGNOFF_CORNER="ss_125C_1v71")
+    assert result.returncode != 0
+    assert "no settle at ss_125C_1v71" in result.stderr

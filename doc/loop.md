@@ -267,3 +267,9 @@ released only once the coarse code has stepped to the preset, because the contro
 the coarse code one element a cycle (DR-16), and the host clock runs at 100 MHz, inside the
 register block's stated range. Bringing the settle and hold form back is open work, and
 `lock_corners`, `quarter_error` and `quarter_fall` stay in `signoff/pending` until then.
+
+In the sign-off the bench runs at tt only. At ss and ff it stops at once with a plain message,
+because a full transistor settle with the repaired controller (verify trials after the release,
+the first decision after a trial dropped) ran at about 8 simulated ns a CPU minute at tt, which
+puts a settle at ss or ff at 40 to 60 CPU minutes a run, beyond what the sign-off can hold
+beside the other benches. `LOOP_FULL_SETTLE=1` in the environment runs it anyway.
