@@ -229,7 +229,7 @@ def deck(plan, max_step=MAX_STEP):
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata line_waves.txt " + " ".join(saved),
-        "rusage totaltime",
+        "shell python3 $ROOT/benches/run_cost.py --probe",
         ".endc",
         ".end",
         "",

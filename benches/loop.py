@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run_cost  # noqa: E402
 import loop_measure  # noqa: E402
 from core_deck import (  # noqa: E402
     CAPTURE_FLOPS, COARSE_BITS, FINE_BITS, KIT_CELLS, LEAF_CELLS, LEVELS, defined_subckts,
@@ -337,6 +338,7 @@ def main():
         fail("no whole controller cycle in lock for the power figure")
     power = loop_measure.average_power(time, supply_current, vdd, time[-1] - whole, time[-1])
     print(f"power_mw = {power * 1e3:.3f}")
+    print(run_cost.own_cost())
 
 
 if __name__ == "__main__":

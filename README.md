@@ -32,15 +32,16 @@ the gate copy, so the gate's delay drops out of the lock condition.
 Every figure below comes from the schematic (no block is drawn yet), from a run of
 `signoff sim signoff/bhitti_line.toml BENCH --corner CORNER`, except where the model is named.
 Each run is named by its `--out` folder under `build/runs/`, made on commit 25e11c1 or later
-with the same cells, except where an earlier run is named. Limits are the specification's. The
+with the same cells, or is the whole sign-off of a clean clone, except where an earlier run is
+named. Limits are the specification's. The
 whole list of what is not met or not built yet is `signoff/pending`, and the figures of the
 last whole sign-off are in CI's log.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1105.1 | | | `coord-line-ss_125C_1v71`, schematic, 25 fF tap-node wire (now 8 fF) |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8443.7 | | | as above |
-| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.667 | | | as above |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1045.8 | 797.5 | 635.5 | `bash .ci/run` on a clean clone of c6818df (same cells and line bench as this commit), schematic |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8380.4 | 6301.7 | 5094.1 | as above |
+| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.665 | 2.018 | 2.188 | as above |
 | fine_step, fine_monotonic | `line.fine_step_*` | at most 12 ps, at least 0 | open | open | | the sweep of every code is `make line-sweep`, not run at full length; short runs gave 5.62 to 5.68 ps at tt and 6.75 to 6.80 ps at ss (`doc/notes/line-bench-numerics.md`) |
 | lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open | earlier runs of this loop bench on these cells with 8 fF and the controller before its repairs (`doc/loop.md`) |
 | quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | as above |
