@@ -74,14 +74,14 @@ CPU time and peak memory of each bench a run, from this session's runs on a shar
 
 | Bench | CPU time, peak memory |
 |---|---|
-| `line` | 775, 883 and 1015 s at ss, tt and ff, 2.5 GB (clean-clone `.ci/run` of 4619016, 55 minutes at `-j 6` on 8 cores) |
+| `line` | 775, 883 and 1015 s at ss, tt and ff, 2.5 GB (clean-clone `.ci/run` of 4619016, 55 minutes at `-j 6` on 8 cores, schematic) |
 | `loop` (tt) | 1632 s at 667 MHz, 1541 s at 800 MHz, 3.6 GB (same run) |
 | `fine_bank` | about 200 to 270 s, 1.05 GB |
 | `model` | 13 to 16 CPU minutes a run, 1.2 to 1.6 GB |
 | `logic` | 325 to 727 s, 1.1 to 1.6 GB |
 | `flow` | 2300 s on 4 cores, 0.97 GB (loaded machine) |
 | `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 167 to 204 s, 28 to 34 s a frequency, 3 s, 16 to 21 s, 9 to 14 s at the three corners, peaks of 420, 135, 92, 166 and 125 MB (`ci-post-BENCH-CORNER`) |
-| `supply`, `trial` | about 15 and 20 CPU minutes a run in earlier runs (`doc/loop.md`, `doc/supply.md`, `doc/trial.md`) |
+| `supply`, `trial` | about 15 and 20 CPU minutes a run in earlier runs (`doc/supply.md`, `doc/trial.md`) |
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
