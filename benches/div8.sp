@@ -3,7 +3,7 @@
 .param fref_mhz=800
 .param tref={1u/fref_mhz}
 .param start_state=0
-.option method=trap
+.option method=trap trtol=1 reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vdiv vdd_div 0 {vdd}
@@ -43,11 +43,11 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 80n 0 10p
+tran 2p 80n 0 5p
 wrdata div8_state0.txt v(ref) v(clk_div) v(launch) v(sample) v(flop_a) i(Vimc) i(Vdiv)
 alterparam start_state=1
 reset
-tran 2p 80n 0 10p
+tran 2p 80n 0 5p
 wrdata div8_state1.txt v(ref) v(clk_div) v(launch) v(sample) v(flop_a) i(Vimc) i(Vdiv)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc

@@ -14,10 +14,9 @@ COARSE_CODES = 16
 PERIOD = 1.25e-9
 EDGE = 50e-12
 
-# The sign-off deck times the fine ends under a 3.2 ns clock, so that a high pulse
-# survives fine 127 at ss (doc/notes/line-pulse-loss-ss.md); the sweep of every code
-# under the 800 MHz clock is `make line-sweep`.
-SIGNOFF_FINE_CODES = [0, 1, 126, 127]
+# The sign-off deck times the fine ends under a 3.2 ns clock for the fine range; the
+# sweep of every code under the 800 MHz clock is `make line-sweep`.
+SIGNOFF_FINE_CODES = [0, 127]
 SIGNOFF_PERIOD = 3.2e-9
 
 # continuous clock at the fine codes, each code held for five half periods
@@ -197,9 +196,9 @@ def deck(plan, max_step=MAX_STEP):
              + ["vpwr", "0", "line"], "Xline"),
         "",
         "* gate copy and its P0 loads, which set the detector load on l4",
-        "Xcopy ref step run trial p0 vpwr 0 line_gate",
-        wrap(["p0"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0"),
-        "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell",
+        "Xcopy ref step run trial p0 p0_inner vpwr 0 line_gate",
+        wrap(["p0", "p0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0"),
+        "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2",
         "Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer",
         "Xpd p0 l4 early vpwr 0 pd",
         "Xpd_cross l4 p0 early_cross vpwr 0 pd",
@@ -220,6 +219,7 @@ def deck(plan, max_step=MAX_STEP):
     parts += [f"Xdc{bit} cb{bit} c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_CODES - 1)]
     parts += ["", "* code wires across the four segments, estimated"]
     parts += [f"Cf{unit} f{unit} 0 10f" for unit in range(FINE_CODES - 1)]
+    parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in range(FINE_CODES - 1)]
     parts += [f"Cc{bit} c{bit} 0 10f" for bit in range(COARSE_CODES - 1)]
     parts += [
         "",

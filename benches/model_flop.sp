@@ -30,8 +30,8 @@ Xdrive_step step_rst step_rst_n step_rst_n_b vpwr 0 code_driver
 
 * line gate and its copy, the loads of the step flops and of sample
 Xrun_sample sample gate_run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1
-Xgate ref step_a run trial l0 vpwr 0 line_gate
-Xcopy ref step_b run_sample trial p0 vpwr 0 line_gate
+Xgate ref step_a run trial l0 l0_inner vpwr 0 line_gate
+Xcopy ref step_b run_sample trial p0 p0_inner vpwr 0 line_gate
 
 * divider power-up state, every stage at zero
 .ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0

@@ -1,7 +1,7 @@
 * pd bench: skew sweep of the bang-bang detector
 
 .param skew_start=-40p skew_step=1p
-.option method=trap
+.option method=trap trtol=1 reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Vpd vdd_pd 0 {vdd}

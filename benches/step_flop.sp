@@ -23,17 +23,17 @@ XflopB clk qa reset_n qb vdd 0 step_flop
 
 * next stages
 * B drives a dummy flop input so that qa and qb carry the same load.
-Xgate 0 qa 0 vdd out_gate vdd 0 line_gate
-Xcopy 0 qb 0 vdd out_copy vdd 0 line_gate
+Xgate 0 qa 0 vdd out_gate gate_inner vdd 0 line_gate
+Xcopy 0 qb 0 vdd out_copy copy_inner vdd 0 line_gate
 Xdummy clk qb reset_n q_dummy vdd 0 step_flop
 
 * estimated wire, 5 fF each
 XCwire_a qa 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 XCwire_b qb 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 
-.option method=trap
+.option method=trap trtol=1 reltol=1e-4
 .control
-tran 2p 14n
+tran 2p 14n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata step_flop_waves.txt v(clk) v(qa) v(qb) v(reset_n) v(launch) i(Vclk_sense) i(Vlaunch_sense)

@@ -26,11 +26,11 @@ Xflop7 out 0 0 0 vdd_flop vdd_flop q7 sky130_fd_sc_hd__dfxtp_1
 * A kit MIM capacitor stands in for the wire so that it follows the cap corner.
 XCwire out 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
-.option method=trap
+.option method=trap trtol=1 reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 5n
+tran 2p 5n 0 5p
 wrdata tap_buffer_nominal.txt v(in) v(out) i(Vin_sense) i(Vsupply)
 
 * buffer supply 25 mV up and down for the delay slope
@@ -39,10 +39,10 @@ let vdown = v(vdd)[0] - 0.025
 set vup = "$&vup"
 set vdown = "$&vdown"
 alter Vsupply dc = $vup
-tran 2p 5n
+tran 2p 5n 0 5p
 wrdata tap_buffer_up.txt v(in) v(out) i(Vin_sense) i(Vsupply)
 alter Vsupply dc = $vdown
-tran 2p 5n
+tran 2p 5n 0 5p
 wrdata tap_buffer_down.txt v(in) v(out) i(Vin_sense) i(Vsupply)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc

@@ -200,18 +200,19 @@ Review of the first loop on transistors
        far more than falling ones; at ss and 800 MHz the pulse at L4 dies near
        fine 76.
      - fatal
-     - A fine unit with matched rise and fall increments. Two candidates were
-       built and measured: a two-capacitor unit on the true and complement code
-       (2 devices, 122 ps a segment at fine 0) and a switched complementary
-       unit (4 devices). The switched unit matched the first steps at ss but
-       its capacitors do not settle within an 800 MHz half period at high
-       codes, so the pulse died from fine 64 at ss and tt. The line keeps the
-       first unit until a fix is found (``doc/notes/fine-unit-choice.md``,
-       ``doc/notes/line-pulse-loss-ss.md``).
-     - ``line`` row ``line_pulse_width`` (``benches/line_sweep.sp``, every code
-       under 800 MHz); ``fine_bank`` rows; the model's pulse-loss check.
-     - not covered yet: open, ``line_pulse_width``, ``fine_bank_*`` and
-       ``fine_unit_duty`` in ``signoff/pending``
+     - A transmission gate onto a 0.8 fF finger capacitor, with a third of the
+       units on the tap stage's inner node, so that the stage's pmos to nmos
+       ratio drops out of the balance; both stages share that ratio, and the
+       line feeds the segments' banks in rotated orders so that the inner
+       units' larger steps are spread over the codes. Four earlier candidates
+       and the chosen one are measured in ``doc/notes/fine-unit-choice.md``.
+     - ``fine_bank`` rows ``fine_bank_rise_monotonic``,
+       ``fine_bank_fall_monotonic`` and ``fine_bank_mismatch`` at every corner;
+       ``line`` row ``line_pulse_width`` (``benches/line_sweep.sp``, every code
+       under 800 MHz); the model's pulse-loss check.
+     - covered on the ``fine_bank`` bench (mismatch 5.9, 7.2 and 8.3% at ss,
+       tt and ff); ``line_pulse_width`` stays open until the sweep of every
+       code runs (``signoff/pending``)
    * - DR-11
      - 8 fF on a tap node that carries a 127-unit spine; the least delay at ss
        had 52 ps of margin.

@@ -1,11 +1,10 @@
-* fine_unit: switched MOS capacitor on a tap node
+* fine_unit: transmission gate onto a finger capacitor
 .subckt fine_unit node ctl ctl_b vdd vss
-* ctl_b is wired to every unit for a complementary unit and is not used by this one
-* (doc/notes/fine-unit-choice.md)
 
-* switch on the node side keeps the off-state load to one small drain
-XSN node ctl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* full-swing switch, so the capacitor follows both edges of the node
+XSN node ctl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ node-side drain shared with the next unit
+XSP node ctl_b mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ as the nfet
 
-* pmos capacitor to vdd, inverted over the whole lower half of the swing
-XCP vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* linear load, the smallest finger capacitor of the kit (about 0.8 fF)
+XC mid vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 .ends

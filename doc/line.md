@@ -6,22 +6,13 @@ through a NAND-NAND mux and drives tap node L0. Each segment takes one tap node
 and drives the next, so the taps are L0 to L4 and the quarter tap is L1. The
 codes are shared by all four segments and by the fine banks on L0 and P0.
 
-## Present cells and the withdrawn unit
+## Cells
 
-The cells in `spice/` are the first loop's: a fine unit of a 0.42 um nfet switch to a
-0.6 by 0.5 um pmos capacitor, a tap stage of 3/1.5 and 9/4.5 um inverters (now one `tap_stage`
-subcircuit), 1 um NANDs in every coarse cell and 8 fF of wire on each tap node. The unit loads
-rising edges far more than falling ones (DR-10): the `fine_bank` bench gives rising steps of
-1.1 to 3.5 ps and falling steps of 0.0 +- 0.08 ps at every corner (`build/runs/coord-fb-*`).
-
-The sections below on the fine bank, the tap stage, the wires and the least delay describe the
-switched complementary unit of commit d94277e with its 18/9 um tap stage, 2 um cell-0 NANDs and
-25 fF of wire. That unit met the 1000 ps least-delay target at ss on one segment (978 ps for
-four) and matched its first rising and falling steps at ss, but its capacitors do not settle
-within an 800 MHz half period at high codes, so the clock died at L4 from fine 64 at ss and tt
-(`doc/notes/line-pulse-loss-ss.md`), and its loop deck took 5.3 GB. It was withdrawn, and the
-line went back to the first loop's cells (commits 8c077e6 and 25e11c1). Those sections stay as the
-record of that attempt, with their runs.
+A segment is 16 coarse cells, a `tap_stage` and a `fine_bank`. The fine unit is a 0.42 um
+transmission gate onto the kit's smallest finger capacitor, the tap stage is 4.5/2.25 and
+14/7 um, and 8 fF of wire sits on each tap node. The bank is spread over the tap node and the
+stage's inner node so that the unit loads rising and falling edges alike (DR-10). The choice and
+the candidates that lost are in `doc/notes/fine-unit-choice.md`.
 
 ## Coarse cells
 
@@ -43,60 +34,34 @@ devices.
 ## Tap stage
 
 Every tap node is driven by the same two-inverter `tap_stage` (4.5/2.25 um and
-18/9 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
-line gate from its merge NAND, which is 2 um like that return NAND. The
-detector bench and the model's detector run include the same cell, so a change
-of the stage reaches them too.
+14/7 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
+line gate from its merge NAND, which is 2 um like that return NAND. Both
+inverters have the same pmos to nmos ratio, which the fine bank relies on. The
+stage brings its inner node out as a port for the bank. The detector bench and
+the model's detector run include the same cell, so a change of the stage reaches
+them too.
 
 ## Fine bank
 
 Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer
-code, true on f0 to f126 and complement on fb0 to fb126. A unit is an nfet
-switch (0.55 um) to a pmos capacitor (1.15 by 1 um, source, drain and well at
-vdd) and a pfet switch (1 um) to an nmos capacitor (1.2 by 1 um, source, drain
-and body at vss). The pmos capacitor is inverted over the lower part of the
-swing, where the nfet passes, so it loads the rising edge. The nmos capacitor
-is inverted over the upper part, where the pfet passes, so it loads the falling
-edge. Switched off, the node only sees the two switch drains. Neighbouring units
-are drawn mirrored so that two switches share each node-side diffusion, and the
-netlist gives each switch half of a lone drain's area and perimeter. The drawn
-bank must keep that pairing.
+code, true on f0 to f126 and complement on fb0 to fb126. A unit is an nfet on
+the true code and a pfet on the complement in parallel, onto a 0.8 fF finger
+capacitor. The gate passes the whole swing and the capacitor is linear, so one
+unit loads both edges of its node. Switched off, the node sees the two switch
+drains, and neighbouring units share their node-side diffusion, so the netlist
+gives each switch half of a lone drain. The drawn bank must keep that pairing.
 
-The line step for one fine code is four unit steps, because all four segments
-change together.
-
-We chose the unit on a one-segment deck at ss_125C_1v71 (line gate, L0 with its
-bank and loads, one segment, L1 loaded as in the line, every code wire from a
-`code_driver` with 10 fF, maximum step 2 ps, trtol 1, reltol 1e-4). Each figure
-is L0 to L1 at coarse 0. The first three rows ran on the old tap stage (3/1.5 and
-9/4.5 um) with 8 fF of wire on the node, the last on the present cells with
-25 fF.
-
-| Unit | Devices | Rising step, code 0 to 1 (ps) | Falling step (ps) | Fine 0 (ps) | Cost at fine 0 (ps) | Run |
-|---|---|---|---|---|---|---|
-| No bank | 0 | | | 203.8 rise, 196.1 fall | 0 | `build/runs/cells-seg_a0_nobank-ss` |
-| (a) nmos and pmos capacitor, channels on the code wires, 0.5 by 0.5 um | 2 | 1.67 | 1.33 | 325.5 rise, 306.8 fall | 122 | `build/runs/cells-seg_a0-ss` |
-| (b) nfet switch to pmos capacitor, pfet switch to nmos capacitor, 0.42 um switches, 0.6 by 0.5 and 0.5 by 0.5 um capacitors | 4 | 1.80 | 1.45 | 285.1 rise, 269.9 fall | 81 | `build/runs/cells-seg_b1-ss` |
-| (b) as chosen, present tap stage and wire | 4 | 1.98 | 2.04 | 243.7 rise, 243.6 fall | see the budget | `build/runs/cells-seg_s8-ss` |
-
-The two-capacitor unit (a) costs more than half of its own fine range at fine
-0, and its channel charge lands on the shared code wires. Fewer, larger units
-would leave fine codes that switch nothing. The reasons are in
-`doc/notes/fine-unit-choice.md`.
-
-In the chosen unit the code wires carry only the switch gates, so a tap node's
-edge reaches a code wire through the gate overlap and channel of two small
-switches instead of through a whole capacitor channel as in (a). The bounce of a
-code wire and its coupling into another tap node have not been measured yet.
-Three tries of a one-segment deck with a bank on a held quiet node were stopped
-for memory on the shared machine (`build/runs/cells-seg_fin_quiet-ss`).
-
-A first sizing with 0.42 um switches and the same capacitors gave 1.39 ps
-rising and only 1.03 ps falling at ss (`build/runs/cells-seg_s7-ss`), because the
-minimum pfet switch could not move the nmos capacitor within the edge. Doubling
-the capacitors with 0.42 um switches moved the falling step from 0.99 to 1.03 ps,
-so the pfet switch is the lever, and its drain is what the wider switch costs at
-fine 0 (227.7 ps with 0.42 um switches against 243.7 ps).
+A unit on the tap node adds delay through the second inverter's pmos (rising
+edge) and nmos (falling edge), whose ratio moves with the corner. Unit k sits on
+the stage's inner node when k is 1 modulo 3, where it adds delay to the falling
+tap edge through the first inverter's pmos and to the rising edge through its
+nmos. With 42 inner units and 85 on the node the two increments match within
+9% at every corner on the `fine_bank` bench. An inner unit adds about four times
+a node unit's delay, so the line feeds the four segments' banks in rotated
+orders inside every group of three codes (rotations 0, 1, 2 and 0). At every
+code one or two segments then add an inner unit and the rest a node unit, and
+every bank still has exactly as many units on as the code says. The L0 and P0
+banks take rotation 0, like segment 1.
 
 ## Tap-node loads
 
@@ -107,7 +72,7 @@ Every tap node carries the same load:
 | Segment input (2 um turn and forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
 | Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
 | Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
-| Fine bank with 25 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
+| Fine bank with 8 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
 
 `spice/line.spice` contains the gate, the segments, the L0 bank and every dummy
 that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
@@ -119,8 +84,9 @@ The wire estimates are placed in the cells that own the nets:
 
 | Net | Estimate | Reason |
 |---|---|---|
-| Tap node (in `fine_bank`) | 25 fF | two rows of 64 units along a 100 um spine at a 1.6 um unit pitch, about 20 fF with the unit stubs and the crossing code wires, and about 50 um of route to the next segment, the tap buffer and the detector |
-| `drive` between the tap-stage inverters | 1 fF | about 10 um inside the stage |
+| Tap node (in `fine_bank`) | 8 fF | the first loop's estimate; two rows of units along a 100 um spine with the routes to the next segment, the tap buffer and the detector may come to about 25 fF, which waits for the drawn segment |
+| Inner node (in `fine_bank`) | 3 fF | the 42 inner units in one group beside the stage |
+| `inner` between the tap-stage inverters | 1 fF | about 10 um inside the stage |
 | `fwd1` to `fwd15`, `ret0` to `ret15` | 0.5 fF each | abutted cells, a few um of local wire |
 | Code wires f and fb (in `dll_core` and the benches) | 10 fF each | one wire reaches the same unit of six banks |
 | `ref` (in `dll_core`) | 10 fF | receiver to the gate and its copy |
@@ -173,8 +139,9 @@ steps, and a line step of 4 units stays under 8 ps.
 | Level | Ports |
 |---|---|
 | `fine_unit` | node ctl ctl_b vdd vss |
-| `fine_bank` | node f0 ... f126 fb0 ... fb126 vdd vss |
-| `tap_stage` | in out vdd vss |
+| `fine_bank` | node inner f0 ... f126 fb0 ... fb126 vdd vss |
+| `tap_stage` | in out inner vdd vss |
+| `line_gate` | ref step run trial out inner vdd vss |
 | `segment` | in out c0 ... c14 f0 ... f126 fb0 ... fb126 vdd vss |
 | `line` | ref step run trial l0 l1 l2 l3 l4 c0 ... c14 f0 ... f126 fb0 ... fb126 vdd vss |
 
@@ -209,8 +176,8 @@ falling edge. The deck writes v(in) and v(node) with `wrdata`, and
 
 The measurement fails when it does not find exactly 16 edges of each kind on
 both nets, or when a node edge falls outside its own input cycle. The fault
-`fault_circuit_line` puts unit 64 on the wrong code phase, which makes the step
-to code 65 negative.
+`fault_circuit_line` puts unit 65 on the wrong code phase, which makes the step
+to code 66 negative.
 
 At ss_125C_1v71 on the present cells (`signoff sim signoff/bhitti_line.toml
 fine_bank --corner ss_125C_1v71 --out build/runs/cells-fine_bank-ss8`,
@@ -243,32 +210,19 @@ sim` on the copy, not with `signoff run --only`.
 
 ## Line bench
 
-`benches/line.sp` runs the whole line with the loads above, the gate copy and
-detector pair on L4 and P0, and the tap buffers on L0 and L1. The tap buffers
-drive 55 fF each, which stands for eight flop clock pins and 40 fF of wire. The
-reference comes from a 50 ohm source with 50 ps edges, and the gate is in run
-mode. Every code line has its own `code_driver` and 10 fF of wire.
+`benches/line.sp` (written by `benches/line_deck.py`) runs the whole line with the loads above,
+the gate copy and detector pair on L4 and P0, and the tap buffers on L0 and L1. The tap buffers
+drive 55 fF each, which stands for eight flop clock pins and 40 fF of wire. The reference comes
+from a 50 ohm source with 50 ps edges, and the gate is in run mode. Every code line, true and
+complement, has its own `code_driver` output and 10 fF of wire.
 
-One transient holds both sweeps. The fine code steps from 0 to 127 at coarse 0,
-with one 2 ns reference pulse in each 3.2 ns slot, starting 0.3 ns after the code
-change. At fine 127 and ss the rising edge reaches L4 about 2.8 ns into the slot.
-The falling edge may still be in the line at the next code change, which does not
-matter for a rising-edge figure. The coarse code then steps from 0 to 15 at
-fine 0. Coarse slot k is 3.5 ns plus 1.2 ns a code long, and its 1 ns pulse comes
-1.5 ns plus 0.6 ns a code after the change. That wait is longer than the line at
-code k and ss, so a runt from the coarse switch, or the falling edge of the
-previous pulse, has left the line before the edge is timed. The delay is
-measured from the rising 50% crossing of L0 to the next rising crossing of L4
-inside the same slot. A slot without both crossings counts as a failure, and the
-bench then prints no figures. Every slot's delay is echoed to the log as
-`slot N delay PS` (slots 0 to 127 are fine codes, 128 to 143 coarse codes), and
-`smallest slot margin` gives the least time left between the L4 edge and the end
-of its slot, as a fraction of the measuring window.
-
-The fine pulses are wide because the fine bank slows rising edges far more than
-falling ones, so high pulses shrink along the line (see
-`doc/notes/fine-unit-duty-cycle.md`). With 0.4 ns pulses every L4 edge was lost
-from fine code 38 at ss.
+One transient holds three parts. Coarse codes 15 and 14 run first, each in a slot of its own
+with one reference pulse. The fine codes 0 and 127 then run at the sweep coarse code under a
+continuous 3.2 ns clock, each held for five half periods, and both edges are timed from L0 to L4
+in every cycle. Coarse codes 0 to 4 follow, again one slot each. A coarse slot starts at the idle
+level that leaves the forward input of the element whose control changes low, so the change
+makes no runt. The sweep of every fine code under the 800 MHz clock, which gives the single
+steps and the high time, is `benches/line_sweep.sp` (`make line-sweep`).
 
 | Figure | Meaning |
 |---|---|

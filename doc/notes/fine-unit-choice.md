@@ -1,4 +1,4 @@
-# Fine unit candidates that lost
+# Fine unit: the candidates and the chosen unit
 
 The fine unit has to load rising and falling edges alike (DR-10) and must cost
 little at fine 0, where the segment's least delay is set (DR-11, DR-32). We
@@ -88,3 +88,73 @@ second inverter alone has centred it. What is still to be done:
 One of these runs also wrote the same time point twice into `fine_bank_waves.txt`, which
 `benches/fine_bank_measure.py` rejects as time that does not increase. The sign-off runs of the
 present unit have not met it.
+
+## Chosen: a transmission gate onto a finger capacitor, a third of the units on the inner node
+
+The linear unit shows that the rise and fall increments follow the tap stage's pull-up and
+pull-down, whose ratio moves with the corner. We take that ratio out of the balance by spreading
+the bank over both nodes of the stage. A unit on the tap node loads the rising tap edge through
+the second stage's pfet and the falling edge through its nfet. A unit on the inner node loads
+the inner node's rising edge, which is the falling tap edge, through the first stage's pfet, and
+its falling edge through the first stage's nfet. Both stages have the same pfet to nfet ratio, so
+with the inner units weighted by the stage strengths the two sums match at every corner. The
+inner units also carry a larger delay each, because the first stage is a third of the second.
+
+The unit is a 0.42 um nfet on the true code and a 0.42 um pfet on the complement in parallel,
+onto the kit's smallest finger capacitor (`cap_vpp_01p8x01p8_m1m2_noshield`, about 0.8 fF, a
+linear capacitor). The MIM capacitor of the third candidate cannot be drawn below 1 um (rule
+capm.1 of the kit's KLayout deck, about 2.6 fF), which is more than twice what a unit needs.
+Neighbouring units share their node-side diffusion, so each switch carries half a drain. Unit k
+sits on the inner node when k is 1 modulo 3 (42 of 127). The tap stage is 4.5/2.25 and 14/7 um,
+and cell 0's turn and return NANDs and the gate's merge NAND are 2 um to drive it.
+
+Inside one bank an inner unit adds about 3 ps to both edges at ss and a node unit about 0.8 ps,
+so the line's step would be four inner units at one code in three. The line feeds each segment's
+bank in a rotated order inside every group of three codes (segments 1 to 4 take rotations 0, 1,
+2 and 0), so at every code one or two segments add an inner unit and the others a node unit.
+The count of units that are on stays exactly the code in every bank.
+
+Candidates on the `fine_bank` bench (one banked tap node, 1.6 ns clock, schematic,
+`signoff sim signoff/bhitti_line.toml fine_bank` in scratch run folders that were not kept). The
+rows marked "driven" put coarse cell 0 between the source and the stage, so that a larger stage
+pays for its input load. Delays are in ps, fine 0 rise / fall, and the ranges are code 127 less
+code 0.
+
+| Unit, inner share, stage | Corner | Fine 0 | Range rise / fall | Least step rise / fall | Mismatch |
+|---|---|---|---|---|---|
+| First unit, all on the node, 3/1.5 and 9/4.5 um, driven | ss | 243.7 / 230.3 | 211.6 / -0.7 | 1.29 / -0.03 | 201% |
+| First unit, a quarter inner | ss | 150.7 / 160.9 | 254.0 / 175.6 | 1.38 / -0.15 | 38.0% |
+| as above | ff | 87.4 / 104.2 | 192.6 / 146.4 | 1.16 / -0.05 | 28.7% |
+| nfet onto the finger capacitor, a third inner | ss | 155.9 / 168.7 | 169.2 / 146.8 | 0.96 / -0.04 | 14.2% |
+| as above | ff | 89.6 / 108.4 | 97.9 / 93.3 | 0.59 / -0.06 | 4.8% |
+| Gate onto the finger capacitor, a quarter inner | ss | 188.6 / 201.6 | 279.7 / 270.9 | -5.45 / 0.63 | 5.9% |
+| as above | tt | 142.3 / 158.9 | 213.0 / 207.6 | 0.90 / 0.66 | 5.4% |
+| as above | ff | 107.6 / 127.1 | 155.1 / 158.1 | 0.70 / 0.51 | -3.0% |
+| as above, shared drains, 4.5/2.25 and 14/7 um, driven | ss | 230.3 / 232.3 | 185.4 / 175.6 | 0.70 / 0.54 | 9.6% |
+| as above | tt | 177.5 / 180.3 | 138.0 / 126.4 | 0.60 / 0.39 | 12.7% |
+| as above | ff | 138.0 / 139.8 | 100.9 / 90.3 | 0.46 / 0.31 | 14.2% |
+| as above, 0.3 inner | ss | 233.0 / 235.4 | 198.4 / 192.3 | 0.19 / 0.56 | 7.7% |
+| as above | tt | 179.3 / 182.6 | 147.7 / 138.7 | 0.62 / 0.42 | 9.8% |
+| as above | ff | 139.3 / 141.3 | 107.5 / 98.6 | 0.47 / 0.35 | 11.1% |
+
+A switch that passes one half of the swing loads one edge only, so the first unit and the nfet
+unit leave a zero step on one edge at every code whose unit sits on the other node, and those
+steps read a few hundredths of a picosecond below zero. Only the gate gives every code a step on
+both edges. Without the stronger stage the gate's second drain costs about 64 ps a node at fine
+0 and the node does not settle at ss (1.53 V at the falling edge at fine 122). The shared drains
+and the 14/7 um stage bring fine 0 below the first unit's. The driven first unit (243.7 ps) and
+the driven chosen unit (230.3 ps) are the fair comparison, because the bench's own source hides the
+stage's input load.
+
+The chosen unit on the committed `fine_bank` bench (source-driven stage, a third of the units
+inner, scratch runs `signoff sim signoff/bhitti_line.toml fine_bank --corner C` of this
+netlist, 168 to 191 CPU s and 0.85 GB each):
+
+| Corner | Fine 0 rise / fall | Range rise / fall | Least step rise / fall | Mismatch |
+|---|---|---|---|---|
+| ss_125C_1v71 | 132.8 / 146.4 | 205.7 / 203.0 | 0.71 / 0.57 | 5.9% |
+| tt_027C_1v80 | 102.4 / 116.8 | 153.0 / 146.6 | 0.60 / 0.43 | 7.2% |
+| ff_n40C_1v89 | 79.1 / 90.5 | 110.9 / 104.0 | 0.46 / 0.34 | 8.3% |
+
+The finger capacitor is a subcircuit of eight resistors and capacitors, so the bank adds nodes
+but no transistors; the bench took about a fifth more CPU than with the first unit.
