@@ -20,24 +20,15 @@ from core_deck import (  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# Preset codes (coarse, fine), three or four fine codes short of lock. The
-# first guesses came from `loop.py --calibrate` at tt_027C_1v80 (schematic,
-# doc/loop.md), where the line is one period near (0, 71) and (1, 51). A loop
-# run preset at (0, 68) then settled between fine 67 and 69 at 800 MHz, so the
-# 800 MHz preset sits three codes below that.
-#
-# The ss_125C_1v71 and ff_n40C_1v89 presets come from `loop.py --calibrate`
-# in a loop run folder of that corner (schematic, tables in doc/loop.md) and
-# keep the tt offsets from the codes where the line is one period: (0, 31) and
-# (0, 66) at ss, (1, 52.5) and (2, 43) at ff. At ss both frequencies lock at
-# coarse 0, because coarse 1 puts the line well past the 667 MHz period. The
-# ss 800 MHz loop then locked at fine 32, seven codes above its preset, and
-# still settled in 19 CPU minutes.
+# Preset codes (coarse, fine), three or four fine codes short of lock. They come from the
+# line bench at each corner (schematic, doc/line.md): the fine codes where the L0 to L4 delay,
+# taken as linear between fine 0 and 127, meets one period at the lowest coarse code that
+# reaches it. At tt that is (1, 65) at 667 MHz and (0, 100) at 800 MHz, at ss (0, 73) and (0, 38).
 PRESETS = {
-    ("tt_027C_1v80", 667): (1, 48),
-    ("tt_027C_1v80", 800): (0, 65),
-    ("ss_125C_1v71", 667): (0, 63),
-    ("ss_125C_1v71", 800): (0, 25),
+    ("tt_027C_1v80", 667): (1, 62),
+    ("tt_027C_1v80", 800): (0, 97),
+    ("ss_125C_1v71", 667): (0, 70),
+    ("ss_125C_1v71", 800): (0, 35),
     ("ff_n40C_1v89", 667): (2, 40),
     ("ff_n40C_1v89", 800): (1, 47),
 }
