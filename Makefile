@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff crossings run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -56,6 +56,17 @@ lock-typical: setup
 signoff: setup
 	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \
 	$(PY) benches/run_cost.py build/signoff/bhitti_line || status=1; exit $$status
+
+# block benches at the crossing corners, one run at a time, outside CI
+CROSS_CONFIG  := benches/crossings.toml
+CROSSINGS     ?= ss_n40C_1v71 ff_125C_1v71 tt_n40C_1v80 tt_125C_1v80 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
+CROSS_BENCHES ?= rx pd div8 step_flop tap_buffer
+CROSS_OUT     ?= build/crossings
+
+crossings: setup
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --out $(CROSS_OUT)/$$bench-$$corner || status=1; \
+	done; done; exit $$status
 
 run-cost:
 	$(PY) benches/run_cost.py build/signoff/bhitti_line
