@@ -16,15 +16,25 @@ def read_waves(path):
         if header[:3] != ["time", "v(in)", "v(node)"]:
             raise ValueError(f"{path}: expected columns time v(in) v(node), got {header}")
         rows = []
+        repeats = 0
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if not fields:
                 continue
             if len(fields) != 3:
                 raise ValueError(f"{path}:{number}: expected 3 columns, got {len(fields)}")
-            rows.append([float(field) for field in fields])
+            row = [float(field) for field in fields]
+
+            # ngspice can write a time point twice. We drop only an exact copy of the row
+            # before, so a repeated time with other values still fails below.
+            if rows and row == rows[-1]:
+                repeats += 1
+                continue
+            rows.append(row)
     if not rows:
         raise ValueError(f"{path}: no samples")
+    if repeats:
+        print(f"{path}: dropped {repeats} exact repeat(s) of a time point", file=sys.stderr)
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not increase")

@@ -95,6 +95,33 @@ def test_garbled_file_fails(case):
         measure.read_waves(os.path.join(HERE, "cases", case))
 
 
+# Repeated time points
+
+def test_exact_repeat_is_dropped():
+    time, vin, vnode = measure.read_waves(os.path.join(HERE, "cases", "fine_bank_waves_repeat.txt"))
+    assert time.tolist() == [0.0, 1e-10, 2e-10, 3e-10]
+    assert vin.tolist() == [0.0, 0.9, 1.8, 1.8]
+    assert vnode.tolist() == [1.8, 1.8, 1.2, 0.0]
+
+
+def test_every_row_written_twice_keeps_the_delays(tmp_path):
+    path = tmp_path / "waves.txt"
+    write_waves(path, 100 + 2.0 * codes(), 90 + 2.2 * codes())
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header] + [row for row in rows for _ in range(2)]) + "\n")
+    result = measure.figures(*measure.read_waves(path), VDD)
+    assert result["rise_delay_code0_ps"] == pytest.approx(100, abs=0.05)
+    assert result["fall_delay_code0_ps"] == pytest.approx(90, abs=0.05)
+    assert result["rise_step_min_ps"] == pytest.approx(2.0, abs=0.05)
+    assert result["fall_step_min_ps"] == pytest.approx(2.2, abs=0.05)
+
+
+@pytest.mark.parametrize("case", ["fine_bank_waves_repeat_other.txt", "fine_bank_waves_backwards.txt"])
+def test_time_that_does_not_increase_fails(case):
+    with pytest.raises(ValueError, match="time does not increase"):
+        measure.read_waves(os.path.join(HERE, "cases", case))
+
+
 def test_missing_file_fails(tmp_path):
     script = os.path.join(HERE, "..", "benches", "fine_bank_measure.py")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
