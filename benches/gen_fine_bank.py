@@ -74,6 +74,7 @@ def deck():
         "set wr_vecnames",
         "option numdgt=7",
         "wrdata fine_bank_waves.txt v(in) v(node)",
+        "shell python3 $ROOT/benches/run_cost.py --probe",
         ".endc",
         ".end",
     ]

@@ -92,4 +92,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    import run_cost
+
+    try:
+        sys.exit(main())
+    finally:
+        print(run_cost.own_cost())

@@ -666,8 +666,12 @@ def main():
 
 
 if __name__ == "__main__":
+    import run_cost
+
     try:
         sys.exit(main())
     except (BenchError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.own_cost())

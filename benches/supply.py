@@ -549,8 +549,12 @@ def main():
 
 
 if __name__ == "__main__":
+    import run_cost
+
     try:
         main()
     except (BenchError, isf.IsfError) as error:
         print(f"supply bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.own_cost())

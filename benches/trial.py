@@ -298,4 +298,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    import run_cost
+
+    try:
+        main()
+    finally:
+        print(run_cost.own_cost())

@@ -165,4 +165,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.path.insert(0, str(ROOT / "benches"))
+    import run_cost
+
+    try:
+        sys.exit(main())
+    finally:
+        print(run_cost.own_cost())
