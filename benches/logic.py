@@ -97,4 +97,4 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     finally:
-        print(run_cost.own_cost())
+        run_cost.record_command_cost()

@@ -674,4 +674,4 @@ if __name__ == "__main__":
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        print(run_cost.own_cost())
+        run_cost.record_command_cost()

@@ -120,6 +120,22 @@ def own_cost():
     return f"run cost: {cpu:.2f} CPU s, {peak:.1f} MB peak, process {os.getpid()} with children"
 
 
+def record_command_cost():
+    """Print the cost line of a command bench from a finally clause around its main.
+
+    signoff quotes the last line of a failed command as its reason, so after a failure the
+    line goes into run_cost.log in $SIGNOFF_DIR, where run_cost() still finds it."""
+    error = sys.exc_info()[1]
+    failed = error is not None and not (isinstance(error, SystemExit) and error.code in (None, 0))
+    line = own_cost()
+    folder = os.environ.get("SIGNOFF_DIR")
+    if failed and folder and Path(folder).is_dir():
+        with open(Path(folder) / "run_cost.log", "a") as log:
+            log.write(line + "\n")
+    else:
+        print(line, flush=True)
+
+
 def runs(output):
     """{(bench, point): run folder} under output/spec."""
     spec = Path(output) / "spec"

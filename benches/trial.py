@@ -303,4 +303,4 @@ if __name__ == "__main__":
     try:
         main()
     finally:
-        print(run_cost.own_cost())
+        run_cost.record_command_cost()
