@@ -36,6 +36,8 @@ def read_waves(path):
     if repeats:
         print(f"{path}: dropped {repeats} exact repeat(s) of a time point", file=sys.stderr)
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a sample is not a finite number")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{path}: time does not increase")
     return data[:, 0], data[:, 1], data[:, 2]

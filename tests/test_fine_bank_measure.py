@@ -89,7 +89,8 @@ def test_missing_edge_fails(tmp_path):
         measure.figures(*measure.read_waves(path), VDD)
 
 
-@pytest.mark.parametrize("case", ["fine_bank_waves_garbled.txt", "fine_bank_waves_one_signal.txt"])
+@pytest.mark.parametrize("case", ["fine_bank_waves_garbled.txt", "fine_bank_waves_one_signal.txt",
+                                  "fine_bank_waves_nan.txt"])
 def test_garbled_file_fails(case):
     with pytest.raises(ValueError):
         measure.read_waves(os.path.join(HERE, "cases", case))
