@@ -298,4 +298,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    import run_cost
+
+    try:
+        main()
+    finally:
+        run_cost.record_command_cost()
