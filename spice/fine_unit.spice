@@ -1,10 +1,10 @@
-* fine_unit: transmission gate onto a finger capacitor
+* fine_unit: transmission gate onto a pmos capacitor
 .subckt fine_unit node ctl ctl_b vdd vss
 
 * full-swing switch, so the capacitor follows both edges of the node
 XSN node ctl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ node-side drain shared with the next unit
 XSP node ctl_b mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42 $ as the nfet
 
-* linear load, the smallest finger capacitor of the kit (about 0.8 fF)
-XC mid vss vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* pmos capacitor, inverted over most of the swing
+XC vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 ad=0.061 as=0.061 pd=0.71 ps=0.71 $ least width, length for 1.4 coarse steps of fine range at ss
 .ends
