@@ -45,7 +45,7 @@ def deck():
         wrap(f"Xbank node inner {fine} {fine_b} vpwr 0 fine_bank"),
         "",
         "* the node's other loads, as on L1",
-        "Xcell node 0 vpwr cell_fwd cell_ret vpwr 0 coarse_cell width=2",
+        "Xcell node 0 vpwr cell_fwd cell_ret vpwr 0 coarse_cell width=2.5",
         "Xbuf node buf vpwr 0 tap_buffer",
         "Cbuf buf 0 55f",
         "Xpd node node pd_early vpwr 0 pd",

@@ -198,7 +198,7 @@ def deck(plan, max_step=MAX_STEP):
         "* gate copy and its P0 loads, which set the detector load on l4",
         "Xcopy ref step run trial p0 p0_inner vpwr 0 line_gate",
         wrap(["p0", "p0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0"),
-        "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2",
+        "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2.5",
         "Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer",
         "Xpd p0 l4 early vpwr 0 pd",
         "Xpd_cross l4 p0 early_cross vpwr 0 pd",

@@ -305,6 +305,7 @@ def main():
     locked = start is not None and held >= HOLD_CYCLES and not out_of_range
     print(f"locked = {int(locked)}")
     if not locked:
+        print(run_cost.own_cost())
         return
 
     lock_time = cycles[start]["time"]

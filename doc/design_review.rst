@@ -200,11 +200,11 @@ Review of the first loop on transistors
        far more than falling ones; at ss and 800 MHz the pulse at L4 dies near
        fine 76.
      - fatal
-     - A transmission gate onto a 0.8 fF finger capacitor, with a third of the
-       units on the tap stage's inner node, so that the stage's pmos to nmos
+     - A transmission gate onto a 0.42 by 0.28 um pmos capacitor, with a third
+       of the units on the tap stage's inner node, so that the stage's pmos to nmos
        ratio drops out of the balance; both stages share that ratio, and the
        line feeds the segments' banks in rotated orders so that the inner
-       units' larger steps are spread over the codes. Four earlier candidates
+       units' larger steps are spread over the codes. The earlier candidates
        and the chosen one are measured in ``doc/notes/fine-unit-choice.md``.
      - ``fine_bank`` rows ``fine_bank_rise_monotonic``,
        ``fine_bank_fall_monotonic`` and ``fine_bank_mismatch`` at every corner;

@@ -12,7 +12,7 @@ XIP ctl_b ctl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XIN ctl_b ctl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * turn NAND
-* width is 2 um in cell 0, whose return NAND drives the tap stage, and 1 um elsewhere
+* width is 2.5 um in cell 0, whose return NAND drives the tap stage, and 1 um elsewhere
 XTP1 turn fwd_in vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58} $ as the forward NAND, one return NAND input of load
 XTP2 turn ctl_b vdd vdd sky130_fd_pr__pfet_01v8 w={width} l=0.15 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
 XTN1 turn fwd_in turn_x vss sky130_fd_pr__nfet_01v8_lvt w={width} l=0.15 ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}

@@ -146,10 +146,10 @@ X125 node f125 fb125 vdd vss fine_unit
 X126 node f126 fb126 vdd vss fine_unit
 
 * tap-node wire, estimated
-* 8 fF, the first loop's estimate; two rows of units along a 100 um spine with the
-* routes to the next segment, the tap buffer and the detector may come to about 25 fF
-* (doc/line.md).
-Cwire node vss 8f
+* Two rows of 64 units at a 1.4 um pitch make a 90 um spine in metal 2, about 13.5 fF
+* at 0.15 fF/um with its crossings of the code wires. The routes to the next segment,
+* the tap buffer and the detector pair add about 60 um, or 9 fF.
+Cwire node vss 22f
 
 * inner-node wire, the 42 inner units in one group beside the stage
 Cwire_inner inner vss 3f

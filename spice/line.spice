@@ -91,7 +91,7 @@ Xseg4 l3 l4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2 f3 f4 f5 
 + vpwr vgnd segment
 
 * dummy segment input on l4
-Xcell_dummy l4 c0 vpwr cell_dummy_fwd cell_dummy_ret vpwr vgnd coarse_cell width=2
+Xcell_dummy l4 c0 vpwr cell_dummy_fwd cell_dummy_ret vpwr vgnd coarse_cell width=2.5
 
 * dummy detector inputs, clk and d on the same node
 Xpd_dummy0 l0 l0 pd_dummy0 vpwr vgnd pd

@@ -18,7 +18,7 @@
 * instance line. Connect them from a node that is not named vdd for the same reason.
 
 * coarse chain, cell 15 always turns
-X0 in c0 ret1 fwd1 ret0 vpwr vgnd coarse_cell width=2
+X0 in c0 ret1 fwd1 ret0 vpwr vgnd coarse_cell width=2.5
 X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell width=1
 X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell width=1
 X3 fwd3 c3 ret4 fwd4 ret3 vpwr vgnd coarse_cell width=1

@@ -9,8 +9,8 @@ codes are shared by all four segments and by the fine banks on L0 and P0.
 ## Cells
 
 A segment is 16 coarse cells, a `tap_stage` and a `fine_bank`. The fine unit is a 0.42 um
-transmission gate onto the kit's smallest finger capacitor, the tap stage is 4.5/2.25 and
-14/7 um, and 8 fF of wire sits on each tap node. The bank is spread over the tap node and the
+transmission gate onto a 0.42 by 0.28 um pmos capacitor, and the tap stage is 4.5/2.25 and
+14/7 um. The bank is spread over the tap node and the
 stage's inner node so that the unit loads rising and falling edges alike (DR-10). The choice and
 the candidates that lost are in `doc/notes/fine-unit-choice.md`.
 
@@ -45,9 +45,9 @@ them too.
 
 Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer
 code, true on f0 to f126 and complement on fb0 to fb126. A unit is an nfet on
-the true code and a pfet on the complement in parallel, onto a 0.8 fF finger
-capacitor. The gate passes the whole swing and the capacitor is linear, so one
-unit loads both edges of its node. Switched off, the node sees the two switch
+the true code and a pfet on the complement in parallel, onto a pmos capacitor
+whose source, drain and well sit on the supply. The gate passes the whole swing,
+so one unit loads both edges of its node. Switched off, the node sees the two switch
 drains, and neighbouring units share their node-side diffusion, so the netlist
 gives each switch half of a lone drain. The drawn bank must keep that pairing.
 
@@ -56,7 +56,7 @@ edge) and nmos (falling edge), whose ratio moves with the corner. Unit k sits on
 the stage's inner node when k is 1 modulo 3, where it adds delay to the falling
 tap edge through the first inverter's pmos and to the rising edge through its
 nmos. With 42 inner units and 85 on the node the two increments match within
-9% at every corner on the `fine_bank` bench. An inner unit adds about four times
+7% at every corner on the `fine_bank` bench. An inner unit adds about four times
 a node unit's delay, so the line feeds the four segments' banks in rotated
 orders inside every group of three codes (rotations 0, 1, 2 and 0). At every
 code one or two segments then add an inner unit and the rest a node unit, and
@@ -72,7 +72,7 @@ Every tap node carries the same load:
 | Segment input (2 um turn and forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
 | Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
 | Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
-| Fine bank with 8 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
+| Fine bank with 22 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
 
 `spice/line.spice` contains the gate, the segments, the L0 bank and every dummy
 that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
@@ -84,7 +84,7 @@ The wire estimates are placed in the cells that own the nets:
 
 | Net | Estimate | Reason |
 |---|---|---|
-| Tap node (in `fine_bank`) | 8 fF | the first loop's estimate; two rows of units along a 100 um spine with the routes to the next segment, the tap buffer and the detector may come to about 25 fF, which waits for the drawn segment |
+| Tap node (in `fine_bank`) | 22 fF | two rows of 64 units at a 1.4 um pitch make a 90 um spine in metal 2, 13.5 fF at 0.15 fF/um with its crossings of the code wires, and the routes to the next segment, the tap buffer and the detector pair add about 60 um (9 fF) |
 | Inner node (in `fine_bank`) | 3 fF | the 42 inner units in one group beside the stage |
 | `inner` between the tap-stage inverters | 1 fF | about 10 um inside the stage |
 | `fwd1` to `fwd15`, `ret0` to `ret15` | 0.5 fF each | abutted cells, a few um of local wire |

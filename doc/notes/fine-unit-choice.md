@@ -85,11 +85,7 @@ second inverter alone has centred it. What is still to be done:
 - the segment's least delay with the larger tap stage and the second switch drain on every unit,
   and the high time at L4 under the 800 MHz clock, on the line bench.
 
-One of these runs also wrote the same time point twice into `fine_bank_waves.txt`, which
-`benches/fine_bank_measure.py` rejects as time that does not increase. The sign-off runs of the
-present unit have not met it.
-
-## Chosen: a transmission gate onto a finger capacitor, a third of the units on the inner node
+## Chosen: a transmission gate onto a pmos capacitor, a third of the units on the inner node
 
 The linear unit shows that the rise and fall increments follow the tap stage's pull-up and
 pull-down, whose ratio moves with the corner. We take that ratio out of the balance by spreading
@@ -101,10 +97,10 @@ with the inner units weighted by the stage strengths the two sums match at every
 inner units also carry a larger delay each, because the first stage is a third of the second.
 
 The unit is a 0.42 um nfet on the true code and a 0.42 um pfet on the complement in parallel,
-onto the kit's smallest finger capacitor (`cap_vpp_01p8x01p8_m1m2_noshield`, about 0.8 fF, a
-linear capacitor). The MIM capacitor of the third candidate cannot be drawn below 1 um (rule
-capm.1 of the kit's KLayout deck, about 2.6 fF), which is more than twice what a unit needs.
-Neighbouring units share their node-side diffusion, so each switch carries half a drain. Unit k
+onto a pmos capacitor of 0.42 by 0.28 um with its source, drain and well on the supply. The gate
+passes the whole swing, so the capacitor follows both edges of its node. The MIM capacitor of the
+third candidate cannot be drawn below 1 um (rule capm.1 of the kit's KLayout deck, about 2.6 fF),
+which is more than twice what a unit needs. Neighbouring units share their node-side diffusion, so each switch carries half a drain. Unit k
 sits on the inner node when k is 1 modulo 3 (42 of 127). The tap stage is 4.5/2.25 and 14/7 um,
 and cell 0's turn and return NANDs and the gate's merge NAND are 2 um to drive it.
 
@@ -146,9 +142,8 @@ and the 14/7 um stage bring fine 0 below the first unit's. The driven first unit
 the driven chosen unit (230.3 ps) are the fair comparison, because the bench's own source hides the
 stage's input load.
 
-The chosen unit on the committed `fine_bank` bench (source-driven stage, a third of the units
-inner, scratch runs `signoff sim signoff/bhitti_line.toml fine_bank --corner C` of this
-netlist, 168 to 191 CPU s and 0.85 GB each):
+The gate onto the kit's smallest finger capacitor (`cap_vpp_01p8x01p8_m1m2_noshield`, about
+0.8 fF) met the three `fine_bank` rows at every corner on the committed bench:
 
 | Corner | Fine 0 rise / fall | Range rise / fall | Least step rise / fall | Mismatch |
 |---|---|---|---|---|
@@ -156,5 +151,33 @@ netlist, 168 to 191 CPU s and 0.85 GB each):
 | tt_027C_1v80 | 102.4 / 116.8 | 153.0 / 146.6 | 0.60 / 0.43 | 7.2% |
 | ff_n40C_1v89 | 79.1 / 90.5 | 110.9 / 104.0 | 0.46 / 0.34 | 8.3% |
 
-The finger capacitor is a subcircuit of eight resistors and capacitors, so the bank adds nodes
-but no transistors; the bench took about a fifth more CPU than with the first unit.
+It took the line under 1000 ps at ss (981.1 ps at coarse 0 and fine 0, 1.55 coarse steps of fine
+range), but the line deck took twice the CPU of the first unit's (1606 s against 775 s at ss,
+1800 s against 883 s at tt). The finger capacitor's model is a subcircuit of eight resistors and
+capacitors, so the six banks of a line add about 4500 elements and 3000 nodes. The
+specification also asks for MOS capacitor loads. We therefore kept the gate and the inner share
+and put a MOS capacitor behind it, in three forms:
+
+| Capacitor behind the gate | Corner | Fine 0 | Range rise / fall | Least step rise / fall | Mismatch | Wall time (s) |
+|---|---|---|---|---|---|---|
+| nmos 0.42 x 0.2 um | ss | 132.8 / 146.4 | 174.7 / 171.9 | 0.56 / 0.54 | 5.9% | 74 |
+| as above | tt | 102.4 / 116.8 | 138.9 / 132.3 | 0.50 / 0.42 | 8.1% | |
+| pmos 0.42 x 0.2 um | ss | 132.8 / 146.4 | 171.8 / 170.1 | 0.64 / 0.48 | 3.5% | 83 |
+| as above | tt | 102.4 / 116.8 | 135.6 / 131.3 | 0.57 / 0.37 | 4.9% | |
+| as above | ff | 79.1 / 90.5 | 107.2 / 101.2 | 0.47 / 0.31 | 6.8% | |
+| nmos and pmos 0.42 x 0.15 um (four devices) | ss | 132.8 / 146.4 | 201.8 / 198.4 | 0.69 / 0.56 | 6.2% | 94 |
+| as above | tt | 102.4 / 116.8 | 163.2 / 154.9 | 0.62 / 0.43 | 8.3% | |
+| pmos 0.42 x 0.24 um | ss | 132.8 / 146.4 | 180.0 / 177.9 | 0.67 / 0.49 | 3.7% | |
+| as above | ff | 79.1 / 90.5 | 112.8 / 106.5 | 0.50 / 0.31 | 6.7% | |
+| pmos 0.42 x 0.28 um (chosen) | ss | 132.8 / 146.4 | 186.9 / 184.6 | 0.70 / 0.50 | 3.7% | |
+| as above | tt | 102.4 / 116.8 | 148.7 / 143.7 | 0.63 / 0.39 | 5.0% | |
+| as above | ff | 79.1 / 90.5 | 118.2 / 111.6 | 0.53 / 0.32 | 6.7% | |
+
+These are `signoff sim signoff/bhitti_line.toml fine_bank --corner C` runs of scratch copies of
+the netlist, in run folders that were not kept, six at a time on the machine. The wall times of
+the three ss runs in the first rows were taken together and compare with 168 to 191 CPU s for the
+finger capacitor. Fine 0 is the same for every capacitor, because it is set by the switch drains.
+A MOS capacitor changes its value over the swing, but a node unit and an inner unit see mirrored
+swings of the tap edge, so the inner share that balanced the linear capacitor also balances the
+pmos one. The pmos capacitor gave the smallest mismatch, and 0.28 um of length brings its range
+to 0.91 of the finger capacitor's at ss and 1.07 at ff.
