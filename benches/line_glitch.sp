@@ -498,72 +498,14 @@ Cc12 c12 0 10f
 Cc13 c13 0 10f
 Cc14 c14 0 10f
 
+* taps for benches/line_glitch_measure.py
 .control
-save v(l0) v(l1) v(l4) v(vpwr)
+save v(l0) v(l1) v(l4)
 tran 50p 180n 0 100p
-
-let full = v(vpwr)[length(v(vpwr))-1]
-let low = 0.3*full
-let high = 0.7*full
-let rises = 0*vector(3)
-let runt_counts = 0*vector(3)
-
-* edges and runts on each tap, with 30% and 70% thresholds
-* A high runt crosses 30% and falls back without reaching 70%, and a low runt
-* is the same from the other side.
-let j = 0
-foreach tap l0 l1 l4
-  let wave = v($tap)
-  let last = length(wave) - 1
-  let state = -1
-  let away = 0
-  let i = 0
-  while i <= last
-    let value = wave[i]
-    if state < 0
-      if value > high
-        let rises[j] = rises[j] + 1
-        let state = 1
-        let away = 0
-      else
-        if value > low
-          let away = 1
-        else
-          if away > 0
-            let runt_counts[j] = runt_counts[j] + 1
-            let away = 0
-          end
-        end
-      end
-    else
-      if value < low
-        let state = -1
-        let away = 0
-      else
-        if value < high
-          let away = 1
-        else
-          if away > 0
-            let runt_counts[j] = runt_counts[j] + 1
-            let away = 0
-          end
-        end
-      end
-    end
-    let i = i + 1
-  end
-  let j = j + 1
-end
-
-echo rises $&rises runts $&runt_counts
-if rises[0] > 0
-  let extra_edges_l1 = rises[1] - rises[0]
-  let extra_edges_l4 = rises[2] - rises[0]
-  let runts = runt_counts[1] + runt_counts[2]
-  print extra_edges_l1 extra_edges_l4 runts
-else
-  echo line glitch bench: no reference edges at l0
-end
-rusage totaltime
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata line_glitch_waves.txt v(l0) v(l1) v(l4)
+shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end

@@ -309,12 +309,13 @@ Review of the first loop on transistors
      - Tests missed the code that prints the figures.
      - serious
      - Known-answer tests of the worst-case picks, the trial offset sign and
-       the supply figures; block decks and the line measured in python.
+       the supply figures; block decks, the line and the glitch bench measured
+       in python.
      - ``tests/test_model_bench.py``, ``test_trial.py``, ``test_supply.py``,
-       ``test_block_measure.py``, ``test_line_measure.py``.
+       ``test_block_measure.py``, ``test_line_measure.py``,
+       ``test_line_glitch_measure.py``.
      - partly covered: the tests of ``locked`` and the quarter window went
-       out with the withdrawn loop bench form, and ``line_glitch.sp`` still
-       measures in the deck (``deck_measure_tests``)
+       out with the withdrawn loop bench form
    * - DR-24
      - CI did not fit a smaller machine.
      - serious

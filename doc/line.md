@@ -286,25 +286,43 @@ figures. They are estimates for the line, not sign-off figures.
 `benches/line_glitch.sp` runs the line from a free-running reference (667 MHz by
 default, `fref_mhz`) and toggles the coarse code between 1 and 2 at fine 0. The
 16 changes step through one period in sixteenths, the upward ones on even
-sixteenths and the downward ones on odd sixteenths. Every tap is read with
-hysteresis between 30% and 70% of the supply. A rising edge is counted when the
-node goes from below 30% to above 70%, and a runt when it crosses one threshold
-and returns without reaching the other. The deck prints `extra_edges_l1` and
-`extra_edges_l4` (edges at the tap less edges at L0) and `runts` (on L1 and L4
-together), which must all be 0.
+sixteenths and the downward ones on odd sixteenths. The deck only writes L0, L1
+and L4 against time (`line_glitch_waves.txt`), and the post script
+`benches/line_glitch_measure.py` counts the edges. It reads every tap with
+hysteresis between 30% and 70% of the corner's supply (`SIGNOFF_VDD`). A rising
+edge is counted when the node goes from below 30% to above 70%, and a runt when
+it crosses one threshold and returns without reaching the other, from either
+level. It prints these figures:
+
+| Figure | Meaning | Expected |
+|---|---|---|
+| `edges_l0` | rising edges at L0 | 110, one a reference cycle |
+| `extra_edges_l1` | rising edges at L1 less those at L0 | 0 |
+| `extra_edges_l4` | rising edges at L4 less those at L0 | 0 |
+| `runts` | runts on L1 and L4 together | 0 |
+
+No row of the sign-off judges them yet. The measurer fails on a missing or
+garbled waveform file, a sample that is not finite, a time that does not
+increase, a tap that starts between the thresholds and an L0 without an edge.
+Its tests (`tests/test_line_glitch_measure.py`) count known edges and runts on
+synthetic waves, with glitches just either side of each threshold.
 
 We expect runts with the present fixed update phase. An upward change turns the
 old turning element into a passing one. When its forward input is high, its turn
 NAND rises after the control inverter and one NAND, while the return input from
 the next element falls only after three NANDs (forward, turn and return). The
-return output dips low in between, and the runt travels back to the tap. The bench is in the sign-off configuration, to be run at
-ss_125C_1v71 with `--at fref_mhz=667` and at ff_n40C_1v89 with `--at
-fref_mhz=800`.
+return output dips low in between, and the runt travels back to the tap. The
+bench is in the sign-off configuration, to be run at ss_125C_1v71 with `--at
+fref_mhz=667` and at ff_n40C_1v89 with `--at fref_mhz=800`.
 
-At ss_125C_1v71 and 667 MHz (`signoff sim signoff/bhitti_line.toml line_glitch
---corner ss_125C_1v71 --at fref_mhz=667`, schematic, about 580 s of CPU time) the
-bench counted 110 rising edges on each of L0, L1 and L4 and no runt, so
-`extra_edges_l1`, `extra_edges_l4` and `runts` were all 0. Note that the upward
-changes only sample even sixteenths of the period, so a window narrower than an
-eighth of the period can fall between them. The ff_n40C_1v89 run at 800 MHz has
-not been made yet.
+On the present line cells (transmission-gate fine unit) the ss_125C_1v71 run at
+667 MHz (`signoff sim signoff/bhitti_line.toml line_glitch --corner ss_125C_1v71
+--at fref_mhz=667 --out /work/exp/runs/glitch-ss`, schematic) gives no figures.
+The transient was still running when signoff stopped it at the bench's 45
+minutes, after about 2700 s of CPU time and 3154 MB peak, so no waveform file was
+written and the Python measurer has not yet run on a transistor run. An earlier
+run of the same corner on older line cells, with the counting still inside the
+deck, took about 580 s of CPU time and counted 110 rising edges on each of L0,
+L1 and L4 and no runt. Note that the upward changes only sample even sixteenths
+of the period, so a window narrower than an eighth of the period can fall
+between them. The ff_n40C_1v89 run at 800 MHz has not been made yet.
