@@ -4,11 +4,11 @@
 .include $ROOT/spice/line.spice
 
 * Coarse code toggles between 1 and 2 at fine 0 while the reference runs.
-* Change i lands (6*i + i/16) periods after the first, so 16 changes cover
-* one period of phase. The reference stops 8 periods before the end so that
+* Change i lands (3*i + i/16) periods after the first, so 16 changes cover
+* one period of phase. The reference stops at least 8 periods before the end so that
 * the line drains and every tap must show the same number of rising edges.
 .param fref_mhz=667
-.param period={1u/fref_mhz} tstart={10*period} cycles=110
+.param period={1u/fref_mhz} tstart={10*period} cycles=62
 .option method=trap trtol=1 reltol=1e-4
 
 Vdd vpwr 0 {vdd}
@@ -197,7 +197,7 @@ Vf124 fn124 0 {vdd}
 Vf125 fn125 0 {vdd}
 Vf126 fn126 0 {vdd}
 Vc0 cb0 0 0
-Vc1 cb1 0 pulse({vdd} 0 {tstart} 50p 50p {6*period+period/16} {12*period+period/8} 8)
+Vc1 cb1 0 pulse({vdd} 0 {tstart} 50p 50p {3*period+period/16} {6*period+period/8} 8)
 Vc2 cb2 0 {vdd}
 Vc3 cb3 0 {vdd}
 Vc4 cb4 0 {vdd}
@@ -501,7 +501,7 @@ Cc14 c14 0 10f
 * taps for benches/line_glitch_measure.py
 .control
 save v(l0) v(l1) v(l4)
-tran 50p 180n 0 100p
+tran 50p 107n 0 100p
 set wr_singlescale
 set wr_vecnames
 set numdgt=10

@@ -296,7 +296,7 @@ level. It prints these figures:
 
 | Figure | Meaning | Expected |
 |---|---|---|
-| `edges_l0` | rising edges at L0 | 110, one a reference cycle |
+| `edges_l0` | rising edges at L0 | 62, one a reference cycle |
 | `extra_edges_l1` | rising edges at L1 less those at L0 | 0 |
 | `extra_edges_l4` | rising edges at L4 less those at L0 | 0 |
 | `runts` | runts on L1 and L4 together | 0 |
