@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff crossings run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff crossings segment-budget run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -67,6 +67,18 @@ crossings: setup
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --out $(CROSS_OUT)/$$bench-$$corner || status=1; \
 	done; done; exit $$status
+
+# one segment's least delay stage by stage, then without the units of its banks and without
+# the tap-node wire, outside CI
+BUDGET_CONFIG  := benches/segment_budget.toml
+BUDGET_CORNER  ?= ss_125C_1v71
+BUDGET_BENCHES ?= segment_budget segment_budget_nobank segment_budget_nowire
+BUDGET_OUT     ?= build/segment_budget
+
+segment-budget: setup
+	status=0; for bench in $(BUDGET_BENCHES); do \
+	  signoff sim $(BUDGET_CONFIG) $$bench --corner $(BUDGET_CORNER) --out $(BUDGET_OUT)/$$bench-$(BUDGET_CORNER) || status=1; \
+	done; exit $$status
 
 run-cost:
 	$(PY) benches/run_cost.py build/signoff/bhitti_line

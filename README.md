@@ -99,8 +99,10 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock, about 3 CPU hours a
-corner), `make test-model` (the loop model's scenarios in Verilator through the `logic` bench,
-which the sign-off also runs), `make signoff` (the whole sign-off). CI runs `.ci/run`.
+corner), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
+and without the banks' units and tap-node wire, `doc/line.md`), `make test-model` (the loop
+model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
+`make signoff` (the whole sign-off). CI runs `.ci/run`.
 
 Debian refuses `pip install` into the system python3, so `make setup` builds a venv in
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The

@@ -93,46 +93,74 @@ The wire estimates are placed in the cells that own the nets:
 
 ## Least delay at ss
 
-The least delay of the line is four segments at coarse 0 and fine 0. The
-architecture holds one segment to 250 ps at ss on the schematic with wire
-estimates, so that the line stays under 1000 ps and leaves 125 ps of the
-specification's 1125 ps for layout. The drawn segment will be held to 281 ps
-extracted by `signoff/segment.limits.toml`.
+The least delay of the line (`line.delay_min_ps`, L0 to L4 at coarse 0 and fine 0) is four
+segments. It must stay at most 1000 ps at ss_125C_1v71 on the schematic with wire estimates,
+which leaves 125 ps of the specification's 1125 ps for layout. The architecture gives one
+segment 250 ps of that, and the drawn segment will be held to 281 ps extracted by
+`signoff/segment.limits.toml`.
 
-The budget below comes from the one-segment deck described under Fine bank, at
-ss_125C_1v71 on the schematic, with the present cells (L0 to L1, rising edge,
-the falling edge within 0.3 ps of it). Each stage is timed from the 50% crossing
-of its input to that of its output. The three runs add the bank and then its
-wire to a segment that has neither.
+`make segment-budget` times one segment stage by stage. It runs three decks written by
+`benches/gen_segment_budget.py`, each with `signoff sim benches/segment_budget.toml BENCH
+--corner ss_125C_1v71` (`BUDGET_CORNER` sets another corner), outside the sign-off
+configuration and CI. The deck `segment_budget` holds the gate in run mode driving L0 with its
+own bank, the reference tap buffer into 55 fF and a dummy detector on L0, and the first segment
+at coarse 0 and fine 0. L1 is loaded as in the line, with the next segment's cell 0 as a dummy
+`coarse_cell`, the quarter tap buffer into 55 fF, a dummy detector and the segment's own bank.
+Every code wire comes from a `code_driver` at a static level and carries 10 fF. Four cycles of a
+1.6 ns clock come from a 50 ohm source with 50 ps edges, at a maximum step of 5 ps with trtol 1
+and reltol 1e-4. `benches/segment_budget_measure.py` reads L0, cell 0's turn node, `ret0`, the
+stage's inner node and L1, and times each stage from the 50% crossing of its input to that of
+its output, so the stages add up to the segment. It averages both edges of the last three
+cycles. The turn NAND and the first inverter invert, so on a rising L0 edge the turn node and
+the inner node fall.
 
-| Item | ps | Run |
-|---|---|---|
-| Turn NAND of cell 0, from the tap node (2 um) | 40.2 | `build/runs/cells-seg_fin-ss` |
-| Return NAND of cell 0, into the tap stage (2 um) | 61.7 | as above |
-| Tap stage, first inverter (4.5/2.25 um) | 63.6 | as above |
-| Tap stage, second inverter into the tap node (18/9 um) | 79.1 | as above |
-| Segment, L0 to L1 | 244.5 | as above |
-| Of that, the 127 off units on L0 and L1 | 44.6 | 233.4 ps with the bank and no wire (`cells-seg_fin_w0-ss`) less 188.8 ps with neither (`cells-seg_fin_nobank-ss`) |
-| Of that, 25 fF of wire on L0 and L1 | 11.1 | 244.5 less 233.4 ps |
-| Four segments | 978 | |
+The two other decks take one part out of both banks (L0 and L1). `segment_budget_nobank` drops
+the 127 units and keeps the bank's wire estimates, and `segment_budget_nowire` drops the 22 fF
+on the tap node. Each holds a copy of `fine_bank` that the generator takes from
+`spice/fine_bank.spice` without that part, so the difference to the first deck is that part
+alone.
 
-The off units cost 0.35 ps each, almost all of it the two switch drains. The
-wire costs 0.44 ps/fF on each node. Most of the headroom came from the NANDs of
-cell 0 and the tap stage. On the old 1 um return NAND, the 18/9 um stage gave
-287 ps, because the return NAND then took 91 ps to drive the larger first
-inverter (`build/runs/cells-seg_s2-ss`). The same segment at the other corners
-took 186.6 ps at tt and 144.1 ps at ff (`build/runs/cells-seg_s8_r-tt` and
-`cells-seg_s8_r-ff`, the chosen unit with 1 um dummies on L1, which the present
-cells make 2 um).
+The runs below are at ss_125C_1v71 on the schematic, on the cells of this revision. Their
+folders are under `/work/exp/runs/` (scratch, outside the tree).
 
-The coarse step from code 0 to code 1 is the largest, because cell 1's return
-NAND drives the 2 um input of cell 0. It was 145.4 ps rising at ss and 84.7 ps
-at ff on the first sizing of the chosen unit with 0.42 um switches
-(`build/runs/cells-seg_s6_c1-ss` and `cells-seg_s6_c1-ff`). With the chosen
-unit's step of 1.98 ps at ss, 127 codes span about 250 ps, or 1.7 coarse steps.
-At ff the rising step was 1.44 ps from code 0 to 1 and the rising delay grew by
-246 ps from code 0 to 127 (`build/runs/cells-seg_s8_r-ff`), about 2.9 coarse
-steps, and a line step of 4 units stays under 8 ps.
+| Item | Rising L0 edge (ps) | Falling L0 edge (ps) | Run |
+|---|---|---|---|
+| Turn NAND of cell 0, from L0 (2.5 um) | 36.5 | 51.8 | `segbudget-ss` |
+| Return NAND of cell 0, into the tap stage (2.5 um) | 57.8 | 39.1 | as above |
+| Tap stage, first inverter (5/2.5 um) | 75.9 | 92.2 | as above |
+| Tap stage, second inverter into L1 (16/8 um) | 70.0 | 60.2 | as above |
+| Segment, L0 to L1 | 240.1 | 243.4 | as above |
+| Of that, the 127 off units of each of the L0 and L1 banks | 46.3 | 49.6 | less 193.9 and 193.8 ps without the units (`segbudget-nobank-ss`) |
+| Of that, 22 fF of wire on each of L0 and L1 | 12.6 | 12.8 | less 227.5 and 230.6 ps without that wire (`segbudget-nowire-ss`) |
+| Four segments | 960.6 | 973.5 | four times the segment |
+| Line bench, L0 to L4 | 960.2 | 973.2 | scratch run `lineV3l0.5-ss` of the `line` bench on the same cells, whose `delay_min_ps` is the rising figure |
+
+Four segments come within 0.4 ps of the line bench on both edges, so the one-segment deck
+stands for the line at coarse 0, where L2 to L4 carry the same loads as L1. The line keeps
+39.8 ps under its 1000 ps on the rising edge. The falling edge is 13 ps slower over the line and
+still under 1000 ps, although the row judges the rising edge only.
+
+The off units cost 0.36 ps each on the rising edge and 0.39 ps on the falling edge. An off
+unit shows its node only the two switch drains. Stage by stage (`segbudget-nobank-ss`), the 42
+units on the inner node add 17.9 ps rising and 22.3 ps falling to the first inverter, the 85 on
+L1 add 23.5 and 20.5 ps to the second inverter, and the L0 bank slows the edge into the turn
+NAND by 4.1 and 6.6 ps. The first inverter is the slowest stage on both edges, because its
+5/2.5 um devices drive the 16/8 um inverter, 42 units and 4 fF of wire. The tap-node wire costs
+a segment 0.57 ps for each fF on every tap node. Of its 12.6 ps on the rising edge, 10.1 ps is
+L1's wire on the second inverter and 2.1 ps is L0's wire in the slower edge into the turn NAND,
+and the first inverter does not move (`segbudget-nowire-ss`). Halving the maximum step to
+2.5 ps moved the segment by 0.09 ps rising and 0.07 ps falling (`segbudget-step2p5-ss`, the
+same deck with the smaller step, run from a copy outside the tree).
+
+At the other corners, one schematic run each of the cells as they are gave a segment of 182.5 ps
+rising and 185.6 ps falling at tt_027C_1v80 (`segbudget-tt`) and 140.1 and 140.5 ps at
+ff_n40C_1v89 (`segbudget-ff`), or 730.2 and 560.2 ps for four segments on the rising edge. The
+banks and the wire have not been taken out at those corners. A run takes 32 to 38 CPU seconds
+and 1.3 GB, and the deck without the units 15 s and 0.7 GB.
+
+The coarse step from code 0 to code 1 is the largest, because cell 1's return NAND drives the
+2.5 um input of cell 0. This deck times coarse 0 and fine 0 only, so the coarse step and the
+fine range of the present cells come from the line bench.
 
 ## Ports
 
