@@ -20,15 +20,14 @@ from core_deck import (  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# Preset codes (coarse, fine), three or four fine codes short of lock. They come from the
-# line bench at each corner (schematic, doc/line.md): the fine codes where the L0 to L4 delay,
-# taken as linear between fine 0 and 127, meets one period at the lowest coarse code that
-# reaches it. At tt that is (1, 65) at 667 MHz and (0, 100) at 800 MHz, at ss (0, 73) and (0, 38).
+# Preset codes (coarse, fine), three fine codes short of lock. They come from the line bench
+# at each corner (schematic, doc/line.md): the fine code where the rising L0 to L4 delay, taken
+# as linear between fine 0 and 127, meets one period at the lowest coarse code that reaches it.
 PRESETS = {
-    ("tt_027C_1v80", 667): (1, 62),
+    ("tt_027C_1v80", 667): (1, 58),
     ("tt_027C_1v80", 800): (0, 97),
-    ("ss_125C_1v71", 667): (0, 70),
-    ("ss_125C_1v71", 800): (0, 35),
+    ("ss_125C_1v71", 667): (0, 77),
+    ("ss_125C_1v71", 800): (0, 40),
     ("ff_n40C_1v89", 667): (2, 40),
     ("ff_n40C_1v89", 800): (1, 47),
 }
