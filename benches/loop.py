@@ -28,8 +28,8 @@ PRESETS = {
     ("tt_027C_1v80", 800): (0, 97),
     ("ss_125C_1v71", 667): (0, 77),
     ("ss_125C_1v71", 800): (0, 40),
-    ("ff_n40C_1v89", 667): (2, 40),
-    ("ff_n40C_1v89", 800): (1, 47),
+    ("ff_n40C_1v89", 667): (2, 67),
+    ("ff_n40C_1v89", 800): (1, 76),
 }
 
 # Controller cycles of the run: up to the release of the override, then the

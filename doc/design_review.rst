@@ -210,18 +210,21 @@ Review of the first loop on transistors
        ``fine_bank_fall_monotonic`` and ``fine_bank_mismatch`` at every corner;
        ``line`` row ``line_pulse_width`` (``benches/line_sweep.sp``, every code
        under 800 MHz); the model's pulse-loss check.
-     - covered on the ``fine_bank`` bench (mismatch 5.9, 7.2 and 8.3% at ss,
+     - covered on the ``fine_bank`` bench (mismatch 3.3, 4.2 and 6.1% at ss,
        tt and ff); ``line_pulse_width`` stays open until the sweep of every
        code runs (``signoff/pending``)
    * - DR-11
      - 8 fF on a tap node that carries a 127-unit spine; the least delay at ss
        had 52 ps of margin.
      - serious
-     - Wire estimates with reasons for every node (25 fF on a tap node,
-       ``doc/line.md``); the 1000 ps schematic target was met only with the
-       switched unit and its stronger tap stage, which were withdrawn.
-     - ``line`` at ss (``line.delay_min_ps``); ``segment`` extracted.
-     - partly covered: wire estimates in; the 1000 ps target is open
+     - Wire estimates with reasons for every node (22 fF on a tap node from
+       the bank spine and the routes to its loads, ``doc/line.md``); a 5/2.5
+       and 16/8 um tap stage and 2.5 um NANDs in cell 0 bring the line under
+       1000 ps at ss with those loads.
+     - ``line`` at ss (``line.delay_min_ps``); the one-segment budget
+       (``make segment-budget``); ``segment`` extracted, when drawn.
+     - covered on the schematic: 960.2 ps at ss (line bench, scratch run
+       ``lineF-ss``); the extracted segment is still to come
    * - DR-12
      - ``tran 50p ... 200p`` with trtol 7 put a stage delay 14 ps early and a
        unit step 10 to 30% off.
@@ -392,10 +395,12 @@ Review of the revised plan
    * - DR-32
      - The least delay at ss does not close with a switched pair.
      - serious
-     - Itemised ss budget (``doc/line.md``), fine-0 cost of each unit measured
-       on a one-segment deck.
-     - ``line`` at ss.
-     - partly covered: budget and candidates measured; the unit is open (DR-10)
+     - Itemised ss budget from a committed one-segment deck
+       (``benches/segment_budget.sp``, ``doc/line.md``), fine-0 cost of each
+       unit candidate measured (``doc/notes/fine-unit-choice.md``).
+     - ``line`` at ss; ``make segment-budget``.
+     - covered on the schematic: four segments of the budget come to 960.6 ps
+       against 960.2 ps on the line bench
    * - DR-33
      - Qualifying lock by ``ref_alive`` did not fix DR-17.
      - serious

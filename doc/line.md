@@ -9,8 +9,8 @@ codes are shared by all four segments and by the fine banks on L0 and P0.
 ## Cells
 
 A segment is 16 coarse cells, a `tap_stage` and a `fine_bank`. The fine unit is a 0.42 um
-transmission gate onto a 0.42 by 0.28 um pmos capacitor, and the tap stage is 4.5/2.25 and
-14/7 um. The bank is spread over the tap node and the
+transmission gate onto a 0.42 by 0.5 um pmos capacitor, and the tap stage is 5/2.5 and
+16/8 um. The bank is spread over the tap node and the
 stage's inner node so that the unit loads rising and falling edges alike (DR-10). The choice and
 the candidates that lost are in `doc/notes/fine-unit-choice.md`.
 
@@ -26,16 +26,16 @@ turns. The turning element keeps its forward output high, which leaves the
 cells beyond it quiet.
 
 The turn and return NANDs take a `width` parameter. It is 1 um in cells 1 to
-15 and 2 um in cell 0, whose turn NAND sits on the tap node and whose return
+15 and 2.5 um in cell 0, whose turn NAND sits on the tap node and whose return
 NAND drives the tap stage. Only the NANDs and the tap stage use
 `nfet_01v8_lvt`. The `ctl` inverter in each cell is static and uses regular
 devices.
 
 ## Tap stage
 
-Every tap node is driven by the same two-inverter `tap_stage` (4.5/2.25 um and
-14/7 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
-line gate from its merge NAND, which is 2 um like that return NAND. Both
+Every tap node is driven by the same two-inverter `tap_stage` (5/2.5 um and
+16/8 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
+line gate from its merge NAND, which is 2.5 um like that return NAND. Both
 inverters have the same pmos to nmos ratio, which the fine bank relies on. The
 stage brings its inner node out as a port for the bank. The detector bench and
 the model's detector run include the same cell, so a change of the stage reaches
@@ -69,7 +69,7 @@ Every tap node carries the same load:
 
 | Load | L0 | L1 | L2 | L3 | L4 | P0 |
 |---|---|---|---|---|---|---|
-| Segment input (2 um turn and forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
+| Segment input (2.5 um turn and 1 um forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
 | Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
 | Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
 | Fine bank with 22 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
@@ -78,7 +78,7 @@ Every tap node carries the same load:
 that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
 with its P0 loads, and the detector pair on L4 and P0 are placed by the level
 above (the core, or the line bench). The dummy coarse cells take c0 on `ctl`,
-as the first cell of a segment does, and keep the default 2 um width of cell 0.
+as the first cell of a segment does, and have the 2.5 um width of cell 0.
 
 The wire estimates are placed in the cells that own the nets:
 
@@ -207,34 +207,28 @@ both nets, or when a node edge falls outside its own input cycle. The fault
 `fault_circuit_line` puts unit 65 on the wrong code phase, which makes the step
 to code 66 negative.
 
-At ss_125C_1v71 on the present cells (`signoff sim signoff/bhitti_line.toml
-fine_bank --corner ss_125C_1v71 --out build/runs/cells-fine_bank-ss8`,
-schematic, 208 s of CPU, 1.05 GB) the bench gave:
+On the present cells the bench gave the figures below (`signoff sim signoff/bhitti_line.toml
+fine_bank --corner CORNER --out /work/exp/runs/fbF-CORNER`, scratch run folders that were not
+kept, schematic). Delays are in ps.
 
-| Code | 0 | 1 | 2 | 3 | 62 | 63 | 67 | 122 | 123 | 127 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Rising delay (ps) | 128.4 | 129.5 | 130.9 | 132.5 | 206.0 | 256.7 | 265.7 | 322.1 | 361.0 | 374.9 |
-| Falling delay (ps) | 139.8 | 140.9 | 142.0 | 143.1 | 213.7 | 202.8 | 202.8 | 190.9 | 169.3 | 162.1 |
+| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Row |
+|---|---|---|---|---|
+| Rising / falling delay at code 0 | 133.0 / 146.5 | 103.2 / 117.2 | 80.2 / 90.9 | |
+| `rise_step_min_ps` | 0.714 | 0.654 | 0.586 | at least 0 |
+| `fall_step_min_ps` | 0.446 | 0.339 | 0.270 | at least 0 |
+| `rise_step_max_ps`, `fall_step_max_ps` | 3.16, 3.62 | 2.15, 2.94 | 1.65, 2.27 | |
+| `rise_range_ps`, `fall_range_ps` | 197.2, 194.3 | 159.3, 154.0 | 128.2, 120.7 | |
+| `rise_fall_mismatch_pct` | 3.27 | 4.18 | 6.09 | within 15% |
+| CPU time, peak memory | 56 s, 0.91 GB | 60 s, 0.91 GB | 65 s, 0.92 GB | |
 
-From code 0 to 3 both edges gain 1.1 to 1.5 ps a code. Above about code 62 the
-node no longer settles in the 0.8 ns half period. At code 127 it reaches only
-1.25 V before its falling edge and falls from there, so the falling delay
-shrinks as the code rises, and the jumps after the two large code steps (3 to
-62 and 67 to 122) show a settling that lasts several cycles. The two falling
-rows therefore fail at ss (`fall_step_min_ps` = -21.6 ps,
-`rise_fall_mismatch_pct` = 166.8%), and `rise_step_min_ps` = 1.07 ps meets its
-row. A node loaded for 250 ps of fine range has a time constant of the same
-order as the 625 ps half period at 800 MHz, which the line bench's pulse-width
-row judges along the whole line. At ff_n40C_1v89 (`build/runs/cells-fine_bank-ff2`,
-268 s of CPU) it gave `rise_step_min_ps` = 1.29 ps, `fall_step_min_ps` = -6.48 ps
-and `rise_fall_mismatch_pct` = 135.3%, with rising and falling ranges of 254.6
-and 49.2 ps. The bench has not been run at tt on the unpatched cells.
+The smallest steps are those of node units and the largest those of inner units. The node
+settles well inside the 0.8 ns half period at code 127 at every corner, so both edges grow at
+every code of the bench.
 
-With the fault patch applied to a copy, the same bench at tt gave a step of
--1.89 ps from code 64 to 65 and positive steps elsewhere, so
-`fine_bank_rise_monotonic` fails as the fault entry expects
-(`build/runs/cells-faultcheck4-tt`, 218 s of CPU). It was run with `signoff
-sim` on the copy, not with `signoff run --only`.
+With the fault patch applied to a copy, the same bench at ss gave a step of -0.93 ps rising and
+-0.61 ps falling to code 66 and positive steps elsewhere, so `fine_bank_rise_monotonic` fails as
+the fault entry expects (`/work/exp/runs/fbFX-ss`, scratch, 61 s of CPU). It was run with
+`signoff sim` on the patched copy, not with `signoff run`, which applies the patch itself.
 
 ## Line bench
 
@@ -263,51 +257,39 @@ steps and the high time, is `benches/line_sweep.sp` (`make line-sweep`).
 
 ## Results
 
-The figures in this section were measured on the previous revision of the cells
-(an nfet switch to a pmos capacitor as the fine unit, a 3/1.5 and 9/4.5 um output
-stage and 8 fF of tap-node wire). They have not been rerun on the present cells.
-
-The figures below come from `signoff sim signoff/bhitti_line.toml line --corner
-CORNER` on the schematic. CPU time is that of the ngspice process, on a machine
-shared with other runs.
+The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
+/work/exp/runs/lineF-CORNER` on the present cells (scratch run folders that were not kept,
+schematic), three corners at a time on a machine shared with other runs.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| `delay_min_ps` | 1072.9 | 813.9 | 635.1 | at most 1125 |
-| `delay_max_ps` | 9335.3 | 7011.9 | 5284.3 | at least 1650 |
-| `fine_step_max_ps` | 35.52 (missed) | 53.2 (missed) | 51.0 (missed) | at most 12 |
-| `fine_step_min_ps` | -15.4 (missed) | -34.7 (missed) | -49.7 (missed) | at least 0 |
-| `fine_range_coarse_steps` | 1.2526 | 1.5467 | 1.7839 | at least 1.25 |
-| `coarse_step_max_ps` | 705.2 | 556.4 | 374.3 | |
-| `codes_per_coarse_step` | 79.19 | 60.98 | 58.95 | |
-| CPU time (s) | about 1360 | about 1515 | about 2900 | |
+| `delay_min_ps` | 960.2 | 729.9 | 560.1 | at most 1125 (1000 at ss as the design target) |
+| `delay_max_ps` | 8416.4 | 6314.1 | 5074.3 | at least 1650 |
+| `fine_range_coarse_steps` | 1.370 | 1.456 | 1.508 | at least 1.25 |
+| `coarse_step_max_ps` | 621.2 | 453.3 | 356.5 | |
+| `coarse_step_min_ps` | 465.3 | 353.3 | 287.7 | |
+| `codes_per_coarse_step` | 76.6 | 73.9 | 73.0 | |
+| Fine sweep at coarse | 0 | 0 | 1 | |
+| Rising / falling delay at fine 0 (ps) | 960.6 / 973.3 | 730.1 / 742.4 | 916.5 / 960.9 | |
+| Rising / falling delay at fine 127 (ps) | 1811.5 / 1921.0 | 1390.0 / 1516.6 | 1454.0 / 1584.2 | |
+| CPU time, peak memory | 798 s, 3.16 GB | 907 s, 3.16 GB | 1037 s, 3.17 GB | |
 
-The fine steps at ss scatter by about 10 ps around their mean of 6.96 ps, and
-the coarse steps by about 100 ps around 551 ps. We read that as numerical error
-of the time step rather than a property of the line. A scratch deck of five fine
-codes with `trtol=1` gave smooth steps of 6.2 to 7.6 ps (see
-`doc/notes/line-fine-step-scatter.md`), so the two fine-step rows stay open until
-the bench is rerun with that tolerance. The fine range row passes at ss by a thin
-margin only because its divisor is the largest of the scattered coarse steps.
+The largest coarse step is the first, from code 0 to 1 (621.2 ps at ss against 465 to 500 ps
+for the others), because cell 1's 1 um return NAND drives the 2.5 um input of cell 0. It sets
+the divisor of `fine_range_coarse_steps`, so the row keeps 10% of margin at ss.
 
-The tt and ff runs scatter even more (steps from -34.7 to 53.2 ps at tt, -49.7 to 51.0 ps at ff).
-The ff figures come from a rerun of the same command with `--out
-build/signoff/bhitti_line.sim.line_ff2`, which took about 2900 s of CPU on the shared machine, so
-the stanza now allows 100 minutes for this deck. An earlier ff run had been stopped by the
-30-minute limit in force when it started. The shorter transient is described in
-`doc/notes/line-bench-run-time.md`.
+Over the whole fine range the falling edge of the line gains 11 to 17% more than the rising
+edge (851 against 948 ps at ss, 660 against 774 ps at tt, 538 against 623 ps at ff), although
+one bank on the `fine_bank` bench matches within 7%. On that bench the tap stage is driven from a
+source, while in the line it is driven by cell 0's return NAND and its node drives the next
+turn NAND, so the slower node edges at high codes pass through NANDs whose rising and falling
+delays respond differently to the input slope. We take that as the likely cause, but no run has
+separated it yet. The difference widens the high phase at L4 by up to 127 ps at fine 127, so it
+does not shorten the high time that `line_pulse_width` judges, but it moves the falling quarter
+edge against the rising one (`quarter_fall`).
 
-A one-segment experiment deck (gate, one segment and full tap-node loads, fine
-lines from an ideal source, schematic, not committed) gave these per-segment
-figures. They are estimates for the line, not sign-off figures.
-
-| Per segment | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 |
-|---|---|---|---|
-| Delay at coarse 0, fine 0 (ps) | 259 | 198 | 159 |
-| Coarse step (ps) | 123 | 92 | 76 |
-| Fine unit (ps) | 1.77 | 1.61 | 1.38 |
-| Fine range over coarse step | 1.82 | 2.22 | 2.31 |
-| Fine codes per coarse step | 70 | 57 | 55 |
+The fine-step rows need every code and come from `benches/line_sweep.sp` (`make line-sweep`,
+about 3 CPU hours a corner), which has not been run on these cells.
 
 ## Coarse switching
 
