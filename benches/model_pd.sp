@@ -11,12 +11,16 @@ Vdsrc dsrc 0 @DATA_PWL@
 Vcsrc csrc 0 @CLOCK_PWL@
 Rds dsrc dgen 50
 Rcs csrc cgen 50
-XDI dgen l4 vpwr 0 tap_stage
-XCI cgen p0 vpwr 0 tap_stage
+XDI dgen l4 l4_inner vpwr 0 tap_stage
+XCI cgen p0 p0_inner vpwr 0 tap_stage
 
 * fine bank at a middle code, segment or dummy input and tap buffer input
 XCL4 l4 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XCP0 p0 0 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+
+* inner units of the bank at a middle code
+XCL4_inner l4_inner 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCP0_inner p0_inner 0 sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * detector, its cross dummy and the controller input
 XDUT p0 l4 early vpwr 0 pd

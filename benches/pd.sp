@@ -19,10 +19,13 @@ Rcs csrc cgen 50
 * tap-node drivers
 * Both nets are driven by the tap stage and carry an estimate of the fine
 * bank at a middle code, the segment or dummy input and the tap buffer input.
-XDI dgen l4 vdd vss tap_stage
-XCI cgen p0 vdd vss tap_stage
+* The stage's inner node carries the bank's inner units at a middle code.
+XDI dgen l4 l4_inner vdd vss tap_stage
+XCI cgen p0 p0_inner vdd vss tap_stage
 XCL4 l4 vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 XCP0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+XCL4_inner l4_inner vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCP0_inner p0_inner vss sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 
 * detector and its cross dummy
 * The zero-volt sources meter the pin charge for the input capacitances. The

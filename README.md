@@ -108,7 +108,7 @@ Debian refuses `pip install` into the system python3, so `make setup` builds a v
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
 benches that signoff starts as `python3 benches/...` therefore run in the venv too. `.ci/run` and
 `make signoff` take the number of runs at once from the cores and the available memory, allowing
-3.5 GB a run (`.ci/jobs`), because a loop deck peaks at 3.6 GB while ngspice expands it and most runs take far less.
+4 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.4 GB while ngspice expands it and most runs take far less.
 After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
 and peak memory of every run from its logs, or says that a run left none. A deck reports its own
 ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its
