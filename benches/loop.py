@@ -20,12 +20,14 @@ from core_deck import (  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# Preset codes (coarse, fine), three fine codes short of lock. They come from the line bench
-# at each corner (schematic, doc/line.md): the fine code where the rising L0 to L4 delay, taken
-# as linear between fine 0 and 127, meets one period at the lowest coarse code that reaches it.
+# Preset codes (coarse, fine), about three fine codes short of lock. They come from the line
+# bench at each corner (schematic, doc/line.md): the fine code where the rising L0 to L4 delay,
+# taken as linear between fine 0 and 127, meets one period at the lowest coarse code that
+# reaches it. At tt and 800 MHz a loop run found lock two codes above that estimate, so its
+# preset sits three codes below the lock it found (doc/notes/loop-preset-hunting.md).
 PRESETS = {
     ("tt_027C_1v80", 667): (1, 58),
-    ("tt_027C_1v80", 800): (0, 97),
+    ("tt_027C_1v80", 800): (0, 99),
     ("ss_125C_1v71", 667): (0, 77),
     ("ss_125C_1v71", 800): (0, 40),
     ("ff_n40C_1v89", 667): (2, 67),

@@ -86,7 +86,8 @@ First review
        enough.
      - Line transient with coarse changes swept over one period at ss 667 and
        ff 800 (not built yet).
-     - partly covered: ``line_glitch`` at ss 667 MHz counted no runt; ff 800 not run, and no row judges it
+     - partly covered: ``line_glitch`` at ss 667 MHz counted no runt on the present cells (scratch run
+       ``glitchF-ss``, schematic); ff 800 not run, and no row judges it
    * - DR-7
      - At ss and 800 MHz the right lock is at coarse 0, and a flag taken from
        the search result held lock low.

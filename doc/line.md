@@ -325,14 +325,13 @@ return output dips low in between, and the runt travels back to the tap. The
 bench is in the sign-off configuration, to be run at ss_125C_1v71 with `--at
 fref_mhz=667` and at ff_n40C_1v89 with `--at fref_mhz=800`.
 
-On the present line cells (transmission-gate fine unit) the ss_125C_1v71 run at
-667 MHz (`signoff sim signoff/bhitti_line.toml line_glitch --corner ss_125C_1v71
---at fref_mhz=667 --out /work/exp/runs/glitch-ss`, schematic) gives no figures.
-The transient was still running when signoff stopped it at the bench's 45
-minutes, after about 2700 s of CPU time and 3154 MB peak, so no waveform file was
-written and the Python measurer has not yet run on a transistor run. An earlier
-run of the same corner on older line cells, with the counting still inside the
-deck, took about 580 s of CPU time and counted 110 rising edges on each of L0,
-L1 and L4 and no runt. Note that the upward changes only sample even sixteenths
+On the present cells the ss_125C_1v71 run at 667 MHz (`signoff sim signoff/bhitti_line.toml
+line_glitch --corner ss_125C_1v71 --at fref_mhz=667 --out /work/exp/runs/glitchF-ss`, scratch,
+schematic) counted 62 rising edges at L0, no extra edge at L1 or L4 and no runt. It took 2639 s of CPU and 3.15 GB on a machine running eight other simulations, close to the
+45 minutes that the bench then allowed, so the bench now allows 60.
+The changes come every three periods. With six periods between changes the same corner passed
+the bench's 45 minutes on the transmission-gate unit with a 0.28 um capacitor before its
+transient ended (`/work/exp/runs/glitch-ss`, about 2700 s of CPU). An earlier run on older
+cells, with the counting still inside the deck, counted 110 edges at L0 and no runt. Note that the upward changes only sample even sixteenths
 of the period, so a window narrower than an eighth of the period can fall
 between them. The ff_n40C_1v89 run at 800 MHz has not been made yet.

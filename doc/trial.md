@@ -120,6 +120,17 @@ difference.
 The window sits near its upper end at tt, so a new window centred on fine 13
 would leave more margin.
 
+## Present cells
+
+On the transmission-gate fine unit (`doc/line.md`) the window was placed from the line bench at
+tt, where coarse 1 at fine 0 gives 1183.2 ps and the fine range 659.8 ps, so a line delay of
+1257 ps falls near fine 14. A run with the window at fine 10 to 18 (`signoff sim
+signoff/bhitti_line.toml trial --corner tt_027C_1v80 --out /work/exp/runs/trialF-tt`, scratch,
+schematic, 1908 s of CPU and 4.4 GB) read early at fine 10 and 11 in both modes and late from
+fine 12, so `trial_threshold_code` and `run_threshold_code` were both 12 and
+`trial_offset_codes` 0, with 1261.8 ps from L0 to L4 at the threshold. The window in `trial.py`
+is now centred on fine 12 (8 to 16), so the flip sits in its middle.
+
 ## Other corners
 
 The sweep has not been run at ff_n40C_1v89 or ss_125C_1v71. At ff a `--scan` run
