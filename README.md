@@ -100,7 +100,7 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock, about 3 CPU hours a
 corner), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
-and without the banks' units and tap-node wire, `doc/line.md`), `make test-model` (the loop
+and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
 model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
 `make signoff` (the whole sign-off). CI runs `.ci/run`.
 
@@ -177,5 +177,6 @@ The sign-off takes the number of runs at once from the cores and the memory foun
 | `doc/model.md` | Loop model, its equations and scenarios |
 | `doc/quarter.md` | Quarter bench: lock code from the detector's flip, zero-mismatch figures |
 | `doc/flow.md` | Controller through the stock OpenROAD flow |
+| `doc/crossings.md` | Block benches at the corners between the sign-off corners |
 | `doc/design_review.rst` | Findings of the design reviews and what covers each |
 | `doc/notes/` | Design failures met on the way, each with its cause and fix |

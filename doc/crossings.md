@@ -53,8 +53,26 @@ A corner takes 4.0 to 5.6 CPU minutes for the five benches, most of it in `pd`, 
 
 ## Results
 
-Every row held at every crossing, and no block stopped working. The runs were made with
-`make crossings` on the cells and decks of commit ed84f6d, and each is named by its folder.
+Every row held at every crossing, and no block stopped working. The latest runs were made with
+`make crossings CROSS_OUT=/work/exp/runs/cross` on the present cells (tap stage 5/2.5 and 16/8 um,
+detector benches with the stage's inner node loaded, commit cf3dc4c), in scratch folders named
+`BENCH-CORNER` that were not kept, on the schematic. The 36 runs took 846 s of CPU together. The
+`pd` runs in the first pass failed at once, because their decks still gave the stage no inner
+port, and were run again after that fix. The figures of the rows:
+
+| Crossing | `rx_input` | `rx_rise` / `rx_fall` | `pd_offset`, `pd_hold`, hold droop | `div8` ratio, launch, sample | `step_flop_match`, `step_flop_levels` |
+|---|---|---|---|---|---|
+| ss_n40C_1v71 | 5.44 fF | 51.0 / 41.1 ps | -1.28 ps, 0, 33.4 mV | 8.0000, 2, 3 | 0.14 ps, 0 |
+| ff_125C_1v71 | 6.25 fF | 39.0 / 38.3 ps | -4.50 ps, 0, 3.0 mV | 8.0000, 2, 3 | 0.14 ps, 0 |
+| tt_n40C_1v80 | 5.67 fF | 37.3 / 31.7 ps | -1.48 ps, 0, 6.7 mV | 8.0000, 2, 3 | 0.12 ps, 0 |
+| tt_125C_1v80 | 6.15 fF | 42.5 / 39.6 ps | -1.48 ps, 0, 5.6 mV | 8.0000, 2, 3 | 0.14 ps, 0 |
+| ss_125C_1v71_rclow | 5.94 fF | 46.4 / 41.6 ps | -4.46 ps, 0, 14.3 mV | 8.0000, 2, 3 | 0.17 ps, 0 |
+| ff_n40C_1v89_rchigh | 5.90 fF | 34.4 / 30.1 ps | -0.49 ps, 0, 2.7 mV | 8.0000, 2, 3 | 0.09 ps, 0 |
+
+The detector offset moved from between -2.5 and +4.5 ps to between -4.5 and -0.5 ps with the
+larger stage and the inner-node load, and stays well inside the 12 ps row. The table below is the
+first pass, on the cells and decks of commit ed84f6d, with more figures of each block. Each run is
+named by its folder.
 The `div8` figures are given at 667 / 800 MHz, and edges and delays as rising / falling. Note
 that `rx_rise` and `rx_fall` are set at the typical corner only, so at the crossings they are
 shown against the same limit for reference.

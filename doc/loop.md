@@ -157,6 +157,21 @@ We kept the tt offsets from the one-period codes for the presets:
 | ss_125C_1v71 | (0, 63) | (0, 25) |
 | ff_n40C_1v89 | (2, 40) | (1, 47) |
 
+These codes belong to earlier cells. On the transmission-gate fine unit, with the 5/2.5 and
+16/8 um tap stage, the presets come from the line bench of each corner (scratch runs `lineF-ss`,
+`lineF-tt` and `lineF-ff`, schematic, `doc/line.md`), as the fine code where the rising L0 to L4
+delay, taken as linear between fine 0 and 127, meets one period, less three. A tt loop run from
+those presets settled at (1, 56) and (1, 57) at 667 MHz, two codes below its preset, and at 800
+MHz found the flip between fine 101 and 103, two codes above the estimate, and hunted without
+locking (`doc/notes/loop-preset-hunting.md`). The 800 MHz preset was then set three codes below
+fine 102.
+
+| Corner | 667 MHz | 800 MHz |
+|---|---|---|
+| tt_027C_1v80 | (1, 58) | (0, 99) |
+| ss_125C_1v71 | (0, 77) | (0, 40) |
+| ff_n40C_1v89 | (2, 67) | (1, 76) |
+
 ## Figures
 
 | Figure | Meaning |
