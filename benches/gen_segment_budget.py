@@ -7,6 +7,8 @@ benches/segment_budget_nowire.sp   the banks without the 22 fF of tap-node wire
 
 from pathlib import Path
 
+from line_deck import bus, wrap
+
 ROOT = Path(__file__).resolve().parent.parent
 FINE_BITS = 127
 COARSE_BITS = 15
@@ -28,21 +30,6 @@ VARIANTS = {
     "nobank": "both banks without their units, wire estimates kept",
     "nowire": "both banks without the tap-node wire",
 }
-
-
-def bus(prefix, count):
-    return [f"{prefix}{index}" for index in range(count)]
-
-
-def wrap(words, first):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def bank_variant(variant, text):

@@ -155,3 +155,12 @@ the 128 codes, about 1.5 ns of edges in flight a code, which is already about 19
 transient and an hour of CPU time at these numerics. A shorter bench would have to give up every single fine step
 on the whole line or the continuous clock, and that is a choice for the specification's rows,
 not for the numerics.
+
+## Step check on the present cells
+
+On the transmission-gate fine unit the one-segment budget deck (`make segment-budget`, 5 ps
+maximum step, trtol 1, reltol 1e-4) gave 240.1 ps rising and 243.4 ps falling from L0 to L1 at
+ss_125C_1v71. The same deck with a 2.5 ps maximum step moved them by 0.09 and 0.07 ps (scratch
+runs `segbudget-ss` and `segbudget-step2p5-ss`, schematic), inside the 0.3 ps that the numerics
+rule allows. The line bench itself was not rerun at the halved step on these cells, nor was the
+loop.
