@@ -115,11 +115,19 @@ module loop_ctrl_wrap #(
   end
 
   // The transient stops once lock has held for HoldCycles controller cycles.
+  // The flag rises on the falling clk_div edge, half a controller cycle away
+  // from the code changes, because a stop where the code drivers switch ended
+  // the run in a convergence failure (doc/notes/loop-stop-iterlim.md).
+  logic held_enough = 1'b0;
   initial finished = 1'b0;
 
   always @(posedge clk_div) begin
     held <= lock ? held + 1 : 0;
-    if (lock && held + 1 >= HoldCycles && !finished) begin
+    if (lock && held + 1 >= HoldCycles) held_enough <= 1'b1;
+  end
+
+  always @(negedge clk_div) begin
+    if (held_enough && !finished) begin
       finished <= 1'b1;
       $fdisplay(trace, "finished %0t", $time);
       $fflush(trace);

@@ -68,19 +68,13 @@ class Case:
 # counted as listed_misses, not as failures, and a listed case that passes again is a failure
 # until it is taken off this list. A fifth entry narrows a key to the cases whose arguments
 # hold those values.
-PULSE_LOSS = "doc/notes/model-pulse-loss.md"
+GATE_SLIVER = "doc/notes/model-gate-sliver.md"
 LISTED_MISSES = {
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
-    (5, "relock", TT, 800, (("end", "high"),)): PULSE_LOSS,
-    (6, "override", TT, 800, (("override_coarse", 9), ("override_fine", 100))): PULSE_LOSS,
-    (7, "drift", TT, 667): PULSE_LOSS,
-    (8, "fine_end", TT, 800, (("end", "high"),)): PULSE_LOSS,
-    (9, "domain_reset", TT, 800): PULSE_LOSS,
-    (10, "ref_stop", TT, 800, (("period_factor", 1.1), ("hold", None))): PULSE_LOSS,
-    (5, "relock", SS, 800, (("end", "high"),)): PULSE_LOSS,
-    (8, "fine_end", SS, 800, (("end", "high"),)): PULSE_LOSS,
-    (5, "relock", SS, 667, (("end", "high"),)): PULSE_LOSS,
-    (7, "drift", SS, 667): PULSE_LOSS,
+    (4, "range", SS, 980): "doc/notes/model-range-case-inside.md",
+    # An empty hold value picks the case without the hold bit, whose twin with hold passes.
+    (10, "ref_stop", TT, 667, (("period_factor", 0.9), ("hold", ""))): GATE_SLIVER,
+    (10, "ref_stop", TT, 800, (("period_factor", 1.1), ("hold", ""))): GATE_SLIVER,
 }
 
 

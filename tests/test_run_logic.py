@@ -218,8 +218,19 @@ def test_listed_case_that_passes_is_a_failure():
 
 
 def test_unlisted_failure_still_counts():
-    results = [(range_case(run_logic.SS, 980), outcome(False, checks_failed=2.0))]
+    results = [(range_case(run_logic.SS, 1200), outcome(False, checks_failed=2.0))]
     assert run_logic.summarize(results)["failures"] == 2
+
+
+def test_empty_hold_value_lists_only_the_case_without_hold():
+    plain = run_logic.Case(10, "ref_stop", run_logic.TT, 667, {"period_factor": 0.9})
+    held = run_logic.Case(10, "ref_stop", run_logic.TT, 667, {"period_factor": 0.9, "hold": None})
+    assert run_logic.listed(plain)
+    assert not run_logic.listed(held)
+    results = [(plain, outcome(False, checks_failed=2.0)), (held, outcome(False, checks_failed=1.0))]
+    summary = run_logic.summarize(results)
+    assert summary["failures"] == 1
+    assert summary["listed_misses"] == 1
 
 
 def test_listing_narrowed_by_arguments(monkeypatch):

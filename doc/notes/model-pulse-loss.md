@@ -32,3 +32,9 @@ figure (`coord-model-ff800`, `coord-model-ff667`).
 These cases stay in as listed misses of `model/run_logic.py`. They are run and printed in every
 logic and model run, and a listed case that passes again counts as a failure until it is taken
 off the list. The fix belongs to the fine unit (DR-10, `doc/notes/fine-unit-choice.md`).
+
+## Fix
+
+On the transmission-gate fine unit (`doc/notes/fine-unit-choice.md`) every one of these cases
+passed in the clean-clone `.ci/run` of commit cf3dc4c, at tt and ss (model, fitted to schematic
+block runs made in the same bench), so they are off the list.
