@@ -187,10 +187,9 @@ def simulate(run_dir, deck_path, outputs):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         fail(f"ngspice exited with {returncode}, see {log_path}")
-    # The stop on the finished flag logs "doAnalyses: pause requested", which is
-    # the normal end of a loop run.
+    # The transient runs to its end, so any doAnalyses message, a pause included, is a failure.
     for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
-                    r"doAnalyses:(?! pause requested)", r"Unable to open", r"mismatched XSPICE/co-simulator"):
+                    r"doAnalyses:", r"Unable to open", r"mismatched XSPICE/co-simulator"):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             fail(f"ngspice reported a failure ({pattern}), see {log_path}")
     return cpu

@@ -114,10 +114,10 @@ module loop_ctrl_wrap #(
     $fflush(trace);
   end
 
-  // The transient stops once lock has held for HoldCycles controller cycles.
-  // The flag rises on the falling clk_div edge, half a controller cycle away
-  // from the code changes, because a stop where the code drivers switch ended
-  // the run in a convergence failure (doc/notes/loop-stop-iterlim.md).
+  // The flag marks the falling clk_div edge after lock has held for HoldCycles
+  // controller cycles. The transient no longer stops on it, because a stop on
+  // either clk_div edge ended the run in a convergence message
+  // (doc/notes/loop-stop-iterlim.md), so it only goes into the trace.
   logic held_enough = 1'b0;
   initial finished = 1'b0;
 

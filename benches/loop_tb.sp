@@ -39,7 +39,6 @@ afinish [logic_finished] [finished] to_driver
 set wr_singlescale
 set wr_vecnames
 save v(clk_ref_out) v(clk_q_out) i(Vsup) v(finished)
-stop when v(finished) > ${half_vdd}
 tran ${step} ${stop} 0 ${step}
 wrdata loop_waves.txt v(clk_ref_out) v(clk_q_out) i(Vsup)
 .endc

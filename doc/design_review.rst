@@ -247,12 +247,13 @@ Review of the first loop on transistors
      - The loop's finish flag fell while every code driver switched, and the ff
        run ended in a convergence failure.
      - serious
-     - Stop on a flag raised on the falling ``clk_div`` edge with the codes
-       held; any convergence message is an error of the bench.
-     - ``loop`` at ff.
-     - not covered yet: built in the settle and hold form of the loop bench,
-       which was withdrawn with the switched fine unit (``doc/loop.md``);
-       ``lock_corners`` in ``signoff/pending``
+     - A stop on the falling ``clk_div`` edge still ended both tt runs in a
+       convergence message, so the loop deck has no stop and runs its full
+       52 controller cycles; any ``doAnalyses`` message is an error of the
+       bench (``doc/notes/loop-stop-iterlim.md``).
+     - ``loop`` at tt (``lock_typical``); at ff with the two-run form.
+     - partly covered: tt runs to full length in the sign-off; ss and ff wait
+       for the two-run form (``lock_corners`` in ``signoff/pending``)
    * - DR-15
      - A reset of one clock domain alone dropped host settings.
      - serious

@@ -29,59 +29,55 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from a run of
-`signoff sim signoff/bhitti_line.toml BENCH --corner CORNER`, except where the model is named.
-Each run is named by its `--out` folder under `build/runs/`, made on commit 25e11c1 or later
-with the same cells, or is the whole sign-off of a clean clone, except where an earlier run is
-named. Limits are the specification's. The
-whole list of what is not met or not built yet is `signoff/pending`, and the figures of the
-last whole sign-off are in CI's log.
+Every figure below comes from the schematic (no block is drawn yet), except where the model is
+named. Unless another run is named, it comes from the clean-clone `bash .ci/run` of commit
+cf3dc4c (the whole sign-off at `-j 5` on 8 cores, 73 minutes for the sign-off), whose
+`spec/table.md` holds the rest. The cells of this commit are those of cf3dc4c. Limits are the
+specification's. The whole list of what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 1045.8 | 797.5 | 635.5 | `bash .ci/run` on a clean clone of c6818df (same cells and line bench as this commit), schematic |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8380.4 | 6301.7 | 5094.1 | as above |
-| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.665 | 2.018 | 2.188 | as above |
-| fine_step, fine_monotonic | `line.fine_step_*` | at most 12 ps, at least 0 | open | open | | the sweep of every code is `make line-sweep`, not run at full length; short runs gave 5.62 to 5.68 ps at tt and 6.75 to 6.80 ps at ss (`doc/notes/line-bench-numerics.md`) |
-| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | open | earlier runs of this loop bench on these cells with 8 fF and the controller before its repairs (`doc/loop.md`) |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | +2.57 (667), +3.48 (800) | +2.65 (667), -5.48 (800) | open | as above |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.161 | | as above |
-| supply rows | `supply.*` | see `doc/supply.md` | met | met | met | earlier runs of this supply bench, 800 MHz only (`doc/supply.md`) |
-| lock_time | `model.lock_cycles` | at most 800 cycles | | 332 / 329 | | `coord-model-tt667` and `coord-model-tt800`, model fitted to schematic block runs in the same bench (667 / 800 MHz) |
-| relock_time | `model.relock_cycles` | at most 400 cycles | | 319 / 319 | | as above |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | open | open | open | cases at the top of the fine range lose the clock (DR-10, `doc/notes/model-pulse-loss.md`) |
-| area (stretch) | `model.area_estimate_um2` | reported | | 8274 | | `coord-model-tt800`, estimate from device areas |
-| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | `coord-logic`, Icarus reset test and the synthesised netlist |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | `logic-flow`, routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, RTL of 0f31aa1 |
-| fine_bank (own rows) | `fine_bank.rise_step_min_ps` | at least 0 | 1.254 | 1.271 | 1.114 | `coord-fb-CORNER`, one banked tap node; the falling rows are open (DR-10) |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | -1 | | earlier run, 800 MHz (`doc/trial.md`) |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 960.2 | 729.9 | 560.1 | schematic |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8416.4 | 6314.1 | 5074.3 | schematic |
+| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.370 | 1.456 | 1.508 | schematic |
+| fine_step, fine_monotonic, line_pulse_width | `line.fine_step_*`, `line.high_time_min_pct` | at most 12 ps, at least 0, at least 40% | open | open | open | the sweep of every code (`make line-sweep`) has not run on these cells |
+| lock_typical | `loop.locked` | 1 | | open | | both tt runs locked, at (1, 56) to (1, 57) from 402 ns at 667 MHz and at (0, 100) to (0, 101) from 436 ns at 800 MHz, and were rejected on a convergence message at the stop; the bench now runs without a stop (`doc/notes/loop-stop-iterlim.md`) |
+| lock_corners, quarter_error, power | `loop.*` | 1, within 20 ps, at most 8 mW | open | open | open | as above at tt; ss and ff wait for the two-run form (`doc/loop.md`) |
+| fine_bank (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct` | at least 0, within 15% | 0.714 / 0.446, 3.27% | 0.654 / 0.339, 4.18% | 0.586 / 0.270, 6.09% | rising / falling least step, schematic |
+| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 20 ps | 13.20 | 10.86 | 10.11 | 800 MHz, fixed code, schematic; the 12 ps stretch row is missed at ss |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to schematic block runs in the same bench, worst of 667 and 800 MHz |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 9, 12 | 2, 13 | 0, 0 | 667, 800 MHz; the failures at tt and ss were cases listed for the old unit's pulse loss that now pass, and three new ones, which are now listed misses (`doc/model.md`) |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 15, 7 | | the same listed cases (`doc/model.md`) |
+| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18 (`doc/trial.md`) |
+| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | scratch runs `pdF-CORNER` of this bench, schematic |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
 | model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | |
 
-The fine unit is the open problem of the line. The switched pmos capacitor loads a rising edge
-with about 1.6 ps a code at tt and a falling edge hardly at all (`fine_bank` bench), so every
-banked tap node eats high time at high fine codes, and at 800 MHz the clock dies in the line
-near the top of the fine range (DR-10). The model now shows that loss, so the cases that drive the
-fine code to its top end are listed misses. Two replacements were built and withdrawn
-(`doc/notes/fine-unit-choice.md`, `doc/notes/line-pulse-loss-ss.md`).
+The fine unit is a transmission gate onto a pmos capacitor, with a third of the units on the tap
+stage's inner node, so that one bank loads rising and falling edges within 7% of each other
+(DR-10, `doc/notes/fine-unit-choice.md`). On the whole line the falling edge still gains 11 to
+17% more than the rising one over the fine range (`doc/line.md`).
 
 The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
 edge (`doc/supply.md`). Random jitter is not estimated yet.
 
-CPU time and peak memory of each bench a run, from this session's runs on a shared machine
-(one ngspice thread a run):
+CPU time and peak memory of each bench a run, from the same clean-clone run (one ngspice thread
+a run, on a machine running five at once):
 
 | Bench | CPU time, peak memory |
 |---|---|
-| `line` | 775, 883 and 1015 s at ss, tt and ff, 2.5 GB (clean-clone `.ci/run` of 4619016, 55 minutes at `-j 6` on 8 cores, schematic) |
-| `loop` (tt) | 1632 s at 667 MHz, 1541 s at 800 MHz, 3.6 GB (same run) |
-| `fine_bank` | about 200 to 270 s, 1.05 GB |
-| `model` | 13 to 16 CPU minutes a run, 1.2 to 1.6 GB |
-| `logic` | 325 to 727 s, 1.1 to 1.6 GB |
-| `flow` | 2300 s on 4 cores, 0.97 GB (loaded machine) |
-| `pd`, `div8`, `rx`, `tap_buffer`, `step_flop` | 167 to 204 s, 28 to 34 s a frequency, 3 s, 16 to 21 s, 9 to 14 s at the three corners, peaks of 420, 135, 92, 166 and 125 MB (`ci-post-BENCH-CORNER`) |
-| `supply`, `trial` | about 15 and 20 CPU minutes a run in earlier runs (`doc/supply.md`, `doc/trial.md`) |
+| `line` | 748, 885 and 1009 s at ss, tt and ff, 3.16 GB |
+| `loop` (tt) | about 40 minutes a run to its stop at lock, 4.5 GB; the run to full length adds about a third at 667 MHz |
+| `trial` | 2064 s, 4.40 GB |
+| `supply` | 1156 to 1264 s, 2.37 GB |
+| `model` | 188 to 251 s a run, 1.34 GB |
+| `logic` | 232 s, 1.34 GB |
+| `flow` | 879 s, 0.91 GB |
+| `fine_bank` | 58 to 71 s, 0.92 GB |
+| `pd`, `div8`, `rx`, `step_flop` | 84 to 106 s, 24 to 29 s a frequency, 1 to 2 s, 3 s at the three corners, peaks of 472, 161, 88 and 112 MB |
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 

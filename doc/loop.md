@@ -66,8 +66,10 @@ The host wrapper gives a reset pulse that ends before the first `clk_div` edge, 
 
 The wrapper stops `cfg_clk` once the release has been taken, and it writes one line per
 controller cycle into `loop_trace.txt` (time, coarse and fine code, `early`, `lock`,
-`out_of_range`, state). After lock has been high for six controller cycles it raises `finished`,
-and a `stop when` in the deck ends the transient there.
+`out_of_range`, state). After lock has been high for six controller cycles it raises `finished`
+on the next falling `clk_div` edge and writes its time into the trace. The transient runs to its
+full length of 52 controller cycles, because a stop on `finished` ended the run in a convergence
+message (`doc/notes/loop-stop-iterlim.md`), so the codes keep tracking after lock to the end.
 
 Note that the fine code leaves the wrapper on four 32-bit ports with one spare bit on top. A wider
 `d_cosim` port either stalls the transient or passes only one 32-bit word (see

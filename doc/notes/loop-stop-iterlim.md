@@ -26,3 +26,19 @@ drivers switch. `loop.py` also failed the run on any convergence message in the 
 convergence", iteration limit, timestep too small, gmin or source stepping, or a `doAnalyses`
 message other than the pause), at the stop or anywhere else, so a run can never end in one and
 still print figures.
+
+## The falling edge is not enough
+
+On the transmission-gate fine unit both tt runs locked and were rejected in the same way at a
+stop on the rising `clk_div` edge, in the clean-clone `.ci/run` of commit cf3dc4c (schematic).
+The wrapper then raised `finished` on the falling edge, half a controller cycle from any code
+change, and the scratch rerun (`signoff sim signoff/bhitti_line.toml loop --corner tt_027C_1v80
+--out /work/exp/runs/loopG-tt`) logged "Too many iterations without convergence" right after the
+stop condition at 667 MHz again. So the message does not come from the code drivers. The line
+switches at every reference edge, and we have not found which iteration the stop breaks into.
+
+The deck therefore has no `stop when` now. The transient runs its full 52 controller cycles
+(624 ns at 667 MHz, 520 ns at 800 MHz), `finished` only marks the trace, and `loop.py` fails the
+run on any `doAnalyses` message. That costs about a third more CPU at 667 MHz than a stop at
+lock. The figures are taken over the edges from one controller cycle after lock to the end, so
+the codes keep tracking in that span as they would in use.
