@@ -41,13 +41,14 @@ specification's. The whole list of what is not met or not built yet is `signoff/
 | coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8416.4 | 6314.1 | 5074.3 | schematic |
 | fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.370 | 1.456 | 1.508 | schematic |
 | fine_step, fine_monotonic, line_pulse_width | `line.fine_step_*`, `line.high_time_min_pct` | at most 12 ps, at least 0, at least 40% | open | open | open | the sweep of every code (`make line-sweep`) has not run on these cells |
-| lock_typical | `loop.locked` | 1 | | open | | both tt runs locked, at (1, 56) to (1, 57) from 402 ns at 667 MHz and at (0, 100) to (0, 101) from 436 ns at 800 MHz, and were rejected on a convergence message at the stop; the bench now runs without a stop (`doc/notes/loop-stop-iterlim.md`) |
-| lock_corners, quarter_error, power | `loop.*` | 1, within 20 ps, at most 8 mW | open | open | open | as above at tt; ss and ff wait for the two-run form (`doc/loop.md`) |
+| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | clean-clone `.ci/run` of f9ac3d7, full transistor settle to the end of the run; ss and ff wait for the two-run form (`doc/loop.md`) |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | open | +1.76 (667), +4.20 (800) | open | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 6.87 (4.65 at 667 MHz) | | as above |
 | fine_bank (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct` | at least 0, within 15% | 0.714 / 0.446, 3.27% | 0.654 / 0.339, 4.18% | 0.586 / 0.270, 6.09% | rising / falling least step, schematic |
 | supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 20 ps | 13.20 | 10.86 | 10.11 | 800 MHz, fixed code, schematic; the 12 ps stretch row is missed at ss |
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to schematic block runs in the same bench, worst of 667 and 800 MHz |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 9, 12 | 2, 13 | 0, 0 | 667, 800 MHz; the failures at tt and ss were cases listed for the old unit's pulse loss that now pass, and three new ones, which are now listed misses (`doc/model.md`) |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 15, 7 | | the same listed cases (`doc/model.md`) |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0, 0 | 0, 0 | 0, 0 | 667, 800 MHz, clean-clone `.ci/run` of f9ac3d7, with four listed misses in all (`doc/model.md`) |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 7 | | the same run, three listed misses |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
 | trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18 (`doc/trial.md`) |
@@ -70,7 +71,7 @@ a run, on a machine running five at once):
 | Bench | CPU time, peak memory |
 |---|---|
 | `line` | 748, 885 and 1009 s at ss, tt and ff, 3.16 GB |
-| `loop` (tt) | about 40 minutes a run to its stop at lock, 4.5 GB; the run to full length adds about a third at 667 MHz |
+| `loop` (tt) | 2278 s at 667 MHz, 2140 s at 800 MHz, 4.40 GB (clean-clone `.ci/run` of f9ac3d7, to the full length of the run) |
 | `trial` | 2064 s, 4.40 GB |
 | `supply` | 1156 to 1264 s, 2.37 GB |
 | `model` | 188 to 251 s a run, 1.34 GB |

@@ -214,6 +214,25 @@ second reversal and holds at 68 and 69. At 667 MHz the code goes from (1, 48) th
 matches the line locking short of a period there, and 2.7 ps late at 667 MHz. The tt power at
 800 MHz is about half the specification's 8 mW.
 
+### Present cells
+
+On the transmission-gate fine unit, the clean-clone `.ci/run` of f9ac3d7 ran both tt loops to
+the full 52 controller cycles (schematic, presets (1, 58) and (0, 99)):
+
+| Figure | 667 MHz | 800 MHz |
+|---|---|---|
+| `locked` | 1 | 1 |
+| `quarter_error_ps` | 1.76 | 4.20 |
+| `power_mw` | 4.647 | 6.866 |
+| `settle_cycles` | 168 | 237 |
+| `preset_error_codes` | -2 | 1 |
+| `cpu_seconds` | 2274.6 | 2137.1 |
+| `cpu_s_per_ns` | 3.647 | 4.110 |
+
+The 800 MHz power is about 65% above the earlier cells' 4.16 mW and stays inside the 8 mW of the
+specification. The larger tap stage, the 22 fF of wire on each node and the units' capacitors all
+add switched charge, but the rise has not been split by block.
+
 ### Slow and fast corners
 
 The corner runs are `signoff sim signoff/bhitti_line.toml loop --corner ss_125C_1v71 --at
