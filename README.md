@@ -32,7 +32,9 @@ the gate copy, so the gate's delay drops out of the lock condition.
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless another run is named, it comes from the clean-clone `bash .ci/run` of commit
 cf3dc4c (the whole sign-off at `-j 5` on 8 cores, 73 minutes for the sign-off), whose
-`spec/table.md` holds the rest. The cells of this commit are those of cf3dc4c. Limits are the
+`spec/table.md` holds the rest. The cells of this commit are those of cf3dc4c. The clean-clone
+`.ci/run` of f9ac3d7, with the loop run to its full length, ended SIGNOFF OPEN after 71 minutes,
+67 of them in the sign-off, with every failing row listed in `signoff/pending`. Limits are the
 specification's. The whole list of what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
@@ -51,7 +53,7 @@ specification's. The whole list of what is not met or not built yet is `signoff/
 | logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 7 | | the same run, three listed misses |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18 (`doc/trial.md`) |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18, and 8 to 16 in the run of f9ac3d7 (`doc/trial.md`) |
 | pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | scratch runs `pdF-CORNER` of this bench, schematic |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
