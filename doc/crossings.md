@@ -54,8 +54,8 @@ A corner takes 4.0 to 5.6 CPU minutes for the five benches, most of it in `pd`, 
 ## Results
 
 Every row held at every crossing, and no block stopped working. The latest runs were made with
-`make crossings CROSS_OUT=/work/exp/runs/cross` on the present cells (tap stage 5/2.5 and 16/8 um,
-detector benches with the stage's inner node loaded, commit cf3dc4c), in scratch folders named
+`make crossings` on the present cells (tap stage 5/2.5 and 16/8 um, detector benches with the
+stage's inner node loaded, commit cf3dc4c), with `CROSS_OUT` in scratch folders named
 `BENCH-CORNER` that were not kept, on the schematic. The 36 runs took 846 s of CPU together. The
 `pd` runs in the first pass failed at once, because their decks still gave the stage no inner
 port, and were run again after that fix. The figures of the rows:

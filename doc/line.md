@@ -121,7 +121,7 @@ on the tap node. Each holds a copy of `fine_bank` that the generator takes from
 alone.
 
 The runs below are at ss_125C_1v71 on the schematic, on the cells of this revision. Their
-folders are under `/work/exp/runs/` (scratch, outside the tree).
+folders were scratch folders outside the tree and were not kept.
 
 | Item | Rising L0 edge (ps) | Falling L0 edge (ps) | Run |
 |---|---|---|---|
@@ -208,7 +208,7 @@ both nets, or when a node edge falls outside its own input cycle. The fault
 to code 66 negative.
 
 On the present cells the bench gave the figures below (`signoff sim signoff/bhitti_line.toml
-fine_bank --corner CORNER --out /work/exp/runs/fbF-CORNER`, scratch run folders that were not
+fine_bank --corner CORNER --out fbF-CORNER`, scratch run folders that were not
 kept, schematic). Delays are in ps.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Row |
@@ -227,7 +227,7 @@ every code of the bench.
 
 With the fault patch applied to a copy, the same bench at ss gave a step of -0.93 ps rising and
 -0.61 ps falling to code 66 and positive steps elsewhere, so `fine_bank_rise_monotonic` fails as
-the fault entry expects (`/work/exp/runs/fbFX-ss`, scratch, 61 s of CPU). It was run with
+the fault entry expects (`fbFX-ss`, scratch, 61 s of CPU). It was run with
 `signoff sim` on the patched copy, not with `signoff run`, which applies the patch itself.
 
 ## Line bench
@@ -258,7 +258,7 @@ steps and the high time, is `benches/line_sweep.sp` (`make line-sweep`).
 ## Results
 
 The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
-/work/exp/runs/lineF-CORNER` on the present cells (scratch run folders that were not kept,
+lineF-CORNER` on the present cells (scratch run folders that were not kept,
 schematic), three corners at a time on a machine shared with other runs.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
@@ -326,12 +326,12 @@ bench is in the sign-off configuration, to be run at ss_125C_1v71 with `--at
 fref_mhz=667` and at ff_n40C_1v89 with `--at fref_mhz=800`.
 
 On the present cells the ss_125C_1v71 run at 667 MHz (`signoff sim signoff/bhitti_line.toml
-line_glitch --corner ss_125C_1v71 --at fref_mhz=667 --out /work/exp/runs/glitchF-ss`, scratch,
+line_glitch --corner ss_125C_1v71 --at fref_mhz=667 --out glitchF-ss`, scratch,
 schematic) counted 62 rising edges at L0, no extra edge at L1 or L4 and no runt. It took 2639 s of CPU and 3.15 GB on a machine running eight other simulations, close to the
 45 minutes that the bench then allowed, so the bench now allows 60.
 The changes come every three periods. With six periods between changes the same corner passed
 the bench's 45 minutes on the transmission-gate unit with a 0.28 um capacitor before its
-transient ended (`/work/exp/runs/glitch-ss`, about 2700 s of CPU). An earlier run on older
+transient ended (`glitch-ss`, about 2700 s of CPU). An earlier run on older
 cells, with the counting still inside the deck, counted 110 edges at L0 and no runt. Note that the upward changes only sample even sixteenths
 of the period, so a window narrower than an eighth of the period can fall
 between them. The ff_n40C_1v89 run at 800 MHz has not been made yet.

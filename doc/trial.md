@@ -125,7 +125,7 @@ would leave more margin.
 On the transmission-gate fine unit (`doc/line.md`) the window was placed from the line bench at
 tt, where coarse 1 at fine 0 gives 1183.2 ps and the fine range 659.8 ps, so a line delay of
 1257 ps falls near fine 14. A run with the window at fine 10 to 18 (`signoff sim
-signoff/bhitti_line.toml trial --corner tt_027C_1v80 --out /work/exp/runs/trialF-tt`, scratch,
+signoff/bhitti_line.toml trial --corner tt_027C_1v80 --out trialF-tt`, scratch,
 schematic, 1908 s of CPU and 4.4 GB) read early at fine 10 and 11 in both modes and late from
 fine 12, so `trial_threshold_code` and `run_threshold_code` were both 12 and
 `trial_offset_codes` 0, with 1261.8 ps from L0 to L4 at the threshold. The window in `trial.py`

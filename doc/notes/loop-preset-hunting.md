@@ -3,7 +3,7 @@
 On the transmission-gate fine unit the tt loop run at 800 MHz was preset at (0, 97), three codes
 below the one-period code that the line bench gives when the delay is taken as linear between
 fine 0 and 127 (fine 100.1, `doc/line.md`). The loop run (`signoff sim
-signoff/bhitti_line.toml loop --corner tt_027C_1v80 --out /work/exp/runs/loopF-tt`, schematic,
+signoff/bhitti_line.toml loop --corner tt_027C_1v80 --out loopF-tt`, schematic,
 scratch) found the detector's flip between fine 101 and 103, so the preset was five codes short.
 
 From there the tracking filter moved 1, 1, 2 and 4 codes on unanimous votes (97, 98, 99, 101,

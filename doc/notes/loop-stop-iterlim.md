@@ -33,7 +33,7 @@ On the transmission-gate fine unit both tt runs locked and were rejected in the 
 stop on the rising `clk_div` edge, in the clean-clone `.ci/run` of commit cf3dc4c (schematic).
 The wrapper then raised `finished` on the falling edge, half a controller cycle from any code
 change, and the scratch rerun (`signoff sim signoff/bhitti_line.toml loop --corner tt_027C_1v80
---out /work/exp/runs/loopG-tt`) logged "Too many iterations without convergence" right after the
+--out loopG-tt`) logged "Too many iterations without convergence" right after the
 stop condition at 667 MHz again. So the message does not come from the code drivers. The line
 switches at every reference edge, and we have not found which iteration the stop breaks into.
 
