@@ -21,10 +21,12 @@ FALL = [52.0, 39.0, 92.0, 60.0]
 NAMES = measure.STAGES
 
 
-def build_waves(rise=RISE, fall=FALL, cycles=generator.CYCLES, senses=measure.SENSE, late=None):
+def build_waves(rise=RISE, fall=FALL, cycles=generator.CYCLES, senses=measure.SENSE, late=None,
+                late_fall=None):
     """Piecewise-linear waves of the five nodes, each stage delayed by its own figure.
 
-    late adds (cycle, stage index, ps) to one stage in one rising cycle."""
+    late adds (cycle, stage index, ps) to one stage in one rising cycle, late_fall in one falling
+    cycle."""
     time = np.arange(0, generator.START + generator.CYCLES * generator.PERIOD, SAMPLE)
     waves = []
     for node, sense in enumerate(senses):
@@ -35,6 +37,8 @@ def build_waves(rise=RISE, fall=FALL, cycles=generator.CYCLES, senses=measure.SE
                 delays = list(stages)
                 if late and rising and late[0] == cycle:
                     delays[late[1]] += late[2]
+                if late_fall and not rising and late_fall[0] == cycle:
+                    delays[late_fall[1]] += late_fall[2]
                 centre = start + RAMP + sum(delays[:node]) * 1e-12
                 high = rising == (sense > 0)
                 knots_time += [centre - RAMP / 2, centre + RAMP / 2]
@@ -85,6 +89,13 @@ def test_one_late_cycle_in_mean_and_spread():
     assert result["rise_first_inverter_ps"] == pytest.approx(RISE[2], abs=0.01)
     assert result["rise_segment_ps"] == pytest.approx(sum(RISE) + 1.0, abs=0.01)
     assert result["segment_spread_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", [(3.0, 5.0), (5.0, 3.0)])
+def test_spread_is_the_larger_of_both_edges(rise_ps, fall_ps):
+    result = measure.figures(*build_waves(late=(2, 1, rise_ps), late_fall=(1, 2, fall_ps)), VDD)
+    assert result["segment_spread_ps"] == pytest.approx(max(rise_ps, fall_ps), abs=0.01)
+    assert result["fall_first_inverter_ps"] == pytest.approx(FALL[2] + fall_ps / 3, abs=0.01)
 
 
 def test_turn_node_of_wrong_sense_fails():
