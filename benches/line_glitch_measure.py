@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import wrdata
+
 WAVES = "line_glitch_waves.txt"
 TAPS = ("v(l0)", "v(l1)", "v(l4)")
 LOW = 0.3
@@ -19,43 +21,11 @@ class MeasureError(Exception):
 # Waveforms
 
 def read_waves(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    """Columns of the glitch bench's wrdata file, by name."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"no waveform file {path}: {error}") from error
-    header = lines[0].lower().split() if lines else []
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no wrdata header with time first")
-    missing = [name for name in TAPS if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: a sample that is not finite")
-
-        # ngspice can write a time point twice. Only an exact copy of the row before
-        # is dropped, so a repeated time with other values still fails.
-        if rows and row == rows[-1]:
-            continue
-        if rows and row[0] <= rows[-1][0]:
-            raise MeasureError(f"{path}:{number}: time does not increase")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    return {name: [row[index] for row in rows] for index, name in enumerate(header)}
+        return wrdata.read_columns(path, TAPS)
+    except wrdata.WaveError as error:
+        raise MeasureError(str(error)) from None
 
 
 # Edge counting

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+import wrdata
 from gen_segment_budget import CYCLES, NODES, WAVES
 
 STAGES = ["turn_nand", "return_nand", "first_inverter", "second_inverter"]
@@ -18,41 +19,12 @@ class MeasureError(Exception):
 
 
 def read_waves(path):
-    """Time and one row a node of NODES, from a wrdata file with wr_singlescale and wr_vecnames."""
+    """Time and one row a node of NODES, from the budget bench's wrdata file."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasureError(f"no waveform file {path}: {error}") from error
-    expected = ["time"] + NODES
-    if [name.lower() for name in header] != expected:
-        raise MeasureError(f"{path}: expected columns {' '.join(expected)}, got {' '.join(header)}")
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}:{number}: expected {len(expected)} columns, got {len(fields)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-
-        # ngspice can write a time point twice. Only an exact copy of the row before is
-        # dropped, so a repeated time with other values still fails below.
-        if rows and row == rows[-1]:
-            continue
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a sample is not a finite number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1:].T
+        columns = wrdata.read_columns(path, NODES, exact=True)
+    except wrdata.WaveError as error:
+        raise MeasureError(str(error)) from None
+    return np.array(columns["time"]), np.array([columns[node] for node in NODES])
 
 
 def crossings(time, wave, level, rising):
