@@ -939,7 +939,7 @@ Cc14 c14 0 10f
 
 .control
 save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)
-tran 5p 7.542500e-08 0 1.000e-11
+tran 5p 7.542500e-08 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
 wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)

@@ -34,7 +34,7 @@ COARSE_DELAY = 1.6e-9
 COARSE_DELAY_STEP = 0.75e-9
 COARSE_GUARD = 0.2e-9
 
-MAX_STEP = 10e-12
+MAX_STEP = 5e-12
 
 # The corner is told apart by its supply, and line_measure.py fails when the code
 # does not span the 800 MHz lock delay.

@@ -274,6 +274,11 @@ schematic), three corners at a time on a machine shared with other runs.
 | Rising / falling delay at fine 127 (ps) | 1811.5 / 1921.0 | 1390.0 / 1516.6 | 1454.0 / 1584.2 | |
 | CPU time, peak memory | 798 s, 3.16 GB | 907 s, 3.16 GB | 1037 s, 3.17 GB | |
 
+These runs used a 10 ps maximum step. At ss the bench at 5 ps, which it now uses, gave
+`delay_max_ps` 8410.2 ps and moved every other figure above by 0.3 ps or less (scratch run
+`line5-ss`, 790 s of CPU, `doc/notes/line-bench-numerics.md`). tt and ff have not been rerun at
+5 ps.
+
 The largest coarse step is the first, from code 0 to 1 (621.2 ps at ss against 465 to 500 ps
 for the others), because cell 1's 1 um return NAND drives the 2.5 um input of cell 0. It sets
 the divisor of `fine_range_coarse_steps`, so the row keeps 10% of margin at ss.

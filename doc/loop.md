@@ -229,6 +229,11 @@ the full 52 controller cycles (schematic, presets (1, 58) and (0, 99)):
 | `cpu_seconds` | 2274.6 | 2137.1 |
 | `cpu_s_per_ns` | 3.647 | 4.110 |
 
+Note that this deck's largest step is a fiftieth of the period (30 ps at 667 MHz, 25 ps at
+800 MHz), with ngspice's default `trtol` and `reltol` and device bypass, and no halving check has been run on these cells, so
+the two quarter errors are not yet converged figures in the sense of DR-12. A tt run at a 5 ps
+step would take several times the 38 CPU minutes of these runs.
+
 The 800 MHz power is about 65% above the earlier cells' 4.16 mW and stays inside the 8 mW of the
 specification. The larger tap stage, the 22 fF of wire on each node and the units' capacitors all
 add switched charge, but the rise has not been split by block.

@@ -162,5 +162,10 @@ On the transmission-gate fine unit the one-segment budget deck (`make segment-bu
 maximum step, trtol 1, reltol 1e-4) gave 240.1 ps rising and 243.4 ps falling from L0 to L1 at
 ss_125C_1v71. The same deck with a 2.5 ps maximum step moved them by 0.09 and 0.07 ps (scratch
 runs `segbudget-ss` and `segbudget-step2p5-ss`, schematic), inside the 0.3 ps that the numerics
-rule allows. The line bench itself was not rerun at the halved step on these cells, nor was the
-loop.
+rule allows. The line bench at ss on these cells, rerun at a 5 ps maximum step against the 10 ps of the
+deck (scratch runs `lineF-ss` and `line5-ss`, schematic), gave `delay_min_ps` 960.21 against
+960.22, `coarse_step_max_ps` 620.94 against 621.21 and a fine range of 850.68 against 850.89 ps,
+but `delay_max_ps` 8410.2 against 8416.4 ps, a move of 6.2 ps. So the line bench now runs at a
+5 ps maximum step, which cost 790 s of CPU at ss against 748 s in the clean-clone run of
+cf3dc4c. The tt and ff corners have not been run at 5 ps, and neither has the loop deck, whose
+step is a fiftieth of the period (25 to 30 ps).
