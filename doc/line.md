@@ -276,8 +276,8 @@ schematic), three corners at a time on a machine shared with other runs.
 
 These runs used a 10 ps maximum step. At ss the bench at 5 ps, which it now uses, gave
 `delay_max_ps` 8410.2 ps and moved every other figure above by 0.3 ps or less (scratch run
-`line5-ss`, 790 s of CPU, `doc/notes/line-bench-numerics.md`). tt and ff have not been rerun at
-5 ps.
+`line5-ss`, 790 s of CPU, `doc/notes/line-bench-numerics.md`), and at tt 6312.1 ps with the
+others within 0.2 ps (`line5-tt`). ff has not been rerun at 5 ps.
 
 The largest coarse step is the first, from code 0 to 1 (621.2 ps at ss against 465 to 500 ps
 for the others), because cell 1's 1 um return NAND drives the 2.5 um input of cell 0. It sets

@@ -167,5 +167,5 @@ deck (scratch runs `lineF-ss` and `line5-ss`, schematic), gave `delay_min_ps` 96
 960.22, `coarse_step_max_ps` 620.94 against 621.21 and a fine range of 850.68 against 850.89 ps,
 but `delay_max_ps` 8410.2 against 8416.4 ps, a move of 6.2 ps. So the line bench now runs at a
 5 ps maximum step, which cost 790 s of CPU at ss against 748 s in the clean-clone run of
-cf3dc4c. The tt and ff corners have not been run at 5 ps, and neither has the loop deck, whose
+cf3dc4c. At tt the same pair (`lineF-tt` and `line5-tt`) moved `delay_max_ps` by 2.0 ps (6314.1 to 6312.1) and every other figure by 0.2 ps or less. The ff corner has not been run at 5 ps, and neither has the loop deck, whose
 step is a fiftieth of the period (25 to 30 ps).
