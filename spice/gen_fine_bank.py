@@ -3,11 +3,12 @@
 from pathlib import Path
 
 UNITS = 127
-INNER_EVERY = 3
+GROUP = 5
+INNER_PLACE = 2
 
 
 def on_inner(unit):
-    return unit % INNER_EVERY == 1
+    return unit % GROUP == INNER_PLACE
 
 
 def wrap(tokens, width=98):
@@ -29,22 +30,23 @@ def netlist():
         "* written by spice/gen_fine_bank.py",
         wrap([".subckt", "fine_bank", "node", "inner"] + true + complement + ["vdd", "vss"]),
         "",
-        "* Unit k sits on the inner node when k is 1 modulo 3, and on the tap node otherwise.",
-        "* The line feeds the segments' banks in other orders inside every group of three codes,",
-        "* so that the inner units of one code are spread over the line (spice/line.spice).",
+        "* Unit k sits on the inner node when k is 2 modulo 5, and on the tap node otherwise.",
+        "* That share balances the segment's rising and falling increments where it sits in the",
+        "* line, the next turn NAND's response to the slower tap edge included. The line feeds the",
+        "* segments' banks in rotated orders inside every group of five codes (spice/line.spice).",
     ]
     for unit in range(UNITS):
         lines.append(f"X{unit} {'inner' if on_inner(unit) else 'node'} f{unit} fb{unit} vdd vss fine_unit")
     lines += [
         "",
         "* tap-node wire, estimated",
-        "* Two rows of 64 units at a 1.4 um pitch make a 90 um spine in metal 2, about 13.5 fF",
-        "* at 0.15 fF/um with its crossings of the code wires. The routes to the next segment,",
-        "* the tap buffer and the detector pair add about 60 um, or 9 fF.",
-        "Cwire node vss 22f",
+        "* The 102 units on the node in two rows of 51 at a 1.4 um pitch make a 72 um spine in",
+        "* metal 2, about 11 fF at 0.15 fF/um with its crossings of the code wires. The routes to",
+        "* the next segment, the tap buffer and the detector pair add about 60 um, or 9 fF.",
+        "Cwire node vss 20f",
         "",
-        "* inner-node wire, the 42 inner units in one group beside the stage",
-        "Cwire_inner inner vss 3f",
+        "* inner-node wire, the 25 inner units in one row of 35 um beside the stage",
+        "Cwire_inner inner vss 5f",
         ".ends",
         "",
     ]

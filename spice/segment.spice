@@ -18,22 +18,24 @@
 * instance line. Connect them from a node that is not named vdd for the same reason.
 
 * coarse chain, cell 15 always turns
-X0 in c0 ret1 fwd1 ret0 vpwr vgnd coarse_cell width=2.5
-X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell width=1
-X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell width=1
-X3 fwd3 c3 ret4 fwd4 ret3 vpwr vgnd coarse_cell width=1
-X4 fwd4 c4 ret5 fwd5 ret4 vpwr vgnd coarse_cell width=1
-X5 fwd5 c5 ret6 fwd6 ret5 vpwr vgnd coarse_cell width=1
-X6 fwd6 c6 ret7 fwd7 ret6 vpwr vgnd coarse_cell width=1
-X7 fwd7 c7 ret8 fwd8 ret7 vpwr vgnd coarse_cell width=1
-X8 fwd8 c8 ret9 fwd9 ret8 vpwr vgnd coarse_cell width=1
-X9 fwd9 c9 ret10 fwd10 ret9 vpwr vgnd coarse_cell width=1
-X10 fwd10 c10 ret11 fwd11 ret10 vpwr vgnd coarse_cell width=1
-X11 fwd11 c11 ret12 fwd12 ret11 vpwr vgnd coarse_cell width=1
-X12 fwd12 c12 ret13 fwd13 ret12 vpwr vgnd coarse_cell width=1
-X13 fwd13 c13 ret14 fwd14 ret13 vpwr vgnd coarse_cell width=1
-X14 fwd14 c14 ret15 fwd15 ret14 vpwr vgnd coarse_cell width=1
-X15 fwd15 vgnd vpwr fwd_end ret15 vpwr vgnd coarse_cell width=1
+* Cells 1 and 2 step down from the entry cell's 2.5 um return input to 1 um. Without the taper
+* element 0 was 25% over the mean step at tt (cell 1's 1 um return NAND drove 2.5 um).
+X0 in c0 ret1 fwd1 ret0 vpwr vgnd entry_cell
+X1 fwd1 c1 ret2 fwd2 ret1 vpwr vgnd coarse_cell turn_w=1.6 turn_pw=1.55 ret_w=2.0
+X2 fwd2 c2 ret3 fwd3 ret2 vpwr vgnd coarse_cell turn_pw=1.07 ret_w=1.3
+X3 fwd3 c3 ret4 fwd4 ret3 vpwr vgnd coarse_cell
+X4 fwd4 c4 ret5 fwd5 ret4 vpwr vgnd coarse_cell
+X5 fwd5 c5 ret6 fwd6 ret5 vpwr vgnd coarse_cell
+X6 fwd6 c6 ret7 fwd7 ret6 vpwr vgnd coarse_cell
+X7 fwd7 c7 ret8 fwd8 ret7 vpwr vgnd coarse_cell
+X8 fwd8 c8 ret9 fwd9 ret8 vpwr vgnd coarse_cell
+X9 fwd9 c9 ret10 fwd10 ret9 vpwr vgnd coarse_cell
+X10 fwd10 c10 ret11 fwd11 ret10 vpwr vgnd coarse_cell
+X11 fwd11 c11 ret12 fwd12 ret11 vpwr vgnd coarse_cell
+X12 fwd12 c12 ret13 fwd13 ret12 vpwr vgnd coarse_cell
+X13 fwd13 c13 ret14 fwd14 ret13 vpwr vgnd coarse_cell
+X14 fwd14 c14 ret15 fwd15 ret14 vpwr vgnd coarse_cell
+X15 fwd15 vgnd vpwr fwd_end ret15 vpwr vgnd coarse_cell
 
 * cell-to-cell wiring, estimated
 Cf1 fwd1 vgnd 0.5f
