@@ -225,7 +225,7 @@ module bhitti_tb;
   endtask
 
   // Reset, with the line trimmed first when a case asks for a lock code
-  int fine_offset = 27;
+  int fine_offset = 22;
   int reset_cycle = 0;
 
   task automatic reset_loop();
@@ -648,7 +648,7 @@ module bhitti_tb;
     wait_cycles(200);
     check_host_fields("after a cfg_clk reset");
     cfg_read(3'd2, data);
-    check(data == 16'h081b, $sformatf("CONFIG reads %h after a cfg_clk reset", data));
+    check(data == 16'h0816, $sformatf("CONFIG reads %h after a cfg_clk reset", data));
     watch_locked = 1'b1;
     wait_cycles(1600);
     watch_locked = 1'b0;

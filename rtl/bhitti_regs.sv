@@ -41,7 +41,7 @@ module bhitti_regs (
   localparam logic [2:0] AddrStatus   = 3'd3;
   localparam logic [2:0] AddrCode     = 3'd4;
 
-  localparam logic [6:0] FineOffsetReset = 7'd27;
+  localparam logic [6:0] FineOffsetReset = 7'd22;
   localparam logic [3:0] GearMaxReset    = 4'd8;
 
   // Host bundle: restart, clear_loss, enable, override_en, hold, override coarse and fine,

@@ -189,7 +189,7 @@ module tb_loop;
     int want_coarse;
     int want_fine;
     wait_state(CoarseSearch, 10, what);
-    want_coarse = expected_coarse(27);
+    want_coarse = expected_coarse(22);
     want_fine   = expected_fine(want_coarse);
     wait_state(Tracking, 40, what);
     @(negedge clk_div);
@@ -326,7 +326,7 @@ module tb_loop;
     read_reg(3'd0, data);
     if (data != 16'h0001) fail($sformatf("CTRL reads %h", data));
     read_reg(3'd2, data);
-    if (data != 16'h081b) fail($sformatf("CONFIG reads %h", data));
+    if (data != 16'h0816) fail($sformatf("CONFIG reads %h", data));
     read_reg(3'd3, data);
     if (data[0] != 1'b1 || data[1] != 1'b0 || data[12:10] != 3'd3 || data[13] != 1'b1)
       fail($sformatf("STATUS reads %h in lock", data));
@@ -349,7 +349,7 @@ module tb_loop;
     noise_ps = 0.0;
 
     // Gear limited to 4 codes, back up by 5%
-    write_reg(3'd2, {4'd0, 4'd4, 1'b0, 7'd27});
+    write_reg(3'd2, {4'd0, 4'd4, 1'b0, 7'd22});
     wait_cycles(6);
     largest_step = 0;
     period_ps    = 1250.0;
@@ -357,7 +357,7 @@ module tb_loop;
     wait_lock(60, "gear 4", cycles);
     if (largest_step != 4) fail($sformatf("gear 4: largest step %0d, not 4", largest_step));
     check_locked("gear 4", 30);
-    write_reg(3'd2, {4'd0, 4'd8, 1'b0, 7'd27});
+    write_reg(3'd2, {4'd0, 4'd8, 1'b0, 7'd22});
     period_ps = 1250.0 * 0.95;
     wait_unlock(30, "gear 8");
     wait_lock(60, "gear 8", cycles);
@@ -462,10 +462,10 @@ module tb_loop;
     if (data[9:2] != 8'd0) fail($sformatf("STATUS reads %h after it was written", data));
 
     // A reset of clk_div alone keeps the host settings, whatever the number of writes before it
-    write_reg(3'd2, {4'd0, 4'd4, 1'b0, 7'd27});
+    write_reg(3'd2, {4'd0, 4'd4, 1'b0, 7'd22});
     reset_controller();
     if (dut.gear_max != 4'd4) fail($sformatf("clk_div reset: gear_max %0d, CONFIG holds 4", dut.gear_max));
-    write_reg(3'd2, {4'd0, 4'd5, 1'b0, 7'd27});
+    write_reg(3'd2, {4'd0, 4'd5, 1'b0, 7'd22});
     reset_controller();
     if (dut.gear_max != 4'd5) fail($sformatf("clk_div reset: gear_max %0d, CONFIG holds 5", dut.gear_max));
     wait_lock(100, "clk_div reset", cycles);
@@ -476,7 +476,7 @@ module tb_loop;
     cfg_rst_n = 1'b1;
     wait_cycles(20);
     read_reg(3'd2, data);
-    if (data != 16'h081b || dut.gear_max != 4'd8)
+    if (data != 16'h0816 || dut.gear_max != 4'd8)
       fail($sformatf("cfg_clk reset: CONFIG reads %h, gear_max %0d", data, dut.gear_max));
     check_locked("cfg_clk reset", 30);
 

@@ -132,7 +132,7 @@ Bits not listed read 0 and are ignored on write.
 | | | 3 | hold | RW | 0 | An override release or a lost reference resumes tracking on the code in force, without trials |
 | 1 | OVERRIDE | 3:0 | coarse | RW | 0 | Coarse code under override |
 | | | 10:4 | fine | RW | 0 | Fine code under override |
-| 2 | CONFIG | 6:0 | fine_offset | RW | 27 | Fine code during the coarse search |
+| 2 | CONFIG | 6:0 | fine_offset | RW | 22 | Fine code during the coarse search |
 | | | 11:8 | vote_gear_max | RW | 8 | Largest tracking step in fine codes (0 acts as 1) |
 | 3 | STATUS | 0 | lock | R | 0 | Lock, read as 0 from the moment a lost reference is latched |
 | | | 1 | out_of_range | R | 0 | Set after four votes past a code end, cleared by a vote back inside or when tracking ends |
