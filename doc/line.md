@@ -8,60 +8,77 @@ codes are shared by all four segments and by the fine banks on L0 and P0.
 
 ## Cells
 
-A segment is 16 coarse cells, a `tap_stage` and a `fine_bank`. The fine unit is a 0.42 um
-transmission gate onto a 0.42 by 0.5 um pmos capacitor, and the tap stage is 5/2.5 and
-16/8 um. The bank is spread over the tap node and the
-stage's inner node so that the unit loads rising and falling edges alike (DR-10). The choice and
-the candidates that lost are in `doc/notes/fine-unit-choice.md`.
+A segment is an `entry_cell`, 15 `coarse_cell` elements, a `tap_stage` and a `fine_bank`. The
+fine unit is a 0.42 um transmission gate onto a 0.42 by 0.55 um pmos capacitor, and the tap stage
+is 5/2.5 and 16/8 um. The bank is spread over the tap node and the stage's inner node so that a
+segment's rising and falling delays grow alike over the fine range where the segment sits in the
+line (DR-10, DR-35). The unit's choice and the candidates that lost are in
+`doc/notes/fine-unit-choice.md`, and the balance in `doc/notes/segment-edge-balance.md`.
 
 ## Coarse cells
 
-A segment is a chain of 16 `coarse_cell` elements. Each element has a forward
-NAND, a turn NAND and a return NAND. An edge runs forward through every element
-whose `ctl` is high, turns in the first element whose `ctl` is low, and comes
-back through the return NANDs. Coarse code k sets c0 to c(k-1), so the edge
-passes k elements and turns in element k. At code 0 the path is two NANDs, and
-every code step adds two more. Cell 15 has its `ctl` tied low, so it always
-turns. The turning element keeps its forward output high, which leaves the
-cells beyond it quiet.
+Each element has a forward NAND, a turn NAND and a return NAND. An edge runs forward through every
+element whose `ctl` is high, turns in the first element whose `ctl` is low, and comes back through
+the return NANDs. Coarse code k sets c0 to c(k-1), so the edge passes k elements and turns in
+element k. At code 0 the path is two NANDs, and every code step adds two more. Cell 15 has its
+`ctl` tied low, so it always turns. The turning element keeps its forward output high, which
+leaves the cells beyond it quiet.
 
-The turn and return NANDs take a `width` parameter. It is 1 um in cells 1 to
-15 and 2.5 um in cell 0, whose turn NAND sits on the tap node and whose return
-NAND drives the tap stage. Only the NANDs and the tap stage use
-`nfet_01v8_lvt`. The `ctl` inverter in each cell is static and uses regular
-devices.
+The first element is its own cell, `entry_cell`, because its inputs sit on the tap node and its
+return NAND drives the tap stage. Its turn and return NANDs are 2.5 um and its forward NAND 1.6 um.
+Cells 1 and 2 step down from there to the 1 um of cells 3 to 15 (turn 1.6 and return 2.0 um in
+cell 1, return 1.3 um in cell 2), so that cell 1's return NAND does not drive the entry cell's
+2.5 um input at a fanout of 2.5. Without that taper element 0 was 25% over the mean step at tt.
+
+A tap node's edge slows as the fine code rises, and the turn NAND that it drives switches well
+below half the supply (two series lvt nfets against one pfet), so a slow falling edge costs it more
+than a slow rising one. The bank's share of inner units makes up for that (see below). The offset
+that is left at fine 0 is trimmed by a few pfets, each of which moves the fall less rise of the
+codes whose path it is in:
+
+| Device | Width | Codes it moves |
+|---|---|---|
+| `entry_cell` turn pfet on `fwd_in` | 2.8 um (nfets 2.5) | coarse 0 |
+| `entry_cell` return pfet on `ret_in` | 2.65 um (the rest 2.5) | coarse 1 and up |
+| cell 1 turn pfet on `fwd_in` | 1.55 um (turn NAND 1.6) | coarse 1 |
+| cell 2 turn pfet on `fwd_in` | 1.07 um (turn NAND 1) | coarse 2 |
+
+The turn pfets of cells 1 and 2 move their own code by about 40 ps a um, so they are given to
+hundredths. Only the NANDs and the tap stage use `nfet_01v8_lvt`. The `ctl` inverter in each cell is
+static and uses regular devices.
 
 ## Tap stage
 
-Every tap node is driven by the same two-inverter `tap_stage` (5/2.5 um and
-16/8 um, pmos/nmos). A segment drives it from the return NAND of cell 0, and the
-line gate from its merge NAND, which is 2.5 um like that return NAND. Both
-inverters have the same pmos to nmos ratio, which the fine bank relies on. The
-stage brings its inner node out as a port for the bank. The detector bench and
-the model's detector run include the same cell, so a change of the stage reaches
-them too.
+Every tap node is driven by the same two-inverter `tap_stage` (5/2.5 um and 16/8 um, pmos/nmos). A
+segment drives it from the entry cell's return NAND, and the line gate from its merge NAND, which
+is 2.5 um like that return NAND. The stage brings its inner node out as a port for the bank. The
+detector bench and the model's detector run include the same cell, so a change of the stage
+reaches them too.
 
 ## Fine bank
 
-Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer
-code, true on f0 to f126 and complement on fb0 to fb126. A unit is an nfet on
-the true code and a pfet on the complement in parallel, onto a pmos capacitor
-whose source, drain and well sit on the supply. The gate passes the whole swing,
-so one unit loads both edges of its node. Switched off, the node sees the two switch
-drains, and neighbouring units share their node-side diffusion, so the netlist
-gives each switch half of a lone drain. The drawn bank must keep that pairing.
+Every tap node carries a `fine_bank` of 127 `fine_unit` loads on a thermometer code, true on f0 to
+f126 and complement on fb0 to fb126. A unit is an nfet on the true code and a pfet on the complement
+in parallel, onto a pmos capacitor whose source, drain and well sit on the supply. The gate passes
+the whole swing, so one unit loads both edges of its node. Switched off, the node sees the two
+switch drains, and neighbouring units share their node-side diffusion, so the netlist gives each
+switch half of a lone drain. The drawn bank must keep that pairing.
 
-A unit on the tap node adds delay through the second inverter's pmos (rising
-edge) and nmos (falling edge), whose ratio moves with the corner. Unit k sits on
-the stage's inner node when k is 1 modulo 3, where it adds delay to the falling
-tap edge through the first inverter's pmos and to the rising edge through its
-nmos. With 42 inner units and 85 on the node the two increments match within
-7% at every corner on the `fine_bank` bench. An inner unit adds about four times
-a node unit's delay, so the line feeds the four segments' banks in rotated
-orders inside every group of three codes (rotations 0, 1, 2 and 0). At every
-code one or two segments then add an inner unit and the rest a node unit, and
-every bank still has exactly as many units on as the code says. The L0 and P0
-banks take rotation 0, like segment 1.
+A unit on the tap node adds delay through the second inverter's pmos (rising edge) and nmos
+(falling edge), and slows the edge into the next turn NAND. Unit k sits on the stage's inner node
+when k is 2 modulo 5, where it adds delay to the falling tap edge through the first inverter's
+pmos and to the rising edge through its nmos. A tap-node unit adds more to the rising edge and an
+inner unit more to the falling edge, and with 25 inner units and 102 on the node the stage leads
+the falling edge by about what the next turn NAND adds to it. An inner unit adds about four times a
+node unit's delay, so the line feeds the four segments' banks in rotated orders inside every whole
+group of five codes (rotations 0 to 3, `spice/gen_line.py` writes `spice/line.spice`). One code step
+then adds at most one inner unit over the four segments, and every bank still has exactly as many
+units on as the code says. The L0 and P0 banks take rotation 0, like segment 1. Codes 125 and 126
+form no whole group and are not rotated, and both are node units.
+
+Every code wire is driven by a `code_driver` whose input is the controller's true output. Its
+first inverter gives the complement `out_b` and its second the true control `out`, so a logic
+high turns its unit on and nothing inverts between the controller and the core (DR-37).
 
 ## Tap-node loads
 
@@ -69,23 +86,22 @@ Every tap node carries the same load:
 
 | Load | L0 | L1 | L2 | L3 | L4 | P0 |
 |---|---|---|---|---|---|---|
-| Segment input (2.5 um turn and 1 um forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `coarse_cell` | dummy `coarse_cell` |
+| Segment input (the entry cell's 2.8/2.5 um turn and 1.6 um forward NAND inputs) | segment 1 | segment 2 | segment 3 | segment 4 | dummy `entry_cell` | dummy `entry_cell` |
 | Tap buffer | reference tap | quarter tap | dummy | dummy | dummy | dummy |
 | Detector d and clk | dummy `pd` (clk = d) | dummy | dummy | dummy | `pd` d, cross dummy clk | `pd` clk, cross dummy d |
-| Fine bank with 22 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
+| Fine bank with 20 fF of wire | yes | in segment 1 | in segment 2 | in segment 3 | in segment 4 | yes |
 
-`spice/line.spice` contains the gate, the segments, the L0 bank and every dummy
-that belongs to L0 to L4. The two real tap buffers on L0 and L1, the gate copy
-with its P0 loads, and the detector pair on L4 and P0 are placed by the level
-above (the core, or the line bench). The dummy coarse cells take c0 on `ctl`,
-as the first cell of a segment does, and have the 2.5 um width of cell 0.
+`spice/line.spice` contains the gate, the segments, the L0 bank and every dummy that belongs to L0
+to L4. The two real tap buffers on L0 and L1, the gate copy with its P0 loads, and the detector pair
+on L4 and P0 are placed by the level above (the core, or the line bench). The dummy entry cells take
+c0 on `ctl`, as the first cell of a segment does.
 
 The wire estimates are placed in the cells that own the nets:
 
 | Net | Estimate | Reason |
 |---|---|---|
-| Tap node (in `fine_bank`) | 22 fF | two rows of 64 units at a 1.4 um pitch make a 90 um spine in metal 2, 13.5 fF at 0.15 fF/um with its crossings of the code wires, and the routes to the next segment, the tap buffer and the detector pair add about 60 um (9 fF) |
-| Inner node (in `fine_bank`) | 3 fF | the 42 inner units in one group beside the stage |
+| Tap node (in `fine_bank`) | 20 fF | the 102 node units in two rows of 51 at a 1.4 um pitch make a 72 um spine in metal 2, 11 fF at 0.15 fF/um with its crossings of the code wires, and the routes to the next segment, the tap buffer and the detector pair add about 60 um (9 fF) |
+| Inner node (in `fine_bank`) | 5 fF | the 25 inner units in one row of 35 um beside the stage |
 | `inner` between the tap-stage inverters | 1 fF | about 10 um inside the stage |
 | `fwd1` to `fwd15`, `ret0` to `ret15` | 0.5 fF each | abutted cells, a few um of local wire |
 | Code wires f and fb (in `dll_core` and the benches) | 10 fF each | one wire reaches the same unit of six banks |
@@ -166,7 +182,9 @@ fine range of the present cells come from the line bench.
 
 | Level | Ports |
 |---|---|
+| `coarse_cell`, `entry_cell` | fwd_in ctl ret_in fwd_out ret_out vdd vss (`coarse_cell` also takes `turn_w`, `turn_pw` and `ret_w`) |
 | `fine_unit` | node ctl ctl_b vdd vss |
+| `code_driver` | in out out_b vdd vss |
 | `fine_bank` | node inner f0 ... f126 fb0 ... fb126 vdd vss |
 | `tap_stage` | in out inner vdd vss |
 | `line_gate` | ref step run trial out inner vdd vss |
@@ -177,9 +195,6 @@ Note that `segment` and `line` call their supply ports `vpwr` and `vgnd`
 inside, and benches connect them from a node that is not named `vdd`. ngspice
 rewrites a token that matches a parameter name when it sits far along a long
 instance line (see `doc/notes/long-instance-lines.md`).
-
-Every code wire is driven by a `code_driver` (out is the inverse of in, out_b
-the inverse of out), so a logic output that is low turns its unit on.
 
 ## Fine bank bench
 
