@@ -44,9 +44,16 @@ test-model: setup
 line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
 
-# every fine code under the 800 MHz clock, about 3 CPU hours a corner
+# every fine code under the 800 MHz clock in four decks of 32 codes at one corner, outside CI
+SWEEP_CONFIG := benches/line_sweep.toml
+SWEEP_DECKS  := 0 1 2 3
+SWEEP_OUT    ?= build/line_sweep
+
 line-sweep: setup
-	$(SIM) line -D line_deck=line_sweep --corner $(CORNER) --out build/signoff/line_sweep_$(CORNER)
+	status=0; printf '%s\n' $(SWEEP_DECKS) | xargs -P $(JOBS) -I DECK \
+	  signoff sim $(SWEEP_CONFIG) line_sweep_DECK --corner $(CORNER) --out $(SWEEP_OUT)/line_sweep_DECK-$(CORNER) || status=1; \
+	$(PY) benches/line_sweep_collect.py $(foreach deck,$(SWEEP_DECKS),$(SWEEP_OUT)/line_sweep_$(deck)-$(CORNER)) || status=1; \
+	exit $$status
 
 # the main job: the typical-corner lock at 667 and 800 MHz, then its table
 lock-typical: setup

@@ -1,124 +1,162 @@
-"""Delay of one tap node against the fine code, from the fine_bank bench's waveforms."""
+"""Rising and falling delay of one segment, L0 to L1, at each code of the fine_bank bench."""
 
 import os
 import sys
+from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from gen_fine_bank import CODES
+import gen_fine_bank  # noqa: E402
+import wrdata  # noqa: E402
+from line_measure import MeasureError, alternating, edges, value_at  # noqa: E402
 
-WINDOW_FROM = 16
-
-
-def read_waves(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header[:3] != ["time", "v(in)", "v(node)"]:
-            raise ValueError(f"{path}: expected columns time v(in) v(node), got {header}")
-        rows = []
-        repeats = 0
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: expected 3 columns, got {len(fields)}")
-            row = [float(field) for field in fields]
-
-            # ngspice can write a time point twice. We drop only an exact copy of the row
-            # before, so a repeated time with other values still fails below.
-            if rows and row == rows[-1]:
-                repeats += 1
-                continue
-            rows.append(row)
-    if not rows:
-        raise ValueError(f"{path}: no samples")
-    if repeats:
-        print(f"{path}: dropped {repeats} exact repeat(s) of a time point", file=sys.stderr)
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a sample is not a finite number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return data[:, 0], data[:, 1], data[:, 2]
+INPUT_GUARD = 0.25e-9
+SETTLED = 0.05e-9
+# L0 must hold its level this long either side of a coarse control's crossing
+QUIET = 0.1e-9
+MISMATCH_FROM = 16
+COARSE_SAVED = 3
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def read_waves(path, plan):
+    try:
+        return wrdata.read_columns(path, [name for name in gen_fine_bank.saved(plan.codes)])
+    except wrdata.WaveError as error:
+        raise MeasureError(str(error)) from None
 
 
-def edge_delays(time, vin, vnode, level, rising):
-    starts = crossings(time, vin, level, rising)
-    ends = crossings(time, vnode, level, rising)
-    kind = "rising" if rising else "falling"
-    if len(starts) != len(CODES):
-        raise ValueError(f"expected {len(CODES)} {kind} input edges, found {len(starts)}")
-    if len(ends) != len(CODES):
-        raise ValueError(f"expected {len(CODES)} {kind} node edges, found {len(ends)}")
-    delays = ends - starts
-    if np.any(delays <= 0) or np.any(ends[:-1] >= starts[1:]):
-        raise ValueError("a node edge is not inside its own input cycle")
-    return delays * 1e12
+def coarse_code(waves, when, level):
+    bits = [value_at(waves["time"], waves[f"v(c{bit})"], when) > level for bit in range(COARSE_SAVED)]
+    code = sum(bits)
+    if bits != [True] * code + [False] * (COARSE_SAVED - code):
+        raise MeasureError(f"coarse wires at {when:.4e} s are not a thermometer code")
+    return code
 
 
-def single_steps(delays):
-    codes = np.array(CODES)
-    adjacent = np.diff(codes) == 1
-    return np.diff(delays)[adjacent]
+def fine_on(waves, unit, when, level):
+    return value_at(waves["time"], waves[f"v(f{unit})"], when) > level
+
+
+def check_codes(waves, spans, level):
+    for coarse, fine, _, stop in spans:
+        when = stop - SETTLED
+        if coarse_code(waves, when, level) != coarse:
+            raise MeasureError(f"window of ({coarse}, {fine}) ends at another coarse code")
+        for unit, on in ((fine - 1, True), (fine, False)):
+            if 0 <= unit < gen_fine_bank.FINE_BITS and fine_on(waves, unit, when, level) != on:
+                raise MeasureError(f"fine unit {unit} is {'off' if on else 'on'} at ({coarse}, {fine})")
+
+
+def check_coarse_changes(waves, l0, level):
+    """Each coarse control must cross while the forward input of its element is low, which
+    follows L0 and is inverted for odd elements, with no L0 edge close by."""
+    time = waves["time"]
+    for bit in range(COARSE_SAVED - 1):
+        for when, rising in edges(time, waves[f"v(c{bit})"], level):
+            if not rising:
+                raise MeasureError(f"coarse control {bit} falls at {when:.4e} s")
+            wanted_high = bit % 2 == 1
+            if (value_at(time, waves["v(l0)"], when) > level) != wanted_high:
+                raise MeasureError(f"coarse control {bit} changes at {when:.4e} s with its element's input high")
+            if any(abs(edge - when) < QUIET for edge, _ in l0):
+                raise MeasureError(f"coarse control {bit} changes at {when:.4e} s next to an L0 edge")
+
+
+def delays(waves, plan, level):
+    """Delay of the last clean rising and falling edge of each window, keyed by (coarse, fine)."""
+    time = waves["time"]
+    l0 = edges(time, waves["v(l0)"], level)
+    l1 = edges(time, waves["v(l1)"], level)
+    for name, found in (("L0", l0), ("L1", l1)):
+        if len(found) != len(plan.edges):
+            raise MeasureError(f"{name} has {len(found)} edges, expected {len(plan.edges)}")
+        alternating(found, name)
+    paired = []
+    for (entered, rising), (left, _) in zip(l0, l1):
+        if not 0 < left - entered < plan.period:
+            raise MeasureError(f"L1 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
+        paired.append((entered, left, rising))
+
+    spans = plan.spans()
+    check_codes(waves, spans, level)
+    check_coarse_changes(waves, l0, level)
+    rise, fall = {}, {}
+    for coarse, fine, start, stop in spans:
+        for rising, found in ((True, rise), (False, fall)):
+            clean = [left - entered for entered, left, edge_rising in paired
+                     if edge_rising == rising and entered >= start + INPUT_GUARD and left <= stop]
+            if not clean:
+                raise MeasureError(f"({coarse}, {fine}) has no {'rising' if rising else 'falling'} edge inside its window")
+            found[(coarse, fine)] = clean[-1]
+    return rise, fall
+
+
+def single_steps(delays, coarse=0):
+    codes = sorted(fine for code_coarse, fine in delays if code_coarse == coarse)
+    return [delays[(coarse, fine + 1)] - delays[(coarse, fine)] for fine in codes if fine + 1 in codes]
 
 
 def mismatch_pct(rise, fall):
-    """Largest difference of the rising and falling increments from code 0, signed, in percent."""
-    late = np.array(CODES) >= WINDOW_FROM
-    rise_gain = rise[late] - rise[0]
-    fall_gain = fall[late] - fall[0]
-    mean = (rise_gain + fall_gain) / 2
-    if np.any(mean <= 0):
-        raise ValueError("the bank adds no delay at a code past the window start")
-    relative = (rise_gain - fall_gain) / mean * 100
-    return float(relative[np.argmax(np.abs(relative))])
+    """Largest difference of the rising and falling increments from fine 0 at coarse 0, signed
+    (positive when the rising edge gains more), over their mean, from MISMATCH_FROM up."""
+    worst = None
+    for coarse, fine in sorted(rise):
+        if coarse != 0 or fine < MISMATCH_FROM:
+            continue
+        rise_gain = rise[(0, fine)] - rise[(0, 0)]
+        fall_gain = fall[(0, fine)] - fall[(0, 0)]
+        mean = (rise_gain + fall_gain) / 2
+        if mean <= 0:
+            raise MeasureError(f"the bank adds no delay at fine {fine}")
+        relative = (rise_gain - fall_gain) / mean * 100
+        if worst is None or abs(relative) > abs(worst):
+            worst = relative
+    if worst is None:
+        raise MeasureError(f"no code at coarse 0 from fine {MISMATCH_FROM} up")
+    return worst
 
 
-def figures(time, vin, vnode, vdd):
-    level = vdd / 2
-    rise = edge_delays(time, vin, vnode, level, True)
-    fall = edge_delays(time, vin, vnode, level, False)
-    rise_step = single_steps(rise)
-    fall_step = single_steps(fall)
-    return {
-        "rise_delay_code0_ps": rise[0],
-        "fall_delay_code0_ps": fall[0],
-        "rise_step_min_ps": rise_step.min(),
-        "rise_step_max_ps": rise_step.max(),
-        "fall_step_min_ps": fall_step.min(),
-        "fall_step_max_ps": fall_step.max(),
-        "rise_range_ps": rise[-1] - rise[0],
-        "fall_range_ps": fall[-1] - fall[0],
+def figures(waves, plan):
+    vdd = max(waves["v(vpwr)"])
+    rise, fall = delays(waves, plan, vdd / 2)
+    rise_steps, fall_steps = single_steps(rise), single_steps(fall)
+    if not rise_steps:
+        raise MeasureError("no single step at coarse 0")
+    difference = [fall[code] - rise[code] for code in rise]
+    result = {
+        "rise_delay_code0_ps": rise[(0, 0)] * 1e12,
+        "fall_delay_code0_ps": fall[(0, 0)] * 1e12,
+        "rise_step_min_ps": min(rise_steps) * 1e12,
+        "rise_step_max_ps": max(rise_steps) * 1e12,
+        "fall_step_min_ps": min(fall_steps) * 1e12,
+        "fall_step_max_ps": max(fall_steps) * 1e12,
         "rise_fall_mismatch_pct": mismatch_pct(rise, fall),
+        "fall_less_rise_max_ps": max(difference) * 1e12,
+        "fall_less_rise_min_ps": min(difference) * 1e12,
+        "fall_less_rise_worst_ps": max(difference, key=abs) * 1e12,
     }
+    return result, rise, fall
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    path = os.path.join(folder, "fine_bank_waves.txt")
-    if not os.path.exists(path):
-        sys.exit(f"{path} is missing: the deck did not write its waveforms")
+    if not folder:
+        print("SIGNOFF_DIR must be set", file=sys.stderr)
+        return 1
+    plan = gen_fine_bank.Plan()
     try:
-        result = figures(*read_waves(path), float(vdd))
-    except ValueError as error:
-        sys.exit(f"fine_bank: {error}")
+        result, rise, fall = figures(read_waves(Path(folder) / gen_fine_bank.WAVES, plan), plan)
+    except MeasureError as error:
+        print(f"fine_bank: {error}", file=sys.stderr)
+        return 1
+    for coarse, fine in sorted(rise):
+        print(f"coarse {coarse} fine {fine}: rising {rise[(coarse, fine)] * 1e12:.2f} ps, "
+              f"falling {fall[(coarse, fine)] * 1e12:.2f} ps, "
+              f"falling less rising {(fall[(coarse, fine)] - rise[(coarse, fine)]) * 1e12:.2f} ps")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

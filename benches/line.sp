@@ -1,13 +1,13 @@
 * line bench, written by benches/line_deck.py
-* schedule fine_codes=0,127 low_codes=5 high_codes=2 hold=5 period_ps=3200
+* schedule fine_codes=0,1,2,3,62,63,64,65,66,124,125,126,127 coarse=yes
 
 .include $ROOT/spice/fine_bank.spice
 .include $ROOT/spice/segment.spice
 .include $ROOT/spice/line.spice
 
-* coarse code of the fine sweep, where the loop locks at 800 MHz
-* (coarse 0 at ss 1.71 V and tt 1.8 V, coarse 1 at ff 1.89 V)
-.param fine_sweep_coarse={vdd < 1.85 ? 0 : 1}
+* coarse code of the fine part, where the fine range spans the 800 MHz period
+.param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
+.csparam stop_time={vdd<1.755?1.482220e-07:vdd<1.845?1.280928e-07:1.160600e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -17,16 +17,63 @@ Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
 Vref ref_src 0 pwl(
-+ 0.000000e+00 0 3.000000e-10 0 3.500000e-10 {vdd} 9.250000e-10 {vdd} 9.750000e-10 0 1.427500e-08 0
-+ 1.432500e-08 {vdd} 1.490000e-08 {vdd} 1.495000e-08 0 3.020000e-08 0 3.025000e-08 {vdd} 3.180000e-08 {vdd}
-+ 3.185000e-08 0 3.340000e-08 0 3.345000e-08 {vdd} 3.500000e-08 {vdd} 3.505000e-08 0 3.660000e-08 0
-+ 3.665000e-08 {vdd} 3.820000e-08 {vdd} 3.825000e-08 0 3.980000e-08 0 3.985000e-08 {vdd} 4.140000e-08 {vdd}
-+ 4.145000e-08 0 4.300000e-08 0 4.305000e-08 {vdd} 4.460000e-08 {vdd} 4.465000e-08 0 5.210000e-08 0
-+ 5.215000e-08 {vdd} 5.272500e-08 {vdd} 5.277500e-08 0 5.482500e-08 0 5.487500e-08 {vdd} 5.545000e-08 {vdd}
-+ 5.550000e-08 0 5.607500e-08 0 5.612500e-08 {vdd} 5.892500e-08 {vdd} 5.897500e-08 0 5.955000e-08 0
-+ 5.960000e-08 {vdd} 6.017500e-08 {vdd} 6.022500e-08 0 6.377500e-08 0 6.382500e-08 {vdd} 6.440000e-08 {vdd}
-+ 6.445000e-08 0 6.502500e-08 0 6.507500e-08 {vdd} 6.937500e-08 {vdd} 6.942500e-08 0 7.000000e-08 0
-+ 7.005000e-08 {vdd} 7.062500e-08 {vdd} 7.067500e-08 0
++ 0.000000e+00 0 2.000000e-10 0 2.500000e-10 {vdd} 8.250000e-10 {vdd}
++ 8.750000e-10 0 1.450000e-09 0 1.500000e-09 {vdd} 2.075000e-09 {vdd}
++ 2.125000e-09 0 2.700000e-09 0 2.750000e-09 {vdd} 3.325000e-09 {vdd}
++ 3.375000e-09 0 3.950000e-09 0 4.000000e-09 {vdd} 4.575000e-09 {vdd}
++ 4.625000e-09 0 5.200000e-09 0 5.250000e-09 {vdd} 5.825000e-09 {vdd}
++ 5.875000e-09 0 6.450000e-09 0 6.500000e-09 {vdd} 7.075000e-09 {vdd}
++ 7.125000e-09 0 7.700000e-09 0 7.750000e-09 {vdd} 8.325000e-09 {vdd}
++ 8.375000e-09 0 8.950000e-09 0 9.000000e-09 {vdd} 9.575000e-09 {vdd}
++ 9.625000e-09 0 1.020000e-08 0 1.025000e-08 {vdd} 1.082500e-08 {vdd}
++ 1.087500e-08 0 1.145000e-08 0 1.150000e-08 {vdd} 1.207500e-08 {vdd}
++ 1.212500e-08 0 1.270000e-08 0 1.275000e-08 {vdd} 1.332500e-08 {vdd}
++ 1.337500e-08 0 1.395000e-08 0 1.400000e-08 {vdd} 1.457500e-08 {vdd}
++ 1.462500e-08 0 1.520000e-08 0 1.525000e-08 {vdd} 1.582500e-08 {vdd}
++ 1.587500e-08 0 1.645000e-08 0 1.650000e-08 {vdd} 1.707500e-08 {vdd}
++ 1.712500e-08 0 1.770000e-08 0 1.775000e-08 {vdd} 1.832500e-08 {vdd}
++ 1.837500e-08 0 1.895000e-08 0 1.900000e-08 {vdd} 1.957500e-08 {vdd}
++ 1.962500e-08 0 2.020000e-08 0 2.025000e-08 {vdd} 2.082500e-08 {vdd}
++ 2.087500e-08 0 2.145000e-08 0 2.150000e-08 {vdd} 2.207500e-08 {vdd}
++ 2.212500e-08 0 2.270000e-08 0 2.275000e-08 {vdd} 2.332500e-08 {vdd}
++ 2.337500e-08 0 2.395000e-08 0 2.400000e-08 {vdd} 2.457500e-08 {vdd}
++ 2.462500e-08 0 2.520000e-08 0 2.525000e-08 {vdd} 2.582500e-08 {vdd}
++ 2.587500e-08 0 2.645000e-08 0 2.650000e-08 {vdd} 2.707500e-08 {vdd}
++ 2.712500e-08 0 2.770000e-08 0 2.775000e-08 {vdd} 2.832500e-08 {vdd}
++ 2.837500e-08 0 2.895000e-08 0 2.900000e-08 {vdd} 2.957500e-08 {vdd}
++ 2.962500e-08 0 3.020000e-08 0 3.025000e-08 {vdd} 3.082500e-08 {vdd}
++ 3.087500e-08 0 3.145000e-08 0 3.150000e-08 {vdd} 3.207500e-08 {vdd}
++ 3.212500e-08 0 3.270000e-08 0 3.275000e-08 {vdd} 3.332500e-08 {vdd}
++ 3.337500e-08 0 3.395000e-08 0 3.400000e-08 {vdd} 3.457500e-08 {vdd}
++ 3.462500e-08 0 3.520000e-08 0 3.525000e-08 {vdd} 3.582500e-08 {vdd}
++ 3.587500e-08 0 3.645000e-08 0 3.650000e-08 {vdd} 3.707500e-08 {vdd}
++ 3.712500e-08 0 3.770000e-08 0 3.775000e-08 {vdd} 3.832500e-08 {vdd}
++ 3.837500e-08 0 3.895000e-08 0 3.900000e-08 {vdd} 3.957500e-08 {vdd}
++ 3.962500e-08 0 4.020000e-08 0 4.025000e-08 {vdd} 4.082500e-08 {vdd}
++ 4.087500e-08 0 4.485000e-08 0 4.490000e-08 {vdd} 4.535000e-08 {vdd}
++ 4.540000e-08 0 {vdd<1.755?4.674000e-08:vdd<1.845?4.650080e-08:4.632400e-08} 0 {vdd<1.755?4.679000e-08:vdd<1.845?4.655080e-08:4.637400e-08} {vdd} {vdd<1.755?4.724000e-08:vdd<1.845?4.700080e-08:4.682400e-08} {vdd}
++ {vdd<1.755?4.729000e-08:vdd<1.845?4.705080e-08:4.687400e-08} 0 {vdd<1.755?4.774000e-08:vdd<1.845?4.750080e-08:4.732400e-08} 0 {vdd<1.755?4.779000e-08:vdd<1.845?4.755080e-08:4.737400e-08} {vdd} {vdd<1.755?4.980600e-08:vdd<1.845?4.915080e-08:4.869320e-08} {vdd}
++ {vdd<1.755?4.985600e-08:vdd<1.845?4.920080e-08:4.874320e-08} 0 {vdd<1.755?5.030600e-08:vdd<1.845?4.965080e-08:4.919320e-08} 0 {vdd<1.755?5.035600e-08:vdd<1.845?4.970080e-08:4.924320e-08} {vdd} {vdd<1.755?5.080600e-08:vdd<1.845?5.015080e-08:4.969320e-08} {vdd}
++ {vdd<1.755?5.085600e-08:vdd<1.845?5.020080e-08:4.974320e-08} 0 {vdd<1.755?5.340240e-08:vdd<1.845?5.220120e-08:5.139000e-08} 0 {vdd<1.755?5.345240e-08:vdd<1.845?5.225120e-08:5.144000e-08} {vdd} {vdd<1.755?5.390240e-08:vdd<1.845?5.270120e-08:5.189000e-08} {vdd}
++ {vdd<1.755?5.395240e-08:vdd<1.845?5.275120e-08:5.194000e-08} 0 {vdd<1.755?5.440240e-08:vdd<1.845?5.320120e-08:5.239000e-08} 0 {vdd<1.755?5.445240e-08:vdd<1.845?5.325120e-08:5.244000e-08} {vdd} {vdd<1.755?5.752920e-08:vdd<1.845?5.565200e-08:5.441440e-08} {vdd}
++ {vdd<1.755?5.757920e-08:vdd<1.845?5.570200e-08:5.446440e-08} 0 {vdd<1.755?5.802920e-08:vdd<1.845?5.615200e-08:5.491440e-08} 0 {vdd<1.755?5.807920e-08:vdd<1.845?5.620200e-08:5.496440e-08} {vdd} {vdd<1.755?5.852920e-08:vdd<1.845?5.665200e-08:5.541440e-08} {vdd}
++ {vdd<1.755?5.857920e-08:vdd<1.845?5.670200e-08:5.546440e-08} 0 {vdd<1.755?6.218640e-08:vdd<1.845?5.950320e-08:5.776640e-08} 0 {vdd<1.755?6.223640e-08:vdd<1.845?5.955320e-08:5.781640e-08} {vdd} {vdd<1.755?6.268640e-08:vdd<1.845?6.000320e-08:5.826640e-08} {vdd}
++ {vdd<1.755?6.273640e-08:vdd<1.845?6.005320e-08:5.831640e-08} 0 {vdd<1.755?6.318640e-08:vdd<1.845?6.050320e-08:5.876640e-08} 0 {vdd<1.755?6.323640e-08:vdd<1.845?6.055320e-08:5.881640e-08} {vdd} {vdd<1.755?6.737400e-08:vdd<1.845?6.375480e-08:6.144600e-08} {vdd}
++ {vdd<1.755?6.742400e-08:vdd<1.845?6.380480e-08:6.149600e-08} 0 {vdd<1.755?6.787400e-08:vdd<1.845?6.425480e-08:6.194600e-08} 0 {vdd<1.755?6.792400e-08:vdd<1.845?6.430480e-08:6.199600e-08} {vdd} {vdd<1.755?6.837400e-08:vdd<1.845?6.475480e-08:6.244600e-08} {vdd}
++ {vdd<1.755?6.842400e-08:vdd<1.845?6.480480e-08:6.249600e-08} 0 {vdd<1.755?7.309200e-08:vdd<1.845?6.840680e-08:6.545320e-08} 0 {vdd<1.755?7.314200e-08:vdd<1.845?6.845680e-08:6.550320e-08} {vdd} {vdd<1.755?7.359200e-08:vdd<1.845?6.890680e-08:6.595320e-08} {vdd}
++ {vdd<1.755?7.364200e-08:vdd<1.845?6.895680e-08:6.600320e-08} 0 {vdd<1.755?7.409200e-08:vdd<1.845?6.940680e-08:6.645320e-08} 0 {vdd<1.755?7.414200e-08:vdd<1.845?6.945680e-08:6.650320e-08} {vdd} {vdd<1.755?7.934040e-08:vdd<1.845?7.345920e-08:6.978800e-08} {vdd}
++ {vdd<1.755?7.939040e-08:vdd<1.845?7.350920e-08:6.983800e-08} 0 {vdd<1.755?7.984040e-08:vdd<1.845?7.395920e-08:7.028800e-08} 0 {vdd<1.755?7.989040e-08:vdd<1.845?7.400920e-08:7.033800e-08} {vdd} {vdd<1.755?8.034040e-08:vdd<1.845?7.445920e-08:7.078800e-08} {vdd}
++ {vdd<1.755?8.039040e-08:vdd<1.845?7.450920e-08:7.083800e-08} 0 {vdd<1.755?8.611920e-08:vdd<1.845?7.891200e-08:7.445040e-08} 0 {vdd<1.755?8.616920e-08:vdd<1.845?7.896200e-08:7.450040e-08} {vdd} {vdd<1.755?8.661920e-08:vdd<1.845?7.941200e-08:7.495040e-08} {vdd}
++ {vdd<1.755?8.666920e-08:vdd<1.845?7.946200e-08:7.500040e-08} 0 {vdd<1.755?8.711920e-08:vdd<1.845?7.991200e-08:7.545040e-08} 0 {vdd<1.755?8.716920e-08:vdd<1.845?7.996200e-08:7.550040e-08} {vdd} {vdd<1.755?9.342840e-08:vdd<1.845?8.476520e-08:7.944040e-08} {vdd}
++ {vdd<1.755?9.347840e-08:vdd<1.845?8.481520e-08:7.949040e-08} 0 {vdd<1.755?9.392840e-08:vdd<1.845?8.526520e-08:7.994040e-08} 0 {vdd<1.755?9.397840e-08:vdd<1.845?8.531520e-08:7.999040e-08} {vdd} {vdd<1.755?9.442840e-08:vdd<1.845?8.576520e-08:8.044040e-08} {vdd}
++ {vdd<1.755?9.447840e-08:vdd<1.845?8.581520e-08:8.049040e-08} 0 {vdd<1.755?1.012680e-07:vdd<1.845?9.101880e-08:8.475800e-08} 0 {vdd<1.755?1.013180e-07:vdd<1.845?9.106880e-08:8.480800e-08} {vdd} {vdd<1.755?1.017680e-07:vdd<1.845?9.151880e-08:8.525800e-08} {vdd}
++ {vdd<1.755?1.018180e-07:vdd<1.845?9.156880e-08:8.530800e-08} 0 {vdd<1.755?1.022680e-07:vdd<1.845?9.201880e-08:8.575800e-08} 0 {vdd<1.755?1.023180e-07:vdd<1.845?9.206880e-08:8.580800e-08} {vdd} {vdd<1.755?1.096380e-07:vdd<1.845?9.767280e-08:9.040320e-08} {vdd}
++ {vdd<1.755?1.096880e-07:vdd<1.845?9.772280e-08:9.045320e-08} 0 {vdd<1.755?1.101380e-07:vdd<1.845?9.817280e-08:9.090320e-08} 0 {vdd<1.755?1.101880e-07:vdd<1.845?9.822280e-08:9.095320e-08} {vdd} {vdd<1.755?1.106380e-07:vdd<1.845?9.867280e-08:9.140320e-08} {vdd}
++ {vdd<1.755?1.106880e-07:vdd<1.845?9.872280e-08:9.145320e-08} 0 {vdd<1.755?1.185384e-07:vdd<1.845?1.047272e-07:9.637600e-08} 0 {vdd<1.755?1.185884e-07:vdd<1.845?1.047772e-07:9.642600e-08} {vdd} {vdd<1.755?1.190384e-07:vdd<1.845?1.052272e-07:9.687600e-08} {vdd}
++ {vdd<1.755?1.190884e-07:vdd<1.845?1.052772e-07:9.692600e-08} 0 {vdd<1.755?1.195384e-07:vdd<1.845?1.057272e-07:9.737600e-08} 0 {vdd<1.755?1.195884e-07:vdd<1.845?1.057772e-07:9.742600e-08} {vdd} {vdd<1.755?1.279692e-07:vdd<1.845?1.121820e-07:1.026764e-07} {vdd}
++ {vdd<1.755?1.280192e-07:vdd<1.845?1.122320e-07:1.027264e-07} 0 {vdd<1.755?1.284692e-07:vdd<1.845?1.126820e-07:1.031764e-07} 0 {vdd<1.755?1.285192e-07:vdd<1.845?1.127320e-07:1.032264e-07} {vdd} {vdd<1.755?1.289692e-07:vdd<1.845?1.131820e-07:1.036764e-07} {vdd}
++ {vdd<1.755?1.290192e-07:vdd<1.845?1.132320e-07:1.037264e-07} 0 {vdd<1.755?1.379304e-07:vdd<1.845?1.200372e-07:1.093044e-07} 0 {vdd<1.755?1.379804e-07:vdd<1.845?1.200872e-07:1.093544e-07} {vdd} {vdd<1.755?1.384304e-07:vdd<1.845?1.205372e-07:1.098044e-07} {vdd}
++ {vdd<1.755?1.384804e-07:vdd<1.845?1.205872e-07:1.098544e-07} 0 {vdd<1.755?1.389304e-07:vdd<1.845?1.210372e-07:1.103044e-07} 0 {vdd<1.755?1.389804e-07:vdd<1.845?1.210872e-07:1.103544e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -80,449 +127,575 @@ Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_ref clk_ref 0 55f
 Cload_quarter clk_q 0 55f
 
-* code drivers from logic levels, complemented because the driver inverts
+* code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.050000e-09 0 3.100000e-09 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 5.550000e-09 0 5.600000e-09 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf16 fn16 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf17 fn17 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.367500e-08 0 1.372500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.680000e-08 0 1.685000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.992500e-08 0 1.997500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.992500e-08 0 2.997500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.367500e-08 0 3.372500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 4.385000e-08 {vdd}
++ 4.390000e-08 0
 + )
-Vc0 cb0 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(0 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(0 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 5.452500e-08 {vdd} 5.457500e-08 0
+Vc0 cn0 0 pwl(
++ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 4.385000e-08 {vdd*(0<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?4.654000e-08:vdd<1.845?4.630080e-08:4.612400e-08} 0
++ {vdd<1.755?4.659000e-08:vdd<1.845?4.635080e-08:4.617400e-08} {vdd}
 + )
-Vc1 cb1 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(1 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(1 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 5.862500e-08 {vdd} 5.867500e-08 0
+Vc1 cn1 0 pwl(
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 4.385000e-08 {vdd*(1<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?4.960600e-08:vdd<1.845?4.895080e-08:4.849320e-08} 0
++ {vdd<1.755?4.965600e-08:vdd<1.845?4.900080e-08:4.854320e-08} {vdd}
 + )
-Vc2 cb2 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(2 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(2 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 6.347500e-08 {vdd} 6.352500e-08 0
+Vc2 cn2 0 pwl(
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 4.385000e-08 {vdd*(2<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?5.320240e-08:vdd<1.845?5.200120e-08:5.119000e-08} 0
++ {vdd<1.755?5.325240e-08:vdd<1.845?5.205120e-08:5.124000e-08} {vdd}
 + )
-Vc3 cb3 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(3 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(3 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 6.907500e-08 {vdd} 6.912500e-08 0
+Vc3 cn3 0 pwl(
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 4.385000e-08 {vdd*(3<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?5.732920e-08:vdd<1.845?5.545200e-08:5.421440e-08} 0
++ {vdd<1.755?5.737920e-08:vdd<1.845?5.550200e-08:5.426440e-08} {vdd}
 + )
-Vc4 cb4 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(4 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(4 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc4 cn4 0 pwl(
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 4.385000e-08 {vdd*(4<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?6.198640e-08:vdd<1.845?5.930320e-08:5.756640e-08} 0
++ {vdd<1.755?6.203640e-08:vdd<1.845?5.935320e-08:5.761640e-08} {vdd}
 + )
-Vc5 cb5 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(5 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(5 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc5 cn5 0 pwl(
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 4.385000e-08 {vdd*(5<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?6.717400e-08:vdd<1.845?6.355480e-08:6.124600e-08} 0
++ {vdd<1.755?6.722400e-08:vdd<1.845?6.360480e-08:6.129600e-08} {vdd}
 + )
-Vc6 cb6 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(6 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(6 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc6 cn6 0 pwl(
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 4.385000e-08 {vdd*(6<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?7.289200e-08:vdd<1.845?6.820680e-08:6.525320e-08} 0
++ {vdd<1.755?7.294200e-08:vdd<1.845?6.825680e-08:6.530320e-08} {vdd}
 + )
-Vc7 cb7 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(7 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(7 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc7 cn7 0 pwl(
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 4.385000e-08 {vdd*(7<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?7.914040e-08:vdd<1.845?7.325920e-08:6.958800e-08} 0
++ {vdd<1.755?7.919040e-08:vdd<1.845?7.330920e-08:6.963800e-08} {vdd}
 + )
-Vc8 cb8 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(8 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(8 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc8 cn8 0 pwl(
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 4.385000e-08 {vdd*(8<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?8.591920e-08:vdd<1.845?7.871200e-08:7.425040e-08} 0
++ {vdd<1.755?8.596920e-08:vdd<1.845?7.876200e-08:7.430040e-08} {vdd}
 + )
-Vc9 cb9 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(9 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(9 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc9 cn9 0 pwl(
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 4.385000e-08 {vdd*(9<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?9.322840e-08:vdd<1.845?8.456520e-08:7.924040e-08} 0
++ {vdd<1.755?9.327840e-08:vdd<1.845?8.461520e-08:7.929040e-08} {vdd}
 + )
-Vc10 cb10 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(10 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(10 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc10 cn10 0 pwl(
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 4.385000e-08 {vdd*(10<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.010680e-07:vdd<1.845?9.081880e-08:8.455800e-08} 0
++ {vdd<1.755?1.011180e-07:vdd<1.845?9.086880e-08:8.460800e-08} {vdd}
 + )
-Vc11 cb11 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(11 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(11 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc11 cn11 0 pwl(
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 4.385000e-08 {vdd*(11<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.094380e-07:vdd<1.845?9.747280e-08:9.020320e-08} 0
++ {vdd<1.755?1.094880e-07:vdd<1.845?9.752280e-08:9.025320e-08} {vdd}
 + )
-Vc12 cb12 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(12 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(12 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc12 cn12 0 pwl(
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 4.385000e-08 {vdd*(12<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.183384e-07:vdd<1.845?1.045272e-07:9.617600e-08} 0
++ {vdd<1.755?1.183884e-07:vdd<1.845?1.045772e-07:9.622600e-08} {vdd}
 + )
-Vc13 cb13 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(13 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(13 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc13 cn13 0 pwl(
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 4.385000e-08 {vdd*(13<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.277692e-07:vdd<1.845?1.119820e-07:1.024764e-07} 0
++ {vdd<1.755?1.278192e-07:vdd<1.845?1.120320e-07:1.025264e-07} {vdd}
 + )
-Vc14 cb14 0 pwl(
-+ 0.000000e+00 0 1.397500e-08 0 1.402500e-08 {vdd} 2.720000e-08 {vdd} 2.725000e-08 {vdd*(14 >= fine_sweep_coarse)}
-+ 4.910000e-08 {vdd*(14 >= fine_sweep_coarse)} 4.915000e-08 {vdd}
+Vc14 cn14 0 pwl(
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 4.385000e-08 {vdd*(14<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.377304e-07:vdd<1.845?1.198372e-07:1.091044e-07} 0
++ {vdd<1.755?1.377804e-07:vdd<1.845?1.198872e-07:1.091544e-07} {vdd}
 + )
-
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver
 Xdf2 fn2 f2 fb2 vpwr 0 code_driver
@@ -650,21 +823,21 @@ Xdf123 fn123 f123 fb123 vpwr 0 code_driver
 Xdf124 fn124 f124 fb124 vpwr 0 code_driver
 Xdf125 fn125 f125 fb125 vpwr 0 code_driver
 Xdf126 fn126 f126 fb126 vpwr 0 code_driver
-Xdc0 cb0 c0 c0_b vpwr 0 code_driver
-Xdc1 cb1 c1 c1_b vpwr 0 code_driver
-Xdc2 cb2 c2 c2_b vpwr 0 code_driver
-Xdc3 cb3 c3 c3_b vpwr 0 code_driver
-Xdc4 cb4 c4 c4_b vpwr 0 code_driver
-Xdc5 cb5 c5 c5_b vpwr 0 code_driver
-Xdc6 cb6 c6 c6_b vpwr 0 code_driver
-Xdc7 cb7 c7 c7_b vpwr 0 code_driver
-Xdc8 cb8 c8 c8_b vpwr 0 code_driver
-Xdc9 cb9 c9 c9_b vpwr 0 code_driver
-Xdc10 cb10 c10 c10_b vpwr 0 code_driver
-Xdc11 cb11 c11 c11_b vpwr 0 code_driver
-Xdc12 cb12 c12 c12_b vpwr 0 code_driver
-Xdc13 cb13 c13 c13_b vpwr 0 code_driver
-Xdc14 cb14 c14 c14_b vpwr 0 code_driver
+Xdc0 cn0 c0 c0_b vpwr 0 code_driver
+Xdc1 cn1 c1 c1_b vpwr 0 code_driver
+Xdc2 cn2 c2 c2_b vpwr 0 code_driver
+Xdc3 cn3 c3 c3_b vpwr 0 code_driver
+Xdc4 cn4 c4 c4_b vpwr 0 code_driver
+Xdc5 cn5 c5 c5_b vpwr 0 code_driver
+Xdc6 cn6 c6 c6_b vpwr 0 code_driver
+Xdc7 cn7 c7 c7_b vpwr 0 code_driver
+Xdc8 cn8 c8 c8_b vpwr 0 code_driver
+Xdc9 cn9 c9 c9_b vpwr 0 code_driver
+Xdc10 cn10 c10 c10_b vpwr 0 code_driver
+Xdc11 cn11 c11 c11_b vpwr 0 code_driver
+Xdc12 cn12 c12 c12_b vpwr 0 code_driver
+Xdc13 cn13 c13 c13_b vpwr 0 code_driver
+Xdc14 cn14 c14 c14_b vpwr 0 code_driver
 
 * code wires across the four segments, estimated
 Cf0 f0 0 10f
@@ -938,11 +1111,16 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)
-tran 5p 7.542500e-08 0 5.000e-12
+save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
++ v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64) v(f65) v(f66)
++ v(f123) v(f124) v(f125) v(f126)
+tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
-wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)
+option numdgt=7
+wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
++ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64)
++ v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end

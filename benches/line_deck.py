@@ -1,10 +1,11 @@
 """Writes the line bench decks and holds the schedule that line_measure.py reads.
 
-benches/line.sp (sign-off): python3 benches/line_deck.py
-benches/line_sweep.sp (make line-sweep): python3 benches/line_deck.py --fine-codes 128 --period 1.25e-9 --out benches/line_sweep.sp
+benches/line.sp (sign-off) and benches/line_sweep_0.sp to _3.sp (make line-sweep):
+python3 benches/line_deck.py
 """
 
 import argparse
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,94 +14,138 @@ FINE_CODES = 128
 COARSE_CODES = 16
 PERIOD = 1.25e-9
 EDGE = 50e-12
-
-# The sign-off deck times the fine ends under a 3.2 ns clock for the fine range; the
-# sweep of every code under the 800 MHz clock is `make line-sweep`.
-SIGNOFF_FINE_CODES = [0, 127]
-SIGNOFF_PERIOD = 3.2e-9
-
-# continuous clock at the fine codes, each code held for five half periods
-HOLD_HALVES = 5
-CODE_LEAD = 0.1e-9
-JUMP_SETTLE = 3.0e-9
-FINE_DRAIN = 3.0e-9
-
-# coarse slots at fine 0
-LOW_CODES = 5
-HIGH_CODES = 2
-COARSE_LEAD = 0.3e-9
-COARSE_WIDTH = 0.625e-9
-COARSE_DELAY = 1.6e-9
-COARSE_DELAY_STEP = 0.75e-9
-COARSE_GUARD = 0.2e-9
-
 MAX_STEP = 5e-12
 
-# The corner is told apart by its supply, and line_measure.py fails when the code
-# does not span the 800 MHz lock delay.
-FINE_SWEEP_COARSE = "{vdd < 1.85 ? 0 : 1}"
-SWEEP = "sweep"
+CORNERS = ("ss", "tt", "ff")
+
+# Coarse code of the fine part at each corner, where the fine range spans the 800 MHz
+# period; line_measure.py fails when it does not.
+FINE_SWEEP_COARSE = {"ss": 0, "tt": 0, "ff": 1}
+
+# Fine codes of the sign-off deck: every unit kind of the four banks' orders at both ends
+# and in the middle. The sweep decks overlap by one code, so every step is in one of them.
+SIGNOFF_FINE_CODES = list(range(0, 4)) + list(range(62, 67)) + list(range(124, 128))
+SWEEP_DECKS = [list(range(0, 33)), list(range(32, 65)), list(range(64, 97)), list(range(96, 128))]
+
+# fine part under the continuous clock, in half periods of the reference
+START = 0.2e-9
+CHANGE_AFTER = 0.35e-9
+FINE_DRAIN = 2.4e-9
+JUMP_SETTLE = 1.0e-9
+
+# Window length from the slowest fine delay, ss at coarse 0, so one fine schedule serves
+# every corner: L0 trails the source by up to 0.3 ns, and two edges must leave L4 in time.
+FINE_DELAY_LOW = 1.0e-9
+FINE_DELAY_RANGE = 0.95e-9
+FINE_LAG = 0.3e-9
+FINE_MARGIN = 0.15e-9
+
+# coarse slots at fine 0: least delay, first element, each further element, per corner
+COARSE_DELAY = {"ss": (1.0e-9, 0.65e-9, 0.51e-9), "tt": (0.77e-9, 0.48e-9, 0.385e-9),
+                "ff": (0.6e-9, 0.38e-9, 0.315e-9)}
+COARSE_LEAD = 0.2e-9
+COARSE_WIDTH = 0.5e-9
+COARSE_GUARD = 0.15e-9
+COARSE_MARGIN = 0.04
+
+
+def corner_of(vdd):
+    """Corner of a supply, the way the deck tells them apart."""
+    return "ss" if vdd < 1.755 else "tt" if vdd < 1.845 else "ff"
+
+
+def by_corner(values):
+    """Deck expression that picks one of three values by the supply."""
+    ss, tt, ff = values
+    return f"{{vdd<1.755?{ss}:vdd<1.845?{tt}:{ff}}}"
+
+
+def fine_hold(code):
+    delay = FINE_DELAY_LOW + FINE_DELAY_RANGE * code / (FINE_CODES - 1)
+    wait = FINE_LAG + delay + FINE_MARGIN - CHANGE_AFTER
+    return 2 + math.ceil(wait / (PERIOD / 2))
+
+
+def coarse_delay(corner, code):
+    least, first, step = COARSE_DELAY[corner]
+    return least + (first if code else 0) + step * max(code - 1, 0)
 
 
 class Plan:
-    """Code changes and reference edges of the whole transient.
+    """Code changes and reference edges of the whole transient at one corner.
 
-    The top coarse codes run first, from the operating point, then the fine
-    codes under a continuous clock at the sweep coarse code, then the low coarse
-    codes. Each coarse slot starts at the idle level that leaves the forward
-    input of the element whose control changes low, so the change makes no runt.
+    The fine codes run first, from the operating point, under a continuous 800 MHz clock
+    at the fine sweep coarse code. A window starts CHANGE_AFTER past the start of
+    reference edge `half`. The clock then stops low, the line drains, and the coarse
+    codes 0 to 15 follow at fine 0, one slot each. A change from k to k+1 must find the
+    forward input of element k low, which follows L0 and is inverted for odd k, so slot
+    0 holds two edges and every later slot three, and each slot ends with the idle level
+    that the next change needs.
     """
 
-    def __init__(self, fine_codes=FINE_CODES, low_codes=LOW_CODES, high_codes=HIGH_CODES,
-                 hold=HOLD_HALVES, period=PERIOD):
-        if isinstance(fine_codes, int):
-            fine_codes = list(range(fine_codes))
-        self.fine_codes, self.low_codes, self.high_codes, self.hold = fine_codes, low_codes, high_codes, hold
-        self.period = period
-        self.slots = []
-        self.coarse_changes = []
-        self.fine_changes = [(0.0, 0)]
-        self.edges = []
-        level, time = 0, 0.0
-
-        for code in range(COARSE_CODES - 1, COARSE_CODES - 1 - high_codes, -1):
-            self.coarse_changes.append((time, code))
-            level, time = self.slot(code, time, level, 2)
-
-        self.coarse_changes.append((time, SWEEP))
-        self.fine_start = time + JUMP_SETTLE
+    def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss"):
+        self.fine_codes, self.coarse, self.corner = list(fine_codes), coarse, corner
+        self.period = PERIOD
         self.windows = []
-        length = hold * period / 2
-        for index, code in enumerate(fine_codes):
-            start = self.fine_start + index * length - CODE_LEAD
-            self.windows.append((code, start, start + length))
-            self.fine_changes.append((start, code))
-        self.rising = [self.fine_start + cycle * period for cycle in range((len(fine_codes) * hold + 1) // 2)]
-        for edge in self.rising:
-            self.edges += [edge, edge + period / 2]
+        half = 0
+        for code in self.fine_codes:
+            hold = fine_hold(code)
+            self.windows.append([code, half, half + hold])
+            half += hold
+        if half % 2:
+            half += 1
+        self.windows[-1][2] = half
+        self.edges = [START + index * PERIOD / 2 for index in range(half)]
+        self.fine_edges = len(self.edges)
+        self.fine_stop = self.edges[-1] + PERIOD / 2 + FINE_DRAIN
 
-        self.fine_stop = self.windows[-1][2] + FINE_DRAIN
-        self.fine_changes.append((self.fine_stop, 0))
-        time = self.fine_stop
-        for code in range(low_codes):
-            self.coarse_changes.append((time, code))
-            level, time = self.slot(code, time, level, 2 if code == 0 else 3)
-        self.stop = time
+        self.slots = []
+        time, level = self.fine_stop, 0
+        if coarse:
+            for code in range(COARSE_CODES):
+                count = 2 if code == 0 else 3
+                first = time + (JUMP_SETTLE if code == 0 else COARSE_LEAD)
+                edges = [first + index * COARSE_WIDTH for index in range(count)]
+                delay = coarse_delay(corner, code)
+                stop = edges[-1] + delay * (1 + COARSE_MARGIN) + COARSE_GUARD
+                self.slots.append((code, time, stop, edges, level == 0))
+                self.edges += edges
+                level = level if count % 2 == 0 else 1 - level
+                time = stop
+        self.stop = time if coarse else self.fine_stop
 
-    def slot(self, code, start, level, count):
-        lead = JUMP_SETTLE if code == 0 else COARSE_LEAD
-        edges = [start + lead + index * COARSE_WIDTH for index in range(count)]
-        stop = edges[-1] + COARSE_DELAY + code * COARSE_DELAY_STEP + COARSE_GUARD
-        self.slots.append((code, start, stop, edges, level == 0))
-        self.edges += edges
-        return level if count % 2 == 0 else 1 - level, stop
+    def change_time(self, half):
+        return START + half * PERIOD / 2 + CHANGE_AFTER
+
+    def spans(self):
+        """(fine code, start, stop) of each window in seconds; the first starts at time 0."""
+        found = []
+        for index, (code, first, last) in enumerate(self.windows):
+            start = 0.0 if index == 0 else self.change_time(first)
+            stop = self.fine_stop if index == len(self.windows) - 1 else self.change_time(last)
+            found.append((code, start, stop))
+        return found
+
+    def fine_changes(self):
+        changes = [(start, code) for code, start, _ in self.spans()]
+        if self.coarse:
+            changes.append((self.fine_stop, 0))
+        return changes
+
+    def coarse_changes(self):
+        """(time, code) of the coarse wires, with None for the fine sweep coarse code."""
+        return [(0.0, None)] + [(start, code) for code, start, _, _, _ in self.slots]
+
+
+def number(value):
+    return f"{value:.6e}" if isinstance(value, float) else str(value)
 
 
 def pwl(name, node, points):
-    words = " ".join(f"{time:.6e} {value}" for time, value in points).split()
+    words = " ".join(f"{number(time)} {value}" for time, value in points).split()
     lines = [f"{name} {node} 0 pwl("]
-    for index in range(0, len(words), 12):
-        lines.append("+ " + " ".join(words[index:index + 12]))
+    for index in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[index:index + 8]))
     lines.append("+ )")
     return "\n".join(lines)
 
@@ -114,31 +159,50 @@ def steps_of(changes, value_of):
     return points
 
 
-def reference_source(plan):
+def merged(point_lists):
+    """One list of points whose times pick each corner's time by the supply."""
+    if len({len(points) for points in point_lists}) != 1:
+        raise ValueError("the corners' schedules differ in shape")
+    result = []
+    for corner_points in zip(*point_lists):
+        times = [time for time, _ in corner_points]
+        values = {value for _, value in corner_points}
+        if len(values) != 1:
+            raise ValueError("the corners' schedules differ in value")
+        if max(times) - min(times) < 1e-15:
+            result.append((times[0], values.pop()))
+        else:
+            result.append((by_corner([f"{time:.6e}" for time in times]), values.pop()))
+    return result
+
+
+def reference_points(plan):
     points, level = [(0.0, 0)], 0
-    for edge in sorted(plan.edges):
+    for edge in plan.edges:
         old, new = ("{vdd}", 0) if level else (0, "{vdd}")
         points += [(edge, old), (edge + EDGE, new)]
         level = 1 - level
-    return pwl("Vref", "ref_src", points)
+    return points
 
 
-def code_sources(plan):
-    lines = []
+def fine_value(unit):
+    return lambda code: "{vdd}" if code > unit else 0
 
-    # logic high turns fine unit n off, and the unit is on from code n+1
-    for unit in range(FINE_CODES - 1):
-        points = steps_of(plan.fine_changes, lambda code: 0 if code > unit else "{vdd}")
-        lines.append(pwl(f"Vf{unit}", f"fn{unit}", points))
 
-    # logic high turns coarse control i low, and the control is high from code i+1
-    for bit in range(COARSE_CODES - 1):
-        def value(code):
-            if code == SWEEP:
-                return f"{{vdd*({bit} >= fine_sweep_coarse)}}"
-            return 0 if code > bit else "{vdd}"
-        lines.append(pwl(f"Vc{bit}", f"cb{bit}", steps_of(plan.coarse_changes, value)))
-    return "\n".join(lines)
+def coarse_value(bit):
+    def value(code):
+        if code is None:
+            return f"{{vdd*({bit}<fine_sweep_coarse)}}"
+        return "{vdd}" if code > bit else 0
+    return value
+
+
+def saved_fine_wires(codes):
+    """Wires that tell each fine code from its neighbours: unit code-1 on, unit code off."""
+    wires = {0, FINE_CODES - 2}
+    for code in codes:
+        wires.update(unit for unit in (code - 1, code) if 0 <= unit < FINE_CODES - 1)
+    return sorted(wires)
 
 
 def bus(prefix, count):
@@ -156,24 +220,30 @@ def wrap(words, first):
     return "\n".join(lines)
 
 
-def deck(plan, max_step=MAX_STEP):
+def schedule_line(fine_codes, coarse):
+    return (f"* schedule fine_codes={','.join(str(code) for code in fine_codes)} "
+            f"coarse={'yes' if coarse else 'no'}")
+
+
+def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
+    plans = [Plan(fine_codes, coarse, corner) for corner in CORNERS]
     fine = bus("f", FINE_CODES - 1) + bus("fb", FINE_CODES - 1)
-    coarse = bus("c", COARSE_CODES - 1)
-    saved = ["v(l0)", "v(l4)", "v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse]
-    saved += ["v(f0)", f"v(f{FINE_CODES - 2})"]
+    coarse_bus = bus("c", COARSE_CODES - 1)
+    saved = ["v(l0)", "v(l4)", "v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse_bus]
+    saved += [f"v(f{unit})" for unit in saved_fine_wires(plans[0].fine_codes)]
+    stop = by_corner([f"{plan.stop:.6e}" for plan in plans])
 
     parts = [
         "* line bench, written by benches/line_deck.py",
-        f"* schedule fine_codes={','.join(str(code) for code in plan.fine_codes)} low_codes={plan.low_codes} "
-        f"high_codes={plan.high_codes} hold={plan.hold} period_ps={plan.period * 1e12:.0f}",
+        schedule_line(plans[0].fine_codes, coarse),
         "",
         ".include $ROOT/spice/fine_bank.spice",
         ".include $ROOT/spice/segment.spice",
         ".include $ROOT/spice/line.spice",
         "",
-        "* coarse code of the fine sweep, where the loop locks at 800 MHz",
-        "* (coarse 0 at ss 1.71 V and tt 1.8 V, coarse 1 at ff 1.89 V)",
-        f".param fine_sweep_coarse={FINE_SWEEP_COARSE}",
+        "* coarse code of the fine part, where the fine range spans the 800 MHz period",
+        f".param fine_sweep_coarse={by_corner([FINE_SWEEP_COARSE[corner] for corner in CORNERS])}",
+        f".csparam stop_time={stop}",
         "",
         "* Delays are timed to a fraction of a picosecond, so the truncation error is",
         "* held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).",
@@ -182,7 +252,7 @@ def deck(plan, max_step=MAX_STEP):
         "Vdd vpwr 0 {vdd}",
         "",
         "* reference, 50 ohm source with 50 ps edges",
-        reference_source(plan),
+        pwl("Vref", "ref_src", merged([reference_points(plan) for plan in plans])),
         "Rsource ref_src ref 50",
         "Cref ref 0 10f",
         "",
@@ -192,7 +262,7 @@ def deck(plan, max_step=MAX_STEP):
         "Vstep step 0 0",
         "",
         "* line under test",
-        wrap(["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse + fine
+        wrap(["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse_bus + fine
              + ["vpwr", "0", "line"], "Xline"),
         "",
         "* gate copy and its P0 loads, which set the detector load on l4",
@@ -211,12 +281,16 @@ def deck(plan, max_step=MAX_STEP):
         "Cload_ref clk_ref 0 55f",
         "Cload_quarter clk_q 0 55f",
         "",
-        "* code drivers from logic levels, complemented because the driver inverts",
-        code_sources(plan),
-        "",
+        "* code drivers from the controller's logic levels, 1 turns a unit on or a control high",
     ]
+    for unit in range(FINE_CODES - 1):
+        points = merged([steps_of(plan.fine_changes(), fine_value(unit)) for plan in plans])
+        parts.append(pwl(f"Vf{unit}", f"fn{unit}", points))
+    for bit in range(COARSE_CODES - 1):
+        points = merged([steps_of(plan.coarse_changes(), coarse_value(bit)) for plan in plans])
+        parts.append(pwl(f"Vc{bit}", f"cn{bit}", points))
     parts += [f"Xdf{unit} fn{unit} f{unit} fb{unit} vpwr 0 code_driver" for unit in range(FINE_CODES - 1)]
-    parts += [f"Xdc{bit} cb{bit} c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_CODES - 1)]
+    parts += [f"Xdc{bit} cn{bit} c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_CODES - 1)]
     parts += ["", "* code wires across the four segments, estimated"]
     parts += [f"Cf{unit} f{unit} 0 10f" for unit in range(FINE_CODES - 1)]
     parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in range(FINE_CODES - 1)]
@@ -224,11 +298,12 @@ def deck(plan, max_step=MAX_STEP):
     parts += [
         "",
         ".control",
-        "save " + " ".join(saved),
-        f"tran 5p {plan.stop:.6e} 0 {max_step:.3e}",
+        wrap(saved, "save"),
+        f"tran 5p $&stop_time 0 {max_step:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata line_waves.txt " + " ".join(saved),
+        "option numdgt=7",
+        wrap(saved, "wrdata line_waves.txt"),
         "shell python3 $ROOT/benches/run_cost.py --probe",
         ".endc",
         ".end",
@@ -239,18 +314,11 @@ def deck(plan, max_step=MAX_STEP):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "benches" / "line.sp")
-    parser.add_argument("--fine-codes", default=",".join(str(code) for code in SIGNOFF_FINE_CODES),
-                        help="a count from 0, or codes separated by commas")
-    parser.add_argument("--period", type=float, default=SIGNOFF_PERIOD, help="clock period of the fine codes, s")
-    parser.add_argument("--low-codes", type=int, default=LOW_CODES)
-    parser.add_argument("--high-codes", type=int, default=HIGH_CODES)
-    parser.add_argument("--hold", type=int, default=HOLD_HALVES, help="half periods a fine code")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     args = parser.parse_args()
-    codes = [int(code) for code in args.fine_codes.split(",")]
-    plan = Plan(codes[0] if len(codes) == 1 else codes, args.low_codes, args.high_codes, args.hold, args.period)
-    args.out.write_text(deck(plan, args.max_step))
+    (ROOT / "benches" / "line.sp").write_text(deck(max_step=args.max_step))
+    for index, codes in enumerate(SWEEP_DECKS):
+        (ROOT / "benches" / f"line_sweep_{index}.sp").write_text(deck(codes, False, args.max_step))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Figures of the line bench from the waveforms that benches/line.sp writes."""
+"""Figures of the line bench from the waveforms that benches/line.sp and the sweep decks write."""
 
 import bisect
 import os
@@ -9,12 +9,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import line_deck  # noqa: E402
-from loop_measure import MeasureError, read_waves  # noqa: E402
+import wrdata  # noqa: E402
 
 WAVES = "line_waves.txt"
-INPUT_GUARD = 0.1e-9
-PERIOD_GUARD = 0.05e-9
+# An edge is timed for a code when it enters L0 this long after the code change, once the
+# driven wires have settled.
+INPUT_GUARD = 0.25e-9
+SETTLED = 0.05e-9
 COARSE_BITS = line_deck.COARSE_CODES - 1
+TOP_CODE = line_deck.FINE_CODES - 1
+
+
+class MeasureError(Exception):
+    pass
 
 
 def cubic_root(times, values, level, low, high):
@@ -58,12 +65,6 @@ def crossings(time, wave, level, rising=True):
     return found
 
 
-def column(waves, name):
-    if name not in waves:
-        raise MeasureError(f"no column {name} in the waveform file")
-    return waves[name]
-
-
 def edges(time, wave, level):
     """Every crossing of level as (time, rising), in time order."""
     found = [(edge, True) for edge in crossings(time, wave, level)]
@@ -71,8 +72,10 @@ def edges(time, wave, level):
     return sorted(found)
 
 
-def between(found, start, stop):
-    return [edge for edge in found if start <= edge[0] < stop]
+def column(waves, name):
+    if name not in waves:
+        raise MeasureError(f"no column {name} in the waveform file")
+    return waves[name]
 
 
 def value_at(time, wave, when):
@@ -82,177 +85,208 @@ def value_at(time, wave, when):
     return wave[index]
 
 
-def coarse_code(waves, when, vdd):
+def coarse_code(waves, when, level):
     """Coarse code from the c wires, which must form a thermometer code."""
     time = waves["time"]
-    bits = [value_at(time, column(waves, f"v(c{bit})"), when) > vdd / 2 for bit in range(COARSE_BITS)]
+    bits = [value_at(time, column(waves, f"v(c{bit})"), when) > level for bit in range(COARSE_BITS)]
     code = sum(bits)
     if bits != [True] * code + [False] * (COARSE_BITS - code):
         raise MeasureError(f"coarse wires at {when:.4e} s are not a thermometer code")
     return code
 
 
-def slot_delays(in_edges, out_edges, start, stop):
-    """Delays of the edges that enter and leave inside one slot, paired in order."""
-    entered = between(in_edges, start, stop)
-    left = between(out_edges, start, stop)
-    if not entered or len(entered) != len(left):
-        raise MeasureError(f"slot at {start:.4e} s: {len(entered)} edges in, {len(left)} out")
-    delays = []
-    for (time_in, rising_in), (time_out, rising_out) in zip(entered, left):
-        if rising_in != rising_out or time_out <= time_in:
-            raise MeasureError(f"slot at {start:.4e} s: edge at {time_in:.4e} s has no match")
-        delays.append((rising_in, time_out - time_in))
-    return delays
-
-
-def first_of(delays, rising):
-    for edge_rising, delay in delays:
-        if edge_rising == rising:
-            return delay
-    raise MeasureError("slot without an edge of that direction")
-
-
-def paired(first, second, name):
-    """Edges of one clock cycle on two nodes, matched by their order."""
-    if len(first) != len(second):
-        raise MeasureError(f"{name}: {len(first)} edges against {len(second)}")
-    return list(zip(first, second))
-
-
-def clock_cycles(waves, level, start, stop):
-    """Rising and falling edges of L0, L4 and P0 for every clock cycle in start..stop."""
+def check_fine_code(waves, code, when, level):
+    """Unit code-1 on and unit code off, so the wires hold exactly this code."""
     time = waves["time"]
-    cycles = {}
+    for unit, on in ((code - 1, True), (code, False)):
+        if 0 <= unit < TOP_CODE:
+            if (value_at(time, column(waves, f"v(f{unit})"), when) > level) != on:
+                raise MeasureError(f"fine unit {unit} is {'off' if on else 'on'} at fine code {code}")
+
+
+def alternating(found, name, first_rising=True):
+    for index, (_, rising) in enumerate(found):
+        if rising != (first_rising == (index % 2 == 0)):
+            raise MeasureError(f"{name}: edges do not alternate from a {'rising' if first_rising else 'falling'} one")
+
+
+def codes_over(spans, start, stop):
+    return [code for code, begin, end in spans if begin < stop and end > start]
+
+
+def phase_widths(found, launched, spans):
+    """High and low times of one node's edges, each kept only when every code in force over
+    the flight of its two edges lies within one step, so a jump between code groups is not
+    read as a phase."""
+    high, low = [], []
+    for index in range(len(found) - 1):
+        (start, rising), (stop, _) = found[index], found[index + 1]
+        codes = codes_over(spans, launched[index], stop)
+        if max(codes) - min(codes) > 1:
+            continue
+        (high if rising else low).append(stop - start)
+    if not high or not low:
+        raise MeasureError("no high or no low phase lies within one code step")
+    return min(high), min(low)
+
+
+def fine_part(waves, plan, level):
+    time = waves["time"]
+    stop = plan.fine_stop
+    nodes = {}
     for node in ("l0", "l4", "p0"):
-        wave = column(waves, f"v({node})")
-        rise = [edge for edge in crossings(time, wave, level) if start <= edge < stop]
-        fall = [edge for edge in crossings(time, wave, level, rising=False) if start <= edge < stop]
-        cycles[node] = paired(rise, fall, f"{node} rising and falling")
-    paired(cycles["l0"], cycles["l4"], "l0 and l4 cycles")
-    paired(cycles["l0"], cycles["p0"], "l0 and p0 cycles")
-    return cycles
+        found = [edge for edge in edges(time, column(waves, f"v({node})"), level) if edge[0] < stop]
+        if len(found) != plan.fine_edges:
+            raise MeasureError(f"{node} has {len(found)} edges under the clock, expected {plan.fine_edges}")
+        alternating(found, node)
+        nodes[node] = found
+    delays = []
+    for (entered, rising), (left, _) in zip(nodes["l0"], nodes["l4"]):
+        if not 0 < left - entered < 2 * plan.period:
+            raise MeasureError(f"L4 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
+        delays.append((entered, left, rising, left - entered))
+    for (entered, _), (copy, _) in zip(nodes["l0"], nodes["p0"]):
+        if abs(copy - entered) > plan.period / 4:
+            raise MeasureError(f"P0 edge at {copy:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
 
-
-def fine_delays(cycles, windows):
-    """Rising and falling L0 to L4 delay at each fine code.
-
-    Each is taken from the last edge of its direction that enters L0 after the
-    code change and leaves L4 before the next one.
-    """
-    rise, fall = [], []
-    for code, start, stop in windows:
-        for side, found in ((0, rise), (1, fall)):
-            clean = [l4[side] - l0[side] for l0, l4 in zip(cycles["l0"], cycles["l4"])
-                     if l0[side] >= start + INPUT_GUARD and l4[side] <= stop]
+    spans = plan.spans()
+    sweep = None
+    rise, fall = {}, {}
+    for code, start, stop in spans:
+        check_fine_code(waves, code, stop - SETTLED, level)
+        coarse = coarse_code(waves, stop - SETTLED, level)
+        if sweep is not None and coarse != sweep:
+            raise MeasureError(f"coarse code moves from {sweep} to {coarse} under the clock")
+        sweep = coarse
+        for rising, found in ((True, rise), (False, fall)):
+            clean = [delay for entered, left, edge_rising, delay in delays
+                     if edge_rising == rising and entered >= start + INPUT_GUARD and left <= stop]
             if not clean:
-                raise MeasureError(f"fine code {code} has no {('rising', 'falling')[side]} edge inside its window")
-            found.append(clean[-1])
+                raise MeasureError(f"fine code {code} has no {'rising' if rising else 'falling'} edge inside its window")
+            found[code] = clean[-1]
+
+    launched = [entered for entered, _ in nodes["l0"]]
+    l4_high, l4_low = phase_widths(nodes["l4"], launched, spans)
+    p0_high, p0_low = phase_widths(nodes["p0"], launched, spans)
+    return rise, fall, sweep, {"l4": (l4_high, l4_low), "p0": (p0_high, p0_low)}
+
+
+def coarse_part(waves, plan, level):
+    time = waves["time"]
+    l0 = edges(time, column(waves, "v(l0)"), level)
+    l4 = edges(time, column(waves, "v(l4)"), level)
+    rise, fall = {}, {}
+    for code, start, stop, slot_edges, first_rising in plan.slots:
+        entered = [edge for edge in l0 if start <= edge[0] < stop]
+        left = [edge for edge in l4 if start <= edge[0] < stop]
+        for name, found in (("L0", entered), ("L4", left)):
+            if len(found) != len(slot_edges):
+                raise MeasureError(f"coarse slot {code}: {len(found)} edges at {name}, expected {len(slot_edges)}")
+            alternating(found, f"coarse slot {code} at {name}", first_rising)
+        if coarse_code(waves, slot_edges[0], level) != code:
+            raise MeasureError(f"coarse slot {code} runs at another code")
+        check_fine_code(waves, 0, slot_edges[0], level)
+        delays = [(rising, out - into) for (into, rising), (out, _) in zip(entered, left)]
+        if any(delay <= 0 for _, delay in delays):
+            raise MeasureError(f"coarse slot {code}: an L4 edge comes before its L0 edge")
+        rise[code] = next(delay for rising, delay in delays if rising)
+        fall[code] = next(delay for rising, delay in delays if not rising)
+    if time[-1] < plan.stop - 1e-12:
+        raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the last slot")
     return rise, fall
 
 
-def high_time_min(cycle_edges):
-    return min(fall - rise for rise, fall in cycle_edges)
+def single_steps(delays):
+    """(code, step) of every timed code whose next code is timed too."""
+    return [(code, delays[code + 1] - delays[code]) for code in sorted(delays) if code + 1 in delays]
 
 
-def lock_fine(rise, period):
-    """First fine code whose rising delay reaches one period, as the loop locks there."""
-    for code, delay in enumerate(rise):
-        if delay >= period:
-            return code
-    return None
+def spread(steps):
+    """Largest difference of one step from the mean step over the mean, signed."""
+    mean = sum(steps) / len(steps)
+    return max(((step - mean) / mean for step in steps), key=abs)
 
 
-def steps_per_code(delays):
-    """Step per code between each pair of measured codes, in code order."""
-    codes = sorted(delays)
-    return [(delays[later] - delays[earlier]) / (later - earlier) for earlier, later in zip(codes, codes[1:])]
+def measure(waves, codes, coarse):
+    time = column(waves, "time")
+    vdd = max(column(waves, "v(vpwr)"))
+    level = vdd / 2
+    plan = line_deck.Plan(codes, coarse, line_deck.corner_of(vdd))
+    if time[-1] < plan.stop - 1e-12:
+        raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the schedule's end")
+    total = {node: len(edges(time, column(waves, f"v({node})"), level)) for node in ("l0", "l4")}
+    for node, count in total.items():
+        if count != len(plan.edges):
+            raise MeasureError(f"{node} has {count} edges, expected {len(plan.edges)}")
+
+    rise, fall, sweep, phases = fine_part(waves, plan, level)
+    steps = [(code, step, fall[code + 1] - fall[code]) for code, step in single_steps(rise)]
+    period = plan.period
+    figures = {"fine_sweep_coarse_code": sweep}
+    if steps:
+        worst = [value for _, rising, falling in steps for value in (rising, falling)]
+        figures["fine_step_max_ps"] = max(worst) * 1e12
+        figures["fine_step_min_ps"] = min(worst) * 1e12
+    l4_high, l4_low = phases["l4"]
+    p0_high, p0_low = phases["p0"]
+    figures.update({
+        "high_time_l4_min_pct": l4_high / period * 100,
+        "low_time_l4_min_pct": l4_low / period * 100,
+        "high_time_p0_min_pct": p0_high / period * 100,
+        "low_time_p0_min_pct": p0_low / period * 100,
+    })
+    figures["high_time_min_pct"] = min(l4_high, p0_high) / period * 100
+    figures["low_time_min_pct"] = min(l4_low, p0_low) / period * 100
+    figures["phase_min_pct"] = min(figures["high_time_min_pct"], figures["low_time_min_pct"])
+
+    ends = 0 in rise and TOP_CODE in rise
+    if ends and not rise[0] < period < rise[TOP_CODE]:
+        raise MeasureError(f"coarse code {sweep} does not span the {period * 1e12:.0f} ps period over "
+                           f"its fine range (rising {rise[0] * 1e12:.1f} to {rise[TOP_CODE] * 1e12:.1f} ps)")
+
+    table = {"fine": [(code, rise[code], fall[code]) for code in sorted(rise)], "steps": steps, "coarse": []}
+    if coarse:
+        coarse_rise, coarse_fall = coarse_part(waves, plan, level)
+        rising = [coarse_rise[code + 1] - coarse_rise[code] for code in range(COARSE_BITS)]
+        falling = [coarse_fall[code + 1] - coarse_fall[code] for code in range(COARSE_BITS)]
+        figures.update({
+            "delay_min_ps": coarse_rise[0] * 1e12,
+            "delay_max_ps": coarse_rise[COARSE_BITS] * 1e12,
+            "coarse_step_max_ps": max(rising) * 1e12,
+            "coarse_step_min_ps": min(rising) * 1e12,
+            "coarse_fall_step_max_ps": max(falling) * 1e12,
+            "coarse_fall_step_min_ps": min(falling) * 1e12,
+            "element_step_spread_pct": max(spread(rising), spread(falling), key=abs) * 100,
+        })
+        if ends:
+            fine_range = rise[TOP_CODE] - rise[0]
+            figures["fine_range_ps"] = fine_range * 1e12
+            figures["fine_range_coarse_steps"] = fine_range / max(rising)
+            figures["codes_per_coarse_step"] = (sum(rising) / len(rising)) / (fine_range / TOP_CODE)
+        table["coarse"] = [(code, coarse_rise[code], coarse_fall[code]) for code in sorted(coarse_rise)]
+        table["elements"] = list(zip(range(COARSE_BITS), rising, falling))
+    return figures, table
 
 
 def schedule_of(deck_path):
-    """The plan of a deck from its schedule comment, which signoff drops from the deck it runs."""
+    """Fine codes and coarse part of a deck, from its schedule line."""
     try:
         text = Path(deck_path).read_text()
     except OSError as error:
         raise MeasureError(f"no deck {deck_path}: {error}") from error
-    found = re.search(r"^\* schedule fine_codes=([\d,]+) low_codes=(\d+) high_codes=(\d+) hold=(\d+) "
-                      r"period_ps=(\d+)$", text, re.M)
+    found = re.search(r"^\* schedule fine_codes=([\d,]+) coarse=(yes|no)$", text, re.M)
     if not found:
         raise MeasureError(f"{deck_path} has no schedule line")
-    codes = [int(code) for code in found.group(1).split(",") if code]
-    low, high, hold = (int(value) for value in found.groups()[1:4])
-    return line_deck.Plan(codes, low, high, hold, int(found.group(5)) * 1e-12)
+    return [int(code) for code in found.group(1).split(",") if code], found.group(2) == "yes"
 
 
-def measure(waves, plan):
-    time = column(waves, "time")
-    vdd = max(column(waves, "v(vpwr)"))
-    level = vdd / 2
-    period = line_deck.PERIOD
-    every_code = [code for code, _, _ in plan.windows] == list(range(len(plan.windows)))
-    at_lock_clock = abs(plan.period - period) < 1e-15
-    if time[-1] < plan.stop - 1e-12:
-        raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the last slot")
-
-    # fine codes under the continuous clock
-    sweep_coarse = coarse_code(waves, plan.windows[0][2] - PERIOD_GUARD, vdd)
-    top_unit = line_deck.FINE_CODES - 2
-    for code, _, stop in plan.windows:
-        for unit in (0, top_unit):
-            on = value_at(time, column(waves, f"v(f{unit})"), stop - PERIOD_GUARD) > level
-            if on != (code > unit):
-                raise MeasureError(f"fine unit {unit} is {'on' if on else 'off'} at fine code {code}")
-    cycles = clock_cycles(waves, level, plan.fine_start, plan.fine_stop)
-    if len(cycles["l0"]) != len(plan.rising):
-        raise MeasureError(f"{len(cycles['l0'])} clock cycles at L0, expected {len(plan.rising)}")
-    rise, fall = fine_delays(cycles, plan.windows)
-
-    # coarse slots at fine 0
-    l0 = edges(time, column(waves, "v(l0)"), level)
-    l4 = edges(time, column(waves, "v(l4)"), level)
-    coarse_rise, coarse_fall = {}, {}
-    for code, start, stop, slot_edges, _ in plan.slots:
-        if coarse_code(waves, slot_edges[0], vdd) != code:
-            raise MeasureError(f"coarse slot {code} runs at another code")
-        delays = slot_delays(l0, l4, start, stop)
-        coarse_rise[code] = first_of(delays, True)
-        coarse_fall[code] = first_of(delays, False)
-    if 0 not in coarse_rise or line_deck.COARSE_CODES - 1 not in coarse_rise:
-        raise MeasureError("the plan leaves out the lowest or the highest coarse code")
-
-    coarse = steps_per_code(coarse_rise)
-    codes = [code for code, _, _ in plan.windows]
-    fine_steps = steps_per_code(dict(zip(codes, rise)))
-    fall_steps = steps_per_code(dict(zip(codes, fall)))
-    fine_range = (rise[-1] - rise[0]) / (codes[-1] - codes[0]) * (line_deck.FINE_CODES - 1)
-    figures = {
-        "delay_min_ps": coarse_rise[0] * 1e12,
-        "delay_max_ps": coarse_rise[line_deck.COARSE_CODES - 1] * 1e12,
-        "coarse_step_max_ps": max(coarse) * 1e12,
-        "coarse_step_min_ps": min(coarse) * 1e12,
-        "fine_sweep_coarse_code": sweep_coarse,
-        "fine_range_ps": fine_range * 1e12,
-        "fine_range_coarse_steps": fine_range / max(coarse),
-        "codes_per_coarse_step": (sum(coarse) / len(coarse)) / (fine_range / (line_deck.FINE_CODES - 1)),
-    }
-
-    # Single steps only from a sweep of every code from 0, high times only under the 800 MHz clock
-    if every_code:
-        figures["fine_step_max_ps"] = max(fine_steps) * 1e12
-        figures["fine_step_min_ps"] = min(fine_steps) * 1e12
-        figures["fine_fall_step_max_ps"] = max(fall_steps) * 1e12
-        figures["fine_fall_step_min_ps"] = min(fall_steps) * 1e12
-    if every_code and at_lock_clock:
-        figures["high_time_l4_min_pct"] = high_time_min(cycles["l4"]) / period * 100
-        figures["high_time_p0_min_pct"] = high_time_min(cycles["p0"]) / period * 100
-        figures["high_time_min_pct"] = min(figures["high_time_l4_min_pct"], figures["high_time_p0_min_pct"])
-    locked = lock_fine(rise, period)
-    figures["lock_fine_code"] = None if locked is None or rise[0] > period else codes[locked]
-    table = {
-        "fine": list(zip(codes, rise, fall)),
-        "coarse": [(code, coarse_rise[code], coarse_fall[code]) for code in sorted(coarse_rise)],
-    }
-    return figures, table
+def read_waves(path, codes, coarse):
+    names = ["v(l0)", "v(l4)", "v(p0)", "v(vpwr)"] + [f"v(c{bit})" for bit in range(COARSE_BITS)]
+    names += [f"v(f{unit})" for unit in line_deck.saved_fine_wires(codes)]
+    try:
+        return wrdata.read_columns(path, names)
+    except wrdata.WaveError as error:
+        raise MeasureError(str(error)) from None
 
 
 def main(arguments=None):
@@ -262,22 +296,20 @@ def main(arguments=None):
         print("usage: SIGNOFF_DIR=RUN line_measure.py DECK", file=sys.stderr)
         return 2
     try:
-        plan = schedule_of(arguments[0])
-        figures, table = measure(read_waves(Path(run_dir) / WAVES), plan)
+        codes, coarse = schedule_of(arguments[0])
+        figures, table = measure(read_waves(Path(run_dir) / WAVES, codes, coarse), codes, coarse)
     except MeasureError as error:
         print(f"line_measure: {error}", file=sys.stderr)
         return 1
 
     for code, rise, fall in table["fine"]:
         print(f"fine {code}: rising {rise * 1e12:.2f} ps, falling {fall * 1e12:.2f} ps")
+    for code, rise, fall in table["steps"]:
+        print(f"fine step {code} to {code + 1}: rising {rise * 1e12:.3f} ps, falling {fall * 1e12:.3f} ps")
     for code, rise, fall in table["coarse"]:
         print(f"coarse {code}: rising {rise * 1e12:.2f} ps, falling {fall * 1e12:.2f} ps")
-
-    # The fine sweep stands for the loop only at the coarse code where it locks.
-    if figures["lock_fine_code"] is None:
-        print(f"line_measure: coarse code {figures['fine_sweep_coarse_code']} does not span the "
-              f"{line_deck.PERIOD * 1e12:.0f} ps lock delay over its fine codes", file=sys.stderr)
-        return 1
+    for code, rise, fall in table.get("elements", []):
+        print(f"coarse element {code}: rising {rise * 1e12:.2f} ps, falling {fall * 1e12:.2f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

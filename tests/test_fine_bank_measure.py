@@ -1,131 +1,225 @@
-import os
-import subprocess
+import bisect
+import math
 import sys
+from pathlib import Path
 
-import numpy as np
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import fine_bank_measure as measure  # noqa: E402
+import gen_fine_bank  # noqa: E402
+from line_measure import MeasureError  # noqa: E402
 
+CASES = ROOT / "tests" / "cases"
 VDD = 1.8
-PERIOD = 1.6e-9
-EDGE = 60e-12
+LAG = 0.3e-9
+WIRE_DELAY = 0.1e-9
+RAMP_STEP = 3e-12
+RAMP_POINTS = 4
+PLAN = gen_fine_bank.Plan()
 
 
-def write_waves(path, rise_ps, fall_ps):
-    """Trapezoid clock and a node that copies it with the given delays per code."""
-    points = []
-    for cycle in range(len(measure.CODES)):
-        start = cycle * PERIOD + 0.1e-9
-        fall_start = start + 0.8e-9
-        for moment, value in ((start, 0), (start + EDGE, VDD), (fall_start, VDD), (fall_start + EDGE, 0)):
-            points.append((moment, value, "in"))
-        rise_at = start + rise_ps[cycle] * 1e-12
-        fall_at = fall_start + fall_ps[cycle] * 1e-12
-        for moment, value in ((rise_at, 0), (rise_at + EDGE, VDD), (fall_at, VDD), (fall_at + EDGE, 0)):
-            points.append((moment, value, "node"))
-    end = len(measure.CODES) * PERIOD + 0.1e-9
-    times = sorted({round(moment, 16) for moment, _, _ in points} | {0.0, end})
-    columns = {}
-    for name in ("in", "node"):
-        knots = sorted((moment, value) for moment, value, which in points if which == name)
-        knot_times = [0.0] + [moment for moment, _ in knots] + [end]
-        knot_values = [0.0] + [value for _, value in knots] + [0.0]
-        columns[name] = np.interp(times, knot_times, knot_values)
-    with open(path, "w") as handle:
-        handle.write("time v(in) v(node)\n")
-        for index, moment in enumerate(times):
-            handle.write(f"{moment:.9e} {columns['in'][index]:.6e} {columns['node'][index]:.6e}\n")
+def rise_ps(coarse, fine):
+    return 250 + 120 * coarse + 1.5 * fine
 
 
-def codes():
-    return np.array(measure.CODES, dtype=float)
+def fall_ps(coarse, fine):
+    return 260 + 120 * coarse + 1.8 * fine
 
 
-def run_figures(tmp_path, rise, fall):
-    path = tmp_path / "waves.txt"
-    write_waves(path, rise, fall)
-    return measure.figures(*measure.read_waves(path), VDD)
+def ramp(edges, start_high=False):
+    points = [(0.0, VDD if start_high else 0.0)]
+    for time, rising in sorted(edges):
+        for step in range(-RAMP_POINTS, RAMP_POINTS + 1):
+            share = (1 - math.cos(math.pi * (step + RAMP_POINTS) / (2 * RAMP_POINTS))) / 2
+            points.append((time + step * RAMP_STEP, VDD * (share if rising else 1 - share)))
+    return points
 
 
-def test_known_steps(tmp_path):
-    result = run_figures(tmp_path, 100 + 2.0 * codes(), 90 + 2.2 * codes())
-    assert result["rise_delay_code0_ps"] == pytest.approx(100, abs=0.05)
-    assert result["fall_delay_code0_ps"] == pytest.approx(90, abs=0.05)
-    assert result["rise_step_min_ps"] == pytest.approx(2.0, abs=0.05)
-    assert result["fall_step_min_ps"] == pytest.approx(2.2, abs=0.05)
-    assert result["rise_range_ps"] == pytest.approx(254, abs=0.1)
-    assert result["rise_fall_mismatch_pct"] == pytest.approx(-100 * 0.2 / 2.1, abs=0.1)
+def sample(points, time):
+    times = [point[0] for point in points]
+    index = bisect.bisect_right(times, time)
+    if index == 0:
+        return points[0][1]
+    if index == len(points):
+        return points[-1][1]
+    (t0, v0), (t1, v1) = points[index - 1], points[index]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
 
 
-def test_mismatch_sign_in_both_orders(tmp_path):
-    slow_rise = run_figures(tmp_path, 100 + 2.4 * codes(), 100 + 2.0 * codes())
-    slow_fall = run_figures(tmp_path, 100 + 2.0 * codes(), 100 + 2.4 * codes())
-    assert slow_rise["rise_fall_mismatch_pct"] == pytest.approx(100 * 0.4 / 2.2, abs=0.1)
-    assert slow_fall["rise_fall_mismatch_pct"] == pytest.approx(-100 * 0.4 / 2.2, abs=0.1)
+def code_at(time, plan=PLAN):
+    for coarse, fine, start, stop in plan.spans():
+        if start <= time < stop:
+            return coarse, fine
+    return plan.codes[-1]
 
 
-def test_worst_step_in_both_edges(tmp_path):
-    rise = 100 + 2.0 * codes()
-    fall = 100 + 2.0 * codes()
-    rise[codes() >= 65] -= 5
-    first = run_figures(tmp_path, rise, fall)
-    second = run_figures(tmp_path, fall, rise)
-    assert first["rise_step_min_ps"] == pytest.approx(-3.0, abs=0.05)
-    assert first["fall_step_min_ps"] == pytest.approx(2.0, abs=0.05)
-    assert second["fall_step_min_ps"] == pytest.approx(-3.0, abs=0.05)
-    assert second["rise_step_min_ps"] == pytest.approx(2.0, abs=0.05)
+def wire(changes, on, shift=0.0):
+    level, flips = on(changes[0][1]), []
+    for time, code in changes[1:]:
+        if on(code) != level:
+            level = on(code)
+            flips.append((time + shift, level))
+    return ramp(flips, on(changes[0][1]))
 
 
-def test_missing_edge_fails(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, 100 + 2.0 * codes(), 100 + 2.0 * codes())
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-12]) + "\n")
-    with pytest.raises(ValueError):
-        measure.figures(*measure.read_waves(path), VDD)
+def build_waves(rise=rise_ps, fall=fall_ps, drop_l1_edges=(), coarse_shift=0.0, plan=PLAN):
+    """Waveforms of an ideal segment that follows the bench plan with known delays."""
+    l0, l1 = [], []
+    for index, edge in enumerate(plan.edges):
+        rising = index % 2 == 0
+        entered = edge + LAG
+        delay = (rise if rising else fall)(*code_at(entered, plan)) * 1e-12
+        l0.append((entered, rising))
+        if index not in drop_l1_edges:
+            l1.append((entered + delay, rising))
+    nodes = {"v(l0)": ramp(l0), "v(l1)": ramp(l1), "v(vpwr)": [(0.0, VDD)]}
+    changes = [(start + WIRE_DELAY, code) for start, code in plan.changes()]
+    for bit in range(measure.COARSE_SAVED):
+        nodes[f"v(c{bit})"] = wire(changes, lambda code: code[0] > bit, coarse_shift)
+    for unit in gen_fine_bank.saved_fine_wires(plan.codes):
+        nodes[f"v(f{unit})"] = wire(changes, lambda code: code[1] > unit)
+    stop = plan.stop + 0.5e-9
+    times = sorted({0.0, stop} | {time for points in nodes.values() for time, _ in points if 0 <= time <= stop})
+    waves = {"time": times}
+    for name, points in nodes.items():
+        waves[name] = [sample(points, time) for time in times]
+    return waves
 
 
-@pytest.mark.parametrize("case", ["fine_bank_waves_garbled.txt", "fine_bank_waves_one_signal.txt",
-                                  "fine_bank_waves_nan.txt"])
-def test_garbled_file_fails(case):
-    with pytest.raises(ValueError):
-        measure.read_waves(os.path.join(HERE, "cases", case))
+def write_waves(path, waves):
+    lines = [" ".join(waves)]
+    for row in zip(*waves.values()):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
 
 
-# Repeated time points
-
-def test_exact_repeat_is_dropped():
-    time, vin, vnode = measure.read_waves(os.path.join(HERE, "cases", "fine_bank_waves_repeat.txt"))
-    assert time.tolist() == [0.0, 1e-10, 2e-10, 3e-10]
-    assert vin.tolist() == [0.0, 0.9, 1.8, 1.8]
-    assert vnode.tolist() == [1.8, 1.8, 1.2, 0.0]
+@pytest.fixture(scope="module")
+def known():
+    return measure.figures(build_waves(), PLAN)[0]
 
 
-def test_every_row_written_twice_keeps_the_delays(tmp_path):
-    path = tmp_path / "waves.txt"
-    write_waves(path, 100 + 2.0 * codes(), 90 + 2.2 * codes())
-    header, *rows = path.read_text().splitlines()
-    path.write_text("\n".join([header] + [row for row in rows for _ in range(2)]) + "\n")
-    result = measure.figures(*measure.read_waves(path), VDD)
-    assert result["rise_delay_code0_ps"] == pytest.approx(100, abs=0.05)
-    assert result["fall_delay_code0_ps"] == pytest.approx(90, abs=0.05)
-    assert result["rise_step_min_ps"] == pytest.approx(2.0, abs=0.05)
-    assert result["fall_step_min_ps"] == pytest.approx(2.2, abs=0.05)
+def test_known_segment(known):
+    assert known["rise_delay_code0_ps"] == pytest.approx(250.0, abs=0.05)
+    assert known["fall_delay_code0_ps"] == pytest.approx(260.0, abs=0.05)
+    assert known["rise_step_min_ps"] == pytest.approx(1.5, abs=0.02)
+    assert known["fall_step_min_ps"] == pytest.approx(1.8, abs=0.02)
+    # the falling edge gains 1.8 ps a code against 1.5, so the mismatch is negative
+    assert known["rise_fall_mismatch_pct"] == pytest.approx(-0.3 / 1.65 * 100, abs=0.05)
+    # 10 ps at fine 0, 10 + 0.3 * 127 at fine 127; coarse adds the same to both edges
+    assert known["fall_less_rise_max_ps"] == pytest.approx(10 + 0.3 * 127, abs=0.05)
+    assert known["fall_less_rise_min_ps"] == pytest.approx(10.0, abs=0.05)
 
 
-@pytest.mark.parametrize("case", ["fine_bank_waves_repeat_other.txt", "fine_bank_waves_backwards.txt"])
-def test_time_that_does_not_increase_fails(case):
-    with pytest.raises(ValueError, match="time does not increase"):
-        measure.read_waves(os.path.join(HERE, "cases", case))
+def test_every_code_timed():
+    _, rise, fall = measure.figures(build_waves(), PLAN)
+    assert sorted(rise) == sorted(gen_fine_bank.CODES)
+    assert rise[(2, 108)] == pytest.approx(rise_ps(2, 108) * 1e-12, abs=0.05e-12)
+    assert fall[(1, 20)] == pytest.approx(fall_ps(1, 20) * 1e-12, abs=0.05e-12)
 
 
-def test_missing_file_fails(tmp_path):
-    script = os.path.join(HERE, "..", "benches", "fine_bank_measure.py")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "=" not in result.stdout
+def test_smallest_step_in_either_order():
+    late_dip = measure.figures(build_waves(rise=lambda c, f: rise_ps(c, f) - (2.0 if f >= 66 else 0)), PLAN)[0]
+    early_dip = measure.figures(build_waves(rise=lambda c, f: rise_ps(c, f) - (1.0 if f >= 2 else 0)), PLAN)[0]
+    assert late_dip["rise_step_min_ps"] == pytest.approx(-0.5, abs=0.02)
+    assert early_dip["rise_step_min_ps"] == pytest.approx(0.5, abs=0.02)
+    assert late_dip["fall_step_min_ps"] == pytest.approx(1.8, abs=0.02)
+
+
+def test_mismatch_worst_in_either_order():
+    # the rising gain runs ahead at 63 to 66, or behind at 124 to 127
+    ahead_mid = measure.figures(build_waves(
+        rise=lambda c, f: 250 + 1.8 * f + (20 if 63 <= f <= 66 else 0), fall=lambda c, f: 260 + 1.8 * f), PLAN)[0]
+    behind_top = measure.figures(build_waves(
+        rise=lambda c, f: 250 + 1.8 * f - (30 if f >= 124 else 0), fall=lambda c, f: 260 + 1.8 * f), PLAN)[0]
+    assert ahead_mid["rise_fall_mismatch_pct"] == pytest.approx(20 / (1.8 * 63 + 10) * 100, abs=0.05)
+    assert behind_top["rise_fall_mismatch_pct"] == pytest.approx(-30 / (1.8 * 124 - 15) * 100, abs=0.05)
+
+
+def test_fall_less_rise_extremes_in_either_order():
+    high_at_coarse_two = measure.figures(build_waves(
+        rise=lambda c, f: 250 + 100 * c + f, fall=lambda c, f: 250 + 104 * c + f), PLAN)[0]
+    low_at_coarse_two = measure.figures(build_waves(
+        rise=lambda c, f: 250 + 104 * c + f, fall=lambda c, f: 250 + 100 * c + f), PLAN)[0]
+    assert high_at_coarse_two["fall_less_rise_max_ps"] == pytest.approx(8.0, abs=0.05)
+    assert high_at_coarse_two["fall_less_rise_min_ps"] == pytest.approx(0.0, abs=0.05)
+    assert high_at_coarse_two["fall_less_rise_worst_ps"] == pytest.approx(8.0, abs=0.05)
+    assert low_at_coarse_two["fall_less_rise_max_ps"] == pytest.approx(0.0, abs=0.05)
+    assert low_at_coarse_two["fall_less_rise_min_ps"] == pytest.approx(-8.0, abs=0.05)
+    assert low_at_coarse_two["fall_less_rise_worst_ps"] == pytest.approx(-8.0, abs=0.05)
+
+
+def test_swapped_nodes_fail():
+    waves = build_waves()
+    waves["v(l0)"], waves["v(l1)"] = waves["v(l1)"], waves["v(l0)"]
+    with pytest.raises(MeasureError):
+        measure.figures(waves, PLAN)
+
+
+def test_inverted_output_fails():
+    waves = build_waves()
+    waves["v(l1)"] = [VDD - value for value in waves["v(l1)"]]
+    with pytest.raises(MeasureError):
+        measure.figures(waves, PLAN)
+
+
+def test_missing_edge_fails():
+    with pytest.raises(MeasureError, match="edges"):
+        measure.figures(build_waves(drop_l1_edges=(40, 41)), PLAN)
+
+
+def test_edge_outside_its_cycle_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.figures(build_waves(rise=lambda c, f: 1300.0, fall=lambda c, f: 1300.0), PLAN)
+
+
+def test_inverted_fine_wire_fails():
+    waves = build_waves()
+    waves["v(f65)"] = [VDD - value for value in waves["v(f65)"]]
+    with pytest.raises(MeasureError, match="fine unit 65"):
+        measure.figures(waves, PLAN)
+
+
+def test_coarse_change_beside_an_edge_fails():
+    # 0.2 ns later puts the coarse crossing 75 ps before the next L0 edge
+    with pytest.raises(MeasureError, match="next to an L0 edge"):
+        measure.figures(build_waves(coarse_shift=0.2e-9), PLAN)
+
+
+def test_coarse_change_in_the_wrong_phase_fails():
+    with pytest.raises(MeasureError, match="coarse control"):
+        measure.figures(build_waves(coarse_shift=PLAN.period / 2), PLAN)
+    assert measure.figures(build_waves(coarse_shift=0.1e-9), PLAN)[0]["rise_step_min_ps"] > 0
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_waves(tmp_path / gen_fine_bank.WAVES, build_waves())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main() == 0
+    out = capsys.readouterr().out
+    assert "rise_step_min_ps = 1.5" in out
+    assert "coarse 2 fine 108: rising 652.00 ps, falling 694.40 ps" in out
+
+
+@pytest.mark.parametrize("waves", ["fine_bank_waves_garbled.txt", "no_such_file.txt"])
+def test_bad_waveform_file_fails(tmp_path, monkeypatch, capsys, waves):
+    if (CASES / waves).exists():
+        (tmp_path / gen_fine_bank.WAVES).write_text((CASES / waves).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main() != 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main() != 0
+
+
+def test_deck_has_no_inverted_code_source():
+    deck = gen_fine_bank.deck()
+    assert "Xrx ref_in ref vpwr 0 rx" in deck
+    # unit 0 is on from fine 1, so its source rises at the first change
+    source = [word for word in deck.split("Vf0 fn0 0 pwl(")[1].split(")")[0].split() if word != "+"]
+    assert source[1] == "0" and source[3] == "0" and source[5] == "{vdd}"
