@@ -63,7 +63,8 @@ def check_coarse_changes(waves, l0, level):
 
 
 def delays(waves, plan, level):
-    """Delay of the last clean rising and falling edge of each window, keyed by (coarse, fine)."""
+    """Delay of the last rising and falling edge of each window that entered, with the edge
+    before it, after the change and left before the next one, keyed by (coarse, fine)."""
     time = waves["time"]
     l0 = edges(time, waves["v(l0)"], level)
     l1 = edges(time, waves["v(l1)"], level)
@@ -72,10 +73,12 @@ def delays(waves, plan, level):
             raise MeasureError(f"{name} has {len(found)} edges, expected {len(plan.edges)}")
         alternating(found, name)
     paired = []
+    before = None
     for (entered, rising), (left, _) in zip(l0, l1):
         if not 0 < left - entered < plan.period:
             raise MeasureError(f"L1 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
-        paired.append((entered, left, rising))
+        paired.append((before, entered, left, rising))
+        before = entered
 
     spans = plan.spans()
     check_codes(waves, spans, level)
@@ -83,8 +86,9 @@ def delays(waves, plan, level):
     rise, fall = {}, {}
     for coarse, fine, start, stop in spans:
         for rising, found in ((True, rise), (False, fall)):
-            clean = [left - entered for entered, left, edge_rising in paired
-                     if edge_rising == rising and entered >= start + INPUT_GUARD and left <= stop]
+            clean = [left - entered for before, entered, left, edge_rising in paired
+                     if edge_rising == rising and before is not None and before >= start + INPUT_GUARD
+                     and left <= stop]
             if not clean:
                 raise MeasureError(f"({coarse}, {fine}) has no {'rising' if rising else 'falling'} edge inside its window")
             found[(coarse, fine)] = clean[-1]

@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.482220e-07:vdd<1.845?1.280928e-07:1.160600e-07}
+.csparam stop_time={vdd<1.755?1.557220e-07:vdd<1.845?1.355928e-07:1.235600e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -50,30 +50,36 @@ Vref ref_src 0 pwl(
 + 3.712500e-08 0 3.770000e-08 0 3.775000e-08 {vdd} 3.832500e-08 {vdd}
 + 3.837500e-08 0 3.895000e-08 0 3.900000e-08 {vdd} 3.957500e-08 {vdd}
 + 3.962500e-08 0 4.020000e-08 0 4.025000e-08 {vdd} 4.082500e-08 {vdd}
-+ 4.087500e-08 0 4.485000e-08 0 4.490000e-08 {vdd} 4.535000e-08 {vdd}
-+ 4.540000e-08 0 {vdd<1.755?4.674000e-08:vdd<1.845?4.650080e-08:4.632400e-08} 0 {vdd<1.755?4.679000e-08:vdd<1.845?4.655080e-08:4.637400e-08} {vdd} {vdd<1.755?4.724000e-08:vdd<1.845?4.700080e-08:4.682400e-08} {vdd}
-+ {vdd<1.755?4.729000e-08:vdd<1.845?4.705080e-08:4.687400e-08} 0 {vdd<1.755?4.774000e-08:vdd<1.845?4.750080e-08:4.732400e-08} 0 {vdd<1.755?4.779000e-08:vdd<1.845?4.755080e-08:4.737400e-08} {vdd} {vdd<1.755?4.980600e-08:vdd<1.845?4.915080e-08:4.869320e-08} {vdd}
-+ {vdd<1.755?4.985600e-08:vdd<1.845?4.920080e-08:4.874320e-08} 0 {vdd<1.755?5.030600e-08:vdd<1.845?4.965080e-08:4.919320e-08} 0 {vdd<1.755?5.035600e-08:vdd<1.845?4.970080e-08:4.924320e-08} {vdd} {vdd<1.755?5.080600e-08:vdd<1.845?5.015080e-08:4.969320e-08} {vdd}
-+ {vdd<1.755?5.085600e-08:vdd<1.845?5.020080e-08:4.974320e-08} 0 {vdd<1.755?5.340240e-08:vdd<1.845?5.220120e-08:5.139000e-08} 0 {vdd<1.755?5.345240e-08:vdd<1.845?5.225120e-08:5.144000e-08} {vdd} {vdd<1.755?5.390240e-08:vdd<1.845?5.270120e-08:5.189000e-08} {vdd}
-+ {vdd<1.755?5.395240e-08:vdd<1.845?5.275120e-08:5.194000e-08} 0 {vdd<1.755?5.440240e-08:vdd<1.845?5.320120e-08:5.239000e-08} 0 {vdd<1.755?5.445240e-08:vdd<1.845?5.325120e-08:5.244000e-08} {vdd} {vdd<1.755?5.752920e-08:vdd<1.845?5.565200e-08:5.441440e-08} {vdd}
-+ {vdd<1.755?5.757920e-08:vdd<1.845?5.570200e-08:5.446440e-08} 0 {vdd<1.755?5.802920e-08:vdd<1.845?5.615200e-08:5.491440e-08} 0 {vdd<1.755?5.807920e-08:vdd<1.845?5.620200e-08:5.496440e-08} {vdd} {vdd<1.755?5.852920e-08:vdd<1.845?5.665200e-08:5.541440e-08} {vdd}
-+ {vdd<1.755?5.857920e-08:vdd<1.845?5.670200e-08:5.546440e-08} 0 {vdd<1.755?6.218640e-08:vdd<1.845?5.950320e-08:5.776640e-08} 0 {vdd<1.755?6.223640e-08:vdd<1.845?5.955320e-08:5.781640e-08} {vdd} {vdd<1.755?6.268640e-08:vdd<1.845?6.000320e-08:5.826640e-08} {vdd}
-+ {vdd<1.755?6.273640e-08:vdd<1.845?6.005320e-08:5.831640e-08} 0 {vdd<1.755?6.318640e-08:vdd<1.845?6.050320e-08:5.876640e-08} 0 {vdd<1.755?6.323640e-08:vdd<1.845?6.055320e-08:5.881640e-08} {vdd} {vdd<1.755?6.737400e-08:vdd<1.845?6.375480e-08:6.144600e-08} {vdd}
-+ {vdd<1.755?6.742400e-08:vdd<1.845?6.380480e-08:6.149600e-08} 0 {vdd<1.755?6.787400e-08:vdd<1.845?6.425480e-08:6.194600e-08} 0 {vdd<1.755?6.792400e-08:vdd<1.845?6.430480e-08:6.199600e-08} {vdd} {vdd<1.755?6.837400e-08:vdd<1.845?6.475480e-08:6.244600e-08} {vdd}
-+ {vdd<1.755?6.842400e-08:vdd<1.845?6.480480e-08:6.249600e-08} 0 {vdd<1.755?7.309200e-08:vdd<1.845?6.840680e-08:6.545320e-08} 0 {vdd<1.755?7.314200e-08:vdd<1.845?6.845680e-08:6.550320e-08} {vdd} {vdd<1.755?7.359200e-08:vdd<1.845?6.890680e-08:6.595320e-08} {vdd}
-+ {vdd<1.755?7.364200e-08:vdd<1.845?6.895680e-08:6.600320e-08} 0 {vdd<1.755?7.409200e-08:vdd<1.845?6.940680e-08:6.645320e-08} 0 {vdd<1.755?7.414200e-08:vdd<1.845?6.945680e-08:6.650320e-08} {vdd} {vdd<1.755?7.934040e-08:vdd<1.845?7.345920e-08:6.978800e-08} {vdd}
-+ {vdd<1.755?7.939040e-08:vdd<1.845?7.350920e-08:6.983800e-08} 0 {vdd<1.755?7.984040e-08:vdd<1.845?7.395920e-08:7.028800e-08} 0 {vdd<1.755?7.989040e-08:vdd<1.845?7.400920e-08:7.033800e-08} {vdd} {vdd<1.755?8.034040e-08:vdd<1.845?7.445920e-08:7.078800e-08} {vdd}
-+ {vdd<1.755?8.039040e-08:vdd<1.845?7.450920e-08:7.083800e-08} 0 {vdd<1.755?8.611920e-08:vdd<1.845?7.891200e-08:7.445040e-08} 0 {vdd<1.755?8.616920e-08:vdd<1.845?7.896200e-08:7.450040e-08} {vdd} {vdd<1.755?8.661920e-08:vdd<1.845?7.941200e-08:7.495040e-08} {vdd}
-+ {vdd<1.755?8.666920e-08:vdd<1.845?7.946200e-08:7.500040e-08} 0 {vdd<1.755?8.711920e-08:vdd<1.845?7.991200e-08:7.545040e-08} 0 {vdd<1.755?8.716920e-08:vdd<1.845?7.996200e-08:7.550040e-08} {vdd} {vdd<1.755?9.342840e-08:vdd<1.845?8.476520e-08:7.944040e-08} {vdd}
-+ {vdd<1.755?9.347840e-08:vdd<1.845?8.481520e-08:7.949040e-08} 0 {vdd<1.755?9.392840e-08:vdd<1.845?8.526520e-08:7.994040e-08} 0 {vdd<1.755?9.397840e-08:vdd<1.845?8.531520e-08:7.999040e-08} {vdd} {vdd<1.755?9.442840e-08:vdd<1.845?8.576520e-08:8.044040e-08} {vdd}
-+ {vdd<1.755?9.447840e-08:vdd<1.845?8.581520e-08:8.049040e-08} 0 {vdd<1.755?1.012680e-07:vdd<1.845?9.101880e-08:8.475800e-08} 0 {vdd<1.755?1.013180e-07:vdd<1.845?9.106880e-08:8.480800e-08} {vdd} {vdd<1.755?1.017680e-07:vdd<1.845?9.151880e-08:8.525800e-08} {vdd}
-+ {vdd<1.755?1.018180e-07:vdd<1.845?9.156880e-08:8.530800e-08} 0 {vdd<1.755?1.022680e-07:vdd<1.845?9.201880e-08:8.575800e-08} 0 {vdd<1.755?1.023180e-07:vdd<1.845?9.206880e-08:8.580800e-08} {vdd} {vdd<1.755?1.096380e-07:vdd<1.845?9.767280e-08:9.040320e-08} {vdd}
-+ {vdd<1.755?1.096880e-07:vdd<1.845?9.772280e-08:9.045320e-08} 0 {vdd<1.755?1.101380e-07:vdd<1.845?9.817280e-08:9.090320e-08} 0 {vdd<1.755?1.101880e-07:vdd<1.845?9.822280e-08:9.095320e-08} {vdd} {vdd<1.755?1.106380e-07:vdd<1.845?9.867280e-08:9.140320e-08} {vdd}
-+ {vdd<1.755?1.106880e-07:vdd<1.845?9.872280e-08:9.145320e-08} 0 {vdd<1.755?1.185384e-07:vdd<1.845?1.047272e-07:9.637600e-08} 0 {vdd<1.755?1.185884e-07:vdd<1.845?1.047772e-07:9.642600e-08} {vdd} {vdd<1.755?1.190384e-07:vdd<1.845?1.052272e-07:9.687600e-08} {vdd}
-+ {vdd<1.755?1.190884e-07:vdd<1.845?1.052772e-07:9.692600e-08} 0 {vdd<1.755?1.195384e-07:vdd<1.845?1.057272e-07:9.737600e-08} 0 {vdd<1.755?1.195884e-07:vdd<1.845?1.057772e-07:9.742600e-08} {vdd} {vdd<1.755?1.279692e-07:vdd<1.845?1.121820e-07:1.026764e-07} {vdd}
-+ {vdd<1.755?1.280192e-07:vdd<1.845?1.122320e-07:1.027264e-07} 0 {vdd<1.755?1.284692e-07:vdd<1.845?1.126820e-07:1.031764e-07} 0 {vdd<1.755?1.285192e-07:vdd<1.845?1.127320e-07:1.032264e-07} {vdd} {vdd<1.755?1.289692e-07:vdd<1.845?1.131820e-07:1.036764e-07} {vdd}
-+ {vdd<1.755?1.290192e-07:vdd<1.845?1.132320e-07:1.037264e-07} 0 {vdd<1.755?1.379304e-07:vdd<1.845?1.200372e-07:1.093044e-07} 0 {vdd<1.755?1.379804e-07:vdd<1.845?1.200872e-07:1.093544e-07} {vdd} {vdd<1.755?1.384304e-07:vdd<1.845?1.205372e-07:1.098044e-07} {vdd}
-+ {vdd<1.755?1.384804e-07:vdd<1.845?1.205872e-07:1.098544e-07} 0 {vdd<1.755?1.389304e-07:vdd<1.845?1.210372e-07:1.103044e-07} 0 {vdd<1.755?1.389804e-07:vdd<1.845?1.210872e-07:1.103544e-07} {vdd}
++ 4.087500e-08 0 4.145000e-08 0 4.150000e-08 {vdd} 4.207500e-08 {vdd}
++ 4.212500e-08 0 4.270000e-08 0 4.275000e-08 {vdd} 4.332500e-08 {vdd}
++ 4.337500e-08 0 4.395000e-08 0 4.400000e-08 {vdd} 4.457500e-08 {vdd}
++ 4.462500e-08 0 4.520000e-08 0 4.525000e-08 {vdd} 4.582500e-08 {vdd}
++ 4.587500e-08 0 4.645000e-08 0 4.650000e-08 {vdd} 4.707500e-08 {vdd}
++ 4.712500e-08 0 4.770000e-08 0 4.775000e-08 {vdd} 4.832500e-08 {vdd}
++ 4.837500e-08 0 5.235000e-08 0 5.240000e-08 {vdd} 5.285000e-08 {vdd}
++ 5.290000e-08 0 {vdd<1.755?5.424000e-08:vdd<1.845?5.400080e-08:5.382400e-08} 0 {vdd<1.755?5.429000e-08:vdd<1.845?5.405080e-08:5.387400e-08} {vdd} {vdd<1.755?5.474000e-08:vdd<1.845?5.450080e-08:5.432400e-08} {vdd}
++ {vdd<1.755?5.479000e-08:vdd<1.845?5.455080e-08:5.437400e-08} 0 {vdd<1.755?5.524000e-08:vdd<1.845?5.500080e-08:5.482400e-08} 0 {vdd<1.755?5.529000e-08:vdd<1.845?5.505080e-08:5.487400e-08} {vdd} {vdd<1.755?5.730600e-08:vdd<1.845?5.665080e-08:5.619320e-08} {vdd}
++ {vdd<1.755?5.735600e-08:vdd<1.845?5.670080e-08:5.624320e-08} 0 {vdd<1.755?5.780600e-08:vdd<1.845?5.715080e-08:5.669320e-08} 0 {vdd<1.755?5.785600e-08:vdd<1.845?5.720080e-08:5.674320e-08} {vdd} {vdd<1.755?5.830600e-08:vdd<1.845?5.765080e-08:5.719320e-08} {vdd}
++ {vdd<1.755?5.835600e-08:vdd<1.845?5.770080e-08:5.724320e-08} 0 {vdd<1.755?6.090240e-08:vdd<1.845?5.970120e-08:5.889000e-08} 0 {vdd<1.755?6.095240e-08:vdd<1.845?5.975120e-08:5.894000e-08} {vdd} {vdd<1.755?6.140240e-08:vdd<1.845?6.020120e-08:5.939000e-08} {vdd}
++ {vdd<1.755?6.145240e-08:vdd<1.845?6.025120e-08:5.944000e-08} 0 {vdd<1.755?6.190240e-08:vdd<1.845?6.070120e-08:5.989000e-08} 0 {vdd<1.755?6.195240e-08:vdd<1.845?6.075120e-08:5.994000e-08} {vdd} {vdd<1.755?6.502920e-08:vdd<1.845?6.315200e-08:6.191440e-08} {vdd}
++ {vdd<1.755?6.507920e-08:vdd<1.845?6.320200e-08:6.196440e-08} 0 {vdd<1.755?6.552920e-08:vdd<1.845?6.365200e-08:6.241440e-08} 0 {vdd<1.755?6.557920e-08:vdd<1.845?6.370200e-08:6.246440e-08} {vdd} {vdd<1.755?6.602920e-08:vdd<1.845?6.415200e-08:6.291440e-08} {vdd}
++ {vdd<1.755?6.607920e-08:vdd<1.845?6.420200e-08:6.296440e-08} 0 {vdd<1.755?6.968640e-08:vdd<1.845?6.700320e-08:6.526640e-08} 0 {vdd<1.755?6.973640e-08:vdd<1.845?6.705320e-08:6.531640e-08} {vdd} {vdd<1.755?7.018640e-08:vdd<1.845?6.750320e-08:6.576640e-08} {vdd}
++ {vdd<1.755?7.023640e-08:vdd<1.845?6.755320e-08:6.581640e-08} 0 {vdd<1.755?7.068640e-08:vdd<1.845?6.800320e-08:6.626640e-08} 0 {vdd<1.755?7.073640e-08:vdd<1.845?6.805320e-08:6.631640e-08} {vdd} {vdd<1.755?7.487400e-08:vdd<1.845?7.125480e-08:6.894600e-08} {vdd}
++ {vdd<1.755?7.492400e-08:vdd<1.845?7.130480e-08:6.899600e-08} 0 {vdd<1.755?7.537400e-08:vdd<1.845?7.175480e-08:6.944600e-08} 0 {vdd<1.755?7.542400e-08:vdd<1.845?7.180480e-08:6.949600e-08} {vdd} {vdd<1.755?7.587400e-08:vdd<1.845?7.225480e-08:6.994600e-08} {vdd}
++ {vdd<1.755?7.592400e-08:vdd<1.845?7.230480e-08:6.999600e-08} 0 {vdd<1.755?8.059200e-08:vdd<1.845?7.590680e-08:7.295320e-08} 0 {vdd<1.755?8.064200e-08:vdd<1.845?7.595680e-08:7.300320e-08} {vdd} {vdd<1.755?8.109200e-08:vdd<1.845?7.640680e-08:7.345320e-08} {vdd}
++ {vdd<1.755?8.114200e-08:vdd<1.845?7.645680e-08:7.350320e-08} 0 {vdd<1.755?8.159200e-08:vdd<1.845?7.690680e-08:7.395320e-08} 0 {vdd<1.755?8.164200e-08:vdd<1.845?7.695680e-08:7.400320e-08} {vdd} {vdd<1.755?8.684040e-08:vdd<1.845?8.095920e-08:7.728800e-08} {vdd}
++ {vdd<1.755?8.689040e-08:vdd<1.845?8.100920e-08:7.733800e-08} 0 {vdd<1.755?8.734040e-08:vdd<1.845?8.145920e-08:7.778800e-08} 0 {vdd<1.755?8.739040e-08:vdd<1.845?8.150920e-08:7.783800e-08} {vdd} {vdd<1.755?8.784040e-08:vdd<1.845?8.195920e-08:7.828800e-08} {vdd}
++ {vdd<1.755?8.789040e-08:vdd<1.845?8.200920e-08:7.833800e-08} 0 {vdd<1.755?9.361920e-08:vdd<1.845?8.641200e-08:8.195040e-08} 0 {vdd<1.755?9.366920e-08:vdd<1.845?8.646200e-08:8.200040e-08} {vdd} {vdd<1.755?9.411920e-08:vdd<1.845?8.691200e-08:8.245040e-08} {vdd}
++ {vdd<1.755?9.416920e-08:vdd<1.845?8.696200e-08:8.250040e-08} 0 {vdd<1.755?9.461920e-08:vdd<1.845?8.741200e-08:8.295040e-08} 0 {vdd<1.755?9.466920e-08:vdd<1.845?8.746200e-08:8.300040e-08} {vdd} {vdd<1.755?1.009284e-07:vdd<1.845?9.226520e-08:8.694040e-08} {vdd}
++ {vdd<1.755?1.009784e-07:vdd<1.845?9.231520e-08:8.699040e-08} 0 {vdd<1.755?1.014284e-07:vdd<1.845?9.276520e-08:8.744040e-08} 0 {vdd<1.755?1.014784e-07:vdd<1.845?9.281520e-08:8.749040e-08} {vdd} {vdd<1.755?1.019284e-07:vdd<1.845?9.326520e-08:8.794040e-08} {vdd}
++ {vdd<1.755?1.019784e-07:vdd<1.845?9.331520e-08:8.799040e-08} 0 {vdd<1.755?1.087680e-07:vdd<1.845?9.851880e-08:9.225800e-08} 0 {vdd<1.755?1.088180e-07:vdd<1.845?9.856880e-08:9.230800e-08} {vdd} {vdd<1.755?1.092680e-07:vdd<1.845?9.901880e-08:9.275800e-08} {vdd}
++ {vdd<1.755?1.093180e-07:vdd<1.845?9.906880e-08:9.280800e-08} 0 {vdd<1.755?1.097680e-07:vdd<1.845?9.951880e-08:9.325800e-08} 0 {vdd<1.755?1.098180e-07:vdd<1.845?9.956880e-08:9.330800e-08} {vdd} {vdd<1.755?1.171380e-07:vdd<1.845?1.051728e-07:9.790320e-08} {vdd}
++ {vdd<1.755?1.171880e-07:vdd<1.845?1.052228e-07:9.795320e-08} 0 {vdd<1.755?1.176380e-07:vdd<1.845?1.056728e-07:9.840320e-08} 0 {vdd<1.755?1.176880e-07:vdd<1.845?1.057228e-07:9.845320e-08} {vdd} {vdd<1.755?1.181380e-07:vdd<1.845?1.061728e-07:9.890320e-08} {vdd}
++ {vdd<1.755?1.181880e-07:vdd<1.845?1.062228e-07:9.895320e-08} 0 {vdd<1.755?1.260384e-07:vdd<1.845?1.122272e-07:1.038760e-07} 0 {vdd<1.755?1.260884e-07:vdd<1.845?1.122772e-07:1.039260e-07} {vdd} {vdd<1.755?1.265384e-07:vdd<1.845?1.127272e-07:1.043760e-07} {vdd}
++ {vdd<1.755?1.265884e-07:vdd<1.845?1.127772e-07:1.044260e-07} 0 {vdd<1.755?1.270384e-07:vdd<1.845?1.132272e-07:1.048760e-07} 0 {vdd<1.755?1.270884e-07:vdd<1.845?1.132772e-07:1.049260e-07} {vdd} {vdd<1.755?1.354692e-07:vdd<1.845?1.196820e-07:1.101764e-07} {vdd}
++ {vdd<1.755?1.355192e-07:vdd<1.845?1.197320e-07:1.102264e-07} 0 {vdd<1.755?1.359692e-07:vdd<1.845?1.201820e-07:1.106764e-07} 0 {vdd<1.755?1.360192e-07:vdd<1.845?1.202320e-07:1.107264e-07} {vdd} {vdd<1.755?1.364692e-07:vdd<1.845?1.206820e-07:1.111764e-07} {vdd}
++ {vdd<1.755?1.365192e-07:vdd<1.845?1.207320e-07:1.112264e-07} 0 {vdd<1.755?1.454304e-07:vdd<1.845?1.275372e-07:1.168044e-07} 0 {vdd<1.755?1.454804e-07:vdd<1.845?1.275872e-07:1.168544e-07} {vdd} {vdd<1.755?1.459304e-07:vdd<1.845?1.280372e-07:1.173044e-07} {vdd}
++ {vdd<1.755?1.459804e-07:vdd<1.845?1.280872e-07:1.173544e-07} 0 {vdd<1.755?1.464304e-07:vdd<1.845?1.285372e-07:1.178044e-07} 0 {vdd<1.755?1.464804e-07:vdd<1.845?1.285872e-07:1.178544e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -129,572 +135,572 @@ Cload_quarter clk_q 0 55f
 
 * code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 0 3.050000e-09 0 3.100000e-09 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 0 5.550000e-09 0 5.600000e-09 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf16 fn16 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf17 fn17 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 0 1.367500e-08 0 1.372500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 1.680000e-08 0 1.685000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 0 1.680000e-08 0 1.685000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 2.055000e-08 0 2.060000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 0 1.992500e-08 0 1.997500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 2.430000e-08 0 2.435000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 2.805000e-08 0 2.810000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 0 2.617500e-08 0 2.622500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 2.992500e-08 0 2.997500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 3.617500e-08 0 3.622500e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 3.367500e-08 0 3.372500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 4.055000e-08 0 4.060000e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 4.385000e-08 {vdd}
-+ 4.390000e-08 0
++ 0.000000e+00 0 4.492500e-08 0 4.497500e-08 {vdd} 5.135000e-08 {vdd}
++ 5.140000e-08 0
 + )
 Vc0 cn0 0 pwl(
-+ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 4.385000e-08 {vdd*(0<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?4.654000e-08:vdd<1.845?4.630080e-08:4.612400e-08} 0
-+ {vdd<1.755?4.659000e-08:vdd<1.845?4.635080e-08:4.617400e-08} {vdd}
++ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 5.135000e-08 {vdd*(0<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.404000e-08:vdd<1.845?5.380080e-08:5.362400e-08} 0
++ {vdd<1.755?5.409000e-08:vdd<1.845?5.385080e-08:5.367400e-08} {vdd}
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 4.385000e-08 {vdd*(1<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?4.960600e-08:vdd<1.845?4.895080e-08:4.849320e-08} 0
-+ {vdd<1.755?4.965600e-08:vdd<1.845?4.900080e-08:4.854320e-08} {vdd}
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 5.135000e-08 {vdd*(1<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.710600e-08:vdd<1.845?5.645080e-08:5.599320e-08} 0
++ {vdd<1.755?5.715600e-08:vdd<1.845?5.650080e-08:5.604320e-08} {vdd}
 + )
 Vc2 cn2 0 pwl(
-+ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 4.385000e-08 {vdd*(2<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?5.320240e-08:vdd<1.845?5.200120e-08:5.119000e-08} 0
-+ {vdd<1.755?5.325240e-08:vdd<1.845?5.205120e-08:5.124000e-08} {vdd}
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 5.135000e-08 {vdd*(2<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.070240e-08:vdd<1.845?5.950120e-08:5.869000e-08} 0
++ {vdd<1.755?6.075240e-08:vdd<1.845?5.955120e-08:5.874000e-08} {vdd}
 + )
 Vc3 cn3 0 pwl(
-+ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 4.385000e-08 {vdd*(3<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?5.732920e-08:vdd<1.845?5.545200e-08:5.421440e-08} 0
-+ {vdd<1.755?5.737920e-08:vdd<1.845?5.550200e-08:5.426440e-08} {vdd}
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 5.135000e-08 {vdd*(3<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.482920e-08:vdd<1.845?6.295200e-08:6.171440e-08} 0
++ {vdd<1.755?6.487920e-08:vdd<1.845?6.300200e-08:6.176440e-08} {vdd}
 + )
 Vc4 cn4 0 pwl(
-+ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 4.385000e-08 {vdd*(4<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?6.198640e-08:vdd<1.845?5.930320e-08:5.756640e-08} 0
-+ {vdd<1.755?6.203640e-08:vdd<1.845?5.935320e-08:5.761640e-08} {vdd}
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 5.135000e-08 {vdd*(4<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.948640e-08:vdd<1.845?6.680320e-08:6.506640e-08} 0
++ {vdd<1.755?6.953640e-08:vdd<1.845?6.685320e-08:6.511640e-08} {vdd}
 + )
 Vc5 cn5 0 pwl(
-+ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 4.385000e-08 {vdd*(5<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?6.717400e-08:vdd<1.845?6.355480e-08:6.124600e-08} 0
-+ {vdd<1.755?6.722400e-08:vdd<1.845?6.360480e-08:6.129600e-08} {vdd}
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 5.135000e-08 {vdd*(5<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.467400e-08:vdd<1.845?7.105480e-08:6.874600e-08} 0
++ {vdd<1.755?7.472400e-08:vdd<1.845?7.110480e-08:6.879600e-08} {vdd}
 + )
 Vc6 cn6 0 pwl(
-+ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 4.385000e-08 {vdd*(6<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?7.289200e-08:vdd<1.845?6.820680e-08:6.525320e-08} 0
-+ {vdd<1.755?7.294200e-08:vdd<1.845?6.825680e-08:6.530320e-08} {vdd}
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 5.135000e-08 {vdd*(6<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.039200e-08:vdd<1.845?7.570680e-08:7.275320e-08} 0
++ {vdd<1.755?8.044200e-08:vdd<1.845?7.575680e-08:7.280320e-08} {vdd}
 + )
 Vc7 cn7 0 pwl(
-+ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 4.385000e-08 {vdd*(7<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?7.914040e-08:vdd<1.845?7.325920e-08:6.958800e-08} 0
-+ {vdd<1.755?7.919040e-08:vdd<1.845?7.330920e-08:6.963800e-08} {vdd}
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 5.135000e-08 {vdd*(7<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.664040e-08:vdd<1.845?8.075920e-08:7.708800e-08} 0
++ {vdd<1.755?8.669040e-08:vdd<1.845?8.080920e-08:7.713800e-08} {vdd}
 + )
 Vc8 cn8 0 pwl(
-+ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 4.385000e-08 {vdd*(8<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?8.591920e-08:vdd<1.845?7.871200e-08:7.425040e-08} 0
-+ {vdd<1.755?8.596920e-08:vdd<1.845?7.876200e-08:7.430040e-08} {vdd}
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 5.135000e-08 {vdd*(8<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.341920e-08:vdd<1.845?8.621200e-08:8.175040e-08} 0
++ {vdd<1.755?9.346920e-08:vdd<1.845?8.626200e-08:8.180040e-08} {vdd}
 + )
 Vc9 cn9 0 pwl(
-+ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 4.385000e-08 {vdd*(9<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?9.322840e-08:vdd<1.845?8.456520e-08:7.924040e-08} 0
-+ {vdd<1.755?9.327840e-08:vdd<1.845?8.461520e-08:7.929040e-08} {vdd}
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 5.135000e-08 {vdd*(9<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.007284e-07:vdd<1.845?9.206520e-08:8.674040e-08} 0
++ {vdd<1.755?1.007784e-07:vdd<1.845?9.211520e-08:8.679040e-08} {vdd}
 + )
 Vc10 cn10 0 pwl(
-+ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 4.385000e-08 {vdd*(10<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.010680e-07:vdd<1.845?9.081880e-08:8.455800e-08} 0
-+ {vdd<1.755?1.011180e-07:vdd<1.845?9.086880e-08:8.460800e-08} {vdd}
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 5.135000e-08 {vdd*(10<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.085680e-07:vdd<1.845?9.831880e-08:9.205800e-08} 0
++ {vdd<1.755?1.086180e-07:vdd<1.845?9.836880e-08:9.210800e-08} {vdd}
 + )
 Vc11 cn11 0 pwl(
-+ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 4.385000e-08 {vdd*(11<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.094380e-07:vdd<1.845?9.747280e-08:9.020320e-08} 0
-+ {vdd<1.755?1.094880e-07:vdd<1.845?9.752280e-08:9.025320e-08} {vdd}
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 5.135000e-08 {vdd*(11<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.169380e-07:vdd<1.845?1.049728e-07:9.770320e-08} 0
++ {vdd<1.755?1.169880e-07:vdd<1.845?1.050228e-07:9.775320e-08} {vdd}
 + )
 Vc12 cn12 0 pwl(
-+ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 4.385000e-08 {vdd*(12<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.183384e-07:vdd<1.845?1.045272e-07:9.617600e-08} 0
-+ {vdd<1.755?1.183884e-07:vdd<1.845?1.045772e-07:9.622600e-08} {vdd}
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 5.135000e-08 {vdd*(12<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.258384e-07:vdd<1.845?1.120272e-07:1.036760e-07} 0
++ {vdd<1.755?1.258884e-07:vdd<1.845?1.120772e-07:1.037260e-07} {vdd}
 + )
 Vc13 cn13 0 pwl(
-+ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 4.385000e-08 {vdd*(13<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.277692e-07:vdd<1.845?1.119820e-07:1.024764e-07} 0
-+ {vdd<1.755?1.278192e-07:vdd<1.845?1.120320e-07:1.025264e-07} {vdd}
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 5.135000e-08 {vdd*(13<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.352692e-07:vdd<1.845?1.194820e-07:1.099764e-07} 0
++ {vdd<1.755?1.353192e-07:vdd<1.845?1.195320e-07:1.100264e-07} {vdd}
 + )
 Vc14 cn14 0 pwl(
-+ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 4.385000e-08 {vdd*(14<fine_sweep_coarse)} 4.390000e-08 0 {vdd<1.755?1.377304e-07:vdd<1.845?1.198372e-07:1.091044e-07} 0
-+ {vdd<1.755?1.377804e-07:vdd<1.845?1.198872e-07:1.091544e-07} {vdd}
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 5.135000e-08 {vdd*(14<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.452304e-07:vdd<1.845?1.273372e-07:1.166044e-07} 0
++ {vdd<1.755?1.452804e-07:vdd<1.845?1.273872e-07:1.166544e-07} {vdd}
 + )
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver

@@ -141,10 +141,12 @@ def fine_part(waves, plan, level):
         alternating(found, node)
         nodes[node] = found
     delays = []
+    before = None
     for (entered, rising), (left, _) in zip(nodes["l0"], nodes["l4"]):
         if not 0 < left - entered < 2 * plan.period:
             raise MeasureError(f"L4 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
-        delays.append((entered, left, rising, left - entered))
+        delays.append((before, entered, left, rising, left - entered))
+        before = entered
     for (entered, _), (copy, _) in zip(nodes["l0"], nodes["p0"]):
         if abs(copy - entered) > plan.period / 4:
             raise MeasureError(f"P0 edge at {copy:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
@@ -159,8 +161,9 @@ def fine_part(waves, plan, level):
             raise MeasureError(f"coarse code moves from {sweep} to {coarse} under the clock")
         sweep = coarse
         for rising, found in ((True, rise), (False, fall)):
-            clean = [delay for entered, left, edge_rising, delay in delays
-                     if edge_rising == rising and entered >= start + INPUT_GUARD and left <= stop]
+            clean = [delay for before, entered, left, edge_rising, delay in delays
+                     if edge_rising == rising and before is not None and before >= start + INPUT_GUARD
+                     and left <= stop]
             if not clean:
                 raise MeasureError(f"fine code {code} has no {'rising' if rising else 'falling'} edge inside its window")
             found[code] = clean[-1]

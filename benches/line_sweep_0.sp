@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?9.260000e-08:vdd<1.845?9.260000e-08:9.260000e-08}
+.csparam stop_time={vdd<1.755?1.138500e-07:vdd<1.845?1.138500e-07:1.138500e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -89,7 +89,24 @@ Vref ref_src 0 pwl(
 + 8.587500e-08 0 8.645000e-08 0 8.650000e-08 {vdd} 8.707500e-08 {vdd}
 + 8.712500e-08 0 8.770000e-08 0 8.775000e-08 {vdd} 8.832500e-08 {vdd}
 + 8.837500e-08 0 8.895000e-08 0 8.900000e-08 {vdd} 8.957500e-08 {vdd}
-+ 8.962500e-08 0
++ 8.962500e-08 0 9.020000e-08 0 9.025000e-08 {vdd} 9.082500e-08 {vdd}
++ 9.087500e-08 0 9.145000e-08 0 9.150000e-08 {vdd} 9.207500e-08 {vdd}
++ 9.212500e-08 0 9.270000e-08 0 9.275000e-08 {vdd} 9.332500e-08 {vdd}
++ 9.337500e-08 0 9.395000e-08 0 9.400000e-08 {vdd} 9.457500e-08 {vdd}
++ 9.462500e-08 0 9.520000e-08 0 9.525000e-08 {vdd} 9.582500e-08 {vdd}
++ 9.587500e-08 0 9.645000e-08 0 9.650000e-08 {vdd} 9.707500e-08 {vdd}
++ 9.712500e-08 0 9.770000e-08 0 9.775000e-08 {vdd} 9.832500e-08 {vdd}
++ 9.837500e-08 0 9.895000e-08 0 9.900000e-08 {vdd} 9.957500e-08 {vdd}
++ 9.962500e-08 0 1.002000e-07 0 1.002500e-07 {vdd} 1.008250e-07 {vdd}
++ 1.008750e-07 0 1.014500e-07 0 1.015000e-07 {vdd} 1.020750e-07 {vdd}
++ 1.021250e-07 0 1.027000e-07 0 1.027500e-07 {vdd} 1.033250e-07 {vdd}
++ 1.033750e-07 0 1.039500e-07 0 1.040000e-07 {vdd} 1.045750e-07 {vdd}
++ 1.046250e-07 0 1.052000e-07 0 1.052500e-07 {vdd} 1.058250e-07 {vdd}
++ 1.058750e-07 0 1.064500e-07 0 1.065000e-07 {vdd} 1.070750e-07 {vdd}
++ 1.071250e-07 0 1.077000e-07 0 1.077500e-07 {vdd} 1.083250e-07 {vdd}
++ 1.083750e-07 0 1.089500e-07 0 1.090000e-07 {vdd} 1.095750e-07 {vdd}
++ 1.096250e-07 0 1.102000e-07 0 1.102500e-07 {vdd} 1.108250e-07 {vdd}
++ 1.108750e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -145,100 +162,100 @@ Cload_quarter clk_q 0 55f
 
 * code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 0 3.050000e-09 0 3.100000e-09 {vdd}
++ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd}
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 0 5.550000e-09 0 5.600000e-09 {vdd}
++ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd}
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
++ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd}
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 0 1.055000e-08 0 1.060000e-08 {vdd}
-+ )
-Vf4 fn4 0 pwl(
 + 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd}
 + )
+Vf4 fn4 0 pwl(
++ 0.000000e+00 0 1.617500e-08 0 1.622500e-08 {vdd}
++ )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
++ 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 0 1.805000e-08 0 1.810000e-08 {vdd}
++ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 0 2.055000e-08 0 2.060000e-08 {vdd}
-+ )
-Vf8 fn8 0 pwl(
-+ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
-+ )
-Vf9 fn9 0 pwl(
 + 0.000000e+00 0 2.555000e-08 0 2.560000e-08 {vdd}
 + )
+Vf8 fn8 0 pwl(
++ 0.000000e+00 0 2.867500e-08 0 2.872500e-08 {vdd}
++ )
+Vf9 fn9 0 pwl(
++ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd}
++ )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 0 2.805000e-08 0 2.810000e-08 {vdd}
++ 0.000000e+00 0 3.492500e-08 0 3.497500e-08 {vdd}
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
-+ )
-Vf12 fn12 0 pwl(
-+ 0.000000e+00 0 3.305000e-08 0 3.310000e-08 {vdd}
-+ )
-Vf13 fn13 0 pwl(
-+ 0.000000e+00 0 3.555000e-08 0 3.560000e-08 {vdd}
-+ )
-Vf14 fn14 0 pwl(
 + 0.000000e+00 0 3.805000e-08 0 3.810000e-08 {vdd}
 + )
+Vf12 fn12 0 pwl(
++ 0.000000e+00 0 4.117500e-08 0 4.122500e-08 {vdd}
++ )
+Vf13 fn13 0 pwl(
++ 0.000000e+00 0 4.430000e-08 0 4.435000e-08 {vdd}
++ )
+Vf14 fn14 0 pwl(
++ 0.000000e+00 0 4.742500e-08 0 4.747500e-08 {vdd}
++ )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 0 4.055000e-08 0 4.060000e-08 {vdd}
-+ )
-Vf16 fn16 0 pwl(
-+ 0.000000e+00 0 4.305000e-08 0 4.310000e-08 {vdd}
-+ )
-Vf17 fn17 0 pwl(
-+ 0.000000e+00 0 4.555000e-08 0 4.560000e-08 {vdd}
-+ )
-Vf18 fn18 0 pwl(
-+ 0.000000e+00 0 4.805000e-08 0 4.810000e-08 {vdd}
-+ )
-Vf19 fn19 0 pwl(
 + 0.000000e+00 0 5.055000e-08 0 5.060000e-08 {vdd}
 + )
+Vf16 fn16 0 pwl(
++ 0.000000e+00 0 5.367500e-08 0 5.372500e-08 {vdd}
++ )
+Vf17 fn17 0 pwl(
++ 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
++ )
+Vf18 fn18 0 pwl(
++ 0.000000e+00 0 5.992500e-08 0 5.997500e-08 {vdd}
++ )
+Vf19 fn19 0 pwl(
++ 0.000000e+00 0 6.305000e-08 0 6.310000e-08 {vdd}
++ )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 5.305000e-08 0 5.310000e-08 {vdd}
++ 0.000000e+00 0 6.617500e-08 0 6.622500e-08 {vdd}
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 5.617500e-08 0 5.622500e-08 {vdd}
++ 0.000000e+00 0 6.992500e-08 0 6.997500e-08 {vdd}
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 5.930000e-08 0 5.935000e-08 {vdd}
++ 0.000000e+00 0 7.367500e-08 0 7.372500e-08 {vdd}
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 6.242500e-08 0 6.247500e-08 {vdd}
++ 0.000000e+00 0 7.742500e-08 0 7.747500e-08 {vdd}
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 6.555000e-08 0 6.560000e-08 {vdd}
-+ )
-Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 6.867500e-08 0 6.872500e-08 {vdd}
-+ )
-Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 7.180000e-08 0 7.185000e-08 {vdd}
-+ )
-Vf27 fn27 0 pwl(
-+ 0.000000e+00 0 7.492500e-08 0 7.497500e-08 {vdd}
-+ )
-Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 7.805000e-08 0 7.810000e-08 {vdd}
-+ )
-Vf29 fn29 0 pwl(
 + 0.000000e+00 0 8.117500e-08 0 8.122500e-08 {vdd}
 + )
+Vf25 fn25 0 pwl(
++ 0.000000e+00 0 8.492500e-08 0 8.497500e-08 {vdd}
++ )
+Vf26 fn26 0 pwl(
++ 0.000000e+00 0 8.867500e-08 0 8.872500e-08 {vdd}
++ )
+Vf27 fn27 0 pwl(
++ 0.000000e+00 0 9.242500e-08 0 9.247500e-08 {vdd}
++ )
+Vf28 fn28 0 pwl(
++ 0.000000e+00 0 9.617500e-08 0 9.622500e-08 {vdd}
++ )
+Vf29 fn29 0 pwl(
++ 0.000000e+00 0 9.992500e-08 0 9.997500e-08 {vdd}
++ )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 8.430000e-08 0 8.435000e-08 {vdd}
++ 0.000000e+00 0 1.036750e-07 0 1.037250e-07 {vdd}
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 8.742500e-08 0 8.747500e-08 {vdd}
++ 0.000000e+00 0 1.074250e-07 0 1.074750e-07 {vdd}
 + )
 Vf32 fn32 0 pwl(
 + 0.000000e+00 0

@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.063500e-07:vdd<1.845?1.063500e-07:1.063500e-07}
+.csparam stop_time={vdd<1.755?1.263500e-07:vdd<1.845?1.263500e-07:1.263500e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -100,7 +100,23 @@ Vref ref_src 0 pwl(
 + 9.962500e-08 0 1.002000e-07 0 1.002500e-07 {vdd} 1.008250e-07 {vdd}
 + 1.008750e-07 0 1.014500e-07 0 1.015000e-07 {vdd} 1.020750e-07 {vdd}
 + 1.021250e-07 0 1.027000e-07 0 1.027500e-07 {vdd} 1.033250e-07 {vdd}
-+ 1.033750e-07 0
++ 1.033750e-07 0 1.039500e-07 0 1.040000e-07 {vdd} 1.045750e-07 {vdd}
++ 1.046250e-07 0 1.052000e-07 0 1.052500e-07 {vdd} 1.058250e-07 {vdd}
++ 1.058750e-07 0 1.064500e-07 0 1.065000e-07 {vdd} 1.070750e-07 {vdd}
++ 1.071250e-07 0 1.077000e-07 0 1.077500e-07 {vdd} 1.083250e-07 {vdd}
++ 1.083750e-07 0 1.089500e-07 0 1.090000e-07 {vdd} 1.095750e-07 {vdd}
++ 1.096250e-07 0 1.102000e-07 0 1.102500e-07 {vdd} 1.108250e-07 {vdd}
++ 1.108750e-07 0 1.114500e-07 0 1.115000e-07 {vdd} 1.120750e-07 {vdd}
++ 1.121250e-07 0 1.127000e-07 0 1.127500e-07 {vdd} 1.133250e-07 {vdd}
++ 1.133750e-07 0 1.139500e-07 0 1.140000e-07 {vdd} 1.145750e-07 {vdd}
++ 1.146250e-07 0 1.152000e-07 0 1.152500e-07 {vdd} 1.158250e-07 {vdd}
++ 1.158750e-07 0 1.164500e-07 0 1.165000e-07 {vdd} 1.170750e-07 {vdd}
++ 1.171250e-07 0 1.177000e-07 0 1.177500e-07 {vdd} 1.183250e-07 {vdd}
++ 1.183750e-07 0 1.189500e-07 0 1.190000e-07 {vdd} 1.195750e-07 {vdd}
++ 1.196250e-07 0 1.202000e-07 0 1.202500e-07 {vdd} 1.208250e-07 {vdd}
++ 1.208750e-07 0 1.214500e-07 0 1.215000e-07 {vdd} 1.220750e-07 {vdd}
++ 1.221250e-07 0 1.227000e-07 0 1.227500e-07 {vdd} 1.233250e-07 {vdd}
++ 1.233750e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -348,100 +364,100 @@ Vf63 fn63 0 pwl(
 + 0.000000e+00 {vdd}
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd}
++ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd}
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd}
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd}
++ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd}
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 0 1.617500e-08 0 1.622500e-08 {vdd}
-+ )
-Vf69 fn69 0 pwl(
 + 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
 + )
+Vf69 fn69 0 pwl(
++ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
++ )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
++ 0.000000e+00 0 2.680000e-08 0 2.685000e-08 {vdd}
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 0 2.555000e-08 0 2.560000e-08 {vdd}
++ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 0 2.867500e-08 0 2.872500e-08 {vdd}
++ 0.000000e+00 0 3.430000e-08 0 3.435000e-08 {vdd}
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd}
-+ )
-Vf74 fn74 0 pwl(
-+ 0.000000e+00 0 3.492500e-08 0 3.497500e-08 {vdd}
-+ )
-Vf75 fn75 0 pwl(
 + 0.000000e+00 0 3.805000e-08 0 3.810000e-08 {vdd}
 + )
+Vf74 fn74 0 pwl(
++ 0.000000e+00 0 4.180000e-08 0 4.185000e-08 {vdd}
++ )
+Vf75 fn75 0 pwl(
++ 0.000000e+00 0 4.555000e-08 0 4.560000e-08 {vdd}
++ )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 0 4.117500e-08 0 4.122500e-08 {vdd}
++ 0.000000e+00 0 4.930000e-08 0 4.935000e-08 {vdd}
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 0 4.430000e-08 0 4.435000e-08 {vdd}
++ 0.000000e+00 0 5.305000e-08 0 5.310000e-08 {vdd}
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 0 4.742500e-08 0 4.747500e-08 {vdd}
-+ )
-Vf79 fn79 0 pwl(
-+ 0.000000e+00 0 5.055000e-08 0 5.060000e-08 {vdd}
-+ )
-Vf80 fn80 0 pwl(
-+ 0.000000e+00 0 5.367500e-08 0 5.372500e-08 {vdd}
-+ )
-Vf81 fn81 0 pwl(
 + 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
 + )
+Vf79 fn79 0 pwl(
++ 0.000000e+00 0 6.055000e-08 0 6.060000e-08 {vdd}
++ )
+Vf80 fn80 0 pwl(
++ 0.000000e+00 0 6.430000e-08 0 6.435000e-08 {vdd}
++ )
+Vf81 fn81 0 pwl(
++ 0.000000e+00 0 6.805000e-08 0 6.810000e-08 {vdd}
++ )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 0 5.992500e-08 0 5.997500e-08 {vdd}
++ 0.000000e+00 0 7.180000e-08 0 7.185000e-08 {vdd}
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 0 6.305000e-08 0 6.310000e-08 {vdd}
-+ )
-Vf84 fn84 0 pwl(
-+ 0.000000e+00 0 6.617500e-08 0 6.622500e-08 {vdd}
-+ )
-Vf85 fn85 0 pwl(
-+ 0.000000e+00 0 6.930000e-08 0 6.935000e-08 {vdd}
-+ )
-Vf86 fn86 0 pwl(
-+ 0.000000e+00 0 7.242500e-08 0 7.247500e-08 {vdd}
-+ )
-Vf87 fn87 0 pwl(
 + 0.000000e+00 0 7.555000e-08 0 7.560000e-08 {vdd}
 + )
+Vf84 fn84 0 pwl(
++ 0.000000e+00 0 7.930000e-08 0 7.935000e-08 {vdd}
++ )
+Vf85 fn85 0 pwl(
++ 0.000000e+00 0 8.305000e-08 0 8.310000e-08 {vdd}
++ )
+Vf86 fn86 0 pwl(
++ 0.000000e+00 0 8.680000e-08 0 8.685000e-08 {vdd}
++ )
+Vf87 fn87 0 pwl(
++ 0.000000e+00 0 9.055000e-08 0 9.060000e-08 {vdd}
++ )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 0 7.867500e-08 0 7.872500e-08 {vdd}
-+ )
-Vf89 fn89 0 pwl(
-+ 0.000000e+00 0 8.180000e-08 0 8.185000e-08 {vdd}
-+ )
-Vf90 fn90 0 pwl(
-+ 0.000000e+00 0 8.492500e-08 0 8.497500e-08 {vdd}
-+ )
-Vf91 fn91 0 pwl(
-+ 0.000000e+00 0 8.805000e-08 0 8.810000e-08 {vdd}
-+ )
-Vf92 fn92 0 pwl(
-+ 0.000000e+00 0 9.117500e-08 0 9.122500e-08 {vdd}
-+ )
-Vf93 fn93 0 pwl(
 + 0.000000e+00 0 9.430000e-08 0 9.435000e-08 {vdd}
 + )
+Vf89 fn89 0 pwl(
++ 0.000000e+00 0 9.805000e-08 0 9.810000e-08 {vdd}
++ )
+Vf90 fn90 0 pwl(
++ 0.000000e+00 0 1.018000e-07 0 1.018500e-07 {vdd}
++ )
+Vf91 fn91 0 pwl(
++ 0.000000e+00 0 1.055500e-07 0 1.056000e-07 {vdd}
++ )
+Vf92 fn92 0 pwl(
++ 0.000000e+00 0 1.093000e-07 0 1.093500e-07 {vdd}
++ )
+Vf93 fn93 0 pwl(
++ 0.000000e+00 0 1.130500e-07 0 1.131000e-07 {vdd}
++ )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 0 9.742500e-08 0 9.747500e-08 {vdd}
++ 0.000000e+00 0 1.168000e-07 0 1.168500e-07 {vdd}
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 0 1.005500e-07 0 1.006000e-07 {vdd}
++ 0.000000e+00 0 1.205500e-07 0 1.206000e-07 {vdd}
 + )
 Vf96 fn96 0 pwl(
 + 0.000000e+00 0

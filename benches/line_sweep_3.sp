@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.176000e-07:vdd<1.845?1.176000e-07:1.176000e-07}
+.csparam stop_time={vdd<1.755?1.376000e-07:vdd<1.845?1.376000e-07:1.376000e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -109,7 +109,23 @@ Vref ref_src 0 pwl(
 + 1.108750e-07 0 1.114500e-07 0 1.115000e-07 {vdd} 1.120750e-07 {vdd}
 + 1.121250e-07 0 1.127000e-07 0 1.127500e-07 {vdd} 1.133250e-07 {vdd}
 + 1.133750e-07 0 1.139500e-07 0 1.140000e-07 {vdd} 1.145750e-07 {vdd}
-+ 1.146250e-07 0
++ 1.146250e-07 0 1.152000e-07 0 1.152500e-07 {vdd} 1.158250e-07 {vdd}
++ 1.158750e-07 0 1.164500e-07 0 1.165000e-07 {vdd} 1.170750e-07 {vdd}
++ 1.171250e-07 0 1.177000e-07 0 1.177500e-07 {vdd} 1.183250e-07 {vdd}
++ 1.183750e-07 0 1.189500e-07 0 1.190000e-07 {vdd} 1.195750e-07 {vdd}
++ 1.196250e-07 0 1.202000e-07 0 1.202500e-07 {vdd} 1.208250e-07 {vdd}
++ 1.208750e-07 0 1.214500e-07 0 1.215000e-07 {vdd} 1.220750e-07 {vdd}
++ 1.221250e-07 0 1.227000e-07 0 1.227500e-07 {vdd} 1.233250e-07 {vdd}
++ 1.233750e-07 0 1.239500e-07 0 1.240000e-07 {vdd} 1.245750e-07 {vdd}
++ 1.246250e-07 0 1.252000e-07 0 1.252500e-07 {vdd} 1.258250e-07 {vdd}
++ 1.258750e-07 0 1.264500e-07 0 1.265000e-07 {vdd} 1.270750e-07 {vdd}
++ 1.271250e-07 0 1.277000e-07 0 1.277500e-07 {vdd} 1.283250e-07 {vdd}
++ 1.283750e-07 0 1.289500e-07 0 1.290000e-07 {vdd} 1.295750e-07 {vdd}
++ 1.296250e-07 0 1.302000e-07 0 1.302500e-07 {vdd} 1.308250e-07 {vdd}
++ 1.308750e-07 0 1.314500e-07 0 1.315000e-07 {vdd} 1.320750e-07 {vdd}
++ 1.321250e-07 0 1.327000e-07 0 1.327500e-07 {vdd} 1.333250e-07 {vdd}
++ 1.333750e-07 0 1.339500e-07 0 1.340000e-07 {vdd} 1.345750e-07 {vdd}
++ 1.346250e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -453,97 +469,97 @@ Vf95 fn95 0 pwl(
 + 0.000000e+00 {vdd}
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd}
++ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd}
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd}
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd}
++ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd}
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 1.617500e-08 0 1.622500e-08 {vdd}
-+ )
-Vf101 fn101 0 pwl(
 + 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
 + )
+Vf101 fn101 0 pwl(
++ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
++ )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
++ 0.000000e+00 0 2.680000e-08 0 2.685000e-08 {vdd}
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 2.555000e-08 0 2.560000e-08 {vdd}
++ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 2.930000e-08 0 2.935000e-08 {vdd}
++ 0.000000e+00 0 3.492500e-08 0 3.497500e-08 {vdd}
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 3.305000e-08 0 3.310000e-08 {vdd}
++ 0.000000e+00 0 3.930000e-08 0 3.935000e-08 {vdd}
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 3.680000e-08 0 3.685000e-08 {vdd}
++ 0.000000e+00 0 4.367500e-08 0 4.372500e-08 {vdd}
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 4.055000e-08 0 4.060000e-08 {vdd}
-+ )
-Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 4.430000e-08 0 4.435000e-08 {vdd}
-+ )
-Vf109 fn109 0 pwl(
 + 0.000000e+00 0 4.805000e-08 0 4.810000e-08 {vdd}
 + )
+Vf108 fn108 0 pwl(
++ 0.000000e+00 0 5.242500e-08 0 5.247500e-08 {vdd}
++ )
+Vf109 fn109 0 pwl(
++ 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
++ )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 5.180000e-08 0 5.185000e-08 {vdd}
++ 0.000000e+00 0 6.117500e-08 0 6.122500e-08 {vdd}
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 0 5.555000e-08 0 5.560000e-08 {vdd}
++ 0.000000e+00 0 6.555000e-08 0 6.560000e-08 {vdd}
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 5.930000e-08 0 5.935000e-08 {vdd}
++ 0.000000e+00 0 6.992500e-08 0 6.997500e-08 {vdd}
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 6.305000e-08 0 6.310000e-08 {vdd}
-+ )
-Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 6.680000e-08 0 6.685000e-08 {vdd}
-+ )
-Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 7.055000e-08 0 7.060000e-08 {vdd}
-+ )
-Vf116 fn116 0 pwl(
 + 0.000000e+00 0 7.430000e-08 0 7.435000e-08 {vdd}
 + )
+Vf114 fn114 0 pwl(
++ 0.000000e+00 0 7.867500e-08 0 7.872500e-08 {vdd}
++ )
+Vf115 fn115 0 pwl(
++ 0.000000e+00 0 8.305000e-08 0 8.310000e-08 {vdd}
++ )
+Vf116 fn116 0 pwl(
++ 0.000000e+00 0 8.742500e-08 0 8.747500e-08 {vdd}
++ )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 7.805000e-08 0 7.810000e-08 {vdd}
++ 0.000000e+00 0 9.180000e-08 0 9.185000e-08 {vdd}
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 8.180000e-08 0 8.185000e-08 {vdd}
++ 0.000000e+00 0 9.617500e-08 0 9.622500e-08 {vdd}
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 0 8.555000e-08 0 8.560000e-08 {vdd}
-+ )
-Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 8.930000e-08 0 8.935000e-08 {vdd}
-+ )
-Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 9.305000e-08 0 9.310000e-08 {vdd}
-+ )
-Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 9.680000e-08 0 9.685000e-08 {vdd}
-+ )
-Vf123 fn123 0 pwl(
 + 0.000000e+00 0 1.005500e-07 0 1.006000e-07 {vdd}
 + )
+Vf120 fn120 0 pwl(
++ 0.000000e+00 0 1.049250e-07 0 1.049750e-07 {vdd}
++ )
+Vf121 fn121 0 pwl(
++ 0.000000e+00 0 1.093000e-07 0 1.093500e-07 {vdd}
++ )
+Vf122 fn122 0 pwl(
++ 0.000000e+00 0 1.136750e-07 0 1.137250e-07 {vdd}
++ )
+Vf123 fn123 0 pwl(
++ 0.000000e+00 0 1.180500e-07 0 1.181000e-07 {vdd}
++ )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 1.043000e-07 0 1.043500e-07 {vdd}
++ 0.000000e+00 0 1.224250e-07 0 1.224750e-07 {vdd}
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 1.080500e-07 0 1.081000e-07 {vdd}
++ 0.000000e+00 0 1.268000e-07 0 1.268500e-07 {vdd}
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 1.118000e-07 0 1.118500e-07 {vdd}
++ 0.000000e+00 0 1.311750e-07 0 1.312250e-07 {vdd}
 + )
 Vc0 cn0 0 pwl(
 + 0.000000e+00 {vdd*(0<fine_sweep_coarse)}

@@ -82,7 +82,7 @@ def build_waves(rise=rise_ps, fall=fall_ps, drop_l1_edges=(), coarse_shift=0.0, 
     for unit in gen_fine_bank.saved_fine_wires(plan.codes):
         nodes[f"v(f{unit})"] = wire(changes, lambda code: code[1] > unit)
     stop = plan.stop + 0.5e-9
-    times = sorted({0.0, stop} | {time for points in nodes.values() for time, _ in points if 0 <= time <= stop})
+    times = sorted({0.0, stop} | {round(time, 15) for points in nodes.values() for time, _ in points if 0 <= time <= stop})
     waves = {"time": times}
     for name, points in nodes.items():
         waves[name] = [sample(points, time) for time in times]

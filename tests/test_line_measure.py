@@ -100,7 +100,7 @@ def build_waves(plan=PLAN, rise=fine_rise, fall=fine_fall, coarse=(coarse_rise, 
     for unit in line_deck.saved_fine_wires(plan.fine_codes):
         nodes[f"v(f{unit})"] = wire(plan.fine_changes(), lambda code: code > unit)
     stop = plan.stop + 0.5e-9
-    times = sorted({0.0, stop} | {time for points in nodes.values() for time, _ in points if 0 <= time <= stop})
+    times = sorted({0.0, stop} | {round(time, 15) for points in nodes.values() for time, _ in points if 0 <= time <= stop})
     waves = {"time": times}
     for name, points in nodes.items():
         waves[name] = [sample(points, time) for time in times]
