@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.557220e-07:vdd<1.845?1.355928e-07:1.235600e-07}
+.csparam stop_time={vdd<1.755?1.471394e-07:vdd<1.845?1.314835e-07:1.221339e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -57,29 +57,29 @@ Vref ref_src 0 pwl(
 + 4.587500e-08 0 4.645000e-08 0 4.650000e-08 {vdd} 4.707500e-08 {vdd}
 + 4.712500e-08 0 4.770000e-08 0 4.775000e-08 {vdd} 4.832500e-08 {vdd}
 + 4.837500e-08 0 5.235000e-08 0 5.240000e-08 {vdd} 5.285000e-08 {vdd}
-+ 5.290000e-08 0 {vdd<1.755?5.424000e-08:vdd<1.845?5.400080e-08:5.382400e-08} 0 {vdd<1.755?5.429000e-08:vdd<1.845?5.405080e-08:5.387400e-08} {vdd} {vdd<1.755?5.474000e-08:vdd<1.845?5.450080e-08:5.432400e-08} {vdd}
-+ {vdd<1.755?5.479000e-08:vdd<1.845?5.455080e-08:5.437400e-08} 0 {vdd<1.755?5.524000e-08:vdd<1.845?5.500080e-08:5.482400e-08} 0 {vdd<1.755?5.529000e-08:vdd<1.845?5.505080e-08:5.487400e-08} {vdd} {vdd<1.755?5.730600e-08:vdd<1.845?5.665080e-08:5.619320e-08} {vdd}
-+ {vdd<1.755?5.735600e-08:vdd<1.845?5.670080e-08:5.624320e-08} 0 {vdd<1.755?5.780600e-08:vdd<1.845?5.715080e-08:5.669320e-08} 0 {vdd<1.755?5.785600e-08:vdd<1.845?5.720080e-08:5.674320e-08} {vdd} {vdd<1.755?5.830600e-08:vdd<1.845?5.765080e-08:5.719320e-08} {vdd}
-+ {vdd<1.755?5.835600e-08:vdd<1.845?5.770080e-08:5.724320e-08} 0 {vdd<1.755?6.090240e-08:vdd<1.845?5.970120e-08:5.889000e-08} 0 {vdd<1.755?6.095240e-08:vdd<1.845?5.975120e-08:5.894000e-08} {vdd} {vdd<1.755?6.140240e-08:vdd<1.845?6.020120e-08:5.939000e-08} {vdd}
-+ {vdd<1.755?6.145240e-08:vdd<1.845?6.025120e-08:5.944000e-08} 0 {vdd<1.755?6.190240e-08:vdd<1.845?6.070120e-08:5.989000e-08} 0 {vdd<1.755?6.195240e-08:vdd<1.845?6.075120e-08:5.994000e-08} {vdd} {vdd<1.755?6.502920e-08:vdd<1.845?6.315200e-08:6.191440e-08} {vdd}
-+ {vdd<1.755?6.507920e-08:vdd<1.845?6.320200e-08:6.196440e-08} 0 {vdd<1.755?6.552920e-08:vdd<1.845?6.365200e-08:6.241440e-08} 0 {vdd<1.755?6.557920e-08:vdd<1.845?6.370200e-08:6.246440e-08} {vdd} {vdd<1.755?6.602920e-08:vdd<1.845?6.415200e-08:6.291440e-08} {vdd}
-+ {vdd<1.755?6.607920e-08:vdd<1.845?6.420200e-08:6.296440e-08} 0 {vdd<1.755?6.968640e-08:vdd<1.845?6.700320e-08:6.526640e-08} 0 {vdd<1.755?6.973640e-08:vdd<1.845?6.705320e-08:6.531640e-08} {vdd} {vdd<1.755?7.018640e-08:vdd<1.845?6.750320e-08:6.576640e-08} {vdd}
-+ {vdd<1.755?7.023640e-08:vdd<1.845?6.755320e-08:6.581640e-08} 0 {vdd<1.755?7.068640e-08:vdd<1.845?6.800320e-08:6.626640e-08} 0 {vdd<1.755?7.073640e-08:vdd<1.845?6.805320e-08:6.631640e-08} {vdd} {vdd<1.755?7.487400e-08:vdd<1.845?7.125480e-08:6.894600e-08} {vdd}
-+ {vdd<1.755?7.492400e-08:vdd<1.845?7.130480e-08:6.899600e-08} 0 {vdd<1.755?7.537400e-08:vdd<1.845?7.175480e-08:6.944600e-08} 0 {vdd<1.755?7.542400e-08:vdd<1.845?7.180480e-08:6.949600e-08} {vdd} {vdd<1.755?7.587400e-08:vdd<1.845?7.225480e-08:6.994600e-08} {vdd}
-+ {vdd<1.755?7.592400e-08:vdd<1.845?7.230480e-08:6.999600e-08} 0 {vdd<1.755?8.059200e-08:vdd<1.845?7.590680e-08:7.295320e-08} 0 {vdd<1.755?8.064200e-08:vdd<1.845?7.595680e-08:7.300320e-08} {vdd} {vdd<1.755?8.109200e-08:vdd<1.845?7.640680e-08:7.345320e-08} {vdd}
-+ {vdd<1.755?8.114200e-08:vdd<1.845?7.645680e-08:7.350320e-08} 0 {vdd<1.755?8.159200e-08:vdd<1.845?7.690680e-08:7.395320e-08} 0 {vdd<1.755?8.164200e-08:vdd<1.845?7.695680e-08:7.400320e-08} {vdd} {vdd<1.755?8.684040e-08:vdd<1.845?8.095920e-08:7.728800e-08} {vdd}
-+ {vdd<1.755?8.689040e-08:vdd<1.845?8.100920e-08:7.733800e-08} 0 {vdd<1.755?8.734040e-08:vdd<1.845?8.145920e-08:7.778800e-08} 0 {vdd<1.755?8.739040e-08:vdd<1.845?8.150920e-08:7.783800e-08} {vdd} {vdd<1.755?8.784040e-08:vdd<1.845?8.195920e-08:7.828800e-08} {vdd}
-+ {vdd<1.755?8.789040e-08:vdd<1.845?8.200920e-08:7.833800e-08} 0 {vdd<1.755?9.361920e-08:vdd<1.845?8.641200e-08:8.195040e-08} 0 {vdd<1.755?9.366920e-08:vdd<1.845?8.646200e-08:8.200040e-08} {vdd} {vdd<1.755?9.411920e-08:vdd<1.845?8.691200e-08:8.245040e-08} {vdd}
-+ {vdd<1.755?9.416920e-08:vdd<1.845?8.696200e-08:8.250040e-08} 0 {vdd<1.755?9.461920e-08:vdd<1.845?8.741200e-08:8.295040e-08} 0 {vdd<1.755?9.466920e-08:vdd<1.845?8.746200e-08:8.300040e-08} {vdd} {vdd<1.755?1.009284e-07:vdd<1.845?9.226520e-08:8.694040e-08} {vdd}
-+ {vdd<1.755?1.009784e-07:vdd<1.845?9.231520e-08:8.699040e-08} 0 {vdd<1.755?1.014284e-07:vdd<1.845?9.276520e-08:8.744040e-08} 0 {vdd<1.755?1.014784e-07:vdd<1.845?9.281520e-08:8.749040e-08} {vdd} {vdd<1.755?1.019284e-07:vdd<1.845?9.326520e-08:8.794040e-08} {vdd}
-+ {vdd<1.755?1.019784e-07:vdd<1.845?9.331520e-08:8.799040e-08} 0 {vdd<1.755?1.087680e-07:vdd<1.845?9.851880e-08:9.225800e-08} 0 {vdd<1.755?1.088180e-07:vdd<1.845?9.856880e-08:9.230800e-08} {vdd} {vdd<1.755?1.092680e-07:vdd<1.845?9.901880e-08:9.275800e-08} {vdd}
-+ {vdd<1.755?1.093180e-07:vdd<1.845?9.906880e-08:9.280800e-08} 0 {vdd<1.755?1.097680e-07:vdd<1.845?9.951880e-08:9.325800e-08} 0 {vdd<1.755?1.098180e-07:vdd<1.845?9.956880e-08:9.330800e-08} {vdd} {vdd<1.755?1.171380e-07:vdd<1.845?1.051728e-07:9.790320e-08} {vdd}
-+ {vdd<1.755?1.171880e-07:vdd<1.845?1.052228e-07:9.795320e-08} 0 {vdd<1.755?1.176380e-07:vdd<1.845?1.056728e-07:9.840320e-08} 0 {vdd<1.755?1.176880e-07:vdd<1.845?1.057228e-07:9.845320e-08} {vdd} {vdd<1.755?1.181380e-07:vdd<1.845?1.061728e-07:9.890320e-08} {vdd}
-+ {vdd<1.755?1.181880e-07:vdd<1.845?1.062228e-07:9.895320e-08} 0 {vdd<1.755?1.260384e-07:vdd<1.845?1.122272e-07:1.038760e-07} 0 {vdd<1.755?1.260884e-07:vdd<1.845?1.122772e-07:1.039260e-07} {vdd} {vdd<1.755?1.265384e-07:vdd<1.845?1.127272e-07:1.043760e-07} {vdd}
-+ {vdd<1.755?1.265884e-07:vdd<1.845?1.127772e-07:1.044260e-07} 0 {vdd<1.755?1.270384e-07:vdd<1.845?1.132272e-07:1.048760e-07} 0 {vdd<1.755?1.270884e-07:vdd<1.845?1.132772e-07:1.049260e-07} {vdd} {vdd<1.755?1.354692e-07:vdd<1.845?1.196820e-07:1.101764e-07} {vdd}
-+ {vdd<1.755?1.355192e-07:vdd<1.845?1.197320e-07:1.102264e-07} 0 {vdd<1.755?1.359692e-07:vdd<1.845?1.201820e-07:1.106764e-07} 0 {vdd<1.755?1.360192e-07:vdd<1.845?1.202320e-07:1.107264e-07} {vdd} {vdd<1.755?1.364692e-07:vdd<1.845?1.206820e-07:1.111764e-07} {vdd}
-+ {vdd<1.755?1.365192e-07:vdd<1.845?1.207320e-07:1.112264e-07} 0 {vdd<1.755?1.454304e-07:vdd<1.845?1.275372e-07:1.168044e-07} 0 {vdd<1.755?1.454804e-07:vdd<1.845?1.275872e-07:1.168544e-07} {vdd} {vdd<1.755?1.459304e-07:vdd<1.845?1.280372e-07:1.173044e-07} {vdd}
-+ {vdd<1.755?1.459804e-07:vdd<1.845?1.280872e-07:1.173544e-07} 0 {vdd<1.755?1.464304e-07:vdd<1.845?1.285372e-07:1.178044e-07} 0 {vdd<1.755?1.464804e-07:vdd<1.845?1.285872e-07:1.178544e-07} {vdd}
++ 5.290000e-08 0 {vdd<1.755?5.428000e-08:vdd<1.845?5.410060e-08:5.396800e-08} 0 {vdd<1.755?5.433000e-08:vdd<1.845?5.415060e-08:5.401800e-08} {vdd} {vdd<1.755?5.478000e-08:vdd<1.845?5.460060e-08:5.446800e-08} {vdd}
++ {vdd<1.755?5.483000e-08:vdd<1.845?5.465060e-08:5.451800e-08} 0 {vdd<1.755?5.528000e-08:vdd<1.845?5.510060e-08:5.496800e-08} 0 {vdd<1.755?5.533000e-08:vdd<1.845?5.515060e-08:5.501800e-08} {vdd} {vdd<1.755?5.726700e-08:vdd<1.845?5.677560e-08:5.643240e-08} {vdd}
++ {vdd<1.755?5.731700e-08:vdd<1.845?5.682560e-08:5.648240e-08} 0 {vdd<1.755?5.776700e-08:vdd<1.845?5.727560e-08:5.693240e-08} 0 {vdd<1.755?5.781700e-08:vdd<1.845?5.732560e-08:5.698240e-08} {vdd} {vdd<1.755?5.826700e-08:vdd<1.845?5.777560e-08:5.743240e-08} {vdd}
++ {vdd<1.755?5.831700e-08:vdd<1.845?5.782560e-08:5.748240e-08} 0 {vdd<1.755?6.070180e-08:vdd<1.845?5.980090e-08:5.919250e-08} 0 {vdd<1.755?6.075180e-08:vdd<1.845?5.985090e-08:5.924250e-08} {vdd} {vdd<1.755?6.120180e-08:vdd<1.845?6.030090e-08:5.969250e-08} {vdd}
++ {vdd<1.755?6.125180e-08:vdd<1.845?6.035090e-08:5.974250e-08} 0 {vdd<1.755?6.170180e-08:vdd<1.845?6.080090e-08:6.019250e-08} 0 {vdd<1.755?6.175180e-08:vdd<1.845?6.085090e-08:6.024250e-08} {vdd} {vdd<1.755?6.458440e-08:vdd<1.845?6.317650e-08:6.224830e-08} {vdd}
++ {vdd<1.755?6.463440e-08:vdd<1.845?6.322650e-08:6.229830e-08} 0 {vdd<1.755?6.508440e-08:vdd<1.845?6.367650e-08:6.274830e-08} 0 {vdd<1.755?6.513440e-08:vdd<1.845?6.372650e-08:6.279830e-08} {vdd} {vdd<1.755?6.558440e-08:vdd<1.845?6.417650e-08:6.324830e-08} {vdd}
++ {vdd<1.755?6.563440e-08:vdd<1.845?6.422650e-08:6.329830e-08} 0 {vdd<1.755?6.891480e-08:vdd<1.845?6.690240e-08:6.559980e-08} 0 {vdd<1.755?6.896480e-08:vdd<1.845?6.695240e-08:6.564980e-08} {vdd} {vdd<1.755?6.941480e-08:vdd<1.845?6.740240e-08:6.609980e-08} {vdd}
++ {vdd<1.755?6.946480e-08:vdd<1.845?6.745240e-08:6.614980e-08} 0 {vdd<1.755?6.991480e-08:vdd<1.845?6.790240e-08:6.659980e-08} 0 {vdd<1.755?6.996480e-08:vdd<1.845?6.795240e-08:6.664980e-08} {vdd} {vdd<1.755?7.369300e-08:vdd<1.845?7.097860e-08:6.924700e-08} {vdd}
++ {vdd<1.755?7.374300e-08:vdd<1.845?7.102860e-08:6.929700e-08} 0 {vdd<1.755?7.419300e-08:vdd<1.845?7.147860e-08:6.974700e-08} 0 {vdd<1.755?7.424300e-08:vdd<1.845?7.152860e-08:6.979700e-08} {vdd} {vdd<1.755?7.469300e-08:vdd<1.845?7.197860e-08:7.024700e-08} {vdd}
++ {vdd<1.755?7.474300e-08:vdd<1.845?7.202860e-08:7.029700e-08} 0 {vdd<1.755?7.891900e-08:vdd<1.845?7.540510e-08:7.318990e-08} 0 {vdd<1.755?7.896900e-08:vdd<1.845?7.545510e-08:7.323990e-08} {vdd} {vdd<1.755?7.941900e-08:vdd<1.845?7.590510e-08:7.368990e-08} {vdd}
++ {vdd<1.755?7.946900e-08:vdd<1.845?7.595510e-08:7.373990e-08} 0 {vdd<1.755?7.991900e-08:vdd<1.845?7.640510e-08:7.418990e-08} 0 {vdd<1.755?7.996900e-08:vdd<1.845?7.645510e-08:7.423990e-08} {vdd} {vdd<1.755?8.459280e-08:vdd<1.845?8.018190e-08:7.742850e-08} {vdd}
++ {vdd<1.755?8.464280e-08:vdd<1.845?8.023190e-08:7.747850e-08} 0 {vdd<1.755?8.509280e-08:vdd<1.845?8.068190e-08:7.792850e-08} 0 {vdd<1.755?8.514280e-08:vdd<1.845?8.073190e-08:7.797850e-08} {vdd} {vdd<1.755?8.559280e-08:vdd<1.845?8.118190e-08:7.842850e-08} {vdd}
++ {vdd<1.755?8.564280e-08:vdd<1.845?8.123190e-08:7.847850e-08} 0 {vdd<1.755?9.071440e-08:vdd<1.845?8.530900e-08:8.196280e-08} 0 {vdd<1.755?9.076440e-08:vdd<1.845?8.535900e-08:8.201280e-08} {vdd} {vdd<1.755?9.121440e-08:vdd<1.845?8.580900e-08:8.246280e-08} {vdd}
++ {vdd<1.755?9.126440e-08:vdd<1.845?8.585900e-08:8.251280e-08} 0 {vdd<1.755?9.171440e-08:vdd<1.845?8.630900e-08:8.296280e-08} 0 {vdd<1.755?9.176440e-08:vdd<1.845?8.635900e-08:8.301280e-08} {vdd} {vdd<1.755?9.728380e-08:vdd<1.845?9.078640e-08:8.679280e-08} {vdd}
++ {vdd<1.755?9.733380e-08:vdd<1.845?9.083640e-08:8.684280e-08} 0 {vdd<1.755?9.778380e-08:vdd<1.845?9.128640e-08:8.729280e-08} 0 {vdd<1.755?9.783380e-08:vdd<1.845?9.133640e-08:8.734280e-08} {vdd} {vdd<1.755?9.828380e-08:vdd<1.845?9.178640e-08:8.779280e-08} {vdd}
++ {vdd<1.755?9.833380e-08:vdd<1.845?9.183640e-08:8.784280e-08} 0 {vdd<1.755?1.043010e-07:vdd<1.845?9.661410e-08:9.191850e-08} 0 {vdd<1.755?1.043510e-07:vdd<1.845?9.666410e-08:9.196850e-08} {vdd} {vdd<1.755?1.048010e-07:vdd<1.845?9.711410e-08:9.241850e-08} {vdd}
++ {vdd<1.755?1.048510e-07:vdd<1.845?9.716410e-08:9.246850e-08} 0 {vdd<1.755?1.053010e-07:vdd<1.845?9.761410e-08:9.291850e-08} 0 {vdd<1.755?1.053510e-07:vdd<1.845?9.766410e-08:9.296850e-08} {vdd} {vdd<1.755?1.117660e-07:vdd<1.845?1.027921e-07:9.733990e-08} {vdd}
++ {vdd<1.755?1.118160e-07:vdd<1.845?1.028421e-07:9.738990e-08} 0 {vdd<1.755?1.122660e-07:vdd<1.845?1.032921e-07:9.783990e-08} 0 {vdd<1.755?1.123160e-07:vdd<1.845?1.033421e-07:9.788990e-08} {vdd} {vdd<1.755?1.127660e-07:vdd<1.845?1.037921e-07:9.833990e-08} {vdd}
++ {vdd<1.755?1.128160e-07:vdd<1.845?1.038421e-07:9.838990e-08} 0 {vdd<1.755?1.196788e-07:vdd<1.845?1.093204e-07:1.030570e-07} 0 {vdd<1.755?1.197288e-07:vdd<1.845?1.093704e-07:1.031070e-07} {vdd} {vdd<1.755?1.201788e-07:vdd<1.845?1.098204e-07:1.035570e-07} {vdd}
++ {vdd<1.755?1.202288e-07:vdd<1.845?1.098704e-07:1.036070e-07} 0 {vdd<1.755?1.206788e-07:vdd<1.845?1.103204e-07:1.040570e-07} 0 {vdd<1.755?1.207288e-07:vdd<1.845?1.103704e-07:1.041070e-07} {vdd} {vdd<1.755?1.280394e-07:vdd<1.845?1.161990e-07:1.090698e-07} {vdd}
++ {vdd<1.755?1.280894e-07:vdd<1.845?1.162490e-07:1.091198e-07} 0 {vdd<1.755?1.285394e-07:vdd<1.845?1.166990e-07:1.095698e-07} 0 {vdd<1.755?1.285894e-07:vdd<1.845?1.167490e-07:1.096198e-07} {vdd} {vdd<1.755?1.290394e-07:vdd<1.845?1.171990e-07:1.100698e-07} {vdd}
++ {vdd<1.755?1.290894e-07:vdd<1.845?1.172490e-07:1.101198e-07} 0 {vdd<1.755?1.368478e-07:vdd<1.845?1.234279e-07:1.153783e-07} 0 {vdd<1.755?1.368978e-07:vdd<1.845?1.234779e-07:1.154283e-07} {vdd} {vdd<1.755?1.373478e-07:vdd<1.845?1.239279e-07:1.158783e-07} {vdd}
++ {vdd<1.755?1.373978e-07:vdd<1.845?1.239779e-07:1.159283e-07} 0 {vdd<1.755?1.378478e-07:vdd<1.845?1.244279e-07:1.163783e-07} 0 {vdd<1.755?1.378978e-07:vdd<1.845?1.244779e-07:1.164283e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -643,64 +643,64 @@ Vf126 fn126 0 pwl(
 + 5.140000e-08 0
 + )
 Vc0 cn0 0 pwl(
-+ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 5.135000e-08 {vdd*(0<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.404000e-08:vdd<1.845?5.380080e-08:5.362400e-08} 0
-+ {vdd<1.755?5.409000e-08:vdd<1.845?5.385080e-08:5.367400e-08} {vdd}
++ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 5.135000e-08 {vdd*(0<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.408000e-08:vdd<1.845?5.390060e-08:5.376800e-08} 0
++ {vdd<1.755?5.413000e-08:vdd<1.845?5.395060e-08:5.381800e-08} {vdd}
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 5.135000e-08 {vdd*(1<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.710600e-08:vdd<1.845?5.645080e-08:5.599320e-08} 0
-+ {vdd<1.755?5.715600e-08:vdd<1.845?5.650080e-08:5.604320e-08} {vdd}
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 5.135000e-08 {vdd*(1<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.706700e-08:vdd<1.845?5.657560e-08:5.623240e-08} 0
++ {vdd<1.755?5.711700e-08:vdd<1.845?5.662560e-08:5.628240e-08} {vdd}
 + )
 Vc2 cn2 0 pwl(
-+ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 5.135000e-08 {vdd*(2<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.070240e-08:vdd<1.845?5.950120e-08:5.869000e-08} 0
-+ {vdd<1.755?6.075240e-08:vdd<1.845?5.955120e-08:5.874000e-08} {vdd}
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 5.135000e-08 {vdd*(2<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.050180e-08:vdd<1.845?5.960090e-08:5.899250e-08} 0
++ {vdd<1.755?6.055180e-08:vdd<1.845?5.965090e-08:5.904250e-08} {vdd}
 + )
 Vc3 cn3 0 pwl(
-+ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 5.135000e-08 {vdd*(3<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.482920e-08:vdd<1.845?6.295200e-08:6.171440e-08} 0
-+ {vdd<1.755?6.487920e-08:vdd<1.845?6.300200e-08:6.176440e-08} {vdd}
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 5.135000e-08 {vdd*(3<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.438440e-08:vdd<1.845?6.297650e-08:6.204830e-08} 0
++ {vdd<1.755?6.443440e-08:vdd<1.845?6.302650e-08:6.209830e-08} {vdd}
 + )
 Vc4 cn4 0 pwl(
-+ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 5.135000e-08 {vdd*(4<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.948640e-08:vdd<1.845?6.680320e-08:6.506640e-08} 0
-+ {vdd<1.755?6.953640e-08:vdd<1.845?6.685320e-08:6.511640e-08} {vdd}
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 5.135000e-08 {vdd*(4<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.871480e-08:vdd<1.845?6.670240e-08:6.539980e-08} 0
++ {vdd<1.755?6.876480e-08:vdd<1.845?6.675240e-08:6.544980e-08} {vdd}
 + )
 Vc5 cn5 0 pwl(
-+ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 5.135000e-08 {vdd*(5<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.467400e-08:vdd<1.845?7.105480e-08:6.874600e-08} 0
-+ {vdd<1.755?7.472400e-08:vdd<1.845?7.110480e-08:6.879600e-08} {vdd}
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 5.135000e-08 {vdd*(5<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.349300e-08:vdd<1.845?7.077860e-08:6.904700e-08} 0
++ {vdd<1.755?7.354300e-08:vdd<1.845?7.082860e-08:6.909700e-08} {vdd}
 + )
 Vc6 cn6 0 pwl(
-+ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 5.135000e-08 {vdd*(6<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.039200e-08:vdd<1.845?7.570680e-08:7.275320e-08} 0
-+ {vdd<1.755?8.044200e-08:vdd<1.845?7.575680e-08:7.280320e-08} {vdd}
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 5.135000e-08 {vdd*(6<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.871900e-08:vdd<1.845?7.520510e-08:7.298990e-08} 0
++ {vdd<1.755?7.876900e-08:vdd<1.845?7.525510e-08:7.303990e-08} {vdd}
 + )
 Vc7 cn7 0 pwl(
-+ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 5.135000e-08 {vdd*(7<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.664040e-08:vdd<1.845?8.075920e-08:7.708800e-08} 0
-+ {vdd<1.755?8.669040e-08:vdd<1.845?8.080920e-08:7.713800e-08} {vdd}
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 5.135000e-08 {vdd*(7<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.439280e-08:vdd<1.845?7.998190e-08:7.722850e-08} 0
++ {vdd<1.755?8.444280e-08:vdd<1.845?8.003190e-08:7.727850e-08} {vdd}
 + )
 Vc8 cn8 0 pwl(
-+ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 5.135000e-08 {vdd*(8<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.341920e-08:vdd<1.845?8.621200e-08:8.175040e-08} 0
-+ {vdd<1.755?9.346920e-08:vdd<1.845?8.626200e-08:8.180040e-08} {vdd}
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 5.135000e-08 {vdd*(8<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.051440e-08:vdd<1.845?8.510900e-08:8.176280e-08} 0
++ {vdd<1.755?9.056440e-08:vdd<1.845?8.515900e-08:8.181280e-08} {vdd}
 + )
 Vc9 cn9 0 pwl(
-+ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 5.135000e-08 {vdd*(9<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.007284e-07:vdd<1.845?9.206520e-08:8.674040e-08} 0
-+ {vdd<1.755?1.007784e-07:vdd<1.845?9.211520e-08:8.679040e-08} {vdd}
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 5.135000e-08 {vdd*(9<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.708380e-08:vdd<1.845?9.058640e-08:8.659280e-08} 0
++ {vdd<1.755?9.713380e-08:vdd<1.845?9.063640e-08:8.664280e-08} {vdd}
 + )
 Vc10 cn10 0 pwl(
-+ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 5.135000e-08 {vdd*(10<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.085680e-07:vdd<1.845?9.831880e-08:9.205800e-08} 0
-+ {vdd<1.755?1.086180e-07:vdd<1.845?9.836880e-08:9.210800e-08} {vdd}
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 5.135000e-08 {vdd*(10<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.041010e-07:vdd<1.845?9.641410e-08:9.171850e-08} 0
++ {vdd<1.755?1.041510e-07:vdd<1.845?9.646410e-08:9.176850e-08} {vdd}
 + )
 Vc11 cn11 0 pwl(
-+ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 5.135000e-08 {vdd*(11<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.169380e-07:vdd<1.845?1.049728e-07:9.770320e-08} 0
-+ {vdd<1.755?1.169880e-07:vdd<1.845?1.050228e-07:9.775320e-08} {vdd}
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 5.135000e-08 {vdd*(11<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.115660e-07:vdd<1.845?1.025921e-07:9.713990e-08} 0
++ {vdd<1.755?1.116160e-07:vdd<1.845?1.026421e-07:9.718990e-08} {vdd}
 + )
 Vc12 cn12 0 pwl(
-+ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 5.135000e-08 {vdd*(12<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.258384e-07:vdd<1.845?1.120272e-07:1.036760e-07} 0
-+ {vdd<1.755?1.258884e-07:vdd<1.845?1.120772e-07:1.037260e-07} {vdd}
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 5.135000e-08 {vdd*(12<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.194788e-07:vdd<1.845?1.091204e-07:1.028570e-07} 0
++ {vdd<1.755?1.195288e-07:vdd<1.845?1.091704e-07:1.029070e-07} {vdd}
 + )
 Vc13 cn13 0 pwl(
-+ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 5.135000e-08 {vdd*(13<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.352692e-07:vdd<1.845?1.194820e-07:1.099764e-07} 0
-+ {vdd<1.755?1.353192e-07:vdd<1.845?1.195320e-07:1.100264e-07} {vdd}
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 5.135000e-08 {vdd*(13<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.278394e-07:vdd<1.845?1.159990e-07:1.088698e-07} 0
++ {vdd<1.755?1.278894e-07:vdd<1.845?1.160490e-07:1.089198e-07} {vdd}
 + )
 Vc14 cn14 0 pwl(
-+ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 5.135000e-08 {vdd*(14<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.452304e-07:vdd<1.845?1.273372e-07:1.166044e-07} 0
-+ {vdd<1.755?1.452804e-07:vdd<1.845?1.273872e-07:1.166544e-07} {vdd}
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 5.135000e-08 {vdd*(14<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.366478e-07:vdd<1.845?1.232279e-07:1.151783e-07} 0
++ {vdd<1.755?1.366978e-07:vdd<1.845?1.232779e-07:1.152283e-07} {vdd}
 + )
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver
@@ -1117,16 +1117,16 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
-+ v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64) v(f65) v(f66)
-+ v(f123) v(f124) v(f125) v(f126)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
++ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64)
++ v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
 tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
-+ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64)
-+ v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
+wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
++ v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61)
++ v(f62) v(f63) v(f64) v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end

@@ -17,6 +17,7 @@ EDGE = 50e-12
 MAX_STEP = 5e-12
 
 CORNERS = ("ss", "tt", "ff")
+TAPS = ["v(l0)", "v(l1)", "v(l2)", "v(l3)", "v(l4)"]
 
 # Coarse code of the fine part at each corner, where the fine range spans the 800 MHz
 # period; line_measure.py fails when it does not.
@@ -50,6 +51,12 @@ COARSE_WIDTH = 0.5e-9
 COARSE_GUARD = 0.15e-9
 COARSE_MARGIN = 0.04
 
+# The next coarse change waits only until the slot's last edge has passed L3 and the forward
+# chain of the changing element in segment 4; the edge may still be coming back through
+# segment 4's return NANDs, which the change leaves alone.
+PASSED_SHARE = 0.75
+FORWARD_DELAY = 50e-12
+
 
 def corner_of(vdd):
     """Corner of a supply, the way the deck tells them apart."""
@@ -80,9 +87,9 @@ class Plan:
     at the fine sweep coarse code. A window starts CHANGE_AFTER past the start of
     reference edge `half`. The clock then stops low, the line drains, and the coarse
     codes 0 to 15 follow at fine 0, one slot each. A change from k to k+1 must find the
-    forward input of element k low, which follows L0 and is inverted for odd k, so slot
-    0 holds two edges and every later slot three, and each slot ends with the idle level
-    that the next change needs.
+    forward input of element k low in every segment, which follows the segment's input
+    and is inverted for odd k, so slot 0 holds two edges and every later slot three, and
+    each slot ends with the idle level that the next change needs.
     """
 
     def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss"):
@@ -108,8 +115,11 @@ class Plan:
                 count = 2 if code == 0 else 3
                 first = time + (JUMP_SETTLE if code == 0 else COARSE_LEAD)
                 edges = [first + index * COARSE_WIDTH for index in range(count)]
-                delay = coarse_delay(corner, code)
-                stop = edges[-1] + delay * (1 + COARSE_MARGIN) + COARSE_GUARD
+                delay = coarse_delay(corner, code) * (1 + COARSE_MARGIN)
+                if code < COARSE_CODES - 1:
+                    stop = edges[-1] + FINE_LAG + PASSED_SHARE * delay + FORWARD_DELAY * code + COARSE_GUARD
+                else:
+                    stop = edges[-1] + delay + COARSE_GUARD
                 self.slots.append((code, time, stop, edges, level == 0))
                 self.edges += edges
                 level = level if count % 2 == 0 else 1 - level
@@ -231,7 +241,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
     plans = [Plan(fine_codes, coarse, corner) for corner in CORNERS]
     fine = bus("f", FINE_CODES - 1) + bus("fb", FINE_CODES - 1)
     coarse_bus = bus("c", COARSE_CODES - 1)
-    saved = ["v(l0)", "v(l4)", "v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse_bus]
+    saved = TAPS + ["v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse_bus]
     saved += [f"v(f{unit})" for unit in saved_fine_wires(plans[0].fine_codes)]
     stop = by_corner([f"{plan.stop:.6e}" for plan in plans])
 

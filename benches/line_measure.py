@@ -16,6 +16,10 @@ WAVES = "line_waves.txt"
 # driven wires have settled.
 INPUT_GUARD = 0.25e-9
 SETTLED = 0.05e-9
+# a coarse control crosses within this long of its source's change, and the taps hold
+# their level this long after it
+CHANGE_WINDOW = 0.5e-9
+QUIET = 0.1e-9
 COARSE_BITS = line_deck.COARSE_CODES - 1
 TOP_CODE = line_deck.FINE_CODES - 1
 
@@ -174,28 +178,54 @@ def fine_part(waves, plan, level):
     return rise, fall, sweep, {"l4": (l4_high, l4_low), "p0": (p0_high, p0_low)}
 
 
-def coarse_part(waves, plan, level):
+def check_coarse_change(waves, code, start, taps, level):
+    """The change to `code` must find the forward input of element code-1 low in every
+    segment: every tap before L4 at that element's safe level, its last edge far enough
+    back to have passed the forward chain, and no edge close after."""
     time = waves["time"]
-    l0 = edges(time, column(waves, "v(l0)"), level)
-    l4 = edges(time, column(waves, "v(l4)"), level)
+    bit = code - 1
+    crossing = [when for when, rising in edges(time, column(waves, f"v(c{bit})"), level)
+                if rising and start <= when < start + CHANGE_WINDOW]
+    if len(crossing) != 1:
+        raise MeasureError(f"coarse control {bit} does not rise once at the change to coarse {code}")
+    when = crossing[0]
+    for index, found in enumerate(taps[:-1]):
+        if (value_at(time, column(waves, f"v(l{index})"), when) > level) != (bit % 2 == 1):
+            raise MeasureError(f"coarse control {bit} changes with its element's input high in segment {index + 1}")
+        last = [edge for edge, _ in found if edge <= when]
+        if last and when - last[-1] < line_deck.FORWARD_DELAY * bit + QUIET:
+            raise MeasureError(f"coarse control {bit} changes before L{index}'s edge has passed element {bit}")
+        if any(when < edge < when + QUIET for edge, _ in found):
+            raise MeasureError(f"coarse control {bit} changes next to an edge at L{index}")
+
+
+def coarse_part(waves, plan, level):
+    """Rising and falling L0 to L4 delay at each coarse code. An edge is paired with the L4
+    edge of the same rank, because it may leave L4 after the next slot has started."""
+    time = waves["time"]
+    taps = [[edge for edge in edges(time, column(waves, f"v(l{index})"), level) if edge[0] >= plan.fine_stop]
+            for index in range(5)]
+    expected = sum(len(slot_edges) for _, _, _, slot_edges, _ in plan.slots)
+    for index, found in enumerate(taps):
+        if len(found) != expected:
+            raise MeasureError(f"L{index} has {len(found)} edges over the coarse slots, expected {expected}")
+        alternating(found, f"L{index} over the coarse slots")
+    pairs = list(zip(taps[0], taps[4]))
+    if any(out <= into for (into, _), (out, _) in pairs):
+        raise MeasureError("an L4 edge comes before its L0 edge in the coarse slots")
+
     rise, fall = {}, {}
     for code, start, stop, slot_edges, first_rising in plan.slots:
-        entered = [edge for edge in l0 if start <= edge[0] < stop]
-        left = [edge for edge in l4 if start <= edge[0] < stop]
-        for name, found in (("L0", entered), ("L4", left)):
-            if len(found) != len(slot_edges):
-                raise MeasureError(f"coarse slot {code}: {len(found)} edges at {name}, expected {len(slot_edges)}")
-            alternating(found, f"coarse slot {code} at {name}", first_rising)
+        slot = [(rising, out - into) for (into, rising), (out, _) in pairs if start <= into < stop]
+        if len(slot) != len(slot_edges) or slot[0][0] != first_rising:
+            raise MeasureError(f"coarse slot {code}: {len(slot)} edges at L0, expected {len(slot_edges)}")
         if coarse_code(waves, slot_edges[0], level) != code:
             raise MeasureError(f"coarse slot {code} runs at another code")
         check_fine_code(waves, 0, slot_edges[0], level)
-        delays = [(rising, out - into) for (into, rising), (out, _) in zip(entered, left)]
-        if any(delay <= 0 for _, delay in delays):
-            raise MeasureError(f"coarse slot {code}: an L4 edge comes before its L0 edge")
-        rise[code] = next(delay for rising, delay in delays if rising)
-        fall[code] = next(delay for rising, delay in delays if not rising)
-    if time[-1] < plan.stop - 1e-12:
-        raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the last slot")
+        if code:
+            check_coarse_change(waves, code, start, taps, level)
+        rise[code] = next(delay for rising, delay in slot if rising)
+        fall[code] = next(delay for rising, delay in slot if not rising)
     return rise, fall
 
 
@@ -284,7 +314,7 @@ def schedule_of(deck_path):
 
 
 def read_waves(path, codes, coarse):
-    names = ["v(l0)", "v(l4)", "v(p0)", "v(vpwr)"] + [f"v(c{bit})" for bit in range(COARSE_BITS)]
+    names = line_deck.TAPS + ["v(p0)", "v(vpwr)"] + [f"v(c{bit})" for bit in range(COARSE_BITS)]
     names += [f"v(f{unit})" for unit in line_deck.saved_fine_wires(codes)]
     try:
         return wrdata.read_columns(path, names)

@@ -1002,18 +1002,19 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
-+ v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10)
-+ v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24)
-+ v(f25) v(f26) v(f27) v(f28) v(f29) v(f30) v(f31) v(f32) v(f126)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
++ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
++ v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21)
++ v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30) v(f31) v(f32) v(f126)
 tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
-+ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
-+ v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21)
-+ v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30) v(f31) v(f32) v(f126)
+wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
++ v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f4)
++ v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18)
++ v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26) v(f27) v(f28) v(f29) v(f30) v(f31) v(f32)
++ v(f126)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end

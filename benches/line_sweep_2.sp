@@ -1012,19 +1012,20 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
-+ v(c11) v(c12) v(c13) v(c14) v(f0) v(f63) v(f64) v(f65) v(f66) v(f67) v(f68) v(f69) v(f70) v(f71)
-+ v(f72) v(f73) v(f74) v(f75) v(f76) v(f77) v(f78) v(f79) v(f80) v(f81) v(f82) v(f83) v(f84) v(f85)
-+ v(f86) v(f87) v(f88) v(f89) v(f90) v(f91) v(f92) v(f93) v(f94) v(f95) v(f96) v(f126)
-tran 5p $&stop_time 0 5.000e-12
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f63) v(f64) v(f65) v(f66) v(f67) v(f68)
 + v(f69) v(f70) v(f71) v(f72) v(f73) v(f74) v(f75) v(f76) v(f77) v(f78) v(f79) v(f80) v(f81) v(f82)
 + v(f83) v(f84) v(f85) v(f86) v(f87) v(f88) v(f89) v(f90) v(f91) v(f92) v(f93) v(f94) v(f95) v(f96)
 + v(f126)
+tran 5p $&stop_time 0 5.000e-12
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
++ v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f63) v(f64) v(f65) v(f66)
++ v(f67) v(f68) v(f69) v(f70) v(f71) v(f72) v(f73) v(f74) v(f75) v(f76) v(f77) v(f78) v(f79) v(f80)
++ v(f81) v(f82) v(f83) v(f84) v(f85) v(f86) v(f87) v(f88) v(f89) v(f90) v(f91) v(f92) v(f93) v(f94)
++ v(f95) v(f96) v(f126)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end

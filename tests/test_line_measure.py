@@ -77,23 +77,25 @@ def fine_code_at(time, plan):
 def build_waves(plan=PLAN, rise=fine_rise, fall=fine_fall, coarse=(coarse_rise, coarse_fall),
                 p0_high=0.6e-9, drop_l4_slot=None, sweep=0):
     """Waveforms of an ideal line that follows the bench plan with known delays."""
-    l0, l4, p0 = [], [], []
+    taps, p0 = [[] for _ in range(5)], []
     for index, edge in enumerate(plan.edges[:plan.fine_edges]):
         rising = index % 2 == 0
         entered = edge + GATE
         delay = (rise if rising else fall)(fine_code_at(entered, plan))
-        l0.append((entered, rising))
-        l4.append((entered + delay, rising))
+        for tap, found in enumerate(taps):
+            found.append((entered + delay * tap / 4, rising))
         p0.append((entered if rising else entered - plan.period / 2 + p0_high, rising))
     for code, _, _, slot_edges, first_rising in plan.slots:
         for index, edge in enumerate(slot_edges):
             rising = first_rising == (index % 2 == 0)
-            l0.append((edge + GATE, rising))
             p0.append((edge + GATE, rising))
-            if code != drop_l4_slot:
-                l4.append((edge + GATE + coarse[0 if rising else 1](code), rising))
+            delay = coarse[0 if rising else 1](code)
+            for tap, found in enumerate(taps):
+                if tap < 4 or code != drop_l4_slot:
+                    found.append((edge + GATE + delay * tap / 4, rising))
 
-    nodes = {"v(l0)": ramp(l0), "v(l4)": ramp(l4), "v(p0)": ramp(p0), "v(vpwr)": [(0.0, VDD)]}
+    nodes = {f"v(l{tap})": ramp(found) for tap, found in enumerate(taps)}
+    nodes.update({"v(p0)": ramp(p0), "v(vpwr)": [(0.0, VDD)]})
     coarse_changes = [(time, sweep if code is None else code) for time, code in plan.coarse_changes()]
     for bit in range(line_measure.COARSE_BITS):
         nodes[f"v(c{bit})"] = wire(coarse_changes, lambda code: code > bit)
@@ -284,3 +286,16 @@ def test_bad_waveform_file_fails(tmp_path, monkeypatch, capsys, waves):
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert line_measure.main(["benches/line.sp"]) != 0
+
+
+def test_coarse_change_before_the_edge_has_passed_fails():
+    # slot 5's edges reach L3 after the change to coarse 6
+    slow = lambda code: coarse_rise(code) * (1.4 if code == 5 else 1.0)  # noqa: E731
+    slow_fall = lambda code: coarse_fall(code) * (1.4 if code == 5 else 1.0)  # noqa: E731
+    with pytest.raises(MeasureError, match="coarse control 5"):
+        measure(build_waves(coarse=(slow, slow_fall)))
+
+
+def test_deck_saves_every_tap():
+    deck = line_deck.deck()
+    assert all(tap in deck.split("\nsave")[1].split("\ntran")[0] for tap in line_deck.TAPS)
