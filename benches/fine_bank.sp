@@ -74,7 +74,22 @@ Vref ref_src 0 pwl(
 + 7.712500e-08 0 7.770000e-08 0 7.775000e-08 {vdd} 7.832500e-08 {vdd}
 + 7.837500e-08 0 7.895000e-08 0 7.900000e-08 {vdd} 7.957500e-08 {vdd}
 + 7.962500e-08 0 8.020000e-08 0 8.025000e-08 {vdd} 8.082500e-08 {vdd}
-+ 8.087500e-08 0
++ 8.087500e-08 0 8.145000e-08 0 8.150000e-08 {vdd} 8.207500e-08 {vdd}
++ 8.212500e-08 0 8.270000e-08 0 8.275000e-08 {vdd} 8.332500e-08 {vdd}
++ 8.337500e-08 0 8.395000e-08 0 8.400000e-08 {vdd} 8.457500e-08 {vdd}
++ 8.462500e-08 0 8.520000e-08 0 8.525000e-08 {vdd} 8.582500e-08 {vdd}
++ 8.587500e-08 0 8.645000e-08 0 8.650000e-08 {vdd} 8.707500e-08 {vdd}
++ 8.712500e-08 0 8.770000e-08 0 8.775000e-08 {vdd} 8.832500e-08 {vdd}
++ 8.837500e-08 0 8.895000e-08 0 8.900000e-08 {vdd} 8.957500e-08 {vdd}
++ 8.962500e-08 0 9.020000e-08 0 9.025000e-08 {vdd} 9.082500e-08 {vdd}
++ 9.087500e-08 0 9.145000e-08 0 9.150000e-08 {vdd} 9.207500e-08 {vdd}
++ 9.212500e-08 0 9.270000e-08 0 9.275000e-08 {vdd} 9.332500e-08 {vdd}
++ 9.337500e-08 0 9.395000e-08 0 9.400000e-08 {vdd} 9.457500e-08 {vdd}
++ 9.462500e-08 0 9.520000e-08 0 9.525000e-08 {vdd} 9.582500e-08 {vdd}
++ 9.587500e-08 0 9.645000e-08 0 9.650000e-08 {vdd} 9.707500e-08 {vdd}
++ 9.712500e-08 0 9.770000e-08 0 9.775000e-08 {vdd} 9.832500e-08 {vdd}
++ 9.837500e-08 0 9.895000e-08 0 9.900000e-08 {vdd} 9.957500e-08 {vdd}
++ 9.962500e-08 0 1.002000e-07 0 1.002500e-07 {vdd}
 + )
 Rsource ref_src ref_in 50
 Xrx ref_in ref vpwr 0 rx
@@ -127,586 +142,586 @@ Xpd_l1 l1 l1 pd_l1 vpwr 0 pd
 
 * code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 0 3.250000e-09 0 3.300000e-09 {vdd}
++ 0.000000e+00 0 3.875000e-09 0 3.925000e-09 {vdd}
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 0 5.750000e-09 0 5.800000e-09 {vdd}
++ 0.000000e+00 0 7.000000e-09 0 7.050000e-09 {vdd}
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 0 8.250000e-09 0 8.300000e-09 {vdd}
++ 0.000000e+00 0 1.012500e-08 0 1.017500e-08 {vdd}
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf16 fn16 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf17 fn17 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.387500e-08 0 3.392500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 5.825000e-08 0 5.830000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.200000e-08 0 4.205000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.637500e-08 0 3.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.075000e-08 0 6.080000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.512500e-08 0 4.517500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.575000e-08 0 7.580000e-08 {vdd}
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 0 1.075000e-08 0 1.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 3.887500e-08 0 3.892500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.325000e-08 0 6.330000e-08 {vdd}
++ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 4.825000e-08 0 4.830000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.137500e-08 0 4.142500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.637500e-08 0 6.642500e-08 {vdd}
++ 0.000000e+00 0 1.637500e-08 0 1.642500e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.137500e-08 0 5.142500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 8.262500e-08 0 8.267500e-08 {vdd}
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 0 1.575000e-08 0 1.580000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.387500e-08 0 4.392500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 6.950000e-08 0 6.955000e-08 {vdd}
++ 0.000000e+00 0 1.950000e-08 0 1.955000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.450000e-08 0 5.455000e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 8.637500e-08 0 8.642500e-08 {vdd}
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 0 1.825000e-08 0 1.830000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.637500e-08 0 4.642500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.262500e-08 0 7.267500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 5.762500e-08 0 5.767500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.012500e-08 0 9.017500e-08 {vdd}
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 4.950000e-08 0 4.955000e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.575000e-08 0 7.580000e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 6.137500e-08 0 6.142500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.387500e-08 0 9.392500e-08 {vdd}
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0 5.262500e-08 0 5.267500e-08 {vdd} 5.575000e-08 {vdd}
-+ 5.580000e-08 0 7.887500e-08 0 7.892500e-08 {vdd}
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0 6.512500e-08 0 6.517500e-08 {vdd} 6.950000e-08 {vdd}
++ 6.955000e-08 0 9.762500e-08 0 9.767500e-08 {vdd}
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 0 2.075000e-08 0 2.080000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 2.325000e-08 0 2.330000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 2.887500e-08 0 2.892500e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 3.200000e-08 0 3.205000e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 2.825000e-08 0 2.830000e-08 {vdd} 3.137500e-08 {vdd}
-+ 3.142500e-08 0
++ 0.000000e+00 0 3.512500e-08 0 3.517500e-08 {vdd} 3.887500e-08 {vdd}
++ 3.892500e-08 0
 + )
 Vc0 cn0 0 pwl(
-+ 0.000000e+00 0 3.137500e-08 0 3.142500e-08 {vdd}
++ 0.000000e+00 0 3.887500e-08 0 3.892500e-08 {vdd}
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 0 5.575000e-08 0 5.580000e-08 {vdd}
++ 0.000000e+00 0 6.950000e-08 0 6.955000e-08 {vdd}
 + )
 Vc2 cn2 0 pwl(
 + 0.000000e+00 0
@@ -1164,7 +1179,7 @@ Cc14 c14 0 10f
 .control
 save v(l0) v(l1) v(vpwr) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f19) v(f20) v(f21) v(f22)
 + v(f62) v(f63) v(f64) v(f65) v(f66) v(f105) v(f106) v(f107) v(f108) v(f123) v(f124) v(f125) v(f126)
-tran 5p 8.245000e-08 0 5p
+tran 5p 1.018250e-07 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -12,6 +12,7 @@ from line_measure import MeasureError, alternating, edges, value_at  # noqa: E40
 
 INPUT_GUARD = 0.25e-9
 SETTLED = 0.05e-9
+HISTORY = gen_fine_bank.HISTORY
 # L0 must hold its level this long either side of a coarse control's crossing
 QUIET = 0.1e-9
 MISMATCH_FROM = 16
@@ -63,8 +64,8 @@ def check_coarse_changes(waves, l0, level):
 
 
 def delays(waves, plan, level):
-    """Delay of the last rising and falling edge of each window that entered, with the edge
-    before it, after the change and left before the next one, keyed by (coarse, fine)."""
+    """Delay of the last rising and falling edge of each window that entered, with the two
+    edges before it, after the change and left before the next one, keyed by (coarse, fine)."""
     time = waves["time"]
     l0 = edges(time, waves["v(l0)"], level)
     l1 = edges(time, waves["v(l1)"], level)
@@ -73,12 +74,13 @@ def delays(waves, plan, level):
             raise MeasureError(f"{name} has {len(found)} edges, expected {len(plan.edges)}")
         alternating(found, name)
     paired = []
-    before = None
+    launched = []
     for (entered, rising), (left, _) in zip(l0, l1):
         if not 0 < left - entered < plan.period:
             raise MeasureError(f"L1 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
+        before = launched[-HISTORY] if len(launched) >= HISTORY else None
         paired.append((before, entered, left, rising))
-        before = entered
+        launched.append(entered)
 
     spans = plan.spans()
     check_codes(waves, spans, level)

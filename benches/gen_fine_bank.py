@@ -19,15 +19,16 @@ WAVES = "fine_bank_waves.txt"
 # follows the edge at every corner.
 CHANGE_AFTER = 0.55e-9
 
-# Window of a code in half periods, from estimates at ss: three edges from the first one
-# after the change must leave L1 in time, because an edge is timed only when the edge before
-# it ran at the same code (the phase before it sets how far the nodes have settled).
+# Window of a code in half periods, from estimates at ss: four edges from the first one
+# after the change must leave L1 in time, because an edge is timed only when the two edges
+# before it ran at the same code (at ss the nodes do not settle within a phase).
 LAG_LOW = 0.37e-9
 LAG_RANGE = 0.2e-9
 DELAY_LOW = 0.26e-9
 DELAY_COARSE = 0.16e-9
 DELAY_RANGE = 0.25e-9
 HOLD_MARGIN = 0.05e-9
+HISTORY = 2
 DRAIN = 1.0e-9
 
 # The fault of tests/faults/fine_unit_wrong_phase.patch shows in the step from 65 to 66.
@@ -39,7 +40,7 @@ CODES = [(0, fine) for fine in STEP_CODES] + [(coarse, fine) for coarse in (1, 2
 def hold_of(coarse, fine, period=PERIOD):
     lag = LAG_LOW + LAG_RANGE * fine / FINE_BITS
     delay = DELAY_LOW + DELAY_COARSE * coarse + DELAY_RANGE * fine / FINE_BITS
-    wait = 3 * period / 2 + EDGE / 2 + lag + delay + HOLD_MARGIN - CHANGE_AFTER
+    wait = (2 + HISTORY) * period / 2 + EDGE / 2 + lag + delay + HOLD_MARGIN - CHANGE_AFTER
     return math.ceil(wait / (period / 2))
 
 

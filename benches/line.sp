@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.471394e-07:vdd<1.845?1.314835e-07:1.221339e-07}
+.csparam stop_time={vdd<1.755?1.558894e-07:vdd<1.845?1.402335e-07:1.308839e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -56,30 +56,37 @@ Vref ref_src 0 pwl(
 + 4.462500e-08 0 4.520000e-08 0 4.525000e-08 {vdd} 4.582500e-08 {vdd}
 + 4.587500e-08 0 4.645000e-08 0 4.650000e-08 {vdd} 4.707500e-08 {vdd}
 + 4.712500e-08 0 4.770000e-08 0 4.775000e-08 {vdd} 4.832500e-08 {vdd}
-+ 4.837500e-08 0 5.235000e-08 0 5.240000e-08 {vdd} 5.285000e-08 {vdd}
-+ 5.290000e-08 0 {vdd<1.755?5.428000e-08:vdd<1.845?5.410060e-08:5.396800e-08} 0 {vdd<1.755?5.433000e-08:vdd<1.845?5.415060e-08:5.401800e-08} {vdd} {vdd<1.755?5.478000e-08:vdd<1.845?5.460060e-08:5.446800e-08} {vdd}
-+ {vdd<1.755?5.483000e-08:vdd<1.845?5.465060e-08:5.451800e-08} 0 {vdd<1.755?5.528000e-08:vdd<1.845?5.510060e-08:5.496800e-08} 0 {vdd<1.755?5.533000e-08:vdd<1.845?5.515060e-08:5.501800e-08} {vdd} {vdd<1.755?5.726700e-08:vdd<1.845?5.677560e-08:5.643240e-08} {vdd}
-+ {vdd<1.755?5.731700e-08:vdd<1.845?5.682560e-08:5.648240e-08} 0 {vdd<1.755?5.776700e-08:vdd<1.845?5.727560e-08:5.693240e-08} 0 {vdd<1.755?5.781700e-08:vdd<1.845?5.732560e-08:5.698240e-08} {vdd} {vdd<1.755?5.826700e-08:vdd<1.845?5.777560e-08:5.743240e-08} {vdd}
-+ {vdd<1.755?5.831700e-08:vdd<1.845?5.782560e-08:5.748240e-08} 0 {vdd<1.755?6.070180e-08:vdd<1.845?5.980090e-08:5.919250e-08} 0 {vdd<1.755?6.075180e-08:vdd<1.845?5.985090e-08:5.924250e-08} {vdd} {vdd<1.755?6.120180e-08:vdd<1.845?6.030090e-08:5.969250e-08} {vdd}
-+ {vdd<1.755?6.125180e-08:vdd<1.845?6.035090e-08:5.974250e-08} 0 {vdd<1.755?6.170180e-08:vdd<1.845?6.080090e-08:6.019250e-08} 0 {vdd<1.755?6.175180e-08:vdd<1.845?6.085090e-08:6.024250e-08} {vdd} {vdd<1.755?6.458440e-08:vdd<1.845?6.317650e-08:6.224830e-08} {vdd}
-+ {vdd<1.755?6.463440e-08:vdd<1.845?6.322650e-08:6.229830e-08} 0 {vdd<1.755?6.508440e-08:vdd<1.845?6.367650e-08:6.274830e-08} 0 {vdd<1.755?6.513440e-08:vdd<1.845?6.372650e-08:6.279830e-08} {vdd} {vdd<1.755?6.558440e-08:vdd<1.845?6.417650e-08:6.324830e-08} {vdd}
-+ {vdd<1.755?6.563440e-08:vdd<1.845?6.422650e-08:6.329830e-08} 0 {vdd<1.755?6.891480e-08:vdd<1.845?6.690240e-08:6.559980e-08} 0 {vdd<1.755?6.896480e-08:vdd<1.845?6.695240e-08:6.564980e-08} {vdd} {vdd<1.755?6.941480e-08:vdd<1.845?6.740240e-08:6.609980e-08} {vdd}
-+ {vdd<1.755?6.946480e-08:vdd<1.845?6.745240e-08:6.614980e-08} 0 {vdd<1.755?6.991480e-08:vdd<1.845?6.790240e-08:6.659980e-08} 0 {vdd<1.755?6.996480e-08:vdd<1.845?6.795240e-08:6.664980e-08} {vdd} {vdd<1.755?7.369300e-08:vdd<1.845?7.097860e-08:6.924700e-08} {vdd}
-+ {vdd<1.755?7.374300e-08:vdd<1.845?7.102860e-08:6.929700e-08} 0 {vdd<1.755?7.419300e-08:vdd<1.845?7.147860e-08:6.974700e-08} 0 {vdd<1.755?7.424300e-08:vdd<1.845?7.152860e-08:6.979700e-08} {vdd} {vdd<1.755?7.469300e-08:vdd<1.845?7.197860e-08:7.024700e-08} {vdd}
-+ {vdd<1.755?7.474300e-08:vdd<1.845?7.202860e-08:7.029700e-08} 0 {vdd<1.755?7.891900e-08:vdd<1.845?7.540510e-08:7.318990e-08} 0 {vdd<1.755?7.896900e-08:vdd<1.845?7.545510e-08:7.323990e-08} {vdd} {vdd<1.755?7.941900e-08:vdd<1.845?7.590510e-08:7.368990e-08} {vdd}
-+ {vdd<1.755?7.946900e-08:vdd<1.845?7.595510e-08:7.373990e-08} 0 {vdd<1.755?7.991900e-08:vdd<1.845?7.640510e-08:7.418990e-08} 0 {vdd<1.755?7.996900e-08:vdd<1.845?7.645510e-08:7.423990e-08} {vdd} {vdd<1.755?8.459280e-08:vdd<1.845?8.018190e-08:7.742850e-08} {vdd}
-+ {vdd<1.755?8.464280e-08:vdd<1.845?8.023190e-08:7.747850e-08} 0 {vdd<1.755?8.509280e-08:vdd<1.845?8.068190e-08:7.792850e-08} 0 {vdd<1.755?8.514280e-08:vdd<1.845?8.073190e-08:7.797850e-08} {vdd} {vdd<1.755?8.559280e-08:vdd<1.845?8.118190e-08:7.842850e-08} {vdd}
-+ {vdd<1.755?8.564280e-08:vdd<1.845?8.123190e-08:7.847850e-08} 0 {vdd<1.755?9.071440e-08:vdd<1.845?8.530900e-08:8.196280e-08} 0 {vdd<1.755?9.076440e-08:vdd<1.845?8.535900e-08:8.201280e-08} {vdd} {vdd<1.755?9.121440e-08:vdd<1.845?8.580900e-08:8.246280e-08} {vdd}
-+ {vdd<1.755?9.126440e-08:vdd<1.845?8.585900e-08:8.251280e-08} 0 {vdd<1.755?9.171440e-08:vdd<1.845?8.630900e-08:8.296280e-08} 0 {vdd<1.755?9.176440e-08:vdd<1.845?8.635900e-08:8.301280e-08} {vdd} {vdd<1.755?9.728380e-08:vdd<1.845?9.078640e-08:8.679280e-08} {vdd}
-+ {vdd<1.755?9.733380e-08:vdd<1.845?9.083640e-08:8.684280e-08} 0 {vdd<1.755?9.778380e-08:vdd<1.845?9.128640e-08:8.729280e-08} 0 {vdd<1.755?9.783380e-08:vdd<1.845?9.133640e-08:8.734280e-08} {vdd} {vdd<1.755?9.828380e-08:vdd<1.845?9.178640e-08:8.779280e-08} {vdd}
-+ {vdd<1.755?9.833380e-08:vdd<1.845?9.183640e-08:8.784280e-08} 0 {vdd<1.755?1.043010e-07:vdd<1.845?9.661410e-08:9.191850e-08} 0 {vdd<1.755?1.043510e-07:vdd<1.845?9.666410e-08:9.196850e-08} {vdd} {vdd<1.755?1.048010e-07:vdd<1.845?9.711410e-08:9.241850e-08} {vdd}
-+ {vdd<1.755?1.048510e-07:vdd<1.845?9.716410e-08:9.246850e-08} 0 {vdd<1.755?1.053010e-07:vdd<1.845?9.761410e-08:9.291850e-08} 0 {vdd<1.755?1.053510e-07:vdd<1.845?9.766410e-08:9.296850e-08} {vdd} {vdd<1.755?1.117660e-07:vdd<1.845?1.027921e-07:9.733990e-08} {vdd}
-+ {vdd<1.755?1.118160e-07:vdd<1.845?1.028421e-07:9.738990e-08} 0 {vdd<1.755?1.122660e-07:vdd<1.845?1.032921e-07:9.783990e-08} 0 {vdd<1.755?1.123160e-07:vdd<1.845?1.033421e-07:9.788990e-08} {vdd} {vdd<1.755?1.127660e-07:vdd<1.845?1.037921e-07:9.833990e-08} {vdd}
-+ {vdd<1.755?1.128160e-07:vdd<1.845?1.038421e-07:9.838990e-08} 0 {vdd<1.755?1.196788e-07:vdd<1.845?1.093204e-07:1.030570e-07} 0 {vdd<1.755?1.197288e-07:vdd<1.845?1.093704e-07:1.031070e-07} {vdd} {vdd<1.755?1.201788e-07:vdd<1.845?1.098204e-07:1.035570e-07} {vdd}
-+ {vdd<1.755?1.202288e-07:vdd<1.845?1.098704e-07:1.036070e-07} 0 {vdd<1.755?1.206788e-07:vdd<1.845?1.103204e-07:1.040570e-07} 0 {vdd<1.755?1.207288e-07:vdd<1.845?1.103704e-07:1.041070e-07} {vdd} {vdd<1.755?1.280394e-07:vdd<1.845?1.161990e-07:1.090698e-07} {vdd}
-+ {vdd<1.755?1.280894e-07:vdd<1.845?1.162490e-07:1.091198e-07} 0 {vdd<1.755?1.285394e-07:vdd<1.845?1.166990e-07:1.095698e-07} 0 {vdd<1.755?1.285894e-07:vdd<1.845?1.167490e-07:1.096198e-07} {vdd} {vdd<1.755?1.290394e-07:vdd<1.845?1.171990e-07:1.100698e-07} {vdd}
-+ {vdd<1.755?1.290894e-07:vdd<1.845?1.172490e-07:1.101198e-07} 0 {vdd<1.755?1.368478e-07:vdd<1.845?1.234279e-07:1.153783e-07} 0 {vdd<1.755?1.368978e-07:vdd<1.845?1.234779e-07:1.154283e-07} {vdd} {vdd<1.755?1.373478e-07:vdd<1.845?1.239279e-07:1.158783e-07} {vdd}
-+ {vdd<1.755?1.373978e-07:vdd<1.845?1.239779e-07:1.159283e-07} 0 {vdd<1.755?1.378478e-07:vdd<1.845?1.244279e-07:1.163783e-07} 0 {vdd<1.755?1.378978e-07:vdd<1.845?1.244779e-07:1.164283e-07} {vdd}
++ 4.837500e-08 0 4.895000e-08 0 4.900000e-08 {vdd} 4.957500e-08 {vdd}
++ 4.962500e-08 0 5.020000e-08 0 5.025000e-08 {vdd} 5.082500e-08 {vdd}
++ 5.087500e-08 0 5.145000e-08 0 5.150000e-08 {vdd} 5.207500e-08 {vdd}
++ 5.212500e-08 0 5.270000e-08 0 5.275000e-08 {vdd} 5.332500e-08 {vdd}
++ 5.337500e-08 0 5.395000e-08 0 5.400000e-08 {vdd} 5.457500e-08 {vdd}
++ 5.462500e-08 0 5.520000e-08 0 5.525000e-08 {vdd} 5.582500e-08 {vdd}
++ 5.587500e-08 0 5.645000e-08 0 5.650000e-08 {vdd} 5.707500e-08 {vdd}
++ 5.712500e-08 0 6.110000e-08 0 6.115000e-08 {vdd} 6.160000e-08 {vdd}
++ 6.165000e-08 0 {vdd<1.755?6.303000e-08:vdd<1.845?6.285060e-08:6.271800e-08} 0 {vdd<1.755?6.308000e-08:vdd<1.845?6.290060e-08:6.276800e-08} {vdd} {vdd<1.755?6.353000e-08:vdd<1.845?6.335060e-08:6.321800e-08} {vdd}
++ {vdd<1.755?6.358000e-08:vdd<1.845?6.340060e-08:6.326800e-08} 0 {vdd<1.755?6.403000e-08:vdd<1.845?6.385060e-08:6.371800e-08} 0 {vdd<1.755?6.408000e-08:vdd<1.845?6.390060e-08:6.376800e-08} {vdd} {vdd<1.755?6.601700e-08:vdd<1.845?6.552560e-08:6.518240e-08} {vdd}
++ {vdd<1.755?6.606700e-08:vdd<1.845?6.557560e-08:6.523240e-08} 0 {vdd<1.755?6.651700e-08:vdd<1.845?6.602560e-08:6.568240e-08} 0 {vdd<1.755?6.656700e-08:vdd<1.845?6.607560e-08:6.573240e-08} {vdd} {vdd<1.755?6.701700e-08:vdd<1.845?6.652560e-08:6.618240e-08} {vdd}
++ {vdd<1.755?6.706700e-08:vdd<1.845?6.657560e-08:6.623240e-08} 0 {vdd<1.755?6.945180e-08:vdd<1.845?6.855090e-08:6.794250e-08} 0 {vdd<1.755?6.950180e-08:vdd<1.845?6.860090e-08:6.799250e-08} {vdd} {vdd<1.755?6.995180e-08:vdd<1.845?6.905090e-08:6.844250e-08} {vdd}
++ {vdd<1.755?7.000180e-08:vdd<1.845?6.910090e-08:6.849250e-08} 0 {vdd<1.755?7.045180e-08:vdd<1.845?6.955090e-08:6.894250e-08} 0 {vdd<1.755?7.050180e-08:vdd<1.845?6.960090e-08:6.899250e-08} {vdd} {vdd<1.755?7.333440e-08:vdd<1.845?7.192650e-08:7.099830e-08} {vdd}
++ {vdd<1.755?7.338440e-08:vdd<1.845?7.197650e-08:7.104830e-08} 0 {vdd<1.755?7.383440e-08:vdd<1.845?7.242650e-08:7.149830e-08} 0 {vdd<1.755?7.388440e-08:vdd<1.845?7.247650e-08:7.154830e-08} {vdd} {vdd<1.755?7.433440e-08:vdd<1.845?7.292650e-08:7.199830e-08} {vdd}
++ {vdd<1.755?7.438440e-08:vdd<1.845?7.297650e-08:7.204830e-08} 0 {vdd<1.755?7.766480e-08:vdd<1.845?7.565240e-08:7.434980e-08} 0 {vdd<1.755?7.771480e-08:vdd<1.845?7.570240e-08:7.439980e-08} {vdd} {vdd<1.755?7.816480e-08:vdd<1.845?7.615240e-08:7.484980e-08} {vdd}
++ {vdd<1.755?7.821480e-08:vdd<1.845?7.620240e-08:7.489980e-08} 0 {vdd<1.755?7.866480e-08:vdd<1.845?7.665240e-08:7.534980e-08} 0 {vdd<1.755?7.871480e-08:vdd<1.845?7.670240e-08:7.539980e-08} {vdd} {vdd<1.755?8.244300e-08:vdd<1.845?7.972860e-08:7.799700e-08} {vdd}
++ {vdd<1.755?8.249300e-08:vdd<1.845?7.977860e-08:7.804700e-08} 0 {vdd<1.755?8.294300e-08:vdd<1.845?8.022860e-08:7.849700e-08} 0 {vdd<1.755?8.299300e-08:vdd<1.845?8.027860e-08:7.854700e-08} {vdd} {vdd<1.755?8.344300e-08:vdd<1.845?8.072860e-08:7.899700e-08} {vdd}
++ {vdd<1.755?8.349300e-08:vdd<1.845?8.077860e-08:7.904700e-08} 0 {vdd<1.755?8.766900e-08:vdd<1.845?8.415510e-08:8.193990e-08} 0 {vdd<1.755?8.771900e-08:vdd<1.845?8.420510e-08:8.198990e-08} {vdd} {vdd<1.755?8.816900e-08:vdd<1.845?8.465510e-08:8.243990e-08} {vdd}
++ {vdd<1.755?8.821900e-08:vdd<1.845?8.470510e-08:8.248990e-08} 0 {vdd<1.755?8.866900e-08:vdd<1.845?8.515510e-08:8.293990e-08} 0 {vdd<1.755?8.871900e-08:vdd<1.845?8.520510e-08:8.298990e-08} {vdd} {vdd<1.755?9.334280e-08:vdd<1.845?8.893190e-08:8.617850e-08} {vdd}
++ {vdd<1.755?9.339280e-08:vdd<1.845?8.898190e-08:8.622850e-08} 0 {vdd<1.755?9.384280e-08:vdd<1.845?8.943190e-08:8.667850e-08} 0 {vdd<1.755?9.389280e-08:vdd<1.845?8.948190e-08:8.672850e-08} {vdd} {vdd<1.755?9.434280e-08:vdd<1.845?8.993190e-08:8.717850e-08} {vdd}
++ {vdd<1.755?9.439280e-08:vdd<1.845?8.998190e-08:8.722850e-08} 0 {vdd<1.755?9.946440e-08:vdd<1.845?9.405900e-08:9.071280e-08} 0 {vdd<1.755?9.951440e-08:vdd<1.845?9.410900e-08:9.076280e-08} {vdd} {vdd<1.755?9.996440e-08:vdd<1.845?9.455900e-08:9.121280e-08} {vdd}
++ {vdd<1.755?1.000144e-07:vdd<1.845?9.460900e-08:9.126280e-08} 0 {vdd<1.755?1.004644e-07:vdd<1.845?9.505900e-08:9.171280e-08} 0 {vdd<1.755?1.005144e-07:vdd<1.845?9.510900e-08:9.176280e-08} {vdd} {vdd<1.755?1.060338e-07:vdd<1.845?9.953640e-08:9.554280e-08} {vdd}
++ {vdd<1.755?1.060838e-07:vdd<1.845?9.958640e-08:9.559280e-08} 0 {vdd<1.755?1.065338e-07:vdd<1.845?1.000364e-07:9.604280e-08} 0 {vdd<1.755?1.065838e-07:vdd<1.845?1.000864e-07:9.609280e-08} {vdd} {vdd<1.755?1.070338e-07:vdd<1.845?1.005364e-07:9.654280e-08} {vdd}
++ {vdd<1.755?1.070838e-07:vdd<1.845?1.005864e-07:9.659280e-08} 0 {vdd<1.755?1.130510e-07:vdd<1.845?1.053641e-07:1.006685e-07} 0 {vdd<1.755?1.131010e-07:vdd<1.845?1.054141e-07:1.007185e-07} {vdd} {vdd<1.755?1.135510e-07:vdd<1.845?1.058641e-07:1.011685e-07} {vdd}
++ {vdd<1.755?1.136010e-07:vdd<1.845?1.059141e-07:1.012185e-07} 0 {vdd<1.755?1.140510e-07:vdd<1.845?1.063641e-07:1.016685e-07} 0 {vdd<1.755?1.141010e-07:vdd<1.845?1.064141e-07:1.017185e-07} {vdd} {vdd<1.755?1.205160e-07:vdd<1.845?1.115421e-07:1.060899e-07} {vdd}
++ {vdd<1.755?1.205660e-07:vdd<1.845?1.115921e-07:1.061399e-07} 0 {vdd<1.755?1.210160e-07:vdd<1.845?1.120421e-07:1.065899e-07} 0 {vdd<1.755?1.210660e-07:vdd<1.845?1.120921e-07:1.066399e-07} {vdd} {vdd<1.755?1.215160e-07:vdd<1.845?1.125421e-07:1.070899e-07} {vdd}
++ {vdd<1.755?1.215660e-07:vdd<1.845?1.125921e-07:1.071399e-07} 0 {vdd<1.755?1.284288e-07:vdd<1.845?1.180704e-07:1.118070e-07} 0 {vdd<1.755?1.284788e-07:vdd<1.845?1.181204e-07:1.118570e-07} {vdd} {vdd<1.755?1.289288e-07:vdd<1.845?1.185704e-07:1.123070e-07} {vdd}
++ {vdd<1.755?1.289788e-07:vdd<1.845?1.186204e-07:1.123570e-07} 0 {vdd<1.755?1.294288e-07:vdd<1.845?1.190704e-07:1.128070e-07} 0 {vdd<1.755?1.294788e-07:vdd<1.845?1.191204e-07:1.128570e-07} {vdd} {vdd<1.755?1.367894e-07:vdd<1.845?1.249490e-07:1.178198e-07} {vdd}
++ {vdd<1.755?1.368394e-07:vdd<1.845?1.249990e-07:1.178698e-07} 0 {vdd<1.755?1.372894e-07:vdd<1.845?1.254490e-07:1.183198e-07} 0 {vdd<1.755?1.373394e-07:vdd<1.845?1.254990e-07:1.183698e-07} {vdd} {vdd<1.755?1.377894e-07:vdd<1.845?1.259490e-07:1.188198e-07} {vdd}
++ {vdd<1.755?1.378394e-07:vdd<1.845?1.259990e-07:1.188698e-07} 0 {vdd<1.755?1.455978e-07:vdd<1.845?1.321779e-07:1.241283e-07} 0 {vdd<1.755?1.456478e-07:vdd<1.845?1.322279e-07:1.241783e-07} {vdd} {vdd<1.755?1.460978e-07:vdd<1.845?1.326779e-07:1.246283e-07} {vdd}
++ {vdd<1.755?1.461478e-07:vdd<1.845?1.327279e-07:1.246783e-07} 0 {vdd<1.755?1.465978e-07:vdd<1.845?1.331779e-07:1.251283e-07} 0 {vdd<1.755?1.466478e-07:vdd<1.845?1.332279e-07:1.251783e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -135,572 +142,572 @@ Cload_quarter clk_q 0 55f
 
 * code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf16 fn16 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf17 fn17 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 0 1.680000e-08 0 1.685000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 1.992500e-08 0 1.997500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 0 2.055000e-08 0 2.060000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 2.430000e-08 0 2.435000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 0 2.430000e-08 0 2.435000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 2.867500e-08 0 2.872500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 0 2.805000e-08 0 2.810000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.305000e-08 0 3.310000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 3.617500e-08 0 3.622500e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 4.242500e-08 0 4.247500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 4.055000e-08 0 4.060000e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 4.742500e-08 0 4.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 4.492500e-08 0 4.497500e-08 {vdd} 5.135000e-08 {vdd}
-+ 5.140000e-08 0
++ 0.000000e+00 0 5.242500e-08 0 5.247500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vc0 cn0 0 pwl(
-+ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 5.135000e-08 {vdd*(0<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.408000e-08:vdd<1.845?5.390060e-08:5.376800e-08} 0
-+ {vdd<1.755?5.413000e-08:vdd<1.845?5.395060e-08:5.381800e-08} {vdd}
++ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 6.010000e-08 {vdd*(0<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.283000e-08:vdd<1.845?6.265060e-08:6.251800e-08} 0
++ {vdd<1.755?6.288000e-08:vdd<1.845?6.270060e-08:6.256800e-08} {vdd}
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 5.135000e-08 {vdd*(1<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?5.706700e-08:vdd<1.845?5.657560e-08:5.623240e-08} 0
-+ {vdd<1.755?5.711700e-08:vdd<1.845?5.662560e-08:5.628240e-08} {vdd}
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 6.010000e-08 {vdd*(1<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.581700e-08:vdd<1.845?6.532560e-08:6.498240e-08} 0
++ {vdd<1.755?6.586700e-08:vdd<1.845?6.537560e-08:6.503240e-08} {vdd}
 + )
 Vc2 cn2 0 pwl(
-+ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 5.135000e-08 {vdd*(2<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.050180e-08:vdd<1.845?5.960090e-08:5.899250e-08} 0
-+ {vdd<1.755?6.055180e-08:vdd<1.845?5.965090e-08:5.904250e-08} {vdd}
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 6.010000e-08 {vdd*(2<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.925180e-08:vdd<1.845?6.835090e-08:6.774250e-08} 0
++ {vdd<1.755?6.930180e-08:vdd<1.845?6.840090e-08:6.779250e-08} {vdd}
 + )
 Vc3 cn3 0 pwl(
-+ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 5.135000e-08 {vdd*(3<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.438440e-08:vdd<1.845?6.297650e-08:6.204830e-08} 0
-+ {vdd<1.755?6.443440e-08:vdd<1.845?6.302650e-08:6.209830e-08} {vdd}
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 6.010000e-08 {vdd*(3<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.313440e-08:vdd<1.845?7.172650e-08:7.079830e-08} 0
++ {vdd<1.755?7.318440e-08:vdd<1.845?7.177650e-08:7.084830e-08} {vdd}
 + )
 Vc4 cn4 0 pwl(
-+ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 5.135000e-08 {vdd*(4<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?6.871480e-08:vdd<1.845?6.670240e-08:6.539980e-08} 0
-+ {vdd<1.755?6.876480e-08:vdd<1.845?6.675240e-08:6.544980e-08} {vdd}
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 6.010000e-08 {vdd*(4<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.746480e-08:vdd<1.845?7.545240e-08:7.414980e-08} 0
++ {vdd<1.755?7.751480e-08:vdd<1.845?7.550240e-08:7.419980e-08} {vdd}
 + )
 Vc5 cn5 0 pwl(
-+ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 5.135000e-08 {vdd*(5<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.349300e-08:vdd<1.845?7.077860e-08:6.904700e-08} 0
-+ {vdd<1.755?7.354300e-08:vdd<1.845?7.082860e-08:6.909700e-08} {vdd}
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 6.010000e-08 {vdd*(5<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.224300e-08:vdd<1.845?7.952860e-08:7.779700e-08} 0
++ {vdd<1.755?8.229300e-08:vdd<1.845?7.957860e-08:7.784700e-08} {vdd}
 + )
 Vc6 cn6 0 pwl(
-+ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 5.135000e-08 {vdd*(6<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?7.871900e-08:vdd<1.845?7.520510e-08:7.298990e-08} 0
-+ {vdd<1.755?7.876900e-08:vdd<1.845?7.525510e-08:7.303990e-08} {vdd}
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 6.010000e-08 {vdd*(6<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.746900e-08:vdd<1.845?8.395510e-08:8.173990e-08} 0
++ {vdd<1.755?8.751900e-08:vdd<1.845?8.400510e-08:8.178990e-08} {vdd}
 + )
 Vc7 cn7 0 pwl(
-+ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 5.135000e-08 {vdd*(7<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?8.439280e-08:vdd<1.845?7.998190e-08:7.722850e-08} 0
-+ {vdd<1.755?8.444280e-08:vdd<1.845?8.003190e-08:7.727850e-08} {vdd}
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 6.010000e-08 {vdd*(7<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.314280e-08:vdd<1.845?8.873190e-08:8.597850e-08} 0
++ {vdd<1.755?9.319280e-08:vdd<1.845?8.878190e-08:8.602850e-08} {vdd}
 + )
 Vc8 cn8 0 pwl(
-+ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 5.135000e-08 {vdd*(8<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.051440e-08:vdd<1.845?8.510900e-08:8.176280e-08} 0
-+ {vdd<1.755?9.056440e-08:vdd<1.845?8.515900e-08:8.181280e-08} {vdd}
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 6.010000e-08 {vdd*(8<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.926440e-08:vdd<1.845?9.385900e-08:9.051280e-08} 0
++ {vdd<1.755?9.931440e-08:vdd<1.845?9.390900e-08:9.056280e-08} {vdd}
 + )
 Vc9 cn9 0 pwl(
-+ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 5.135000e-08 {vdd*(9<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?9.708380e-08:vdd<1.845?9.058640e-08:8.659280e-08} 0
-+ {vdd<1.755?9.713380e-08:vdd<1.845?9.063640e-08:8.664280e-08} {vdd}
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 6.010000e-08 {vdd*(9<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.058338e-07:vdd<1.845?9.933640e-08:9.534280e-08} 0
++ {vdd<1.755?1.058838e-07:vdd<1.845?9.938640e-08:9.539280e-08} {vdd}
 + )
 Vc10 cn10 0 pwl(
-+ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 5.135000e-08 {vdd*(10<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.041010e-07:vdd<1.845?9.641410e-08:9.171850e-08} 0
-+ {vdd<1.755?1.041510e-07:vdd<1.845?9.646410e-08:9.176850e-08} {vdd}
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 6.010000e-08 {vdd*(10<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.128510e-07:vdd<1.845?1.051641e-07:1.004685e-07} 0
++ {vdd<1.755?1.129010e-07:vdd<1.845?1.052141e-07:1.005185e-07} {vdd}
 + )
 Vc11 cn11 0 pwl(
-+ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 5.135000e-08 {vdd*(11<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.115660e-07:vdd<1.845?1.025921e-07:9.713990e-08} 0
-+ {vdd<1.755?1.116160e-07:vdd<1.845?1.026421e-07:9.718990e-08} {vdd}
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 6.010000e-08 {vdd*(11<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.203160e-07:vdd<1.845?1.113421e-07:1.058899e-07} 0
++ {vdd<1.755?1.203660e-07:vdd<1.845?1.113921e-07:1.059399e-07} {vdd}
 + )
 Vc12 cn12 0 pwl(
-+ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 5.135000e-08 {vdd*(12<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.194788e-07:vdd<1.845?1.091204e-07:1.028570e-07} 0
-+ {vdd<1.755?1.195288e-07:vdd<1.845?1.091704e-07:1.029070e-07} {vdd}
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 6.010000e-08 {vdd*(12<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.282288e-07:vdd<1.845?1.178704e-07:1.116070e-07} 0
++ {vdd<1.755?1.282788e-07:vdd<1.845?1.179204e-07:1.116570e-07} {vdd}
 + )
 Vc13 cn13 0 pwl(
-+ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 5.135000e-08 {vdd*(13<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.278394e-07:vdd<1.845?1.159990e-07:1.088698e-07} 0
-+ {vdd<1.755?1.278894e-07:vdd<1.845?1.160490e-07:1.089198e-07} {vdd}
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 6.010000e-08 {vdd*(13<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.365894e-07:vdd<1.845?1.247490e-07:1.176198e-07} 0
++ {vdd<1.755?1.366394e-07:vdd<1.845?1.247990e-07:1.176698e-07} {vdd}
 + )
 Vc14 cn14 0 pwl(
-+ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 5.135000e-08 {vdd*(14<fine_sweep_coarse)} 5.140000e-08 0 {vdd<1.755?1.366478e-07:vdd<1.845?1.232279e-07:1.151783e-07} 0
-+ {vdd<1.755?1.366978e-07:vdd<1.845?1.232779e-07:1.152283e-07} {vdd}
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 6.010000e-08 {vdd*(14<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.453978e-07:vdd<1.845?1.319779e-07:1.239283e-07} 0
++ {vdd<1.755?1.454478e-07:vdd<1.845?1.320279e-07:1.239783e-07} {vdd}
 + )
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver

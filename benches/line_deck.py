@@ -35,9 +35,11 @@ FINE_DRAIN = 2.4e-9
 JUMP_SETTLE = 1.0e-9
 
 # Window length from the slowest fine delay, ss at coarse 0, so one fine schedule serves
-# every corner. L0 trails the source by up to 0.3 ns, and three edges launched after the
-# change must leave L4 in time, because an edge is timed only when the edge before it ran
-# at the same code (the phase before it sets how far the nodes have settled).
+# every corner. L0 trails the source by up to 0.3 ns, and four edges launched after the
+# change must leave L4 in time, because an edge is timed only when the two edges before it
+# ran at the same code: at ss the node does not settle within a phase, so an edge depends
+# on the phase before it, and that phase on the one before.
+HISTORY = 2
 FINE_DELAY_LOW = 1.0e-9
 FINE_DELAY_RANGE = 0.95e-9
 FINE_LAG = 0.3e-9
@@ -72,7 +74,7 @@ def by_corner(values):
 def fine_hold(code):
     delay = FINE_DELAY_LOW + FINE_DELAY_RANGE * code / (FINE_CODES - 1)
     wait = FINE_LAG + delay + FINE_MARGIN - CHANGE_AFTER
-    return 3 + math.ceil(wait / (PERIOD / 2))
+    return 2 + HISTORY + math.ceil(wait / (PERIOD / 2))
 
 
 def coarse_delay(corner, code):

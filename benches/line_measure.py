@@ -16,6 +16,7 @@ WAVES = "line_waves.txt"
 # driven wires have settled.
 INPUT_GUARD = 0.25e-9
 SETTLED = 0.05e-9
+HISTORY = line_deck.HISTORY
 # a coarse control crosses within this long of its source's change, and the taps hold
 # their level this long after it
 CHANGE_WINDOW = 0.5e-9
@@ -145,12 +146,13 @@ def fine_part(waves, plan, level):
         alternating(found, node)
         nodes[node] = found
     delays = []
-    before = None
+    launched = []
     for (entered, rising), (left, _) in zip(nodes["l0"], nodes["l4"]):
         if not 0 < left - entered < 2 * plan.period:
             raise MeasureError(f"L4 edge at {left:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
+        before = launched[-HISTORY] if len(launched) >= HISTORY else None
         delays.append((before, entered, left, rising, left - entered))
-        before = entered
+        launched.append(entered)
     for (entered, _), (copy, _) in zip(nodes["l0"], nodes["p0"]):
         if abs(copy - entered) > plan.period / 4:
             raise MeasureError(f"P0 edge at {copy:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")

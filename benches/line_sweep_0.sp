@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.138500e-07:vdd<1.845?1.138500e-07:1.138500e-07}
+.csparam stop_time={vdd<1.755?1.338500e-07:vdd<1.845?1.338500e-07:1.338500e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -106,7 +106,23 @@ Vref ref_src 0 pwl(
 + 1.071250e-07 0 1.077000e-07 0 1.077500e-07 {vdd} 1.083250e-07 {vdd}
 + 1.083750e-07 0 1.089500e-07 0 1.090000e-07 {vdd} 1.095750e-07 {vdd}
 + 1.096250e-07 0 1.102000e-07 0 1.102500e-07 {vdd} 1.108250e-07 {vdd}
-+ 1.108750e-07 0
++ 1.108750e-07 0 1.114500e-07 0 1.115000e-07 {vdd} 1.120750e-07 {vdd}
++ 1.121250e-07 0 1.127000e-07 0 1.127500e-07 {vdd} 1.133250e-07 {vdd}
++ 1.133750e-07 0 1.139500e-07 0 1.140000e-07 {vdd} 1.145750e-07 {vdd}
++ 1.146250e-07 0 1.152000e-07 0 1.152500e-07 {vdd} 1.158250e-07 {vdd}
++ 1.158750e-07 0 1.164500e-07 0 1.165000e-07 {vdd} 1.170750e-07 {vdd}
++ 1.171250e-07 0 1.177000e-07 0 1.177500e-07 {vdd} 1.183250e-07 {vdd}
++ 1.183750e-07 0 1.189500e-07 0 1.190000e-07 {vdd} 1.195750e-07 {vdd}
++ 1.196250e-07 0 1.202000e-07 0 1.202500e-07 {vdd} 1.208250e-07 {vdd}
++ 1.208750e-07 0 1.214500e-07 0 1.215000e-07 {vdd} 1.220750e-07 {vdd}
++ 1.221250e-07 0 1.227000e-07 0 1.227500e-07 {vdd} 1.233250e-07 {vdd}
++ 1.233750e-07 0 1.239500e-07 0 1.240000e-07 {vdd} 1.245750e-07 {vdd}
++ 1.246250e-07 0 1.252000e-07 0 1.252500e-07 {vdd} 1.258250e-07 {vdd}
++ 1.258750e-07 0 1.264500e-07 0 1.265000e-07 {vdd} 1.270750e-07 {vdd}
++ 1.271250e-07 0 1.277000e-07 0 1.277500e-07 {vdd} 1.283250e-07 {vdd}
++ 1.283750e-07 0 1.289500e-07 0 1.290000e-07 {vdd} 1.295750e-07 {vdd}
++ 1.296250e-07 0 1.302000e-07 0 1.302500e-07 {vdd} 1.308250e-07 {vdd}
++ 1.308750e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -162,100 +178,100 @@ Cload_quarter clk_q 0 55f
 
 * code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 0 3.675000e-09 0 3.725000e-09 {vdd}
++ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd}
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 0 6.800000e-09 0 6.850000e-09 {vdd}
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 0 9.925000e-09 0 9.975000e-09 {vdd}
++ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd}
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 0 1.305000e-08 0 1.310000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 0 1.617500e-08 0 1.622500e-08 {vdd}
-+ )
-Vf5 fn5 0 pwl(
 + 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
 + )
+Vf5 fn5 0 pwl(
++ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
++ )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
++ 0.000000e+00 0 2.680000e-08 0 2.685000e-08 {vdd}
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 0 2.555000e-08 0 2.560000e-08 {vdd}
++ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 0 2.867500e-08 0 2.872500e-08 {vdd}
++ 0.000000e+00 0 3.430000e-08 0 3.435000e-08 {vdd}
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 0 3.180000e-08 0 3.185000e-08 {vdd}
-+ )
-Vf10 fn10 0 pwl(
-+ 0.000000e+00 0 3.492500e-08 0 3.497500e-08 {vdd}
-+ )
-Vf11 fn11 0 pwl(
 + 0.000000e+00 0 3.805000e-08 0 3.810000e-08 {vdd}
 + )
+Vf10 fn10 0 pwl(
++ 0.000000e+00 0 4.180000e-08 0 4.185000e-08 {vdd}
++ )
+Vf11 fn11 0 pwl(
++ 0.000000e+00 0 4.555000e-08 0 4.560000e-08 {vdd}
++ )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 0 4.117500e-08 0 4.122500e-08 {vdd}
++ 0.000000e+00 0 4.930000e-08 0 4.935000e-08 {vdd}
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 0 4.430000e-08 0 4.435000e-08 {vdd}
++ 0.000000e+00 0 5.305000e-08 0 5.310000e-08 {vdd}
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 0 4.742500e-08 0 4.747500e-08 {vdd}
-+ )
-Vf15 fn15 0 pwl(
-+ 0.000000e+00 0 5.055000e-08 0 5.060000e-08 {vdd}
-+ )
-Vf16 fn16 0 pwl(
-+ 0.000000e+00 0 5.367500e-08 0 5.372500e-08 {vdd}
-+ )
-Vf17 fn17 0 pwl(
 + 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
 + )
+Vf15 fn15 0 pwl(
++ 0.000000e+00 0 6.055000e-08 0 6.060000e-08 {vdd}
++ )
+Vf16 fn16 0 pwl(
++ 0.000000e+00 0 6.430000e-08 0 6.435000e-08 {vdd}
++ )
+Vf17 fn17 0 pwl(
++ 0.000000e+00 0 6.805000e-08 0 6.810000e-08 {vdd}
++ )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 0 5.992500e-08 0 5.997500e-08 {vdd}
++ 0.000000e+00 0 7.180000e-08 0 7.185000e-08 {vdd}
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 0 6.305000e-08 0 6.310000e-08 {vdd}
++ 0.000000e+00 0 7.555000e-08 0 7.560000e-08 {vdd}
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 6.617500e-08 0 6.622500e-08 {vdd}
++ 0.000000e+00 0 7.930000e-08 0 7.935000e-08 {vdd}
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 6.992500e-08 0 6.997500e-08 {vdd}
++ 0.000000e+00 0 8.367500e-08 0 8.372500e-08 {vdd}
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 7.367500e-08 0 7.372500e-08 {vdd}
++ 0.000000e+00 0 8.805000e-08 0 8.810000e-08 {vdd}
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 7.742500e-08 0 7.747500e-08 {vdd}
-+ )
-Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 8.117500e-08 0 8.122500e-08 {vdd}
-+ )
-Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 8.492500e-08 0 8.497500e-08 {vdd}
-+ )
-Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 8.867500e-08 0 8.872500e-08 {vdd}
-+ )
-Vf27 fn27 0 pwl(
 + 0.000000e+00 0 9.242500e-08 0 9.247500e-08 {vdd}
 + )
+Vf24 fn24 0 pwl(
++ 0.000000e+00 0 9.680000e-08 0 9.685000e-08 {vdd}
++ )
+Vf25 fn25 0 pwl(
++ 0.000000e+00 0 1.011750e-07 0 1.012250e-07 {vdd}
++ )
+Vf26 fn26 0 pwl(
++ 0.000000e+00 0 1.055500e-07 0 1.056000e-07 {vdd}
++ )
+Vf27 fn27 0 pwl(
++ 0.000000e+00 0 1.099250e-07 0 1.099750e-07 {vdd}
++ )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 9.617500e-08 0 9.622500e-08 {vdd}
++ 0.000000e+00 0 1.143000e-07 0 1.143500e-07 {vdd}
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 0 9.992500e-08 0 9.997500e-08 {vdd}
++ 0.000000e+00 0 1.186750e-07 0 1.187250e-07 {vdd}
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 1.036750e-07 0 1.037250e-07 {vdd}
++ 0.000000e+00 0 1.230500e-07 0 1.231000e-07 {vdd}
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 1.074250e-07 0 1.074750e-07 {vdd}
++ 0.000000e+00 0 1.274250e-07 0 1.274750e-07 {vdd}
 + )
 Vf32 fn32 0 pwl(
 + 0.000000e+00 0

@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.263500e-07:vdd<1.845?1.263500e-07:1.263500e-07}
+.csparam stop_time={vdd<1.755?1.476000e-07:vdd<1.845?1.476000e-07:1.476000e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -116,7 +116,24 @@ Vref ref_src 0 pwl(
 + 1.196250e-07 0 1.202000e-07 0 1.202500e-07 {vdd} 1.208250e-07 {vdd}
 + 1.208750e-07 0 1.214500e-07 0 1.215000e-07 {vdd} 1.220750e-07 {vdd}
 + 1.221250e-07 0 1.227000e-07 0 1.227500e-07 {vdd} 1.233250e-07 {vdd}
-+ 1.233750e-07 0
++ 1.233750e-07 0 1.239500e-07 0 1.240000e-07 {vdd} 1.245750e-07 {vdd}
++ 1.246250e-07 0 1.252000e-07 0 1.252500e-07 {vdd} 1.258250e-07 {vdd}
++ 1.258750e-07 0 1.264500e-07 0 1.265000e-07 {vdd} 1.270750e-07 {vdd}
++ 1.271250e-07 0 1.277000e-07 0 1.277500e-07 {vdd} 1.283250e-07 {vdd}
++ 1.283750e-07 0 1.289500e-07 0 1.290000e-07 {vdd} 1.295750e-07 {vdd}
++ 1.296250e-07 0 1.302000e-07 0 1.302500e-07 {vdd} 1.308250e-07 {vdd}
++ 1.308750e-07 0 1.314500e-07 0 1.315000e-07 {vdd} 1.320750e-07 {vdd}
++ 1.321250e-07 0 1.327000e-07 0 1.327500e-07 {vdd} 1.333250e-07 {vdd}
++ 1.333750e-07 0 1.339500e-07 0 1.340000e-07 {vdd} 1.345750e-07 {vdd}
++ 1.346250e-07 0 1.352000e-07 0 1.352500e-07 {vdd} 1.358250e-07 {vdd}
++ 1.358750e-07 0 1.364500e-07 0 1.365000e-07 {vdd} 1.370750e-07 {vdd}
++ 1.371250e-07 0 1.377000e-07 0 1.377500e-07 {vdd} 1.383250e-07 {vdd}
++ 1.383750e-07 0 1.389500e-07 0 1.390000e-07 {vdd} 1.395750e-07 {vdd}
++ 1.396250e-07 0 1.402000e-07 0 1.402500e-07 {vdd} 1.408250e-07 {vdd}
++ 1.408750e-07 0 1.414500e-07 0 1.415000e-07 {vdd} 1.420750e-07 {vdd}
++ 1.421250e-07 0 1.427000e-07 0 1.427500e-07 {vdd} 1.433250e-07 {vdd}
++ 1.433750e-07 0 1.439500e-07 0 1.440000e-07 {vdd} 1.445750e-07 {vdd}
++ 1.446250e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -268,100 +285,100 @@ Vf31 fn31 0 pwl(
 + 0.000000e+00 {vdd}
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd}
++ 0.000000e+00 0 4.925000e-09 0 4.975000e-09 {vdd}
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
++ 0.000000e+00 0 9.300000e-09 0 9.350000e-09 {vdd}
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd}
++ 0.000000e+00 0 1.367500e-08 0 1.372500e-08 {vdd}
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
++ 0.000000e+00 0 1.805000e-08 0 1.810000e-08 {vdd}
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
++ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
-+ )
-Vf38 fn38 0 pwl(
 + 0.000000e+00 0 2.680000e-08 0 2.685000e-08 {vdd}
 + )
+Vf38 fn38 0 pwl(
++ 0.000000e+00 0 3.117500e-08 0 3.122500e-08 {vdd}
++ )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
++ 0.000000e+00 0 3.555000e-08 0 3.560000e-08 {vdd}
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 0 3.430000e-08 0 3.435000e-08 {vdd}
++ 0.000000e+00 0 3.992500e-08 0 3.997500e-08 {vdd}
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 0 3.805000e-08 0 3.810000e-08 {vdd}
++ 0.000000e+00 0 4.430000e-08 0 4.435000e-08 {vdd}
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 0 4.180000e-08 0 4.185000e-08 {vdd}
++ 0.000000e+00 0 4.867500e-08 0 4.872500e-08 {vdd}
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 0 4.555000e-08 0 4.560000e-08 {vdd}
-+ )
-Vf44 fn44 0 pwl(
-+ 0.000000e+00 0 4.930000e-08 0 4.935000e-08 {vdd}
-+ )
-Vf45 fn45 0 pwl(
 + 0.000000e+00 0 5.305000e-08 0 5.310000e-08 {vdd}
 + )
+Vf44 fn44 0 pwl(
++ 0.000000e+00 0 5.742500e-08 0 5.747500e-08 {vdd}
++ )
+Vf45 fn45 0 pwl(
++ 0.000000e+00 0 6.180000e-08 0 6.185000e-08 {vdd}
++ )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
++ 0.000000e+00 0 6.617500e-08 0 6.622500e-08 {vdd}
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 0 6.055000e-08 0 6.060000e-08 {vdd}
++ 0.000000e+00 0 7.055000e-08 0 7.060000e-08 {vdd}
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 0 6.430000e-08 0 6.435000e-08 {vdd}
++ 0.000000e+00 0 7.492500e-08 0 7.497500e-08 {vdd}
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 0 6.805000e-08 0 6.810000e-08 {vdd}
-+ )
-Vf50 fn50 0 pwl(
-+ 0.000000e+00 0 7.180000e-08 0 7.185000e-08 {vdd}
-+ )
-Vf51 fn51 0 pwl(
-+ 0.000000e+00 0 7.555000e-08 0 7.560000e-08 {vdd}
-+ )
-Vf52 fn52 0 pwl(
 + 0.000000e+00 0 7.930000e-08 0 7.935000e-08 {vdd}
 + )
+Vf50 fn50 0 pwl(
++ 0.000000e+00 0 8.367500e-08 0 8.372500e-08 {vdd}
++ )
+Vf51 fn51 0 pwl(
++ 0.000000e+00 0 8.805000e-08 0 8.810000e-08 {vdd}
++ )
+Vf52 fn52 0 pwl(
++ 0.000000e+00 0 9.242500e-08 0 9.247500e-08 {vdd}
++ )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 0 8.305000e-08 0 8.310000e-08 {vdd}
++ 0.000000e+00 0 9.680000e-08 0 9.685000e-08 {vdd}
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 0 8.680000e-08 0 8.685000e-08 {vdd}
++ 0.000000e+00 0 1.011750e-07 0 1.012250e-07 {vdd}
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 0 9.055000e-08 0 9.060000e-08 {vdd}
-+ )
-Vf56 fn56 0 pwl(
-+ 0.000000e+00 0 9.430000e-08 0 9.435000e-08 {vdd}
-+ )
-Vf57 fn57 0 pwl(
-+ 0.000000e+00 0 9.805000e-08 0 9.810000e-08 {vdd}
-+ )
-Vf58 fn58 0 pwl(
-+ 0.000000e+00 0 1.018000e-07 0 1.018500e-07 {vdd}
-+ )
-Vf59 fn59 0 pwl(
 + 0.000000e+00 0 1.055500e-07 0 1.056000e-07 {vdd}
 + )
+Vf56 fn56 0 pwl(
++ 0.000000e+00 0 1.099250e-07 0 1.099750e-07 {vdd}
++ )
+Vf57 fn57 0 pwl(
++ 0.000000e+00 0 1.143000e-07 0 1.143500e-07 {vdd}
++ )
+Vf58 fn58 0 pwl(
++ 0.000000e+00 0 1.186750e-07 0 1.187250e-07 {vdd}
++ )
+Vf59 fn59 0 pwl(
++ 0.000000e+00 0 1.230500e-07 0 1.231000e-07 {vdd}
++ )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 0 1.093000e-07 0 1.093500e-07 {vdd}
++ 0.000000e+00 0 1.274250e-07 0 1.274750e-07 {vdd}
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 0 1.130500e-07 0 1.131000e-07 {vdd}
++ 0.000000e+00 0 1.318000e-07 0 1.318500e-07 {vdd}
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 0 1.168000e-07 0 1.168500e-07 {vdd}
++ 0.000000e+00 0 1.361750e-07 0 1.362250e-07 {vdd}
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 0 1.205500e-07 0 1.206000e-07 {vdd}
++ 0.000000e+00 0 1.405500e-07 0 1.406000e-07 {vdd}
 + )
 Vf64 fn64 0 pwl(
 + 0.000000e+00 0

@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}
-.csparam stop_time={vdd<1.755?1.376000e-07:vdd<1.845?1.376000e-07:1.376000e-07}
+.csparam stop_time={vdd<1.755?1.576000e-07:vdd<1.845?1.576000e-07:1.576000e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -125,7 +125,23 @@ Vref ref_src 0 pwl(
 + 1.308750e-07 0 1.314500e-07 0 1.315000e-07 {vdd} 1.320750e-07 {vdd}
 + 1.321250e-07 0 1.327000e-07 0 1.327500e-07 {vdd} 1.333250e-07 {vdd}
 + 1.333750e-07 0 1.339500e-07 0 1.340000e-07 {vdd} 1.345750e-07 {vdd}
-+ 1.346250e-07 0
++ 1.346250e-07 0 1.352000e-07 0 1.352500e-07 {vdd} 1.358250e-07 {vdd}
++ 1.358750e-07 0 1.364500e-07 0 1.365000e-07 {vdd} 1.370750e-07 {vdd}
++ 1.371250e-07 0 1.377000e-07 0 1.377500e-07 {vdd} 1.383250e-07 {vdd}
++ 1.383750e-07 0 1.389500e-07 0 1.390000e-07 {vdd} 1.395750e-07 {vdd}
++ 1.396250e-07 0 1.402000e-07 0 1.402500e-07 {vdd} 1.408250e-07 {vdd}
++ 1.408750e-07 0 1.414500e-07 0 1.415000e-07 {vdd} 1.420750e-07 {vdd}
++ 1.421250e-07 0 1.427000e-07 0 1.427500e-07 {vdd} 1.433250e-07 {vdd}
++ 1.433750e-07 0 1.439500e-07 0 1.440000e-07 {vdd} 1.445750e-07 {vdd}
++ 1.446250e-07 0 1.452000e-07 0 1.452500e-07 {vdd} 1.458250e-07 {vdd}
++ 1.458750e-07 0 1.464500e-07 0 1.465000e-07 {vdd} 1.470750e-07 {vdd}
++ 1.471250e-07 0 1.477000e-07 0 1.477500e-07 {vdd} 1.483250e-07 {vdd}
++ 1.483750e-07 0 1.489500e-07 0 1.490000e-07 {vdd} 1.495750e-07 {vdd}
++ 1.496250e-07 0 1.502000e-07 0 1.502500e-07 {vdd} 1.508250e-07 {vdd}
++ 1.508750e-07 0 1.514500e-07 0 1.515000e-07 {vdd} 1.520750e-07 {vdd}
++ 1.521250e-07 0 1.527000e-07 0 1.527500e-07 {vdd} 1.533250e-07 {vdd}
++ 1.533750e-07 0 1.539500e-07 0 1.540000e-07 {vdd} 1.545750e-07 {vdd}
++ 1.546250e-07 0
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -469,97 +485,97 @@ Vf95 fn95 0 pwl(
 + 0.000000e+00 {vdd}
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd}
++ 0.000000e+00 0 4.925000e-09 0 4.975000e-09 {vdd}
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd}
++ 0.000000e+00 0 9.300000e-09 0 9.350000e-09 {vdd}
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd}
++ 0.000000e+00 0 1.367500e-08 0 1.372500e-08 {vdd}
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd}
++ 0.000000e+00 0 1.805000e-08 0 1.810000e-08 {vdd}
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 1.930000e-08 0 1.935000e-08 {vdd}
++ 0.000000e+00 0 2.242500e-08 0 2.247500e-08 {vdd}
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 0 2.305000e-08 0 2.310000e-08 {vdd}
-+ )
-Vf102 fn102 0 pwl(
 + 0.000000e+00 0 2.680000e-08 0 2.685000e-08 {vdd}
 + )
+Vf102 fn102 0 pwl(
++ 0.000000e+00 0 3.117500e-08 0 3.122500e-08 {vdd}
++ )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 3.055000e-08 0 3.060000e-08 {vdd}
++ 0.000000e+00 0 3.555000e-08 0 3.560000e-08 {vdd}
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 3.492500e-08 0 3.497500e-08 {vdd}
++ 0.000000e+00 0 4.055000e-08 0 4.060000e-08 {vdd}
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 3.930000e-08 0 3.935000e-08 {vdd}
++ 0.000000e+00 0 4.555000e-08 0 4.560000e-08 {vdd}
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 4.367500e-08 0 4.372500e-08 {vdd}
++ 0.000000e+00 0 5.055000e-08 0 5.060000e-08 {vdd}
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 4.805000e-08 0 4.810000e-08 {vdd}
++ 0.000000e+00 0 5.555000e-08 0 5.560000e-08 {vdd}
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 5.242500e-08 0 5.247500e-08 {vdd}
++ 0.000000e+00 0 6.055000e-08 0 6.060000e-08 {vdd}
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 0 5.680000e-08 0 5.685000e-08 {vdd}
-+ )
-Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 6.117500e-08 0 6.122500e-08 {vdd}
-+ )
-Vf111 fn111 0 pwl(
 + 0.000000e+00 0 6.555000e-08 0 6.560000e-08 {vdd}
 + )
+Vf110 fn110 0 pwl(
++ 0.000000e+00 0 7.055000e-08 0 7.060000e-08 {vdd}
++ )
+Vf111 fn111 0 pwl(
++ 0.000000e+00 0 7.555000e-08 0 7.560000e-08 {vdd}
++ )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 6.992500e-08 0 6.997500e-08 {vdd}
++ 0.000000e+00 0 8.055000e-08 0 8.060000e-08 {vdd}
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 7.430000e-08 0 7.435000e-08 {vdd}
++ 0.000000e+00 0 8.555000e-08 0 8.560000e-08 {vdd}
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 7.867500e-08 0 7.872500e-08 {vdd}
++ 0.000000e+00 0 9.055000e-08 0 9.060000e-08 {vdd}
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 8.305000e-08 0 8.310000e-08 {vdd}
++ 0.000000e+00 0 9.555000e-08 0 9.560000e-08 {vdd}
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 0 8.742500e-08 0 8.747500e-08 {vdd}
-+ )
-Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 9.180000e-08 0 9.185000e-08 {vdd}
-+ )
-Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 9.617500e-08 0 9.622500e-08 {vdd}
-+ )
-Vf119 fn119 0 pwl(
 + 0.000000e+00 0 1.005500e-07 0 1.006000e-07 {vdd}
 + )
+Vf117 fn117 0 pwl(
++ 0.000000e+00 0 1.055500e-07 0 1.056000e-07 {vdd}
++ )
+Vf118 fn118 0 pwl(
++ 0.000000e+00 0 1.105500e-07 0 1.106000e-07 {vdd}
++ )
+Vf119 fn119 0 pwl(
++ 0.000000e+00 0 1.155500e-07 0 1.156000e-07 {vdd}
++ )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 1.049250e-07 0 1.049750e-07 {vdd}
++ 0.000000e+00 0 1.205500e-07 0 1.206000e-07 {vdd}
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 1.093000e-07 0 1.093500e-07 {vdd}
++ 0.000000e+00 0 1.255500e-07 0 1.256000e-07 {vdd}
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 1.136750e-07 0 1.137250e-07 {vdd}
++ 0.000000e+00 0 1.305500e-07 0 1.306000e-07 {vdd}
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 0 1.180500e-07 0 1.181000e-07 {vdd}
++ 0.000000e+00 0 1.355500e-07 0 1.356000e-07 {vdd}
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 1.224250e-07 0 1.224750e-07 {vdd}
++ 0.000000e+00 0 1.405500e-07 0 1.406000e-07 {vdd}
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 1.268000e-07 0 1.268500e-07 {vdd}
++ 0.000000e+00 0 1.455500e-07 0 1.456000e-07 {vdd}
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 1.311750e-07 0 1.312250e-07 {vdd}
++ 0.000000e+00 0 1.505500e-07 0 1.506000e-07 {vdd}
 + )
 Vc0 cn0 0 pwl(
 + 0.000000e+00 {vdd*(0<fine_sweep_coarse)}
