@@ -55,8 +55,9 @@ A unit on the tap node adds delay through the second inverter's pmos (rising
 edge) and nmos (falling edge), whose ratio moves with the corner. Unit k sits on
 the stage's inner node when k is 1 modulo 3, where it adds delay to the falling
 tap edge through the first inverter's pmos and to the rising edge through its
-nmos. With 42 inner units and 85 on the node the two increments match within
-7% at every corner on the `fine_bank` bench. An inner unit adds about four times
+nmos. With 42 inner units and 85 on the node the two increments matched within
+7% at every corner when the stage was driven from a 50 ohm source, but not where the
+stage sits in the line (see the fine bank bench below). An inner unit adds about four times
 a node unit's delay, so the line feeds the four segments' banks in rotated
 orders inside every group of three codes (rotations 0, 1, 2 and 0). At every
 code one or two segments then add an inner unit and the rest a node unit, and
@@ -178,8 +179,10 @@ inside, and benches connect them from a node that is not named `vdd`. ngspice
 rewrites a token that matches a parameter name when it sits far along a long
 instance line (see `doc/notes/long-instance-lines.md`).
 
-Every code wire is driven by a `code_driver` (out is the inverse of in, out_b
-the inverse of out), so a logic output that is low turns its unit on.
+Every code wire is driven by a `code_driver`. Its `in` is the controller's output, `out` the
+true control and `out_b` its complement, so nothing inverts between the controller and the
+core. A logic high on fine wire n turns unit n on (fine code n turns on units 0 to n-1), and a
+high on coarse bit i sets c_i high (coarse code k sets c0 to c(k-1)).
 
 ## Fine bank bench
 

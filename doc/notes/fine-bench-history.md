@@ -18,5 +18,4 @@ and the two edges before it entered L0 after the change (`HISTORY` in `benches/g
 and `benches/line_deck.py`), and every window is two half periods longer than at first to hold
 them. The same ss run then gave +1.82 ps from 124 to 125 and +2.27 ps from 106 to 107, and the
 smallest rising step at coarse 0 became 0.98 ps (`fb-ss_125C_1v71`, schematic, scratch folder not
-kept). Single steps between neighbouring codes carry the same history in the real loop and do
-not need it.
+kept).
