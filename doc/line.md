@@ -186,118 +186,153 @@ high on coarse bit i sets c_i high (coarse code k sets c0 to c(k-1)).
 
 ## Fine bank bench
 
-`benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is the short
-check of one tap node. A `tap_stage` driven from a 50 ohm source with 60 ps
-edges drives one bank with the node's other loads (a dummy `coarse_cell`, a tap
-buffer into 55 fF and a dummy detector), and every code wire comes from its own
-`code_driver` with 10 fF. The clock runs continuously at 1.6 ns, and each
-cycle times both edges at one code. The codes are 0 to 3, 62 to 67 and 122 to
-127, so the bench sees single steps at both ends and in the middle of the range
-and the increment over the whole range. A sweep of all 128 codes took more than
-11 CPU minutes a corner and was stopped. The code changes 0.4 ns after each
-falling edge. The deck writes v(in) and v(node) with `wrdata`, and
-`benches/fine_bank_measure.py` finds the 50% crossings and prints:
+The `fine_bank` bench judges one segment's fine increments where the tap stage sits in the
+line. `benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is built like the segment
+budget deck. An 800 MHz reference with 50 ps edges comes from a 50 ohm source through `rx` onto
+the ref net and its 10 fF. The gate runs in run mode and drives L0 with its own bank, the
+reference tap buffer into 55 fF and a dummy detector. The first segment drives L1, which carries
+the segment's own bank, the next segment's cell 0 as a dummy `coarse_cell` (width 2.5, ctl on
+c0), the quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
+complement, has its own `code_driver` and 10 fF of wire. The numerics are those of the line
+bench (5 ps maximum step, trtol 1, reltol 1e-4).
+
+The clock runs through the whole transient, and the codes change in one run:
+
+| Coarse | Fine codes | Purpose |
+|---|---|---|
+| 0 | 0 to 3, 63 to 66, 124 to 127 | single steps of a node unit and an inner unit at both ends and in the middle, and the increments from fine 0 |
+| 1 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 20 to about 110) |
+| 2 | 20 to 22, 63 to 65, 106 to 108 | as coarse 1 |
+
+Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
+comes 0.55 ns after a reference edge starts. L0 trails the source by 0.37 ns at ss and fine 0 and
+by 0.57 ns at fine 127, where its own bank loads it, so the driven control crosses inside the L0
+phase that follows the edge. A fine change only moves load and may come at any phase. A coarse
+change from k to k+1 waits for a falling reference edge when k is even and a rising one when k
+is odd, so the forward input of element k is low while its control moves, and no runt can
+start.
+
+Each code holds three or four half periods. Its figure is the last rising and the last falling
+L0 to L1 delay (50% crossings) whose edge and the two edges before it entered L0 at least
+0.25 ns after the change, and that left L1 before the next change. We keep two edges of history
+because at ss the nodes do not settle within a phase. On the first version of this bench, which
+kept one, the rising delay at coarse 0 and fine 124 (the first window after the jump from fine
+66) read 2.6 ps slower than the same code one cycle later.
+
+`benches/fine_bank_measure.py` reads L0, L1, c0 to c2 and the fine wires that tell each code
+from its neighbours. It fails on a missing or garbled wave file, a count of L0 or L1 edges other
+than the source's, edges that do not alternate, an L1 edge outside the cycle of its L0 edge, a
+code wire that is not at the scheduled code at the end of its window, and a coarse control that
+crosses with its element's input high or within 0.1 ns of an L0 edge. It prints the delays of
+every timed code for the log and these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
-| `rise_step_min_ps`, `fall_step_min_ps` | smallest single-code step of the rising and falling delay | `fine_bank_rise_monotonic`, `fine_bank_fall_monotonic`, at least 0 |
-| `rise_step_max_ps`, `fall_step_max_ps` | largest step | |
-| `rise_range_ps`, `fall_range_ps` | code 127 less code 0 | |
-| `rise_fall_mismatch_pct` | the largest difference of the rising and falling increments from code 0, over their mean, at the codes from 62 up, signed (positive when the rising edge gains more) | `fine_bank_mismatch`, within 15% |
+| `rise_step_min_ps`, `fall_step_min_ps` | smallest single step at coarse 0 | `fine_bank_rise_monotonic`, `fine_bank_fall_monotonic`, at least 0 |
+| `rise_step_max_ps`, `fall_step_max_ps` | largest single step at coarse 0 | |
+| `rise_fall_mismatch_pct` | largest difference of the rising and falling increments from fine 0 at coarse 0, over their mean, at the codes from 16 up, signed (positive when the rising edge gains more) | `fine_bank_mismatch`, within 15% |
+| `fall_less_rise_max_ps`, `fall_less_rise_min_ps` | the segment's falling less rising delay over every timed code, coarse 0 to 2, coarse path included | |
+| `fall_less_rise_worst_ps` | the one of the two with the larger magnitude | `segment_fall_rise`, within 5 ps (DR-50) |
 
-The measurement fails when it does not find exactly 16 edges of each kind on
-both nets, or when a node edge falls outside its own input cycle. The fault
-`fault_circuit_line` puts unit 65 on the wrong code phase, which makes the step
-to code 66 negative.
+The 5 ps of `segment_fall_rise` is what the falling quarter edge's 20 ps leaves for segment 1
+beside the rising budget. The fault `fault_circuit_line` (`tests/faults/fine_unit_wrong_phase.patch`)
+puts unit 65 on the wrong code phase. Unit 65 is then on up to fine 65 and off from 66, so the
+step from 65 to 66 at coarse 0 goes down and `fine_bank_rise_monotonic` fails. A new patch must
+keep that step in the bench.
 
 On the present cells the bench gave the figures below (`signoff sim signoff/bhitti_line.toml
-fine_bank --corner CORNER --out fbF-CORNER`, scratch run folders that were not
-kept, schematic). Delays are in ps.
+fine_bank --corner CORNER --out fb-CORNER`, scratch run folders that were not kept, schematic,
+each run beside up to 15 other simulations on the machine). Delays are in ps.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|
-| Rising / falling delay at code 0 | 133.0 / 146.5 | 103.2 / 117.2 | 80.2 / 90.9 | |
-| `rise_step_min_ps` | 0.714 | 0.654 | 0.586 | at least 0 |
-| `fall_step_min_ps` | 0.446 | 0.339 | 0.270 | at least 0 |
-| `rise_step_max_ps`, `fall_step_max_ps` | 3.16, 3.62 | 2.15, 2.94 | 1.65, 2.27 | |
-| `rise_range_ps`, `fall_range_ps` | 197.2, 194.3 | 159.3, 154.0 | 128.2, 120.7 | |
-| `rise_fall_mismatch_pct` | 3.27 | 4.18 | 6.09 | within 15% |
-| CPU time, peak memory | 56 s, 0.91 GB | 60 s, 0.91 GB | 65 s, 0.92 GB | |
+| Rising / falling delay at coarse 0, fine 0 | 240.1 / 243.4 | 182.5 / 185.6 | 140.0 / 140.5 | |
+| Rising / falling delay at coarse 0, fine 127 | 440.0 / 477.7 | 344.4 / 379.4 | 267.2 / 293.7 | |
+| `rise_step_min_ps`, `rise_step_max_ps` | 0.976, 2.694 | 0.812, 2.119 | 0.667, 1.605 | at least 0 |
+| `fall_step_min_ps`, `fall_step_max_ps` | 0.869, 4.094 | 0.698, 3.211 | 0.564, 2.498 | at least 0 |
+| `rise_fall_mismatch_pct` | -16.15 | -18.23 | -18.90 | within 15%, missed |
+| `fall_less_rise_max_ps` | 38.00 (coarse 0, fine 125) | 35.19 (coarse 0, fine 125) | 31.73 (coarse 2, fine 107) | |
+| `fall_less_rise_min_ps` | -0.61 (coarse 1, fine 22) | 2.98 (coarse 0, fine 1) | 0.32 (coarse 0, fine 1) | |
+| `fall_less_rise_worst_ps` | 38.00 | 35.19 | 31.73 | within 5 ps, missed |
+| CPU time, peak memory | 334 s, 1.33 GB | 400 s, 1.33 GB | 519 s, 1.33 GB | |
 
-The smallest steps are those of node units and the largest those of inner units. The node
-settles well inside the 0.8 ns half period at code 127 at every corner, so both edges grow at
-every code of the bench.
+In the segment the falling increment exceeds the rising one by 16 to 19% of their mean, where
+the stage driven from a 50 ohm source gave +3 to +6% the other way. This is the imbalance
+that the line shows (DR-35), so the source-driven bench hid it. The falling less rising delay
+grows with the fine code at every coarse code, from a few ps at fine 0 to 26 to 38 ps at the top
+of the range, so `segment_fall_rise` misses its 5 ps by a factor of five to eight. The single
+steps are positive on both edges at every corner.
 
-With the fault patch applied to a copy, the same bench at ss gave a step of -0.93 ps rising and
--0.61 ps falling to code 66 and positive steps elsewhere, so `fine_bank_rise_monotonic` fails as
-the fault entry expects (`fbFX-ss`, scratch, 61 s of CPU). It was run with
-`signoff sim` on the patched copy, not with `signoff run`, which applies the patch itself.
+With the fault patch applied to a copy of the tree, the same bench at ss gave a step from 65 to 66 of -1.13 ps rising and -0.97 ps falling and
+positive steps elsewhere, so `fine_bank_rise_monotonic` fails as the fault entry expects
+(`fbfault-ss`, scratch, schematic, 330 s of CPU). It was run with `signoff sim` on the patched
+copy, not with `signoff run`, which applies the patch itself.
 
 ## Line bench
 
 `benches/line.sp` (written by `benches/line_deck.py`) runs the whole line with the loads above,
-the gate copy and detector pair on L4 and P0, and the tap buffers on L0 and L1. The tap buffers
-drive 55 fF each, which stands for eight flop clock pins and 40 fF of wire. The reference comes
-from a 50 ohm source with 50 ps edges, and the gate is in run mode. Every code line, true and
-complement, has its own `code_driver` output and 10 fF of wire.
+the gate copy and detector pair on L4 and P0, and the tap buffers on L0 and L1 into 55 fF each,
+which stands for eight flop clock pins and 40 fF of wire. The reference comes from a 50 ohm
+source with 50 ps edges, and the gate is in run mode. Every code line, true and complement, has
+its own `code_driver` output and 10 fF of wire. The numerics are a 5 ps maximum step, trtol 1 and
+reltol 1e-4 (`doc/notes/line-bench-numerics.md`).
 
-One transient holds three parts. Coarse codes 15 and 14 run first, each in a slot of its own
-with one reference pulse. The fine codes 0 and 127 then run at the sweep coarse code under a
-continuous 3.2 ns clock, each held for five half periods, and both edges are timed from L0 to L4
-in every cycle. Coarse codes 0 to 4 follow, again one slot each. A coarse slot starts at the idle
-level that leaves the forward input of the element whose control changes low, so the change
-makes no runt. The sweep of every fine code under the 800 MHz clock, which gives the single
-steps and the high time, is `benches/line_sweep.sp` (`make line-sweep`).
+One transient holds two parts. The fine part runs first, from the operating point, under a
+continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62 to 66 and 124 to
+127. The line feeds the segments' banks in rotations 0, 1, 2 and 0 inside every group of three
+codes, so a step from n to n+1 adds one inner unit and three node units when n is 0 modulo 3 and
+two of each otherwise. These codes give each kind of step at both ends and in the middle of the
+range. A code holds five to seven half periods, and its figure is taken, as on the fine bank
+bench, from the last edge of each direction that entered L0 with the two edges before it at least
+0.25 ns after the change and left L4 before the next change.
+
+The fine sweep coarse code is a deck parameter, `FINE_SWEEP_COARSE` in `benches/line_deck.py`
+(coarse 0 at ss and tt, coarse 1 at ff). It must be a code at which the rising delay passes the
+800 MHz period between fine 0 and fine 127, and the measurer fails when it does not. The deck
+tells the corners apart by the supply.
+
+The clock then stops low, the line drains, and coarse codes 0 to 15 follow at fine 0, one slot
+each. Slot 0 holds a rising and a falling edge and every later slot three edges, so that each
+slot ends at the idle level that the next change needs. A change from k to k+1 must find the
+forward input of element k low in all four segments, and that input follows the segment's input,
+inverted for odd k. The next change therefore waits until the slot's last edge has passed L3 and
+the forward chain of element k in segment 4. The edge may still be coming back through segment 4's
+return NANDs, which the change leaves alone, so slot k is about three quarters of the line delay
+long. The slot lengths come from estimates of the least delay and the coarse steps at each corner
+(`COARSE_DELAY`). The measurer checks every change on the waveforms: the control must cross while
+L0 to L3 sit at the safe level, their last edge must lie far enough back, and no tap may move
+within 0.1 ns after it.
+
+`benches/line_measure.py` reads L0 to L4, P0, the c wires and the fine wires that tell each code
+from its neighbours. It fails on a missing or garbled wave file, a count of edges other than the
+source's at any tap, edges that do not alternate, an L4 edge outside the cycle of its L0 edge, a
+code that is not where the schedule says, and a coarse change that breaks the rule above. It
+prints every timed delay, every single step and every element's step for the log, and these
+figures:
 
 | Figure | Meaning |
 |---|---|
-| `delay_min_ps` | coarse 0, fine 0 |
-| `delay_max_ps` | coarse 15, fine 0 |
-| `fine_step_max_ps`, `fine_step_min_ps` | largest and smallest line step over the 127 fine steps |
-| `coarse_step_max_ps` | largest of the 15 coarse steps |
-| `fine_range_coarse_steps` | fine 127 less fine 0, over `coarse_step_max_ps` |
-| `codes_per_coarse_step` | mean coarse step over mean fine step |
+| `delay_min_ps` | coarse 0, fine 0, rising |
+| `delay_max_ps` | coarse 15, fine 0, rising |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | largest and smallest rising step of the 15 elements (element 0 is the step from code 0 to 1); `coarse_fall_step_*` for the falling edge |
+| `element_step_spread_pct` | largest difference of one element's step from the mean of the 15, over the mean, with rising and falling steps each against their own mean, signed, the larger magnitude (`coarse_element_match`, within 10%, DR-47) |
+| `fine_step_max_ps`, `fine_step_min_ps` | largest and smallest single step at 0 to 3, 62 to 66 and 124 to 127, the worse of rising and falling (`fine_step`, `fine_monotonic`) |
+| `fine_range_ps`, `fine_range_coarse_steps` | fine 127 less fine 0, rising, and that over `coarse_step_max_ps` (`fine_range`) |
+| `codes_per_coarse_step` | mean coarse step over the mean fine step |
+| `high_time_min_pct`, `low_time_min_pct`, `phase_min_pct` | least high time, least low time and the least of both at L4 and P0 under the clock, in percent of the period (`line_pulse_width`, at least 40%, DR-35); `high_time_l4_min_pct` and the like per node |
 
-## Results
+A phase counts when every code in force over the flight of its two edges lies within one step, so
+the jumps between the three groups of codes are not read as phases. The bench no longer prints
+`lock_fine_code`, because 13 codes cannot place the lock.
 
-The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
-lineF-CORNER` on the present cells (scratch run folders that were not kept,
-schematic), three corners at a time on a machine shared with other runs.
+The sweep of every fine code is `make line-sweep`. It runs the fine part alone in four decks,
+`benches/line_sweep_0.sp` to `_3.sp` (codes 0 to 32, 32 to 64, 64 to 96 and 96 to 127, so every
+step lies inside one deck), with `signoff sim benches/line_sweep.toml line_sweep_N --corner CORNER`
+at as many runs at once as `.ci/jobs` allows. `benches/line_sweep_collect.py` then reads the four
+run folders and prints every step, the largest and the smallest, and the least high and low time.
+It fails on a missing folder, step or figure. The sweep is outside CI.
 
-| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
-|---|---|---|---|---|
-| `delay_min_ps` | 960.2 | 729.9 | 560.1 | at most 1125 (1000 at ss as the design target) |
-| `delay_max_ps` | 8416.4 | 6314.1 | 5074.3 | at least 1650 |
-| `fine_range_coarse_steps` | 1.370 | 1.456 | 1.508 | at least 1.25 |
-| `coarse_step_max_ps` | 621.2 | 453.3 | 356.5 | |
-| `coarse_step_min_ps` | 465.3 | 353.3 | 287.7 | |
-| `codes_per_coarse_step` | 76.6 | 73.9 | 73.0 | |
-| Fine sweep at coarse | 0 | 0 | 1 | |
-| Rising / falling delay at fine 0 (ps) | 960.6 / 973.3 | 730.1 / 742.4 | 916.5 / 960.9 | |
-| Rising / falling delay at fine 127 (ps) | 1811.5 / 1921.0 | 1390.0 / 1516.6 | 1454.0 / 1584.2 | |
-| CPU time, peak memory | 798 s, 3.16 GB | 907 s, 3.16 GB | 1037 s, 3.17 GB | |
-
-These runs used a 10 ps maximum step. At ss the bench at 5 ps, which it now uses, gave
-`delay_max_ps` 8410.2 ps and moved every other figure above by 0.3 ps or less (scratch run
-`line5-ss`, 790 s of CPU, `doc/notes/line-bench-numerics.md`), and at tt 6312.1 ps with the
-others within 0.2 ps (`line5-tt`). ff has not been rerun at 5 ps.
-
-The largest coarse step is the first, from code 0 to 1 (621.2 ps at ss against 465 to 500 ps
-for the others), because cell 1's 1 um return NAND drives the 2.5 um input of cell 0. It sets
-the divisor of `fine_range_coarse_steps`, so the row keeps 10% of margin at ss.
-
-Over the whole fine range the falling edge of the line gains 11 to 17% more than the rising
-edge (851 against 948 ps at ss, 660 against 774 ps at tt, 538 against 623 ps at ff), although
-one bank on the `fine_bank` bench matches within 7%. On that bench the tap stage is driven from a
-source, while in the line it is driven by cell 0's return NAND and its node drives the next
-turn NAND, so the slower node edges at high codes pass through NANDs whose rising and falling
-delays respond differently to the input slope. We take that as the likely cause, but no run has
-separated it yet. The difference widens the high phase at L4 by up to 127 ps at fine 127, so it
-does not shorten the high time that `line_pulse_width` judges, but it moves the falling quarter
-edge against the rising one (`quarter_fall`).
-
-The fine-step rows need every code and come from `benches/line_sweep.sp` (`make line-sweep`,
-about 3 CPU hours a corner), which has not been run on these cells.
+LINE_RESULTS
 
 ## Coarse switching
 
