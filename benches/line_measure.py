@@ -218,16 +218,16 @@ def coarse_part(waves, plan, level):
 
     rise, fall = {}, {}
     for code, start, stop, slot_edges, first_rising in plan.slots:
-        slot = [(rising, out - into) for (into, rising), (out, _) in pairs if start <= into < stop]
-        if len(slot) != len(slot_edges) or slot[0][0] != first_rising:
+        slot = [(into, rising, out - into) for (into, rising), (out, _) in pairs if start <= into < stop]
+        if len(slot) != len(slot_edges) or slot[0][1] != first_rising:
             raise MeasureError(f"coarse slot {code}: {len(slot)} edges at L0, expected {len(slot_edges)}")
-        if coarse_code(waves, slot_edges[0], level) != code:
+        if coarse_code(waves, slot[0][0], level) != code:
             raise MeasureError(f"coarse slot {code} runs at another code")
-        check_fine_code(waves, 0, slot_edges[0], level)
+        check_fine_code(waves, 0, slot[0][0], level)
         if code:
             check_coarse_change(waves, code, start, taps, level)
-        rise[code] = next(delay for rising, delay in slot if rising)
-        fall[code] = next(delay for rising, delay in slot if not rising)
+        rise[code] = next(delay for _, rising, delay in slot if rising)
+        fall[code] = next(delay for _, rising, delay in slot if not rising)
     return rise, fall
 
 
