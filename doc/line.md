@@ -212,9 +212,9 @@ change from k to k+1 waits for a falling reference edge when k is even and a ris
 is odd, so the forward input of element k is low while its control moves, and no runt can
 start.
 
-Each code holds three or four half periods. Its figure is the last rising and the last falling
-L0 to L1 delay (50% crossings) whose edge and the two edges before it entered L0 at least
-0.25 ns after the change, and that left L1 before the next change. We keep two edges of history
+Each code holds five or six half periods (102 ns of transient in all). Its figure is the last
+rising and the last falling L0 to L1 delay (50% crossings) whose edge and the two edges before it
+entered L0 at least 0.25 ns after the change, and that left L1 before the next change. We keep two edges of history
 because at ss the nodes do not settle within a phase. On the first version of this bench, which
 kept one, the rising delay at coarse 0 and fine 124 (the first window after the jump from fine
 66) read 2.6 ps slower than the same code one cycle later.
@@ -282,7 +282,7 @@ continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62
 127. The line feeds the segments' banks in rotations 0, 1, 2 and 0 inside every group of three
 codes, so a step from n to n+1 adds one inner unit and three node units when n is 0 modulo 3 and
 two of each otherwise. These codes give each kind of step at both ends and in the middle of the
-range. A code holds five to seven half periods, and its figure is taken, as on the fine bank
+range. A code holds six to eight half periods, and its figure is taken, as on the fine bank
 bench, from the last edge of each direction that entered L0 with the two edges before it at least
 0.25 ns after the change and left L4 before the next change.
 
