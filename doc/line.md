@@ -332,7 +332,61 @@ at as many runs at once as `.ci/jobs` allows. `benches/line_sweep_collect.py` th
 run folders and prints every step, the largest and the smallest, and the least high and low time.
 It fails on a missing folder, step or figure. The sweep is outside CI.
 
-LINE_RESULTS
+## Results
+
+The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
+line-CORNER` on the present cells (scratch run folders that were not kept, schematic), two
+corners at a time on a machine that ran 10 to 16 other simulations on its 8 cores. At ss the
+post was rerun on the run folder after a fix to the measurer (it checked a slot's coarse code when
+the source moved instead of when the first edge entered L0), with no change to the deck.
+
+| Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 960.3 | 730.0 | 560.1 | at most 1125 |
+| `delay_max_ps` | 8344.7 | 6269.4 | 5043.8 | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 623.1, 449.9 | 454.6, 338.2 | 357.8, 282.2 | |
+| `coarse_fall_step_max_ps`, `coarse_fall_step_min_ps` | 590.0, 444.4 | 460.7, 344.4 | 398.2, 281.0 | |
+| `element_step_spread_pct` | +26.6 | +24.9 | +32.3 | within 10%, missed |
+| Fine sweep at coarse | 0 | 0 | 1 | |
+| Rising / falling delay at fine 0 (ps) | 960.3 / 973.3 | 730.0 / 742.3 | 915.9 / 960.2 | |
+| Rising / falling delay at fine 127 (ps) | 1641.6 / 1914.6 | 1362.3 / 1516.3 | 1445.7 / 1583.3 | |
+| `fine_step_max_ps`, `fine_step_min_ps` | 9.80, -7.68 | 7.95, 1.49 | 6.31, 1.50 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 681.2, 1.093 | 632.3, 1.391 | 529.8, 1.481 | at least 1.25 |
+| `codes_per_coarse_step` | 91.8 | 74.2 | 71.7 | |
+| `high_time_min_pct` (L4, P0) | 50.1 (51.6, 50.1) | 50.5 (52.0, 50.5) | 50.4 (54.6, 50.4) | |
+| `low_time_min_pct` (L4, P0) | 27.2 (27.2, 49.3) | 36.9 (36.9, 49.0) | 38.5 (38.5, 49.0) | |
+| `phase_min_pct` | 27.2 | 36.9 | 38.5 | at least 40, missed |
+| Transient, CPU time, peak memory | 155.9 ns, 1804 s, 3.18 GB | 140.2 ns, 1982 s, 3.18 GB | 130.9 ns, 2174 s, 3.19 GB | |
+
+Under the 800 MHz clock the low phase at L4 collapses at the top of the fine range, as DR-35
+found: at ss and fine 127 the falling edge comes 273 ps later than the rising one, so L4 is low
+for only 27% of the period. The nodes then start each rising edge before they have fallen all
+the way, and the rising delay stops growing. At ss it falls from 1649.0 ps at fine 124 to
+1641.4 ps at 125 and 1640.1 ps at 126, so `fine_monotonic` fails there, and the fine range is
+681 ps where the bench under a 3.2 ns clock gave 851 ps. That leaves `fine_range` at 1.09 coarse
+steps at ss. At tt the rising step still stays positive (3.5 ps from 126 to 127), and the
+falling step from 126 to 127 drops to 1.49 ps.
+
+Every element but the first steps within a few percent of its neighbours, and the steps
+alternate between two values (at ss 450 to 517 ps), because a rising edge at the tap is a
+falling edge inside every other element. Element 0 is the largest on both edges (623.1 ps rising
+at ss against a mean of 492.3 ps), because cell 1's return NAND drives the 2.5 um input of cell
+0 (DR-47).
+
+The bench costs 30 to 36 CPU minutes a corner on this machine, not the 20 that CI allows at ss.
+The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns, and nothing was cut: every code of both parts is required, and the slots already
+end when the last edge has passed L3. The cuts we see are shorter coarse pulses and lead times
+(about 6 ns, 70 s), one code fewer in the middle group (63 to 66 in place of 62 to 66, about
+4.4 ns) and one edge of history in place of two after single steps only, which would need a
+check that its bias stays under 0.1 ps.
+
+At ff the fine part runs at coarse 1, where fine 0 to 127 spans 915.9 to 1445.7 ps rising. The
+low phase at L4 reaches 38.5% at fine 127 there, and element 0's falling step (398.2 ps against a mean
+of 301.0 ps) gives the largest spread of the three corners.
+
+The sweep of every code was run for one deck only, `line_sweep_1` (fine 32 to 64) at
+tt_027C_1v80 (`signoff sim benches/line_sweep.toml line_sweep_1 --corner tt_027C_1v80 --out
+sweep1-tt_027C_1v80`, scratch, schematic). SWEEP_RESULT
 
 ## Coarse switching
 
