@@ -214,10 +214,10 @@ start.
 
 Each code holds five or six half periods (102 ns of transient in all). Its figure is the last
 rising and the last falling L0 to L1 delay (50% crossings) whose edge and the two edges before it
-entered L0 at least 0.25 ns after the change, and that left L1 before the next change. We keep two edges of history
-because at ss the nodes do not settle within a phase. On the first version of this bench, which
-kept one, the rising delay at coarse 0 and fine 124 (the first window after the jump from fine
-66) read 2.6 ps slower than the same code one cycle later.
+entered L0 at least 0.25 ns after the change, and that left L1 before the next change. We keep
+two edges of history because at ss the nodes do not settle within a phase. With one, the rising
+delay at coarse 0 and fine 124 (the first window after the jump from fine 66) read 4.9 ps slower
+than the next rising edge at the same code (`doc/notes/fine-bench-history.md`).
 
 `benches/fine_bank_measure.py` reads L0, L1, c0 to c2 and the fine wires that tell each code
 from its neighbours. It fails on a missing or garbled wave file, a count of L0 or L1 edges other
@@ -263,9 +263,10 @@ grows with the fine code at every coarse code, from a few ps at fine 0 to 26 to 
 of the range, so `segment_fall_rise` misses its 5 ps by a factor of five to eight. The single
 steps are positive on both edges at every corner.
 
-With the fault patch applied to a copy of the tree, the same bench at ss gave a step from 65 to 66 of -1.13 ps rising and -0.97 ps falling and
-positive steps elsewhere, so `fine_bank_rise_monotonic` fails as the fault entry expects
-(`fbfault-ss`, scratch, schematic, 330 s of CPU). It was run with `signoff sim` on the patched
+With the fault patch applied to a copy of the tree, the same bench at ss gave a step from 65 to
+66 of -1.13 ps rising and -0.97 ps falling and positive steps elsewhere, so
+`fine_bank_rise_monotonic` fails as the fault entry expects (`fbfault-ss`, scratch, schematic,
+330 s of CPU). It was run with `signoff sim` on the patched
 copy, not with `signoff run`, which applies the patch itself.
 
 ## Line bench
@@ -280,9 +281,9 @@ reltol 1e-4 (`doc/notes/line-bench-numerics.md`).
 One transient holds two parts. The fine part runs first, from the operating point, under a
 continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62 to 66 and 124 to
 127. The line feeds the segments' banks in rotations 0, 1, 2 and 0 inside every group of three
-codes, so a step from n to n+1 adds one inner unit and three node units when n is 0 modulo 3 and
-two of each otherwise. These codes give each kind of step at both ends and in the middle of the
-range. A code holds six to eight half periods, and its figure is taken, as on the fine bank
+codes, so a step from n to n+1 adds two inner units and two node units when n is 1 modulo 3, and
+one inner unit and three node units otherwise. These codes give each kind of step at both ends
+and in the middle of the range. A code holds six to eight half periods, and its figure is taken, as on the fine bank
 bench, from the last edge of each direction that entered L0 with the two edges before it at least
 0.25 ns after the change and left L4 before the next change.
 
@@ -296,9 +297,9 @@ each. Slot 0 holds a rising and a falling edge and every later slot three edges,
 slot ends at the idle level that the next change needs. A change from k to k+1 must find the
 forward input of element k low in all four segments, and that input follows the segment's input,
 inverted for odd k. The next change therefore waits until the slot's last edge has passed L3 and
-the forward chain of element k in segment 4. The edge may still be coming back through segment 4's
-return NANDs, which the change leaves alone, so slot k is about three quarters of the line delay
-long. The slot lengths come from estimates of the least delay and the coarse steps at each corner
+the forward chain of element k in segment 4. The edge may still be coming back through segment
+4's return NANDs, which the change leaves alone, so slot k is about three quarters of the line
+delay long. The slot lengths come from estimates of the least delay and the coarse steps at each corner
 (`COARSE_DELAY`). The measurer checks every change on the waveforms: the control must cross while
 L0 to L3 sit at the safe level, their last edge must lie far enough back, and no tap may move
 within 0.1 ns after it.
@@ -363,7 +364,7 @@ found: at ss and fine 127 the falling edge comes 273 ps later than the rising on
 for only 27% of the period. The nodes then start each rising edge before they have fallen all
 the way, and the rising delay stops growing. At ss it falls from 1649.0 ps at fine 124 to
 1641.4 ps at 125 and 1640.1 ps at 126, so `fine_monotonic` fails there, and the fine range is
-681 ps where the bench under a 3.2 ns clock gave 851 ps. That leaves `fine_range` at 1.09 coarse
+681 ps where the earlier bench under a 3.2 ns clock gave 851 ps. That leaves `fine_range` at 1.09 coarse
 steps at ss. At tt the rising step still stays positive (3.5 ps from 126 to 127), and the
 falling step from 126 to 127 drops to 1.49 ps.
 
@@ -373,16 +374,17 @@ falling edge inside every other element. Element 0 is the largest on both edges 
 at ss against a mean of 492.3 ps), because cell 1's return NAND drives the 2.5 um input of cell
 0 (DR-47).
 
-The bench costs 30 to 36 CPU minutes a corner on this machine, not the 20 that CI allows at ss.
-The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns, and nothing was cut: every code of both parts is required, and the slots already
-end when the last edge has passed L3. The cuts we see are shorter coarse pulses and lead times
-(about 6 ns, 70 s), one code fewer in the middle group (63 to 66 in place of 62 to 66, about
-4.4 ns) and one edge of history in place of two after single steps only, which would need a
-check that its bias stays under 0.1 ps.
+The bench costs 30 to 36 CPU minutes a corner on this machine, against about 20 at ss in the CI
+budget. The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns. Nothing was
+cut, because every code of both parts is required and the slots already end when the last edge
+has passed L3. The cuts we see are shorter coarse pulses and lead times (about 6 ns, 70 s), one
+code fewer in the middle group (63 to 66 in place of 62 to 66, about 4.4 ns) and one edge of
+history in place of two after single steps only, which would need a check that its bias stays
+under 0.1 ps. None of them brings ss near 20 minutes.
 
 At ff the fine part runs at coarse 1, where fine 0 to 127 spans 915.9 to 1445.7 ps rising. The
-low phase at L4 reaches 38.5% at fine 127 there, and element 0's falling step (398.2 ps against a mean
-of 301.0 ps) gives the largest spread of the three corners.
+least low phase at L4 is 38.5% there, and element 0's falling step (398.2 ps against a mean of
+301.0 ps) gives the largest spread of the three corners.
 
 The sweep of every code was run for one deck only, `line_sweep_1` (fine 32 to 64) at
 tt_027C_1v80 (`signoff sim benches/line_sweep.toml line_sweep_1 --corner tt_027C_1v80 --out
