@@ -388,7 +388,13 @@ least low phase at L4 is 38.5% there, and element 0's falling step (398.2 ps aga
 
 The sweep of every code was run for one deck only, `line_sweep_1` (fine 32 to 64) at
 tt_027C_1v80 (`signoff sim benches/line_sweep.toml line_sweep_1 --corner tt_027C_1v80 --out
-sweep1-tt_027C_1v80`, scratch, schematic). SWEEP_RESULT
+sweep1-tt_027C_1v80`, scratch, schematic). Its 32 single steps lie between 4.61 and 7.79 ps (the
+larger ones from n to n+1 with n 1 modulo 3, where two inner units come on), and the least high
+and low times are 50.7% and 43.7% of the period. Fine 64 read 1052.95 ps rising, as on the
+sign-off deck, and the steps from 62 to 63 and 63 to 64 agree with it within 0.02 ps. The deck
+ran 147.6 ns in 2186 s of CPU and 3.21 GB, so the four decks of a corner (588 ns) should take
+about 2.4 CPU hours at tt, or 40 minutes with the four at once. The other three decks and the
+other corners have not been run.
 
 ## Coarse switching
 
