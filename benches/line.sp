@@ -1,13 +1,13 @@
 * line bench, written by benches/line_deck.py
-* schedule fine_codes=0,127 low_codes=5 high_codes=2 hold=5 period_ps=3200
+* schedule fine_codes=0,1,2,3,62,63,64,65,66,124,125,126,127 coarse=yes
 
 .include $ROOT/spice/fine_bank.spice
 .include $ROOT/spice/segment.spice
 .include $ROOT/spice/line.spice
 
-* coarse code of the fine sweep, where the loop locks at 800 MHz
-* (coarse 0 at ss 1.71 V and tt 1.8 V, coarse 1 at ff 1.89 V)
-.param fine_sweep_coarse={vdd < 1.85 ? 0 : 1}
+* coarse code of the fine part, where the fine range spans the 800 MHz period
+.param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?1:2}
+.csparam stop_time={vdd<1.755?1.558894e-07:vdd<1.845?1.402335e-07:1.308839e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -17,16 +17,76 @@ Vdd vpwr 0 {vdd}
 
 * reference, 50 ohm source with 50 ps edges
 Vref ref_src 0 pwl(
-+ 0.000000e+00 0 3.000000e-10 0 3.500000e-10 {vdd} 9.250000e-10 {vdd} 9.750000e-10 0 1.427500e-08 0
-+ 1.432500e-08 {vdd} 1.490000e-08 {vdd} 1.495000e-08 0 3.020000e-08 0 3.025000e-08 {vdd} 3.180000e-08 {vdd}
-+ 3.185000e-08 0 3.340000e-08 0 3.345000e-08 {vdd} 3.500000e-08 {vdd} 3.505000e-08 0 3.660000e-08 0
-+ 3.665000e-08 {vdd} 3.820000e-08 {vdd} 3.825000e-08 0 3.980000e-08 0 3.985000e-08 {vdd} 4.140000e-08 {vdd}
-+ 4.145000e-08 0 4.300000e-08 0 4.305000e-08 {vdd} 4.460000e-08 {vdd} 4.465000e-08 0 5.210000e-08 0
-+ 5.215000e-08 {vdd} 5.272500e-08 {vdd} 5.277500e-08 0 5.482500e-08 0 5.487500e-08 {vdd} 5.545000e-08 {vdd}
-+ 5.550000e-08 0 5.607500e-08 0 5.612500e-08 {vdd} 5.892500e-08 {vdd} 5.897500e-08 0 5.955000e-08 0
-+ 5.960000e-08 {vdd} 6.017500e-08 {vdd} 6.022500e-08 0 6.377500e-08 0 6.382500e-08 {vdd} 6.440000e-08 {vdd}
-+ 6.445000e-08 0 6.502500e-08 0 6.507500e-08 {vdd} 6.937500e-08 {vdd} 6.942500e-08 0 7.000000e-08 0
-+ 7.005000e-08 {vdd} 7.062500e-08 {vdd} 7.067500e-08 0
++ 0.000000e+00 0 2.000000e-10 0 2.500000e-10 {vdd} 8.250000e-10 {vdd}
++ 8.750000e-10 0 1.450000e-09 0 1.500000e-09 {vdd} 2.075000e-09 {vdd}
++ 2.125000e-09 0 2.700000e-09 0 2.750000e-09 {vdd} 3.325000e-09 {vdd}
++ 3.375000e-09 0 3.950000e-09 0 4.000000e-09 {vdd} 4.575000e-09 {vdd}
++ 4.625000e-09 0 5.200000e-09 0 5.250000e-09 {vdd} 5.825000e-09 {vdd}
++ 5.875000e-09 0 6.450000e-09 0 6.500000e-09 {vdd} 7.075000e-09 {vdd}
++ 7.125000e-09 0 7.700000e-09 0 7.750000e-09 {vdd} 8.325000e-09 {vdd}
++ 8.375000e-09 0 8.950000e-09 0 9.000000e-09 {vdd} 9.575000e-09 {vdd}
++ 9.625000e-09 0 1.020000e-08 0 1.025000e-08 {vdd} 1.082500e-08 {vdd}
++ 1.087500e-08 0 1.145000e-08 0 1.150000e-08 {vdd} 1.207500e-08 {vdd}
++ 1.212500e-08 0 1.270000e-08 0 1.275000e-08 {vdd} 1.332500e-08 {vdd}
++ 1.337500e-08 0 1.395000e-08 0 1.400000e-08 {vdd} 1.457500e-08 {vdd}
++ 1.462500e-08 0 1.520000e-08 0 1.525000e-08 {vdd} 1.582500e-08 {vdd}
++ 1.587500e-08 0 1.645000e-08 0 1.650000e-08 {vdd} 1.707500e-08 {vdd}
++ 1.712500e-08 0 1.770000e-08 0 1.775000e-08 {vdd} 1.832500e-08 {vdd}
++ 1.837500e-08 0 1.895000e-08 0 1.900000e-08 {vdd} 1.957500e-08 {vdd}
++ 1.962500e-08 0 2.020000e-08 0 2.025000e-08 {vdd} 2.082500e-08 {vdd}
++ 2.087500e-08 0 2.145000e-08 0 2.150000e-08 {vdd} 2.207500e-08 {vdd}
++ 2.212500e-08 0 2.270000e-08 0 2.275000e-08 {vdd} 2.332500e-08 {vdd}
++ 2.337500e-08 0 2.395000e-08 0 2.400000e-08 {vdd} 2.457500e-08 {vdd}
++ 2.462500e-08 0 2.520000e-08 0 2.525000e-08 {vdd} 2.582500e-08 {vdd}
++ 2.587500e-08 0 2.645000e-08 0 2.650000e-08 {vdd} 2.707500e-08 {vdd}
++ 2.712500e-08 0 2.770000e-08 0 2.775000e-08 {vdd} 2.832500e-08 {vdd}
++ 2.837500e-08 0 2.895000e-08 0 2.900000e-08 {vdd} 2.957500e-08 {vdd}
++ 2.962500e-08 0 3.020000e-08 0 3.025000e-08 {vdd} 3.082500e-08 {vdd}
++ 3.087500e-08 0 3.145000e-08 0 3.150000e-08 {vdd} 3.207500e-08 {vdd}
++ 3.212500e-08 0 3.270000e-08 0 3.275000e-08 {vdd} 3.332500e-08 {vdd}
++ 3.337500e-08 0 3.395000e-08 0 3.400000e-08 {vdd} 3.457500e-08 {vdd}
++ 3.462500e-08 0 3.520000e-08 0 3.525000e-08 {vdd} 3.582500e-08 {vdd}
++ 3.587500e-08 0 3.645000e-08 0 3.650000e-08 {vdd} 3.707500e-08 {vdd}
++ 3.712500e-08 0 3.770000e-08 0 3.775000e-08 {vdd} 3.832500e-08 {vdd}
++ 3.837500e-08 0 3.895000e-08 0 3.900000e-08 {vdd} 3.957500e-08 {vdd}
++ 3.962500e-08 0 4.020000e-08 0 4.025000e-08 {vdd} 4.082500e-08 {vdd}
++ 4.087500e-08 0 4.145000e-08 0 4.150000e-08 {vdd} 4.207500e-08 {vdd}
++ 4.212500e-08 0 4.270000e-08 0 4.275000e-08 {vdd} 4.332500e-08 {vdd}
++ 4.337500e-08 0 4.395000e-08 0 4.400000e-08 {vdd} 4.457500e-08 {vdd}
++ 4.462500e-08 0 4.520000e-08 0 4.525000e-08 {vdd} 4.582500e-08 {vdd}
++ 4.587500e-08 0 4.645000e-08 0 4.650000e-08 {vdd} 4.707500e-08 {vdd}
++ 4.712500e-08 0 4.770000e-08 0 4.775000e-08 {vdd} 4.832500e-08 {vdd}
++ 4.837500e-08 0 4.895000e-08 0 4.900000e-08 {vdd} 4.957500e-08 {vdd}
++ 4.962500e-08 0 5.020000e-08 0 5.025000e-08 {vdd} 5.082500e-08 {vdd}
++ 5.087500e-08 0 5.145000e-08 0 5.150000e-08 {vdd} 5.207500e-08 {vdd}
++ 5.212500e-08 0 5.270000e-08 0 5.275000e-08 {vdd} 5.332500e-08 {vdd}
++ 5.337500e-08 0 5.395000e-08 0 5.400000e-08 {vdd} 5.457500e-08 {vdd}
++ 5.462500e-08 0 5.520000e-08 0 5.525000e-08 {vdd} 5.582500e-08 {vdd}
++ 5.587500e-08 0 5.645000e-08 0 5.650000e-08 {vdd} 5.707500e-08 {vdd}
++ 5.712500e-08 0 6.110000e-08 0 6.115000e-08 {vdd} 6.160000e-08 {vdd}
++ 6.165000e-08 0 {vdd<1.755?6.303000e-08:vdd<1.845?6.285060e-08:6.271800e-08} 0 {vdd<1.755?6.308000e-08:vdd<1.845?6.290060e-08:6.276800e-08} {vdd} {vdd<1.755?6.353000e-08:vdd<1.845?6.335060e-08:6.321800e-08} {vdd}
++ {vdd<1.755?6.358000e-08:vdd<1.845?6.340060e-08:6.326800e-08} 0 {vdd<1.755?6.403000e-08:vdd<1.845?6.385060e-08:6.371800e-08} 0 {vdd<1.755?6.408000e-08:vdd<1.845?6.390060e-08:6.376800e-08} {vdd} {vdd<1.755?6.601700e-08:vdd<1.845?6.552560e-08:6.518240e-08} {vdd}
++ {vdd<1.755?6.606700e-08:vdd<1.845?6.557560e-08:6.523240e-08} 0 {vdd<1.755?6.651700e-08:vdd<1.845?6.602560e-08:6.568240e-08} 0 {vdd<1.755?6.656700e-08:vdd<1.845?6.607560e-08:6.573240e-08} {vdd} {vdd<1.755?6.701700e-08:vdd<1.845?6.652560e-08:6.618240e-08} {vdd}
++ {vdd<1.755?6.706700e-08:vdd<1.845?6.657560e-08:6.623240e-08} 0 {vdd<1.755?6.945180e-08:vdd<1.845?6.855090e-08:6.794250e-08} 0 {vdd<1.755?6.950180e-08:vdd<1.845?6.860090e-08:6.799250e-08} {vdd} {vdd<1.755?6.995180e-08:vdd<1.845?6.905090e-08:6.844250e-08} {vdd}
++ {vdd<1.755?7.000180e-08:vdd<1.845?6.910090e-08:6.849250e-08} 0 {vdd<1.755?7.045180e-08:vdd<1.845?6.955090e-08:6.894250e-08} 0 {vdd<1.755?7.050180e-08:vdd<1.845?6.960090e-08:6.899250e-08} {vdd} {vdd<1.755?7.333440e-08:vdd<1.845?7.192650e-08:7.099830e-08} {vdd}
++ {vdd<1.755?7.338440e-08:vdd<1.845?7.197650e-08:7.104830e-08} 0 {vdd<1.755?7.383440e-08:vdd<1.845?7.242650e-08:7.149830e-08} 0 {vdd<1.755?7.388440e-08:vdd<1.845?7.247650e-08:7.154830e-08} {vdd} {vdd<1.755?7.433440e-08:vdd<1.845?7.292650e-08:7.199830e-08} {vdd}
++ {vdd<1.755?7.438440e-08:vdd<1.845?7.297650e-08:7.204830e-08} 0 {vdd<1.755?7.766480e-08:vdd<1.845?7.565240e-08:7.434980e-08} 0 {vdd<1.755?7.771480e-08:vdd<1.845?7.570240e-08:7.439980e-08} {vdd} {vdd<1.755?7.816480e-08:vdd<1.845?7.615240e-08:7.484980e-08} {vdd}
++ {vdd<1.755?7.821480e-08:vdd<1.845?7.620240e-08:7.489980e-08} 0 {vdd<1.755?7.866480e-08:vdd<1.845?7.665240e-08:7.534980e-08} 0 {vdd<1.755?7.871480e-08:vdd<1.845?7.670240e-08:7.539980e-08} {vdd} {vdd<1.755?8.244300e-08:vdd<1.845?7.972860e-08:7.799700e-08} {vdd}
++ {vdd<1.755?8.249300e-08:vdd<1.845?7.977860e-08:7.804700e-08} 0 {vdd<1.755?8.294300e-08:vdd<1.845?8.022860e-08:7.849700e-08} 0 {vdd<1.755?8.299300e-08:vdd<1.845?8.027860e-08:7.854700e-08} {vdd} {vdd<1.755?8.344300e-08:vdd<1.845?8.072860e-08:7.899700e-08} {vdd}
++ {vdd<1.755?8.349300e-08:vdd<1.845?8.077860e-08:7.904700e-08} 0 {vdd<1.755?8.766900e-08:vdd<1.845?8.415510e-08:8.193990e-08} 0 {vdd<1.755?8.771900e-08:vdd<1.845?8.420510e-08:8.198990e-08} {vdd} {vdd<1.755?8.816900e-08:vdd<1.845?8.465510e-08:8.243990e-08} {vdd}
++ {vdd<1.755?8.821900e-08:vdd<1.845?8.470510e-08:8.248990e-08} 0 {vdd<1.755?8.866900e-08:vdd<1.845?8.515510e-08:8.293990e-08} 0 {vdd<1.755?8.871900e-08:vdd<1.845?8.520510e-08:8.298990e-08} {vdd} {vdd<1.755?9.334280e-08:vdd<1.845?8.893190e-08:8.617850e-08} {vdd}
++ {vdd<1.755?9.339280e-08:vdd<1.845?8.898190e-08:8.622850e-08} 0 {vdd<1.755?9.384280e-08:vdd<1.845?8.943190e-08:8.667850e-08} 0 {vdd<1.755?9.389280e-08:vdd<1.845?8.948190e-08:8.672850e-08} {vdd} {vdd<1.755?9.434280e-08:vdd<1.845?8.993190e-08:8.717850e-08} {vdd}
++ {vdd<1.755?9.439280e-08:vdd<1.845?8.998190e-08:8.722850e-08} 0 {vdd<1.755?9.946440e-08:vdd<1.845?9.405900e-08:9.071280e-08} 0 {vdd<1.755?9.951440e-08:vdd<1.845?9.410900e-08:9.076280e-08} {vdd} {vdd<1.755?9.996440e-08:vdd<1.845?9.455900e-08:9.121280e-08} {vdd}
++ {vdd<1.755?1.000144e-07:vdd<1.845?9.460900e-08:9.126280e-08} 0 {vdd<1.755?1.004644e-07:vdd<1.845?9.505900e-08:9.171280e-08} 0 {vdd<1.755?1.005144e-07:vdd<1.845?9.510900e-08:9.176280e-08} {vdd} {vdd<1.755?1.060338e-07:vdd<1.845?9.953640e-08:9.554280e-08} {vdd}
++ {vdd<1.755?1.060838e-07:vdd<1.845?9.958640e-08:9.559280e-08} 0 {vdd<1.755?1.065338e-07:vdd<1.845?1.000364e-07:9.604280e-08} 0 {vdd<1.755?1.065838e-07:vdd<1.845?1.000864e-07:9.609280e-08} {vdd} {vdd<1.755?1.070338e-07:vdd<1.845?1.005364e-07:9.654280e-08} {vdd}
++ {vdd<1.755?1.070838e-07:vdd<1.845?1.005864e-07:9.659280e-08} 0 {vdd<1.755?1.130510e-07:vdd<1.845?1.053641e-07:1.006685e-07} 0 {vdd<1.755?1.131010e-07:vdd<1.845?1.054141e-07:1.007185e-07} {vdd} {vdd<1.755?1.135510e-07:vdd<1.845?1.058641e-07:1.011685e-07} {vdd}
++ {vdd<1.755?1.136010e-07:vdd<1.845?1.059141e-07:1.012185e-07} 0 {vdd<1.755?1.140510e-07:vdd<1.845?1.063641e-07:1.016685e-07} 0 {vdd<1.755?1.141010e-07:vdd<1.845?1.064141e-07:1.017185e-07} {vdd} {vdd<1.755?1.205160e-07:vdd<1.845?1.115421e-07:1.060899e-07} {vdd}
++ {vdd<1.755?1.205660e-07:vdd<1.845?1.115921e-07:1.061399e-07} 0 {vdd<1.755?1.210160e-07:vdd<1.845?1.120421e-07:1.065899e-07} 0 {vdd<1.755?1.210660e-07:vdd<1.845?1.120921e-07:1.066399e-07} {vdd} {vdd<1.755?1.215160e-07:vdd<1.845?1.125421e-07:1.070899e-07} {vdd}
++ {vdd<1.755?1.215660e-07:vdd<1.845?1.125921e-07:1.071399e-07} 0 {vdd<1.755?1.284288e-07:vdd<1.845?1.180704e-07:1.118070e-07} 0 {vdd<1.755?1.284788e-07:vdd<1.845?1.181204e-07:1.118570e-07} {vdd} {vdd<1.755?1.289288e-07:vdd<1.845?1.185704e-07:1.123070e-07} {vdd}
++ {vdd<1.755?1.289788e-07:vdd<1.845?1.186204e-07:1.123570e-07} 0 {vdd<1.755?1.294288e-07:vdd<1.845?1.190704e-07:1.128070e-07} 0 {vdd<1.755?1.294788e-07:vdd<1.845?1.191204e-07:1.128570e-07} {vdd} {vdd<1.755?1.367894e-07:vdd<1.845?1.249490e-07:1.178198e-07} {vdd}
++ {vdd<1.755?1.368394e-07:vdd<1.845?1.249990e-07:1.178698e-07} 0 {vdd<1.755?1.372894e-07:vdd<1.845?1.254490e-07:1.183198e-07} 0 {vdd<1.755?1.373394e-07:vdd<1.845?1.254990e-07:1.183698e-07} {vdd} {vdd<1.755?1.377894e-07:vdd<1.845?1.259490e-07:1.188198e-07} {vdd}
++ {vdd<1.755?1.378394e-07:vdd<1.845?1.259990e-07:1.188698e-07} 0 {vdd<1.755?1.455978e-07:vdd<1.845?1.321779e-07:1.241283e-07} 0 {vdd<1.755?1.456478e-07:vdd<1.845?1.322279e-07:1.241783e-07} {vdd} {vdd<1.755?1.460978e-07:vdd<1.845?1.326779e-07:1.246283e-07} {vdd}
++ {vdd<1.755?1.461478e-07:vdd<1.845?1.327279e-07:1.246783e-07} 0 {vdd<1.755?1.465978e-07:vdd<1.845?1.331779e-07:1.251283e-07} 0 {vdd<1.755?1.466478e-07:vdd<1.845?1.332279e-07:1.251783e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -67,7 +127,7 @@ Xbank_p0 p0 p0_inner f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f
 + fb86 fb87 fb88 fb89 fb90 fb91 fb92 fb93 fb94 fb95 fb96 fb97 fb98 fb99 fb100 fb101 fb102 fb103
 + fb104 fb105 fb106 fb107 fb108 fb109 fb110 fb111 fb112 fb113 fb114 fb115 fb116 fb117 fb118 fb119
 + fb120 fb121 fb122 fb123 fb124 fb125 fb126 vpwr 0 fine_bank
-Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2.5
+Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 entry_cell
 Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
 Xpd p0 l4 early vpwr 0 pd
 Xpd_cross l4 p0 early_cross vpwr 0 pd
@@ -80,449 +140,575 @@ Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_ref clk_ref 0 55f
 Cload_quarter clk_q 0 55f
 
-* code drivers from logic levels, complemented because the driver inverts
+* code drivers from the controller's logic levels, 1 turns a unit on or a control high
 Vf0 fn0 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 4.300000e-09 0 4.350000e-09 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf1 fn1 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 8.050000e-09 0 8.100000e-09 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf2 fn2 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.180000e-08 0 1.185000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf3 fn3 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf4 fn4 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf5 fn5 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf6 fn6 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf7 fn7 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf8 fn8 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf9 fn9 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf10 fn10 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf11 fn11 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf12 fn12 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf13 fn13 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf14 fn14 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf15 fn15 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf16 fn16 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf17 fn17 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf18 fn18 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf19 fn19 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.555000e-08 0 1.560000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 1.992500e-08 0 1.997500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.430000e-08 0 2.435000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 2.867500e-08 0 2.872500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.305000e-08 0 3.310000e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 3.742500e-08 0 3.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 4.242500e-08 0 4.247500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 4.742500e-08 0 4.747500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 {vdd} 3.810000e-08 {vdd} 3.815000e-08 0 4.910000e-08 0 4.915000e-08 {vdd}
++ 0.000000e+00 0 5.242500e-08 0 5.247500e-08 {vdd} 6.010000e-08 {vdd}
++ 6.015000e-08 0
 + )
-Vc0 cb0 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(0 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(0 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 5.452500e-08 {vdd} 5.457500e-08 0
+Vc0 cn0 0 pwl(
++ 0.000000e+00 {vdd*(0<fine_sweep_coarse)} 6.010000e-08 {vdd*(0<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.283000e-08:vdd<1.845?6.265060e-08:6.251800e-08} 0
++ {vdd<1.755?6.288000e-08:vdd<1.845?6.270060e-08:6.256800e-08} {vdd}
 + )
-Vc1 cb1 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(1 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(1 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 5.862500e-08 {vdd} 5.867500e-08 0
+Vc1 cn1 0 pwl(
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 6.010000e-08 {vdd*(1<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.581700e-08:vdd<1.845?6.532560e-08:6.498240e-08} 0
++ {vdd<1.755?6.586700e-08:vdd<1.845?6.537560e-08:6.503240e-08} {vdd}
 + )
-Vc2 cb2 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(2 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(2 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 6.347500e-08 {vdd} 6.352500e-08 0
+Vc2 cn2 0 pwl(
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 6.010000e-08 {vdd*(2<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.925180e-08:vdd<1.845?6.835090e-08:6.774250e-08} 0
++ {vdd<1.755?6.930180e-08:vdd<1.845?6.840090e-08:6.779250e-08} {vdd}
 + )
-Vc3 cb3 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(3 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(3 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd} 6.907500e-08 {vdd} 6.912500e-08 0
+Vc3 cn3 0 pwl(
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 6.010000e-08 {vdd*(3<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.313440e-08:vdd<1.845?7.172650e-08:7.079830e-08} 0
++ {vdd<1.755?7.318440e-08:vdd<1.845?7.177650e-08:7.084830e-08} {vdd}
 + )
-Vc4 cb4 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(4 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(4 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc4 cn4 0 pwl(
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 6.010000e-08 {vdd*(4<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.746480e-08:vdd<1.845?7.545240e-08:7.414980e-08} 0
++ {vdd<1.755?7.751480e-08:vdd<1.845?7.550240e-08:7.419980e-08} {vdd}
 + )
-Vc5 cb5 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(5 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(5 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc5 cn5 0 pwl(
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 6.010000e-08 {vdd*(5<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.224300e-08:vdd<1.845?7.952860e-08:7.779700e-08} 0
++ {vdd<1.755?8.229300e-08:vdd<1.845?7.957860e-08:7.784700e-08} {vdd}
 + )
-Vc6 cb6 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(6 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(6 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc6 cn6 0 pwl(
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 6.010000e-08 {vdd*(6<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.746900e-08:vdd<1.845?8.395510e-08:8.173990e-08} 0
++ {vdd<1.755?8.751900e-08:vdd<1.845?8.400510e-08:8.178990e-08} {vdd}
 + )
-Vc7 cb7 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(7 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(7 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc7 cn7 0 pwl(
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 6.010000e-08 {vdd*(7<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.314280e-08:vdd<1.845?8.873190e-08:8.597850e-08} 0
++ {vdd<1.755?9.319280e-08:vdd<1.845?8.878190e-08:8.602850e-08} {vdd}
 + )
-Vc8 cb8 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(8 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(8 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc8 cn8 0 pwl(
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 6.010000e-08 {vdd*(8<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.926440e-08:vdd<1.845?9.385900e-08:9.051280e-08} 0
++ {vdd<1.755?9.931440e-08:vdd<1.845?9.390900e-08:9.056280e-08} {vdd}
 + )
-Vc9 cb9 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(9 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(9 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc9 cn9 0 pwl(
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 6.010000e-08 {vdd*(9<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.058338e-07:vdd<1.845?9.933640e-08:9.534280e-08} 0
++ {vdd<1.755?1.058838e-07:vdd<1.845?9.938640e-08:9.539280e-08} {vdd}
 + )
-Vc10 cb10 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(10 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(10 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc10 cn10 0 pwl(
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 6.010000e-08 {vdd*(10<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.128510e-07:vdd<1.845?1.051641e-07:1.004685e-07} 0
++ {vdd<1.755?1.129010e-07:vdd<1.845?1.052141e-07:1.005185e-07} {vdd}
 + )
-Vc11 cb11 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(11 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(11 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc11 cn11 0 pwl(
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 6.010000e-08 {vdd*(11<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.203160e-07:vdd<1.845?1.113421e-07:1.058899e-07} 0
++ {vdd<1.755?1.203660e-07:vdd<1.845?1.113921e-07:1.059399e-07} {vdd}
 + )
-Vc12 cb12 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(12 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(12 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc12 cn12 0 pwl(
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 6.010000e-08 {vdd*(12<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.282288e-07:vdd<1.845?1.178704e-07:1.116070e-07} 0
++ {vdd<1.755?1.282788e-07:vdd<1.845?1.179204e-07:1.116570e-07} {vdd}
 + )
-Vc13 cb13 0 pwl(
-+ 0.000000e+00 0 2.720000e-08 0 2.725000e-08 {vdd*(13 >= fine_sweep_coarse)} 4.910000e-08 {vdd*(13 >= fine_sweep_coarse)}
-+ 4.915000e-08 {vdd}
+Vc13 cn13 0 pwl(
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 6.010000e-08 {vdd*(13<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.365894e-07:vdd<1.845?1.247490e-07:1.176198e-07} 0
++ {vdd<1.755?1.366394e-07:vdd<1.845?1.247990e-07:1.176698e-07} {vdd}
 + )
-Vc14 cb14 0 pwl(
-+ 0.000000e+00 0 1.397500e-08 0 1.402500e-08 {vdd} 2.720000e-08 {vdd} 2.725000e-08 {vdd*(14 >= fine_sweep_coarse)}
-+ 4.910000e-08 {vdd*(14 >= fine_sweep_coarse)} 4.915000e-08 {vdd}
+Vc14 cn14 0 pwl(
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 6.010000e-08 {vdd*(14<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.453978e-07:vdd<1.845?1.319779e-07:1.239283e-07} 0
++ {vdd<1.755?1.454478e-07:vdd<1.845?1.320279e-07:1.239783e-07} {vdd}
 + )
-
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver
 Xdf2 fn2 f2 fb2 vpwr 0 code_driver
@@ -650,21 +836,21 @@ Xdf123 fn123 f123 fb123 vpwr 0 code_driver
 Xdf124 fn124 f124 fb124 vpwr 0 code_driver
 Xdf125 fn125 f125 fb125 vpwr 0 code_driver
 Xdf126 fn126 f126 fb126 vpwr 0 code_driver
-Xdc0 cb0 c0 c0_b vpwr 0 code_driver
-Xdc1 cb1 c1 c1_b vpwr 0 code_driver
-Xdc2 cb2 c2 c2_b vpwr 0 code_driver
-Xdc3 cb3 c3 c3_b vpwr 0 code_driver
-Xdc4 cb4 c4 c4_b vpwr 0 code_driver
-Xdc5 cb5 c5 c5_b vpwr 0 code_driver
-Xdc6 cb6 c6 c6_b vpwr 0 code_driver
-Xdc7 cb7 c7 c7_b vpwr 0 code_driver
-Xdc8 cb8 c8 c8_b vpwr 0 code_driver
-Xdc9 cb9 c9 c9_b vpwr 0 code_driver
-Xdc10 cb10 c10 c10_b vpwr 0 code_driver
-Xdc11 cb11 c11 c11_b vpwr 0 code_driver
-Xdc12 cb12 c12 c12_b vpwr 0 code_driver
-Xdc13 cb13 c13 c13_b vpwr 0 code_driver
-Xdc14 cb14 c14 c14_b vpwr 0 code_driver
+Xdc0 cn0 c0 c0_b vpwr 0 code_driver
+Xdc1 cn1 c1 c1_b vpwr 0 code_driver
+Xdc2 cn2 c2 c2_b vpwr 0 code_driver
+Xdc3 cn3 c3 c3_b vpwr 0 code_driver
+Xdc4 cn4 c4 c4_b vpwr 0 code_driver
+Xdc5 cn5 c5 c5_b vpwr 0 code_driver
+Xdc6 cn6 c6 c6_b vpwr 0 code_driver
+Xdc7 cn7 c7 c7_b vpwr 0 code_driver
+Xdc8 cn8 c8 c8_b vpwr 0 code_driver
+Xdc9 cn9 c9 c9_b vpwr 0 code_driver
+Xdc10 cn10 c10 c10_b vpwr 0 code_driver
+Xdc11 cn11 c11 c11_b vpwr 0 code_driver
+Xdc12 cn12 c12 c12_b vpwr 0 code_driver
+Xdc13 cn13 c13 c13_b vpwr 0 code_driver
+Xdc14 cn14 c14 c14_b vpwr 0 code_driver
 
 * code wires across the four segments, estimated
 Cf0 f0 0 10f
@@ -938,11 +1124,16 @@ Cc13 c13 0 10f
 Cc14 c14 0 10f
 
 .control
-save v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)
-tran 5p 7.542500e-08 0 5.000e-12
+save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
++ v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61) v(f62) v(f63) v(f64)
++ v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
+tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
-wrdata line_waves.txt v(l0) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f126)
+option numdgt=7
+wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
++ v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f61)
++ v(f62) v(f63) v(f64) v(f65) v(f66) v(f123) v(f124) v(f125) v(f126)
 shell python3 $ROOT/benches/run_cost.py --probe
 .endc
 .end
