@@ -148,24 +148,25 @@ def line_codes(schedule, vdd):
     """Code sources, flops, drivers and wire estimates of the line deck."""
     clock_edges = [0.2e-9] + [start for start, _, _ in schedule]
     lines = []
-    for wire, count in (("c", 15), ("f", 127)):
+    for wire, port, count in (("c", "coarse", 15), ("f", "fine", 127)):
         for index in range(count):
             name = f"{wire}{index}"
+            output = f"{port}{index}"
             bits = [code_bit(slot, wire, index) for slot in range(len(SLOTS))]
             if index == 0:
                 # D takes the next slot's level 1.5 ns after each clk_div edge
-                changes = [(0.0, 1 - bits[0])]
-                changes += [(start + 1.5e-9, 1 - bits[slot + 1])
+                changes = [(0.0, bits[0])]
+                changes += [(start + 1.5e-9, bits[slot + 1])
                             for slot, (start, _, _) in enumerate(schedule[:-1])]
                 lines.append(f"Vd_{name} d_{name} 0 {levels_pwl(changes, vdd)}")
-                lines.append(f"Xflop_{name} clk_div d_{name} 0 0 vpwr vpwr {name}_n "
+                lines.append(f"Xflop_{name} clk_div d_{name} 0 0 vpwr vpwr {output} "
                              "sky130_fd_sc_hd__dfxtp_1")
             else:
-                changes = [(0.0, 1 - bits[0])]
-                changes += [(start, 1 - bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
-                lines.append(f"V{name} {name}_n 0 {levels_pwl(changes, vdd)}")
+                changes = [(0.0, bits[0])]
+                changes += [(start, bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
+                lines.append(f"V{name} {output} 0 {levels_pwl(changes, vdd)}")
             complement = f"fb{index}" if wire == "f" else f"{name}_b"
-            lines.append(f"Xdrive_{name} {name}_n {name} {complement} vpwr 0 code_driver")
+            lines.append(f"Xdrive_{name} {output} {name} {complement} vpwr 0 code_driver")
             lines.append(f"Cwire_{name} {name} 0 10f")
     return "\n".join(lines), clock_edges
 
@@ -251,7 +252,7 @@ def flop_sources(period, vdd):
     clock = (f"pulse(0 {vdd} {start:.4e} {EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.9e} "
                f"{period:.9e})")
     release = start + RESET_RELEASE_CYCLES * period
-    reset = levels_pwl([(0.0, 1), (release, 0)], vdd)
+    reset = levels_pwl([(0.0, 0), (release, 1)], vdd)
     return clock, reset, release, start + FLOP_CYCLES * period
 
 

@@ -14,22 +14,21 @@ Cwire_ref ref 0 10f
 
 * divider and step flops
 Xdiv ref clk_div launch sample vpwr 0 div8
-Xstep_a ref launch step_rst_n step_a vpwr 0 step_flop
-Xstep_b ref step_a step_rst_n step_b vpwr 0 step_flop
-Xstep_dummy ref step_b step_rst_n step_dummy vpwr 0 step_flop
+Xstep_a ref launch step_reset_n step_a vpwr 0 step_flop
+Xstep_b ref step_a step_reset_n step_b vpwr 0 step_flop
+Xstep_dummy ref step_b step_reset_n step_dummy vpwr 0 step_flop
 Cclk_div clk_div 0 20f
 
 * trial selected, gate_run low
-Vtrial_n trial_n 0 0
-Vrun_n run_n 0 @VDD@
+Vgate_trial gate_trial 0 @VDD@
 Vgate_run gate_run 0 0
-Vrst step_rst 0 @RESET_PWL@
-Xdrive_trial trial_n trial trial_b vpwr 0 code_driver
-Xdrive_run run_n run run_b vpwr 0 code_driver
-Xdrive_step step_rst step_rst_n step_rst_n_b vpwr 0 code_driver
+Vstep_rst_n step_rst_n 0 @RESET_PWL@
+Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver
+Xdrive_run gate_run run run_b vpwr 0 code_driver
+Xdrive_step step_rst_n step_reset_n step_reset vpwr 0 code_driver
 
 * line gate and its copy, the loads of the step flops and of sample
-Xrun_sample sample gate_run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1
+Xrun_sample sample run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1
 Xgate ref step_a run trial l0 l0_inner vpwr 0 line_gate
 Xcopy ref step_b run_sample trial p0 p0_inner vpwr 0 line_gate
 
@@ -40,8 +39,8 @@ Xcopy ref step_b run_sample trial p0 p0_inner vpwr 0 line_gate
 
 .control
 set num_threads=1
-save v(ref) v(clk_div) v(launch) v(sample) v(step_a) v(step_b) v(step_rst_n)
+save v(ref) v(clk_div) v(launch) v(sample) v(step_a) v(step_b) v(step_reset_n)
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata @OUTPUT@ v(ref) v(clk_div) v(launch) v(sample) v(step_a) v(step_b) v(step_rst_n)
+wrdata @OUTPUT@ v(ref) v(clk_div) v(launch) v(sample) v(step_a) v(step_b) v(step_reset_n)
 .endc
 .end

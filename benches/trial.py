@@ -99,16 +99,16 @@ def scan_schedule(points):
 
 
 def logic_values(state):
-    """Levels of the core's logic inputs in one cycle (1 is high)."""
+    """Levels of the controller's outputs in one cycle (1 is high)."""
     values = {
-        "gate_run_n": 0 if state["mode"] == "run" else 1,
-        "gate_trial_n": 0 if state["mode"] == "trial" else 1,
-        "step_rst": 1 if state["reset"] else 0,
+        "gate_run": 1 if state["mode"] == "run" else 0,
+        "gate_trial": 1 if state["mode"] == "trial" else 0,
+        "step_rst_n": 0 if state["reset"] else 1,
     }
     for i in range(COARSE_BITS):
-        values[f"coarse_n{i}"] = 0 if i < state["coarse"] else 1
+        values[f"coarse{i}"] = 1 if i < state["coarse"] else 0
     for i in range(FINE_BITS):
-        values[f"fine_n{i}"] = 0 if i < state["fine"] else 1
+        values[f"fine{i}"] = 1 if i < state["fine"] else 0
     return values
 
 
@@ -150,7 +150,7 @@ def write_deck(run_dir, cycles, period, vdd):
     boundaries = [REF_DELAY + (FIRST_DIV_EDGE + 8 * n) * period + CHANGE_DELAY for n in range(len(cycles) + 1)]
     stop = boundaries[-1] + period
 
-    core_codes = [f"coarse_n{i}" for i in range(COARSE_BITS)] + [f"fine_n{i}" for i in range(FINE_BITS)]
+    core_codes = [f"coarse{i}" for i in range(COARSE_BITS)] + [f"fine{i}" for i in range(FINE_BITS)]
     core_lines = [" ".join(core_codes[i:i + 12]) for i in range(0, len(core_codes), 12)]
 
     capture = []

@@ -1,19 +1,19 @@
 * dll_core: receiver, line, gate copy, detector, divider, step flops, tap buffers and code drivers
-.subckt dll_core clk_in clk_ref_out clk_q_out clk_div early gate_run_n gate_trial_n step_rst
-+ coarse_n0 coarse_n1 coarse_n2 coarse_n3 coarse_n4 coarse_n5 coarse_n6 coarse_n7 coarse_n8
-+ coarse_n9 coarse_n10 coarse_n11 coarse_n12 coarse_n13 coarse_n14 fine_n0 fine_n1 fine_n2 fine_n3
-+ fine_n4 fine_n5 fine_n6 fine_n7 fine_n8 fine_n9 fine_n10 fine_n11 fine_n12 fine_n13 fine_n14
-+ fine_n15 fine_n16 fine_n17 fine_n18 fine_n19 fine_n20 fine_n21 fine_n22 fine_n23 fine_n24 fine_n25
-+ fine_n26 fine_n27 fine_n28 fine_n29 fine_n30 fine_n31 fine_n32 fine_n33 fine_n34 fine_n35 fine_n36
-+ fine_n37 fine_n38 fine_n39 fine_n40 fine_n41 fine_n42 fine_n43 fine_n44 fine_n45 fine_n46 fine_n47
-+ fine_n48 fine_n49 fine_n50 fine_n51 fine_n52 fine_n53 fine_n54 fine_n55 fine_n56 fine_n57 fine_n58
-+ fine_n59 fine_n60 fine_n61 fine_n62 fine_n63 fine_n64 fine_n65 fine_n66 fine_n67 fine_n68 fine_n69
-+ fine_n70 fine_n71 fine_n72 fine_n73 fine_n74 fine_n75 fine_n76 fine_n77 fine_n78 fine_n79 fine_n80
-+ fine_n81 fine_n82 fine_n83 fine_n84 fine_n85 fine_n86 fine_n87 fine_n88 fine_n89 fine_n90 fine_n91
-+ fine_n92 fine_n93 fine_n94 fine_n95 fine_n96 fine_n97 fine_n98 fine_n99 fine_n100 fine_n101
-+ fine_n102 fine_n103 fine_n104 fine_n105 fine_n106 fine_n107 fine_n108 fine_n109 fine_n110
-+ fine_n111 fine_n112 fine_n113 fine_n114 fine_n115 fine_n116 fine_n117 fine_n118 fine_n119
-+ fine_n120 fine_n121 fine_n122 fine_n123 fine_n124 fine_n125 fine_n126 vpwr vgnd
+.subckt dll_core clk_in clk_ref_out clk_q_out clk_div early gate_run gate_trial step_rst_n
++ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8
++ coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 fine0 fine1 fine2 fine3
++ fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14
++ fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25
++ fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36
++ fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47
++ fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58
++ fine59 fine60 fine61 fine62 fine63 fine64 fine65 fine66 fine67 fine68 fine69
++ fine70 fine71 fine72 fine73 fine74 fine75 fine76 fine77 fine78 fine79 fine80
++ fine81 fine82 fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91
++ fine92 fine93 fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101
++ fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110
++ fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119
++ fine120 fine121 fine122 fine123 fine124 fine125 fine126 vpwr vgnd
 * Supplies are vpwr and vgnd inside, and the instance must connect them from nodes
 * not named vdd, because ngspice rewrites that name late on a long instance line.
 
@@ -23,9 +23,9 @@ Cwire_ref ref vgnd 10f
 
 * divider and step flops
 Xdiv ref clk_div launch sample vpwr vgnd div8
-Xstep_a ref launch step_rst_n step_a vpwr vgnd step_flop
-Xstep_b ref step_a step_rst_n step_b vpwr vgnd step_flop
-Xstep_dummy ref step_b step_rst_n step_dummy vpwr vgnd step_flop $ dummy d input, so step_a and step_b carry equal loads
+Xstep_a ref launch step_reset_n step_a vpwr vgnd step_flop
+Xstep_b ref step_a step_reset_n step_b vpwr vgnd step_flop
+Xstep_dummy ref step_b step_reset_n step_dummy vpwr vgnd step_flop $ dummy d input, so step_a and step_b carry equal loads
 
 * line
 Xline ref step_a run trial l0 l1 l2 l3 l4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2
@@ -72,152 +72,152 @@ Xpd_cross l4 p0 early_cross vpwr vgnd pd
 Xbuf_ref l0 clk_ref_out vpwr vgnd tap_buffer
 Xbuf_q l1 clk_q_out vpwr vgnd tap_buffer
 
-* code drivers, from complemented logic levels
-Xdrive_run gate_run_n run run_b vpwr vgnd code_driver
-Xdrive_trial gate_trial_n trial trial_b vpwr vgnd code_driver
-Xdrive_step step_rst step_rst_n step_rst_n_b vpwr vgnd code_driver
-Xdrive_c0 coarse_n0 c0 c0_b vpwr vgnd code_driver
-Xdrive_c1 coarse_n1 c1 c1_b vpwr vgnd code_driver
-Xdrive_c2 coarse_n2 c2 c2_b vpwr vgnd code_driver
-Xdrive_c3 coarse_n3 c3 c3_b vpwr vgnd code_driver
-Xdrive_c4 coarse_n4 c4 c4_b vpwr vgnd code_driver
-Xdrive_c5 coarse_n5 c5 c5_b vpwr vgnd code_driver
-Xdrive_c6 coarse_n6 c6 c6_b vpwr vgnd code_driver
-Xdrive_c7 coarse_n7 c7 c7_b vpwr vgnd code_driver
-Xdrive_c8 coarse_n8 c8 c8_b vpwr vgnd code_driver
-Xdrive_c9 coarse_n9 c9 c9_b vpwr vgnd code_driver
-Xdrive_c10 coarse_n10 c10 c10_b vpwr vgnd code_driver
-Xdrive_c11 coarse_n11 c11 c11_b vpwr vgnd code_driver
-Xdrive_c12 coarse_n12 c12 c12_b vpwr vgnd code_driver
-Xdrive_c13 coarse_n13 c13 c13_b vpwr vgnd code_driver
-Xdrive_c14 coarse_n14 c14 c14_b vpwr vgnd code_driver
-Xdrive_f0 fine_n0 f0 fb0 vpwr vgnd code_driver
-Xdrive_f1 fine_n1 f1 fb1 vpwr vgnd code_driver
-Xdrive_f2 fine_n2 f2 fb2 vpwr vgnd code_driver
-Xdrive_f3 fine_n3 f3 fb3 vpwr vgnd code_driver
-Xdrive_f4 fine_n4 f4 fb4 vpwr vgnd code_driver
-Xdrive_f5 fine_n5 f5 fb5 vpwr vgnd code_driver
-Xdrive_f6 fine_n6 f6 fb6 vpwr vgnd code_driver
-Xdrive_f7 fine_n7 f7 fb7 vpwr vgnd code_driver
-Xdrive_f8 fine_n8 f8 fb8 vpwr vgnd code_driver
-Xdrive_f9 fine_n9 f9 fb9 vpwr vgnd code_driver
-Xdrive_f10 fine_n10 f10 fb10 vpwr vgnd code_driver
-Xdrive_f11 fine_n11 f11 fb11 vpwr vgnd code_driver
-Xdrive_f12 fine_n12 f12 fb12 vpwr vgnd code_driver
-Xdrive_f13 fine_n13 f13 fb13 vpwr vgnd code_driver
-Xdrive_f14 fine_n14 f14 fb14 vpwr vgnd code_driver
-Xdrive_f15 fine_n15 f15 fb15 vpwr vgnd code_driver
-Xdrive_f16 fine_n16 f16 fb16 vpwr vgnd code_driver
-Xdrive_f17 fine_n17 f17 fb17 vpwr vgnd code_driver
-Xdrive_f18 fine_n18 f18 fb18 vpwr vgnd code_driver
-Xdrive_f19 fine_n19 f19 fb19 vpwr vgnd code_driver
-Xdrive_f20 fine_n20 f20 fb20 vpwr vgnd code_driver
-Xdrive_f21 fine_n21 f21 fb21 vpwr vgnd code_driver
-Xdrive_f22 fine_n22 f22 fb22 vpwr vgnd code_driver
-Xdrive_f23 fine_n23 f23 fb23 vpwr vgnd code_driver
-Xdrive_f24 fine_n24 f24 fb24 vpwr vgnd code_driver
-Xdrive_f25 fine_n25 f25 fb25 vpwr vgnd code_driver
-Xdrive_f26 fine_n26 f26 fb26 vpwr vgnd code_driver
-Xdrive_f27 fine_n27 f27 fb27 vpwr vgnd code_driver
-Xdrive_f28 fine_n28 f28 fb28 vpwr vgnd code_driver
-Xdrive_f29 fine_n29 f29 fb29 vpwr vgnd code_driver
-Xdrive_f30 fine_n30 f30 fb30 vpwr vgnd code_driver
-Xdrive_f31 fine_n31 f31 fb31 vpwr vgnd code_driver
-Xdrive_f32 fine_n32 f32 fb32 vpwr vgnd code_driver
-Xdrive_f33 fine_n33 f33 fb33 vpwr vgnd code_driver
-Xdrive_f34 fine_n34 f34 fb34 vpwr vgnd code_driver
-Xdrive_f35 fine_n35 f35 fb35 vpwr vgnd code_driver
-Xdrive_f36 fine_n36 f36 fb36 vpwr vgnd code_driver
-Xdrive_f37 fine_n37 f37 fb37 vpwr vgnd code_driver
-Xdrive_f38 fine_n38 f38 fb38 vpwr vgnd code_driver
-Xdrive_f39 fine_n39 f39 fb39 vpwr vgnd code_driver
-Xdrive_f40 fine_n40 f40 fb40 vpwr vgnd code_driver
-Xdrive_f41 fine_n41 f41 fb41 vpwr vgnd code_driver
-Xdrive_f42 fine_n42 f42 fb42 vpwr vgnd code_driver
-Xdrive_f43 fine_n43 f43 fb43 vpwr vgnd code_driver
-Xdrive_f44 fine_n44 f44 fb44 vpwr vgnd code_driver
-Xdrive_f45 fine_n45 f45 fb45 vpwr vgnd code_driver
-Xdrive_f46 fine_n46 f46 fb46 vpwr vgnd code_driver
-Xdrive_f47 fine_n47 f47 fb47 vpwr vgnd code_driver
-Xdrive_f48 fine_n48 f48 fb48 vpwr vgnd code_driver
-Xdrive_f49 fine_n49 f49 fb49 vpwr vgnd code_driver
-Xdrive_f50 fine_n50 f50 fb50 vpwr vgnd code_driver
-Xdrive_f51 fine_n51 f51 fb51 vpwr vgnd code_driver
-Xdrive_f52 fine_n52 f52 fb52 vpwr vgnd code_driver
-Xdrive_f53 fine_n53 f53 fb53 vpwr vgnd code_driver
-Xdrive_f54 fine_n54 f54 fb54 vpwr vgnd code_driver
-Xdrive_f55 fine_n55 f55 fb55 vpwr vgnd code_driver
-Xdrive_f56 fine_n56 f56 fb56 vpwr vgnd code_driver
-Xdrive_f57 fine_n57 f57 fb57 vpwr vgnd code_driver
-Xdrive_f58 fine_n58 f58 fb58 vpwr vgnd code_driver
-Xdrive_f59 fine_n59 f59 fb59 vpwr vgnd code_driver
-Xdrive_f60 fine_n60 f60 fb60 vpwr vgnd code_driver
-Xdrive_f61 fine_n61 f61 fb61 vpwr vgnd code_driver
-Xdrive_f62 fine_n62 f62 fb62 vpwr vgnd code_driver
-Xdrive_f63 fine_n63 f63 fb63 vpwr vgnd code_driver
-Xdrive_f64 fine_n64 f64 fb64 vpwr vgnd code_driver
-Xdrive_f65 fine_n65 f65 fb65 vpwr vgnd code_driver
-Xdrive_f66 fine_n66 f66 fb66 vpwr vgnd code_driver
-Xdrive_f67 fine_n67 f67 fb67 vpwr vgnd code_driver
-Xdrive_f68 fine_n68 f68 fb68 vpwr vgnd code_driver
-Xdrive_f69 fine_n69 f69 fb69 vpwr vgnd code_driver
-Xdrive_f70 fine_n70 f70 fb70 vpwr vgnd code_driver
-Xdrive_f71 fine_n71 f71 fb71 vpwr vgnd code_driver
-Xdrive_f72 fine_n72 f72 fb72 vpwr vgnd code_driver
-Xdrive_f73 fine_n73 f73 fb73 vpwr vgnd code_driver
-Xdrive_f74 fine_n74 f74 fb74 vpwr vgnd code_driver
-Xdrive_f75 fine_n75 f75 fb75 vpwr vgnd code_driver
-Xdrive_f76 fine_n76 f76 fb76 vpwr vgnd code_driver
-Xdrive_f77 fine_n77 f77 fb77 vpwr vgnd code_driver
-Xdrive_f78 fine_n78 f78 fb78 vpwr vgnd code_driver
-Xdrive_f79 fine_n79 f79 fb79 vpwr vgnd code_driver
-Xdrive_f80 fine_n80 f80 fb80 vpwr vgnd code_driver
-Xdrive_f81 fine_n81 f81 fb81 vpwr vgnd code_driver
-Xdrive_f82 fine_n82 f82 fb82 vpwr vgnd code_driver
-Xdrive_f83 fine_n83 f83 fb83 vpwr vgnd code_driver
-Xdrive_f84 fine_n84 f84 fb84 vpwr vgnd code_driver
-Xdrive_f85 fine_n85 f85 fb85 vpwr vgnd code_driver
-Xdrive_f86 fine_n86 f86 fb86 vpwr vgnd code_driver
-Xdrive_f87 fine_n87 f87 fb87 vpwr vgnd code_driver
-Xdrive_f88 fine_n88 f88 fb88 vpwr vgnd code_driver
-Xdrive_f89 fine_n89 f89 fb89 vpwr vgnd code_driver
-Xdrive_f90 fine_n90 f90 fb90 vpwr vgnd code_driver
-Xdrive_f91 fine_n91 f91 fb91 vpwr vgnd code_driver
-Xdrive_f92 fine_n92 f92 fb92 vpwr vgnd code_driver
-Xdrive_f93 fine_n93 f93 fb93 vpwr vgnd code_driver
-Xdrive_f94 fine_n94 f94 fb94 vpwr vgnd code_driver
-Xdrive_f95 fine_n95 f95 fb95 vpwr vgnd code_driver
-Xdrive_f96 fine_n96 f96 fb96 vpwr vgnd code_driver
-Xdrive_f97 fine_n97 f97 fb97 vpwr vgnd code_driver
-Xdrive_f98 fine_n98 f98 fb98 vpwr vgnd code_driver
-Xdrive_f99 fine_n99 f99 fb99 vpwr vgnd code_driver
-Xdrive_f100 fine_n100 f100 fb100 vpwr vgnd code_driver
-Xdrive_f101 fine_n101 f101 fb101 vpwr vgnd code_driver
-Xdrive_f102 fine_n102 f102 fb102 vpwr vgnd code_driver
-Xdrive_f103 fine_n103 f103 fb103 vpwr vgnd code_driver
-Xdrive_f104 fine_n104 f104 fb104 vpwr vgnd code_driver
-Xdrive_f105 fine_n105 f105 fb105 vpwr vgnd code_driver
-Xdrive_f106 fine_n106 f106 fb106 vpwr vgnd code_driver
-Xdrive_f107 fine_n107 f107 fb107 vpwr vgnd code_driver
-Xdrive_f108 fine_n108 f108 fb108 vpwr vgnd code_driver
-Xdrive_f109 fine_n109 f109 fb109 vpwr vgnd code_driver
-Xdrive_f110 fine_n110 f110 fb110 vpwr vgnd code_driver
-Xdrive_f111 fine_n111 f111 fb111 vpwr vgnd code_driver
-Xdrive_f112 fine_n112 f112 fb112 vpwr vgnd code_driver
-Xdrive_f113 fine_n113 f113 fb113 vpwr vgnd code_driver
-Xdrive_f114 fine_n114 f114 fb114 vpwr vgnd code_driver
-Xdrive_f115 fine_n115 f115 fb115 vpwr vgnd code_driver
-Xdrive_f116 fine_n116 f116 fb116 vpwr vgnd code_driver
-Xdrive_f117 fine_n117 f117 fb117 vpwr vgnd code_driver
-Xdrive_f118 fine_n118 f118 fb118 vpwr vgnd code_driver
-Xdrive_f119 fine_n119 f119 fb119 vpwr vgnd code_driver
-Xdrive_f120 fine_n120 f120 fb120 vpwr vgnd code_driver
-Xdrive_f121 fine_n121 f121 fb121 vpwr vgnd code_driver
-Xdrive_f122 fine_n122 f122 fb122 vpwr vgnd code_driver
-Xdrive_f123 fine_n123 f123 fb123 vpwr vgnd code_driver
-Xdrive_f124 fine_n124 f124 fb124 vpwr vgnd code_driver
-Xdrive_f125 fine_n125 f125 fb125 vpwr vgnd code_driver
-Xdrive_f126 fine_n126 f126 fb126 vpwr vgnd code_driver
+* code drivers on the controller's true outputs
+Xdrive_run gate_run run run_b vpwr vgnd code_driver
+Xdrive_trial gate_trial trial trial_b vpwr vgnd code_driver
+Xdrive_step step_rst_n step_reset_n step_reset vpwr vgnd code_driver
+Xdrive_c0 coarse0 c0 c0_b vpwr vgnd code_driver
+Xdrive_c1 coarse1 c1 c1_b vpwr vgnd code_driver
+Xdrive_c2 coarse2 c2 c2_b vpwr vgnd code_driver
+Xdrive_c3 coarse3 c3 c3_b vpwr vgnd code_driver
+Xdrive_c4 coarse4 c4 c4_b vpwr vgnd code_driver
+Xdrive_c5 coarse5 c5 c5_b vpwr vgnd code_driver
+Xdrive_c6 coarse6 c6 c6_b vpwr vgnd code_driver
+Xdrive_c7 coarse7 c7 c7_b vpwr vgnd code_driver
+Xdrive_c8 coarse8 c8 c8_b vpwr vgnd code_driver
+Xdrive_c9 coarse9 c9 c9_b vpwr vgnd code_driver
+Xdrive_c10 coarse10 c10 c10_b vpwr vgnd code_driver
+Xdrive_c11 coarse11 c11 c11_b vpwr vgnd code_driver
+Xdrive_c12 coarse12 c12 c12_b vpwr vgnd code_driver
+Xdrive_c13 coarse13 c13 c13_b vpwr vgnd code_driver
+Xdrive_c14 coarse14 c14 c14_b vpwr vgnd code_driver
+Xdrive_f0 fine0 f0 fb0 vpwr vgnd code_driver
+Xdrive_f1 fine1 f1 fb1 vpwr vgnd code_driver
+Xdrive_f2 fine2 f2 fb2 vpwr vgnd code_driver
+Xdrive_f3 fine3 f3 fb3 vpwr vgnd code_driver
+Xdrive_f4 fine4 f4 fb4 vpwr vgnd code_driver
+Xdrive_f5 fine5 f5 fb5 vpwr vgnd code_driver
+Xdrive_f6 fine6 f6 fb6 vpwr vgnd code_driver
+Xdrive_f7 fine7 f7 fb7 vpwr vgnd code_driver
+Xdrive_f8 fine8 f8 fb8 vpwr vgnd code_driver
+Xdrive_f9 fine9 f9 fb9 vpwr vgnd code_driver
+Xdrive_f10 fine10 f10 fb10 vpwr vgnd code_driver
+Xdrive_f11 fine11 f11 fb11 vpwr vgnd code_driver
+Xdrive_f12 fine12 f12 fb12 vpwr vgnd code_driver
+Xdrive_f13 fine13 f13 fb13 vpwr vgnd code_driver
+Xdrive_f14 fine14 f14 fb14 vpwr vgnd code_driver
+Xdrive_f15 fine15 f15 fb15 vpwr vgnd code_driver
+Xdrive_f16 fine16 f16 fb16 vpwr vgnd code_driver
+Xdrive_f17 fine17 f17 fb17 vpwr vgnd code_driver
+Xdrive_f18 fine18 f18 fb18 vpwr vgnd code_driver
+Xdrive_f19 fine19 f19 fb19 vpwr vgnd code_driver
+Xdrive_f20 fine20 f20 fb20 vpwr vgnd code_driver
+Xdrive_f21 fine21 f21 fb21 vpwr vgnd code_driver
+Xdrive_f22 fine22 f22 fb22 vpwr vgnd code_driver
+Xdrive_f23 fine23 f23 fb23 vpwr vgnd code_driver
+Xdrive_f24 fine24 f24 fb24 vpwr vgnd code_driver
+Xdrive_f25 fine25 f25 fb25 vpwr vgnd code_driver
+Xdrive_f26 fine26 f26 fb26 vpwr vgnd code_driver
+Xdrive_f27 fine27 f27 fb27 vpwr vgnd code_driver
+Xdrive_f28 fine28 f28 fb28 vpwr vgnd code_driver
+Xdrive_f29 fine29 f29 fb29 vpwr vgnd code_driver
+Xdrive_f30 fine30 f30 fb30 vpwr vgnd code_driver
+Xdrive_f31 fine31 f31 fb31 vpwr vgnd code_driver
+Xdrive_f32 fine32 f32 fb32 vpwr vgnd code_driver
+Xdrive_f33 fine33 f33 fb33 vpwr vgnd code_driver
+Xdrive_f34 fine34 f34 fb34 vpwr vgnd code_driver
+Xdrive_f35 fine35 f35 fb35 vpwr vgnd code_driver
+Xdrive_f36 fine36 f36 fb36 vpwr vgnd code_driver
+Xdrive_f37 fine37 f37 fb37 vpwr vgnd code_driver
+Xdrive_f38 fine38 f38 fb38 vpwr vgnd code_driver
+Xdrive_f39 fine39 f39 fb39 vpwr vgnd code_driver
+Xdrive_f40 fine40 f40 fb40 vpwr vgnd code_driver
+Xdrive_f41 fine41 f41 fb41 vpwr vgnd code_driver
+Xdrive_f42 fine42 f42 fb42 vpwr vgnd code_driver
+Xdrive_f43 fine43 f43 fb43 vpwr vgnd code_driver
+Xdrive_f44 fine44 f44 fb44 vpwr vgnd code_driver
+Xdrive_f45 fine45 f45 fb45 vpwr vgnd code_driver
+Xdrive_f46 fine46 f46 fb46 vpwr vgnd code_driver
+Xdrive_f47 fine47 f47 fb47 vpwr vgnd code_driver
+Xdrive_f48 fine48 f48 fb48 vpwr vgnd code_driver
+Xdrive_f49 fine49 f49 fb49 vpwr vgnd code_driver
+Xdrive_f50 fine50 f50 fb50 vpwr vgnd code_driver
+Xdrive_f51 fine51 f51 fb51 vpwr vgnd code_driver
+Xdrive_f52 fine52 f52 fb52 vpwr vgnd code_driver
+Xdrive_f53 fine53 f53 fb53 vpwr vgnd code_driver
+Xdrive_f54 fine54 f54 fb54 vpwr vgnd code_driver
+Xdrive_f55 fine55 f55 fb55 vpwr vgnd code_driver
+Xdrive_f56 fine56 f56 fb56 vpwr vgnd code_driver
+Xdrive_f57 fine57 f57 fb57 vpwr vgnd code_driver
+Xdrive_f58 fine58 f58 fb58 vpwr vgnd code_driver
+Xdrive_f59 fine59 f59 fb59 vpwr vgnd code_driver
+Xdrive_f60 fine60 f60 fb60 vpwr vgnd code_driver
+Xdrive_f61 fine61 f61 fb61 vpwr vgnd code_driver
+Xdrive_f62 fine62 f62 fb62 vpwr vgnd code_driver
+Xdrive_f63 fine63 f63 fb63 vpwr vgnd code_driver
+Xdrive_f64 fine64 f64 fb64 vpwr vgnd code_driver
+Xdrive_f65 fine65 f65 fb65 vpwr vgnd code_driver
+Xdrive_f66 fine66 f66 fb66 vpwr vgnd code_driver
+Xdrive_f67 fine67 f67 fb67 vpwr vgnd code_driver
+Xdrive_f68 fine68 f68 fb68 vpwr vgnd code_driver
+Xdrive_f69 fine69 f69 fb69 vpwr vgnd code_driver
+Xdrive_f70 fine70 f70 fb70 vpwr vgnd code_driver
+Xdrive_f71 fine71 f71 fb71 vpwr vgnd code_driver
+Xdrive_f72 fine72 f72 fb72 vpwr vgnd code_driver
+Xdrive_f73 fine73 f73 fb73 vpwr vgnd code_driver
+Xdrive_f74 fine74 f74 fb74 vpwr vgnd code_driver
+Xdrive_f75 fine75 f75 fb75 vpwr vgnd code_driver
+Xdrive_f76 fine76 f76 fb76 vpwr vgnd code_driver
+Xdrive_f77 fine77 f77 fb77 vpwr vgnd code_driver
+Xdrive_f78 fine78 f78 fb78 vpwr vgnd code_driver
+Xdrive_f79 fine79 f79 fb79 vpwr vgnd code_driver
+Xdrive_f80 fine80 f80 fb80 vpwr vgnd code_driver
+Xdrive_f81 fine81 f81 fb81 vpwr vgnd code_driver
+Xdrive_f82 fine82 f82 fb82 vpwr vgnd code_driver
+Xdrive_f83 fine83 f83 fb83 vpwr vgnd code_driver
+Xdrive_f84 fine84 f84 fb84 vpwr vgnd code_driver
+Xdrive_f85 fine85 f85 fb85 vpwr vgnd code_driver
+Xdrive_f86 fine86 f86 fb86 vpwr vgnd code_driver
+Xdrive_f87 fine87 f87 fb87 vpwr vgnd code_driver
+Xdrive_f88 fine88 f88 fb88 vpwr vgnd code_driver
+Xdrive_f89 fine89 f89 fb89 vpwr vgnd code_driver
+Xdrive_f90 fine90 f90 fb90 vpwr vgnd code_driver
+Xdrive_f91 fine91 f91 fb91 vpwr vgnd code_driver
+Xdrive_f92 fine92 f92 fb92 vpwr vgnd code_driver
+Xdrive_f93 fine93 f93 fb93 vpwr vgnd code_driver
+Xdrive_f94 fine94 f94 fb94 vpwr vgnd code_driver
+Xdrive_f95 fine95 f95 fb95 vpwr vgnd code_driver
+Xdrive_f96 fine96 f96 fb96 vpwr vgnd code_driver
+Xdrive_f97 fine97 f97 fb97 vpwr vgnd code_driver
+Xdrive_f98 fine98 f98 fb98 vpwr vgnd code_driver
+Xdrive_f99 fine99 f99 fb99 vpwr vgnd code_driver
+Xdrive_f100 fine100 f100 fb100 vpwr vgnd code_driver
+Xdrive_f101 fine101 f101 fb101 vpwr vgnd code_driver
+Xdrive_f102 fine102 f102 fb102 vpwr vgnd code_driver
+Xdrive_f103 fine103 f103 fb103 vpwr vgnd code_driver
+Xdrive_f104 fine104 f104 fb104 vpwr vgnd code_driver
+Xdrive_f105 fine105 f105 fb105 vpwr vgnd code_driver
+Xdrive_f106 fine106 f106 fb106 vpwr vgnd code_driver
+Xdrive_f107 fine107 f107 fb107 vpwr vgnd code_driver
+Xdrive_f108 fine108 f108 fb108 vpwr vgnd code_driver
+Xdrive_f109 fine109 f109 fb109 vpwr vgnd code_driver
+Xdrive_f110 fine110 f110 fb110 vpwr vgnd code_driver
+Xdrive_f111 fine111 f111 fb111 vpwr vgnd code_driver
+Xdrive_f112 fine112 f112 fb112 vpwr vgnd code_driver
+Xdrive_f113 fine113 f113 fb113 vpwr vgnd code_driver
+Xdrive_f114 fine114 f114 fb114 vpwr vgnd code_driver
+Xdrive_f115 fine115 f115 fb115 vpwr vgnd code_driver
+Xdrive_f116 fine116 f116 fb116 vpwr vgnd code_driver
+Xdrive_f117 fine117 f117 fb117 vpwr vgnd code_driver
+Xdrive_f118 fine118 f118 fb118 vpwr vgnd code_driver
+Xdrive_f119 fine119 f119 fb119 vpwr vgnd code_driver
+Xdrive_f120 fine120 f120 fb120 vpwr vgnd code_driver
+Xdrive_f121 fine121 f121 fb121 vpwr vgnd code_driver
+Xdrive_f122 fine122 f122 fb122 vpwr vgnd code_driver
+Xdrive_f123 fine123 f123 fb123 vpwr vgnd code_driver
+Xdrive_f124 fine124 f124 fb124 vpwr vgnd code_driver
+Xdrive_f125 fine125 f125 fb125 vpwr vgnd code_driver
+Xdrive_f126 fine126 f126 fb126 vpwr vgnd code_driver
 
 * code wires across the four segments and both extra banks, estimated
 Cwire_c0 c0 vgnd 10f
@@ -491,5 +491,5 @@ Cwire_fb125 fb125 vgnd 10f
 Cwire_fb126 fb126 vgnd 10f
 Cwire_run run vgnd 5f
 Cwire_trial trial vgnd 5f
-Cwire_step step_rst_n vgnd 5f
+Cwire_step step_reset_n vgnd 5f
 .ends
