@@ -96,7 +96,21 @@ def capture_flops():
 
 
 def core_codes():
-    return [f"coarse_n{i}" for i in range(COARSE_BITS)] + [f"fine_n{i}" for i in range(FINE_BITS)]
+    return [f"coarse{i}" for i in range(COARSE_BITS)] + [f"fine{i}" for i in range(FINE_BITS)]
+
+
+def controller_nodes():
+    """Driven logic nodes, the core inputs that they drive, and every d_cosim output in the
+    wrapper's port order."""
+    logic_nodes = (
+        [f"logic_coarse{i}" for i in reversed(range(COARSE_BITS))]
+        + [f"logic_fine{i}" for i in reversed(range(FINE_BITS))]
+        + ["logic_gate_run", "logic_gate_trial", "logic_step_rst_n"]
+    )
+    analog_nodes = [name.removeprefix("logic_") for name in logic_nodes]
+    controller_outputs = logic_nodes + ["logic_lock", "logic_out_of_range", "logic_finished"]
+    controller_outputs.insert(COARSE_BITS, "logic_fine_spare")
+    return logic_nodes, analog_nodes, controller_outputs
 
 
 def fill(template_name, deck_name, run_dir, **fields):
@@ -122,15 +136,7 @@ def write_deck(run_dir, args, vvp):
     period = 1e-6 / args.fref_mhz
     cycles = args.ref_cycles or 8 * (PRESET_CYCLES + args.run_cycles)
 
-    logic_nodes = (
-        [f"logic_coarse_n{i}" for i in reversed(range(COARSE_BITS))]
-        + [f"logic_fine_n{i}" for i in reversed(range(FINE_BITS))]
-        + ["logic_gate_run_n", "logic_gate_trial_n", "logic_step_rst"]
-    )
-    analog_nodes = [name.removeprefix("logic_") for name in logic_nodes]
-    controller_outputs = ["~" + name for name in logic_nodes] + ["logic_lock", "logic_out_of_range", "logic_finished"]
-    fine_start = COARSE_BITS
-    controller_outputs.insert(fine_start, "logic_fine_spare")
+    logic_nodes, analog_nodes, controller_outputs = controller_nodes()
 
     deck_path = fill(
         "loop_tb.sp", "loop.sp", run_dir,
@@ -195,6 +201,25 @@ def simulate(run_dir, deck_path, outputs):
     return cpu
 
 
+def code_sources(codes, slot, vdd):
+    """PWL sources of the controller's code outputs, one (coarse, fine) code a slot."""
+    def source(name, bit_on):
+        points = []
+        previous = None
+        for k, code in enumerate(codes):
+            level = vdd if bit_on(code) else 0
+            if previous is None:
+                points.append(f"0 {level:.4g}")
+            elif level != previous:
+                points += [f"{k * slot:.6g} {previous:.4g}", f"{k * slot + 60e-12:.6g} {level:.4g}"]
+            previous = level
+        return f"V{name} {name} 0 pwl({' '.join(points)})"
+
+    sources = [source(f"coarse{i}", lambda code, i=i: i < code[0]) for i in range(COARSE_BITS)]
+    sources += [source(f"fine{i}", lambda code, i=i: i < code[1]) for i in range(FINE_BITS)]
+    return sources
+
+
 def calibrate(run_dir, codes, vdd):
     """L0 to L4 delay at fixed codes, one reference pulse in each slot."""
     slot = 6e-9
@@ -204,25 +229,10 @@ def calibrate(run_dir, codes, vdd):
         for time, level in ((start, 0), (start + 50e-12, vdd), (start + 1.5e-9, vdd), (start + 1.55e-9, 0)):
             ref_points.append(f"{time:.6g} {level:.4g}")
 
-    def source(name, bit_on):
-        points = []
-        previous = None
-        for k, code in enumerate(codes):
-            level = 0 if bit_on(code) else vdd
-            if previous is None:
-                points.append(f"0 {level:.4g}")
-            elif level != previous:
-                points += [f"{k * slot:.6g} {previous:.4g}", f"{k * slot + 60e-12:.6g} {level:.4g}"]
-            previous = level
-        return f"V{name} {name} 0 pwl({' '.join(points)})"
-
-    sources = [source(f"coarse_n{i}", lambda code, i=i: i < code[0]) for i in range(COARSE_BITS)]
-    sources += [source(f"fine_n{i}", lambda code, i=i: i < code[1]) for i in range(FINE_BITS)]
-
     deck_path = fill(
         "loop_preset.sp", "loop_preset.sp", run_dir,
         ref_points="\n+ ".join(ref_points),
-        code_sources="\n".join(sources),
+        code_sources="\n".join(code_sources(codes, slot, vdd)),
         step="25p",
         stop=f"{len(codes) * slot:.6g}",
     )
@@ -324,6 +334,13 @@ def main():
     except loop_measure.MeasureError as problem:
         fail(str(problem))
     print(f"quarter_error_ps = {error * 1e12:.2f}")
+
+    try:
+        fall_errors = loop_measure.quarter_fall_errors(time, ref_wave, quarter_wave, level, period, from_time)
+        fall_error = loop_measure.worst(fall_errors)
+    except loop_measure.MeasureError as problem:
+        fail(str(problem))
+    print(f"quarter_fall_error_ps = {fall_error * 1e12:.2f}")
 
     whole = int((time[-1] - from_time) / (8 * period)) * 8 * period
     if whole <= 0:

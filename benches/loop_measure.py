@@ -65,6 +65,18 @@ def quarter_errors(ref_edges, quarter_edges, period, start):
     return errors
 
 
+def quarter_fall_errors(time, ref_wave, quarter_wave, level, period, start):
+    """Each falling quarter-tap edge after start, less the falling reference edge before it and T/4."""
+    if not len(time) == len(ref_wave) == len(quarter_wave):
+        raise MeasureError("time, reference and quarter waves differ in length")
+    ref_falls = crossings(time, ref_wave, level, rising=False)
+    quarter_falls = crossings(time, quarter_wave, level, rising=False)
+    errors = quarter_errors(ref_falls, quarter_falls, period, start)
+    if not errors:
+        raise MeasureError(f"no falling quarter edge after {start:.4g} s with a falling reference edge before it")
+    return errors
+
+
 def worst(values):
     """The value of largest magnitude, sign kept."""
     if not values:

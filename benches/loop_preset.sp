@@ -11,11 +11,11 @@ Vref source 0 pwl(${ref_points})
 Rsource source clk_in 50
 
 * gate in run mode, step flops held in reset
-Vrun gate_run_n 0 0
-Vtrial gate_trial_n 0 {vdd}
-Vstep step_rst 0 {vdd}
+Vrun gate_run 0 {vdd}
+Vtrial gate_trial 0 0
+Vstep step_rst_n 0 0
 
-Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run_n gate_trial_n step_rst
+Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run gate_trial step_rst_n
 + ${core_codes} vpwr 0 dll_core
 
 * capture flops and wire on both taps
@@ -23,7 +23,7 @@ ${capture}
 Cwire_ref clk_ref_out 0 40f
 Cwire_q clk_q_out 0 40f
 
-* complemented codes, one code a slot
+* codes, one code a slot
 ${code_sources}
 
 .option method=trap bypass=1 klu

@@ -11,7 +11,7 @@ Vcapture vcapture 0 {vdd}
 Vref source 0 pulse(0 {vdd} ${ref_delay} 50p 50p ${ref_width} ${period})
 Rsource source clk_in 50
 
-Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run_n gate_trial_n step_rst
+Xcore clk_in clk_ref_out clk_q_out clk_div early gate_run gate_trial step_rst_n
 + ${core_codes} vpwr 0 dll_core
 
 * capture flops and wire on both taps

@@ -1,7 +1,10 @@
+import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -79,3 +82,54 @@ def test_corner_without_a_settle_fails(tmp_path):
     result = run_bench(tmp_path, [], SIGNOFF_CORNER="ss_125C_1v71")
     assert result.returncode != 0
     assert "no settle at ss_125C_1v71" in result.stderr
+
+
+def subckt_ports(path, name):
+    text = (ROOT / path).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    return match.group(1).split()
+
+
+def core_instance(template, core_codes):
+    text = (ROOT / "benches" / template).read_text().replace("\n+", " ")
+    match = re.search(r"^Xcore\s+(.*)\s+dll_core$", text, re.MULTILINE)
+    return match.group(1).replace("${core_codes}", " ".join(core_codes)).split()
+
+
+@pytest.mark.parametrize("template", ["loop_tb.sp", "loop_preset.sp"])
+def test_core_instance_follows_the_core_ports(template):
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    ports = subckt_ports("spice/dll_core.spice", "dll_core")
+    assert ports[5:8] == ["gate_run", "gate_trial", "step_rst_n"]
+    assert core_instance(template, loop.core_codes()) == ports[:-2] + ["vpwr", "0"]
+
+
+def test_controller_drives_the_core_without_inversion():
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    logic_nodes, analog_nodes, outputs = loop.controller_nodes()
+    assert not any(name.startswith("~") for name in outputs)
+    assert set(logic_nodes) <= set(outputs)
+    assert set(analog_nodes) <= set(subckt_ports("spice/dll_core.spice", "dll_core"))
+    assert [name.removeprefix("logic_") for name in logic_nodes] == analog_nodes
+
+    # wrapper order: coarse_therm[14:0], the spare bit over fine 126 to 0, then the gate,
+    # step and status bits
+    assert len(outputs) == 15 + 128 + 6
+    assert outputs[0] == "logic_coarse14" and outputs[14] == "logic_coarse0"
+    assert outputs[15:17] == ["logic_fine_spare", "logic_fine126"] and outputs[142] == "logic_fine0"
+    assert outputs[143:] == ["logic_gate_run", "logic_gate_trial", "logic_step_rst_n", "logic_lock",
+                             "logic_out_of_range", "logic_finished"]
+
+
+def test_preset_codes_are_the_controller_levels():
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    sources = loop.code_sources([(1, 2), (0, 0)], 6e-9, 1.8)
+    assert len(sources) == 15 + 127
+    # coarse 1 then 0: bit 0 high in the first slot only, bit 1 low throughout
+    assert sources[0] == "Vcoarse0 coarse0 0 pwl(0 1.8 6e-09 1.8 6.06e-09 0)"
+    assert sources[1] == "Vcoarse1 coarse1 0 pwl(0 0)"
+    assert sources[15 + 1] == "Vfine1 fine1 0 pwl(0 1.8 6e-09 1.8 6.06e-09 0)"
+    assert sources[15 + 2] == "Vfine2 fine2 0 pwl(0 0)"

@@ -104,3 +104,62 @@ def test_bad_waves_fail(name):
 def test_bad_trace_fails(name):
     with pytest.raises(loop_measure.MeasureError):
         loop_measure.read_trace(CASES / name)
+
+
+def fall_waves(name):
+    time, ref, quarter, _ = loop_measure.read_waves(CASES / name).values()
+    return time, ref, quarter
+
+
+def test_quarter_fall_error_known_answer():
+    time, ref, quarter = fall_waves("loop_waves_fall.txt")
+    errors = loop_measure.quarter_fall_errors(time, ref, quarter, 0.9, PERIOD, start=0.0)
+    assert errors == pytest.approx([9e-12, -14e-12], abs=1e-16)
+
+    # only the second falling edge after the start time
+    later = loop_measure.quarter_fall_errors(time, ref, quarter, 0.9, PERIOD, start=1.0e-9)
+    assert later == pytest.approx([-14e-12], abs=1e-16)
+
+
+def test_quarter_fall_error_times_falling_edges_only():
+    # the rising edges of the same file give +7, -12 and +3 ps
+    time, ref, quarter = fall_waves("loop_waves_fall.txt")
+    rising = loop_measure.quarter_errors(loop_measure.crossings(time, ref, 0.9),
+                                         loop_measure.crossings(time, quarter, 0.9), PERIOD, 0.0)
+    assert rising == pytest.approx([7e-12, -12e-12, 3e-12], abs=1e-16)
+    falling = loop_measure.quarter_fall_errors(time, ref, quarter, 0.9, PERIOD, start=0.0)
+    assert falling != pytest.approx(rising[:2], abs=1e-13)
+
+
+def test_quarter_fall_error_swapped_taps_fail_the_check():
+    time, ref, quarter = fall_waves("loop_waves_fall.txt")
+    swapped = loop_measure.quarter_fall_errors(time, quarter, ref, 0.9, PERIOD, start=0.0)
+    assert all(abs(error) > 100e-12 for error in swapped)
+
+
+@pytest.mark.parametrize("name, expected", [("loop_waves_fall.txt", -14e-12),
+                                            ("loop_waves_fall_other.txt", 16e-12)])
+def test_quarter_fall_worst_in_either_order(name, expected):
+    # -14 follows +9 in one file, +16 comes ahead of -5 in the other
+    time, ref, quarter = fall_waves(name)
+    errors = loop_measure.quarter_fall_errors(time, ref, quarter, 0.9, PERIOD, start=0.0)
+    assert loop_measure.worst(errors) == pytest.approx(expected, abs=1e-16)
+
+
+def test_quarter_fall_without_edges_after_the_start_fails():
+    time, ref, quarter = fall_waves("loop_waves_fall.txt")
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.quarter_fall_errors(time, ref, quarter, 0.9, PERIOD, start=2.0e-9)
+
+
+def test_quarter_fall_without_a_reference_fall_fails():
+    time, _, quarter = fall_waves("loop_waves_fall.txt")
+    flat = [0.0] * len(time)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.quarter_fall_errors(time, flat, quarter, 0.9, PERIOD, start=0.0)
+
+
+def test_quarter_fall_with_waves_of_unequal_length_fails():
+    time, ref, quarter = fall_waves("loop_waves_fall.txt")
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.quarter_fall_errors(time, ref, quarter[:-3], 0.9, PERIOD, start=0.0)
