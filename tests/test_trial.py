@@ -86,14 +86,25 @@ def test_garbled_and_missing_waves_fail():
         trial_measure.column(waves, "v(xcore.l9)")
 
 
-def test_logic_levels_are_complemented_codes():
+def test_logic_levels_are_the_controller_outputs():
     values = trial.logic_values(trial.cycle("trial", True, 2, 3))
-    assert values["gate_trial_n"] == 0 and values["gate_run_n"] == 1 and values["step_rst"] == 1
-    assert [values[f"coarse_n{i}"] for i in range(4)] == [0, 0, 1, 1]
-    assert [values[f"fine_n{i}"] for i in range(5)] == [0, 0, 0, 1, 1]
+    assert values["gate_trial"] == 1 and values["gate_run"] == 0 and values["step_rst_n"] == 0
+    assert [values[f"coarse{i}"] for i in range(4)] == [1, 1, 0, 0]
+    assert [values[f"fine{i}"] for i in range(5)] == [1, 1, 1, 0, 0]
 
     values = trial.logic_values(trial.cycle("run", False, 0, 0))
-    assert values["gate_run_n"] == 0 and values["gate_trial_n"] == 1 and values["step_rst"] == 0
+    assert values["gate_run"] == 1 and values["gate_trial"] == 0 and values["step_rst_n"] == 1
+    assert values["coarse0"] == 0 and values["fine0"] == 0
+
+
+def test_sources_drive_every_core_input():
+    ports = (ROOT / "spice" / "dll_core.spice").read_text().replace("\n+", " ").split("\n")[1].split()
+    values = trial.logic_values(trial.cycle("run", False, 0, 0))
+    assert list(values) == ports[7:-2]
+
+    deck = (ROOT / "benches" / "trial_tb.sp").read_text().replace("\n+", " ")
+    instance = next(line for line in deck.split("\n") if line.startswith("Xcore")).split()
+    assert instance[6:9] == ["gate_run", "gate_trial", "step_rst_n"]
 
 
 def test_sweep_reads_each_code_once_in_each_mode():
@@ -110,10 +121,10 @@ def test_sources_change_at_the_boundary():
     cycles = [trial.cycle("trial", True, 0, 1), trial.cycle("trial", False, 0, 2)]
     text = trial.sources(cycles, [0.0, 5e-9, 15e-9], VDD)
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert lines["Vlogic_fine_n0"].endswith(" 0")
-    assert lines["Vlogic_fine_n1"] == "Vlogic_fine_n1 fine_n1 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
-    assert lines["Vlogic_step_rst"] == "Vlogic_step_rst step_rst 0 pwl(0 1.8 5e-09 1.8 5.06e-09 0)"
-    assert lines["Vlogic_fine_n2"].endswith(" 1.8")
+    assert lines["Vlogic_fine0"].endswith(" 1.8")
+    assert lines["Vlogic_fine1"] == "Vlogic_fine1 fine1 0 pwl(0 0 5e-09 0 5.06e-09 1.8)"
+    assert lines["Vlogic_step_rst_n"] == "Vlogic_step_rst_n step_rst_n 0 pwl(0 0 5e-09 0 5.06e-09 1.8)"
+    assert lines["Vlogic_fine2"].endswith(" 0")
 
 
 def test_offset_is_trial_less_run():
