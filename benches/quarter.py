@@ -75,12 +75,12 @@ def write_deck(run_dir, period):
     drivers = []
     levels_text = []
     for i in range(COARSE_BITS):
-        drivers += [f"Xdrive_c{i} coarse_n{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
-        levels_text.append(f"Bcoarse_n{i} coarse_n{i} 0 V = v(coarse_code) > {i + 0.5} ? 0 : vdd")
+        drivers += [f"Xdrive_c{i} coarse{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
+        levels_text.append(f"Bcoarse{i} coarse{i} 0 V = v(coarse_code) > {i + 0.5} ? vdd : 0")
     for i in range(FINE_BITS):
-        drivers += [f"Xdrive_f{i} fine_n{i} f{i} fb{i} vpwr 0 code_driver",
+        drivers += [f"Xdrive_f{i} fine{i} f{i} fb{i} vpwr 0 code_driver",
                     f"Cwire_f{i} f{i} 0 10f", f"Cwire_fb{i} fb{i} 0 10f"]
-        levels_text.append(f"Bfine_n{i} fine_n{i} 0 V = v(fine_code) > {i + 0.5} ? 0 : vdd")
+        levels_text.append(f"Bfine{i} fine{i} 0 V = v(fine_code) > {i + 0.5} ? vdd : 0")
 
     template = string.Template((ROOT / "benches/quarter_tb.sp").read_text())
     deck = template.safe_substitute(

@@ -14,12 +14,12 @@ Cwire_ref ref 0 10f
 * gate and copy in run mode, step inputs low
 * The copy runs on every reference edge here, so each transient gets a
 * detector decision two periods in.
-Vrun_n run_n 0 0
-Vtrial_n trial_n 0 {vdd}
-Vstep_n step_n 0 {vdd}
-Xdrive_run run_n run run_b vpwr 0 code_driver
-Xdrive_trial trial_n trial trial_b vpwr 0 code_driver
-Xdrive_step step_n step step_b vpwr 0 code_driver
+Vgate_run gate_run 0 {vdd}
+Vgate_trial gate_trial 0 0
+Vstep_level step_level 0 0
+Xdrive_run gate_run run run_b vpwr 0 code_driver
+Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver
+Xdrive_step step_level step step_b vpwr 0 code_driver
 Cwire_run run 0 5f
 Cwire_trial trial 0 5f
 Cwire_step step 0 5f

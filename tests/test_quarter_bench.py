@@ -51,3 +51,23 @@ def test_missing_simulator_fails(tmp_path):
     assert result.returncode != 0
     assert "ngspice" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_code_levels_are_the_controller_outputs(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in (
+        "rx", "line_gate", "coarse_cell", "fine_unit", "pd", "tap_buffer", "code_driver")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    sys.path.insert(0, str(BENCH.parent))
+    import quarter
+    lines = quarter.write_deck(tmp_path, 1.25e-9).read_text().splitlines()
+
+    # a code above the bit's index raises the controller output, which turns the unit on
+    assert "Bcoarse0 coarse0 0 V = v(coarse_code) > 0.5 ? vdd : 0" in lines
+    assert "Bfine126 fine126 0 V = v(fine_code) > 126.5 ? vdd : 0" in lines
+    assert "Xdrive_c3 coarse3 c3 c3_b vpwr 0 code_driver" in lines
+    assert "Xdrive_f7 fine7 f7 fb7 vpwr 0 code_driver" in lines
+    assert "Vgate_run gate_run 0 {vdd}" in lines and "Vgate_trial gate_trial 0 0" in lines
+    assert "Xdrive_run gate_run run run_b vpwr 0 code_driver" in lines
+    assert not any("_n" in line.split()[0] for line in lines if line.startswith(("B", "V")))
