@@ -68,292 +68,292 @@ Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_ref clk_ref 0 55f
 Cload_quarter clk_q 0 55f
 
-* code drivers from logic levels, complemented because the driver inverts
-Vf0 fn0 0 {vdd}
-Vf1 fn1 0 {vdd}
-Vf2 fn2 0 {vdd}
-Vf3 fn3 0 {vdd}
-Vf4 fn4 0 {vdd}
-Vf5 fn5 0 {vdd}
-Vf6 fn6 0 {vdd}
-Vf7 fn7 0 {vdd}
-Vf8 fn8 0 {vdd}
-Vf9 fn9 0 {vdd}
-Vf10 fn10 0 {vdd}
-Vf11 fn11 0 {vdd}
-Vf12 fn12 0 {vdd}
-Vf13 fn13 0 {vdd}
-Vf14 fn14 0 {vdd}
-Vf15 fn15 0 {vdd}
-Vf16 fn16 0 {vdd}
-Vf17 fn17 0 {vdd}
-Vf18 fn18 0 {vdd}
-Vf19 fn19 0 {vdd}
-Vf20 fn20 0 {vdd}
-Vf21 fn21 0 {vdd}
-Vf22 fn22 0 {vdd}
-Vf23 fn23 0 {vdd}
-Vf24 fn24 0 {vdd}
-Vf25 fn25 0 {vdd}
-Vf26 fn26 0 {vdd}
-Vf27 fn27 0 {vdd}
-Vf28 fn28 0 {vdd}
-Vf29 fn29 0 {vdd}
-Vf30 fn30 0 {vdd}
-Vf31 fn31 0 {vdd}
-Vf32 fn32 0 {vdd}
-Vf33 fn33 0 {vdd}
-Vf34 fn34 0 {vdd}
-Vf35 fn35 0 {vdd}
-Vf36 fn36 0 {vdd}
-Vf37 fn37 0 {vdd}
-Vf38 fn38 0 {vdd}
-Vf39 fn39 0 {vdd}
-Vf40 fn40 0 {vdd}
-Vf41 fn41 0 {vdd}
-Vf42 fn42 0 {vdd}
-Vf43 fn43 0 {vdd}
-Vf44 fn44 0 {vdd}
-Vf45 fn45 0 {vdd}
-Vf46 fn46 0 {vdd}
-Vf47 fn47 0 {vdd}
-Vf48 fn48 0 {vdd}
-Vf49 fn49 0 {vdd}
-Vf50 fn50 0 {vdd}
-Vf51 fn51 0 {vdd}
-Vf52 fn52 0 {vdd}
-Vf53 fn53 0 {vdd}
-Vf54 fn54 0 {vdd}
-Vf55 fn55 0 {vdd}
-Vf56 fn56 0 {vdd}
-Vf57 fn57 0 {vdd}
-Vf58 fn58 0 {vdd}
-Vf59 fn59 0 {vdd}
-Vf60 fn60 0 {vdd}
-Vf61 fn61 0 {vdd}
-Vf62 fn62 0 {vdd}
-Vf63 fn63 0 {vdd}
-Vf64 fn64 0 {vdd}
-Vf65 fn65 0 {vdd}
-Vf66 fn66 0 {vdd}
-Vf67 fn67 0 {vdd}
-Vf68 fn68 0 {vdd}
-Vf69 fn69 0 {vdd}
-Vf70 fn70 0 {vdd}
-Vf71 fn71 0 {vdd}
-Vf72 fn72 0 {vdd}
-Vf73 fn73 0 {vdd}
-Vf74 fn74 0 {vdd}
-Vf75 fn75 0 {vdd}
-Vf76 fn76 0 {vdd}
-Vf77 fn77 0 {vdd}
-Vf78 fn78 0 {vdd}
-Vf79 fn79 0 {vdd}
-Vf80 fn80 0 {vdd}
-Vf81 fn81 0 {vdd}
-Vf82 fn82 0 {vdd}
-Vf83 fn83 0 {vdd}
-Vf84 fn84 0 {vdd}
-Vf85 fn85 0 {vdd}
-Vf86 fn86 0 {vdd}
-Vf87 fn87 0 {vdd}
-Vf88 fn88 0 {vdd}
-Vf89 fn89 0 {vdd}
-Vf90 fn90 0 {vdd}
-Vf91 fn91 0 {vdd}
-Vf92 fn92 0 {vdd}
-Vf93 fn93 0 {vdd}
-Vf94 fn94 0 {vdd}
-Vf95 fn95 0 {vdd}
-Vf96 fn96 0 {vdd}
-Vf97 fn97 0 {vdd}
-Vf98 fn98 0 {vdd}
-Vf99 fn99 0 {vdd}
-Vf100 fn100 0 {vdd}
-Vf101 fn101 0 {vdd}
-Vf102 fn102 0 {vdd}
-Vf103 fn103 0 {vdd}
-Vf104 fn104 0 {vdd}
-Vf105 fn105 0 {vdd}
-Vf106 fn106 0 {vdd}
-Vf107 fn107 0 {vdd}
-Vf108 fn108 0 {vdd}
-Vf109 fn109 0 {vdd}
-Vf110 fn110 0 {vdd}
-Vf111 fn111 0 {vdd}
-Vf112 fn112 0 {vdd}
-Vf113 fn113 0 {vdd}
-Vf114 fn114 0 {vdd}
-Vf115 fn115 0 {vdd}
-Vf116 fn116 0 {vdd}
-Vf117 fn117 0 {vdd}
-Vf118 fn118 0 {vdd}
-Vf119 fn119 0 {vdd}
-Vf120 fn120 0 {vdd}
-Vf121 fn121 0 {vdd}
-Vf122 fn122 0 {vdd}
-Vf123 fn123 0 {vdd}
-Vf124 fn124 0 {vdd}
-Vf125 fn125 0 {vdd}
-Vf126 fn126 0 {vdd}
-Vc0 cb0 0 0
-Vc1 cb1 0 pulse({vdd} 0 {tstart} 50p 50p {3*period+period/16} {6*period+period/8} 8)
-Vc2 cb2 0 {vdd}
-Vc3 cb3 0 {vdd}
-Vc4 cb4 0 {vdd}
-Vc5 cb5 0 {vdd}
-Vc6 cb6 0 {vdd}
-Vc7 cb7 0 {vdd}
-Vc8 cb8 0 {vdd}
-Vc9 cb9 0 {vdd}
-Vc10 cb10 0 {vdd}
-Vc11 cb11 0 {vdd}
-Vc12 cb12 0 {vdd}
-Vc13 cb13 0 {vdd}
-Vc14 cb14 0 {vdd}
+* code drivers from the controller's output levels
+Vf0 fine0 0 0
+Vf1 fine1 0 0
+Vf2 fine2 0 0
+Vf3 fine3 0 0
+Vf4 fine4 0 0
+Vf5 fine5 0 0
+Vf6 fine6 0 0
+Vf7 fine7 0 0
+Vf8 fine8 0 0
+Vf9 fine9 0 0
+Vf10 fine10 0 0
+Vf11 fine11 0 0
+Vf12 fine12 0 0
+Vf13 fine13 0 0
+Vf14 fine14 0 0
+Vf15 fine15 0 0
+Vf16 fine16 0 0
+Vf17 fine17 0 0
+Vf18 fine18 0 0
+Vf19 fine19 0 0
+Vf20 fine20 0 0
+Vf21 fine21 0 0
+Vf22 fine22 0 0
+Vf23 fine23 0 0
+Vf24 fine24 0 0
+Vf25 fine25 0 0
+Vf26 fine26 0 0
+Vf27 fine27 0 0
+Vf28 fine28 0 0
+Vf29 fine29 0 0
+Vf30 fine30 0 0
+Vf31 fine31 0 0
+Vf32 fine32 0 0
+Vf33 fine33 0 0
+Vf34 fine34 0 0
+Vf35 fine35 0 0
+Vf36 fine36 0 0
+Vf37 fine37 0 0
+Vf38 fine38 0 0
+Vf39 fine39 0 0
+Vf40 fine40 0 0
+Vf41 fine41 0 0
+Vf42 fine42 0 0
+Vf43 fine43 0 0
+Vf44 fine44 0 0
+Vf45 fine45 0 0
+Vf46 fine46 0 0
+Vf47 fine47 0 0
+Vf48 fine48 0 0
+Vf49 fine49 0 0
+Vf50 fine50 0 0
+Vf51 fine51 0 0
+Vf52 fine52 0 0
+Vf53 fine53 0 0
+Vf54 fine54 0 0
+Vf55 fine55 0 0
+Vf56 fine56 0 0
+Vf57 fine57 0 0
+Vf58 fine58 0 0
+Vf59 fine59 0 0
+Vf60 fine60 0 0
+Vf61 fine61 0 0
+Vf62 fine62 0 0
+Vf63 fine63 0 0
+Vf64 fine64 0 0
+Vf65 fine65 0 0
+Vf66 fine66 0 0
+Vf67 fine67 0 0
+Vf68 fine68 0 0
+Vf69 fine69 0 0
+Vf70 fine70 0 0
+Vf71 fine71 0 0
+Vf72 fine72 0 0
+Vf73 fine73 0 0
+Vf74 fine74 0 0
+Vf75 fine75 0 0
+Vf76 fine76 0 0
+Vf77 fine77 0 0
+Vf78 fine78 0 0
+Vf79 fine79 0 0
+Vf80 fine80 0 0
+Vf81 fine81 0 0
+Vf82 fine82 0 0
+Vf83 fine83 0 0
+Vf84 fine84 0 0
+Vf85 fine85 0 0
+Vf86 fine86 0 0
+Vf87 fine87 0 0
+Vf88 fine88 0 0
+Vf89 fine89 0 0
+Vf90 fine90 0 0
+Vf91 fine91 0 0
+Vf92 fine92 0 0
+Vf93 fine93 0 0
+Vf94 fine94 0 0
+Vf95 fine95 0 0
+Vf96 fine96 0 0
+Vf97 fine97 0 0
+Vf98 fine98 0 0
+Vf99 fine99 0 0
+Vf100 fine100 0 0
+Vf101 fine101 0 0
+Vf102 fine102 0 0
+Vf103 fine103 0 0
+Vf104 fine104 0 0
+Vf105 fine105 0 0
+Vf106 fine106 0 0
+Vf107 fine107 0 0
+Vf108 fine108 0 0
+Vf109 fine109 0 0
+Vf110 fine110 0 0
+Vf111 fine111 0 0
+Vf112 fine112 0 0
+Vf113 fine113 0 0
+Vf114 fine114 0 0
+Vf115 fine115 0 0
+Vf116 fine116 0 0
+Vf117 fine117 0 0
+Vf118 fine118 0 0
+Vf119 fine119 0 0
+Vf120 fine120 0 0
+Vf121 fine121 0 0
+Vf122 fine122 0 0
+Vf123 fine123 0 0
+Vf124 fine124 0 0
+Vf125 fine125 0 0
+Vf126 fine126 0 0
+Vc0 coarse0 0 {vdd}
+Vc1 coarse1 0 pulse(0 {vdd} {tstart} 50p 50p {3*period+period/16} {6*period+period/8} 8)
+Vc2 coarse2 0 0
+Vc3 coarse3 0 0
+Vc4 coarse4 0 0
+Vc5 coarse5 0 0
+Vc6 coarse6 0 0
+Vc7 coarse7 0 0
+Vc8 coarse8 0 0
+Vc9 coarse9 0 0
+Vc10 coarse10 0 0
+Vc11 coarse11 0 0
+Vc12 coarse12 0 0
+Vc13 coarse13 0 0
+Vc14 coarse14 0 0
 
-Xdf0 fn0 f0 fb0 vpwr 0 code_driver
-Xdf1 fn1 f1 fb1 vpwr 0 code_driver
-Xdf2 fn2 f2 fb2 vpwr 0 code_driver
-Xdf3 fn3 f3 fb3 vpwr 0 code_driver
-Xdf4 fn4 f4 fb4 vpwr 0 code_driver
-Xdf5 fn5 f5 fb5 vpwr 0 code_driver
-Xdf6 fn6 f6 fb6 vpwr 0 code_driver
-Xdf7 fn7 f7 fb7 vpwr 0 code_driver
-Xdf8 fn8 f8 fb8 vpwr 0 code_driver
-Xdf9 fn9 f9 fb9 vpwr 0 code_driver
-Xdf10 fn10 f10 fb10 vpwr 0 code_driver
-Xdf11 fn11 f11 fb11 vpwr 0 code_driver
-Xdf12 fn12 f12 fb12 vpwr 0 code_driver
-Xdf13 fn13 f13 fb13 vpwr 0 code_driver
-Xdf14 fn14 f14 fb14 vpwr 0 code_driver
-Xdf15 fn15 f15 fb15 vpwr 0 code_driver
-Xdf16 fn16 f16 fb16 vpwr 0 code_driver
-Xdf17 fn17 f17 fb17 vpwr 0 code_driver
-Xdf18 fn18 f18 fb18 vpwr 0 code_driver
-Xdf19 fn19 f19 fb19 vpwr 0 code_driver
-Xdf20 fn20 f20 fb20 vpwr 0 code_driver
-Xdf21 fn21 f21 fb21 vpwr 0 code_driver
-Xdf22 fn22 f22 fb22 vpwr 0 code_driver
-Xdf23 fn23 f23 fb23 vpwr 0 code_driver
-Xdf24 fn24 f24 fb24 vpwr 0 code_driver
-Xdf25 fn25 f25 fb25 vpwr 0 code_driver
-Xdf26 fn26 f26 fb26 vpwr 0 code_driver
-Xdf27 fn27 f27 fb27 vpwr 0 code_driver
-Xdf28 fn28 f28 fb28 vpwr 0 code_driver
-Xdf29 fn29 f29 fb29 vpwr 0 code_driver
-Xdf30 fn30 f30 fb30 vpwr 0 code_driver
-Xdf31 fn31 f31 fb31 vpwr 0 code_driver
-Xdf32 fn32 f32 fb32 vpwr 0 code_driver
-Xdf33 fn33 f33 fb33 vpwr 0 code_driver
-Xdf34 fn34 f34 fb34 vpwr 0 code_driver
-Xdf35 fn35 f35 fb35 vpwr 0 code_driver
-Xdf36 fn36 f36 fb36 vpwr 0 code_driver
-Xdf37 fn37 f37 fb37 vpwr 0 code_driver
-Xdf38 fn38 f38 fb38 vpwr 0 code_driver
-Xdf39 fn39 f39 fb39 vpwr 0 code_driver
-Xdf40 fn40 f40 fb40 vpwr 0 code_driver
-Xdf41 fn41 f41 fb41 vpwr 0 code_driver
-Xdf42 fn42 f42 fb42 vpwr 0 code_driver
-Xdf43 fn43 f43 fb43 vpwr 0 code_driver
-Xdf44 fn44 f44 fb44 vpwr 0 code_driver
-Xdf45 fn45 f45 fb45 vpwr 0 code_driver
-Xdf46 fn46 f46 fb46 vpwr 0 code_driver
-Xdf47 fn47 f47 fb47 vpwr 0 code_driver
-Xdf48 fn48 f48 fb48 vpwr 0 code_driver
-Xdf49 fn49 f49 fb49 vpwr 0 code_driver
-Xdf50 fn50 f50 fb50 vpwr 0 code_driver
-Xdf51 fn51 f51 fb51 vpwr 0 code_driver
-Xdf52 fn52 f52 fb52 vpwr 0 code_driver
-Xdf53 fn53 f53 fb53 vpwr 0 code_driver
-Xdf54 fn54 f54 fb54 vpwr 0 code_driver
-Xdf55 fn55 f55 fb55 vpwr 0 code_driver
-Xdf56 fn56 f56 fb56 vpwr 0 code_driver
-Xdf57 fn57 f57 fb57 vpwr 0 code_driver
-Xdf58 fn58 f58 fb58 vpwr 0 code_driver
-Xdf59 fn59 f59 fb59 vpwr 0 code_driver
-Xdf60 fn60 f60 fb60 vpwr 0 code_driver
-Xdf61 fn61 f61 fb61 vpwr 0 code_driver
-Xdf62 fn62 f62 fb62 vpwr 0 code_driver
-Xdf63 fn63 f63 fb63 vpwr 0 code_driver
-Xdf64 fn64 f64 fb64 vpwr 0 code_driver
-Xdf65 fn65 f65 fb65 vpwr 0 code_driver
-Xdf66 fn66 f66 fb66 vpwr 0 code_driver
-Xdf67 fn67 f67 fb67 vpwr 0 code_driver
-Xdf68 fn68 f68 fb68 vpwr 0 code_driver
-Xdf69 fn69 f69 fb69 vpwr 0 code_driver
-Xdf70 fn70 f70 fb70 vpwr 0 code_driver
-Xdf71 fn71 f71 fb71 vpwr 0 code_driver
-Xdf72 fn72 f72 fb72 vpwr 0 code_driver
-Xdf73 fn73 f73 fb73 vpwr 0 code_driver
-Xdf74 fn74 f74 fb74 vpwr 0 code_driver
-Xdf75 fn75 f75 fb75 vpwr 0 code_driver
-Xdf76 fn76 f76 fb76 vpwr 0 code_driver
-Xdf77 fn77 f77 fb77 vpwr 0 code_driver
-Xdf78 fn78 f78 fb78 vpwr 0 code_driver
-Xdf79 fn79 f79 fb79 vpwr 0 code_driver
-Xdf80 fn80 f80 fb80 vpwr 0 code_driver
-Xdf81 fn81 f81 fb81 vpwr 0 code_driver
-Xdf82 fn82 f82 fb82 vpwr 0 code_driver
-Xdf83 fn83 f83 fb83 vpwr 0 code_driver
-Xdf84 fn84 f84 fb84 vpwr 0 code_driver
-Xdf85 fn85 f85 fb85 vpwr 0 code_driver
-Xdf86 fn86 f86 fb86 vpwr 0 code_driver
-Xdf87 fn87 f87 fb87 vpwr 0 code_driver
-Xdf88 fn88 f88 fb88 vpwr 0 code_driver
-Xdf89 fn89 f89 fb89 vpwr 0 code_driver
-Xdf90 fn90 f90 fb90 vpwr 0 code_driver
-Xdf91 fn91 f91 fb91 vpwr 0 code_driver
-Xdf92 fn92 f92 fb92 vpwr 0 code_driver
-Xdf93 fn93 f93 fb93 vpwr 0 code_driver
-Xdf94 fn94 f94 fb94 vpwr 0 code_driver
-Xdf95 fn95 f95 fb95 vpwr 0 code_driver
-Xdf96 fn96 f96 fb96 vpwr 0 code_driver
-Xdf97 fn97 f97 fb97 vpwr 0 code_driver
-Xdf98 fn98 f98 fb98 vpwr 0 code_driver
-Xdf99 fn99 f99 fb99 vpwr 0 code_driver
-Xdf100 fn100 f100 fb100 vpwr 0 code_driver
-Xdf101 fn101 f101 fb101 vpwr 0 code_driver
-Xdf102 fn102 f102 fb102 vpwr 0 code_driver
-Xdf103 fn103 f103 fb103 vpwr 0 code_driver
-Xdf104 fn104 f104 fb104 vpwr 0 code_driver
-Xdf105 fn105 f105 fb105 vpwr 0 code_driver
-Xdf106 fn106 f106 fb106 vpwr 0 code_driver
-Xdf107 fn107 f107 fb107 vpwr 0 code_driver
-Xdf108 fn108 f108 fb108 vpwr 0 code_driver
-Xdf109 fn109 f109 fb109 vpwr 0 code_driver
-Xdf110 fn110 f110 fb110 vpwr 0 code_driver
-Xdf111 fn111 f111 fb111 vpwr 0 code_driver
-Xdf112 fn112 f112 fb112 vpwr 0 code_driver
-Xdf113 fn113 f113 fb113 vpwr 0 code_driver
-Xdf114 fn114 f114 fb114 vpwr 0 code_driver
-Xdf115 fn115 f115 fb115 vpwr 0 code_driver
-Xdf116 fn116 f116 fb116 vpwr 0 code_driver
-Xdf117 fn117 f117 fb117 vpwr 0 code_driver
-Xdf118 fn118 f118 fb118 vpwr 0 code_driver
-Xdf119 fn119 f119 fb119 vpwr 0 code_driver
-Xdf120 fn120 f120 fb120 vpwr 0 code_driver
-Xdf121 fn121 f121 fb121 vpwr 0 code_driver
-Xdf122 fn122 f122 fb122 vpwr 0 code_driver
-Xdf123 fn123 f123 fb123 vpwr 0 code_driver
-Xdf124 fn124 f124 fb124 vpwr 0 code_driver
-Xdf125 fn125 f125 fb125 vpwr 0 code_driver
-Xdf126 fn126 f126 fb126 vpwr 0 code_driver
-Xdc0 cb0 c0 c0_b vpwr 0 code_driver
-Xdc1 cb1 c1 c1_b vpwr 0 code_driver
-Xdc2 cb2 c2 c2_b vpwr 0 code_driver
-Xdc3 cb3 c3 c3_b vpwr 0 code_driver
-Xdc4 cb4 c4 c4_b vpwr 0 code_driver
-Xdc5 cb5 c5 c5_b vpwr 0 code_driver
-Xdc6 cb6 c6 c6_b vpwr 0 code_driver
-Xdc7 cb7 c7 c7_b vpwr 0 code_driver
-Xdc8 cb8 c8 c8_b vpwr 0 code_driver
-Xdc9 cb9 c9 c9_b vpwr 0 code_driver
-Xdc10 cb10 c10 c10_b vpwr 0 code_driver
-Xdc11 cb11 c11 c11_b vpwr 0 code_driver
-Xdc12 cb12 c12 c12_b vpwr 0 code_driver
-Xdc13 cb13 c13 c13_b vpwr 0 code_driver
-Xdc14 cb14 c14 c14_b vpwr 0 code_driver
+Xdf0 fine0 f0 fb0 vpwr 0 code_driver
+Xdf1 fine1 f1 fb1 vpwr 0 code_driver
+Xdf2 fine2 f2 fb2 vpwr 0 code_driver
+Xdf3 fine3 f3 fb3 vpwr 0 code_driver
+Xdf4 fine4 f4 fb4 vpwr 0 code_driver
+Xdf5 fine5 f5 fb5 vpwr 0 code_driver
+Xdf6 fine6 f6 fb6 vpwr 0 code_driver
+Xdf7 fine7 f7 fb7 vpwr 0 code_driver
+Xdf8 fine8 f8 fb8 vpwr 0 code_driver
+Xdf9 fine9 f9 fb9 vpwr 0 code_driver
+Xdf10 fine10 f10 fb10 vpwr 0 code_driver
+Xdf11 fine11 f11 fb11 vpwr 0 code_driver
+Xdf12 fine12 f12 fb12 vpwr 0 code_driver
+Xdf13 fine13 f13 fb13 vpwr 0 code_driver
+Xdf14 fine14 f14 fb14 vpwr 0 code_driver
+Xdf15 fine15 f15 fb15 vpwr 0 code_driver
+Xdf16 fine16 f16 fb16 vpwr 0 code_driver
+Xdf17 fine17 f17 fb17 vpwr 0 code_driver
+Xdf18 fine18 f18 fb18 vpwr 0 code_driver
+Xdf19 fine19 f19 fb19 vpwr 0 code_driver
+Xdf20 fine20 f20 fb20 vpwr 0 code_driver
+Xdf21 fine21 f21 fb21 vpwr 0 code_driver
+Xdf22 fine22 f22 fb22 vpwr 0 code_driver
+Xdf23 fine23 f23 fb23 vpwr 0 code_driver
+Xdf24 fine24 f24 fb24 vpwr 0 code_driver
+Xdf25 fine25 f25 fb25 vpwr 0 code_driver
+Xdf26 fine26 f26 fb26 vpwr 0 code_driver
+Xdf27 fine27 f27 fb27 vpwr 0 code_driver
+Xdf28 fine28 f28 fb28 vpwr 0 code_driver
+Xdf29 fine29 f29 fb29 vpwr 0 code_driver
+Xdf30 fine30 f30 fb30 vpwr 0 code_driver
+Xdf31 fine31 f31 fb31 vpwr 0 code_driver
+Xdf32 fine32 f32 fb32 vpwr 0 code_driver
+Xdf33 fine33 f33 fb33 vpwr 0 code_driver
+Xdf34 fine34 f34 fb34 vpwr 0 code_driver
+Xdf35 fine35 f35 fb35 vpwr 0 code_driver
+Xdf36 fine36 f36 fb36 vpwr 0 code_driver
+Xdf37 fine37 f37 fb37 vpwr 0 code_driver
+Xdf38 fine38 f38 fb38 vpwr 0 code_driver
+Xdf39 fine39 f39 fb39 vpwr 0 code_driver
+Xdf40 fine40 f40 fb40 vpwr 0 code_driver
+Xdf41 fine41 f41 fb41 vpwr 0 code_driver
+Xdf42 fine42 f42 fb42 vpwr 0 code_driver
+Xdf43 fine43 f43 fb43 vpwr 0 code_driver
+Xdf44 fine44 f44 fb44 vpwr 0 code_driver
+Xdf45 fine45 f45 fb45 vpwr 0 code_driver
+Xdf46 fine46 f46 fb46 vpwr 0 code_driver
+Xdf47 fine47 f47 fb47 vpwr 0 code_driver
+Xdf48 fine48 f48 fb48 vpwr 0 code_driver
+Xdf49 fine49 f49 fb49 vpwr 0 code_driver
+Xdf50 fine50 f50 fb50 vpwr 0 code_driver
+Xdf51 fine51 f51 fb51 vpwr 0 code_driver
+Xdf52 fine52 f52 fb52 vpwr 0 code_driver
+Xdf53 fine53 f53 fb53 vpwr 0 code_driver
+Xdf54 fine54 f54 fb54 vpwr 0 code_driver
+Xdf55 fine55 f55 fb55 vpwr 0 code_driver
+Xdf56 fine56 f56 fb56 vpwr 0 code_driver
+Xdf57 fine57 f57 fb57 vpwr 0 code_driver
+Xdf58 fine58 f58 fb58 vpwr 0 code_driver
+Xdf59 fine59 f59 fb59 vpwr 0 code_driver
+Xdf60 fine60 f60 fb60 vpwr 0 code_driver
+Xdf61 fine61 f61 fb61 vpwr 0 code_driver
+Xdf62 fine62 f62 fb62 vpwr 0 code_driver
+Xdf63 fine63 f63 fb63 vpwr 0 code_driver
+Xdf64 fine64 f64 fb64 vpwr 0 code_driver
+Xdf65 fine65 f65 fb65 vpwr 0 code_driver
+Xdf66 fine66 f66 fb66 vpwr 0 code_driver
+Xdf67 fine67 f67 fb67 vpwr 0 code_driver
+Xdf68 fine68 f68 fb68 vpwr 0 code_driver
+Xdf69 fine69 f69 fb69 vpwr 0 code_driver
+Xdf70 fine70 f70 fb70 vpwr 0 code_driver
+Xdf71 fine71 f71 fb71 vpwr 0 code_driver
+Xdf72 fine72 f72 fb72 vpwr 0 code_driver
+Xdf73 fine73 f73 fb73 vpwr 0 code_driver
+Xdf74 fine74 f74 fb74 vpwr 0 code_driver
+Xdf75 fine75 f75 fb75 vpwr 0 code_driver
+Xdf76 fine76 f76 fb76 vpwr 0 code_driver
+Xdf77 fine77 f77 fb77 vpwr 0 code_driver
+Xdf78 fine78 f78 fb78 vpwr 0 code_driver
+Xdf79 fine79 f79 fb79 vpwr 0 code_driver
+Xdf80 fine80 f80 fb80 vpwr 0 code_driver
+Xdf81 fine81 f81 fb81 vpwr 0 code_driver
+Xdf82 fine82 f82 fb82 vpwr 0 code_driver
+Xdf83 fine83 f83 fb83 vpwr 0 code_driver
+Xdf84 fine84 f84 fb84 vpwr 0 code_driver
+Xdf85 fine85 f85 fb85 vpwr 0 code_driver
+Xdf86 fine86 f86 fb86 vpwr 0 code_driver
+Xdf87 fine87 f87 fb87 vpwr 0 code_driver
+Xdf88 fine88 f88 fb88 vpwr 0 code_driver
+Xdf89 fine89 f89 fb89 vpwr 0 code_driver
+Xdf90 fine90 f90 fb90 vpwr 0 code_driver
+Xdf91 fine91 f91 fb91 vpwr 0 code_driver
+Xdf92 fine92 f92 fb92 vpwr 0 code_driver
+Xdf93 fine93 f93 fb93 vpwr 0 code_driver
+Xdf94 fine94 f94 fb94 vpwr 0 code_driver
+Xdf95 fine95 f95 fb95 vpwr 0 code_driver
+Xdf96 fine96 f96 fb96 vpwr 0 code_driver
+Xdf97 fine97 f97 fb97 vpwr 0 code_driver
+Xdf98 fine98 f98 fb98 vpwr 0 code_driver
+Xdf99 fine99 f99 fb99 vpwr 0 code_driver
+Xdf100 fine100 f100 fb100 vpwr 0 code_driver
+Xdf101 fine101 f101 fb101 vpwr 0 code_driver
+Xdf102 fine102 f102 fb102 vpwr 0 code_driver
+Xdf103 fine103 f103 fb103 vpwr 0 code_driver
+Xdf104 fine104 f104 fb104 vpwr 0 code_driver
+Xdf105 fine105 f105 fb105 vpwr 0 code_driver
+Xdf106 fine106 f106 fb106 vpwr 0 code_driver
+Xdf107 fine107 f107 fb107 vpwr 0 code_driver
+Xdf108 fine108 f108 fb108 vpwr 0 code_driver
+Xdf109 fine109 f109 fb109 vpwr 0 code_driver
+Xdf110 fine110 f110 fb110 vpwr 0 code_driver
+Xdf111 fine111 f111 fb111 vpwr 0 code_driver
+Xdf112 fine112 f112 fb112 vpwr 0 code_driver
+Xdf113 fine113 f113 fb113 vpwr 0 code_driver
+Xdf114 fine114 f114 fb114 vpwr 0 code_driver
+Xdf115 fine115 f115 fb115 vpwr 0 code_driver
+Xdf116 fine116 f116 fb116 vpwr 0 code_driver
+Xdf117 fine117 f117 fb117 vpwr 0 code_driver
+Xdf118 fine118 f118 fb118 vpwr 0 code_driver
+Xdf119 fine119 f119 fb119 vpwr 0 code_driver
+Xdf120 fine120 f120 fb120 vpwr 0 code_driver
+Xdf121 fine121 f121 fb121 vpwr 0 code_driver
+Xdf122 fine122 f122 fb122 vpwr 0 code_driver
+Xdf123 fine123 f123 fb123 vpwr 0 code_driver
+Xdf124 fine124 f124 fb124 vpwr 0 code_driver
+Xdf125 fine125 f125 fb125 vpwr 0 code_driver
+Xdf126 fine126 f126 fb126 vpwr 0 code_driver
+Xdc0 coarse0 c0 c0_b vpwr 0 code_driver
+Xdc1 coarse1 c1 c1_b vpwr 0 code_driver
+Xdc2 coarse2 c2 c2_b vpwr 0 code_driver
+Xdc3 coarse3 c3 c3_b vpwr 0 code_driver
+Xdc4 coarse4 c4 c4_b vpwr 0 code_driver
+Xdc5 coarse5 c5 c5_b vpwr 0 code_driver
+Xdc6 coarse6 c6 c6_b vpwr 0 code_driver
+Xdc7 coarse7 c7 c7_b vpwr 0 code_driver
+Xdc8 coarse8 c8 c8_b vpwr 0 code_driver
+Xdc9 coarse9 c9 c9_b vpwr 0 code_driver
+Xdc10 coarse10 c10 c10_b vpwr 0 code_driver
+Xdc11 coarse11 c11 c11_b vpwr 0 code_driver
+Xdc12 coarse12 c12 c12_b vpwr 0 code_driver
+Xdc13 coarse13 c13 c13_b vpwr 0 code_driver
+Xdc14 coarse14 c14 c14_b vpwr 0 code_driver
 * code wires across the four segments, estimated
 Cf0 f0 0 10f
 Cf1 f1 0 10f
