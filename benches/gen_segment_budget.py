@@ -96,11 +96,11 @@ def deck(variant=""):
         "Xpd_l1 l1 l1 pd_l1 vpwr 0 pd",
         "",
         "* code drivers at coarse 0 and fine 0",
-        "* A logic high turns every fine unit off and every coarse control low.",
-        "Vcode_high code_high 0 {vdd}",
+        "* A logic low turns every fine unit off and every coarse control low.",
+        "Vcode_low code_low 0 0",
     ]
-    parts += [f"Xdf{bit} code_high f{bit} fb{bit} vpwr 0 code_driver" for bit in range(FINE_BITS)]
-    parts += [f"Xdc{bit} code_high c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_BITS)]
+    parts += [f"Xdf{bit} code_low f{bit} fb{bit} vpwr 0 code_driver" for bit in range(FINE_BITS)]
+    parts += [f"Xdc{bit} code_low c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_BITS)]
     parts += ["", "* code wires, estimated"]
     parts += [f"Cf{bit} f{bit} 0 10f" for bit in range(FINE_BITS)]
     parts += [f"Cfb{bit} fb{bit} 0 10f" for bit in range(FINE_BITS)]

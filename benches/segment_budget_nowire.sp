@@ -201,150 +201,150 @@ Cload_quarter clk_q 0 55f
 Xpd_l1 l1 l1 pd_l1 vpwr 0 pd
 
 * code drivers at coarse 0 and fine 0
-* A logic high turns every fine unit off and every coarse control low.
-Vcode_high code_high 0 {vdd}
-Xdf0 code_high f0 fb0 vpwr 0 code_driver
-Xdf1 code_high f1 fb1 vpwr 0 code_driver
-Xdf2 code_high f2 fb2 vpwr 0 code_driver
-Xdf3 code_high f3 fb3 vpwr 0 code_driver
-Xdf4 code_high f4 fb4 vpwr 0 code_driver
-Xdf5 code_high f5 fb5 vpwr 0 code_driver
-Xdf6 code_high f6 fb6 vpwr 0 code_driver
-Xdf7 code_high f7 fb7 vpwr 0 code_driver
-Xdf8 code_high f8 fb8 vpwr 0 code_driver
-Xdf9 code_high f9 fb9 vpwr 0 code_driver
-Xdf10 code_high f10 fb10 vpwr 0 code_driver
-Xdf11 code_high f11 fb11 vpwr 0 code_driver
-Xdf12 code_high f12 fb12 vpwr 0 code_driver
-Xdf13 code_high f13 fb13 vpwr 0 code_driver
-Xdf14 code_high f14 fb14 vpwr 0 code_driver
-Xdf15 code_high f15 fb15 vpwr 0 code_driver
-Xdf16 code_high f16 fb16 vpwr 0 code_driver
-Xdf17 code_high f17 fb17 vpwr 0 code_driver
-Xdf18 code_high f18 fb18 vpwr 0 code_driver
-Xdf19 code_high f19 fb19 vpwr 0 code_driver
-Xdf20 code_high f20 fb20 vpwr 0 code_driver
-Xdf21 code_high f21 fb21 vpwr 0 code_driver
-Xdf22 code_high f22 fb22 vpwr 0 code_driver
-Xdf23 code_high f23 fb23 vpwr 0 code_driver
-Xdf24 code_high f24 fb24 vpwr 0 code_driver
-Xdf25 code_high f25 fb25 vpwr 0 code_driver
-Xdf26 code_high f26 fb26 vpwr 0 code_driver
-Xdf27 code_high f27 fb27 vpwr 0 code_driver
-Xdf28 code_high f28 fb28 vpwr 0 code_driver
-Xdf29 code_high f29 fb29 vpwr 0 code_driver
-Xdf30 code_high f30 fb30 vpwr 0 code_driver
-Xdf31 code_high f31 fb31 vpwr 0 code_driver
-Xdf32 code_high f32 fb32 vpwr 0 code_driver
-Xdf33 code_high f33 fb33 vpwr 0 code_driver
-Xdf34 code_high f34 fb34 vpwr 0 code_driver
-Xdf35 code_high f35 fb35 vpwr 0 code_driver
-Xdf36 code_high f36 fb36 vpwr 0 code_driver
-Xdf37 code_high f37 fb37 vpwr 0 code_driver
-Xdf38 code_high f38 fb38 vpwr 0 code_driver
-Xdf39 code_high f39 fb39 vpwr 0 code_driver
-Xdf40 code_high f40 fb40 vpwr 0 code_driver
-Xdf41 code_high f41 fb41 vpwr 0 code_driver
-Xdf42 code_high f42 fb42 vpwr 0 code_driver
-Xdf43 code_high f43 fb43 vpwr 0 code_driver
-Xdf44 code_high f44 fb44 vpwr 0 code_driver
-Xdf45 code_high f45 fb45 vpwr 0 code_driver
-Xdf46 code_high f46 fb46 vpwr 0 code_driver
-Xdf47 code_high f47 fb47 vpwr 0 code_driver
-Xdf48 code_high f48 fb48 vpwr 0 code_driver
-Xdf49 code_high f49 fb49 vpwr 0 code_driver
-Xdf50 code_high f50 fb50 vpwr 0 code_driver
-Xdf51 code_high f51 fb51 vpwr 0 code_driver
-Xdf52 code_high f52 fb52 vpwr 0 code_driver
-Xdf53 code_high f53 fb53 vpwr 0 code_driver
-Xdf54 code_high f54 fb54 vpwr 0 code_driver
-Xdf55 code_high f55 fb55 vpwr 0 code_driver
-Xdf56 code_high f56 fb56 vpwr 0 code_driver
-Xdf57 code_high f57 fb57 vpwr 0 code_driver
-Xdf58 code_high f58 fb58 vpwr 0 code_driver
-Xdf59 code_high f59 fb59 vpwr 0 code_driver
-Xdf60 code_high f60 fb60 vpwr 0 code_driver
-Xdf61 code_high f61 fb61 vpwr 0 code_driver
-Xdf62 code_high f62 fb62 vpwr 0 code_driver
-Xdf63 code_high f63 fb63 vpwr 0 code_driver
-Xdf64 code_high f64 fb64 vpwr 0 code_driver
-Xdf65 code_high f65 fb65 vpwr 0 code_driver
-Xdf66 code_high f66 fb66 vpwr 0 code_driver
-Xdf67 code_high f67 fb67 vpwr 0 code_driver
-Xdf68 code_high f68 fb68 vpwr 0 code_driver
-Xdf69 code_high f69 fb69 vpwr 0 code_driver
-Xdf70 code_high f70 fb70 vpwr 0 code_driver
-Xdf71 code_high f71 fb71 vpwr 0 code_driver
-Xdf72 code_high f72 fb72 vpwr 0 code_driver
-Xdf73 code_high f73 fb73 vpwr 0 code_driver
-Xdf74 code_high f74 fb74 vpwr 0 code_driver
-Xdf75 code_high f75 fb75 vpwr 0 code_driver
-Xdf76 code_high f76 fb76 vpwr 0 code_driver
-Xdf77 code_high f77 fb77 vpwr 0 code_driver
-Xdf78 code_high f78 fb78 vpwr 0 code_driver
-Xdf79 code_high f79 fb79 vpwr 0 code_driver
-Xdf80 code_high f80 fb80 vpwr 0 code_driver
-Xdf81 code_high f81 fb81 vpwr 0 code_driver
-Xdf82 code_high f82 fb82 vpwr 0 code_driver
-Xdf83 code_high f83 fb83 vpwr 0 code_driver
-Xdf84 code_high f84 fb84 vpwr 0 code_driver
-Xdf85 code_high f85 fb85 vpwr 0 code_driver
-Xdf86 code_high f86 fb86 vpwr 0 code_driver
-Xdf87 code_high f87 fb87 vpwr 0 code_driver
-Xdf88 code_high f88 fb88 vpwr 0 code_driver
-Xdf89 code_high f89 fb89 vpwr 0 code_driver
-Xdf90 code_high f90 fb90 vpwr 0 code_driver
-Xdf91 code_high f91 fb91 vpwr 0 code_driver
-Xdf92 code_high f92 fb92 vpwr 0 code_driver
-Xdf93 code_high f93 fb93 vpwr 0 code_driver
-Xdf94 code_high f94 fb94 vpwr 0 code_driver
-Xdf95 code_high f95 fb95 vpwr 0 code_driver
-Xdf96 code_high f96 fb96 vpwr 0 code_driver
-Xdf97 code_high f97 fb97 vpwr 0 code_driver
-Xdf98 code_high f98 fb98 vpwr 0 code_driver
-Xdf99 code_high f99 fb99 vpwr 0 code_driver
-Xdf100 code_high f100 fb100 vpwr 0 code_driver
-Xdf101 code_high f101 fb101 vpwr 0 code_driver
-Xdf102 code_high f102 fb102 vpwr 0 code_driver
-Xdf103 code_high f103 fb103 vpwr 0 code_driver
-Xdf104 code_high f104 fb104 vpwr 0 code_driver
-Xdf105 code_high f105 fb105 vpwr 0 code_driver
-Xdf106 code_high f106 fb106 vpwr 0 code_driver
-Xdf107 code_high f107 fb107 vpwr 0 code_driver
-Xdf108 code_high f108 fb108 vpwr 0 code_driver
-Xdf109 code_high f109 fb109 vpwr 0 code_driver
-Xdf110 code_high f110 fb110 vpwr 0 code_driver
-Xdf111 code_high f111 fb111 vpwr 0 code_driver
-Xdf112 code_high f112 fb112 vpwr 0 code_driver
-Xdf113 code_high f113 fb113 vpwr 0 code_driver
-Xdf114 code_high f114 fb114 vpwr 0 code_driver
-Xdf115 code_high f115 fb115 vpwr 0 code_driver
-Xdf116 code_high f116 fb116 vpwr 0 code_driver
-Xdf117 code_high f117 fb117 vpwr 0 code_driver
-Xdf118 code_high f118 fb118 vpwr 0 code_driver
-Xdf119 code_high f119 fb119 vpwr 0 code_driver
-Xdf120 code_high f120 fb120 vpwr 0 code_driver
-Xdf121 code_high f121 fb121 vpwr 0 code_driver
-Xdf122 code_high f122 fb122 vpwr 0 code_driver
-Xdf123 code_high f123 fb123 vpwr 0 code_driver
-Xdf124 code_high f124 fb124 vpwr 0 code_driver
-Xdf125 code_high f125 fb125 vpwr 0 code_driver
-Xdf126 code_high f126 fb126 vpwr 0 code_driver
-Xdc0 code_high c0 c0_b vpwr 0 code_driver
-Xdc1 code_high c1 c1_b vpwr 0 code_driver
-Xdc2 code_high c2 c2_b vpwr 0 code_driver
-Xdc3 code_high c3 c3_b vpwr 0 code_driver
-Xdc4 code_high c4 c4_b vpwr 0 code_driver
-Xdc5 code_high c5 c5_b vpwr 0 code_driver
-Xdc6 code_high c6 c6_b vpwr 0 code_driver
-Xdc7 code_high c7 c7_b vpwr 0 code_driver
-Xdc8 code_high c8 c8_b vpwr 0 code_driver
-Xdc9 code_high c9 c9_b vpwr 0 code_driver
-Xdc10 code_high c10 c10_b vpwr 0 code_driver
-Xdc11 code_high c11 c11_b vpwr 0 code_driver
-Xdc12 code_high c12 c12_b vpwr 0 code_driver
-Xdc13 code_high c13 c13_b vpwr 0 code_driver
-Xdc14 code_high c14 c14_b vpwr 0 code_driver
+* A logic low turns every fine unit off and every coarse control low.
+Vcode_low code_low 0 0
+Xdf0 code_low f0 fb0 vpwr 0 code_driver
+Xdf1 code_low f1 fb1 vpwr 0 code_driver
+Xdf2 code_low f2 fb2 vpwr 0 code_driver
+Xdf3 code_low f3 fb3 vpwr 0 code_driver
+Xdf4 code_low f4 fb4 vpwr 0 code_driver
+Xdf5 code_low f5 fb5 vpwr 0 code_driver
+Xdf6 code_low f6 fb6 vpwr 0 code_driver
+Xdf7 code_low f7 fb7 vpwr 0 code_driver
+Xdf8 code_low f8 fb8 vpwr 0 code_driver
+Xdf9 code_low f9 fb9 vpwr 0 code_driver
+Xdf10 code_low f10 fb10 vpwr 0 code_driver
+Xdf11 code_low f11 fb11 vpwr 0 code_driver
+Xdf12 code_low f12 fb12 vpwr 0 code_driver
+Xdf13 code_low f13 fb13 vpwr 0 code_driver
+Xdf14 code_low f14 fb14 vpwr 0 code_driver
+Xdf15 code_low f15 fb15 vpwr 0 code_driver
+Xdf16 code_low f16 fb16 vpwr 0 code_driver
+Xdf17 code_low f17 fb17 vpwr 0 code_driver
+Xdf18 code_low f18 fb18 vpwr 0 code_driver
+Xdf19 code_low f19 fb19 vpwr 0 code_driver
+Xdf20 code_low f20 fb20 vpwr 0 code_driver
+Xdf21 code_low f21 fb21 vpwr 0 code_driver
+Xdf22 code_low f22 fb22 vpwr 0 code_driver
+Xdf23 code_low f23 fb23 vpwr 0 code_driver
+Xdf24 code_low f24 fb24 vpwr 0 code_driver
+Xdf25 code_low f25 fb25 vpwr 0 code_driver
+Xdf26 code_low f26 fb26 vpwr 0 code_driver
+Xdf27 code_low f27 fb27 vpwr 0 code_driver
+Xdf28 code_low f28 fb28 vpwr 0 code_driver
+Xdf29 code_low f29 fb29 vpwr 0 code_driver
+Xdf30 code_low f30 fb30 vpwr 0 code_driver
+Xdf31 code_low f31 fb31 vpwr 0 code_driver
+Xdf32 code_low f32 fb32 vpwr 0 code_driver
+Xdf33 code_low f33 fb33 vpwr 0 code_driver
+Xdf34 code_low f34 fb34 vpwr 0 code_driver
+Xdf35 code_low f35 fb35 vpwr 0 code_driver
+Xdf36 code_low f36 fb36 vpwr 0 code_driver
+Xdf37 code_low f37 fb37 vpwr 0 code_driver
+Xdf38 code_low f38 fb38 vpwr 0 code_driver
+Xdf39 code_low f39 fb39 vpwr 0 code_driver
+Xdf40 code_low f40 fb40 vpwr 0 code_driver
+Xdf41 code_low f41 fb41 vpwr 0 code_driver
+Xdf42 code_low f42 fb42 vpwr 0 code_driver
+Xdf43 code_low f43 fb43 vpwr 0 code_driver
+Xdf44 code_low f44 fb44 vpwr 0 code_driver
+Xdf45 code_low f45 fb45 vpwr 0 code_driver
+Xdf46 code_low f46 fb46 vpwr 0 code_driver
+Xdf47 code_low f47 fb47 vpwr 0 code_driver
+Xdf48 code_low f48 fb48 vpwr 0 code_driver
+Xdf49 code_low f49 fb49 vpwr 0 code_driver
+Xdf50 code_low f50 fb50 vpwr 0 code_driver
+Xdf51 code_low f51 fb51 vpwr 0 code_driver
+Xdf52 code_low f52 fb52 vpwr 0 code_driver
+Xdf53 code_low f53 fb53 vpwr 0 code_driver
+Xdf54 code_low f54 fb54 vpwr 0 code_driver
+Xdf55 code_low f55 fb55 vpwr 0 code_driver
+Xdf56 code_low f56 fb56 vpwr 0 code_driver
+Xdf57 code_low f57 fb57 vpwr 0 code_driver
+Xdf58 code_low f58 fb58 vpwr 0 code_driver
+Xdf59 code_low f59 fb59 vpwr 0 code_driver
+Xdf60 code_low f60 fb60 vpwr 0 code_driver
+Xdf61 code_low f61 fb61 vpwr 0 code_driver
+Xdf62 code_low f62 fb62 vpwr 0 code_driver
+Xdf63 code_low f63 fb63 vpwr 0 code_driver
+Xdf64 code_low f64 fb64 vpwr 0 code_driver
+Xdf65 code_low f65 fb65 vpwr 0 code_driver
+Xdf66 code_low f66 fb66 vpwr 0 code_driver
+Xdf67 code_low f67 fb67 vpwr 0 code_driver
+Xdf68 code_low f68 fb68 vpwr 0 code_driver
+Xdf69 code_low f69 fb69 vpwr 0 code_driver
+Xdf70 code_low f70 fb70 vpwr 0 code_driver
+Xdf71 code_low f71 fb71 vpwr 0 code_driver
+Xdf72 code_low f72 fb72 vpwr 0 code_driver
+Xdf73 code_low f73 fb73 vpwr 0 code_driver
+Xdf74 code_low f74 fb74 vpwr 0 code_driver
+Xdf75 code_low f75 fb75 vpwr 0 code_driver
+Xdf76 code_low f76 fb76 vpwr 0 code_driver
+Xdf77 code_low f77 fb77 vpwr 0 code_driver
+Xdf78 code_low f78 fb78 vpwr 0 code_driver
+Xdf79 code_low f79 fb79 vpwr 0 code_driver
+Xdf80 code_low f80 fb80 vpwr 0 code_driver
+Xdf81 code_low f81 fb81 vpwr 0 code_driver
+Xdf82 code_low f82 fb82 vpwr 0 code_driver
+Xdf83 code_low f83 fb83 vpwr 0 code_driver
+Xdf84 code_low f84 fb84 vpwr 0 code_driver
+Xdf85 code_low f85 fb85 vpwr 0 code_driver
+Xdf86 code_low f86 fb86 vpwr 0 code_driver
+Xdf87 code_low f87 fb87 vpwr 0 code_driver
+Xdf88 code_low f88 fb88 vpwr 0 code_driver
+Xdf89 code_low f89 fb89 vpwr 0 code_driver
+Xdf90 code_low f90 fb90 vpwr 0 code_driver
+Xdf91 code_low f91 fb91 vpwr 0 code_driver
+Xdf92 code_low f92 fb92 vpwr 0 code_driver
+Xdf93 code_low f93 fb93 vpwr 0 code_driver
+Xdf94 code_low f94 fb94 vpwr 0 code_driver
+Xdf95 code_low f95 fb95 vpwr 0 code_driver
+Xdf96 code_low f96 fb96 vpwr 0 code_driver
+Xdf97 code_low f97 fb97 vpwr 0 code_driver
+Xdf98 code_low f98 fb98 vpwr 0 code_driver
+Xdf99 code_low f99 fb99 vpwr 0 code_driver
+Xdf100 code_low f100 fb100 vpwr 0 code_driver
+Xdf101 code_low f101 fb101 vpwr 0 code_driver
+Xdf102 code_low f102 fb102 vpwr 0 code_driver
+Xdf103 code_low f103 fb103 vpwr 0 code_driver
+Xdf104 code_low f104 fb104 vpwr 0 code_driver
+Xdf105 code_low f105 fb105 vpwr 0 code_driver
+Xdf106 code_low f106 fb106 vpwr 0 code_driver
+Xdf107 code_low f107 fb107 vpwr 0 code_driver
+Xdf108 code_low f108 fb108 vpwr 0 code_driver
+Xdf109 code_low f109 fb109 vpwr 0 code_driver
+Xdf110 code_low f110 fb110 vpwr 0 code_driver
+Xdf111 code_low f111 fb111 vpwr 0 code_driver
+Xdf112 code_low f112 fb112 vpwr 0 code_driver
+Xdf113 code_low f113 fb113 vpwr 0 code_driver
+Xdf114 code_low f114 fb114 vpwr 0 code_driver
+Xdf115 code_low f115 fb115 vpwr 0 code_driver
+Xdf116 code_low f116 fb116 vpwr 0 code_driver
+Xdf117 code_low f117 fb117 vpwr 0 code_driver
+Xdf118 code_low f118 fb118 vpwr 0 code_driver
+Xdf119 code_low f119 fb119 vpwr 0 code_driver
+Xdf120 code_low f120 fb120 vpwr 0 code_driver
+Xdf121 code_low f121 fb121 vpwr 0 code_driver
+Xdf122 code_low f122 fb122 vpwr 0 code_driver
+Xdf123 code_low f123 fb123 vpwr 0 code_driver
+Xdf124 code_low f124 fb124 vpwr 0 code_driver
+Xdf125 code_low f125 fb125 vpwr 0 code_driver
+Xdf126 code_low f126 fb126 vpwr 0 code_driver
+Xdc0 code_low c0 c0_b vpwr 0 code_driver
+Xdc1 code_low c1 c1_b vpwr 0 code_driver
+Xdc2 code_low c2 c2_b vpwr 0 code_driver
+Xdc3 code_low c3 c3_b vpwr 0 code_driver
+Xdc4 code_low c4 c4_b vpwr 0 code_driver
+Xdc5 code_low c5 c5_b vpwr 0 code_driver
+Xdc6 code_low c6 c6_b vpwr 0 code_driver
+Xdc7 code_low c7 c7_b vpwr 0 code_driver
+Xdc8 code_low c8 c8_b vpwr 0 code_driver
+Xdc9 code_low c9 c9_b vpwr 0 code_driver
+Xdc10 code_low c10 c10_b vpwr 0 code_driver
+Xdc11 code_low c11 c11_b vpwr 0 code_driver
+Xdc12 code_low c12 c12_b vpwr 0 code_driver
+Xdc13 code_low c13 c13_b vpwr 0 code_driver
+Xdc14 code_low c14 c14_b vpwr 0 code_driver
 
 * code wires, estimated
 Cf0 f0 0 10f

@@ -179,3 +179,13 @@ def test_changed_bank_stops_the_generator():
         generator.bank_variant("nobank", text.replace("X126 node f126 fb126 vdd vss fine_unit\n", ""))
     with pytest.raises(ValueError, match="Cwire"):
         generator.bank_variant("nowire", text.replace("Cwire node vss 22f", "Cwire node vss 11f\nCwire node vss 11f"))
+
+
+@pytest.mark.parametrize("variant", list(generator.VARIANTS))
+def test_deck_holds_coarse_and_fine_zero(variant):
+    # the drivers take the controller's levels, so every code input sits low
+    lines = generator.deck(variant).splitlines()
+    drivers = [line.split() for line in lines if line.endswith(" code_driver")]
+    assert len(drivers) == generator.FINE_BITS + generator.COARSE_BITS
+    assert {driver[1] for driver in drivers} == {"code_low"}
+    assert "Vcode_low code_low 0 0" in lines
