@@ -29,7 +29,7 @@ set status_ports [get_ports {lock out_of_range}]
 set host_inputs [get_ports {cfg_we cfg_addr[*] cfg_wdata[*]}]
 
 # The flow script sets the code load from the code_driver netlist. Run by hand, the SDC takes
-# the value for the present inverter.
+# the value for the driver's present first stage.
 if {[info exists ::env(BHITTI_CODE_LOAD_PF)]} {
   set code_load $::env(BHITTI_CODE_LOAD_PF)
 } else {

@@ -62,13 +62,14 @@ def test_report_only_without_run_exits_non_zero(tmp_path, capsys):
 # Code driver load
 
 def test_code_driver_load_from_project_netlist():
-    # inv_1 sizes: (1.0 + 0.65) um x 0.15 um of gate
+    # the controller's pin sees the first stage only: (1.0 + 0.65) um x 0.15 um of gate
     load = run_flow.code_driver_input_ff(ROOT / "spice" / "code_driver.spice")
     assert load == pytest.approx(1.65 * 0.15 * run_flow.OXIDE_FF_PER_UM2)
 
 
 def test_code_driver_load_counts_only_its_input_gates():
-    # Doubled widths, a device of another cell and a device gated by out must not count
+    # Doubled widths on the first stage. The second stage (gated by out_b, twice as wide
+    # again), a device of another cell and a device gated by out must not count.
     load = run_flow.code_driver_input_ff(CASES / "netlist" / "two_cells.spice")
     assert load == pytest.approx(3.3 * 0.15 * run_flow.OXIDE_FF_PER_UM2)
 
