@@ -178,8 +178,8 @@ inside, and benches connect them from a node that is not named `vdd`. ngspice
 rewrites a token that matches a parameter name when it sits far along a long
 instance line (see `doc/notes/long-instance-lines.md`).
 
-Every code wire is driven by a `code_driver` (out is the inverse of in, out_b
-the inverse of out), so a logic output that is low turns its unit on.
+Every code wire is driven by a `code_driver` (out_b is the inverse of in, out
+the inverse of out_b), so a logic output that is high turns its unit on.
 
 ## Fine bank bench
 

@@ -31,14 +31,17 @@ for two more votes. The bench then measures the quarter-tap edge and the supply 
 | `clk_ref_out`, `clk_q_out` | out | Reference-tap and quarter-tap buffer outputs |
 | `clk_div` | out | Controller clock from `div8` |
 | `early` | out | Detector decision |
-| `gate_run_n`, `gate_trial_n`, `step_rst` | in | Complemented `gate_run`, `gate_trial` and `step_rst_n` |
-| `coarse_n0` to `coarse_n14` | in | Complemented coarse thermometer code |
-| `fine_n0` to `fine_n126` | in | Complemented fine thermometer code |
+| `gate_run`, `gate_trial` | in | Gate selects from the controller, high passes the reference or the step flop |
+| `step_rst_n` | in | Step flop reset from the controller, low holds both flops in reset |
+| `coarse0` to `coarse14` | in | Coarse thermometer code `coarse_therm`, high lets the edge pass element i |
+| `fine0` to `fine126` | in | Fine thermometer code `fine_therm`, high turns unit i on |
 | `vpwr`, `vgnd` | supply | Named so because the instance line is long (see `doc/notes/long-instance-lines.md`) |
 
-The code drivers invert, so the logic side of every control is its complement. In silicon the
-controller flops would give that from their inverted outputs. In the bench the `d_cosim` outputs
-are inverted on the digital side with `~` before the DAC bridges.
+Every control input takes the controller's output as it is, with the same name and sense. A
+`code_driver` is two inverters, and its first stage is the only load on the controller's pin. The
+first stage gives the complement (`fb0` to `fb126` for the fine units) and the second the true
+control. The bench puts the `d_cosim` outputs straight onto the DAC bridges, so nothing inverts
+between the controller and the core.
 
 ## The bench
 
@@ -180,6 +183,7 @@ fine 102.
 |---|---|
 | `locked` | 1 when lock is high from some controller cycle to the end, for at least six cycles, with `out_of_range` low |
 | `quarter_error_ps` | Worst (largest magnitude, sign kept) of `clk_q_out` rising minus the last `clk_ref_out` rising before it, minus T/4, over the edges from one controller cycle after the first `clk_div` edge that reads lock high to the end |
+| `quarter_fall_error_ps` | The same for the falling edges: `clk_q_out` falling minus the last `clk_ref_out` falling before it, minus T/4 |
 | `power_mw` | Mean power from the core supply over whole controller cycles in lock |
 | `settle_cycles` | Reference cycles from the override release to the first `clk_div` edge that reads lock high |
 | `preset_error_codes` | Fine code at that edge less the preset fine code |
@@ -188,6 +192,7 @@ fine 102.
 All edges are taken at half the supply. A run whose transient fails, stops early or leaves a
 missing or garbled trace or waveform file exits non-zero and prints no figure.
 A run that ends without lock prints `locked = 0` and no quarter error or power.
+A run in lock without a falling edge of both taps after the start of the count fails.
 
 ## Results
 
