@@ -27,16 +27,16 @@ the D pin of a kit flop clocked by `clk_div`.
 
 The controller outputs are PWL sources with 60 ps edges. They change once per
 controller cycle, 1.1 ns after the source edge that raises `clk_div`, which is
-0.6 ns after the `clk_div` rise at tt. The core's logic inputs are active low
-(they feed `code_driver` inverters), so the bench drives complemented levels:
+0.6 ns after the `clk_div` rise at tt. They carry the controller's own levels,
+because the core's inputs take its outputs as they are:
 
 | Input | Trial, reset cycle | Trial, released cycle | Run |
 |---|---|---|---|
-| `gate_trial_n` | low | low | high |
-| `gate_run_n` | high | high | low |
-| `step_rst` | high | low | high |
-| `coarse_n0` ... `coarse_n14` | low below the coarse code | same | same |
-| `fine_n0` ... `fine_n126` | low below the fine code | same | same |
+| `gate_trial` | high | high | low |
+| `gate_run` | low | low | high |
+| `step_rst_n` | low | high | low |
+| `coarse0` ... `coarse14` | high below the coarse code | same | same |
+| `fine0` ... `fine126` | high below the fine code | same | same |
 
 The divider is started at count 0 with `.ic`, so `clk_div` first rises on
 reference edge 5 and then every eighth edge. The schedule is built on that, and
