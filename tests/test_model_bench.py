@@ -163,6 +163,30 @@ def test_divider_and_flop_delays():
     assert figures["flop_b_ps"] == pytest.approx(163, abs=0.05)
 
 
+def test_flop_reset_is_the_controller_level():
+    # step_rst_n low holds the step flops in reset until the release
+    _, reset, release, _ = bench.flop_sources(1.25e-9, VDD)
+    numbers = [float(value) for value in reset.removeprefix("pwl(").rstrip(")").split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert levels[0] == 0 and levels[-1] == VDD
+    assert times[-2] == pytest.approx(release)
+
+
+def test_line_codes_are_the_controller_levels():
+    schedule, _ = bench.line_schedule(1.25e-9)
+    lines = bench.line_codes(schedule, VDD)[0].replace("\n+ ", " ").splitlines()
+    drivers = {line.split()[0]: line.split() for line in lines if line.startswith("Xdrive_")}
+    assert drivers["Xdrive_f5"][1:4] == ["fine5", "f5", "fb5"]
+    assert drivers["Xdrive_c3"][1:4] == ["coarse3", "c3", "c3_b"]
+
+    # fine 40 sits below the slot code only in slot 2 (0, 64), coarse 1 only in slot 3 (15, 0)
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+    fine = [float(value) for value in sources["Vf40"].split("pwl(")[1].rstrip(")").split()]
+    assert fine[1::2] == [0, 0, VDD, VDD, 0]
+    coarse = [float(value) for value in sources["Vc1"].split("pwl(")[1].rstrip(")").split()]
+    assert coarse[1::2] == [0, 0, VDD]
+
+
 def test_divider_with_the_wrong_ratio_fails():
     period = 1.25e-9
     time, signals, release = flop_waves(period, 380, 230, 160, ratio=4)
