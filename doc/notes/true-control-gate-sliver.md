@@ -11,9 +11,10 @@ At 667 MHz the reference is high for about 750 ps, so a switch from trial to run
 the last 65 to 80 ps of a high phase at L0. The first segment cannot carry that sliver, and the
 model reports a lost pulse in `u_seg1` at 385 ns in every tt case at 667 MHz. The logic bench at tt
 went from 0 failures (7 scenarios passed) to 20 failures (4 passed) with no other change
-(`signoff sim ... logic --corner tt_027C_1v80` on commit 85c7a84 and on this branch). At
-800 MHz the switch now falls in the low phase, so the stopped-reference case at 800 MHz (period
-10% longer, without the hold bit) that was a listed miss of `model/run_logic.py` passes and counts as a failure until it leaves the list.
+(`signoff sim ... logic --corner tt_027C_1v80` on commit 85c7a84 and with the true controls
+of 55b47f0). At 800 MHz the switch now falls in the low phase, so the stopped-reference case at
+800 MHz (period 10% longer, without the hold bit), a listed miss of `model/run_logic.py`, passes
+and counts as a failure until it leaves the list.
 
 The band in which the select lands inside a high phase moves with the code path, so a faster
 driver would only move it. The fix is the one of DR-39: retime the gate's run and trial selects
