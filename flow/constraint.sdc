@@ -47,8 +47,8 @@ set_input_delay -clock clk_div -min 3.5 [get_ports early]
 
 # Line codes and gate controls
 # They must settle by the launch edge, reference edge 2, which is 2.5 ns after the clk_div edge
-# at 800 MHz. The code drivers take about as long as the step flop and line gate in front of
-# the first switched node, so no margin is kept for them.
+# at 800 MHz. The two-stage code drivers (about 70 ps at tt) are faster than the step flop and
+# line gate in front of the first switched node (about 430 ps), so no margin is kept for them.
 set_output_delay -clock clk_div -max [expr {$div_period - 2.5}] $code_ports
 set_output_delay -clock clk_div -min 0.0 $code_ports
 
