@@ -243,6 +243,33 @@ The 800 MHz power is about 65% above the earlier cells' 4.16 mW and stays inside
 specification. The larger tap stage, the 22 fF of wire on each node and the units' capacitors all
 add switched charge, but the rise has not been split by block.
 
+### True controls
+
+With the core on the controller's true outputs and no inversion in the bench (commit 55b47f0 and
+the bench of 77dbc82, cells of 85c7a84), `signoff sim signoff/bhitti_line.toml loop --corner
+tt_027C_1v80 --at fref_mhz=800 --out loop-tt800` (scratch run folder, schematic, preset (0, 99))
+gave:
+
+| Figure | 800 MHz |
+|---|---|
+| `locked` | 1 |
+| `quarter_error_ps` | 4.24 |
+| `quarter_fall_error_ps` | 32.06 |
+| `power_mw` | 6.866 |
+| `settle_cycles` | 237 |
+| `preset_error_codes` | 1 |
+| `cpu_seconds` | 1758.4 (4.4 GB peak) |
+| `cpu_s_per_ns` | 3.382 |
+
+Both bracketing trials pass (91 reads early, 107 late). Tracking moves the fine code 99, 100, 101,
+103, 102, 101, 99, 100, 101, 103, and lock is asserted at 100 and holds to the end of the run. The
+settle, power and preset error equal those of the f9ac3d7 run above, and the rising quarter error
+moved by 0.04 ps, so at 800 MHz the extra driver stage shows in none of the loop's figures. The falling quarter edge comes 32 ps late, outside the 20 ps of
+`quarter_fall`, as DR-36 found from the line's rise and fall figures. The same numerics caveat
+applies, and no 667 MHz run was made with the true controls (see
+`doc/notes/true-control-gate-sliver.md` for what the longer code path does at 667 MHz in the
+model).
+
 ### Slow and fast corners
 
 The corner runs are `signoff sim signoff/bhitti_line.toml loop --corner ss_125C_1v71 --at
