@@ -3,7 +3,7 @@
 import re
 
 LEAF_CELLS = [
-    "rx", "line_gate", "tap_stage", "step_flop", "coarse_cell", "fine_unit", "pd", "div8",
+    "rx", "line_gate", "tap_stage", "step_flop", "coarse_cell", "entry_cell", "fine_unit", "pd", "div8",
     "tap_buffer", "code_driver",
 ]
 KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__and2_1"]

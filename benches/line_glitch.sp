@@ -54,7 +54,7 @@ Xbank_p0 p0 p0_inner f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f
 + fb84 fb85 fb86 fb87 fb88 fb89 fb90 fb91 fb92 fb93 fb94 fb95 fb96 fb97 fb98 fb99 fb100 fb101
 + fb102 fb103 fb104 fb105 fb106 fb107 fb108 fb109 fb110 fb111 fb112 fb113 fb114 fb115 fb116 fb117
 + fb118 fb119 fb120 fb121 fb122 fb123 fb124 fb125 fb126 vpwr 0 fine_bank
-Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2.5
+Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 entry_cell
 Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
 Xpd p0 l4 early vpwr 0 pd
 Xpd_cross l4 p0 early_cross vpwr 0 pd

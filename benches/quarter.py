@@ -21,7 +21,7 @@ import quarter_measure as measure  # noqa: E402
 from core_deck import COARSE_BITS, FINE_BITS, defined_subckts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["rx", "line_gate", "coarse_cell", "fine_unit", "pd", "tap_buffer", "code_driver"]
+LEAF_CELLS = ["rx", "line_gate", "coarse_cell", "entry_cell", "fine_unit", "pd", "tap_buffer", "code_driver"]
 LEVELS = ["fine_bank", "segment", "line"]
 
 # Starting code (coarse, fine) and the line's step per fine code in ps, from

@@ -31,7 +31,7 @@ Xline ref step run trial l0 l1 l2 l3 l4
 * gate copy and its P0 loads, matched to a tap node
 Xcopy ref step run trial p0 p0_inner vpwr 0 line_gate
 Xbank_p0 p0 p0_inner ${fine_codes} vpwr 0 fine_bank
-Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 coarse_cell width=2.5
+Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 entry_cell
 Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer
 
 * detector and its crossed dummy

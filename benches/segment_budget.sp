@@ -52,7 +52,7 @@ Cload_ref clk_ref 0 55f
 Xpd_l0 l0 l0 pd_l0 vpwr 0 pd
 
 * L1: next segment's cell 0, quarter tap buffer, dummy detector
-Xcell_next l1 c0 vpwr next_fwd next_ret vpwr 0 coarse_cell width=2.5
+Xcell_next l1 c0 vpwr next_fwd next_ret vpwr 0 entry_cell
 Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_quarter clk_q 0 55f
 Xpd_l1 l1 l1 pd_l1 vpwr 0 pd

@@ -14,8 +14,8 @@
 + fb83 fb84 fb85 fb86 fb87 fb88 fb89 fb90 fb91 fb92 fb93 fb94 fb95 fb96 fb97 fb98 fb99 fb100 fb101
 + fb102 fb103 fb104 fb105 fb106 fb107 fb108 fb109 fb110 fb111 fb112 fb113 fb114 fb115 fb116 fb117
 + fb118 fb119 fb120 fb121 fb122 fb123 fb124 fb125 fb126 vdd vss
-Cwire node vss 22f
-Cwire_inner inner vss 3f
+Cwire node vss 20f
+Cwire_inner inner vss 5f
 .ends
 
 .include $ROOT/spice/segment.spice
@@ -69,7 +69,7 @@ Cload_ref clk_ref 0 55f
 Xpd_l0 l0 l0 pd_l0 vpwr 0 pd
 
 * L1: next segment's cell 0, quarter tap buffer, dummy detector
-Xcell_next l1 c0 vpwr next_fwd next_ret vpwr 0 coarse_cell width=2.5
+Xcell_next l1 c0 vpwr next_fwd next_ret vpwr 0 entry_cell
 Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_quarter clk_q 0 55f
 Xpd_l1 l1 l1 pd_l1 vpwr 0 pd

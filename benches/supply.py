@@ -112,7 +112,7 @@ def circuit(codes, supplies):
         "",
         "* first segment and the L1 loads",
         f"Xsegment l0 l1 {coarse_bus} {fine_bus} vdd_segment 0 segment",
-        "Xnext l1 c0 vdd next_forward next_return vdd 0 coarse_cell width=2.5",
+        "Xnext l1 c0 vdd next_forward next_return vdd 0 entry_cell",
         "Xpd_l1 l1 l1 early_l1 vdd 0 pd",
         "",
         "* tap buffers, each with eight capture flops and 40 fF of wire",

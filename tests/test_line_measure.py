@@ -259,7 +259,7 @@ def test_deck_sources_follow_the_controller():
     source = [word for word in deck.split("Vf62 fn62 0 pwl(")[1].split(")")[0].split() if word != "+"]
     # unit 62 is off up to fine 62 and on from 63
     assert source[1] == "0" and source[-1] == "0" and "{vdd}" in source
-    assert ".param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?0:1}" in deck
+    assert ".param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?1:2}" in deck
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys, known):

@@ -46,7 +46,7 @@ def test_unknown_frequency_fails(tmp_path):
 def test_missing_simulator_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in (
-        "rx", "line_gate", "coarse_cell", "fine_unit", "pd", "tap_buffer", "code_driver")))
+        "rx", "line_gate", "coarse_cell", "entry_cell", "fine_unit", "pd", "tap_buffer", "code_driver")))
     result = run_bench(tmp_path, [], SIGNOFF_NETLIST=str(netlist), PATH=str(tmp_path))
     assert result.returncode != 0
     assert "ngspice" in result.stderr
@@ -56,7 +56,7 @@ def test_missing_simulator_fails(tmp_path):
 def test_code_levels_are_the_controller_outputs(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in (
-        "rx", "line_gate", "coarse_cell", "fine_unit", "pd", "tap_buffer", "code_driver")))
+        "rx", "line_gate", "coarse_cell", "entry_cell", "fine_unit", "pd", "tap_buffer", "code_driver")))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     sys.path.insert(0, str(BENCH.parent))

@@ -167,10 +167,10 @@ def test_deck_numerics(variant):
 def test_variants_drop_only_their_part():
     units = [generator.deck(variant).count(" fine_unit\n") for variant in ("", "nobank", "nowire")]
     assert units == [0, 0, generator.FINE_BITS]
-    assert "Cwire node vss 22f" in generator.deck("nobank")
-    assert "Cwire_inner inner vss 3f" in generator.deck("nobank")
+    assert "Cwire node vss 20f" in generator.deck("nobank")
+    assert "Cwire_inner inner vss 5f" in generator.deck("nobank")
     assert "Cwire node vss" not in generator.deck("nowire")
-    assert "Cwire_inner inner vss 3f" in generator.deck("nowire")
+    assert "Cwire_inner inner vss 5f" in generator.deck("nowire")
 
 
 def test_changed_bank_stops_the_generator():
@@ -178,7 +178,7 @@ def test_changed_bank_stops_the_generator():
     with pytest.raises(ValueError, match="fine_unit lines"):
         generator.bank_variant("nobank", text.replace("X126 node f126 fb126 vdd vss fine_unit\n", ""))
     with pytest.raises(ValueError, match="Cwire"):
-        generator.bank_variant("nowire", text.replace("Cwire node vss 22f", "Cwire node vss 11f\nCwire node vss 11f"))
+        generator.bank_variant("nowire", text.replace("Cwire node vss 20f", "Cwire node vss 11f\nCwire node vss 11f"))
 
 
 @pytest.mark.parametrize("variant", list(generator.VARIANTS))
