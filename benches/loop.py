@@ -20,18 +20,17 @@ from core_deck import (  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-# Preset codes (coarse, fine), about three fine codes short of lock. They come from the line
-# bench at each corner (schematic, doc/line.md): the fine code where the rising L0 to L4 delay,
-# taken as linear between fine 0 and 127, meets one period at the lowest coarse code that
-# reaches it. At tt and 800 MHz a loop run found lock two codes above that estimate, so its
-# preset sits three codes below the lock it found (doc/notes/loop-preset-hunting.md).
+# Preset codes (coarse, fine), about three fine codes short of lock. They come from the fine_bank
+# bench at each corner (one segment where it sits, schematic, doc/line.md): four times the
+# segment's rising delay, interpolated between its timed fine codes, meets one period at the
+# coarse code where the search at fine 22 stops.
 PRESETS = {
-    ("tt_027C_1v80", 667): (1, 58),
-    ("tt_027C_1v80", 800): (0, 99),
-    ("ss_125C_1v71", 667): (0, 77),
-    ("ss_125C_1v71", 800): (0, 40),
-    ("ff_n40C_1v89", 667): (2, 67),
-    ("ff_n40C_1v89", 800): (1, 76),
+    ("tt_027C_1v80", 667): (1, 85),
+    ("tt_027C_1v80", 800): (1, 33),
+    ("ss_125C_1v71", 667): (0, 92),
+    ("ss_125C_1v71", 800): (0, 50),
+    ("ff_n40C_1v89", 667): (2, 91),
+    ("ff_n40C_1v89", 800): (2, 25),
 }
 
 # Controller cycles of the run: up to the release of the override, then the

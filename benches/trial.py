@@ -24,8 +24,8 @@ STEPS_PER_PERIOD = 50
 # Coarse code and the fine code in the middle of the window, per corner and
 # reference, where the line is close to one period.
 WINDOWS = {
-    ("tt_027C_1v80", 800): (1, 12),
-    ("ff_n40C_1v89", 800): (1, 53),
+    ("tt_027C_1v80", 800): (1, 39),
+    ("ff_n40C_1v89", 800): (2, 31),
 }
 HALF_WIDTH = 4
 

@@ -7,9 +7,18 @@ module line_gate_model (
   output logic out
 );
   logic selected;
+  logic run_held, trial_held;
   real rise_ps, fall_ps;
 
-  assign selected = (ref_clk & run) | (step & trial);
+  // The selects pass latches that are open only while ref is low, as in the circuit.
+  always_latch begin
+    if (!ref_clk) begin
+      run_held = run;
+      trial_held = trial;
+    end
+  end
+
+  assign selected = (ref_clk & run_held) | (step & trial_held);
 
   always_comb begin
     rise_ps = bhitti_model_pkg::gate_ps;

@@ -68,13 +68,9 @@ class Case:
 # counted as listed_misses, not as failures, and a listed case that passes again is a failure
 # until it is taken off this list. A fifth entry narrows a key to the cases whose arguments
 # hold those values.
-GATE_SLIVER = "doc/notes/model-gate-sliver.md"
 LISTED_MISSES = {
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
     (4, "range", SS, 980): "doc/notes/model-range-case-inside.md",
-    # An empty hold value picks the case without the hold bit, whose twin with hold passes.
-    (10, "ref_stop", TT, 667, (("period_factor", 0.9), ("hold", ""))): GATE_SLIVER,
-    (10, "ref_stop", TT, 800, (("period_factor", 1.1), ("hold", ""))): GATE_SLIVER,
 }
 
 

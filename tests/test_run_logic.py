@@ -222,7 +222,9 @@ def test_unlisted_failure_still_counts():
     assert run_logic.summarize(results)["failures"] == 2
 
 
-def test_empty_hold_value_lists_only_the_case_without_hold():
+def test_empty_hold_value_lists_only_the_case_without_hold(monkeypatch):
+    key = (10, "ref_stop", run_logic.TT, 667, (("period_factor", 0.9), ("hold", "")))
+    monkeypatch.setitem(run_logic.LISTED_MISSES, key, "a note")
     plain = run_logic.Case(10, "ref_stop", run_logic.TT, 667, {"period_factor": 0.9})
     held = run_logic.Case(10, "ref_stop", run_logic.TT, 667, {"period_factor": 0.9, "hold": None})
     assert run_logic.listed(plain)
