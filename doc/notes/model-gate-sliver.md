@@ -16,3 +16,6 @@ range. Two fixes are open: retime the gate's select to the low phase of the refe
 coarse controls need for `carry_runt`, or let the loss rule accept a pulse shorter than a
 segment's least delay that enters the line only at L0. Until one is built the two cases stay as
 listed misses of `model/run_logic.py`.
+
+The gate's selects now pass latches that are open only while the reference is low
+(`doc/notes/true-control-gate-sliver.md`), and both cases pass. They are off the list.

@@ -20,3 +20,18 @@ The band in which the select lands inside a high phase moves with the code path,
 driver would only move it. The fix is the one of DR-39: retime the gate's run and trial selects
 in the circuit onto the reference's low phase, as the divider does for launch and sample. Until
 that is built, the 667 MHz tt cases of the model and logic benches fail.
+
+## Fix
+
+The gate and its copy now pass `run` and `trial` through latches that are open only while the
+reference is low (`spice/line_gate.spice`, and the same latches in `model/line_gate_model.sv`). A
+select that arrives in a high phase waits for the falling edge, so no switch cuts a reference
+pulse. The model bench at tt and ff, 667 and 800 MHz, and the logic bench at tt then passed every
+case, the two stopped-reference cases of `doc/notes/model-gate-sliver.md` included, which left
+the listed misses (scratch runs `m2-CORNER-FREQ` and `logic2`, model fitted to schematic block
+runs in the same bench).
+
+A select that reaches the latch less than the latch's own delay before a rising reference edge
+still races that edge. By the code-path delays of DR-51 (about 0.43 ns at ff, 0.7 ns at tt and
+1.3 ns at ss after the reference) that happens only at ss, for periods just above 1.3 ns (about
+740 to 770 MHz), where the model has no lock case yet.
