@@ -209,11 +209,11 @@ Review of the first loop on transistors
        and the chosen one are measured in ``doc/notes/fine-unit-choice.md``.
      - ``fine_bank`` rows ``fine_bank_rise_monotonic``,
        ``fine_bank_fall_monotonic`` and ``fine_bank_mismatch`` at every corner;
-       ``line`` row ``line_pulse_width`` (``benches/line_sweep.sp``, every code
-       under 800 MHz); the model's pulse-loss check.
-     - covered on the ``fine_bank`` bench (mismatch 3.3, 4.2 and 6.1% at ss,
-       tt and ff); ``line_pulse_width`` stays open until the sweep of every
-       code runs (``signoff/pending``)
+       ``line`` row ``line_pulse_width`` (``benches/line.sp``, both phases at
+       the codes of ``doc/line.md`` under 800 MHz); the model's pulse-loss
+       check.
+     - covered on the schematic, on the segment where it sits since DR-35
+       (``doc/line.md``)
    * - DR-11
      - 8 fF on a tap node that carries a 127-unit spine; the least delay at ss
        had 52 ps of margin.
@@ -420,3 +420,157 @@ Review of the revised plan
      - not covered yet: the row stands, the present loop bench does not time
        that edge, and the quarter bench put it 56 to 66 ps early at tt
        (``quarter_fall`` in ``signoff/pending``)
+
+Review of the corners work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-35
+     - At ss, 800 MHz, coarse 0, fine 127 the high phase at L4 grew to 67.5%
+       and the low phase collapsed, while the ``fine_bank`` bench, which drove
+       the stage from a source, showed the increments within 7%.
+     - fatal
+     - Balance judged on one segment where it sits (``fine_bank`` bench);
+       ``entry_cell`` and a taper in cells 1 and 2, one inner unit in five
+       (``doc/notes/segment-edge-balance.md``); the pulse row holds both
+       phases.
+     - ``fine_bank`` rows and ``segment_fall_rise``; ``line_pulse_width`` on
+       ``line.phase_min_pct``.
+     - covered on the schematic: see ``doc/line.md`` for the runs
+   * - DR-36
+     - The falling quarter edge came 27 to 32 ps late in the tt 800 MHz loop.
+     - serious
+     - As DR-35, and the loop times the falling quarter edge
+       (``loop.quarter_fall_error_ps``).
+     - ``quarter_fall`` in ``loop`` at tt; ss and ff wait for the two-run
+       loop form.
+     - partly covered: timed at tt (``doc/loop.md``), ss and ff not run
+       (``quarter_fall`` in ``signoff/pending``)
+   * - DR-37
+     - The core took the complement of the controller's outputs, and the loop
+       bench inverted them ideally.
+     - fatal
+     - ``code_driver`` gives the true control from its second stage; the core's
+       ports carry true codes; no bench inverts.
+     - ``loop`` at tt with no inversion.
+     - covered: the loop locks at tt with the true controls (``doc/loop.md``)
+   * - DR-38
+     - A coarse carry by a fixed 60 codes moves the quarter tap 20 to 56 ps.
+     - serious
+     - Carry by the count measured for that element, model of each element, a
+       carry row.
+     - ``model`` drift case at every corner.
+     - not covered yet
+   * - DR-39
+     - The gate's run select switched inside a reference pulse and left a
+       sliver at L0.
+     - serious
+     - The gate and its copy pass ``run`` and ``trial`` through latches open
+       only while ref is low; the model does the same.
+     - ``model`` and ``logic`` at tt and ff, 667 and 800 MHz; lock cases near
+       700, 733 and 767 MHz are still to be added.
+     - partly covered: the stopped-reference cases pass, the band cases are
+       not built (``gate_select_band`` in ``signoff/pending``)
+   * - DR-40
+     - A second reference stop soon after the first is missed.
+     - serious
+     - Each silence as a toggle event, the lock port gated by the cfg-side
+       latch.
+     - ``logic`` scenarios.
+     - not covered yet
+   * - DR-41
+     - The loop bench's decisions were untested, and the loop had evidence at
+       tt only.
+     - serious
+     - Decisions in the tested measurer, the two-run form at every corner.
+     - tests; ``lock_corners``.
+     - partly covered: the falling quarter edge is in the tested measurer; the
+       rest is not built (``lock_corners`` in ``signoff/pending``)
+   * - DR-42
+     - The supply figures were taken at codes where the loop does not lock.
+     - serious
+     - Codes from the controller's search rule, drivers on the stage's branch.
+     - ``supply`` at every corner.
+     - not covered yet (``supply_reach`` in ``signoff/pending``)
+   * - DR-43
+     - Power left out the controller.
+     - serious
+     - The controller's power from the routed netlist, lock at the lowest fine
+       code that keeps 20 codes below.
+     - ``power`` with the controller.
+     - partly covered: ``fine_offset`` resets to 22, so the lock lands between
+       22 and about 106; the controller's power is not counted yet
+   * - DR-44
+     - Unmet parts stood outside the pending list.
+     - serious
+     - List each or build it.
+     - ``signoff/pending`` read against the configuration.
+     - partly covered: the line and segment rows are in the sign-off; the
+       other items stand in ``signoff/pending``
+   * - DR-45
+     - The every-code sweep could not finish, and the CI budget did not close.
+     - serious
+     - Fine rows from the codes that cover each unit kind at both ends and the
+       middle in CI; the sweep as four decks outside CI.
+     - ``line`` (``fine_step``, ``fine_monotonic``); ``make line-sweep``.
+     - partly covered: the fine rows run in CI; the sweep of every code has
+       run one deck at tt on earlier cells and not on these
+   * - DR-46
+     - README figures belonged to withdrawn cells.
+     - moderate
+     - Every figure from a named run on the present cells.
+     - README.
+     - covered where the README names the run; figures of benches not rerun
+       on these cells are marked so
+   * - DR-47
+     - Coarse element 0 was 453 ps against a mean of 379 ps at tt, so tt
+       800 MHz locked at fine 100.
+     - serious
+     - Cells 1 and 2 taper towards ``entry_cell``; ``fine_offset`` resets to
+       22; a row holds every element within 10% of the mean.
+     - ``line`` (``coarse_element_match``).
+     - covered on the schematic: see ``doc/line.md``
+   * - DR-48
+     - The agreement stimulus sat on the harmonic boundary at ss.
+     - serious
+     - A line error of about a third of a period.
+     - ``agreement``.
+     - not covered yet (``agreement`` in ``signoff/pending``)
+   * - DR-49
+     - The CI budget did not close on measured runs.
+     - serious
+     - Budget from measured runs, the biggest runs first.
+     - CI's cost table.
+     - partly covered: the cost table is printed; the line bench now takes 30
+       to 36 CPU minutes a corner, above its 70 CPU minutes for three
+   * - DR-50
+     - The falling-edge budget did not close at 10 ps rise less fall a
+       segment.
+     - serious
+     - Fall less rise within 5 ps a segment over the lock range, coarse path
+       included.
+     - ``fine_bank`` (``segment_fall_rise``).
+     - covered on the schematic at the coarse codes where the search stops;
+       coarse 2 at tt, outside its lock range, reaches 6.2 ps
+   * - DR-51
+     - Code wires change at no fixed phase, and the DR-40 toggle needs a common
+       reset.
+     - serious
+     - Coarse controls retimed inside the core, ``line_glitch`` rows.
+     - ``line_glitch``; ``logic`` scenarios.
+     - not covered yet (``carry_runt`` in ``signoff/pending``)
+   * - DR-52
+     - ``make lock-typical`` ran 54 minutes and ended in an error.
+     - serious
+     - The two-run form at tt within 10 minutes, ending with its table.
+     - The first command in a fresh clone.
+     - not covered yet
