@@ -7,7 +7,7 @@
 
 * coarse code of the fine part, where the fine range spans the 800 MHz period
 .param fine_sweep_coarse={vdd<1.755?0:vdd<1.845?1:2}
-.csparam stop_time={vdd<1.755?1.558894e-07:vdd<1.845?1.402335e-07:1.308839e-07}
+.csparam stop_time={vdd<1.755?1.573894e-07:vdd<1.845?1.417335e-07:1.323839e-07}
 
 * Delays are timed to a fraction of a picosecond, so the truncation error is
 * held at trtol=1 and reltol=1e-4 (doc/notes/line-bench-numerics.md).
@@ -64,29 +64,29 @@ Vref ref_src 0 pwl(
 + 5.462500e-08 0 5.520000e-08 0 5.525000e-08 {vdd} 5.582500e-08 {vdd}
 + 5.587500e-08 0 5.645000e-08 0 5.650000e-08 {vdd} 5.707500e-08 {vdd}
 + 5.712500e-08 0 6.110000e-08 0 6.115000e-08 {vdd} 6.160000e-08 {vdd}
-+ 6.165000e-08 0 {vdd<1.755?6.303000e-08:vdd<1.845?6.285060e-08:6.271800e-08} 0 {vdd<1.755?6.308000e-08:vdd<1.845?6.290060e-08:6.276800e-08} {vdd} {vdd<1.755?6.353000e-08:vdd<1.845?6.335060e-08:6.321800e-08} {vdd}
-+ {vdd<1.755?6.358000e-08:vdd<1.845?6.340060e-08:6.326800e-08} 0 {vdd<1.755?6.403000e-08:vdd<1.845?6.385060e-08:6.371800e-08} 0 {vdd<1.755?6.408000e-08:vdd<1.845?6.390060e-08:6.376800e-08} {vdd} {vdd<1.755?6.601700e-08:vdd<1.845?6.552560e-08:6.518240e-08} {vdd}
-+ {vdd<1.755?6.606700e-08:vdd<1.845?6.557560e-08:6.523240e-08} 0 {vdd<1.755?6.651700e-08:vdd<1.845?6.602560e-08:6.568240e-08} 0 {vdd<1.755?6.656700e-08:vdd<1.845?6.607560e-08:6.573240e-08} {vdd} {vdd<1.755?6.701700e-08:vdd<1.845?6.652560e-08:6.618240e-08} {vdd}
-+ {vdd<1.755?6.706700e-08:vdd<1.845?6.657560e-08:6.623240e-08} 0 {vdd<1.755?6.945180e-08:vdd<1.845?6.855090e-08:6.794250e-08} 0 {vdd<1.755?6.950180e-08:vdd<1.845?6.860090e-08:6.799250e-08} {vdd} {vdd<1.755?6.995180e-08:vdd<1.845?6.905090e-08:6.844250e-08} {vdd}
-+ {vdd<1.755?7.000180e-08:vdd<1.845?6.910090e-08:6.849250e-08} 0 {vdd<1.755?7.045180e-08:vdd<1.845?6.955090e-08:6.894250e-08} 0 {vdd<1.755?7.050180e-08:vdd<1.845?6.960090e-08:6.899250e-08} {vdd} {vdd<1.755?7.333440e-08:vdd<1.845?7.192650e-08:7.099830e-08} {vdd}
-+ {vdd<1.755?7.338440e-08:vdd<1.845?7.197650e-08:7.104830e-08} 0 {vdd<1.755?7.383440e-08:vdd<1.845?7.242650e-08:7.149830e-08} 0 {vdd<1.755?7.388440e-08:vdd<1.845?7.247650e-08:7.154830e-08} {vdd} {vdd<1.755?7.433440e-08:vdd<1.845?7.292650e-08:7.199830e-08} {vdd}
-+ {vdd<1.755?7.438440e-08:vdd<1.845?7.297650e-08:7.204830e-08} 0 {vdd<1.755?7.766480e-08:vdd<1.845?7.565240e-08:7.434980e-08} 0 {vdd<1.755?7.771480e-08:vdd<1.845?7.570240e-08:7.439980e-08} {vdd} {vdd<1.755?7.816480e-08:vdd<1.845?7.615240e-08:7.484980e-08} {vdd}
-+ {vdd<1.755?7.821480e-08:vdd<1.845?7.620240e-08:7.489980e-08} 0 {vdd<1.755?7.866480e-08:vdd<1.845?7.665240e-08:7.534980e-08} 0 {vdd<1.755?7.871480e-08:vdd<1.845?7.670240e-08:7.539980e-08} {vdd} {vdd<1.755?8.244300e-08:vdd<1.845?7.972860e-08:7.799700e-08} {vdd}
-+ {vdd<1.755?8.249300e-08:vdd<1.845?7.977860e-08:7.804700e-08} 0 {vdd<1.755?8.294300e-08:vdd<1.845?8.022860e-08:7.849700e-08} 0 {vdd<1.755?8.299300e-08:vdd<1.845?8.027860e-08:7.854700e-08} {vdd} {vdd<1.755?8.344300e-08:vdd<1.845?8.072860e-08:7.899700e-08} {vdd}
-+ {vdd<1.755?8.349300e-08:vdd<1.845?8.077860e-08:7.904700e-08} 0 {vdd<1.755?8.766900e-08:vdd<1.845?8.415510e-08:8.193990e-08} 0 {vdd<1.755?8.771900e-08:vdd<1.845?8.420510e-08:8.198990e-08} {vdd} {vdd<1.755?8.816900e-08:vdd<1.845?8.465510e-08:8.243990e-08} {vdd}
-+ {vdd<1.755?8.821900e-08:vdd<1.845?8.470510e-08:8.248990e-08} 0 {vdd<1.755?8.866900e-08:vdd<1.845?8.515510e-08:8.293990e-08} 0 {vdd<1.755?8.871900e-08:vdd<1.845?8.520510e-08:8.298990e-08} {vdd} {vdd<1.755?9.334280e-08:vdd<1.845?8.893190e-08:8.617850e-08} {vdd}
-+ {vdd<1.755?9.339280e-08:vdd<1.845?8.898190e-08:8.622850e-08} 0 {vdd<1.755?9.384280e-08:vdd<1.845?8.943190e-08:8.667850e-08} 0 {vdd<1.755?9.389280e-08:vdd<1.845?8.948190e-08:8.672850e-08} {vdd} {vdd<1.755?9.434280e-08:vdd<1.845?8.993190e-08:8.717850e-08} {vdd}
-+ {vdd<1.755?9.439280e-08:vdd<1.845?8.998190e-08:8.722850e-08} 0 {vdd<1.755?9.946440e-08:vdd<1.845?9.405900e-08:9.071280e-08} 0 {vdd<1.755?9.951440e-08:vdd<1.845?9.410900e-08:9.076280e-08} {vdd} {vdd<1.755?9.996440e-08:vdd<1.845?9.455900e-08:9.121280e-08} {vdd}
-+ {vdd<1.755?1.000144e-07:vdd<1.845?9.460900e-08:9.126280e-08} 0 {vdd<1.755?1.004644e-07:vdd<1.845?9.505900e-08:9.171280e-08} 0 {vdd<1.755?1.005144e-07:vdd<1.845?9.510900e-08:9.176280e-08} {vdd} {vdd<1.755?1.060338e-07:vdd<1.845?9.953640e-08:9.554280e-08} {vdd}
-+ {vdd<1.755?1.060838e-07:vdd<1.845?9.958640e-08:9.559280e-08} 0 {vdd<1.755?1.065338e-07:vdd<1.845?1.000364e-07:9.604280e-08} 0 {vdd<1.755?1.065838e-07:vdd<1.845?1.000864e-07:9.609280e-08} {vdd} {vdd<1.755?1.070338e-07:vdd<1.845?1.005364e-07:9.654280e-08} {vdd}
-+ {vdd<1.755?1.070838e-07:vdd<1.845?1.005864e-07:9.659280e-08} 0 {vdd<1.755?1.130510e-07:vdd<1.845?1.053641e-07:1.006685e-07} 0 {vdd<1.755?1.131010e-07:vdd<1.845?1.054141e-07:1.007185e-07} {vdd} {vdd<1.755?1.135510e-07:vdd<1.845?1.058641e-07:1.011685e-07} {vdd}
-+ {vdd<1.755?1.136010e-07:vdd<1.845?1.059141e-07:1.012185e-07} 0 {vdd<1.755?1.140510e-07:vdd<1.845?1.063641e-07:1.016685e-07} 0 {vdd<1.755?1.141010e-07:vdd<1.845?1.064141e-07:1.017185e-07} {vdd} {vdd<1.755?1.205160e-07:vdd<1.845?1.115421e-07:1.060899e-07} {vdd}
-+ {vdd<1.755?1.205660e-07:vdd<1.845?1.115921e-07:1.061399e-07} 0 {vdd<1.755?1.210160e-07:vdd<1.845?1.120421e-07:1.065899e-07} 0 {vdd<1.755?1.210660e-07:vdd<1.845?1.120921e-07:1.066399e-07} {vdd} {vdd<1.755?1.215160e-07:vdd<1.845?1.125421e-07:1.070899e-07} {vdd}
-+ {vdd<1.755?1.215660e-07:vdd<1.845?1.125921e-07:1.071399e-07} 0 {vdd<1.755?1.284288e-07:vdd<1.845?1.180704e-07:1.118070e-07} 0 {vdd<1.755?1.284788e-07:vdd<1.845?1.181204e-07:1.118570e-07} {vdd} {vdd<1.755?1.289288e-07:vdd<1.845?1.185704e-07:1.123070e-07} {vdd}
-+ {vdd<1.755?1.289788e-07:vdd<1.845?1.186204e-07:1.123570e-07} 0 {vdd<1.755?1.294288e-07:vdd<1.845?1.190704e-07:1.128070e-07} 0 {vdd<1.755?1.294788e-07:vdd<1.845?1.191204e-07:1.128570e-07} {vdd} {vdd<1.755?1.367894e-07:vdd<1.845?1.249490e-07:1.178198e-07} {vdd}
-+ {vdd<1.755?1.368394e-07:vdd<1.845?1.249990e-07:1.178698e-07} 0 {vdd<1.755?1.372894e-07:vdd<1.845?1.254490e-07:1.183198e-07} 0 {vdd<1.755?1.373394e-07:vdd<1.845?1.254990e-07:1.183698e-07} {vdd} {vdd<1.755?1.377894e-07:vdd<1.845?1.259490e-07:1.188198e-07} {vdd}
-+ {vdd<1.755?1.378394e-07:vdd<1.845?1.259990e-07:1.188698e-07} 0 {vdd<1.755?1.455978e-07:vdd<1.845?1.321779e-07:1.241283e-07} 0 {vdd<1.755?1.456478e-07:vdd<1.845?1.322279e-07:1.241783e-07} {vdd} {vdd<1.755?1.460978e-07:vdd<1.845?1.326779e-07:1.246283e-07} {vdd}
-+ {vdd<1.755?1.461478e-07:vdd<1.845?1.327279e-07:1.246783e-07} 0 {vdd<1.755?1.465978e-07:vdd<1.845?1.331779e-07:1.251283e-07} 0 {vdd<1.755?1.466478e-07:vdd<1.845?1.332279e-07:1.251783e-07} {vdd}
++ 6.165000e-08 0 {vdd<1.755?6.313000e-08:vdd<1.845?6.295060e-08:6.281800e-08} 0 {vdd<1.755?6.318000e-08:vdd<1.845?6.300060e-08:6.286800e-08} {vdd} {vdd<1.755?6.363000e-08:vdd<1.845?6.345060e-08:6.331800e-08} {vdd}
++ {vdd<1.755?6.368000e-08:vdd<1.845?6.350060e-08:6.336800e-08} 0 {vdd<1.755?6.413000e-08:vdd<1.845?6.395060e-08:6.381800e-08} 0 {vdd<1.755?6.418000e-08:vdd<1.845?6.400060e-08:6.386800e-08} {vdd} {vdd<1.755?6.621700e-08:vdd<1.845?6.572560e-08:6.538240e-08} {vdd}
++ {vdd<1.755?6.626700e-08:vdd<1.845?6.577560e-08:6.543240e-08} 0 {vdd<1.755?6.671700e-08:vdd<1.845?6.622560e-08:6.588240e-08} 0 {vdd<1.755?6.676700e-08:vdd<1.845?6.627560e-08:6.593240e-08} {vdd} {vdd<1.755?6.721700e-08:vdd<1.845?6.672560e-08:6.638240e-08} {vdd}
++ {vdd<1.755?6.726700e-08:vdd<1.845?6.677560e-08:6.643240e-08} 0 {vdd<1.755?6.975180e-08:vdd<1.845?6.885090e-08:6.824250e-08} 0 {vdd<1.755?6.980180e-08:vdd<1.845?6.890090e-08:6.829250e-08} {vdd} {vdd<1.755?7.025180e-08:vdd<1.845?6.935090e-08:6.874250e-08} {vdd}
++ {vdd<1.755?7.030180e-08:vdd<1.845?6.940090e-08:6.879250e-08} 0 {vdd<1.755?7.075180e-08:vdd<1.845?6.985090e-08:6.924250e-08} 0 {vdd<1.755?7.080180e-08:vdd<1.845?6.990090e-08:6.929250e-08} {vdd} {vdd<1.755?7.373440e-08:vdd<1.845?7.232650e-08:7.139830e-08} {vdd}
++ {vdd<1.755?7.378440e-08:vdd<1.845?7.237650e-08:7.144830e-08} 0 {vdd<1.755?7.423440e-08:vdd<1.845?7.282650e-08:7.189830e-08} 0 {vdd<1.755?7.428440e-08:vdd<1.845?7.287650e-08:7.194830e-08} {vdd} {vdd<1.755?7.473440e-08:vdd<1.845?7.332650e-08:7.239830e-08} {vdd}
++ {vdd<1.755?7.478440e-08:vdd<1.845?7.337650e-08:7.244830e-08} 0 {vdd<1.755?7.816480e-08:vdd<1.845?7.615240e-08:7.484980e-08} 0 {vdd<1.755?7.821480e-08:vdd<1.845?7.620240e-08:7.489980e-08} {vdd} {vdd<1.755?7.866480e-08:vdd<1.845?7.665240e-08:7.534980e-08} {vdd}
++ {vdd<1.755?7.871480e-08:vdd<1.845?7.670240e-08:7.539980e-08} 0 {vdd<1.755?7.916480e-08:vdd<1.845?7.715240e-08:7.584980e-08} 0 {vdd<1.755?7.921480e-08:vdd<1.845?7.720240e-08:7.589980e-08} {vdd} {vdd<1.755?8.304300e-08:vdd<1.845?8.032860e-08:7.859700e-08} {vdd}
++ {vdd<1.755?8.309300e-08:vdd<1.845?8.037860e-08:7.864700e-08} 0 {vdd<1.755?8.354300e-08:vdd<1.845?8.082860e-08:7.909700e-08} 0 {vdd<1.755?8.359300e-08:vdd<1.845?8.087860e-08:7.914700e-08} {vdd} {vdd<1.755?8.404300e-08:vdd<1.845?8.132860e-08:7.959700e-08} {vdd}
++ {vdd<1.755?8.409300e-08:vdd<1.845?8.137860e-08:7.964700e-08} 0 {vdd<1.755?8.836900e-08:vdd<1.845?8.485510e-08:8.263990e-08} 0 {vdd<1.755?8.841900e-08:vdd<1.845?8.490510e-08:8.268990e-08} {vdd} {vdd<1.755?8.886900e-08:vdd<1.845?8.535510e-08:8.313990e-08} {vdd}
++ {vdd<1.755?8.891900e-08:vdd<1.845?8.540510e-08:8.318990e-08} 0 {vdd<1.755?8.936900e-08:vdd<1.845?8.585510e-08:8.363990e-08} 0 {vdd<1.755?8.941900e-08:vdd<1.845?8.590510e-08:8.368990e-08} {vdd} {vdd<1.755?9.414280e-08:vdd<1.845?8.973190e-08:8.697850e-08} {vdd}
++ {vdd<1.755?9.419280e-08:vdd<1.845?8.978190e-08:8.702850e-08} 0 {vdd<1.755?9.464280e-08:vdd<1.845?9.023190e-08:8.747850e-08} 0 {vdd<1.755?9.469280e-08:vdd<1.845?9.028190e-08:8.752850e-08} {vdd} {vdd<1.755?9.514280e-08:vdd<1.845?9.073190e-08:8.797850e-08} {vdd}
++ {vdd<1.755?9.519280e-08:vdd<1.845?9.078190e-08:8.802850e-08} 0 {vdd<1.755?1.003644e-07:vdd<1.845?9.495900e-08:9.161280e-08} 0 {vdd<1.755?1.004144e-07:vdd<1.845?9.500900e-08:9.166280e-08} {vdd} {vdd<1.755?1.008644e-07:vdd<1.845?9.545900e-08:9.211280e-08} {vdd}
++ {vdd<1.755?1.009144e-07:vdd<1.845?9.550900e-08:9.216280e-08} 0 {vdd<1.755?1.013644e-07:vdd<1.845?9.595900e-08:9.261280e-08} 0 {vdd<1.755?1.014144e-07:vdd<1.845?9.600900e-08:9.266280e-08} {vdd} {vdd<1.755?1.070338e-07:vdd<1.845?1.005364e-07:9.654280e-08} {vdd}
++ {vdd<1.755?1.070838e-07:vdd<1.845?1.005864e-07:9.659280e-08} 0 {vdd<1.755?1.075338e-07:vdd<1.845?1.010364e-07:9.704280e-08} 0 {vdd<1.755?1.075838e-07:vdd<1.845?1.010864e-07:9.709280e-08} {vdd} {vdd<1.755?1.080338e-07:vdd<1.845?1.015364e-07:9.754280e-08} {vdd}
++ {vdd<1.755?1.080838e-07:vdd<1.845?1.015864e-07:9.759280e-08} 0 {vdd<1.755?1.141510e-07:vdd<1.845?1.064641e-07:1.017685e-07} 0 {vdd<1.755?1.142010e-07:vdd<1.845?1.065141e-07:1.018185e-07} {vdd} {vdd<1.755?1.146510e-07:vdd<1.845?1.069641e-07:1.022685e-07} {vdd}
++ {vdd<1.755?1.147010e-07:vdd<1.845?1.070141e-07:1.023185e-07} 0 {vdd<1.755?1.151510e-07:vdd<1.845?1.074641e-07:1.027685e-07} 0 {vdd<1.755?1.152010e-07:vdd<1.845?1.075141e-07:1.028185e-07} {vdd} {vdd<1.755?1.217160e-07:vdd<1.845?1.127421e-07:1.072899e-07} {vdd}
++ {vdd<1.755?1.217660e-07:vdd<1.845?1.127921e-07:1.073399e-07} 0 {vdd<1.755?1.222160e-07:vdd<1.845?1.132421e-07:1.077899e-07} 0 {vdd<1.755?1.222660e-07:vdd<1.845?1.132921e-07:1.078399e-07} {vdd} {vdd<1.755?1.227160e-07:vdd<1.845?1.137421e-07:1.082899e-07} {vdd}
++ {vdd<1.755?1.227660e-07:vdd<1.845?1.137921e-07:1.083399e-07} 0 {vdd<1.755?1.297288e-07:vdd<1.845?1.193704e-07:1.131070e-07} 0 {vdd<1.755?1.297788e-07:vdd<1.845?1.194204e-07:1.131570e-07} {vdd} {vdd<1.755?1.302288e-07:vdd<1.845?1.198704e-07:1.136070e-07} {vdd}
++ {vdd<1.755?1.302788e-07:vdd<1.845?1.199204e-07:1.136570e-07} 0 {vdd<1.755?1.307288e-07:vdd<1.845?1.203704e-07:1.141070e-07} 0 {vdd<1.755?1.307788e-07:vdd<1.845?1.204204e-07:1.141570e-07} {vdd} {vdd<1.755?1.381894e-07:vdd<1.845?1.263490e-07:1.192198e-07} {vdd}
++ {vdd<1.755?1.382394e-07:vdd<1.845?1.263990e-07:1.192698e-07} 0 {vdd<1.755?1.386894e-07:vdd<1.845?1.268490e-07:1.197198e-07} 0 {vdd<1.755?1.387394e-07:vdd<1.845?1.268990e-07:1.197698e-07} {vdd} {vdd<1.755?1.391894e-07:vdd<1.845?1.273490e-07:1.202198e-07} {vdd}
++ {vdd<1.755?1.392394e-07:vdd<1.845?1.273990e-07:1.202698e-07} 0 {vdd<1.755?1.470978e-07:vdd<1.845?1.336779e-07:1.256283e-07} 0 {vdd<1.755?1.471478e-07:vdd<1.845?1.337279e-07:1.256783e-07} {vdd} {vdd<1.755?1.475978e-07:vdd<1.845?1.341779e-07:1.261283e-07} {vdd}
++ {vdd<1.755?1.476478e-07:vdd<1.845?1.342279e-07:1.261783e-07} 0 {vdd<1.755?1.480978e-07:vdd<1.845?1.346779e-07:1.266283e-07} 0 {vdd<1.755?1.481478e-07:vdd<1.845?1.347279e-07:1.266783e-07} {vdd}
 + )
 Rsource ref_src ref 50
 Cref ref 0 10f
@@ -654,60 +654,60 @@ Vc0 cn0 0 pwl(
 + {vdd<1.755?6.288000e-08:vdd<1.845?6.270060e-08:6.256800e-08} {vdd}
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 6.010000e-08 {vdd*(1<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.581700e-08:vdd<1.845?6.532560e-08:6.498240e-08} 0
-+ {vdd<1.755?6.586700e-08:vdd<1.845?6.537560e-08:6.503240e-08} {vdd}
++ 0.000000e+00 {vdd*(1<fine_sweep_coarse)} 6.010000e-08 {vdd*(1<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.591700e-08:vdd<1.845?6.542560e-08:6.508240e-08} 0
++ {vdd<1.755?6.596700e-08:vdd<1.845?6.547560e-08:6.513240e-08} {vdd}
 + )
 Vc2 cn2 0 pwl(
-+ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 6.010000e-08 {vdd*(2<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.925180e-08:vdd<1.845?6.835090e-08:6.774250e-08} 0
-+ {vdd<1.755?6.930180e-08:vdd<1.845?6.840090e-08:6.779250e-08} {vdd}
++ 0.000000e+00 {vdd*(2<fine_sweep_coarse)} 6.010000e-08 {vdd*(2<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?6.945180e-08:vdd<1.845?6.855090e-08:6.794250e-08} 0
++ {vdd<1.755?6.950180e-08:vdd<1.845?6.860090e-08:6.799250e-08} {vdd}
 + )
 Vc3 cn3 0 pwl(
-+ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 6.010000e-08 {vdd*(3<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.313440e-08:vdd<1.845?7.172650e-08:7.079830e-08} 0
-+ {vdd<1.755?7.318440e-08:vdd<1.845?7.177650e-08:7.084830e-08} {vdd}
++ 0.000000e+00 {vdd*(3<fine_sweep_coarse)} 6.010000e-08 {vdd*(3<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.343440e-08:vdd<1.845?7.202650e-08:7.109830e-08} 0
++ {vdd<1.755?7.348440e-08:vdd<1.845?7.207650e-08:7.114830e-08} {vdd}
 + )
 Vc4 cn4 0 pwl(
-+ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 6.010000e-08 {vdd*(4<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.746480e-08:vdd<1.845?7.545240e-08:7.414980e-08} 0
-+ {vdd<1.755?7.751480e-08:vdd<1.845?7.550240e-08:7.419980e-08} {vdd}
++ 0.000000e+00 {vdd*(4<fine_sweep_coarse)} 6.010000e-08 {vdd*(4<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?7.786480e-08:vdd<1.845?7.585240e-08:7.454980e-08} 0
++ {vdd<1.755?7.791480e-08:vdd<1.845?7.590240e-08:7.459980e-08} {vdd}
 + )
 Vc5 cn5 0 pwl(
-+ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 6.010000e-08 {vdd*(5<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.224300e-08:vdd<1.845?7.952860e-08:7.779700e-08} 0
-+ {vdd<1.755?8.229300e-08:vdd<1.845?7.957860e-08:7.784700e-08} {vdd}
++ 0.000000e+00 {vdd*(5<fine_sweep_coarse)} 6.010000e-08 {vdd*(5<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.274300e-08:vdd<1.845?8.002860e-08:7.829700e-08} 0
++ {vdd<1.755?8.279300e-08:vdd<1.845?8.007860e-08:7.834700e-08} {vdd}
 + )
 Vc6 cn6 0 pwl(
-+ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 6.010000e-08 {vdd*(6<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.746900e-08:vdd<1.845?8.395510e-08:8.173990e-08} 0
-+ {vdd<1.755?8.751900e-08:vdd<1.845?8.400510e-08:8.178990e-08} {vdd}
++ 0.000000e+00 {vdd*(6<fine_sweep_coarse)} 6.010000e-08 {vdd*(6<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?8.806900e-08:vdd<1.845?8.455510e-08:8.233990e-08} 0
++ {vdd<1.755?8.811900e-08:vdd<1.845?8.460510e-08:8.238990e-08} {vdd}
 + )
 Vc7 cn7 0 pwl(
-+ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 6.010000e-08 {vdd*(7<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.314280e-08:vdd<1.845?8.873190e-08:8.597850e-08} 0
-+ {vdd<1.755?9.319280e-08:vdd<1.845?8.878190e-08:8.602850e-08} {vdd}
++ 0.000000e+00 {vdd*(7<fine_sweep_coarse)} 6.010000e-08 {vdd*(7<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.384280e-08:vdd<1.845?8.943190e-08:8.667850e-08} 0
++ {vdd<1.755?9.389280e-08:vdd<1.845?8.948190e-08:8.672850e-08} {vdd}
 + )
 Vc8 cn8 0 pwl(
-+ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 6.010000e-08 {vdd*(8<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?9.926440e-08:vdd<1.845?9.385900e-08:9.051280e-08} 0
-+ {vdd<1.755?9.931440e-08:vdd<1.845?9.390900e-08:9.056280e-08} {vdd}
++ 0.000000e+00 {vdd*(8<fine_sweep_coarse)} 6.010000e-08 {vdd*(8<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.000644e-07:vdd<1.845?9.465900e-08:9.131280e-08} 0
++ {vdd<1.755?1.001144e-07:vdd<1.845?9.470900e-08:9.136280e-08} {vdd}
 + )
 Vc9 cn9 0 pwl(
-+ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 6.010000e-08 {vdd*(9<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.058338e-07:vdd<1.845?9.933640e-08:9.534280e-08} 0
-+ {vdd<1.755?1.058838e-07:vdd<1.845?9.938640e-08:9.539280e-08} {vdd}
++ 0.000000e+00 {vdd*(9<fine_sweep_coarse)} 6.010000e-08 {vdd*(9<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.067338e-07:vdd<1.845?1.002364e-07:9.624280e-08} 0
++ {vdd<1.755?1.067838e-07:vdd<1.845?1.002864e-07:9.629280e-08} {vdd}
 + )
 Vc10 cn10 0 pwl(
-+ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 6.010000e-08 {vdd*(10<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.128510e-07:vdd<1.845?1.051641e-07:1.004685e-07} 0
-+ {vdd<1.755?1.129010e-07:vdd<1.845?1.052141e-07:1.005185e-07} {vdd}
++ 0.000000e+00 {vdd*(10<fine_sweep_coarse)} 6.010000e-08 {vdd*(10<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.138510e-07:vdd<1.845?1.061641e-07:1.014685e-07} 0
++ {vdd<1.755?1.139010e-07:vdd<1.845?1.062141e-07:1.015185e-07} {vdd}
 + )
 Vc11 cn11 0 pwl(
-+ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 6.010000e-08 {vdd*(11<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.203160e-07:vdd<1.845?1.113421e-07:1.058899e-07} 0
-+ {vdd<1.755?1.203660e-07:vdd<1.845?1.113921e-07:1.059399e-07} {vdd}
++ 0.000000e+00 {vdd*(11<fine_sweep_coarse)} 6.010000e-08 {vdd*(11<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.214160e-07:vdd<1.845?1.124421e-07:1.069899e-07} 0
++ {vdd<1.755?1.214660e-07:vdd<1.845?1.124921e-07:1.070399e-07} {vdd}
 + )
 Vc12 cn12 0 pwl(
-+ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 6.010000e-08 {vdd*(12<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.282288e-07:vdd<1.845?1.178704e-07:1.116070e-07} 0
-+ {vdd<1.755?1.282788e-07:vdd<1.845?1.179204e-07:1.116570e-07} {vdd}
++ 0.000000e+00 {vdd*(12<fine_sweep_coarse)} 6.010000e-08 {vdd*(12<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.294288e-07:vdd<1.845?1.190704e-07:1.128070e-07} 0
++ {vdd<1.755?1.294788e-07:vdd<1.845?1.191204e-07:1.128570e-07} {vdd}
 + )
 Vc13 cn13 0 pwl(
-+ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 6.010000e-08 {vdd*(13<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.365894e-07:vdd<1.845?1.247490e-07:1.176198e-07} 0
-+ {vdd<1.755?1.366394e-07:vdd<1.845?1.247990e-07:1.176698e-07} {vdd}
++ 0.000000e+00 {vdd*(13<fine_sweep_coarse)} 6.010000e-08 {vdd*(13<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.378894e-07:vdd<1.845?1.260490e-07:1.189198e-07} 0
++ {vdd<1.755?1.379394e-07:vdd<1.845?1.260990e-07:1.189698e-07} {vdd}
 + )
 Vc14 cn14 0 pwl(
-+ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 6.010000e-08 {vdd*(14<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.453978e-07:vdd<1.845?1.319779e-07:1.239283e-07} 0
-+ {vdd<1.755?1.454478e-07:vdd<1.845?1.320279e-07:1.239783e-07} {vdd}
++ 0.000000e+00 {vdd*(14<fine_sweep_coarse)} 6.010000e-08 {vdd*(14<fine_sweep_coarse)} 6.015000e-08 0 {vdd<1.755?1.467978e-07:vdd<1.845?1.333779e-07:1.253283e-07} 0
++ {vdd<1.755?1.468478e-07:vdd<1.845?1.334279e-07:1.253783e-07} {vdd}
 + )
 Xdf0 fn0 f0 fb0 vpwr 0 code_driver
 Xdf1 fn1 f1 fb1 vpwr 0 code_driver

@@ -48,7 +48,7 @@ FINE_MARGIN = 0.15e-9
 # coarse slots at fine 0: least delay, first element, each further element, per corner
 COARSE_DELAY = {"ss": (1.0e-9, 0.65e-9, 0.51e-9), "tt": (0.77e-9, 0.48e-9, 0.385e-9),
                 "ff": (0.6e-9, 0.38e-9, 0.315e-9)}
-COARSE_LEAD = 0.2e-9
+COARSE_LEAD = 0.3e-9
 COARSE_WIDTH = 0.5e-9
 COARSE_GUARD = 0.15e-9
 COARSE_MARGIN = 0.04
