@@ -24,7 +24,7 @@ STEPS_PER_PERIOD = 50
 # Coarse code and the fine code in the middle of the window, per corner and
 # reference, where the line is close to one period.
 WINDOWS = {
-    ("tt_027C_1v80", 800): (1, 39),
+    ("tt_027C_1v80", 800): (1, 34),
     ("ff_n40C_1v89", 800): (2, 31),
 }
 HALF_WIDTH = 4

@@ -203,8 +203,8 @@ line. `benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is built li
 budget deck. An 800 MHz reference with 50 ps edges comes from a 50 ohm source through `rx` onto
 the ref net and its 10 fF. The gate runs in run mode and drives L0 with its own bank, the
 reference tap buffer into 55 fF and a dummy detector. The first segment drives L1, which carries
-the segment's own bank, the next segment's cell 0 as a dummy `coarse_cell` (width 2.5, ctl on
-c0), the quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
+the segment's own bank, the next segment's first cell as a dummy `entry_cell` (ctl on c0), the
+quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
 complement, has its own `code_driver` and 10 fF of wire. The numerics are those of the line
 bench (5 ps maximum step, trtol 1, reltol 1e-4).
 
@@ -212,9 +212,10 @@ The clock runs through the whole transient, and the codes change in one run:
 
 | Coarse | Fine codes | Purpose |
 |---|---|---|
-| 0 | 0 to 3, 63 to 66, 124 to 127 | single steps of a node unit and an inner unit at both ends and in the middle, and the increments from fine 0 |
-| 1 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 20 to about 110) |
+| 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, the increments from fine 0, and the lock range |
+| 1 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) |
 | 2 | 20 to 22, 63 to 65, 106 to 108 | as coarse 1 |
+| 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
 Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
 comes 0.55 ns after a reference edge starts. L0 trails the source by 0.37 ns at ss and fine 0 and
@@ -235,16 +236,18 @@ than the next rising edge at the same code (`doc/notes/fine-bench-history.md`).
 from its neighbours. It fails on a missing or garbled wave file, a count of L0 or L1 edges other
 than the source's, edges that do not alternate, an L1 edge outside the cycle of its L0 edge, a
 code wire that is not at the scheduled code at the end of its window, and a coarse control that
-crosses with its element's input high or within 0.1 ns of an L0 edge. It prints the delays of
-every timed code for the log and these figures:
+crosses with its element's input high or within 0.1 ns of an L0 edge, and when the search would
+stop at a coarse code whose neighbour above is not timed. It prints the delays of every timed code
+for the log and these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
 | `rise_step_min_ps`, `fall_step_min_ps` | smallest single step at coarse 0 | `fine_bank_rise_monotonic`, `fine_bank_fall_monotonic`, at least 0 |
 | `rise_step_max_ps`, `fall_step_max_ps` | largest single step at coarse 0 | |
 | `rise_fall_mismatch_pct` | largest difference of the rising and falling increments from fine 0 at coarse 0, over their mean, at the codes from 16 up, signed (positive when the rising edge gains more) | `fine_bank_mismatch`, within 15% |
-| `fall_less_rise_max_ps`, `fall_less_rise_min_ps` | the segment's falling less rising delay over every timed code, coarse 0 to 2, coarse path included | |
-| `fall_less_rise_worst_ps` | the one of the two with the larger magnitude | `segment_fall_rise`, within 5 ps (DR-50) |
+| `fall_less_rise_max_ps`, `fall_less_rise_min_ps`, `fall_less_rise_worst_ps` | the segment's falling less rising delay over every timed code, coarse path included, and the one of the two with the larger magnitude | |
+| `lock_coarse_667`, `lock_coarse_800` | the coarse code at which the search stops: the highest whose rising delay at fine 22 is below a quarter period (one segment is a quarter of the line) | |
+| `fall_less_rise_lock_max_ps`, `fall_less_rise_lock_min_ps`, `fall_less_rise_lock_worst_ps` | the same over every timed fine code at those coarse codes | `segment_fall_rise` on the worst, within 5 ps (DR-50) |
 
 The 5 ps of `segment_fall_rise` is what the falling quarter edge's 20 ps leaves for segment 1
 beside the rising budget. The fault `fault_circuit_line` (`tests/faults/fine_unit_wrong_phase.patch`)
@@ -292,15 +295,16 @@ reltol 1e-4 (`doc/notes/line-bench-numerics.md`).
 
 One transient holds two parts. The fine part runs first, from the operating point, under a
 continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62 to 66 and 124 to
-127. The line feeds the segments' banks in rotations 0, 1, 2 and 0 inside every group of three
-codes, so a step from n to n+1 adds two inner units and two node units when n is 1 modulo 3, and
-one inner unit and three node units otherwise. These codes give each kind of step at both ends
-and in the middle of the range. A code holds six to eight half periods, and its figure is taken, as on the fine bank
+127. The line feeds the segments' banks in rotations 0 to 3 inside every whole group of five
+codes, so a step from n to n+1 adds four node units when n is 1 modulo 5, and one inner unit and
+three node units otherwise (the steps from 125 up add node units only, since codes 125 and 126
+form no whole group). These codes give each kind of step at both ends and in the middle of the
+range. A code holds six to eight half periods, and its figure is taken, as on the fine bank
 bench, from the last edge of each direction that entered L0 with the two edges before it at least
 0.25 ns after the change and left L4 before the next change.
 
 The fine sweep coarse code is a deck parameter, `FINE_SWEEP_COARSE` in `benches/line_deck.py`
-(coarse 0 at ss and tt, coarse 1 at ff). It must be a code at which the rising delay passes the
+(coarse 0 at ss, 1 at tt and 2 at ff, where the search at fine 22 stops from 667 to 800 MHz). It must be a code at which the rising delay passes the
 800 MHz period between fine 0 and fine 127, and the measurer fails when it does not. The deck
 tells the corners apart by the supply.
 
