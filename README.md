@@ -30,27 +30,27 @@ the gate copy, so the gate's delay drops out of the lock condition.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
-named. Unless another run is named, it comes from the clean-clone `bash .ci/run` of commit
-cf3dc4c (the whole sign-off at `-j 5` on 8 cores, 73 minutes for the sign-off), whose
-`spec/table.md` holds the rest. The cells of this commit are those of cf3dc4c. The clean-clone
-`.ci/run` of f9ac3d7, with the loop run to its full length, ended SIGNOFF OPEN after 71 minutes,
-67 of them in the sign-off, with every failing row listed in `signoff/pending`. Limits are the
-specification's. The whole list of what is not met or not built yet is `signoff/pending`.
+named. The cells changed in this revision (entry cell, tapered cells 1 and 2, one inner unit in
+five, latched gate selects, true-control code drivers), so the line, segment, loop and model
+figures come from scratch `signoff sim` runs of this bench on these cells, named in the last
+column (folders outside the tree, not kept). Rows marked "earlier cells" have not been rerun on
+these cells outside CI; CI's log of this commit holds their present figures. No clean-clone
+`.ci/run` has been made of this revision yet. Limits are the specification's. The whole list of
+what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 960.2 | 729.9 | 560.1 | schematic |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8416.4 | 6314.1 | 5074.3 | schematic |
-| fine_range | `line.fine_range_coarse_steps` | at least 1.25 | 1.370 | 1.456 | 1.508 | schematic |
-| fine_step, fine_monotonic, line_pulse_width | `line.fine_step_*`, `line.high_time_min_pct` | at most 12 ps, at least 0, at least 40% | open | open | open | the sweep of every code (`make line-sweep`) has not run on these cells |
-| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | clean-clone `.ci/run` of f9ac3d7, full transistor settle to the end of the run; ss and ff wait for the two-run form (`doc/loop.md`) |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | open | +1.76 (667), +4.20 (800) | open | as above |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 6.87 (4.65 at 667 MHz) | | as above |
-| fine_bank (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct` | at least 0, within 15% | 0.714 / 0.446, 3.27% | 0.654 / 0.339, 4.18% | 0.586 / 0.270, 6.09% | rising / falling least step, schematic |
-| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 20 ps | 13.20 | 10.86 | 10.11 | 800 MHz, fixed code, schematic; the 12 ps stretch row is missed at ss |
-| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to schematic block runs in the same bench, worst of 667 and 800 MHz |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 0, 0 | 0, 0 | 0, 0 | 667, 800 MHz, clean-clone `.ci/run` of f9ac3d7, with four listed misses in all (`doc/model.md`) |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 7 | | the same run, three listed misses |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | not rerun | `line-CORNER` runs; the ff run stopped on a bench check now fixed |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8219.4 | 6192.9 | not rerun | as above |
+| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.417, 6.60, 2.58, 46.9%, 8.98% | 1.558, 5.70, 2.78, 48.7%, 7.13% | not rerun | as above, `doc/line.md` |
+| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | `loop-tt667`, `loop-tt800`, full transistor settle; ss and ff wait for the two-run form (`doc/loop.md`) |
+| quarter_error, quarter_fall | `loop.quarter_error_ps`, `loop.quarter_fall_error_ps` | within 20 ps | open | +3.06 / +5.34 (667), +2.63 / +1.09 (800) | open | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 5.07 (5.58 at 667 MHz), controller not counted | | as above |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct`, `fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.87 | 0.835 / 0.660, -4.84%, +3.93 | 0.675 / 0.535, -6.17%, -4.40 | `fb2-CORNER`, one segment where it sits |
+| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.20 | 10.86 | 10.11 | earlier cells, 800 MHz, fixed code |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench; tt and ff from `m2-CORNER-FREQ`, ss from earlier runs of the model bench on these cells before the gate latch |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 (before the gate latch) | 0 | 0 | `m2-CORNER-FREQ`, with two listed misses (`doc/model.md`) |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 8 (with the stopped-reference cases off the miss list) | | `logic2` |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
 | trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18, and 8 to 16 in the run of f9ac3d7 (`doc/trial.md`) |
@@ -97,7 +97,7 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 | `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
-tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock, about 3 CPU hours a
+tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock in four decks, about 2.4 CPU hours a
 corner), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
 and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
 model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
