@@ -49,8 +49,8 @@ what is not met or not built yet is `signoff/pending`.
 | fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct`, `fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.87 | 0.835 / 0.660, -4.84%, +3.93 | 0.675 / 0.535, -6.17%, -4.40 | `fb2-CORNER`, one segment where it sits |
 | supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.20 | 10.86 | 10.11 | earlier cells, 800 MHz, fixed code |
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench; tt and ff from `m2-CORNER-FREQ`, ss from earlier runs of the model bench on these cells before the gate latch |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 (before the gate latch) | 0 | 0 | `m2-CORNER-FREQ`, with two listed misses (`doc/model.md`) |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 8 (with the stopped-reference cases off the miss list) | | `logic2` |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 (before the gate latch) | 1 at each frequency in `m2`, the listed cases that now pass, taken off the list after it (not rerun) | 0 | `m2-CORNER-FREQ` (`doc/model.md`) |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 2, 8 in `logic2`: both failures were listed stopped-reference cases that now pass, taken off the list after that run and not rerun | | `logic2` |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
 | trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18, and 8 to 16 in the run of f9ac3d7 (`doc/trial.md`) |
