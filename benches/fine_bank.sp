@@ -1294,7 +1294,7 @@ save v(l0) v(l1) v(vpwr) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f19) v(f20)
 tran 5p 1.330750e-07 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata fine_bank_waves.txt v(l0) v(l1) v(vpwr) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f19)
 + v(f20) v(f21) v(f22) v(f61) v(f62) v(f63) v(f64) v(f65) v(f66) v(f105) v(f106) v(f107) v(f108)
 + v(f121) v(f122) v(f123) v(f124) v(f125) v(f126)

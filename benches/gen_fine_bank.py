@@ -178,7 +178,7 @@ def deck(plan=None):
         f"tran 5p {plan.stop:.6e} 0 5p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=10",
         wrap(nodes, f"wrdata {WAVES}"),
         "shell python3 $ROOT/benches/run_cost.py --probe",
         ".endc",

@@ -2,7 +2,7 @@
 
 benches/segment_budget.sp          the cells as they are
 benches/segment_budget_nobank.sp   the banks on L0 and L1 without their 127 units
-benches/segment_budget_nowire.sp   the banks without the 22 fF of tap-node wire
+benches/segment_budget_nowire.sp   the banks without the 20 fF of tap-node wire
 """
 
 from pathlib import Path

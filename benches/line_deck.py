@@ -316,7 +316,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
         f"tran 5p $&stop_time 0 {max_step:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=10",
         wrap(saved, "wrdata line_waves.txt"),
         "shell python3 $ROOT/benches/run_cost.py --probe",
         ".endc",

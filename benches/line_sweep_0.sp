@@ -1025,7 +1025,7 @@ save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v
 tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f1) v(f2) v(f3) v(f4)
 + v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18)

@@ -1037,7 +1037,7 @@ save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v
 tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f31) v(f32) v(f33) v(f34)
 + v(f35) v(f36) v(f37) v(f38) v(f39) v(f40) v(f41) v(f42) v(f43) v(f44) v(f45) v(f46) v(f47) v(f48)

@@ -1045,7 +1045,7 @@ save v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4) v
 tran 5p $&stop_time 0 5.000e-12
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata line_waves.txt v(l0) v(l1) v(l2) v(l3) v(l4) v(p0) v(vpwr) v(c0) v(c1) v(c2) v(c3) v(c4)
 + v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(f0) v(f95) v(f96) v(f97) v(f98)
 + v(f99) v(f100) v(f101) v(f102) v(f103) v(f104) v(f105) v(f106) v(f107) v(f108) v(f109) v(f110)

@@ -522,8 +522,11 @@ Review of the corners work
      - Fine rows from the codes that cover each unit kind at both ends and the
        middle in CI; the sweep as four decks outside CI.
      - ``line`` (``fine_step``, ``fine_monotonic``); ``make line-sweep``.
-     - partly covered: the fine rows run in CI; the sweep of every code has
-       run one deck at tt on earlier cells and not on these
+     - partly covered: the fine rows run in CI; the sweep of every code ran
+       once at ss, tt and ff on the present cells, every step positive on both
+       edges, at most 6.80 ps, least high and low time 47.3% (``doc/line.md``);
+       the CI budget is not closed: a clean-clone ``.ci/run`` on ae66483 took
+       8061 s on this machine (``doc/notes/ci-time.md``)
    * - DR-46
      - README figures belonged to withdrawn cells.
      - moderate

@@ -97,8 +97,8 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 | `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
-tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock in four decks, about 2.4 CPU hours a
-corner), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
+tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
+corner in the runs of `doc/line.md`), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
 and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
 model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
 `make signoff` (the whole sign-off). CI runs `.ci/run`.

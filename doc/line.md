@@ -121,7 +121,7 @@ segment 250 ps of that, and the drawn segment will be held to 281 ps extracted b
 configuration and CI. The deck `segment_budget` holds the gate in run mode driving L0 with its
 own bank, the reference tap buffer into 55 fF and a dummy detector on L0, and the first segment
 at coarse 0 and fine 0. L1 is loaded as in the line, with the next segment's cell 0 as a dummy
-`coarse_cell`, the quarter tap buffer into 55 fF, a dummy detector and the segment's own bank.
+`entry_cell`, the quarter tap buffer into 55 fF, a dummy detector and the segment's own bank.
 Every code wire comes from a `code_driver` at a static level and carries 10 fF. Four cycles of a
 1.6 ns clock come from a 50 ohm source with 50 ps edges, at a maximum step of 5 ps with trtol 1
 and reltol 1e-4. `benches/segment_budget_measure.py` reads L0, cell 0's turn node, `ret0`, the
@@ -131,48 +131,43 @@ cycles. The turn NAND and the first inverter invert, so on a rising L0 edge the 
 the inner node fall.
 
 The two other decks take one part out of both banks (L0 and L1). `segment_budget_nobank` drops
-the 127 units and keeps the bank's wire estimates, and `segment_budget_nowire` drops the 22 fF
+the 127 units and keeps the bank's wire estimates, and `segment_budget_nowire` drops the 20 fF
 on the tap node. Each holds a copy of `fine_bank` that the generator takes from
 `spice/fine_bank.spice` without that part, so the difference to the first deck is that part
 alone.
 
-The runs below are at ss_125C_1v71 on the schematic, on the cells of this revision. Their
-folders were scratch folders outside the tree and were not kept.
+The runs below are at ss_125C_1v71 on the schematic, on the cells of commit 16aa91b (`make
+segment-budget BUDGET_OUT=DIR`, scratch folders outside the tree that were not kept).
 
 | Item | Rising L0 edge (ps) | Falling L0 edge (ps) | Run |
 |---|---|---|---|
-| Turn NAND of cell 0, from L0 (2.5 um) | 36.5 | 51.8 | `segbudget-ss` |
-| Return NAND of cell 0, into the tap stage (2.5 um) | 57.8 | 39.1 | as above |
-| Tap stage, first inverter (5/2.5 um) | 75.9 | 92.2 | as above |
-| Tap stage, second inverter into L1 (16/8 um) | 70.0 | 60.2 | as above |
-| Segment, L0 to L1 | 240.1 | 243.4 | as above |
-| Of that, the 127 off units of each of the L0 and L1 banks | 46.3 | 49.6 | less 193.9 and 193.8 ps without the units (`segbudget-nobank-ss`) |
-| Of that, 22 fF of wire on each of L0 and L1 | 12.6 | 12.8 | less 227.5 and 230.6 ps without that wire (`segbudget-nowire-ss`) |
-| Four segments | 960.6 | 973.5 | four times the segment |
-| Line bench, L0 to L4 | 960.2 | 973.2 | scratch run `lineV3l0.5-ss` of the `line` bench on the same cells, whose `delay_min_ps` is the rising figure |
+| Turn NAND of cell 0, from L0 (2.5 um) | 37.5 | 49.2 | `segment_budget-ss_125C_1v71` |
+| Return NAND of cell 0, into the tap stage (2.5 um) | 58.1 | 38.5 | as above |
+| Tap stage, first inverter | 71.0 | 85.6 | as above |
+| Tap stage, second inverter into L1 | 70.6 | 61.1 | as above |
+| Segment, L0 to L1 | 237.3 | 234.4 | as above |
+| Of that, the 127 off units of each of the L0 and L1 banks | 39.8 | 41.5 | less 197.5 and 193.0 ps without the units (`segment_budget_nobank-ss_125C_1v71`) |
+| Of that, 20 fF of wire on each of L0 and L1 | 11.0 | 10.9 | less 226.3 and 223.6 ps without that wire (`segment_budget_nowire-ss_125C_1v71`) |
+| Four segments | 949.0 | 937.8 | four times the segment |
+| Line bench, L0 to L4 | 948.9 | 937.6 | `line-ss` (Results below) |
 
-Four segments come within 0.4 ps of the line bench on both edges, so the one-segment deck
+Four segments come within 0.2 ps of the line bench on both edges, so the one-segment deck
 stands for the line at coarse 0, where L2 to L4 carry the same loads as L1. The line keeps
-39.8 ps under its 1000 ps on the rising edge. The falling edge is 13 ps slower over the line and
-still under 1000 ps, although the row judges the rising edge only.
+51 ps under its 1000 ps on the rising edge, and the falling edge is 11 ps faster.
 
-The off units cost 0.36 ps each on the rising edge and 0.39 ps on the falling edge. An off
-unit shows its node only the two switch drains. Stage by stage (`segbudget-nobank-ss`), the 42
-units on the inner node add 17.9 ps rising and 22.3 ps falling to the first inverter, the 85 on
-L1 add 23.5 and 20.5 ps to the second inverter, and the L0 bank slows the edge into the turn
-NAND by 4.1 and 6.6 ps. The first inverter is the slowest stage on both edges, because its
-5/2.5 um devices drive the 16/8 um inverter, 42 units and 4 fF of wire. The tap-node wire costs
-a segment 0.57 ps for each fF on every tap node. Of its 12.6 ps on the rising edge, 10.1 ps is
-L1's wire on the second inverter and 2.1 ps is L0's wire in the slower edge into the turn NAND,
-and the first inverter does not move (`segbudget-nowire-ss`). Halving the maximum step to
-2.5 ps moved the segment by 0.09 ps rising and 0.07 ps falling (`segbudget-step2p5-ss`, the
-same deck with the smaller step, run from a copy outside the tree).
+The off units cost 0.31 ps each on the rising edge and 0.33 ps on the falling edge, since an off
+unit shows its node only the two switch drains. Stage by stage, the 25 units on the inner node
+add 10.7 ps rising and 13.2 ps falling to the first inverter, the 102 on L1 add 23.6 and 21.2 ps
+to the second inverter, and the L0 bank slows the edge into the turn NAND by 4.6 and 6.7 ps. The
+first inverter is the slowest stage on the falling edge. The tap-node wire costs a segment about
+0.55 ps for each fF on every tap node, mostly through L1's wire on the second inverter (8.7 ps
+rising of the 11.0). The runs took 34 to 42 CPU seconds and 1.3 GB each, and the deck without the
+units 13 s and 0.7 GB.
 
-At the other corners, one schematic run each of the cells as they are gave a segment of 182.5 ps
-rising and 185.6 ps falling at tt_027C_1v80 (`segbudget-tt`) and 140.1 and 140.5 ps at
-ff_n40C_1v89 (`segbudget-ff`), or 730.2 and 560.2 ps for four segments on the rising edge. The
-banks and the wire have not been taken out at those corners. A run takes 32 to 38 CPU seconds
-and 1.3 GB, and the deck without the units 15 s and 0.7 GB.
+At the other corners, one run of `segment_budget` each gave a segment of 180.8 ps rising and
+178.8 ps falling at tt_027C_1v80 and 138.9 and 135.5 ps at ff_n40C_1v89 (same commit, schematic),
+or 723.1 and 555.7 ps for four segments on the rising edge, against 723.2 and 555.7 ps on the line
+bench. The banks and the wire have not been taken out at those corners.
 
 The coarse step from code 0 to code 1 is the largest, because cell 1's return NAND drives the
 2.5 um input of cell 0. This deck times coarse 0 and fine 0 only, so the coarse step and the
@@ -352,65 +347,70 @@ It fails on a missing folder, step or figure. The sweep is outside CI.
 ## Results
 
 The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
-line-CORNER` on the present cells (scratch run folders that were not kept, schematic), two
-corners at a time on a machine that ran 10 to 16 other simulations on its 8 cores. At ss the
-post was rerun on the run folder after a fix to the measurer (it checked a slot's coarse code when
-the source moved instead of when the first edge entered L0), with no change to the deck.
+DIR` on the present cells (schematic, scratch run folders that were not kept): `line-ss` on the
+cell commit fe4acef, `line-tt` on 2966ece and `line2-ff` on 3ec4978. The three commits differ
+in the bench only. 3ec4978 moved the coarse slots' lead from 0.2 to 0.3 ns, because the ff run
+before it stopped on the check of a coarse change next to an edge at L0 (the c0 wire of six entry
+cells crosses up to 0.2 ns after its source at ff).
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| `delay_min_ps` | 960.3 | 730.0 | 560.1 | at most 1125 |
-| `delay_max_ps` | 8344.7 | 6269.4 | 5043.8 | at least 1650 |
-| `coarse_step_max_ps`, `coarse_step_min_ps` | 623.1, 449.9 | 454.6, 338.2 | 357.8, 282.2 | |
-| `coarse_fall_step_max_ps`, `coarse_fall_step_min_ps` | 590.0, 444.4 | 460.7, 344.4 | 398.2, 281.0 | |
-| `element_step_spread_pct` | +26.6 | +24.9 | +32.3 | within 10%, missed |
-| Fine sweep at coarse | 0 | 0 | 1 | |
-| Rising / falling delay at fine 0 (ps) | 960.3 / 973.3 | 730.0 / 742.3 | 915.9 / 960.2 | |
-| Rising / falling delay at fine 127 (ps) | 1641.6 / 1914.6 | 1362.3 / 1516.3 | 1445.7 / 1583.3 | |
-| `fine_step_max_ps`, `fine_step_min_ps` | 9.80, -7.68 | 7.95, 1.49 | 6.31, 1.50 | at most 12, at least 0 |
-| `fine_range_ps`, `fine_range_coarse_steps` | 681.2, 1.093 | 632.3, 1.391 | 529.8, 1.481 | at least 1.25 |
-| `codes_per_coarse_step` | 91.8 | 74.2 | 71.7 | |
-| `high_time_min_pct` (L4, P0) | 50.1 (51.6, 50.1) | 50.5 (52.0, 50.5) | 50.4 (54.6, 50.4) | |
-| `low_time_min_pct` (L4, P0) | 27.2 (27.2, 49.3) | 36.9 (36.9, 49.0) | 38.5 (38.5, 49.0) | |
-| `phase_min_pct` | 27.2 | 36.9 | 38.5 | at least 40, missed |
-| Transient, CPU time, peak memory | 155.9 ns, 1804 s, 3.18 GB | 140.2 ns, 1982 s, 3.18 GB | 130.9 ns, 2174 s, 3.19 GB | |
+| `delay_min_ps` | 948.9 | 723.2 | 555.7 | at most 1125 |
+| `delay_max_ps` | 8219.4 | 6192.9 | 4978.6 | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 516.7, 449.9 | 386.0, 339.4 | 312.1, 281.9 | |
+| `coarse_fall_step_max_ps`, `coarse_fall_step_min_ps` | 526.8, 447.7 | 390.0, 344.0 | 305.1, 283.5 | |
+| `element_step_spread_pct` | +8.98 | +7.13 | +5.83 | within 10% |
+| Fine sweep at coarse | 0 | 1 | 2 | |
+| Rising / falling delay at fine 0 (ps) | 948.9 / 937.6 | 1081.6 / 1070.3 | 1149.3 / 1129.3 | |
+| Rising / falling delay at fine 127 (ps) | 1681.1 / 1667.9 | 1683.1 / 1700.5 | 1619.6 / 1630.7 | |
+| `fine_step_max_ps`, `fine_step_min_ps` | 6.60, 2.58 | 5.70, 2.78 | 4.49, 2.04 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 732.2, 1.417 | 601.5, 1.558 | 470.3, 1.507 | at least 1.25 |
+| `codes_per_coarse_step` | 84.1 | 77.0 | 79.6 | |
+| `high_time_min_pct`, `low_time_min_pct` | 46.9, 49.5 | 48.7, 49.1 | 48.8, 49.0 | |
+| `phase_min_pct` | 46.9 | 48.7 | 48.8 | at least 40 |
+| CPU time, peak memory | 1629 s, 3.18 GB | 1827 s, 3.18 GB | 2523 s, 3.22 GB | |
 
-Under the 800 MHz clock the low phase at L4 collapses at the top of the fine range, as DR-35
-found: at ss and fine 127 the falling edge comes 273 ps later than the rising one, so L4 is low
-for only 27% of the period. The nodes then start each rising edge before they have fallen all
-the way, and the rising delay stops growing. At ss it falls from 1649.0 ps at fine 124 to
-1641.4 ps at 125 and 1640.1 ps at 126, so `fine_monotonic` fails there, and the fine range is
-681 ps where the earlier bench under a 3.2 ns clock gave 851 ps. That leaves `fine_range` at 1.09 coarse
-steps at ss. At tt the rising step still stays positive (3.5 ps from 126 to 127), and the
-falling step from 126 to 127 drops to 1.49 ps.
+Every row is met at the three corners. Both edges now travel the line alike, so the low phase
+that collapsed at the top of the fine range on the earlier cells (27.2% at ss) stays near half
+the period, and the rising delay keeps growing to fine 127. The tapered cells 1 and 2 bring
+element 0 within 9% of the mean, where it was 26 to 32% over.
 
-Every element but the first steps within a few percent of its neighbours, and the steps
-alternate between two values (at ss 450 to 517 ps), because a rising edge at the tap is a
-falling edge inside every other element. Element 0 is the largest on both edges (623.1 ps rising
-at ss against a mean of 492.3 ps), because cell 1's return NAND drives the 2.5 um input of cell
-0 (DR-47).
-
-The bench costs 30 to 36 CPU minutes a corner on this machine, against about 20 at ss in the CI
+The bench costs 27 to 42 CPU minutes a corner on this machine, against about 20 at ss in the CI
 budget. The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns. Nothing was
 cut, because every code of both parts is required and the slots already end when the last edge
-has passed L3. The cuts we see are shorter coarse pulses and lead times (about 6 ns, 70 s), one
-code fewer in the middle group (63 to 66 in place of 62 to 66, about 4.4 ns) and one edge of
-history in place of two after single steps only, which would need a check that its bias stays
-under 0.1 ps. None of them brings ss near 20 minutes.
+has passed L3.
 
-At ff the fine part runs at coarse 1, where fine 0 to 127 spans 915.9 to 1445.7 ps rising. The
-least low phase at L4 is 38.5% there, and element 0's falling step (398.2 ps against a mean of
-301.0 ps) gives the largest spread of the three corners.
+## Every-code sweep
 
-The sweep of every code was run for one deck only, `line_sweep_1` (fine 32 to 64) at
-tt_027C_1v80 (`signoff sim benches/line_sweep.toml line_sweep_1 --corner tt_027C_1v80 --out
-sweep1-tt_027C_1v80`, scratch, schematic). Its 32 single steps lie between 4.61 and 7.79 ps (the
-larger ones from n to n+1 with n 1 modulo 3, where two inner units come on), and the least high
-and low times are 50.7% and 43.7% of the period. Fine 64 read 1052.95 ps rising, as on the
-sign-off deck, and the steps from 62 to 63 and 63 to 64 agree with it within 0.02 ps. The deck
-ran 147.6 ns in 2186 s of CPU and 3.21 GB, so the four decks of a corner (588 ns) should take
-about 2.4 CPU hours at tt, or 40 minutes with the four at once. The other three decks and the
-other corners have not been run.
+`make line-sweep` runs four decks of 32 codes under the 800 MHz clock at the fine sweep coarse
+code of the corner (schematic), then `benches/line_sweep_collect.py` on the four run folders. The
+ss_125C_1v71 decks ran on the cells of commit 16aa91b with the decks of e1a8420, and the
+tt_027C_1v80 and ff_n40C_1v89 decks on commit 280ae1b, whose cells and sweep decks are the same
+(`make line-sweep CORNER=...`, run folders under `build/line_sweep/` of a working tree, not kept).
+The tt and ff decks ran six at a time on eight cores. Steps (ps):
+
+| Step from n to n+1 | Units added | ss rising | ss falling | tt rising | tt falling | ff rising | ff falling |
+|---|---|---|---|---|---|---|---|
+| n 1 modulo 5, up to 121 | four node units | 3.90 to 4.37 | 2.85 to 3.43 | 3.47 to 3.75 | 2.49 to 3.01 | 2.82 to 3.00 | 1.98 to 2.40 |
+| every other n up to 124 | one inner and three node units | 5.50 to 6.44 | 5.20 to 6.80 | 4.51 to 5.22 | 4.94 to 5.71 | 3.57 to 4.04 | 3.96 to 4.58 |
+| 125 and 126 | node units only | 3.04 to 4.30 | 2.58 to 2.82 | 2.96 to 3.73 | 2.79 to 2.98 | 2.67 to 2.94 | 2.05 to 2.24 |
+
+| Corner | Coarse code | Largest step | Smallest step | Sum rising | Sum falling | Least high time | Least low time | CPU s of the four decks | Peak memory a deck |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_125C_1v71 | 0 | 6.80 ps | 2.58 ps | 730.9 ps | 727.4 ps | 47.3% | 49.5% | 1663, 1724, 1667, 1936 | 3.23 GB |
+| tt_027C_1v80 | 1 | 5.71 ps | 2.49 ps | 600.6 ps | 628.7 ps | 48.7% | 49.1% | 2408, 2450, 2569, 2581 | 3.24 GB |
+| ff_n40C_1v89 | 2 | 4.58 ps | 1.98 ps | 469.6 ps | 499.6 ps | 48.8% | 49.0% | 3063, 3146, 3118, 3345 | 3.25 GB |
+
+At every corner every one of the 127 steps is positive on both edges, the largest is below the 12
+ps of `fine_step`, and the smallest is above zero, so `fine_monotonic` holds over every code, not
+only at the covering codes of the line bench. The steps do not grow towards the top of the range
+(at ss 4.28 to 6.40 ps rising from 42 to 85 and 3.04 to 6.44 from 85 to 127). The least high and
+low times are those at L4 and P0 over every code. The CPU seconds of the tt and ff decks are those
+of six runs sharing eight cores; how loaded the machine was during the ss decks was not recorded.
+
+The first run of the deck of codes 96 to 127 at ss stopped in its post script, because the wave
+file gave the same time twice near 128 ns, where ngspice cut its step below the seven digits that
+`wrdata` wrote. The decks now write ten digits (`doc/notes/wave-time-digits.md`).
 
 ## Coarse switching
 
