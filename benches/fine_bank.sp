@@ -61,60 +61,7 @@ Vref ref_src 0 pwl(
 + 6.087500e-08 0 6.145000e-08 0 6.150000e-08 {vdd} 6.207500e-08 {vdd}
 + 6.212500e-08 0 6.270000e-08 0 6.275000e-08 {vdd} 6.332500e-08 {vdd}
 + 6.337500e-08 0 6.395000e-08 0 6.400000e-08 {vdd} 6.457500e-08 {vdd}
-+ 6.462500e-08 0 6.520000e-08 0 6.525000e-08 {vdd} 6.582500e-08 {vdd}
-+ 6.587500e-08 0 6.645000e-08 0 6.650000e-08 {vdd} 6.707500e-08 {vdd}
-+ 6.712500e-08 0 6.770000e-08 0 6.775000e-08 {vdd} 6.832500e-08 {vdd}
-+ 6.837500e-08 0 6.895000e-08 0 6.900000e-08 {vdd} 6.957500e-08 {vdd}
-+ 6.962500e-08 0 7.020000e-08 0 7.025000e-08 {vdd} 7.082500e-08 {vdd}
-+ 7.087500e-08 0 7.145000e-08 0 7.150000e-08 {vdd} 7.207500e-08 {vdd}
-+ 7.212500e-08 0 7.270000e-08 0 7.275000e-08 {vdd} 7.332500e-08 {vdd}
-+ 7.337500e-08 0 7.395000e-08 0 7.400000e-08 {vdd} 7.457500e-08 {vdd}
-+ 7.462500e-08 0 7.520000e-08 0 7.525000e-08 {vdd} 7.582500e-08 {vdd}
-+ 7.587500e-08 0 7.645000e-08 0 7.650000e-08 {vdd} 7.707500e-08 {vdd}
-+ 7.712500e-08 0 7.770000e-08 0 7.775000e-08 {vdd} 7.832500e-08 {vdd}
-+ 7.837500e-08 0 7.895000e-08 0 7.900000e-08 {vdd} 7.957500e-08 {vdd}
-+ 7.962500e-08 0 8.020000e-08 0 8.025000e-08 {vdd} 8.082500e-08 {vdd}
-+ 8.087500e-08 0 8.145000e-08 0 8.150000e-08 {vdd} 8.207500e-08 {vdd}
-+ 8.212500e-08 0 8.270000e-08 0 8.275000e-08 {vdd} 8.332500e-08 {vdd}
-+ 8.337500e-08 0 8.395000e-08 0 8.400000e-08 {vdd} 8.457500e-08 {vdd}
-+ 8.462500e-08 0 8.520000e-08 0 8.525000e-08 {vdd} 8.582500e-08 {vdd}
-+ 8.587500e-08 0 8.645000e-08 0 8.650000e-08 {vdd} 8.707500e-08 {vdd}
-+ 8.712500e-08 0 8.770000e-08 0 8.775000e-08 {vdd} 8.832500e-08 {vdd}
-+ 8.837500e-08 0 8.895000e-08 0 8.900000e-08 {vdd} 8.957500e-08 {vdd}
-+ 8.962500e-08 0 9.020000e-08 0 9.025000e-08 {vdd} 9.082500e-08 {vdd}
-+ 9.087500e-08 0 9.145000e-08 0 9.150000e-08 {vdd} 9.207500e-08 {vdd}
-+ 9.212500e-08 0 9.270000e-08 0 9.275000e-08 {vdd} 9.332500e-08 {vdd}
-+ 9.337500e-08 0 9.395000e-08 0 9.400000e-08 {vdd} 9.457500e-08 {vdd}
-+ 9.462500e-08 0 9.520000e-08 0 9.525000e-08 {vdd} 9.582500e-08 {vdd}
-+ 9.587500e-08 0 9.645000e-08 0 9.650000e-08 {vdd} 9.707500e-08 {vdd}
-+ 9.712500e-08 0 9.770000e-08 0 9.775000e-08 {vdd} 9.832500e-08 {vdd}
-+ 9.837500e-08 0 9.895000e-08 0 9.900000e-08 {vdd} 9.957500e-08 {vdd}
-+ 9.962500e-08 0 1.002000e-07 0 1.002500e-07 {vdd} 1.008250e-07 {vdd}
-+ 1.008750e-07 0 1.014500e-07 0 1.015000e-07 {vdd} 1.020750e-07 {vdd}
-+ 1.021250e-07 0 1.027000e-07 0 1.027500e-07 {vdd} 1.033250e-07 {vdd}
-+ 1.033750e-07 0 1.039500e-07 0 1.040000e-07 {vdd} 1.045750e-07 {vdd}
-+ 1.046250e-07 0 1.052000e-07 0 1.052500e-07 {vdd} 1.058250e-07 {vdd}
-+ 1.058750e-07 0 1.064500e-07 0 1.065000e-07 {vdd} 1.070750e-07 {vdd}
-+ 1.071250e-07 0 1.077000e-07 0 1.077500e-07 {vdd} 1.083250e-07 {vdd}
-+ 1.083750e-07 0 1.089500e-07 0 1.090000e-07 {vdd} 1.095750e-07 {vdd}
-+ 1.096250e-07 0 1.102000e-07 0 1.102500e-07 {vdd} 1.108250e-07 {vdd}
-+ 1.108750e-07 0 1.114500e-07 0 1.115000e-07 {vdd} 1.120750e-07 {vdd}
-+ 1.121250e-07 0 1.127000e-07 0 1.127500e-07 {vdd} 1.133250e-07 {vdd}
-+ 1.133750e-07 0 1.139500e-07 0 1.140000e-07 {vdd} 1.145750e-07 {vdd}
-+ 1.146250e-07 0 1.152000e-07 0 1.152500e-07 {vdd} 1.158250e-07 {vdd}
-+ 1.158750e-07 0 1.164500e-07 0 1.165000e-07 {vdd} 1.170750e-07 {vdd}
-+ 1.171250e-07 0 1.177000e-07 0 1.177500e-07 {vdd} 1.183250e-07 {vdd}
-+ 1.183750e-07 0 1.189500e-07 0 1.190000e-07 {vdd} 1.195750e-07 {vdd}
-+ 1.196250e-07 0 1.202000e-07 0 1.202500e-07 {vdd} 1.208250e-07 {vdd}
-+ 1.208750e-07 0 1.214500e-07 0 1.215000e-07 {vdd} 1.220750e-07 {vdd}
-+ 1.221250e-07 0 1.227000e-07 0 1.227500e-07 {vdd} 1.233250e-07 {vdd}
-+ 1.233750e-07 0 1.239500e-07 0 1.240000e-07 {vdd} 1.245750e-07 {vdd}
-+ 1.246250e-07 0 1.252000e-07 0 1.252500e-07 {vdd} 1.258250e-07 {vdd}
-+ 1.258750e-07 0 1.264500e-07 0 1.265000e-07 {vdd} 1.270750e-07 {vdd}
-+ 1.271250e-07 0 1.277000e-07 0 1.277500e-07 {vdd} 1.283250e-07 {vdd}
-+ 1.283750e-07 0 1.289500e-07 0 1.290000e-07 {vdd} 1.295750e-07 {vdd}
-+ 1.296250e-07 0 1.302000e-07 0 1.302500e-07 {vdd} 1.308250e-07 {vdd}
-+ 1.308750e-07 0 1.314500e-07 0 1.315000e-07 {vdd}
++ 6.462500e-08 0 6.520000e-08 0 6.525000e-08 {vdd}
 + )
 Rsource ref_src ref_in 50
 Xrx ref_in ref vpwr 0 rx
@@ -227,615 +174,334 @@ Vf19 fn19 0 pwl(
 + 0.000000e+00 0 1.325000e-08 0 1.330000e-08 {vdd}
 + )
 Vf20 fn20 0 pwl(
-+ 0.000000e+00 0 1.637500e-08 0 1.642500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 6.950000e-08 0 6.955000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.001250e-07 0 1.001750e-07 {vdd}
++ 0.000000e+00 0 1.637500e-08 0 1.642500e-08 {vdd}
 + )
 Vf21 fn21 0 pwl(
-+ 0.000000e+00 0 1.950000e-08 0 1.955000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.262500e-08 0 7.267500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.032500e-07 0 1.033000e-07 {vdd}
++ 0.000000e+00 0 1.950000e-08 0 1.955000e-08 {vdd}
 + )
 Vf22 fn22 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf23 fn23 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf24 fn24 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf25 fn25 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf26 fn26 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf27 fn27 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf28 fn28 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf29 fn29 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf30 fn30 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf31 fn31 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf32 fn32 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf33 fn33 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf34 fn34 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf35 fn35 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf36 fn36 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf37 fn37 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf38 fn38 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf39 fn39 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf40 fn40 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf41 fn41 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf42 fn42 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf43 fn43 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf44 fn44 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf45 fn45 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf46 fn46 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf47 fn47 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf48 fn48 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf49 fn49 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf50 fn50 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf51 fn51 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf52 fn52 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf53 fn53 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf54 fn54 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf55 fn55 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf56 fn56 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf57 fn57 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf58 fn58 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf59 fn59 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf60 fn60 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf61 fn61 0 pwl(
-+ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.262500e-08 0 2.267500e-08 {vdd}
 + )
 Vf62 fn62 0 pwl(
-+ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.575000e-08 0 7.580000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.063750e-07 0 1.064250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.575000e-08 0 2.580000e-08 {vdd}
 + )
 Vf63 fn63 0 pwl(
-+ 0.000000e+00 0 2.887500e-08 0 2.892500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 7.887500e-08 0 7.892500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.101250e-07 0 1.101750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 2.887500e-08 0 2.892500e-08 {vdd}
 + )
 Vf64 fn64 0 pwl(
-+ 0.000000e+00 0 3.200000e-08 0 3.205000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.200000e-08 0 8.205000e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.138750e-07 0 1.139250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.200000e-08 0 3.205000e-08 {vdd}
 + )
 Vf65 fn65 0 pwl(
-+ 0.000000e+00 0 3.512500e-08 0 3.517500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.512500e-08 0 3.517500e-08 {vdd}
 + )
 Vf66 fn66 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf67 fn67 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf68 fn68 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf69 fn69 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf70 fn70 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf71 fn71 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf72 fn72 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf73 fn73 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf74 fn74 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf75 fn75 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf76 fn76 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf77 fn77 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf78 fn78 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf79 fn79 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf80 fn80 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf81 fn81 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf82 fn82 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf83 fn83 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf84 fn84 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf85 fn85 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf86 fn86 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf87 fn87 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf88 fn88 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf89 fn89 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf90 fn90 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf91 fn91 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf92 fn92 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf93 fn93 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf94 fn94 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf95 fn95 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf96 fn96 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf97 fn97 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf98 fn98 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf99 fn99 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf100 fn100 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf101 fn101 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf102 fn102 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf103 fn103 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf104 fn104 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf105 fn105 0 pwl(
-+ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.512500e-08 0 8.517500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.176250e-07 0 1.176750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 3.825000e-08 0 3.830000e-08 {vdd}
 + )
 Vf106 fn106 0 pwl(
-+ 0.000000e+00 0 4.137500e-08 0 4.142500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 8.887500e-08 0 8.892500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.213750e-07 0 1.214250e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 4.137500e-08 0 4.142500e-08 {vdd}
 + )
 Vf107 fn107 0 pwl(
-+ 0.000000e+00 0 4.450000e-08 0 4.455000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0 9.262500e-08 0 9.267500e-08 {vdd} 9.700000e-08 {vdd}
-+ 9.705000e-08 0 1.251250e-07 0 1.251750e-07 {vdd} 1.288750e-07 {vdd}
-+ 1.289250e-07 0
++ 0.000000e+00 0 4.450000e-08 0 4.455000e-08 {vdd}
 + )
 Vf108 fn108 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf109 fn109 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf110 fn110 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf111 fn111 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf112 fn112 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf113 fn113 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf114 fn114 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf115 fn115 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf116 fn116 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf117 fn117 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf118 fn118 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf119 fn119 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf120 fn120 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf121 fn121 0 pwl(
-+ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 4.762500e-08 0 4.767500e-08 {vdd}
 + )
 Vf122 fn122 0 pwl(
-+ 0.000000e+00 0 5.075000e-08 0 5.080000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 5.075000e-08 0 5.080000e-08 {vdd}
 + )
 Vf123 fn123 0 pwl(
-+ 0.000000e+00 0 5.387500e-08 0 5.392500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 5.387500e-08 0 5.392500e-08 {vdd}
 + )
 Vf124 fn124 0 pwl(
-+ 0.000000e+00 0 5.700000e-08 0 5.705000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 5.700000e-08 0 5.705000e-08 {vdd}
 + )
 Vf125 fn125 0 pwl(
-+ 0.000000e+00 0 6.012500e-08 0 6.017500e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 6.012500e-08 0 6.017500e-08 {vdd}
 + )
 Vf126 fn126 0 pwl(
-+ 0.000000e+00 0 6.325000e-08 0 6.330000e-08 {vdd} 6.637500e-08 {vdd}
-+ 6.642500e-08 0
++ 0.000000e+00 0 6.325000e-08 0 6.330000e-08 {vdd}
 + )
 Vc0 cn0 0 pwl(
-+ 0.000000e+00 0 6.637500e-08 0 6.642500e-08 {vdd}
++ 0.000000e+00 0
 + )
 Vc1 cn1 0 pwl(
-+ 0.000000e+00 0 9.700000e-08 0 9.705000e-08 {vdd}
++ 0.000000e+00 0
 + )
 Vc2 cn2 0 pwl(
-+ 0.000000e+00 0 1.288750e-07 0 1.289250e-07 {vdd}
++ 0.000000e+00 0
 + )
 Vc3 cn3 0 pwl(
 + 0.000000e+00 0
@@ -1291,7 +957,7 @@ Cc14 c14 0 10f
 save v(l0) v(l1) v(vpwr) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f19) v(f20) v(f21) v(f22)
 + v(f61) v(f62) v(f63) v(f64) v(f65) v(f66) v(f105) v(f106) v(f107) v(f108) v(f121) v(f122) v(f123)
 + v(f124) v(f125) v(f126)
-tran 5p 1.330750e-07 0 5p
+tran 5p 6.682500e-08 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

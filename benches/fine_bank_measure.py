@@ -1,4 +1,4 @@
-"""Rising and falling delay of one segment, L0 to L1, at each code of the fine_bank bench."""
+"""Rising and falling delay of one segment, L0 to L1, at each code of the fine_bank or segment_lock bench."""
 
 import os
 import sys
@@ -150,44 +150,56 @@ def lock_coarse_codes(rise):
 
 
 def figures(waves, plan):
+    """Figures of the fine_bank deck (steps and balance at coarse 0) or of the segment_lock
+    deck (falling less rising at the coarse codes where the search stops)."""
     vdd = max(waves["v(vpwr)"])
     rise, fall = delays(waves, plan, vdd / 2)
-    rise_steps, fall_steps = single_steps(rise), single_steps(fall)
-    if not rise_steps:
-        raise MeasureError("no single step at coarse 0")
     difference = [fall[code] - rise[code] for code in rise]
-    locked = lock_coarse_codes(rise)
-    in_lock = [fall[code] - rise[code] for code in rise if code[0] in locked.values()]
     result = {
-        "rise_delay_code0_ps": rise[(0, 0)] * 1e12,
-        "fall_delay_code0_ps": fall[(0, 0)] * 1e12,
-        "rise_step_min_ps": min(rise_steps) * 1e12,
-        "rise_step_max_ps": max(rise_steps) * 1e12,
-        "fall_step_min_ps": min(fall_steps) * 1e12,
-        "fall_step_max_ps": max(fall_steps) * 1e12,
-        "rise_fall_mismatch_pct": mismatch_pct(rise, fall),
         "fall_less_rise_max_ps": max(difference) * 1e12,
         "fall_less_rise_min_ps": min(difference) * 1e12,
         "fall_less_rise_worst_ps": max(difference, key=abs) * 1e12,
-        "lock_coarse_667": locked[667],
-        "lock_coarse_800": locked[800],
-        "fall_less_rise_lock_max_ps": max(in_lock) * 1e12,
-        "fall_less_rise_lock_min_ps": min(in_lock) * 1e12,
-        "fall_less_rise_lock_worst_ps": max(in_lock, key=abs) * 1e12,
     }
+    if plan.name == "fine_bank":
+        rise_steps, fall_steps = single_steps(rise), single_steps(fall)
+        if not rise_steps:
+            raise MeasureError("no single step at coarse 0")
+        result.update({
+            "rise_delay_code0_ps": rise[(0, 0)] * 1e12,
+            "fall_delay_code0_ps": fall[(0, 0)] * 1e12,
+            "rise_step_min_ps": min(rise_steps) * 1e12,
+            "rise_step_max_ps": max(rise_steps) * 1e12,
+            "fall_step_min_ps": min(fall_steps) * 1e12,
+            "fall_step_max_ps": max(fall_steps) * 1e12,
+            "rise_fall_mismatch_pct": mismatch_pct(rise, fall),
+        })
+    else:
+        locked = lock_coarse_codes(rise)
+        in_lock = [fall[code] - rise[code] for code in rise if code[0] in locked.values()]
+        result.update({
+            "lock_coarse_667": locked[667],
+            "lock_coarse_800": locked[800],
+            "fall_less_rise_lock_max_ps": max(in_lock) * 1e12,
+            "fall_less_rise_lock_min_ps": min(in_lock) * 1e12,
+            "fall_less_rise_lock_worst_ps": max(in_lock, key=abs) * 1e12,
+        })
     return result, rise, fall
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in gen_fine_bank.DECKS:
+        print(f"usage: fine_bank_measure.py {'|'.join(gen_fine_bank.DECKS)}", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR must be set", file=sys.stderr)
         return 1
-    plan = gen_fine_bank.Plan()
+    plan = gen_fine_bank.Plan(arguments[0])
     try:
         result, rise, fall = figures(read_waves(Path(folder) / gen_fine_bank.WAVES, plan), plan)
     except MeasureError as error:
-        print(f"fine_bank: {error}", file=sys.stderr)
+        print(f"{plan.name}: {error}", file=sys.stderr)
         return 1
     for coarse, fine in sorted(rise):
         print(f"coarse {coarse} fine {fine}: rising {rise[(coarse, fine)] * 1e12:.2f} ps, "

@@ -1,4 +1,4 @@
-"""Writes benches/fine_bank.sp: python3 benches/gen_fine_bank.py"""
+"""Writes benches/fine_bank.sp and benches/segment_lock.sp: python3 benches/gen_fine_bank.py"""
 
 import math
 from pathlib import Path
@@ -37,8 +37,14 @@ STEP_CODES = list(range(0, 4)) + list(range(62, 67)) + list(range(122, 128))
 LOCK_CODES = list(range(20, 23)) + list(range(63, 66)) + list(range(106, 109))
 # The search runs at fine 22, so coarse 3 at fine 22 tells whether it would stop at coarse 2.
 SEARCH_FINE = 22
-CODES = ([(0, fine) for fine in sorted(set(STEP_CODES + LOCK_CODES))]
-         + [(coarse, fine) for coarse in (1, 2) for fine in LOCK_CODES] + [(3, SEARCH_FINE)])
+
+# Two decks, so that the fault of the fine unit reruns only the short one: the steps and the
+# balance at coarse 0, and the lock codes at the coarse codes where the search may stop.
+DECKS = {
+    "fine_bank": [(0, fine) for fine in sorted(set(STEP_CODES + LOCK_CODES))],
+    "segment_lock": ([(coarse, fine) for coarse in (0, 1, 2) for fine in LOCK_CODES]
+                     + [(3, SEARCH_FINE)]),
+}
 
 
 def hold_of(coarse, fine, period=PERIOD):
@@ -57,8 +63,11 @@ class Plan:
     a rising one (k odd).
     """
 
-    def __init__(self, codes=CODES, period=PERIOD):
-        self.codes, self.period = codes, period
+    def __init__(self, name="fine_bank", period=PERIOD):
+        if name not in DECKS:
+            raise ValueError(f"no fine bank deck named {name}")
+        codes = DECKS[name]
+        self.name, self.codes, self.period = name, codes, period
         self.windows = []
         half = 0
         for index, (coarse, fine) in enumerate(codes):
@@ -92,7 +101,7 @@ class Plan:
         return [(start, (coarse, fine)) for coarse, fine, start, _ in self.spans()]
 
 
-def saved_fine_wires(codes=CODES):
+def saved_fine_wires(codes):
     """Wires that tell each fine code from its neighbours: unit code-1 on, unit code off."""
     wires = set()
     for _, fine in codes:
@@ -100,7 +109,7 @@ def saved_fine_wires(codes=CODES):
     return sorted(wires)
 
 
-def saved(codes=CODES):
+def saved(codes):
     return (["v(l0)", "v(l1)", "v(vpwr)", "v(c0)", "v(c1)", "v(c2)"]
             + [f"v(f{unit})" for unit in saved_fine_wires(codes)])
 
@@ -114,14 +123,13 @@ def reference_source(plan):
     return pwl("Vref", "ref_src", points)
 
 
-def deck(plan=None):
-    plan = plan or Plan()
+def deck(plan):
     fine = bus("f", FINE_BITS) + bus("fb", FINE_BITS)
     coarse = bus("c", COARSE_BITS)
     changes = plan.changes()
     nodes = saved(plan.codes)
     parts = [
-        "* fine_bank bench, written by benches/gen_fine_bank.py: one segment under the 800 MHz clock",
+        f"* {plan.name} bench, written by benches/gen_fine_bank.py: one segment under the 800 MHz clock",
         "",
         ".include $ROOT/spice/fine_bank.spice",
         ".include $ROOT/spice/segment.spice",
@@ -189,4 +197,5 @@ def deck(plan=None):
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "fine_bank.sp").write_text(deck())
+    for name in DECKS:
+        (ROOT / "benches" / f"{name}.sp").write_text(deck(Plan(name)))

@@ -18,7 +18,8 @@ LAG = 0.3e-9
 WIRE_DELAY = 0.1e-9
 RAMP_STEP = 3e-12
 RAMP_POINTS = 4
-PLAN = gen_fine_bank.Plan()
+PLAN = gen_fine_bank.Plan("fine_bank")
+LOCK = gen_fine_bank.Plan("segment_lock")
 
 
 def rise_ps(coarse, fine):
@@ -115,9 +116,23 @@ def test_known_segment(known):
 
 def test_every_code_timed():
     _, rise, fall = measure.figures(build_waves(), PLAN)
-    assert sorted(rise) == sorted(gen_fine_bank.CODES)
+    assert sorted(rise) == sorted(gen_fine_bank.DECKS["fine_bank"])
+    assert rise[(0, 108)] == pytest.approx(rise_ps(0, 108) * 1e-12, abs=0.05e-12)
+    _, rise, fall = measure.figures(build_waves(plan=LOCK), LOCK)
+    assert sorted(rise) == sorted(gen_fine_bank.DECKS["segment_lock"])
     assert rise[(2, 108)] == pytest.approx(rise_ps(2, 108) * 1e-12, abs=0.05e-12)
     assert fall[(1, 20)] == pytest.approx(fall_ps(1, 20) * 1e-12, abs=0.05e-12)
+
+
+def test_each_deck_prints_its_own_figures(known):
+    lock = measure.figures(build_waves(plan=LOCK), LOCK)[0]
+    assert "rise_fall_mismatch_pct" in known and "lock_coarse_800" not in known
+    assert "lock_coarse_800" in lock and "rise_step_min_ps" not in lock
+
+
+def test_unknown_deck_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        gen_fine_bank.Plan("nokit")
 
 
 def test_smallest_step_in_either_order():
@@ -143,9 +158,9 @@ def test_mismatch_worst_in_either_order():
 def test_fall_less_rise_extremes_in_either_order():
     # the difference grows 4 ps a coarse code, so its extreme is at coarse 3, the highest timed
     high_at_coarse_three = measure.figures(build_waves(
-        rise=lambda c, f: 250 + 100 * c + f, fall=lambda c, f: 250 + 104 * c + f), PLAN)[0]
+        rise=lambda c, f: 250 + 100 * c + f, fall=lambda c, f: 250 + 104 * c + f, plan=LOCK), LOCK)[0]
     low_at_coarse_three = measure.figures(build_waves(
-        rise=lambda c, f: 250 + 104 * c + f, fall=lambda c, f: 250 + 100 * c + f), PLAN)[0]
+        rise=lambda c, f: 250 + 104 * c + f, fall=lambda c, f: 250 + 100 * c + f, plan=LOCK), LOCK)[0]
     assert high_at_coarse_three["fall_less_rise_max_ps"] == pytest.approx(12.0, abs=0.05)
     assert high_at_coarse_three["fall_less_rise_min_ps"] == pytest.approx(0.0, abs=0.05)
     assert high_at_coarse_three["fall_less_rise_worst_ps"] == pytest.approx(12.0, abs=0.05)
@@ -188,22 +203,37 @@ def test_inverted_fine_wire_fails():
 def test_coarse_change_beside_an_edge_fails():
     # 0.2 ns later puts the coarse crossing 75 ps before the next L0 edge
     with pytest.raises(MeasureError, match="next to an L0 edge"):
-        measure.figures(build_waves(coarse_shift=0.2e-9), PLAN)
+        measure.figures(build_waves(coarse_shift=0.2e-9, plan=LOCK), LOCK)
 
 
 def test_coarse_change_in_the_wrong_phase_fails():
     with pytest.raises(MeasureError, match="coarse control"):
-        measure.figures(build_waves(coarse_shift=PLAN.period / 2), PLAN)
-    assert measure.figures(build_waves(coarse_shift=0.1e-9), PLAN)[0]["rise_step_min_ps"] > 0
+        measure.figures(build_waves(coarse_shift=LOCK.period / 2, plan=LOCK), LOCK)
+    assert measure.figures(build_waves(coarse_shift=0.1e-9, plan=LOCK), LOCK)[0]["fall_less_rise_lock_worst_ps"] > 0
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_waves(tmp_path / gen_fine_bank.WAVES, build_waves())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main() == 0
+    assert measure.main(["fine_bank"]) == 0
     out = capsys.readouterr().out
     assert "rise_step_min_ps = 1.5" in out
+    assert "coarse 0 fine 108: rising 412.00 ps, falling 454.40 ps" in out
+    write_waves(tmp_path / gen_fine_bank.WAVES, build_waves(plan=LOCK))
+    assert measure.main(["segment_lock"]) == 0
+    out = capsys.readouterr().out
     assert "coarse 2 fine 108: rising 652.00 ps, falling 694.40 ps" in out
+    assert "fall_less_rise_lock_worst_ps = " in out
+
+
+def test_main_reads_the_deck_it_is_given(tmp_path, monkeypatch, capsys):
+    # waves of the lock deck read as the fine_bank deck have the wrong number of edges
+    write_waves(tmp_path / gen_fine_bank.WAVES, build_waves(plan=LOCK))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["fine_bank"]) != 0
+    assert measure.main([]) != 0
+    assert measure.main(["nokit"]) != 0
+    assert " = " not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("waves", ["fine_bank_waves_garbled.txt", "no_such_file.txt"])
@@ -211,17 +241,17 @@ def test_bad_waveform_file_fails(tmp_path, monkeypatch, capsys, waves):
     if (CASES / waves).exists():
         (tmp_path / gen_fine_bank.WAVES).write_text((CASES / waves).read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main() != 0
+    assert measure.main(["fine_bank"]) != 0
     assert " = " not in capsys.readouterr().out
 
 
 def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert measure.main() != 0
+    assert measure.main(["fine_bank"]) != 0
 
 
 def test_deck_has_no_inverted_code_source():
-    deck = gen_fine_bank.deck()
+    deck = gen_fine_bank.deck(PLAN)
     assert "Xrx ref_in ref vpwr 0 rx" in deck
     # unit 0 is on from fine 1, so its source rises at the first change
     source = [word for word in deck.split("Vf0 fn0 0 pwl(")[1].split(")")[0].split() if word != "+"]
@@ -235,7 +265,7 @@ def lock_rise(coarse, fine):
 
 
 def test_lock_coarse_codes_from_the_search():
-    result = measure.figures(build_waves(rise=lock_rise, fall=lambda c, f: lock_rise(c, f) + 2), PLAN)[0]
+    result = measure.figures(build_waves(rise=lock_rise, fall=lambda c, f: lock_rise(c, f) + 2, plan=LOCK), LOCK)[0]
     assert result["lock_coarse_800"] == 1
     assert result["lock_coarse_667"] == 2
     assert result["fall_less_rise_lock_worst_ps"] == pytest.approx(2.0, abs=0.05)
@@ -249,8 +279,8 @@ def test_lock_range_worst_in_either_order():
     def early_at_two(c, f):
         return lock_rise(c, f) + (20 if c == 0 else 3 if (c, f) == (1, 106) else -6 if (c, f) == (2, 20) else 0)
 
-    one = measure.figures(build_waves(rise=lock_rise, fall=late_at_one), PLAN)[0]
-    two = measure.figures(build_waves(rise=lock_rise, fall=early_at_two), PLAN)[0]
+    one = measure.figures(build_waves(rise=lock_rise, fall=late_at_one, plan=LOCK), LOCK)[0]
+    two = measure.figures(build_waves(rise=lock_rise, fall=early_at_two, plan=LOCK), LOCK)[0]
     assert one["fall_less_rise_lock_worst_ps"] == pytest.approx(6.0, abs=0.05)
     assert one["fall_less_rise_lock_min_ps"] == pytest.approx(-3.0, abs=0.05)
     assert two["fall_less_rise_lock_worst_ps"] == pytest.approx(-6.0, abs=0.05)
@@ -261,4 +291,4 @@ def test_lock_range_worst_in_either_order():
 def test_search_past_the_timed_codes_fails():
     # coarse 3 at fine 22 is 272 ps, short of 375 ps, so the search would go on to coarse 4
     with pytest.raises(MeasureError, match="coarse 4 is not timed"):
-        measure.figures(build_waves(rise=lambda c, f: 100 + 50 * c + f, fall=lambda c, f: 100 + 50 * c + f), PLAN)
+        measure.figures(build_waves(rise=lambda c, f: 100 + 50 * c + f, fall=lambda c, f: 100 + 50 * c + f, plan=LOCK), LOCK)
