@@ -443,7 +443,8 @@ Review of the corners work
        ``entry_cell`` and a taper in cells 1 and 2, one inner unit in five
        (``doc/notes/segment-edge-balance.md``); the pulse row holds both
        phases.
-     - ``fine_bank`` rows and ``segment_fall_rise``; ``line_pulse_width`` on
+     - ``fine_bank`` rows and ``segment_fall_rise`` (``segment_lock`` bench);
+       ``line_pulse_width`` on
        ``line.phase_min_pct``.
      - covered on the schematic: see ``doc/line.md`` for the runs
    * - DR-36
@@ -561,7 +562,7 @@ Review of the corners work
      - serious
      - Fall less rise within 5 ps a segment over the lock range, coarse path
        included.
-     - ``fine_bank`` (``segment_fall_rise``).
+     - ``segment_lock`` (``segment_fall_rise``).
      - covered on the schematic at the coarse codes where the search stops;
        coarse 2 at tt, outside its lock range, reaches 6.2 ps
    * - DR-51

@@ -46,7 +46,7 @@ what is not met or not built yet is `signoff/pending`.
 | lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | `loop-tt667`, `loop-tt800`, full transistor settle; ss and ff wait for the two-run form (`doc/loop.md`) |
 | quarter_error, quarter_fall | `loop.quarter_error_ps`, `loop.quarter_fall_error_ps` | within 20 ps | open | +3.06 / +5.34 (667), +2.63 / +1.09 (800) | open | as above |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 5.07 (5.58 at 667 MHz), controller not counted | | as above |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `rise_fall_mismatch_pct`, `fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.87 | 0.835 / 0.660, -4.84%, +3.93 | 0.675 / 0.535, -6.17%, -4.40 | `fb2-CORNER`, one segment where it sits |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.24 | 0.835 / 0.660, -4.84%, +3.95 | 0.675 / 0.535, -6.17%, -4.39 | scratch runs `fine_bank-CORNER` and `segment_lock-CORNER` of 6eb0355, one segment where it sits (`doc/line.md`) |
 | supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.20 | 10.86 | 10.11 | earlier cells, 800 MHz, fixed code |
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench; tt and ff from `m2-CORNER-FREQ`, ss from earlier runs of the model bench on these cells before the gate latch |
 | scenario_failures (own row) | `model.scenario_failures` | 0 | 0 (before the gate latch) | 1 at each frequency in `m2`, the listed cases that now pass, taken off the list after it (not rerun) | 0 | `m2-CORNER-FREQ` (`doc/model.md`) |

@@ -203,24 +203,16 @@ quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
 complement, has its own `code_driver` and 10 fF of wire. The numerics are those of the line
 bench (5 ps maximum step, trtol 1, reltol 1e-4).
 
-The clock runs through the whole transient, and the codes change in one run:
+The clock runs through the whole transient. Two decks of the same circuit share the schedule
+rules, so that the fault of the fine unit reruns only the shorter one:
 
-| Coarse | Fine codes | Purpose |
-|---|---|---|
-| 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, the increments from fine 0, and the lock range |
-| 1 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) |
-| 2 | 20 to 22, 63 to 65, 106 to 108 | as coarse 1 |
-| 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
+| Deck (bench) | Coarse | Fine codes | Purpose |
+|---|---|---|---|
+| `fine_bank.sp` (`fine_bank`), 67 ns | 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, and the increments from fine 0 |
+| `segment_lock.sp` (`segment_lock`), 96 ns | 0, 1, 2 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) at each coarse code where the search may stop |
+| | 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
-Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
-comes 0.55 ns after a reference edge starts. L0 trails the source by 0.37 ns at ss and fine 0 and
-by 0.57 ns at fine 127, where its own bank loads it, so the driven control crosses inside the L0
-phase that follows the edge. A fine change only moves load and may come at any phase. A coarse
-change from k to k+1 waits for a falling reference edge when k is even and a rising one when k
-is odd, so the forward input of element k is low while its control moves, and no runt can
-start.
-
-Each code holds five or six half periods (102 ns of transient in all). Its figure is the last
+Each code holds five or six half periods. Its figure is the last
 rising and the last falling L0 to L1 delay (50% crossings) whose edge and the two edges before it
 entered L0 at least 0.25 ns after the change, and that left L1 before the next change. We keep
 two edges of history because at ss the nodes do not settle within a phase. With one, the rising
@@ -233,7 +225,9 @@ than the source's, edges that do not alternate, an L1 edge outside the cycle of 
 code wire that is not at the scheduled code at the end of its window, and a coarse control that
 crosses with its element's input high or within 0.1 ns of an L0 edge, and when the search would
 stop at a coarse code whose neighbour above is not timed. It prints the delays of every timed code
-for the log and these figures:
+for the log and these figures: the step and mismatch figures from the `fine_bank` deck, the lock
+figures from `segment_lock`, and the `fall_less_rise_*` group from each deck over its own codes.
+The deck's name is the measure script's argument, and an unknown name fails:
 
 | Figure | Meaning | Row |
 |---|---|---|
@@ -250,34 +244,39 @@ puts unit 65 on the wrong code phase. Unit 65 is then on up to fine 65 and off f
 step from 65 to 66 at coarse 0 goes down and `fine_bank_rise_monotonic` fails. A new patch must
 keep that step in the bench.
 
-On the present cells the bench gave the figures below (`signoff sim signoff/bhitti_line.toml
-fine_bank --corner CORNER --out fb-CORNER`, scratch run folders that were not kept, schematic,
-each run beside up to 15 other simulations on the machine). Delays are in ps.
+On the present cells the two benches gave the figures below (`signoff sim
+signoff/bhitti_line.toml fine_bank --corner CORNER` and the same for `segment_lock`, one checkout
+a run, scratch folders `fine_bank-CORNER` and `segment_lock-CORNER` that were not kept, on commit
+6eb0355, schematic, up to seven simulations at once on the machine). Delays are in ps; the CPU time
+and peak memory are those of `/usr/bin/time -v` around `signoff sim`.
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|
-| Rising / falling delay at coarse 0, fine 0 | 240.1 / 243.4 | 182.5 / 185.6 | 140.0 / 140.5 | |
-| Rising / falling delay at coarse 0, fine 127 | 440.0 / 477.7 | 344.4 / 379.4 | 267.2 / 293.7 | |
-| `rise_step_min_ps`, `rise_step_max_ps` | 0.976, 2.694 | 0.812, 2.119 | 0.667, 1.605 | at least 0 |
-| `fall_step_min_ps`, `fall_step_max_ps` | 0.869, 4.094 | 0.698, 3.211 | 0.564, 2.498 | at least 0 |
-| `rise_fall_mismatch_pct` | -16.15 | -18.23 | -18.90 | within 15%, missed |
-| `fall_less_rise_max_ps` | 38.00 (coarse 0, fine 125) | 35.19 (coarse 0, fine 125) | 31.73 (coarse 2, fine 107) | |
-| `fall_less_rise_min_ps` | -0.61 (coarse 1, fine 22) | 2.98 (coarse 0, fine 1) | 0.32 (coarse 0, fine 1) | |
-| `fall_less_rise_worst_ps` | 38.00 | 35.19 | 31.73 | within 5 ps, missed |
-| CPU time, peak memory | 334 s, 1.33 GB | 400 s, 1.33 GB | 519 s, 1.33 GB | |
+| Rising / falling delay at coarse 0, fine 0 | 237.2 / 234.5 | 180.8 / 178.8 | 138.9 / 135.4 | |
+| Rising / falling delay at coarse 0, fine 127 | 421.2 / 417.4 | 327.8 / 331.6 | 254.6 / 257.5 | |
+| `rise_step_min_ps`, `rise_step_max_ps` | 0.977, 3.097 | 0.835, 2.364 | 0.675, 1.794 | at least 0 |
+| `fall_step_min_ps`, `fall_step_max_ps` | 0.710, 4.233 | 0.660, 3.523 | 0.535, 2.789 | at least 0 |
+| `rise_fall_mismatch_pct` | -1.53 | -4.84 | -6.17 | within 15% |
+| `fine_bank` `fall_less_rise_max_ps` | -1.80 (fine 63) | +4.71 (fine 123) | +3.52 (fine 123) | |
+| `fine_bank` `fall_less_rise_min_ps` | -3.80 (fine 127) | -2.33 (fine 2) | -3.74 (fine 2) | |
+| `lock_coarse_667`, `lock_coarse_800` | 0, 0 | 1, 1 | 2, 2 | |
+| `fall_less_rise_lock_max_ps` | -1.80 (coarse 0, fine 63) | +3.95 (coarse 1, fine 108) | +1.76 (coarse 2, fine 108) | |
+| `fall_less_rise_lock_min_ps` | -3.24 (coarse 0, fine 107) | -2.25 (coarse 1, fine 22) | -4.39 (coarse 2, fine 22) | |
+| `fall_less_rise_lock_worst_ps` | -3.24 | +3.95 | -4.39 | within 5 ps |
+| `segment_lock` `fall_less_rise_worst_ps` (every timed code) | -4.80 (coarse 1, fine 22) | +6.17 (coarse 2, fine 108) | -4.39 (coarse 2, fine 22) | |
+| `fine_bank` CPU time, peak memory | 376 s, 1.38 GB | 462 s, 1.38 GB | 534 s, 1.38 GB | |
+| `segment_lock` CPU time, peak memory | 536 s, 1.37 GB | 609 s, 1.37 GB | 754 s, 1.38 GB | |
 
-In the segment the falling increment exceeds the rising one by 16 to 19% of their mean, where
-the stage driven from a 50 ohm source gave +3 to +6% the other way. This is the imbalance
-that the line shows (DR-35), so the source-driven bench hid it. The falling less rising delay
-grows with the fine code at every coarse code, from a few ps at fine 0 to 26 to 38 ps at the top
-of the range, so `segment_fall_rise` misses its 5 ps by a factor of five to eight. The single
-steps are positive on both edges at every corner.
+Every row of both benches is met at the three corners. The one code over 5 ps is coarse 2 at tt,
+which is not where the tt search stops. The single steps are positive on both edges at every
+corner. The nine lock codes at coarse 0 are timed in both decks, after other codes in each
+schedule; their rising and falling delays agree between the decks within 0.01 ps at every corner.
 
-With the fault patch applied to a copy of the tree, the same bench at ss gave a step from 65 to
-66 of -1.13 ps rising and -0.97 ps falling and positive steps elsewhere, so
-`fine_bank_rise_monotonic` fails as the fault entry expects (`fbfault-ss`, scratch, schematic,
-330 s of CPU). It was run with `signoff sim` on the patched
-copy, not with `signoff run`, which applies the patch itself.
+With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
+`rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844 (the step from 65 to 66), so
+`fine_bank_rise_monotonic` fails as the fault entry expects (scratch run on the patched copy of
+commit 6eb0355, schematic, 320 s of CPU). It was run with `signoff sim` on the patched copy, not
+with `signoff run`, which applies the patch itself.
 
 ## Line bench
 

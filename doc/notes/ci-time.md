@@ -36,10 +36,20 @@ jobs even with perfect packing, so the runs as they are leave no room for the pa
 The CI after the previous landing passed in 5279 s on the same benches, except for the wave
 files' digits. So the wall time depends on the machine, and this machine's figure has no margin.
 
-**Fix, not made yet.** None of these has been run.
-- Cut the line bench's CPU. It takes 33 to 46 CPU minutes a corner; it times coarse codes 0 to 15 and
-  13 fine codes at trtol 1 and reltol 1e-4, and which part costs most has not been measured.
-- Shorten the trial transient, which is 289 ns for 9 codes in two modes.
-- Start the longest runs first, if the sign-off's order follows the configuration.
+**Fix.** Two of the three are made; neither is measured by a whole CI run yet.
+- The fault of the fine unit reran the whole 133-ns `fine_bank` deck at three corners. That deck
+  is split in two (`benches/gen_fine_bank.py`): `fine_bank` (67 ns, the steps and the balance at
+  coarse 0) and `segment_lock` (96 ns, the lock codes at coarse 0 to 2 and the search code at
+  coarse 3). The fault reruns only the first: 320 to 534 CPU s a corner against 790 to 1098 s
+  (`doc/line.md`). The spec stage gains one deck expansion a corner.
+- `signoff/bhitti_line.toml` lists the benches longest first (loop, trial, line, supply,
+  segment_lock, model, flow, then the short ones), so that the trial run no longer starts late and
+  sets the end of the stage. That this order is the order of the runs has not been checked.
+- Not made: the line bench's CPU (its coarse part is about 60% of its transient, 97 of 157 ns at
+  ss, and the locked line rows need every coarse element), and a shorter trial window (7 codes
+  instead of 9 would save about 9 CPU minutes, but no threshold data near coarse 1, fine 34 shows
+  that 3 codes a side hold the threshold).
 
-Each of these needs a whole CI run to check.
+By the CPU figures above the spec stage stays near 80 minutes at five jobs even when packed
+perfectly, so the whole run is expected at 95 to 100 minutes on this machine: still over the
+90-minute aim, and under CI's 120. This is an estimate from the figures above, not a run.
