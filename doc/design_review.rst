@@ -527,14 +527,15 @@ Review of the corners work
        once at ss, tt and ff on the present cells, every step positive on both
        edges, at most 6.80 ps, least high and low time 47.3% (``doc/line.md``);
        the CI budget is not closed: a clean-clone ``.ci/run`` on ae66483 took
-       8061 s on this machine (``doc/notes/ci-time.md``)
+       8061 s on this machine, and on f159fa9, with the fine bank bench split,
+       6159 s, over the 90-minute aim (``doc/notes/ci-time.md``)
    * - DR-46
      - README figures belonged to withdrawn cells.
      - moderate
      - Every figure from a named run on the present cells.
      - README.
-     - covered where the README names the run; figures of benches not rerun
-       on these cells are marked so
+     - covered: every README figure names its run, the clean-clone
+       ``.ci/run`` of f159fa9 for most
    * - DR-47
      - Coarse element 0 was 453 ps against a mean of 379 ps at tt, so tt
        800 MHz locked at fine 100.

@@ -30,57 +30,56 @@ the gate copy, so the gate's delay drops out of the lock condition.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
-named. The cells changed in this revision (entry cell, tapered cells 1 and 2, one inner unit in
-five, latched gate selects, true-control code drivers), so the line, segment, loop and model
-figures come from scratch `signoff sim` runs of this bench on these cells, named in the last
-column (folders outside the tree, not kept). Rows marked "earlier cells" have not been rerun on
-these cells outside CI; CI's log of this commit holds their present figures. No clean-clone
-`.ci/run` has been made of this revision yet. Limits are the specification's. The whole list of
+named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
+commit f159fa9 (SIGNOFF OPEN, exit 0, 6159 s on an 8-core machine at five runs at once), whose
+log held the sign-off's table of every row. Limits are the specification's. The whole list of
 what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | not rerun | `line-CORNER` runs; the ff run stopped on a bench check now fixed |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8219.4 | 6192.9 | not rerun | as above |
-| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.417, 6.60, 2.58, 46.9%, 8.98% | 1.558, 5.70, 2.78, 48.7%, 7.13% | not rerun | as above, `doc/line.md` |
-| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | `loop-tt667`, `loop-tt800`, full transistor settle; ss and ff wait for the two-run form (`doc/loop.md`) |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | 555.7 | CI of f159fa9 |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8219.5 | 6192.9 | 4978.6 | CI of f159fa9 |
+| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.417, 6.60, 2.57, 46.95%, 8.87% | 1.558, 5.70, 2.81, 48.68%, 7.06% | 1.507, 4.49, 2.04, 48.83%, 5.83% | CI of f159fa9, `doc/line.md` |
+| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | CI of f159fa9, full transistor settle; ss and ff wait for the two-run form (`doc/loop.md`) |
 | quarter_error, quarter_fall | `loop.quarter_error_ps`, `loop.quarter_fall_error_ps` | within 20 ps | open | +3.06 / +5.34 (667), +2.63 / +1.09 (800) | open | as above |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 5.07 (5.58 at 667 MHz), controller not counted | | as above |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.24 | 0.835 / 0.660, -4.84%, +3.95 | 0.675 / 0.535, -6.17%, -4.39 | scratch runs `fine_bank-CORNER` and `segment_lock-CORNER` of 6eb0355, one segment where it sits (`doc/line.md`) |
-| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.20 | 10.86 | 10.11 | earlier cells, 800 MHz, fixed code |
-| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench; tt and ff from `m2-CORNER-FREQ`, ss from earlier runs of the model bench on these cells before the gate latch |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 (before the gate latch) | 1 at each frequency in `m2`, the listed cases that now pass, taken off the list after it (not rerun) | 0 | `m2-CORNER-FREQ` (`doc/model.md`) |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 2, 8 in `logic2`: both failures were listed stopped-reference cases that now pass, taken off the list after that run and not rerun | | `logic2` |
-| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.138 ns, +0.126 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 10 to 18, and 8 to 16 in the run of f9ac3d7 (`doc/trial.md`) |
-| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | scratch runs `pdF-CORNER` of this bench, schematic |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.24 | 0.835 / 0.660, -4.84%, +3.95 | 0.675 / 0.535, -6.17%, -4.39 | CI of f159fa9, one segment where it sits (`doc/line.md`) |
+| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.40 | 11.33 | 9.82 | CI of f159fa9, 800 MHz, fixed code; the 12 ps stretch row is missed at ss |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench, worst of 667 and 800 MHz, CI of f159fa9 |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | CI of f159fa9, both frequencies (`doc/model.md`) |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 8 | | CI of f159fa9 |
+| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist, CI of f159fa9 |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.188 ns, +0.112 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, CI of f159fa9 |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 30 to 38, CI of f159fa9 (`doc/trial.md`) |
+| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | CI of f159fa9 |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
 | model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | |
 
-The fine unit is a transmission gate onto a pmos capacitor, with a third of the units on the tap
-stage's inner node, so that one bank loads rising and falling edges within 7% of each other
-(DR-10, `doc/notes/fine-unit-choice.md`). On the whole line the falling edge still gains 11 to
-17% more than the rising one over the fine range (`doc/line.md`).
+The fine unit is a transmission gate onto a pmos capacitor, with one unit in five on the tap
+stage's inner node. With the entry cell and the tapered cells 1 and 2, one segment where it sits
+in the line has rising and falling fine increments within 6.2% of their mean at every corner
+(`fine_bank_mismatch`, CI of f159fa9; DR-35, `doc/notes/segment-edge-balance.md`).
 
 The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
 edge (`doc/supply.md`). Random jitter is not estimated yet.
 
-CPU time and peak memory of each bench a run, from the same clean-clone run (one ngspice thread
-a run, on a machine running five at once):
+CPU time and peak memory of each bench a run, from the cost table of the same clean-clone run
+(one ngspice thread a run, five runs at once on an 8-core machine; `doc/notes/ci-time.md` has the
+stages' wall times):
 
 | Bench | CPU time, peak memory |
 |---|---|
-| `line` | 748, 885 and 1009 s at ss, tt and ff, 3.16 GB |
-| `loop` (tt) | 2278 s at 667 MHz, 2140 s at 800 MHz, 4.40 GB (clean-clone `.ci/run` of f9ac3d7, to the full length of the run) |
-| `trial` | 2064 s, 4.40 GB |
-| `supply` | 1156 to 1264 s, 2.37 GB |
-| `model` | 188 to 251 s a run, 1.34 GB |
-| `logic` | 232 s, 1.34 GB |
-| `flow` | 879 s, 0.91 GB |
-| `fine_bank` | 58 to 71 s, 0.92 GB |
-| `pd`, `div8`, `rx`, `step_flop` | 84 to 106 s, 24 to 29 s a frequency, 1 to 2 s, 3 s at the three corners, peaks of 472, 161, 88 and 112 MB |
+| `line` | 2141, 2398 and 2903 s at ss, tt and ff, 3.21 GB |
+| `loop` (tt) | 2544 s at 667 MHz, 2313 s at 800 MHz, 4.44 GB (ss and ff stop at once) |
+| `trial` | 2002 s, 4.45 GB |
+| `supply` | 1189, 1283 and 1411 s, 2.40 GB |
+| `segment_lock` | 447, 526 and 634 s, 1.34 GB |
+| `fine_bank` | 309, 352 and 469 s, 1.35 GB |
+| `model` | 205 to 294 s a run, 1.36 GB |
+| `logic` | 258 s, 1.36 GB |
+| `flow` | 894 s, 0.92 GB |
+| `pd`, `div8`, `rx`, `step_flop` | 87 to 115 s, 25 to 31 s a frequency, 2 s, 4 s at the three corners, peaks of 472, 162, 124 and 150 MB |
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 

@@ -129,7 +129,14 @@ signoff/bhitti_line.toml trial --corner tt_027C_1v80 --out trialF-tt`, scratch,
 schematic, 1908 s of CPU and 4.4 GB) read early at fine 10 and 11 in both modes and late from
 fine 12, so `trial_threshold_code` and `run_threshold_code` were both 12 and
 `trial_offset_codes` 0, with 1261.8 ps from L0 to L4 at the threshold. The window in `trial.py`
-is now centred on fine 12 (8 to 16), so the flip sits in its middle.
+was centred on fine 12 (8 to 16), so the flip sat in its middle.
+
+Since the segment balance (entry cell, tapered cells, one inner unit in five) the line is slower
+at each code, and `trial.py` centres the tt window on coarse 1, fine 34 (30 to 38), where the tt
+800 MHz loop locks. In the clean-clone `.ci/run` of commit f159fa9 (schematic, 2002 s of CPU and
+4.4 GB) both sweeps read early at fine 30 to 33 and late from 34, so `trial_threshold_code` and
+`run_threshold_code` were both 34 and `trial_offset_codes` 0, with 1256.4 ps from L0 to L4 at the
+threshold. The flip sits in the middle of the window, so three codes a side would still hold it.
 
 ## Other corners
 
@@ -148,9 +155,10 @@ seconds) gave these trials:
 
 Coarse 2 at fine 0 is already longer than the threshold, so the threshold lies at
 coarse 1. Taking the coarse step from coarse 2 to 3 (305 ps) puts coarse 1 at
-fine 0 near 958 ps and the threshold near fine 53, and `trial.py` holds that
-window. It is an estimate from the scan and has not been run. If the flip falls
-outside it, the run fails and the window must be moved.
+fine 0 near 958 ps and the threshold near fine 53. That scan was on earlier cells.
+`trial.py` now holds coarse 2, fine 31 at ff; no trial run at ff on the present cells is
+recorded, and the sign-off runs the trial at tt only (`trial_corners` in `signoff/pending`).
+If the flip falls outside the window, the run fails and the window must be moved.
 
 At ss_125C_1v71 and 800 MHz the line locks at coarse 0 near the bottom of the
 fine range, and `trial.py` has no window there yet, so that corner fails with

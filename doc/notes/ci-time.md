@@ -36,20 +36,35 @@ jobs even with perfect packing, so the runs as they are leave no room for the pa
 The CI after the previous landing passed in 5279 s on the same benches, except for the wave
 files' digits. So the wall time depends on the machine, and this machine's figure has no margin.
 
-**Fix.** Two of the three are made; neither is measured by a whole CI run yet.
+**Fix.** Two of the three are made.
 - The fault of the fine unit reran the whole 133-ns `fine_bank` deck at three corners. That deck
   is split in two (`benches/gen_fine_bank.py`): `fine_bank` (67 ns, the steps and the balance at
   coarse 0) and `segment_lock` (96 ns, the lock codes at coarse 0 to 2 and the search code at
-  coarse 3). The fault reruns only the first: 320 to 534 CPU s a corner against 790 to 1098 s
-  (`doc/line.md`). The spec stage gains one deck expansion a corner.
-- `signoff/bhitti_line.toml` lists the benches longest first (loop, trial, line, supply,
-  segment_lock, model, flow, then the short ones), so that the trial run no longer starts late and
-  sets the end of the stage. That this order is the order of the runs has not been checked.
+  coarse 3). The fault reruns only the first.
+- `signoff/bhitti_line.toml` lists the benches longest first. The next CI showed that this does
+  not set the order of the runs (below).
 - Not made: the line bench's CPU (its coarse part is about 60% of its transient, 97 of 157 ns at
-  ss, and the locked line rows need every coarse element), and a shorter trial window (7 codes
-  instead of 9 would save about 9 CPU minutes, but no threshold data near coarse 1, fine 34 shows
-  that 3 codes a side hold the threshold).
+  ss, and the locked line rows need every coarse element), and a shorter trial window.
 
-By the CPU figures above the spec stage stays near 80 minutes at five jobs even when packed
-perfectly, so the whole run is expected at 95 to 100 minutes on this machine: still over the
-90-minute aim, and under CI's 120. This is an estimate from the figures above, not a run.
+**Measured.** The clean-clone `.ci/run` of commit f159fa9 on the same machine, with nothing else
+running, ended SIGNOFF OPEN (exit 0) in 6159 s at `-j 5` (23.0 GB available): `spec` 5464 s and
+`faults` 629 s (from 2121 s), the rest about 65 s. The spec runs with a figure took 400.6 CPU
+minutes (line 124.0, loop 81.0, supply 64.7, trial 33.4, segment_lock 26.8, model 24.9,
+fine_bank 18.8, flow 14.9). The whole run is 103 minutes: under CI's 120, still over the
+90-minute aim.
+
+The run folders' times show the order the sign-off used: line (three corners) and loop (tt at
+two frequencies) at once, then supply, model, logic and flow, then trial, segment_lock, fine_bank
+and the short benches. That matches the order of each bench's first row in the locked
+`signoff/bhitti_line.limits.toml`, then the benches of the project's own rows in the order of
+`signoff/bhitti_line.toml`; the order of the `[[bench]]` entries did not set it. So the trial
+run (the one project bench over 30 CPU minutes) started 58 minutes into the stage, ran with no
+other run beside it for at least its last 11 minutes, and set the stage's end again.
+
+**Next.** In the order of what they save:
+- The trial flipped between fine 33 and 34, the middle of its window 30 to 38, so three codes a
+  side would hold it: 7 codes instead of 9, about 7 CPU minutes, all of it at the stage's end.
+- Give the trial work a place earlier in the order, or in fewer CPU minutes, since its start is
+  set by the locked rows' benches ahead of it.
+- The line bench's coarse part (see above).
+Each needs a whole CI run to check.
