@@ -526,7 +526,7 @@ Review of the corners work
      - partly covered: the fine rows run in CI; the sweep of every code ran
        once at ss, tt and ff on the present cells, every step positive on both
        edges, at most 6.80 ps, least high and low time 47.3% (``doc/line.md``);
-       the CI budget is not closed: a clean-clone ``.ci/run`` on ae66483 took
+       the CI budget is not closed: a clean-clone ``.ci/run`` on ae66483 (not kept) took
        8061 s on this machine, and on f159fa9, with the fine bank bench split,
        6159 s, over the 90-minute aim (``doc/notes/ci-time.md``)
    * - DR-46

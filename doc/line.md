@@ -212,6 +212,14 @@ rules, so that the fault of the fine unit reruns only the shorter one:
 | `segment_lock.sp` (`segment_lock`), 96 ns | 0, 1, 2 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) at each coarse code where the search may stop |
 | | 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
+Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
+comes 0.55 ns after a reference edge starts. L0 trails the source by 0.37 ns at ss and fine 0 and
+by 0.57 ns at fine 127, where its own bank loads it, so the driven control crosses inside the L0
+phase that follows the edge. A fine change only moves load and may come at any phase. A coarse
+change from k to k+1 waits for a falling reference edge when k is even and a rising one when k
+is odd, so the forward input of element k is low while its control moves, and no runt can
+start.
+
 Each code holds five or six half periods. Its figure is the last
 rising and the last falling L0 to L1 delay (50% crossings) whose edge and the two edges before it
 entered L0 at least 0.25 ns after the change, and that left L1 before the next change. We keep
@@ -273,7 +281,7 @@ corner. The nine lock codes at coarse 0 are timed in both decks, after other cod
 schedule; their rising and falling delays agree between the decks within 0.01 ps at every corner.
 
 With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
-`rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844 (the step from 65 to 66), so
+`rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844, so
 `fine_bank_rise_monotonic` fails as the fault entry expects (scratch run on the patched copy of
 commit 6eb0355, schematic, 320 s of CPU). It was run with `signoff sim` on the patched copy, not
 with `signoff run`, which applies the patch itself.
@@ -383,8 +391,9 @@ has passed L3.
 
 `make line-sweep` runs four decks of 32 codes under the 800 MHz clock at the fine sweep coarse
 code of the corner (schematic), then `benches/line_sweep_collect.py` on the four run folders. The
-ss_125C_1v71 decks ran on the cells of commit 16aa91b with the decks of e1a8420, and the
-tt_027C_1v80 and ff_n40C_1v89 decks on commit 280ae1b, whose cells and sweep decks are the same
+decks ran on the cells of commit 16aa91b, unchanged since, with the sweep decks committed in
+0361139: ss_125C_1v71 on the commit e1a8420, and tt_027C_1v80 and ff_n40C_1v89 on 280ae1b, two
+commits of a try that was cut off and whose work came back as 0361139; neither commit was kept
 (`make line-sweep CORNER=...`, run folders under `build/line_sweep/` of a working tree, not kept).
 The tt and ff decks ran six at a time on eight cores. Steps (ps):
 

@@ -1,6 +1,7 @@
 # CI over its time on the present cells
 
-**Seen.** A clean-clone `.ci/run` on commit ae66483 ended SIGNOFF OPEN (exit 0), with only the
+**Seen.** A clean-clone `.ci/run` on commit ae66483 (a commit of a try that was cut off; its work
+came back as 0361139 and the commit itself was not kept) ended SIGNOFF OPEN (exit 0), with only the
 rows of `signoff/pending` open. It took 8061 s of wall time on an 8-core machine with 23 GB and
 nothing else running. That is over the 90-minute aim and over CI's 120 minutes. `.ci/jobs` chose
 `-j 5` from 22.9 GB. The stages of that run:

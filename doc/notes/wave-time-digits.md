@@ -7,6 +7,6 @@ with eight significant digits, which resolve 10 fs at that time. Four rows then 
 time with different voltages, and the wave reader refuses that, as it should.
 
 `benches/line_deck.py` and `benches/gen_fine_bank.py` now set `option numdgt=10` for the line,
-sweep and fine bank decks (the fine bank deck runs 133 ns as well), which resolves 0.1 fs up to
-1 us. The rerun of the same sweep deck passed. The segment budget decks end at 6.5 ns and keep
+sweep and fine bank decks (the fine bank deck then ran 133 ns as well; it is now split into
+`fine_bank` and `segment_lock` of 67 and 96 ns), which resolves 0.1 fs up to 1 us. The rerun of the same sweep deck passed. The segment budget decks end at 6.5 ns and keep
 seven digits.
