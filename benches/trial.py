@@ -27,7 +27,7 @@ WINDOWS = {
     ("tt_027C_1v80", 800): (1, 34),
     ("ff_n40C_1v89", 800): (2, 31),
 }
-HALF_WIDTH = 4
+HALF_WIDTH = 3
 
 # reference source timing
 REF_DELAY = 200e-12

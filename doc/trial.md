@@ -57,7 +57,7 @@ high end, with exactly one flip. The threshold is the first code that reads late
 Anything else fails the run, and no figure is printed.
 
 The window is picked from a table in `trial.py` for each corner and reference
-frequency (coarse code, centre fine code, and 4 codes either side). `--scan`
+frequency (coarse code, centre fine code, and 3 codes either side). `--scan`
 runs trials at a list of `coarse:fine` points instead and reports the L0 to L4
 delay of each, which is how a window is placed at a new corner.
 
@@ -136,7 +136,8 @@ at each code, and `trial.py` centres the tt window on coarse 1, fine 34 (30 to 3
 800 MHz loop locks. In the clean-clone `.ci/run` of commit f159fa9 (schematic, 2002 s of CPU and
 4.4 GB) both sweeps read early at fine 30 to 33 and late from 34, so `trial_threshold_code` and
 `run_threshold_code` were both 34 and `trial_offset_codes` 0, with 1256.4 ps from L0 to L4 at the
-threshold. The flip sits in the middle of the window, so three codes a side would still hold it.
+threshold. The flip sits in the middle of the window, so the window is now three codes a side
+(31 to 37), which saves two codes of both sweeps, about 7 CPU minutes at the end of the sign-off.
 
 ## Other corners
 
