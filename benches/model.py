@@ -24,12 +24,20 @@ EDGE = 50e-12
 # Line codes (coarse, fine): t0, the fine knee of the model, a fine code above it, last coarse.
 # The fine codes stop at 64, because at fine 127 and 800 MHz the tap node no longer swings fully
 # at tt (doc/notes/model-fine-end-swing.md), and the model carries the upper unit up to 127.
-SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
+FIT_SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
+# Coarse 1 to 3 at fine 0 give the steps of elements 0 to 2 one by one, the elements of the lock
+# codes at every corner and the carries of the drift cases. The model takes the mean of the rest
+# for elements 3 to 14. Coarse 1 follows fine 64, so f0 falls and c0 rises in the same slot.
+MEASURED_ELEMENTS = 3
+ELEMENT_SLOTS = tuple((coarse, 0) for coarse in range(1, MEASURED_ELEMENTS + 1))
+SLOTS = FIT_SLOTS[:3] + ELEMENT_SLOTS + FIT_SLOTS[3:]
 CODE_SETTLE = 1.2e-9
 # Each slot clocks the segment continuously for a few periods, so both edges are timed in steady
 # running, and then lets the last pulse leave L1 before the codes change. The wait grows with
-# the coarse code by more than the coarse step at any corner (about 125 ps at ss).
+# the coarse code by more than the coarse step at any corner (about 125 ps at ss). The element
+# slots time one pulse after the first, which keeps the deck about a third longer than before.
 BURST_CYCLES = 3
+ELEMENT_BURST_CYCLES = 2
 FLUSH = 1e-9
 FLUSH_PER_COARSE = 150e-12
 LINE_STEP = 10e-12
@@ -118,12 +126,16 @@ def pulses_pwl(rises, width, vdd):
 
 # Line
 
+def burst_cycles(slot):
+    return ELEMENT_BURST_CYCLES if SLOTS[slot] in ELEMENT_SLOTS else BURST_CYCLES
+
+
 def line_schedule(period):
     """Code change, first reference rise and end of every slot."""
     schedule, time = [], 1e-9
-    for coarse, _ in SLOTS:
+    for slot, (coarse, _) in enumerate(SLOTS):
         rise = time + CODE_SETTLE
-        end = rise + BURST_CYCLES * period + FLUSH + coarse * FLUSH_PER_COARSE
+        end = rise + burst_cycles(slot) * period + FLUSH + coarse * FLUSH_PER_COARSE
         schedule.append((time, rise, end))
         time = end
     return schedule, time
@@ -131,8 +143,8 @@ def line_schedule(period):
 
 def reference_pwl(schedule, period, vdd):
     points = [(0.0, 0.0)]
-    for _, rise, _ in schedule:
-        for cycle in range(BURST_CYCLES):
+    for slot, (_, rise, _) in enumerate(schedule):
+        for cycle in range(burst_cycles(slot)):
             edge = rise + cycle * period
             points += [(edge, 0.0), (edge + EDGE, vdd), (edge + period / 2, vdd),
                        (edge + period / 2 + EDGE, 0.0)]
@@ -173,9 +185,9 @@ def line_codes(schedule, vdd):
 
 def slot_edges(edges, start, end, slot, what):
     found = edges[(edges >= start) & (edges < end)]
-    if found.size != BURST_CYCLES:
-        raise BenchError(f"slot {slot}: {found.size} {what} for {BURST_CYCLES} reference pulses "
-                         "(a pulse lost, or the segment longer than the slot)")
+    if found.size != burst_cycles(slot):
+        raise BenchError(f"slot {slot}: {found.size} {what} for {burst_cycles(slot)} reference "
+                         "pulses (a pulse lost, or the segment longer than the slot)")
     return found
 
 
@@ -208,7 +220,7 @@ def line_figures(time, signals, schedule, vdd):
     figures["l1_high_min"] = float(np.min(high))
     figures["l1_low_min"] = float(np.min(low))
 
-    # f0 rises in slot 1 and falls in slot 3, where c0 rises
+    # f0 rises in slot 1 and falls in slot 3, where c0 rises (coarse 1)
     clock_rises = isf.rising_edges(time, clk_div, half)
     code = []
     for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
@@ -223,7 +235,11 @@ def line_figures(time, signals, schedule, vdd):
 def fit_edge(segment, edge):
     """t0, tc, tf and bow of one edge's segment equation, delays in seconds. tf is the unit up to
     the knee at the first fine slot, and tf (1 + bow) the unit from there to the second."""
-    (_, t0), ((_, knee), low), ((_, fine), high), ((coarse, _), top) = zip(SLOTS, segment)
+    if len(segment) != len(SLOTS):
+        raise BenchError(f"{edge}: {len(segment)} segment delays for {len(SLOTS)} slots")
+    delays = dict(zip(SLOTS, segment))
+    (_, t0), ((_, knee), low), ((_, fine), high), ((coarse, _), top) = (
+        (code, delays[code]) for code in FIT_SLOTS)
     tc = (top - t0) / coarse
     tf = (low - t0) / knee
     if tc <= 0 or tf <= 0:
@@ -235,6 +251,21 @@ def fit_edge(segment, edge):
     return t0 * 1e12, tc * 1e12, tf * 1e12, bow
 
 
+def element_steps(segment, edge):
+    """Steps of the measured coarse elements (ps), each the delay at fine 0 over the code below.
+    The remaining elements share what is left of the 15 steps, which must be positive too."""
+    delays = dict(zip(SLOTS, segment))
+    steps = [(delays[(element + 1, 0)] - delays[(element, 0)]) * 1e12
+             for element in range(MEASURED_ELEMENTS)]
+    rest = (delays[FIT_SLOTS[3]] - delays[(MEASURED_ELEMENTS, 0)]) * 1e12
+    for element, step in enumerate(steps):
+        if step <= 0:
+            raise BenchError(f"{edge} step of coarse element {element} is {step:.2f} ps")
+    if rest <= 0:
+        raise BenchError(f"{edge} delay at coarse 15 is not above coarse {MEASURED_ELEMENTS}")
+    return steps
+
+
 def fit_line(rise, fall):
     """Segment equations of both edges, named as the model's parameters."""
     fitted = {}
@@ -242,6 +273,8 @@ def fit_line(rise, fall):
         t0, tc, tf, bow = fit_edge(segment, edge)
         fitted.update({f"t0{suffix}_ps": t0, f"tc{suffix}_ps": tc, f"tf{suffix}_ps": tf,
                        f"bow{suffix}": bow})
+        for element, step in enumerate(element_steps(segment, edge)):
+            fitted[f"element{element}{suffix}_ps"] = step
     return fitted
 
 
@@ -459,6 +492,12 @@ def measure(simulator, fref_mhz):
     time, signals = simulator.run("model_segment", "model_line.sp", fields, 6, stop, LINE_STEP)
     line = line_figures(time, signals, schedule, vdd)
     side = line_side_figures(line)
+    side["segment_deck_ns"] = stop * 1e9
+    for element in range(MEASURED_ELEMENTS):
+        step = line["segment_rise"][SLOTS.index((element + 1, 0))] - line["segment_rise"][
+            SLOTS.index((element, 0))]
+        side[f"element{element}_codes"] = step / (line["segment_rise"][SLOTS.index((0, 32))]
+                                                  - line["segment_rise"][0]) * 32
 
     clock, reset, release, stop = flop_sources(period, vdd)
     time, signals = simulator.run("model_flop", "model_flop.sp",
@@ -592,9 +631,13 @@ def loop_figures(results):
     if not lock or not relock:
         raise BenchError("no lock or no relock case ran")
     summary = run_logic.summarize(results)
-    return {"lock_cycles": int(max(lock)), "relock_cycles": int(max(relock)),
-            "scenario_failures": summary["failures"], "listed_misses": summary["listed_misses"],
-            "cases_run": len(results)}
+    figures = {"lock_cycles": int(max(lock)), "relock_cycles": int(max(relock)),
+               "scenario_failures": summary["failures"], "listed_misses": summary["listed_misses"],
+               "cases_run": len(results)}
+    # A drift case that ends before its carries gives no jump, so the row has no figure
+    if "carry_jump_ps" in summary:
+        figures["carry_jump_ps"] = summary["carry_jump_ps"]
+    return figures
 
 
 def run_model(work, corner, fref_mhz, parameters):

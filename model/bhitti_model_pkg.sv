@@ -13,6 +13,17 @@ package bhitti_model_pkg;
   real tf_fall_ps = 1.378;
   real bow_fall = 0.10;
 
+  // Steps of the first coarse elements, each measured on its own (ps). Elements from
+  // MeasuredElements up take the mean of the rest, which keeps D(15, 0) at t0 + 15 tc.
+  localparam int MeasuredElements = 3;
+  localparam int CoarseCodes = 15;
+  real element0_ps = 100.0;
+  real element1_ps = 100.0;
+  real element2_ps = 100.0;
+  real element0_fall_ps = 100.0;
+  real element1_fall_ps = 100.0;
+  real element2_fall_ps = 100.0;
+
   // Slow supply or temperature drift scales every line delay
   real drift = 1.0;
 
@@ -44,8 +55,39 @@ package bhitti_model_pkg;
     return bowed_ps(fine, tf_ps, bow);
   endfunction
 
+  // Coarse delay through the first `coarse` elements
+  function automatic real coarse_path_ps(int coarse, real mean_ps, real first_ps, real second_ps,
+                                         real third_ps);
+    real measured_ps = first_ps + second_ps + third_ps;
+    real rest_ps = (CoarseCodes * mean_ps - measured_ps) / (CoarseCodes - MeasuredElements);
+    real total_ps = 0.0;
+    if (coarse > 0) total_ps += first_ps;
+    if (coarse > 1) total_ps += second_ps;
+    if (coarse > 2) total_ps += third_ps;
+    if (coarse > MeasuredElements) total_ps += (coarse - MeasuredElements) * rest_ps;
+    return total_ps;
+  endfunction
+
+  function automatic real coarse_delay_ps(int coarse);
+    return coarse_path_ps(coarse, tc_ps, element0_ps, element1_ps, element2_ps);
+  endfunction
+
+  function automatic real coarse_fall_delay_ps(int coarse);
+    return coarse_path_ps(coarse, tc_fall_ps, element0_fall_ps, element1_fall_ps, element2_fall_ps);
+  endfunction
+
+  // Step of one element, rising edge
+  function automatic real element_step_ps(int element);
+    return coarse_delay_ps(element + 1) - coarse_delay_ps(element);
+  endfunction
+
+  // A forward NAND takes about half an element's step
+  function automatic real forward_nand_ps();
+    return drift * 0.5 * tc_ps;
+  endfunction
+
   function automatic real segment_delay_ps(int coarse, int fine);
-    return drift * (t0_ps + coarse * tc_ps + fine_delay_ps(fine));
+    return drift * (t0_ps + coarse_delay_ps(coarse) + fine_delay_ps(fine));
   endfunction
 
   function automatic real line_delay_ps(int coarse, int fine);
@@ -53,7 +95,7 @@ package bhitti_model_pkg;
   endfunction
 
   function automatic real segment_fall_delay_ps(int coarse, int fine);
-    return drift * (t0_fall_ps + coarse * tc_fall_ps + bowed_ps(fine, tf_fall_ps, bow_fall));
+    return drift * (t0_fall_ps + coarse_fall_delay_ps(coarse) + bowed_ps(fine, tf_fall_ps, bow_fall));
   endfunction
 
   // A segment cannot pass a pulse narrower than half its least delay (two NANDs and the tap
@@ -66,6 +108,13 @@ package bhitti_model_pkg;
   function automatic void shift_line_ps(real shift_ps);
     t0_ps += shift_ps;
     t0_fall_ps += shift_ps;
+  endfunction
+
+  // Ones from bit 0 up to the first zero: the coarse cell where an edge turns
+  function automatic int leading_ones(logic [14:0] code);
+    int ones = 0;
+    while (ones < CoarseCodes && code[ones]) ones++;
+    return ones;
   endfunction
 
   // Number of ones in a thermometer code, or -1 when the ones are not contiguous from bit 0

@@ -237,7 +237,6 @@ module bhitti_tb;
     cfg_read(3'd2, data);
     fine_offset = int'(data[6:0]);
     check(data[11:8] == 4'd8, $sformatf("CONFIG vote_gear_max reads %0d after reset", data[11:8]));
-    if (end_name != "") target_fine = end_name == "high" ? window_top() - 3 : fine_offset + 3;
     trim_line();
     @(posedge ref_clk);
     rst_n = 1'b1;
@@ -256,11 +255,11 @@ module bhitti_tb;
     end
   endtask
 
-  // Top of the fine window the searches can reach
-  function automatic int window_top();
+  // Top of the fine window the searches can reach at a coarse code
+  function automatic int window_top(int at_coarse);
     int top = fine_offset;
     while (top < FineCodes &&
-           fine_delay_ps(top + 1) < tc_ps + fine_delay_ps(fine_offset)) top++;
+           fine_delay_ps(top + 1) < element_step_ps(at_coarse) + fine_delay_ps(fine_offset)) top++;
     return top;
   endfunction
 
@@ -272,11 +271,13 @@ module bhitti_tb;
     real best_ps = 0.0;
     real quarter_ps = (period_ps - pd_offset_ps) / 4.0;
     bit found = 1'b0;
-    if (target_fine < 0) return;
-    for (int c = 0; c < 16; c++) begin
-      real candidate_ps = quarter_ps - c * tc_ps - fine_delay_ps(target_fine);
+    if (end_name == "") return;
+    for (int c = 0; c < 15; c++) begin
+      int aim = end_name == "high" ? window_top(c) - 3 : fine_offset + 3;
+      real candidate_ps = quarter_ps - coarse_delay_ps(c) - fine_delay_ps(aim);
       if (candidate_ps > 0.0 && (!found || abs_ps(candidate_ps - t0_ps) < abs_ps(best_ps - t0_ps))) begin
         best_ps = candidate_ps;
+        target_fine = aim;
         found = 1'b1;
       end
     end
@@ -317,6 +318,12 @@ module bhitti_tb;
     `REAL_ARG(pd_ps)
     `REAL_ARG(pd_offset_ps)
     `REAL_ARG(pd_aperture_ps)
+    `REAL_ARG(element0_ps)
+    `REAL_ARG(element1_ps)
+    `REAL_ARG(element2_ps)
+    `REAL_ARG(element0_fall_ps)
+    `REAL_ARG(element1_fall_ps)
+    `REAL_ARG(element2_fall_ps)
 
     // The lock band allows the detector offset seen on one segment, either sign, a quarter of its
     // aperture, in which the answer is a coin toss, and a two-code move of the dither
@@ -424,7 +431,7 @@ module bhitti_tb;
     figure("lock_cycles", cycles);
     wait_cycles(400);
     figure("lock_fine", fine);
-    check(end_name == "high" ? fine > window_top() - 12 : fine < fine_offset + 12,
+    check(end_name == "high" ? fine > window_top(coarse) - 12 : fine < fine_offset + 12,
           $sformatf("lock at fine %0d is not near the %s end", fine, end_name));
 
     coarse_before = coarse;
@@ -488,11 +495,52 @@ module bhitti_tb;
   // Slow drift of the line through a carry each way
   real drift_step = 0.0;
 
-  task automatic ramp_until_carry(real direction, real limit, output bit carried);
+  // Quarter tap through a carry: every rising edge that enters the first segment within one
+  // controller cycle of the carry leaving the controller, against the last edge that entered
+  // before it. The next code update leaves one controller cycle later, so it is never mixed in.
+  bit watch_tracking = 1'b0;
+  real carry_start_ps = -1.0;
+  real carry_before_ps = 0.0;
+  real carry_jump_ps = 0.0;
+  real tracking_worst_ps = 0.0;
+  int carries_timed = 0;
+  int tracked_coarse = -1;
+
+  always @(coarse_therm) begin
+    automatic int now_coarse = therm_value(127'(coarse_therm), 15);
+    if (watch_tracking && u_core.run_line && gate_run && tracked_coarse >= 0 && now_coarse >= 0 &&
+        now_coarse != tracked_coarse) begin
+      carry_start_ps = $realtime;
+      carries_timed++;
+    end
+    tracked_coarse = now_coarse;
+  end
+
+  always @(posedge l1) if (watch_tracking && u_core.run_line) begin
+    automatic real taken_ps = u_core.u_seg1.u_delay.last_delay_ps;
+    automatic real entry_ps = $realtime - taken_ps;
+    automatic real error_ps = taken_ps - period_ps / 4.0;
+    if (abs_ps(error_ps) > tracking_worst_ps) tracking_worst_ps = abs_ps(error_ps);
+    check(abs_ps(error_ps) <= lock_limit_ps,
+          $sformatf("quarter error %0.2f ps while tracking at coarse %0d fine %0d",
+                    error_ps, coarse, fine));
+    if (carry_start_ps < 0.0 || entry_ps < carry_start_ps) begin
+      carry_before_ps = taken_ps;
+    end else if (entry_ps < carry_start_ps + 8.0 * period_ps) begin
+      if (abs_ps(taken_ps - carry_before_ps) > carry_jump_ps)
+        carry_jump_ps = abs_ps(taken_ps - carry_before_ps);
+    end else begin
+      carry_start_ps = -1.0;
+      carry_before_ps = taken_ps;
+    end
+  end
+
+  // Ramps until a carry, and on to `limit` if that lies further
+  task automatic ramp_until_carry(real direction, real limit, real span_end, output bit carried);
     int up0 = carries_up;
     int down0 = carries_down;
     carried = 1'b0;
-    while (!carried) begin
+    while (!carried || (direction > 0.0 ? drift < span_end : drift > span_end)) begin
       @(posedge clk_div);
       drift = drift + direction * drift_step;
       if (direction > 0.0 ? drift > limit : drift < limit) return;
@@ -515,10 +563,23 @@ module bhitti_tb;
     drift = 1.0;
   endtask
 
+  // The drift covers the line's delay from -40 to 125 C at the corner's process and supply
+  // (+drift_cold, +drift_hot, as factors on the corner's delay), and each ramp goes on past
+  // the temperature span until it has carried, because the span alone moves the lock by fewer
+  // codes than the carry's hysteresis.
   task automatic run_drift();
     int cycles;
     bit carried;
     real first;
+    real cold = 1.0;
+    real hot = 1.0;
+    real slow_end, fast_end;
+    void'($value$plusargs("drift_cold=%f", cold));
+    void'($value$plusargs("drift_hot=%f", hot));
+    slow_end = cold > hot ? cold : hot;
+    fast_end = cold > hot ? hot : cold;
+    figure("drift_slow_end", slow_end);
+    figure("drift_fast_end", fast_end);
     reset_loop();
     wait_lock(800, cycles);
     check(cycles >= 0, "no lock within 800 reference cycles of reset");
@@ -529,24 +590,31 @@ module bhitti_tb;
     drift_step = 0.1 * tf_ps / segment_delay_ps(coarse, fine);
     first = coarse > 0 ? 1.0 : -1.0;
     watch_locked = 1'b1;
+    watch_tracking = 1'b1;
 
-    ramp_until_carry(first, first > 0.0 ? 1.6 : 0.5, carried);
+    ramp_until_carry(first, first > 0.0 ? 1.6 : 0.5, first > 0.0 ? slow_end : fast_end, carried);
     check(carried, "no carry on the first ramp");
     ramp_codes(first, 20);
-    ramp_until_carry(-first, first > 0.0 ? 0.5 : 1.6, carried);
+    ramp_until_carry(-first, first > 0.0 ? 0.5 : 1.6, first > 0.0 ? fast_end : slow_end, carried);
     check(carried, "no carry on the return ramp");
     ramp_codes(-first, 20);
     ramp_to_one();
     wait_cycles(1200);
 
     watch_locked = 1'b0;
+    watch_tracking = 1'b0;
     check(carries_up > 0 && carries_down > 0,
           $sformatf("carries up %0d down %0d", carries_up, carries_down));
     check(settled, "not settled in lock after the drift");
+    check(carry_jump_ps <= lock_limit_ps,
+          $sformatf("quarter tap jumped %0.2f ps through a carry", carry_jump_ps));
     figure("carries_up", carries_up);
     figure("carries_down", carries_down);
+    figure("carries_timed", carries_timed);
+    figure("carry_jump_ps", carry_jump_ps);
     figure("quarter_error_locked_ps", locked_worst_ps);
     figure("quarter_error_any_ps", watched_worst_ps);
+    figure("quarter_error_tracking_ps", tracking_worst_ps);
     figure("cycles", ref_cycles - reset_cycle);
   endtask
 

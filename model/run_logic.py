@@ -17,6 +17,8 @@ CORNER_KEYS = (
     "t0_ps", "tc_ps", "tf_ps", "bow", "t0_fall_ps", "tc_fall_ps", "tf_fall_ps", "bow_fall",
     "gate_ps", "gate_fall_ps", "flop_a_ps", "flop_b_ps", "div_clk_ps", "div_launch_ps",
     "div_sample_ps", "code_ps", "pd_ps", "pd_offset_ps", "pd_aperture_ps",
+    "element0_ps", "element1_ps", "element2_ps",
+    "element0_fall_ps", "element1_fall_ps", "element2_fall_ps",
 )
 POSITIVE_KEYS = tuple(name for name in CORNER_KEYS
                       if name.endswith("_ps") and name != "pd_offset_ps")
@@ -70,7 +72,12 @@ class Case:
 # hold those values.
 LISTED_MISSES = {
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
-    (4, "range", SS, 980): "doc/notes/model-range-case-inside.md",
+    (7, "drift", TT, 667): "doc/notes/model-carry-fixed-count.md",
+    (7, "drift", TT, 800): "doc/notes/model-carry-fixed-count.md",
+    (7, "drift", SS, 667): "doc/notes/model-carry-fixed-count.md",
+    (7, "drift", SS, 800): "doc/notes/model-carry-fixed-count.md",
+    (7, "drift", FF, 667): "doc/notes/model-carry-fixed-count.md",
+    (7, "drift", FF, 800): "doc/notes/model-carry-fixed-count.md",
 }
 
 
@@ -91,13 +98,23 @@ class Outcome:
     figures: dict
 
 
+# The line's delay at -40 and at 125 C over its delay at the corner, at the corner's process and
+# supply (one segment at coarse 2, fine 32, schematic, doc/model.md)
+DRIFT_ENDS = {
+    TT: {"drift_cold": 0.976, "drift_hot": 1.047},
+    SS: {"drift_cold": 1.021, "drift_hot": 1.0},
+    FF: {"drift_cold": 1.0, "drift_hot": 1.150},
+}
+
+
 def all_cases():
     cases = [Case(1, "lock", corner, fref) for corner in (TT, SS, FF) for fref in (667, 800)]
+    cases += [Case(1, "lock", corner, fref) for corner in (TT, SS, FF) for fref in INSIDE_BAND_MHZ]
     cases += [
         Case(2, "lock", SS, 800, {"expect_coarse": 0}),
         Case(3, "lock", FF, 667, {"expect_double_trial": None}),
         Case(4, "range", SS, 1200),
-        Case(4, "range", SS, 980),
+        Case(4, "range", SS, 1080),
         Case(4, "range", FF, 150),
         Case(4, "range", TT, 2200),
         Case(4, "range", TT, 125),
@@ -116,7 +133,8 @@ def all_cases():
     # Each ramp drifts one fine code every ten controller cycles across the whole fine range and
     # back, which takes far more than the default run length.
     for corner in (TT, SS, FF):
-        cases.append(Case(7, "drift", corner, 667, {"max_cycles": 80000}))
+        for fref in (667, 800):
+            cases.append(Case(7, "drift", corner, fref, {"max_cycles": 80000, **DRIFT_ENDS[corner]}))
     for corner in (TT, SS, FF):
         for end in ("low", "high"):
             cases.append(Case(8, "fine_end", corner, 800, {"end": end}))
@@ -129,8 +147,17 @@ def all_cases():
     return cases
 
 
-# The model bench runs at 667 and 800 MHz. References outside the band go with its 800 MHz run.
+# The model bench runs at 667 and 800 MHz. References inside the band go with the nearer run, and
+# those outside it with the 800 MHz run.
 BAND_MHZ = (667, 800)
+INSIDE_BAND_MHZ = (700, 733, 767)
+
+
+def run_frequency(fref_mhz):
+    """The model bench run that takes a case at this reference."""
+    if min(BAND_MHZ) <= fref_mhz <= max(BAND_MHZ):
+        return min(BAND_MHZ, key=lambda run: (abs(run - fref_mhz), run))
+    return max(BAND_MHZ)
 
 
 def corner_cases(corner, fref_mhz=None):
@@ -138,8 +165,7 @@ def corner_cases(corner, fref_mhz=None):
     cases = [case for case in all_cases() if case.corner == corner]
     if fref_mhz is None:
         return cases
-    return [case for case in cases if case.fref_mhz == fref_mhz
-            or (fref_mhz == max(BAND_MHZ) and case.fref_mhz not in BAND_MHZ)]
+    return [case for case in cases if run_frequency(case.fref_mhz) == fref_mhz]
 
 
 def read_corner(path):
@@ -236,6 +262,10 @@ def summarize(results):
              if c.case == "drift" and "quarter_error_locked_ps" in o.figures]
     if drift:
         summary["drift_quarter_error_ps"] = round(max(drift), 2)
+    jumps = [o.figures["carry_jump_ps"] for c, o in results
+             if c.case == "drift" and "carry_jump_ps" in o.figures]
+    if jumps:
+        summary["carry_jump_ps"] = round(max(jumps), 2)
     return summary
 
 
@@ -304,7 +334,7 @@ def main(argv=None):
         shown = " ".join(f"{k}={v:g}" for k, v in outcome.figures.items()
                          if k in ("lock_cycles", "relock_cycles", "quarter_error_ps",
                                   "quarter_error_locked_ps", "quarter_error_any_ps", "lock_coarse", "lock_fine",
-                                  "release_lock_cycles", "end_fine"))
+                                  "release_lock_cycles", "end_fine", "carry_jump_ps"))
         verdict = "PASS" if outcome.passed else "FAIL"
         if listed(case):
             verdict = "STALE" if outcome.passed else "MISS"

@@ -29,12 +29,42 @@ def square(time, rises, falls, slope=40 * PS):
 
 # Line fit
 
-def segment_delays(t0, tc, tf, bow):
+def segment_delays(t0, tc, tf, bow, elements=None):
+    """Delays at every slot; `elements` gives the first steps, the rest share 15 tc."""
+    elements = list(elements or [tc] * bench.MEASURED_ELEMENTS)
+    rest = (15 * tc - sum(elements)) / (15 - len(elements))
+    steps = elements + [rest] * (15 - len(elements))
     delays = []
     for coarse, fine in bench.SLOTS:
         upper = max(fine - 32, 0)
-        delays.append(t0 + coarse * tc + (fine - upper) * tf + upper * tf * (1 + bow))
+        delays.append(t0 + sum(steps[:coarse]) + (fine - upper) * tf + upper * tf * (1 + bow))
     return np.array(delays) * PS
+
+
+def test_fit_returns_each_measured_element():
+    fit = bench.fit_line(segment_delays(200, 95, 1.6, 0.1, (120, 90, 101)),
+                         segment_delays(190, 97, 1.7, 0.0, (88, 110, 97)))
+    assert [fit[f"element{k}_ps"] for k in range(3)] == pytest.approx([120, 90, 101])
+    assert [fit[f"element{k}_fall_ps"] for k in range(3)] == pytest.approx([88, 110, 97])
+    assert fit["tc_ps"] == pytest.approx(95)
+    assert fit["tc_fall_ps"] == pytest.approx(97)
+
+
+def test_fit_rejects_an_element_that_shrinks_the_line():
+    with pytest.raises(bench.BenchError, match="rising step of coarse element 1"):
+        bench.fit_line(segment_delays(200, 95, 1.6, 0.1, (120, -4, 101)),
+                       segment_delays(190, 97, 1.7, 0.0))
+
+
+def test_fit_rejects_a_short_list_of_delays():
+    delays = segment_delays(200, 95, 1.6, 0.1)
+    with pytest.raises(bench.BenchError, match="slots"):
+        bench.fit_line(delays[:4], delays)
+
+
+def test_element_slots_follow_fine_64_and_time_one_pulse_after_the_first():
+    assert bench.SLOTS[3] == (1, 0) and bench.SLOTS[2] == (0, 64)
+    assert [bench.burst_cycles(slot) for slot in range(len(bench.SLOTS))] == [3, 3, 3, 2, 2, 2, 3]
 
 
 def test_fit_returns_the_equations_it_was_built_from():
@@ -57,7 +87,7 @@ def test_fit_keeps_the_sign_of_the_bow():
 def test_fit_rejects_a_line_that_shrinks_with_coarse_code():
     good = segment_delays(200, 95, 1.6, 0.1)
     bad = good.copy()
-    bad[0], bad[3] = bad[3], bad[0]
+    bad[0], bad[-1] = bad[-1], bad[0]
     with pytest.raises(bench.BenchError, match="falling"):
         bench.fit_line(good, bad)
 
@@ -75,13 +105,13 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
     time = np.arange(0, stop + 1e-9, 2 * PS)
     refs, l0s, l1s = ([], []), ([], []), ([], [])
     for slot, (_, first, _) in enumerate(schedule):
-        for cycle in range(bench.BURST_CYCLES):
+        for cycle in range(bench.burst_cycles(slot)):
             edges = (first + cycle * period + bench.EDGE / 2,
                      first + (cycle + 0.5) * period + bench.EDGE / 2)
             for index, (edge, segment) in enumerate(zip(edges, (rise_ps[slot], fall_ps[slot]))):
                 refs[index].append(edge)
                 l0s[index].append(edge + gate_ps[index] * PS)
-                if slot != drop_l1_slot or cycle != 2:
+                if slot != drop_l1_slot or cycle != 1:
                     l1s[index].append(edge + (gate_ps[index] + segment) * PS)
     clocks = [start for start, _, _ in schedule]
     f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
@@ -91,21 +121,25 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
     return time, signals, schedule
 
 
+RISE = [200, 300, 400, 310, 405, 498, 1600]
+
+
 def test_line_rise_and_fall_per_segment_and_gate():
-    rise, fall = [200, 300, 400, 1600], [190, 310, 380, 1580]
+    rise, fall = RISE, [190, 310, 380, 290, 402, 480, 1580]
     time, signals, schedule = line_waves(rise, fall, (190, 170), (250, 270, 360))
     found = bench.line_figures(time, signals, schedule, VDD)
     assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
     assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
-    assert found["gate_rise"] / PS == pytest.approx([190] * 4, abs=0.05)
-    assert found["gate_fall"] / PS == pytest.approx([170] * 4, abs=0.05)
+    assert found["gate_rise"] / PS == pytest.approx([190] * 7, abs=0.05)
+    assert found["gate_fall"] / PS == pytest.approx([170] * 7, abs=0.05)
     assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
 
 
-@pytest.mark.parametrize("fall", [[190, 250, 430, 1580], [230, 310, 350, 1580]])
+@pytest.mark.parametrize("fall", [[190, 250, 430, 310, 405, 498, 1580],
+                                  [230, 310, 350, 310, 405, 498, 1580]])
 def test_line_high_time_is_the_least_over_slots(fall):
     # The pulse is 625 ps high at the gate, and the segment adds fall - rise to it
-    rise = [200, 300, 400, 1600]
+    rise = RISE
     time, signals, schedule = line_waves(rise, fall, (190, 190), (250, 270, 360))
     found = bench.line_figures(time, signals, schedule, VDD)
     change = np.array(fall) - np.array(rise)
@@ -115,9 +149,8 @@ def test_line_high_time_is_the_least_over_slots(fall):
 
 
 def test_line_slot_with_a_lost_pulse_fails():
-    time, signals, schedule = line_waves([200, 300, 400, 1600], [200, 300, 400, 1600], (190, 190),
-                                         (250, 270, 360), drop_l1_slot=2)
-    with pytest.raises(bench.BenchError, match="slot 2"):
+    time, signals, schedule = line_waves(RISE, RISE, (190, 190), (250, 270, 360), drop_l1_slot=4)
+    with pytest.raises(bench.BenchError, match="slot 4"):
         bench.line_figures(time, signals, schedule, VDD)
 
 
@@ -372,6 +405,27 @@ def test_model_figures_take_the_worst_in_either_order():
         figures = bench.loop_figures(ordered)
         assert figures == {"lock_cycles": 310, "relock_cycles": 210, "scenario_failures": 3,
                            "listed_misses": 0, "cases_run": 4}
+
+
+def test_carry_jump_is_the_worst_drift_case_in_either_order():
+    lock = bench.run_logic.Case(1, "lock", "tt_027C_1v80", 667)
+    relock = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 667, {"period_factor": 1.05})
+    small = bench.run_logic.Case(7, "drift", "tt_027C_1v80", 667, {"max_cycles": 1})
+    large = bench.run_logic.Case(7, "drift", "ff_n40C_1v89", 667, {"max_cycles": 1})
+    results = [(lock, outcome(lock_cycles=300)), (relock, outcome(lock_cycles=300, relock_cycles=90)),
+               (small, outcome(carry_jump_ps=6.5)), (large, outcome(carry_jump_ps=27.25))]
+    for ordered in (results, results[::-1]):
+        assert bench.loop_figures(ordered)["carry_jump_ps"] == 27.25
+
+
+def test_drift_case_without_a_jump_gives_no_figure():
+    lock = bench.run_logic.Case(1, "lock", "tt_027C_1v80", 667)
+    relock = bench.run_logic.Case(5, "relock", "tt_027C_1v80", 667, {"period_factor": 1.05})
+    drift = bench.run_logic.Case(7, "drift", "tt_027C_1v80", 667, {"max_cycles": 1})
+    figures = bench.loop_figures([(lock, outcome(lock_cycles=300)),
+                                  (relock, outcome(lock_cycles=300, relock_cycles=90)),
+                                  (drift, outcome(checks_failed=3))])
+    assert "carry_jump_ps" not in figures
 
 
 def test_listed_miss_is_not_a_scenario_failure():

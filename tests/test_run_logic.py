@@ -32,6 +32,8 @@ def test_corner_values_read_exactly():
     assert values["flop_b_ps"] == 176.0
     assert values["pd_offset_ps"] == 12.0
     assert values["pd_aperture_ps"] == 0.5
+    assert values["element0_ps"] == 118.0
+    assert values["element2_fall_ps"] == 100.0
     assert set(values) == set(run_logic.CORNER_KEYS)
 
 
@@ -74,7 +76,35 @@ def test_references_outside_the_band_go_with_the_800_mhz_run():
     low = run_logic.corner_cases(run_logic.SS, 667)
     assert any(case.fref_mhz == 1200 for case in high)
     assert not any(case.fref_mhz == 1200 for case in low)
-    assert all(case.fref_mhz == 667 for case in low)
+    assert all(case.fref_mhz < 750 for case in low)
+
+
+@pytest.mark.parametrize("fref, run", [(667, 667), (700, 667), (733, 667), (767, 800), (800, 800),
+                                       (1080, 800), (125, 800)])
+def test_references_inside_the_band_go_with_the_nearer_run(fref, run):
+    assert run_logic.run_frequency(fref) == run
+
+
+def test_every_corner_locks_across_the_band():
+    for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
+        locks = {case.fref_mhz for case in run_logic.corner_cases(corner) if case.case == "lock"
+                 and not case.args}
+        assert {667, 700, 733, 767, 800} <= locks
+
+
+def test_ss_range_case_lies_just_outside_the_line():
+    # The present line's least delay at ss is 960 ps
+    ranges = [case.fref_mhz for case in run_logic.corner_cases(run_logic.SS) if case.case == "range"]
+    assert any(1.0e6 / 1100 <= 1.0e6 / fref <= 1.0e6 / 1060 for fref in ranges)
+    assert 980 not in ranges
+
+
+def test_drift_cases_span_the_temperature_range_at_both_runs():
+    for corner in (run_logic.TT, run_logic.SS, run_logic.FF):
+        for fref in (667, 800):
+            drifts = [case for case in run_logic.corner_cases(corner, fref) if case.case == "drift"]
+            assert len(drifts) == 1
+            assert "drift_cold" in drifts[0].args and "drift_hot" in drifts[0].args
 
 
 def test_each_run_has_its_lock_and_relock_cases():
