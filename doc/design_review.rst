@@ -469,18 +469,27 @@ Review of the corners work
      - serious
      - Carry by the count measured for that element, model of each element, a
        carry row.
-     - ``model`` drift case at every corner.
-     - not covered yet
+     - ``carry_jump`` in ``model``: a drift case across -40 to 125 C at every
+       corner and both frequencies, each coarse element's step measured in
+       the same run.
+     - partly covered: the model takes elements 0 to 2 one by one and times
+       the jump, 25.8 to 36.3 ps on the fixed count of 60 in the runs
+       ``model-band-CORNER-FREQ`` (``doc/model.md``); the measured carry
+       count is not in the controller (``carry_jump`` in
+       ``signoff/pending``)
    * - DR-39
      - The gate's run select switched inside a reference pulse and left a
        sliver at L0.
      - serious
      - The gate and its copy pass ``run`` and ``trial`` through latches open
        only while ref is low; the model does the same.
-     - ``model`` and ``logic`` at tt and ff, 667 and 800 MHz; lock cases near
-       700, 733 and 767 MHz are still to be added.
-     - partly covered: the stopped-reference cases pass, the band cases are
-       not built (``gate_select_band`` in ``signoff/pending``)
+     - ``model`` lock cases at 667, 700, 733, 767 and 800 MHz at every
+       corner; ``logic`` at tt.
+     - covered in the model: every band case passed at the three corners in
+       the runs ``model-band-CORNER-FREQ`` (``doc/model.md``); the model's
+       latch has no setup window, so a select that races the rising ref
+       edge is not shown by it (``gate_select_race`` in
+       ``signoff/pending``)
    * - DR-40
      - A second reference stop soon after the first is missed.
      - serious

@@ -15,12 +15,22 @@ Every run that uses the model first measures them on the blocks at its own corne
 
 | Block | File under `model/` | Behaviour |
 |---|---|---|
-| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. A pulse that the segment would make narrower than half of its least delay is lost |
-| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. The copy gets `run = sample & gate_run`, as through the kit's and2 |
+| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. Each segment keeps its own coarse controls, retimed as in the core (below). A pulse that the segment would make narrower than half of its least delay is lost |
+| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. `run` and `trial` pass latches that are open only while ref is low. The copy gets `run = sample & gate_run`, as through the kit's and2 |
 | Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_a_ps` and `flop_b_ps` |
 | `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. The outputs lag by `div_clk_ps`, `div_launch_ps` and `div_sample_ps` |
 | Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and an aperture, answers on `early` after `pd_ps` (the early path) and holds until the next P0 edge |
 | Code drivers | `dll_core_model.sv` | Every controller output reaches the line `code_ps` after the `clk_div` edge |
+
+The core retimes the coarse controls of each segment, so that a control only rises while no edge
+is in its cell (DR-51). In run mode a rising control of cell k passes only while that cell's
+forward input is low, a falling control passes at once, and in trial mode every control passes
+at once. The model takes cell k's forward input as the segment input delayed by k forward NANDs,
+inverted at odd k, and a forward NAND as half the mean coarse step (tc / 2, the model's own
+figure, scaled by the drift factor). An edge turns at the first cell whose control is low, so the
+segment takes the delay of the leading ones of its own controls. Fine codes change load only and
+pass at once. During a carry one rising edge can therefore take the new fine code with the old
+coarse code, and that edge counts in the carry's jump.
 
 `edge_delay.sv` holds the delay itself. Each edge is queued with the time it is due and the delay
 it was given, and one process releases the queue in order, so several edges can be in flight in
@@ -34,11 +44,17 @@ case fails. That is how the model shows a clock pulse that the fine bank has squ
 
 A segment at coarse code c (0 to 15) and fine code f (0 to 127) delays a rising edge by
 
-    D_rise = k * (t0 + c * tc + F(f))
+    D_rise = k * (t0 + C(c) + F(f))
+    C(c) = e0 + e1 + ... + e(c-1)
     F(f) = f * tf                                    for f up to 32
     F(f) = 32 * tf + (f - 32) * tf * (1 + b)         above 32
 
-and a falling edge by the same equations with `t0_fall`, `tc_fall`, `tf_fall` and `b_fall`. The
+and a falling edge by the same equations with `t0_fall`, `e0_fall` to `e2_fall`, `tf_fall` and
+`b_fall`. The steps e0, e1 and e2 of elements 0 to 2 are measured one by one (`element0_ps` to
+`element2_ps`), and elements 3 to 14 share the rest of the 15 steps, (15 tc - e0 - e1 - e2) / 12,
+so C(15) is 15 tc. Elements 0 to 2 hold the lock codes at every corner from 667 to 800 MHz and the
+carries of the drift cases. The elements differ by up to 9% from their mean on the line
+(`element_step_spread_pct`, `doc/line.md`), which a mean step would hide in a carry. The
 fine delay is thus two straight pieces that meet at fine 32, and it stays monotonic for any b
 above -1. We chose the knee because the falling step of the final fine unit saturates: at tt it
 is 1.64 ps a code up to fine 32 and 0.60 ps from 32 to 64, which no single bow could follow. The
@@ -73,13 +89,21 @@ them. The area row runs without a reference frequency, and that run only sums th
 | `benches/model_flop.sp` | Receiver, `div8`, step flops A and B (B with the dummy flop input that `dll_core` gives it), line gate and copy as their loads | div_clk_ps, div_launch_ps, div_sample_ps, flop_a_ps, flop_b_ps |
 | `benches/model_pd.sp`, two runs | Detector and its cross dummy, both inputs driven through the tap-node stage | pd_ps, pd_offset_ps, pd_aperture_ps |
 
-The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64) and (15, 0) in turn.
-In each slot the reference runs for three periods at the frequency of the run, so both edges are
-timed in steady running, and the first pulse of each burst is not timed. D is the delay from L0 to
-L1, and each edge's parameters follow from its four delays:
+The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64), (1, 0), (2, 0), (3, 0)
+and (15, 0) in turn. In the fitting slots the reference runs for three periods at the frequency
+of the run, so both edges are timed in steady running, and the first pulse of each burst is not
+timed. The element slots at coarse 1 to 3 run two periods and time the second pulse. D is the
+delay from L0 to L1, and each edge's parameters follow from its seven delays:
 
     t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15
     tf = (D(0, 32) - D(0, 0)) / 32        b = (D(0, 64) - D(0, 32)) / (32 tf) - 1
+    ek = D(k + 1, 0) - D(k, 0)            for k = 0, 1, 2
+
+The element slots add 15.0 ns of transient at 800 MHz (27.05 to 42.05 ns) and 16.5 ns at 667 MHz
+(30.04 to 46.54 ns), and six pulses to the twelve of the fitting slots. The bench prints the
+deck's length (`segment_deck_ns`) and each measured step in fine codes of the lower unit
+(`element0_codes` to `element2_codes`). A step that is not positive, or coarse 15 not above
+coarse 3, stops the bench.
 
 The fine codes stop at 64 because at fine 127 and 800 MHz the tap node no longer swings fully
 (`doc/notes/model-fine-end-swing.md`), and the equation carries the fit up to 127.
@@ -110,17 +134,21 @@ either direction stops the bench with exit code 1 before any model figure is pri
 
 ### Cases and figures
 
-The harness then runs every case of the corner at the run's frequency (`run_logic.corner_cases`),
-and the references outside 667 to 800 MHz go with the 800 MHz run. At every corner that is a
-lock from reset, the sixteen relock cases of scenario 5 (both ends of the lock window, period
-steps of +5% and -5%, four seeds each), and the other scenarios of the table below that list the
-corner. The logic bench runs the tt cases once more with its own tt measurement.
+The harness then runs every case of the corner at the run's frequency (`run_logic.corner_cases`).
+References inside the band go with the nearer run (700 and 733 MHz with 667, 767 MHz with 800),
+and those outside it with the 800 MHz run. At every corner that is a lock from reset at 667, 700,
+733, 767 and 800 MHz, the sixteen relock cases of scenario 5 (both ends of the lock window, period
+steps of +5% and -5%, four seeds each), a drift case at each run's frequency, and the other
+scenarios that list the corner. The lock cases inside the band check the gate's select latches
+(DR-39), with the same checks as at 667 and 800 MHz. The ss range case runs at 1080 MHz (926 ps),
+just outside the present line, whose least delay at ss is 960.2 ps (`doc/line.md`). The logic bench runs the tt cases once more with its own tt measurement.
 
 | Figure | Meaning | Row |
 |---|---|---|
 | lock_cycles | Worst lock from reset over the lock and relock cases (the relock cases lock from reset first) | lock_time, at most 800 |
 | relock_cycles | Worst relock over the sixteen relock cases | relock_time, at most 400 |
 | scenario_failures | Failed checks over every case of the run that is not a listed miss, plus one for each listed miss that passes | scenario_failures, 0 (a row of the project's own) |
+| carry_jump_ps | Largest jump of the quarter tap's delay through a coarse carry in the run's drift case | carry_jump, at most 20 ps (a row of the project's own) |
 | listed_misses | Listed cases that failed as expected | |
 | cases_run | Cases of the run | |
 | area_estimate_um2 | Estimated active area of `dll_core`, from the run without a reference frequency | area (reported) |
@@ -251,8 +279,9 @@ controller.
 A listed miss is a case that fails today and stays in the run. `model/run_logic.py` keeps them in
 `LISTED_MISSES`, each with the note that explains it, prints them as `MISS` and counts them apart
 from `failures`, and a listed case that passes again counts as a failure until it is taken off
-the list. The listed misses are the too-fast references at ss 1.2 GHz and tt 2.2 GHz
-(`doc/notes/too-fast-reference-double-clock.md`).
+the list. The listed misses are the too-fast reference at tt 2.2 GHz
+(`doc/notes/too-fast-reference-double-clock.md`) and the six drift cases, which fail on the
+controller's fixed carry count (`doc/notes/model-carry-fixed-count.md`).
 
 ## Special cases
 
@@ -261,9 +290,25 @@ within the corner so that the search lands three codes inside that end at the no
 The low end is `fine_offset` (read from CONFIG after reset) and the high end is the last code
 below one coarse step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
 
-The drift cases ramp the line one fine code every ten controller cycles across the fine range and
-back, so they run for up to 80000 reference cycles. The controller carries by a fixed 60 fine
-codes at every corner, because the chip cannot know its corner.
+The drift cases ramp the line one fine code every ten controller cycles, so they run for up to
+80000 reference cycles. Each ramp covers the line's delay between -40 and 125 C at the corner's
+process and supply, and goes on until it has carried, because the temperature span alone moves
+the lock by fewer codes than a carry's hysteresis. The span comes from one segment at coarse 2,
+fine 32 and 800 MHz, simulated on the schematic at the three processes and both temperature ends
+outside the bench (`DRIFT_ENDS` in `model/run_logic.py`):
+
+| Process, supply | Rising delay at -40 C | at 27 C | at 125 C | Drift factors, cold and hot |
+|---|---|---|---|---|
+| tt, 1.80 V | 356.3 ps | 365.1 ps | 382.2 ps | 0.976, 1.047 |
+| ss, 1.71 V | 573.3 ps | | 561.4 ps | 1.021, 1.0 |
+| ff, 1.89 V | 245.9 ps | | 282.8 ps | 1.0, 1.150 |
+
+The lvt devices of the line make its delay nearly flat with temperature at ss. The quarter error
+is checked against 20 ps on every running edge from the first ramp to the end of the case, not
+only while `lock` is high. For each carry the case takes the rising edges that enter the first
+segment within one controller cycle of the carry leaving the controller, and the jump is the
+largest difference between their delay and that of the last edge that entered before it. The
+next code update leaves a full controller cycle later, so it does not mix in.
 
 The model has no jitter, no segment mismatch and no supply noise. A pulse lost by the model's
 rule is reported, but a runt that a real node would still pass is not, and the swing of a heavily
