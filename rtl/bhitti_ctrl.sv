@@ -3,7 +3,8 @@
 // Bhitti-Line loop controller. It runs on clk_div, acquires the line code by coarse and fine
 // binary search over detector trials, then tracks the fine code with a majority-vote filter that
 // reports lock, loss of lock and out of range. A host register block on cfg_clk gives override,
-// configuration and readback, and latches a stopped reference for the clk_div side.
+// configuration and readback, and latches a stopped reference for the clk_div side. Lock is
+// held low on the port while that latch is set, since the filter's lock freezes with clk_div.
 module bhitti_ctrl #(
   // One count for every corner, because the chip cannot tell its corner. The model bench measured
   // 54 (ff) to 69 (ss) fine codes a coarse step, so a carry lands at most 9 codes off.
@@ -51,6 +52,8 @@ module bhitti_ctrl #(
   logic       hold;
   logic       clear_loss;
   logic       ref_lost;
+  logic       lost_latch;
+  logic       track_lock;
   logic       override_en;
   logic [3:0] override_coarse;
   logic [6:0] override_fine;
@@ -67,6 +70,7 @@ module bhitti_ctrl #(
     .cfg_addr        (cfg_addr),
     .cfg_wdata       (cfg_wdata),
     .cfg_rdata       (cfg_rdata),
+    .lost_latch      (lost_latch),
     .clk_div         (clk_div),
     .rst_n           (div_rst_n),
     .enable          (enable),
@@ -79,7 +83,7 @@ module bhitti_ctrl #(
     .override_fine   (override_fine),
     .fine_offset     (fine_offset),
     .gear_max        (gear_max),
-    .lock            (lock),
+    .lock            (track_lock),
     .out_of_range    (out_of_range),
     .loss_count      (loss_count),
     .state           (state),
@@ -139,9 +143,12 @@ module bhitti_ctrl #(
     .move         (track_move),
     .coarse_next  (track_coarse),
     .fine_next    (track_fine),
-    .lock         (lock),
+    .lock         (track_lock),
     .out_of_range (out_of_range),
     .loss_count   (loss_count)
   );
+
+  // Lock port
+  assign lock = track_lock && !lost_latch;
 
 endmodule

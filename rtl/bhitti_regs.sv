@@ -3,7 +3,8 @@
 // Host register block on cfg_clk. Host fields travel to clk_div as one bundle under a toggle
 // handshake, and status and code travel back the same way. Because the status request toggle
 // only advances while clk_div runs and every step is acknowledged, it also serves as the
-// reference heartbeat, and it cannot alias against cfg_clk as a free-running toggle could.
+// reference heartbeat, and it cannot alias against cfg_clk as a free-running toggle could. A
+// silence of the heartbeat is latched on cfg_clk and sent to clk_div as one toggle event.
 module bhitti_regs (
   input  logic        cfg_clk,
   input  logic        cfg_rst_n,
@@ -13,6 +14,7 @@ module bhitti_regs (
   input  logic [15:0] cfg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
   output logic [15:0] cfg_rdata,
+  output logic        lost_latch,
 
   input  logic        clk_div,
   input  logic        rst_n,
@@ -207,45 +209,64 @@ module bhitti_regs (
     .q     (host_ack_sync)
   );
 
-  // Lost reference into clk_div. The loss is raised once when the latch arrives, and the
-  // acknowledge goes back inside the status bundle, so the host clears its latch only with
-  // status taken after the controller dropped lock.
-  logic lost_latch;
+  // Lost reference into clk_div. Every silence flips lost_toggle once, and clk_div answers each
+  // flip with lost_ack, which comes back beside the status bundle. Both ends reset whenever
+  // either domain resets (lost_rst_n here, host_ready on cfg_clk), because a toggle reset on one
+  // side alone after an odd number of stops would read as a new loss.
+  logic lost_rst_n;
+  logic lost_toggle;
   logic lost_sync;
   logic lost_ack;
+  logic lost_again;
+
+  bhitti_reset_sync u_lost_reset (
+    .clk      (clk_div),
+    .rst_n_in (cfg_rst_n && rst_n),
+    .rst_n    (lost_rst_n)
+  );
 
   bhitti_sync u_lost_sync (
     .clk   (clk_div),
-    .rst_n (rst_n),
-    .d     (lost_latch),
+    .rst_n (lost_rst_n),
+    .d     (lost_toggle),
     .q     (lost_sync)
   );
 
-  always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) lost_ack <= 1'b0;
-    else        lost_ack <= lost_sync;
+  always_ff @(posedge clk_div or negedge lost_rst_n) begin
+    if (!lost_rst_n) lost_ack <= 1'b0;
+    else             lost_ack <= lost_sync;
   end
 
-  assign ref_lost = lost_sync && !lost_ack;
+  assign ref_lost = lost_sync != lost_ack;
 
   // Status and code into cfg_clk
-  localparam int StatusBits = 25;
+  localparam int StatusBits = 24;
 
   logic                  status_req;
   logic                  status_ack;
   logic                  status_req_sync;
   logic                  status_ack_sync;
+  logic                  status_take;
   logic [StatusBits-1:0] status_bundle;
-  logic [StatusBits-2:0] status_host;
+  logic [StatusBits-1:0] status_host;
+  logic                  status_lost_ack;
+
+  assign status_take = status_req == status_ack_sync;
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       status_req    <= 1'b0;
       status_bundle <= '0;
-    end else if (status_req == status_ack_sync) begin
+    end else if (status_take) begin
       status_req    <= !status_req;
-      status_bundle <= {lost_ack, lock, out_of_range, loss_count, state, coarse, fine};
+      status_bundle <= {lock, out_of_range, loss_count, state, coarse, fine};
     end
+  end
+
+  // The acknowledge rides with the bundle but resets with the toggle
+  always_ff @(posedge clk_div or negedge lost_rst_n) begin
+    if (!lost_rst_n)      status_lost_ack <= 1'b0;
+    else if (status_take) status_lost_ack <= lost_ack;
   end
 
   bhitti_sync u_status_req_sync (
@@ -261,31 +282,51 @@ module bhitti_regs (
   localparam logic [6:0] SilentLimit = 7'd64;
 
   logic [6:0] silent_cycles;
+  logic       status_arrives;
+  logic       silence_begins;
   logic       ref_alive;
 
-  logic arriving_lost_ack;
-
-  assign arriving_lost_ack = status_bundle[StatusBits-1];
+  assign status_arrives = status_req_sync != status_ack;
+  assign silence_begins = !status_arrives && silent_cycles == SilentLimit - 7'd1;
+  assign ref_alive      = silent_cycles != SilentLimit;
 
   always_ff @(posedge cfg_clk or negedge cfg_rst_n) begin
     if (!cfg_rst_n) begin
       status_ack    <= 1'b0;
       status_host   <= '0;
       silent_cycles <= 7'd0;
-      lost_latch    <= 1'b0;
-    end else if (status_req_sync != status_ack) begin
+    end else if (status_arrives) begin
       status_ack    <= status_req_sync;
-      status_host   <= status_bundle[StatusBits-2:0];
+      status_host   <= status_bundle;
       silent_cycles <= 7'd0;
-      if (arriving_lost_ack) lost_latch <= 1'b0;
-    end else if (silent_cycles != SilentLimit) begin
+    end else if (ref_alive) begin
       silent_cycles <= silent_cycles + 7'd1;
-    end else begin
-      lost_latch <= 1'b1;
     end
   end
 
-  assign ref_alive = silent_cycles != SilentLimit;
+  // A loss stays latched until clk_div has answered its flip. A silence that begins before then
+  // is kept in lost_again and sent as the next flip once the answer is in, because flipping
+  // twice in flight could leave the synchroniser with no change to see.
+  always_ff @(posedge cfg_clk or negedge host_ready) begin
+    if (!host_ready) begin
+      lost_toggle <= 1'b0;
+      lost_latch  <= 1'b0;
+      lost_again  <= 1'b0;
+    end else if (status_arrives) begin
+      if (lost_latch && status_lost_ack == lost_toggle) begin
+        if (lost_again) lost_toggle <= !lost_toggle;
+        else            lost_latch  <= 1'b0;
+        lost_again <= 1'b0;
+      end
+    end else if (silence_begins) begin
+      if (lost_latch) begin
+        lost_again <= 1'b1;
+      end else begin
+        lost_toggle <= !lost_toggle;
+        lost_latch  <= 1'b1;
+      end
+    end
+  end
 
   bhitti_sync u_status_ack_sync (
     .clk   (clk_div),

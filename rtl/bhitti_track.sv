@@ -3,33 +3,32 @@
 // Tracking filter for run mode. Every controller cycle gives one detector decision, and each
 // group of three (not overlapping) gives a majority vote that moves the fine code up on early
 // and down on late, by a step that doubles after two moves the same way up to gear_max. Lock
-// follows two reversals of the vote and is lost after four votes one way or a lost reference.
+// follows two reversals of the vote. It is lost on a lost reference, or when a vote one way is
+// followed by three unanimous votes (all three decisions alike) the same way.
 // Drift past a fine end carries into the coarse code, and votes that push past either end of the
 // whole range set out_of_range until a vote moves back or tracking ends.
-module bhitti_track #(
+module bhitti_track import bhitti_common_pkg::*; #(
   parameter int unsigned CarryFineCodes = 60
 ) (
-  input  logic            clk_div,
-  input  logic            rst_n,
-  input  logic            active,
-  input  logic            leave,
-  input  logic            skip,
-  input  logic            ref_lost,
-  input  logic            clear_loss,
-  input  logic            early,
-  input  logic [3:0]      gear_max,
-  input  logic [3:0]      coarse,
-  input  logic [6:0]      fine,
+  input  logic                           clk_div,
+  input  logic                           rst_n,
+  input  logic                           active,
+  input  logic                           leave,
+  input  logic                           skip,
+  input  logic                           ref_lost,
+  input  logic                           clear_loss,
+  input  logic                           early,
+  input  logic [3:0]                     gear_max,
+  input  logic [CoarseBits-1:0]          coarse,
+  input  logic [FineBits-1:0]            fine,
 
-  output logic            move,
-  output logic [1:0][3:0] coarse_next,
-  output logic [1:0][6:0] fine_next,
-  output logic            lock,
-  output logic            out_of_range,
-  output logic [7:0]      loss_count
+  output logic                           move,
+  output logic [1:0][CoarseBits-1:0]     coarse_next,
+  output logic [1:0][FineBits-1:0]       fine_next,
+  output logic                           lock,
+  output logic                           out_of_range,
+  output logic [7:0]                     loss_count
 );
-
-  import bhitti_common_pkg::*;
 
   localparam int FineTop      = int'(FineMax);
   localparam int LossVotes    = 4;
@@ -38,8 +37,10 @@ module bhitti_track #(
   // A carry only happens on a unit step from a fine end, so its landing codes are fixed
   localparam int CarryUp   = FineTop + 1 - int'(CarryFineCodes);
   localparam int CarryDown = int'(CarryFineCodes) - 1;
-  localparam logic [6:0] LandUp   = 7'(CarryUp < 0 ? 0 : (CarryUp > FineTop ? FineTop : CarryUp));
-  localparam logic [6:0] LandDown = 7'(CarryDown < 0 ? 0 : (CarryDown > FineTop ? FineTop : CarryDown));
+  localparam logic [FineBits-1:0] LandUp =
+      FineBits'(CarryUp < 0 ? 0 : (CarryUp > FineTop ? FineTop : CarryUp));
+  localparam logic [FineBits-1:0] LandDown =
+      FineBits'(CarryDown < 0 ? 0 : (CarryDown > FineTop ? FineTop : CarryDown));
 
   typedef struct packed {
     logic [1:0] early_count;
@@ -64,39 +65,40 @@ module bhitti_track #(
   logic       vote;
   logic [3:0] gear_limit;
   typedef struct packed {
-    logic [3:0] coarse;
-    logic [6:0] fine;
-    logic       carry;
-    logic       blocked;
-    logic       clamped;
+    logic [CoarseBits-1:0] coarse;
+    logic [FineBits-1:0]   fine;
+    logic                  carry;
+    logic                  blocked;
+    logic                  clamped;
   } code_move_t;
 
   // One vote's move of the code. Past a fine end a longer step is clamped to the end, and a
   // unit step carries into the coarse code unless that is at its own end too.
   function automatic code_move_t move_code(input logic up, input logic [3:0] step,
-                                           input logic [3:0] from_coarse, input logic [6:0] from_fine);
-    logic [7:0] sum;
-    logic       coarse_end;
+                                           input logic [CoarseBits-1:0] from_coarse,
+                                           input logic [FineBits-1:0] from_fine);
+    logic [FineBits:0] sum;
+    logic              coarse_end;
 
-    sum        = up ? {1'b0, from_fine} + {4'b0, step} : {1'b0, from_fine} - {4'b0, step};
-    coarse_end = from_coarse == (up ? CoarseMax : 4'd0);
+    sum        = up ? {1'b0, from_fine} + (FineBits + 1)'(step) : {1'b0, from_fine} - (FineBits + 1)'(step);
+    coarse_end = from_coarse == (up ? CoarseMax : '0);
 
     move_code.coarse  = from_coarse;
-    move_code.fine    = sum[6:0];
+    move_code.fine    = sum[FineBits-1:0];
     move_code.carry   = 1'b0;
     move_code.blocked = 1'b0;
     move_code.clamped = 1'b0;
 
-    if (sum[7]) begin
+    if (sum[FineBits]) begin
       if (step != 4'd1 && !coarse_end) begin
         move_code.clamped = 1'b1;
-        move_code.fine    = up ? FineMax : 7'd0;
+        move_code.fine    = up ? FineMax : '0;
       end else if (coarse_end) begin
         move_code.blocked = 1'b1;
-        move_code.fine    = up ? FineMax : 7'd0;
+        move_code.fine    = up ? FineMax : '0;
       end else begin
         move_code.carry  = 1'b1;
-        move_code.coarse = up ? from_coarse + 4'd1 : from_coarse - 4'd1;
+        move_code.coarse = up ? from_coarse + 1'b1 : from_coarse - 1'b1;
         move_code.fine   = up ? LandUp : LandDown;
       end
     end

@@ -32,6 +32,57 @@ for bench in tb_reset tb_loop; do
   fi
 done
 
+# Lost-reference cases on the RTL in $1, with cfg_clk at 10 MHz unless a case says otherwise
+lost_ref_cases='stop_8us
+double_stop +gap=25
+double_stop +gap=37
+double_stop +gap=50
+domain_reset
+fast_host +cfg_mhz=100 +period_ps=1500'
+
+lost_ref() {
+  iverilog -g2012 -o "$work/lost_ref.vvp" -s tb_lost_ref "$1"/*.sv "$root/tests/rtl/tb_lost_ref.sv" || return 1
+  echo "$lost_ref_cases" | {
+    failed=0
+    while read -r name args; do
+      # shellcheck disable=SC2086
+      # The first plusarg of a name wins, so the case's own come before the default
+      if vvp -n "$work/lost_ref.vvp" "+case=$name" $args +cfg_mhz=10; then
+        echo "lost reference $name${args:+ $args}: passed"
+      else
+        echo "lost reference $name${args:+ $args}: failed"
+        failed=1
+      fi
+    done
+    exit $failed
+  }
+}
+
+if ! lost_ref "$root/rtl"; then
+  echo "tb_lost_ref: failed"
+  status=1
+fi
+
+# The 8 us stop at 10 MHz must fail with the heartbeat timeout at 127 cycles
+mkdir -p "$work/silent_limit"
+cp -r "$root/rtl" "$work/silent_limit/rtl"
+if ! patch -s -p1 -d "$work/silent_limit" < "$root/tests/cases/logic/silent_limit_127.patch"; then
+  echo "lost reference case timeout at 127: patch does not apply"
+  status=1
+else
+  lost_ref_cases='stop_8us'
+  if lost_ref "$work/silent_limit/rtl" >"$work/silent_limit.log" 2>&1; then
+    echo "lost reference case timeout at 127: not caught"
+    status=1
+  elif grep -q "^FAIL stop_8us .*lock port high with the reference stopped" "$work/silent_limit.log"; then
+    echo "lost reference case timeout at 127: caught"
+  else
+    tail -n 5 "$work/silent_limit.log"
+    echo "lost reference case timeout at 127: did not run to its end"
+    status=1
+  fi
+fi
+
 # Reset test on the synthesised netlist
 if ! netlist "$root/rtl" "$work/netlist.v"; then
   tail -n 20 "$work/netlist.v.log"

@@ -301,12 +301,13 @@ module tb_loop;
     if (status[13] || status[0]) fail($sformatf("stop: STATUS reads %h with the reference stopped", status));
     period_ps   = new_period_ps;
     ref_running = 1'b1;
+    if (lock) fail("stop: lock port high as the reference returns");
     cycles = 0;
-    while (lock && cycles < 4) begin
+    while (dut.u_track.lock && cycles < 4) begin
       @(negedge clk_div);
       cycles++;
     end
-    if (lock) fail("stop: lock still high four controller cycles after the return");
+    if (dut.u_track.lock) fail("stop: the filter still locked four controller cycles after the return");
     if (dut.loss_count != loss_before + 1) fail("stop: loss not counted");
   endtask
 
@@ -328,7 +329,7 @@ module tb_loop;
     read_reg(3'd2, data);
     if (data != 16'h0816) fail($sformatf("CONFIG reads %h", data));
     read_reg(3'd3, data);
-    if (data[0] != 1'b1 || data[1] != 1'b0 || data[12:10] != 3'd3 || data[13] != 1'b1)
+    if (data[0] != 1'b1 || data[1] != 1'b0 || data[12:10] != Tracking || data[13] != 1'b1)
       fail($sformatf("STATUS reads %h in lock", data));
     read_reg(3'd4, data);
     if (data[3:0] != 4'(coarse_code()) || data[10:4] > 7'(fine_code() + 1) || data[10:4] + 7'd1 < 7'(fine_code()))
