@@ -486,8 +486,14 @@ Review of the corners work
      - serious
      - Each silence as a toggle event, the lock port gated by the cfg-side
        latch.
-     - ``logic`` scenarios.
-     - not covered yet
+     - ``tb_lost_ref`` cases ``stop_8us``, ``double_stop`` (12, 25, 37 and 50
+       controller cycles, return 10% slower; at 12 the second stop begins
+       before the first is answered), ``domain_reset`` and
+       ``fast_host`` (cfg_clk 100 MHz, clk_div 83 MHz) in
+       ``tests/rtl/run.sh``; ``silent_limit_127.patch`` must fail
+       ``stop_8us`` (``tests/test_logic_bench.py``); model scenario 12 in
+       ``logic``.
+     - covered in the Icarus tests
    * - DR-41
      - The loop bench's decisions were untested, and the loop had evidence at
        tt only.
@@ -571,8 +577,10 @@ Review of the corners work
        reset.
      - serious
      - Coarse controls retimed inside the core, ``line_glitch`` rows.
-     - ``line_glitch``; ``logic`` scenarios.
-     - not covered yet (``carry_runt`` in ``signoff/pending``)
+     - ``line_glitch``; the common reset of the toggle by ``tb_lost_ref``
+       case ``domain_reset``.
+     - the toggle's reset covered in the Icarus tests; the retimed controls
+       not covered yet (``carry_runt`` in ``signoff/pending``)
    * - DR-52
      - ``make lock-typical`` ran 54 minutes and ended in an error.
      - serious

@@ -13,7 +13,10 @@ module bhitti_tb;
     #(period_ps / 2.0) ref_clk = 1'b0;
   end
 
-  always #10000 cfg_clk = ~cfg_clk;
+  // Host clock, 50 MHz unless a case sets +cfg_mhz
+  real cfg_mhz = 50.0;
+
+  always #(500000.0 / cfg_mhz) cfg_clk = ~cfg_clk;
 
   // Controller and core
   logic rst_n = 1'b0;
@@ -326,6 +329,7 @@ module bhitti_tb;
     void'($value$plusargs("end=%s", end_name));
     void'($value$plusargs("expect_coarse=%d", expect_coarse));
     void'($value$plusargs("max_cycles=%d", max_cycles));
+    void'($value$plusargs("cfg_mhz=%f", cfg_mhz));
     if ($value$plusargs("seed=%d", seed)) rng_state = 32'h9e37_79b9 ^ seed;
     period_ps = 1.0e6 / fref_mhz;
     figure("tolerance_ps", tolerance_ps);
@@ -376,7 +380,7 @@ module bhitti_tb;
     figure("lock_fine", fine);
 
     cfg_read(3'd3, data);
-    check(data[0] && !data[1] && data[12:10] == 3'd3,
+    check(data[0] && !data[1] && data[12:10] == bhitti_common_pkg::Tracking,
           $sformatf("STATUS reads %h in lock", data));
     cfg_read(3'd4, data);
     check(recent_code(int'(data[3:0]), int'(data[10:4])),
@@ -469,7 +473,7 @@ module bhitti_tb;
     check(data[10:0] == 11'((override_fine << 4) | override_coarse),
           $sformatf("CODE reads %h under override", data));
     cfg_read(3'd3, data);
-    check(data[12:10] == 3'd4 && !data[0], $sformatf("STATUS reads %h under override", data));
+    check(data[12:10] == bhitti_common_pkg::Override && !data[0], $sformatf("STATUS reads %h under override", data));
 
     cfg_write(3'd0, 16'h0001);
     release_cycle = ref_cycles;
@@ -656,17 +660,44 @@ module bhitti_tb;
     figure("quarter_error_locked_ps", locked_worst_ps);
   endtask
 
-  // Reference stopped for 8 us in lock, back a step faster or slower
+  // Losses that reach clk_div
+  int losses = 0;
+
+  always @(posedge clk_div) if (u_ctrl.ref_lost) losses++;
+
+  // Reference stopped for stop_us and back at the same period
+  task automatic stop_and_return(real stop_us, real factor);
+    logic [15:0] data;
+    @(posedge ref_clk);
+    ref_stopped = 1'b1;
+    #(stop_us * 1.0e6);
+    check(!lock, "lock port high with the reference stopped");
+    cfg_read(3'd3, data);
+    check(!data[0], $sformatf("STATUS reads lock with the reference stopped (%h)", data));
+    check(!data[13], $sformatf("STATUS reads ref_alive with the reference stopped (%h)", data));
+    period_ps = period_ps * factor;
+    ref_stopped = 1'b0;
+  endtask
+
+  // Reference stopped in lock, back a step faster or slower. With +second_stop a first stop
+  // comes that many controller cycles before the last one.
   task automatic run_ref_stop();
     int cycles;
     int return_cycle;
     int fall_cycle;
     int trials_before;
+    int losses_before;
+    int fall_limit;
+    bit unanswered;
+    int gap = -1;
     real factor = 1.0;
+    real stop_us = 8.0;
     bit hold = $test$plusargs("hold");
     logic [15:0] data;
     logic [15:0] status_before;
     if (!$value$plusargs("period_factor=%f", factor)) check(1'b0, "ref_stop case needs +period_factor");
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("second_stop=%d", gap));
     reset_loop();
     wait_lock(800, cycles);
     check(cycles >= 0, "no lock within 800 reference cycles of reset");
@@ -676,25 +707,41 @@ module bhitti_tb;
     cfg_read(3'd3, status_before);
     check(status_before[0] && status_before[13], $sformatf("STATUS reads %h before the stop", status_before));
 
-    @(posedge ref_clk);
-    ref_stopped = 1'b1;
-    #8000000;
-    cfg_read(3'd3, data);
-    check(!data[0], $sformatf("STATUS reads lock with the reference stopped (%h)", data));
-    check(!data[13], $sformatf("STATUS reads ref_alive with the reference stopped (%h)", data));
-
-    period_ps = period_ps * factor;
-    ref_stopped = 1'b0;
+    if (gap >= 0) begin
+      stop_and_return(stop_us, 1.0);
+      repeat (gap) @(posedge clk_div);
+    end
+    losses_before = losses;
+    stop_and_return(stop_us, factor);
+    unanswered = u_ctrl.u_regs.lost_again;
     @(posedge ref_clk);
     return_cycle = ref_cycles;
     trials_before = trials;
 
-    // The loss crosses into clk_div within three controller cycles
-    while (lock && ref_cycles - return_cycle < 64) @(posedge ref_clk);
+    // The loss reaches clk_div within three controller cycles of the return, or within a status
+    // round trip of eight host cycles when the stop began before the host had the answer to the
+    // one before. The lock port stays low all the while and until the filter has voted again.
+    fall_limit = 32 + (unanswered ? int'(8.0 * fref_mhz / cfg_mhz) : 0);
+    figure("loss_unanswered", unanswered);
+    while (losses == losses_before && ref_cycles - return_cycle < fall_limit + 32) begin
+      @(posedge ref_clk);
+      check(!lock, "lock port high after the return before the loss reached the filter");
+    end
     fall_cycle = ref_cycles - return_cycle;
     figure("lock_fall_cycles", fall_cycle);
-    check(!lock, "lock still high 64 reference cycles after the reference came back");
-    check(fall_cycle <= 32, $sformatf("lock fell %0d reference cycles after the return", fall_cycle));
+    check(losses == losses_before + 1, $sformatf("no loss reached clk_div %0d reference cycles after the return",
+                                                 fall_cycle));
+    check(fall_cycle <= fall_limit, $sformatf("the loss reached clk_div %0d reference cycles after the return",
+                                              fall_cycle));
+    @(posedge clk_div);
+    check(!u_ctrl.u_track.lock, "filter still locked after the loss reached it");
+    while (ref_cycles - return_cycle < fall_cycle + 72) begin
+      @(posedge ref_clk);
+      check(!lock, $sformatf("lock port high %0d reference cycles after the return",
+                             ref_cycles - return_cycle));
+    end
+    check(losses == losses_before + 1, $sformatf("%0d losses reached clk_div after the return",
+                                                 losses - losses_before));
 
     watch_locked = 1'b1;
     for (int i = 0; i < 2400 && !settled; i++) @(posedge ref_clk);
@@ -707,8 +754,10 @@ module bhitti_tb;
     if (hold) check(trials == trials_before, $sformatf("%0d trials with hold set", trials - trials_before));
     else check(trials > trials_before, "no new search after the stop with hold clear");
 
+    // A filter that relocked between two stops counts both
     cfg_read(3'd3, data);
-    check(data[0] && data[13] && data[9:2] == status_before[9:2] + 8'd1,
+    check(data[0] && data[13] && data[9:2] >= status_before[9:2] + 8'd1 &&
+          data[9:2] <= status_before[9:2] + (gap >= 0 ? 8'd2 : 8'd1),
           $sformatf("STATUS reads %h after relock, %h before the stop", data, status_before));
 
     // Writing STATUS clears the loss count

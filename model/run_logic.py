@@ -44,6 +44,7 @@ SCENARIOS = {
     9: "reset of one clock domain alone",
     10: "stopped reference",
     11: "override released near the lock code",
+    12: "stopped reference with a slow or fast host",
 }
 
 
@@ -126,6 +127,13 @@ def all_cases():
             cases.append(Case(10, "ref_stop", corner, 667, {"period_factor": 0.9, **hold}))
             cases.append(Case(10, "ref_stop", corner, 800, {"period_factor": 1.1, **hold}))
             cases.append(Case(11, "override_near", corner, 800, dict(hold)))
+    # An 8 us stop against the 6.4 us timeout of a 10 MHz host, a second stop 25 to 50 controller
+    # cycles after the first returns, and a 100 MHz host with clk_div at 83 MHz
+    cases.append(Case(12, "ref_stop", TT, 800, {"period_factor": 1.0, "cfg_mhz": 10, "hold": None}))
+    for gap in (25, 50):
+        cases.append(Case(12, "ref_stop", TT, 800, {"period_factor": 1.1, "cfg_mhz": 10, "stop_us": 10,
+                                                    "second_stop": gap, "hold": None}))
+    cases.append(Case(12, "ref_stop", TT, 667, {"period_factor": 1.0, "cfg_mhz": 100, "stop_us": 1}))
     return cases
 
 

@@ -32,8 +32,10 @@ for bench in tb_reset tb_loop; do
   fi
 done
 
-# Lost-reference cases on the RTL in $1, with cfg_clk at 10 MHz unless a case says otherwise
+# Lost-reference cases on the RTL in $1, with cfg_clk at 10 MHz unless a case says otherwise. At a
+# gap of 12 the second stop begins before the host has the answer to the first.
 lost_ref_cases='stop_8us
+double_stop +gap=12
 double_stop +gap=25
 double_stop +gap=37
 double_stop +gap=50

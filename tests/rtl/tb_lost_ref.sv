@@ -29,7 +29,7 @@ module tb_lost_ref;
   logic         out_of_range;
   logic [15:0]  cfg_rdata;
 
-  bhitti_ctrl #(.CarryFineCodes(60)) dut (.*);
+  bhitti_ctrl dut (.*);
 
   int failures = 0;
   string case_name = "";
@@ -134,22 +134,38 @@ module tb_lost_ref;
   endtask
 
   // The reference stops for stop_ns and comes back at a new period. With the loss latched the
-  // port and STATUS read lock low, and the loss must reach clk_div within four controller cycles
-  // of the return.
+  // port and STATUS read lock low. The loss must reach clk_div within four controller cycles of
+  // the return, or within a status round trip of eight cfg_clk cycles more when the stop began
+  // before the answer to the one before was in, and the port stays low meanwhile.
   task automatic stop_reference(input real stop_ns, input real new_period_ps, input string what);
     logic [15:0] status;
     int          seen;
+    int          limit;
+    int          cycles;
+    bit          unanswered;
     seen = losses;
     @(negedge ref_clk) ref_running = 1'b0;
     #(stop_ns - 1000.0 / cfg_mhz);
     if (lock) fail($sformatf("%s: lock port high with the reference stopped", what));
     read_reg(3'd3, status);
     if (status[0] || status[13]) fail($sformatf("%s: STATUS reads %h with the reference stopped", what, status));
+    unanswered  = dut.u_regs.lost_again;
+    limit       = 4 + (unanswered ? int'(8.0 * 1.0e3 / cfg_mhz / (8.0 * new_period_ps / 1.0e3)) + 1 : 0);
     period_ps   = new_period_ps;
     ref_running = 1'b1;
-    wait_cycles(4);
-    if (losses != seen + 1) fail($sformatf("%s: %0d losses reached clk_div, not 1", what, losses - seen));
-    if (dut.u_track.lock) fail($sformatf("%s: the filter still locked after the return", what));
+    cycles      = 0;
+    while (losses == seen && cycles < limit) begin
+      @(negedge clk_div);
+      cycles++;
+      if (lock) fail($sformatf("%s: lock port high %0d controller cycles after the return", what, cycles));
+    end
+    if (unanswered) $display("%s: loss in clk_div %0d controller cycles after the return, the stop before unanswered",
+                             what, cycles);
+    else            $display("%s: loss in clk_div %0d controller cycles after the return", what, cycles);
+    if (losses != seen + 1) fail($sformatf("%s: %0d losses reached clk_div in %0d controller cycles, not 1",
+                                           what, losses - seen, limit));
+    @(negedge clk_div);
+    if (dut.u_track.lock) fail($sformatf("%s: the filter still locked after the loss", what));
   endtask
 
   // Lock port held high and no loss seen for a span of controller cycles
