@@ -468,9 +468,16 @@ Review of the corners work
      - A coarse carry by a fixed 60 codes moves the quarter tap 20 to 56 ps.
      - serious
      - Carry by the count measured for that element, model of each element, a
-       carry row.
-     - ``model`` drift case at every corner.
-     - not covered yet
+       carry row. The controller measures the count with a second fine search
+       at the adjacent coarse code, keeps one for each element, learns it again
+       after every carry, and falls back to the last count or
+       ``CarryCodesDefault`` where it has none (``doc/loop.md``).
+     - Controller: ``tb_carry`` cases ``upper``, ``lower``, ``no_neighbour``
+       and ``override_start`` and the drift of ``tb_loop`` in
+       ``tests/rtl/run.sh``. Line: ``model`` drift case at every corner.
+     - controller part covered in the Icarus tests (each carry with a count
+       within one code); the model of each element and the carry row are not
+       built (``carry_jump`` in ``signoff/pending``)
    * - DR-39
      - The gate's run select switched inside a reference pulse and left a
        sliver at L0.
@@ -493,7 +500,8 @@ Review of the corners work
        ``tests/rtl/run.sh``; ``silent_limit_127.patch`` must fail
        ``stop_8us`` (``tests/test_logic_bench.py``); model scenario 12 in
        ``logic``.
-     - covered in the Icarus tests
+     - covered: the Icarus tests, and scenario 12 of the loop model in the
+       ``logic`` bench at tt (model)
    * - DR-41
      - The loop bench's decisions were untested, and the loop had evidence at
        tt only.

@@ -665,6 +665,14 @@ module bhitti_tb;
 
   always @(posedge clk_div) if (u_ctrl.ref_lost) losses++;
 
+  // Carry counts the search measured, the last one of a case
+  always @(posedge clk_div) begin
+    if (u_ctrl.count_valid) begin
+      figure("count_element", real'(u_ctrl.count_element));
+      figure("count_codes", real'(u_ctrl.count_codes));
+    end
+  end
+
   // Reference stopped for stop_us and back at the same period
   task automatic stop_and_return(real stop_us, real factor);
     logic [15:0] data;

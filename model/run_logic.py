@@ -312,7 +312,7 @@ def main(argv=None):
         shown = " ".join(f"{k}={v:g}" for k, v in outcome.figures.items()
                          if k in ("lock_cycles", "relock_cycles", "quarter_error_ps",
                                   "quarter_error_locked_ps", "quarter_error_any_ps", "lock_coarse", "lock_fine",
-                                  "release_lock_cycles", "end_fine"))
+                                  "release_lock_cycles", "end_fine", "count_element", "count_codes"))
         verdict = "PASS" if outcome.passed else "FAIL"
         if listed(case):
             verdict = "STALE" if outcome.passed else "MISS"

@@ -5,11 +5,9 @@
 // reports lock, loss of lock and out of range. A host register block on cfg_clk gives override,
 // configuration and readback, and latches a stopped reference for the clk_div side. Lock is
 // held low on the port while that latch is set, since the filter's lock freezes with clk_div.
-module bhitti_ctrl #(
-  // One count for every corner, because the chip cannot tell its corner. The model bench measured
-  // 54 (ff) to 69 (ss) fine codes a coarse step, so a carry lands at most 9 codes off.
-  parameter int unsigned CarryFineCodes = 60
-) (
+// A coarse carry moves fine by the count of codes that the acquisition measured (or an earlier
+// carry learned) for the element that changes, since the elements' steps differ.
+module bhitti_ctrl import bhitti_common_pkg::*; (
   input  logic         clk_div,
   input  logic         rst_n,
   input  logic         early,
@@ -45,23 +43,23 @@ module bhitti_ctrl #(
   );
 
   // Registers
-  bhitti_common_pkg::state_t state;
+  state_t state;
 
-  logic       enable;
-  logic       restart;
-  logic       hold;
-  logic       clear_loss;
-  logic       ref_lost;
-  logic       lost_latch;
-  logic       track_lock;
-  logic       override_en;
-  logic [3:0] override_coarse;
-  logic [6:0] override_fine;
-  logic [6:0] fine_offset;
-  logic [3:0] gear_max;
-  logic [7:0] loss_count;
-  logic [3:0] coarse;
-  logic [6:0] fine;
+  logic                  enable;
+  logic                  restart;
+  logic                  hold;
+  logic                  clear_loss;
+  logic                  ref_lost;
+  logic                  lost_latch;
+  logic                  track_lock;
+  logic                  override_en;
+  logic [CoarseBits-1:0] override_coarse;
+  logic [FineBits-1:0]   override_fine;
+  logic [FineBits-1:0]   fine_offset;
+  logic [3:0]            gear_max;
+  logic [7:0]            loss_count;
+  logic [CoarseBits-1:0] coarse;
+  logic [FineBits-1:0]   fine;
 
   bhitti_regs u_regs (
     .cfg_clk         (cfg_clk),
@@ -93,12 +91,15 @@ module bhitti_ctrl #(
 
   // Sequencer and tracking filter. The detector output is read without a synchroniser because
   // it settles at reference edge 3, five reference cycles before the clk_div edge that reads it.
-  logic            tracking;
-  logic            leave_tracking;
-  logic            first_run;
-  logic            track_move;
-  logic [1:0][3:0] track_coarse;
-  logic [1:0][6:0] track_fine;
+  logic                       tracking;
+  logic                       leave_tracking;
+  logic                       first_run;
+  logic                       track_move;
+  logic [1:0][CoarseBits-1:0] track_coarse;
+  logic [1:0][FineBits-1:0]   track_fine;
+  logic                       count_valid;
+  logic [CoarseBits-1:0]      count_element;
+  logic [FineBits-1:0]        count_codes;
 
   bhitti_seq u_seq (
     .clk_div         (clk_div),
@@ -121,6 +122,9 @@ module bhitti_ctrl #(
     .first_run       (first_run),
     .coarse          (coarse),
     .fine            (fine),
+    .count_valid     (count_valid),
+    .count_element   (count_element),
+    .count_codes     (count_codes),
     .coarse_therm    (coarse_therm),
     .fine_therm      (fine_therm),
     .gate_run        (gate_run),
@@ -128,24 +132,27 @@ module bhitti_ctrl #(
     .step_rst_n      (step_rst_n)
   );
 
-  bhitti_track #(.CarryFineCodes(CarryFineCodes)) u_track (
-    .clk_div      (clk_div),
-    .rst_n        (div_rst_n),
-    .active       (tracking),
-    .leave        (leave_tracking),
-    .skip         (first_run),
-    .ref_lost     (ref_lost),
-    .clear_loss   (clear_loss),
-    .early        (early),
-    .gear_max     (gear_max),
-    .coarse       (coarse),
-    .fine         (fine),
-    .move         (track_move),
-    .coarse_next  (track_coarse),
-    .fine_next    (track_fine),
-    .lock         (track_lock),
-    .out_of_range (out_of_range),
-    .loss_count   (loss_count)
+  bhitti_track u_track (
+    .clk_div       (clk_div),
+    .rst_n         (div_rst_n),
+    .active        (tracking),
+    .leave         (leave_tracking),
+    .skip          (first_run),
+    .ref_lost      (ref_lost),
+    .clear_loss    (clear_loss),
+    .early         (early),
+    .gear_max      (gear_max),
+    .coarse        (coarse),
+    .fine          (fine),
+    .count_valid   (count_valid),
+    .count_element (count_element),
+    .count_codes   (count_codes),
+    .move          (track_move),
+    .coarse_next   (track_coarse),
+    .fine_next     (track_fine),
+    .lock          (track_lock),
+    .out_of_range  (out_of_range),
+    .loss_count    (loss_count)
   );
 
   // Lock port

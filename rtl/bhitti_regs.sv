@@ -5,36 +5,36 @@
 // only advances while clk_div runs and every step is acknowledged, it also serves as the
 // reference heartbeat, and it cannot alias against cfg_clk as a free-running toggle could. A
 // silence of the heartbeat is latched on cfg_clk and sent to clk_div as one toggle event.
-module bhitti_regs (
-  input  logic        cfg_clk,
-  input  logic        cfg_rst_n,
-  input  logic        cfg_we,
-  input  logic [2:0]  cfg_addr,
+module bhitti_regs import bhitti_common_pkg::*; (
+  input  logic                  cfg_clk,
+  input  logic                  cfg_rst_n,
+  input  logic                  cfg_we,
+  input  logic [2:0]            cfg_addr,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [15:0] cfg_wdata,
+  input  logic [15:0]           cfg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
-  output logic [15:0] cfg_rdata,
-  output logic        lost_latch,
+  output logic [15:0]           cfg_rdata,
+  output logic                  lost_latch,
 
-  input  logic        clk_div,
-  input  logic        rst_n,
-  output logic        enable,
-  output logic        restart,
-  output logic        hold,
-  output logic        clear_loss,
-  output logic        ref_lost,
-  output logic        override_en,
-  output logic [3:0]  override_coarse,
-  output logic [6:0]  override_fine,
-  output logic [6:0]  fine_offset,
-  output logic [3:0]  gear_max,
+  input  logic                  clk_div,
+  input  logic                  rst_n,
+  output logic                  enable,
+  output logic                  restart,
+  output logic                  hold,
+  output logic                  clear_loss,
+  output logic                  ref_lost,
+  output logic                  override_en,
+  output logic [CoarseBits-1:0] override_coarse,
+  output logic [FineBits-1:0]   override_fine,
+  output logic [FineBits-1:0]   fine_offset,
+  output logic [3:0]            gear_max,
 
-  input  logic        lock,
-  input  logic        out_of_range,
-  input  logic [7:0]  loss_count,
-  input  logic [2:0]  state,
-  input  logic [3:0]  coarse,
-  input  logic [6:0]  fine
+  input  logic                  lock,
+  input  logic                  out_of_range,
+  input  logic [7:0]            loss_count,
+  input  state_t                state,
+  input  logic [CoarseBits-1:0] coarse,
+  input  logic [FineBits-1:0]   fine
 );
 
   localparam logic [2:0] AddrCtrl     = 3'd0;

@@ -5,11 +5,15 @@
 // and down on late, by a step that doubles after two moves the same way up to gear_max. Lock
 // follows two reversals of the vote. It is lost on a lost reference, or when a vote one way is
 // followed by three unanimous votes (all three decisions alike) the same way.
-// Drift past a fine end carries into the coarse code, and votes that push past either end of the
-// whole range set out_of_range until a vote moves back or tracking ends.
-module bhitti_track import bhitti_common_pkg::*; #(
-  parameter int unsigned CarryFineCodes = 60
-) (
+// Drift past a fine end carries into the coarse code: coarse moves one element and fine moves
+// back by the fine codes of that element's step, as measured by the sequencer's count search or
+// learned from an earlier carry. An element with no count of its own takes the count measured
+// last for any element, or CarryCodesDefault before any (after a preset or override start, or
+// where neither neighbour of the found code had a lock point in the fine range). When lock
+// returns after a carry, the element's count is set from the fine codes before and after it.
+// Votes that push past either end of the whole range set out_of_range until a vote moves back or
+// tracking ends.
+module bhitti_track import bhitti_common_pkg::*; (
   input  logic                           clk_div,
   input  logic                           rst_n,
   input  logic                           active,
@@ -21,6 +25,9 @@ module bhitti_track import bhitti_common_pkg::*; #(
   input  logic [3:0]                     gear_max,
   input  logic [CoarseBits-1:0]          coarse,
   input  logic [FineBits-1:0]            fine,
+  input  logic                           count_valid,
+  input  logic [CoarseBits-1:0]          count_element,
+  input  logic [FineBits-1:0]            count_codes,
 
   output logic                           move,
   output logic [1:0][CoarseBits-1:0]     coarse_next,
@@ -34,13 +41,33 @@ module bhitti_track import bhitti_common_pkg::*; #(
   localparam int LossVotes    = 4;
   localparam int BlockedVotes = 4;
 
-  // A carry only happens on a unit step from a fine end, so its landing codes are fixed
-  localparam int CarryUp   = FineTop + 1 - int'(CarryFineCodes);
-  localparam int CarryDown = int'(CarryFineCodes) - 1;
-  localparam logic [FineBits-1:0] LandUp =
-      FineBits'(CarryUp < 0 ? 0 : (CarryUp > FineTop ? FineTop : CarryUp));
-  localparam logic [FineBits-1:0] LandDown =
-      FineBits'(CarryDown < 0 ? 0 : (CarryDown > FineTop ? FineTop : CarryDown));
+  // Carry counts by element
+  logic [CoarseElements-1:0][FineBits-1:0] counts_q;
+  logic [CoarseElements-1:0]               known_q;
+  logic [FineBits-1:0]                     recent_q;
+
+  // A carry only happens on a unit step from a fine end, so it lands where the old threshold (one
+  // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down
+  logic [CoarseBits-1:0] element_up;
+  logic [CoarseBits-1:0] element_down;
+  logic [FineBits-1:0]   count_up;
+  logic [FineBits-1:0]   count_down;
+  logic [FineBits-1:0]   land_up;
+  logic [FineBits-1:0]   land_down;
+
+  assign element_up   = coarse;
+  assign element_down = coarse - 1'b1;
+  assign count_up     = coarse != CoarseMax && known_q[element_up] ? counts_q[element_up] : recent_q;
+  assign count_down   = coarse != '0 && known_q[element_down] ? counts_q[element_down] : recent_q;
+  assign land_up      = '0 - count_up;
+  assign land_down    = count_down - 1'b1;
+
+  // Carry awaiting its relock
+  logic                  carry_pending_q;
+  logic                  carry_up_q;
+  logic [CoarseBits-1:0] carry_element;
+
+  assign carry_element = carry_up_q ? coarse - 1'b1 : coarse;
 
   typedef struct packed {
     logic [1:0] early_count;
@@ -52,6 +79,10 @@ module bhitti_track import bhitti_common_pkg::*; #(
     logic       lock;
     logic       out_of_range;
     logic [7:0] loss_count;
+    logic       carry_pending;
+    logic       carry_up;
+    logic       learn;
+    logic [6:0] learned;
   } filter_t;
 
   logic [1:0] group_q;
@@ -76,7 +107,9 @@ module bhitti_track import bhitti_common_pkg::*; #(
   // unit step carries into the coarse code unless that is at its own end too.
   function automatic code_move_t move_code(input logic up, input logic [3:0] step,
                                            input logic [CoarseBits-1:0] from_coarse,
-                                           input logic [FineBits-1:0] from_fine);
+                                           input logic [FineBits-1:0] from_fine,
+                                           input logic [FineBits-1:0] land_up_fine,
+                                           input logic [FineBits-1:0] land_down_fine);
     logic [FineBits:0] sum;
     logic              coarse_end;
 
@@ -99,7 +132,7 @@ module bhitti_track import bhitti_common_pkg::*; #(
       end else begin
         move_code.carry  = 1'b1;
         move_code.coarse = up ? from_coarse + 1'b1 : from_coarse - 1'b1;
-        move_code.fine   = up ? LandUp : LandDown;
+        move_code.fine   = up ? land_up_fine : land_down_fine;
       end
     end
   endfunction
@@ -121,7 +154,7 @@ module bhitti_track import bhitti_common_pkg::*; #(
   assign move       = vote;
   assign gear_limit = gear_max == 4'd0 ? 4'd1 : gear_max;
   assign held       = {early_q, last_up_q, run_q, step_q, reversals_q, blocked_q, lock, out_of_range,
-                       loss_count};
+                       loss_count, carry_pending_q, carry_up_q, 1'b0, FineBits'(0)};
 
   // The detector decision arrives late in the cycle, so both answers are worked out from the
   // registered state and the decision only selects between them in front of the registers.
@@ -154,13 +187,21 @@ module bhitti_track import bhitti_common_pkg::*; #(
     logic       blocked;
     logic       clamped;
 
-    assign unit_move    = move_code(vote_up, 4'd1, coarse, fine);
-    assign doubled_move = move_code(vote_up, step_doubled[3:0], coarse, fine);
-    assign capped_move  = move_code(vote_up, gear_limit, coarse, fine);
+    assign unit_move    = move_code(vote_up, 4'd1, coarse, fine, land_up, land_down);
+    assign doubled_move = move_code(vote_up, step_doubled[3:0], coarse, fine, land_up, land_down);
+    assign capped_move  = move_code(vote_up, gear_limit, coarse, fine, land_up, land_down);
     assign moved        = !same ? unit_move : (step_capped ? capped_move : doubled_move);
     assign carry        = moved.carry;
     assign blocked      = moved.blocked;
     assign clamped      = moved.clamped;
+
+    // The vote that brings lock back is a reversal and a unit step, so the threshold lies between
+    // its two codes. Before a carry the threshold sat between the fine end and one code past it.
+    logic [FineBits-1:0] bracket_low;
+    logic                bracket_inside;
+
+    assign bracket_low    = vote_up ? fine : fine - 1'b1;
+    assign bracket_inside = (vote_up || fine != '0) && bracket_low != FineMax;
 
     assign coarse_next[answer] = moved.coarse;
     assign fine_next[answer]   = moved.fine;
@@ -175,14 +216,15 @@ module bhitti_track import bhitti_common_pkg::*; #(
       candidate = held;
 
       if (!active || ref_lost) begin
-        candidate.early_count  = 2'd0;
-        candidate.last_up      = 1'b0;
-        candidate.run          = 3'd0;
-        candidate.step         = 4'd1;
-        candidate.reversals    = 2'd0;
-        candidate.blocked      = 3'd0;
-        candidate.lock         = 1'b0;
-        candidate.out_of_range = 1'b0;
+        candidate.early_count   = 2'd0;
+        candidate.last_up       = 1'b0;
+        candidate.run           = 3'd0;
+        candidate.step          = 4'd1;
+        candidate.reversals     = 2'd0;
+        candidate.blocked       = 3'd0;
+        candidate.lock          = 1'b0;
+        candidate.out_of_range  = 1'b0;
+        candidate.carry_pending = 1'b0;
       end else if (skip) begin
         candidate.early_count = 2'd0;
       end else if (!vote) begin
@@ -198,10 +240,12 @@ module bhitti_track import bhitti_common_pkg::*; #(
           candidate.step = 4'd1;
         end else if (carry) begin
           // Restart the gear and the settling count on the new coarse code
-          candidate.run       = 3'd0;
-          candidate.step      = 4'd1;
-          candidate.reversals = 2'd0;
-          candidate.lock      = 1'b0;
+          candidate.run           = 3'd0;
+          candidate.step          = 4'd1;
+          candidate.reversals     = 2'd0;
+          candidate.lock          = 1'b0;
+          candidate.carry_pending = 1'b1;
+          candidate.carry_up      = vote_up;
         end else begin
           candidate.run  = run_d;
           candidate.step = step_d;
@@ -212,14 +256,21 @@ module bhitti_track import bhitti_common_pkg::*; #(
           end else begin
             candidate.reversals = reversals_d;
             candidate.lock      = (lock || reversals_d == 2'd2) && !out_of_range_d;
+            if (candidate.lock && carry_pending_q) begin
+              candidate.carry_pending = 1'b0;
+              candidate.learn         = bracket_inside;
+              candidate.learned       = carry_up_q ? FineMax - bracket_low : bracket_low + 1'b1;
+            end
           end
         end
       end
 
       // Lock and the range flag fall on the edge that leaves tracking, not one cycle later
       if (leave) begin
-        candidate.lock         = 1'b0;
-        candidate.out_of_range = 1'b0;
+        candidate.lock          = 1'b0;
+        candidate.out_of_range  = 1'b0;
+        candidate.carry_pending = 1'b0;
+        candidate.learn         = 1'b0;
       end
 
       if (ref_lost && lock && loss_count != '1) candidate.loss_count = loss_count + 8'd1;
@@ -238,27 +289,53 @@ module bhitti_track import bhitti_common_pkg::*; #(
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      group_q      <= 2'd0;
-      early_q      <= 2'd0;
-      last_up_q    <= 1'b0;
-      run_q        <= 3'd0;
-      step_q       <= 4'd1;
-      reversals_q  <= 2'd0;
-      blocked_q    <= 3'd0;
-      lock         <= 1'b0;
-      out_of_range <= 1'b0;
-      loss_count   <= 8'd0;
+      group_q         <= 2'd0;
+      early_q         <= 2'd0;
+      last_up_q       <= 1'b0;
+      run_q           <= 3'd0;
+      step_q          <= 4'd1;
+      reversals_q     <= 2'd0;
+      blocked_q       <= 3'd0;
+      lock            <= 1'b0;
+      out_of_range    <= 1'b0;
+      loss_count      <= 8'd0;
+      carry_pending_q <= 1'b0;
+      carry_up_q      <= 1'b0;
     end else begin
-      group_q      <= !active || vote || skip || ref_lost ? 2'd0 : group_q + 2'd1;
-      early_q      <= next_d.early_count;
-      last_up_q    <= next_d.last_up;
-      run_q        <= next_d.run;
-      step_q       <= next_d.step;
-      reversals_q  <= next_d.reversals;
-      blocked_q    <= next_d.blocked;
-      lock         <= next_d.lock;
-      out_of_range <= next_d.out_of_range;
-      loss_count   <= next_d.loss_count;
+      group_q         <= !active || vote || skip || ref_lost ? 2'd0 : group_q + 2'd1;
+      early_q         <= next_d.early_count;
+      last_up_q       <= next_d.last_up;
+      run_q           <= next_d.run;
+      step_q          <= next_d.step;
+      reversals_q     <= next_d.reversals;
+      blocked_q       <= next_d.blocked;
+      lock            <= next_d.lock;
+      out_of_range    <= next_d.out_of_range;
+      loss_count      <= next_d.loss_count;
+      carry_pending_q <= next_d.carry_pending;
+      carry_up_q      <= next_d.carry_up;
+    end
+  end
+
+  // Count table. A count measured by the search or learned after a carry also becomes the one
+  // that elements without a count of their own use.
+  logic                  count_write;
+  logic [CoarseBits-1:0] write_element;
+  logic [FineBits-1:0]   write_codes;
+
+  assign count_write   = next_d.learn || count_valid;
+  assign write_element = next_d.learn ? carry_element : count_element;
+  assign write_codes   = next_d.learn ? next_d.learned : count_codes;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      counts_q <= '0;
+      known_q  <= '0;
+      recent_q <= CarryCodesDefault;
+    end else if (count_write && write_codes != '0 && int'(write_element) < CoarseElements) begin
+      counts_q[write_element] <= write_codes;
+      known_q[write_element]  <= 1'b1;
+      recent_q                <= write_codes;
     end
   end
 

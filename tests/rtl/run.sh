@@ -32,6 +32,23 @@ for bench in tb_reset tb_loop; do
   fi
 done
 
+# Carry cases: counts measured on each side, none in range, an override start
+carry_cases='upper lower no_neighbour override_start'
+
+if ! iverilog -g2012 -o "$work/carry.vvp" -s tb_carry "$root"/rtl/*.sv "$root/tests/rtl/tb_carry.sv"; then
+  echo "tb_carry: compile failed"
+  status=1
+else
+  for name in $carry_cases; do
+    if vvp -n "$work/carry.vvp" "+case=$name"; then
+      echo "carry $name: passed"
+    else
+      echo "carry $name: failed"
+      status=1
+    fi
+  done
+fi
+
 # Lost-reference cases on the RTL in $1, with cfg_clk at 10 MHz unless a case says otherwise. At a
 # gap of 12 the second stop begins before the host has the answer to the first.
 lost_ref_cases='stop_8us

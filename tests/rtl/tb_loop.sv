@@ -29,7 +29,7 @@ module tb_loop;
   logic         out_of_range;
   logic [15:0]  cfg_rdata;
 
-  bhitti_ctrl #(.CarryFineCodes(60)) dut (.*);
+  bhitti_ctrl dut (.*);
 
   int failures = 0;
   int seed = 7;
@@ -191,7 +191,7 @@ module tb_loop;
     wait_state(CoarseSearch, 10, what);
     want_coarse = expected_coarse(22);
     want_fine   = expected_fine(want_coarse);
-    wait_state(Tracking, 40, what);
+    wait_state(Tracking, 70, what);
     @(negedge clk_div);
     if (coarse_code() != want_coarse || fine_code() != want_fine)
       fail($sformatf("%s: search gave %0d/%0d, expected %0d/%0d", what, coarse_code(), fine_code(),
@@ -240,26 +240,29 @@ module tb_loop;
     previous_trial  = gate_trial;
   end
 
-  // The carry must move fine by 60 codes against the coarse step, after the vote's own step
+  // The carry must keep the line delay within a code of one code past the fine end, by the
+  // count the search measured
   task automatic drift(input int direction);
     int start_coarse;
     int before_fine;
-    int carried;
+    real miss;
     int cycles;
     start_coarse = coarse_code();
     before_fine  = fine_code();
-    for (int i = 0; i < 600 && coarse_code() == start_coarse; i++) begin
+    for (int i = 0; i < 3000 && coarse_code() == start_coarse; i++) begin
       before_fine = fine_code();
-      period_ps   = period_ps + direction * 0.5;
+      period_ps   = period_ps + direction * 0.1;
       @(negedge clk_div);
     end
     if (coarse_code() != start_coarse + direction) begin
       fail($sformatf("drift %0d: no coarse carry", direction));
       return;
     end
-    carried = direction * (fine_code() - before_fine) + 60;
-    if (carried != 1 && carried != 2 && carried != 4 && carried != 8)
-      fail($sformatf("drift %0d: fine went from %0d to %0d", direction, before_fine, fine_code()));
+    miss = (line_delay(coarse_code(), fine_code()) - line_delay(start_coarse, before_fine)) / fine_step_ps -
+           direction;
+    if (miss > 1.0 || miss < -1.0)
+      fail($sformatf("drift %0d: fine went from %0d to %0d, %0.2f codes off", direction, before_fine,
+                     fine_code(), miss));
     if (lock) fail($sformatf("drift %0d: lock still high after the carry", direction));
     $display("drift %0d: carry from %0d/%0d to %0d/%0d at a period of %0.1f ps", direction,
              start_coarse, before_fine, coarse_code(), fine_code(), period_ps);

@@ -78,6 +78,23 @@ Note that the fine code leaves the wrapper on four 32-bit ports with one spare b
 `d_cosim` port either stalls the transient or passes only one 32-bit word (see
 `doc/notes/cosim-port-width.md`).
 
+### Carry count
+
+A coarse carry moves fine by the number of fine codes in the step of the element that changes,
+and the controller measures that number itself. From reset, after the fine search at coarse code
+c, it runs the same search at c + 1 (at c - 1 first where the lock code is below fine 64), and
+the difference of the two lock codes is the count of the element between them. Where that side
+has no lock point in the fine range it tries the other side. After each carry, the count of the
+crossed element is set again from the codes around the threshold when lock returns. Each carry
+with a count lands within one code of the old threshold (`tests/rtl/tb_carry.sv`).
+
+Where the controller has no count for an element, it uses the last count it measured for any
+element, or `CarryCodesDefault` (76, the mean step of the line's elements) before any. That is
+the case after a preset or override start, and where neither neighbour of the found code has a
+lock point in the fine range. The bench starts the controller from a preset, released through
+the two verify trials, so no count search runs. Only the first carry across an element can then
+land off, by up to 17 codes for element 0 at ss.
+
 ### Preset codes
 
 The preset sits three or four fine codes short of lock, which is a phase error of 20 to 25 ps on
@@ -199,8 +216,8 @@ A run in lock without a falling edge of both taps after the start of the count f
 The runs below are `signoff sim signoff/bhitti_line.toml loop --corner tt_027C_1v80 --at
 fref_mhz=800` and the same with `--at fref_mhz=667`, on the schematic (every block as transistors,
 estimated wire loads). The two ran at the same time on a shared machine. They compiled the
-controller with `CarryFineCodes` at 80. It is 60 now, which only moves the code on a coarse carry,
-and neither run came near a fine end.
+controller with `CarryFineCodes` at 80. The carry count is measured now (see Carry count), which
+only moves the code on a coarse carry, and neither run came near a fine end.
 
 | Figure | 667 MHz | 800 MHz |
 |---|---|---|
