@@ -468,15 +468,16 @@ Review of the corners work
      - A coarse carry by a fixed 60 codes moves the quarter tap 20 to 56 ps.
      - serious
      - Carry by the count measured for that element, model of each element, a
-       carry row.
-     - ``carry_jump`` in ``model``: a drift case across -40 to 125 C at every
-       corner and both frequencies, each coarse element's step measured in
-       the same run.
-     - partly covered: the model takes elements 0 to 2 one by one and times
-       the jump, 25.8 to 36.3 ps on the fixed count of 60 in the runs
-       ``model-band-CORNER-FREQ`` (``doc/model.md``); the measured carry
-       count is not in the controller (``carry_jump`` in
-       ``signoff/pending``)
+       carry row. The controller measures the count with a second fine search
+       at the adjacent coarse code, keeps one for each element, learns it again
+       after every carry, and falls back to the last count or
+       ``CarryCodesDefault`` where it has none (``doc/loop.md``).
+     - Controller: ``tb_carry`` cases ``upper``, ``lower``, ``no_neighbour``
+       and ``override_start`` and the drift of ``tb_loop`` in
+       ``tests/rtl/run.sh``. Line: ``carry_jump`` in ``model``, a drift case
+       across -40 to 125 C at every corner and both frequencies, each coarse
+       element's step measured in the same run.
+     - MODEL_STATUS
    * - DR-39
      - The gate's run select switched inside a reference pulse and left a
        sliver at L0.
@@ -495,8 +496,15 @@ Review of the corners work
      - serious
      - Each silence as a toggle event, the lock port gated by the cfg-side
        latch.
-     - ``logic`` scenarios.
-     - not covered yet
+     - ``tb_lost_ref`` cases ``stop_8us``, ``double_stop`` (12, 25, 37 and 50
+       controller cycles, return 10% slower; at 12 the second stop begins
+       before the first is answered), ``domain_reset`` and
+       ``fast_host`` (cfg_clk 100 MHz, clk_div 83 MHz) in
+       ``tests/rtl/run.sh``; ``silent_limit_127.patch`` must fail
+       ``stop_8us`` (``tests/test_logic_bench.py``); model scenario 12 in
+       ``logic``.
+     - covered: the Icarus tests, and scenario 12 of the loop model in the
+       ``logic`` bench at tt (model)
    * - DR-41
      - The loop bench's decisions were untested, and the loop had evidence at
        tt only.
@@ -580,8 +588,10 @@ Review of the corners work
        reset.
      - serious
      - Coarse controls retimed inside the core, ``line_glitch`` rows.
-     - ``line_glitch``; ``logic`` scenarios.
-     - not covered yet (``carry_runt`` in ``signoff/pending``)
+     - ``line_glitch``; the common reset of the toggle by ``tb_lost_ref``
+       case ``domain_reset``.
+     - the toggle's reset covered in the Icarus tests; the retimed controls
+       not covered yet (``carry_runt`` in ``signoff/pending``)
    * - DR-52
      - ``make lock-typical`` ran 54 minutes and ended in an error.
      - serious

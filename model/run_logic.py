@@ -46,6 +46,7 @@ SCENARIOS = {
     9: "reset of one clock domain alone",
     10: "stopped reference",
     11: "override released near the lock code",
+    12: "stopped reference with a slow or fast host",
 }
 
 
@@ -72,12 +73,6 @@ class Case:
 # hold those values.
 LISTED_MISSES = {
     (4, "range", TT, 2200): "doc/notes/too-fast-reference-double-clock.md",
-    (7, "drift", TT, 667): "doc/notes/model-carry-fixed-count.md",
-    (7, "drift", TT, 800): "doc/notes/model-carry-fixed-count.md",
-    (7, "drift", SS, 667): "doc/notes/model-carry-fixed-count.md",
-    (7, "drift", SS, 800): "doc/notes/model-carry-fixed-count.md",
-    (7, "drift", FF, 667): "doc/notes/model-carry-fixed-count.md",
-    (7, "drift", FF, 800): "doc/notes/model-carry-fixed-count.md",
 }
 
 
@@ -144,6 +139,13 @@ def all_cases():
             cases.append(Case(10, "ref_stop", corner, 667, {"period_factor": 0.9, **hold}))
             cases.append(Case(10, "ref_stop", corner, 800, {"period_factor": 1.1, **hold}))
             cases.append(Case(11, "override_near", corner, 800, dict(hold)))
+    # An 8 us stop against the 6.4 us timeout of a 10 MHz host, a second stop 25 to 50 controller
+    # cycles after the first returns, and a 100 MHz host with clk_div at 83 MHz
+    cases.append(Case(12, "ref_stop", TT, 800, {"period_factor": 1.0, "cfg_mhz": 10, "hold": None}))
+    for gap in (25, 50):
+        cases.append(Case(12, "ref_stop", TT, 800, {"period_factor": 1.1, "cfg_mhz": 10, "stop_us": 10,
+                                                    "second_stop": gap, "hold": None}))
+    cases.append(Case(12, "ref_stop", TT, 667, {"period_factor": 1.0, "cfg_mhz": 100, "stop_us": 1}))
     return cases
 
 
@@ -334,7 +336,8 @@ def main(argv=None):
         shown = " ".join(f"{k}={v:g}" for k, v in outcome.figures.items()
                          if k in ("lock_cycles", "relock_cycles", "quarter_error_ps",
                                   "quarter_error_locked_ps", "quarter_error_any_ps", "lock_coarse", "lock_fine",
-                                  "release_lock_cycles", "end_fine", "carry_jump_ps"))
+                                  "release_lock_cycles", "end_fine", "count_element", "count_codes",
+                                  "carry_jump_ps"))
         verdict = "PASS" if outcome.passed else "FAIL"
         if listed(case):
             verdict = "STALE" if outcome.passed else "MISS"
