@@ -142,7 +142,10 @@ module bhitti_tb;
     automatic real threshold_ps = period_ps + flop_b_ps - flop_a_ps - pd_offset_ps;
     automatic bit expect_early = line_ps < threshold_ps;
     automatic bit clear_cut = line_ps < threshold_ps - pd_aperture_ps || line_ps > threshold_ps + pd_aperture_ps;
-    automatic bit double_band = line_ps > period_ps && line_ps < 2.0 * period_ps;
+    // A line between T and the trial threshold reads short by the trial equation, so the
+    // band of lines that must read long starts above the threshold and its aperture
+    automatic bit double_band = line_ps > threshold_ps + pd_aperture_ps && line_ps > period_ps &&
+                                line_ps < 2.0 * period_ps;
     #(pd_ps + 1.0);
     trials++;
     if (double_band) begin
