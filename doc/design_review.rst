@@ -477,7 +477,13 @@ Review of the corners work
        ``tests/rtl/run.sh``. Line: ``carry_jump`` in ``model``, a drift case
        across -40 to 125 C at every corner and both frequencies, each coarse
        element's step measured in the same run.
-     - MODEL_STATUS
+     - covered in the model and the Icarus tests: ``carry_jump`` is met at
+       every corner and frequency, 2.2 to 11.2 ps, where the fixed count had
+       given 25.8 to 36.3 ps (runs ``model-band2-CORNER-FREQ`` and
+       ``model-band-CORNER-FREQ``, ``doc/model.md``); a carry after a preset
+       or override start moves by ``CarryCodesDefault`` and is in no model case
+       (``carry_default_count`` in ``signoff/pending``); the carry's transient
+       on transistors belongs to ``line_glitch``
    * - DR-39
      - The gate's run select switched inside a reference pulse and left a
        sliver at L0.
@@ -487,7 +493,8 @@ Review of the corners work
      - ``model`` lock cases at 667, 700, 733, 767 and 800 MHz at every
        corner; ``logic`` at tt.
      - covered in the model: every band case passed at the three corners in
-       the runs ``model-band-CORNER-FREQ`` (``doc/model.md``); the model's
+       the runs ``model-band-CORNER-FREQ`` and ``model-band2-CORNER-FREQ``
+       (``doc/model.md``); the model's
        latch has no setup window, so a select that races the rising ref
        edge is not shown by it (``gate_select_race`` in
        ``signoff/pending``)

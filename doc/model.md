@@ -166,7 +166,9 @@ codes stay thermometer codes, that tracking moves the coarse code by at most one
 no segment lost a pulse. While a case holds lock, the quarter error must stay inside the lock
 band, |offset| / 4 + aperture / 4 + two fine units + 0.5 ps, and the lock cases also hold it to the
 specification's 20 ps. `lock` high with a quarter error beyond 20 ps is a false lock in the
-override and drift cases. Relock time runs from the frequency step to the start of the final
+override and drift cases. The case of scenario 3 also checks that every trial with the line
+between the trial threshold (plus the detector's aperture) and 2T reads long, so the search has
+no harmonic (`doc/notes/model-double-band-check.md`). Relock time runs from the frequency step to the start of the final
 stretch in which `lock` is high and the quarter error stays inside the lock band, and a relock
 case fails when the step takes a coarse carry (DR-5).
 
@@ -251,6 +253,68 @@ now. In the clean-clone `.ci/run` of f9ac3d7 every model run gave 0 failures, wi
 miss at ss 800 MHz, one at tt 667 MHz and two at tt 800 MHz, and the logic bench gave 0 failures
 with 7 scenarios passed whole and 3 listed misses.
 
+### Results with each element and the retimed coarse controls
+
+These runs are the model bench on the schematic at every corner and frequency, with the model of
+this page: elements 0 to 2 measured one by one, the coarse controls retimed in each segment, the
+lock cases across the band, the ss range case at 1080 MHz and the drift case with its carry row
+(model, fitted to schematic block runs in the same bench). Each ran as `signoff sim
+signoff/bhitti_line.toml model --corner CORNER --at fref_mhz=FREQ --out build/runs/RUN`.
+
+The elements measured in the same runs (the 667 MHz runs agree within 0.2 ps):
+
+| Corner | tc, rising (ps) | e0, e1, e2 rising (ps) | e0, e1, e2 falling (ps) | e0, e1, e2 in fine codes of the lower unit |
+|---|---|---|---|---|
+| tt_027C_1v80 | 90.9 | 89.7, 96.0, 90.7 | 88.8, 97.0, 91.5 | 81.6, 87.4, 82.5 |
+| ss_125C_1v71 | 120.9 | 118.9, 126.0, 121.7 | 116.4, 130.7, 120.2 | 87.1, 92.3, 89.1 |
+| ff_n40C_1v89 | 73.6 | 70.1, 78.5, 72.7 | 70.9, 76.0, 76.2 | 80.5, 90.1, 83.5 |
+
+With the controller's fixed carry count of 60 (commit b4b1228, runs `model-band-CORNER-FREQ`):
+
+| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
+|---|---|---|---|---|---|---|---|
+| tt, 667 MHz | 332 | 343 | 0 | 1 | 22 | 31.05 | 438 s (362 s), 1.39 GB |
+| tt, 800 MHz | 332 | 223 | 0 | 2 | 31 | 25.84 | 478 s (362 s), 1.39 GB |
+| ss, 667 MHz | 334 | 223 | 0 | 1 | 22 | 36.27 | 439 s (344 s), 1.39 GB |
+| ss, 800 MHz | 329 | 319 | 0 | 1 | 28 | 30.36 | 314 s (226 s), 1.39 GB |
+| ff, 667 MHz | 334 | 343 | 0 | 1 | 24 | 33.14 | 436 s (349 s), 1.39 GB |
+| ff, 800 MHz | 332 | 343 | 0 | 1 | 26 | 27.57 | 434 s (364 s), 1.39 GB |
+
+Every lock case at 667, 700, 733, 767 and 800 MHz passed at every corner, and so did the ss range
+case at 1080 MHz. The listed misses were the drift cases, whose quarter tap jumped 25.8 to 36.3 ps through a carry
+with the quarter check on throughout tracking, while the quarter error with `lock` high stayed
+within 3.4 ps, and the tt 2.2 GHz range case.
+
+With the controller that carries by the count it measured for each element (the merge of the
+carry count, commit bee961d, runs `model-band2-CORNER-FREQ`; the ff runs and tt 667 MHz with the
+trial check of 4b6209e):
+
+| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
+|---|---|---|---|---|---|---|---|
+| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 454 s (374 s), 1.39 GB |
+| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 403 s (329 s), 1.39 GB |
+| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 352 s (286 s), 1.39 GB |
+| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 363 s (277 s), 1.39 GB |
+| ff, 667 MHz (`model-band3-ff-667`) | 558 | 367 | 0 | 0 | 24 | 11.17 | 480 s (400 s), 1.39 GB |
+| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 432 s (347 s), 1.39 GB |
+
+Every row of the bench is met at the three corners and both frequencies, `carry_jump` included.
+The worst quarter error anywhere in tracking in the drift cases was 10.2 ps (ff 667 MHz), and
+with `lock` high 3.4 ps. Lock from reset takes up to 558 cycles now, because of the count search.
+The only listed miss is the tt 2.2 GHz range case. The first ff 667 MHz run of bee961d
+(`model-band2-ff-667`) gave the same figures but one scenario failure, a trial check that counted
+a line just over T as a harmonic (`doc/notes/model-double-band-check.md`); the rerun with the
+corrected check passed.
+
+The bench of commit 2efdd8c, before these changes, took 255 s at ss 800 MHz (213 s of ngspice)
+and 287 s at tt 667 MHz (250 s), both 1.39 GB (`build/runs/model-base-ss-800` and
+`model-base-tt-667`, run beside the others on this machine). The element slots add 15.0 to 16.5 ns
+of transient and six pulses to the segment deck, and the ngspice time of those two runs grew to
+226 and 277 s at ss 800 MHz and 362 and 374 s at tt 667 MHz. The same ss deck took 226 s in one
+run and 277 s in the other, so the load of the machine moves these times by about a fifth. The
+cases add 60 to 90 s a run: the band, the drift at both frequencies and the new stopped-reference
+cases. A run now takes 5 to 8 CPU minutes.
+
 ## Running it
 
 No parameters are kept in the tree, so every run of the harness starts from a measurement.
@@ -279,9 +343,8 @@ controller.
 A listed miss is a case that fails today and stays in the run. `model/run_logic.py` keeps them in
 `LISTED_MISSES`, each with the note that explains it, prints them as `MISS` and counts them apart
 from `failures`, and a listed case that passes again counts as a failure until it is taken off
-the list. The listed misses are the too-fast reference at tt 2.2 GHz
-(`doc/notes/too-fast-reference-double-clock.md`) and the six drift cases, which fail on the
-controller's fixed carry count (`doc/notes/model-carry-fixed-count.md`).
+the list. The one listed miss is the too-fast reference at tt 2.2 GHz
+(`doc/notes/too-fast-reference-double-clock.md`).
 
 ## Special cases
 
