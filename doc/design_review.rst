@@ -181,7 +181,8 @@ Second review
      - One fixed ``CarryFineCodes`` in the RTL for every corner.
      - Model scenario with a drift-driven carry against each corner's line
        model.
-     - covered: ``CarryFineCodes`` is 60 at every corner, model scenario 7 passes at every corner
+     - superseded by DR-38: the controller measures the count of each element
+       at its own corner, so no fixed count is needed (``tb_carry``)
 
 Review of the first loop on transistors
 ---------------------------------------

@@ -41,26 +41,25 @@ module bhitti_track import bhitti_common_pkg::*; (
   localparam int LossVotes    = 4;
   localparam int BlockedVotes = 4;
 
-  // Carry counts by element
+  // Carry counts by element, zero where none is known yet
   logic [CoarseElements-1:0][FineBits-1:0] counts_q;
-  logic [CoarseElements-1:0]               known_q;
   logic [FineBits-1:0]                     recent_q;
 
   // A carry only happens on a unit step from a fine end, so it lands where the old threshold (one
   // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down
   logic [CoarseBits-1:0] element_up;
   logic [CoarseBits-1:0] element_down;
-  logic [FineBits-1:0]   count_up;
-  logic [FineBits-1:0]   count_down;
+  logic [FineBits-1:0]   known_up;
+  logic [FineBits-1:0]   known_down;
   logic [FineBits-1:0]   land_up;
   logic [FineBits-1:0]   land_down;
 
   assign element_up   = coarse;
   assign element_down = coarse - 1'b1;
-  assign count_up     = coarse != CoarseMax && known_q[element_up] ? counts_q[element_up] : recent_q;
-  assign count_down   = coarse != '0 && known_q[element_down] ? counts_q[element_down] : recent_q;
-  assign land_up      = '0 - count_up;
-  assign land_down    = count_down - 1'b1;
+  assign known_up     = coarse != CoarseMax ? counts_q[element_up] : '0;
+  assign known_down   = coarse != '0 ? counts_q[element_down] : '0;
+  assign land_up      = '0 - (known_up != '0 ? known_up : recent_q);
+  assign land_down    = (known_down != '0 ? known_down : recent_q) - 1'b1;
 
   // Carry awaiting its relock
   logic                  carry_pending_q;
@@ -330,11 +329,9 @@ module bhitti_track import bhitti_common_pkg::*; (
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       counts_q <= '0;
-      known_q  <= '0;
       recent_q <= CarryCodesDefault;
     end else if (count_write && write_codes != '0 && int'(write_element) < CoarseElements) begin
       counts_q[write_element] <= write_codes;
-      known_q[write_element]  <= 1'b1;
       recent_q                <= write_codes;
     end
   end

@@ -135,9 +135,8 @@ module tb_carry;
              fine_code());
     if (coarse_code() != want_coarse) fail($sformatf("%s: coarse %0d, not %0d", what, coarse_code(), want_coarse));
     if (!counted) begin
-      if (dut.u_track.known_q != '0) fail($sformatf("%s: counts %b known with no neighbour in range", what,
-                                                   dut.u_track.known_q));
-    end else if (!dut.u_track.known_q[element]) begin
+      if (dut.u_track.counts_q != '0) fail($sformatf("%s: a count known with no neighbour in range", what));
+    end else if (dut.u_track.counts_q[element] == '0) begin
       fail($sformatf("%s: no count for element %0d", what, element));
     end else begin
       report_count(element, what);
@@ -223,7 +222,7 @@ module tb_carry;
     @(negedge clk_div) rst_n = 1'b1;
     wait_cycles(30);
     if (dut.state != Override) fail($sformatf("override start: state %0d", dut.state));
-    if (dut.u_track.known_q != '0) fail("override start: counts known after the reset");
+    if (dut.u_track.counts_q != '0) fail("override start: counts known after the reset");
     write_reg(3'd0, 16'h0009);
     wait_lock(80, "override start", cycles);
     drift_carry(1, true_count(4) - real'(CarryCodesDefault) + 2.0, "override start, carry up");
