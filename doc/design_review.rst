@@ -480,7 +480,7 @@ Review of the corners work
        element's step measured in the same run.
      - covered in the model and the Icarus tests: ``carry_jump`` is met at
        every corner and frequency, 2.2 to 11.2 ps, where the fixed count had
-       given 25.8 to 36.3 ps (runs ``model-band2-CORNER-FREQ`` and
+       given 25.8 to 36.3 ps (runs ``model-band4-CORNER-FREQ`` and
        ``model-band-CORNER-FREQ``, ``doc/model.md``); a carry after a preset
        or override start moves by ``CarryCodesDefault`` and is in no model case
        (``carry_default_count`` in ``signoff/pending``); the carry's transient
@@ -494,7 +494,7 @@ Review of the corners work
      - ``model`` lock cases at 667, 700, 733, 767 and 800 MHz at every
        corner; ``logic`` at tt.
      - covered in the model: every band case passed at the three corners in
-       the runs ``model-band-CORNER-FREQ`` and ``model-band2-CORNER-FREQ``
+       the runs ``model-band-CORNER-FREQ`` and ``model-band4-CORNER-FREQ``
        (``doc/model.md``); the model's
        latch has no setup window, so a select that races the rising ref
        edge is not shown by it (``gate_select_race`` in

@@ -50,16 +50,19 @@ A segment at coarse code c (0 to 15) and fine code f (0 to 127) delays a rising 
     F(f) = 32 * tf + (f - 32) * tf * (1 + b)         above 32
 
 and a falling edge by the same equations with `t0_fall`, `e0_fall` to `e2_fall`, `tf_fall` and
-`b_fall`. The steps e0, e1 and e2 of elements 0 to 2 are measured one by one (`element0_ps` to
-`element2_ps`), and elements 3 to 14 share the rest of the 15 steps, (15 tc - e0 - e1 - e2) / 12,
-so C(15) is 15 tc. Elements 0 to 2 hold the lock codes at every corner from 667 to 800 MHz and the
-carries of the drift cases. The elements differ by up to 9% from their mean on the line
-(`element_step_spread_pct`, `doc/line.md`), which a mean step would hide in a carry. The
-fine delay is thus two straight pieces that meet at fine 32, and it stays monotonic for any b
+`b_fall`.
+
+The fine delay F is two straight pieces that meet at fine 32, and it stays monotonic for any b
 above -1. We chose the knee because the falling step of the final fine unit saturates: at tt it
 is 1.64 ps a code up to fine 32 and 0.60 ps from 32 to 64, which no single bow could follow. The
 drift factor k is 1 except in the drift cases, where it stands for a slow supply or temperature
 change.
+
+The steps e0, e1 and e2 of elements 0 to 2 are measured one by one (`element0_ps` to
+`element2_ps`), and elements 3 to 14 share the rest of the 15 steps, (15 tc - e0 - e1 - e2) / 12,
+so C(15) is 15 tc. Elements 0 to 2 hold the lock codes at every corner from 667 to 800 MHz and the
+carries of the drift cases. The elements differ by up to 9% from their mean on the line
+(`element_step_spread_pct`, `doc/line.md`), which a mean step would hide in a carry.
 
 A high pulse of width W leaves a segment with width W + D_fall - D_rise. We take a pulse narrower
 than half of the smaller of t0 and t0_fall as lost, because the two NANDs and the output stage
@@ -285,33 +288,34 @@ case at 1080 MHz. The listed misses were the drift cases, whose quarter tap jump
 with the quarter check on throughout tracking, while the quarter error with `lock` high stayed
 within 3.4 ps, and the tt 2.2 GHz range case.
 
-With the controller that carries by the count it measured for each element (the merge of the
-carry count, commit bee961d, runs `model-band2-CORNER-FREQ`; the ff runs and tt 667 MHz with the
-trial check of 4b6209e):
+With the controller that carries by the count it measured for each element (commit a4c605c, the
+merge of the carry count and its carry table, runs `model-band4-CORNER-FREQ`):
 
 | Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
 |---|---|---|---|---|---|---|---|
-| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 454 s (374 s), 1.39 GB |
-| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 403 s (329 s), 1.39 GB |
-| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 352 s (286 s), 1.39 GB |
-| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 363 s (277 s), 1.39 GB |
-| ff, 667 MHz (`model-band3-ff-667`) | 558 | 367 | 0 | 0 | 24 | 11.17 | 480 s (400 s), 1.39 GB |
-| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 432 s (347 s), 1.39 GB |
+| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 412 s (337 s), 1.39 GB |
+| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 397 s (320 s), 1.39 GB |
+| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 385 s (296 s), 1.39 GB |
+| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 336 s (250 s), 1.39 GB |
+| ff, 667 MHz | 558 | 367 | 0 | 0 | 24 | 11.17 | 419 s (339 s), 1.39 GB |
+| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 418 s (339 s), 1.39 GB |
 
 Every row of the bench is met at the three corners and both frequencies, `carry_jump` included.
 The worst quarter error anywhere in tracking in the drift cases was 10.2 ps (ff 667 MHz), and
 with `lock` high 3.4 ps. Lock from reset takes up to 558 cycles now, because of the count search.
-The only listed miss is the tt 2.2 GHz range case. The first ff 667 MHz run of bee961d
-(`model-band2-ff-667`) gave the same figures but one scenario failure, a trial check that counted
-a line just over T as a harmonic (`doc/notes/model-double-band-check.md`); the rerun with the
-corrected check passed.
+The only listed miss is the tt 2.2 GHz range case. The runs of the first merge of the carry count
+(commit bee961d, `model-band2-CORNER-FREQ`, and 4b6209e for ff 800 MHz, tt 667 MHz and
+`model-band3-ff-667`) gave the same figures, except that `model-band2-ff-667` had one scenario
+failure, a trial check that counted a line just over T as a harmonic
+(`doc/notes/model-double-band-check.md`).
 
 The bench of commit 2efdd8c, before these changes, took 255 s at ss 800 MHz (213 s of ngspice)
 and 287 s at tt 667 MHz (250 s), both 1.39 GB (`build/runs/model-base-ss-800` and
 `model-base-tt-667`, run beside the others on this machine). The element slots add 15.0 to 16.5 ns
 of transient and six pulses to the segment deck, and the ngspice time of those two runs grew to
-226 and 277 s at ss 800 MHz and 362 and 374 s at tt 667 MHz. The same ss deck took 226 s in one
-run and 277 s in the other, so the load of the machine moves these times by about a fifth. The
+226 to 277 s at ss 800 MHz and 337 to 374 s at tt 667 MHz over the runs above. The same ss deck
+took 226 s in one run and 277 s in another, so the load of the machine moves these times by about
+a fifth. The
 cases add 60 to 90 s a run: the band, the drift at both frequencies and the new stopped-reference
 cases. A run now takes 5 to 8 CPU minutes.
 

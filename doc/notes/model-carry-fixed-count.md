@@ -12,5 +12,5 @@ the earlier drift check, on only while `lock` was high and with one mean step, h
 
 The controller now measures the count of each element with a second fine search at the adjacent
 coarse code and carries by it (`doc/loop.md`). With that controller the drift cases passed at every
-corner and frequency with jumps of 2.2 to 11.2 ps (runs `build/runs/model-band2-CORNER-FREQ`), and
-they are off the listed misses.
+corner and frequency with jumps of 2.2 to 11.2 ps (runs `build/runs/model-band4-CORNER-FREQ` of commit
+a4c605c), and they are off the listed misses.

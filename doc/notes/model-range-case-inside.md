@@ -16,5 +16,5 @@ line, near 1060 MHz (943 ps), has not been added or run yet.
 
 The ss range case now runs at 1080 MHz (926 ps), 3.5% under the present line's least delay, and
 it is off the listed misses. It passed in the ss 800 MHz runs of the model bench
-(`build/runs/model-band-ss-800` and `build/runs/model-band2-ss-800`, model fitted to schematic
+(`build/runs/model-band-ss-800` and `build/runs/model-band4-ss-800`, model fitted to schematic
 block runs in the same bench), with `out_of_range` set and lock low.
