@@ -181,7 +181,8 @@ Second review
      - One fixed ``CarryFineCodes`` in the RTL for every corner.
      - Model scenario with a drift-driven carry against each corner's line
        model.
-     - covered: ``CarryFineCodes`` is 60 at every corner, model scenario 7 passes at every corner
+     - superseded by DR-38: the controller measures the count of each element
+       at its own corner, so no fixed count is needed (``tb_carry``)
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -468,26 +469,50 @@ Review of the corners work
      - A coarse carry by a fixed 60 codes moves the quarter tap 20 to 56 ps.
      - serious
      - Carry by the count measured for that element, model of each element, a
-       carry row.
-     - ``model`` drift case at every corner.
-     - not covered yet
+       carry row. The controller measures the count with a second fine search
+       at the adjacent coarse code, keeps one for each element, learns it again
+       after every carry, and falls back to the last count or
+       ``CarryCodesDefault`` where it has none (``doc/loop.md``).
+     - Controller: ``tb_carry`` cases ``upper``, ``lower``, ``no_neighbour``
+       and ``override_start`` and the drift of ``tb_loop`` in
+       ``tests/rtl/run.sh``. Line: ``carry_jump`` in ``model``, a drift case
+       across -40 to 125 C at every corner and both frequencies, each coarse
+       element's step measured in the same run.
+     - covered in the model and the Icarus tests: ``carry_jump`` is met at
+       every corner and frequency, 2.2 to 11.2 ps, where the fixed count had
+       given 25.8 to 36.3 ps (runs ``model-band4-CORNER-FREQ`` and
+       ``model-band-CORNER-FREQ``, ``doc/model.md``); a carry after a preset
+       or override start moves by ``CarryCodesDefault`` and is in no model case
+       (``carry_default_count`` in ``signoff/pending``); the carry's transient
+       on transistors belongs to ``line_glitch``
    * - DR-39
      - The gate's run select switched inside a reference pulse and left a
        sliver at L0.
      - serious
      - The gate and its copy pass ``run`` and ``trial`` through latches open
        only while ref is low; the model does the same.
-     - ``model`` and ``logic`` at tt and ff, 667 and 800 MHz; lock cases near
-       700, 733 and 767 MHz are still to be added.
-     - partly covered: the stopped-reference cases pass, the band cases are
-       not built (``gate_select_band`` in ``signoff/pending``)
+     - ``model`` lock cases at 667, 700, 733, 767 and 800 MHz at every
+       corner; ``logic`` at tt.
+     - covered in the model: every band case passed at the three corners in
+       the runs ``model-band-CORNER-FREQ`` and ``model-band4-CORNER-FREQ``
+       (``doc/model.md``); the model's
+       latch has no setup window, so a select that races the rising ref
+       edge is not shown by it (``gate_select_race`` in
+       ``signoff/pending``)
    * - DR-40
      - A second reference stop soon after the first is missed.
      - serious
      - Each silence as a toggle event, the lock port gated by the cfg-side
        latch.
-     - ``logic`` scenarios.
-     - not covered yet
+     - ``tb_lost_ref`` cases ``stop_8us``, ``double_stop`` (12, 25, 37 and 50
+       controller cycles, return 10% slower; at 12 the second stop begins
+       before the first is answered), ``domain_reset`` and
+       ``fast_host`` (cfg_clk 100 MHz, clk_div 83 MHz) in
+       ``tests/rtl/run.sh``; ``silent_limit_127.patch`` must fail
+       ``stop_8us`` (``tests/test_logic_bench.py``); model scenario 12 in
+       ``logic``.
+     - covered: the Icarus tests, and scenario 12 of the loop model in the
+       ``logic`` bench at tt (model)
    * - DR-41
      - The loop bench's decisions were untested, and the loop had evidence at
        tt only.
@@ -571,8 +596,10 @@ Review of the corners work
        reset.
      - serious
      - Coarse controls retimed inside the core, ``line_glitch`` rows.
-     - ``line_glitch``; ``logic`` scenarios.
-     - not covered yet (``carry_runt`` in ``signoff/pending``)
+     - ``line_glitch``; the common reset of the toggle by ``tb_lost_ref``
+       case ``domain_reset``.
+     - the toggle's reset covered in the Icarus tests; the retimed controls
+       not covered yet (``carry_runt`` in ``signoff/pending``)
    * - DR-52
      - ``make lock-typical`` ran 54 minutes and ended in an error.
      - serious

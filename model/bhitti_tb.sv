@@ -13,7 +13,10 @@ module bhitti_tb;
     #(period_ps / 2.0) ref_clk = 1'b0;
   end
 
-  always #10000 cfg_clk = ~cfg_clk;
+  // Host clock, 50 MHz unless a case sets +cfg_mhz
+  real cfg_mhz = 50.0;
+
+  always #(500000.0 / cfg_mhz) cfg_clk = ~cfg_clk;
 
   // Controller and core
   logic rst_n = 1'b0;
@@ -139,7 +142,10 @@ module bhitti_tb;
     automatic real threshold_ps = period_ps + flop_b_ps - flop_a_ps - pd_offset_ps;
     automatic bit expect_early = line_ps < threshold_ps;
     automatic bit clear_cut = line_ps < threshold_ps - pd_aperture_ps || line_ps > threshold_ps + pd_aperture_ps;
-    automatic bit double_band = line_ps > period_ps && line_ps < 2.0 * period_ps;
+    // A line between T and the trial threshold reads short by the trial equation, so the
+    // band of lines that must read long starts above the threshold and its aperture
+    automatic bit double_band = line_ps > threshold_ps + pd_aperture_ps && line_ps > period_ps &&
+                                line_ps < 2.0 * period_ps;
     #(pd_ps + 1.0);
     trials++;
     if (double_band) begin
@@ -237,7 +243,6 @@ module bhitti_tb;
     cfg_read(3'd2, data);
     fine_offset = int'(data[6:0]);
     check(data[11:8] == 4'd8, $sformatf("CONFIG vote_gear_max reads %0d after reset", data[11:8]));
-    if (end_name != "") target_fine = end_name == "high" ? window_top() - 3 : fine_offset + 3;
     trim_line();
     @(posedge ref_clk);
     rst_n = 1'b1;
@@ -256,11 +261,11 @@ module bhitti_tb;
     end
   endtask
 
-  // Top of the fine window the searches can reach
-  function automatic int window_top();
+  // Top of the fine window the searches can reach at a coarse code
+  function automatic int window_top(int at_coarse);
     int top = fine_offset;
     while (top < FineCodes &&
-           fine_delay_ps(top + 1) < tc_ps + fine_delay_ps(fine_offset)) top++;
+           fine_delay_ps(top + 1) < element_step_ps(at_coarse) + fine_delay_ps(fine_offset)) top++;
     return top;
   endfunction
 
@@ -272,11 +277,13 @@ module bhitti_tb;
     real best_ps = 0.0;
     real quarter_ps = (period_ps - pd_offset_ps) / 4.0;
     bit found = 1'b0;
-    if (target_fine < 0) return;
-    for (int c = 0; c < 16; c++) begin
-      real candidate_ps = quarter_ps - c * tc_ps - fine_delay_ps(target_fine);
+    if (end_name == "") return;
+    for (int c = 0; c < 15; c++) begin
+      int aim = end_name == "high" ? window_top(c) - 3 : fine_offset + 3;
+      real candidate_ps = quarter_ps - coarse_delay_ps(c) - fine_delay_ps(aim);
       if (candidate_ps > 0.0 && (!found || abs_ps(candidate_ps - t0_ps) < abs_ps(best_ps - t0_ps))) begin
         best_ps = candidate_ps;
+        target_fine = aim;
         found = 1'b1;
       end
     end
@@ -317,6 +324,12 @@ module bhitti_tb;
     `REAL_ARG(pd_ps)
     `REAL_ARG(pd_offset_ps)
     `REAL_ARG(pd_aperture_ps)
+    `REAL_ARG(element0_ps)
+    `REAL_ARG(element1_ps)
+    `REAL_ARG(element2_ps)
+    `REAL_ARG(element0_fall_ps)
+    `REAL_ARG(element1_fall_ps)
+    `REAL_ARG(element2_fall_ps)
 
     // The lock band allows the detector offset seen on one segment, either sign, a quarter of its
     // aperture, in which the answer is a coin toss, and a two-code move of the dither
@@ -326,6 +339,7 @@ module bhitti_tb;
     void'($value$plusargs("end=%s", end_name));
     void'($value$plusargs("expect_coarse=%d", expect_coarse));
     void'($value$plusargs("max_cycles=%d", max_cycles));
+    void'($value$plusargs("cfg_mhz=%f", cfg_mhz));
     if ($value$plusargs("seed=%d", seed)) rng_state = 32'h9e37_79b9 ^ seed;
     period_ps = 1.0e6 / fref_mhz;
     figure("tolerance_ps", tolerance_ps);
@@ -376,7 +390,7 @@ module bhitti_tb;
     figure("lock_fine", fine);
 
     cfg_read(3'd3, data);
-    check(data[0] && !data[1] && data[12:10] == 3'd3,
+    check(data[0] && !data[1] && data[12:10] == bhitti_common_pkg::Tracking,
           $sformatf("STATUS reads %h in lock", data));
     cfg_read(3'd4, data);
     check(recent_code(int'(data[3:0]), int'(data[10:4])),
@@ -424,7 +438,7 @@ module bhitti_tb;
     figure("lock_cycles", cycles);
     wait_cycles(400);
     figure("lock_fine", fine);
-    check(end_name == "high" ? fine > window_top() - 12 : fine < fine_offset + 12,
+    check(end_name == "high" ? fine > window_top(coarse) - 12 : fine < fine_offset + 12,
           $sformatf("lock at fine %0d is not near the %s end", fine, end_name));
 
     coarse_before = coarse;
@@ -469,7 +483,7 @@ module bhitti_tb;
     check(data[10:0] == 11'((override_fine << 4) | override_coarse),
           $sformatf("CODE reads %h under override", data));
     cfg_read(3'd3, data);
-    check(data[12:10] == 3'd4 && !data[0], $sformatf("STATUS reads %h under override", data));
+    check(data[12:10] == bhitti_common_pkg::Override && !data[0], $sformatf("STATUS reads %h under override", data));
 
     cfg_write(3'd0, 16'h0001);
     release_cycle = ref_cycles;
@@ -488,11 +502,52 @@ module bhitti_tb;
   // Slow drift of the line through a carry each way
   real drift_step = 0.0;
 
-  task automatic ramp_until_carry(real direction, real limit, output bit carried);
+  // Quarter tap through a carry: every rising edge that enters the first segment within one
+  // controller cycle of the carry leaving the controller, against the last edge that entered
+  // before it. The next code update leaves one controller cycle later, so it is never mixed in.
+  bit watch_tracking = 1'b0;
+  real carry_start_ps = -1.0;
+  real carry_before_ps = 0.0;
+  real carry_jump_ps = 0.0;
+  real tracking_worst_ps = 0.0;
+  int carries_timed = 0;
+  int tracked_coarse = -1;
+
+  always @(coarse_therm) begin
+    automatic int now_coarse = therm_value(127'(coarse_therm), 15);
+    if (watch_tracking && u_core.run_line && gate_run && tracked_coarse >= 0 && now_coarse >= 0 &&
+        now_coarse != tracked_coarse) begin
+      carry_start_ps = $realtime;
+      carries_timed++;
+    end
+    tracked_coarse = now_coarse;
+  end
+
+  always @(posedge l1) if (watch_tracking && u_core.run_line) begin
+    automatic real taken_ps = u_core.u_seg1.u_delay.last_delay_ps;
+    automatic real entry_ps = $realtime - taken_ps;
+    automatic real error_ps = taken_ps - period_ps / 4.0;
+    if (abs_ps(error_ps) > tracking_worst_ps) tracking_worst_ps = abs_ps(error_ps);
+    check(abs_ps(error_ps) <= lock_limit_ps,
+          $sformatf("quarter error %0.2f ps while tracking at coarse %0d fine %0d",
+                    error_ps, coarse, fine));
+    if (carry_start_ps < 0.0 || entry_ps < carry_start_ps) begin
+      carry_before_ps = taken_ps;
+    end else if (entry_ps < carry_start_ps + 8.0 * period_ps) begin
+      if (abs_ps(taken_ps - carry_before_ps) > carry_jump_ps)
+        carry_jump_ps = abs_ps(taken_ps - carry_before_ps);
+    end else begin
+      carry_start_ps = -1.0;
+      carry_before_ps = taken_ps;
+    end
+  end
+
+  // Ramps until a carry, and on to `limit` if that lies further
+  task automatic ramp_until_carry(real direction, real limit, real span_end, output bit carried);
     int up0 = carries_up;
     int down0 = carries_down;
     carried = 1'b0;
-    while (!carried) begin
+    while (!carried || (direction > 0.0 ? drift < span_end : drift > span_end)) begin
       @(posedge clk_div);
       drift = drift + direction * drift_step;
       if (direction > 0.0 ? drift > limit : drift < limit) return;
@@ -515,10 +570,23 @@ module bhitti_tb;
     drift = 1.0;
   endtask
 
+  // The drift covers the line's delay from -40 to 125 C at the corner's process and supply
+  // (+drift_cold, +drift_hot, as factors on the corner's delay), and each ramp goes on past
+  // the temperature span until it has carried, because the span alone moves the lock by fewer
+  // codes than the carry's hysteresis.
   task automatic run_drift();
     int cycles;
     bit carried;
     real first;
+    real cold = 1.0;
+    real hot = 1.0;
+    real slow_end, fast_end;
+    void'($value$plusargs("drift_cold=%f", cold));
+    void'($value$plusargs("drift_hot=%f", hot));
+    slow_end = cold > hot ? cold : hot;
+    fast_end = cold > hot ? hot : cold;
+    figure("drift_slow_end", slow_end);
+    figure("drift_fast_end", fast_end);
     reset_loop();
     wait_lock(800, cycles);
     check(cycles >= 0, "no lock within 800 reference cycles of reset");
@@ -529,24 +597,31 @@ module bhitti_tb;
     drift_step = 0.1 * tf_ps / segment_delay_ps(coarse, fine);
     first = coarse > 0 ? 1.0 : -1.0;
     watch_locked = 1'b1;
+    watch_tracking = 1'b1;
 
-    ramp_until_carry(first, first > 0.0 ? 1.6 : 0.5, carried);
+    ramp_until_carry(first, first > 0.0 ? 1.6 : 0.5, first > 0.0 ? slow_end : fast_end, carried);
     check(carried, "no carry on the first ramp");
     ramp_codes(first, 20);
-    ramp_until_carry(-first, first > 0.0 ? 0.5 : 1.6, carried);
+    ramp_until_carry(-first, first > 0.0 ? 0.5 : 1.6, first > 0.0 ? fast_end : slow_end, carried);
     check(carried, "no carry on the return ramp");
     ramp_codes(-first, 20);
     ramp_to_one();
     wait_cycles(1200);
 
     watch_locked = 1'b0;
+    watch_tracking = 1'b0;
     check(carries_up > 0 && carries_down > 0,
           $sformatf("carries up %0d down %0d", carries_up, carries_down));
     check(settled, "not settled in lock after the drift");
+    check(carry_jump_ps <= lock_limit_ps,
+          $sformatf("quarter tap jumped %0.2f ps through a carry", carry_jump_ps));
     figure("carries_up", carries_up);
     figure("carries_down", carries_down);
+    figure("carries_timed", carries_timed);
+    figure("carry_jump_ps", carry_jump_ps);
     figure("quarter_error_locked_ps", locked_worst_ps);
     figure("quarter_error_any_ps", watched_worst_ps);
+    figure("quarter_error_tracking_ps", tracking_worst_ps);
     figure("cycles", ref_cycles - reset_cycle);
   endtask
 
@@ -656,17 +731,52 @@ module bhitti_tb;
     figure("quarter_error_locked_ps", locked_worst_ps);
   endtask
 
-  // Reference stopped for 8 us in lock, back a step faster or slower
+  // Losses that reach clk_div
+  int losses = 0;
+
+  always @(posedge clk_div) if (u_ctrl.ref_lost) losses++;
+
+  // Carry counts the search measured, the last one of a case
+  always @(posedge clk_div) begin
+    if (u_ctrl.count_valid) begin
+      figure("count_element", real'(u_ctrl.count_element));
+      figure("count_codes", real'(u_ctrl.count_codes));
+    end
+  end
+
+  // Reference stopped for stop_us and back at the same period
+  task automatic stop_and_return(real stop_us, real factor);
+    logic [15:0] data;
+    @(posedge ref_clk);
+    ref_stopped = 1'b1;
+    #(stop_us * 1.0e6);
+    check(!lock, "lock port high with the reference stopped");
+    cfg_read(3'd3, data);
+    check(!data[0], $sformatf("STATUS reads lock with the reference stopped (%h)", data));
+    check(!data[13], $sformatf("STATUS reads ref_alive with the reference stopped (%h)", data));
+    period_ps = period_ps * factor;
+    ref_stopped = 1'b0;
+  endtask
+
+  // Reference stopped in lock, back a step faster or slower. With +second_stop a first stop
+  // comes that many controller cycles before the last one.
   task automatic run_ref_stop();
     int cycles;
     int return_cycle;
     int fall_cycle;
     int trials_before;
+    int losses_before;
+    int fall_limit;
+    bit unanswered;
+    int gap = -1;
     real factor = 1.0;
+    real stop_us = 8.0;
     bit hold = $test$plusargs("hold");
     logic [15:0] data;
     logic [15:0] status_before;
     if (!$value$plusargs("period_factor=%f", factor)) check(1'b0, "ref_stop case needs +period_factor");
+    void'($value$plusargs("stop_us=%f", stop_us));
+    void'($value$plusargs("second_stop=%d", gap));
     reset_loop();
     wait_lock(800, cycles);
     check(cycles >= 0, "no lock within 800 reference cycles of reset");
@@ -676,25 +786,41 @@ module bhitti_tb;
     cfg_read(3'd3, status_before);
     check(status_before[0] && status_before[13], $sformatf("STATUS reads %h before the stop", status_before));
 
-    @(posedge ref_clk);
-    ref_stopped = 1'b1;
-    #8000000;
-    cfg_read(3'd3, data);
-    check(!data[0], $sformatf("STATUS reads lock with the reference stopped (%h)", data));
-    check(!data[13], $sformatf("STATUS reads ref_alive with the reference stopped (%h)", data));
-
-    period_ps = period_ps * factor;
-    ref_stopped = 1'b0;
+    if (gap >= 0) begin
+      stop_and_return(stop_us, 1.0);
+      repeat (gap) @(posedge clk_div);
+    end
+    losses_before = losses;
+    stop_and_return(stop_us, factor);
+    unanswered = u_ctrl.u_regs.lost_again;
     @(posedge ref_clk);
     return_cycle = ref_cycles;
     trials_before = trials;
 
-    // The loss crosses into clk_div within three controller cycles
-    while (lock && ref_cycles - return_cycle < 64) @(posedge ref_clk);
+    // The loss reaches clk_div within three controller cycles of the return, or within a status
+    // round trip of eight host cycles when the stop began before the host had the answer to the
+    // one before. The lock port stays low all the while and until the filter has voted again.
+    fall_limit = 32 + (unanswered ? int'(8.0 * fref_mhz / cfg_mhz) : 0);
+    figure("loss_unanswered", unanswered);
+    while (losses == losses_before && ref_cycles - return_cycle < fall_limit + 32) begin
+      @(posedge ref_clk);
+      check(!lock, "lock port high after the return before the loss reached the filter");
+    end
     fall_cycle = ref_cycles - return_cycle;
     figure("lock_fall_cycles", fall_cycle);
-    check(!lock, "lock still high 64 reference cycles after the reference came back");
-    check(fall_cycle <= 32, $sformatf("lock fell %0d reference cycles after the return", fall_cycle));
+    check(losses == losses_before + 1, $sformatf("no loss reached clk_div %0d reference cycles after the return",
+                                                 fall_cycle));
+    check(fall_cycle <= fall_limit, $sformatf("the loss reached clk_div %0d reference cycles after the return",
+                                              fall_cycle));
+    @(posedge clk_div);
+    check(!u_ctrl.u_track.lock, "filter still locked after the loss reached it");
+    while (ref_cycles - return_cycle < fall_cycle + 72) begin
+      @(posedge ref_clk);
+      check(!lock, $sformatf("lock port high %0d reference cycles after the return",
+                             ref_cycles - return_cycle));
+    end
+    check(losses == losses_before + 1, $sformatf("%0d losses reached clk_div after the return",
+                                                 losses - losses_before));
 
     watch_locked = 1'b1;
     for (int i = 0; i < 2400 && !settled; i++) @(posedge ref_clk);
@@ -707,8 +833,10 @@ module bhitti_tb;
     if (hold) check(trials == trials_before, $sformatf("%0d trials with hold set", trials - trials_before));
     else check(trials > trials_before, "no new search after the stop with hold clear");
 
+    // A filter that relocked between two stops counts both
     cfg_read(3'd3, data);
-    check(data[0] && data[13] && data[9:2] == status_before[9:2] + 8'd1,
+    check(data[0] && data[13] && data[9:2] >= status_before[9:2] + 8'd1 &&
+          data[9:2] <= status_before[9:2] + (gap >= 0 ? 8'd2 : 8'd1),
           $sformatf("STATUS reads %h after relock, %h before the stop", data, status_before));
 
     // Writing STATUS clears the loss count

@@ -15,12 +15,22 @@ Every run that uses the model first measures them on the blocks at its own corne
 
 | Block | File under `model/` | Behaviour |
 |---|---|---|
-| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. A pulse that the segment would make narrower than half of its least delay is lost |
-| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. The copy gets `run = sample & gate_run`, as through the kit's and2 |
+| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. Each segment keeps its own coarse controls, retimed as in the core (below). A pulse that the segment would make narrower than half of its least delay is lost |
+| Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. `run` and `trial` pass latches that are open only while ref is low. The copy gets `run = sample & gate_run`, as through the kit's and2 |
 | Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_a_ps` and `flop_b_ps` |
 | `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. The outputs lag by `div_clk_ps`, `div_launch_ps` and `div_sample_ps` |
 | Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and an aperture, answers on `early` after `pd_ps` (the early path) and holds until the next P0 edge |
 | Code drivers | `dll_core_model.sv` | Every controller output reaches the line `code_ps` after the `clk_div` edge |
+
+The core retimes the coarse controls of each segment, so that a control only rises while no edge
+is in its cell (DR-51). In run mode a rising control of cell k passes only while that cell's
+forward input is low, a falling control passes at once, and in trial mode every control passes
+at once. The model takes cell k's forward input as the segment input delayed by k forward NANDs,
+inverted at odd k, and a forward NAND as half the mean coarse step (tc / 2, the model's own
+figure, scaled by the drift factor). An edge turns at the first cell whose control is low, so the
+segment takes the delay of the leading ones of its own controls. Fine codes change load only and
+pass at once. During a carry one rising edge can therefore take the new fine code with the old
+coarse code, and that edge counts in the carry's jump.
 
 `edge_delay.sv` holds the delay itself. Each edge is queued with the time it is due and the delay
 it was given, and one process releases the queue in order, so several edges can be in flight in
@@ -34,16 +44,25 @@ case fails. That is how the model shows a clock pulse that the fine bank has squ
 
 A segment at coarse code c (0 to 15) and fine code f (0 to 127) delays a rising edge by
 
-    D_rise = k * (t0 + c * tc + F(f))
+    D_rise = k * (t0 + C(c) + F(f))
+    C(c) = e0 + e1 + ... + e(c-1)
     F(f) = f * tf                                    for f up to 32
     F(f) = 32 * tf + (f - 32) * tf * (1 + b)         above 32
 
-and a falling edge by the same equations with `t0_fall`, `tc_fall`, `tf_fall` and `b_fall`. The
-fine delay is thus two straight pieces that meet at fine 32, and it stays monotonic for any b
+and a falling edge by the same equations with `t0_fall`, `e0_fall` to `e2_fall`, `tf_fall` and
+`b_fall`.
+
+The fine delay F is two straight pieces that meet at fine 32, and it stays monotonic for any b
 above -1. We chose the knee because the falling step of the final fine unit saturates: at tt it
 is 1.64 ps a code up to fine 32 and 0.60 ps from 32 to 64, which no single bow could follow. The
 drift factor k is 1 except in the drift cases, where it stands for a slow supply or temperature
 change.
+
+The steps e0, e1 and e2 of elements 0 to 2 are measured one by one (`element0_ps` to
+`element2_ps`), and elements 3 to 14 share the rest of the 15 steps, (15 tc - e0 - e1 - e2) / 12,
+so C(15) is 15 tc. Elements 0 to 2 hold the lock codes at every corner from 667 to 800 MHz and the
+carries of the drift cases. The elements differ by up to 9% from their mean on the line
+(`element_step_spread_pct`, `doc/line.md`), which a mean step would hide in a carry.
 
 A high pulse of width W leaves a segment with width W + D_fall - D_rise. We take a pulse narrower
 than half of the smaller of t0 and t0_fall as lost, because the two NANDs and the output stage
@@ -73,13 +92,21 @@ them. The area row runs without a reference frequency, and that run only sums th
 | `benches/model_flop.sp` | Receiver, `div8`, step flops A and B (B with the dummy flop input that `dll_core` gives it), line gate and copy as their loads | div_clk_ps, div_launch_ps, div_sample_ps, flop_a_ps, flop_b_ps |
 | `benches/model_pd.sp`, two runs | Detector and its cross dummy, both inputs driven through the tap-node stage | pd_ps, pd_offset_ps, pd_aperture_ps |
 
-The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64) and (15, 0) in turn.
-In each slot the reference runs for three periods at the frequency of the run, so both edges are
-timed in steady running, and the first pulse of each burst is not timed. D is the delay from L0 to
-L1, and each edge's parameters follow from its four delays:
+The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64), (1, 0), (2, 0), (3, 0)
+and (15, 0) in turn. In the fitting slots the reference runs for three periods at the frequency
+of the run, so both edges are timed in steady running, and the first pulse of each burst is not
+timed. The element slots at coarse 1 to 3 run two periods and time the second pulse. D is the
+delay from L0 to L1, and each edge's parameters follow from its seven delays:
 
     t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15
     tf = (D(0, 32) - D(0, 0)) / 32        b = (D(0, 64) - D(0, 32)) / (32 tf) - 1
+    ek = D(k + 1, 0) - D(k, 0)            for k = 0, 1, 2
+
+The element slots add 15.0 ns of transient at 800 MHz (27.05 to 42.05 ns) and 16.5 ns at 667 MHz
+(30.04 to 46.54 ns), and six pulses to the twelve of the fitting slots. The bench prints the
+deck's length (`segment_deck_ns`) and each measured step in fine codes of the lower unit
+(`element0_codes` to `element2_codes`). A step that is not positive, or coarse 15 not above
+coarse 3, stops the bench.
 
 The fine codes stop at 64 because at fine 127 and 800 MHz the tap node no longer swings fully
 (`doc/notes/model-fine-end-swing.md`), and the equation carries the fit up to 127.
@@ -110,17 +137,21 @@ either direction stops the bench with exit code 1 before any model figure is pri
 
 ### Cases and figures
 
-The harness then runs every case of the corner at the run's frequency (`run_logic.corner_cases`),
-and the references outside 667 to 800 MHz go with the 800 MHz run. At every corner that is a
-lock from reset, the sixteen relock cases of scenario 5 (both ends of the lock window, period
-steps of +5% and -5%, four seeds each), and the other scenarios of the table below that list the
-corner. The logic bench runs the tt cases once more with its own tt measurement.
+The harness then runs every case of the corner at the run's frequency (`run_logic.corner_cases`).
+References inside the band go with the nearer run (700 and 733 MHz with 667, 767 MHz with 800),
+and those outside it with the 800 MHz run. At every corner that is a lock from reset at 667, 700,
+733, 767 and 800 MHz, the sixteen relock cases of scenario 5 (both ends of the lock window, period
+steps of +5% and -5%, four seeds each), a drift case at each run's frequency, and the other
+scenarios that list the corner. The lock cases inside the band check the gate's select latches
+(DR-39), with the same checks as at 667 and 800 MHz. The ss range case runs at 1080 MHz (926 ps),
+just outside the present line, whose least delay at ss is 960.2 ps (`doc/line.md`). The logic bench runs the tt cases once more with its own tt measurement.
 
 | Figure | Meaning | Row |
 |---|---|---|
 | lock_cycles | Worst lock from reset over the lock and relock cases (the relock cases lock from reset first) | lock_time, at most 800 |
 | relock_cycles | Worst relock over the sixteen relock cases | relock_time, at most 400 |
 | scenario_failures | Failed checks over every case of the run that is not a listed miss, plus one for each listed miss that passes | scenario_failures, 0 (a row of the project's own) |
+| carry_jump_ps | Largest jump of the quarter tap's delay through a coarse carry in the run's drift case | carry_jump, at most 20 ps (a row of the project's own) |
 | listed_misses | Listed cases that failed as expected | |
 | cases_run | Cases of the run | |
 | area_estimate_um2 | Estimated active area of `dll_core`, from the run without a reference frequency | area (reported) |
@@ -138,7 +169,9 @@ codes stay thermometer codes, that tracking moves the coarse code by at most one
 no segment lost a pulse. While a case holds lock, the quarter error must stay inside the lock
 band, |offset| / 4 + aperture / 4 + two fine units + 0.5 ps, and the lock cases also hold it to the
 specification's 20 ps. `lock` high with a quarter error beyond 20 ps is a false lock in the
-override and drift cases. Relock time runs from the frequency step to the start of the final
+override and drift cases. The case of scenario 3 also checks that every trial with the line
+between the trial threshold (plus the detector's aperture) and 2T reads long, so the search has
+no harmonic (`doc/notes/model-double-band-check.md`). Relock time runs from the frequency step to the start of the final
 stretch in which `lock` is high and the quarter error stays inside the lock band, and a relock
 case fails when the step takes a coarse carry (DR-5).
 
@@ -223,6 +256,69 @@ now. In the clean-clone `.ci/run` of f9ac3d7 every model run gave 0 failures, wi
 miss at ss 800 MHz, one at tt 667 MHz and two at tt 800 MHz, and the logic bench gave 0 failures
 with 7 scenarios passed whole and 3 listed misses.
 
+### Results with each element and the retimed coarse controls
+
+These runs are the model bench on the schematic at every corner and frequency, with the model of
+this page: elements 0 to 2 measured one by one, the coarse controls retimed in each segment, the
+lock cases across the band, the ss range case at 1080 MHz and the drift case with its carry row
+(model, fitted to schematic block runs in the same bench). Each ran as `signoff sim
+signoff/bhitti_line.toml model --corner CORNER --at fref_mhz=FREQ --out build/runs/RUN`.
+
+The elements measured in the same runs (the 667 MHz runs agree within 0.2 ps):
+
+| Corner | tc, rising (ps) | e0, e1, e2 rising (ps) | e0, e1, e2 falling (ps) | e0, e1, e2 in fine codes of the lower unit |
+|---|---|---|---|---|
+| tt_027C_1v80 | 90.9 | 89.7, 96.0, 90.7 | 88.8, 97.0, 91.5 | 81.6, 87.4, 82.5 |
+| ss_125C_1v71 | 120.9 | 118.9, 126.0, 121.7 | 116.4, 130.7, 120.2 | 87.1, 92.3, 89.1 |
+| ff_n40C_1v89 | 73.6 | 70.1, 78.5, 72.7 | 70.9, 76.0, 76.2 | 80.5, 90.1, 83.5 |
+
+With the controller's fixed carry count of 60 (commit b4b1228, runs `model-band-CORNER-FREQ`):
+
+| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
+|---|---|---|---|---|---|---|---|
+| tt, 667 MHz | 332 | 343 | 0 | 1 | 22 | 31.05 | 438 s (362 s), 1.39 GB |
+| tt, 800 MHz | 332 | 223 | 0 | 2 | 31 | 25.84 | 478 s (362 s), 1.39 GB |
+| ss, 667 MHz | 334 | 223 | 0 | 1 | 22 | 36.27 | 439 s (344 s), 1.39 GB |
+| ss, 800 MHz | 329 | 319 | 0 | 1 | 28 | 30.36 | 314 s (226 s), 1.39 GB |
+| ff, 667 MHz | 334 | 343 | 0 | 1 | 24 | 33.14 | 436 s (349 s), 1.39 GB |
+| ff, 800 MHz | 332 | 343 | 0 | 1 | 26 | 27.57 | 434 s (364 s), 1.39 GB |
+
+Every lock case at 667, 700, 733, 767 and 800 MHz passed at every corner, and so did the ss range
+case at 1080 MHz. The listed misses were the drift cases, whose quarter tap jumped 25.8 to 36.3 ps through a carry
+with the quarter check on throughout tracking, while the quarter error with `lock` high stayed
+within 3.4 ps, and the tt 2.2 GHz range case.
+
+With the controller that carries by the count it measured for each element (commit a4c605c, the
+merge of the carry count and its carry table, runs `model-band4-CORNER-FREQ`):
+
+| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
+|---|---|---|---|---|---|---|---|
+| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 412 s (337 s), 1.39 GB |
+| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 397 s (320 s), 1.39 GB |
+| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 385 s (296 s), 1.39 GB |
+| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 336 s (250 s), 1.39 GB |
+| ff, 667 MHz | 558 | 367 | 0 | 0 | 24 | 11.17 | 419 s (339 s), 1.39 GB |
+| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 418 s (339 s), 1.39 GB |
+
+Every row of the bench is met at the three corners and both frequencies, `carry_jump` included.
+The worst quarter error anywhere in tracking in the drift cases was 10.2 ps (ff 667 MHz), and
+with `lock` high 3.4 ps. Lock from reset takes up to 558 cycles now, because of the count search.
+The only listed miss is the tt 2.2 GHz range case. The runs of the first merge of the carry count
+(commit bee961d, `model-band2-CORNER-FREQ`, and 4b6209e for ff 800 MHz, tt 667 MHz and
+`model-band3-ff-667`) gave the same figures, except that `model-band2-ff-667` had one scenario
+failure, a trial check that counted a line just over T as a harmonic
+(`doc/notes/model-double-band-check.md`).
+
+The bench of commit 2efdd8c, before these changes, took 255 s at ss 800 MHz (213 s of ngspice)
+and 287 s at tt 667 MHz (250 s), both 1.39 GB (`build/runs/model-base-ss-800` and
+`model-base-tt-667`, run beside the others on this machine). The element slots add 15.0 to 16.5 ns
+of transient and six pulses to the segment deck, and the ngspice time of those two runs grew to
+226 to 277 s at ss 800 MHz and 337 to 374 s at tt 667 MHz over the runs above. The same ss deck
+took 226 s in one run and 277 s in another, so the load of the machine moves these times by about
+a fifth. The
+cases add 60 to 90 s a run: the band, the drift at both frequencies and the new stopped-reference
+cases. A run now takes 5 to 8 CPU minutes.
+
 ## Running it
 
 No parameters are kept in the tree, so every run of the harness starts from a measurement.
@@ -251,7 +347,7 @@ controller.
 A listed miss is a case that fails today and stays in the run. `model/run_logic.py` keeps them in
 `LISTED_MISSES`, each with the note that explains it, prints them as `MISS` and counts them apart
 from `failures`, and a listed case that passes again counts as a failure until it is taken off
-the list. The listed misses are the too-fast references at ss 1.2 GHz and tt 2.2 GHz
+the list. The one listed miss is the too-fast reference at tt 2.2 GHz
 (`doc/notes/too-fast-reference-double-clock.md`).
 
 ## Special cases
@@ -261,9 +357,25 @@ within the corner so that the search lands three codes inside that end at the no
 The low end is `fine_offset` (read from CONFIG after reset) and the high end is the last code
 below one coarse step above it. The trimmed t0 is printed as `t0_trimmed_ps` in the case log.
 
-The drift cases ramp the line one fine code every ten controller cycles across the fine range and
-back, so they run for up to 80000 reference cycles. The controller carries by a fixed 60 fine
-codes at every corner, because the chip cannot know its corner.
+The drift cases ramp the line one fine code every ten controller cycles, so they run for up to
+80000 reference cycles. Each ramp covers the line's delay between -40 and 125 C at the corner's
+process and supply, and goes on until it has carried, because the temperature span alone moves
+the lock by fewer codes than a carry's hysteresis. The span comes from one segment at coarse 2,
+fine 32 and 800 MHz, simulated on the schematic at the three processes and both temperature ends
+outside the bench (`DRIFT_ENDS` in `model/run_logic.py`):
+
+| Process, supply | Rising delay at -40 C | at 27 C | at 125 C | Drift factors, cold and hot |
+|---|---|---|---|---|
+| tt, 1.80 V | 356.3 ps | 365.1 ps | 382.2 ps | 0.976, 1.047 |
+| ss, 1.71 V | 573.3 ps | | 561.4 ps | 1.021, 1.0 |
+| ff, 1.89 V | 245.9 ps | | 282.8 ps | 1.0, 1.150 |
+
+The lvt devices of the line make its delay nearly flat with temperature at ss. The quarter error
+is checked against 20 ps on every running edge from the first ramp to the end of the case, not
+only while `lock` is high. For each carry the case takes the rising edges that enter the first
+segment within one controller cycle of the carry leaving the controller, and the jump is the
+largest difference between their delay and that of the last edge that entered before it. The
+next code update leaves a full controller cycle later, so it does not mix in.
 
 The model has no jitter, no segment mismatch and no supply noise. A pulse lost by the model's
 rule is reported, but a runt that a real node would still pass is not, and the swing of a heavily
