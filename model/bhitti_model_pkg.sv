@@ -81,11 +81,6 @@ package bhitti_model_pkg;
     return coarse_delay_ps(element + 1) - coarse_delay_ps(element);
   endfunction
 
-  // A forward NAND takes about half an element's step
-  function automatic real forward_nand_ps();
-    return drift * 0.5 * tc_ps;
-  endfunction
-
   function automatic real segment_delay_ps(int coarse, int fine);
     return drift * (t0_ps + coarse_delay_ps(coarse) + fine_delay_ps(fine));
   endfunction
@@ -108,13 +103,6 @@ package bhitti_model_pkg;
   function automatic void shift_line_ps(real shift_ps);
     t0_ps += shift_ps;
     t0_fall_ps += shift_ps;
-  endfunction
-
-  // Ones from bit 0 up to the first zero: the coarse cell where an edge turns
-  function automatic int leading_ones(logic [14:0] code);
-    int ones = 0;
-    while (ones < CoarseCodes && code[ones]) ones++;
-    return ones;
   endfunction
 
   // Number of ones in a thermometer code, or -1 when the ones are not contiguous from bit 0

@@ -46,15 +46,11 @@ module dll_core_model (
   line_gate_model u_gate (.ref_clk(ref_clk), .step(step_a), .run(run_line), .trial(trial_line), .out(l0));
   line_gate_model u_copy (.ref_clk(ref_clk), .step(step_b), .run(copy_run), .trial(trial_line), .out(p0));
 
-  // Four segments on the shared code wires, each retiming its own coarse controls
-  segment_model u_seg1 (.in(l0), .coarse_therm(coarse_line), .fine_therm(fine_line),
-                        .trial(trial_line), .out(l1));
-  segment_model u_seg2 (.in(l1), .coarse_therm(coarse_line), .fine_therm(fine_line),
-                        .trial(trial_line), .out(l2));
-  segment_model u_seg3 (.in(l2), .coarse_therm(coarse_line), .fine_therm(fine_line),
-                        .trial(trial_line), .out(l3));
-  segment_model u_seg4 (.in(l3), .coarse_therm(coarse_line), .fine_therm(fine_line),
-                        .trial(trial_line), .out(l4));
+  // Four segments on the shared codes
+  segment_model u_seg1 (.in(l0), .coarse_therm(coarse_line), .fine_therm(fine_line), .out(l1));
+  segment_model u_seg2 (.in(l1), .coarse_therm(coarse_line), .fine_therm(fine_line), .out(l2));
+  segment_model u_seg3 (.in(l2), .coarse_therm(coarse_line), .fine_therm(fine_line), .out(l3));
+  segment_model u_seg4 (.in(l3), .coarse_therm(coarse_line), .fine_therm(fine_line), .out(l4));
 
   pd_model u_pd (.clk(p0), .d(l4), .early(early));
 
