@@ -317,14 +317,28 @@ module bhitti_track import bhitti_common_pkg::*; (
   end
 
   // Count table. A count measured by the search or learned after a carry also becomes the one
-  // that elements without a count of their own use.
+  // that elements without a count of their own use. A learned count is written a cycle after
+  // the vote, to keep the table's write enable off the vote path. The coarse code cannot move in
+  // that cycle, because a vote that brings lock back does not carry.
+  logic                  learn_q;
+  logic [FineBits-1:0]   learned_q;
   logic                  count_write;
   logic [CoarseBits-1:0] write_element;
   logic [FineBits-1:0]   write_codes;
 
-  assign count_write   = next_d.learn || count_valid;
-  assign write_element = next_d.learn ? carry_element : count_element;
-  assign write_codes   = next_d.learn ? next_d.learned : count_codes;
+  assign count_write   = learn_q || count_valid;
+  assign write_element = learn_q ? carry_element : count_element;
+  assign write_codes   = learn_q ? learned_q : count_codes;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      learn_q   <= 1'b0;
+      learned_q <= '0;
+    end else begin
+      learn_q   <= next_d.learn;
+      learned_q <= next_d.learned;
+    end
+  end
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin

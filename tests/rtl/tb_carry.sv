@@ -178,6 +178,9 @@ module tb_carry;
     if (miss > limit_codes || miss < -limit_codes)
       fail($sformatf("%s: carry landed %0.2f codes off, limit %0.2f", what, miss, limit_codes));
     wait_lock(80, what, cycles);
+
+    // The learned count is written a cycle after lock returns
+    wait_cycles(2);
   endtask
 
   // Lock point in the upper half of the fine range: the search measures element 1 at coarse 2,
