@@ -46,7 +46,10 @@ module bhitti_track import bhitti_common_pkg::*; (
   logic [FineBits-1:0]                     recent_q;
 
   // A carry only happens on a unit step from a fine end, so it lands where the old threshold (one
-  // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down
+  // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down.
+  // The landing codes are registered to keep the table lookup off the vote path. They are one
+  // cycle late after a change of coarse code or table, which is safe because votes come at most
+  // every third cycle and only a vote, a search or a table write changes either.
   logic [CoarseBits-1:0] element_up;
   logic [CoarseBits-1:0] element_down;
   logic [FineBits-1:0]   known_up;
@@ -58,8 +61,16 @@ module bhitti_track import bhitti_common_pkg::*; (
   assign element_down = coarse - 1'b1;
   assign known_up     = coarse != CoarseMax ? counts_q[element_up] : '0;
   assign known_down   = coarse != '0 ? counts_q[element_down] : '0;
-  assign land_up      = '0 - (known_up != '0 ? known_up : recent_q);
-  assign land_down    = (known_down != '0 ? known_down : recent_q) - 1'b1;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      land_up   <= '0 - CarryCodesDefault;
+      land_down <= CarryCodesDefault - 1'b1;
+    end else begin
+      land_up   <= '0 - (known_up != '0 ? known_up : recent_q);
+      land_down <= (known_down != '0 ? known_down : recent_q) - 1'b1;
+    end
+  end
 
   // Carry awaiting its relock
   logic                  carry_pending_q;
