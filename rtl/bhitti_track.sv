@@ -46,7 +46,10 @@ module bhitti_track import bhitti_common_pkg::*; (
   logic [FineBits-1:0]                     recent_q;
 
   // A carry only happens on a unit step from a fine end, so it lands where the old threshold (one
-  // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down
+  // code past the end) sits on the new coarse code: FineMax + 1 - n going up, n - 1 going down.
+  // The landing codes are registered to keep the table lookup off the vote path. They are one
+  // cycle late after a change of coarse code or table, which is safe because votes come at most
+  // every third cycle and only a vote, a search or a table write changes either.
   logic [CoarseBits-1:0] element_up;
   logic [CoarseBits-1:0] element_down;
   logic [FineBits-1:0]   known_up;
@@ -58,8 +61,16 @@ module bhitti_track import bhitti_common_pkg::*; (
   assign element_down = coarse - 1'b1;
   assign known_up     = coarse != CoarseMax ? counts_q[element_up] : '0;
   assign known_down   = coarse != '0 ? counts_q[element_down] : '0;
-  assign land_up      = '0 - (known_up != '0 ? known_up : recent_q);
-  assign land_down    = (known_down != '0 ? known_down : recent_q) - 1'b1;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      land_up   <= '0 - CarryCodesDefault;
+      land_down <= CarryCodesDefault - 1'b1;
+    end else begin
+      land_up   <= '0 - (known_up != '0 ? known_up : recent_q);
+      land_down <= (known_down != '0 ? known_down : recent_q) - 1'b1;
+    end
+  end
 
   // Carry awaiting its relock
   logic                  carry_pending_q;
@@ -317,14 +328,28 @@ module bhitti_track import bhitti_common_pkg::*; (
   end
 
   // Count table. A count measured by the search or learned after a carry also becomes the one
-  // that elements without a count of their own use.
+  // that elements without a count of their own use. A learned count is written a cycle after
+  // the vote, to keep the table's write enable off the vote path. The coarse code cannot move in
+  // that cycle, because a vote that brings lock back does not carry.
+  logic                  learn_q;
+  logic [FineBits-1:0]   learned_q;
   logic                  count_write;
   logic [CoarseBits-1:0] write_element;
   logic [FineBits-1:0]   write_codes;
 
-  assign count_write   = next_d.learn || count_valid;
-  assign write_element = next_d.learn ? carry_element : count_element;
-  assign write_codes   = next_d.learn ? next_d.learned : count_codes;
+  assign count_write   = learn_q || count_valid;
+  assign write_element = learn_q ? carry_element : count_element;
+  assign write_codes   = learn_q ? learned_q : count_codes;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      learn_q   <= 1'b0;
+      learned_q <= '0;
+    end else begin
+      learn_q   <= next_d.learn;
+      learned_q <= next_d.learned;
+    end
+  end
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
