@@ -137,7 +137,10 @@ Second review
        by code parity.
      - Upward carries from an odd and an even code on transistors at every
        corner (not built yet).
-     - not covered yet (``carry_runt`` in ``signoff/pending``)
+     - not covered yet: the dip reached 0.64 V on the cell's return node and
+       none reached the segment output in one-segment scratch decks at ss and
+       ff (``doc/notes/coarse-latch-cost.md``, ``carry_runt`` in
+       ``signoff/pending``)
    * - R2-2
      - Tracking follows ripple aliased to a slow drift at the sampled cycle,
        so the other cycles see the ripple shift minus the tracked shift, up to
@@ -480,7 +483,7 @@ Review of the corners work
        element's step measured in the same run.
      - covered in the model and the Icarus tests: ``carry_jump`` is met at
        every corner and frequency, 2.2 to 11.2 ps, where the fixed count had
-       given 25.8 to 36.3 ps (runs ``model-band4-CORNER-FREQ`` and
+       given 25.8 to 36.3 ps (runs ``int-model-CORNER`` and
        ``model-band-CORNER-FREQ``, ``doc/model.md``); a carry after a preset
        or override start moves by ``CarryCodesDefault`` and is in no model case
        (``carry_default_count`` in ``signoff/pending``); the carry's transient
@@ -494,7 +497,7 @@ Review of the corners work
      - ``model`` lock cases at 667, 700, 733, 767 and 800 MHz at every
        corner; ``logic`` at tt.
      - covered in the model: every band case passed at the three corners in
-       the runs ``model-band-CORNER-FREQ`` and ``model-band4-CORNER-FREQ``
+       the runs ``model-band-CORNER-FREQ`` and ``int-model-CORNER``
        (``doc/model.md``); the model's
        latch has no setup window, so a select that races the rising ref
        edge is not shown by it (``gate_select_race`` in
@@ -598,8 +601,12 @@ Review of the corners work
      - Coarse controls retimed inside the core, ``line_glitch`` rows.
      - ``line_glitch``; the common reset of the toggle by ``tb_lost_ref``
        case ``domain_reset``.
-     - the toggle's reset covered in the Icarus tests; the retimed controls
-       not covered yet (``carry_runt`` in ``signoff/pending``)
+     - the toggle's reset covered in the Icarus tests; the coarse controls are
+       not retimed: a latch in each element met the glitch rows at ss and ff
+       but cost 1 GB a line deck and moved the quarter tap by -130 ps for a
+       cycle through a carry, so it is not on the line
+       (``doc/notes/coarse-latch-cost.md``, ``carry_runt`` in
+       ``signoff/pending``)
    * - DR-52
      - ``make lock-typical`` ran 54 minutes and ended in an error.
      - serious

@@ -79,6 +79,10 @@ module bhitti_seq import bhitti_common_pkg::*; (
   logic                  other_side_q;
   logic                  run_off_q;
   logic                  trial_before_q;
+  // Own copy of gate_trial for first_run, so the port's flop drives the port alone and needs no
+  // buffer in front of the launch deadline. It resets high so that synthesis does not merge it
+  // with gate_trial; first_run also needs Tracking, which is never reached right after reset.
+  logic                  trial_copy_q;
   logic                  wait_d;
   sequence_t             next [2];
   sequence_t             next_d;
@@ -328,6 +332,7 @@ module bhitti_seq import bhitti_common_pkg::*; (
       count_element  <= '0;
       count_codes    <= '0;
       run_off_q      <= 1'b0;
+      trial_copy_q   <= 1'b1;
       trial_before_q <= 1'b0;
       coarse_therm   <= '0;
       fine_therm     <= '0;
@@ -347,7 +352,8 @@ module bhitti_seq import bhitti_common_pkg::*; (
       count_element  <= upper_q ? found_coarse : coarse_q;
       count_codes    <= next_d.count_codes;
       run_off_q      <= next_d.run_off;
-      trial_before_q <= gate_trial;
+      trial_copy_q   <= next_d.gate_trial;
+      trial_before_q <= trial_copy_q;
       coarse_therm   <= next_d.coarse_therm;
       fine_therm     <= next_d.fine_therm;
       gate_trial     <= next_d.gate_trial;

@@ -45,8 +45,9 @@ what is not met or not built yet is `signoff/pending`.
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 5.07 (5.58 at 667 MHz), controller not counted | | as above |
 | fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.24 | 0.835 / 0.660, -4.84%, +3.95 | 0.675 / 0.535, -6.17%, -4.39 | CI of f159fa9, one segment where it sits (`doc/line.md`) |
 | supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.40 | 11.33 | 9.82 | CI of f159fa9, 800 MHz, fixed code; the 12 ps stretch row is missed at ss |
-| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 332 / 319 | 332 / 343 | 332 / 343 | model fitted to block runs in the same bench, worst of 667 and 800 MHz, CI of f159fa9 |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | CI of f159fa9, both frequencies (`doc/model.md`) |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz, runs `int-model-CORNER` of commit 197e432 (`doc/model.md`) |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | runs `int-model-CORNER`, both frequencies (`doc/model.md`) |
+| carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz, runs `int-model-CORNER` |
 | logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 8 | | CI of f159fa9 |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist, CI of f159fa9 |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.188 ns, +0.112 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, CI of f159fa9 |
@@ -76,7 +77,7 @@ stages' wall times):
 | `supply` | 1189, 1283 and 1411 s, 2.40 GB |
 | `segment_lock` | 447, 526 and 634 s, 1.34 GB |
 | `fine_bank` | 309, 352 and 469 s, 1.35 GB |
-| `model` | 205 to 294 s a run, 1.36 GB |
+| `model` | 350 to 452 s a run, 1.36 GB (runs `int-model-CORNER`) |
 | `logic` | 258 s, 1.36 GB |
 | `flow` | 894 s, 0.92 GB |
 | `pd`, `div8`, `rx`, `step_flop` | 87 to 115 s, 25 to 31 s a frequency, 2 s, 4 s at the three corners, peaks of 472, 162, 124 and 150 MB |
@@ -143,12 +144,17 @@ Bits not listed read 0 and are ignored on write.
 
 STATUS and CODE are copies taken on the `clk_div` side, so a read can be up to about eight
 `cfg_clk` cycles old. The states are 0 reset, 1 coarse search, 2 fine search, 3 tracking,
-4 override, 5 verify (the two bracketing trials after an override release) and 6 idle.
+4 override, 5 verify (the two bracketing trials after an override release), 6 idle and 7 count
+search (the second fine search at the neighbouring coarse code that measures the element's carry
+count).
 
 The status handshake only advances while `clk_div` runs, so it serves as the heartbeat of the
 reference. A status round trip takes under 8 `cfg_clk` cycles at 100 MHz, and a stop of the
-reference longer than 6.4 us is latched at every `cfg_clk` rate in the range. When the reference
-comes back, the latched loss reaches `clk_div` and lock falls within three controller cycles.
+reference longer than 6.4 us is latched at every `cfg_clk` rate in the range. Each silence is
+sent to `clk_div` as its own toggle event, so a second stop soon after the first is counted too,
+and the `lock` port is held low while a loss is latched, as STATUS.lock is. When the reference
+comes back, the latched loss reaches `clk_div` and the loop's lock falls within three controller
+cycles.
 The loss is counted if the loop was locked, and acquisition starts again, or with hold set
 tracking starts over on the same code. Either way lock returns only after two reversals of the
 vote.

@@ -15,22 +15,16 @@ Every run that uses the model first measures them on the blocks at its own corne
 
 | Block | File under `model/` | Behaviour |
 |---|---|---|
-| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. Each segment keeps its own coarse controls, retimed as in the core (below). A pulse that the segment would make narrower than half of its least delay is lost |
+| Segment | `segment_model.sv` | Transport delay with its own rising and falling equation, taken from the codes when the edge enters. Coarse elements 0 to 2 have their own measured steps (below). A pulse that the segment would make narrower than half of its least delay is lost |
 | Line gate and its copy | `line_gate_model.sv` | `out = ref & run | step & trial`, then `gate_ps` for a rising and `gate_fall_ps` for a falling edge. `run` and `trial` pass latches that are open only while ref is low. The copy gets `run = sample & gate_run`, as through the kit's and2 |
 | Step flops A and B | `step_flop_model.sv` | Rising-edge flop with asynchronous active-low reset, clock to output `flop_a_ps` and `flop_b_ps` |
 | `div8` | `div8_model.sv` | `clk_div` rises on reference edge 0 and is high for edges 0 to 3. `launch` is high from the falling edge after edge 1 to the falling edge after edge 2, and `sample` one cycle later. The outputs lag by `div_clk_ps`, `div_launch_ps` and `div_sample_ps` |
 | Detector | `pd_model.sv` | Reads L4 at the P0 rising edge with an offset and an aperture, answers on `early` after `pd_ps` (the early path) and holds until the next P0 edge |
 | Code drivers | `dll_core_model.sv` | Every controller output reaches the line `code_ps` after the `clk_div` edge |
 
-The core retimes the coarse controls of each segment, so that a control only rises while no edge
-is in its cell (DR-51). In run mode a rising control of cell k passes only while that cell's
-forward input is low, a falling control passes at once, and in trial mode every control passes
-at once. The model takes cell k's forward input as the segment input delayed by k forward NANDs,
-inverted at odd k, and a forward NAND as half the mean coarse step (tc / 2, the model's own
-figure, scaled by the drift factor). An edge turns at the first cell whose control is low, so the
-segment takes the delay of the leading ones of its own controls. Fine codes change load only and
-pass at once. During a carry one rising edge can therefore take the new fine code with the old
-coarse code, and that edge counts in the carry's jump.
+The coarse and fine codes reach every segment together, `code_ps` after the `clk_div` edge, as
+they do in the core, whose coarse controls are not retimed (`doc/notes/coarse-latch-cost.md`).
+An edge takes the codes in force when it enters a segment.
 
 `edge_delay.sv` holds the delay itself. Each edge is queued with the time it is due and the delay
 it was given, and one process releases the queue in order, so several edges can be in flight in
@@ -256,13 +250,13 @@ now. In the clean-clone `.ci/run` of f9ac3d7 every model run gave 0 failures, wi
 miss at ss 800 MHz, one at tt 667 MHz and two at tt 800 MHz, and the logic bench gave 0 failures
 with 7 scenarios passed whole and 3 listed misses.
 
-### Results with each element and the retimed coarse controls
+### Results with each element and the carry by measured count
 
 These runs are the model bench on the schematic at every corner and frequency, with the model of
-this page: elements 0 to 2 measured one by one, the coarse controls retimed in each segment, the
-lock cases across the band, the ss range case at 1080 MHz and the drift case with its carry row
-(model, fitted to schematic block runs in the same bench). Each ran as `signoff sim
-signoff/bhitti_line.toml model --corner CORNER --at fref_mhz=FREQ --out build/runs/RUN`.
+this page: elements 0 to 2 measured one by one, the lock cases across the band, the ss range case
+at 1080 MHz and the drift case with its carry row (model, fitted to schematic block runs in the
+same bench). Each ran as `signoff sim -j 1 signoff/bhitti_line.toml model --corner CORNER --out
+/work/runs/int-model-CORNER`, both frequencies in one run folder.
 
 The elements measured in the same runs (the 667 MHz runs agree within 0.2 ps):
 
@@ -272,7 +266,9 @@ The elements measured in the same runs (the 667 MHz runs agree within 0.2 ps):
 | ss_125C_1v71 | 120.9 | 118.9, 126.0, 121.7 | 116.4, 130.7, 120.2 | 87.1, 92.3, 89.1 |
 | ff_n40C_1v89 | 73.6 | 70.1, 78.5, 72.7 | 70.9, 76.0, 76.2 | 80.5, 90.1, 83.5 |
 
-With the controller's fixed carry count of 60 (commit b4b1228, runs `model-band-CORNER-FREQ`):
+With the controller's fixed carry count of 60 (commit b4b1228, runs `model-band-CORNER-FREQ`, on a
+model that also held back each segment's rising coarse controls until the cell's forward input was
+low, which has since been taken out because the core does not do it):
 
 | Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
 |---|---|---|---|---|---|---|---|
@@ -284,30 +280,30 @@ With the controller's fixed carry count of 60 (commit b4b1228, runs `model-band-
 | ff, 800 MHz | 332 | 343 | 0 | 1 | 26 | 27.57 | 434 s (364 s), 1.39 GB |
 
 Every lock case at 667, 700, 733, 767 and 800 MHz passed at every corner, and so did the ss range
-case at 1080 MHz. The listed misses were the drift cases, whose quarter tap jumped 25.8 to 36.3 ps through a carry
-with the quarter check on throughout tracking, while the quarter error with `lock` high stayed
-within 3.4 ps, and the tt 2.2 GHz range case.
+case at 1080 MHz. The listed misses were the drift cases, whose quarter tap jumped 25.8 to 36.3 ps
+through a carry with the quarter check on throughout tracking, while the quarter error with `lock`
+high stayed within 3.4 ps, and the tt 2.2 GHz range case.
 
-With the controller that carries by the count it measured for each element (commit a4c605c, the
-merge of the carry count and its carry table, runs `model-band4-CORNER-FREQ`):
+With the controller that carries by the count it measured for each element (commit 197e432, runs
+`int-model-CORNER`):
 
-| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time (of it ngspice), peak memory |
+| Corner, reference | lock_cycles | relock_cycles | scenario_failures | listed_misses | cases_run | carry_jump_ps | CPU time, peak memory |
 |---|---|---|---|---|---|---|---|
-| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 412 s (337 s), 1.39 GB |
-| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 397 s (320 s), 1.39 GB |
-| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 385 s (296 s), 1.39 GB |
-| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 336 s (250 s), 1.39 GB |
-| ff, 667 MHz | 558 | 367 | 0 | 0 | 24 | 11.17 | 419 s (339 s), 1.39 GB |
-| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 418 s (339 s), 1.39 GB |
+| tt, 667 MHz | 553 | 319 | 0 | 0 | 23 | 5.30 | 405 s, 1.36 GB |
+| tt, 800 MHz | 396 | 223 | 0 | 1 | 34 | 5.18 | 394 s, 1.36 GB |
+| ss, 667 MHz | 446 | 223 | 0 | 0 | 22 | 9.16 | 366 s, 1.36 GB |
+| ss, 800 MHz | 441 | 319 | 0 | 0 | 28 | 7.74 | 350 s, 1.36 GB |
+| ff, 667 MHz | 558 | 367 | 0 | 0 | 24 | 11.17 | 446 s, 1.36 GB |
+| ff, 800 MHz | 556 | 343 | 0 | 0 | 26 | 2.16 | 452 s, 1.36 GB |
 
 Every row of the bench is met at the three corners and both frequencies, `carry_jump` included.
-The worst quarter error anywhere in tracking in the drift cases was 10.2 ps (ff 667 MHz), and
-with `lock` high 3.4 ps. Lock from reset takes up to 558 cycles now, because of the count search.
-The only listed miss is the tt 2.2 GHz range case. The runs of the first merge of the carry count
-(commit bee961d, `model-band2-CORNER-FREQ`, and 4b6209e for ff 800 MHz, tt 667 MHz and
-`model-band3-ff-667`) gave the same figures, except that `model-band2-ff-667` had one scenario
-failure, a trial check that counted a line just over T as a harmonic
-(`doc/notes/model-double-band-check.md`).
+Lock from reset takes up to 558 cycles now, because of the count search. The only listed miss is
+the tt 2.2 GHz range case. The same cases on the model with the held-back coarse controls (commit
+a4c605c, runs `model-band4-CORNER-FREQ`) gave the same figures to the last digit, and the worst
+quarter error anywhere in tracking in their drift cases was 10.2 ps (ff 667 MHz), 3.4 ps with
+`lock` high. The runs of the first merge of the carry count (commit bee961d,
+`model-band2-CORNER-FREQ`) had one scenario failure at ff 667 MHz, a trial check that counted a
+line just over T as a harmonic (`doc/notes/model-double-band-check.md`).
 
 The bench of commit 2efdd8c, before these changes, took 255 s at ss 800 MHz (213 s of ngspice)
 and 287 s at tt 667 MHz (250 s), both 1.39 GB (`build/runs/model-base-ss-800` and
