@@ -31,7 +31,7 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
-commit f159fa9 (SIGNOFF OPEN, exit 0, 6159 s on an 8-core machine at five runs at once), whose
+commit 5d7e9e2 (SIGNOFF OPEN, exit 0, 6434 s on an 8-core machine at five runs at once), or of f159fa9 where the row names it,, whose
 log held the sign-off's table of every row. Limits are the specification's. The whole list of
 what is not met or not built yet is `signoff/pending`.
 
@@ -48,10 +48,10 @@ what is not met or not built yet is `signoff/pending`.
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz, runs `int-model-CORNER` of commit 197e432 (`doc/model.md`) |
 | scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | runs `int-model-CORNER`, both frequencies (`doc/model.md`) |
 | carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz, runs `int-model-CORNER` |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 8 | | CI of f159fa9 |
+| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 9 | | CI of 5d7e9e2 |
 | logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist, CI of f159fa9 |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.188 ns, +0.112 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, CI of f159fa9 |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 30 to 38, CI of f159fa9 (`doc/trial.md`) |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.082 ns, +0.100 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, CI of 5d7e9e2 |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 31 to 37, CI of 5d7e9e2 (`doc/trial.md`) |
 | pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | CI of f159fa9 |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
@@ -73,11 +73,11 @@ stages' wall times):
 |---|---|
 | `line` | 2141, 2398 and 2903 s at ss, tt and ff, 3.21 GB |
 | `loop` (tt) | 2544 s at 667 MHz, 2313 s at 800 MHz, 4.44 GB (ss and ff stop at once) |
-| `trial` | 2002 s, 4.45 GB |
+| `trial` | 1729 s, 4.45 GB (CI of 5d7e9e2) |
 | `supply` | 1189, 1283 and 1411 s, 2.40 GB |
 | `segment_lock` | 447, 526 and 634 s, 1.34 GB |
 | `fine_bank` | 309, 352 and 469 s, 1.35 GB |
-| `model` | 350 to 452 s a run, 1.36 GB (runs `int-model-CORNER`) |
+| `model` | 281 to 370 s a run, 1.36 GB (CI of 5d7e9e2) |
 | `logic` | 258 s, 1.36 GB |
 | `flow` | 894 s, 0.92 GB |
 | `pd`, `div8`, `rx`, `step_flop` | 87 to 115 s, 25 to 31 s a frequency, 2 s, 4 s at the three corners, peaks of 472, 162, 124 and 150 MB |

@@ -69,3 +69,9 @@ other run beside it for at least its last 11 minutes, and set the stage's end ag
   set by the locked rows' benches ahead of it.
 - The line bench's coarse part (see above).
 Each needs a whole CI run to check.
+
+**Measured again.** The clean-clone `.ci/run` of commit 5d7e9e2 (the measured carry count, the model's
+element slots and band cases, the trial window of three codes a side) ended SIGNOFF OPEN (exit 0)
+in 6434 s at `-j 5`: `spec` 5594 s and `faults` 749 s. The tt loop runs took 2833 and 2648 CPU s,
+the model runs 281 to 370 s each, and the trial run started about 64 minutes into the stage. The
+whole run is 107 minutes: under CI's 120, still over the 90-minute aim.
