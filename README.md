@@ -31,7 +31,7 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
-commit 5d7e9e2 (SIGNOFF OPEN, exit 0, 6434 s on an 8-core machine at five runs at once), or of f159fa9 where the row names it,, whose
+commit 5d7e9e2 (SIGNOFF OPEN, exit 0, 6434 s on an 8-core machine at five runs at once), or of f159fa9 where the row names it, whose
 log held the sign-off's table of every row. Limits are the specification's. The whole list of
 what is not met or not built yet is `signoff/pending`.
 

@@ -100,7 +100,7 @@ with the flow's extraction at its slow and fast corners and the code load from t
 | wall time | 468 s | about 10 min |
 | CPU time | 984 s | |
 
-With the measured carry count (its table of 105 registers and the count search) the controller has about 510 registers instead of 360, and the clk_div tree reaches its leaves 1.24 ns after the edge. The same command with `--out /work/runs/flowB-flow2` gave 0.0817 ns of setup slack on the `gate_trial` output, 0.1003 ns of hold slack and no route violation, in 626 s of wall time and 1667 s of CPU (`doc/notes/carry-table-timing.md`).
+With the measured carry count (its table of 105 registers and the count search) the controller has about 510 registers instead of 360, and the clk_div tree reaches its leaves 1.24 ns after the edge. The same command with `--out flowB-flow2` gave 0.0817 ns of setup slack on the `gate_trial` output, 0.1003 ns of hold slack and no route violation, in 626 s of wall time and 1667 s of CPU (`doc/notes/carry-table-timing.md`).
 
 A rerun after `CarryFineCodes` went from 80 to 60 (same command, `--out
 build/signoff/bhitti_line.sim.flow2`) gave 0.1725 ns of setup slack, 0.1282 ns of hold slack and no

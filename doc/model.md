@@ -256,7 +256,7 @@ These runs are the model bench on the schematic at every corner and frequency, w
 this page: elements 0 to 2 measured one by one, the lock cases across the band, the ss range case
 at 1080 MHz and the drift case with its carry row (model, fitted to schematic block runs in the
 same bench). Each ran as `signoff sim -j 1 signoff/bhitti_line.toml model --corner CORNER --out
-/work/runs/int-model-CORNER`, both frequencies in one run folder.
+int-model-CORNER`, both frequencies in one run folder.
 
 The elements measured in the same runs (the 667 MHz runs agree within 0.2 ps):
 

@@ -13,7 +13,7 @@ registered from the table a cycle after every change. Both are safe because vote
 every third cycle and a vote that brings lock back does not carry.
 
 That still left -0.053 ns at the slow corner (`signoff sim signoff/bhitti_line.toml flow --out
-/work/runs/int-flow`), again on the `gate_trial` output. Its register fed the port and
+int-flow`), again on the `gate_trial` output. Its register fed the port and
 `trial_before_q` inside, so the placer put a buf_8 on the net, 0.32 ns in front of the launch
 deadline, behind a clock leaf at 1.24 ns. Clusters of 50 and 20 registers in the clock tree gave
 -0.136 and -0.083 ns.
@@ -21,4 +21,4 @@ deadline, behind a clock leaf at 1.24 ns. Clusters of 50 and 20 registers in the
 **Second fix.** `first_run` reads its own copy of `gate_trial`, which resets high so that
 synthesis keeps it apart, and the port's register drives the port alone. The flow then gave
 +0.082 ns of setup slack, +0.100 ns of hold slack and no route violation (`--out
-/work/runs/flowB-flow2`, 626 s wall and 1667 s of CPU on 4 cores).
+flowB-flow2`, 626 s wall and 1667 s of CPU on 4 cores).
