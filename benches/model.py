@@ -596,7 +596,7 @@ def gate_area(circuits, name, params=None, seen=()):
 
 def area_estimate(netlist):
     circuits = {}
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+    kit = Path(environment("PDK_ROOT")) / KIT_CELLS
     kit_text = kit.read_text()
     for name in ("sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__dfxtp_1"):
         match = re.search(rf"^\.subckt {name} .*?^\.ends", kit_text, re.M | re.S)

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the
-requirements and the plan. Each finding below is a failing case worked by hand,
-the fix that went into the plan, and the test or run that covers it now. A
-second reading of the plan, also by hand, added the cases R2-1 to R2-6.
+requirements and the plan. Each finding below is a failing case worked from the kit's
+models and Liberty tables with no simulation, the fix that went into the plan, and the test or run that covers it now. A
+second reading of the plan, also without simulation, added the cases R2-1 to R2-6.
 
 Status words: *covered* means the named test or run exists and passes in CI,
 *partly covered* means some of the named runs exist, *not covered yet* means

@@ -377,6 +377,12 @@ def test_area_of_a_missing_subcircuit_fails():
         bench.gate_area(circuits, "top")
 
 
+
+def test_area_without_the_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(bench.BenchError, match="PDK_ROOT"):
+        bench.area_estimate(CASES / "area_cells.spice")
+
 # Parameter file and model figures
 
 def test_parameter_file_reads_back(tmp_path):

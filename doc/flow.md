@@ -22,7 +22,7 @@ python3 flow/run_flow.py --cores 4
 This runs in `build/flow/` (under signoff, in the bench's own run folder) and prints
 `setup_slack_ns`, `hold_slack_ns` and `route_violations`. It exits non-zero if the flow fails or a
 report is missing or unreadable. `--report-only` reads the figures of an earlier run again. The
-flow itself can also be started by hand in an empty folder:
+flow itself can also be started outside the sign-off in an empty folder:
 
 ```
 make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/project/flow/config.mk NUM_CORES=4
@@ -83,7 +83,7 @@ Budgets count from the clock edge at the port. Data inputs are driven by `buf_2`
 The load on the code outputs is a `code_driver` input plus 20 fF of estimated wire across to the
 line. The script reads the driver's gate area from the netlist that signoff hands it (or from
 `spice/code_driver.spice`) and takes 8.3 fF/um2 for the 1.8 V oxide, which gives 2.1 fF for the
-present inverter. Run by hand, the SDC falls back to 22 fF.
+present inverter. Run outside the sign-off, the SDC falls back to 22 fF.
 
 ## Results
 

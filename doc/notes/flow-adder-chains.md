@@ -1,6 +1,6 @@
 # Controller setup miss from ripple adder cells
 
-The first run of the controller through the flow (`flow/config.mk` started by hand with make,
+The first run of the controller through the flow (`flow/config.mk` started with make outside the sign-off,
 routed layout with the flow's own extraction) missed setup by 6.26 ns at the slow corner (ss,
 1.60 V, 100 C). The sky130hd platform maps every sum onto the kit's half and full adder cells, so
 the tracking filter's counters and the search arithmetic became ripple chains of `ha` and `fa`

@@ -12,7 +12,7 @@ We fixed it in three steps.
 
 1. `flow/config.mk` names the port buffer (`BUFFER_PORTS_ARGS = -inputs -buffer_cell
    sky130_fd_sc_hd__buf_4`) and buffers only the inputs. With `buf_4` on the outputs as well,
-   a run started by hand with `python3 flow/run_flow.py --cores 4` on the first late-select
+   a run started outside the sign-off with `python3 flow/run_flow.py --cores 4` on the first late-select
    controller (`flow-early-path.md`) reached -0.301 ns, and the worst path was then
    `gate_run`. A buffer behind a code register only adds a stage in front of the deadline, so
    the registers now drive the outputs.
@@ -21,7 +21,7 @@ We fixed it in three steps.
    own bit in the late-select mux, so synthesis cannot merge it with `gate_trial`.
    Note that a simulator which starts its registers at 0 now shows `gate_run` high before the
    first reset, where it showed it low before.
-3. `CTS_CLUSTER_SIZE = 30` shortens the clk_div tree. We rebuilt the tree by hand in OpenROAD
+3. `CTS_CLUSTER_SIZE = 30` shortens the clk_div tree. We rebuilt the tree in an interactive OpenROAD session
    on the placed design of the run above, and the latest clock arrival at a clk_div register
    fell from 1.34 ns to 1.19 ns at the slow corner.
 

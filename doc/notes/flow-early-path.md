@@ -16,12 +16,11 @@ codes included. `bhitti_pick` then selects with `early` right in front of the re
 a mux and a buffer tree follow the late input. `bhitti_pick` carries the `keep_hierarchy`
 attribute, which the flow's slang front end keeps, so that ABC cannot fold the select back into
 the logic. `tests/rtl/run.sh` checks after synthesis that `early` drives nothing but the two
-pick instances. From reset on, the controller behaves the same cycle for cycle. We checked this
-by running the old and the new RTL side by side in Icarus for 400,000 controller cycles under
-random detector decisions and host writes, with every output compared at each cycle.
+pick instances. No bench compares the old and the new RTL cycle for cycle; the directed Icarus tests and the
+model's scenarios are what cover the change.
 
 With the logic doubled, the register-to-register path became the longest. It runs from
-`u_track.step_q` through the step arithmetic and the fine decode, and in runs started by hand it
+`u_track.step_q` through the step arithmetic and the fine decode, and in runs started outside the sign-off it
 kept less than 0.1 ns of slack after the clock tree. Two changes shortened it.
 
 - The tracking filter tries the unit, doubled and capped steps at once, so the adders no longer
