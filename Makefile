@@ -64,10 +64,11 @@ signoff: setup
 	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \
 	$(PY) benches/run_cost.py build/signoff/bhitti_line || status=1; exit $$status
 
-# block benches at the crossing corners, one run at a time, outside CI
+# block and line benches at the crossing corners, one run at a time, outside CI
+# The line benches take their schedules by process, so they run at any crossing.
 CROSS_CONFIG  := benches/crossings.toml
 CROSSINGS     ?= ss_n40C_1v71 ff_125C_1v71 tt_n40C_1v80 tt_125C_1v80 ss_125C_1v71_rclow ff_n40C_1v89_rchigh
-CROSS_BENCHES ?= rx pd div8 step_flop tap_buffer
+CROSS_BENCHES ?= rx pd div8 step_flop tap_buffer line fine_bank segment_lock
 CROSS_OUT     ?= build/crossings
 
 crossings: setup

@@ -67,10 +67,16 @@ Rsource ref_src ref_in 50
 Xrx ref_in ref vpwr 0 rx
 Cref ref 0 10f
 
-* gate in run mode
-Vrun run 0 {vdd}
-Vtrial trial 0 0
-Vstep step 0 0
+* gate in run mode, its selects through the drivers of the core
+Vgate_run gate_run 0 {vdd}
+Vgate_trial gate_trial 0 0
+Vstep_level step_level 0 0
+Xdrive_run gate_run run run_b vpwr 0 code_driver
+Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver
+Xdrive_step step_level step step_b vpwr 0 code_driver
+Cwire_run run 0 5f
+Cwire_trial trial 0 5f
+Cwire_step step 0 5f
 Xgate ref step run trial l0 l0_inner vpwr 0 line_gate
 
 * first segment, its own bank on L1

@@ -34,7 +34,10 @@ DRAIN = 1.0e-9
 # The fault of tests/faults/fine_unit_wrong_phase.patch shows in the step from 65 to 66.
 # Each group holds a step onto an inner unit (fine k is 2 modulo 5 in spice/gen_fine_bank.py).
 STEP_CODES = list(range(0, 4)) + list(range(62, 67)) + list(range(122, 128))
-LOCK_CODES = list(range(20, 23)) + list(range(63, 66)) + list(range(106, 109))
+# Tracking can drift to either end of the fine range before a carry, so the lock codes take
+# both ends, where every unit kind is on or off, and three groups in the middle.
+LOCK_CODES = (list(range(0, 4)) + list(range(20, 23)) + list(range(63, 66)) + list(range(106, 109))
+              + list(range(124, 128)))
 # The search runs at fine 22, so coarse 3 at fine 22 tells whether it would stop at coarse 2.
 SEARCH_FINE = 22
 
@@ -114,40 +117,47 @@ def saved(codes):
             + [f"v(f{unit})" for unit in saved_fine_wires(codes)])
 
 
-def reference_source(plan):
+def reference_points(edges):
     points, level = [(0.0, 0)], 0
-    for edge in plan.edges:
+    for edge in edges:
         old, new = ("{vdd}", 0) if level else (0, "{vdd}")
         points += [(edge, old), (edge + EDGE, new)]
         level = 1 - level
-    return pwl("Vref", "ref_src", points)
+    return points
 
 
-def deck(plan):
+def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includes=()):
+    """Segment 1 where it sits in the line, driven by the gate and loading the next
+    segment's first cell, with its codes following changes of (coarse, fine)."""
     fine = bus("f", FINE_BITS) + bus("fb", FINE_BITS)
     coarse = bus("c", COARSE_BITS)
-    changes = plan.changes()
-    nodes = saved(plan.codes)
     parts = [
-        f"* {plan.name} bench, written by benches/gen_fine_bank.py: one segment under the 800 MHz clock",
+        title,
         "",
-        ".include $ROOT/spice/fine_bank.spice",
-        ".include $ROOT/spice/segment.spice",
+        *[f".include {path}" for path in includes],
+        f".include {root}/spice/fine_bank.spice",
+        f".include {root}/spice/segment.spice",
         "",
         ".option method=trap trtol=1 reltol=1e-4 klu",
         "",
         "Vdd vpwr 0 {vdd}",
         "",
         "* reference, 50 ohm source with 50 ps edges into the receiver",
-        reference_source(plan),
+        pwl("Vref", "ref_src", reference_points(edges)),
         "Rsource ref_src ref_in 50",
         "Xrx ref_in ref vpwr 0 rx",
         "Cref ref 0 10f",
         "",
-        "* gate in run mode",
-        "Vrun run 0 {vdd}",
-        "Vtrial trial 0 0",
-        "Vstep step 0 0",
+        "* gate in run mode, its selects through the drivers of the core",
+        "Vgate_run gate_run 0 {vdd}",
+        "Vgate_trial gate_trial 0 0",
+        "Vstep_level step_level 0 0",
+        "Xdrive_run gate_run run run_b vpwr 0 code_driver",
+        "Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver",
+        "Xdrive_step step_level step step_b vpwr 0 code_driver",
+        "Cwire_run run 0 5f",
+        "Cwire_trial trial 0 5f",
+        "Cwire_step step 0 5f",
         "Xgate ref step run trial l0 l0_inner vpwr 0 line_gate",
         "",
         "* first segment, its own bank on L1",
@@ -183,17 +193,22 @@ def deck(plan):
         "",
         ".control",
         wrap(nodes, "save"),
-        f"tran 5p {plan.stop:.6e} 0 5p",
+        f"tran 5p {stop:.6e} 0 5p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        wrap(nodes, f"wrdata {WAVES}"),
-        "shell python3 $ROOT/benches/run_cost.py --probe",
+        wrap(nodes, f"wrdata {waves}"),
+        f"shell python3 {root}/benches/run_cost.py --probe",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(parts)
+
+
+def deck(plan):
+    title = f"* {plan.name} bench, written by benches/gen_fine_bank.py: one segment under the 800 MHz clock"
+    return segment_deck(title, plan.edges, plan.changes(), plan.stop, saved(plan.codes), WAVES)
 
 
 if __name__ == "__main__":

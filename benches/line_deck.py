@@ -1,7 +1,7 @@
-"""Writes the line bench decks and holds the schedule that line_measure.py reads.
+"""Whole-line decks of the line bench and the sweep, and the schedules that line_measure.py reads.
 
-benches/line.sp (sign-off) and benches/line_sweep_0.sp to _3.sp (make line-sweep):
-python3 benches/line_deck.py
+The sign-off decks are written per corner by benches/line.py. The sweep decks
+benches/line_sweep_0.sp to _3.sp (make line-sweep) are written by python3 benches/line_deck.py.
 """
 
 import argparse
@@ -82,20 +82,48 @@ def coarse_delay(corner, code):
     return least + (first if code else 0) + step * max(code - 1, 0)
 
 
+def coarse_slots(start, codes, delay_of, lag, passed_share, settle, first_wait=0.0):
+    """(code, start, stop, edges, first edge rising) of stopped-clock slots at fine 0.
+
+    A change from k to k+1 must find the forward input of element k low in every
+    segment, which follows the segment's input and is inverted for odd k, so the first
+    slot holds two edges and every later slot three, and each slot ends with the idle
+    level that the next change needs. A slot ends once its last edge has passed
+    passed_share of the path and the forward chain of the changing element; the last
+    slot waits for the whole delay, and the first one first_wait longer.
+    """
+    slots = []
+    time, level = start, 0
+    for index, code in enumerate(codes):
+        count = 2 if index == 0 else 3
+        first = time + (settle if index == 0 else COARSE_LEAD)
+        edges = [first + step * COARSE_WIDTH for step in range(count)]
+        delay = delay_of(code) * (1 + COARSE_MARGIN)
+        if index < len(codes) - 1:
+            stop = edges[-1] + lag + passed_share * delay + FORWARD_DELAY * code + COARSE_GUARD
+            stop += first_wait if index == 0 else 0.0
+        else:
+            stop = edges[-1] + lag + delay + COARSE_GUARD
+        slots.append((code, time, stop, edges, level == 0))
+        level = level if count % 2 == 0 else 1 - level
+        time = stop
+    return slots
+
+
 class Plan:
-    """Code changes and reference edges of the whole transient at one corner.
+    """Code changes and reference edges of one whole-line transient at one corner.
 
     The fine codes run first, from the operating point, under a continuous 800 MHz clock
     at the fine sweep coarse code. A window starts CHANGE_AFTER past the start of
     reference edge `half`. The clock then stops low, the line drains, and the coarse
-    codes 0 to 15 follow at fine 0, one slot each. A change from k to k+1 must find the
-    forward input of element k low in every segment, which follows the segment's input
-    and is inverted for odd k, so slot 0 holds two edges and every later slot three, and
-    each slot ends with the idle level that the next change needs.
+    codes follow at fine 0, one slot each (coarse_slots). The sign-off deck keeps only
+    coarse 0, for the line's least delay; the sweep decks have no slot.
     """
 
-    def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss"):
-        self.fine_codes, self.coarse, self.corner = list(fine_codes), coarse, corner
+    def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss", coarse_codes=(0,)):
+        self.fine_codes, self.corner = list(fine_codes), corner
+        self.coarse_codes = list(coarse_codes) if coarse else []
+        self.coarse = bool(self.coarse_codes)
         self.period = PERIOD
         self.windows = []
         half = 0
@@ -110,23 +138,11 @@ class Plan:
         self.fine_edges = len(self.edges)
         self.fine_stop = self.edges[-1] + PERIOD / 2 + FINE_DRAIN
 
-        self.slots = []
-        time, level = self.fine_stop, 0
-        if coarse:
-            for code in range(COARSE_CODES):
-                count = 2 if code == 0 else 3
-                first = time + (JUMP_SETTLE if code == 0 else COARSE_LEAD)
-                edges = [first + index * COARSE_WIDTH for index in range(count)]
-                delay = coarse_delay(corner, code) * (1 + COARSE_MARGIN)
-                if code < COARSE_CODES - 1:
-                    stop = edges[-1] + FINE_LAG + PASSED_SHARE * delay + FORWARD_DELAY * code + COARSE_GUARD
-                else:
-                    stop = edges[-1] + delay + COARSE_GUARD
-                self.slots.append((code, time, stop, edges, level == 0))
-                self.edges += edges
-                level = level if count % 2 == 0 else 1 - level
-                time = stop
-        self.stop = time if coarse else self.fine_stop
+        self.slots = coarse_slots(self.fine_stop, self.coarse_codes, lambda code: coarse_delay(corner, code),
+                                  FINE_LAG, PASSED_SHARE, JUMP_SETTLE)
+        for slot in self.slots:
+            self.edges += slot[3]
+        self.stop = self.slots[-1][2] if self.slots else self.fine_stop
 
     def change_time(self, half):
         return START + half * PERIOD / 2 + CHANGE_AFTER
@@ -239,24 +255,39 @@ def schedule_line(fine_codes, coarse):
             f"coarse={'yes' if coarse else 'no'}")
 
 
-def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
-    plans = [Plan(fine_codes, coarse, corner) for corner in CORNERS]
+def include_lines(root, includes=()):
+    """Include lines of a deck: signoff's header and netlist first where a command bench
+    writes the deck, then the levels above the cells."""
+    lines = [f".include {path}" for path in includes]
+    return lines + [f".include {root}/spice/{level}.spice" for level in ("fine_bank", "segment", "line")]
+
+
+def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=None, root="$ROOT",
+         includes=()):
+    """Whole-line deck. With a corner (ss, tt or ff) the schedule is that corner's own;
+    without one, every time picks its corner by the supply, as the sweep decks need."""
+    corners = CORNERS if corner is None else (corner,)
+    plans = [Plan(fine_codes, coarse, name) for name in corners]
     fine = bus("f", FINE_CODES - 1) + bus("fb", FINE_CODES - 1)
     coarse_bus = bus("c", COARSE_CODES - 1)
     saved = TAPS + ["v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse_bus]
     saved += [f"v(f{unit})" for unit in saved_fine_wires(plans[0].fine_codes)]
-    stop = by_corner([f"{plan.stop:.6e}" for plan in plans])
+    if corner is None:
+        sweep_coarse = by_corner([FINE_SWEEP_COARSE[name] for name in CORNERS])
+        stop = by_corner([f"{plan.stop:.6e}" for plan in plans])
+    else:
+        sweep_coarse = FINE_SWEEP_COARSE[corner]
+        stop = f"{plans[0].stop:.6e}"
+    title = "line bench" if corner is None else f"line bench at {corner}"
 
     parts = [
-        "* line bench, written by benches/line_deck.py",
+        f"* {title}, written by benches/line_deck.py",
         schedule_line(plans[0].fine_codes, coarse),
         "",
-        ".include $ROOT/spice/fine_bank.spice",
-        ".include $ROOT/spice/segment.spice",
-        ".include $ROOT/spice/line.spice",
+        *include_lines(root, includes),
         "",
         "* coarse code of the fine part, where the fine range spans the 800 MHz period",
-        f".param fine_sweep_coarse={by_corner([FINE_SWEEP_COARSE[corner] for corner in CORNERS])}",
+        f".param fine_sweep_coarse={sweep_coarse}",
         f".csparam stop_time={stop}",
         "",
         "* Delays are timed to a fraction of a picosecond, so the truncation error is",
@@ -270,17 +301,35 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
         "Rsource ref_src ref 50",
         "Cref ref 0 10f",
         "",
-        "* gate in run mode",
-        "Vrun run 0 {vdd}",
-        "Vtrial trial 0 0",
-        "Vstep step 0 0",
+        "* gate selects in run mode, through the drivers of the core",
+        "Vgate_run gate_run 0 {vdd}",
+        "Vgate_trial gate_trial 0 0",
+        "Vstep_level step_level 0 0",
+        "Xdrive_run gate_run run run_b vpwr 0 code_driver",
+        "Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver",
+        "Xdrive_step step_level step step_b vpwr 0 code_driver",
+        "Cwire_run run 0 5f",
+        "Cwire_trial trial 0 5f",
+        "Cwire_step step 0 5f",
         "",
         "* line under test",
         wrap(["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse_bus + fine
              + ["vpwr", "0", "line"], "Xline"),
         "",
+        "* divider and sample strobe, so the copy passes one reference pulse in eight",
+        "Xdiv ref clk_div launch sample vpwr 0 div8",
+        "Cload_div clk_div 0 5f",
+        "Cload_launch launch 0 5f",
+        "Xrun_sample sample run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1",
+        "",
+        "* The divider starts at count 0, because a TSPC counter has no defined",
+        "* operating point of its own.",
+        ".ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0",
+        ".ic v(xdiv.q1_b)={vdd} v(xdiv.q2_b)={vdd} v(xdiv.q3_b)={vdd}",
+        ".ic v(xdiv.launch_q)=0 v(xdiv.sample_q)=0",
+        "",
         "* gate copy and its P0 loads, which set the detector load on l4",
-        "Xcopy ref step run trial p0 p0_inner vpwr 0 line_gate",
+        "Xcopy ref step run_sample trial p0 p0_inner vpwr 0 line_gate",
         wrap(["p0", "p0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0"),
         "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 entry_cell",
         "Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer",
@@ -318,7 +367,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP):
         "set wr_vecnames",
         "option numdgt=10",
         wrap(saved, "wrdata line_waves.txt"),
-        "shell python3 $ROOT/benches/run_cost.py --probe",
+        f"shell python3 {root}/benches/run_cost.py --probe",
         ".endc",
         ".end",
         "",
@@ -330,7 +379,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     args = parser.parse_args()
-    (ROOT / "benches" / "line.sp").write_text(deck(max_step=args.max_step))
     for index, codes in enumerate(SWEEP_DECKS):
         (ROOT / "benches" / f"line_sweep_{index}.sp").write_text(deck(codes, False, args.max_step))
 

@@ -1,4 +1,4 @@
-"""Figures of the line bench from the waveforms that benches/line.sp and the sweep decks write."""
+"""Figures of the line bench from the waveforms of its whole-line and segment decks, and of the sweep decks."""
 
 import bisect
 import os
@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import line_deck  # noqa: E402
+import line_segment  # noqa: E402
 import wrdata  # noqa: E402
 
 WAVES = "line_waves.txt"
@@ -23,6 +24,8 @@ CHANGE_WINDOW = 0.5e-9
 QUIET = 0.1e-9
 COARSE_BITS = line_deck.COARSE_CODES - 1
 TOP_CODE = line_deck.FINE_CODES - 1
+SAMPLE_CYCLES = 8
+SEGMENTS = 4
 
 
 class MeasureError(Exception):
@@ -119,6 +122,37 @@ def codes_over(spans, start, stop):
     return [code for code, begin, end in spans if begin < stop and end > start]
 
 
+def within_one_step(spans, start, stop):
+    codes = codes_over(spans, start, stop)
+    return max(codes) - min(codes) <= 1
+
+
+def sampled_pulses(p0, l0_rising, period):
+    """(L0 launch, high time) of each pulse that the copy passed. The copy passes one
+    reference pulse in eight, so every pulse must start within a quarter period of a rising
+    L0 edge, the pulses must come exactly eight cycles apart, and none may be missing at
+    either end of the clock."""
+    alternating(p0, "p0")
+    if len(p0) % 2:
+        raise MeasureError("p0 is high when the clock stops")
+    pulses, ranks = [], []
+    for (rise, _), (fall, _) in zip(p0[::2], p0[1::2]):
+        rank = min(range(len(l0_rising)), key=lambda index: abs(l0_rising[index] - rise))
+        if abs(l0_rising[rank] - rise) > period / 4:
+            raise MeasureError(f"P0 pulse at {rise:.4e} s lies outside the cycle of every L0 edge")
+        if not 0 < fall - rise < period:
+            raise MeasureError(f"P0 pulse at {rise:.4e} s is {fall - rise:.4e} s high, not one pulse")
+        pulses.append((l0_rising[rank], fall - rise))
+        ranks.append(rank)
+    if not ranks:
+        raise MeasureError("the copy passed no pulse under the clock")
+    if any(later - earlier != SAMPLE_CYCLES for earlier, later in zip(ranks, ranks[1:])):
+        raise MeasureError(f"P0 pulses at reference cycles {ranks}, not one in {SAMPLE_CYCLES}")
+    if ranks[0] > SAMPLE_CYCLES + 1 or len(l0_rising) - 1 - ranks[-1] >= SAMPLE_CYCLES:
+        raise MeasureError(f"P0 pulses at reference cycles {ranks} leave out a sample at an end of the clock")
+    return pulses
+
+
 def phase_widths(found, launched, spans):
     """High and low times of one node's edges, each kept only when every code in force over
     the flight of its two edges lies within one step, so a jump between code groups is not
@@ -126,8 +160,7 @@ def phase_widths(found, launched, spans):
     high, low = [], []
     for index in range(len(found) - 1):
         (start, rising), (stop, _) = found[index], found[index + 1]
-        codes = codes_over(spans, launched[index], stop)
-        if max(codes) - min(codes) > 1:
+        if not within_one_step(spans, launched[index], stop):
             continue
         (high if rising else low).append(stop - start)
     if not high or not low:
@@ -139,12 +172,13 @@ def fine_part(waves, plan, level):
     time = waves["time"]
     stop = plan.fine_stop
     nodes = {}
-    for node in ("l0", "l4", "p0"):
+    for node in ("l0", "l4"):
         found = [edge for edge in edges(time, column(waves, f"v({node})"), level) if edge[0] < stop]
         if len(found) != plan.fine_edges:
             raise MeasureError(f"{node} has {len(found)} edges under the clock, expected {plan.fine_edges}")
         alternating(found, node)
         nodes[node] = found
+    p0 = [edge for edge in edges(time, column(waves, "v(p0)"), level) if edge[0] < stop]
     delays = []
     launched = []
     for (entered, rising), (left, _) in zip(nodes["l0"], nodes["l4"]):
@@ -153,9 +187,7 @@ def fine_part(waves, plan, level):
         before = launched[-HISTORY] if len(launched) >= HISTORY else None
         delays.append((before, entered, left, rising, left - entered))
         launched.append(entered)
-    for (entered, _), (copy, _) in zip(nodes["l0"], nodes["p0"]):
-        if abs(copy - entered) > plan.period / 4:
-            raise MeasureError(f"P0 edge at {copy:.4e} s lies outside the cycle of its L0 edge at {entered:.4e} s")
+    pulses = sampled_pulses(p0, [entered for entered, rising in nodes["l0"] if rising], plan.period)
 
     spans = plan.spans()
     sweep = None
@@ -176,8 +208,10 @@ def fine_part(waves, plan, level):
 
     launched = [entered for entered, _ in nodes["l0"]]
     l4_high, l4_low = phase_widths(nodes["l4"], launched, spans)
-    p0_high, p0_low = phase_widths(nodes["p0"], launched, spans)
-    return rise, fall, sweep, {"l4": (l4_high, l4_low), "p0": (p0_high, p0_low)}
+    p0_high = [high for entered, high in pulses if within_one_step(spans, entered, entered + high)]
+    if not p0_high:
+        raise MeasureError("no P0 pulse lies within one code step")
+    return rise, fall, sweep, {"l4": (l4_high, l4_low), "p0": min(p0_high)}
 
 
 def check_coarse_change(waves, code, start, taps, level):
@@ -201,30 +235,32 @@ def check_coarse_change(waves, code, start, taps, level):
             raise MeasureError(f"coarse control {bit} changes next to an edge at L{index}")
 
 
-def coarse_part(waves, plan, level):
-    """Rising and falling L0 to L4 delay at each coarse code. An edge is paired with the L4
-    edge of the same rank, because it may leave L4 after the next slot has started."""
+def coarse_part(waves, slots, after, taps_timed, level):
+    """Rising and falling delay from L0 to the last of taps_timed at each coarse slot. An
+    edge is paired with the output edge of the same rank, because it may leave after the
+    next slot has started."""
     time = waves["time"]
-    taps = [[edge for edge in edges(time, column(waves, f"v(l{index})"), level) if edge[0] >= plan.fine_stop]
-            for index in range(5)]
-    expected = sum(len(slot_edges) for _, _, _, slot_edges, _ in plan.slots)
+    taps = [[edge for edge in edges(time, column(waves, f"v(l{index})"), level) if edge[0] >= after]
+            for index in range(taps_timed)]
+    last = taps_timed - 1
+    expected = sum(len(slot_edges) for _, _, _, slot_edges, _ in slots)
     for index, found in enumerate(taps):
         if len(found) != expected:
             raise MeasureError(f"L{index} has {len(found)} edges over the coarse slots, expected {expected}")
         alternating(found, f"L{index} over the coarse slots")
-    pairs = list(zip(taps[0], taps[4]))
+    pairs = list(zip(taps[0], taps[last]))
     if any(out <= into for (into, _), (out, _) in pairs):
-        raise MeasureError("an L4 edge comes before its L0 edge in the coarse slots")
+        raise MeasureError(f"an L{last} edge comes before its L0 edge in the coarse slots")
 
     rise, fall = {}, {}
-    for code, start, stop, slot_edges, first_rising in plan.slots:
+    for index, (code, start, stop, slot_edges, first_rising) in enumerate(slots):
         slot = [(into, rising, out - into) for (into, rising), (out, _) in pairs if start <= into < stop]
         if len(slot) != len(slot_edges) or slot[0][1] != first_rising:
             raise MeasureError(f"coarse slot {code}: {len(slot)} edges at L0, expected {len(slot_edges)}")
         if coarse_code(waves, slot[0][0], level) != code:
             raise MeasureError(f"coarse slot {code} runs at another code")
         check_fine_code(waves, 0, slot[0][0], level)
-        if code:
+        if index:
             check_coarse_change(waves, code, start, taps, level)
         rise[code] = next(delay for _, rising, delay in slot if rising)
         fall[code] = next(delay for _, rising, delay in slot if not rising)
@@ -242,11 +278,13 @@ def spread(steps):
     return max(((step - mean) / mean for step in steps), key=abs)
 
 
-def measure(waves, codes, coarse):
+def measure(waves, codes, coarse, corner=None):
+    """Figures of a whole-line deck: fine steps and phases under the clock, and the least
+    delay from the coarse 0 slot where the deck has it."""
     time = column(waves, "time")
     vdd = max(column(waves, "v(vpwr)"))
     level = vdd / 2
-    plan = line_deck.Plan(codes, coarse, line_deck.corner_of(vdd))
+    plan = line_deck.Plan(codes, coarse, corner or line_deck.corner_of(vdd))
     if time[-1] < plan.stop - 1e-12:
         raise MeasureError(f"waveforms end at {time[-1]:.4e} s, before the schedule's end")
     total = {node: len(edges(time, column(waves, f"v({node})"), level)) for node in ("l0", "l4")}
@@ -263,44 +301,71 @@ def measure(waves, codes, coarse):
         figures["fine_step_max_ps"] = max(worst) * 1e12
         figures["fine_step_min_ps"] = min(worst) * 1e12
     l4_high, l4_low = phases["l4"]
-    p0_high, p0_low = phases["p0"]
+    p0_high = phases["p0"]
     figures.update({
         "high_time_l4_min_pct": l4_high / period * 100,
         "low_time_l4_min_pct": l4_low / period * 100,
         "high_time_p0_min_pct": p0_high / period * 100,
-        "low_time_p0_min_pct": p0_low / period * 100,
     })
     figures["high_time_min_pct"] = min(l4_high, p0_high) / period * 100
-    figures["low_time_min_pct"] = min(l4_low, p0_low) / period * 100
+    figures["low_time_min_pct"] = l4_low / period * 100
     figures["phase_min_pct"] = min(figures["high_time_min_pct"], figures["low_time_min_pct"])
 
     ends = 0 in rise and TOP_CODE in rise
     if ends and not rise[0] < period < rise[TOP_CODE]:
         raise MeasureError(f"coarse code {sweep} does not span the {period * 1e12:.0f} ps period over "
                            f"its fine range (rising {rise[0] * 1e12:.1f} to {rise[TOP_CODE] * 1e12:.1f} ps)")
+    if ends:
+        figures["fine_range_ps"] = (rise[TOP_CODE] - rise[0]) * 1e12
 
     table = {"fine": [(code, rise[code], fall[code]) for code in sorted(rise)], "steps": steps, "coarse": []}
-    if coarse:
-        coarse_rise, coarse_fall = coarse_part(waves, plan, level)
-        rising = [coarse_rise[code + 1] - coarse_rise[code] for code in range(COARSE_BITS)]
-        falling = [coarse_fall[code + 1] - coarse_fall[code] for code in range(COARSE_BITS)]
-        figures.update({
-            "delay_min_ps": coarse_rise[0] * 1e12,
-            "delay_max_ps": coarse_rise[COARSE_BITS] * 1e12,
-            "coarse_step_max_ps": max(rising) * 1e12,
-            "coarse_step_min_ps": min(rising) * 1e12,
-            "coarse_fall_step_max_ps": max(falling) * 1e12,
-            "coarse_fall_step_min_ps": min(falling) * 1e12,
-            "element_step_spread_pct": max(spread(rising), spread(falling), key=abs) * 100,
-        })
-        if ends:
-            fine_range = rise[TOP_CODE] - rise[0]
-            figures["fine_range_ps"] = fine_range * 1e12
-            figures["fine_range_coarse_steps"] = fine_range / max(rising)
-            figures["codes_per_coarse_step"] = (sum(rising) / len(rising)) / (fine_range / TOP_CODE)
-        table["coarse"] = [(code, coarse_rise[code], coarse_fall[code]) for code in sorted(coarse_rise)]
-        table["elements"] = list(zip(range(COARSE_BITS), rising, falling))
+    if plan.coarse:
+        least_rise, least_fall = coarse_part(waves, plan.slots, plan.fine_stop, 5, level)
+        figures["delay_min_ps"] = least_rise[0] * 1e12
+        figures["delay_min_fall_ps"] = least_fall[0] * 1e12
+        table["coarse"] = [(code, least_rise[code], least_fall[code]) for code in sorted(least_rise)]
     return figures, table
+
+
+def measure_segment(waves, corner):
+    """Rising and falling L0 to L1 delay of the segment deck at coarse 0 to 15, fine 0."""
+    time = column(waves, "time")
+    level = max(column(waves, "v(vpwr)")) / 2
+    plan = line_segment.SegmentPlan(corner)
+    if time[-1] < plan.stop - 1e-12:
+        raise MeasureError(f"segment waveforms end at {time[-1]:.4e} s, before the schedule's end")
+    return coarse_part(waves, plan.slots, 0.0, 2, level)
+
+
+def compose(figures, segment_rise, segment_fall):
+    """The line's coarse figures from its own least delay and the segment's element steps.
+
+    The four segments are one cell with one code, and at fine 0 every bank is off, so each
+    element adds the same step in every segment, four times the segment's step to the line.
+    """
+    codes = range(line_deck.COARSE_CODES)
+    missing = [code for code in codes if code not in segment_rise or code not in segment_fall]
+    if missing or "delay_min_ps" not in figures:
+        raise MeasureError(f"cannot compose the coarse figures: segment codes {missing} or the least delay missing")
+    rising = [SEGMENTS * (segment_rise[code + 1] - segment_rise[code]) for code in range(COARSE_BITS)]
+    falling = [SEGMENTS * (segment_fall[code + 1] - segment_fall[code]) for code in range(COARSE_BITS)]
+    result = dict(figures)
+    result.update({
+        "segment_delay_code0_ps": segment_rise[0] * 1e12,
+        "segment_delay_code15_ps": segment_rise[COARSE_BITS] * 1e12,
+        "delay_max_ps": figures["delay_min_ps"] + sum(rising) * 1e12,
+        "delay_max_fall_ps": figures["delay_min_fall_ps"] + sum(falling) * 1e12,
+        "coarse_step_max_ps": max(rising) * 1e12,
+        "coarse_step_min_ps": min(rising) * 1e12,
+        "coarse_fall_step_max_ps": max(falling) * 1e12,
+        "coarse_fall_step_min_ps": min(falling) * 1e12,
+        "element_step_spread_pct": max(spread(rising), spread(falling), key=abs) * 100,
+    })
+    if "fine_range_ps" in figures:
+        fine_range = figures["fine_range_ps"] * 1e-12
+        result["fine_range_coarse_steps"] = fine_range / max(rising)
+        result["codes_per_coarse_step"] = (sum(rising) / len(rising)) / (fine_range / TOP_CODE)
+    return result, list(zip(range(COARSE_BITS), rising, falling))
 
 
 def schedule_of(deck_path):

@@ -138,10 +138,16 @@ Vref ref_src 0 pwl(
 Rsource ref_src ref 50
 Cref ref 0 10f
 
-* gate in run mode
-Vrun run 0 {vdd}
-Vtrial trial 0 0
-Vstep step 0 0
+* gate selects in run mode, through the drivers of the core
+Vgate_run gate_run 0 {vdd}
+Vgate_trial gate_trial 0 0
+Vstep_level step_level 0 0
+Xdrive_run gate_run run run_b vpwr 0 code_driver
+Xdrive_trial gate_trial trial trial_b vpwr 0 code_driver
+Xdrive_step step_level step step_b vpwr 0 code_driver
+Cwire_run run 0 5f
+Cwire_trial trial 0 5f
+Cwire_step step 0 5f
 
 * line under test
 Xline ref step run trial l0 l1 l2 l3 l4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 f0 f1 f2
@@ -159,8 +165,20 @@ Xline ref step run trial l0 l1 l2 l3 l4 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c1
 + fb108 fb109 fb110 fb111 fb112 fb113 fb114 fb115 fb116 fb117 fb118 fb119 fb120 fb121 fb122 fb123
 + fb124 fb125 fb126 vpwr 0 line
 
+* divider and sample strobe, so the copy passes one reference pulse in eight
+Xdiv ref clk_div launch sample vpwr 0 div8
+Cload_div clk_div 0 5f
+Cload_launch launch 0 5f
+Xrun_sample sample run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1
+
+* The divider starts at count 0, because a TSPC counter has no defined
+* operating point of its own.
+.ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0
+.ic v(xdiv.q1_b)={vdd} v(xdiv.q2_b)={vdd} v(xdiv.q3_b)={vdd}
+.ic v(xdiv.launch_q)=0 v(xdiv.sample_q)=0
+
 * gate copy and its P0 loads, which set the detector load on l4
-Xcopy ref step run trial p0 p0_inner vpwr 0 line_gate
+Xcopy ref step run_sample trial p0 p0_inner vpwr 0 line_gate
 Xbank_p0 p0 p0_inner f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21
 + f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 f32 f33 f34 f35 f36 f37 f38 f39 f40 f41 f42 f43 f44 f45
 + f46 f47 f48 f49 f50 f51 f52 f53 f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69

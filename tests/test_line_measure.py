@@ -8,8 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import line  # noqa: E402
 import line_deck  # noqa: E402
 import line_measure  # noqa: E402
+import line_segment  # noqa: E402
 from line_measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -20,6 +22,9 @@ RAMP_STEP = 3e-12
 RAMP_POINTS = 4
 CODES = line_deck.SIGNOFF_FINE_CODES
 PLAN = line_deck.Plan(CODES, True, "tt")
+SEGMENT = line_segment.SegmentPlan("tt")
+# the copy passes the fourth rising reference edge of every eight
+SAMPLED = 3
 
 
 def fine_rise(code):
@@ -36,6 +41,14 @@ def coarse_rise(code):
 
 def coarse_fall(code):
     return 0.72e-9 + (0.46e-9 if code else 0) + 0.35e-9 * max(code - 1, 0)
+
+
+def segment_rise(code):
+    return 0.18e-9 + (0.1125e-9 if code else 0) + 0.09e-9 * max(code - 1, 0)
+
+
+def segment_fall(code):
+    return 0.185e-9 + (0.115e-9 if code else 0) + 0.0875e-9 * max(code - 1, 0)
 
 
 def ramp(edges, start_high=False):
@@ -84,11 +97,11 @@ def build_waves(plan=PLAN, rise=fine_rise, fall=fine_fall, coarse=(coarse_rise, 
         delay = (rise if rising else fall)(fine_code_at(entered, plan))
         for tap, found in enumerate(taps):
             found.append((entered + delay * tap / 4, rising))
-        p0.append((entered if rising else entered - plan.period / 2 + p0_high, rising))
+        if rising and (index // 2) % 8 == SAMPLED:
+            p0 += [(entered, True), (entered + p0_high, False)]
     for code, _, _, slot_edges, first_rising in plan.slots:
         for index, edge in enumerate(slot_edges):
             rising = first_rising == (index % 2 == 0)
-            p0.append((edge + GATE, rising))
             delay = coarse[0 if rising else 1](code)
             for tap, found in enumerate(taps):
                 if tap < 4 or code != drop_l4_slot:
@@ -109,8 +122,34 @@ def build_waves(plan=PLAN, rise=fine_rise, fall=fine_fall, coarse=(coarse_rise, 
     return waves
 
 
-def measure(waves, codes=CODES, coarse=True):
-    return line_measure.measure(waves, codes, coarse)[0]
+def build_segment(plan=SEGMENT, rise=segment_rise, fall=segment_fall, drop_l1_slot=None, shift_slot=None):
+    """Waveforms of an ideal segment deck that follows the segment plan with known delays."""
+    taps = [[], []]
+    for code, _, _, slot_edges, first_rising in plan.slots:
+        for index, edge in enumerate(slot_edges):
+            rising = first_rising == (index % 2 == 0)
+            entered = edge + GATE + (0.5e-9 if code == shift_slot else 0.0)
+            taps[0].append((entered, rising))
+            if code != drop_l1_slot:
+                taps[1].append((entered + (rise if rising else fall)(code), rising))
+    nodes = {"v(l0)": ramp(taps[0]), "v(l1)": ramp(taps[1]), "v(vpwr)": [(0.0, VDD)], "v(f0)": [(0.0, 0.0)]}
+    changes = [(time, code[0]) for time, code in plan.changes()]
+    for bit in range(line_measure.COARSE_BITS):
+        nodes[f"v(c{bit})"] = wire(changes, lambda code: code > bit)
+    stop = plan.stop + 0.5e-9
+    times = sorted({0.0, stop} | {round(time, 15) for points in nodes.values() for time, _ in points if 0 <= time <= stop})
+    waves = {"time": times}
+    for name, points in nodes.items():
+        waves[name] = [sample(points, time) for time in times]
+    return waves
+
+
+def measure(waves, codes=CODES, coarse=True, segment=None):
+    figures = line_measure.measure(waves, codes, coarse)[0]
+    if not coarse:
+        return figures
+    rise, fall = line_measure.measure_segment(build_segment() if segment is None else segment, "tt")
+    return line_measure.compose(figures, rise, fall)[0]
 
 
 def write_waves(path, waves):
@@ -148,7 +187,7 @@ def test_known_phases(known):
     assert known["low_time_l4_min_pct"] == pytest.approx((625 - 147) / 1250 * 100, abs=0.01)
     assert known["high_time_l4_min_pct"] == pytest.approx((625 + 20) / 1250 * 100, abs=0.01)
     assert known["high_time_p0_min_pct"] == pytest.approx(48.0, abs=0.01)
-    assert known["low_time_p0_min_pct"] == pytest.approx(52.0, abs=0.01)
+    assert "low_time_p0_min_pct" not in known
     assert known["high_time_min_pct"] == pytest.approx(48.0, abs=0.01)
     assert known["low_time_min_pct"] == pytest.approx(38.24, abs=0.01)
     assert known["phase_min_pct"] == pytest.approx(38.24, abs=0.01)
@@ -171,8 +210,8 @@ def test_fine_steps_worst_of_either_edge():
 
 def test_element_spread_in_either_order():
     # element 7 short on the rising edge, larger than the falling edge's element 0
-    rising = lambda code: coarse_rise(code) - (150e-12 if code >= 8 else 0)  # noqa: E731
-    figures = measure(build_waves(coarse=(rising, coarse_fall)))
+    rising = lambda code: segment_rise(code) - (37.5e-12 if code >= 8 else 0)  # noqa: E731
+    figures = measure(build_waves(), segment=build_segment(rise=rising))
     mean = (450 + 14 * 360 - 150) / 15
     assert figures["element_step_spread_pct"] == pytest.approx((210 - mean) / mean * 100, abs=0.01)
     assert figures["coarse_step_min_ps"] == pytest.approx(210.0, abs=0.05)
@@ -219,7 +258,9 @@ def test_inverted_output_fails():
 
 def test_missing_slot_edge_fails():
     with pytest.raises(MeasureError, match="edges"):
-        measure(build_waves(drop_l4_slot=2))
+        measure(build_waves(drop_l4_slot=0))
+    with pytest.raises(MeasureError, match="edges"):
+        measure(build_waves(), segment=build_segment(drop_l1_slot=2))
 
 
 def test_missing_column_fails():
@@ -289,11 +330,100 @@ def test_no_run_folder_fails(monkeypatch):
 
 
 def test_coarse_change_before_the_edge_has_passed_fails():
-    # slot 5's edges reach L3 after the change to coarse 6
-    slow = lambda code: coarse_rise(code) * (1.4 if code == 5 else 1.0)  # noqa: E731
-    slow_fall = lambda code: coarse_fall(code) * (1.4 if code == 5 else 1.0)  # noqa: E731
+    # slot 5's edges enter L0 0.5 ns late, so c5 rises while the last one is in element 5
+    waves = build_segment(shift_slot=5)
     with pytest.raises(MeasureError, match="coarse control 5"):
-        measure(build_waves(coarse=(slow, slow_fall)))
+        line_measure.measure_segment(waves, "tt")
+
+
+def test_known_segment():
+    rise, fall = line_measure.measure_segment(build_segment(), "tt")
+    assert sorted(rise) == list(range(16))
+    for code in range(16):
+        assert rise[code] == pytest.approx(segment_rise(code), abs=0.05e-12)
+        assert fall[code] == pytest.approx(segment_fall(code), abs=0.05e-12)
+
+
+def test_segment_swapped_taps_fail():
+    waves = build_segment()
+    waves["v(l0)"], waves["v(l1)"] = waves["v(l1)"], waves["v(l0)"]
+    with pytest.raises(MeasureError):
+        line_measure.measure_segment(waves, "tt")
+
+
+def test_segment_short_transient_fails():
+    waves = build_segment()
+    keep = [index for index, time in enumerate(waves["time"]) if time < SEGMENT.stop - 2e-9]
+    waves = {name: [values[index] for index in keep] for name, values in waves.items()}
+    with pytest.raises(MeasureError, match="end"):
+        line_measure.measure_segment(waves, "tt")
+
+
+def test_compose_needs_every_code_and_the_least_delay():
+    rise, fall = line_measure.measure_segment(build_segment(), "tt")
+    figures = line_measure.measure(build_waves(), CODES, True)[0]
+    del rise[15]
+    with pytest.raises(MeasureError, match="compose"):
+        line_measure.compose(figures, rise, fall)
+    rise, _ = line_measure.measure_segment(build_segment(), "tt")
+    del figures["delay_min_ps"]
+    with pytest.raises(MeasureError, match="compose"):
+        line_measure.compose(figures, rise, fall)
+
+
+def test_copy_passing_every_pulse_fails():
+    waves = build_waves()
+    waves["v(p0)"] = list(waves["v(l0)"])
+    with pytest.raises(MeasureError, match="P0"):
+        measure(waves)
+
+
+def test_missing_sample_pulse_fails():
+    # blank the second passed pulse
+    waves = build_waves()
+    second = PLAN.edges[2 * (8 + SAMPLED)] + GATE
+    waves["v(p0)"] = [0.0 if second - 0.1e-9 < time < second + 0.8e-9 else value
+                      for time, value in zip(waves["time"], waves["v(p0)"])]
+    with pytest.raises(MeasureError, match="not one in 8"):
+        measure(waves)
+
+
+def test_deck_for_one_process():
+    deck = line_deck.deck(corner="ff")
+    assert ".param fine_sweep_coarse=2" in deck and "vdd<" not in deck
+    assert "Xrun_sample sample run 0 0 vpwr vpwr run_sample sky130_fd_sc_hd__and2_1" in deck
+    assert "Xcopy ref step run_sample trial" in deck
+    # every select comes through a driver, never straight from a source
+    assert "Vrun run 0" not in deck and "Xdrive_run gate_run run run_b vpwr 0 code_driver" in deck
+    segment = line_segment.deck("ss")
+    assert "vdd<" not in segment and "Vrun run 0" not in segment
+
+
+def test_segment_plan_needs_a_known_process():
+    with pytest.raises(ValueError):
+        line_segment.SegmentPlan("sf")
+
+
+def test_bench_without_its_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(sys, "argv", ["line.py"])
+    assert line.main() != 0
+    assert " = " not in capsys.readouterr().out
+
+
+def test_bench_refuses_an_unknown_process(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "sf")
+    with pytest.raises(line.BenchError, match="process sf"):
+        line.environment()
+
+
+def test_garbled_segment_waves_fail(tmp_path):
+    (tmp_path / "waves.txt").write_text((CASES / "line_waves_garbled.txt").read_text())
+    with pytest.raises(MeasureError):
+        line.read(tmp_path / "waves.txt", line_segment.NODES)
 
 
 def test_deck_saves_every_tap():
