@@ -45,23 +45,20 @@ FINE_DELAY_RANGE = 0.95e-9
 FINE_LAG = 0.3e-9
 FINE_MARGIN = 0.15e-9
 
-# coarse slots at fine 0: least delay, first element, each further element, per corner
-COARSE_DELAY = {"ss": (1.0e-9, 0.65e-9, 0.51e-9), "tt": (0.77e-9, 0.48e-9, 0.385e-9),
-                "ff": (0.6e-9, 0.38e-9, 0.315e-9)}
+# line's least delay at coarse 0 and fine 0, for the length of its slot
+LEAST_DELAY = {"ss": 1.0e-9, "tt": 0.77e-9, "ff": 0.6e-9}
+
+# stopped-clock slots, on the line and on the segment
 COARSE_LEAD = 0.3e-9
 COARSE_WIDTH = 0.5e-9
 COARSE_GUARD = 0.15e-9
 COARSE_MARGIN = 0.04
-
-# The next coarse change waits only until the slot's last edge has passed L3 and the forward
-# chain of the changing element in segment 4; the edge may still be coming back through
-# segment 4's return NANDs, which the change leaves alone.
-PASSED_SHARE = 0.75
+# one element's forward NAND, so that a change waits for the edge to pass the elements before it
 FORWARD_DELAY = 50e-12
 
 
 def corner_of(vdd):
-    """Corner of a supply, the way the deck tells them apart."""
+    """Corner of a supply, the way the sweep decks tell them apart."""
     return "ss" if vdd < 1.755 else "tt" if vdd < 1.845 else "ff"
 
 
@@ -77,20 +74,15 @@ def fine_hold(code):
     return 2 + HISTORY + math.ceil(wait / (PERIOD / 2))
 
 
-def coarse_delay(corner, code):
-    least, first, step = COARSE_DELAY[corner]
-    return least + (first if code else 0) + step * max(code - 1, 0)
-
-
-def coarse_slots(start, codes, delay_of, lag, passed_share, settle, first_wait=0.0):
+def coarse_slots(start, codes, delay_of, lag, settle, first_wait=0.0):
     """(code, start, stop, edges, first edge rising) of stopped-clock slots at fine 0.
 
-    A change from k to k+1 must find the forward input of element k low in every
-    segment, which follows the segment's input and is inverted for odd k, so the first
-    slot holds two edges and every later slot three, and each slot ends with the idle
-    level that the next change needs. A slot ends once its last edge has passed
-    passed_share of the path and the forward chain of the changing element; the last
-    slot waits for the whole delay, and the first one first_wait longer.
+    A change from k to k+1 must find the forward input of element k low, which follows
+    the segment's input and is inverted for odd k, so the first slot holds two edges and
+    every later slot three, and each slot ends with the idle level that the next change
+    needs. A slot ends once its last edge has passed the input, lag after the source, and
+    the forward chain of the changing element. The last slot waits for the whole delay,
+    and the first one first_wait longer.
     """
     slots = []
     time, level = start, 0
@@ -100,7 +92,7 @@ def coarse_slots(start, codes, delay_of, lag, passed_share, settle, first_wait=0
         edges = [first + step * COARSE_WIDTH for step in range(count)]
         delay = delay_of(code) * (1 + COARSE_MARGIN)
         if index < len(codes) - 1:
-            stop = edges[-1] + lag + passed_share * delay + FORWARD_DELAY * code + COARSE_GUARD
+            stop = edges[-1] + lag + FORWARD_DELAY * code + COARSE_GUARD
             stop += first_wait if index == 0 else 0.0
         else:
             stop = edges[-1] + lag + delay + COARSE_GUARD
@@ -115,15 +107,12 @@ class Plan:
 
     The fine codes run first, from the operating point, under a continuous 800 MHz clock
     at the fine sweep coarse code. A window starts CHANGE_AFTER past the start of
-    reference edge `half`. The clock then stops low, the line drains, and the coarse
-    codes follow at fine 0, one slot each (coarse_slots). The sign-off deck keeps only
-    coarse 0, for the line's least delay; the sweep decks have no slot.
+    reference edge `half`. The clock then stops low, the line drains, and one slot at
+    coarse 0 and fine 0 (coarse_slots) gives the least delay. The sweep decks have no slot.
     """
 
-    def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss", coarse_codes=(0,)):
-        self.fine_codes, self.corner = list(fine_codes), corner
-        self.coarse_codes = list(coarse_codes) if coarse else []
-        self.coarse = bool(self.coarse_codes)
+    def __init__(self, fine_codes=SIGNOFF_FINE_CODES, coarse=True, corner="ss"):
+        self.fine_codes, self.coarse, self.corner = list(fine_codes), coarse, corner
         self.period = PERIOD
         self.windows = []
         half = 0
@@ -138,8 +127,8 @@ class Plan:
         self.fine_edges = len(self.edges)
         self.fine_stop = self.edges[-1] + PERIOD / 2 + FINE_DRAIN
 
-        self.slots = coarse_slots(self.fine_stop, self.coarse_codes, lambda code: coarse_delay(corner, code),
-                                  FINE_LAG, PASSED_SHARE, JUMP_SETTLE)
+        self.slots = coarse_slots(self.fine_stop, [0] if coarse else [], lambda code: LEAST_DELAY[corner],
+                                  FINE_LAG, JUMP_SETTLE)
         for slot in self.slots:
             self.edges += slot[3]
         self.stop = self.slots[-1][2] if self.slots else self.fine_stop

@@ -33,7 +33,7 @@ class SegmentPlan:
         def delay(code):
             return least + (first if code else 0) + step * max(code - 1, 0)
 
-        self.slots = line_deck.coarse_slots(0.0, range(line_deck.COARSE_CODES), delay, LAG, 0.0, SETTLE,
+        self.slots = line_deck.coarse_slots(0.0, range(line_deck.COARSE_CODES), delay, LAG, SETTLE,
                                             first_wait=delay(0) * (1 + line_deck.COARSE_MARGIN))
         self.edges = [edge for slot in self.slots for edge in slot[3]]
         self.stop = self.slots[-1][2]

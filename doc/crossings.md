@@ -31,8 +31,9 @@ which are drawn as MIM capacitors) and with them the edges that each block recei
 
 ## Running them
 
-`make crossings` runs `rx`, `pd`, `div8`, `step_flop` and `tap_buffer` at every crossing, one run
-at a time, as `signoff sim benches/crossings.toml BENCH --corner CORNER`. Each run goes to the
+`make crossings` runs `rx`, `pd`, `div8`, `step_flop` and `tap_buffer`, and the line benches
+`line`, `fine_bank` and `segment_lock`, at every crossing, one run at a time, as `signoff sim
+benches/crossings.toml BENCH --corner CORNER`. Each run goes to the
 folder `BENCH-CORNER` under `build/crossings` (set `CROSS_OUT` to move it). `CROSSINGS` and
 `CROSS_BENCHES` narrow the set, for example:
 
@@ -48,12 +49,20 @@ step stays as each deck sets it, which is 2 ps in `rx`, `step_flop` and `tap_buf
 and 10 ps in `div8`. The divider's rows are a ratio and edge counts, but its setup figures carry
 that 10 ps step.
 
-A corner takes 4.0 to 5.6 CPU minutes for the five benches, most of it in `pd`, with a peak of
-460 MB (the `pd` run).
+A corner takes 4.0 to 5.6 CPU minutes for the five block benches, most of it in `pd`, with a peak
+of 460 MB (the `pd` run).
+
+The line bench takes its fine sweep coarse code, slot lengths and stop time from the corner's
+process, so ff at 125 C and 1.71 V runs the ff schedule (coarse 2) and not the one of the corner
+with the nearest supply. The `fine_bank` and `segment_lock` decks time the same codes at every
+corner. The three line benches cost about half an hour of CPU a crossing together, so
+`CROSS_BENCHES=line` and the like are the usual way to run them.
 
 ## Results
 
-Every row held at every crossing, and no block stopped working. The latest runs were made with
+Every row held at every crossing, and no block stopped working. The line benches (`line`,
+`fine_bank` and `segment_lock`) have not been run at the crossings yet, so the rows below are
+those of the five block benches. The latest runs were made with
 `make crossings` on the present cells (tap stage 5/2.5 and 16/8 um, detector benches with the
 stage's inner node loaded, commit cf3dc4c), with `CROSS_OUT` in scratch folders named
 `BENCH-CORNER` that were not kept, on the schematic. The 36 runs took 846 s of CPU together. The

@@ -196,7 +196,8 @@ instance line (see `doc/notes/long-instance-lines.md`).
 The `fine_bank` bench judges one segment's fine increments where the tap stage sits in the
 line. `benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is built like the segment
 budget deck. An 800 MHz reference with 50 ps edges comes from a 50 ohm source through `rx` onto
-the ref net and its 10 fF. The gate runs in run mode and drives L0 with its own bank, the
+the ref net and its 10 fF. The gate runs in run mode, with its run, trial and step inputs from
+`code_driver` outputs as in the core, and drives L0 with its own bank, the
 reference tap buffer into 55 fF and a dummy detector. The first segment drives L1, which carries
 the segment's own bank, the next segment's first cell as a dummy `entry_cell` (ctl on c0), the
 quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
@@ -209,7 +210,7 @@ rules, so that the fault of the fine unit reruns only the shorter one:
 | Deck (bench) | Coarse | Fine codes | Purpose |
 |---|---|---|---|
 | `fine_bank.sp` (`fine_bank`), 67 ns | 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, and the increments from fine 0 |
-| `segment_lock.sp` (`segment_lock`), 96 ns | 0, 1, 2 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) at each coarse code where the search may stop |
+| `segment_lock.sp` (`segment_lock`), 176 ns | 0, 1, 2 | 0 to 3, 20 to 22, 63 to 65, 106 to 108, 124 to 127 | both ends of the fine range, which tracking can reach by drift before a carry, and the ends and middle of the controller's lock range (fine 22 to about 106) at each coarse code where the search may stop |
 | | 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
 Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
@@ -288,15 +289,25 @@ with `signoff run`, which applies the patch itself.
 
 ## Line bench
 
-`benches/line.sp` (written by `benches/line_deck.py`) runs the whole line with the loads above,
-the gate copy and detector pair on L4 and P0, and the tap buffers on L0 and L1 into 55 fF each,
-which stands for eight flop clock pins and 40 fF of wire. The reference comes from a 50 ohm
-source with 50 ps edges, and the gate is in run mode. Every code line, true and complement, has
-its own `code_driver` output and 10 fF of wire. The numerics are a 5 ps maximum step, trtol 1 and
-reltol 1e-4 (`doc/notes/line-bench-numerics.md`).
+The `line` bench is a command bench, `benches/line.py`. It writes two decks for the corner's
+process (`SIGNOFF_PROCESS`), runs them one after the other in one ngspice thread each, and
+composes the line's figures from both. The whole-line deck comes from `benches/line_deck.py` and
+the segment deck from `benches/line_segment.py`. Both use a 5 ps maximum step, trtol 1 and
+reltol 1e-4 (`doc/notes/line-bench-numerics.md`), and every code and select wire, true and
+complement, has its own `code_driver` and 10 fF of wire, so no ideal source drives a cell input.
 
-One transient holds two parts. The fine part runs first, from the operating point, under a
-continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62 to 66 and 124 to
+| Deck | Circuit | Schedule | Figures it gives |
+|---|---|---|---|
+| `line_whole.sp`, 63 ns | the whole line with the loads above, the gate copy with its P0 loads, the detector pair on L4 and P0, the tap buffers on L0 and L1 into 55 fF each | fine 0 to 3, 62 to 66 and 124 to 127 under the continuous 800 MHz clock at the fine sweep coarse code, then one stopped-clock slot at coarse 0 and fine 0 | fine steps, fine range, both phases at L4, the P0 pulse, the least delay |
+| `line_segment.sp`, 37 ns | segment 1 where it sits in the line, as on the fine bank bench: the receiver and gate drive L0 with its own bank, and L1 carries the next segment's first cell, the quarter tap buffer and a dummy detector | coarse 0 to 15 at fine 0, one stopped-clock slot each | the segment's delay at every coarse code, and so each element's step |
+
+The 55 fF on each tap buffer stands for eight flop clock pins and 40 fF of wire. The reference
+comes from a 50 ohm source with 50 ps edges (through `rx` in the segment deck), and the gate is
+in run mode.
+
+### Fine part
+
+The fine part runs first, from the operating point. It times fine 0 to 3, 62 to 66 and 124 to
 127. The line feeds the segments' banks in rotations 0 to 3 inside every whole group of five
 codes, so a step from n to n+1 adds four node units when n is 1 modulo 5, and one inner unit and
 three node units otherwise (the steps from 125 up add node units only, since codes 125 and 126
@@ -305,51 +316,97 @@ range. A code holds six to eight half periods, and its figure is taken, as on th
 bench, from the last edge of each direction that entered L0 with the two edges before it at least
 0.25 ns after the change and left L4 before the next change.
 
-The fine sweep coarse code is a deck parameter, `FINE_SWEEP_COARSE` in `benches/line_deck.py`
-(coarse 0 at ss, 1 at tt and 2 at ff, where the search at fine 22 stops from 667 to 800 MHz). It must be a code at which the rising delay passes the
-800 MHz period between fine 0 and fine 127, and the measurer fails when it does not. The deck
-tells the corners apart by the supply.
+The fine sweep coarse code is `FINE_SWEEP_COARSE` in `benches/line_deck.py`: coarse 0 at ss, 1 at
+tt and 2 at ff, where the search at fine 22 stops from 667 to 800 MHz. It must be a code at which
+the rising delay passes the 800 MHz period between fine 0 and fine 127, and the measurer fails
+when it does not. The bench picks the code, the slot lengths and the stop time by process, not by
+supply, so a crossing such as ff at 125 C and 1.71 V runs the ff schedule.
 
-The clock then stops low, the line drains, and coarse codes 0 to 15 follow at fine 0, one slot
-each. Slot 0 holds a rising and a falling edge and every later slot three edges, so that each
-slot ends at the idle level that the next change needs. A change from k to k+1 must find the
-forward input of element k low in all four segments, and that input follows the segment's input,
-inverted for odd k. The next change therefore waits until the slot's last edge has passed L3 and
-the forward chain of element k in segment 4. The edge may still be coming back through segment
-4's return NANDs, which the change leaves alone, so slot k is about three quarters of the line
-delay long. The slot lengths come from estimates of the least delay and the coarse steps at each corner
-(`COARSE_DELAY`). The measurer checks every change on the waveforms: the control must cross while
-L0 to L3 sit at the safe level, their last edge must lie far enough back, and no tap may move
-within 0.1 ns after it.
+The gate copy passes one reference pulse in eight, as in the core. A `div8` on the ref net gives
+`sample`, a kit `sky130_fd_sc_hd__and2_1` forms `sample AND run`, and that drives the copy's run
+input. The divider starts at count 0 from an `.ic`, because a TSPC counter has no operating point
+of its own, so the copy passes the ninth rising edge and every eighth after it. The measurer
+requires every P0 pulse to start within a quarter period of a rising L0 edge, the pulses to come
+exactly eight cycles apart, and no sample to be missing at either end of the clock. P0 is then
+low for seven periods, so its low time is no phase of the clock, and `low_time_min_pct` comes
+from L4 alone.
 
-`benches/line_measure.py` reads L0 to L4, P0, the c wires and the fine wires that tell each code
-from its neighbours. It fails on a missing or garbled wave file, a count of edges other than the
-source's at any tap, edges that do not alternate, an L4 edge outside the cycle of its L0 edge, a
-code that is not where the schedule says, and a coarse change that breaks the rule above. It
-prints every timed delay, every single step and every element's step for the log, and these
-figures:
+After the fine part the clock stops low, the line drains, and the codes go to coarse 0 and fine
+0. One slot with a rising and a falling edge then gives the line's least delay on both edges.
+
+### Coarse part
+
+The segment deck runs coarse codes 0 to 15 at fine 0, one slot each, with the clock stopped
+between slots. Slot 0 holds a rising and a falling edge and every later slot three edges, so that
+each slot ends at the idle level that the next change needs. A change from k to k+1 must find
+the forward input of element k low, and that input follows L0, inverted for odd k. The next
+change therefore waits until the slot's last edge has passed L0 and the forward chain of element
+k. After slot 0 it also waits for the edge to leave L1, because c0 drives the next segment's first
+cell there. The slot lengths come from estimates of the segment's delays (`SEGMENT_DELAY`). The
+measurer checks every change on the waveforms: the control must cross while L0 sits at the safe
+level, its last edge must lie far enough back, and L0 may not move within 0.1 ns after it.
+
+### How the line's figures are composed
+
+The line's coarse figures are built from the whole line's least delay and the segment's element
+steps. For coarse code k at fine 0 we take
+
+    line delay(k) = line delay(0) + 4 * (segment delay(k) - segment delay(0))
+
+on each edge, so a line element step is four times the segment's, for example
+`delay_max_ps` = `delay_min_ps` + 4 * (segment at 15 less segment at 0).
+
+This holds because the four segments are one cell on one code. At fine 0 every bank is off, so
+the rotations of the banks do not matter, and every segment sees the same loads at its input and
+output whatever the coarse code. A coarse step changes only the path between the entry cell's
+forward NAND and its return NAND, inside the segment. The edge that enters and the edge that
+leaves a segment have the same shape at every coarse code, so the difference of two codes is the
+same in each segment. The segment deck places segment 1 between its real neighbours (the gate and
+its L0 bank on one side, the next segment's first cell and the quarter tap buffer on the other)
+rather than at an ideal source, so even the little that the input edge adds to the first forward
+NAND is the line's own. What the segment deck does not see, the gate and the last tap's loads,
+is in the least delay, which the whole line gives.
+
+The composed figures are the coarse ones:
+
+| Figure | Composed as |
+|---|---|
+| `delay_max_ps` | `delay_min_ps` plus four times the segment's rise from coarse 0 to 15 |
+| `coarse_step_max_ps`, `coarse_step_min_ps`, `coarse_fall_step_*` | four times the segment's largest and smallest element step |
+| `element_step_spread_pct` | the segment's spread, which a factor of four leaves as it is |
+| `fine_range_coarse_steps` | the whole line's fine range over four times the segment's largest rising step |
+| `codes_per_coarse_step` | four times the segment's mean step over the line's mean fine step |
+
+The whole line gives the rest directly:
 
 | Figure | Meaning |
 |---|---|
-| `delay_min_ps` | coarse 0, fine 0, rising |
-| `delay_max_ps` | coarse 15, fine 0, rising |
-| `coarse_step_max_ps`, `coarse_step_min_ps` | largest and smallest rising step of the 15 elements (element 0 is the step from code 0 to 1); `coarse_fall_step_*` for the falling edge |
-| `element_step_spread_pct` | largest difference of one element's step from the mean of the 15, over the mean, with rising and falling steps each against their own mean, signed, the larger magnitude (`coarse_element_match`, within 10%, DR-47) |
+| `delay_min_ps`, `delay_min_fall_ps` | coarse 0, fine 0, rising and falling |
 | `fine_step_max_ps`, `fine_step_min_ps` | largest and smallest single step at 0 to 3, 62 to 66 and 124 to 127, the worse of rising and falling (`fine_step`, `fine_monotonic`) |
-| `fine_range_ps`, `fine_range_coarse_steps` | fine 127 less fine 0, rising, and that over `coarse_step_max_ps` (`fine_range`) |
-| `codes_per_coarse_step` | mean coarse step over the mean fine step |
-| `high_time_min_pct`, `low_time_min_pct`, `phase_min_pct` | least high time, least low time and the least of both at L4 and P0 under the clock, in percent of the period (`line_pulse_width`, at least 40%, DR-35); `high_time_l4_min_pct` and the like per node |
+| `fine_range_ps` | fine 127 less fine 0, rising |
+| `high_time_min_pct`, `low_time_min_pct`, `phase_min_pct` | least high time at L4 and of the P0 pulse, least low time at L4, and the least of both, in percent of the period (`line_pulse_width`, at least 40%, DR-35, DR-58); `high_time_l4_min_pct`, `low_time_l4_min_pct` and `high_time_p0_min_pct` per node |
 
-A phase counts when every code in force over the flight of its two edges lies within one step, so
-the jumps between the three groups of codes are not read as phases. The bench no longer prints
-`lock_fine_code`, because 13 codes cannot place the lock.
+`element_step_spread_pct` is the largest difference of one element's step from the mean of the
+15, over the mean, with rising and falling steps each against their own mean, signed, the larger
+magnitude (`coarse_element_match`, within 10%, DR-47). A phase counts when every code in force
+over the flight of its two edges lies within one step, so the jumps between the three groups of
+codes are not read as phases.
+
+`benches/line_measure.py` fails on a missing or garbled wave file, a count of edges other than the
+source's at any tap, edges that do not alternate, an output edge outside the cycle of its L0 edge,
+P0 pulses that break the rule above, a code that is not where the schedule says, a coarse change
+that breaks its rule, and a segment code missing from the composition. `benches/line.py` fails
+when a deck's ngspice run fails or leaves no cost line. It prints every timed delay, every single
+step, the segment's delay at every coarse code and every composed element step for the log, and
+then the figures and each deck's CPU seconds.
 
 The sweep of every fine code is `make line-sweep`. It runs the fine part alone in four decks,
 `benches/line_sweep_0.sp` to `_3.sp` (codes 0 to 32, 32 to 64, 64 to 96 and 96 to 127, so every
 step lies inside one deck), with `signoff sim benches/line_sweep.toml line_sweep_N --corner CORNER`
 at as many runs at once as `.ci/jobs` allows. `benches/line_sweep_collect.py` then reads the four
 run folders and prints every step, the largest and the smallest, and the least high and low time.
-It fails on a missing folder, step or figure. The sweep is outside CI.
+It fails on a missing folder, step or figure. The sweep is outside CI. Its decks are plain decks,
+so they still pick the fine sweep coarse code by supply and suit the sign-off corners only.
 
 ## Results
 
