@@ -281,6 +281,19 @@ which is not where the tt search stops. The single steps are positive on both ed
 corner. The nine lock codes at coarse 0 are timed in both decks, after other codes in each
 schedule; their rising and falling delays agree between the decks within 0.01 ps at every corner.
 
+The lock codes now include both ends of the fine range (0 to 3 and 124 to 127), because
+tracking can drift to either end before a carry. At tt the widened `segment_lock` deck gave
+`fall_less_rise_lock_worst_ps` +4.60 at coarse 1 and fine 124 (`signoff sim
+signoff/bhitti_line.toml segment_lock --corner tt_027C_1v80 --out build/runs/segment_lock-tt`,
+commit 8cc3489, schematic, 2158 s of CPU on a loaded machine, 1.37 GB). That is the first code
+above the old worst (+3.95 at fine 108, which the new run repeats as +3.94), so the top of the
+range sets the row at tt. Across coarse 1 the figure climbs from -3.21 (fine 2) to +4.60 (fine
+124) and falls back to +3.94 at 127. It jumps by about 1.1 ps where an inner unit comes on (fine
+k is 2 modulo 5) and drops by about 0.22 ps for each node unit. The codes between 109 and 123
+are not timed, and by that pattern fine 123, right after the inner unit 122, would sit near
++4.8 ps, within the 5 ps but with little margin. Coarse 2 at tt, where the tt search does not
+stop, reaches +7.09 at fine 124. The ss and ff corners have not been run with the new codes.
+
 With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
 `rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844, so
 `fine_bank_rise_monotonic` fails as the fault entry expects (scratch run on the patched copy of
@@ -410,12 +423,49 @@ so they still pick the fine sweep coarse code by supply and suit the sign-off co
 
 ## Results
 
-The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
-DIR` on the present cells (schematic, scratch run folders that were not kept): `line-ss` on the
-cell commit fe4acef, `line-tt` on 2966ece and `line2-ff` on 3ec4978. The three commits differ
-in the bench only. 3ec4978 moved the coarse slots' lead from 0.2 to 0.3 ns, because the ff run
-before it stopped on the check of a coarse change next to an edge at L0 (the c0 wire of six entry
-cells crosses up to 0.2 ns after its source at ff).
+The two-deck bench has been run once, at tt_027C_1v80 (`signoff sim signoff/bhitti_line.toml line
+--corner tt_027C_1v80 --out build/runs/line-tt`, commit 8cc3489, schematic, folder not kept). The
+table sets it beside the one-deck bench of the same cells, whose last figures are those of the
+CI of f159fa9. Neither the cells nor the one-deck bench changed between f159fa9 and the tree the
+two-deck bench came from, so the differences are the bench's own.
+
+| Figure | One deck (CI of f159fa9) | Two decks (`line-tt`) | Moved by | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 723.2 | 723.22 | 0.0 | at most 1125 |
+| `delay_max_ps` | 6192.9 | 6185.02 | -7.9 (-0.13%) | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 386.0, 339.4 | 383.94, 345.61 | -2.1, +6.2 | |
+| `coarse_fall_step_max_ps`, `coarse_fall_step_min_ps` | 390.0, 344.0 | 388.98, 349.98 | -1.0, +6.0 | |
+| `element_step_spread_pct` | +7.06 | +6.85 | -0.21 | within 10% |
+| `fine_step_max_ps`, `fine_step_min_ps` | 5.70, 2.81 | 5.94, 2.61 | +0.24, -0.20 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 601.5, 1.558 | 601.76, 1.567 | +0.3, +0.009 | at least 1.25 |
+| `codes_per_coarse_step` | 77.0 | 76.85 | -0.15 | |
+| `phase_min_pct` | 48.68 | 48.69 (P0 pulse; L4 49.92 high, 49.73 low) | 0.0 | at least 40 |
+| CPU time, peak memory | 2398 s, 3.21 GB | 2875 s (2493 s whole line, 380 s segment), 3.27 GB | | |
+
+Every row is met at tt. The composed line delay at coarse 15 is 7.9 ps short of the one-deck
+line's, about 0.5 ps an element. That is the part of an element step that the segment's input
+and output edges do not share with the line's, and it is a hundredth of a percent of the range
+the row asks for. The element steps alternate between about 346 to 358 ps and 376 to 384 ps on
+the rising edge (and the other way on the falling edge), because the forward chain inverts, so
+odd and even elements see opposite edges. The one-deck line showed the same pattern.
+
+The fine figures moved by up to 0.24 ps although the fine part's schedule is unchanged. The copy
+now passes one pulse in eight, and the detector's clock input on P0 kicks back onto L4 only in
+those cycles, so the timed edges sit in cycles with a different P0 history. The delays at fine 0
+are equal to 0.01 ps and those at fine 127 differ by 0.3 to 0.4 ps. The least P0 high time did
+not move (48.69% against 48.68%).
+
+The CPU figures of `line-tt` come from a machine that ran ten to twelve simulations on eight
+cores. On that machine the `segment_lock` run of the same hour took 2158 s for its 176 ns deck,
+where the CI of f159fa9 took 526 s for the 96 ns deck of the time (about 960 s at 176 ns), so
+the `line-tt` figure is likely inflated by about that factor. It is above the 20 CPU minutes a
+corner that the bench was cut for, and the whole-line deck is most of it: 63 ns of transient
+under the clock, where the one-deck bench held 131 to 156 ns. Its fine part cannot be shortened
+without dropping codes or the two edges of history.
+
+The one-deck bench's figures at the
+three corners, from `signoff sim` runs on the present cells (`line-ss` on the cell commit fe4acef,
+`line-tt` on 2966ece and `line2-ff` on 3ec4978, scratch folders that were not kept), were these:
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
@@ -434,15 +484,13 @@ cells crosses up to 0.2 ns after its source at ff).
 | `phase_min_pct` | 46.9 | 48.7 | 48.8 | at least 40 |
 | CPU time, peak memory | 1629 s, 3.18 GB | 1827 s, 3.18 GB | 2523 s, 3.22 GB | |
 
-Every row is met at the three corners. Both edges now travel the line alike, so the low phase
+The one-deck bench met every row at the three corners. Both edges now travel the line alike, so the low phase
 that collapsed at the top of the fine range on the earlier cells (27.2% at ss) stays near half
 the period, and the rising delay keeps growing to fine 127. The tapered cells 1 and 2 bring
 element 0 within 9% of the mean, where it was 26 to 32% over.
 
-The bench costs 27 to 42 CPU minutes a corner on this machine, against about 20 at ss in the CI
-budget. The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns. Nothing was
-cut, because every code of both parts is required and the slots already end when the last edge
-has passed L3.
+The one-deck bench cost 27 to 42 CPU minutes a corner on this machine and 2141, 2398 and 2903 s
+in the CI of f159fa9, with the ff run at 48 of its 60 minutes.
 
 ## Every-code sweep
 
