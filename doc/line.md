@@ -463,6 +463,15 @@ corner that the bench was cut for, and the whole-line deck is most of it: 63 ns 
 under the clock, where the one-deck bench held 131 to 156 ns. Its fine part cannot be shortened
 without dropping codes or the two edges of history.
 
+At ff_n40C_1v89 only the segment deck has been run, as a plain deck written by
+`benches/line_segment.py` for ff (`signoff sim` on a scratch configuration, folder
+`build/runs/line_segment-ff`, commit a603d4d, schematic, 506 s of CPU, 1.35 GB). It gives a
+segment of 138.98 ps at coarse 0 and 1243.62 ps at coarse 15, rising. Four times its element
+steps are 279.9 to 314.1 ps rising and 283.4 to 304.4 ps falling (one deck: 281.9 to 312.1 and
+283.5 to 305.1), and `element_step_spread_pct` is +6.63 (one deck: +5.83). With the one-deck
+least delay of 555.7 ps the composed `delay_max_ps` would be 4974.3 ps (one deck: 4978.6). These
+are not sign-off figures, because the whole-line deck of the same run is missing.
+
 The one-deck bench's figures at the
 three corners, from `signoff sim` runs on the present cells (`line-ss` on the cell commit fe4acef,
 `line-tt` on 2966ece and `line2-ff` on 3ec4978, scratch folders that were not kept), were these:
