@@ -463,6 +463,31 @@ corner that the bench was cut for, and the whole-line deck is most of it: 63 ns 
 under the clock, where the one-deck bench held 131 to 156 ns. Its fine part cannot be shortened
 without dropping codes or the two edges of history.
 
+At ss_125C_1v71 the two-deck bench ran once as well (`signoff sim signoff/bhitti_line.toml line
+--corner ss_125C_1v71 --out build/runs/line-ss`, commit a603d4d, schematic, folder not kept),
+against the CI of f159fa9:
+
+| Figure | One deck (CI of f159fa9) | Two decks (`line-ss`) | Moved by | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 948.9 | 948.88 | 0.0 | at most 1125 |
+| `delay_max_ps` | 8219.5 | 8206.32 | -13.2 (-0.16%) | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 516.7, 449.9 | 503.57, 463.55 | -13.1, +13.7 | |
+| `element_step_spread_pct` | +8.87 | +8.50 | -0.37 | within 10% |
+| `fine_step_max_ps`, `fine_step_min_ps` | 6.60, 2.57 | 6.95, 2.59 | +0.35, +0.02 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 732.2, 1.417 | 732.42, 1.454 | +0.2, +0.037 | at least 1.25 |
+| `phase_min_pct` | 46.95 | 47.01 (L4 high; P0 pulse 48.16) | +0.06 | at least 40 |
+| CPU time, peak memory | 2141 s, 3.21 GB | 2148 s (1827 s whole line, 319 s segment), 3.27 GB | | |
+
+Every row is met at ss. Here the composition moves the largest and smallest element steps by
+about 13 ps each (2.5% and 3.0%), which is more than at tt, although the total over the 15
+elements moves by only 13.2 ps. The spread, which the row judges, comes out 0.37 points lower.
+We have not yet found which part of the element step the segment deck does not share with the
+line at ss; the receiver that the segment deck puts in front of the gate, and the coarse changes
+that the one-deck bench made while an edge was still returning through segment 4, are the two
+differences we would look at first. Until then the composed element figures at ss carry that
+uncertainty of about 13 ps an element, which leaves `coarse_element_match` 1.5 points from its
+limit either way.
+
 At ff_n40C_1v89 only the segment deck has been run, as a plain deck written by
 `benches/line_segment.py` for ff (`signoff sim` on a scratch configuration, folder
 `build/runs/line_segment-ff`, commit a603d4d, schematic, 506 s of CPU, 1.35 GB). It gives a
