@@ -464,7 +464,7 @@ under the clock, where the one-deck bench held 131 to 156 ns. Its fine part cann
 without dropping codes or the two edges of history.
 
 At ss_125C_1v71 the two-deck bench ran once as well (`signoff sim signoff/bhitti_line.toml line
---corner ss_125C_1v71 --out build/runs/line-ss`, commit a603d4d, schematic, folder not kept),
+--corner ss_125C_1v71 --out build/runs/line-ss`, commit a1773c4, schematic, folder not kept),
 against the CI of f159fa9:
 
 | Figure | One deck (CI of f159fa9) | Two decks (`line-ss`) | Moved by | Limit |
@@ -490,7 +490,7 @@ limit either way.
 
 At ff_n40C_1v89 only the segment deck has been run, as a plain deck written by
 `benches/line_segment.py` for ff (`signoff sim` on a scratch configuration, folder
-`build/runs/line_segment-ff`, commit a603d4d, schematic, 506 s of CPU, 1.35 GB). It gives a
+`build/runs/line_segment-ff`, commit a1773c4, schematic, 506 s of CPU, 1.35 GB). It gives a
 segment of 138.98 ps at coarse 0 and 1243.62 ps at coarse 15, rising. Four times its element
 steps are 279.9 to 314.1 ps rising and 283.4 to 304.4 ps falling (one deck: 281.9 to 312.1 and
 283.5 to 305.1), and `element_step_spread_pct` is +6.63 (one deck: +5.83). With the one-deck
