@@ -292,7 +292,17 @@ range sets the row at tt. Across coarse 1 the figure climbs from -3.21 (fine 2) 
 k is 2 modulo 5) and drops by about 0.22 ps for each node unit. The codes between 109 and 123
 are not timed, and by that pattern fine 123, right after the inner unit 122, would sit near
 +4.8 ps, within the 5 ps but with little margin. Coarse 2 at tt, where the tt search does not
-stop, reaches +7.09 at fine 124. The ss and ff corners have not been run with the new codes.
+stop, reaches +7.09 at fine 124.
+
+At ff the widened deck misses the row. `fall_less_rise_lock_worst_ps` is -5.38 at coarse 2 and
+fine 2, against the 5 ps of `segment_fall_rise` (`signoff sim signoff/bhitti_line.toml
+segment_lock --corner ff_n40C_1v89 --out build/runs/segment_lock-ff`, commit a1773c4, schematic,
+2383 s of CPU on a loaded machine, 1.37 GB). Coarse 2 is where the ff search stops at 667 and
+800 MHz. The figure is -5.11, -5.26 and -5.38 at fine 0 to 2 and -4.57 at fine 3, and the old
+codes gave -4.39 at fine 22 as their worst, so the bottom of the fine range, which tracking
+reaches only after drifting about 20 codes below the lock, is 1 ps past the limit. The cells are
+unchanged; this is a finding of the wider coverage, not a change of the segment. The ss corner
+has not been run with the new codes.
 
 With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
 `rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844, so
