@@ -196,7 +196,8 @@ instance line (see `doc/notes/long-instance-lines.md`).
 The `fine_bank` bench judges one segment's fine increments where the tap stage sits in the
 line. `benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is built like the segment
 budget deck. An 800 MHz reference with 50 ps edges comes from a 50 ohm source through `rx` onto
-the ref net and its 10 fF. The gate runs in run mode and drives L0 with its own bank, the
+the ref net and its 10 fF. The gate runs in run mode, with its run, trial and step inputs from
+`code_driver` outputs as in the core, and drives L0 with its own bank, the
 reference tap buffer into 55 fF and a dummy detector. The first segment drives L1, which carries
 the segment's own bank, the next segment's first cell as a dummy `entry_cell` (ctl on c0), the
 quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
@@ -209,7 +210,7 @@ rules, so that the fault of the fine unit reruns only the shorter one:
 | Deck (bench) | Coarse | Fine codes | Purpose |
 |---|---|---|---|
 | `fine_bank.sp` (`fine_bank`), 67 ns | 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, and the increments from fine 0 |
-| `segment_lock.sp` (`segment_lock`), 96 ns | 0, 1, 2 | 20 to 22, 63 to 65, 106 to 108 | both ends and the middle of the controller's lock range (fine 22 to about 106, and 20 codes of tracking either side) at each coarse code where the search may stop |
+| `segment_lock.sp` (`segment_lock`), 176 ns | 0, 1, 2 | 0 to 3, 20 to 22, 63 to 65, 106 to 108, 124 to 127 | both ends of the fine range, which tracking can reach by drift before a carry, and the ends and middle of the controller's lock range (fine 22 to about 106) at each coarse code where the search may stop |
 | | 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
 Coarse 0 to 2 is where the loop locks from 667 to 800 MHz at the three corners. Every change
@@ -280,6 +281,29 @@ which is not where the tt search stops. The single steps are positive on both ed
 corner. The nine lock codes at coarse 0 are timed in both decks, after other codes in each
 schedule; their rising and falling delays agree between the decks within 0.01 ps at every corner.
 
+The lock codes now include both ends of the fine range (0 to 3 and 124 to 127), because
+tracking can drift to either end before a carry. At tt the widened `segment_lock` deck gave
+`fall_less_rise_lock_worst_ps` +4.60 at coarse 1 and fine 124 (`signoff sim
+signoff/bhitti_line.toml segment_lock --corner tt_027C_1v80 --out build/runs/segment_lock-tt`,
+commit 8cc3489, schematic, 2158 s of CPU on a loaded machine, 1.37 GB). That is the first code
+above the old worst (+3.95 at fine 108, which the new run repeats as +3.94), so the top of the
+range sets the row at tt. Across coarse 1 the figure climbs from -3.21 (fine 2) to +4.60 (fine
+124) and falls back to +3.94 at 127. It jumps by about 1.1 ps where an inner unit comes on (fine
+k is 2 modulo 5) and drops by about 0.22 ps for each node unit. The codes between 109 and 123
+are not timed, and by that pattern fine 123, right after the inner unit 122, would sit near
++4.8 ps, within the 5 ps but with little margin. Coarse 2 at tt, where the tt search does not
+stop, reaches +7.09 at fine 124.
+
+At ff the widened deck misses the row. `fall_less_rise_lock_worst_ps` is -5.38 at coarse 2 and
+fine 2, against the 5 ps of `segment_fall_rise` (`signoff sim signoff/bhitti_line.toml
+segment_lock --corner ff_n40C_1v89 --out build/runs/segment_lock-ff`, commit a1773c4, schematic,
+2383 s of CPU on a loaded machine, 1.37 GB). Coarse 2 is where the ff search stops at 667 and
+800 MHz. The figure is -5.11, -5.26 and -5.38 at fine 0 to 2 and -4.57 at fine 3, and the old
+codes gave -4.39 at fine 22 as their worst, so the bottom of the fine range, which tracking
+reaches only after drifting about 20 codes below the lock, is 1 ps past the limit. The cells are
+unchanged; this is a finding of the wider coverage, not a change of the segment. The ss corner
+has not been run with the new codes.
+
 With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
 `rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844, so
 `fine_bank_rise_monotonic` fails as the fault entry expects (scratch run on the patched copy of
@@ -288,15 +312,25 @@ with `signoff run`, which applies the patch itself.
 
 ## Line bench
 
-`benches/line.sp` (written by `benches/line_deck.py`) runs the whole line with the loads above,
-the gate copy and detector pair on L4 and P0, and the tap buffers on L0 and L1 into 55 fF each,
-which stands for eight flop clock pins and 40 fF of wire. The reference comes from a 50 ohm
-source with 50 ps edges, and the gate is in run mode. Every code line, true and complement, has
-its own `code_driver` output and 10 fF of wire. The numerics are a 5 ps maximum step, trtol 1 and
-reltol 1e-4 (`doc/notes/line-bench-numerics.md`).
+The `line` bench is a command bench, `benches/line.py`. It writes two decks for the corner's
+process (`SIGNOFF_PROCESS`), runs them one after the other in one ngspice thread each, and
+composes the line's figures from both. The whole-line deck comes from `benches/line_deck.py` and
+the segment deck from `benches/line_segment.py`. Both use a 5 ps maximum step, trtol 1 and
+reltol 1e-4 (`doc/notes/line-bench-numerics.md`), and every code and select wire, true and
+complement, has its own `code_driver` and 10 fF of wire, so no ideal source drives a cell input.
 
-One transient holds two parts. The fine part runs first, from the operating point, under a
-continuous 800 MHz clock at the fine sweep coarse code. It times fine 0 to 3, 62 to 66 and 124 to
+| Deck | Circuit | Schedule | Figures it gives |
+|---|---|---|---|
+| `line_whole.sp`, 63 ns | the whole line with the loads above, the gate copy with its P0 loads, the detector pair on L4 and P0, the tap buffers on L0 and L1 into 55 fF each | fine 0 to 3, 62 to 66 and 124 to 127 under the continuous 800 MHz clock at the fine sweep coarse code, then one stopped-clock slot at coarse 0 and fine 0 | fine steps, fine range, both phases at L4, the P0 pulse, the least delay |
+| `line_segment.sp`, 37 ns | segment 1 where it sits in the line, as on the fine bank bench: the receiver and gate drive L0 with its own bank, and L1 carries the next segment's first cell, the quarter tap buffer and a dummy detector | coarse 0 to 15 at fine 0, one stopped-clock slot each | the segment's delay at every coarse code, and so each element's step |
+
+The 55 fF on each tap buffer stands for eight flop clock pins and 40 fF of wire. The reference
+comes from a 50 ohm source with 50 ps edges (through `rx` in the segment deck), and the gate is
+in run mode.
+
+### Fine part
+
+The fine part runs first, from the operating point. It times fine 0 to 3, 62 to 66 and 124 to
 127. The line feeds the segments' banks in rotations 0 to 3 inside every whole group of five
 codes, so a step from n to n+1 adds four node units when n is 1 modulo 5, and one inner unit and
 three node units otherwise (the steps from 125 up add node units only, since codes 125 and 126
@@ -305,60 +339,177 @@ range. A code holds six to eight half periods, and its figure is taken, as on th
 bench, from the last edge of each direction that entered L0 with the two edges before it at least
 0.25 ns after the change and left L4 before the next change.
 
-The fine sweep coarse code is a deck parameter, `FINE_SWEEP_COARSE` in `benches/line_deck.py`
-(coarse 0 at ss, 1 at tt and 2 at ff, where the search at fine 22 stops from 667 to 800 MHz). It must be a code at which the rising delay passes the
-800 MHz period between fine 0 and fine 127, and the measurer fails when it does not. The deck
-tells the corners apart by the supply.
+The fine sweep coarse code is `FINE_SWEEP_COARSE` in `benches/line_deck.py`: coarse 0 at ss, 1 at
+tt and 2 at ff, where the search at fine 22 stops from 667 to 800 MHz. It must be a code at which
+the rising delay passes the 800 MHz period between fine 0 and fine 127, and the measurer fails
+when it does not. The bench picks the code, the slot lengths and the stop time by process, not by
+supply, so a crossing such as ff at 125 C and 1.71 V runs the ff schedule.
 
-The clock then stops low, the line drains, and coarse codes 0 to 15 follow at fine 0, one slot
-each. Slot 0 holds a rising and a falling edge and every later slot three edges, so that each
-slot ends at the idle level that the next change needs. A change from k to k+1 must find the
-forward input of element k low in all four segments, and that input follows the segment's input,
-inverted for odd k. The next change therefore waits until the slot's last edge has passed L3 and
-the forward chain of element k in segment 4. The edge may still be coming back through segment
-4's return NANDs, which the change leaves alone, so slot k is about three quarters of the line
-delay long. The slot lengths come from estimates of the least delay and the coarse steps at each corner
-(`COARSE_DELAY`). The measurer checks every change on the waveforms: the control must cross while
-L0 to L3 sit at the safe level, their last edge must lie far enough back, and no tap may move
-within 0.1 ns after it.
+The gate copy passes one reference pulse in eight, as in the core. A `div8` on the ref net gives
+`sample`, a kit `sky130_fd_sc_hd__and2_1` forms `sample AND run`, and that drives the copy's run
+input. The divider starts at count 0 from an `.ic`, because a TSPC counter has no operating point
+of its own, so the copy passes the ninth rising edge and every eighth after it. The measurer
+requires every P0 pulse to start within a quarter period of a rising L0 edge, the pulses to come
+exactly eight cycles apart, and no sample to be missing at either end of the clock. P0 is then
+low for seven periods, so its low time is no phase of the clock, and `low_time_min_pct` comes
+from L4 alone.
 
-`benches/line_measure.py` reads L0 to L4, P0, the c wires and the fine wires that tell each code
-from its neighbours. It fails on a missing or garbled wave file, a count of edges other than the
-source's at any tap, edges that do not alternate, an L4 edge outside the cycle of its L0 edge, a
-code that is not where the schedule says, and a coarse change that breaks the rule above. It
-prints every timed delay, every single step and every element's step for the log, and these
-figures:
+After the fine part the clock stops low, the line drains, and the codes go to coarse 0 and fine
+0. One slot with a rising and a falling edge then gives the line's least delay on both edges.
+
+### Coarse part
+
+The segment deck runs coarse codes 0 to 15 at fine 0, one slot each, with the clock stopped
+between slots. Slot 0 holds a rising and a falling edge and every later slot three edges, so that
+each slot ends at the idle level that the next change needs. A change from k to k+1 must find
+the forward input of element k low, and that input follows L0, inverted for odd k. The next
+change therefore waits until the slot's last edge has passed L0 and the forward chain of element
+k. After slot 0 it also waits for the edge to leave L1, because c0 drives the next segment's first
+cell there. The slot lengths come from estimates of the segment's delays (`SEGMENT_DELAY`). The
+measurer checks every change on the waveforms: the control must cross while L0 sits at the safe
+level, its last edge must lie far enough back, and L0 may not move within 0.1 ns after it.
+
+### How the line's figures are composed
+
+The line's coarse figures are built from the whole line's least delay and the segment's element
+steps. For coarse code k at fine 0 we take
+
+    line delay(k) = line delay(0) + 4 * (segment delay(k) - segment delay(0))
+
+on each edge, so a line element step is four times the segment's, for example
+`delay_max_ps` = `delay_min_ps` + 4 * (segment at 15 less segment at 0).
+
+This holds because the four segments are one cell on one code. At fine 0 every bank is off, so
+the rotations of the banks do not matter, and every segment sees the same loads at its input and
+output whatever the coarse code. A coarse step changes only the path between the entry cell's
+forward NAND and its return NAND, inside the segment. The edge that enters and the edge that
+leaves a segment have the same shape at every coarse code, so the difference of two codes is the
+same in each segment. The segment deck places segment 1 between its real neighbours (the gate and
+its L0 bank on one side, the next segment's first cell and the quarter tap buffer on the other)
+rather than at an ideal source, so even the little that the input edge adds to the first forward
+NAND is the line's own. What the segment deck does not see, the gate and the last tap's loads,
+is in the least delay, which the whole line gives.
+
+The composed figures are the coarse ones:
+
+| Figure | Composed as |
+|---|---|
+| `delay_max_ps` | `delay_min_ps` plus four times the segment's rise from coarse 0 to 15 |
+| `coarse_step_max_ps`, `coarse_step_min_ps`, `coarse_fall_step_*` | four times the segment's largest and smallest element step |
+| `element_step_spread_pct` | the segment's spread, which a factor of four leaves as it is |
+| `fine_range_coarse_steps` | the whole line's fine range over four times the segment's largest rising step |
+| `codes_per_coarse_step` | four times the segment's mean step over the line's mean fine step |
+
+The whole line gives the rest directly:
 
 | Figure | Meaning |
 |---|---|
-| `delay_min_ps` | coarse 0, fine 0, rising |
-| `delay_max_ps` | coarse 15, fine 0, rising |
-| `coarse_step_max_ps`, `coarse_step_min_ps` | largest and smallest rising step of the 15 elements (element 0 is the step from code 0 to 1); `coarse_fall_step_*` for the falling edge |
-| `element_step_spread_pct` | largest difference of one element's step from the mean of the 15, over the mean, with rising and falling steps each against their own mean, signed, the larger magnitude (`coarse_element_match`, within 10%, DR-47) |
+| `delay_min_ps`, `delay_min_fall_ps` | coarse 0, fine 0, rising and falling |
 | `fine_step_max_ps`, `fine_step_min_ps` | largest and smallest single step at 0 to 3, 62 to 66 and 124 to 127, the worse of rising and falling (`fine_step`, `fine_monotonic`) |
-| `fine_range_ps`, `fine_range_coarse_steps` | fine 127 less fine 0, rising, and that over `coarse_step_max_ps` (`fine_range`) |
-| `codes_per_coarse_step` | mean coarse step over the mean fine step |
-| `high_time_min_pct`, `low_time_min_pct`, `phase_min_pct` | least high time, least low time and the least of both at L4 and P0 under the clock, in percent of the period (`line_pulse_width`, at least 40%, DR-35); `high_time_l4_min_pct` and the like per node |
+| `fine_range_ps` | fine 127 less fine 0, rising |
+| `high_time_min_pct`, `low_time_min_pct`, `phase_min_pct` | least high time at L4 and of the P0 pulse, least low time at L4, and the least of both, in percent of the period (`line_pulse_width`, at least 40%, DR-35, DR-58); `high_time_l4_min_pct`, `low_time_l4_min_pct` and `high_time_p0_min_pct` per node |
 
-A phase counts when every code in force over the flight of its two edges lies within one step, so
-the jumps between the three groups of codes are not read as phases. The bench no longer prints
-`lock_fine_code`, because 13 codes cannot place the lock.
+`element_step_spread_pct` is the largest difference of one element's step from the mean of the
+15, over the mean, with rising and falling steps each against their own mean, signed, the larger
+magnitude (`coarse_element_match`, within 10%, DR-47). A phase counts when every code in force
+over the flight of its two edges lies within one step, so the jumps between the three groups of
+codes are not read as phases.
+
+`benches/line_measure.py` fails on a missing or garbled wave file, a count of edges other than the
+source's at any tap, edges that do not alternate, an output edge outside the cycle of its L0 edge,
+P0 pulses that break the rule above, a code that is not where the schedule says, a coarse change
+that breaks its rule, and a segment code missing from the composition. `benches/line.py` fails
+when a deck's ngspice run fails or leaves no cost line. It prints every timed delay, every single
+step, the segment's delay at every coarse code and every composed element step for the log, and
+then the figures and each deck's CPU seconds.
 
 The sweep of every fine code is `make line-sweep`. It runs the fine part alone in four decks,
 `benches/line_sweep_0.sp` to `_3.sp` (codes 0 to 32, 32 to 64, 64 to 96 and 96 to 127, so every
 step lies inside one deck), with `signoff sim benches/line_sweep.toml line_sweep_N --corner CORNER`
 at as many runs at once as `.ci/jobs` allows. `benches/line_sweep_collect.py` then reads the four
 run folders and prints every step, the largest and the smallest, and the least high and low time.
-It fails on a missing folder, step or figure. The sweep is outside CI.
+It fails on a missing folder, step or figure. The sweep is outside CI. Its decks are plain decks,
+so they still pick the fine sweep coarse code by supply and suit the sign-off corners only.
 
 ## Results
 
-The figures below come from `signoff sim signoff/bhitti_line.toml line --corner CORNER --out
-DIR` on the present cells (schematic, scratch run folders that were not kept): `line-ss` on the
-cell commit fe4acef, `line-tt` on 2966ece and `line2-ff` on 3ec4978. The three commits differ
-in the bench only. 3ec4978 moved the coarse slots' lead from 0.2 to 0.3 ns, because the ff run
-before it stopped on the check of a coarse change next to an edge at L0 (the c0 wire of six entry
-cells crosses up to 0.2 ns after its source at ff).
+The two-deck bench has been run once, at tt_027C_1v80 (`signoff sim signoff/bhitti_line.toml line
+--corner tt_027C_1v80 --out build/runs/line-tt`, commit 8cc3489, schematic, folder not kept). The
+table sets it beside the one-deck bench of the same cells, whose last figures are those of the
+CI of f159fa9. Neither the cells nor the one-deck bench changed between f159fa9 and the tree the
+two-deck bench came from, so the differences are the bench's own.
+
+| Figure | One deck (CI of f159fa9) | Two decks (`line-tt`) | Moved by | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 723.2 | 723.22 | 0.0 | at most 1125 |
+| `delay_max_ps` | 6192.9 | 6185.02 | -7.9 (-0.13%) | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 386.0, 339.4 | 383.94, 345.61 | -2.1, +6.2 | |
+| `coarse_fall_step_max_ps`, `coarse_fall_step_min_ps` | 390.0, 344.0 | 388.98, 349.98 | -1.0, +6.0 | |
+| `element_step_spread_pct` | +7.06 | +6.85 | -0.21 | within 10% |
+| `fine_step_max_ps`, `fine_step_min_ps` | 5.70, 2.81 | 5.94, 2.61 | +0.24, -0.20 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 601.5, 1.558 | 601.76, 1.567 | +0.3, +0.009 | at least 1.25 |
+| `codes_per_coarse_step` | 77.0 | 76.85 | -0.15 | |
+| `phase_min_pct` | 48.68 | 48.69 (P0 pulse; L4 49.92 high, 49.73 low) | 0.0 | at least 40 |
+| CPU time, peak memory | 2398 s, 3.21 GB | 2875 s (2493 s whole line, 380 s segment), 3.27 GB | | |
+
+Every row is met at tt. The composed line delay at coarse 15 is 7.9 ps short of the one-deck
+line's, about 0.5 ps an element. That is the part of an element step that the segment's input
+and output edges do not share with the line's, and it is a hundredth of a percent of the range
+the row asks for. The element steps alternate between about 346 to 358 ps and 376 to 384 ps on
+the rising edge (and the other way on the falling edge), because the forward chain inverts, so
+odd and even elements see opposite edges. The one-deck line showed the same pattern.
+
+The fine figures moved by up to 0.24 ps although the fine part's schedule is unchanged. The copy
+now passes one pulse in eight, and the detector's clock input on P0 kicks back onto L4 only in
+those cycles, so the timed edges sit in cycles with a different P0 history. The delays at fine 0
+are equal to 0.01 ps and those at fine 127 differ by 0.3 to 0.4 ps. The least P0 high time did
+not move (48.69% against 48.68%).
+
+The CPU figures of `line-tt` come from a machine that ran ten to twelve simulations on eight
+cores. On that machine the `segment_lock` run of the same hour took 2158 s for its 176 ns deck,
+where the CI of f159fa9 took 526 s for the 96 ns deck of the time (about 960 s at 176 ns), so
+the `line-tt` figure is likely inflated by about that factor. It is above the 20 CPU minutes a
+corner that the bench was cut for, and the whole-line deck is most of it: 63 ns of transient
+under the clock, where the one-deck bench held 131 to 156 ns. Its fine part cannot be shortened
+without dropping codes or the two edges of history.
+
+At ss_125C_1v71 the two-deck bench ran once as well (`signoff sim signoff/bhitti_line.toml line
+--corner ss_125C_1v71 --out build/runs/line-ss`, commit a1773c4, schematic, folder not kept),
+against the CI of f159fa9:
+
+| Figure | One deck (CI of f159fa9) | Two decks (`line-ss`) | Moved by | Limit |
+|---|---|---|---|---|
+| `delay_min_ps` | 948.9 | 948.88 | 0.0 | at most 1125 |
+| `delay_max_ps` | 8219.5 | 8206.32 | -13.2 (-0.16%) | at least 1650 |
+| `coarse_step_max_ps`, `coarse_step_min_ps` | 516.7, 449.9 | 503.57, 463.55 | -13.1, +13.7 | |
+| `element_step_spread_pct` | +8.87 | +8.50 | -0.37 | within 10% |
+| `fine_step_max_ps`, `fine_step_min_ps` | 6.60, 2.57 | 6.95, 2.59 | +0.35, +0.02 | at most 12, at least 0 |
+| `fine_range_ps`, `fine_range_coarse_steps` | 732.2, 1.417 | 732.42, 1.454 | +0.2, +0.037 | at least 1.25 |
+| `phase_min_pct` | 46.95 | 47.01 (L4 high; P0 pulse 48.16) | +0.06 | at least 40 |
+| CPU time, peak memory | 2141 s, 3.21 GB | 2148 s (1827 s whole line, 319 s segment), 3.27 GB | | |
+
+Every row is met at ss. Here the composition moves the largest and smallest element steps by
+about 13 ps each (2.5% and 3.0%), which is more than at tt, although the total over the 15
+elements moves by only 13.2 ps. The spread, which the row judges, comes out 0.37 points lower.
+We have not yet found which part of the element step the segment deck does not share with the
+line at ss; the receiver that the segment deck puts in front of the gate, and the coarse changes
+that the one-deck bench made while an edge was still returning through segment 4, are the two
+differences we would look at first. Until then the composed element figures at ss carry that
+uncertainty of about 13 ps an element, which leaves `coarse_element_match` 1.5 points from its
+limit either way.
+
+At ff_n40C_1v89 only the segment deck has been run, as a plain deck written by
+`benches/line_segment.py` for ff (`signoff sim` on a scratch configuration, folder
+`build/runs/line_segment-ff`, commit a1773c4, schematic, 506 s of CPU, 1.35 GB). It gives a
+segment of 138.98 ps at coarse 0 and 1243.62 ps at coarse 15, rising. Four times its element
+steps are 279.9 to 314.1 ps rising and 283.4 to 304.4 ps falling (one deck: 281.9 to 312.1 and
+283.5 to 305.1), and `element_step_spread_pct` is +6.63 (one deck: +5.83). With the one-deck
+least delay of 555.7 ps the composed `delay_max_ps` would be 4974.3 ps (one deck: 4978.6). These
+are not sign-off figures, because the whole-line deck of the same run is missing.
+
+The one-deck bench's figures at the
+three corners, from `signoff sim` runs on the present cells (`line-ss` on the cell commit fe4acef,
+`line-tt` on 2966ece and `line2-ff` on 3ec4978, scratch folders that were not kept), were these:
 
 | Figure | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
@@ -377,15 +528,13 @@ cells crosses up to 0.2 ns after its source at ff).
 | `phase_min_pct` | 46.9 | 48.7 | 48.8 | at least 40 |
 | CPU time, peak memory | 1629 s, 3.18 GB | 1827 s, 3.18 GB | 2523 s, 3.22 GB | |
 
-Every row is met at the three corners. Both edges now travel the line alike, so the low phase
+The one-deck bench met every row at the three corners. Both edges now travel the line alike, so the low phase
 that collapsed at the top of the fine range on the earlier cells (27.2% at ss) stays near half
 the period, and the rising delay keeps growing to fine 127. The tapered cells 1 and 2 bring
 element 0 within 9% of the mean, where it was 26 to 32% over.
 
-The bench costs 27 to 42 CPU minutes a corner on this machine, against about 20 at ss in the CI
-budget. The fine part takes 60 ns under the clock and the coarse part 71 to 96 ns. Nothing was
-cut, because every code of both parts is required and the slots already end when the last edge
-has passed L3.
+The one-deck bench cost 27 to 42 CPU minutes a corner on this machine and 2141, 2398 and 2903 s
+in the CI of f159fa9, with the ff run at 48 of its 60 minutes.
 
 ## Every-code sweep
 
