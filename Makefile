@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff crossings segment-budget run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop loop-settle lock-typical signoff crossings segment-budget run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -55,10 +55,18 @@ line-sweep: setup
 	$(PY) benches/line_sweep_collect.py $(foreach deck,$(SWEEP_DECKS),$(SWEEP_OUT)/line_sweep_$(deck)-$(CORNER)) || status=1; \
 	exit $$status
 
-# the main job: the typical-corner lock at 667 and 800 MHz, then its table
+# the main job: the typical-corner lock at 667 and 800 MHz in the two-run form, then its table.
+# signoff sim fails while a row is open, so the table and the open rows decide the exit.
+LOCK_OUT := build/signoff/bhitti_line.sim.loop
+
 lock-typical: setup
-	$(SIM) loop --corner tt_027C_1v80
-	cat build/signoff/bhitti_line.sim.loop/spec/table.md
+	-$(SIM) -j 2 loop --corner tt_027C_1v80 --out $(LOCK_OUT)
+	$(PY) benches/loop_table.py $(LOCK_OUT)
+
+# the whole loop settle on transistors at one point, outside CI (35 to 60 CPU minutes)
+FREF ?= 800
+loop-settle: setup
+	LOOP_FULL_SETTLE=1 $(SIM) loop --corner $(CORNER) --at fref_mhz=$(FREF) --out build/loop-settle/$(CORNER)-$(FREF)
 
 signoff: setup
 	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \

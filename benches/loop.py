@@ -2,6 +2,7 @@
 """Closed loop on transistors: dll_core with the controller RTL under d_cosim."""
 
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -47,18 +48,21 @@ def fail(message):
     sys.exit(1)
 
 
-def compile_controller(run_dir, preset):
+def compile_controller(run_dir, preset, start_in_lock=False):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         fail("no controller sources under rtl/")
     vvp = run_dir / "loop_ctrl.vvp"
+    # The wrapper names the controller's state type, so the package is compiled first
     command = [
         "iverilog", "-g2012", "-s", "loop_ctrl_wrap",
         f"-Ploop_ctrl_wrap.PresetCoarse={preset[0]}",
         f"-Ploop_ctrl_wrap.PresetFine={preset[1]}",
         f"-Ploop_ctrl_wrap.OverrideCycles={OVERRIDE_CYCLES}",
         f"-Ploop_ctrl_wrap.HoldCycles={HOLD_CYCLES}",
-        "-o", str(vvp), str(ROOT / "benches/loop_ctrl_wrap.sv"), *sources,
+        f"-Ploop_ctrl_wrap.StartInLock={int(start_in_lock)}",
+        *([f"-Ploop_ctrl_wrap.ResetPs={START_RESET_PS}"] if start_in_lock else []),
+        "-o", str(vvp), *sources, str(ROOT / "benches/loop_ctrl_wrap.sv"),
     ]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -130,10 +134,18 @@ def fill(template_name, deck_name, run_dir, **fields):
     return deck_path
 
 
-def write_deck(run_dir, args, vvp):
+# Numerics of the full settle. Device bypass and KLU take about a third off its transient, and
+# trtol goes back to the usual 7 for the XSPICE devices. Its quarter figures are not converged.
+SETTLE_OPTIONS = "method=trap bypass=1 klu"
+SETTLE_INIT = "set num_threads=1\nset xtrtol=7\n"
+SETTLE_SAVED = ("v(clk_ref_out)", "v(clk_q_out)", "i(Vsup)")
+
+
+def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, initial="", step=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / args.fref_mhz
     cycles = args.ref_cycles or 8 * (PRESET_CYCLES + args.run_cycles)
+    step = step or period / STEPS_PER_PERIOD
 
     logic_nodes, analog_nodes, controller_outputs = controller_nodes()
 
@@ -148,20 +160,38 @@ def write_deck(run_dir, args, vvp):
         half_vdd=f"{vdd / 2:.4g}",
         vdd=f"{vdd:.4g}",
         vvp=vvp.name,
-        step=f"{period / STEPS_PER_PERIOD:.4g}",
+        options=options,
+        saved=" ".join(saved),
+        initial=initial,
+        step=f"{step:.4g}",
         stop=f"{cycles * period:.6g}",
     )
     return deck_path, cycles * period, period, vdd
 
 
-def simulate(run_dir, deck_path, outputs):
+# Any of these in an ngspice log fails the run, because the transient always runs to its end
+LOG_FAILURES = (
+    r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses:",
+    r"without convergence", r"iteration limit", r"gmin stepping failed", r"source stepping failed",
+    r"Unable to open", r"mismatched XSPICE/co-simulator",
+)
+
+
+def log_failure(text):
+    """The first failure pattern found in an ngspice log, or None."""
+    for pattern in LOG_FAILURES:
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            return pattern
+    return None
+
+
+def simulate(run_dir, deck_path, outputs, init=SETTLE_INIT):
     # results of an earlier run in this folder must never be read as this one's
     for name in outputs:
         (run_dir / name).unlink(missing_ok=True)
 
-    # One thread a run, whatever the caller's environment. XSPICE cuts trtol to 1
-    # when bridges or d_cosim are present, and we set it back to the usual 7.
-    (run_dir / ".spiceinit").write_text("set num_threads=1\nset xtrtol=7\n")
+    # One thread a run, whatever the caller's environment
+    (run_dir / ".spiceinit").write_text(init)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -192,11 +222,9 @@ def simulate(run_dir, deck_path, outputs):
     text = log_path.read_text(errors="replace")
     if returncode != 0:
         fail(f"ngspice exited with {returncode}, see {log_path}")
-    # The transient runs to its end, so any doAnalyses message, a pause included, is a failure.
-    for pattern in (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small",
-                    r"doAnalyses:", r"Unable to open", r"mismatched XSPICE/co-simulator"):
-        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
-            fail(f"ngspice reported a failure ({pattern}), see {log_path}")
+    pattern = log_failure(text)
+    if pattern:
+        fail(f"ngspice reported a failure ({pattern}), see {log_path}")
     return cpu
 
 
@@ -252,41 +280,191 @@ def calibrate(run_dir, codes, vdd):
         print(f"delay_c{coarse}_f{fine}_ps = {(end[0] - start[0]) * 1e12:.1f}")
 
 
-SETTLE_CORNERS = ("tt_027C_1v80",)
+# Two-run form
+# The run on transistors starts START_OFFSET fine codes below the lowest code that the model held
+# in lock, so its one decision must read early even if the model is a code off the schematic.
+START_OFFSET = 2
+START_CYCLES = 10
+START_STEP = 5e-12
+START_OPTIONS = "method=trap klu bypass=0 reltol=1e-4 trtol=1"
+START_INIT = "set num_threads=1\nset xtrtol=1\n"
+START_SAVED = ("v(clk_ref_out)", "v(clk_q_out)", "i(Vsup)", "v(clk_div)", "v(xcore.l4)", "v(xcore.p0)")
+# The divider starts at count 3, so clk_div rises on reference edges 1 and 9 and the detector
+# fires once between them, on edge 4. The controller's reset pulse must end before edge 1.
+DIVIDER_START = """.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdiv.q3)=0
+.ic v(xcore.xdiv.q1_b)=0 v(xcore.xdiv.q2_b)=0 v(xcore.xdiv.q3_b)={vdd}
+.ic v(xcore.xdiv.launch_q)=0 v(xcore.xdiv.sample_q)=0"""
+# A decision is judged against L4 less P0 only beyond the offset that the pd_offset row allows
+SIGN_MARGIN = 12e-12
+START_RESET_PS = 100
+QUARTER_SKIP_PERIODS = 2
+REF_DELAY = 200e-12
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run-cycles", type=int, default=RUN_CYCLES,
-                        help="controller cycles after the override is released")
-    parser.add_argument("--ref-cycles", type=int,
-                        help="stop after this many reference cycles, for a timing run")
-    parser.add_argument("--calibrate", nargs="+", metavar="COARSE,FINE",
-                        help="print the L0 to L4 delay at these codes instead of running the loop")
-    args = parser.parse_args()
+def note(message):
+    print(f"loop: {message}", file=sys.stderr)
 
-    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    if not args.calibrate:
-        needed += ["SIGNOFF_CORNER", "SIGNOFF_FREF_MHZ"]
-    for name in needed:
-        if not os.environ.get(name):
-            fail(f"{name} is not set")
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    if args.calibrate:
+
+def model_settle(run_dir, corner, fref_mhz, fitted=None):
+    """Fit the model at this corner, or take the fit in the folder fitted, and settle it from
+    reset: parameters, lock case outcome, CPU s."""
+    import model
+
+    work = run_dir / "model_settle"
+    work.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if fitted:
         try:
-            codes = [tuple(int(part) for part in text.split(",")) for text in args.calibrate]
-        except ValueError:
-            fail("codes are given as COARSE,FINE")
-        calibrate(run_dir, codes, float(os.environ["SIGNOFF_VDD"]))
+            parameters = model.run_logic.read_corner(Path(fitted) / "parameters.txt")
+        except (OSError, ValueError) as error:
+            fail(f"no model fit in {fitted}: {error}")
+    else:
+        simulator = model.Simulator(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    float(os.environ["SIGNOFF_VDD"]))
+        try:
+            parameters, _ = model.measure(simulator, fref_mhz)
+        except (model.BenchError, OSError, ValueError) as error:
+            fail(f"model fit at {corner}: {error}")
+    model.write_parameters(work / "parameters.txt", parameters,
+                           f"{corner}: measured by benches/loop.py at {fref_mhz:g} MHz"
+                           + (f", taken from {Path(fitted).name}" if fitted else ""))
+
+    # A fit from an earlier run brings the harness that it built from the same sources
+    binary = Path(fitted or work) / "verilator" / "bhitti_tb"
+    if not fitted or not binary.exists():
+        binary = model.run_logic.build(ROOT / "rtl", work / "verilator")
+    case = model.run_logic.Case(1, "lock", corner, fref_mhz)
+    outcome = model.run_logic.run_case(binary, case, 1, work, parameters)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return parameters, outcome, cpu
+
+
+def start_run(run_dir, fref_mhz, start, step=START_STEP):
+    """Ten reference cycles on transistors from the start code, in lock: waves, trace, CPU s."""
+    work = run_dir / "start"
+    work.mkdir(parents=True, exist_ok=True)
+    vvp = compile_controller(work, start, start_in_lock=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    args = argparse.Namespace(fref_mhz=fref_mhz, ref_cycles=START_CYCLES, run_cycles=0)
+    deck_path, stop, period, vdd = write_deck(
+        work, args, vvp, options=START_OPTIONS, saved=START_SAVED,
+        initial=DIVIDER_START.replace("{vdd}", f"{vdd:.4g}"), step=step)
+    # LOOP_DECK_LOCK names a lock file that lets runs started together take turns with the deck,
+    # for a machine without the memory for two of them at once
+    lock_path = os.environ.get("LOOP_DECK_LOCK")
+    with open(lock_path or os.devnull, "a") as lock:
+        if lock_path:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+        cpu = simulate(work, deck_path, ["loop_waves.txt", "loop_trace.txt"], init=START_INIT)
+    try:
+        waves = list(loop_measure.read_waves(work / "loop_waves.txt").values())
+        trace = loop_measure.read_trace(work / "loop_trace.txt", with_moves=True)
+        if len(waves) != len(START_SAVED) + 1:
+            raise loop_measure.MeasureError(f"expected {len(START_SAVED) + 1} waveform columns")
+        if waves[0][-1] < stop * 0.999:
+            raise loop_measure.MeasureError(f"transient stopped at {waves[0][-1]:.4g} s of {stop:.4g} s")
+    except (loop_measure.MeasureError, ValueError) as error:
+        fail(str(error))
+    return waves, trace, cpu
+
+
+def start_figures(waves, trace, period, vdd, model_locked):
+    """Figures of the run on transistors."""
+    time, ref_wave, quarter_wave, supply_current, div_wave, l4_wave, p0_wave = waves
+    _, release, _, cycles, moves = trace
+    level = vdd / 2
+    div_edges = loop_measure.crossings(time, div_wave, level)
+    vote = loop_measure.start_vote(cycles, moves, release)
+    phase = loop_measure.decision_phase(vote["time"], loop_measure.crossings(time, l4_wave, level),
+                                        loop_measure.crossings(time, p0_wave, level), period)
+    judged = loop_measure.judge_start(vote, phase, SIGN_MARGIN)
+    divided = loop_measure.divide_errors(div_edges, period)
+
+    start = REF_DELAY + QUARTER_SKIP_PERIODS * period
+    rising = loop_measure.worst(loop_measure.quarter_errors(
+        loop_measure.crossings(time, ref_wave, level), loop_measure.crossings(time, quarter_wave, level),
+        period, start))
+    falling = loop_measure.worst(loop_measure.quarter_fall_errors(
+        time, ref_wave, quarter_wave, level, period, start))
+    first, second = loop_measure.controller_cycle(div_edges, period)
+    power = loop_measure.average_power(time, supply_current, vdd, first, second)
+    return {
+        "locked": int(loop_measure.start_locked(model_locked, judged, divided)),
+        "start_coarse": vote["before"][0],
+        "start_fine": vote["before"][1],
+        "start_decision_early": int(vote["early"]),
+        "start_next_fine": vote["after"][1],
+        "start_phase_error_ps": round(phase * 1e12, 2),
+        "start_count_errors": judged["count_errors"],
+        "start_sign_errors": judged["sign_errors"],
+        "start_judged": judged["judged"],
+        "divide_errors": divided,
+        "quarter_error_ps": round(rising * 1e12, 2),
+        "quarter_fall_error_ps": round(falling * 1e12, 2),
+        "power_mw": round(power * 1e3, 3),
+    }
+
+
+def two_run(run_dir, corner, fref_mhz, step, given_start=None, fitted=None):
+    period = 1e-6 / fref_mhz
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    if given_start:
+        waves, trace, start_cpu = start_run(run_dir, fref_mhz, given_start, step)
+        try:
+            result = start_figures(waves, trace, period, vdd, False)
+        except (loop_measure.MeasureError, ValueError) as error:
+            fail(str(error))
+        note(f"run on transistors alone from {given_start}, largest step {step * 1e12:g} ps, no settle")
+        print(f"start_cpu_seconds = {start_cpu:.1f}")
+        for name, value in result.items():
+            if name != "locked":
+                print(f"{name} = {value}")
         return
 
-    corner = os.environ["SIGNOFF_CORNER"]
-    args.fref_mhz = float(os.environ["SIGNOFF_FREF_MHZ"])
-    # A full transistor settle at ss or ff takes 40 to 60 CPU minutes with the repaired
-    # controller, more than the sign-off can hold, and the two-run form is not in this bench.
-    if corner not in SETTLE_CORNERS and not os.environ.get("LOOP_FULL_SETTLE"):
-        fail(f"no settle at {corner} in the sign-off: the full transistor settle there passes the "
-             "run budget and the two-run form is not built (set LOOP_FULL_SETTLE=1 to run it)")
+    # Settle on the model
+    parameters, outcome, model_cpu = model_settle(run_dir, corner, fref_mhz, fitted)
+    figures = outcome.figures
+    model_locked = outcome.passed and all(name in figures for name in ("lock_cycles", "lock_coarse", "lock_fine"))
+    fit = f"fitted in {fitted}" if fitted else "fitted here"
+    note(f"settle on the model {fit} (model_settle/, {model_cpu:.0f} CPU s): "
+         + (f"lock at ({figures['lock_coarse']:.0f}, {figures['lock_fine']:.0f}) after "
+            f"{figures['lock_cycles']:.0f} reference cycles" if model_locked
+            else "no lock: " + "; ".join(outcome.errors[:3])))
+    print(f"model_cpu_seconds = {model_cpu:.1f}")
+    if not model_locked:
+        print("locked = 0")
+        return
+    for name in ("lock_cycles", "lock_coarse", "lock_fine", "quarter_error_ps"):
+        if name in figures:
+            print(f"model_{name} = {figures[name]:g}")
+
+    # Ten cycles on transistors
+    lock_fine = int(figures["lock_fine"])
+    if lock_fine < START_OFFSET:
+        fail(f"the model locked at fine {lock_fine}, too near the end for a start {START_OFFSET} codes below")
+    start = (int(figures["lock_coarse"]), lock_fine - START_OFFSET)
+    waves, trace, start_cpu = start_run(run_dir, fref_mhz, start, step)
+    try:
+        result = start_figures(waves, trace, period, vdd, model_locked)
+    except (loop_measure.MeasureError, ValueError) as error:
+        fail(str(error))
+    simulated = waves[0][-1]
+    note(f"run on transistors (start/, from {start} in lock, {START_CYCLES} reference cycles, "
+         f"largest step {step * 1e12:g} ps, {START_OPTIONS}, xtrtol 1, {start_cpu:.0f} CPU s): "
+         f"decision {'early' if result['start_decision_early'] else 'late'}, fine "
+         f"{result['start_fine']} to {result['start_next_fine']}, L4 less P0 {result['start_phase_error_ps']:+.2f} ps")
+    print(f"start_cpu_seconds = {start_cpu:.1f}")
+    print(f"start_cpu_s_per_ns = {start_cpu / (simulated * 1e9):.3f}")
+    print(f"cpu_seconds = {model_cpu + start_cpu:.1f}")
+    for name, value in result.items():
+        print(f"{name} = {value}")
+    note("model_* figures come from the model settle; locked needs both runs; every other figure "
+         "comes from the run on transistors")
+
+
+def full_settle(run_dir, corner, args):
     key = (corner, round(args.fref_mhz))
     if key not in PRESETS:
         fail(f"no preset code for {corner} at {args.fref_mhz} MHz")
@@ -314,7 +492,6 @@ def main():
     locked = start is not None and held >= HOLD_CYCLES and not out_of_range
     print(f"locked = {int(locked)}")
     if not locked:
-        print(run_cost.own_cost())
         return
 
     lock_time = cycles[start]["time"]
@@ -346,8 +523,62 @@ def main():
         fail("no whole controller cycle in lock for the power figure")
     power = loop_measure.average_power(time, supply_current, vdd, time[-1] - whole, time[-1])
     print(f"power_mw = {power * 1e3:.3f}")
-    print(run_cost.own_cost())
+    note("every figure comes from the full settle on transistors, whose numerics are not converged")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full-settle", action="store_true",
+                        help="settle the whole loop on transistors from the preset code instead of the two-run form")
+    parser.add_argument("--run-cycles", type=int, default=RUN_CYCLES,
+                        help="controller cycles after the override is released, in a full settle")
+    parser.add_argument("--ref-cycles", type=int,
+                        help="stop a full settle after this many reference cycles, for a timing run")
+    parser.add_argument("--start-step", type=float, default=START_STEP,
+                        help="largest time step of the run on transistors in seconds, for a halving check")
+    parser.add_argument("--start-from", metavar="COARSE,FINE",
+                        help="run only the ten cycles on transistors, from this code, without locked")
+    parser.add_argument("--model-from", metavar="FOLDER",
+                        help="settle the model on the fit in FOLDER/parameters.txt of an earlier run at this "
+                             "corner and frequency instead of fitting it again")
+    parser.add_argument("--calibrate", nargs="+", metavar="COARSE,FINE",
+                        help="print the L0 to L4 delay at these codes instead of running the loop")
+    args = parser.parse_args()
+
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    if not args.calibrate:
+        needed += ["SIGNOFF_CORNER", "SIGNOFF_FREF_MHZ"]
+    for name in needed:
+        if not os.environ.get(name):
+            fail(f"{name} is not set")
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    if args.calibrate:
+        try:
+            codes = [tuple(int(part) for part in text.split(",")) for text in args.calibrate]
+        except ValueError:
+            fail("codes are given as COARSE,FINE")
+        calibrate(run_dir, codes, float(os.environ["SIGNOFF_VDD"]))
+        return
+
+    corner = os.environ["SIGNOFF_CORNER"]
+    args.fref_mhz = float(os.environ["SIGNOFF_FREF_MHZ"])
+    if round(args.fref_mhz) not in (667, 800):
+        fail(f"no preset code for {corner} at {args.fref_mhz:g} MHz")
+    netlists()
+    if args.full_settle or os.environ.get("LOOP_FULL_SETTLE"):
+        full_settle(run_dir, corner, args)
+    elif args.start_from:
+        try:
+            start = tuple(int(part) for part in args.start_from.split(","))
+        except ValueError:
+            fail("codes are given as COARSE,FINE")
+        two_run(run_dir, corner, args.fref_mhz, args.start_step, start)
+    else:
+        two_run(run_dir, corner, args.fref_mhz, args.start_step, fitted=args.model_from)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        run_cost.record_command_cost()

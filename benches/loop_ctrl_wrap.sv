@@ -7,6 +7,7 @@ module loop_ctrl_wrap #(
   parameter int unsigned ResetPs = 1000,
   parameter int unsigned OverrideCycles = 1,
   parameter int unsigned HoldCycles = 6,
+  parameter bit StartInLock = 1'b0,
   parameter int unsigned HostHalfPeriodPs = 5000
 ) (
   input clk_div,
@@ -86,7 +87,10 @@ module loop_ctrl_wrap #(
     #(ResetPs);
     cfg_rst_n = 1'b1;
     rst_n = 1'b1;
-    repeat (2) @(posedge cfg_clk);
+    if (StartInLock) begin
+      host_running = 1'b0;
+    end else begin
+      repeat (2) @(posedge cfg_clk);
 
     host_write(3'd1, 16'((PresetFine << 4) | PresetCoarse));
     host_write(3'd0, 16'b101);
@@ -102,16 +106,84 @@ module loop_ctrl_wrap #(
     $fdisplay(trace, "release %0t", $time);
     $fflush(trace);
 
-    do @(posedge clk_div); while (controller.state == 3'd4);
-    host_running = 1'b0;
+      do @(posedge clk_div); while (controller.state == 3'd4);
+      host_running = 1'b0;
+    end
   end
 
-  // One trace line per controller cycle
+  // Start in lock
+  // The sequencer is forced to tracking at the preset code from time zero and the tracking
+  // filter to lock, because the host path takes about twelve controller cycles to get there.
+  // The host clock never runs, so the clk_div side keeps the register block's reset values
+  // (enable high, no override) and no reference loss can be seen. The clk_div reset is held
+  // released from the end of the reset pulse, which saves the two edges of its synchroniser.
+  // The forces end on the first clk_div edge, and the vote is then preset to one early and one
+  // late decision, so the detector decision at the next edge alone sets the move.
+  localparam logic [3:0] StartCoarse = 4'(PresetCoarse);
+  localparam logic [6:0] StartFine = 7'(PresetFine);
+  localparam bhitti_common_pkg::state_t StartState = bhitti_common_pkg::Tracking;
+
+  initial if (StartInLock) begin
+    force controller.u_seq.state_q = StartState;
+    force controller.u_seq.wait_q = 1'b1;
+    force controller.u_seq.phase_q = 1'b0;
+    force controller.u_seq.coarse_q = StartCoarse;
+    force controller.u_seq.fine_q = StartFine;
+    force controller.u_seq.run_off_q = 1'b0;
+    force controller.u_seq.trial_copy_q = 1'b0;
+    force controller.u_seq.trial_before_q = 1'b0;
+    force controller.u_seq.gate_trial = 1'b0;
+    force controller.u_seq.step_rst_n = 1'b0;
+    force controller.u_seq.coarse_therm = 15'((16'd1 << StartCoarse) - 16'd1);
+    force controller.u_seq.fine_therm = 127'((128'd1 << StartFine) - 128'd1);
+    force controller.u_track.lock = 1'b1;
+    force controller.u_track.reversals_q = 2'd2;
+    force controller.u_track.run_q = 3'd1;
+    force controller.u_track.step_q = 4'd1;
+    force controller.u_track.group_q = 2'd0;
+    force controller.u_track.early_q = 2'd0;
+
+    #(ResetPs + 2);
+    force controller.u_div_reset.rst_n = 1'b1;
+    @(posedge clk_div);
+    #1;
+    release controller.u_seq.state_q;
+    release controller.u_seq.wait_q;
+    release controller.u_seq.phase_q;
+    release controller.u_seq.coarse_q;
+    release controller.u_seq.fine_q;
+    release controller.u_seq.run_off_q;
+    release controller.u_seq.trial_copy_q;
+    release controller.u_seq.trial_before_q;
+    release controller.u_seq.gate_trial;
+    release controller.u_seq.step_rst_n;
+    release controller.u_seq.coarse_therm;
+    release controller.u_seq.fine_therm;
+    release controller.u_track.lock;
+    release controller.u_track.reversals_q;
+    release controller.u_track.run_q;
+    release controller.u_track.step_q;
+    force controller.u_track.group_q = 2'd2;
+    force controller.u_track.early_q = 2'd1;
+    $fdisplay(trace, "release %0t", $time);
+    $fflush(trace);
+    #1;
+    release controller.u_track.group_q;
+    release controller.u_track.early_q;
+  end
+
+  // One trace line per controller cycle, and in a start in lock the code it leaves
   always @(posedge clk_div) begin
     $fdisplay(trace, "cycle %0t %0d %0d %b %b %b %0d", $time,
               ones(coarse_therm), ones(fine_therm), early, lock, out_of_range,
               controller.state);
     $fflush(trace);
+    if (StartInLock) begin
+      #2;
+      $fdisplay(trace, "after %0t %0d %0d %b %b", $time,
+                ones(coarse_therm), ones(fine_therm), lock, out_of_range);
+      $fflush(trace);
+    end
   end
 
   // The flag marks the falling clk_div edge after lock has held for HoldCycles

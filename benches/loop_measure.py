@@ -104,8 +104,9 @@ def average_power(time, current, supply, start, stop):
     return -supply * charge / (stop - start)
 
 
-def read_trace(path):
-    """Preset, release time (s), finish time (s or None) and per-cycle rows of the controller trace."""
+def read_trace(path, with_moves=False):
+    """Preset, release time (s), finish time (s or None) and per-cycle rows of the controller trace,
+    and with_moves the rows of the code that each clk_div edge left in a start in lock."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -116,6 +117,7 @@ def read_trace(path):
     release = None
     finish = None
     cycles = []
+    moves = []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields:
@@ -137,6 +139,14 @@ def read_trace(path):
                     "out_of_range": fields[6],
                     "state": None if fields[7] in ("x", "z") else int(fields[7]),
                 })
+            elif with_moves and fields[0] == "after" and len(fields) == 6:
+                moves.append({
+                    "time": int(fields[1]) * 1e-12,
+                    "coarse": int(fields[2]),
+                    "fine": int(fields[3]),
+                    "lock": fields[4],
+                    "out_of_range": fields[5],
+                })
             else:
                 raise ValueError("unknown line")
         except ValueError as error:
@@ -144,6 +154,8 @@ def read_trace(path):
 
     if preset is None or release is None:
         raise MeasureError(f"{path}: preset or release missing")
+    if with_moves:
+        return preset, release, finish, cycles, moves
     return preset, release, finish, cycles
 
 
@@ -157,3 +169,83 @@ def lock_start(cycles):
         else:
             start = None
     return start
+
+
+# Start in lock
+
+def divide_errors(div_edges, period, ratio=8):
+    """clk_div periods that are not ratio reference periods, to the nearest whole period."""
+    if len(div_edges) < 2:
+        raise MeasureError(f"{len(div_edges)} clk_div rising edges, a count needs two")
+    return sum(1 for earlier, later in zip(div_edges, div_edges[1:])
+               if round((later - earlier) / period) != ratio)
+
+
+def start_vote(cycles, moves, release):
+    """The first clk_div edge after the release, which holds the one preset vote: its
+    decision, the code before it and the code it left."""
+    index = next((i for i, row in enumerate(cycles) if row["time"] > release), None)
+    if index is None:
+        raise MeasureError("no clk_div edge after the release, so no vote")
+    row = cycles[index]
+    after = next((move for move in moves if row["time"] <= move["time"] < row["time"] + 1e-9), None)
+    if after is None:
+        raise MeasureError(f"no code recorded after the vote at {row['time'] * 1e9:.3f} ns")
+    if row["early"] not in ("0", "1"):
+        raise MeasureError(f"the decision at {row['time'] * 1e9:.3f} ns is {row['early']!r}")
+    return {"time": row["time"], "early": row["early"], "before": (row["coarse"], row["fine"]),
+            "after": (after["coarse"], after["fine"]), "lock_before": row["lock"],
+            "lock_after": after["lock"], "out_of_range": after["out_of_range"]}
+
+
+def decision_phase(vote_time, l4_edges, p0_edges, period):
+    """L4 less P0 of the decision read at vote_time. The detector fires once a controller cycle,
+    on the one P0 edge in the cycle before the vote, and L4 is taken at its edge nearest to it."""
+    fired = [edge for edge in p0_edges if vote_time - 8 * period < edge < vote_time]
+    if len(fired) != 1:
+        raise MeasureError(f"P0 rose {len(fired)} times in the controller cycle before "
+                           f"{vote_time * 1e9:.3f} ns")
+    if not l4_edges:
+        raise MeasureError("no L4 edge")
+    nearest = min(l4_edges, key=lambda edge: abs(edge - fired[0]))
+    return nearest - fired[0]
+
+
+def judge_start(vote, phase_error, margin):
+    """Count and sign errors of the vote of a run started below the model's lock.
+
+    The vote must move the fine code by exactly one toward its decision with the coarse code,
+    lock and out_of_range held. Started short of lock, the decision must read early, and where
+    L4 and P0 are more than margin apart, early exactly when L4 leads.
+    """
+    step = 1 if vote["early"] == "1" else -1
+    count_errors = 0
+    if vote["after"][0] != vote["before"][0] or vote["after"][1] - vote["before"][1] != step:
+        count_errors += 1
+    if vote["lock_before"] != "1" or vote["lock_after"] != "1" or vote["out_of_range"] != "0":
+        count_errors += 1
+
+    sign_errors = 0
+    if vote["early"] != "1":
+        sign_errors += 1
+    if abs(phase_error) > margin and vote["early"] != ("1" if phase_error < 0 else "0"):
+        sign_errors += 1
+    return {"count_errors": count_errors, "sign_errors": sign_errors,
+            "judged": int(abs(phase_error) > margin)}
+
+
+def start_locked(model_locked, judged, divide_errors):
+    """Lock of the two-run form: the model settle held lock, and the transistor run kept it with
+    the divider's count and a correction of the right sign."""
+    return bool(model_locked and judged["count_errors"] == 0 and judged["sign_errors"] == 0
+                and divide_errors == 0)
+
+
+def controller_cycle(div_edges, period):
+    """The first whole controller cycle: two clk_div rising edges eight periods apart."""
+    if len(div_edges) < 2:
+        raise MeasureError("no whole controller cycle between clk_div edges")
+    first, second = div_edges[0], div_edges[1]
+    if round((second - first) / period) != 8:
+        raise MeasureError(f"clk_div edges {(second - first) / period:.2f} periods apart")
+    return first, second

@@ -19,6 +19,10 @@ ${capture}
 Cwire_ref clk_ref_out 0 40f
 Cwire_q clk_q_out 0 40f
 
+* controller inputs: clk_div into its bridge, early into a flop, as in the trial bench
+Cbridge clk_div 0 5f
+Xearly_flop clk_div early 0 0 vcapture vcapture early_q sky130_fd_sc_hd__dfxtp_1
+${initial}
 * controller
 aclock [clk_div early] [clk_div_logic early_logic] to_logic
 acontroller [clk_div_logic early_logic]
@@ -33,13 +37,12 @@ afinish [logic_finished] [finished] to_driver
 * The controller outputs come 300 ps after clk_div, about the kit flop's clock-to-output.
 .model controller d_cosim simulation="ivlng" sim_args=["${vvp}"] delay=300p
 
-* Device bypass and KLU take about a third off the transient of this deck.
-.option method=trap bypass=1 klu
+.option ${options}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk_ref_out) v(clk_q_out) i(Vsup) v(finished)
+save ${saved} v(finished)
 tran ${step} ${stop} 0 ${step}
-wrdata loop_waves.txt v(clk_ref_out) v(clk_q_out) i(Vsup)
+wrdata loop_waves.txt ${saved}
 .endc
 .end

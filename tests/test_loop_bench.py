@@ -78,10 +78,38 @@ def test_slow_corner_presets_are_at_coarse_zero():
     assert presets[("ss_125C_1v71", 800)][1] < presets[("ss_125C_1v71", 667)][1]
 
 
-def test_corner_without_a_settle_fails(tmp_path):
+def test_two_run_form_checks_the_cells_first(tmp_path):
     result = run_bench(tmp_path, [], SIGNOFF_CORNER="ss_125C_1v71")
     assert result.returncode != 0
-    assert "no settle at ss_125C_1v71" in result.stderr
+    assert "div8" in result.stderr
+    assert " = " not in result.stdout
+    assert not (tmp_path / "model_settle").exists()
+
+
+@pytest.mark.parametrize("decision, fine", [(1, 31), (0, 29)])
+def test_start_in_lock_moves_once_toward_the_decision(tmp_path, decision, fine):
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    import loop_measure
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    binary = tmp_path / "start.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_start_tb", f"-Ploop_start_tb.Decision={decision}",
+                    f"-Ploop_start_tb.ResetPs={loop.START_RESET_PS}",
+                    "-o", str(binary), *sources, str(BENCH.parent / "loop_ctrl_wrap.sv"),
+                    str(CASES / "loop_start_tb.sv")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", str(binary)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0 and "ERROR" not in result.stdout
+
+    preset, release, _, cycles, moves = loop_measure.read_trace(tmp_path / "loop_trace.txt", with_moves=True)
+    assert preset == (1, 30)
+    # lock from the first edge, and no move there
+    assert cycles[0]["lock"] == "1" and cycles[0]["state"] == 3
+    assert moves[0]["fine"] == 30
+    vote = loop_measure.start_vote(cycles, moves, release)
+    assert vote["before"] == (1, 30) and vote["after"] == (1, fine)
+    assert vote["lock_after"] == "1" and vote["out_of_range"] == "0"
+    # the vote is spent, so the next edge moves nothing
+    assert cycles[2]["fine"] == fine and moves[2]["fine"] == fine
 
 
 def subckt_ports(path, name):

@@ -163,3 +163,135 @@ def test_quarter_fall_with_waves_of_unequal_length_fails():
     time, ref, quarter = fall_waves("loop_waves_fall.txt")
     with pytest.raises(loop_measure.MeasureError):
         loop_measure.quarter_fall_errors(time, ref, quarter[:-3], 0.9, PERIOD, start=0.0)
+
+
+# Start in lock
+
+def start_trace(tmp_path, text=None):
+    path = CASES / "loop_start_trace.txt"
+    if text is not None:
+        path = tmp_path / "trace.txt"
+        path.write_text(text)
+    return loop_measure.read_trace(path, with_moves=True)
+
+
+def test_start_trace_known_answer(tmp_path):
+    preset, release, finish, cycles, moves = start_trace(tmp_path)
+    assert preset == (1, 30) and finish is None
+    assert release == pytest.approx(1.451e-9)
+    vote = loop_measure.start_vote(cycles, moves, release)
+    assert vote["time"] == pytest.approx(11.45e-9)
+    assert vote["early"] == "1"
+    assert vote["before"] == (1, 30) and vote["after"] == (1, 31)
+
+
+def test_move_lines_only_in_a_start_trace():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_trace(CASES / "loop_start_trace.txt")
+
+
+@pytest.mark.parametrize("line", ["after 1452 1 30 1", "after 1452 1 x 1 0"])
+def test_garbled_move_line_fails(tmp_path, line):
+    text = (CASES / "loop_start_trace.txt").read_text().replace("after 1452 1 30 1 0", line)
+    with pytest.raises(loop_measure.MeasureError):
+        start_trace(tmp_path, text)
+
+
+def test_vote_without_its_move_fails(tmp_path):
+    text = (CASES / "loop_start_trace.txt").read_text().replace("after 11452 1 31 1 0\n", "")
+    _, release, _, cycles, moves = start_trace(tmp_path, text)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.start_vote(cycles, moves, release)
+
+
+def test_vote_without_a_decision_fails(tmp_path):
+    text = (CASES / "loop_start_trace.txt").read_text().replace("cycle 11450 1 30 1", "cycle 11450 1 30 x")
+    _, release, _, cycles, moves = start_trace(tmp_path, text)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.start_vote(cycles, moves, release)
+
+
+def test_no_edge_after_the_release_fails(tmp_path):
+    text = "preset 1 30\ncycle 1450 1 30 0 1 0 3\nrelease 1451\n"
+    _, release, _, cycles, moves = start_trace(tmp_path, text)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.start_vote(cycles, moves, release)
+
+
+def test_divide_count():
+    edges = [1e-9 + 8 * k * PERIOD for k in range(3)]
+    assert loop_measure.divide_errors(edges, PERIOD) == 0
+    assert loop_measure.divide_errors([edges[0], edges[0] + 7 * PERIOD], PERIOD) == 1
+    assert loop_measure.divide_errors([edges[0], edges[0] + 4 * PERIOD], PERIOD) == 1
+    assert loop_measure.divide_errors([edges[0], edges[0] + 16 * PERIOD], PERIOD) == 1
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.divide_errors(edges[:1], PERIOD)
+
+
+def test_controller_cycle():
+    assert loop_measure.controller_cycle([2e-9, 10e-9, 18e-9], PERIOD) == (2e-9, 10e-9)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.controller_cycle([2e-9, 6e-9], PERIOD)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.controller_cycle([2e-9], PERIOD)
+
+
+def test_decision_phase_known_answer():
+    vote = 11.45e-9
+    p0 = [5.2e-9, 13.2e-9]
+    # L4 edges a period apart, the one nearest P0 leads it by 7 ps
+    l4 = [3.193e-9, 4.193e-9, 5.193e-9, 6.193e-9]
+    assert loop_measure.decision_phase(vote, l4, p0, PERIOD) == pytest.approx(-7e-12, abs=1e-16)
+    assert loop_measure.decision_phase(vote, [5.215e-9], p0, PERIOD) == pytest.approx(15e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("p0", [[], [4.2e-9, 5.2e-9], [12.0e-9]])
+def test_decision_without_one_detector_edge_fails(p0):
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.decision_phase(11.45e-9, [5.19e-9], p0, PERIOD)
+
+
+def test_decision_without_l4_fails():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.decision_phase(11.45e-9, [], [5.2e-9], PERIOD)
+
+
+def vote(early="1", before=(1, 30), after=(1, 31), lock_before="1", lock_after="1", out_of_range="0"):
+    return {"time": 11.45e-9, "early": early, "before": before, "after": after,
+            "lock_before": lock_before, "lock_after": lock_after, "out_of_range": out_of_range}
+
+
+def test_early_vote_one_code_up_is_right():
+    judged = loop_measure.judge_start(vote(), -15e-12, 12e-12)
+    assert judged == {"count_errors": 0, "sign_errors": 0, "judged": 1}
+    assert loop_measure.start_locked(True, judged, 0)
+    inside = loop_measure.judge_start(vote(), -5e-12, 12e-12)
+    assert inside == {"count_errors": 0, "sign_errors": 0, "judged": 0}
+
+
+@pytest.mark.parametrize("changes", [
+    {"after": (1, 30)}, {"after": (1, 32)}, {"after": (1, 29)}, {"after": (2, 31)},
+    {"lock_after": "0"}, {"lock_before": "0"}, {"out_of_range": "1"},
+])
+def test_wrong_count_is_counted(changes):
+    judged = loop_measure.judge_start(vote(**changes), -15e-12, 12e-12)
+    assert judged["count_errors"] == 1
+    assert not loop_measure.start_locked(True, judged, 0)
+
+
+def test_late_vote_below_lock_is_a_sign_error():
+    judged = loop_measure.judge_start(vote(early="0", after=(1, 29)), -5e-12, 12e-12)
+    assert judged["count_errors"] == 0 and judged["sign_errors"] == 1
+    assert not loop_measure.start_locked(True, judged, 0)
+
+
+def test_early_vote_with_l4_late_is_a_sign_error():
+    judged = loop_measure.judge_start(vote(), 15e-12, 12e-12)
+    assert judged["sign_errors"] == 1 and judged["judged"] == 1
+    assert not loop_measure.start_locked(True, judged, 0)
+
+
+def test_lock_needs_the_model_and_the_count():
+    judged = loop_measure.judge_start(vote(), -15e-12, 12e-12)
+    assert not loop_measure.start_locked(False, judged, 0)
+    assert not loop_measure.start_locked(True, judged, 1)
