@@ -116,7 +116,18 @@ def controller_nodes():
     return logic_nodes, analog_nodes, controller_outputs
 
 
+# Numerics of the full settle. Device bypass and KLU take about a third off its transient, and
+# trtol goes back to the usual 7 for the XSPICE devices. Its quarter figures are not converged.
+SETTLE_OPTIONS = "method=trap bypass=1 klu"
+SETTLE_INIT = "set num_threads=1\nset xtrtol=7\n"
+SETTLE_SAVED = ("v(clk_ref_out)", "v(clk_q_out)", "i(Vsup)")
+
+
 def fill(template_name, deck_name, run_dir, **fields):
+    # the numerics, saved vectors and start state of loop_tb.sp default to the full settle's
+    fields.setdefault("options", SETTLE_OPTIONS)
+    fields.setdefault("saved", " ".join(SETTLE_SAVED))
+    fields.setdefault("initial", "")
     netlist, levels = netlists()
     template = string.Template((ROOT / "benches" / template_name).read_text())
     deck = template.safe_substitute(
@@ -134,11 +145,7 @@ def fill(template_name, deck_name, run_dir, **fields):
     return deck_path
 
 
-# Numerics of the full settle. Device bypass and KLU take about a third off its transient, and
-# trtol goes back to the usual 7 for the XSPICE devices. Its quarter figures are not converged.
-SETTLE_OPTIONS = "method=trap bypass=1 klu"
-SETTLE_INIT = "set num_threads=1\nset xtrtol=7\n"
-SETTLE_SAVED = ("v(clk_ref_out)", "v(clk_q_out)", "i(Vsup)")
+REF_DELAY = 200e-12
 
 
 def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, initial="", step=None):
@@ -151,7 +158,7 @@ def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, i
 
     deck_path = fill(
         "loop_tb.sp", "loop.sp", run_dir,
-        ref_delay="200p",
+        ref_delay=f"{REF_DELAY:.4g}",
         ref_width=f"{period / 2 - 50e-12:.6g}",
         period=f"{period:.6g}",
         controller_outputs=wrapped(controller_outputs),
@@ -281,8 +288,8 @@ def calibrate(run_dir, codes, vdd):
 
 
 # Two-run form
-# The run on transistors starts START_OFFSET fine codes below the lowest code that the model held
-# in lock, so its one decision must read early even if the model is a code off the schematic.
+# The run on transistors starts START_OFFSET fine codes below the code on which the model's lock
+# case ends, so its one decision must read early even with the model a code off the schematic.
 START_OFFSET = 2
 START_CYCLES = 10
 START_STEP = 5e-12
@@ -298,7 +305,6 @@ DIVIDER_START = """.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdi
 SIGN_MARGIN = 12e-12
 START_RESET_PS = 100
 QUARTER_SKIP_PERIODS = 2
-REF_DELAY = 200e-12
 
 
 def note(message):

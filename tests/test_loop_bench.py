@@ -161,3 +161,15 @@ def test_preset_codes_are_the_controller_levels():
     assert sources[1] == "Vcoarse1 coarse1 0 pwl(0 0)"
     assert sources[15 + 1] == "Vfine1 fine1 0 pwl(0 1.8 6e-09 1.8 6.06e-09 0)"
     assert sources[15 + 2] == "Vfine2 fine2 0 pwl(0 0)"
+
+
+def test_transistor_run_numerics_are_converged():
+    sys.path.insert(0, str(BENCH.parent))
+    import loop
+    options = dict(item.split("=") for item in loop.START_OPTIONS.split() if "=" in item)
+    assert options["method"] == "trap" and options["bypass"] == "0"
+    assert float(options["reltol"]) <= 1e-4 and float(options["trtol"]) <= 1
+    assert "set xtrtol=1" in loop.START_INIT.splitlines()
+    assert loop.START_STEP <= 5e-12
+    # one vote needs two clk_div edges after the divider's start count
+    assert loop.START_CYCLES >= 10
