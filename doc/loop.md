@@ -3,9 +3,16 @@
 The loop bench closes Bhitti-Line with every analog block as transistors and the real controller
 RTL in the same transient. `spice/dll_core.spice` holds the analog core, and ngspice runs
 `bhitti_ctrl` under Icarus through the XSPICE `d_cosim` model. The reference enters the receiver
-from a 50 ohm source with 50 ps edges, the line is preset close to its lock code through the
-register block's override, and the run goes on until the controller has asserted lock and held it
-for two more votes. The bench then measures the quarter-tap edge and the supply power in lock.
+from a 50 ohm source with 50 ps edges.
+
+A settle on transistors from a few codes off lock takes 35 to 42 CPU minutes at tt and more at
+ss and ff, which is more than the sign-off can hold at six points. In the sign-off the bench
+therefore runs in the two-run form that the specification allows where a settle passes 30
+minutes a corner. The loop first settles on the real-number model, fitted to its block benches
+at the same corner in the same run. Then ten reference cycles run on transistors alone, started
+in the lock that the model found, and show the divider's count and a correction of the right
+sign. The quarter errors and the power come from the transistor run. The full settle on
+transistors is kept as `make loop-settle` (see Full settle).
 
 ## The core
 
@@ -45,21 +52,84 @@ between the controller and the core.
 
 ## The bench
 
-`benches/loop.py` is a command bench. For each corner and frequency it compiles the controller
-and the bench host `benches/loop_ctrl_wrap.sv` with `iverilog` into the run folder, fills
-`benches/loop_tb.sp` and runs ngspice in `$SIGNOFF_DIR` with one thread. The deck includes
-`$SIGNOFF_HEADER`, the cells of `$SIGNOFF_NETLIST` and the levels under `spice/`.
+`benches/loop.py` is a command bench. It compiles the controller and the bench host
+`benches/loop_ctrl_wrap.sv` with `iverilog` into the run folder, fills `benches/loop_tb.sp` and
+runs ngspice with one thread. The deck includes `$SIGNOFF_HEADER`, the cells of
+`$SIGNOFF_NETLIST` and the levels under `spice/`.
 
 The controller sees the analog core through XSPICE bridges. An `adc_bridge` at half the supply
 brings `clk_div` and `early` into the logic. A `dac_bridge` with 60 ps edges drives every code
 driver input, and `d_cosim` puts its outputs out 300 ps after the `clk_div` edge, which is about
 the clock-to-output of the kit's flop. Every bridge and `d_cosim` delay is set in the deck,
-because XSPICE defaults them to 1 ns. The capture flops, eight `sky130_fd_sc_hd__dfxtp_1` CLK pins
-on each tap buffer output with 40 fF of wire, sit on their own supply (`vcapture`), so the power
-figure holds only the IP.
+because XSPICE defaults them to 1 ns. `clk_div` carries 5 fF for the controller's input and
+`early` drives the D pin of a kit flop clocked by `clk_div`, as in the trial bench (DR-29). The
+capture flops, eight `sky130_fd_sc_hd__dfxtp_1` CLK pins on each tap buffer output with 40 fF of
+wire, sit on their own supply (`vcapture`), so the power figure holds only the IP.
 
-The host wrapper gives a reset pulse that ends before the first `clk_div` edge, runs `cfg_clk` at
-1 GHz, and writes the preset:
+### Model settle
+
+The bench fits the model with the decks of `benches/model.py` (`Simulator` and `measure`, the
+same segment, flop and detector decks as the model bench) in `model_settle/` of the run folder,
+and writes `model_settle/parameters.txt`. It then builds the model harness with Verilator and
+runs its `lock` case at the corner and frequency: reset, the controller's own search, tracking to
+lock and 2000 reference cycles held in lock. The case must pass every check of the harness, and
+its final coarse and fine code is the model's lock.
+
+### Ten cycles on transistors
+
+The transistor run (`start/`) starts two fine codes below the model's lock. The wrapper forces the
+sequencer's registers to tracking at that code and the tracking filter to lock (two reversals,
+unit step) from time zero, and holds the clk_div reset released, because the host path takes
+about twelve controller cycles to get there. The host clock never runs, so the register block
+keeps its reset values (enable high, no override). The forces end on the first `clk_div` edge.
+
+Ten reference cycles hold one detector decision, and a tracking vote needs three. The wrapper
+therefore presets the vote to one early and one late decision after the first `clk_div` edge,
+so the decision at the second edge alone sets the move. We chose this over two agreeing
+decisions because then the move is the transistor detector's answer and not the preset's. The
+start sits two codes below the model's lock, so the right answer is known: early, and the fine
+code goes up by one. Two codes leave room for a model that is a code off the schematic, and they
+keep the quarter tap within about 2 ps of its place in lock.
+
+The divider is started at count 3 with `.ic`, so `clk_div` rises on reference edges 1 and 9.
+The detector fires once between them, on the P0 edge of reference edge 4, and the controller
+reads that decision at edge 9. The wrapper's reset pulse lasts 100 ps in this run, so it ends
+before the first `clk_div` edge (`doc/notes/loop-start-reset.md`). The trace gets one line at
+each `clk_div` edge and one line with the code that the edge left (`after`).
+
+The run has a largest step of 5 ps, trapezoidal integration, `trtol` 1 (also for the XSPICE
+devices, `xtrtol`), `reltol` 1e-4 and no device bypass. `--start-from COARSE,FINE` runs the
+transistor part alone from a given code, and `--start-step` sets its largest step for a halving
+check. `--model-from FOLDER` takes the parameters that an earlier run fitted at the same corner
+and frequency (`FOLDER/parameters.txt`) and settles the model on them again instead of fitting.
+`LOOP_DECK_LOCK` in the environment names a lock file with which runs started together take
+turns with the transistor deck, on a machine without the memory for two of them at once.
+
+The checks of the transistor run live in `benches/loop_measure.py`:
+
+| Check | Rule |
+|---|---|
+| Divider count | Every `clk_div` rising edge follows the one before by 8 reference periods, and there are at least two |
+| Decision | The one P0 rise in the controller cycle before the second `clk_div` edge, and L4 less P0 at the L4 edge nearest to it |
+| Count | The vote moves the fine code by exactly one toward its decision, with the coarse code, `lock` and `out_of_range` held |
+| Sign | The decision reads early, and where L4 and P0 are more than 12 ps apart (the `pd_offset` limit), early exactly when L4 leads |
+
+`locked = 1` in the two-run form means the model's `lock` case passed, and the transistor run,
+started two codes below that lock with lock high, kept lock and made the correction of the right
+sign with the divider's count. It does not mean that the transistor loop was seen to settle.
+
+The quarter errors are taken over every edge of both taps from two reference periods after the
+first reference edge to the end of the run. The code in force is the start code and, for the
+last edge or two, one code above it. The power is the mean over the one whole controller cycle
+between the two `clk_div` edges.
+
+### Full settle
+
+`make loop-settle CORNER=... FREF=...` (or `loop.py --full-settle`, or `LOOP_FULL_SETTLE=1` in
+the environment) runs the whole settle on transistors from a preset code, with a largest step of
+T/50, `trtol` 7 for the XSPICE devices and device bypass, so its quarter figures are not
+converged. The host wrapper gives a reset pulse that ends before the first `clk_div` edge, runs
+`cfg_clk` at 100 MHz, and writes the preset:
 
 1. OVERRIDE with the preset coarse and fine code, then CTRL with `enable` and `override_en`.
 2. Once the controller is in its override state (state 4, read inside the controller to save the
@@ -196,22 +266,88 @@ fine 102.
 
 ## Figures
 
-| Figure | Meaning |
-|---|---|
-| `locked` | 1 when lock is high from some controller cycle to the end, for at least six cycles, with `out_of_range` low |
-| `quarter_error_ps` | Worst (largest magnitude, sign kept) of `clk_q_out` rising minus the last `clk_ref_out` rising before it, minus T/4, over the edges from one controller cycle after the first `clk_div` edge that reads lock high to the end |
-| `quarter_fall_error_ps` | The same for the falling edges: `clk_q_out` falling minus the last `clk_ref_out` falling before it, minus T/4 |
-| `power_mw` | Mean power from the core supply over whole controller cycles in lock |
-| `settle_cycles` | Reference cycles from the override release to the first `clk_div` edge that reads lock high |
-| `preset_error_codes` | Fine code at that edge less the preset fine code |
-| `cpu_seconds`, `cpu_s_per_ns` | CPU time of the run, and over the simulated time |
+In the two-run form every figure comes from the transistor run except those named `model_*`,
+which come from the model settle, and `locked`, which needs both. The stderr of the bench says so
+too, with the start code, the decision and L4 less P0.
 
-All edges are taken at half the supply. A run whose transient fails, stops early or leaves a
-missing or garbled trace or waveform file exits non-zero and prints no figure.
-A run that ends without lock prints `locked = 0` and no quarter error or power.
-A run in lock without a falling edge of both taps after the start of the count fails.
+| Figure | Run | Meaning |
+|---|---|---|
+| `locked` | both | See Ten cycles on transistors |
+| `quarter_error_ps` | transistors | Worst (largest magnitude, sign kept) of `clk_q_out` rising less the last `clk_ref_out` rising before it, less T/4 |
+| `quarter_fall_error_ps` | transistors | The same for the falling edges of both buffers |
+| `power_mw` | transistors | Mean power from the core supply over one whole controller cycle |
+| `start_coarse`, `start_fine`, `start_next_fine` | transistors | Code before the vote and the fine code it left |
+| `start_decision_early` | transistors | The decision of the vote, 1 for early |
+| `start_phase_error_ps` | transistors | L4 less P0 at that decision |
+| `start_count_errors`, `start_sign_errors`, `start_judged` | transistors | Failed count and sign checks, and 1 where L4 and P0 were more than 12 ps apart |
+| `divide_errors` | transistors | `clk_div` periods that are not eight reference periods |
+| `model_lock_cycles`, `model_lock_coarse`, `model_lock_fine`, `model_quarter_error_ps` | model | Reference cycles from reset to lock, the final code and the worst quarter error over the 2000 held cycles |
+| `model_cpu_seconds`, `start_cpu_seconds`, `start_cpu_s_per_ns`, `cpu_seconds` | both | CPU time of the model settle (decks, Verilator and the case), of the transistor run, that over its simulated time, and their sum |
+
+A full settle prints `locked` (lock high from some controller cycle to the end, for at least six
+cycles, with `out_of_range` low), `settle_cycles`, `preset_error_codes`, the two quarter errors
+over the edges from one controller cycle after lock to the end, the power over whole controller
+cycles in lock, `cpu_seconds` and `cpu_s_per_ns`.
+
+All edges are taken at half the supply. A run whose transient fails, stops early, logs any
+convergence message (DR-14) or leaves a missing or garbled trace or waveform file exits non-zero
+and prints no figure. A model settle without lock prints `locked = 0` and no transistor figure.
 
 ## Results
+
+### Two-run form
+
+Each point below is two scratch runs of this bench on the schematic (every block as transistors,
+estimated wire loads), with the bench of commit c3b78cc. The first, `signoff sim
+signoff/bhitti_line.toml loop --corner CORNER --at fref_mhz=FREF --out loop-NAME`, fitted the
+model and settled it. Its transistor run was stopped, for the first one because its reset pulse
+outlasted the first `clk_div` edge (`doc/notes/loop-start-reset.md`) and for the others to run
+the fixed wrapper. The second, `loop.py --model-from` with that fit and the environment of the
+first run folder (run folder `two-NAME`), settled the model again on the same parameters and ran
+the ten cycles on transistors. So every model figure comes from a fit made at that corner and
+frequency, but not in the same process as the transistor run.
+
+| Figure | Run | tt_027C_1v80, 667 MHz | tt_027C_1v80, 800 MHz | ss_125C_1v71, 800 MHz | ff_n40C_1v89, 800 MHz |
+|---|---|---|---|---|---|
+| `model_lock_cycles` | model | 396 | 393 | 393 | 441 |
+| `model_lock_coarse`, `model_lock_fine` | model | 1, 90 | 1, 38 | 0, 53 | 2, 28 |
+| `model_quarter_error_ps` | model | 2.21 | 1.44 | 1.59 | 1.11 |
+| `start_fine`, `start_next_fine` | transistors | 88, 89 | 36, 37 | 51, 52 | 26, 25 |
+| `start_decision_early` | transistors | 1 | 1 | 1 | 0 |
+| `start_phase_error_ps` | transistors | -2.06 | -2.21 | -14.35 | +6.59 |
+| `start_count_errors`, `start_sign_errors`, `divide_errors` | transistors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 1, 0 |
+| `locked` | both | 1 | 1 | 1 | 0 |
+| `quarter_error_ps` | transistors | +1.47 | -0.67 | -3.48 | +1.63 |
+| `quarter_fall_error_ps` | transistors | +4.22 | -1.76 | -5.91 | -5.55 |
+| `power_mw` | transistors | 4.911 | 4.509 | 4.488 | 4.727 |
+| Model fit and settle, CPU s | model | 793 | 772 | 602 | 761 |
+| `start_cpu_seconds`, peak memory | transistors | 1065, 4.46 GB | 1136, 4.46 GB | 1046, 4.46 GB | 1128, 4.46 GB |
+
+At tt the decision two codes below the model's lock read early with L4 2.1 to 2.2 ps ahead of P0,
+which is about the detector's own offset (-3.0 ps in the same fit). So the schematic's threshold
+lies at the start code, about two codes below the model's lock, and the decision is inside the 12
+ps band where its sign is not judged against the phase. At ss the same start read early with L4
+14.4 ps ahead, which is judged. With the detector's offset of -2.8 ps and about 5.5 ps of line a
+fine code, the schematic's threshold lies about two codes above the start, at the model's lock. At
+ff the same start read late with L4 6.6 ps behind P0, so the fine code went down by one. That
+answer agrees with the phase on the schematic, but it is not the answer that a start below the
+model's lock calls for, so the run counts a sign error and gives `locked = 0`. With the detector's
+offset of -1.8 ps and about 3.5 ps of line a fine code, the schematic's threshold lies about two
+codes below the start, four or five codes below the model's lock. The model at ff is therefore four
+or five codes off the schematic, more than the start's two codes allow for
+(`doc/notes/loop-two-run-ff-start.md`). The quarter errors were taken at the start code, two codes
+below the model's lock, and they are the converged figures of the rows `quarter_error` and
+`quarter_fall` (largest step 5 ps, `trtol` 1, `reltol` 1e-4, no bypass, so no halving check is
+needed). The tt power at 800 MHz, 4.51 mW over one controller cycle, is inside the specification's
+8 mW.
+
+The two-run form has not been run at ss_125C_1v71 and ff_n40C_1v89 at 667 MHz. The model fit
+and settle at ss and 667 MHz was made (`loop-ss667`, 689 CPU s, lock at (0, 94) after 396
+reference cycles), but its transistor run was not started. `make lock-typical` has not been run
+as a whole in this form. From the runs above it needs two runs of about 32 CPU minutes side by
+side, which is well over its 10-minute aim.
+
+### First full settle
 
 The runs below are `signoff sim signoff/bhitti_line.toml loop --corner tt_027C_1v80 --at
 fref_mhz=800` and the same with `--at fref_mhz=667`, on the schematic (every block as transistors,
@@ -236,7 +372,7 @@ second reversal and holds at 68 and 69. At 667 MHz the code goes from (1, 48) th
 matches the line locking short of a period there, and 2.7 ps late at 667 MHz. The tt power at
 800 MHz is about half the specification's 8 mW.
 
-### Present cells
+### Full settle on the present cells
 
 On the transmission-gate fine unit, the clean-clone `.ci/run` of f9ac3d7 ran both tt loops to
 the full 52 controller cycles (schematic, presets (1, 58) and (0, 99)):
@@ -260,7 +396,7 @@ The 800 MHz power is about 65% above the earlier cells' 4.16 mW and stays inside
 specification. The larger tap stage, the 22 fF of wire on each node and the units' capacitors all
 add switched charge, but the rise has not been split by block.
 
-### True controls
+### Full settle with true controls
 
 With the core on the controller's true outputs and no inversion in the bench (commit 55b47f0 and
 the bench of 77dbc82, cells of 85c7a84), `signoff sim signoff/bhitti_line.toml loop --corner
@@ -287,7 +423,7 @@ applies, and no 667 MHz run was made with the true controls (see
 `doc/notes/true-control-gate-sliver.md` for what the longer code path does at 667 MHz in the
 model).
 
-### Slow and fast corners
+### Full settle at the slow and fast corners
 
 The corner runs are `signoff sim signoff/bhitti_line.toml loop --corner ss_125C_1v71 --at
 fref_mhz=800 --out build/signoff/bhitti_line.sim.loop_ss800` and the same form for the other
@@ -330,36 +466,25 @@ calibration alone.
 
 ## Run time
 
-A run spends a few minutes expanding the kit's device subcircuits before the transient starts,
-and that part grows faster than the device count. The deck sets device bypass and KLU, and it puts
-`trtol` back to 7 for the XSPICE devices (ngspice cuts it to 1 when bridges are present). At tt a
-whole run takes 2.6 to 2.8 s of CPU per simulated nanosecond, setup included, so a settle from a
-preset error of three codes takes 20 to 22 minutes of CPU (table above). That is inside the 30 minutes
-that the specification allows for one transistor run, so the loop rows need no two-run form at tt.
-The slow corner is no slower per nanosecond than tt (1.9 and 2.5 s/ns at ss), and its longest
-settle, 239 cycles from seven codes at 800 MHz, took 19 minutes. The fast corner is slower, at
-3.4 s/ns, and its 667 MHz run took 27 minutes, close to the 30-minute limit for one transistor
-run, so a longer settle at ff would pass it.
-The bench allows 45 minutes a run as a margin for a longer settle.
+A loop deck spends several minutes expanding the kit's device subcircuits before its transient
+starts, and that part grows faster than the device count. The full settle's deck sets device
+bypass and KLU and puts `trtol` back to 7 for the XSPICE devices (ngspice cuts it to 1 when
+bridges are present). At tt a full settle takes 35 to 42 CPU minutes on the present cells, and
+more at ss and ff, so the sign-off runs the two-run form at every corner.
 
-## Settle and hold form, withdrawn
+In the two-run form the model fit costs 10 to 13 CPU minutes, nearly all of it in the model
+bench's segment deck, and the Verilator build and the lock case about one more. The transistor
+run spends about 10 CPU minutes expanding the deck and then runs at about 40 CPU seconds a
+simulated nanosecond, so its ten cycles take 19 to 21 CPU minutes at 4.5 GB. These times were
+taken beside about ten other simulations on an 8-core machine, and the expansion of a whole-core
+deck is known to grow to several times its 73 s there. A run of the bench thus took about 32 CPU
+minutes, which is well over the 12 minutes that we aimed at. The bench's `minutes` is 80, so a
+run of up to 40 minutes of wall time stays within half of it.
 
-A second form of this bench was built and then taken out again before it had finished a whole
-run (commits ea14249 to 8af77cd). It stopped on a flag raised on the falling `clk_div` edge and
-failed on any convergence message (DR-14), loaded `clk_div` and `early` as the trial bench does
-(DR-29), timed the falling quarter edge (DR-34), settled on the model at ss and ff (the two-run
-form), and then ran a short hold run on transistors that checked the count and sign of each
-correction. It was developed on the switched complementary fine unit, whose loop deck took
-5.3 GB and about 13 CPU minutes before its transient began, and when that unit was withdrawn
-(`doc/notes/fine-unit-choice.md`) its presets and its model settle had not run on the present
-cells. The bench above is the first loop's, with one change to the wrapper: the override is
-released only once the coarse code has stepped to the preset, because the controller now moves
-the coarse code one element a cycle (DR-16), and the host clock runs at 100 MHz, inside the
-register block's stated range. Bringing the settle and hold form back is open work, and
-`lock_corners`, `quarter_error` and `quarter_fall` stay in `signoff/pending` until then.
+## Earlier settle and hold form
 
-In the sign-off the bench runs at tt only. At ss and ff it stops at once with a plain message,
-because a full transistor settle with the repaired controller (verify trials after the release,
-the first decision after a trial dropped) ran at about 8 simulated ns a CPU minute at tt, which
-puts a settle at ss or ff at 40 to 60 CPU minutes a run, beyond what the sign-off can hold
-beside the other benches. `LOOP_FULL_SETTLE=1` in the environment runs it anyway.
+A first two-run form (commits ea14249 to 8af77cd) was taken out again before it had finished a
+whole run. It was developed on the switched complementary fine unit, and when that unit was
+withdrawn (`doc/notes/fine-unit-choice.md`) its presets and its model settle had not run on the
+present cells. The present form takes its transistor start from the model settle of the same
+run instead of fixed presets, and reads one vote instead of three.
