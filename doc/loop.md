@@ -472,14 +472,13 @@ bypass and KLU and puts `trtol` back to 7 for the XSPICE devices (ngspice cuts i
 bridges are present). At tt a full settle takes 35 to 42 CPU minutes on the present cells, and
 more at ss and ff, so the sign-off runs the two-run form at every corner.
 
-In the two-run form the model fit costs 10 to 13 CPU minutes, nearly all of it in the model
-bench's segment deck, and the Verilator build and the lock case about one more. The transistor
-run spends about 10 CPU minutes expanding the deck and then runs at about 40 CPU seconds a
-simulated nanosecond, so its ten cycles take 19 to 21 CPU minutes at 4.5 GB. These times were
-taken beside about ten other simulations on an 8-core machine, and the expansion of a whole-core
-deck is known to grow to several times its 73 s there. A run of the bench thus took about 32 CPU
-minutes, which is well over the 12 minutes that we aimed at. The bench's `minutes` is 80, so a
-run of up to 40 minutes of wall time stays within half of it.
+In the two-run form the model fit and settle cost 10 to 13 CPU minutes, nearly all of it in the
+model bench's segment deck. The transistor run spends about 10 CPU minutes expanding the deck and
+then runs at about 40 CPU seconds a simulated nanosecond, so its ten cycles take 17 to 19 CPU
+minutes at 4.5 GB. These times were taken beside about ten other simulations on an 8-core machine,
+where the expansion of a whole-core deck takes several times as long as on a quiet one. A run of
+the bench thus took 27 to 32 CPU minutes, which is well over the 12 minutes that we aimed at. The
+bench's `minutes` is 80, so a run of up to 40 minutes of wall time stays within half of it.
 
 ## Earlier settle and hold form
 
