@@ -663,6 +663,35 @@ def run_model(work, corner, fref_mhz, parameters):
     return loop_figures(results)
 
 
+# Preset release
+
+def lock_code(binary, corner, fref_mhz, parameters, log_dir):
+    """Code at which the model locks from reset."""
+    case = run_logic.Case(1, "lock", corner, fref_mhz)
+    outcome = run_logic.run_case(binary, case, 1, log_dir, parameters)
+    if not outcome.passed or not {"lock_coarse", "lock_fine"} <= outcome.figures.keys():
+        raise BenchError(f"{case.label}: no lock code ({'; '.join(outcome.errors[:2])})")
+    return int(outcome.figures["lock_coarse"]), int(outcome.figures["lock_fine"])
+
+
+def preset_trace(binary, corner, fref_mhz, parameters, preset, run_cycles, log_dir):
+    """Trace lines of the model released from a preset code into tracking with hold set."""
+    case = run_logic.Case(6, "preset", corner, fref_mhz,
+                          {"preset_coarse": preset[0], "preset_fine": preset[1],
+                           "run_cycles": run_cycles})
+    command = [str(binary)] + run_logic.plusargs(case, parameters, 1)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{case.label}: timed out") from error
+    text = done.stdout + done.stderr
+    (Path(log_dir) / "preset.log").write_text(text)
+    outcome = run_logic.parse_output(text, done.returncode)
+    if not outcome.passed:
+        raise BenchError(f"{case.label}: {'; '.join(outcome.errors[:2]) or 'failed'}")
+    return [line for line in text.splitlines() if line.startswith("trace ")]
+
+
 # Command
 
 def environment(name):

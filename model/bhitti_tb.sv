@@ -354,6 +354,7 @@ module bhitti_tb;
       "domain_reset": run_domain_reset();
       "ref_stop": run_ref_stop();
       "override_near": run_override_near();
+      "preset": run_preset();
       default: check(1'b0, {"unknown case ", case_name});
     endcase
 
@@ -888,6 +889,33 @@ module bhitti_tb;
     check(trials - trials_before == (hold ? 0 : 2),
           $sformatf("%0d trials after the release", trials - trials_before));
     figure("quarter_error_locked_ps", locked_worst_ps);
+  endtask
+
+  // Preset code released into tracking through the hold path, one trace line a controller cycle
+  bit tracing = 1'b0;
+
+  always @(posedge clk_div) if (tracing)
+    $display("trace %0d %0d %0d %b %0d", ref_cycles, coarse, fine, lock, u_ctrl.state);
+
+  task automatic run_preset();
+    int preset_coarse = 0;
+    int preset_fine = 0;
+    int run_cycles = 400;
+    if (!$value$plusargs("preset_coarse=%d", preset_coarse)) check(1'b0, "missing +preset_coarse");
+    if (!$value$plusargs("preset_fine=%d", preset_fine)) check(1'b0, "missing +preset_fine");
+    void'($value$plusargs("run_cycles=%d", run_cycles));
+    reset_loop();
+
+    tracing = 1'b1;
+    cfg_write(3'd1, 16'((preset_fine << 4) | preset_coarse));
+    cfg_write(3'd0, 16'h000d);
+    for (int i = 0; i < 400 && !(coarse == preset_coarse && fine == preset_fine); i++) @(posedge ref_clk);
+    check(coarse == preset_coarse && fine == preset_fine,
+          $sformatf("preset not applied: coarse %0d fine %0d", coarse, fine));
+
+    cfg_write(3'd0, 16'h0009);
+    wait_cycles(run_cycles);
+    tracing = 1'b0;
   endtask
 
 endmodule

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Model against transistors on the settle after a preset release, at the corner."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import agreement_measure  # noqa: E402
+import loop  # noqa: E402
+import loop_measure  # noqa: E402
+import model  # noqa: E402
+import run_cost  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The preset sits this many fine codes above the model's lock code. The settle after a release
+# is a jagged function of that distance, because the gear's overshoot rings until the detector
+# answers against the direction of travel (120, 192, 192, 168, 144 and 264 cycles for 4 to 9 codes
+# in the tt model). At 7 codes a threshold one code away on the transistors moves it by a vote.
+PRESET_CODES = 7
+
+# Reference cycles of the transistor transient from time zero. The override reaches the preset
+# and is released about 200 cycles in, because the coarse search has started at coarse 8 before
+# the host's writes arrive and the override then steps down one element a controller cycle.
+# That leaves about 250 cycles for a settle that the model puts at 168 to 192.
+TRANSISTOR_CYCLES = 448
+MODEL_CYCLES = 600
+
+
+class AgreementError(RuntimeError):
+    pass
+
+
+def compile_host(run_dir, preset):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise AgreementError("no controller sources under rtl/")
+    vvp = run_dir / "agreement_ctrl.vvp"
+    command = [
+        "iverilog", "-g2012", "-s", "agreement_ctrl_wrap",
+        f"-Pagreement_ctrl_wrap.PresetCoarse={preset[0]}",
+        f"-Pagreement_ctrl_wrap.PresetFine={preset[1]}",
+        "-o", str(vvp), str(ROOT / "benches/agreement_ctrl_wrap.sv"),
+        str(ROOT / "benches/loop_ctrl_wrap.sv"), *sources,
+    ]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AgreementError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return vvp
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise AgreementError(f"{name} is not set; run under signoff sim")
+    return value
+
+
+def preset_code(lock):
+    coarse, fine = lock
+    if fine + PRESET_CODES > 127:
+        raise AgreementError(f"lock at ({coarse}, {fine}) leaves no room for a preset "
+                             f"{PRESET_CODES} codes above it")
+    return coarse, fine + PRESET_CODES
+
+
+def transistor_settle(run_dir, fref_mhz, preset):
+    """Rows of the loop deck's trace after the same preset, and the deck's CPU seconds."""
+    vvp = compile_host(run_dir, preset)
+    settings = argparse.Namespace(fref_mhz=fref_mhz, ref_cycles=TRANSISTOR_CYCLES, run_cycles=0)
+    deck, stop, period, _ = loop.write_deck(run_dir, settings, vvp)
+    cpu = loop.simulate(run_dir, deck, ["loop_waves.txt", "loop_trace.txt"])
+    try:
+        read_preset, _, _, cycles = loop_measure.read_trace(run_dir / "loop_trace.txt")
+    except loop_measure.MeasureError as error:
+        raise AgreementError(str(error)) from error
+    if read_preset != preset:
+        raise AgreementError(f"the host preset ({read_preset}) is not the bench's ({preset})")
+    if not cycles or cycles[-1]["time"] < stop - 9 * period:
+        raise AgreementError("the controller trace ends before the transient")
+    return agreement_measure.transistor_rows(cycles, period), cpu
+
+
+def window(rows, cycles):
+    """Rows up to `cycles` reference cycles after the release."""
+    start = rows[agreement_measure.release_index(rows)]["cycle"]
+    return [row for row in rows if row["cycle"] <= start + cycles]
+
+
+def main():
+    work = Path(environment("SIGNOFF_DIR"))
+    fref_mhz = float(environment("SIGNOFF_FREF_MHZ"))
+
+    # Fit and model settle
+    corner, path, parameters, _, fit_cpu = model.measure_here(fref_mhz)
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    values = model.run_logic.read_corner(path)
+    log_dir = work / "model_logs"
+    log_dir.mkdir(parents=True, exist_ok=True)
+    binary = model.run_logic.build(ROOT / "rtl", work / "verilator")
+    lock = model.lock_code(binary, corner, fref_mhz, values, log_dir)
+    preset = preset_code(lock)
+    print(f"model_lock_coarse = {lock[0]}")
+    print(f"model_lock_fine = {lock[1]}")
+    print(f"preset_coarse = {preset[0]}")
+    print(f"preset_fine = {preset[1]}")
+    model_rows = agreement_measure.model_rows(
+        model.preset_trace(binary, corner, fref_mhz, values, preset, MODEL_CYCLES, log_dir))
+
+    # Transistor settle
+    transistor_rows, transistor_cpu = transistor_settle(work, fref_mhz, preset)
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    start = agreement_measure.release_index(transistor_rows)
+    span = transistor_rows[-1]["cycle"] - transistor_rows[start]["cycle"]
+    print(f"transistor_cycles_after_release = {span:.0f}")
+
+    # The model is judged over the same span after its release as the transistors
+    settle, final = agreement_measure.settle_cycles(window(model_rows, span))
+    print(f"model_settle_cycles = {settle:.0f}")
+    print(f"model_final_coarse = {final[0]}")
+    print(f"model_final_fine = {final[1]}")
+    transistor, final = agreement_measure.settle_cycles(transistor_rows)
+    print(f"transistor_settle_cycles = {transistor:.0f}")
+    print(f"transistor_final_coarse = {final[0]}")
+    print(f"transistor_final_fine = {final[1]}")
+    print(f"settle_error_pct = {agreement_measure.settle_error_pct(settle, transistor):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (AgreementError, agreement_measure.MeasureError, model.BenchError, ValueError,
+            OSError) as error:
+        print(f"agreement bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        run_cost.record_command_cost()
