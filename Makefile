@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop lock-typical signoff crossings segment-budget run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop agreement lock-typical signoff crossings segment-budget run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -43,6 +43,10 @@ test-model: setup
 # one bench at one corner while designing
 line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
+
+# model against transistors after a preset release at CORNER, 800 MHz, outside CI
+agreement: setup
+	signoff sim benches/agreement.toml agreement --corner $(CORNER) --at fref_mhz=800 --out build/agreement-$(CORNER)
 
 # every fine code under the 800 MHz clock in four decks of 32 codes at one corner, outside CI
 SWEEP_CONFIG := benches/line_sweep.toml

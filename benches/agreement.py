@@ -22,10 +22,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # in the tt model). At 7 codes a threshold one code away on the transistors moves it by a vote.
 PRESET_CODES = 7
 
-# Reference cycles of the transistor transient from time zero. The override reaches the preset
-# and is released about 200 cycles in, because the coarse search has started at coarse 8 before
-# the host's writes arrive and the override then steps down one element a controller cycle.
-# That leaves about 250 cycles for a settle that the model puts at 168 to 192.
+# Reference cycles of the transistor transient from time zero. The override is released about
+# 130 cycles in at tt, because the coarse search has started at coarse 8 before the host's
+# writes arrive and the override then steps down one element a controller cycle. That leaves
+# some 300 cycles for a settle that the model puts at 168 to 192.
 TRANSISTOR_CYCLES = 448
 MODEL_CYCLES = 600
 
