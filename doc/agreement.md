@@ -127,13 +127,13 @@ release.
 
 Lock never rose on the transistors, and the coarse code stayed at 1 on both sides.
 
-The model and the transistors move alike for the first four votes (45, 44, 43, 41, 37). At 37
-the model's detector reads early, and the model reverses and locks at 38. The transistor
-detector still reads late at 37, so the fifth vote takes 8 codes down to 29. The transistors'
+The two traces are alike for the first four moves, down to fine 37. There the model's detector
+reads early, and the model reverses and locks at 38. The transistor detector still reads late at
+37, so the next vote takes 8 codes down to 29. The transistors'
 run-mode threshold at tt and 800 MHz is fine 34 (`doc/trial.md`, CI of 5d7e9e2), four codes
 below the model's lock code. From the same preset the transistors therefore see 11 codes of
-error and the model 7, and the table above shows how far apart the settle is for such distances.
-The row cannot be judged until the model's line puts the lock within about a code of the
+error and the model 7. The model itself takes 288 to 312 cycles from 10 to 12 codes above its
+lock at tt, against 168 from 7, so the two counts cannot agree. The row cannot be judged until the model's line puts the lock within about a code of the
 transistors' at the corner.
 
 The ss and ff runs have not been made. From the fit runs above, the model puts the ss lock at
