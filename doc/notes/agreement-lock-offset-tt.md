@@ -13,5 +13,5 @@ step overshoots and the code rings. The settle count jumps by several votes from
 distance to the next, so the model must put its lock within about a code of the transistors'.
 
 Not fixed yet. The model's line parameters come from one segment in the segment deck, and the
-four-code gap (about 24 ps on the line) has to be found there or in the detector's threshold
+four-code gap (about 19 ps on the line at the fitted 1.19 ps a code a segment) has to be found there or in the detector's threshold
 before the agreement row can be judged.
