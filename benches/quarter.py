@@ -2,9 +2,10 @@
 """Quarter-tap error at the detector's lock code, one mismatch sample a run.
 
 The line, gate copy, detector and tap buffers are expanded once in an ngspice
-process that we drive through a pipe. Each transient holds one code and runs two
-periods, and the next code comes from the detector's decision and the L4-to-P0
-margin, until two adjacent fine codes read early and late.
+process that we drive through a pipe. Each transient holds one code and runs one
+period, and the next code comes from the detector's decision and the L4-to-P0
+margin, until two adjacent fine codes read early and late. The deck is the reduced
+one of quarter_reduce.py unless --full asks for every unit and cell.
 """
 
 import argparse
@@ -18,25 +19,36 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import quarter_measure as measure  # noqa: E402
+import quarter_reduce as reduce  # noqa: E402
+import run_cost  # noqa: E402
 from core_deck import COARSE_BITS, FINE_BITS, defined_subckts  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["rx", "line_gate", "coarse_cell", "entry_cell", "fine_unit", "pd", "tap_buffer", "code_driver"]
 LEVELS = ["fine_bank", "segment", "line"]
 
-# Starting code (coarse, fine) and the line's step per fine code in ps, from
-# nominal runs of this bench on the schematic (doc/quarter.md). The search only
-# starts there, so a stale entry costs probes, not accuracy.
+# Starting code (coarse, fine) and the line's step per fine code in ps. The tt
+# entries are the last early codes of nominal runs of this bench (doc/quarter.md),
+# the others the loop bench's presets three codes on. The search only starts there,
+# but the reduced deck draws its fine units one by one only in a window around the
+# start, so a stale entry can leave the flip outside it.
 START = {
-    ("tt_027C_1v80", 667): (1, 33, 9.6),
-    ("tt_027C_1v80", 800): (0, 54, 9.6),
-    ("ss_125C_1v71", 667): (0, 66, 8.0),
-    ("ss_125C_1v71", 800): (0, 31, 8.0),
-    ("ff_n40C_1v89", 667): (2, 43, 6.0),
-    ("ff_n40C_1v89", 800): (1, 52, 6.0),
+    ("tt_027C_1v80", 667): (1, 87, 4.0),
+    ("tt_027C_1v80", 800): (1, 36, 4.0),
+    ("ss_125C_1v71", 667): (0, 95, 4.0),
+    ("ss_125C_1v71", 800): (0, 53, 4.0),
+    ("ff_n40C_1v89", 667): (2, 94, 3.0),
+    ("ff_n40C_1v89", 800): (2, 28, 3.0),
 }
 
+# Fine codes drawn one by one, around the starting code
+WINDOW = 24
+
 REF_DELAY = 100e-12
+# The first edge through the line from the operating point lands within 0.07 ps
+# of the periodic ones on both taps at tt (doc/quarter.md), so each transient
+# carries one reference period, and --second-edge takes a second one.
+EDGE = 0
 # The detector took 290 ps from P0 to mid-rail on a 25 ps margin at tt.
 SETTLE = 600e-12
 FIRST_STOP_EXTRA = 1.1e-9
@@ -58,7 +70,7 @@ def wrapped(names, per_line=12):
     return "\n+ ".join(lines)
 
 
-def write_deck(run_dir, period):
+def check_netlists():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     known = defined_subckts(netlist)
     missing = [cell for cell in LEAF_CELLS if cell not in known]
@@ -68,7 +80,27 @@ def write_deck(run_dir, period):
     for path in levels:
         if not path.exists():
             fail(f"missing netlist {path}")
+    return netlist, levels
 
+
+def fill(template, run_dir, **fields):
+    deck = string.Template((ROOT / "benches" / template).read_text()).safe_substitute(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], **fields)
+    if "${" in deck:
+        fail(f"{template} has an unfilled field")
+    path = run_dir / "quarter.sp"
+    path.write_text(deck)
+    return path
+
+
+def source_fields(period):
+    return {"ref_delay": f"{REF_DELAY:.6g}", "ref_width": f"{period / 2 - 50e-12:.6g}",
+            "period": f"{period:.6g}"}
+
+
+def write_deck(run_dir, period):
+    """The full deck, every fine unit and coarse cell drawn."""
+    _, levels = check_netlists()
     coarse = [f"c{i}" for i in range(COARSE_BITS)]
     fine = [f"f{i}" for i in range(FINE_BITS)] + [f"fb{i}" for i in range(FINE_BITS)]
 
@@ -82,24 +114,42 @@ def write_deck(run_dir, period):
                     f"Cwire_f{i} f{i} 0 10f", f"Cwire_fb{i} fb{i} 0 10f"]
         levels_text.append(f"Bfine{i} fine{i} 0 V = v(fine_code) > {i + 0.5} ? vdd : 0")
 
-    template = string.Template((ROOT / "benches/quarter_tb.sp").read_text())
-    deck = template.safe_substitute(
-        header=os.environ["SIGNOFF_HEADER"],
-        netlist=netlist,
-        includes="\n".join(f".include {path}" for path in levels),
-        ref_delay=f"{REF_DELAY:.6g}",
-        ref_width=f"{period / 2 - 50e-12:.6g}",
-        period=f"{period:.6g}",
-        line_codes=wrapped(coarse + fine),
-        fine_codes=wrapped(fine),
-        drivers="\n".join(drivers),
-        code_levels="\n".join(levels_text),
-    )
-    if "${" in deck:
-        fail("quarter_tb.sp has an unfilled field")
-    path = run_dir / "quarter.sp"
-    path.write_text(deck)
-    return path
+    return fill("quarter_tb.sp", run_dir,
+                includes="\n".join(f".include {path}" for path in levels),
+                line_codes=wrapped(coarse + fine), fine_codes=wrapped(fine),
+                drivers="\n".join(drivers), code_levels="\n".join(levels_text),
+                **source_fields(period))
+
+
+def write_reduced_deck(run_dir, period, low, high, last_cell):
+    """The reduced deck, fine units low to high - 1 and coarse cells 0 to last_cell drawn."""
+    check_netlists()
+    coarse = [f"c{i}" for i in range(COARSE_BITS)]
+    wires = [f"f{i}" for i in range(FINE_BITS)]
+    bars = [f"fb{i}" for i in range(FINE_BITS)]
+    line_nodes = ["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse + wires + bars + ["vpwr", "0"]
+    try:
+        line, _ = reduce.reduced_line(line_nodes, low, high, last_cell)
+        bank, _ = reduce.reduced_bank(["p0", "p0_inner"] + wires + bars + ["vpwr", "0"], "bank_p0_", low, high)
+        merged = reduce.merged_drivers(low, high)
+    except (reduce.ReduceError, OSError) as error:
+        fail(f"cannot reduce the line: {error}")
+
+    drivers = []
+    levels_text = []
+    for i in range(last_cell + 1):
+        drivers += [f"Xdrive_c{i} coarse{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
+        levels_text.append(f"Bcoarse{i} coarse{i} 0 V = v(coarse_code) > {i + 0.5} ? vdd : 0")
+    for i in range(low, high):
+        drivers += [f"Xdrive_f{i} fine{i} f{i} fb{i} vpwr 0 code_driver",
+                    f"Cwire_f{i} f{i} 0 10f", f"Cwire_fb{i} fb{i} 0 10f"]
+        levels_text.append(f"Bfine{i} fine{i} 0 V = v(fine_code) > {i + 0.5} ? vdd : 0")
+
+    return fill("quarter_reduced.sp", run_dir,
+                first_cell="0", last_cell=str(last_cell), low=str(low), high_last=str(high - 1),
+                line="\n".join(line), bank_p0="\n".join(bank), merged_drivers="\n".join(merged),
+                drivers="\n".join(drivers), code_levels="\n".join(levels_text),
+                **source_fields(period))
 
 
 class Simulator:
@@ -166,7 +216,7 @@ class Simulator:
         return self.process.wait()
 
 
-def probe(sim, coarse, fine, stop, period, vdd, max_step):
+def probe(sim, coarse, fine, stop, period, vdd, max_step, edge):
     path = sim.run_dir / OUTPUT
     path.unlink(missing_ok=True)
     before = sim.cpu_seconds()
@@ -176,7 +226,7 @@ def probe(sim, coarse, fine, stop, period, vdd, max_step):
               "destroy all"])
     try:
         columns = measure.read_waves(path)
-        result = measure.probe_figures(columns, period, vdd, SETTLE)
+        result = measure.probe_figures(columns, period, vdd, SETTLE, edge)
     except measure.MeasureError as error:
         fail(f"coarse {coarse}, fine {fine}: {error}")
     result["p0_delay"] = measure.crossings(columns["time"], columns["v(p0)"], vdd / 2)[0] - REF_DELAY
@@ -188,17 +238,28 @@ def probe(sim, coarse, fine, stop, period, vdd, max_step):
     return result
 
 
-def search(sim, coarse, fine, slope, period, vdd, args):
-    """Coarse code of lock and its probes, with two adjacent fine codes reading early and late."""
+def sample_end(result, period, edge):
+    """End of a transient, settle after the P0 edge that samples L4's edge number edge."""
+    return REF_DELAY + (edge + 1) * period + result["p0_delay"] + SETTLE + 50e-12
+
+
+def search(sim, coarse, fine, slope, period, vdd, args, drawn):
+    """Coarse code of lock and its probes, with two adjacent fine codes reading early and late.
+
+    drawn is (highest coarse code, lowest and highest fine code) that the deck can take.
+    """
     results = {}
-    stop = REF_DELAY + 2 * period + FIRST_STOP_EXTRA
+    stop = REF_DELAY + (args.edge + 1) * period + FIRST_STOP_EXTRA
 
     def run(coarse, fine):
         nonlocal stop
         if sim.transients >= MAX_PROBES:
             fail(f"no flip after {MAX_PROBES} transients")
-        result = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
-        stop = REF_DELAY + 2 * period + result["p0_delay"] + SETTLE + 50e-12
+        if coarse > drawn[0] or not drawn[1] <= fine <= drawn[2]:
+            fail(f"the search needs coarse {coarse}, fine {fine}, outside the deck's coarse 0 to "
+                 f"{drawn[0]} and fine {drawn[1]} to {drawn[2]} (widen --window or use --full)")
+        result = probe(sim, coarse, fine, stop, period, vdd, args.max_step, args.edge)
+        stop = sample_end(result, period, args.edge)
         return result
 
     while True:
@@ -210,6 +271,10 @@ def search(sim, coarse, fine, slope, period, vdd, args):
             fine = measure.next_fine(probes, slope)
             if fine in ("up", "down"):
                 break
+            # A long step may overshoot the drawn codes while the flip lies inside them.
+            fine = min(max(fine, drawn[1]), drawn[2])
+            if fine in probes:
+                fail(f"the flip lies outside the drawn fine codes {drawn[1]} to {drawn[2]} at coarse {coarse}")
         if fine in ("up", "down"):
             step = 1 if fine == "up" else -1
             if not 0 <= coarse + step <= measure.COARSE_MAX or coarse + step in results:
@@ -239,15 +304,43 @@ def search(sim, coarse, fine, slope, period, vdd, args):
 def check_numerics(sim, coarse, fine, stop, period, vdd, args, base):
     """Changes of the figures at one code with the time step halved, and with device bypass."""
     half = f"{float(args.max_step.rstrip('p')) / 2:g}p"
-    finer = probe(sim, coarse, fine, stop, period, vdd, half)
+    finer = probe(sim, coarse, fine, stop, period, vdd, half, args.edge)
     sim.send(["option bypass=1"])
-    bypass = probe(sim, coarse, fine, stop, period, vdd, args.max_step)
+    bypass = probe(sim, coarse, fine, stop, period, vdd, args.max_step, args.edge)
     sim.send(["option bypass=0"])
     for name in ("margin_ps", "error_rise_ps", "error_fall_ps"):
         if base[name] is None or finer[name] is None or bypass[name] is None:
             continue
         print(f"{name.removesuffix('_ps')}_half_step_change_ps = {finer[name] - base[name]:.3f}")
         print(f"{name.removesuffix('_ps')}_bypass_change_ps = {bypass[name] - base[name]:.3f}")
+
+
+def set_period(sim, period, vdd):
+    sim.send([f"alter @vref[pulse] = [ 0 {vdd:g} {REF_DELAY:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g} ]"])
+
+
+def probe_codes(sim, codes, vdd, args):
+    """Figures of each listed code at its reference frequency, without a search."""
+    for mhz, coarse, fine in codes:
+        period = 1e-6 / mhz
+        set_period(sim, period, vdd)
+        stop = REF_DELAY + (args.edge + 1) * period + FIRST_STOP_EXTRA
+        result = probe(sim, coarse, fine, stop, period, vdd, args.max_step, args.edge)
+        name = f"mhz{mhz:g}_c{coarse}_f{fine}"
+        print(f"{name}_early = {result['early']}")
+        print(f"{name}_error_ps = {result['error_rise_ps']:.3f}")
+        print(f"{name}_error_fall_ps = {result['error_fall_ps']:.3f}")
+        if result["margin_ps"] is not None:
+            print(f"{name}_margin_ps = {result['margin_ps']:.3f}")
+
+
+def listed_code(text):
+    """MHZ:COARSE:FINE"""
+    try:
+        mhz, coarse, fine = text.split(":")
+        return float(mhz), int(coarse), int(fine)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not MHZ:COARSE:FINE") from None
 
 
 def main():
@@ -257,6 +350,13 @@ def main():
                         help="also probe one coarse code up at fine 27, as the controller's coarse search does")
     parser.add_argument("--check-numerics", action="store_true",
                         help="rerun the last early code with the time step halved and with device bypass")
+    parser.add_argument("--second-edge", dest="edge", action="store_const", const=1, default=EDGE,
+                        help="take every figure on the second reference edge through the line")
+    parser.add_argument("--full", action="store_true", help="draw every fine unit and coarse cell")
+    parser.add_argument("--window", type=int, default=WINDOW,
+                        help="fine codes drawn one by one in the reduced deck")
+    parser.add_argument("--codes", type=listed_code, nargs="+", metavar="MHZ:COARSE:FINE",
+                        help="probe these codes at these reference frequencies without a search")
     args = parser.parse_args()
 
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
@@ -273,19 +373,43 @@ def main():
     coarse, fine, slope = START[key]
     period = 1e-6 / fref
 
-    sim = Simulator(run_dir, write_deck(run_dir, period))
+    if args.full:
+        deck = write_deck(run_dir, period)
+        drawn = (measure.COARSE_MAX, 0, measure.FINE_MAX)
+    else:
+        codes = [code[1:] for code in args.codes] if args.codes else [(coarse, fine)]
+        fines = [f for _, f in codes]
+        try:
+            low, high = reduce.window((min(fines) + max(fines)) // 2, args.window)
+        except reduce.ReduceError as error:
+            fail(str(error))
+        last_cell = max(c for c, _ in codes) + 1
+        deck = write_reduced_deck(run_dir, period, low, high, last_cell)
+        drawn = (last_cell - 1, low, high)
+        if not all(low <= f <= high for f in fines):
+            fail(f"a listed code lies outside the drawn fine codes {low} to {high}")
+
+    sim = Simulator(run_dir, deck)
     print(f"setup: {sim.cpu_seconds():.0f} CPU s", file=sys.stderr)
     try:
-        coarse, probes = search(sim, coarse, fine, slope, period, vdd, args)
-        if args.check_numerics:
-            last_early = measure.flip(probes)
-            stop = REF_DELAY + 2 * period + probes[last_early]["p0_delay"] + SETTLE + 50e-12
-            check_numerics(sim, coarse, last_early, stop, period, vdd, args, probes[last_early])
+        if args.codes:
+            probe_codes(sim, args.codes, vdd, args)
+        else:
+            coarse, probes = search(sim, coarse, fine, slope, period, vdd, args, drawn)
+            if args.check_numerics:
+                last_early = measure.flip(probes)
+                stop = sample_end(probes[last_early], period, args.edge)
+                check_numerics(sim, coarse, last_early, stop, period, vdd, args, probes[last_early])
     finally:
         returncode = sim.close()
     if returncode != 0:
         fail(f"ngspice exited with {returncode}, see quarter.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if args.codes:
+        print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+        print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
+        print(run_cost.own_cost())
+        return
     last_early = measure.flip(probes)
     pair = (probes[last_early], probes[last_early + 1])
     print(f"lock_coarse = {coarse}")
@@ -299,6 +423,7 @@ def main():
     print(f"transients = {sim.transients}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
+    print(run_cost.own_cost())
 
 
 if __name__ == "__main__":

@@ -8,10 +8,6 @@ FINE_MAX = 127
 COARSE_MAX = 15
 COARSE_SEARCH_FINE = 27
 
-# The first edge through the line comes from the operating point and lands up to
-# 2.3 ps away from the periodic edges at tt, so every figure uses the second
-# reference edge, which is within 0.05 ps of the fifth.
-STEADY_EDGE = 1
 
 # columns of a probe's waveform file
 COLUMNS = ("v(clk_ref)", "v(clk_q)", "v(l4)", "v(p0)", "v(early)")
@@ -36,21 +32,22 @@ def _after(edges, start, what):
     return later[0]
 
 
-def probe_figures(columns, period, vdd, settle):
+def probe_figures(columns, period, vdd, settle, edge):
     """Detector decision, L4-to-P0 margin and quarter errors of one transient.
 
+    Every figure is taken on reference edge number edge (from 0) through the line.
     The decision is the level of the detector output at the end of the run, which
-    must come at least settle after the P0 edge that samples the steady L4 edge and
+    must come at least settle after the P0 edge that samples that L4 edge and
     before the next one. The margin is positive when L4 trails P0 (a long line),
-    and None when L4 has no steady edge.
+    and None when L4 has no such edge.
     """
     time = _column(columns, "time")
     level = vdd / 2
 
     l4 = crossings(time, _column(columns, "v(l4)"), level)
     p0 = crossings(time, _column(columns, "v(p0)"), level)
-    p0_edge = _edge(p0, STEADY_EDGE + 1, "P0 rising")
-    if len(p0) > STEADY_EDGE + 2:
+    p0_edge = _edge(p0, edge + 1, "P0 rising")
+    if len(p0) > edge + 2:
         raise MeasureError("the run goes past the P0 edge after the sampling one")
     if time[-1] - p0_edge < settle:
         raise MeasureError(f"the run ends {(time[-1] - p0_edge) * 1e12:.0f} ps after the sampling P0 edge")
@@ -63,14 +60,14 @@ def probe_figures(columns, period, vdd, settle):
     # the detector reads late, as it would in the loop. The margin is then unknown.
     figures = {
         "early": int(early > level),
-        "margin_ps": (l4[STEADY_EDGE] - p0_edge) * 1e12 if len(l4) > STEADY_EDGE else None,
+        "margin_ps": (l4[edge] - p0_edge) * 1e12 if len(l4) > edge else None,
     }
     if figures["margin_ps"] is None and figures["early"]:
         raise MeasureError("the detector reads early with no L4 edge to sample")
     ref_wave = _column(columns, "v(clk_ref)")
     quarter_wave = _column(columns, "v(clk_q)")
     for name, rising in (("rise", True), ("fall", False)):
-        ref_edge = _edge(crossings(time, ref_wave, level, rising), STEADY_EDGE, f"reference tap {name}")
+        ref_edge = _edge(crossings(time, ref_wave, level, rising), edge, f"reference tap {name}")
         quarter_edge = _after(crossings(time, quarter_wave, level, rising), ref_edge, f"quarter tap {name}")
         figures[f"error_{name}_ps"] = (quarter_edge - ref_edge - period / 4) * 1e12
     return figures

@@ -52,26 +52,37 @@ def probe_columns(early_at=None, end=3.4e-9, p0_extra=(), ref_q_swapped=False, l
 
 
 def test_probe_known_answer():
-    figures = measure.probe_figures(probe_columns(), PERIOD, VDD, SETTLE)
+    figures = measure.probe_figures(probe_columns(), PERIOD, VDD, SETTLE, 1)
     assert figures["early"] == 0
     assert figures["margin_ps"] == pytest.approx(50.0, abs=0.01)
     assert figures["error_rise_ps"] == pytest.approx(7.0, abs=0.01)
     assert figures["error_fall_ps"] == pytest.approx(-4.0, abs=0.01)
 
 
+def test_probe_on_the_first_edge():
+    # the first edge through the line is 20 ps late on both taps, and P0's second edge samples L4's first
+    figures = measure.probe_figures(probe_columns(end=2.6e-9), PERIOD, VDD, SETTLE, 0)
+    assert figures["early"] == 0
+    assert figures["margin_ps"] == pytest.approx(50.0, abs=0.01)
+    assert figures["error_rise_ps"] == pytest.approx(20.0, abs=0.01)
+    assert figures["error_fall_ps"] == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.probe_figures(probe_columns(), PERIOD, VDD, SETTLE, 0)
+
+
 def test_probe_reads_early_high():
-    figures = measure.probe_figures(probe_columns(early_at=3.2e-9), PERIOD, VDD, SETTLE)
+    figures = measure.probe_figures(probe_columns(early_at=3.2e-9), PERIOD, VDD, SETTLE, 1)
     assert figures["early"] == 1
 
 
 def test_probe_swapped_taps_fail():
     # the reference edge would then come after the last quarter edge
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(probe_columns(ref_q_swapped=True), PERIOD, VDD, SETTLE)
+        measure.probe_figures(probe_columns(ref_q_swapped=True), PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_dead_l4_reads_late_without_margin():
-    figures = measure.probe_figures(probe_columns(l4_dead=True), PERIOD, VDD, SETTLE)
+    figures = measure.probe_figures(probe_columns(l4_dead=True), PERIOD, VDD, SETTLE, 1)
     assert figures["early"] == 0
     assert figures["margin_ps"] is None
     assert figures["error_rise_ps"] == pytest.approx(7.0, abs=0.01)
@@ -79,38 +90,38 @@ def test_probe_dead_l4_reads_late_without_margin():
 
 def test_probe_dead_l4_read_early_fails():
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(probe_columns(l4_dead=True, early_at=3.2e-9), PERIOD, VDD, SETTLE)
+        measure.probe_figures(probe_columns(l4_dead=True, early_at=3.2e-9), PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_ends_too_early():
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(probe_columns(end=3.2e-9), PERIOD, VDD, SETTLE)
+        measure.probe_figures(probe_columns(end=3.2e-9), PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_runs_past_next_sample():
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(probe_columns(end=4.5e-9, p0_extra=(4.35e-9,)), PERIOD, VDD, SETTLE)
+        measure.probe_figures(probe_columns(end=4.5e-9, p0_extra=(4.35e-9,)), PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_unresolved_detector():
     columns = probe_columns()
     columns["v(early)"][-1] = 0.9
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(columns, PERIOD, VDD, SETTLE)
+        measure.probe_figures(columns, PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_missing_column():
     columns = probe_columns()
     del columns["v(l4)"]
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(columns, PERIOD, VDD, SETTLE)
+        measure.probe_figures(columns, PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_missing_steady_edge():
     columns = probe_columns()
     columns["v(clk_q)"] = wave([0.9e-9], [1.5e-9], 3.4e-9)
     with pytest.raises(measure.MeasureError):
-        measure.probe_figures(columns, PERIOD, VDD, SETTLE)
+        measure.probe_figures(columns, PERIOD, VDD, SETTLE, 1)
 
 
 def test_garbled_and_missing_files_fail():
