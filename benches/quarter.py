@@ -45,13 +45,16 @@ START = {
 WINDOW = 24
 
 REF_DELAY = 100e-12
-# The first edge through the line from the operating point lands within 0.07 ps
-# of the periodic ones on both taps at tt (doc/quarter.md), so each transient
-# carries one reference period, and --second-edge takes a second one.
+# The first edge through the line from the operating point lands within 0.15 ps
+# of the second one on both taps at tt, and L4 within 0.5 ps against P0
+# (doc/quarter.md), so each transient carries one reference period, and
+# --second-edge takes a second one.
 EDGE = 0
 # The detector took 290 ps from P0 to mid-rail on a 25 ps margin at tt.
 SETTLE = 600e-12
-FIRST_STOP_EXTRA = 1.1e-9
+# The first transient runs before P0's delay is known, and P0 was 525 ps late at
+# ss, 667 MHz and fine 95, where 1.1 ns left the detector too little time.
+FIRST_STOP_EXTRA = 1.3e-9
 MAX_STEP = "5p"
 MAX_PROBES = 14
 OUTPUT = "quarter_probe.txt"

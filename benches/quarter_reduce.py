@@ -4,8 +4,8 @@ While the fine code stays inside a window, every unit below the window is on and
 above it is off. We draw the window's units one by one, and merge the other code wires that sit on
 the same side of every bank, with their units, into one wire and one group a bank, drawn as the
 kit devices of the unit and the driver with m and mult set to the count. The kit scales mismatch by
-1/sqrt(w l mult), and the coarse chain keeps its cells up to one past the highest coarse code the
-search may take, since the cells past the turning one are static.
+1/sqrt(w l mult). The coarse chain keeps its cells up to one past the turning one, because the
+cells beyond are static.
 """
 
 import functools
