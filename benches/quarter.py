@@ -27,18 +27,18 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["rx", "line_gate", "coarse_cell", "entry_cell", "fine_unit", "pd", "tap_buffer", "code_driver"]
 LEVELS = ["fine_bank", "segment", "line"]
 
-# Starting code (coarse, fine) and the line's step per fine code in ps. The tt
-# entries are the last early codes of nominal runs of this bench (doc/quarter.md),
-# the others the loop bench's presets three codes on. The search only starts there,
-# but the reduced deck draws its fine units one by one only in a window around the
-# start, so a stale entry can leave the flip outside it.
+# Starting code (coarse, fine) and the line's step per fine code in ps. Each entry
+# is the last early code of a nominal run of this bench (doc/quarter.md), except
+# ff at 800 MHz, which is the loop bench's preset three codes on. The search only
+# starts there, but the reduced deck draws its fine units one by one only in a
+# window around the start, so a stale entry can leave the flip outside it.
 START = {
     ("tt_027C_1v80", 667): (1, 87, 4.0),
     ("tt_027C_1v80", 800): (1, 36, 4.0),
-    ("ss_125C_1v71", 667): (0, 95, 4.0),
-    ("ss_125C_1v71", 800): (0, 53, 4.0),
-    ("ff_n40C_1v89", 667): (2, 94, 3.0),
-    ("ff_n40C_1v89", 800): (2, 28, 3.0),
+    ("ss_125C_1v71", 667): (0, 93, 5.0),
+    ("ss_125C_1v71", 800): (0, 52, 5.0),
+    ("ff_n40C_1v89", 667): (2, 88, 4.0),
+    ("ff_n40C_1v89", 800): (2, 28, 4.0),
 }
 
 # Fine codes drawn one by one, around the starting code

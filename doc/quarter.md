@@ -5,55 +5,119 @@ locking the four segments to one period. Mismatch breaks that in three ways. The
 so L1 is not a quarter of L0 to L4. The two tap buffers differ, so their outputs do not keep the
 spacing of their inputs. The detector has an offset, so the loop does not lock at exactly one
 period. The quarter bench puts all three under the kit's mismatch at once and measures the
-quarter-tap error at the code where the loop would lock, one mismatch sample a run.
+quarter-tap error at the code where the loop would lock, one mismatch sample a run. It serves the
+row `quarter_mismatch` (20 samples at tt, at 667 and 800 MHz, within 30 ps at 3 sigma).
 
 ## The deck
 
-`benches/quarter_tb.sp` holds the analog blocks that set the quarter tap and the lock condition,
-connected as in `dll_core`:
+The bench holds the analog blocks that set the quarter tap and the lock condition, connected as in
+`dll_core`:
 
 | Part | Connection |
 |---|---|
 | Reference | 50 ohm source with 50 ps edges into `rx`, 10 fF of wire on the ref net |
-| `line` | Gate in run mode, four segments, the L0 bank and the dummies of L0 to L4 |
+| Line | Gate in run mode, four segments, the L0 bank and the dummies of L0 to L4 |
 | Gate copy | `line_gate` on ref in run mode, driving P0 |
-| P0 loads | Fine bank on the shared fine code, dummy `coarse_cell` on c0, dummy `tap_buffer` |
+| P0 loads | Fine bank on the shared fine code, dummy `entry_cell` on c0, dummy `tap_buffer` |
 | Detector | `pd` with clk = P0 and d = L4, crossed dummy `pd` with clk = L4 and d = P0, 2 fF on `early` |
 | Tap buffers | `tap_buffer` on L0 (`clk_ref`) and on L1 (`clk_q`), each into 55 fF |
-| Codes | One `code_driver` a coarse and fine bit and for run, trial and step, 10 fF on every code line and 5 fF on the other three |
+| Codes | `code_driver` stages from the controller's levels, 10 fF on every code line and 5 fF on run, trial and step |
 
 The 55 fF stands for eight `sky130_fd_sc_hd__dfxtp_1` clock pins and 40 fF of wire, as in the line
-bench. The kit flops would add about 380 devices, and the expansion time of this deck grows faster
-than its device count (`doc/notes/quarter-bench-run-time.md`).
+bench. The copy's run input is held high, so the detector is clocked on every reference edge
+rather than once a controller cycle. The step inputs of the gate and the copy are held low through
+a code driver, which is where the reset step flops leave them in tracking. Each code bit is a
+behavioural level from one of two control voltages (`Vcoarse_code`, `Vfine_code`), standing for
+the controller's flop outputs, and reaches the cells through a real code driver. One `alter` on
+each control voltage sets the whole thermometer code.
 
-Unlike the core, the copy's run input is held high, so the detector is clocked on every reference
-edge rather than once a controller cycle. Each code then gets its decision two periods after the
-transient starts. The step inputs of the gate and the copy are held low through a code driver,
-which is where the reset step flops leave them in tracking.
+## Reduced deck
 
-Every code bit is a behavioural level from one of two control sources (`Vcoarse_code`,
-`Vfine_code`), which stands for the controller's flop outputs and feeds a real code driver. One
-`alter` on each source sets the whole thermometer code.
+The full deck (`benches/quarter_tb.sp`, `--full`) draws every fine unit and coarse cell, about
+4100 kit devices. ngspice gives every kit device its own model card, and its expansion cost 470 to
+600 CPU s and 4.0 to 4.8 GB before the first transient. Two thirds of the devices are the six fine banks
+and the 142 code drivers, and at the lock code almost all of them are static. The sign-off runs
+`benches/quarter_reduced.sp`, written by `benches/quarter_reduce.py` from the cell netlists under
+`spice/`, which keeps only what moves.
+
+- Fine units whose code wire lies in a window of 24 codes around the starting fine code are drawn
+  one by one, in all six banks, and each of those wires has its own code driver.
+- Outside the window, code wires are merged when they reach the same side of every bank. With the
+  segments' rotation of the wires inside each group of five codes, that gives five classes (wires
+  five codes apart, with 125 and 126 in the class that reaches the tap node in every bank). Below
+  the window every class is on and above it every class is off, so a bank has up to ten merged
+  groups. Each group is drawn as the three kit devices of `fine_unit` with `m` and `mult` set to
+  its count.
+- Each merged wire has one code driver, drawn as the four kit devices of `code_driver` at `m` and
+  `mult` equal to its count of wires, with that many times 10 fF on each output.
+- Each segment keeps coarse cells 0 to c + 1 for the starting coarse code c. The cells past the
+  turning one are static, and cell c + 1, which holds the turning cell's return input high, has its
+  own return input tied high, as cell 15 of the segment has.
+
+The kit's model scales each device's mismatch by 1/sqrt(w l mult), so a group of n units gets the
+threshold spread of n units averaged (Pelgrom's law), and the statistics of the bank hold. `m`
+repeats the device itself, so at zero mismatch a group is exactly n units in parallel, with the same
+model bin and junction areas. Merged wires of one class carry the same waveform in the full deck,
+so the reduced deck is the same circuit there. We use `m` and `mult` on the kit's devices only,
+never on a subcircuit of our own. Wide devices of the total width were not used, because the kit's
+width dependence and binning would move the nominal delay.
+
+A first version merged every wire below the window into one and every wire above it into another.
+It matched the full deck's quarter errors within 0.05 ps, but L4 moved 0.18 ps (800 MHz) and 0.47
+ps (667 MHz) against P0, because one merged wire averages the coupling kicks that each unit's own
+node puts on its switch gates (run folder `q-compare-reduced`, working tree before f5ad9bb).
+Merging by class removed that.
+
+The reduced deck has about 1260 kit devices (at the tt starting codes, 144 units drawn one by one,
+60 merged groups, 30 code drivers and 10 merged ones, and 3 coarse cells a segment).
+A search that leaves the window or the starting coarse code stops with an error, because a second
+expansion would draw new mismatch. `--window` widens the window, and `--full` takes the full deck.
+
+### Agreement with the full deck
+
+Both decks ran the nominal lock codes on the same header (tt_027C_1v80, zero mismatch,
+schematic), with the figures taken on the second reference edge. The full deck is
+`benches/quarter_tb.sp` as at commit 096fb25, and ran both frequencies in one expansion
+(`quarter.py --full --codes 800:1:36 667:1:87`, run folder `q-compare-full`). The reduced deck of
+commit f5ad9bb ran each code in a run of its own (`quarter.py --second-edge --codes 800:1:36`, and
+`667:1:87`, run folder `q-compare-reduced3`).
+
+| MHz | Code | Deck | `error_ps` | `error_fall_ps` | L4 less P0 (ps) | CPU s | Peak MB |
+|---|---|---|---|---|---|---|---|
+| 800 | (1, 36) | full | -0.530 | -1.756 | -1.247 | 716 for both | 4004 |
+| 800 | (1, 36) | reduced | -0.529 | -1.758 | -1.252 | 93.7 | 1253 |
+| 667 | (1, 87) | full | -1.632 | 0.001 | -6.337 | | |
+| 667 | (1, 87) | reduced | -1.628 | 0.002 | -6.333 | 99.8 | 1253 |
+
+The quarter errors and the margin agree within 0.005 ps. On the first edge, read from the
+waveform files of the 667 MHz transients, the full deck gives -1.582, +0.148 and -5.857 ps and
+the reduced deck -1.582, +0.146 and -5.866 ps. The full deck spent 473 CPU s on its expansion
+and 112 to 130 CPU s on each transient.
 
 ## Lock-code search
 
 `benches/quarter.py` writes the deck and keeps one ngspice process open in pipe mode for the whole
 run, so the kit's devices are expanded once. Each transient holds one code, starts from the
-operating point and lasts two periods, plus the time from the source edge to P0 and 600 ps for the
+operating point and lasts one period, plus the time from the source edge to P0 and 600 ps for the
 detector to resolve. The transient reads the detector output at its end, which holds the decision
-on P0's third edge about L4's second edge. The first edge through the line comes from the
-operating point and lands up to 2.3 ps away from the periodic edges, while the second is within
-0.05 ps of the fifth (a 6.45 ns scratch transient at tt and 800 MHz, on the cells before
-d94277e). Every figure is therefore taken on the second edge.
+on P0's second edge about L4's first edge.
+
+Every figure is taken on that first edge. From the operating point the first edge lands within
+0.02 ps (rising) and 0.07 ps (falling) of the periodic edges on the quarter error at 800 MHz, and
+L4 lands 0.21 ps later against P0 than on the periodic edges (a 6.5 ns scratch transient of the
+reduced deck at tt, code (1, 36), zero mismatch, scratch folder `edges`). At 667 MHz and code
+(1, 87) the first edge is 0.05 ps (rising) and 0.15 ps (falling) off the second, and L4 0.48 ps
+(run folder `q-compare-reduced3`). The detector's decision thus sees the line about a tenth of a
+code longer than in steady state. `--second-edge` adds a period and takes the second edge, which
+is within 0.02 ps of the later ones at 800 MHz.
 
 The search runs at the coarse code of lock. It starts at a code from a table in `quarter.py` for
 each corner and frequency, and then moves by the L4-to-P0 margin over the line's step per code,
 measured from the probes themselves. Where the detector's offset outweighs the margin it moves two
 codes, below a code whose L4 pulse was lost it moves four, and once early and late codes are both
-known it halves the gap. It ends when two adjacent fine codes read early and late, which took four
-transients at tt and 800 MHz. The controller's
-coarse search keeps the largest coarse code that reads early at fine 27, so a flip below fine 27
-moves the search one coarse code down, and a flip beyond fine 127 one code up. With
+known it halves the gap. It ends when two adjacent fine codes read early and late. The
+controller's coarse search keeps the largest coarse code that reads early at fine 27, so a flip
+below fine 27 moves the search one coarse code down, and a flip beyond fine 127 one code up. With
 `--check-coarse` the bench also probes one coarse code up at fine 27 and moves there if that reads
 early.
 
@@ -61,8 +125,8 @@ The locked loop dithers between the two codes of the flip, so each figure is the
 
 Where the fine bank has eaten the high pulse, L4 never crosses mid-rail and the detector reads
 late, as it does in the loop (DR-10). The bench takes that decision as it is, so the lock code is
-then the code where the pulse is lost, and the quarter error shows how short of T/4 that leaves
-the quarter tap. `l4_pulse_lost` is 1 when the late code of the flip had no L4 edge.
+then the code where the pulse is lost. `l4_pulse_lost` is 1 when the late code of the flip had no
+L4 edge.
 
 ## Figures
 
@@ -78,92 +142,114 @@ the quarter tap. `l4_pulse_lost` is 1 when the late code of the flip had no L4 e
 
 All edges are taken at half the supply. A transient that fails, a missing or garbled waveform
 file, an unresolved detector output (within 30% of vdd from mid-rail), a missing tap-buffer or P0
-edge, an early decision with no L4 edge, or a code that reads early above one that reads late ends
-the run with an error and no figure. So does a
-search without a flip after 14 transients.
+edge, an early decision with no L4 edge, a code that reads early above one that reads late, or a
+search that leaves the drawn codes ends the run with an error and no figure. So does a search
+without a flip after 14 transients.
 
 `--check-numerics` reruns the last early code with the time step halved and with device bypass
-after the search, and prints how far each figure moves.
+after the search, and prints how far each figure moves. `--codes MHZ:COARSE:FINE ...` probes the
+listed codes without a search, one after another in the same expansion.
 
 ## Numerics and cost
 
 Every transient runs with a 5 ps maximum step, trtol 1, reltol 1e-4, trapezoidal integration and
-KLU, which are the project's settings for timing figures. The halving check of `--check-numerics`
-has not completed yet (its runs were stopped from outside, see below).
+KLU, which are the project's settings for timing figures.
 
-A run costs about 600 CPU seconds before the first transient, all of it in ngspice's expansion of
-the kit's devices, and 115 to 220 CPU seconds a transient. With the final line cells the deck has
-about 4800 kit devices and peaks at 4.8 GB. A search of four to six transients therefore takes
-about 20 CPU minutes, far from the 3 minutes that were aimed at, and the 40 runs of the
-`quarter_mismatch` row would take about 13 CPU hours. No more than four of the row's runs should
-run at once on a 24 GB machine.
+The halving check of `--check-numerics` has not been run on the reduced deck.
+
+A run of the reduced deck costs 47 to 58 CPU s before the first transient and 18 to 30 CPU s a
+transient at tt, and peaks at 1.26 GB. With the two to five transients of a search, a sample took
+88 to 173 CPU s on the shared machine (mean 125 s at 800 MHz and 119 s at 667 MHz), where CPU time
+ran up to half as long again as on a quiet one. The 40 runs of `quarter_mismatch` took 81 CPU
+minutes in all, and a run took 1.5 to 3 minutes of wall time against the bench's 10 `minutes`.
+Two runs at once fit in 2.6 GB.
 
 ## Results
 
-All figures below come from the schematic at tt_027C_1v80 with zero mismatch (`--samples 0`), on
-the line cells of commit d94277e. Several of the runs were killed by the machine while other
-simulations filled its memory, so the table gives each transient that completed.
+All figures below come from the schematic, with the bench of commit f5ad9bb unless the text says
+otherwise. The machine was shared with other simulations throughout, which inflates CPU time by up
+to half.
 
-| Code (coarse, fine) | MHz | Early | Margin (ps) | Rising error (ps) | Falling error (ps) | CPU s | Run |
-|---|---|---|---|---|---|---|---|
-| (0, 42) | 800 | 1 | -147.17 | -36.90 | -62.90 | 161 | scratch, `quarter.py --check-numerics` in `build/scratch/quarter/num-tt800` |
-| (0, 62) | 800 | 0 | no L4 edge | +11.09 | -57.92 | 136 | `build/runs/quarter-quarter-tt_027C_1v80-800` |
-| (0, 60) | 800 | 0 | no L4 edge | +6.27 | -57.07 | 115 | same run |
-| (0, 58) | 800 | 0 | no L4 edge | +1.33 | -56.49 | 136 | same run |
-| (0, 54) | 800 | 1 | -29.65 | -8.73 | -56.27 | 126 | `build/runs/quarter-quarter-tt_027C_1v80-800b` |
-| (0, 57) | 800 | 0 | no L4 edge | -1.18 | -56.32 | 144 | same run |
-| (0, 55) | 800 | 1 | -19.17 | -6.22 | -56.21 | 130 | same run |
-| (0, 56) | 800 | 0 | no L4 edge | -3.70 | -56.23 | 132 | same run |
-| (1, 40) | 667 | 0 | +52.06 | +13.29 | -4.88 | 222 | `build/runs/quarter-quarter-tt_027C_1v80-667` |
-| (1, 30) | 667 | 1 | -44.44 | -10.97 | -23.12 | 219 | same run |
-| (1, 35) | 667 | 0 | +3.74 | +1.26 | -13.67 | 150 | same run |
-| (1, 32) | 667 | 1 | -25 | | | | same run, read from its waveform file |
+### Zero mismatch at tt
 
 The runs are `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 0
---at fref_mhz=800` (and `=667`) with the `--out` folder of the table. The first 800 MHz run was
-killed (signal 9) during its fourth transient, and the second (`-800b`, bench of commit cbdcbb5)
-finished with these figures:
+--at fref_mhz=800` (and `=667`).
 
-| Figure | tt_027C_1v80, 800 MHz |
-|---|---|
-| `lock_coarse`, `lock_fine` | 0, 55 |
-| `error_ps` | -6.22 |
-| `error_fall_ps` | -56.23 |
-| `margin_early_ps` | -19.17 |
-| `l4_pulse_lost` | 1 |
-| `transients` | 4 |
-| `cpu_seconds` | 1142.5 (608 of them before the first transient) |
-| `peak_memory_mb` | 4707 (4.82 GB resident for the whole `signoff sim`, from `/usr/bin/time -v`) |
- The 667 MHz run stopped at (1, 32), where the detector
-output had only reached 1.23 V when the transient ended 310 ps after the sampling P0 edge, which is
-why the bench now waits 600 ps. The scratch run used the same cells and the nominal tt header.
+| Figure | 667 MHz | 800 MHz |
+|---|---|---|
+| `lock_coarse`, `lock_fine` | 1, 87 | 1, 36 |
+| `error_ps` | -1.58 | -0.50 |
+| `error_fall_ps` | +3.62 | -1.68 |
+| `margin_early_ps`, `margin_late_ps` | -5.87, -0.80 | -0.97, +2.70 |
+| `l4_pulse_lost` | 0 | 0 |
+| `transients` | 2 | 2 |
+| `cpu_seconds` | 102.5 | 104.5 |
+| `peak_memory_mb` | 1255 | 1254 |
+| Run folder | `q-tt667-nom3` | `q-tt800-nom3` |
 
-At 667 MHz the flip lies between fine 32 and 35 at coarse 1. The rising error moves 2.45 ps a code
-there, so the lock code puts the quarter tap within about -4 and +1 ps of T/4, well inside the
-row's 30 ps before mismatch. The falling quarter edge is 14 to 23 ps early at the same codes.
+At both frequencies the quarter tap lands within 2 ps of T/4 on the rising edge and within 4 ps on
+the falling edge. Note that at 667 MHz the detector reads late at fine 88, where L4 still leads P0
+by 0.8 ps, so its threshold there lies between 0.8 and 5.9 ps of L4 lead.
 
-At 800 MHz the L4 pulse is lost from fine 56 up, so the flip is the pulse loss between fine 55
-and 56, not the timing. The line is still short there (L4 leads P0 by 19 ps at fine 55), and the
-quarter tap lands 6.2 ps early. The rising error would cross zero near fine 57.5. The lock thus
-sits one or two codes from a dead L4, with no room left for mismatch or a slower corner (DR-10). The falling quarter edge is 56 to
-63 ps early at every code tried, against the project's 20 ps for DR-34, because each banked tap
-node still slows its rising edge more than its falling edge.
+### Mismatch
 
-The line cells changed again in commit 8c077e6 (switched pmos capacitor unit, 3/9 um tap stage).
-On those cells `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 0
---at fref_mhz=667 --out build/runs/quarter-quarter-tt_027C_1v80-667b` (schematic, zero mismatch,
-bench of commit cbdcbb5) locked at coarse 1, fine 43 with `error_ps` -1.55, `error_fall_ps`
--66.10, margins -5.76 and +0.94 ps, no lost L4 pulse, 5 transients, 866.3 CPU seconds (292 before
-the first transient) and 3163 MB. The 800 MHz run has not been repeated on these cells.
+The runs are `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 20
+--at fref_mhz=800 -j 2` (and `=667`), which draw the sign-off's own seeds 1 to 20.
+
+| Figure | 667 MHz | 800 MHz |
+|---|---|---|
+| `error_ps` mean, sigma | -2.28, 10.40 ps | -1.45, 8.58 ps |
+| `error_ps` range | -22.11 to +10.90 ps | -17.53 to +9.32 ps |
+| Row figure (mean and 3 sigma, printed by signoff) | -33.49 ps (and +28.93), missed | -27.20 ps (and +24.30), met |
+| `error_fall_ps` mean, sigma | +2.58, 4.39 ps | -1.04, 3.37 ps |
+| `lock_fine` range | 85 to 91 | 34 to 39 |
+| `transients` | 2 to 4, mean 3.1 | 2 to 5, mean 3.0 |
+| `cpu_seconds` a sample | 88 to 173, mean 119 | 99 to 149, mean 125 |
+| `peak_memory_mb` | 1255 | 1255 |
+| Run folder | `q-tt667-mc20` | `q-tt800-mc20` |
+
+The row is met at 800 MHz and missed at 667 MHz, where the mean less three sigma lies 3.5 ps
+beyond the specification's 30 ps. The rising error spreads about two and a half times as widely
+as the falling one, while the lock code moves by only a few codes, so the spread comes mostly from
+the tap buffers and the first segment rather than from the detector. It is wider at 667 MHz. The
+tap edges are slower there, with 87 units on each tap node, and a threshold offset of a buffer's
+input stage costs more time on a slower edge, but the shares of the buffers and the segment have
+not been separated. In a scratch transient of an earlier draft of the reduced deck at one mismatch
+sample (code (1, 36), 800 MHz, scratch folder `diag`), the reference-tap buffer's rising delay
+was 11.2 ps below its nominal 161.6 ps while its falling delay moved 0.4 ps. The rising output
+edge of `tap_buffer` comes from its 0.64 um input nfet, the smallest device on the path, so the
+input stage of `tap_buffer` is the first place to look for margin. The cell has not been changed
+for this bench.
+
+### Slow and fast corners at zero mismatch
+
+The runs are `signoff sim signoff/bhitti_line.toml quarter --corner ss_125C_1v71 --samples 0
+--at fref_mhz=800` and the same at ff_n40C_1v89 and at 667 MHz (DR-2).
+
+| Figure | ss, 667 MHz | ss, 800 MHz | ff, 667 MHz | ff, 800 MHz |
+|---|---|---|---|---|
+| `lock_coarse`, `lock_fine` | 0, 93 | 0, 52 | 2, 88 | no figure |
+| `error_ps` | -0.90 | -1.89 | +0.56 | |
+| `error_fall_ps` | -2.66 | -4.83 | -3.80 | |
+| `margin_early_ps`, `margin_late_ps` | -9.72, -3.26 | -6.60, -0.34 | -3.15, +0.88 | |
+| `transients` | 4 | 3 | 5 | 5, then stopped |
+| `cpu_seconds` | 147.4 | 123.2 | 233.0 | |
+| `peak_memory_mb` | 1205 | 1204 | 1306 | |
+| Run folder | `q-ss_125C_1v71-667-nom` | `q-ss_125C_1v71-800-nom` | `q-ff_n40C_1v89-667-nom` | `q-ff_n40C_1v89-800-nom` |
+
+The ss run at 800 MHz and both ff runs used the bench of f5ad9bb, and the ss run at 667 MHz that of
+6afe14e, whose first transient is 0.2 ns longer. The first ss run at 667 MHz on f5ad9bb stopped
+because its first transient ended 575 ps after the sampling P0 edge, where P0 came 525 ps after
+the source edge at fine 95. At ff and 800 MHz the flip at coarse 2 lies between fine 22 and 23
+(rising error -0.70 and +0.94 ps, falling -9.11 and -6.62 ps). That is below fine 27, so the
+controller's coarse search would lock at coarse 1, and the run stopped there because coarse 1 lies
+outside the reduced deck's drawn codes. The starting code of ff at 800 MHz is therefore still
+to be found. The other starting codes in `quarter.py` are now the flips of these runs.
 
 ## Not run yet
 
-- The mismatch samples of the `quarter_mismatch` row (20 a frequency at tt). No sample run has
-  completed on the final line cells.
-- A whole zero-mismatch run at 667 MHz with the present bench (the run above stopped at its fourth
-  transient).
-- The zero-mismatch runs at ss_125C_1v71 and ff_n40C_1v89 that DR-2 asks for. A nominal run is
-  `signoff sim signoff/bhitti_line.toml quarter --corner ss_125C_1v71 --samples 0 --at
-  fref_mhz=800`, because the row's frequencies are left out with its samples.
-- The halving and bypass check (`--check-numerics`).
-- The starting codes at ss and ff in `quarter.py` are the old loop presets and will cost probes.
+- The halving and bypass check (`--check-numerics`) on the reduced deck. The transients use the
+  project's 5 ps, trtol 1 and reltol 1e-4.
+- A lock code at ff_n40C_1v89 and 800 MHz, which needs a starting code at coarse 1.
+- The mismatch samples with the starting codes of 6afe14e at ss and ff, which the row does not ask
+  for.
