@@ -155,7 +155,11 @@ listed codes without a search, one after another in the same expansion.
 Every transient runs with a 5 ps maximum step, trtol 1, reltol 1e-4, trapezoidal integration and
 KLU, which are the project's settings for timing figures.
 
-The halving check of `--check-numerics` has not been run on the reduced deck.
+With `--check-numerics` at tt, 800 MHz and zero mismatch (bench of 6afe14e, run folder
+`q-numerics`), halving the maximum step to 2.5 ps at code (1, 36) moved `error_ps` by -0.125 ps,
+`error_fall_ps` by -0.092 ps and the L4-to-P0 margin by -0.408 ps. Device bypass moved each by
+0.011 ps or less. The margin sums the whole line and P0's path, so it moves more than the quarter
+errors, and a move of 0.4 ps is about a tenth of a code.
 
 A run of the reduced deck costs 47 to 58 CPU s before the first transient and 18 to 30 CPU s a
 transient at tt, and peaks at 1.26 GB. With the two to five transients of a search, a sample took
@@ -248,8 +252,7 @@ to be found. The other starting codes in `quarter.py` are now the flips of these
 
 ## Not run yet
 
-- The halving and bypass check (`--check-numerics`) on the reduced deck. The transients use the
-  project's 5 ps, trtol 1 and reltol 1e-4.
+- The halving check at 667 MHz and at the slow and fast corners.
 - A lock code at ff_n40C_1v89 and 800 MHz, which needs a starting code at coarse 1.
 - The mismatch samples with the starting codes of 6afe14e at ss and ff, which the row does not ask
   for.
