@@ -75,9 +75,20 @@ def circuit(codes, supplies):
         "* supply: quarter-tap edge against disturbances on the core supply",
         f".include {HEADER}",
         f".include {NETLIST}",
-        f".include {ROOT}/spice/fine_bank.spice",
         f".include {ROOT}/spice/segment.spice",
         ".option method=trap",
+        "",
+        "* fine banks, units joined by code level",
+        "* The units of one terminal and one code waveform are in parallel, so each such group",
+        "* is one copy of fine_unit with m on its kit devices. Currents and charges are those",
+        "* of the repeated units, and the deck loses most of its devices.",
+    ]
+    unit_text = Path(NETLIST).read_text()
+    bank_text = (ROOT / "spice" / "fine_bank.spice").read_text()
+    bank, sizes = joined_bank(bank_text, codes)
+    for size in sizes:
+        lines += joined_unit(unit_text, size)
+    lines += bank + [
         "",
         "* quiet supply for receiver, detectors, dummies and capture flops",
         f"Vdd vdd 0 dc {VDD}",
@@ -126,6 +137,91 @@ def circuit(codes, supplies):
             lines.append(f"Xcapture_{tap}{index} clk_{tap}_out 0 0 0 vdd vdd "
                          f"capture_{tap}{index} sky130_fd_sc_hd__dfxtp_1")
     return lines + [""]
+
+
+# Joined fine banks
+
+def subckt_body(text, cell):
+    """Element lines of one subcircuit, continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    inside, body = False, []
+    for line in joined:
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            if inside or body:
+                raise BenchError(f"{cell} is defined twice")
+            inside = True
+            body.append(line)
+        elif inside and fields[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    if not body or inside:
+        raise BenchError(f"no complete subcircuit {cell}")
+    return body
+
+
+def wrapped(fields, width=100):
+    lines = [fields[0]]
+    for field in fields[1:]:
+        if len(lines[-1]) + len(field) + 1 > width:
+            lines.append("+ " + field)
+        else:
+            lines[-1] += " " + field
+    return lines
+
+
+def joined_unit(text, size):
+    """fine_unit standing for `size` units in parallel, m on each of its kit devices."""
+    body = subckt_body(text, "fine_unit")
+    if size == 1:
+        return []
+    lines = [" ".join([".subckt", f"fine_unit_{size}"] + body[0].split()[2:])]
+    for line in body[1:]:
+        fields = line.split()
+        if not fields[0].upper().startswith("X") or not any(
+                field.startswith("sky130_fd_pr__") for field in fields):
+            raise BenchError(f"fine_unit holds more than kit devices: {line}")
+        if any(field.lower().startswith(("m=", "mult=")) for field in fields):
+            raise BenchError(f"fine_unit already has a multiplier: {line}")
+        lines.append(f"{line} m={size}")
+    return lines + [".ends", ""]
+
+
+def joined_bank(text, codes):
+    """fine_bank with one unit a terminal and code level, and the unit sizes it needs.
+
+    Units whose code wires carry the same waveform and which sit on the same terminal are
+    in parallel. Every other line of the bank is kept."""
+    body = subckt_body(text, "fine_bank")
+    ports = body[0].split()[2:]
+    groups, others = {}, []
+    for line in body[1:]:
+        fields = line.split()
+        if fields[0].upper().startswith("X") and fields[-1] == "fine_unit":
+            if len(fields) != 7 or fields[3] != "fb" + fields[2][1:]:
+                raise BenchError(f"fine_bank unit not in the expected form: {line}")
+            if fields[2] not in codes or fields[2] not in ports or fields[3] not in ports:
+                raise BenchError(f"fine_bank unit on an unknown code wire: {line}")
+            key = (fields[1], codes[fields[2]])
+            groups.setdefault(key, []).append(fields)
+        else:
+            others.append(line)
+    if sum(len(members) for members in groups.values()) != 127:
+        raise BenchError("fine_bank does not hold 127 units")
+    lines = wrapped(body[0].split())
+    for number, members in enumerate(groups.values()):
+        first = members[0]
+        cell = "fine_unit" if len(members) == 1 else f"fine_unit_{len(members)}"
+        lines.append(" ".join([f"Xgroup{number}"] + first[1:6] + [cell]))
+    lines += others + [".ends", ""]
+    return lines, sorted({len(members) for members in groups.values()})
 
 
 def first_edge(cycle):
@@ -201,6 +297,7 @@ def transient(lines, cycles, name, steps=STEPS_PER_CYCLE):
     step = PERIOD / steps
     stop = first_edge(cycles)
     return lines + [
+        ".save v(ref) v(clk_ref_out) v(clk_q_out)",
         ".control",
         "set num_threads=1",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",

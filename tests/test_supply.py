@@ -124,3 +124,77 @@ def test_ripple_spread_refuses_short_or_garbled_runs():
         supply.ripple_spread(anchors, delays, 0.0, 8, "ripple")
     with pytest.raises(supply.BenchError):
         supply.ripple_spread(anchors, np.full(9, 300e-12), 0.0, 8, "ripple")
+
+
+# Joined fine banks
+
+BANK = (ROOT / "spice" / "fine_bank.spice").read_text()
+UNIT = (ROOT / "spice" / "fine_unit.spice").read_text()
+
+
+def group_lines(lines):
+    return [line.split() for line in lines if line.startswith("Xgroup")]
+
+
+def test_joined_bank_known_answer(monkeypatch):
+    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
+    # fine 11: units 2 and 7 are the inner units switched on
+    lines, sizes = supply.joined_bank(BANK, supply.fixed_codes(1, 11))
+    assert sizes == [2, 9, 23, 93]
+    groups = {(fields[1], fields[2]): fields[-1] for fields in group_lines(lines)}
+    assert groups == {("node", "f0"): "fine_unit_9", ("inner", "f2"): "fine_unit_2",
+                      ("node", "f11"): "fine_unit_93", ("inner", "f12"): "fine_unit_23"}
+    assert "Cwire node vss 20f" in lines and "Cwire_inner inner vss 5f" in lines
+    assert lines[0].startswith(".subckt fine_bank node inner f0") and lines[-2] == ".ends"
+
+
+@pytest.mark.parametrize("fine, expected", [(0, [25, 102]), (127, [25, 102]), (3, [1, 2, 24, 100])])
+def test_joined_bank_keeps_every_unit(monkeypatch, fine, expected):
+    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
+    lines, sizes = supply.joined_bank(BANK, supply.fixed_codes(0, fine))
+    assert sizes == expected
+    counts = [1 if fields[-1] == "fine_unit" else int(fields[-1].split("_")[-1])
+              for fields in group_lines(lines)]
+    assert sum(counts) == 127
+
+
+def test_joined_bank_follows_code_waveforms(monkeypatch):
+    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
+    codes = supply.stepped_codes([{"c": 0, "f": 0}, {"c": 0, "f": 40}])
+    _, sizes = supply.joined_bank(BANK, codes)
+    # units below 40 step up together; inner units 2, 7, ..., 37 are 8 of them
+    assert sizes == [8, 17, 32, 70]
+
+
+def test_joined_unit_multiplies_each_kit_device():
+    lines = supply.joined_unit(UNIT, 9)
+    assert lines[0] == ".subckt fine_unit_9 node ctl ctl_b vdd vss"
+    devices = [line for line in lines if line.startswith("X")]
+    assert len(devices) == 3 and all(line.endswith(" m=9") for line in devices)
+    assert all("$" not in line for line in devices)
+    assert supply.joined_unit(UNIT, 1) == []
+
+
+@pytest.mark.parametrize("text", [
+    UNIT.replace("XC vdd mid", "RC vdd mid 1k\nXC vdd mid"),
+    UNIT.replace("l=0.55", "l=0.55 m=2"),
+    UNIT.replace(".ends", ""),
+    UNIT.replace("fine_unit", "fine_cell"),
+    UNIT + UNIT,
+])
+def test_joined_unit_refuses_garbled_cells(text):
+    with pytest.raises(supply.BenchError):
+        supply.joined_unit(text, 4)
+
+
+@pytest.mark.parametrize("text", [
+    BANK.replace("X126 node f126 fb126 vdd vss fine_unit\n", ""),
+    BANK.replace("X5 node f5 fb5 vdd vss", "X5 node f5 fb6 vdd vss"),
+    BANK.replace("X5 node f5 fb5 vdd vss", "X5 node f5 fb5 vss"),
+    BANK.replace("X5 node f5 fb5", "X5 node f500 fb500"),
+    BANK.replace(".ends", ""),
+])
+def test_joined_bank_refuses_garbled_banks(monkeypatch, text):
+    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
+    with pytest.raises(supply.BenchError):
+        supply.joined_bank(text, supply.fixed_codes(0, 11))
