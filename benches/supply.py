@@ -46,6 +46,9 @@ RIPPLE_SETTLE = 4
 RIPPLE_STEPS_PER_CYCLE = 100
 FREQUENCIES = np.arange(10e6, 1000e6 + 1, 0.5e6)
 
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+CAPTURE_FLOPS = 8
+
 # Long codes in the ramp may exceed half a period, so pairing is relaxed there.
 CALIBRATION_STEPS_PER_CYCLE = 50
 CALIBRATION_HOLD = 2
@@ -81,13 +84,14 @@ def circuit(codes, supplies):
         "* fine banks, units joined by code level",
         "* The units of one terminal and one code waveform are in parallel, so each such group",
         "* is one copy of fine_unit with m on its kit devices. Currents and charges are those",
-        "* of the repeated units, and the deck loses most of its devices.",
+        "* of the repeated cells, and the deck loses most of its devices.",
     ]
     unit_text = Path(NETLIST).read_text()
     bank_text = (ROOT / "spice" / "fine_bank.spice").read_text()
     bank, sizes = joined_bank(bank_text, codes)
     for size in sizes:
-        lines += joined_unit(unit_text, size)
+        lines += joined_cell(unit_text, "fine_unit", size)
+    lines += joined_cell(unit_text, FLOP, CAPTURE_FLOPS)
     lines += bank + [
         "",
         "* quiet supply for receiver, detectors, dummies and capture flops",
@@ -127,15 +131,14 @@ def circuit(codes, supplies):
         "Xpd_l1 l1 l1 early_l1 vdd 0 pd",
         "",
         "* tap buffers, each with eight capture flops and 40 fF of wire",
+        "* The flops of one buffer share every input, so they are joined as the units are.",
         "Xbuffer_ref l0 clk_ref_out vdd_ref_buffer 0 tap_buffer",
         "Xbuffer_quarter l1 clk_q_out vdd_quarter_buffer 0 tap_buffer",
         "XCwire_ref clk_ref_out 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32",
         "XCwire_quarter clk_q_out 0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32",
+        f"Xcapture_ref clk_ref_out 0 0 0 vdd vdd capture_ref {FLOP}_{CAPTURE_FLOPS}",
+        f"Xcapture_q clk_q_out 0 0 0 vdd vdd capture_q {FLOP}_{CAPTURE_FLOPS}",
     ]
-    for tap in ("ref", "q"):
-        for index in range(8):
-            lines.append(f"Xcapture_{tap}{index} clk_{tap}_out 0 0 0 vdd vdd "
-                         f"capture_{tap}{index} sky130_fd_sc_hd__dfxtp_1")
     return lines + [""]
 
 
@@ -177,19 +180,19 @@ def wrapped(fields, width=100):
     return lines
 
 
-def joined_unit(text, size):
-    """fine_unit standing for `size` units in parallel, m on each of its kit devices."""
-    body = subckt_body(text, "fine_unit")
+def joined_cell(text, cell, size):
+    """A cell standing for `size` copies in parallel, m on each of its kit devices."""
+    body = subckt_body(text, cell)
     if size == 1:
         return []
-    lines = [" ".join([".subckt", f"fine_unit_{size}"] + body[0].split()[2:])]
+    lines = [" ".join([".subckt", f"{cell}_{size}"] + body[0].split()[2:])]
     for line in body[1:]:
         fields = line.split()
         if not fields[0].upper().startswith("X") or not any(
                 field.startswith("sky130_fd_pr__") for field in fields):
-            raise BenchError(f"fine_unit holds more than kit devices: {line}")
+            raise BenchError(f"{cell} holds more than kit devices: {line}")
         if any(field.lower().startswith(("m=", "mult=")) for field in fields):
-            raise BenchError(f"fine_unit already has a multiplier: {line}")
+            raise BenchError(f"{cell} already has a multiplier: {line}")
         lines.append(f"{line} m={size}")
     return lines + [".ends", ""]
 

@@ -166,13 +166,13 @@ def test_joined_bank_follows_code_waveforms(monkeypatch):
     assert sizes == [8, 17, 32, 70]
 
 
-def test_joined_unit_multiplies_each_kit_device():
-    lines = supply.joined_unit(UNIT, 9)
+def test_joined_cell_multiplies_each_kit_device():
+    lines = supply.joined_cell(UNIT, "fine_unit", 9)
     assert lines[0] == ".subckt fine_unit_9 node ctl ctl_b vdd vss"
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 3 and all(line.endswith(" m=9") for line in devices)
     assert all("$" not in line for line in devices)
-    assert supply.joined_unit(UNIT, 1) == []
+    assert supply.joined_cell(UNIT, "fine_unit", 1) == []
 
 
 @pytest.mark.parametrize("text", [
@@ -182,9 +182,9 @@ def test_joined_unit_multiplies_each_kit_device():
     UNIT.replace("fine_unit", "fine_cell"),
     UNIT + UNIT,
 ])
-def test_joined_unit_refuses_garbled_cells(text):
+def test_joined_cell_refuses_garbled_cells(text):
     with pytest.raises(supply.BenchError):
-        supply.joined_unit(text, 4)
+        supply.joined_cell(text, "fine_unit", 4)
 
 
 @pytest.mark.parametrize("text", [
@@ -198,3 +198,15 @@ def test_joined_bank_refuses_garbled_banks(monkeypatch, text):
     monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
     with pytest.raises(supply.BenchError):
         supply.joined_bank(text, supply.fixed_codes(0, 11))
+
+
+def test_joined_cell_takes_a_kit_standard_cell():
+    flop = (".subckt flop CLK D VGND VNB VPB VPWR Q\n"
+            "X18 a_27_47# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+            "X19 a_27_47# CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u\n"
+            ".ends flop\n")
+    lines = supply.joined_cell(flop, "flop", 8)
+    assert lines[0] == ".subckt flop_8 CLK D VGND VNB VPB VPWR Q"
+    assert lines[1:3] == [
+        "X18 a_27_47# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=8",
+        "X19 a_27_47# CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u m=8"]
