@@ -46,15 +46,20 @@ RIPPLE_SETTLE = 4
 RIPPLE_STEPS_PER_CYCLE = 100
 FREQUENCIES = np.arange(10e6, 1000e6 + 1, 0.5e6)
 
+# Lock codes (coarse, fine) at 800 MHz. The tt code is where the closed loop on transistors
+# found its flip (fine 101 to 103). The ss and ff codes are where the line bench's rising
+# L0 to L4 delay meets one period, the presets of the loop bench plus three codes.
+LOCK_CODES = {
+    "tt_027C_1v80": (0, 102),
+    "ss_125C_1v71": (0, 43),
+    "ff_n40C_1v89": (1, 79),
+}
+
+# code wire of each driver output, as sized in code_driver
+CODE_WIRE = 10e-15
+BANKS = (("l0", "gate"), ("l1", "segment"))
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 CAPTURE_FLOPS = 8
-
-# Long codes in the ramp may exceed half a period, so pairing is relaxed there.
-CALIBRATION_STEPS_PER_CYCLE = 50
-CALIBRATION_HOLD = 2
-CALIBRATION_LIMIT = 0.95
-COARSE_RAMP = range(5)
-FINE_MARGIN = 4
 
 
 class BenchError(RuntimeError):
@@ -72,8 +77,13 @@ def env(name):
 
 def circuit(codes, supplies):
     half = PERIOD / 2
-    coarse_bus = " ".join(f"c{index}" for index in range(15))
-    fine_bus = " ".join([f"f{index}" for index in range(127)] + [f"fb{index}" for index in range(127)])
+    fine_groups = code_groups(codes, "f", 127)
+    group_of = {index: number for number, members in enumerate(fine_groups) for index in members}
+
+    def fine_bus(bank):
+        return " ".join([f"{bank}_f{group_of[index]}" for index in range(127)]
+                        + [f"{bank}_fb{group_of[index]}" for index in range(127)])
+
     lines = [
         "* supply: quarter-tap edge against disturbances on the core supply",
         f".include {HEADER}",
@@ -81,17 +91,19 @@ def circuit(codes, supplies):
         f".include {ROOT}/spice/segment.spice",
         ".option method=trap",
         "",
-        "* fine banks, units joined by code level",
-        "* The units of one terminal and one code waveform are in parallel, so each such group",
-        "* is one copy of fine_unit with m on its kit devices. Currents and charges are those",
-        "* of the repeated cells, and the deck loses most of its devices.",
+        "* fine banks and drivers, joined by code level",
+        "* The units of one terminal and one code level are in parallel, and so are the drivers",
+        "* of one level, so each such group is one copy of the cell with m on its kit devices.",
+        "* Currents and charges are those of the repeated cells, and the deck loses most of",
+        "* its devices.",
     ]
-    unit_text = Path(NETLIST).read_text()
-    bank_text = (ROOT / "spice" / "fine_bank.spice").read_text()
-    bank, sizes = joined_bank(bank_text, codes)
+    cells = Path(NETLIST).read_text()
+    bank, sizes = joined_bank((ROOT / "spice" / "fine_bank.spice").read_text(), codes)
     for size in sizes:
-        lines += joined_cell(unit_text, "fine_unit", size)
-    lines += joined_cell(unit_text, FLOP, CAPTURE_FLOPS)
+        lines += joined_cell(cells, "fine_unit", size)
+    for size in sorted({len(members) for members in fine_groups}):
+        lines += joined_cell(cells, "code_driver", size)
+    lines += joined_cell(cells, FLOP, CAPTURE_FLOPS)
     lines += bank + [
         "",
         "* quiet supply for receiver, detectors, dummies and capture flops",
@@ -114,19 +126,33 @@ def circuit(codes, supplies):
             f"Xdecap_{stage} vdd_{stage} 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32",
         ]
 
-    lines += ["", "* codes from the quiet supply, fine codes with their complements"]
-    for net, source in with_complements(codes).items():
-        lines.append(f"Vcode_{net} {net} 0 {source}")
+    lines += ["", "* coarse code drivers on the segment branch, inputs from the quiet supply"]
+    for index in range(15):
+        lines += [f"Vcode_c{index} code_c{index} 0 {codes[f'c{index}']}",
+                  f"Xdrive_c{index} code_c{index} c{index} cb{index} vdd_segment 0 code_driver",
+                  f"Cwire_c{index} c{index} 0 {CODE_WIRE:.3g}"]
 
+    # Each bank has its own fine drivers on its stage's branch, so ripple reaches the
+    # switched-on units' gates. In the line one driver feeds six banks, so these drivers
+    # see five units fewer than they are sized for.
+    lines += ["", "* fine code drivers on the stage branches, inputs from the quiet supply"]
+    for number, members in enumerate(fine_groups):
+        lines.append(f"Vcode_f{number} code_f{number} 0 {codes[f'f{members[0]}']}")
+    for bank, stage in BANKS:
+        for number, members in enumerate(fine_groups):
+            cell = "code_driver" if len(members) == 1 else f"code_driver_{len(members)}"
+            wire = f"{CODE_WIRE * len(members):.3g}"
+            lines += [f"Xdrive_{bank}_f{number} code_f{number} {bank}_f{number} {bank}_fb{number} "
+                      f"vdd_{stage} 0 {cell}",
+                      f"Cwire_{bank}_f{number} {bank}_f{number} 0 {wire}",
+                      f"Cwire_{bank}_fb{number} {bank}_fb{number} 0 {wire}"]
+
+    lines += ["", "* line gate in run mode and the L0 loads", "Xgate ref 0 vdd 0 l0 l0_inner vdd_gate 0 line_gate"]
+    lines += wrapped(["Xbank_l0", "l0", "l0_inner"] + fine_bus("l0").split() + ["vdd_gate", "0", "fine_bank"])
+    lines += ["Xpd_l0 l0 l0 early_l0 vdd 0 pd", "", "* first segment and the L1 loads"]
+    lines += wrapped(["Xsegment", "l0", "l1"] + [f"c{index}" for index in range(15)]
+                     + fine_bus("l1").split() + ["vdd_segment", "0", "segment"])
     lines += [
-        "",
-        "* line gate in run mode and the L0 loads",
-        "Xgate ref 0 vdd 0 l0 l0_inner vdd_gate 0 line_gate",
-        f"Xbank_l0 l0 l0_inner {fine_bus} vdd_gate 0 fine_bank",
-        "Xpd_l0 l0 l0 early_l0 vdd 0 pd",
-        "",
-        "* first segment and the L1 loads",
-        f"Xsegment l0 l1 {coarse_bus} {fine_bus} vdd_segment 0 segment",
         "Xnext l1 c0 vdd next_forward next_return vdd 0 entry_cell",
         "Xpd_l1 l1 l1 early_l1 vdd 0 pd",
         "",
@@ -140,6 +166,17 @@ def circuit(codes, supplies):
         f"Xcapture_q clk_q_out 0 0 0 vdd vdd capture_q {FLOP}_{CAPTURE_FLOPS}",
     ]
     return lines + [""]
+
+
+def code_groups(codes, kind, count):
+    """Indices of the code wires of one kind, grouped by level in order of first index."""
+    groups = {}
+    for index in range(count):
+        name = f"{kind}{index}"
+        if name not in codes:
+            raise BenchError(f"no level for code wire {name}")
+        groups.setdefault(codes[name], []).append(index)
+    return list(groups.values())
 
 
 # Joined fine banks
@@ -238,44 +275,6 @@ def fixed_codes(coarse, fine):
     return codes
 
 
-def stepped_codes(blocks):
-    """Codes held for CALIBRATION_HOLD cycles each.
-
-    A code changes just after the source edge that opens its block, so the edge in
-    flight then is never measured and the last edge of the block before has crossed."""
-    codes = {}
-    for name, count in (("c", 15), ("f", 127)):
-        for index in range(count):
-            points = [(0.0, VDD if index < blocks[0][name] else 0)]
-            for number, block in enumerate(blocks[1:], start=1):
-                level = VDD if index < block[name] else 0
-                if level != points[-1][1]:
-                    change = first_edge(SETTLE + number * CALIBRATION_HOLD) + 0.1 * PERIOD
-                    points += [(change, points[-1][1]), (change + 50e-12, level)]
-            if len(points) == 1:
-                codes[f"{name}{index}"] = f"dc {points[0][1]}"
-            else:
-                codes[f"{name}{index}"] = "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
-    return codes
-
-
-def with_complements(codes):
-    """Adds fb<n>, the complement of each fine code wire f<n>."""
-    result = dict(codes)
-    for net, source in codes.items():
-        if not net.startswith("f"):
-            continue
-        kind, _, values = source.partition(" ")
-        if kind == "dc":
-            complement = f"dc {VDD - float(values)}"
-        else:
-            numbers = source[source.index("(") + 1:source.rindex(")")].split()
-            pairs = [(numbers[i], VDD - float(numbers[i + 1])) for i in range(0, len(numbers), 2)]
-            complement = "pwl(" + " ".join(f"{t} {v}" for t, v in pairs) + ")"
-        result["fb" + net[1:]] = complement
-    return result
-
-
 def quiet():
     return {stage: f"dc {VDD}" for stage in STAGES}
 
@@ -350,54 +349,34 @@ def edges(path, limit):
     return anchors, delays, lags
 
 
-def block_delays(anchors, delays, count):
-    """Delay of the last edge of each calibration block."""
-    result = []
-    for number in range(count):
-        start = first_edge(SETTLE + number * CALIBRATION_HOLD + CALIBRATION_HOLD - 1)
-        index = int(np.searchsorted(anchors, start))
-        if index >= anchors.size or anchors[index] - start > PERIOD / 2:
-            raise BenchError(f"calibration block {number} has no edge")
-        result.append(delays[index])
-    return np.array(result)
+def quiet_run(codes):
+    cycles = SETTLE + 2
+    anchors, delays, lags = run_deck("quiet", transient(circuit(codes, quiet()), cycles, "quiet"),
+                                     cycles)
+    return quiet_timing(anchors, delays, lags)
 
 
-def ramp(name, blocks):
-    cycles = SETTLE + len(blocks) * CALIBRATION_HOLD + 1
-    anchors, delays, lags = run_deck(name, transient(
-        circuit(stepped_codes(blocks), quiet()), cycles, name, CALIBRATION_STEPS_PER_CYCLE),
-        cycles, CALIBRATION_LIMIT)
-    return anchors, block_delays(anchors, delays, len(blocks)), float(np.max(lags))
+def quiet_timing(anchors, delays, lags):
+    """Receiver lead, tap-to-tap delay and quarter-tap crossing from the edges of a quiet run.
 
-
-def calibrate():
-    """Coarse and fine code whose tap-to-tap delay is nearest T/4.
-
-    The fine ramp stops at the code that covers one coarse step, because long fine
-    codes at ss can leave the quarter tap without full swings at 800 MHz."""
-    target = PERIOD / 4
-    anchors, shortest, lag = ramp("calibrate_coarse", [{"c": coarse, "f": 0} for coarse in COARSE_RAMP])
+    The delay and the crossing are means over the QUIET_EDGES edges before SETTLE."""
+    anchors, delays, lags = (np.asarray(values, dtype=float) for values in (anchors, delays, lags))
+    if not anchors.shape == delays.shape == lags.shape or anchors.size == 0:
+        raise BenchError("quiet run: edges, delays and lags do not match")
+    if not (np.all(np.isfinite(anchors)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(lags))):
+        raise BenchError("quiet run: an edge is missing")
     cycles_seen = np.rint((anchors - first_edge(0)) / PERIOD)
     lead = float(np.mean(anchors - first_edge(cycles_seen)))
-    if shortest[0] > target:
-        raise BenchError("the shortest segment is already longer than a quarter period")
-    coarse = 0
-    while (coarse + 1 < len(COARSE_RAMP) and shortest[coarse + 1] <= target
-           and shortest[coarse + 1] > shortest[coarse]):
-        coarse += 1
-    if coarse + 1 == len(COARSE_RAMP):
-        raise BenchError("the coarse ramp ends before a quarter period")
+    start, stop = first_edge(SETTLE - QUIET_EDGES), first_edge(SETTLE)
+    delay, _ = isf.baseline(anchors, delays, start, stop, QUIET_EDGES)
+    lag, _ = isf.baseline(anchors, lags, start, stop, QUIET_EDGES)
+    return lead, delay, lag + delay
 
-    # the fine range is at least one coarse step, so this end lies past the target
-    step = shortest[coarse + 1] - shortest[coarse]
-    end = min(127, math.ceil(127 * (target - shortest[coarse]) / step) + FINE_MARGIN)
-    _, fine_delays, fine_lag = ramp("calibrate_fine", [{"c": coarse, "f": 0}, {"c": coarse, "f": end}])
-    low, high = fine_delays
-    if not low <= target < high:
-        raise BenchError(f"fine code {end} at coarse {coarse} does not reach a quarter period")
-    fine = int(round(end * (target - low) / (high - low)))
-    crossing = max(lag, fine_lag) + target
-    return coarse, fine, lead, crossing, shortest, (end, high)
+
+def lock_code(corner):
+    if corner not in LOCK_CODES:
+        raise BenchError(f"no lock code for corner {corner}")
+    return LOCK_CODES[corner]
 
 
 def train(name, codes, lead, active, idle_offsets, window):
@@ -556,12 +535,13 @@ def main():
     WORK = Path(env("SIGNOFF_DIR"))
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # Lock code for a quarter period
-    coarse, fine, lead, crossing, shortest, (end, longest) = calibrate()
+    # Lock code and quiet timing
+    coarse, fine = lock_code(env("SIGNOFF_CORNER"))
     codes = fixed_codes(coarse, fine)
-    print(f"codes: coarse {coarse}, fine {fine}, receiver lead {lead * 1e12:.1f} ps")
-    print(f"coarse ramp at fine 0 (ps): {np.round(shortest * 1e12, 1).tolist()}")
-    print(f"coarse {coarse} at fine {end}: {longest * 1e12:.1f} ps")
+    lead, delay, crossing = quiet_run(codes)
+    print(f"lock code: coarse {coarse}, fine {fine}, receiver lead {lead * 1e12:.1f} ps")
+    print(f"tap-to-tap delay {delay * 1e12:.1f} ps, quarter-tap crossing {crossing * 1e12:.0f} ps "
+          f"after the ref net edge")
     print()
 
     # Full sweep, every stage together

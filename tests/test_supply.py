@@ -130,6 +130,7 @@ def test_ripple_spread_refuses_short_or_garbled_runs():
 
 BANK = (ROOT / "spice" / "fine_bank.spice").read_text()
 UNIT = (ROOT / "spice" / "fine_unit.spice").read_text()
+DRIVER = (ROOT / "spice" / "code_driver.spice").read_text()
 
 
 def group_lines(lines):
@@ -158,12 +159,13 @@ def test_joined_bank_keeps_every_unit(monkeypatch, fine, expected):
     assert sum(counts) == 127
 
 
-def test_joined_bank_follows_code_waveforms(monkeypatch):
-    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
-    codes = supply.stepped_codes([{"c": 0, "f": 0}, {"c": 0, "f": 40}])
-    _, sizes = supply.joined_bank(BANK, codes)
-    # units below 40 step up together; inner units 2, 7, ..., 37 are 8 of them
-    assert sizes == [8, 17, 32, 70]
+def test_joined_bank_follows_code_levels():
+    codes = {f"f{index}": "dc 1.8" if index % 2 else "dc 0" for index in range(127)}
+    lines, sizes = supply.joined_bank(BANK, codes)
+    # odd units on: inner units are 2, 7, 12, ..., so 12 of the 25 are odd
+    assert sizes == [12, 13, 51]
+    assert [fields[1:3] for fields in group_lines(lines)] == [
+        ["node", "f0"], ["node", "f1"], ["inner", "f2"], ["inner", "f7"]]
 
 
 def test_joined_cell_multiplies_each_kit_device():
@@ -173,6 +175,50 @@ def test_joined_cell_multiplies_each_kit_device():
     assert len(devices) == 3 and all(line.endswith(" m=9") for line in devices)
     assert all("$" not in line for line in devices)
     assert supply.joined_cell(UNIT, "fine_unit", 1) == []
+    driver = supply.joined_cell(DRIVER, "code_driver", 25)
+    assert driver[0] == ".subckt code_driver_25 in out out_b vdd vss"
+    assert len([line for line in driver if line.endswith(" m=25")]) == 4
+
+
+def test_code_groups_in_order_of_first_index(monkeypatch):
+    monkeypatch.setattr(supply, "VDD", 1.8, raising=False)
+    codes = supply.fixed_codes(2, 5)
+    assert supply.code_groups(codes, "f", 127) == [list(range(5)), list(range(5, 127))]
+    assert supply.code_groups(codes, "c", 15) == [[0, 1], list(range(2, 15))]
+    assert supply.code_groups(supply.fixed_codes(0, 0), "f", 127) == [list(range(127))]
+    del codes["f40"]
+    with pytest.raises(supply.BenchError):
+        supply.code_groups(codes, "f", 127)
+
+
+def test_lock_code_per_corner():
+    assert supply.lock_code("tt_027C_1v80") == (0, 102)
+    assert supply.lock_code("ff_n40C_1v89") == (1, 79)
+    with pytest.raises(supply.BenchError):
+        supply.lock_code("nokit_tt")
+
+
+def test_circuit_drives_every_wire_once(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    flop = (f".subckt {supply.FLOP} CLK D VGND VNB VPB VPWR Q\n"
+            "X0 Q CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n")
+    cells.write_text(UNIT + DRIVER + flop)
+    for name, value in (("VDD", 1.8), ("HEADER", "header.spice"), ("NETLIST", str(cells)), ("ROOT", ROOT)):
+        monkeypatch.setattr(supply, name, value, raising=False)
+    lines = supply.circuit(supply.fixed_codes(1, 102), supply.quiet())
+    text = "\n".join(lines).replace("\n+ ", " ")
+    for bank, stage in supply.BANKS:
+        drivers = [line.split() for line in text.splitlines() if line.startswith(f"Xdrive_{bank}_")]
+        assert {fields[4] for fields in drivers} == {f"vdd_{stage}"}
+        assert sorted(fields[-1] for fields in drivers) == ["code_driver_102", "code_driver_25"]
+    coarse = [line.split() for line in text.splitlines() if line.startswith("Vcode_c")]
+    assert [fields[-1] for fields in coarse] == ["1.8"] + ["0"] * 14
+    segment = next(line.split() for line in text.splitlines() if line.startswith("Xsegment"))
+    assert segment[18:20] == ["l1_f0", "l1_f0"] and segment[120] == "l1_f1"
+    assert segment[-3:] == ["vdd_segment", "0", "segment"]
+    flops = [line.split() for line in text.splitlines() if line.startswith("Xcapture")]
+    assert [fields[1] for fields in flops] == ["clk_ref_out", "clk_q_out"]
+    assert {fields[-1] for fields in flops} == {f"{supply.FLOP}_8"}
 
 
 @pytest.mark.parametrize("text", [
@@ -210,3 +256,33 @@ def test_joined_cell_takes_a_kit_standard_cell():
     assert lines[1:3] == [
         "X18 a_27_47# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u m=8",
         "X19 a_27_47# CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u m=8"]
+
+
+# Quiet run
+
+def quiet_edges(count=10, lead=104e-12, delay=297e-12, lag=280e-12):
+    anchors = supply.first_edge(np.arange(count)) + lead
+    return anchors, np.full(count, delay), np.full(count, lag)
+
+
+def test_quiet_timing_known_answer():
+    anchors, delays, lags = quiet_edges()
+    # the settling edges differ, and only edges 4 to 7 make the baseline
+    delays[:4] = 350e-12
+    delays[8:] = 250e-12
+    lead, delay, crossing = supply.quiet_timing(anchors, delays, lags)
+    assert lead == pytest.approx(104e-12)
+    assert delay == pytest.approx(297e-12)
+    assert crossing == pytest.approx(577e-12)
+
+
+def test_quiet_timing_refuses_short_or_garbled_runs():
+    anchors, delays, lags = quiet_edges(count=6)
+    with pytest.raises(isf.IsfError):
+        supply.quiet_timing(anchors, delays, lags)
+    anchors, delays, lags = quiet_edges()
+    delays[5] = np.nan
+    with pytest.raises(supply.BenchError):
+        supply.quiet_timing(anchors, delays, lags)
+    with pytest.raises(supply.BenchError):
+        supply.quiet_timing(anchors, delays[:-1], lags)
