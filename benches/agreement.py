@@ -43,8 +43,9 @@ def compile_host(run_dir, preset):
         "iverilog", "-g2012", "-s", "agreement_ctrl_wrap",
         f"-Pagreement_ctrl_wrap.PresetCoarse={preset[0]}",
         f"-Pagreement_ctrl_wrap.PresetFine={preset[1]}",
-        "-o", str(vvp), str(ROOT / "benches/agreement_ctrl_wrap.sv"),
-        str(ROOT / "benches/loop_ctrl_wrap.sv"), *sources,
+        # the controller's package comes before the loop host, which names its state type
+        "-o", str(vvp), *sources, str(ROOT / "benches/agreement_ctrl_wrap.sv"),
+        str(ROOT / "benches/loop_ctrl_wrap.sv"),
     ]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -9,6 +9,7 @@ import resource
 import string
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -346,6 +347,40 @@ def model_settle(run_dir, corner, fref_mhz, fitted=None):
     return parameters, outcome, cpu
 
 
+class deck_slot:
+    """Holds one of `slots` lock files `PATH.0` to `PATH.N-1` while the deck runs."""
+
+    def __init__(self, path, slots, poll_s=5.0, wait=True):
+        if slots < 1:
+            raise ValueError(f"LOOP_DECK_SLOTS must be at least 1, not {slots}")
+        self.path, self.slots, self.poll_s, self.wait = path, slots, poll_s, wait
+        self.handle = None
+
+    def __enter__(self):
+        if not self.path:
+            return self
+        while True:
+            for index in range(self.slots):
+                handle = open(f"{self.path}.{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return self
+            if not self.wait:
+                raise BlockingIOError(f"all {self.slots} deck slots of {self.path} are taken")
+            time.sleep(self.poll_s)
+
+    def __exit__(self, *exc):
+        if self.handle:
+            fcntl.flock(self.handle, fcntl.LOCK_UN)
+            self.handle.close()
+            self.handle = None
+        return False
+
+
 def start_run(run_dir, fref_mhz, start, step=START_STEP):
     """Ten reference cycles on transistors from the start code, in lock: waves, trace, CPU s."""
     work = run_dir / "start"
@@ -356,12 +391,11 @@ def start_run(run_dir, fref_mhz, start, step=START_STEP):
     deck_path, stop, period, vdd = write_deck(
         work, args, vvp, options=START_OPTIONS, saved=START_SAVED,
         initial=DIVIDER_START.replace("{vdd}", f"{vdd:.4g}"), step=step)
-    # LOOP_DECK_LOCK names a lock file that lets runs started together take turns with the deck,
-    # for a machine without the memory for two of them at once
+    # LOOP_DECK_LOCK names lock files that let runs started together take turns with the deck,
+    # LOOP_DECK_SLOTS of them at once, for a machine without the memory for more
     lock_path = os.environ.get("LOOP_DECK_LOCK")
-    with open(lock_path or os.devnull, "a") as lock:
-        if lock_path:
-            fcntl.flock(lock, fcntl.LOCK_EX)
+    slots = int(os.environ.get("LOOP_DECK_SLOTS", "1"))
+    with deck_slot(lock_path, slots):
         cpu = simulate(work, deck_path, ["loop_waves.txt", "loop_trace.txt"], init=START_INIT)
     try:
         waves = list(loop_measure.read_waves(work / "loop_waves.txt").values())

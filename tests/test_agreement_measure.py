@@ -140,9 +140,9 @@ def test_transistor_trace_without_release_fails():
 def host_trace(tmp_path, host):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", f"-DHOST={host}", "-s", "agreement_fake_core_tb",
-               "-o", str(tmp_path / "host.vvp"), str(CASES / "fake_core_tb.sv"),
+               "-o", str(tmp_path / "host.vvp"), *sources, str(CASES / "fake_core_tb.sv"),
                str(ROOT / "benches" / "agreement_ctrl_wrap.sv"),
-               str(ROOT / "benches" / "loop_ctrl_wrap.sv"), *sources]
+               str(ROOT / "benches" / "loop_ctrl_wrap.sv")]
     subprocess.run(command, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "host.vvp"], cwd=tmp_path, check=True, capture_output=True)
     _, _, _, cycles = loop_measure.read_trace(tmp_path / "loop_trace.txt")

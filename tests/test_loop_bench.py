@@ -173,3 +173,30 @@ def test_transistor_run_numerics_are_converged():
     assert loop.START_STEP <= 5e-12
     # one vote needs two clk_div edges after the divider's start count
     assert loop.START_CYCLES >= 10
+
+
+def load_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_deck_slots_hold_one_run_each_and_refuse_the_next(tmp_path):
+    bench = load_bench()
+    path = str(tmp_path / "deck.lock")
+    with bench.deck_slot(path, 2, wait=False) as first, bench.deck_slot(path, 2, wait=False) as second:
+        assert first.handle.name != second.handle.name
+        with pytest.raises(BlockingIOError):
+            with bench.deck_slot(path, 2, wait=False):
+                pass
+    with bench.deck_slot(path, 2, wait=False) as again:
+        assert again.handle.name.endswith(".0")
+
+
+def test_deck_slot_count_below_one_fails():
+    bench = load_bench()
+    with pytest.raises(ValueError):
+        bench.deck_slot("x", 0)
