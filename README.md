@@ -31,60 +31,54 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
-commit 5d7e9e2 (SIGNOFF OPEN, exit 0, 6434 s on an 8-core machine at five runs at once), or of f159fa9 where the row names it, whose
-log held the sign-off's table of every row. Limits are the specification's. The whole list of
-what is not met or not built yet is `signoff/pending`.
+commit 15ec327 on an 8-core machine at five runs at once. That run is the one whose results are
+quoted here, and it held the quarter samples in the sign-off, which the present configuration
+keeps out for CI's time (`signoff/pending`, row `ci_time`). Limits are the specification's. The
+whole list of what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
-| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | 555.7 | CI of f159fa9 |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8219.5 | 6192.9 | 4978.6 | CI of f159fa9 |
-| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.417, 6.60, 2.57, 46.95%, 8.87% | 1.558, 5.70, 2.81, 48.68%, 7.06% | 1.507, 4.49, 2.04, 48.83%, 5.83% | CI of f159fa9, `doc/line.md` |
-| lock_typical, lock_corners | `loop.locked` | 1 | open | 1 at 667 and 800 MHz | open | CI of f159fa9, full transistor settle; ss and ff wait for the two-run form (`doc/loop.md`) |
-| quarter_error, quarter_fall | `loop.quarter_error_ps`, `loop.quarter_fall_error_ps` | within 20 ps | open | +3.06 / +5.34 (667), +2.63 / +1.09 (800) | open | as above |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 5.07 (5.58 at 667 MHz), controller not counted | | as above |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.24 | 0.835 / 0.660, -4.84%, +3.95 | 0.675 / 0.535, -6.17%, -4.39 | CI of f159fa9, one segment where it sits (`doc/line.md`) |
-| supply rows | `supply.jitter_pp_ps` and the checks of `doc/supply.md` | at most 25 ps | 13.40 | 11.33 | 9.82 | CI of f159fa9, 800 MHz, fixed code; the 12 ps stretch row is missed at ss |
-| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz, runs `int-model-CORNER` of commit 197e432 (`doc/model.md`) |
-| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | runs `int-model-CORNER`, both frequencies (`doc/model.md`) |
-| carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz, runs `int-model-CORNER` |
-| logic_bench, logic_scenarios | `logic.failures`, `logic.scenarios_passed` | 0, at least 6 | | 0, 9 | | CI of 5d7e9e2 |
-| logic_reset | `logic.unknown_outputs` | 0 | | 0 | | Icarus reset test and the synthesised netlist, CI of f159fa9 |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.082 ns, +0.100 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate, CI of 5d7e9e2 |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | 800 MHz, window at coarse 1 and fine 31 to 37, CI of 5d7e9e2 (`doc/trial.md`) |
-| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | CI of f159fa9 |
+| coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | 555.8 | whole line at coarse 0, fine 0 (`doc/line.md`) |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8206.3 | 6185.0 | 4974.4 | least delay plus four times segment 1's coarse steps |
+| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.454, 6.95, 2.59, 47.01%, 8.50% | 1.567, 5.94, 2.61, 48.69%, 6.85% | 1.499, 4.69, 2.04, 48.85%, 6.63% | P0 passes one pulse in eight, as in the core |
+| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | 0 at 667 and 800 MHz (open) | two-run form: the model settle, then ten cycles on transistors from its lock (`doc/loop.md`) |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | -4.84 (667), -3.48 (800) | +1.47 (667), -0.67 (800) | +3.06 (667), +1.63 (800) | the ten transistor cycles, 5 ps step, trtol 1, reltol 1e-4, no bypass |
+| quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | +4.22 (667), -1.76 (800) | -1.51 (667), -5.55 (800) | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.51 (4.91 at 667 MHz), controller not counted | | as above |
+| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.20 / +24.30 at 800 MHz; -33.49 / +28.93 at 667 MHz (open) | | 20 samples a frequency on the reduced deck (`doc/quarter.md`) |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | FB_SS | FB_TT | FB_FF | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`) |
+| supply rows | `supply.jitter_pp_ps`, `supply.ripple_pp_ps`, `supply.isf_error_pct` | at most 25 ps, 25 ps, 20% | 12.89, 12.97, 2.76% | 12.71, 12.75, 4.15% | 8.58, 8.77, 9.00% | 800 MHz at the loop's lock codes, code drivers on the stages' supply; the 12 ps stretch row is missed at ss and tt |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz (`doc/model.md`) |
+| scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | model, both frequencies |
+| carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz |
+| logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 9, 0 | | Verilator bench around the model, Icarus reset test and the synthesised netlist |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | FLOW | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | TRIAL | | 800 MHz, window at coarse 1 and fine 31 to 37 (`doc/trial.md`) |
+| pd_offset (own row) | `pd.offset_ps` | within 12 ps | PD_SS | PD_TT | PD_FF | |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
-| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | open | | `benches/quarter.py` is built but not in the sign-off for its run time (`doc/quarter.md`) |
-| model_agreement | `agreement.settle_error_pct` | at most 20% | | not built | | |
+| model_agreement | `agreement.settle_error_pct` | at most 20% | | no figure | | `benches/agreement.py` is built but kept out of the sign-off (about 85 CPU minutes a run); at tt the transistors had not locked after 288 cycles (`doc/agreement.md`) |
+
+At ff the loop's two-run form fails on its own start: the model's line sits 4 to 5 fine codes off
+the schematic there, so a start two codes below the model's lock lands above the transistors' lock
+and the detector reads late (`doc/notes/loop-two-run-ff-start.md`). The quarter errors at ff are
+still taken in lock and are within 20 ps.
 
 The fine unit is a transmission gate onto a pmos capacitor, with one unit in five on the tap
 stage's inner node. With the entry cell and the tapered cells 1 and 2, one segment where it sits
-in the line has rising and falling fine increments within 6.2% of their mean at every corner
-(`fine_bank_mismatch`, CI of f159fa9; DR-35, `doc/notes/segment-edge-balance.md`).
+in the line has rising and falling fine increments within FB_MISMATCH of their mean at every corner
+(`fine_bank_mismatch`; DR-35, `doc/notes/segment-edge-balance.md`).
 
 The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
 edge (`doc/supply.md`). Random jitter is not estimated yet.
 
 CPU time and peak memory of each bench a run, from the cost table of the same clean-clone run
-(one ngspice thread a run, five runs at once on an 8-core machine; `doc/notes/ci-time.md` has the
-stages' wall times):
+(one ngspice thread a run, five runs at once; `doc/notes/ci-time.md` has the stages):
 
-| Bench | CPU time, peak memory |
-|---|---|
-| `line` | 2141, 2398 and 2903 s at ss, tt and ff, 3.21 GB |
-| `loop` (tt) | 2544 s at 667 MHz, 2313 s at 800 MHz, 4.44 GB (ss and ff stop at once) |
-| `trial` | 1729 s, 4.45 GB (CI of 5d7e9e2) |
-| `supply` | 1189, 1283 and 1411 s, 2.40 GB |
-| `segment_lock` | 447, 526 and 634 s, 1.34 GB |
-| `fine_bank` | 309, 352 and 469 s, 1.35 GB |
-| `model` | 281 to 370 s a run, 1.36 GB (CI of 5d7e9e2) |
-| `logic` | 258 s, 1.36 GB |
-| `flow` | 894 s, 0.92 GB |
-| `pd`, `div8`, `rx`, `step_flop` | 87 to 115 s, 25 to 31 s a frequency, 2 s, 4 s at the three corners, peaks of 472, 162, 124 and 150 MB |
+COST_TABLE
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
-![Lock transient at 800 MHz](doc/lock_tt_800.png)
+![Ten reference cycles on transistors at tt, 800 MHz](doc/loop_start_tt_800.png)
 
 ## Running it
 
@@ -93,11 +87,13 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 | Command | What it does |
 |---|---|
-| `make lock-typical` | Installs the python packages, compiles the controller, runs the closed loop on transistors at tt_027C_1v80 at 667 and 800 MHz, and prints the table of its figures |
+| `make lock-typical` | Installs the python packages, compiles the controller, runs the loop bench's two-run form at tt_027C_1v80 at 667 and 800 MHz side by side (the model fitted and settled, then ten reference cycles on transistors from that lock), and prints the table of its figures with the loop rows that are still open; about 30 CPU minutes a run, so over the 10 minutes it aims at |
 | `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
-tt_027C_1v80), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
+tt_027C_1v80), `make loop-settle` (the whole settle on transistors from a preset at `CORNER` and
+`FREF`, 35 to 60 CPU minutes, outside CI), `make agreement` (the model against a transistor settle
+from the same preset at `CORNER`, 800 MHz, about 85 CPU minutes, outside CI, `doc/agreement.md`), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
 corner in the runs of `doc/line.md`), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
 and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
 model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
@@ -107,7 +103,9 @@ Debian refuses `pip install` into the system python3, so `make setup` builds a v
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
 benches that signoff starts as `python3 benches/...` therefore run in the venv too. `.ci/run` and
 `make signoff` take the number of runs at once from the cores and the available memory, allowing
-4 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.4 GB while ngspice expands it and most runs take far less.
+4 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.5 GB while ngspice expands it and most runs take far less.
+Both also give the loop bench three deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`), so that no
+more than three whole-core loop decks run at once.
 After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
 and peak memory of every run from its logs, or says that a run left none. A deck reports its own
 ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its
@@ -179,7 +177,8 @@ The sign-off takes the number of runs at once from the cores and the memory foun
 | `doc/loop.md` | Closed loop on transistors with the controller through `d_cosim` |
 | `doc/trial.md` | Trial threshold against the free-running threshold |
 | `doc/model.md` | Loop model, its equations and scenarios |
-| `doc/quarter.md` | Quarter bench: lock code from the detector's flip, zero-mismatch figures |
+| `doc/quarter.md` | Quarter bench: the reduced deck, the lock code from the detector's flip, figures with and without mismatch |
+| `doc/agreement.md` | Model against transistors on the settle from a common preset |
 | `doc/flow.md` | Controller through the stock OpenROAD flow |
 | `doc/crossings.md` | Block benches at the corners between the sign-off corners |
 | `doc/design_review.rst` | Findings of the design reviews and what covers each |

@@ -341,9 +341,22 @@ below the model's lock, and they are the converged figures of the rows `quarter_
 needed). The tt power at 800 MHz, 4.51 mW over one controller cycle, is inside the specification's
 8 mW.
 
-The two-run form has not been run at ss_125C_1v71 and ff_n40C_1v89 at 667 MHz. The model fit
-and settle at ss and 667 MHz was made (`loop-ss667`, 689 CPU s, lock at (0, 94) after 396
-reference cycles), but its transistor run was not started. `make lock-typical` has not been run
+The clean-clone CI of commit 15ec327 ran the bench at all six points, each in one process
+(schematic). It gave the same figures as the table above at the four points there, and at the two
+points that the table lacks:
+
+| Figure | ss_125C_1v71, 667 MHz | ff_n40C_1v89, 667 MHz |
+|---|---|---|
+| Model lock (code) | (0, 94) | (2, 95) |
+| `start_decision_early`, `start_phase_error_ps` | 1, -19.35 | 0, +9.08 |
+| `start_sign_errors` | 0 | 1 |
+| `locked` | 1 | 0 |
+| `quarter_error_ps`, `quarter_fall_error_ps` | -4.84, -7.17 | +3.06, -1.51 |
+| `power_mw` | 4.590 | 5.558 |
+| Model fit and settle, transistor run, CPU s | 550, 944 | 711, 1139 |
+
+So ff fails at 667 MHz for the same reason as at 800 MHz. The six runs of that CI took 1431 to
+1849 CPU s each. `make lock-typical` has not been run
 as a whole in this form. From the runs above it needs two runs of about 32 CPU minutes side by
 side, which is well over its 10-minute aim.
 

@@ -36,7 +36,7 @@ each control voltage sets the whole thermometer code.
 The full deck (`benches/quarter_tb.sp`, `--full`) draws every fine unit and coarse cell, about
 4100 kit devices. ngspice gives every kit device its own model card, and its expansion cost 470 to
 600 CPU s and 4.0 to 4.8 GB before the first transient. Two thirds of the devices are the six fine banks
-and the 142 code drivers, and at the lock code almost all of them are static. The sign-off runs
+and the 142 code drivers, and at the lock code almost all of them are static. The bench runs
 `benches/quarter_reduced.sp`, written by `benches/quarter_reduce.py` from the cell netlists under
 `spice/`, which keeps only what moves.
 
@@ -198,7 +198,12 @@ by 0.8 ps, so its threshold there lies between 0.8 and 5.9 ps of L4 lead.
 ### Mismatch
 
 The runs are `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 --samples 20
---at fref_mhz=800 -j 2` (and `=667`), which draw the sign-off's own seeds 1 to 20.
+--at fref_mhz=800 -j 2` (and `=667`), made while the bench was in the sign-off configuration, which
+draw the sign-off's own seeds 1 to 20. The clean-clone CI of 15ec327, which ran the same 40
+samples, gave the same means, sigmas and row figures at both frequencies, at 82 to 147 CPU s a
+sample (74 CPU minutes for the 40). The whole CI then passed CI's 120 minutes, so the bench now
+sits in its own configuration `benches/quarter.toml`, which includes the sign-off's, and
+`make quarter` runs the 40 samples outside CI until the loop's runs are cheaper.
 
 | Figure | 667 MHz | 800 MHz |
 |---|---|---|

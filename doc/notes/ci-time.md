@@ -75,3 +75,46 @@ element slots and band cases, the trial window of three codes a side) ended SIGN
 in 6434 s at `-j 5`: `spec` 5594 s and `faults` 749 s. The tt loop runs took 2833 and 2648 CPU s,
 the model runs 281 to 370 s each, and the trial run started about 64 minutes into the stage. The
 whole run is 107 minutes: under CI's 120, still over the 90-minute aim.
+
+## The benches cut by form
+
+The next cuts change what each bench simulates, never the samples, corners or rows. Each was run
+once in both forms at tt (schematic), and the table gives what the cut moved.
+
+| Bench | Old form | New form | What moved at tt |
+|---|---|---|---|
+| `line` | whole line, 13 fine codes under the clock then coarse 0 to 15 at fine 0 (131 to 156 ns) | whole line, the 13 fine codes and one slot at coarse 0, fine 0 (63 ns), then segment 1 where it sits at coarse 0 to 15 (37 ns); line delay at coarse k is the line's least delay plus four times the segment's rise from coarse 0 | `delay_min_ps` 723.2 to 723.22, `delay_max_ps` 6192.9 to 6185.0, largest coarse step 386.0 to 383.9 ps, `element_step_spread_pct` 7.06 to 6.85, `fine_step_max_ps` 5.70 to 5.94 and `fine_step_min_ps` 2.81 to 2.61 (P0 now passes one pulse in eight, which changes the detector's kickback on L4), `fine_range_coarse_steps` 1.558 to 1.567, `phase_min_pct` 48.68 to 48.69 (old form from the CI of f159fa9, new form run `line-tt` of 8cc3489; at ss the element steps moved by about 13 ps, run `line-ss` of a1773c4, `doc/line.md`) |
+| `supply` | gate, segment 1 and both tap buffers with every fine unit and capture flop drawn | the same circuit with each group of parallel fine units of one code level, and the eight capture flops of a buffer, written as one copy with `m` on the kit devices | ISF peak and area, Fourier worst, `jitter_pp_ps` (11.326 to 11.327), `ripple_pp_ps` (10.841), scaling and superposition errors moved by under 0.2%, the largest point of the ISF by 0.0016 /V; 2.46 GB to 0.33 GB (runs `supply-main-tt` and `supply-form-tt`, `doc/supply.md`) |
+| `quarter` | whole line, copy, detector and buffers, every unit and driver drawn (about 4100 kit devices, 4.0 GB) | units outside a 24-code window and their drivers joined by wire class with `m` on the kit devices, coarse cells past the turning one left out (about 1260 devices, 1.25 GB) | `error_ps` -0.530 to -0.529 ps and `error_fall_ps` -1.756 to -1.758 ps at (1, 36), 800 MHz; -1.632 to -1.628 and 0.001 to 0.002 ps at (1, 87), 667 MHz; 716 CPU s for both codes against 94 to 100 s a code (runs `q-compare-full`, `q-compare-reduced3`, `doc/quarter.md`) |
+| `loop` | full transistor settle from a preset at tt only, step T/50 with default tolerances and bypass | at every corner and frequency, the model fitted and settled in the run, then ten reference cycles on transistors from the model's lock at a 5 ps step, trtol 1, reltol 1e-4 and no bypass | the two forms run on different numerics, so their quarter figures differ by more than the cut alone: tt 800 MHz `quarter_error_ps` +2.63 (full settle, CI of f159fa9) against -0.67 (run `two-tt800`), `quarter_fall_error_ps` +1.09 against -1.76, power 5.07 against 4.51 mW; at 667 MHz +3.06 / +5.34 against +1.47 / +4.22 (`doc/loop.md`) |
+
+The loop's new form is not cheaper per run: on a machine running ten to twelve simulations a run
+took 27 to 32 CPU minutes (about 10 for the model fit, 10 for ngspice to expand the whole core's
+deck and the rest at 40 CPU s a simulated ns), against the 12 that the budget gives it. The
+segment deck of `segment_lock` grew from 96 to 176 ns, because the fall-less-rise row now times both
+ends of the fine range at each lock coarse code. The trial bench is not folded into another run yet.
+The `agreement` bench stays out of the sign-off, because one run took about 85 CPU minutes
+(`doc/agreement.md`).
+
+A whole-core loop deck peaks at 4.5 GB, and the six loop runs can meet in the queue at five runs
+at once, so `.ci/run` gives them three deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`): the
+transistor part of a fourth run waits until a slot is free.
+
+**Measured on the new forms.** The clean-clone `.ci/run` of commit 15ec327 ran at `-j 5` with the
+quarter samples in the sign-off. The install and tests took about 2.5 minutes. The line runs took
+1999, 2439 and 3065 CPU s at ss, tt and ff (the ff run 51 minutes, so the line bench's `minutes`
+is now 75), the 40 quarter samples 82 to 147 CPU s each (74 minutes in all, mostly on two slots
+beside the line runs), the six loop runs 1431 to 1849 CPU s each (model fit 530 to 711 s, the ten
+transistor cycles 901 to 1139 s), the supply runs 636 to 704 s and the model runs 526 to 654 s.
+The flow run took 2605 CPU s on its four cores. The loop runs could start only after the quarter
+samples, about 38 minutes in, and the trial run started 93 minutes in, so 113 minutes in the
+trial, `segment_lock` and `fine_bank` runs were still going and the fault stage had not started:
+the run would pass CI's 120 minutes.
+
+**Fix.** The quarter bench moves to its own configuration, `benches/quarter.toml` (`make quarter`),
+which takes its 74 CPU minutes and its 40 places in the queue out of CI. The loop runs then start
+beside the line runs. This configuration has not had a whole clean-clone run yet, so its time is
+an estimate of about 100 minutes from the runs above, still over the 75-minute aim. The next cuts
+are the loop's transistor deck (a reduced deck as the quarter bench's, which cut the expansion
+from about 4100 to 1260 kit devices), the line's whole-line deck (still about 40 CPU s a
+simulated ns under the continuous clock) and the trial check inside the loop's transistor run.
