@@ -15,7 +15,7 @@ def jobs(meminfo, cores):
 @pytest.mark.parametrize("meminfo, cores, expected", [
     ("meminfo_13g.txt", 8, 3),
     ("meminfo_13g.txt", 2, 2),
-    ("meminfo_22g.txt", 8, 5),
+    ("meminfo_22g.txt", 8, 6),
     ("meminfo_250g.txt", 8, 8),
     ("meminfo_1g.txt", 8, 1),
 ])

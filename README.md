@@ -46,15 +46,15 @@ whole list of what is not met or not built yet is `signoff/pending`.
 | quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | +4.22 (667), -1.76 (800) | -1.51 (667), -5.55 (800) | as above |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.51 (4.91 at 667 MHz), controller not counted | | as above |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.20 / +24.30 at 800 MHz; -33.49 / +28.93 at 667 MHz (open) | | 20 samples a frequency on the reduced deck (`doc/quarter.md`) |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | FB_SS | FB_TT | FB_FF | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`) |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.86 | 0.832 / 0.658, -4.84%, +4.60 | 0.675 / 0.535, -6.17%, -5.38 (open) | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`); fine_bank at ss and ff from the CI of f159fa9 on the deck before its selects went through code drivers, the ff segment figure from run `segment_lock-ff` of 8cc3489, because those runs of the CI of 15ec327 had not ended when these records were written |
 | supply rows | `supply.jitter_pp_ps`, `supply.ripple_pp_ps`, `supply.isf_error_pct` | at most 25 ps, 25 ps, 20% | 12.89, 12.97, 2.76% | 12.71, 12.75, 4.15% | 8.58, 8.77, 9.00% | 800 MHz at the loop's lock codes, code drivers on the stages' supply; the 12 ps stretch row is missed at ss and tt |
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz (`doc/model.md`) |
 | scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | model, both frequencies |
 | carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz |
 | logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 9, 0 | | Verilator bench around the model, Icarus reset test and the synthesised netlist |
-| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | FLOW | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | TRIAL | | 800 MHz, window at coarse 1 and fine 31 to 37 (`doc/trial.md`) |
-| pd_offset (own row) | `pd.offset_ps` | within 12 ps | PD_SS | PD_TT | PD_FF | |
+| flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.082 ns, +0.100 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | CI of 5d7e9e2; the trial run of the CI of 15ec327 had not ended when these records were written | 800 MHz, window at coarse 1 and fine 31 to 37 (`doc/trial.md`) |
+| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | CI of f159fa9, same deck and cells |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | model_agreement | `agreement.settle_error_pct` | at most 20% | | no figure | | `benches/agreement.py` is built but kept out of the sign-off (about 85 CPU minutes a run); at tt the transistors had not locked after 288 cycles (`doc/agreement.md`) |
 
@@ -65,8 +65,8 @@ still taken in lock and are within 20 ps.
 
 The fine unit is a transmission gate onto a pmos capacitor, with one unit in five on the tap
 stage's inner node. With the entry cell and the tapered cells 1 and 2, one segment where it sits
-in the line has rising and falling fine increments within FB_MISMATCH of their mean at every corner
-(`fine_bank_mismatch`; DR-35, `doc/notes/segment-edge-balance.md`).
+in the line has rising and falling fine increments within 6.2% of their mean at every corner
+(`fine_bank_mismatch`, CI of f159fa9; DR-35, `doc/notes/segment-edge-balance.md`).
 
 The supply ISF shows that the first segment dominates the supply sensitivity of the quarter-tap
 edge (`doc/supply.md`). Random jitter is not estimated yet.
@@ -74,7 +74,20 @@ edge (`doc/supply.md`). Random jitter is not estimated yet.
 CPU time and peak memory of each bench a run, from the cost table of the same clean-clone run
 (one ngspice thread a run, five runs at once; `doc/notes/ci-time.md` has the stages):
 
-COST_TABLE
+| Bench | CPU time, peak memory |
+|---|---|
+| `line` | 1999, 2439 and 3065 s at ss, tt and ff (the whole line first, then segment 1), 3.27 GB |
+| `quarter` (CI of 15ec327 only, now `make quarter`) | 82 to 147 s a sample, 4437 s for the 40, 1.28 GB |
+| `loop` | 1431 to 1849 s a run, six runs (model fit 530 to 711 s, ten transistor cycles 901 to 1139 s), 4.46 GB |
+| `supply` | 636, 675 and 704 s, 0.39 GB |
+| `model` | 526 to 654 s a run, 1.36 GB |
+| `logic` | 619 s, 1.36 GB |
+| `flow` | 2605 s on four cores, 1.00 GB |
+| `segment_lock` | 1447 and 1715 s at ss and tt, 1.37 GB |
+| `fine_bank` | 721 s at tt, 1.35 GB |
+| `rx`, `step_flop` | 2 to 3 s, 6 to 8 s, 0.12 and 0.15 GB |
+
+The trial run, the ff `segment_lock` run, the ss and ff `fine_bank` runs, `pd`, `div8`, `tap_buffer` and the fault stage of that CI had not ended when these records were written; their costs in the CI of f159fa9 were 1729 s (trial), 309 to 469 s (fine_bank on its earlier deck), 87 to 115 s (pd) and 25 to 31 s a frequency (div8).
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
@@ -103,9 +116,9 @@ Debian refuses `pip install` into the system python3, so `make setup` builds a v
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
 benches that signoff starts as `python3 benches/...` therefore run in the venv too. `.ci/run` and
 `make signoff` take the number of runs at once from the cores and the available memory, allowing
-4 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.5 GB while ngspice expands it and most runs take far less.
-Both also give the loop bench three deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`), so that no
-more than three whole-core loop decks run at once.
+3.5 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.5 GB and a line deck at 3.3 GB while most runs take far less.
+Both also give the loop bench two deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`), so that no
+more than two whole-core loop decks run at once.
 After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
 and peak memory of every run from its logs, or says that a run left none. A deck reports its own
 ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its

@@ -97,8 +97,8 @@ The `agreement` bench stays out of the sign-off, because one run took about 85 C
 (`doc/agreement.md`).
 
 A whole-core loop deck peaks at 4.5 GB, and the six loop runs can meet in the queue at five runs
-at once, so `.ci/run` gives them three deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`): the
-transistor part of a fourth run waits until a slot is free.
+at once, so `.ci/run` gives them deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`): the
+transistor part of a run waits until a slot is free.
 
 **Measured on the new forms.** The clean-clone `.ci/run` of commit 15ec327 ran at `-j 5` with the
 quarter samples in the sign-off. The install and tests took about 2.5 minutes. The line runs took
@@ -113,8 +113,13 @@ the run would pass CI's 120 minutes.
 
 **Fix.** The quarter bench moves to its own configuration, `benches/quarter.toml` (`make quarter`),
 which takes its 74 CPU minutes and its 40 places in the queue out of CI. The loop runs then start
-beside the line runs. This configuration has not had a whole clean-clone run yet, so its time is
-an estimate of about 100 minutes from the runs above, still over the 75-minute aim. The next cuts
+beside the line runs. The `segment_lock` runs took 1447 and 1715 CPU s at ss and tt, so that
+bench's `minutes` is now 60. With the quarter samples out, no run but the line, loop and trial
+decks passes 1.4 GB, so `.ci/jobs` allows 3.5 GB a run (six runs at once on this machine) and the
+loop decks get two slots: the worst mix, three line decks, two loop decks and a model fit, comes to
+20.5 GB. This configuration has not had a whole clean-clone run yet. From the runs above it comes to
+about 560 CPU minutes, so its time is an estimate of 100 to 115 minutes, close to CI's 120 and well
+over the 75-minute aim. The next cuts
 are the loop's transistor deck (a reduced deck as the quarter bench's, which cut the expansion
 from about 4100 to 1260 kit devices), the line's whole-line deck (still about 40 CPU s a
 simulated ns under the continuous clock) and the trial check inside the loop's transistor run.
