@@ -59,7 +59,7 @@ First review
      - Every tap node (L0 to L4, P0) has the same output stage and the same
        load, dummies included.
      - ``loop.quarter_error_ps`` at tt; the ``quarter`` bench at ss and ff.
-     - partly covered: ``quarter`` runs in the sign-off on its reduced deck, -1.89 / -0.90 ps at ss
+     - partly covered: ``quarter`` on its reduced deck (``make quarter``, outside the sign-off), -1.89 / -0.90 ps at ss
        800 / 667 MHz and +0.56 ps at ff 667 MHz at zero mismatch, no lock code at ff 800 MHz yet.
        ``loop`` gives -0.67 / +1.47 ps at tt (runs ``two-tt800``, ``two-tt667``), schematic.
    * - DR-3
@@ -608,7 +608,8 @@ Review of the corners work
        middle in CI; the sweep as four decks outside CI.
      - ``line`` (``fine_step``, ``fine_monotonic``); ``make line-sweep``.
      - partly covered: the fine rows run in the sign-off on their covering codes, met at tt and ss
-       (runs ``line-tt``, ``line-ss``, schematic), and ``quarter`` on its reduced deck.
+       (runs ``line-tt``, ``line-ss``, schematic); ``quarter`` on its reduced deck ran in the CI of 15ec327
+       and is now outside the sign-off for CI's time.
        ``make line-sweep`` ran once at every corner outside CI. CI is over its aim (``ci_time``).
    * - DR-46
      - README figures belonged to withdrawn cells.
@@ -830,9 +831,9 @@ Review of the update-window plan
      - 75 minutes on 8 cores with nothing else running (about 400 CPU minutes) and each run within
        half its bench's limit, met by bench form and never by fewer samples or corners.
      - CI's cost table.
-     - partly covered: the segment deck of the line, the two-run loop, the supply ISF on segment 1
-       and the reduced quarter deck are in the sign-off. The agreement bench is outside it, and CI
-       is over the 75-minute aim (``ci_time`` in ``signoff/pending``).
+     - partly covered: the segment deck of the line, the two-run loop and the supply ISF on segment 1
+       are in the sign-off. The reduced quarter deck ran there in the CI of 15ec327, which passed 120
+       minutes, so it and the agreement bench are outside it; CI is over the 75-minute aim (``ci_time``).
    * - DR-66
      - After lock a geared fine move of up to 8 codes (the default gear) or 15 moves the quarter tap
        12 to 34 ps at ss, where a code adds 1.45 ps a segment on average and up to 4 ps at single

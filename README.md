@@ -105,7 +105,8 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make loop-settle` (the whole settle on transistors from a preset at `CORNER` and
-`FREF`, 35 to 60 CPU minutes, outside CI), `make agreement` (the model against a transistor settle
+`FREF`, 35 to 60 CPU minutes, outside CI), `make quarter` (the 20 mismatch samples of `quarter_mismatch` at both frequencies, about 75 CPU
+minutes, outside CI, `doc/quarter.md`), `make agreement` (the model against a transistor settle
 from the same preset at `CORNER`, 800 MHz, about 85 CPU minutes, outside CI, `doc/agreement.md`), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
 corner in the runs of `doc/line.md`), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
 and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
