@@ -46,7 +46,7 @@ whole list of what is not met or not built yet is `signoff/pending`.
 | quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | +4.22 (667), -1.76 (800) | -1.51 (667), -5.55 (800) | as above |
 | power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.51 (4.91 at 667 MHz), controller not counted | | as above |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.20 / +24.30 at 800 MHz; -33.49 / +28.93 at 667 MHz (open) | | 20 samples a frequency on the reduced deck (`doc/quarter.md`) |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.710, -1.53%, -3.86 | 0.832 / 0.658, -4.84%, +4.60 | 0.675 / 0.535, -6.17%, -5.38 (open) | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`); fine_bank at ss and ff from the CI of f159fa9 on the deck before its selects went through code drivers, the ff segment figure from run `segment_lock-ff` of 8cc3489, because those runs of the CI of 15ec327 had not ended when these records were written |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.712, -1.51%, -3.86 | 0.832 / 0.658, -4.84%, +4.60 | 0.672 / 0.539, -6.17%, -5.38 (open) | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`); the ff segment figure from run `segment_lock-ff` of 8cc3489, because that run of the CI of 15ec327 had not ended when these records were written |
 | supply rows | `supply.jitter_pp_ps`, `supply.ripple_pp_ps`, `supply.isf_error_pct` | at most 25 ps, 25 ps, 20% | 12.89, 12.97, 2.76% | 12.71, 12.75, 4.15% | 8.58, 8.77, 9.00% | 800 MHz at the loop's lock codes, code drivers on the stages' supply; the 12 ps stretch row is missed at ss and tt |
 | lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz (`doc/model.md`) |
 | scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | model, both frequencies |
@@ -54,7 +54,7 @@ whole list of what is not met or not built yet is `signoff/pending`.
 | logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 9, 0 | | Verilator bench around the model, Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.082 ns, +0.100 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
 | trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | CI of 5d7e9e2; the trial run of the CI of 15ec327 had not ended when these records were written | 800 MHz, window at coarse 1 and fine 31 to 37 (`doc/trial.md`) |
-| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | CI of f159fa9, same deck and cells |
+| pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
 | model_agreement | `agreement.settle_error_pct` | at most 20% | | no figure | | `benches/agreement.py` is built but kept out of the sign-off (about 85 CPU minutes a run); at tt the transistors had not locked after 288 cycles (`doc/agreement.md`) |
 
@@ -84,10 +84,11 @@ CPU time and peak memory of each bench a run, from the cost table of the same cl
 | `logic` | 619 s, 1.36 GB |
 | `flow` | 2605 s on four cores, 1.00 GB |
 | `segment_lock` | 1447 and 1715 s at ss and tt, 1.37 GB |
-| `fine_bank` | 721 s at tt, 1.35 GB |
+| `fine_bank` | 721 s at tt, 750 s at ff, 1.35 GB |
+| `pd` | 160 s at ff, 0.47 GB |
 | `rx`, `step_flop` | 2 to 3 s, 6 to 8 s, 0.12 and 0.15 GB |
 
-The trial run, the ff `segment_lock` run, the ss and ff `fine_bank` runs, `pd`, `div8`, `tap_buffer` and the fault stage of that CI had not ended when these records were written; their costs in the CI of f159fa9 were 1729 s (trial), 309 to 469 s (fine_bank on its earlier deck), 87 to 115 s (pd) and 25 to 31 s a frequency (div8).
+The trial run, the ff `segment_lock` run, `div8`, `tap_buffer` and the fault stage of that CI had not ended when these records were written; their costs in the CI of f159fa9 were 1729 s (trial) and 25 to 31 s a frequency (div8).
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
