@@ -15,6 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run_cost  # noqa: E402
 import loop_measure  # noqa: E402
+import core_reduce  # noqa: E402
 from core_deck import (  # noqa: E402
     CAPTURE_FLOPS, COARSE_BITS, FINE_BITS, KIT_CELLS, LEAF_CELLS, LEVELS, defined_subckts,
 )
@@ -124,12 +125,14 @@ SETTLE_INIT = "set num_threads=1\nset xtrtol=7\n"
 SETTLE_SAVED = ("v(clk_ref_out)", "v(clk_q_out)", "i(Vsup)")
 
 
-def fill(template_name, deck_name, run_dir, **fields):
+def fill(template_name, deck_name, run_dir, core=None, **fields):
     # the numerics, saved vectors and start state of loop_tb.sp default to the full settle's
     fields.setdefault("options", SETTLE_OPTIONS)
     fields.setdefault("saved", " ".join(SETTLE_SAVED))
     fields.setdefault("initial", "")
     netlist, levels = netlists()
+    if core:
+        levels = [core]
     template = string.Template((ROOT / "benches" / template_name).read_text())
     deck = template.safe_substitute(
         header=os.environ["SIGNOFF_HEADER"],
@@ -149,7 +152,8 @@ def fill(template_name, deck_name, run_dir, **fields):
 REF_DELAY = 200e-12
 
 
-def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, initial="", step=None):
+def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, initial="", step=None,
+               core=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1e-6 / args.fref_mhz
     cycles = args.ref_cycles or 8 * (PRESET_CYCLES + args.run_cycles)
@@ -158,7 +162,7 @@ def write_deck(run_dir, args, vvp, options=SETTLE_OPTIONS, saved=SETTLE_SAVED, i
     logic_nodes, analog_nodes, controller_outputs = controller_nodes()
 
     deck_path = fill(
-        "loop_tb.sp", "loop.sp", run_dir,
+        "loop_tb.sp", "loop.sp", run_dir, core=core,
         ref_delay=f"{REF_DELAY:.4g}",
         ref_width=f"{period / 2 - 50e-12:.6g}",
         period=f"{period:.6g}",
@@ -305,6 +309,8 @@ DIVIDER_START = """.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdi
 # A decision is judged against L4 less P0 only beyond the offset that the pd_offset row allows
 SIGN_MARGIN = 12e-12
 START_RESET_PS = 100
+# Fine codes drawn one by one around the start in the reduced core
+START_WINDOW = 24
 QUARTER_SKIP_PERIODS = 2
 
 
@@ -381,16 +387,31 @@ class deck_slot:
         return False
 
 
-def start_run(run_dir, fref_mhz, start, step=START_STEP):
+def drawn_core(work, start, full=False):
+    """The reduced core file for a start in lock and the codes it draws, or (None, None) for the
+    full core."""
+    if full:
+        return None, None
+    try:
+        drawn = core_reduce.around([start], int(os.environ.get("LOOP_WINDOW", START_WINDOW)), margin=0)
+        core_reduce.write_core(work / "dll_core_reduced.spice", drawn)
+    except (core_reduce.ReduceError, OSError) as error:
+        fail(f"cannot reduce the core: {error}")
+    return work / "dll_core_reduced.spice", drawn
+
+
+def start_run(run_dir, fref_mhz, start, step=START_STEP, full=False):
     """Ten reference cycles on transistors from the start code, in lock: waves, trace, CPU s."""
     work = run_dir / "start"
     work.mkdir(parents=True, exist_ok=True)
     vvp = compile_controller(work, start, start_in_lock=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     args = argparse.Namespace(fref_mhz=fref_mhz, ref_cycles=START_CYCLES, run_cycles=0)
+    core, drawn = drawn_core(work, start, full)
     deck_path, stop, period, vdd = write_deck(
         work, args, vvp, options=START_OPTIONS, saved=START_SAVED,
-        initial=DIVIDER_START.replace("{vdd}", f"{vdd:.4g}"), step=step)
+        initial=DIVIDER_START.replace("{vdd}", f"{vdd:.4g}"), step=step, core=core)
+    note(f"run on transistors on the {'full core' if full else f'reduced core, {drawn} drawn'}")
     # LOOP_DECK_LOCK names lock files that let runs started together take turns with the deck,
     # LOOP_DECK_SLOTS of them at once, for a machine without the memory for more
     lock_path = os.environ.get("LOOP_DECK_LOCK")
@@ -404,6 +425,8 @@ def start_run(run_dir, fref_mhz, start, step=START_STEP):
             raise loop_measure.MeasureError(f"expected {len(START_SAVED) + 1} waveform columns")
         if waves[0][-1] < stop * 0.999:
             raise loop_measure.MeasureError(f"transient stopped at {waves[0][-1]:.4g} s of {stop:.4g} s")
+        if drawn:
+            loop_measure.check_drawn(trace, drawn.holds, str(drawn))
     except (loop_measure.MeasureError, ValueError) as error:
         fail(str(error))
     return waves, trace, cpu
@@ -446,12 +469,12 @@ def start_figures(waves, trace, period, vdd, model_locked):
     }
 
 
-def two_run(run_dir, corner, fref_mhz, step, given_start=None, fitted=None):
+def two_run(run_dir, corner, fref_mhz, step, given_start=None, fitted=None, full=False):
     period = 1e-6 / fref_mhz
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     if given_start:
-        waves, trace, start_cpu = start_run(run_dir, fref_mhz, given_start, step)
+        waves, trace, start_cpu = start_run(run_dir, fref_mhz, given_start, step, full)
         try:
             result = start_figures(waves, trace, period, vdd, False)
         except (loop_measure.MeasureError, ValueError) as error:
@@ -485,7 +508,7 @@ def two_run(run_dir, corner, fref_mhz, step, given_start=None, fitted=None):
     if lock_fine < START_OFFSET:
         fail(f"the model locked at fine {lock_fine}, too near the end for a start {START_OFFSET} codes below")
     start = (int(figures["lock_coarse"]), lock_fine - START_OFFSET)
-    waves, trace, start_cpu = start_run(run_dir, fref_mhz, start, step)
+    waves, trace, start_cpu = start_run(run_dir, fref_mhz, start, step, full)
     try:
         result = start_figures(waves, trace, period, vdd, model_locked)
     except (loop_measure.MeasureError, ValueError) as error:
@@ -581,6 +604,8 @@ def main():
     parser.add_argument("--model-from", metavar="FOLDER",
                         help="settle the model on the fit in FOLDER/parameters.txt of an earlier run at this "
                              "corner and frequency instead of fitting it again")
+    parser.add_argument("--full-core", action="store_true",
+                        help="draw every unit and cell of the core in the run on transistors")
     parser.add_argument("--calibrate", nargs="+", metavar="COARSE,FINE",
                         help="print the L0 to L4 delay at these codes instead of running the loop")
     args = parser.parse_args()
@@ -612,9 +637,9 @@ def main():
             start = tuple(int(part) for part in args.start_from.split(","))
         except ValueError:
             fail("codes are given as COARSE,FINE")
-        two_run(run_dir, corner, args.fref_mhz, args.start_step, start)
+        two_run(run_dir, corner, args.fref_mhz, args.start_step, start, full=args.full_core)
     else:
-        two_run(run_dir, corner, args.fref_mhz, args.start_step, fitted=args.model_from)
+        two_run(run_dir, corner, args.fref_mhz, args.start_step, fitted=args.model_from, full=args.full_core)
 
 
 if __name__ == "__main__":

@@ -171,6 +171,18 @@ def lock_start(cycles):
     return start
 
 
+def check_drawn(trace, holds, drawn):
+    """Fail if any code of the trace falls outside the codes that a reduced core draws."""
+    _, _, _, cycles, *rest = trace
+    rows = cycles + (rest[0] if rest else [])
+    if not rows:
+        raise MeasureError("no code in the controller trace to check against the drawn codes")
+    for row in rows:
+        if not holds(row["coarse"], row["fine"]):
+            raise MeasureError(f"the controller left the drawn codes ({drawn}) with "
+                               f"({row['coarse']}, {row['fine']}) at {row['time'] * 1e9:.3f} ns")
+
+
 # Start in lock
 
 def divide_errors(div_edges, period, ratio=8):
@@ -212,11 +224,13 @@ def decision_phase(vote_time, l4_edges, p0_edges, period):
 
 
 def judge_start(vote, phase_error, margin):
-    """Count and sign errors of the vote of a run started below the model's lock.
+    """Count and sign errors of the vote of a run started in lock.
 
     The vote must move the fine code by exactly one toward its decision with the coarse code,
-    lock and out_of_range held. Started short of lock, the decision must read early, and where
-    L4 and P0 are more than margin apart, early exactly when L4 leads.
+    lock and out_of_range held. Its sign is judged against the transistors' own L4 less P0 in
+    the cycle that it read: where the two are more than margin apart, the decision must read
+    early exactly when L4 leads. Inside the margin the detector's allowed offset leaves either
+    decision right.
     """
     step = 1 if vote["early"] == "1" else -1
     count_errors = 0
@@ -225,13 +239,9 @@ def judge_start(vote, phase_error, margin):
     if vote["lock_before"] != "1" or vote["lock_after"] != "1" or vote["out_of_range"] != "0":
         count_errors += 1
 
-    sign_errors = 0
-    if vote["early"] != "1":
-        sign_errors += 1
-    if abs(phase_error) > margin and vote["early"] != ("1" if phase_error < 0 else "0"):
-        sign_errors += 1
-    return {"count_errors": count_errors, "sign_errors": sign_errors,
-            "judged": int(abs(phase_error) > margin)}
+    judged = abs(phase_error) > margin
+    sign_errors = int(judged and vote["early"] != ("1" if phase_error < 0 else "0"))
+    return {"count_errors": count_errors, "sign_errors": sign_errors, "judged": int(judged)}
 
 
 def start_locked(model_locked, judged, divide_errors):

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import core_reduce  # noqa: E402
 import loop_measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -279,10 +280,21 @@ def test_wrong_count_is_counted(changes):
     assert not loop_measure.start_locked(True, judged, 0)
 
 
-def test_late_vote_below_lock_is_a_sign_error():
-    judged = loop_measure.judge_start(vote(early="0", after=(1, 29)), -5e-12, 12e-12)
+def test_late_vote_with_l4_late_is_right():
+    judged = loop_measure.judge_start(vote(early="0", after=(1, 29)), 15e-12, 12e-12)
+    assert judged == {"count_errors": 0, "sign_errors": 0, "judged": 1}
+    assert loop_measure.start_locked(True, judged, 0)
+
+
+def test_late_vote_with_l4_early_is_a_sign_error():
+    judged = loop_measure.judge_start(vote(early="0", after=(1, 29)), -15e-12, 12e-12)
     assert judged["count_errors"] == 0 and judged["sign_errors"] == 1
     assert not loop_measure.start_locked(True, judged, 0)
+
+
+def test_late_vote_inside_the_margin_is_not_judged():
+    judged = loop_measure.judge_start(vote(early="0", after=(1, 29)), -5e-12, 12e-12)
+    assert judged == {"count_errors": 0, "sign_errors": 0, "judged": 0}
 
 
 def test_early_vote_with_l4_late_is_a_sign_error():
@@ -295,3 +307,33 @@ def test_lock_needs_the_model_and_the_count():
     judged = loop_measure.judge_start(vote(), -15e-12, 12e-12)
     assert not loop_measure.start_locked(False, judged, 0)
     assert not loop_measure.start_locked(True, judged, 1)
+
+
+def code_trace(codes):
+    cycles = [{"time": k * 10e-9, "coarse": c, "fine": f} for k, (c, f) in enumerate(codes)]
+    return (1, 30), 0.5e-9, None, cycles, []
+
+
+def test_codes_inside_the_drawn_window_pass():
+    drawn = core_reduce.Drawn(25, 49, 2)
+    loop_measure.check_drawn(code_trace([(1, 25), (1, 49), (0, 36)]), drawn.holds, str(drawn))
+
+
+@pytest.mark.parametrize("code", [(1, 24), (1, 50), (2, 36)])
+def test_a_code_outside_the_drawn_window_fails(code):
+    drawn = core_reduce.Drawn(25, 49, 2)
+    with pytest.raises(loop_measure.MeasureError, match="left the drawn codes"):
+        loop_measure.check_drawn(code_trace([(1, 36), code]), drawn.holds, str(drawn))
+
+
+def test_a_move_outside_the_drawn_window_fails():
+    drawn = core_reduce.Drawn(25, 49, 2)
+    preset, release, finish, cycles, _ = code_trace([(1, 36)])
+    moves = [{"time": 1e-9, "coarse": 1, "fine": 50}]
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.check_drawn((preset, release, finish, cycles, moves), drawn.holds, str(drawn))
+
+
+def test_an_empty_trace_fails_the_window_check():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.check_drawn(code_trace([]), core_reduce.Drawn(25, 49, 2).holds, "")
