@@ -40,12 +40,12 @@ def compile_host(run_dir, preset):
         raise AgreementError("no controller sources under rtl/")
     vvp = run_dir / "agreement_ctrl.vvp"
     command = [
-        "iverilog", "-g2012", "-s", "agreement_ctrl_wrap",
-        f"-Pagreement_ctrl_wrap.PresetCoarse={preset[0]}",
-        f"-Pagreement_ctrl_wrap.PresetFine={preset[1]}",
+        "iverilog", "-g2012", "-s", "loop_ctrl_wrap",
+        f"-Ploop_ctrl_wrap.PresetCoarse={preset[0]}",
+        f"-Ploop_ctrl_wrap.PresetFine={preset[1]}",
+        "-Ploop_ctrl_wrap.HoldWrites=1",
         # the controller's package comes before the loop host, which names its state type
-        "-o", str(vvp), *sources, str(ROOT / "benches/agreement_ctrl_wrap.sv"),
-        str(ROOT / "benches/loop_ctrl_wrap.sv"),
+        "-o", str(vvp), *sources, str(ROOT / "benches/loop_ctrl_wrap.sv"),
     ]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -310,7 +310,7 @@ DIVIDER_START = """.ic v(xcore.xdiv.q1)={vdd} v(xcore.xdiv.q2)={vdd} v(xcore.xdi
 SIGN_MARGIN = 12e-12
 START_RESET_PS = 100
 # Fine codes drawn one by one around the start in the reduced core
-START_WINDOW = 24
+START_WINDOW = 12
 QUARTER_SKIP_PERIODS = 2
 
 

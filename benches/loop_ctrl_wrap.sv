@@ -8,7 +8,8 @@ module loop_ctrl_wrap #(
   parameter int unsigned OverrideCycles = 1,
   parameter int unsigned HoldCycles = 6,
   parameter bit StartInLock = 1'b0,
-  parameter int unsigned HostHalfPeriodPs = 5000
+  parameter int unsigned HostHalfPeriodPs = 5000,
+  parameter bit HoldWrites = 1'b0
 ) (
   input clk_div,
   input early,
@@ -62,7 +63,9 @@ module loop_ctrl_wrap #(
   task automatic host_write(input logic [2:0] addr, input logic [15:0] data);
     @(negedge cfg_clk);
     cfg_addr = addr;
-    cfg_wdata = data;
+    // With HoldWrites every CTRL write carries hold, so a release resumes tracking on the
+    // preset code without the verify trials
+    cfg_wdata = (HoldWrites && addr == 3'd0) ? data | 16'h0008 : data;
     cfg_we = 1'b1;
     @(negedge cfg_clk);
     cfg_we = 1'b0;

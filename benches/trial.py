@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core_reduce  # noqa: E402
 import trial_measure  # noqa: E402
 from core_deck import (  # noqa: E402
     CAPTURE_FLOPS, COARSE_BITS, FINE_BITS, KIT_CELLS, LEAF_CELLS, LEVELS, defined_subckts,
@@ -22,12 +23,16 @@ ROOT = Path(__file__).resolve().parent.parent
 STEPS_PER_PERIOD = 50
 
 # Coarse code and the fine code in the middle of the window, per corner and
-# reference, where the line is close to one period.
+# reference, where the line is close to one period. The ss and ff windows are placed from the
+# loop's runs on transistors (doc/trial.md).
 WINDOWS = {
     ("tt_027C_1v80", 800): (1, 34),
-    ("ff_n40C_1v89", 800): (2, 31),
+    ("ss_125C_1v71", 800): (0, 54),
+    ("ff_n40C_1v89", 800): (2, 24),
 }
 HALF_WIDTH = 3
+# fine codes drawn one by one in the reduced core, around the window
+DRAWN_WIDTH = 12
 
 # reference source timing
 REF_DELAY = 200e-12
@@ -131,7 +136,21 @@ def sources(cycles, changes, vdd):
     return "\n".join(lines)
 
 
-def write_deck(run_dir, cycles, period, vdd):
+def reduced_core(run_dir, cycles):
+    """The reduced dll_core file for a schedule, drawing every code that the schedule sets."""
+    codes = sorted({(state["coarse"], state["fine"]) for state in cycles})
+    try:
+        drawn = core_reduce.around(codes, DRAWN_WIDTH, margin=0)
+        if not all(drawn.holds(*code) for code in codes):
+            raise core_reduce.ReduceError(f"the schedule's codes {codes} are not all drawn ({drawn})")
+        core_reduce.write_core(run_dir / "dll_core_reduced.spice", drawn)
+    except (core_reduce.ReduceError, OSError) as error:
+        fail(f"cannot reduce the core: {error}")
+    print(f"trial: reduced core, {drawn} drawn", file=sys.stderr)
+    return run_dir / "dll_core_reduced.spice"
+
+
+def write_deck(run_dir, cycles, period, vdd, full=False):
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     known = defined_subckts(netlist)
 
@@ -141,7 +160,10 @@ def write_deck(run_dir, cycles, period, vdd):
         kit_file = run_dir / "kit_cells.spice"
         kit_cells(missing_kit, kit_file)
         includes.append(kit_file)
-    includes += [ROOT / f"spice/{level}.spice" for level in LEVELS]
+    if full:
+        includes += [ROOT / f"spice/{level}.spice" for level in LEVELS]
+    else:
+        includes.append(reduced_core(run_dir, cycles))
     for path in includes:
         if not path.exists():
             fail(f"missing netlist {path}")
@@ -236,6 +258,7 @@ def main():
     parser.add_argument("--coarse", type=int, help="coarse code of the sweeps")
     parser.add_argument("--center", type=int, help="fine code in the middle of the window")
     parser.add_argument("--half-width", type=int, default=HALF_WIDTH, help="fine codes each side of the centre")
+    parser.add_argument("--full-core", action="store_true", help="draw every unit and cell of the core")
     parser.add_argument("--scan", help="trials only, at coarse:fine points such as 0:0,1:64, to place a window")
     args = parser.parse_args()
 
@@ -265,7 +288,8 @@ def main():
         high = min(center + args.half_width, FINE_BITS)
         cycles = sweep_schedule(coarse, list(range(low, high + 1)))
 
-    deck_path, boundaries, stop = write_deck(run_dir, cycles, period, vdd)
+    # a scan spreads its codes over the whole range, so it always takes the full core
+    deck_path, boundaries, stop = write_deck(run_dir, cycles, period, vdd, args.full_core or bool(args.scan))
     cpu = simulate(run_dir, deck_path)
     try:
         results = decisions(run_dir, cycles, boundaries, stop, vdd)

@@ -137,11 +137,10 @@ def test_transistor_trace_without_release_fails():
 
 # Bench host on a stand-in core
 
-def host_trace(tmp_path, host):
+def host_trace(tmp_path, hold):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", f"-DHOST={host}", "-s", "agreement_fake_core_tb",
+    command = ["iverilog", "-g2012", f"-DHOLD={int(hold)}", "-s", "agreement_fake_core_tb",
                "-o", str(tmp_path / "host.vvp"), *sources, str(CASES / "fake_core_tb.sv"),
-               str(ROOT / "benches" / "agreement_ctrl_wrap.sv"),
                str(ROOT / "benches" / "loop_ctrl_wrap.sv")]
     subprocess.run(command, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "host.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -151,14 +150,14 @@ def host_trace(tmp_path, host):
 
 def test_host_releases_into_tracking_and_settles_by_hand(tmp_path):
     # 78 to 70 in votes of 1, 1, 2 and 4 codes, then two reversals: six votes of 24 cycles
-    settle, final = measure.settle_cycles(host_trace(tmp_path, "agreement_ctrl_wrap"))
+    settle, final = measure.settle_cycles(host_trace(tmp_path, True))
     assert settle == pytest.approx(144)
     assert final == (0, 70)
 
 
 def test_loop_host_without_hold_runs_the_verify_trials(tmp_path):
     with pytest.raises(measure.MeasureError, match="state 5"):
-        measure.settle_cycles(host_trace(tmp_path, "loop_ctrl_wrap"))
+        measure.settle_cycles(host_trace(tmp_path, False))
 
 
 # Bench glue

@@ -19,7 +19,7 @@ module agreement_fake_core_tb;
     if (count == 3'd3) early <= $countones(fine) < 71;
   end
 
-  `HOST #(.PresetCoarse(0), .PresetFine(78)) host (
+  loop_ctrl_wrap #(.PresetCoarse(0), .PresetFine(78), .HoldWrites(`HOLD)) host (
     .clk_div(clk_div), .early(early), .coarse_therm(coarse), .fine_word3(word3),
     .fine_word2(word2), .fine_word1(word1), .fine_word0(word0), .gate_run(run),
     .gate_trial(trial), .step_rst_n(step_reset), .lock(lock), .out_of_range(out_of_range),

@@ -20,8 +20,8 @@ corner does the following at 800 MHz:
    `hold`, waits until the code is in force and writes CTRL with `hold` alone.
 4. It runs the loop deck of `benches/loop.py` (`spice/dll_core.spice` with the controller RTL
    under `d_cosim`, the code drivers in place) for 448 reference cycles from the same preset.
-   The host is `benches/agreement_ctrl_wrap.sv`, which is the loop bench's host with the `hold`
-   bit set in both of its CTRL writes. The deck keeps the loop bench's numerics, a maximum step
+   The host is the loop bench's `benches/loop_ctrl_wrap.sv` with `HoldWrites` set, which puts
+   the `hold` bit in both of its CTRL writes. The deck keeps the loop bench's numerics, a maximum step
    of a fiftieth of the period, because the figure is a count of cycles.
 5. It reads both controller traces and prints the figures below.
 
