@@ -33,7 +33,7 @@ ${sources}
 .ic v(xcore.xdiv.q1_b)={vdd} v(xcore.xdiv.q2_b)={vdd} v(xcore.xdiv.q3_b)={vdd}
 .ic v(xcore.xdiv.launch_q)=0 v(xcore.xdiv.sample_q)=0
 
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

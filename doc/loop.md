@@ -11,7 +11,8 @@ therefore runs in the two-run form that the specification allows where a settle 
 minutes a corner. The loop first settles on the real-number model, fitted to its block benches
 at the same corner in the same run. Then ten reference cycles run on transistors alone, started
 in the lock that the model found, and show the divider's count and a correction of the right
-sign. The quarter errors and the power come from the transistor run. The full settle on
+sign. The quarter errors and the power come from the transistor run, which is made on a reduced
+core (see Reduced core). The full settle on
 transistors is kept as `make loop-settle` (see Full settle).
 
 ## The core
@@ -86,10 +87,17 @@ keeps its reset values (enable high, no override). The forces end on the first `
 Ten reference cycles hold one detector decision, and a tracking vote needs three. The wrapper
 therefore presets the vote to one early and one late decision after the first `clk_div` edge,
 so the decision at the second edge alone sets the move. We chose this over two agreeing
-decisions because then the move is the transistor detector's answer and not the preset's. The
-start sits two codes below the model's lock, so the right answer is known: early, and the fine
-code goes up by one. Two codes leave room for a model that is a code off the schematic, and they
-keep the quarter tap within about 2 ps of its place in lock.
+decisions because then the move is the transistor detector's answer and not the preset's.
+
+The right sign of that correction is judged against the transistors' own phase, L4 less P0 at
+the detector edge that the vote reads. Where L4 leads P0 by more than 12 ps (the `pd_offset`
+limit) the decision must read early and the fine code must go up by one, and where L4 trails by
+more than 12 ps it must read late and the code must go down. Inside the band the detector's
+allowed offset makes either answer right, so only the count is judged. We do not judge it
+against the model's lock, because the model's line can be several codes off the schematic (four
+to five at ff), and then a start two codes below the model's lock can lie above the
+transistors' threshold (`doc/notes/loop-two-run-ff-start.md`). The start stays two codes below
+the model's lock, which keeps the quarter tap within a few ps of its place in lock.
 
 The divider is started at count 3 with `.ic`, so `clk_div` rises on reference edges 1 and 9.
 The detector fires once between them, on the P0 edge of reference edge 4, and the controller
@@ -105,6 +113,28 @@ and frequency (`FOLDER/parameters.txt`) and settles the model on them again inst
 `LOOP_DECK_LOCK` in the environment names a lock file with which runs started together take
 turns with the transistor deck, on a machine without the memory for two of them at once.
 
+### Reduced core
+
+The transistor run does not draw the whole core. `benches/core_reduce.py` writes a `dll_core`
+with the same ports in which the fine units of the line and of the P0 bank are drawn one by one
+only in a window of 12 fine codes around the start (13 codes in force, for example fine 31 to 43
+from a start at (1, 36)). The code wires outside the window are static during the run, so every
+wire below it is joined with the other wires that reach the same side of every bank, and the
+same for the wires above it. Each joined group is written as the kit devices of the fine unit
+with `m` and `mult` set to the count, and driven through one copy of the code driver at the same
+count from a fixed level. The kit scales mismatch by 1/sqrt(w l mult), so the joined form is
+exact at zero mismatch. The coarse cells past the one after the turning cell are left out, with
+the last cell's return input tied high as the chain's end does. The functions that do the joining
+are those of `benches/quarter_reduce.py` (`reduced_line`, `reduced_bank`, `merged_drivers`,
+`window`).
+
+The controller still drives every port under `d_cosim`. The drawn wires reach the core through
+their own code drivers, and the ports of the joined wires end at the bridge. Every code in the
+trace (each `clk_div` line and each `after` line) must lie inside the drawn codes, with the
+coarse code at most the start's and the fine code within the window, or the run fails with "the
+controller left the drawn codes". `--full-core` draws the whole core, and `LOOP_WINDOW` in the
+environment sets another window width.
+
 The checks of the transistor run live in `benches/loop_measure.py`:
 
 | Check | Rule |
@@ -112,11 +142,13 @@ The checks of the transistor run live in `benches/loop_measure.py`:
 | Divider count | Every `clk_div` rising edge follows the one before by 8 reference periods, and there are at least two |
 | Decision | The one P0 rise in the controller cycle before the second `clk_div` edge, and L4 less P0 at the L4 edge nearest to it |
 | Count | The vote moves the fine code by exactly one toward its decision, with the coarse code, `lock` and `out_of_range` held |
-| Sign | The decision reads early, and where L4 and P0 are more than 12 ps apart (the `pd_offset` limit), early exactly when L4 leads |
+| Sign | Where L4 and P0 are more than 12 ps apart (the `pd_offset` limit), the decision reads early exactly when L4 leads |
+| Drawn codes | Every code of the trace lies inside the codes that the reduced core draws |
 
 `locked = 1` in the two-run form means the model's `lock` case passed, and the transistor run,
-started two codes below that lock with lock high, kept lock and made the correction of the right
-sign with the divider's count. It does not mean that the transistor loop was seen to settle.
+started two codes below that lock with lock high, kept lock and made a correction of the right
+sign for its own phase with the divider's count. It does not mean that the transistor loop was
+seen to settle.
 
 The quarter errors are taken over every edge of both taps from two reference periods after the
 first reference edge to the end of the run. The code in force is the start code and, for the
@@ -295,7 +327,58 @@ and prints no figure. A model settle without lock prints `locked = 0` and no tra
 
 ## Results
 
-### Two-run form
+### Two-run form on the reduced core
+
+Each point below is one run of `loop.py --model-from` on the schematic (every block as
+transistors, estimated wire loads) with the bench of commit 4cf619d and a window of 12 fine codes
+(run folders `red-NAME`). The model fit is the one that the clean-clone CI of commit 15ec327
+made at that corner and frequency, settled again in the run, so the `model_*` figures are that
+CI's. The transistor run is the reduced core from the code two below the model's lock.
+
+| Figure | Run | tt 667 MHz | tt 800 MHz | ss 667 MHz | ss 800 MHz | ff 667 MHz | ff 800 MHz |
+|---|---|---|---|---|---|---|---|
+| Model lock (code) | model | (1, 90) | (1, 38) | (0, 94) | (0, 53) | (2, 95) | (2, 28) |
+| Drawn fine codes | transistors | 83 to 95 | 31 to 43 | 87 to 99 | 46 to 58 | 88 to 100 | 21 to 33 |
+| `start_fine`, `start_next_fine` | transistors | 88, 89 | 36, 37 | 92, 93 | 51, 52 | 93, 92 | 26, 25 |
+| `start_phase_error_ps` | transistors | -2.05 | -2.19 | -19.35 | -14.34 | +9.06 | +6.54 |
+| `start_judged`, `start_sign_errors` | transistors | 0, 0 | 0, 0 | 1, 0 | 1, 0 | 0, 0 | 0, 0 |
+| `start_count_errors`, `divide_errors` | transistors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `locked` | both | 1 | 1 | 1 | 1 | 1 | 1 |
+| `quarter_error_ps` | transistors | +1.48 | -0.66 | -4.85 | -3.47 | +3.06 | +1.62 |
+| `quarter_fall_error_ps` | transistors | +4.22 | -1.76 | -7.17 | -5.91 | -1.50 | -5.54 |
+| `power_mw` | transistors | 4.904 | 4.513 | 4.578 | 4.496 | 5.504 | 4.711 |
+| `start_cpu_seconds` | transistors | 271 | 181 | 171 | 159 | 320 | 336 |
+| Peak memory (GB) | transistors | 1.49 | 1.49 | 1.44 | 1.44 | 1.54 | 1.54 |
+
+All six points now give `locked = 1`. At ff both starts read late with L4 6.5 to 9.1 ps behind
+P0, inside the 12 ps band, and the fine code went down by one, which is the move that the
+transistors' own phase asks for. At ss both starts read early with L4 14 to 19 ps ahead, which is
+judged and right. The quarter figures come from converged numerics (largest step 5 ps, `trtol`
+1, `reltol` 1e-4, no bypass) and serve the rows `quarter_error` and `quarter_fall` at both
+frequencies. The tt power at 800 MHz, 4.51 mW, is inside the specification's 8 mW. The CPU times
+were taken beside other simulations on a shared 8-core machine, and vary by about a third with
+its load.
+
+The reduced core was checked against the full core at tt and 800 MHz from the same start (1, 36).
+The full form is the run of the clean-clone CI of 15ec327, whose deck is the same but for the
+core:
+
+| Figure | Full core | Reduced, window 24 | Reduced, window 16 | Reduced, window 12 |
+|---|---|---|---|---|
+| `start_decision_early`, `start_next_fine` | 1, 37 | 1, 37 | 1, 37 | 1, 37 |
+| `start_phase_error_ps` | -2.21 | -2.20 | -2.20 | -2.19 |
+| `quarter_error_ps` | -0.67 | -0.67 | -0.66 | -0.66 |
+| `quarter_fall_error_ps` | -1.76 | -1.76 | -1.76 | -1.76 |
+| `power_mw` | 4.509 | 4.519 | 4.511 | 4.513 |
+| `divide_errors`, `start_count_errors`, `start_sign_errors` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| `start_cpu_seconds` | 1028 | 215 | 191 | 181 |
+| Peak memory (GB) | 4.46 | 1.76 | 1.58 | 1.49 |
+
+The run folders are `red-tt800-w24`, `red-tt800-w16` and `red-tt800-w12`. At the other five
+points the reduced runs against the CI's full runs moved the quarter errors by at most 0.01 ps,
+L4 less P0 by at most 0.05 ps and the power by -0.97% (ff 667 MHz, 5.558 to 5.504 mW) to +0.18%.
+
+### Two-run form on the full core
 
 Each point below is two scratch runs of this bench on the schematic (every block as transistors,
 estimated wire loads), with the bench of commit c3b78cc. The first, `signoff sim
@@ -355,10 +438,9 @@ points that the table lacks:
 | `power_mw` | 4.590 | 5.558 |
 | Model fit and settle, transistor run, CPU s | 550, 944 | 711, 1139 |
 
-So ff fails at 667 MHz for the same reason as at 800 MHz. The six runs of that CI took 1431 to
-1849 CPU s each. `make lock-typical` has not been run
-as a whole in this form. From the runs above it needs two runs of about 32 CPU minutes side by
-side, which is well over its 10-minute aim.
+So ff failed at 667 MHz for the same reason as at 800 MHz, under the earlier sign rule that
+expected an early decision from every start below the model's lock. The six runs of that CI took
+1431 to 1849 CPU s each.
 
 ### First full settle
 
@@ -485,13 +567,15 @@ bypass and KLU and puts `trtol` back to 7 for the XSPICE devices (ngspice cuts i
 bridges are present). At tt a full settle takes 35 to 42 CPU minutes on the present cells, and
 more at ss and ff, so the sign-off runs the two-run form at every corner.
 
-In the two-run form the model fit and settle cost 10 to 13 CPU minutes, nearly all of it in the
-model bench's segment deck. The transistor run spends about 10 CPU minutes expanding the deck and
-then runs at about 40 CPU seconds a simulated nanosecond, so its ten cycles take 17 to 19 CPU
-minutes at 4.5 GB. These times were taken beside about ten other simulations on an 8-core machine,
-where the expansion of a whole-core deck takes several times as long as on a quiet one. A run of
-the bench thus took 27 to 32 CPU minutes, which is well over the 12 minutes that we aimed at. The
-bench's `minutes` is 80, so a run of up to 40 minutes of wall time stays within half of it.
+In the two-run form the model fit and settle cost 9 to 12 CPU minutes, nearly all of it in the
+model bench's segment deck. On the full core the transistor run took 15 to 19 CPU minutes at
+4.5 GB, most of it in expanding the deck. On the reduced core it takes 2.6 to 5.6 CPU minutes at
+1.4 to 1.6 GB, so a run of the bench comes to about 12 to 18 CPU minutes. The bench's `minutes`
+is 50, which leaves a run 25 minutes of wall time on a loaded machine. A loop deck no longer needs
+more memory than the other large decks of the sign-off.
+
+`make lock-typical` runs the two tt points side by side, and each is a model fit followed by the
+reduced transistor run.
 
 ## Earlier settle and hold form
 

@@ -13,7 +13,10 @@ The start offset of two codes covers a model one code off, and not this one.
 
 ## Fix
 
-Not made. Either the model's line at ff must come within a code of the schematic, or the start
-must sit further from the model's lock than the model can be off (the tt and ff figures suggest
-five codes), at the cost of quarter figures taken further from lock. Until one of them is done,
-`lock_corners` is not met at ff in the two-run form.
+The sign of the correction is now judged against the transistors' own L4 less P0 at the vote,
+not against the model's lock (`judge_start` in `benches/loop_measure.py`). Outside the 12 ps
+band the decision must follow the phase, and inside it either decision is right. On the reduced
+core the ff starts read late with L4 6.5 ps (800 MHz) and 9.1 ps (667 MHz) behind P0, moved the
+fine code down by one and gave `locked = 1` (run folders `red-ff800` and `red-ff667`, commit
+4cf619d, schematic, model fit from the CI of 15ec327). The model's offset at ff is still open,
+and it still sets how far from the transistors' threshold the quarter figures are taken.
