@@ -28,7 +28,7 @@ STEPS_PER_PERIOD = 50
 WINDOWS = {
     ("tt_027C_1v80", 800): (1, 34),
     ("ss_125C_1v71", 800): (0, 54),
-    ("ff_n40C_1v89", 800): (2, 24),
+    ("ff_n40C_1v89", 800): (2, 18),
 }
 HALF_WIDTH = 3
 # fine codes drawn one by one in the reduced core, around the window

@@ -143,3 +143,17 @@ def test_offset_is_trial_less_run():
 def test_offset_of_a_bad_sweep_fails():
     with pytest.raises(MeasureError):
         trial_measure.sweep_figures({"trial": ([50, 51], [0, 1]), "run": ([50, 51], [1, 0])}, {})
+
+
+def test_reduced_core_draws_every_code_of_the_sweep(tmp_path):
+    cycles = trial.sweep_schedule(2, list(range(15, 22)))
+    core = trial.reduced_core(tmp_path, cycles)
+    text = core.read_text()
+    assert text.startswith("* dll_core reduced: coarse 0 to 2, fine 13 to 25")
+    assert "Xdrive_f15 " in text and "Xdrive_f21 " in text and "Xdrive_f12 " not in text
+
+
+def test_reduced_core_fails_for_codes_too_far_apart(tmp_path):
+    cycles = trial.scan_schedule([(1, 0), (1, 64)])
+    with pytest.raises(SystemExit):
+        trial.reduced_core(tmp_path, cycles)

@@ -56,7 +56,8 @@ between the controller and the core.
 `benches/loop.py` is a command bench. It compiles the controller and the bench host
 `benches/loop_ctrl_wrap.sv` with `iverilog` into the run folder, fills `benches/loop_tb.sp` and
 runs ngspice with one thread. The deck includes `$SIGNOFF_HEADER`, the cells of
-`$SIGNOFF_NETLIST` and the levels under `spice/`.
+`$SIGNOFF_NETLIST` and the levels under `spice/`, or in the two-run form the reduced core that
+the bench writes into the run folder (`start/dll_core_reduced.spice`).
 
 The controller sees the analog core through XSPICE bridges. An `adc_bridge` at half the supply
 brings `clk_div` and `early` into the logic. A `dac_bridge` with 60 ps edges drives every code
@@ -575,7 +576,11 @@ is 50, which leaves a run 25 minutes of wall time on a loaded machine. A loop de
 more memory than the other large decks of the sign-off.
 
 `make lock-typical` runs the two tt points side by side, and each is a model fit followed by the
-reduced transistor run.
+reduced transistor run. Timed once at commit 0c6536a beside two other simulations, it took 1420 s
+of wall time and ended with both rows met: 1193 and 1108 CPU s for 667 and 800 MHz, of which the
+model fit and settle took 882 and 805 s and the transistor runs 311 and 303 s, with the figures of
+the table above. So the model fit now sets the command's time, which is still over its 10-minute
+aim.
 
 ## Earlier settle and hold form
 

@@ -18,8 +18,15 @@ coarse code, and the difference must be within 2 fine codes.
 
 ## Bench
 
-`benches/trial.py` writes a deck from `benches/trial_tb.sp` around the whole
-`dll_core` and runs it in one transient. The reference comes from a 50 ohm source
+`benches/trial.py` writes a deck from `benches/trial_tb.sp` around `dll_core` and
+runs it in one transient. The core is the reduced one of the loop bench
+(`benches/core_reduce.py`, `doc/loop.md`): the fine units of the line and of the
+P0 bank are drawn one by one in a window of 12 fine codes around the sweep, the
+static units outside it are joined by wire class with `m` on the kit devices, and
+the coarse cells past the one after the sweep's coarse code are left out. The run
+fails before the transient if a code of the schedule is not drawn. `--full-core`
+takes the whole core, and a `--scan` always does, because its codes spread over
+the range. The reference comes from a 50 ohm source
 with 50 ps edges into `clk_in`. Each tap buffer drives eight
 `sky130_fd_sc_hd__dfxtp_1` clock pins on their own supply and 40 fF of wire, as in
 the loop bench. `clk_div` carries 5 fF for the controller input, and `early` drives
@@ -139,28 +146,39 @@ at each code, and `trial.py` centres the tt window on coarse 1, fine 34 (30 to 3
 threshold. The flip sits in the middle of the window, so the window is now three codes a side
 (31 to 37), which saves two codes of both sweeps, about 7 CPU minutes at the end of the sign-off.
 
-## Other corners
+## Reduced core at every corner
 
-The sweep has not been run at ff_n40C_1v89 or ss_125C_1v71. At ff a `--scan` run
-of this bench on the schematic at 800 MHz (`python3 benches/trial.py --scan
-1:127,2:0,2:64,2:127,3:0`, with the signoff header of that corner, 763 CPU
-seconds) gave these trials:
+The window at ss and ff is placed from the loop bench's runs on transistors at 800 MHz
+(`doc/loop.md`), which give L4 less P0 two codes below the model's lock. At ss the start at
+(0, 51) read early with L4 14.3 ps ahead of P0. With the detector's fitted offset of -2.8 ps and
+about 5.5 ps of line a fine code the run-mode threshold lies near fine 53, so the window is
+coarse 0, fine 51 to 57 (centre 54). At ff the start at (2, 26) read late with L4 6.5 ps behind.
+With an offset of -1.8 ps and about 3.5 ps a code that puts the threshold near fine 24, but a
+run with the window at fine 21 to 27 read late at every code in both sweeps and failed (run
+folder `trial-ff-c24`). The trial bench's run-mode threshold at tt also lies two codes below what
+the loop's start implies (`doc/notes/trial-window-ff.md`), so the ff window was moved to coarse 2,
+fine 15 to 21. The tt window stays at coarse 1, fine 31 to 37.
 
-| Coarse | Fine | L0 to L4 (ps) | `early` |
+The runs below are `signoff sim signoff/bhitti_line.toml trial --corner CORNER --at
+fref_mhz=800` with the bench of commit 0c6536a and, at ff, the window above (run folders `trial-tt`, `trial-ss` and `trial-ff`,
+schematic), on the reduced core with `method=trap klu`:
+
+| Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| 1 | 127 | 1672 | 0 |
-| 2 | 0 | 1264 | 0 |
-| 2 | 64 | 1620 | 0 |
-| 2 | 127 | 1981 | 0 |
-| 3 | 0 | 1569 | 0 |
+| Sweep codes | 31 to 37 | 51 to 57 | 21 to 27 |
+| `early`, trial | 1 1 1 0 0 0 0 | 1 1 0 0 0 0 0 | 1 1 1 0 0 0 0 |
+| `early`, run | 1 1 1 0 0 0 0 | 1 1 1 0 0 0 0 | 1 1 1 1 0 0 0 |
+| `trial_threshold_code` | 34 | 53 | 18 |
+| `run_threshold_code` | 34 | 54 | 19 |
+| `trial_offset_codes` | 0 | -1 | -1 |
+| `threshold_line_delay_ps` | 1256.4 | 1257.2 | 1256.6 |
+| CPU s, peak memory | 676, 1.48 GB | 642, 1.43 GB | 1171, 1.53 GB |
 
-Coarse 2 at fine 0 is already longer than the threshold, so the threshold lies at
-coarse 1. Taking the coarse step from coarse 2 to 3 (305 ps) puts coarse 1 at
-fine 0 near 958 ps and the threshold near fine 53. That scan was on earlier cells.
-`trial.py` now holds coarse 2, fine 31 at ff; no trial run at ff on the present cells is
-recorded, and the sign-off runs the trial at tt only (`trial_corners` in `signoff/pending`).
-If the flip falls outside the window, the run fails and the window must be moved.
+At tt the reduced core gives the figures of the full core in the clean-clone CI of f159fa9
+(34, 34, 0 and 1256.4 ps, 2002 CPU s at 4.4 GB). The same deck without `klu` took 844 CPU s at tt
+(run folder `trial-tt-noklu`) with the same figures. The CPU times were taken beside other
+simulations on a shared machine. A run still costs 10 to 20 CPU minutes, because the
+schedule holds 22 controller cycles (about 228 ns at 800 MHz) at a step of T/50.
 
-At ss_125C_1v71 and 800 MHz the line locks at coarse 0 near the bottom of the
-fine range, and `trial.py` has no window there yet, so that corner fails with
-"no window" until one is placed.
+Both ss and ff read late one code earlier in trial mode than in run mode, inside the ±2 codes of
+the row, and the threshold's line delay is within 1 ps of 1256.5 ps at all three corners.
