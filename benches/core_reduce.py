@@ -1,11 +1,4 @@
-"""dll_core with the static parts of its banks merged, for the loop, trial and agreement decks.
-
-The fine units of the line and of the P0 copy are drawn one by one only inside a window of fine
-codes, and the code wires outside it are joined by wire class and driven from a fixed level
-through one copy of their code driver, as quarter_reduce does for the quarter bench. Coarse cells
-past the one after the highest coarse code the run may reach are left out. The subcircuit keeps
-the name and the ports of spice/dll_core.spice, so a deck that instances dll_core takes either.
-"""
+"""dll_core with the static fine units joined and the coarse cells past the turn left out."""
 
 import re
 from pathlib import Path

@@ -294,7 +294,8 @@ def calibrate(run_dir, codes, vdd):
 
 # Two-run form
 # The run on transistors starts START_OFFSET fine codes below the code on which the model's lock
-# case ends, so its one decision must read early even with the model a code off the schematic.
+# case ends. Its decision is judged against its own L4 less P0, because the model's line can be
+# several codes off the schematic.
 START_OFFSET = 2
 START_CYCLES = 10
 START_STEP = 5e-12
@@ -395,7 +396,7 @@ def drawn_core(work, start, full=False):
     try:
         drawn = core_reduce.around([start], int(os.environ.get("LOOP_WINDOW", START_WINDOW)), margin=0)
         core_reduce.write_core(work / "dll_core_reduced.spice", drawn)
-    except (core_reduce.ReduceError, OSError) as error:
+    except (core_reduce.ReduceError, OSError, ValueError) as error:
         fail(f"cannot reduce the core: {error}")
     return work / "dll_core_reduced.spice", drawn
 
