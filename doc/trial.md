@@ -26,8 +26,9 @@ static units outside it are joined by wire class with `m` on the kit devices, an
 the coarse cells past the one after the sweep's coarse code are left out. The run
 fails before the transient if a code of the schedule is not drawn. `--full-core`
 takes the whole core, and a `--scan` always does, because its codes spread over
-the range. The reference comes from a 50 ohm source
-with 50 ps edges into `clk_in`. Each tap buffer drives eight
+the range.
+
+The reference comes from a 50 ohm source with 50 ps edges into `clk_in`. Each tap buffer drives eight
 `sky130_fd_sc_hd__dfxtp_1` clock pins on their own supply and 40 fF of wire, as in
 the loop bench. `clk_div` carries 5 fF for the controller input, and `early` drives
 the D pin of a kit flop clocked by `clk_div`.
@@ -160,12 +161,12 @@ the loop's start implies (`doc/notes/trial-window-ff.md`), so the ff window was 
 fine 15 to 21. The tt window stays at coarse 1, fine 31 to 37.
 
 The runs below are `signoff sim signoff/bhitti_line.toml trial --corner CORNER --at
-fref_mhz=800` with the bench of commit 0c6536a and, at ff, the window above (run folders `trial-tt`, `trial-ss` and `trial-ff`,
-schematic), on the reduced core with `method=trap klu`:
+fref_mhz=800` with the bench of commit 0c6536a and, at ff, the window above (run folders
+`trial-tt`, `trial-ss` and `trial-ff`, schematic), on the reduced core with `method=trap klu`:
 
 | Figure | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Sweep codes | 31 to 37 | 51 to 57 | 21 to 27 |
+| Sweep codes | 31 to 37 | 51 to 57 | 15 to 21 |
 | `early`, trial | 1 1 1 0 0 0 0 | 1 1 0 0 0 0 0 | 1 1 1 0 0 0 0 |
 | `early`, run | 1 1 1 0 0 0 0 | 1 1 1 0 0 0 0 | 1 1 1 1 0 0 0 |
 | `trial_threshold_code` | 34 | 53 | 18 |
