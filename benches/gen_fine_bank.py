@@ -1,8 +1,10 @@
-"""Writes benches/fine_bank.sp and benches/segment_lock.sp: python3 benches/gen_fine_bank.py"""
+"""Segment decks of the fine_bank and segment_lock benches. python3 benches/gen_fine_bank.py writes
+benches/segment_lock.sp; benches/fine_bank.py writes its own deck in the run folder."""
 
 import math
 from pathlib import Path
 
+import quarter_reduce
 from line_deck import bus, pwl, steps_of, wrap
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +45,8 @@ SEARCH_FINE = 22
 
 # Two decks, so that the fault of the fine unit reruns only the short one: the steps and the
 # balance at coarse 0, and the lock codes at the coarse codes where the search may stop.
+# The fine_bank deck is written at run time from the netlists under spice/, so a change to
+# the bank (the fault of the fine unit is one) reaches it.
 DECKS = {
     "fine_bank": [(0, fine) for fine in sorted(set(STEP_CODES + LOCK_CODES))],
     "segment_lock": ([(coarse, fine) for coarse in (0, 1, 2) for fine in LOCK_CODES]
@@ -126,11 +130,39 @@ def reference_points(edges):
     return points
 
 
-def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includes=()):
+def merged_labels(changes, drawn):
+    """Merged wire of each fine code wire of a segment deck, None for the wires drawn: the
+    wires in drawn and every wire whose waveform no other wire of its class shares."""
+    fine = bus("f", FINE_BITS) + bus("fb", FINE_BITS)
+    segment = quarter_reduce.segment_bank_nodes(["l0", "l1"] + bus("c", COARSE_BITS) + fine + ["vpwr", "0"])
+    classes = quarter_reduce.bank_classes([segment, ["l0", "l0_inner"] + fine + ["vpwr", "0"]])
+    return quarter_reduce.waveform_labels(lambda wire: tuple(code[1] > wire for _, code in changes), classes, drawn)
+
+
+def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includes=(), merged=False):
     """Segment 1 where it sits in the line, driven by the gate and loading the next
-    segment's first cell, with its codes following changes of (coarse, fine)."""
+    segment's first cell, with its codes following changes of (coarse, fine).
+
+    merged joins the code wires of one waveform and class, with their units and drivers,
+    and leaves out the coarse cells past the highest turning one. The fine wires among
+    nodes stay drawn.
+    """
     fine = bus("f", FINE_BITS) + bus("fb", FINE_BITS)
     coarse = bus("c", COARSE_BITS)
+    segment_nodes = ["l0", "l1"] + coarse + fine + ["vpwr", "0"]
+    bank_l0 = ["l0", "l0_inner"] + fine + ["vpwr", "0"]
+    if merged:
+        drawn = {int(name[3:-1]) for name in nodes if name.startswith("v(f")}
+        labels = merged_labels(changes, drawn)
+        last_cell = min(max(code[0] for _, code in changes) + 1, COARSE_BITS)
+        segment_part = "\n".join(quarter_reduce.grouped_segment(segment_nodes, "seg_", labels, last_cell)[0])
+        bank_part = "\n".join(quarter_reduce.grouped_bank(bank_l0, "bank_l0_", labels)[0])
+    else:
+        labels = {unit: None for unit in range(FINE_BITS)}
+        segment_part = wrap(segment_nodes + ["segment"], "Xseg")
+        bank_part = wrap(bank_l0 + ["fine_bank"], "Xbank_l0")
+    drawn = [unit for unit in range(FINE_BITS) if labels[unit] is None]
+    members = quarter_reduce.label_members(labels)
     parts = [
         title,
         "",
@@ -161,10 +193,10 @@ def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includ
         "Xgate ref step run trial l0 l0_inner vpwr 0 line_gate",
         "",
         "* first segment, its own bank on L1",
-        wrap(["l0", "l1"] + coarse + fine + ["vpwr", "0", "segment"], "Xseg"),
+        segment_part,
         "",
         "* L0: own bank, reference tap buffer with its capture flops lumped, dummy detector",
-        wrap(["l0", "l0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_l0"),
+        bank_part,
         "Xbuf_ref l0 clk_ref vpwr 0 tap_buffer",
         "Cload_ref clk_ref 0 55f",
         "Xpd_l0 l0 l0 pd_l0 vpwr 0 pd",
@@ -177,18 +209,25 @@ def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includ
         "",
         "* code drivers from the controller's logic levels, 1 turns a unit on or a control high",
     ]
-    for unit in range(FINE_BITS):
+    for unit in drawn:
         points = steps_of(changes, lambda code: "{vdd}" if code[1] > unit else 0)
         parts.append(pwl(f"Vf{unit}", f"fn{unit}", points))
+    for label, units in members.items():
+        points = steps_of(changes, lambda code: "{vdd}" if code[1] > units[0] else 0)
+        parts.append(pwl(f"Vfine_{label}", f"fine_{label}", points))
     for bit in range(COARSE_BITS):
         points = steps_of(changes, lambda code: "{vdd}" if code[0] > bit else 0)
         parts.append(pwl(f"Vc{bit}", f"cn{bit}", points))
-    parts += [f"Xdf{unit} fn{unit} f{unit} fb{unit} vpwr 0 code_driver" for unit in range(FINE_BITS)]
+    parts += [f"Xdf{unit} fn{unit} f{unit} fb{unit} vpwr 0 code_driver" for unit in drawn]
     parts += [f"Xdc{bit} cn{bit} c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_BITS)]
     parts += ["", "* code wires, estimated"]
-    parts += [f"Cf{unit} f{unit} 0 10f" for unit in range(FINE_BITS)]
-    parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in range(FINE_BITS)]
+    parts += [f"Cf{unit} f{unit} 0 10f" for unit in drawn]
+    parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in drawn]
     parts += [f"Cc{bit} c{bit} 0 10f" for bit in range(COARSE_BITS)]
+    if members:
+        parts += ["", "* merged code wires, one driver copy at the count of wires each stands for",
+                  *[f"* {label}: units {' '.join(str(unit) for unit in units)}" for label, units in members.items()]]
+        parts += quarter_reduce.grouped_drivers(labels)
     parts += [
         "",
         ".control",
@@ -206,11 +245,13 @@ def segment_deck(title, edges, changes, stop, nodes, waves, root="$ROOT", includ
     return "\n".join(parts)
 
 
-def deck(plan):
+def deck(plan, merged=True, root="$ROOT", includes=()):
     title = f"* {plan.name} bench, written by benches/gen_fine_bank.py: one segment under the 800 MHz clock"
-    return segment_deck(title, plan.edges, plan.changes(), plan.stop, saved(plan.codes), WAVES)
+    if merged:
+        title += ", code wires of one waveform merged"
+    return segment_deck(title, plan.edges, plan.changes(), plan.stop, saved(plan.codes), WAVES, root, includes,
+                        merged)
 
 
 if __name__ == "__main__":
-    for name in DECKS:
-        (ROOT / "benches" / f"{name}.sp").write_text(deck(Plan(name)))
+    (ROOT / "benches" / "segment_lock.sp").write_text(deck(Plan("segment_lock")))

@@ -4,8 +4,11 @@ The whole-line deck runs the fine codes under the continuous 800 MHz clock and t
 the least delay at coarse 0 and fine 0. The segment deck times coarse 0 to 15 at fine 0 on
 segment 1 between its real neighbours. The line's coarse figures are composed from the two
 (doc/line.md). Both decks are written for the corner's process and run one after the other.
+Code wires of one waveform and class are merged with their units and drivers unless --full
+asks for every unit and cell.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -70,7 +73,7 @@ def read(path, names):
         raise MeasureError(str(error)) from None
 
 
-def run():
+def run(merged=True):
     run_dir, process = environment()
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     includes = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
@@ -78,12 +81,13 @@ def run():
 
     # The whole line goes first, so that a second run's whole-line deck can wait for this
     # one's segment deck and the two large decks never overlap.
-    costs = {"line_whole": simulate(run_dir, "line_whole", line_deck.deck(codes, True, corner=process, root=ROOT,
-                                                                          includes=includes))}
+    whole_deck = line_deck.deck(codes, True, corner=process, root=ROOT, includes=includes, merged=merged)
+    costs = {"line_whole": simulate(run_dir, "line_whole", whole_deck)}
     whole = line_measure.read_waves(run_dir / line_measure.WAVES, codes, True)
     figures, table = line_measure.measure(whole, codes, True, process)
 
-    costs["line_segment"] = simulate(run_dir, "line_segment", line_segment.deck(process, root=ROOT, includes=includes))
+    segment_deck = line_segment.deck(process, root=ROOT, includes=includes, merged=merged)
+    costs["line_segment"] = simulate(run_dir, "line_segment", segment_deck)
     segment = read(run_dir / line_segment.WAVES, line_segment.NODES)
     segment_rise, segment_fall = line_measure.measure_segment(segment, process)
     figures, elements = line_measure.compose(figures, segment_rise, segment_fall)
@@ -105,9 +109,12 @@ def run():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Line bench.")
+    parser.add_argument("--full", action="store_true", help="draw every fine unit, code driver and coarse cell")
+    args = parser.parse_args(arguments)
     try:
-        run()
+        run(merged=not args.full)
     except (BenchError, MeasureError) as error:
         print(f"line: {error}", file=sys.stderr)
         return 1

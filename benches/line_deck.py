@@ -6,7 +6,12 @@ benches/line_sweep_0.sp to _3.sp (make line-sweep) are written by python3 benche
 
 import argparse
 import math
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import quarter_reduce  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -178,7 +183,7 @@ def steps_of(changes, value_of):
     return points
 
 
-def merged(point_lists):
+def merged_points(point_lists):
     """One list of points whose times pick each corner's time by the supply."""
     if len({len(points) for points in point_lists}) != 1:
         raise ValueError("the corners' schedules differ in shape")
@@ -251,12 +256,32 @@ def include_lines(root, includes=()):
     return lines + [f".include {root}/spice/{level}.spice" for level in ("fine_bank", "segment", "line")]
 
 
+def merged_labels(plan):
+    """Merged wire of each fine code wire in a corner's deck, None for the wires drawn.
+
+    The wires that the measurement reads stay drawn, and so does every wire whose waveform
+    no other wire of its class shares.
+    """
+    changes = plan.fine_changes()
+    return quarter_reduce.waveform_labels(lambda wire: tuple(code > wire for _, code in changes),
+                                          quarter_reduce.wire_classes(), saved_fine_wires(plan.fine_codes))
+
+
 def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=None, root="$ROOT",
-         includes=()):
+         includes=(), merged=False):
     """Whole-line deck. With a corner (ss, tt or ff) the schedule is that corner's own;
-    without one, every time picks its corner by the supply, as the sweep decks need."""
+    without one, every time picks its corner by the supply, as the sweep decks need.
+
+    merged (with a corner only) joins the code wires that carry one waveform in every bank,
+    with their units and drivers, and leaves out the coarse cells past the turning one.
+    """
+    if merged and corner is None:
+        raise ValueError("a merged deck needs its corner")
     corners = CORNERS if corner is None else (corner,)
     plans = [Plan(fine_codes, coarse, name) for name in corners]
+    labels = merged_labels(plans[0]) if merged else {unit: None for unit in range(FINE_CODES - 1)}
+    line_nodes = (["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + bus("c", COARSE_CODES - 1)
+                  + bus("f", FINE_CODES - 1) + bus("fb", FINE_CODES - 1) + ["vpwr", "0"])
     fine = bus("f", FINE_CODES - 1) + bus("fb", FINE_CODES - 1)
     coarse_bus = bus("c", COARSE_CODES - 1)
     saved = TAPS + ["v(p0)", "v(vpwr)"] + [f"v({name})" for name in coarse_bus]
@@ -268,6 +293,16 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         sweep_coarse = FINE_SWEEP_COARSE[corner]
         stop = f"{plans[0].stop:.6e}"
     title = "line bench" if corner is None else f"line bench at {corner}"
+    if merged:
+        last_cell = FINE_SWEEP_COARSE[corner] + 1
+        title += f", code wires of one waveform merged, coarse cells 0 to {last_cell}"
+        line_lines, _ = quarter_reduce.grouped_line(line_nodes, labels, last_cell)
+        bank_p0, _ = quarter_reduce.grouped_bank(["p0", "p0_inner"] + fine + ["vpwr", "0"], "bank_p0_", labels)
+        line_part = "\n".join(line_lines)
+        bank_part = "\n".join(bank_p0)
+    else:
+        line_part = wrap(line_nodes[:-2] + ["vpwr", "0", "line"], "Xline")
+        bank_part = wrap(["p0", "p0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0")
 
     parts = [
         f"* {title}, written by benches/line_deck.py",
@@ -286,7 +321,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         "Vdd vpwr 0 {vdd}",
         "",
         "* reference, 50 ohm source with 50 ps edges",
-        pwl("Vref", "ref_src", merged([reference_points(plan) for plan in plans])),
+        pwl("Vref", "ref_src", merged_points([reference_points(plan) for plan in plans])),
         "Rsource ref_src ref 50",
         "Cref ref 0 10f",
         "",
@@ -302,8 +337,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         "Cwire_step step 0 5f",
         "",
         "* line under test",
-        wrap(["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse_bus + fine
-             + ["vpwr", "0", "line"], "Xline"),
+        line_part,
         "",
         "* divider and sample strobe, so the copy passes one reference pulse in eight",
         "Xdiv ref clk_div launch sample vpwr 0 div8",
@@ -319,7 +353,7 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         "",
         "* gate copy and its P0 loads, which set the detector load on l4",
         "Xcopy ref step run_sample trial p0 p0_inner vpwr 0 line_gate",
-        wrap(["p0", "p0_inner"] + fine + ["vpwr", "0", "fine_bank"], "Xbank_p0"),
+        bank_part,
         "Xcell_p0 p0 c0 vpwr cell_p0_fwd cell_p0_ret vpwr 0 entry_cell",
         "Xbuf_p0 p0 buf_p0 vpwr 0 tap_buffer",
         "Xpd p0 l4 early vpwr 0 pd",
@@ -335,18 +369,27 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         "",
         "* code drivers from the controller's logic levels, 1 turns a unit on or a control high",
     ]
-    for unit in range(FINE_CODES - 1):
-        points = merged([steps_of(plan.fine_changes(), fine_value(unit)) for plan in plans])
+    drawn = [unit for unit in range(FINE_CODES - 1) if labels[unit] is None]
+    members = quarter_reduce.label_members(labels)
+    for unit in drawn:
+        points = merged_points([steps_of(plan.fine_changes(), fine_value(unit)) for plan in plans])
         parts.append(pwl(f"Vf{unit}", f"fn{unit}", points))
+    for label, units in members.items():
+        points = merged_points([steps_of(plan.fine_changes(), fine_value(units[0])) for plan in plans])
+        parts.append(pwl(f"Vfine_{label}", f"fine_{label}", points))
     for bit in range(COARSE_CODES - 1):
-        points = merged([steps_of(plan.coarse_changes(), coarse_value(bit)) for plan in plans])
+        points = merged_points([steps_of(plan.coarse_changes(), coarse_value(bit)) for plan in plans])
         parts.append(pwl(f"Vc{bit}", f"cn{bit}", points))
-    parts += [f"Xdf{unit} fn{unit} f{unit} fb{unit} vpwr 0 code_driver" for unit in range(FINE_CODES - 1)]
+    parts += [f"Xdf{unit} fn{unit} f{unit} fb{unit} vpwr 0 code_driver" for unit in drawn]
     parts += [f"Xdc{bit} cn{bit} c{bit} c{bit}_b vpwr 0 code_driver" for bit in range(COARSE_CODES - 1)]
     parts += ["", "* code wires across the four segments, estimated"]
-    parts += [f"Cf{unit} f{unit} 0 10f" for unit in range(FINE_CODES - 1)]
-    parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in range(FINE_CODES - 1)]
+    parts += [f"Cf{unit} f{unit} 0 10f" for unit in drawn]
+    parts += [f"Cfb{unit} fb{unit} 0 10f" for unit in drawn]
     parts += [f"Cc{bit} c{bit} 0 10f" for bit in range(COARSE_CODES - 1)]
+    if members:
+        parts += ["", "* merged code wires, one driver copy at the count of wires each stands for",
+                  *[f"* {label}: units {' '.join(str(unit) for unit in units)}" for label, units in members.items()]]
+        parts += quarter_reduce.grouped_drivers(labels)
     parts += [
         "",
         ".control",

@@ -44,7 +44,10 @@ class SegmentPlan:
         return [(start, (code, 0)) for code, start, _, _, _ in self.slots]
 
 
-def deck(corner, root="$ROOT", includes=()):
+def deck(corner, root="$ROOT", includes=(), merged=False):
     plan = SegmentPlan(corner)
     title = f"* line bench segment at {corner}, written by benches/line_segment.py: coarse 0 to 15 at fine 0"
-    return gen_fine_bank.segment_deck(title, plan.edges, plan.changes(), plan.stop, NODES, WAVES, root, includes)
+    if merged:
+        title += ", its static bank merged by class"
+    return gen_fine_bank.segment_deck(title, plan.edges, plan.changes(), plan.stop, NODES, WAVES, root, includes,
+                                      merged)

@@ -173,7 +173,21 @@ def group(wire, low, high):
 
 def reduced_bank(bank_nodes, prefix, low, high):
     """A bank instance, given as its node list, with the units outside the window merged."""
-    sides, ports, other = bank_layout()
+    bank_sides(bank_nodes)
+    return grouped_bank(bank_nodes, prefix, window_labels(low, high))
+
+
+def window_labels(low, high):
+    return {wire: group(wire, low, high) for wire in range(127)}
+
+
+def grouped_bank(bank_nodes, prefix, labels):
+    """A bank instance with the units of each labelled wire merged by label and side.
+
+    labels maps every code wire to its merged wire's label, or to None for a wire drawn one
+    by one. The merged wire of a label is f_LABEL (fb_LABEL).
+    """
+    _, ports, other = bank_units()
     if len(bank_nodes) != len(ports):
         raise ReduceError(f"{prefix}: bank has {len(bank_nodes)} nodes, fine_bank {len(ports)}")
     mapping = dict(zip(ports, bank_nodes))
@@ -181,12 +195,15 @@ def reduced_bank(bank_nodes, prefix, low, high):
 
     counts = {}
     lines = []
-    for wire, side in sorted(bank_sides(bank_nodes).items()):
-        label = group(wire, low, high)
+    for wire, (side, crossed, position) in sorted(unit_wires(bank_nodes).items()):
+        label = labels[wire]
         if label is None:
-            position = [p for p in sides if mapping[f"f{p}"] == f"f{wire}"][0]
-            lines.append(f"X{prefix}unit{position} {mapping[side]} f{wire} fb{wire} "
+            # A unit drawn one by one keeps the wire order of the bank's own netlist.
+            controls = f"fb{wire} f{wire}" if crossed else f"f{wire} fb{wire}"
+            lines.append(f"X{prefix}unit{position} {mapping[side]} {controls} "
                          f"{mapping['vdd']} {mapping['vss']} fine_unit")
+        elif crossed:
+            raise ReduceError(f"{prefix}: unit {position} is on crossed code wires and cannot be merged")
         else:
             counts[label, side] = counts.get((label, side), 0) + 1
 
@@ -202,6 +219,11 @@ def reduced_bank(bank_nodes, prefix, low, high):
 
 def reduced_segment(segment_nodes, prefix, low, high, last_cell):
     """A segment instance with its coarse cells up to last_cell and its bank reduced."""
+    return grouped_segment(segment_nodes, prefix, window_labels(low, high), last_cell)
+
+
+def grouped_segment(segment_nodes, prefix, labels, last_cell):
+    """A segment instance with its coarse cells up to last_cell and its bank merged by labels."""
     ports, body = read_subckt(SPICE / "segment.spice", "segment")
     if len(segment_nodes) != len(ports):
         raise ReduceError(f"{prefix}: segment has {len(segment_nodes)} nodes, segment {len(ports)}")
@@ -223,8 +245,8 @@ def reduced_segment(segment_nodes, prefix, low, high, last_cell):
                 lines.append(" ".join([f"X{prefix}{name[1:]}"] + [mapped(node, mapping, prefix) for node in nodes]
                                       + [cell] + params))
             elif cell == "fine_bank":
-                bank_lines, counts = reduced_bank([mapped(node, mapping, prefix) for node in nodes],
-                                                  f"{prefix}bank_", low, high)
+                bank_lines, counts = grouped_bank([mapped(node, mapping, prefix) for node in nodes],
+                                                  f"{prefix}bank_", labels)
                 lines += bank_lines
             else:
                 kept.update(nodes)
@@ -246,6 +268,11 @@ def reduced_line(line_nodes, low, high, last_cell):
     """The line instance given as its node list, flattened, with reduced banks and segments."""
     if not 0 <= low < high <= 127:
         raise ReduceError(f"window {low} to {high} must lie in 0 to 127")
+    return grouped_line(line_nodes, window_labels(low, high), last_cell)
+
+
+def grouped_line(line_nodes, labels, last_cell):
+    """The line instance flattened, its banks merged by labels and its segments cut after last_cell."""
     ports, body = read_subckt(SPICE / "line.spice", "line")
     if len(line_nodes) != len(ports):
         raise ReduceError(f"line has {len(line_nodes)} nodes, the line subckt {len(ports)}")
@@ -257,10 +284,10 @@ def reduced_line(line_nodes, low, high, last_cell):
         name, nodes, cell, params = instance(line)
         outer = [mapped(node, mapping, "line_") for node in nodes]
         if cell == "segment":
-            segment_lines, counts[name] = reduced_segment(outer, f"{name[1:]}_", low, high, last_cell)
+            segment_lines, counts[name] = grouped_segment(outer, f"{name[1:]}_", labels, last_cell)
             lines += segment_lines
         elif cell == "fine_bank":
-            bank_lines, counts[name] = reduced_bank(outer, f"{name[1:]}_", low, high)
+            bank_lines, counts[name] = grouped_bank(outer, f"{name[1:]}_", labels)
             lines += bank_lines
         else:
             lines.append(" ".join([f"X{name[1:]}"] + outer + [cell] + params))
@@ -293,3 +320,108 @@ def window(start, width):
         raise ReduceError(f"window width {width} is not within 2 to 127")
     low = min(max(start + 1 - width // 2, 0), 127 - width)
     return low, low + width
+
+
+def bank_units():
+    """Side of each bank position, and whether its unit takes fbK as ctl (crossed), its port
+    list and its other lines. Unlike bank_layout, a unit on crossed wires is read, not refused."""
+    ports, body = read_subckt(SPICE / "fine_bank.spice", "fine_bank")
+    units, other = {}, []
+    for line in body:
+        if line[0] not in "Xx":
+            other.append(line)
+            continue
+        name, nodes, cell, _ = instance(line)
+        if cell != "fine_unit" or len(nodes) != 5 or nodes[0] not in ("node", "inner"):
+            raise ReduceError(f"fine_bank: unexpected instance {line}")
+        for crossed, (first, second) in ((False, (WIRE, WIRE_BAR)), (True, (WIRE_BAR, WIRE))):
+            control, bar = first.match(nodes[1]), second.match(nodes[2])
+            if control and bar and control.group(1) == bar.group(1):
+                units[int(control.group(1))] = (nodes[0], crossed)
+                break
+        else:
+            raise ReduceError(f"fine_bank: unit {name} is not on its own code wires")
+    if sorted(units) != list(range(len(units))):
+        raise ReduceError("fine_bank: unit positions are not contiguous")
+    return units, ports, other
+
+
+def unit_wires(bank_nodes):
+    """(side, crossed, position) of the unit that each code wire of one bank instance reaches."""
+    units, ports, _ = bank_units()
+    if len(bank_nodes) != len(ports):
+        raise ReduceError(f"bank has {len(bank_nodes)} nodes, fine_bank {len(ports)}")
+    mapping = dict(zip(ports, bank_nodes))
+    wires = {}
+    for position, (side, crossed) in units.items():
+        wire, bar = WIRE.match(mapping[f"f{position}"]), WIRE_BAR.match(mapping[f"fb{position}"])
+        if not wire or not bar or wire.group(1) != bar.group(1):
+            raise ReduceError(f"position {position} is on {mapping[f'f{position}']} and {mapping[f'fb{position}']}")
+        wires[int(wire.group(1))] = (side, crossed, position)
+    return wires
+
+
+def bank_classes(banks):
+    """Class of each code wire over the given banks (node lists), shared by the wires that
+    reach the same side of every one of them."""
+    signatures = {}
+    for nodes in banks:
+        for wire, (side, _, _) in unit_wires(nodes).items():
+            signatures.setdefault(wire, []).append(side)
+    if sorted(signatures) != list(range(127)) or len({len(sides) for sides in signatures.values()}) != 1:
+        raise ReduceError("the banks do not all reach every code wire")
+    numbers = {}
+    return {wire: numbers.setdefault(tuple(sides), len(numbers)) for wire, sides in sorted(signatures.items())}
+
+
+def segment_bank_nodes(segment_nodes):
+    """Node list of the bank inside a segment instance, in the instance's own wires."""
+    ports, body = read_subckt(SPICE / "segment.spice", "segment")
+    if len(segment_nodes) != len(ports):
+        raise ReduceError(f"segment has {len(segment_nodes)} nodes, segment {len(ports)}")
+    mapping = dict(zip(ports, segment_nodes))
+    banks = [instance(line)[1] for line in body if line[0] in "Xx" and instance(line)[2] == "fine_bank"]
+    if len(banks) != 1:
+        raise ReduceError("segment: expected one fine_bank")
+    return [mapped(node, mapping, "") for node in banks[0]]
+
+
+def waveform_labels(waveform, classes, drawn=()):
+    """Merged wire label of each code wire, or None where it is drawn one by one.
+
+    waveform(wire) gives any hashable record of the wire's levels over the deck. Wires of one
+    class with the same record carry the same waveform on the same side of every bank, so they
+    are merged and named after the lowest of them (g4 holds 4, 9, 14 and so on). A wire in
+    drawn, or alone in its group, is drawn.
+    """
+    members = {}
+    for wire in range(127):
+        if wire not in drawn:
+            members.setdefault((waveform(wire), classes[wire]), []).append(wire)
+    labels = {wire: None for wire in range(127)}
+    for wires in members.values():
+        if len(wires) > 1:
+            labels.update({wire: f"g{wires[0]}" for wire in wires})
+    return labels
+
+
+def label_members(labels):
+    members = {}
+    for wire, label in sorted(labels.items()):
+        if label is not None:
+            members.setdefault(label, []).append(wire)
+    return members
+
+
+def grouped_drivers(labels):
+    """One code driver for each merged wire, at the count of wires it stands for, with their
+    load. Its input fine_LABEL is left to the deck, which drives it as the lowest member."""
+    ports, body = driver_devices()
+    lines = []
+    for label, wires in label_members(labels).items():
+        count = len(wires)
+        lines += multiplied(body, ports, [f"fine_{label}", f"f_{label}", f"fb_{label}", "vpwr", "0"],
+                            f"drive_{label}_", count)
+        lines.append(f"Cwire_f_{label} f_{label} 0 {10 * count}f")
+        lines.append(f"Cwire_fb_{label} fb_{label} 0 {10 * count}f")
+    return lines
