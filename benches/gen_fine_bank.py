@@ -1,5 +1,6 @@
 """Segment decks of the fine_bank and segment_lock benches. python3 benches/gen_fine_bank.py writes
-benches/segment_lock.sp; benches/fine_bank.py writes its own deck in the run folder."""
+benches/segment_lock.sp and benches/fine_bank_ends.sp; benches/fine_bank.py writes its own deck
+in the run folder."""
 
 import math
 from pathlib import Path
@@ -43,6 +44,11 @@ LOCK_CODES = (list(range(0, 4)) + list(range(20, 23)) + list(range(63, 66)) + li
 # The search runs at fine 22, so coarse 3 at fine 22 tells whether it would stop at coarse 2.
 SEARCH_FINE = 22
 
+# Codes between the lock codes where the falling less rising delay should peak: just after an
+# inner unit comes on (fine k is 3 modulo 5) and just before (2 modulo 5), near both ends of the
+# range. Their deck is kept out of CI.
+END_CODES = [7, 8, 12, 13, 17, 18, SEARCH_FINE, 112, 113, 117, 118, 122, 123]
+
 # Two decks, so that the fault of the fine unit reruns only the short one: the steps and the
 # balance at coarse 0, and the lock codes at the coarse codes where the search may stop.
 # The fine_bank deck is written at run time from the netlists under spice/, so a change to
@@ -51,6 +57,7 @@ DECKS = {
     "fine_bank": [(0, fine) for fine in sorted(set(STEP_CODES + LOCK_CODES))],
     "segment_lock": ([(coarse, fine) for coarse in (0, 1, 2) for fine in LOCK_CODES]
                      + [(3, SEARCH_FINE)]),
+    "fine_bank_ends": [(coarse, fine) for coarse in (0, 1, 2) for fine in END_CODES] + [(3, SEARCH_FINE)],
 }
 
 
@@ -254,4 +261,5 @@ def deck(plan, merged=True, root="$ROOT", includes=()):
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "segment_lock.sp").write_text(deck(Plan("segment_lock")))
+    for name in ("segment_lock", "fine_bank_ends"):
+        (ROOT / "benches" / f"{name}.sp").write_text(deck(Plan(name)))

@@ -294,7 +294,9 @@ def deck(fine_codes=SIGNOFF_FINE_CODES, coarse=True, max_step=MAX_STEP, corner=N
         stop = f"{plans[0].stop:.6e}"
     title = "line bench" if corner is None else f"line bench at {corner}"
     if merged:
-        last_cell = FINE_SWEEP_COARSE[corner] + 1
+        # Cells 0 to 2 at least: with cells 0 and 1 alone the operating point at ss meets a
+        # singular matrix and needs gmin stepping, which the bench counts as a failure.
+        last_cell = max(FINE_SWEEP_COARSE[corner] + 1, 2)
         title += f", code wires of one waveform merged, coarse cells 0 to {last_cell}"
         line_lines, _ = quarter_reduce.grouped_line(line_nodes, labels, last_cell)
         bank_p0, _ = quarter_reduce.grouped_bank(["p0", "p0_inner"] + fine + ["vpwr", "0"], "bank_p0_", labels)

@@ -91,7 +91,7 @@ def test_merged_line_keeps_every_unit_and_waveform(corner):
     assert not any(re.fullmatch(r"fb?(\d+|_g\d+)", node) for node in points)
     assert all(re.fullmatch(r"fn\d+|fine_g\d+|cn\d+|ref_src", node) for node in points)
     cells = [line for line in deck.splitlines() if line.startswith("Xseg1_") and "coarse_cell" in line.split()]
-    assert len(cells) == line_deck.FINE_SWEEP_COARSE[corner] + 1
+    assert len(cells) == max(line_deck.FINE_SWEEP_COARSE[corner] + 1, 2)
 
 
 def test_merged_line_needs_a_corner():
