@@ -194,22 +194,23 @@ instance line (see `doc/notes/long-instance-lines.md`).
 ## Fine bank bench
 
 The `fine_bank` bench judges one segment's fine increments where the tap stage sits in the
-line. `benches/fine_bank.sp` (written by `benches/gen_fine_bank.py`) is built like the segment
-budget deck. An 800 MHz reference with 50 ps edges comes from a 50 ohm source through `rx` onto
-the ref net and its 10 fF. The gate runs in run mode, with its run, trial and step inputs from
+line. Its deck is written at run time by `benches/fine_bank.py` (through
+`benches/gen_fine_bank.py`) and is built like the segment budget deck. An 800 MHz reference
+with 50 ps edges comes from a 50 ohm source through `rx` onto the ref net and its 10 fF. The gate runs in run mode, with its run, trial and step inputs from
 `code_driver` outputs as in the core, and drives L0 with its own bank, the
 reference tap buffer into 55 fF and a dummy detector. The first segment drives L1, which carries
 the segment's own bank, the next segment's first cell as a dummy `entry_cell` (ctl on c0), the
 quarter tap buffer into 55 fF and a dummy detector. Every code wire, true and
-complement, has its own `code_driver` and 10 fF of wire. The numerics are those of the line
-bench (5 ps maximum step, trtol 1, reltol 1e-4).
+complement, is driven by a `code_driver` and carries 10 fF of wire, and the wires of one waveform
+share one driver copy (see Merged decks below). The numerics are those of the line bench (5 ps
+maximum step, trtol 1, reltol 1e-4).
 
 The clock runs through the whole transient. Two decks of the same circuit share the schedule
 rules, so that the fault of the fine unit reruns only the shorter one:
 
 | Deck (bench) | Coarse | Fine codes | Purpose |
 |---|---|---|---|
-| `fine_bank.sp` (`fine_bank`), 67 ns | 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, and the increments from fine 0 |
+| `fine_bank.sp` in the run folder (`fine_bank`), 67 ns | 0 | 0 to 3, 20 to 22, 62 to 66, 106 to 108, 122 to 127 | single steps of node units and an inner unit (fine k is 2 modulo 5) at both ends and in the middle, and the increments from fine 0 |
 | `segment_lock.sp` (`segment_lock`), 176 ns | 0, 1, 2 | 0 to 3, 20 to 22, 63 to 65, 106 to 108, 124 to 127 | both ends of the fine range, which tracking can reach by drift before a carry, and the ends and middle of the controller's lock range (fine 22 to about 106) at each coarse code where the search may stop |
 | | 3 | 22 | tells whether the search at fine 22 stops at coarse 2 |
 
@@ -304,6 +305,27 @@ reaches only after drifting about 20 codes below the lock, is 1 ps past the limi
 unchanged; this is a finding of the wider coverage, not a change of the segment. The ss corner
 has not been run with the new codes.
 
+The codes between the timed groups are still not in the row. `benches/fine_bank_ends.sp`
+(written by `benches/gen_fine_bank.py`, run with `signoff sim benches/line_sweep.toml
+fine_bank_ends --corner CORNER`, out of CI) times some of them in the merged form: fine 7, 8,
+12, 13, 17, 18, 22, 112, 113, 117, 118, 122 and 123 at coarse 0 to 2, and fine 22 at coarse 3.
+The falling less rising delay jumps up at the first code that holds a new inner unit (fine k is 3
+modulo 5) and falls by about 0.1 to 0.2 ps for each node unit after it, so these codes hold its
+local peaks and troughs near both ends of the range. Figures in ps, schematic, on c460273:
+
+| Corner (run) | Lock coarse | Low end (fine 7, 12, 17) | High end (fine 113, 118, 123) | Worst at the lock coarse, these codes | Same, `segment_lock` codes | CPU, peak memory |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 (`fine_bank_ends_tt`) | 1 | -2.95, -2.73, -2.50 | +4.26, +4.55, +4.82 | +4.82 (fine 123) | +4.59 (fine 124) | 672 s, 0.48 GB |
+| ff_n40C_1v89 (`fine_bank_ends_ff`) | 2 | -5.17, -4.90, -4.64 | +2.16, +2.48, +2.81 | -5.17 (fine 7) | -5.38 (fine 2) | 758 s, 0.48 GB |
+
+At tt the top of the range peaks at fine 123, 0.22 ps above the worst of the sign-off codes and
+0.18 ps inside the 5 ps of `segment_fall_rise`. At ff the miss is wider than fine 0 to 2, because
+fine 7 is past the limit as well (-5.17), while fine 12 (-4.90) and the troughs above it are
+inside. Fine 4 to 6 are not timed, and by the pattern they lie between -4.6 and -5.2. So the ff
+miss covers at least fine 0 to 2 and 7 at the ff lock code, on unchanged cells, and more coverage
+cannot bring the row back. These two runs took 11 to 13 CPU minutes each on a loaded machine, over the 10 minutes a
+corner we allowed for wider coverage, so the deck stays out of CI. ss was not run.
+
 With the fault patch applied to a copy of the tree, the `fine_bank` bench at ss gave
 `rise_step_min_ps` -1.083 and `fall_step_min_ps` -0.844, so
 `fine_bank_rise_monotonic` fails as the fault entry expects (scratch run on the patched copy of
@@ -316,8 +338,9 @@ The `line` bench is a command bench, `benches/line.py`. It writes two decks for 
 process (`SIGNOFF_PROCESS`), runs them one after the other in one ngspice thread each, and
 composes the line's figures from both. The whole-line deck comes from `benches/line_deck.py` and
 the segment deck from `benches/line_segment.py`. Both use a 5 ps maximum step, trtol 1 and
-reltol 1e-4 (`doc/notes/line-bench-numerics.md`), and every code and select wire, true and
-complement, has its own `code_driver` and 10 fF of wire, so no ideal source drives a cell input.
+reltol 1e-4 (`doc/notes/line-bench-numerics.md`). Every select wire and every code wire, true and
+complement, is driven by a `code_driver` and carries 10 fF of wire, so no ideal source drives a
+cell input. The code wires that carry one waveform share one driver copy (Merged decks below).
 
 | Deck | Circuit | Schedule | Figures it gives |
 |---|---|---|---|
@@ -431,9 +454,122 @@ run folders and prints every step, the largest and the smallest, and the least h
 It fails on a missing folder, step or figure. The sweep is outside CI. Its decks are plain decks,
 so they still pick the fine sweep coarse code by supply and suit the sign-off corners only.
 
+## Merged decks
+
+Between two codes of a schedule most fine code wires do not move, and many of those that do move
+switch together. The line, `segment_lock` and `fine_bank` decks therefore draw one by one only the
+wires that the measurement reads and the wires whose waveform no other wire shares, and join the
+rest. Two wires are joined when they carry the same waveform over the whole deck and reach the
+same side (tap node or inner node) of every bank in the deck. In each bank their units become one
+copy of the `fine_unit` devices with `m` and `mult` set to the count, on one merged wire pair
+(for example `f_g4` and `fb_g4`), and their drivers become one copy of the `code_driver` devices
+at the same count, with 10 fF of wire for every wire it stands for. The merged driver's input
+follows the schedule of the group's lowest wire, so every unit still sees a real driver edge.
+The sign-off runs at nominal mismatch, where the merge is exact. The kit scales mismatch by
+1/sqrt(w l mult), so a merged copy would stand for the mean of its units in a mismatch run.
+
+In the line the segments take rotated wire orders, so a wire's class is its side in each of the
+six banks (L0, the four segments and P0), and wires five codes apart share one. In the segment
+decks both banks (segment 1 and L0) take rotation 0, so there are two classes, the inner units
+(fine k is 2 modulo 5) and the node units. `benches/quarter_reduce.py` does the merge
+(`waveform_labels`, `grouped_line`, `grouped_segment`, `grouped_bank` and `grouped_drivers`),
+and the deck lists the members of every merged wire in a comment.
+
+Take the whole-line deck as an example. Its fine codes are 0 to 3, 62 to 66 and 124 to 127, and
+fine 0 again for the stopped-clock slot. Units 3 to 61 are off up to fine 3, on from 62 to 127
+and off in the slot, so they carry one waveform, and so do units 66 to 123. Units 3, 61, 66 and
+123 stay drawn because the measurement reads them, and the rest join in five classes each
+(`g4` to `g8` and `g67` to `g71`). The deck draws 14 wires (0 to 3, 61 to 66 and 123 to 126) and
+10 merged wires, where it drew 127.
+
+Coarse cells past the highest turning cell are static, because the turning element holds its
+forward output high. The merged decks keep cells 0 to one past the highest coarse code of the
+schedule and tie the last cell's return input high, as the chain's end cell is. The whole-line
+deck keeps at least cells 0 to 2. With cells 0 and 1 alone (ss, coarse 0) its operating point
+met a singular matrix and needed gmin stepping, which the bench counts as a failure. The
+segment deck of the line bench runs coarse 0 to 15 and keeps every cell, but it stays at fine 0,
+so its whole bank is static and joins by class (f0 stays drawn, because the measurement reads
+it). `segment_lock` keeps cells 0 to 4.
+
+`benches/segment_lock.sp` is written by `benches/gen_fine_bank.py` and holds the merged kit
+devices, so a test checks that it matches the generator, and a change of `fine_unit` or
+`code_driver` shows there. The `fine_bank` deck is written at run time from the netlists under
+`spice/`, because the fault of the fine unit patches `spice/fine_bank.spice`. A drawn unit keeps
+the wire order of the bank's own netlist, so the crossed unit 65 of the fault reaches both
+banks, and a crossed unit that the schedule would merge stops the bench. `benches/line.py
+--full` and `benches/fine_bank.py --full` write the old form with every unit, driver and cell
+drawn. The sweep decks are not merged.
+
+Note that the merged devices are written from the schematics of `fine_unit` and `code_driver`.
+An extracted netlist of those cells would reach the drawn units only.
+
+### Both forms
+
+The old form's figures come from the clean-clone CI of 15ec327 (run folders
+`spec/BENCH/CORNER` of that CI, schematic), whose decks are the same as the `--full` form of
+this tree. The merged form was run with `signoff sim signoff/bhitti_line.toml BENCH --corner
+CORNER --out build/runs/NAME` on commit 081ed10 (schematic, folders not kept). The ss line run
+`line_merged_ss2` is on c460273, whose only change to the decks is the ss deck's cells 0 to 2
+(`doc/notes/merged-line-operating-point.md`). The tt runs of `line` and `segment_lock` started at
+a load average of about 2 on the eight cores, and the later runs ran at a load of 7 to 8, which
+inflates their CPU seconds by an amount we have not measured. The old form's CPU seconds come
+from CI at five jobs.
+
+Line bench (`line_merged_tt`, `line_merged_ss2` and `line_merged_ff`):
+
+| Figure (row, limit) | tt old | tt merged | ss old | ss merged | ff old | ff merged |
+|---|---|---|---|---|---|---|
+| `delay_min_ps` (coarse_range_low, at most 1125) | 723.22 | 723.22 | 948.88 | 948.88 | 555.79 | 555.79 |
+| `delay_max_ps` (coarse_range_high, at least 1650) | 6185.02 | 6185.12 | 8206.32 | 8206.32 | 4974.35 | 4974.21 |
+| `fine_step_max_ps` (fine_step, at most 12) | 5.939 | 5.939 | 6.949 | 6.949 | 4.688 | 4.722 |
+| `fine_step_min_ps` (fine_monotonic, at least 0) | 2.611 | 2.647 | 2.586 | 2.587 | 2.043 | 1.993 |
+| `fine_range_coarse_steps` (fine_range, at least 1.25) | 1.5673 | 1.5673 | 1.4544 | 1.4544 | 1.4985 | 1.4984 |
+| `phase_min_pct` (line_pulse_width, at least 40) | 48.69 | 48.69 | 47.01 | 47.01 | 48.85 | 48.85 |
+| `element_step_spread_pct` (coarse_element_match, within 10) | 6.85 | 6.86 | 8.50 | 8.50 | 6.63 | 6.63 |
+| CPU (whole line + segment), peak memory | 2439 s (2083 + 354), 3.27 GB | 538 s (449 + 88), 0.93 GB | 1999 s (1676 + 322), 3.27 GB | 777 s (646 + 130), 0.92 GB | 3065 s (2572 + 491), 3.27 GB | 1001 s (879 + 120), 0.97 GB |
+
+`segment_lock` (`segment_lock_merged_tt`, `_ss` and `_ff`):
+
+| Figure (row, limit) | tt old | tt merged | ss old | ss merged | ff old | ff merged |
+|---|---|---|---|---|---|---|
+| `segment_lock` `fall_less_rise_lock_worst_ps` (segment_fall_rise, within 5) | 4.597 | 4.593 | -3.862 | -3.863 | -5.382 | -5.384 |
+| `segment_lock` `lock_coarse_800` | 1 | 1 | 0 | 0 | 2 | 2 |
+| `segment_lock` `fall_less_rise_worst_ps` | 7.092 | 7.093 | -5.698 | -5.695 | -5.382 | -5.384 |
+| `segment_lock` CPU, peak memory | 1715 s, 1.37 GB | 426 s, 0.47 GB | 1447 s, 1.37 GB | 493 s, 0.47 GB | 2213 s, 1.37 GB | 872 s, 0.47 GB |
+
+Every timed delay of the merged form is within 0.05 ps of the old form's (every timed code of the
+three benches at the three corners was compared), and no row changes its verdict. A single fine step moves by up to 0.05 ps, since it
+is the difference of two delays that each carry their own timestep error, and a composed element
+step, four times the difference of two segment delays, by up to 0.37 ps (ff). The merged line
+bench needs 0.92 to 0.97 GB, and the segment decks 0.45 to 0.48 GB. `fine_bank` falls to 40 to
+52% of its old CPU.
+
+The line bench's CPU falls to 22 to 39% of the old form's and `segment_lock`'s to 25 to 39%,
+although the ss and ff runs shared the machine with more work than the tt runs. The tt figures
+(538 s and 426 s) are under the 15 and 10 CPU minutes a corner that the two benches were cut
+for. The ff figures (1001 s and 872 s) are over, and we cannot tell from one run each how much of
+that is the load. With the drawn wires merged, most of what is left is the rest of the circuit:
+in the whole-line deck the 14 drawn wires hold about a quarter of the devices, and the gate, the
+detectors, the dummies, the divider and the coarse cells the rest.
+
+`fine_bank` (`fine_bank_merged_tt`, `_ss` and `_ff`):
+
+| Figure (row, limit) | tt old | tt merged | ss old | ss merged | ff old | ff merged |
+|---|---|---|---|---|---|---|
+| `rise_step_min_ps` (fine_bank_rise_monotonic, at least 0) | 0.8321 | 0.8322 | 0.9772 | 0.9777 | 0.6718 | 0.6789 |
+| `fall_step_min_ps` (fine_bank_fall_monotonic, at least 0) | 0.658 | 0.6607 | 0.7119 | 0.7122 | 0.5388 | 0.5263 |
+| `rise_fall_mismatch_pct` (fine_bank_mismatch, within 15) | -4.842 | -4.843 | -1.51 | -1.49 | -6.174 | -6.122 |
+| CPU, peak memory | 721 s, 1.35 GB | 290 s, 0.45 GB | 552 s, 1.35 GB | 277 s, 0.45 GB | 750 s, 1.35 GB | 387 s, 0.46 GB |
+
+With the fault patch applied to a copy of the tree, the merged `fine_bank` bench at tt gave
+`rise_step_min_ps` -0.894 and `fall_step_min_ps` -0.679, so `fine_bank_rise_monotonic` fails
+as the fault entry expects (`signoff sim` on the patched copy of 081ed10, run folder
+`fine_bank_fault_tt`, schematic, 216 CPU s, 0.45 GB).
+
 ## Results
 
-The two-deck bench has been run once, at tt_027C_1v80 (`signoff sim signoff/bhitti_line.toml line
+The runs in this section are of the full form, every unit, driver and cell drawn. The two-deck
+bench has been run once, at tt_027C_1v80 (`signoff sim signoff/bhitti_line.toml line
 --corner tt_027C_1v80 --out build/runs/line-tt`, commit 8cc3489, schematic, folder not kept). The
 table sets it beside the one-deck bench of the same cells, whose last figures are those of the
 CI of f159fa9. Neither the cells nor the one-deck bench changed between f159fa9 and the tree the
