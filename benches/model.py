@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model fitted to block simulations at the corner: lock, relock and area estimate."""
 
+import functools
 import importlib.util
 import os
 import re
@@ -13,7 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import isf  # noqa: E402
+import quarter_reduce  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("run_logic", ROOT / "model" / "run_logic.py")
 run_logic = importlib.util.module_from_spec(_spec)
@@ -31,6 +34,9 @@ FIT_SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
 MEASURED_ELEMENTS = 3
 ELEMENT_SLOTS = tuple((coarse, 0) for coarse in range(1, MEASURED_ELEMENTS + 1))
 SLOTS = FIT_SLOTS[:3] + ELEMENT_SLOTS + FIT_SLOTS[3:]
+# The slots run in two decks. The first stops at coarse 3 and draws the chain only up to cell 4,
+# because the cells past the turning one stay static. The second holds the coarse 15 slot.
+LINE_DECKS = (SLOTS[:-1], SLOTS[-1:])
 CODE_SETTLE = 1.2e-9
 # Each slot clocks the segment continuously for a few periods, so both edges are timed in steady
 # running, and then lets the last pulse leave L1 before the codes change. The wait grows with
@@ -126,45 +132,161 @@ def pulses_pwl(rises, width, vdd):
 
 # Line
 
-def burst_cycles(slot):
-    return ELEMENT_BURST_CYCLES if SLOTS[slot] in ELEMENT_SLOTS else BURST_CYCLES
+def burst_cycles(slot, slots=SLOTS):
+    return ELEMENT_BURST_CYCLES if slots[slot] in ELEMENT_SLOTS else BURST_CYCLES
 
 
-def line_schedule(period):
+def line_schedule(period, slots=SLOTS):
     """Code change, first reference rise and end of every slot."""
     schedule, time = [], 1e-9
-    for slot, (coarse, _) in enumerate(SLOTS):
+    for slot, (coarse, _) in enumerate(slots):
         rise = time + CODE_SETTLE
-        end = rise + burst_cycles(slot) * period + FLUSH + coarse * FLUSH_PER_COARSE
+        end = rise + burst_cycles(slot, slots) * period + FLUSH + coarse * FLUSH_PER_COARSE
         schedule.append((time, rise, end))
         time = end
     return schedule, time
 
 
-def reference_pwl(schedule, period, vdd):
+def reference_pwl(schedule, period, vdd, slots=SLOTS):
     points = [(0.0, 0.0)]
     for slot, (_, rise, _) in enumerate(schedule):
-        for cycle in range(burst_cycles(slot)):
+        for cycle in range(burst_cycles(slot, slots)):
             edge = rise + cycle * period
             points += [(edge, 0.0), (edge + EDGE, vdd), (edge + period / 2, vdd),
                        (edge + period / 2 + EDGE, 0.0)]
     return pwl(points)
 
 
-def code_bit(slot, wire, index):
-    coarse, fine = SLOTS[slot]
+def code_bit(slot, wire, index, slots=SLOTS):
+    coarse, fine = slots[slot]
     return int(index < (coarse if wire == "c" else fine))
 
 
-def line_codes(schedule, vdd):
-    """Code sources, flops, drivers and wire estimates of the line deck."""
+def fine_levels(index, slots):
+    return tuple(code_bit(slot, "f", index, slots) for slot in range(len(slots)))
+
+
+@functools.lru_cache(maxsize=None)
+def fine_groups(slots=SLOTS):
+    """Joined fine wires: label to (side, levels, wires). Wires with the same levels in every
+    slot and a unit on the same side of the bank share one wire, one driver and one unit a bank.
+    f0 stays on its own, because its flop and wire time the code path."""
+    sides = quarter_reduce.bank_layout()[0]
+    groups = {}
+    for index in range(1, 127):
+        key = (sides[index], fine_levels(index, slots))
+        groups.setdefault(key, []).append(index)
+    return {f"joined{number}_{side}": (side, levels, wires)
+            for number, ((side, levels), wires) in enumerate(sorted(groups.items()))}
+
+
+def fine_label(index, slots):
+    for label, (_, _, wires) in fine_groups(slots).items():
+        if index in wires:
+            return label
+    return None
+
+
+def joined_bank(bank_nodes, prefix, slots):
+    """Kit devices of one unrotated fine bank, with the units of each joined wire at m = count."""
+    sides, ports, other = quarter_reduce.bank_layout()
+    if len(bank_nodes) != len(ports):
+        raise BenchError(f"{prefix}: bank has {len(bank_nodes)} nodes, fine_bank {len(ports)}")
+    mapping = dict(zip(ports, bank_nodes))
+    unit_ports, unit_body = quarter_reduce.unit_devices()
+    groups = fine_groups(slots)
+
+    lines, counts = [], {}
+    for position, side in sorted(sides.items()):
+        wire = mapping[f"f{position}"]
+        if wire != f"f{position}" or mapping[f"fb{position}"] != f"fb{position}":
+            raise BenchError(f"{prefix}: unit {position} is not on its own code wire")
+        label = fine_label(position, slots)
+        if label is None:
+            lines.append(f"X{prefix}unit{position} {mapping[side]} f{position} fb{position} "
+                         f"{mapping['vdd']} {mapping['vss']} fine_unit")
+            continue
+        if groups[label][0] != side:
+            raise BenchError(f"{prefix}: unit {position} is not on the side of {label}")
+        counts[label] = counts.get(label, 0) + 1
+
+    for label, count in sorted(counts.items()):
+        nodes = [mapping[groups[label][0]], f"f_{label}", f"fb_{label}", mapping["vdd"],
+                 mapping["vss"]]
+        lines += quarter_reduce.multiplied(unit_body, unit_ports, nodes, f"{prefix}{label}_", count)
+    for line in other:
+        words = line.split()
+        lines.append(" ".join([words[0][0] + prefix + words[0][1:]]
+                              + [quarter_reduce.mapped(node, mapping, prefix)
+                                 for node in words[1:3]] + words[3:]))
+    return lines
+
+
+def deck_bank_nodes(node, inner):
+    return ([node, inner] + [f"f{index}" for index in range(127)]
+            + [f"fb{index}" for index in range(127)] + ["vpwr", "0"])
+
+
+def last_cell(slots):
+    return min(max(coarse for coarse, _ in slots) + 1, 15)
+
+
+def line_cells(slots=SLOTS):
+    """Segment 1 between L0 and L1, flattened, and the bank on L0, both with joined units. The
+    coarse chain stops one cell past the highest turning cell, whose return input is tied high
+    as the chain's end cell holds it."""
+    ports, body = quarter_reduce.read_subckt(ROOT / "spice" / "segment.spice", "segment")
+    nodes = (["l0", "l1"] + [f"c{index}" for index in range(15)]
+             + deck_bank_nodes("", "")[2:])
+    if len(nodes) != len(ports):
+        raise BenchError(f"segment has {len(ports)} ports, the deck gives {len(nodes)}")
+    mapping = dict(zip(ports, nodes))
+    prefix = "seg_"
+    end = last_cell(slots)
+    lines, kept, capacitors = [], set(), []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Xx":
+            name, pins, cell, params = quarter_reduce.instance(line)
+            if cell in ("coarse_cell", "entry_cell"):
+                index = int(name[1:])
+                if index > end:
+                    continue
+                if index == end:
+                    pins = pins[:2] + ["vpwr"] + pins[3:]
+            kept.update(pins)
+            pins = [quarter_reduce.mapped(pin, mapping, prefix) for pin in pins]
+            if cell == "fine_bank":
+                lines += joined_bank(pins, f"{prefix}bank_", slots)
+            else:
+                lines.append(" ".join([f"X{prefix}{name[1:]}"] + pins + [cell] + params))
+        elif words[0][0] in "Cc":
+            capacitors.append(words)
+        else:
+            raise BenchError(f"segment: unexpected line {line}")
+    for words in capacitors:
+        if words[1] in kept:
+            lines.append(" ".join([words[0][0] + prefix + words[0][1:]]
+                                  + [quarter_reduce.mapped(node, mapping, prefix)
+                                     for node in words[1:3]] + words[3:]))
+    lines += joined_bank(deck_bank_nodes("l0", "l0_inner"), "bank_l0_", slots)
+    return "\n".join(lines)
+
+
+def line_codes(schedule, vdd, slots=SLOTS):
+    """Code sources, flops, drivers and wire estimates of the line deck. Coarse wires past the
+    last drawn cell drive nothing and are left out."""
     clock_edges = [0.2e-9] + [start for start, _, _ in schedule]
+
+    def changes_of(bits):
+        return [(0.0, bits[0])] + [(start, bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
+
     lines = []
-    for wire, port, count in (("c", "coarse", 15), ("f", "fine", 127)):
+    for wire, port, count in (("c", "coarse", min(last_cell(slots) + 1, 15)), ("f", "fine", 1)):
         for index in range(count):
             name = f"{wire}{index}"
             output = f"{port}{index}"
-            bits = [code_bit(slot, wire, index) for slot in range(len(SLOTS))]
+            bits = [code_bit(slot, wire, index, slots) for slot in range(len(slots))]
             if index == 0:
                 # D takes the next slot's level 1.5 ns after each clk_div edge
                 changes = [(0.0, bits[0])]
@@ -174,26 +296,34 @@ def line_codes(schedule, vdd):
                 lines.append(f"Xflop_{name} clk_div d_{name} 0 0 vpwr vpwr {output} "
                              "sky130_fd_sc_hd__dfxtp_1")
             else:
-                changes = [(0.0, bits[0])]
-                changes += [(start, bits[slot]) for slot, (start, _, _) in enumerate(schedule)]
-                lines.append(f"V{name} {output} 0 {levels_pwl(changes, vdd)}")
+                lines.append(f"V{name} {output} 0 {levels_pwl(changes_of(bits), vdd)}")
             complement = f"fb{index}" if wire == "f" else f"{name}_b"
             lines.append(f"Xdrive_{name} {output} {name} {complement} vpwr 0 code_driver")
             lines.append(f"Cwire_{name} {name} 0 10f")
+
+    driver_ports, driver_body = quarter_reduce.driver_devices()
+    for label, (_, levels, wires) in fine_groups(slots).items():
+        count = len(wires)
+        lines.append(f"Vfine_{label} fine_{label} 0 {levels_pwl(changes_of(levels), vdd)}")
+        lines += quarter_reduce.multiplied(driver_body, driver_ports,
+                                           [f"fine_{label}", f"f_{label}", f"fb_{label}", "vpwr",
+                                            "0"], f"drive_{label}_", count)
+        lines.append(f"Cwire_f_{label} f_{label} 0 {10 * count}f")
     return "\n".join(lines), clock_edges
 
 
-def slot_edges(edges, start, end, slot, what):
+def slot_edges(edges, start, end, slot, what, slots=SLOTS):
     found = edges[(edges >= start) & (edges < end)]
-    if found.size != burst_cycles(slot):
-        raise BenchError(f"slot {slot}: {found.size} {what} for {burst_cycles(slot)} reference "
+    if found.size != burst_cycles(slot, slots):
+        raise BenchError(f"slot {slot}: {found.size} {what} for {burst_cycles(slot, slots)} reference "
                          "pulses (a pulse lost, or the segment longer than the slot)")
     return found
 
 
-def line_figures(time, signals, schedule, vdd):
+def line_figures(time, signals, schedule, vdd, slots=SLOTS):
     """Rise and fall delays of the segment and of the gate in every slot, the narrowest pulse at
-    L1, and the code delays, all in seconds. The first pulse of each burst is not timed."""
+    L1, and the code delays where the deck holds slots 1 and 3, all in seconds. The first pulse
+    of each burst is not timed."""
     ref, l0, l1, clk_div, f0, c0 = signals
     half = vdd / 2
     edges = {}
@@ -205,8 +335,8 @@ def line_figures(time, signals, schedule, vdd):
     for slot, (start, _, end) in enumerate(schedule):
         found = {}
         for name, (rises, falls) in edges.items():
-            found[name] = (slot_edges(rises, start, end, slot, f"{name} rising edges"),
-                           slot_edges(falls, start, end, slot, f"{name} falling edges"))
+            found[name] = (slot_edges(rises, start, end, slot, f"{name} rising edges", slots),
+                           slot_edges(falls, start, end, slot, f"{name} falling edges", slots))
         for index, edge in enumerate(("rise", "fall")):
             l0_edges, l1_edges = found["l0"][index], found["l1"][index]
             figures[f"segment_{edge}"].append(np.mean((l1_edges - l0_edges)[1:]))
@@ -219,6 +349,8 @@ def line_figures(time, signals, schedule, vdd):
     figures = {name: np.array(values) for name, values in figures.items()}
     figures["l1_high_min"] = float(np.min(high))
     figures["l1_low_min"] = float(np.min(low))
+    if tuple(slots[:4]) != SLOTS[:4]:
+        return figures
 
     # f0 rises in slot 1 and falls in slot 3, where c0 rises (coarse 1)
     clock_rises = isf.rising_edges(time, clk_div, half)
@@ -230,6 +362,19 @@ def line_figures(time, signals, schedule, vdd):
         code.append(first_after(wire, clock, rise, f"code wire edge at slot {slot}") - clock)
     figures["code"] = np.array(code)
     return figures
+
+
+def joined_line_figures(parts):
+    """Figures of the line decks in the order of SLOTS."""
+    line = {name: np.concatenate([part[name] for part in parts])
+            for name in ("segment_rise", "segment_fall", "gate_rise", "gate_fall")}
+    line["l1_high_min"] = min(part["l1_high_min"] for part in parts)
+    line["l1_low_min"] = min(part["l1_low_min"] for part in parts)
+    codes = [part["code"] for part in parts if "code" in part]
+    if len(codes) != 1:
+        raise BenchError(f"{len(codes)} line decks timed the code wires, not one")
+    line["code"] = codes[0]
+    return line
 
 
 def fit_edge(segment, edge):
@@ -485,14 +630,19 @@ def measure(simulator, fref_mhz):
     vdd = simulator.vdd
     period = 1e-6 / fref_mhz
 
-    schedule, stop = line_schedule(period)
-    codes, clock_edges = line_codes(schedule, vdd)
-    fields = {"REF_PWL": reference_pwl(schedule, period, vdd),
-              "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd), "CODES": codes}
-    time, signals = simulator.run("model_segment", "model_line.sp", fields, 6, stop, LINE_STEP)
-    line = line_figures(time, signals, schedule, vdd)
+    parts, length = [], 0.0
+    for name, slots in zip(("model_segment", "model_segment_top"), LINE_DECKS):
+        schedule, stop = line_schedule(period, slots)
+        codes, clock_edges = line_codes(schedule, vdd, slots)
+        fields = {"REF_PWL": reference_pwl(schedule, period, vdd, slots),
+                  "CLK_PWL": pulses_pwl(clock_edges, 1e-9, vdd), "CODES": codes,
+                  "CELLS": line_cells(slots)}
+        time, signals = simulator.run(name, "model_line.sp", fields, 6, stop, LINE_STEP)
+        parts.append(line_figures(time, signals, schedule, vdd, slots))
+        length += stop
+    line = joined_line_figures(parts)
     side = line_side_figures(line)
-    side["segment_deck_ns"] = stop * 1e9
+    side["segment_deck_ns"] = length * 1e9
     for element in range(MEASURED_ELEMENTS):
         step = line["segment_rise"][SLOTS.index((element + 1, 0))] - line["segment_rise"][
             SLOTS.index((element, 0))]
@@ -743,7 +893,7 @@ if __name__ == "__main__":
 
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError) as error:
+    except (BenchError, quarter_reduce.ReduceError, ValueError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:

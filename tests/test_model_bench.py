@@ -99,13 +99,14 @@ def test_fit_rejects_a_non_monotonic_fine_range():
 
 # Line waveforms
 
-def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=None):
+def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=None,
+               slots=bench.SLOTS):
     """Bursts through a line whose segments take rise_ps and fall_ps at each slot."""
-    schedule, stop = bench.line_schedule(period)
+    schedule, stop = bench.line_schedule(period, slots)
     time = np.arange(0, stop + 1e-9, 2 * PS)
     refs, l0s, l1s = ([], []), ([], []), ([], [])
     for slot, (_, first, _) in enumerate(schedule):
-        for cycle in range(bench.burst_cycles(slot)):
+        for cycle in range(bench.burst_cycles(slot, slots)):
             edges = (first + cycle * period + bench.EDGE / 2,
                      first + (cycle + 0.5) * period + bench.EDGE / 2)
             for index, (edge, segment) in enumerate(zip(edges, (rise_ps[slot], fall_ps[slot]))):
@@ -114,8 +115,11 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
                 if slot != drop_l1_slot or cycle != 1:
                     l1s[index].append(edge + (gate_ps[index] + segment) * PS)
     clocks = [start for start, _, _ in schedule]
-    f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
-    c0 = square(time, [clocks[3] + code_ps[2] * PS], [])
+    if len(clocks) > 3:
+        f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
+        c0 = square(time, [clocks[3] + code_ps[2] * PS], [])
+    else:
+        f0 = c0 = np.zeros_like(time)
     clk = square(time, clocks, [clock + 1e-9 for clock in clocks])
     signals = [square(time, *refs), square(time, *l0s), square(time, *l1s), clk, f0, c0]
     return time, signals, schedule
@@ -146,6 +150,25 @@ def test_line_high_time_is_the_least_over_slots(fall):
     assert sorted(change)[0] == -50 and sorted(change)[-1] == 30
     assert found["l1_high_min"] / PS == pytest.approx(625 - 50, abs=0.05)
     assert found["l1_low_min"] / PS == pytest.approx(625 - 30, abs=0.05)
+
+
+def test_line_decks_join_in_slot_order():
+    rise, fall = RISE, [190, 310, 380, 290, 402, 480, 1580]
+    parts = []
+    for slots in bench.LINE_DECKS:
+        picked = [bench.SLOTS.index(code) for code in slots]
+        time, signals, schedule = line_waves([rise[i] for i in picked], [fall[i] for i in picked],
+                                             (190, 170), (250, 270, 360), slots=slots)
+        parts.append(bench.line_figures(time, signals, schedule, VDD, slots))
+    assert "code" in parts[0] and "code" not in parts[1]
+    found = bench.joined_line_figures(parts)
+    assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
+    assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
+    assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
+    assert found["l1_high_min"] == min(part["l1_high_min"] for part in parts)
+
+    with pytest.raises(bench.BenchError, match="code wires"):
+        bench.joined_line_figures(parts[1:])
 
 
 def test_line_slot_with_a_lost_pulse_fails():
@@ -209,15 +232,70 @@ def test_line_codes_are_the_controller_levels():
     schedule, _ = bench.line_schedule(1.25e-9)
     lines = bench.line_codes(schedule, VDD)[0].replace("\n+ ", " ").splitlines()
     drivers = {line.split()[0]: line.split() for line in lines if line.startswith("Xdrive_")}
-    assert drivers["Xdrive_f5"][1:4] == ["fine5", "f5", "fb5"]
+    assert drivers["Xdrive_f0"][1:4] == ["fine0", "f0", "fb0"]
     assert drivers["Xdrive_c3"][1:4] == ["coarse3", "c3", "c3_b"]
 
     # fine 40 sits below the slot code only in slot 2 (0, 64), coarse 1 only in slot 3 (15, 0)
+    label = bench.fine_label(40, bench.SLOTS)
     sources = {line.split()[0]: line for line in lines if line.startswith("V")}
-    fine = [float(value) for value in sources["Vf40"].split("pwl(")[1].rstrip(")").split()]
+    fine = [float(value) for value in sources[f"Vfine_{label}"].split("pwl(")[1].rstrip(")").split()]
     assert fine[1::2] == [0, 0, VDD, VDD, 0]
     coarse = [float(value) for value in sources["Vc1"].split("pwl(")[1].rstrip(")").split()]
     assert coarse[1::2] == [0, 0, VDD]
+
+    # the joined driver stands for every wire of its group
+    count = len(bench.fine_groups(bench.SLOTS)[label][2])
+    assert count > 1
+    assert all(line.endswith(f"m={count} mult={count}") for line in lines
+               if line.startswith(f"Xdrive_{label}_"))
+    assert f"Cwire_f_{label} f_{label} 0 {10 * count}f" in lines
+
+
+def test_joined_wires_share_their_levels_and_side():
+    groups = bench.fine_groups(bench.SLOTS)
+    wires = sorted(wire for _, _, members in groups.values() for wire in members)
+    assert wires == list(range(1, 127))
+    for side, levels, members in groups.values():
+        for wire in members:
+            assert bench.fine_levels(wire, bench.SLOTS) == levels
+            assert (wire % 5 == 2) == (side == "inner")
+    # 40 and 41 change together on the tap node, 42 sits on the inner node, 64 never turns on
+    assert bench.fine_label(40, bench.SLOTS) == bench.fine_label(41, bench.SLOTS)
+    assert bench.fine_label(42, bench.SLOTS) != bench.fine_label(41, bench.SLOTS)
+    assert bench.fine_label(64, bench.SLOTS) != bench.fine_label(63, bench.SLOTS)
+    assert bench.fine_label(0, bench.SLOTS) is None
+
+
+def unit_count(cells, bank):
+    """Fine units of one bank in a line deck, counting m."""
+    count = 0
+    for line in cells.splitlines():
+        words = line.split()
+        if words[0].startswith(f"X{bank}unit"):
+            count += 1
+        elif words[0].startswith(f"X{bank}joined") and words[0].endswith("_SN"):
+            count += int(words[-1].split("=")[1])
+    return count
+
+
+@pytest.mark.parametrize("deck", [0, 1])
+def test_joined_banks_keep_every_unit(deck):
+    cells = bench.line_cells(bench.LINE_DECKS[deck])
+    assert unit_count(cells, "seg_bank_") == 127
+    assert unit_count(cells, "bank_l0_") == 127
+
+
+def test_first_line_deck_stops_one_cell_past_the_highest_turn():
+    low, top = (bench.line_cells(slots).splitlines() for slots in bench.LINE_DECKS)
+    names = {line.split()[0]: line.split() for line in low}
+    assert "Xseg_4" in names and "Xseg_5" not in names
+    assert names["Xseg_4"][3] == "vpwr"
+    assert not any(line.startswith("Cseg_r5 ") for line in low)
+    assert any(line.startswith("Xseg_15 ") for line in top)
+
+    schedule, _ = bench.line_schedule(1.25e-9, bench.LINE_DECKS[0])
+    codes = bench.line_codes(schedule, VDD, bench.LINE_DECKS[0])[0]
+    assert "Xdrive_c4 " in codes and "Xdrive_c5 " not in codes
 
 
 def test_divider_with_the_wrong_ratio_fails():
