@@ -30,10 +30,13 @@ EDGE = 50e-12
 FIT_SLOTS = ((0, 0), (0, 32), (0, 64), (15, 0))
 # Coarse 1 to 3 at fine 0 give the steps of elements 0 to 2 one by one, the elements of the lock
 # codes at every corner and the carries of the drift cases. The model takes the mean of the rest
-# for elements 3 to 14. Coarse 1 follows fine 64, so f0 falls and c0 rises in the same slot.
+# for elements 3 to 14. Coarse 1 at fine 32 gives the fine gain above coarse 0.
 MEASURED_ELEMENTS = 3
 ELEMENT_SLOTS = tuple((coarse, 0) for coarse in range(1, MEASURED_ELEMENTS + 1))
-SLOTS = FIT_SLOTS[:3] + ELEMENT_SLOTS + FIT_SLOTS[3:]
+GAIN_SLOT = (1, 32)
+# The coarse slots come ahead of the fine ones, so the fine code only rises inside a deck, as it
+# does in a transistor run that starts from its operating point.
+SLOTS = FIT_SLOTS[:1] + ELEMENT_SLOTS + (FIT_SLOTS[1], GAIN_SLOT, FIT_SLOTS[2], FIT_SLOTS[3])
 # The slots run in two decks. The first stops at coarse 3 and draws the chain only up to cell 4,
 # because the cells past the turning one stay static. The second holds the coarse 15 slot.
 LINE_DECKS = (SLOTS[:-1], SLOTS[-1:])
@@ -322,7 +325,7 @@ def slot_edges(edges, start, end, slot, what, slots=SLOTS):
 
 def line_figures(time, signals, schedule, vdd, slots=SLOTS):
     """Rise and fall delays of the segment and of the gate in every slot, the narrowest pulse at
-    L1, and the code delays where the deck holds slots 1 and 3, all in seconds. The first pulse
+    L1, and the code delays where the deck holds slots 1 and 4, all in seconds. The first pulse
     of each burst is not timed."""
     ref, l0, l1, clk_div, f0, c0 = signals
     half = vdd / 2
@@ -349,13 +352,13 @@ def line_figures(time, signals, schedule, vdd, slots=SLOTS):
     figures = {name: np.array(values) for name, values in figures.items()}
     figures["l1_high_min"] = float(np.min(high))
     figures["l1_low_min"] = float(np.min(low))
-    if tuple(slots[:4]) != SLOTS[:4]:
+    if tuple(slots[:5]) != SLOTS[:5]:
         return figures
 
-    # f0 rises in slot 1 and falls in slot 3, where c0 rises (coarse 1)
+    # c0 rises in slot 1 (coarse 1), and falls in slot 4 (0, 32), where f0 rises
     clock_rises = isf.rising_edges(time, clk_div, half)
     code = []
-    for slot, signal, rising in ((1, f0, True), (3, f0, False), (3, c0, True)):
+    for slot, signal, rising in ((1, c0, True), (4, c0, False), (4, f0, True)):
         start, rise, _ = schedule[slot]
         clock = first_after(clock_rises, start - 0.5e-9, rise, f"clk_div edge at slot {slot}")
         wire = (isf.rising_edges if rising else falling_edges)(time, signal, half)
@@ -411,13 +414,25 @@ def element_steps(segment, edge):
     return steps
 
 
+def fine_gain(segment, edge):
+    """Fine delay from coarse 0 to 1 at the gain slot's fine code, as a ratio."""
+    delays = dict(zip(SLOTS, segment))
+    coarse, fine = GAIN_SLOT
+    above = delays[GAIN_SLOT] - delays[(coarse, 0)]
+    below = delays[(0, fine)] - delays[(0, 0)]
+    if above <= 0 or below <= 0:
+        raise BenchError(f"{edge} fine delay at fine {fine} is not positive at coarse 0 and "
+                         f"{coarse} ({below * 1e12:.2f} and {above * 1e12:.2f} ps)")
+    return above / below
+
+
 def fit_line(rise, fall):
     """Segment equations of both edges, named as the model's parameters."""
     fitted = {}
     for suffix, segment, edge in (("", rise, "rising"), ("_fall", fall, "falling")):
         t0, tc, tf, bow = fit_edge(segment, edge)
         fitted.update({f"t0{suffix}_ps": t0, f"tc{suffix}_ps": tc, f"tf{suffix}_ps": tf,
-                       f"bow{suffix}": bow})
+                       f"bow{suffix}": bow, f"fine_gain{suffix}": fine_gain(segment, edge)})
         for element, step in enumerate(element_steps(segment, edge)):
             fitted[f"element{element}{suffix}_ps"] = step
     return fitted

@@ -13,6 +13,11 @@ package bhitti_model_pkg;
   real tf_fall_ps = 1.378;
   real bow_fall = 0.10;
 
+  // Fine delay from coarse 1 up over the fine delay at coarse 0, each edge. At coarse 0 the
+  // slower tap edge enters the entry cell's turn NAND, and from coarse 1 its forward NAND.
+  real fine_gain = 1.0;
+  real fine_gain_fall = 1.0;
+
   // Steps of the first coarse elements, each measured on its own (ps). Elements from
   // MeasuredElements up take the mean of the rest, which keeps D(15, 0) at t0 + 15 tc.
   localparam int MeasuredElements = 3;
@@ -50,9 +55,13 @@ package bhitti_model_pkg;
     return FineKnee * unit_ps + real'(fine - FineKnee) * unit_ps * (1.0 + bend);
   endfunction
 
+  function automatic real gained_ps(int coarse, int fine, real unit_ps, real bend, real gain);
+    return (coarse > 0 ? gain : 1.0) * bowed_ps(fine, unit_ps, bend);
+  endfunction
+
   // Rising edges: the trial step, the detector and the quarter tap all hang on them
-  function automatic real fine_delay_ps(int fine);
-    return bowed_ps(fine, tf_ps, bow);
+  function automatic real fine_delay_ps(int coarse, int fine);
+    return gained_ps(coarse, fine, tf_ps, bow, fine_gain);
   endfunction
 
   // Coarse delay through the first `coarse` elements
@@ -82,7 +91,7 @@ package bhitti_model_pkg;
   endfunction
 
   function automatic real segment_delay_ps(int coarse, int fine);
-    return drift * (t0_ps + coarse_delay_ps(coarse) + fine_delay_ps(fine));
+    return drift * (t0_ps + coarse_delay_ps(coarse) + fine_delay_ps(coarse, fine));
   endfunction
 
   function automatic real line_delay_ps(int coarse, int fine);
@@ -90,7 +99,8 @@ package bhitti_model_pkg;
   endfunction
 
   function automatic real segment_fall_delay_ps(int coarse, int fine);
-    return drift * (t0_fall_ps + coarse_fall_delay_ps(coarse) + bowed_ps(fine, tf_fall_ps, bow_fall));
+    return drift * (t0_fall_ps + coarse_fall_delay_ps(coarse)
+                    + gained_ps(coarse, fine, tf_fall_ps, bow_fall, fine_gain_fall));
   endfunction
 
   // A segment cannot pass a pulse narrower than half its least delay (two NANDs and the tap

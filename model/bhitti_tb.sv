@@ -265,7 +265,8 @@ module bhitti_tb;
   function automatic int window_top(int at_coarse);
     int top = fine_offset;
     while (top < FineCodes &&
-           fine_delay_ps(top + 1) < element_step_ps(at_coarse) + fine_delay_ps(fine_offset)) top++;
+           fine_delay_ps(at_coarse, top + 1) <
+           element_step_ps(at_coarse) + fine_delay_ps(at_coarse, fine_offset)) top++;
     return top;
   endfunction
 
@@ -280,7 +281,7 @@ module bhitti_tb;
     if (end_name == "") return;
     for (int c = 0; c < 15; c++) begin
       int aim = end_name == "high" ? window_top(c) - 3 : fine_offset + 3;
-      real candidate_ps = quarter_ps - coarse_delay_ps(c) - fine_delay_ps(aim);
+      real candidate_ps = quarter_ps - coarse_delay_ps(c) - fine_delay_ps(c, aim);
       if (candidate_ps > 0.0 && (!found || abs_ps(candidate_ps - t0_ps) < abs_ps(best_ps - t0_ps))) begin
         best_ps = candidate_ps;
         target_fine = aim;
@@ -313,6 +314,8 @@ module bhitti_tb;
     `REAL_ARG(tc_fall_ps)
     `REAL_ARG(tf_fall_ps)
     `REAL_ARG(bow_fall)
+    `REAL_ARG(fine_gain)
+    `REAL_ARG(fine_gain_fall)
     `REAL_ARG(gate_ps)
     `REAL_ARG(gate_fall_ps)
     `REAL_ARG(flop_a_ps)

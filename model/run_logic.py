@@ -15,6 +15,7 @@ MODEL = ROOT / "model"
 # parameters without "fall" are the rising edge's.
 CORNER_KEYS = (
     "t0_ps", "tc_ps", "tf_ps", "bow", "t0_fall_ps", "tc_fall_ps", "tf_fall_ps", "bow_fall",
+    "fine_gain", "fine_gain_fall",
     "gate_ps", "gate_fall_ps", "flop_a_ps", "flop_b_ps", "div_clk_ps", "div_launch_ps",
     "div_sample_ps", "code_ps", "pd_ps", "pd_offset_ps", "pd_aperture_ps",
     "element0_ps", "element1_ps", "element2_ps",

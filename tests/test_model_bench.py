@@ -29,15 +29,17 @@ def square(time, rises, falls, slope=40 * PS):
 
 # Line fit
 
-def segment_delays(t0, tc, tf, bow, elements=None):
-    """Delays at every slot; `elements` gives the first steps, the rest share 15 tc."""
+def segment_delays(t0, tc, tf, bow, elements=None, gain=1.0):
+    """Delays at every slot; `elements` gives the first steps, the rest share 15 tc, and the fine
+    delay takes `gain` from coarse 1 up."""
     elements = list(elements or [tc] * bench.MEASURED_ELEMENTS)
     rest = (15 * tc - sum(elements)) / (15 - len(elements))
     steps = elements + [rest] * (15 - len(elements))
     delays = []
     for coarse, fine in bench.SLOTS:
         upper = max(fine - 32, 0)
-        delays.append(t0 + sum(steps[:coarse]) + (fine - upper) * tf + upper * tf * (1 + bow))
+        fine_ps = (fine - upper) * tf + upper * tf * (1 + bow)
+        delays.append(t0 + sum(steps[:coarse]) + fine_ps * (gain if coarse else 1.0))
     return np.array(delays) * PS
 
 
@@ -62,9 +64,31 @@ def test_fit_rejects_a_short_list_of_delays():
         bench.fit_line(delays[:4], delays)
 
 
-def test_element_slots_follow_fine_64_and_time_one_pulse_after_the_first():
-    assert bench.SLOTS[3] == (1, 0) and bench.SLOTS[2] == (0, 64)
-    assert [bench.burst_cycles(slot) for slot in range(len(bench.SLOTS))] == [3, 3, 3, 2, 2, 2, 3]
+def test_element_slots_come_before_the_fine_slots_and_time_one_pulse_after_the_first():
+    assert bench.SLOTS[:4] == ((0, 0), (1, 0), (2, 0), (3, 0))
+    assert [bench.burst_cycles(slot) for slot in range(len(bench.SLOTS))] == [3, 2, 2, 2, 3, 3, 3, 3]
+
+
+@pytest.mark.parametrize("deck", [0, 1])
+def test_no_fine_unit_turns_off_inside_a_line_deck(deck):
+    fines = [fine for _, fine in bench.LINE_DECKS[deck]]
+    assert fines == sorted(fines)
+
+
+@pytest.mark.parametrize("gain", [1.05, 0.97])
+def test_fine_gain_is_the_fine_delay_above_coarse_0_over_that_at_coarse_0(gain):
+    fit = bench.fit_line(segment_delays(200, 95, 1.6, 0.1, gain=gain),
+                         segment_delays(190, 97, 1.7, 0.0, gain=2 - gain))
+    assert fit["fine_gain"] == pytest.approx(gain)
+    assert fit["fine_gain_fall"] == pytest.approx(2 - gain)
+    assert fit["tf_ps"] == pytest.approx(1.6)
+    assert fit["element0_ps"] == pytest.approx(95)
+
+
+def test_fit_rejects_a_fine_delay_that_vanishes_above_coarse_0():
+    with pytest.raises(bench.BenchError, match="rising fine delay at fine 32"):
+        bench.fit_line(segment_delays(200, 95, 1.6, 0.1, gain=0.0),
+                       segment_delays(190, 97, 1.7, 0.0))
 
 
 def test_fit_returns_the_equations_it_was_built_from():
@@ -116,8 +140,8 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
                     l1s[index].append(edge + (gate_ps[index] + segment) * PS)
     clocks = [start for start, _, _ in schedule]
     if len(clocks) > 3:
-        f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
-        c0 = square(time, [clocks[3] + code_ps[2] * PS], [])
+        c0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[4] + code_ps[1] * PS])
+        f0 = square(time, [clocks[4] + code_ps[2] * PS], [])
     else:
         f0 = c0 = np.zeros_like(time)
     clk = square(time, clocks, [clock + 1e-9 for clock in clocks])
@@ -125,22 +149,22 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
     return time, signals, schedule
 
 
-RISE = [200, 300, 400, 310, 405, 498, 1600]
+RISE = [200, 310, 405, 498, 300, 392, 400, 1600]
 
 
 def test_line_rise_and_fall_per_segment_and_gate():
-    rise, fall = RISE, [190, 310, 380, 290, 402, 480, 1580]
+    rise, fall = RISE, [190, 290, 402, 480, 310, 388, 380, 1580]
     time, signals, schedule = line_waves(rise, fall, (190, 170), (250, 270, 360))
     found = bench.line_figures(time, signals, schedule, VDD)
     assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
     assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
-    assert found["gate_rise"] / PS == pytest.approx([190] * 7, abs=0.05)
-    assert found["gate_fall"] / PS == pytest.approx([170] * 7, abs=0.05)
+    assert found["gate_rise"] / PS == pytest.approx([190] * 8, abs=0.05)
+    assert found["gate_fall"] / PS == pytest.approx([170] * 8, abs=0.05)
     assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
 
 
-@pytest.mark.parametrize("fall", [[190, 250, 430, 310, 405, 498, 1580],
-                                  [230, 310, 350, 310, 405, 498, 1580]])
+@pytest.mark.parametrize("fall", [[190, 310, 405, 498, 250, 392, 430, 1580],
+                                  [230, 310, 405, 498, 310, 392, 350, 1580]])
 def test_line_high_time_is_the_least_over_slots(fall):
     # The pulse is 625 ps high at the gate, and the segment adds fall - rise to it
     rise = RISE
@@ -153,7 +177,7 @@ def test_line_high_time_is_the_least_over_slots(fall):
 
 
 def test_line_decks_join_in_slot_order():
-    rise, fall = RISE, [190, 310, 380, 290, 402, 480, 1580]
+    rise, fall = RISE, [190, 290, 402, 480, 310, 388, 380, 1580]
     parts = []
     for slots in bench.LINE_DECKS:
         picked = [bench.SLOTS.index(code) for code in slots]
@@ -235,13 +259,13 @@ def test_line_codes_are_the_controller_levels():
     assert drivers["Xdrive_f0"][1:4] == ["fine0", "f0", "fb0"]
     assert drivers["Xdrive_c3"][1:4] == ["coarse3", "c3", "c3_b"]
 
-    # fine 40 sits below the slot code only in slot 2 (0, 64), coarse 1 only in slot 3 (15, 0)
+    # fine 40 sits below the slot code only in slot 6 (0, 64), coarse 1 in slots 2, 3 and 7
     label = bench.fine_label(40, bench.SLOTS)
     sources = {line.split()[0]: line for line in lines if line.startswith("V")}
     fine = [float(value) for value in sources[f"Vfine_{label}"].split("pwl(")[1].rstrip(")").split()]
     assert fine[1::2] == [0, 0, VDD, VDD, 0]
     coarse = [float(value) for value in sources["Vc1"].split("pwl(")[1].rstrip(")").split()]
-    assert coarse[1::2] == [0, 0, VDD]
+    assert coarse[1::2] == [0, 0, VDD, VDD, 0, 0, VDD]
 
     # the joined driver stands for every wire of its group
     count = len(bench.fine_groups(bench.SLOTS)[label][2])
@@ -550,8 +574,8 @@ def test_listed_relock_case_gives_no_figure(monkeypatch):
 def deck_figures(code_ps=(250, 270, 360)):
     line = {"segment_rise": segment_delays(200, 95, 1.6, 0.1),
             "segment_fall": segment_delays(195, 96, 1.62, 0.05),
-            "gate_rise": np.array([300, 310, 320, 330]) * PS,
-            "gate_fall": np.array([280, 290, 300, 305]) * PS,
+            "gate_rise": np.array([300, 305, 308, 309, 310, 315, 320, 330]) * PS,
+            "gate_fall": np.array([280, 283, 285, 287, 290, 295, 300, 305]) * PS,
             "code": np.array(code_ps) * PS}
     flops = {"flop_a_ps": 160.0, "flop_b_ps": 163.0, "div_clk_ps": 380.0, "div_launch_ps": 230.0,
              "div_sample_ps": 220.0}
