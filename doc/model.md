@@ -38,13 +38,20 @@ case fails. That is how the model shows a clock pulse that the fine bank has squ
 
 A segment at coarse code c (0 to 15) and fine code f (0 to 127) delays a rising edge by
 
-    D_rise = k * (t0 + C(c) + F(f))
+    D_rise = k * (t0 + C(c) + g(c) * F(f))
     C(c) = e0 + e1 + ... + e(c-1)
     F(f) = f * tf                                    for f up to 32
     F(f) = 32 * tf + (f - 32) * tf * (1 + b)         above 32
+    g(c) = 1 at coarse 0, fine_gain from coarse 1 up
 
-and a falling edge by the same equations with `t0_fall`, `e0_fall` to `e2_fall`, `tf_fall` and
-`b_fall`.
+and a falling edge by the same equations with `t0_fall`, `e0_fall` to `e2_fall`, `tf_fall`,
+`b_fall` and `fine_gain_fall`.
+
+The fine gain is there because a fine code costs about 4% more delay from coarse 1 up than at
+coarse 0, at every corner. At coarse 0 the tap edge that the bank slows enters the entry cell's
+turn NAND, and from coarse 1 its forward NAND. The lock codes sit at coarse 1 at tt and coarse 2
+at ff, so a fit of F at coarse 0 alone put the model's lock two codes above the schematic's at tt
+(`doc/notes/model-lock-offset.md`).
 
 The fine delay F is two straight pieces that meet at fine 32, and it stays monotonic for any b
 above -1. We chose the knee because the falling step of the final fine unit saturates: at tt it
@@ -82,34 +89,45 @@ them. The area row runs without a reference frequency, and that run only sums th
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| `benches/model_line.sp` | The line gate and the first segment of `spice/segment.spice`, L0 and L1 each loaded as in the line (own fine bank, tap buffer with its capture flops lumped, detector dummy, next segment input), every code wire through a `code_driver` with 10 fF of wire, f0 and c0 from kit `dfxtp_1` flops on `clk_div` | t0, tc, tf and bow of each edge, gate_ps, gate_fall_ps, code_ps |
+| `benches/model_line.sp`, two runs | The line gate and the first segment of `spice/segment.spice`, L0 and L1 each loaded as in the line (own fine bank, tap buffer with its capture flops lumped, detector dummy, next segment input), every code wire through a `code_driver` with 10 fF of wire, f0 and c0 from kit `dfxtp_1` flops on `clk_div`. Fine wires are joined and the coarse chain is cut as described below | t0, tc, tf, bow and fine_gain of each edge, the element steps, gate_ps, gate_fall_ps, code_ps |
 | `benches/model_flop.sp` | Receiver, `div8`, step flops A and B (B with the dummy flop input that `dll_core` gives it), line gate and copy as their loads | div_clk_ps, div_launch_ps, div_sample_ps, flop_a_ps, flop_b_ps |
 | `benches/model_pd.sp`, two runs | Detector and its cross dummy, both inputs driven through the tap-node stage | pd_ps, pd_offset_ps, pd_aperture_ps |
 
-The line deck holds the codes (coarse, fine) = (0, 0), (0, 32), (0, 64), (1, 0), (2, 0), (3, 0)
-and (15, 0) in turn. In the fitting slots the reference runs for three periods at the frequency
-of the run, so both edges are timed in steady running, and the first pulse of each burst is not
-timed. The element slots at coarse 1 to 3 run two periods and time the second pulse. D is the
-delay from L0 to L1, and each edge's parameters follow from its seven delays:
+The first line deck holds the codes (coarse, fine) = (0, 0), (1, 0), (2, 0), (3, 0), (0, 32),
+(1, 32) and (0, 64) in turn, and the second holds (15, 0) alone. In the fitting slots the
+reference runs for three periods at the frequency of the run, so both edges are timed in steady
+running, and the first pulse of each burst is not timed. The element slots at coarse 1 to 3 run
+two periods and time the second pulse. D is the delay from L0 to L1, and each edge's parameters
+follow from its eight delays:
 
     t0 = D(0, 0)        tc = (D(15, 0) - D(0, 0)) / 15
     tf = (D(0, 32) - D(0, 0)) / 32        b = (D(0, 64) - D(0, 32)) / (32 tf) - 1
     ek = D(k + 1, 0) - D(k, 0)            for k = 0, 1, 2
+    fine_gain = (D(1, 32) - D(1, 0)) / (D(0, 32) - D(0, 0))
 
-The element slots add 15.0 ns of transient at 800 MHz (27.05 to 42.05 ns) and 16.5 ns at 667 MHz
-(30.04 to 46.54 ns), and six pulses to the twelve of the fitting slots. The bench prints the
-deck's length (`segment_deck_ns`) and each measured step in fine codes of the lower unit
-(`element0_codes` to `element2_codes`). A step that is not positive, or coarse 15 not above
-coarse 3, stops the bench.
+The coarse slots come first, so the fine code only rises inside a deck, as in a transistor run
+that starts from its operating point. The bench prints the length of both decks together
+(`segment_deck_ns`, 49.15 ns at 800 MHz and 54.38 ns at 667 MHz) and each measured step in fine codes of the lower unit
+(`element0_codes` to `element2_codes`). A step that is not positive, coarse 15 not above coarse
+3, or a fine delay at fine 32 that is not positive at coarse 0 or 1 stops the bench.
+
+Two cuts keep the line decks small, and neither changes the circuit at zero mismatch. Every fine
+wire except f0 is joined with the other wires that take the same levels in every slot of its deck
+and reach the same side of the bank (tap node or inner node). A joined wire has one source, one
+`code_driver` and one unit in each bank, all written as kit devices with `m` and `mult` set to the
+count, and 10 fF of wire a member. In the first deck that leaves six joined wires. The pulse
+never turns past cell 3 there, so the deck draws the coarse chain up to cell 4 with cell 4's
+return input tied high, as the chain's end cell holds it, and drives only c0 to c4. Coarse 15
+needs the whole chain and runs in a deck of its own.
 
 The fine codes stop at 64 because at fine 127 and 800 MHz the tap node no longer swings fully
 (`doc/notes/model-fine-end-swing.md`), and the equation carries the fit up to 127.
 
 The four segments of the line are identical and each tap node carries the same load, so one
-segment stands for all four at about a third of the whole line's memory. gate_ps and
+segment stands for all four. gate_ps and
 gate_fall_ps are the delays from ref to L0 at fine 64. code_ps is the slowest of three wire edges
-(f0 rising, f0 falling, c0 rising), each timed from `clk_div` at the flop's clock pin to the wire
-at the line. The deck also prints the narrowest high and low time at L1 over the four slots
+(c0 rising, c0 falling, f0 rising), each timed from `clk_div` at the flop's clock pin to the wire
+at the line. The deck also prints the narrowest high and low time at L1 over every slot
 (`l1_high_min_ps`, `l1_low_min_ps`).
 
 The detector is clocked every second reference cycle while L4 runs freely. Four wide skews
@@ -314,6 +332,59 @@ took 226 s in one run and 277 s in another, so the load of the machine moves the
 a fifth. The
 cases add 60 to 90 s a run: the band, the drift at both frequencies and the new stopped-reference
 cases. A run now takes 5 to 8 CPU minutes.
+
+### Results with the joined decks and the fine gain
+
+The joined wires and the separate coarse 15 deck were checked against the form of 15ec327, whose
+parameters come from that commit's clean-clone CI (run folders `model/CORNER_fref_mhz_800`,
+schematic). Every run below is the model bench on the schematic at 800 MHz, `signoff sim
+signoff/bhitti_line.toml model --corner CORNER --at fref_mhz=800 --out RUN`.
+
+| Corner | Run, commit | Largest move of a delay parameter | Largest move of bow or bow_fall |
+|---|---|---|---|
+| tt_027C_1v80 | `model-split-tt_027C_1v80-800`, e5d25b3 | tc -0.063 ps (-0.07%), code_ps -0.080 ps | bow -0.0008 (-0.96%), 0.03 ps at fine 64 |
+| ss_125C_1v71 | `model-joined-ss_125C_1v71-800`, one deck with joined wires | code_ps -0.080 ps (-0.02%) | bow_fall -0.0008 (-0.71%), 0.04 ps at fine 64 |
+| ff_n40C_1v89 | `model-joined-ff_n40C_1v89-800`, one deck with joined wires | element1 -0.019 ps (-0.02%) | bow_fall +0.0005 (+0.51%), 0.02 ps at fine 64 |
+
+The bows are fitted from the delay at fine 64, so we give their moves as delay there too. With
+the fine gain and the coarse slots first (6655cd0, runs `model-fix-CORNER-800`) every parameter of
+15ec327 moved by less than 0.1% or 0.2 ps (delay parameters): tc by -0.063, -0.104 and -0.037 ps at tt, ss and ff,
+code_ps by -0.18 ps at tt and ff (it now times c0 falling where it timed f0 falling), and the bows
+by at most 0.0016 (0.07 ps at fine 64, bow_fall at ss). The new parameters are:
+
+| Parameter | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| fine_gain, fine_gain_fall | 1.039, 1.041 | 1.043, 1.061 | 1.041, 1.028 |
+| lock code of the model (lock case) | (1, 36) | (0, 53) | (2, 27) |
+| lock code before, 15ec327 | (1, 38) | (0, 53) | (2, 28) |
+| schematic flip (`doc/quarter.md`) | (1, 36) to (1, 37) | (0, 52) to (0, 53) | (2, 22) to (2, 23) |
+
+The model now locks within one code of the schematic at tt and ss, and still four to five codes
+high at ff (`doc/notes/model-lock-offset.md`). At tt the run gave lock_cycles 396, relock_cycles
+223, no scenario failure, one listed miss and carry_jump_ps 1.12 over 34 cases. At ss it gave
+441, 319, none, none and 9.08 over 28 cases, and at ff 396, 319, none, none and 1.93 over 26
+cases.
+
+We timed the decks of the tt run at 800 MHz with `/usr/bin/time`, one process a deck, on the
+machine shared with other benches. The segment decks of both forms ran at the same time (folders
+`cost_ci2` and `cost_fix2`). The divider and detector decks are the same in both forms, and their
+cost follows the load of the machine, so they are given once on a quiet machine (`cost_ci`) and once
+on a loaded one (`cost_fix`).
+
+| Deck | CPU s | Peak MB |
+|---|---|---|
+| Segment deck of 15ec327, every unit drawn | 430 | 1710 |
+| First line deck, joined wires, cells 0 to 4 | 73 | 323 |
+| Coarse 15 deck, joined wires | 37 | 450 |
+| Divider and flop deck, quiet and loaded | 20, 45 | 262 |
+| Detector decks, coarse and fine, quiet and loaded | 38 + 41, 65 + 73 | 92 |
+
+The two line decks take 110 CPU s against 430 s for the segment deck of 15ec327 run beside them,
+at a quarter of its memory. On the quiet machine the old segment deck took 335 s and the whole
+measurement 433 s, so the new measurement comes to about 185 CPU s there (scaled from the runs
+side by side, not timed quiet) and to about 290 s on the loaded machine. Inside the bench runs,
+beside three other benches' decks, `measurement_cpu_s` read 353 s at tt, 297 s at ss and 384 s at ff, and a whole run 422 to
+518 s at 583 MB, where runs of 15ec327 took 9 to 11 CPU minutes at 1.36 GB.
 
 ## Running it
 
