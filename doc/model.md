@@ -360,7 +360,9 @@ by at most 0.0016 (0.07 ps at fine 64, bow_fall at ss). The new parameters are:
 | schematic flip (`doc/quarter.md`) | (1, 36) to (1, 37) | (0, 52) to (0, 53) | (2, 22) to (2, 23) |
 
 The model now locks within one code of the schematic at tt and ss, and still four to five codes
-high at ff (`doc/notes/model-lock-offset.md`). At tt the run gave lock_cycles 396, relock_cycles
+high at ff (`doc/notes/model-lock-offset.md`). At 667 MHz (runs `model-fix-CORNER-667`) it locks
+at (1, 87) at tt against the schematic's flip from (1, 87) to (1, 88), and at (2, 92) at ff
+against (2, 88) to (2, 89). At tt the run gave lock_cycles 396, relock_cycles
 223, no scenario failure, one listed miss and carry_jump_ps 1.12 over 34 cases. At ss it gave
 441, 319, none, none and 9.08 over 28 cases, and at ff 396, 319, none, none and 1.93 over 26
 cases.

@@ -68,6 +68,9 @@ every unit drawn it would have taken about an hour.
 
 The model's codes are the lock case's code at lock on the parameters of the model bench runs
 (CI of 15ec327, run folders `model/CORNER_fref_mhz_800`, and `model-fix-CORNER-800` at 6655cd0).
+At 667 MHz (runs `model-fix-CORNER-667`) the model now locks at (1, 87) at tt, where it locked at
+(1, 90), against the schematic's flip from (1, 87) to (1, 88), and at (2, 92) at ff, where it
+locked at (2, 95), against a flip from (2, 88) to (2, 89). The ss run at 667 MHz was not made.
 The model is now within one code of the schematic at ss and tt. At ff it stays four to five codes
 high, from the coarse steps (about three codes) and the detector threshold. `model_line_offset`
 is therefore not met at ff.
