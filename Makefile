@@ -77,7 +77,7 @@ loop-settle: setup
 	LOOP_FULL_SETTLE=1 $(SIM) loop --corner $(CORNER) --at fref_mhz=$(FREF) --out build/loop-settle/$(CORNER)-$(FREF)
 
 signoff: setup
-	status=0; LOOP_DECK_LOCK=$(abspath build/loop_deck.lock) LOOP_DECK_SLOTS=2 signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	status=0; signoff run -j $(JOBS) $(CONFIG) || status=1; \
 	$(PY) benches/run_cost.py build/signoff/bhitti_line || status=1; exit $$status
 
 # block and line benches at the crossing corners, one run at a time, outside CI
