@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 JOBS    ?= $(shell sh .ci/jobs)
 
-.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop loop-settle quarter agreement lock-typical signoff crossings segment-budget run-cost clean
+.PHONY: setup rtl test test-python test-rtl test-model line line-sweep supply loop loop-settle quarter quarter-shares agreement lock-typical signoff crossings segment-budget run-cost clean
 
 # python packages of the measurement scripts and plots
 setup: rtl $(VENV)/installed
@@ -45,9 +45,16 @@ line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
 
 # model against transistors after a preset release at CORNER, 800 MHz, outside CI
-# the quarter_mismatch row's 20 samples at both frequencies, outside CI
+# the quarter_mismatch row's 20 samples at both frequencies, as in CI
 quarter: setup
-	signoff sim benches/quarter.toml quarter --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out build/quarter
+	$(SIM) quarter --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out build/quarter
+
+# the same 20 samples at 667 MHz with mismatch on one group of instances at a time, outside CI
+QUARTER_GROUPS := tap_buffers first_segment other_segments gate detector rest
+
+quarter-shares: setup
+	signoff sim benches/quarter.toml $(addprefix quarter_,$(QUARTER_GROUPS)) --corner tt_027C_1v80 \
+	  --samples 20 --at fref_mhz=667 -j $(JOBS) --out build/quarter-shares
 
 agreement: setup
 	signoff sim benches/agreement.toml agreement --corner $(CORNER) --at fref_mhz=800 --out build/agreement-$(CORNER)

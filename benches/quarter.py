@@ -41,8 +41,9 @@ START = {
     ("ff_n40C_1v89", 800): (2, 28, 4.0),
 }
 
-# Fine codes drawn one by one, around the starting code
-WINDOW = 24
+# Fine codes drawn one by one, around the starting code. Under mismatch the flips of the
+# sign-off's seeds lay within 3 codes below and 4 above the starting code at tt.
+WINDOW = 12
 
 REF_DELAY = 100e-12
 # The first edge through the line from the operating point lands within 0.15 ps
@@ -50,17 +51,36 @@ REF_DELAY = 100e-12
 # (doc/quarter.md), so each transient carries one reference period, and
 # --second-edge takes a second one.
 EDGE = 0
-# The detector took 290 ps from P0 to mid-rail on a 25 ps margin at tt.
-SETTLE = 600e-12
-# The first transient runs before P0's delay is known, and P0 was 525 ps late at
-# ss, 667 MHz and fine 95, where 1.1 ns left the detector too little time.
-FIRST_STOP_EXTRA = 1.3e-9
+# The detector's output had crossed into the outer 30% of the rail within 400 ps
+# of P0 in the 40 samples of the sign-off at tt. A transient that ends unresolved
+# or too soon after P0 runs once more with LATE_EXTRA added, in the same expansion.
+SETTLE = 450e-12
+LATE_EXTRA = 400e-12
+# The first transient runs before P0's delay is known. P0 came 405 ps after the
+# source edge at tt and 525 ps at ss, 667 MHz and fine 95.
+FIRST_STOP_EXTRA = 1.0e-9
+# Margin at which we expect the detector to turn, which only guides the search
+DETECTOR_TURN_PS = -2.0
 MAX_STEP = "5p"
 MAX_PROBES = 14
 OUTPUT = "quarter_probe.txt"
 
 FAILURES = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses:",
-            r"singular matrix", r"can't find", r"unknown subckt")
+            r"can't find", r"unknown subckt")
+# A singular matrix at the first Newton step of the operating point is recovered by
+# gmin or source stepping on some mismatch draws, and only counts where none completed.
+SINGULAR = r"singular matrix"
+RECOVERED = r"^Note: (Source|Dynamic gmin|True gmin) stepping completed"
+
+
+def failure(text):
+    """The first sign of a failed simulation in ngspice's output, else None."""
+    for pattern in FAILURES:
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            return pattern
+    if re.search(SINGULAR, text, re.IGNORECASE) and not re.search(RECOVERED, text, re.MULTILINE):
+        return SINGULAR
+    return None
 
 
 def fail(message):
@@ -124,35 +144,194 @@ def write_deck(run_dir, period):
                 **source_fields(period))
 
 
-def write_reduced_deck(run_dir, period, low, high, last_cell):
-    """The reduced deck, fine units low to high - 1 and coarse cells 0 to last_cell drawn."""
-    check_netlists()
-    coarse = [f"c{i}" for i in range(COARSE_BITS)]
+UNIT = re.compile(r"^X\S*unit\d+$")
+CELL = re.compile(r"^Xseg\d_(\d+)$")
+KIT = "sky130_fd_pr__"
+
+
+def draw_order(lines, center, coarse):
+    """Lines of a reduced netlist sorted into the fixed circuit, the drawn units by code wire
+    from the middle out, the merged groups and the coarse cells past the turning one."""
+    circuit, units, merged, held = [], {}, [], []
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "Xx":
+            circuit.append(line)
+        elif UNIT.match(words[0]) and words[-1] == "fine_unit":
+            wire = int(words[2][1:])
+            units.setdefault(wire, []).append(line)
+        elif any(word.startswith(KIT) for word in words):
+            merged.append(line)
+        elif CELL.match(words[0]) and int(CELL.match(words[0]).group(1)) > coarse:
+            held.append(line)
+        else:
+            circuit.append(line)
+    order = sorted(units, key=lambda wire: (abs(wire - center), wire))
+    return circuit, [(wire, units[wire]) for wire in order], merged, held
+
+
+def write_reduced_deck(run_dir, period, low, high, coarse, hold_cell=True, group=None, core=None):
+    """The reduced deck at one coarse code, fine units low to high - 1 drawn one by one.
+
+    hold_cell keeps coarse cell coarse + 1 of each segment to hold the turning cell's return
+    input, and group, where given, keeps mismatch on that group only.
+    core, a pair of fine codes, freezes the mismatch of every unit whose code wire lies
+    outside it, with the merged groups and the held cells, which is how two windows are
+    compared on the same draws.
+    """
+    netlist, _ = check_netlists()
+
+    # With the turning cell's return input tied to the supply, the operating point failed
+    # gmin stepping and fell back to source stepping, about 28 CPU s a transient, so the
+    # cell past the turning one stays by default.
+    last_cell = coarse + 1 if hold_cell else coarse
+    coarse_wires = [f"c{i}" for i in range(COARSE_BITS)]
     wires = [f"f{i}" for i in range(FINE_BITS)]
     bars = [f"fb{i}" for i in range(FINE_BITS)]
-    line_nodes = ["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse + wires + bars + ["vpwr", "0"]
+    line_nodes = ["ref", "step", "run", "trial", "l0", "l1", "l2", "l3", "l4"] + coarse_wires + wires + bars + ["vpwr", "0"]
     try:
         line, _ = reduce.reduced_line(line_nodes, low, high, last_cell)
         bank, _ = reduce.reduced_bank(["p0", "p0_inner"] + wires + bars + ["vpwr", "0"], "bank_p0_", low, high)
-        merged = reduce.merged_drivers(low, high)
+        merged_drivers = reduce.merged_drivers(low, high)
     except (reduce.ReduceError, OSError) as error:
         fail(f"cannot reduce the line: {error}")
+
+    center = (low + high - 1) / 2
+    line, line_units, line_merged, held = draw_order(line, center, coarse)
+    bank, bank_units, bank_merged, _ = draw_order(bank, center, coarse)
+    bank_units = dict(bank_units)
 
     drivers = []
     levels_text = []
     for i in range(last_cell + 1):
-        drivers += [f"Xdrive_c{i} coarse{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
+        text = [f"Xdrive_c{i} coarse{i} c{i} c{i}_b vpwr 0 code_driver", f"Cwire_c{i} c{i} 0 10f"]
+        if i > coarse:
+            held += text
+        else:
+            drivers += text
         levels_text.append(f"Bcoarse{i} coarse{i} 0 V = v(coarse_code) > {i + 0.5} ? vdd : 0")
+    window_units = []
+    tail = []
+    for wire, units in line_units:
+        text = units + bank_units.get(wire, []) + [f"Xdrive_f{wire} fine{wire} f{wire} fb{wire} vpwr 0 code_driver"]
+        window_units += text + [f"Cwire_f{wire} f{wire} 0 10f", f"Cwire_fb{wire} fb{wire} 0 10f"]
+        if core is not None and not core[0] <= wire < core[1]:
+            tail += text
     for i in range(low, high):
-        drivers += [f"Xdrive_f{i} fine{i} f{i} fb{i} vpwr 0 code_driver",
-                    f"Cwire_f{i} f{i} 0 10f", f"Cwire_fb{i} fb{i} 0 10f"]
         levels_text.append(f"Bfine{i} fine{i} 0 V = v(fine_code) > {i + 0.5} ? vdd : 0")
 
-    return fill("quarter_reduced.sp", run_dir,
-                first_cell="0", last_cell=str(last_cell), low=str(low), high_last=str(high - 1),
-                line="\n".join(line), bank_p0="\n".join(bank), merged_drivers="\n".join(merged),
-                drivers="\n".join(drivers), code_levels="\n".join(levels_text),
-                **source_fields(period))
+    fields = dict(first_cell="0", last_cell=str(last_cell), low=str(low), high_last=str(high - 1),
+                  line="\n".join(line), bank_p0="\n".join(bank),
+                  window_units="\n".join(window_units),
+                  merged="\n".join(line_merged + bank_merged + merged_drivers),
+                  held_cells="\n".join(held), drivers="\n".join(drivers),
+                  code_levels="\n".join(levels_text), **source_fields(period))
+    path = fill("quarter_reduced.sp", run_dir, **fields)
+    if group is not None and core is not None:
+        fail("a group run takes the whole window")
+    if group is not None:
+        path.write_text(frozen_deck(path.read_text(), netlist, lambda name: in_group(name, group), run_dir))
+    elif core is not None:
+        tail += line_merged + bank_merged + merged_drivers + held
+        names = {line.split()[0] for line in tail if line[0] in "Xx"}
+        path.write_text(frozen_deck(path.read_text(), netlist, lambda name: name not in names, run_dir))
+    return path
+
+
+# Instances whose mismatch a group run keeps, by the start of their names
+GROUPS = {
+    "tap_buffers": ("Xbuf_ref", "Xbuf_quarter"),
+    "first_segment": ("Xseg1_",),
+    "other_segments": ("Xseg2_", "Xseg3_", "Xseg4_"),
+    "gate": ("Xgate", "Xbank0_", "Xcopy", "Xbank_p0_", "Xcell_p0", "Xbuf_p0"),
+    "detector": ("Xpd ", "Xpd_cross"),
+}
+# The rest: receiver, code drivers and the dummy loads of the taps
+REST = "rest"
+# The kit draws every device's threshold shift over sqrt(w l mult) and uses mult nowhere else.
+# Outside the group we multiply mult by this, so every device still takes its draw in turn
+# and a group run sees exactly the draws that the whole run gives that group.
+FREEZE = 1e12
+
+
+def in_group(name, group):
+    if group == REST:
+        return not any(in_group(name, other) for other in GROUPS)
+    return any((name + " ").startswith(prefix) if prefix.endswith(" ") else name.startswith(prefix)
+               for prefix in GROUPS[group])
+
+
+def renamed(line, cell):
+    """An instance line with its cell name given the frozen suffix."""
+    words = line.split()
+    index = max(i for i, word in enumerate(words) if word == cell)
+    words[index] = cell + "_frozen"
+    return " ".join(words)
+
+
+def frozen_device(line):
+    words = line.split()
+    for i, word in enumerate(words):
+        if word.lower().startswith("mult="):
+            words[i] = f"mult={float(word.split('=', 1)[1]) * FREEZE:g}"
+            return " ".join(words)
+    return " ".join(words + [f"mult={FREEZE:g}"])
+
+
+def frozen_cells(netlist):
+    """A copy of every subcircuit of the cell netlist, named NAME_frozen, with frozen devices."""
+    lines = reduce.logical_lines(netlist)
+    names = {line.split()[1] for line in lines if line.split()[0].lower() == ".subckt"}
+    text = []
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            text.append(" ".join([words[0], words[1] + "_frozen"] + words[2:]))
+        elif head[0] == "x":
+            plain = [word for word in words if "=" not in word]
+            if plain[-1].startswith(KIT):
+                text.append(frozen_device(line))
+            elif plain[-1] in names:
+                text.append(renamed(line, plain[-1]))
+            else:
+                fail(f"cannot freeze the mismatch of {plain[-1]} in {line}")
+        else:
+            text.append(line)
+    return text
+
+
+def frozen_deck(deck, netlist, keep, run_dir):
+    """The deck with mismatch frozen on every instance whose name keep refuses."""
+    try:
+        cells = frozen_cells(netlist)
+    except (reduce.ReduceError, OSError) as error:
+        fail(f"cannot read {netlist}: {error}")
+    (run_dir / "frozen_cells.spice").write_text("\n".join(cells) + "\n")
+    names = {line.split()[1][:-len("_frozen")] for line in cells if line.lower().startswith(".subckt")}
+    lines = []
+    kept = 0
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            lines.append(line)
+            if line.startswith(".include") and line.split()[1] == str(netlist):
+                lines.append(f".include {run_dir / 'frozen_cells.spice'}")
+            continue
+        if keep(words[0]):
+            kept += 1
+            lines.append(line)
+            continue
+        plain = [word for word in words if "=" not in word]
+        if plain[-1].startswith(KIT):
+            lines.append(frozen_device(line))
+        elif plain[-1] in names:
+            lines.append(renamed(line, plain[-1]))
+        else:
+            fail(f"cannot freeze the mismatch of {words[0]}")
+    if not kept:
+        fail("no instance of the deck keeps its mismatch")
+    return "\n".join(lines) + "\n"
 
 
 class Simulator:
@@ -203,9 +382,9 @@ class Simulator:
             text.append(line)
         self.log.flush()
         joined = "".join(text)
-        for pattern in FAILURES:
-            if re.search(pattern, joined, re.MULTILINE | re.IGNORECASE):
-                fail(f"ngspice reported a failure ({pattern}), see quarter.log")
+        pattern = failure(joined)
+        if pattern:
+            fail(f"ngspice reported a failure ({pattern}), see quarter.log")
         return joined
 
     def close(self):
@@ -221,19 +400,27 @@ class Simulator:
 
 def probe(sim, coarse, fine, stop, period, vdd, max_step, edge):
     path = sim.run_dir / OUTPUT
-    path.unlink(missing_ok=True)
     before = sim.cpu_seconds()
-    sim.send([f"alter vcoarse_code = {coarse}", f"alter vfine_code = {fine}",
-              f"tran 1p {stop:.6g} 0 {max_step}",
-              f"wrdata {OUTPUT} " + " ".join(measure.COLUMNS),
-              "destroy all"])
-    try:
-        columns = measure.read_waves(path)
-        result = measure.probe_figures(columns, period, vdd, SETTLE, edge)
-    except measure.MeasureError as error:
-        fail(f"coarse {coarse}, fine {fine}: {error}")
+    for attempt in range(2):
+        path.unlink(missing_ok=True)
+        sim.send([f"alter vcoarse_code = {coarse}", f"alter vfine_code = {fine}",
+                  f"tran 1p {stop:.6g} 0 {max_step}",
+                  f"wrdata {OUTPUT} " + " ".join(measure.COLUMNS),
+                  "destroy all"])
+        sim.transients += 1
+        try:
+            columns = measure.read_waves(path)
+            result = measure.probe_figures(columns, period, vdd, SETTLE, edge)
+            break
+        except measure.ShortRun as error:
+            if attempt:
+                fail(f"coarse {coarse}, fine {fine}: {error}")
+            print(f"probe coarse {coarse} fine {fine}: {error}, rerun {LATE_EXTRA * 1e12:.0f} ps longer",
+                  file=sys.stderr)
+            stop += LATE_EXTRA
+        except measure.MeasureError as error:
+            fail(f"coarse {coarse}, fine {fine}: {error}")
     result["p0_delay"] = measure.crossings(columns["time"], columns["v(p0)"], vdd / 2)[0] - REF_DELAY
-    sim.transients += 1
     margin = "none (no L4 edge)" if result["margin_ps"] is None else f"{result['margin_ps']:.2f} ps"
     print(f"probe coarse {coarse} fine {fine} step {max_step}: early {result['early']}, "
           f"margin {margin}, rise {result['error_rise_ps']:.2f} ps, "
@@ -271,7 +458,7 @@ def search(sim, coarse, fine, slope, period, vdd, args, drawn):
             probes[fine] = run(coarse, fine)
             if measure.flip(probes) is not None:
                 break
-            fine = measure.next_fine(probes, slope)
+            fine = measure.next_fine(probes, slope, DETECTOR_TURN_PS)
             if fine in ("up", "down"):
                 break
             # A long step may overshoot the drawn codes while the flip lies inside them.
@@ -297,7 +484,7 @@ def search(sim, coarse, fine, slope, period, vdd, args, drawn):
             results[coarse + 1] = {measure.COARSE_SEARCH_FINE: above}
             if above["early"]:
                 coarse += 1
-                fine = measure.next_fine(results[coarse], slope)
+                fine = measure.next_fine(results[coarse], slope, DETECTOR_TURN_PS)
                 if fine in ("up", "down"):
                     fail(f"the flip is beyond the fine range at coarse {coarse}")
                 continue
@@ -358,6 +545,12 @@ def main():
     parser.add_argument("--full", action="store_true", help="draw every fine unit and coarse cell")
     parser.add_argument("--window", type=int, default=WINDOW,
                         help="fine codes drawn one by one in the reduced deck")
+    parser.add_argument("--tie-return", dest="hold_cell", action="store_false",
+                        help="leave out the coarse cell past the turning one and tie the turning cell's return input")
+    parser.add_argument("--mismatch-only", dest="group", choices=[*GROUPS, REST],
+                        help="keep mismatch on this group of instances only")
+    parser.add_argument("--core", type=int,
+                        help="freeze mismatch outside this many codes around the start, and on the merged groups")
     parser.add_argument("--codes", type=listed_code, nargs="+", metavar="MHZ:COARSE:FINE",
                         help="probe these codes at these reference frequencies without a search")
     args = parser.parse_args()
@@ -377,18 +570,26 @@ def main():
     period = 1e-6 / fref
 
     if args.full:
+        if args.group:
+            fail("--mismatch-only takes the reduced deck")
         deck = write_deck(run_dir, period)
         drawn = (measure.COARSE_MAX, 0, measure.FINE_MAX)
     else:
         codes = [code[1:] for code in args.codes] if args.codes else [(coarse, fine)]
         fines = [f for _, f in codes]
+        if len({c for c, _ in codes}) != 1:
+            fail("the listed codes of one reduced deck share their coarse code")
+        middle = (min(fines) + max(fines)) // 2
         try:
-            low, high = reduce.window((min(fines) + max(fines)) // 2, args.window)
+            low, high = reduce.window(middle, args.window)
+            core = reduce.window(middle, args.core) if args.core else None
         except reduce.ReduceError as error:
             fail(str(error))
-        last_cell = max(c for c, _ in codes) + 1
-        deck = write_reduced_deck(run_dir, period, low, high, last_cell)
-        drawn = (last_cell - 1, low, high)
+        coarse_drawn = codes[0][0]
+        if core and not (low <= core[0] and core[1] <= high):
+            fail(f"--core {args.core} is wider than the window")
+        deck = write_reduced_deck(run_dir, period, low, high, coarse_drawn, args.hold_cell, args.group, core)
+        drawn = (coarse_drawn, low, high)
         if not all(low <= f <= high for f in fines):
             fail(f"a listed code lies outside the drawn fine codes {low} to {high}")
 

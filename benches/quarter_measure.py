@@ -13,6 +13,10 @@ COARSE_SEARCH_FINE = 27
 COLUMNS = ("v(clk_ref)", "v(clk_q)", "v(l4)", "v(p0)", "v(early)")
 
 
+class ShortRun(MeasureError):
+    """The transient ended before the detector's decision could be read."""
+
+
 def _column(columns, name):
     if name not in columns:
         raise MeasureError(f"waveform file has no column {name}")
@@ -46,15 +50,17 @@ def probe_figures(columns, period, vdd, settle, edge):
 
     l4 = crossings(time, _column(columns, "v(l4)"), level)
     p0 = crossings(time, _column(columns, "v(p0)"), level)
-    p0_edge = _edge(p0, edge + 1, "P0 rising")
+    if len(p0) < edge + 2:
+        raise ShortRun(f"P0 rising: {len(p0)} edges, edge {edge + 1} needed")
+    p0_edge = p0[edge + 1]
     if len(p0) > edge + 2:
         raise MeasureError("the run goes past the P0 edge after the sampling one")
     if time[-1] - p0_edge < settle:
-        raise MeasureError(f"the run ends {(time[-1] - p0_edge) * 1e12:.0f} ps after the sampling P0 edge")
+        raise ShortRun(f"the run ends {(time[-1] - p0_edge) * 1e12:.0f} ps after the sampling P0 edge")
 
     early = _column(columns, "v(early)")[-1]
     if abs(early - level) < 0.3 * vdd:
-        raise MeasureError(f"detector output unresolved at {early:.3f} V")
+        raise ShortRun(f"detector output unresolved at {early:.3f} V")
 
     # Where the fine bank has eaten the high pulse, L4 never crosses mid-rail and
     # the detector reads late, as it would in the loop. The margin is then unknown.
@@ -89,13 +95,14 @@ def check_monotonic(probes):
         raise MeasureError(f"code {max(early)} reads early above code {min(late)}, which reads late")
 
 
-def next_fine(probes, slope_ps):
+def next_fine(probes, slope_ps, turn_ps=0.0):
     """The next fine code to probe at this coarse code.
 
     Returns a code in 0 to FINE_MAX, or "up" or "down" when the flip lies beyond
-    the fine range. Until both sides are seen, the guess moves by the margin over
-    the line's step per code (slope_ps, refined from the probes once two codes are
-    known), by two codes where the detector's offset outweighs the margin, and by
+    the fine range. Until both sides are seen, the guess moves by the distance of
+    the margin from turn_ps, the margin where the detector is expected to turn,
+    over the line's step per code (slope_ps, refined from the probes once two codes
+    are known). It moves one code where the margin already lies past turn_ps, and
     four below a code whose L4 pulse was lost.
     Once early and late codes are both known, it halves the gap.
     """
@@ -124,7 +131,7 @@ def next_fine(probes, slope_ps):
         if low == FINE_MAX:
             return "up"
         margin = probes[low]["margin_ps"]
-        step = max(1, round(-margin / slope_ps)) if margin < 0 else 2
+        step = max(1, round((turn_ps - margin) / slope_ps)) if margin < turn_ps else 1
         return min(low + step, FINE_MAX)
     high = min(late)
     if high == 0:
@@ -133,7 +140,7 @@ def next_fine(probes, slope_ps):
     if margin is None:
         step = 4
     else:
-        step = max(1, round(margin / slope_ps)) if margin > 0 else 2
+        step = max(1, round((margin - turn_ps) / slope_ps)) if margin > turn_ps else 1
     return max(high - step, 0)
 
 

@@ -1,4 +1,4 @@
-* quarter bench, reduced: static fine units and coarse cells past the turn merged or left out
+* quarter bench, reduced: static fine units merged, coarse cells past the turn left out
 .include ${header}
 .include ${netlist}
 
@@ -23,7 +23,7 @@ Cwire_run run 0 5f
 Cwire_trial trial 0 5f
 Cwire_step step 0 5f
 
-* line, coarse cells ${first_cell} to ${last_cell}, fine units ${low} to ${high_last} drawn one by one
+* line without its fine units, coarse cells ${first_cell} to ${last_cell}
 ${line}
 
 * gate copy and its P0 loads, matched to a tap node
@@ -44,11 +44,19 @@ Xbuf_quarter l1 clk_q vpwr 0 tap_buffer
 Cload_ref clk_ref 0 55f
 Cload_quarter clk_q 0 55f
 
-* code drivers and code wires
+* coarse code drivers and wires
 ${drivers}
 
-* merged code drivers, each standing for the wires it is loaded as
-${merged_drivers}
+* fine units ${low} to ${high_last}, one code wire at a time from the middle out
+* ngspice draws mismatch in the order of the devices, so the units and groups that
+* change with the window come last, and two windows of one centre share every other draw.
+${window_units}
+
+* merged units and code drivers, each standing for the wires it is loaded as
+${merged}
+
+* coarse cells past the turning one, holding its return input
+${held_cells}
 
 * controller code levels
 Vcoarse_code coarse_code 0 0

@@ -94,19 +94,21 @@ def test_probe_dead_l4_read_early_fails():
 
 
 def test_probe_ends_too_early():
-    with pytest.raises(measure.MeasureError):
+    # a short run is the one failure that the bench may rerun longer
+    with pytest.raises(measure.ShortRun):
         measure.probe_figures(probe_columns(end=3.2e-9), PERIOD, VDD, SETTLE, 1)
 
 
 def test_probe_runs_past_next_sample():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError) as error:
         measure.probe_figures(probe_columns(end=4.5e-9, p0_extra=(4.35e-9,)), PERIOD, VDD, SETTLE, 1)
+    assert not isinstance(error.value, measure.ShortRun)
 
 
 def test_probe_unresolved_detector():
     columns = probe_columns()
     columns["v(early)"][-1] = 0.9
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.ShortRun):
         measure.probe_figures(columns, PERIOD, VDD, SETTLE, 1)
 
 
@@ -153,9 +155,18 @@ def test_next_fine_moves_by_margin():
     assert measure.next_fine({60: row(1, -35)}, 7.0) == 65
     # 35 ps long: five codes down
     assert measure.next_fine({60: row(0, 35)}, 7.0) == 55
-    # where the detector's offset outweighs the margin, two codes the detector's way
-    assert measure.next_fine({60: row(1, 3)}, 7.0) == 62
-    assert measure.next_fine({60: row(0, -3)}, 7.0) == 58
+    # where the margin already lies past the expected turn, one code the detector's way
+    assert measure.next_fine({60: row(1, 3)}, 7.0) == 61
+    assert measure.next_fine({60: row(0, -3)}, 7.0) == 59
+
+
+def test_next_fine_aims_at_the_expected_turn():
+    # early 21 ps short of a turn at -2 ps: three codes up, and late 23 ps past it: three down
+    assert measure.next_fine({60: row(1, -23)}, 7.0, -2.0) == 63
+    assert measure.next_fine({60: row(0, 19)}, 7.0, -2.0) == 57
+    # the sign of the turn matters: a late code at -1 ps lies past a turn at -2 ps only
+    assert measure.next_fine({60: row(0, -1)}, 7.0, -2.0) == 59
+    assert measure.next_fine({60: row(0, -1)}, 7.0, -16.0) == 58
 
 
 def test_next_fine_uses_measured_slope():
