@@ -49,8 +49,8 @@ line supply loop: setup
 quarter: setup
 	$(SIM) quarter --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out build/quarter
 
-# the same 20 samples at 667 MHz with mismatch on one group of instances at a time, outside CI
-QUARTER_GROUPS := tap_buffers first_segment other_segments gate detector rest
+# the same 20 samples at 667 MHz with mismatch on one group of devices at a time, outside CI
+QUARTER_GROUPS := tap_buffers first_segment other_segments gate detector rest tap_input_nfets
 
 quarter-shares: setup
 	signoff sim benches/quarter.toml $(addprefix quarter_,$(QUARTER_GROUPS)) --corner tt_027C_1v80 \

@@ -229,7 +229,9 @@ def write_reduced_deck(run_dir, period, low, high, coarse, hold_cell=True, group
     path = fill("quarter_reduced.sp", run_dir, **fields)
     if group is not None and core is not None:
         fail("a group run takes the whole window")
-    if group is not None:
+    if group in DEVICE_GROUPS:
+        path.write_text(frozen_deck(path.read_text(), netlist, lambda name: False, run_dir, DEVICE_GROUPS[group]))
+    elif group is not None:
         path.write_text(frozen_deck(path.read_text(), netlist, lambda name: in_group(name, group), run_dir))
     elif core is not None:
         tail += line_merged + bank_merged + merged_drivers + held
@@ -248,6 +250,10 @@ GROUPS = {
 }
 # The rest: receiver, code drivers and the dummy loads of the taps
 REST = "rest"
+# Groups of one device inside the instances of a cell: instances, cell, device
+DEVICE_GROUPS = {
+    "tap_input_nfets": (("Xbuf_ref", "Xbuf_quarter"), "tap_buffer", "XN1"),
+}
 # The kit draws every device's threshold shift over sqrt(w l mult) and uses mult nowhere else.
 # Outside the group we multiply mult by this, so every device still takes its draw in turn
 # and a group run sees exactly the draws that the whole run gives that group.
@@ -261,11 +267,11 @@ def in_group(name, group):
                for prefix in GROUPS[group])
 
 
-def renamed(line, cell):
-    """An instance line with its cell name given the frozen suffix."""
+def renamed(line, cell, suffix="_frozen"):
+    """An instance line with a suffix on its cell name."""
     words = line.split()
     index = max(i for i, word in enumerate(words) if word == cell)
-    words[index] = cell + "_frozen"
+    words[index] = cell + suffix
     return " ".join(words)
 
 
@@ -278,11 +284,37 @@ def frozen_device(line):
     return " ".join(words + [f"mult={FREEZE:g}"])
 
 
-def frozen_cells(netlist):
-    """A copy of every subcircuit of the cell netlist, named NAME_frozen, with frozen devices."""
+def frozen_cells(netlist, spared=None):
+    """A copy of every subcircuit of the cell netlist, named NAME_frozen, with frozen devices.
+
+    spared, a cell and one of its devices, adds a copy NAME_only_DEVICE of that cell in which
+    the device keeps its mismatch.
+    """
     lines = reduce.logical_lines(netlist)
     names = {line.split()[1] for line in lines if line.split()[0].lower() == ".subckt"}
     text = []
+    if spared:
+        cell, device = spared
+        inside, found = False, False
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt" and words[1] == cell:
+                text.append(" ".join([words[0], f"{cell}_only_{device}"] + words[2:]))
+                inside = True
+            elif inside and words[0].lower() == ".ends":
+                text.append(line)
+                inside = False
+            elif inside and words[0] == device:
+                text.append(line)
+                found = True
+            elif inside and words[0][0] in "Xx":
+                if not any(word.startswith(KIT) for word in words):
+                    fail(f"cannot spare {device} of {cell}, which holds {line}")
+                text.append(frozen_device(line))
+            elif inside:
+                text.append(line)
+        if not found:
+            fail(f"{cell} has no device {device}")
     for line in lines:
         words = line.split()
         head = words[0].lower()
@@ -301,14 +333,19 @@ def frozen_cells(netlist):
     return text
 
 
-def frozen_deck(deck, netlist, keep, run_dir):
-    """The deck with mismatch frozen on every instance whose name keep refuses."""
+def frozen_deck(deck, netlist, keep, run_dir, spared=None):
+    """The deck with mismatch frozen on every instance whose name keep refuses.
+
+    spared, instance names with their cell and one device, keeps that device's mismatch in
+    those instances.
+    """
     try:
-        cells = frozen_cells(netlist)
+        cells = frozen_cells(netlist, spared[1:] if spared else None)
     except (reduce.ReduceError, OSError) as error:
         fail(f"cannot read {netlist}: {error}")
     (run_dir / "frozen_cells.spice").write_text("\n".join(cells) + "\n")
-    names = {line.split()[1][:-len("_frozen")] for line in cells if line.lower().startswith(".subckt")}
+    names = {line.split()[1][:-len("_frozen")] for line in cells
+             if line.lower().startswith(".subckt") and line.split()[1].endswith("_frozen")}
     lines = []
     kept = 0
     for line in deck.splitlines():
@@ -321,6 +358,10 @@ def frozen_deck(deck, netlist, keep, run_dir):
         if keep(words[0]):
             kept += 1
             lines.append(line)
+            continue
+        if spared and words[0] in spared[0]:
+            kept += 1
+            lines.append(renamed(line, spared[1], f"_only_{spared[2]}"))
             continue
         plain = [word for word in words if "=" not in word]
         if plain[-1].startswith(KIT):
@@ -547,7 +588,7 @@ def main():
                         help="fine codes drawn one by one in the reduced deck")
     parser.add_argument("--tie-return", dest="hold_cell", action="store_false",
                         help="leave out the coarse cell past the turning one and tie the turning cell's return input")
-    parser.add_argument("--mismatch-only", dest="group", choices=[*GROUPS, REST],
+    parser.add_argument("--mismatch-only", dest="group", choices=[*GROUPS, REST, *DEVICE_GROUPS],
                         help="keep mismatch on this group of instances only")
     parser.add_argument("--core", type=int,
                         help="freeze mismatch outside this many codes around the start, and on the merged groups")

@@ -165,3 +165,20 @@ def test_only_an_unrecovered_singular_matrix_fails():
     assert quarter.failure("doAnalyses: TRAN:  Timestep too small; time = 1.5e-09\n") is not None
     assert quarter.failure("Note: Source stepping completed\ntran simulation(s) aborted\n") is not None
     assert quarter.failure("Initial Transient Solution\n") is None
+
+
+def test_device_group_spares_one_device(tmp_path, monkeypatch):
+    sys.path.insert(0, str(BENCH.parent))
+    import quarter
+    monkeypatch.setitem(quarter.DEVICE_GROUPS, "tap_input_nfets",
+                        (("Xbuf_ref", "Xbuf_quarter"), "tap_buffer", "XNtap_buffer"))
+    quarter, lines = reduced_deck(tmp_path, monkeypatch, 82, 94, 1, group="tap_input_nfets")
+    named = {line.split()[0]: line for line in lines if line.startswith("X")}
+    assert named["Xbuf_ref"].endswith(" tap_buffer_only_XNtap_buffer")
+    assert named["Xbuf_quarter"].endswith(" tap_buffer_only_XNtap_buffer")
+    assert named["Xbuf_p0"].endswith(" tap_buffer_frozen") and named["Xpd"].endswith(" pd_frozen")
+    frozen = (tmp_path / "frozen_cells.spice").read_text().split(".ends")
+    spared = [block for block in frozen if ".subckt tap_buffer_only_XNtap_buffer " in block]
+    assert len(spared) == 1
+    assert "XNtap_buffer a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n" in spared[0]
+    assert "XPtap_buffer a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=3e+12" in spared[0]
