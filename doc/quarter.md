@@ -290,11 +290,11 @@ The run is `signoff sim signoff/bhitti_line.toml quarter --corner tt_027C_1v80 -
 | `peak_memory_mb` | 986 |
 | Run folder | `f-mc20` (seed 20 in `f-mc20-s20`) |
 
-The row is missed at 667 MHz, where the mean less three sigma lies 3.1 ps beyond the
-specification's 30 ps. Seed 20 was stopped by hand in `f-mc20` and ran again on its own, with the
+The row is missed at 667 MHz, where the mean less three sigma lies 3.1 ps beyond the specification's
+30 ps. Seed 20 was cut off in `f-mc20` when the run stopped, and ran again on its own, with the
 header and cell netlist that signoff had written for it, in `f-mc20-s20`. The 20 samples at 800 MHz
-were not run on the 12-code deck in this work, so the row figure at 800 MHz will first come from
-the next CI.
+were not run on the 12-code deck in this work, so the row figure at 800 MHz will first come from the
+next CI.
 
 The earlier 24-code deck drew the same seeds in another order. Its 40 samples (bench of f5ad9bb,
 run folders `q-tt667-mc20` and `q-tt800-mc20`, and the same figures in the CI of 15ec327) gave
