@@ -29,15 +29,17 @@ def square(time, rises, falls, slope=40 * PS):
 
 # Line fit
 
-def segment_delays(t0, tc, tf, bow, elements=None):
-    """Delays at every slot; `elements` gives the first steps, the rest share 15 tc."""
+def segment_delays(t0, tc, tf, bow, elements=None, gain=1.0):
+    """Delays at every slot; `elements` gives the first steps, the rest share 15 tc, and the fine
+    delay takes `gain` from coarse 1 up."""
     elements = list(elements or [tc] * bench.MEASURED_ELEMENTS)
     rest = (15 * tc - sum(elements)) / (15 - len(elements))
     steps = elements + [rest] * (15 - len(elements))
     delays = []
     for coarse, fine in bench.SLOTS:
         upper = max(fine - 32, 0)
-        delays.append(t0 + sum(steps[:coarse]) + (fine - upper) * tf + upper * tf * (1 + bow))
+        fine_ps = (fine - upper) * tf + upper * tf * (1 + bow)
+        delays.append(t0 + sum(steps[:coarse]) + fine_ps * (gain if coarse else 1.0))
     return np.array(delays) * PS
 
 
@@ -62,9 +64,31 @@ def test_fit_rejects_a_short_list_of_delays():
         bench.fit_line(delays[:4], delays)
 
 
-def test_element_slots_follow_fine_64_and_time_one_pulse_after_the_first():
-    assert bench.SLOTS[3] == (1, 0) and bench.SLOTS[2] == (0, 64)
-    assert [bench.burst_cycles(slot) for slot in range(len(bench.SLOTS))] == [3, 3, 3, 2, 2, 2, 3]
+def test_element_slots_come_before_the_fine_slots_and_time_one_pulse_after_the_first():
+    assert bench.SLOTS[:4] == ((0, 0), (1, 0), (2, 0), (3, 0))
+    assert [bench.burst_cycles(slot) for slot in range(len(bench.SLOTS))] == [3, 2, 2, 2, 3, 3, 3, 3]
+
+
+@pytest.mark.parametrize("deck", [0, 1])
+def test_no_fine_unit_turns_off_inside_a_line_deck(deck):
+    fines = [fine for _, fine in bench.LINE_DECKS[deck]]
+    assert fines == sorted(fines)
+
+
+@pytest.mark.parametrize("gain", [1.05, 0.97])
+def test_fine_gain_is_the_fine_delay_above_coarse_0_over_that_at_coarse_0(gain):
+    fit = bench.fit_line(segment_delays(200, 95, 1.6, 0.1, gain=gain),
+                         segment_delays(190, 97, 1.7, 0.0, gain=2 - gain))
+    assert fit["fine_gain"] == pytest.approx(gain)
+    assert fit["fine_gain_fall"] == pytest.approx(2 - gain)
+    assert fit["tf_ps"] == pytest.approx(1.6)
+    assert fit["element0_ps"] == pytest.approx(95)
+
+
+def test_fit_rejects_a_fine_delay_that_vanishes_above_coarse_0():
+    with pytest.raises(bench.BenchError, match="rising fine delay at fine 32"):
+        bench.fit_line(segment_delays(200, 95, 1.6, 0.1, gain=0.0),
+                       segment_delays(190, 97, 1.7, 0.0))
 
 
 def test_fit_returns_the_equations_it_was_built_from():
@@ -99,13 +123,14 @@ def test_fit_rejects_a_non_monotonic_fine_range():
 
 # Line waveforms
 
-def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=None):
+def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=None,
+               slots=bench.SLOTS):
     """Bursts through a line whose segments take rise_ps and fall_ps at each slot."""
-    schedule, stop = bench.line_schedule(period)
+    schedule, stop = bench.line_schedule(period, slots)
     time = np.arange(0, stop + 1e-9, 2 * PS)
     refs, l0s, l1s = ([], []), ([], []), ([], [])
     for slot, (_, first, _) in enumerate(schedule):
-        for cycle in range(bench.burst_cycles(slot)):
+        for cycle in range(bench.burst_cycles(slot, slots)):
             edges = (first + cycle * period + bench.EDGE / 2,
                      first + (cycle + 0.5) * period + bench.EDGE / 2)
             for index, (edge, segment) in enumerate(zip(edges, (rise_ps[slot], fall_ps[slot]))):
@@ -114,29 +139,32 @@ def line_waves(rise_ps, fall_ps, gate_ps, code_ps, period=1.25e-9, drop_l1_slot=
                 if slot != drop_l1_slot or cycle != 1:
                     l1s[index].append(edge + (gate_ps[index] + segment) * PS)
     clocks = [start for start, _, _ in schedule]
-    f0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[3] + code_ps[1] * PS])
-    c0 = square(time, [clocks[3] + code_ps[2] * PS], [])
+    if len(clocks) > 3:
+        c0 = square(time, [clocks[1] + code_ps[0] * PS], [clocks[4] + code_ps[1] * PS])
+        f0 = square(time, [clocks[4] + code_ps[2] * PS], [])
+    else:
+        f0 = c0 = np.zeros_like(time)
     clk = square(time, clocks, [clock + 1e-9 for clock in clocks])
     signals = [square(time, *refs), square(time, *l0s), square(time, *l1s), clk, f0, c0]
     return time, signals, schedule
 
 
-RISE = [200, 300, 400, 310, 405, 498, 1600]
+RISE = [200, 310, 405, 498, 300, 392, 400, 1600]
 
 
 def test_line_rise_and_fall_per_segment_and_gate():
-    rise, fall = RISE, [190, 310, 380, 290, 402, 480, 1580]
+    rise, fall = RISE, [190, 290, 402, 480, 310, 388, 380, 1580]
     time, signals, schedule = line_waves(rise, fall, (190, 170), (250, 270, 360))
     found = bench.line_figures(time, signals, schedule, VDD)
     assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
     assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
-    assert found["gate_rise"] / PS == pytest.approx([190] * 7, abs=0.05)
-    assert found["gate_fall"] / PS == pytest.approx([170] * 7, abs=0.05)
+    assert found["gate_rise"] / PS == pytest.approx([190] * 8, abs=0.05)
+    assert found["gate_fall"] / PS == pytest.approx([170] * 8, abs=0.05)
     assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
 
 
-@pytest.mark.parametrize("fall", [[190, 250, 430, 310, 405, 498, 1580],
-                                  [230, 310, 350, 310, 405, 498, 1580]])
+@pytest.mark.parametrize("fall", [[190, 310, 405, 498, 250, 392, 430, 1580],
+                                  [230, 310, 405, 498, 310, 392, 350, 1580]])
 def test_line_high_time_is_the_least_over_slots(fall):
     # The pulse is 625 ps high at the gate, and the segment adds fall - rise to it
     rise = RISE
@@ -146,6 +174,25 @@ def test_line_high_time_is_the_least_over_slots(fall):
     assert sorted(change)[0] == -50 and sorted(change)[-1] == 30
     assert found["l1_high_min"] / PS == pytest.approx(625 - 50, abs=0.05)
     assert found["l1_low_min"] / PS == pytest.approx(625 - 30, abs=0.05)
+
+
+def test_line_decks_join_in_slot_order():
+    rise, fall = RISE, [190, 290, 402, 480, 310, 388, 380, 1580]
+    parts = []
+    for slots in bench.LINE_DECKS:
+        picked = [bench.SLOTS.index(code) for code in slots]
+        time, signals, schedule = line_waves([rise[i] for i in picked], [fall[i] for i in picked],
+                                             (190, 170), (250, 270, 360), slots=slots)
+        parts.append(bench.line_figures(time, signals, schedule, VDD, slots))
+    assert "code" in parts[0] and "code" not in parts[1]
+    found = bench.joined_line_figures(parts)
+    assert found["segment_rise"] / PS == pytest.approx(rise, abs=0.05)
+    assert found["segment_fall"] / PS == pytest.approx(fall, abs=0.05)
+    assert found["code"] / PS == pytest.approx([250, 270, 360], abs=0.05)
+    assert found["l1_high_min"] == min(part["l1_high_min"] for part in parts)
+
+    with pytest.raises(bench.BenchError, match="code wires"):
+        bench.joined_line_figures(parts[1:])
 
 
 def test_line_slot_with_a_lost_pulse_fails():
@@ -209,15 +256,70 @@ def test_line_codes_are_the_controller_levels():
     schedule, _ = bench.line_schedule(1.25e-9)
     lines = bench.line_codes(schedule, VDD)[0].replace("\n+ ", " ").splitlines()
     drivers = {line.split()[0]: line.split() for line in lines if line.startswith("Xdrive_")}
-    assert drivers["Xdrive_f5"][1:4] == ["fine5", "f5", "fb5"]
+    assert drivers["Xdrive_f0"][1:4] == ["fine0", "f0", "fb0"]
     assert drivers["Xdrive_c3"][1:4] == ["coarse3", "c3", "c3_b"]
 
-    # fine 40 sits below the slot code only in slot 2 (0, 64), coarse 1 only in slot 3 (15, 0)
+    # fine 40 sits below the slot code only in slot 6 (0, 64), coarse 1 in slots 2, 3 and 7
+    label = bench.fine_label(40, bench.SLOTS)
     sources = {line.split()[0]: line for line in lines if line.startswith("V")}
-    fine = [float(value) for value in sources["Vf40"].split("pwl(")[1].rstrip(")").split()]
+    fine = [float(value) for value in sources[f"Vfine_{label}"].split("pwl(")[1].rstrip(")").split()]
     assert fine[1::2] == [0, 0, VDD, VDD, 0]
     coarse = [float(value) for value in sources["Vc1"].split("pwl(")[1].rstrip(")").split()]
-    assert coarse[1::2] == [0, 0, VDD]
+    assert coarse[1::2] == [0, 0, VDD, VDD, 0, 0, VDD]
+
+    # the joined driver stands for every wire of its group
+    count = len(bench.fine_groups(bench.SLOTS)[label][2])
+    assert count > 1
+    assert all(line.endswith(f"m={count} mult={count}") for line in lines
+               if line.startswith(f"Xdrive_{label}_"))
+    assert f"Cwire_f_{label} f_{label} 0 {10 * count}f" in lines
+
+
+def test_joined_wires_share_their_levels_and_side():
+    groups = bench.fine_groups(bench.SLOTS)
+    wires = sorted(wire for _, _, members in groups.values() for wire in members)
+    assert wires == list(range(1, 127))
+    for side, levels, members in groups.values():
+        for wire in members:
+            assert bench.fine_levels(wire, bench.SLOTS) == levels
+            assert (wire % 5 == 2) == (side == "inner")
+    # 40 and 41 change together on the tap node, 42 sits on the inner node, 64 never turns on
+    assert bench.fine_label(40, bench.SLOTS) == bench.fine_label(41, bench.SLOTS)
+    assert bench.fine_label(42, bench.SLOTS) != bench.fine_label(41, bench.SLOTS)
+    assert bench.fine_label(64, bench.SLOTS) != bench.fine_label(63, bench.SLOTS)
+    assert bench.fine_label(0, bench.SLOTS) is None
+
+
+def unit_count(cells, bank):
+    """Fine units of one bank in a line deck, counting m."""
+    count = 0
+    for line in cells.splitlines():
+        words = line.split()
+        if words[0].startswith(f"X{bank}unit"):
+            count += 1
+        elif words[0].startswith(f"X{bank}joined") and words[0].endswith("_SN"):
+            count += int(words[-1].split("=")[1])
+    return count
+
+
+@pytest.mark.parametrize("deck", [0, 1])
+def test_joined_banks_keep_every_unit(deck):
+    cells = bench.line_cells(bench.LINE_DECKS[deck])
+    assert unit_count(cells, "seg_bank_") == 127
+    assert unit_count(cells, "bank_l0_") == 127
+
+
+def test_first_line_deck_stops_one_cell_past_the_highest_turn():
+    low, top = (bench.line_cells(slots).splitlines() for slots in bench.LINE_DECKS)
+    names = {line.split()[0]: line.split() for line in low}
+    assert "Xseg_4" in names and "Xseg_5" not in names
+    assert names["Xseg_4"][3] == "vpwr"
+    assert not any(line.startswith("Cseg_r5 ") for line in low)
+    assert any(line.startswith("Xseg_15 ") for line in top)
+
+    schedule, _ = bench.line_schedule(1.25e-9, bench.LINE_DECKS[0])
+    codes = bench.line_codes(schedule, VDD, bench.LINE_DECKS[0])[0]
+    assert "Xdrive_c4 " in codes and "Xdrive_c5 " not in codes
 
 
 def test_divider_with_the_wrong_ratio_fails():
@@ -472,8 +574,8 @@ def test_listed_relock_case_gives_no_figure(monkeypatch):
 def deck_figures(code_ps=(250, 270, 360)):
     line = {"segment_rise": segment_delays(200, 95, 1.6, 0.1),
             "segment_fall": segment_delays(195, 96, 1.62, 0.05),
-            "gate_rise": np.array([300, 310, 320, 330]) * PS,
-            "gate_fall": np.array([280, 290, 300, 305]) * PS,
+            "gate_rise": np.array([300, 305, 308, 309, 310, 315, 320, 330]) * PS,
+            "gate_fall": np.array([280, 283, 285, 287, 290, 295, 300, 305]) * PS,
             "code": np.array(code_ps) * PS}
     flops = {"flop_a_ps": 160.0, "flop_b_ps": 163.0, "div_clk_ps": 380.0, "div_launch_ps": 230.0,
              "div_sample_ps": 220.0}
