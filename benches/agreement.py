@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agreement_measure  # noqa: E402
+import core_reduce  # noqa: E402
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import model  # noqa: E402
@@ -18,16 +19,25 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The preset sits this many fine codes above the model's lock code. The settle after a release
 # is a jagged function of that distance, because the gear's overshoot rings until the detector
-# answers against the direction of travel (120, 192, 192, 168, 144 and 264 cycles for 4 to 9 codes
-# in the tt model). At 7 codes a threshold one code away on the transistors moves it by a vote.
-PRESET_CODES = 7
+# answers against the direction of travel, and 4 codes is the shortest distance that still takes
+# the gear through a doubling.
+PRESET_CODES = 4
 
-# Reference cycles of the transistor transient from time zero. The override is released about
-# 130 cycles in at tt, because the coarse search has started at coarse 8 before the host's
-# writes arrive and the override then steps down one element a controller cycle. That leaves
-# some 300 cycles for a settle that the model puts at 168 to 192.
-TRANSISTOR_CYCLES = 448
+# The host clock runs at 500 MHz, so the preset writes wait in the register block before the
+# first clk_div edge. The clk_div side still takes them only after the coarse search has
+# started at coarse 8, and the override then steps down one element a controller cycle.
+HOST_HALF_PERIOD_PS = 1000
+
+# Reference cycles of the transistor transient from time zero. The release comes about 120
+# cycles in at tt, which leaves about 215 for the settle and one held vote.
+TRANSISTOR_CYCLES = 336
 MODEL_CYCLES = 600
+
+# Drawn fine codes reach this far below the lock code, for the overshoot of the gear, and above
+# the preset. The coarse search at fine 22 must also lie in them.
+SEARCH_FINE = 22
+BELOW_LOCK = 12
+ABOVE_PRESET = 3
 
 
 class AgreementError(RuntimeError):
@@ -44,6 +54,7 @@ def compile_host(run_dir, preset):
         f"-Ploop_ctrl_wrap.PresetCoarse={preset[0]}",
         f"-Ploop_ctrl_wrap.PresetFine={preset[1]}",
         "-Ploop_ctrl_wrap.HoldWrites=1",
+        f"-Ploop_ctrl_wrap.HostHalfPeriodPs={HOST_HALF_PERIOD_PS}",
         # the controller's package comes before the loop host, which names its state type
         "-o", str(vvp), *sources, str(ROOT / "benches/loop_ctrl_wrap.sv"),
     ]
@@ -68,16 +79,31 @@ def preset_code(lock):
     return coarse, fine + PRESET_CODES
 
 
-def transistor_settle(run_dir, fref_mhz, preset):
+def drawn_codes(lock, preset):
+    """Codes that the reduced core draws, from the search and the lock's overshoot up to the
+    preset, with every coarse cell kept."""
+    low = max(min(SEARCH_FINE, lock[1] - BELOW_LOCK), 0)
+    high = min(preset[1] + ABOVE_PRESET, 127)
+    try:
+        return core_reduce.Drawn(low, high, 15)
+    except core_reduce.ReduceError as error:
+        raise AgreementError(str(error)) from error
+
+
+def transistor_settle(run_dir, fref_mhz, preset, drawn):
     """Rows of the loop deck's trace after the same preset, and the deck's CPU seconds."""
     vvp = compile_host(run_dir, preset)
+    core = run_dir / "dll_core_reduced.spice"
+    core_reduce.write_core(core, drawn)
     settings = argparse.Namespace(fref_mhz=fref_mhz, ref_cycles=TRANSISTOR_CYCLES, run_cycles=0)
-    deck, stop, period, _ = loop.write_deck(run_dir, settings, vvp)
+    deck, stop, period, _ = loop.write_deck(run_dir, settings, vvp, core=core)
     cpu = loop.simulate(run_dir, deck, ["loop_waves.txt", "loop_trace.txt"])
     try:
-        read_preset, _, _, cycles = loop_measure.read_trace(run_dir / "loop_trace.txt")
+        trace = loop_measure.read_trace(run_dir / "loop_trace.txt")
+        loop_measure.check_drawn(trace, drawn.holds, str(drawn))
     except loop_measure.MeasureError as error:
         raise AgreementError(str(error)) from error
+    read_preset, _, _, cycles = trace
     if read_preset != preset:
         raise AgreementError(f"the host preset ({read_preset}) is not the bench's ({preset})")
     if not cycles or cycles[-1]["time"] < stop - 9 * period:
@@ -92,12 +118,21 @@ def window(rows, cycles):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-from", metavar="FOLDER",
+                        help="take the model fit in FOLDER/parameters.txt of an earlier run at this corner")
+    args = parser.parse_args()
     work = Path(environment("SIGNOFF_DIR"))
     fref_mhz = float(environment("SIGNOFF_FREF_MHZ"))
 
     # Fit and model settle
-    corner, path, parameters, _, fit_cpu = model.measure_here(fref_mhz)
-    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    if args.model_from:
+        corner = environment("SIGNOFF_CORNER")
+        path = Path(args.model_from) / "parameters.txt"
+        print(f"fit_from = {Path(args.model_from).name}", file=sys.stderr)
+    else:
+        corner, path, parameters, _, fit_cpu = model.measure_here(fref_mhz)
+        print(f"fit_cpu_s = {fit_cpu:.1f}")
     values = model.run_logic.read_corner(path)
     log_dir = work / "model_logs"
     log_dir.mkdir(parents=True, exist_ok=True)
@@ -112,7 +147,10 @@ def main():
         model.preset_trace(binary, corner, fref_mhz, values, preset, MODEL_CYCLES, log_dir))
 
     # Transistor settle
-    transistor_rows, transistor_cpu = transistor_settle(work, fref_mhz, preset)
+    drawn = drawn_codes(lock, preset)
+    print(f"drawn_fine_low = {drawn.low}")
+    print(f"drawn_fine_high = {drawn.high}")
+    transistor_rows, transistor_cpu = transistor_settle(work, fref_mhz, preset, drawn)
     print(f"transistor_cpu_s = {transistor_cpu:.1f}")
     start = agreement_measure.release_index(transistor_rows)
     span = transistor_rows[-1]["cycle"] - transistor_rows[start]["cycle"]
@@ -134,8 +172,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (AgreementError, agreement_measure.MeasureError, model.BenchError, ValueError,
-            OSError) as error:
+    except (AgreementError, agreement_measure.MeasureError, core_reduce.ReduceError,
+            model.BenchError, ValueError, OSError) as error:
         print(f"agreement bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
