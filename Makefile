@@ -44,11 +44,11 @@ test-model: setup
 line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
 
-# model against transistors after a preset release at CORNER, 800 MHz, outside CI
 # the quarter_mismatch row's 20 samples at both frequencies, outside CI
 quarter: setup
 	signoff sim benches/quarter.toml quarter --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out build/quarter
 
+# model against transistors after a preset release at CORNER, 800 MHz, outside CI
 agreement: setup
 	signoff sim benches/agreement.toml agreement --corner $(CORNER) --at fref_mhz=800 --out build/agreement-$(CORNER)
 

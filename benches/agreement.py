@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The preset sits this many fine codes above the model's lock code. The settle after a release
 # is a jagged function of that distance, because the gear's overshoot rings until the detector
-# answers against the direction of travel, and 4 codes is the shortest distance that still takes
-# the gear through a doubling.
+# answers against the direction of travel. From 4 codes the moves are 1, 1 and 2 codes and one
+# reversal, well under 150 cycles.
 PRESET_CODES = 4
 
 # The host clock runs at 500 MHz, so the preset writes wait in the register block before the
@@ -36,6 +36,7 @@ MODEL_CYCLES = 600
 # Drawn fine codes reach this far below the lock code, for the overshoot of the gear, and above
 # the preset. The coarse search at fine 22 must also lie in them.
 SEARCH_FINE = 22
+RESET_STATE = 0
 BELOW_LOCK = 12
 ABOVE_PRESET = 3
 
@@ -90,6 +91,14 @@ def drawn_codes(lock, preset):
         raise AgreementError(str(error)) from error
 
 
+def check_codes(cycles, drawn):
+    """Fail on a trace row out of reset whose code the reduced core does not draw."""
+    # Rows in reset carry code (0, 0) while the reduced core holds the low joined wires on.
+    # That ends when the search starts, long before the release, so those rows are not checked.
+    searched = [row for row in cycles if row["state"] != RESET_STATE]
+    loop_measure.check_drawn((None, None, None, searched), drawn.holds, str(drawn))
+
+
 def transistor_settle(run_dir, fref_mhz, preset, drawn):
     """Rows of the loop deck's trace after the same preset, and the deck's CPU seconds."""
     vvp = compile_host(run_dir, preset)
@@ -99,11 +108,10 @@ def transistor_settle(run_dir, fref_mhz, preset, drawn):
     deck, stop, period, _ = loop.write_deck(run_dir, settings, vvp, core=core)
     cpu = loop.simulate(run_dir, deck, ["loop_waves.txt", "loop_trace.txt"])
     try:
-        trace = loop_measure.read_trace(run_dir / "loop_trace.txt")
-        loop_measure.check_drawn(trace, drawn.holds, str(drawn))
+        read_preset, _, _, cycles = loop_measure.read_trace(run_dir / "loop_trace.txt")
+        check_codes(cycles, drawn)
     except loop_measure.MeasureError as error:
         raise AgreementError(str(error)) from error
-    read_preset, _, _, cycles = trace
     if read_preset != preset:
         raise AgreementError(f"the host preset ({read_preset}) is not the bench's ({preset})")
     if not cycles or cycles[-1]["time"] < stop - 9 * period:

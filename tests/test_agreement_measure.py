@@ -174,3 +174,38 @@ def test_model_window_counts_from_its_own_release():
     trace = rows([(30, False)] * 10, start=100)
     kept = agreement.window(trace, 24)
     assert [row["cycle"] for row in kept] == [100, 108, 116, 124, 132, 140]
+
+
+# Drawn codes of the reduced core
+
+def test_drawn_codes_hold_search_overshoot_and_preset():
+    import agreement
+    drawn = agreement.drawn_codes((1, 36), (1, 40))
+    assert (drawn.low, drawn.high) == (22, 43)
+    assert drawn.holds(8, 22) and drawn.holds(1, 24) and drawn.holds(1, 43)
+    assert not drawn.holds(1, 21) and not drawn.holds(1, 44)
+
+
+def test_drawn_codes_low_lock_reaches_below_search():
+    import agreement
+    drawn = agreement.drawn_codes((2, 28), (2, 32))
+    assert (drawn.low, drawn.high) == (16, 35)
+
+
+def test_drawn_codes_fail_for_a_preset_below_the_search():
+    import agreement
+    with pytest.raises(agreement.AgreementError):
+        agreement.drawn_codes((0, 40), (0, 10))
+
+
+def test_codes_in_reset_are_not_checked_but_the_search_is():
+    import agreement
+    drawn = agreement.drawn_codes((1, 36), (1, 40))
+    reset = {"time": 5.7e-9, "coarse": 0, "fine": 0, "state": 0}
+    search = {"time": 45.7e-9, "coarse": 8, "fine": 22, "state": 1}
+    agreement.check_codes([reset, search], drawn)
+    low = dict(search, fine=21)
+    with pytest.raises(loop_measure.MeasureError):
+        agreement.check_codes([reset, low], drawn)
+    with pytest.raises(loop_measure.MeasureError):
+        agreement.check_codes([dict(reset, state=None)], drawn)

@@ -1,8 +1,8 @@
 # Model against transistors
 
 The agreement bench checks that the loop model predicts how the transistor loop settles. Both
-start from the same preset code, a few fine codes above the lock code, and are released into
-tracking through the hold path. We count the reference cycles until lock holds with the code
+start from the same preset code, a few fine codes above the model's lock code, and are released
+into tracking through the hold path. We count the reference cycles until lock holds with the code
 within one of its final value, once on the model and once on the transistors, and the figure is
 the difference of the two counts over the transistor count.
 
@@ -15,24 +15,35 @@ corner does the following at 800 MHz:
    `benches/model.py`, schematic, the same decks as the model bench).
 2. It runs the model's lock case from reset on those parameters and takes the code at which the
    model locks.
-3. It sets the preset `PRESET_CODES` (7) fine codes above that code and runs the model's
+3. It sets the preset `PRESET_CODES` (4) fine codes above that code and runs the model's
    `preset` case, which resets the loop, writes OVERRIDE and then CTRL with `override_en` and
    `hold`, waits until the code is in force and writes CTRL with `hold` alone.
-4. It runs the loop deck of `benches/loop.py` (`spice/dll_core.spice` with the controller RTL
-   under `d_cosim`, the code drivers in place) for 448 reference cycles from the same preset.
-   The host is the loop bench's `benches/loop_ctrl_wrap.sv` with `HoldWrites` set, which puts
-   the `hold` bit in both of its CTRL writes. The deck keeps the loop bench's numerics, a maximum step
-   of a fiftieth of the period, because the figure is a count of cycles.
+4. It runs the loop deck of `benches/loop.py` for 336 reference cycles from the same preset, on
+   the reduced core of `benches/core_reduce.py` (see Reduced core). The controller RTL runs under
+   `d_cosim` with the code drivers in place. The host is the loop bench's
+   `benches/loop_ctrl_wrap.sv` with `HoldWrites` set, which puts the `hold` bit in both of its
+   CTRL writes, and with its host clock at 500 MHz.
 5. It reads both controller traces and prints the figures below.
 
+`--model-from FOLDER` takes the fit from `FOLDER/parameters.txt` of an earlier run at the same
+corner instead of step 1. It is meant for repeating a transistor run while designing, and the
+sign-off never passes it.
+
+The deck keeps the loop bench's settle numerics: a largest step of a fiftieth of the period
+(25 ps at 800 MHz), trapezoidal integration with device bypass and KLU, and `trtol` 7 for the
+XSPICE devices. These are not the converged numerics of a timing figure. That is acceptable here
+because the figure is a count of reference cycles, and a detector decision near its threshold
+is the only place where the step can change it.
+
 The bench has its own configuration, `benches/agreement.toml`, which includes the sign-off's, and
-`make agreement CORNER=NAME` runs it. It is kept out of CI because a run takes about 85 CPU
-minutes (see Run time below).
+`make agreement CORNER=NAME` runs it. It is kept out of CI because a run at tt costs about 33 CPU
+minutes (see Run time).
 
 The release is taken from the trace as the first controller cycle out of override, on either
-side, so the host clocks of the two benches (50 MHz in the model, 100 MHz in the deck) do not
-enter the count. Every trace row after the release must be in tracking. A verify trial or a
-search after the release fails the bench, since the hold path runs none.
+side, so the host clocks of the two benches (50 MHz in the model, 500 MHz in the deck) and the
+paths up to the release do not enter the count. Every trace row after the release must be in
+tracking. A verify trial or a search after the release fails the bench, since the hold path runs
+none.
 
 The settle is counted from the release to the first controller cycle from which, to the end of
 the trace, lock is high, the coarse code equals its final value and the fine code is within one
@@ -44,6 +55,7 @@ as the transistors got, so both final values are taken at the same point.
 |---|---|
 | `model_lock_coarse`, `model_lock_fine` | Lock code of the model from reset |
 | `preset_coarse`, `preset_fine` | Preset of both runs |
+| `drawn_fine_low`, `drawn_fine_high` | Fine codes drawn one by one in the reduced core |
 | `model_settle_cycles`, `transistor_settle_cycles` | Reference cycles from the release until lock holds with the code within one |
 | `model_final_*`, `transistor_final_*` | Code at the end of each trace |
 | `settle_error_pct` | Magnitude of the model's count less the transistors', over the transistors', in percent |
@@ -51,6 +63,24 @@ as the transistors got, so both final values are taken at the same point.
 
 The row `model_agreement` takes `settle_error_pct`, at most 20% at every corner at 800 MHz. The
 error is an absolute value because the row has only an upper bound.
+
+## Reduced core
+
+The transistor run uses `core_reduce.reduced_core`, as the loop bench does. Fine units outside
+the drawn codes are static for the whole run, so the static ones of each code wire are joined
+into one copy with `m` and `mult` set to the count. Every coarse cell is kept, because the
+controller's coarse search starts at coarse 8 before the override is in force (see The
+stimulus). The drawn fine codes run from fine 22, where the search sits, or from 12 codes below
+the model's lock if that is lower, up to 3 codes above the preset. At tt that is fine 22 to 43.
+The bench fails if the controller trace shows any code outside the drawn ones from the search on.
+The rows in reset are not checked. They carry code (0, 0) while the reduced core holds the
+joined wires below the drawn codes on, and that difference ends when the search starts, long
+before the release.
+
+The reduced deck peaked at 2.36 GB at tt, against 4.44 GB for the full core in the first run of
+this bench. The reduction itself was checked by the loop bench in both forms at tt and 800 MHz
+(`doc/loop.md`). It has not been run in both forms on this deck, because a full-core run of the
+same length costs about 50 CPU minutes.
 
 ## The stimulus
 
@@ -62,7 +92,7 @@ bench's test, whose detector reads early below fine 71, released at fine 78: the
 reversal, six votes or 144 cycles after the release. A distance that the gear overshoots by more
 makes the code ring between two points until the detector, inside its aperture, answers against
 the direction of travel, so the count jumps by several votes from one code to the next. The
-model shows this at every corner:
+model showed this at every corner with the fit of commit 15398eb:
 
 | Fine codes above lock | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|
@@ -72,82 +102,94 @@ model shows this at every corner:
 
 These come from the preset case of commit 15398eb on the parameters of runs `fit-CORNER` (the
 model bench at 800 MHz on 096fb25, schematic), with lock at (1, 38), (0, 53) and (2, 28) at tt, ss
-and ff. We took 7 codes because its neighbours at tt and ss are within one vote of it, so a
-transistor threshold one code away from the model's moves the count by about 15%. At ff the
-step to 8 codes is much longer, so the ff figure depends on the model placing the threshold
-within a code.
+and ff. The fit has changed since (the fine gain above coarse 0), so the table shows the shape
+and not the present counts.
 
-A preset of one coarse element above lock, about a third of a period of line error, is the
-stimulus that the specification's row names. The model settles from there in 504 cycles at tt,
-and from fine 113 at ss in 456 cycles. With the 130 cycles before the release in the deck, such
-a transistor run would cover about 660 reference cycles, over 100 CPU minutes a corner at the
-rate measured below, which the sign-off's time cannot hold. The bench therefore uses the fine offset, and the
-row is judged on it.
+We take 4 codes because the gear then goes through one doubling (moves of 1, 1 and 2 codes) and
+one reversal, which settles in well under 150 cycles on the model at every corner. On the present tt fit it
+settles in 144 cycles (see Results). Its neighbour at 5 codes is three votes longer, so a
+transistor threshold one code from the model's moves the count by 50% or more. The row therefore
+also judges how well the model places the threshold.
+
+The row names a phase step of one coarse element, about a third of a period of line error. The
+model settles from there in 504 cycles at tt, and from fine 113 at ss in 456 cycles (fit of
+15398eb). With the 120 cycles before the release in the deck, such a transistor run would cover
+about 650 reference cycles, some 810 ns, or about 50 CPU minutes at the rate measured below, and
+the whole run near an hour a corner. The fine preset exercises the same path after the release:
+the hold path, the vote, the gear and the reversal that asserts lock. What it leaves out is the
+long run of doubled steps across a coarse element, which is only longer and does not reverse.
 
 The offset also keeps away from the harmonic boundary of the run-mode detector at ss. At ss
 and 800 MHz the loop locks at coarse 0, and one element more puts the line near 1.5 periods,
 where the detector reads the wrong direction and the hold path, which runs no trials, can walk
-the code to twice the period. Seven fine codes add about 40 ps to a line of one period there.
+the code to twice the period. Four fine codes add about 25 ps to a line of one period there.
+
+The host writes cannot put the override in force before the search starts. The clk_div side of
+the register block takes them only after its reset synchroniser, by which time the coarse search
+has gone to coarse 8, and the override then steps the coarse code down one element a controller
+cycle. The release therefore comes about 120 reference cycles into the deck at tt with the 500
+MHz host clock, and about 130 with the loop bench's 100 MHz one.
 
 ## Results
 
-Only the typical corner has run, in `build/runs/agreement-tt` (`signoff sim
-signoff/bhitti_line.toml agreement --corner tt_027C_1v80 --at fref_mhz=800` at commit 15398eb,
-when the bench was still in the sign-off configuration with 80 minutes, schematic for the block
-decks and the loop deck). It gives no figure for the row.
+The typical corner has one figure so far. The model fit comes from run `agreement-red-tt` (the bench
+of commit 235e967 before `--model-from` was added and with a 256-cycle deck, schematic block
+decks), whose transient was stopped once the trace showed that 256 cycles could not hold the
+settle. The transistor run is
+`agreement-red2-tt` (`--model-from` on that fit, commit 235e967, schematic, reduced core). That
+bench stopped with "the controller left the drawn codes" on the reset rows, which hold code
+(0, 0) for the first four controller cycles. Those rows are now left out of the check (see
+Reduced core). The figures in the table were read from the run folder's
+`loop_trace.txt` and `model_logs/preset.log` with the bench's own measurement functions, and
+every row from the search on lies in the drawn codes.
 
 | Figure | tt_027C_1v80, 800 MHz |
 |---|---|
-| Model lock code from reset | (1, 38) |
-| Preset | (1, 45) |
-| Model settle | 168 cycles, final code (1, 38) |
-| Transistor settle | not settled when the run was stopped, 288 cycles after the release |
-| `fit_cpu_s` | 504.8 |
-| Loop deck | 4175 CPU s and 4.44 GB peak when it was stopped at 516 ns of 560 |
+| Model lock code from reset | (1, 36) |
+| Preset | (1, 40) |
+| Model settle | 144 cycles, final code (1, 36) |
+| Transistor settle | 168 cycles, final code (1, 33) |
+| `settle_error_pct` | 14.3 |
+| Fit (`fit_cpu_s`, run `agreement-red-tt`) | 303 s |
+| Loop deck, 336 cycles (run `agreement-red2-tt`) | 1376 CPU s, 2.30 GB peak |
 
-The sign-off stopped the run at the bench's 80 minutes then in force, so the bench printed no
-settle figures. The codes below are read from the two traces of that run folder
-(`model_logs/preset.log` and `loop_trace.txt`), one row a vote of 24 reference cycles from each
-release.
+The row's limit is 20%, so tt meets it on this run. Note that the transistors only just settled
+inside the deck. Lock was asserted 168 cycles after the release and held for the last three
+controller cycles, which is exactly the vote the rule needs. The codes after each release, one
+row a vote of 24 reference cycles, are below.
 
 | Vote | Model fine code | Transistor fine code |
 |---|---|---|
-| 0 | 45 | 45 |
-| 1 | 44 | 44 |
-| 2 | 43 | 43 |
-| 3 | 41 | 41 |
-| 4 | 37 | 37 |
-| 5 | 38 | 29 |
-| 6 | 39 | 30 |
-| 7 | 38, lock | 31 |
-| 8 | 39, lock | 33 |
-| 9 | 38, lock | 37 |
-| 10 | 39, lock | 36 |
-| 11 | 38, lock | 35, run stopped |
+| 0 | 40 | 40 |
+| 1 | 39 | 39 |
+| 2 | 38 | 38 |
+| 3 | 36 | 36 |
+| 4 | 37 | 32 |
+| 5 | 38 | 33 |
+| 6 | 37, lock | 34 |
+| 7 | 36, lock | 33, lock |
 
-Lock never rose on the transistors, and the coarse code stayed at 1 on both sides.
+Both sides move the same way for three votes. At fine 36 the model reads early and reverses,
+while the transistor detector still reads late and the gear takes 4 codes down to 32. The
+transistors read early at 32 and 33 and late at 34, so their threshold lies between fine 33 and
+34, two to three codes below the model's. Both traces need one reversal more after the first,
+and the counts differ by one vote. The agreement therefore depends on the model's threshold
+being within a few codes of the transistors', which the fit change (fine gain above coarse 0)
+brought from four codes (`doc/notes/agreement-lock-offset-tt.md`) to two or three at tt.
 
-The two traces are alike for the first four moves, down to fine 37. There the model's detector
-reads early, and the model reverses and locks at 38. The transistor detector still reads late at
-37, so the next vote takes 8 codes down to 29. The transistors'
-run-mode threshold at tt and 800 MHz is fine 34 (`doc/trial.md`, CI of 5d7e9e2), four codes
-below the model's lock code. From the same preset the transistors therefore see 11 codes of
-error and the model 7. The model itself takes 288 to 312 cycles from 10 to 12 codes above its
-lock at tt, against 168 from 7, so the two counts cannot agree. The row cannot be judged until the model's line puts the lock within about a code of the
-transistors' at the corner.
+The ss and ff corners have not been run.
 
-The ss and ff runs have not been made. From the fit runs above, the model puts the ss lock at
-(0, 53) and the ff lock at (2, 28), so the presets would be (0, 60) and (2, 35), and the model
-settles in 168 and 192 cycles.
+The first run of the bench, `agreement-tt` (commit 15398eb, full core, preset 7 codes above a
+lock at (1, 38), loop bench host clock), never locked on the transistors and gave no figure. It
+cost 4175 CPU s and 4.44 GB for 516 ns of its 560 before it was stopped.
 
 ## Run time
 
-The block decks of the fit took 505 CPU seconds in the tt run and 568 to 741 s in the fit runs,
-on a machine shared with four other sets of runs. In the tt run the loop deck took about 760 CPU
-seconds to expand to 4.44 GB and then about 6.7 CPU seconds a simulated ns, so the 560 ns of the
-deck come to about 75 CPU minutes and a whole run to about 85. That is far past the 16 CPU minutes
-a corner that the CI budget allows for the transistor part, for two reasons. The override is
-released only about 130 reference cycles into the deck, because the coarse search has already
-moved to coarse 8 before the host's writes arrive and the override steps back one element a
-controller cycle. The settle itself needs some 170 to 200 cycles and one more vote, since the
-filter votes every 24 cycles.
+At tt the loop deck expands in about two minutes to 2.3 GB and then costs about 2.9 CPU seconds
+a simulated ns, against 6.7 for the full core. A run at a corner is the fit (303 CPU s at tt) and
+the deck (1376 CPU s), about 28 CPU minutes, or about 84 for the three corners. That is above
+the 25 CPU minutes a corner that the sign-off can hold for this row, so the bench stays in
+`benches/agreement.toml`. About 150 of the deck's 420 ns go to the coarse search and the override's
+walk down from coarse 8 before the release. Starting the controller in override at the preset
+from time zero, as the loop bench's start in lock does for tracking, would save about 7 CPU
+minutes a corner.
