@@ -36,7 +36,7 @@ because the figure is a count of reference cycles, and a detector decision near 
 is the only place where the step can change it.
 
 The bench has its own configuration, `benches/agreement.toml`, which includes the sign-off's, and
-`make agreement CORNER=NAME` runs it. It is kept out of CI because a run at tt costs about 33 CPU
+`make agreement CORNER=NAME` runs it. It is kept out of CI because a run at tt costs about 28 CPU
 minutes (see Run time).
 
 The release is taken from the trace as the first controller cycle out of override, on either
@@ -114,15 +114,15 @@ also judges how well the model places the threshold.
 The row names a phase step of one coarse element, about a third of a period of line error. The
 model settles from there in 504 cycles at tt, and from fine 113 at ss in 456 cycles (fit of
 15398eb). With the 120 cycles before the release in the deck, such a transistor run would cover
-about 650 reference cycles, some 810 ns, or about 50 CPU minutes at the rate measured below, and
-the whole run near an hour a corner. The fine preset exercises the same path after the release:
+about 650 reference cycles, some 810 ns, or about 40 CPU minutes at the rate measured below, and
+the whole run near 45 CPU minutes a corner. The fine preset exercises the same path after the release:
 the hold path, the vote, the gear and the reversal that asserts lock. What it leaves out is the
 long run of doubled steps across a coarse element, which is only longer and does not reverse.
 
 The offset also keeps away from the harmonic boundary of the run-mode detector at ss. At ss
 and 800 MHz the loop locks at coarse 0, and one element more puts the line near 1.5 periods,
 where the detector reads the wrong direction and the hold path, which runs no trials, can walk
-the code to twice the period. Four fine codes add about 25 ps to a line of one period there.
+the code to twice the period. Four fine codes add about 23 ps to a line of one period there.
 
 The host writes cannot put the override in force before the search starts. The clk_div side of
 the register block takes them only after its reset synchroniser, by which time the coarse search
