@@ -28,8 +28,8 @@ PRESET_CODES = 4
 # started at coarse 8, and the override then steps down one element a controller cycle.
 HOST_HALF_PERIOD_PS = 1000
 
-# Reference cycles of the transistor transient from time zero. The release comes about 120
-# cycles in at tt, which leaves about 215 for the settle and one held vote.
+# Reference cycles of the transistor transient from time zero. The release comes about 150
+# cycles in at tt, which leaves about 185 for the settle and one held vote.
 TRANSISTOR_CYCLES = 336
 MODEL_CYCLES = 600
 

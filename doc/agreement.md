@@ -113,8 +113,8 @@ also judges how well the model places the threshold.
 
 The row names a phase step of one coarse element, about a third of a period of line error. The
 model settles from there in 504 cycles at tt, and from fine 113 at ss in 456 cycles (fit of
-15398eb). With the 120 cycles before the release in the deck, such a transistor run would cover
-about 650 reference cycles, some 810 ns, or about 40 CPU minutes at the rate measured below, and
+15398eb). With the 150 cycles before the release in the deck, such a transistor run would cover
+about 680 reference cycles, some 850 ns, or about 40 CPU minutes at the rate measured below, and
 the whole run near 45 CPU minutes a corner. The fine preset exercises the same path after the release:
 the hold path, the vote, the gear and the reversal that asserts lock. What it leaves out is the
 long run of doubled steps across a coarse element, which is only longer and does not reverse.
@@ -127,8 +127,9 @@ the code to twice the period. Four fine codes add about 23 ps to a line of one p
 The host writes cannot put the override in force before the search starts. The clk_div side of
 the register block takes them only after its reset synchroniser, by which time the coarse search
 has gone to coarse 8, and the override then steps the coarse code down one element a controller
-cycle. The release therefore comes about 120 reference cycles into the deck at tt with the 500
-MHz host clock, and about 130 with the loop bench's 100 MHz one.
+cycle. The release therefore comes about 150 reference cycles into the deck at tt (run
+`agreement-red2-tt`). The 500 MHz host clock did not bring it earlier than the 130 cycles seen
+with the loop bench's 100 MHz host in the first run.
 
 ## Results
 
