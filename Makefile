@@ -44,7 +44,6 @@ test-model: setup
 line supply loop: setup
 	$(SIM) $@ --corner $(CORNER)
 
-# model against transistors after a preset release at CORNER, 800 MHz, outside CI
 # the quarter_mismatch row's 20 samples at both frequencies, as in CI
 quarter: setup
 	$(SIM) quarter --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out build/quarter
@@ -56,8 +55,9 @@ quarter-shares: setup
 	signoff sim benches/quarter.toml $(addprefix quarter_,$(QUARTER_GROUPS)) --corner tt_027C_1v80 \
 	  --samples 20 --at fref_mhz=667 -j $(JOBS) --out build/quarter-shares
 
+# model against transistors after a preset release at CORNER, 800 MHz, as in CI
 agreement: setup
-	signoff sim benches/agreement.toml agreement --corner $(CORNER) --at fref_mhz=800 --out build/agreement-$(CORNER)
+	$(SIM) agreement --corner $(CORNER) --at fref_mhz=800 --out build/agreement-$(CORNER)
 
 # every fine code under the 800 MHz clock in four decks of 32 codes at one corner, outside CI
 SWEEP_CONFIG := benches/line_sweep.toml
