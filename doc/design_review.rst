@@ -8,7 +8,7 @@ or run that covers it now. A second reading of the plan, also without simulation
 cases R2-1 to R2-6. The later reviews read the cells, benches, records and runs of the design as
 it grew and added DR-10 to DR-66.
 
-The statuses follow the tree of commit 15ec327. Every figure in them names its run and whether it
+The statuses follow the tree of commit 28883d1 and its clean-clone CI. Every figure in them names its run and whether it
 comes from the model or the schematic, since no block is drawn yet.
 
 Status words: *covered* means the named test or run is in CI (the sign-off configuration or
@@ -81,9 +81,8 @@ First review
        detector one period later through the gate copy.
      - ``trial`` bench at tt: trial threshold against the free-running
        threshold within 2 fine codes.
-     - partly covered: ``trial`` runs in the sign-off at tt only, ``trial_offset_codes`` 0 at 800
-       MHz (clean-clone CI of 5d7e9e2, schematic). ss and ff have no window yet (``trial_corners``
-       in ``signoff/pending``).
+     - covered: ``trial`` runs in the sign-off on the reduced core at ss, tt and ff,
+       ``trial_offset_codes`` -1, 0 and -1 at 800 MHz (clean-clone CI of 28883d1, schematic).
    * - DR-5
      - A lock code at a fine end let a 5% step or a droop force a carry that
        moved the quarter tap by a coarse element with lock high.
@@ -123,9 +122,9 @@ First review
      - Time a 20-cycle loop first, preset within 4 codes, two-run form where a
        settle passes 30 minutes, ISF pulses spaced in one transient.
      - CPU time of each bench, recorded in ``doc/loop.md`` and the README.
-     - partly covered: the loop takes the two-run form at every corner in the sign-off, about 30 CPU
-       minutes a run on a loaded machine (``doc/loop.md``), and CI's cost table prints every run.
-       The README's table predates that form (``ci_time`` in ``signoff/pending``).
+     - covered: the loop takes the two-run form at every corner in the sign-off on the reduced core,
+       CI's cost table prints every run, and the README's cost table comes from the clean-clone CI
+       of 28883d1. That CI is still over its time aim (``ci_time`` in ``signoff/pending``).
    * - DR-9
      - A 5% step at 667 MHz is 19 to 20 fine codes at ff, more than five
        geared votes cover.
@@ -278,9 +277,8 @@ Review of the first loop on transistors
      - moderate
      - Dummy flop input on B in ``dll_core``.
      - ``trial`` bench at tt (``trial.trial_offset_codes``).
-     - partly covered: with the dummy in ``dll_core`` the tt trial gives ``trial_offset_codes`` 0
-       (clean-clone CI of 5d7e9e2, schematic). ss and ff are not run (``trial_corners`` in
-       ``signoff/pending``).
+     - covered: with the dummy in ``dll_core`` the trial gives ``trial_offset_codes`` -1, 0 and -1
+       at ss, tt and ff (clean-clone CI of 28883d1, schematic, reduced core).
    * - DR-14
      - The loop's finish flag fell while every code driver switched, and the ff
        run ended in a convergence failure.
@@ -376,8 +374,8 @@ Review of the first loop on transistors
        (``benches/run_cost.py``), the line sweep of every code as a make target.
      - CI's log.
      - covered: ``.ci/jobs`` takes ``-j`` from cores and memory (``tests/test_ci_jobs.py``), and
-       CI's log prints the cost table of every run. Loop decks take one of three deck slots, first
-       in the clean-clone CI of 15ec327.
+       CI's log prints the cost table of every run. The decks that draw only the code wires which
+       switch (``doc/notes/ci-time.md``) let eight runs go at once on 23 GB.
    * - DR-25
      - ``pip install`` into the system python3 is refused on Debian.
      - serious
@@ -439,8 +437,8 @@ Review of the revised plan
        a criterion (the four-device unit took 5.3 GB and was withdrawn).
      - CI's log.
      - partly covered: ``-j`` from memory, the cost table and the two-run loop at every corner are
-       in the sign-off. At ff 800 MHz that form gives ``locked`` 0 (run ``two-ff800`` of c3b78cc,
-       ``lock_corners``), and CI is over its time aim (``ci_time``).
+       in the sign-off, and ``locked`` is 1 at all six points (clean-clone CI of 28883d1, schematic,
+       reduced core). CI is still over its time aim (``ci_time``).
    * - DR-31
      - The agreement row had no defined stimulus.
      - serious
@@ -633,9 +631,10 @@ Review of the corners work
      - serious
      - A line error of about a third of a period.
      - ``agreement``.
-     - not covered yet: the stimulus starts one element above the model's lock, at (1, 45) at tt 800
-       MHz, and gives no figure there (schematic). ss and ff have not run (``model_agreement`` in
-       ``signoff/pending``).
+     - partly covered: ``agreement`` runs in the sign-off at every corner on the reduced core, from a
+       preset four fine codes above the model's lock rather than a line error of a third of a
+       period. Clean-clone CI of 28883d1: 14.29% at tt; no figure at ss (not settled in the deck)
+       or ff (operating point by gmin stepping) (``model_agreement`` in ``signoff/pending``).
    * - DR-49
      - The CI budget did not close on measured runs.
      - serious
@@ -669,9 +668,9 @@ Review of the corners work
      - serious
      - The two-run form at tt within 10 minutes, ending with its table.
      - The first command in a fresh clone.
-     - not covered yet: ``make lock-typical`` ends with its table and exit 0 when the loop ran, but
-       each run takes about 30 CPU minutes and the command has not been timed in a fresh clone
-       (``first_command`` in ``signoff/pending``).
+     - not covered yet: ``make lock-typical`` ends with its table and exit 0 when the loop ran, and
+       took 1420 s of wall time on a loaded machine before the cheaper fit; it has not been timed in
+       a fresh clone (``first_command`` in ``signoff/pending``).
 
 Review of the both-edges and mode-change work
 ---------------------------------------------
@@ -726,7 +725,7 @@ Review of the both-edges and mode-change work
        and no bypass, and ``doc/loop.md`` names these numerics beside both rows.
      - ``loop`` in the two-run form.
      - covered: the sign-off's two-run form takes both quarter rows from a transistor run on these
-       numerics (runs ``two-*`` of c3b78cc, schematic). The full settle, with a T/50 step and
+       numerics (clean-clone CI of 28883d1, schematic, reduced core). The full settle, with a T/50 step and
        bypass, is only ``make loop-settle`` and feeds no row.
    * - DR-57
      - The gate's select latch keeps its input nfet on until ref_b falls, one inverter after ref
@@ -785,8 +784,8 @@ Review of the both-edges and mode-change work
        DR-65), every figure from one named run, and statuses written from the last whole run.
      - CI's cost table.
      - partly covered: the model bench reads the kit from ``PDK_ROOT`` with no fallback, the
-       400,000-cycle claim is gone, and the datasheet, area, CI time and first command stand in
-       ``signoff/pending``. The clean-clone CI of 15ec327 is the first with the present forms.
+       400,000-cycle claim is gone, the README's figures and cost table come from the clean-clone CI
+       of 28883d1, and the datasheet, area, CI time and first command stand in ``signoff/pending``.
 
 Review of the update-window plan
 --------------------------------
@@ -831,9 +830,10 @@ Review of the update-window plan
      - 75 minutes on 8 cores with nothing else running (about 400 CPU minutes) and each run within
        half its bench's limit, met by bench form and never by fewer samples or corners.
      - CI's cost table.
-     - partly covered: the segment deck of the line, the two-run loop and the supply ISF on segment 1
-       are in the sign-off. The reduced quarter deck ran there in the CI of 15ec327, which passed 120
-       minutes, so it and the agreement bench are outside it; CI is over the 75-minute aim (``ci_time``).
+     - partly covered: every bank deck draws only the code wires that switch, the loop, trial and
+       agreement run on the reduced core, and the quarter and agreement benches are back in the
+       sign-off. The clean-clone CI of 28883d1 took 89.6 minutes and 529.7 CPU minutes, inside
+       CI's 120 and over the 75-minute aim (``ci_time``).
    * - DR-66
      - After lock a geared fine move of up to 8 codes (the default gear) or 15 moves the quarter tap
        12 to 34 ps at ss, where a code adds 1.45 ps a segment on average and up to 4 ps at single

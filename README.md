@@ -31,37 +31,35 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
-commit 15ec327 on an 8-core machine at five runs at once. That run is the one whose results are
-quoted here, and it held the quarter samples in the sign-off, which the present configuration
-keeps out for CI's time (`signoff/pending`, row `ci_time`). Limits are the specification's. The
-whole list of what is not met or not built yet is `signoff/pending`.
+commit 28883d1 on an 8-core machine at eight runs at once, with nothing else running. Limits are the
+specification's. The whole list of what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|---|
 | coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | 555.8 | whole line at coarse 0, fine 0 (`doc/line.md`) |
-| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8206.3 | 6185.0 | 4974.4 | least delay plus four times segment 1's coarse steps |
-| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.454, 6.95, 2.59, 47.01%, 8.50% | 1.567, 5.94, 2.61, 48.69%, 6.85% | 1.499, 4.69, 2.04, 48.85%, 6.63% | P0 passes one pulse in eight, as in the core |
-| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | 0 at 667 and 800 MHz (open) | two-run form: the model settle, then ten cycles on transistors from its lock (`doc/loop.md`) |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | -4.84 (667), -3.48 (800) | +1.47 (667), -0.67 (800) | +3.06 (667), +1.63 (800) | the ten transistor cycles, 5 ps step, trtol 1, reltol 1e-4, no bypass |
-| quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | +4.22 (667), -1.76 (800) | -1.51 (667), -5.55 (800) | as above |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.51 (4.91 at 667 MHz), controller not counted | | as above |
-| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.20 / +24.30 at 800 MHz; -33.49 / +28.93 at 667 MHz (open) | | 20 samples a frequency on the reduced deck (`doc/quarter.md`) |
-| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.977 / 0.712, -1.51%, -3.86 | 0.832 / 0.658, -4.84%, +4.60 | 0.672 / 0.539, -6.17%, -5.38 (open) | one segment where it sits; the segment row now times both ends of the fine range (`doc/line.md`); the ff segment figure from run `segment_lock-ff` of 8cc3489, because that run of the CI of 15ec327 had not ended when these records were written |
+| coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8206.3 | 6185.1 | 4974.2 | least delay plus four times segment 1's coarse steps |
+| fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.454, 6.95, 2.59, 47.01%, 8.50% | 1.567, 5.94, 2.65, 48.69%, 6.86% | 1.498, 4.72, 1.99, 48.85%, 6.63% | decks with the static code wires joined by class; P0 passes one pulse in eight, as in the core |
+| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | two-run form: the model fitted and settled, then ten cycles on the reduced core from two codes below its lock, the correction judged against the transistors' own phase (`doc/loop.md`) |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | -4.85 (667), -3.47 (800) | -3.74 (667), -2.51 (800) | +0.44 (667), +1.54 (800) | the ten transistor cycles, 5 ps step, trtol 1, reltol 1e-4, no bypass |
+| quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | -1.47 (667), -3.29 (800) | -2.82 (667), -5.54 (800) | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.45 (4.84 at 667 MHz), controller not counted | | as above |
+| quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.09 / +19.00 at 800 MHz; -33.12 / +21.87 at 667 MHz (open) | | 20 samples a frequency on the 12-code reduced deck; the tap buffers' input nfet carries nearly all of the spread (`doc/quarter.md`) |
+| fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.978 / 0.712, -1.49%, -3.86 | 0.832 / 0.661, -4.84%, +4.59 | 0.679 / 0.526, -6.12%, -5.38 (open) | one segment where it sits, both ends of the fine range at the lock coarse codes (`doc/line.md`) |
 | supply rows | `supply.jitter_pp_ps`, `supply.ripple_pp_ps`, `supply.isf_error_pct` | at most 25 ps, 25 ps, 20% | 12.89, 12.97, 2.76% | 12.71, 12.75, 4.15% | 8.58, 8.77, 9.00% | 800 MHz at the loop's lock codes, code drivers on the stages' supply; the 12 ps stretch row is missed at ss and tt |
-| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 553 / 319 | 558 / 367 | model fitted to block runs in the same bench, worst of 667 and 800 MHz (`doc/model.md`) |
+| lock_time, relock_time | `model.lock_cycles`, `model.relock_cycles` | at most 800, at most 400 | 446 / 319 | 558 / 319 | 558 / 343 | model fitted to block runs in the same bench, worst of 667 and 800 MHz (`doc/model.md`) |
 | scenario_failures (own row) | `model.scenario_failures` | 0 | 0 | 0 | 0 | model, both frequencies |
-| carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.16 | 5.30 | 11.17 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz |
+| carry_jump (own row) | `model.carry_jump_ps` | at most 20 ps | 9.08 | 2.03 | 10.0 | model, drift across -40 to 125 C with a carry up and down, worst of 667 and 800 MHz |
 | logic_bench, logic_scenarios, logic_reset | `logic.*` | 0, at least 6, 0 | | 0, 9, 0 | | Verilator bench around the model, Icarus reset test and the synthesised netlist |
 | flow_setup, flow_hold, flow_route | `flow.*` | at least 0 ns, at least 0 ns, 0 | | +0.082 ns, +0.100 ns, 0 | | routed sky130hd layout at its ss and ff Liberty corners with a 5% derate |
-| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | | 0 | | CI of 5d7e9e2; the trial run of the CI of 15ec327 had not ended when these records were written | 800 MHz, window at coarse 1 and fine 31 to 37 (`doc/trial.md`) |
+| trial_offset (own row) | `trial.trial_offset_codes` | within 2 codes | -1 | 0 | -1 | 800 MHz on the reduced core, windows (0, 51 to 57), (1, 31 to 37) and (2, 15 to 21) (`doc/trial.md`) |
 | pd_offset (own row) | `pd.offset_ps` | within 12 ps | -2.29 | -2.48 | -0.50 | |
 | random_jitter | `noise.rj_rms_ps` | at most 2 ps (estimate) | | not built | | |
-| model_agreement | `agreement.settle_error_pct` | at most 20% | | no figure | | `benches/agreement.py` is built but kept out of the sign-off (about 85 CPU minutes a run); at tt the transistors had not locked after 288 cycles (`doc/agreement.md`) |
+| model_agreement | `agreement.settle_error_pct` | at most 20% at 800 MHz | no figure (not settled in the deck) | 14.29 (model 144 cycles, transistors 168) | no figure (operating point by gmin stepping) | preset four fine codes above the model's lock, released into tracking, on the reduced core at the loop's settle numerics (`doc/agreement.md`, `doc/notes/agreement-ss-ff-first-runs.md`) |
 
-At ff the loop's two-run form fails on its own start: the model's line sits 4 to 5 fine codes off
-the schematic there, so a start two codes below the model's lock lands above the transistors' lock
-and the detector reads late (`doc/notes/loop-two-run-ff-start.md`). The quarter errors at ff are
-still taken in lock and are within 20 ps.
+The model's lock code sits within one code of the schematic's at ss and tt and four to five codes
+high at ff (`model_line_offset` in `signoff/pending`). At ff the loop's transistor run therefore
+starts two to three codes above the transistors' lock (L4 2.6 ps behind P0 at 800 MHz), and its
+correction is judged against the phase that the transistors read there.
 
 The fine unit is a transmission gate onto a pmos capacitor, with one unit in five on the tap
 stage's inner node. With the entry cell and the tapered cells 1 and 2, one segment where it sits
@@ -72,23 +70,24 @@ The supply ISF shows that the first segment dominates the supply sensitivity of 
 edge (`doc/supply.md`). Random jitter is not estimated yet.
 
 CPU time and peak memory of each bench a run, from the cost table of the same clean-clone run
-(one ngspice thread a run, five runs at once; `doc/notes/ci-time.md` has the stages):
+(one ngspice thread a run, eight runs at once). That CI took 5375 s in all and 529.7 CPU minutes,
+over its 75-minute aim (`doc/notes/ci-time.md`, `ci_time` in `signoff/pending`).
 
 | Bench | CPU time, peak memory |
 |---|---|
-| `line` | 1999, 2439 and 3065 s at ss, tt and ff (the whole line first, then segment 1), 3.27 GB |
-| `quarter` (CI of 15ec327 only, now `make quarter`) | 82 to 147 s a sample, 4437 s for the 40, 1.28 GB |
-| `loop` | 1431 to 1849 s a run, six runs (model fit 530 to 711 s, ten transistor cycles 901 to 1139 s), 4.46 GB |
-| `supply` | 636, 675 and 704 s, 0.39 GB |
-| `model` | 526 to 654 s a run, 1.36 GB |
-| `logic` | 619 s, 1.36 GB |
-| `flow` | 2605 s on four cores, 1.00 GB |
-| `segment_lock` | 1447 and 1715 s at ss and tt, 1.37 GB |
-| `fine_bank` | 721 s at tt, 750 s at ff, 1.35 GB |
-| `pd` | 160 s at ff, 0.47 GB |
-| `rx`, `step_flop` | 2 to 3 s, 6 to 8 s, 0.12 and 0.15 GB |
-
-The trial run, the ff `segment_lock` run, `div8`, `tap_buffer` and the fault stage of that CI had not ended when these records were written; their costs in the CI of f159fa9 were 1729 s (trial) and 25 to 31 s a frequency (div8).
+| `agreement` | 2178, 2061 and 2674 s at ss, tt and ff (model fit, then 336 reference cycles on the reduced core), 2.68 GB |
+| `line` | 748, 923 and 1201 s at ss, tt and ff (the whole line, then segment 1), 0.97 GB |
+| `loop` | 602 to 781 s a run, six runs (model fit and settle, then ten transistor cycles on the reduced core), 1.54 GB |
+| `quarter` | 4185 s for the 40 samples, 0.99 GB |
+| `trial` | 549, 641 and 955 s at ss, tt and ff, 1.53 GB |
+| `supply` | 2115 s for three corners, 0.39 GB |
+| `segment_lock` | 516, 742 and 730 s, 0.47 GB |
+| `model` | 287 to 378 s a run, 0.58 GB |
+| `logic` | 415 s, 0.58 GB |
+| `flow` | 3220 s on four cores, 0.98 GB |
+| `fine_bank` | 221, 236 and 335 s, 0.46 GB |
+| `pd`, `div8` | 172 to 207 s; 41 to 64 s a frequency, 0.47 and 0.16 GB |
+| `rx`, `step_flop` | under 15 s, 0.12 and 0.15 GB |
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
@@ -101,14 +100,12 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 | Command | What it does |
 |---|---|
-| `make lock-typical` | Installs the python packages, compiles the controller, runs the loop bench's two-run form at tt_027C_1v80 at 667 and 800 MHz side by side (the model fitted and settled, then ten reference cycles on transistors from that lock), and prints the table of its figures with the loop rows that are still open; about 30 CPU minutes a run, so over the 10 minutes it aims at |
+| `make lock-typical` | Installs the python packages, compiles the controller, runs the loop bench's two-run form at tt_027C_1v80 at 667 and 800 MHz side by side (the model fitted and settled, then ten reference cycles on transistors from that lock), and prints the table of its figures with the loop rows that are still open; 679 and 743 CPU s in the clean-clone CI of 28883d1, so about 12 minutes, over the 10 minutes it aims at |
 | `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default
 tt_027C_1v80), `make loop-settle` (the whole settle on transistors from a preset at `CORNER` and
-`FREF`, 35 to 60 CPU minutes, outside CI), `make quarter` (the 20 mismatch samples of `quarter_mismatch` at both frequencies, about 75 CPU
-minutes, outside CI, `doc/quarter.md`), `make agreement` (the model against a transistor settle
-from the same preset at `CORNER`, 800 MHz, about 85 CPU minutes, outside CI, `doc/agreement.md`), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
+`FREF`, 35 to 60 CPU minutes, outside CI), `make quarter` (the 20 mismatch samples of `quarter_mismatch` at both frequencies, as in CI, `doc/quarter.md`), `make quarter-shares` (the same samples at 667 MHz with mismatch on one group of devices at a time, outside CI), `make agreement` (the model against a transistor settle from the same preset at `CORNER`, 800 MHz, as in CI, `doc/agreement.md`), `make line-sweep` (every fine code under the 800 MHz clock in four decks, 1.9 to 3.5 CPU hours a
 corner in the runs of `doc/line.md`), `make segment-budget` (one segment's least delay stage by stage at ss_125C_1v71, with
 and without the banks' units and tap-node wire, `doc/line.md`), `make crossings` (the block benches at the crossing corners of `benches/crossings.toml`, `doc/crossings.md`), `make test-model` (the loop
 model's scenarios in Verilator through the `logic` bench, which the sign-off also runs),
@@ -118,9 +115,8 @@ Debian refuses `pip install` into the system python3, so `make setup` builds a v
 `build/venv` with pytest, numpy and matplotlib, and every verb puts its `bin` first on PATH. The
 benches that signoff starts as `python3 benches/...` therefore run in the venv too. `.ci/run` and
 `make signoff` take the number of runs at once from the cores and the available memory, allowing
-3.5 GB a run (`.ci/jobs`), because a loop or trial deck peaks at 4.5 GB and a line deck at 3.3 GB while most runs take far less.
-Both also give the loop bench two deck slots (`LOOP_DECK_LOCK`, `LOOP_DECK_SLOTS`), so that no
-more than two whole-core loop decks run at once.
+2.5 GB a run (`.ci/jobs`), because the agreement deck peaks at 2.4 GB, the loop and trial decks on
+the reduced core at 1.5 GB and every other run under 1 GB.
 After the sign-off, `python3 benches/run_cost.py build/signoff/bhitti_line` prints the CPU time
 and peak memory of every run from its logs, or says that a run left none. A deck reports its own
 ngspice process with the line `shell python3 $ROOT/benches/run_cost.py --probe` at the end of its

@@ -183,6 +183,19 @@ The first run of the bench, `agreement-tt` (commit 15398eb, full core, preset 7 
 lock at (1, 38), loop bench host clock), never locked on the transistors and gave no figure. It
 cost 4175 CPU s and 4.44 GB for 516 ns of its 560 before it was stopped.
 
+### First runs at every corner
+
+The clean-clone CI of 28883d1 ran the bench at ss, tt and ff (schematic against the model, reduced
+core, fits made in the same runs).
+
+| Corner | Model lock | Preset | Model settle | Transistor settle | `settle_error_pct` | CPU s |
+|---|---|---|---|---|---|---|
+| ss | (0, 53) | (0, 57) | 120 cycles | not settled after 176 cycles | no figure | 2178 |
+| tt | (1, 36) | (1, 40) | 144 cycles | 168 cycles, at (1, 33) | 14.29 | 2061 |
+| ff | (2, 27) | (2, 31) | | operating point by gmin stepping, run failed | no figure | 2674 |
+
+What the ss and ff transistor runs did is in `doc/notes/agreement-ss-ff-first-runs.md`.
+
 ## Run time
 
 At tt the loop deck expands in about two minutes to 2.3 GB and then costs about 2.9 CPU seconds

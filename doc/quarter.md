@@ -248,6 +248,10 @@ for the two-transient tap-buffer runs.
 
 ## Results
 
+In the sign-off, the clean-clone CI of 28883d1 (schematic, 20 samples a frequency at tt, 3 sigma)
+gave -27.09 / +19.00 ps at 800 MHz, met, and -33.12 / +21.87 ps at 667 MHz, missed. Its 40 samples
+took 4185 CPU s at 0.99 GB peak.
+
 All figures below come from the schematic. The machine was shared with other simulations
 throughout, which inflates CPU time.
 

@@ -123,3 +123,73 @@ over the 75-minute aim. The next cuts
 are the loop's transistor deck (a reduced deck as the quarter bench's, which cut the expansion
 from about 4100 to 1260 kit devices), the line's whole-line deck (still about 40 CPU s a
 simulated ns under the continuous clock) and the trial check inside the loop's transistor run.
+
+## The decks joined by wire class
+
+**Cause.** The clean-clone `.ci/run` of f9d6e6a did not finish inside CI's 120 minutes: its spec
+stage took 6444 s, and the trial run, started late in the queue, was cut off at its 45-minute
+patience. Most of the CPU went into decks that draw all 127 fine units of every bank and every
+code driver, although most code wires never switch during the deck.
+
+**Fix.** Every bank deck now draws only the code wires that switch during it. The wires that
+carry the same waveform and reach the same side of every bank are joined, and each group is
+written as the kit devices of the fine unit and of the code driver with `m` and `mult` set to the
+count, driven through that one driver copy (the functions are in `benches/quarter_reduce.py`, the
+core's form in `benches/core_reduce.py`). The coarse cells past the highest turning one are left
+out. At zero mismatch the joined form is exact up to the solver's tolerances. The model fit also
+learned the fine gain above coarse 0, which moved its lock codes (`doc/model.md`).
+
+Each cut was run in both forms at tt on the schematic; the old form's figures come from the CI of
+15ec327 where the deck is the same.
+
+| Bench | Drawn now | What moved at tt | CPU a run, old to new | Peak memory, old to new |
+|---|---|---|---|---|
+| `line` | wires 0 to 3, 61 to 66 and 123 to 126 one by one, the rest in 10 groups; segment deck at fine 0 by class | every delay within 0.05 ps, `fine_step_min_ps` 2.611 to 2.647, `delay_max_ps` 6185.02 to 6185.12; at ss and ff the same within 0.05 ps a code and 0.37 ps on a composed element step (runs `line_merged_tt`, `line_merged_ss2`, `line_merged_ff` of 081ed10 and c460273, `doc/line.md`) | 2439 to 538 s | 3.27 to 0.93 GB |
+| `segment_lock` | 20 wires, 8 groups, coarse cells 0 to 4 | `fall_less_rise_lock_worst_ps` 4.597 to 4.593 (ff -5.382 to -5.384) | 1715 to 426 s | 1.37 to 0.47 GB |
+| `fine_bank` | the same cut as far as its codes allow | step minima and mismatch within 0.01 ps and 0.02 points (ff 0.07 ps and 0.13 points) | 721 to 290 s | 1.35 to 0.45 GB |
+| `model` fit | segment deck with the wires that switch together joined, coarse 15 in a deck of its own | every delay parameter within 0.1% or 0.2 ps (`tc` -0.063 ps, `code_ps` -0.18 ps because it now times c0 falling) (runs `model-split-tt_027C_1v80-800`, `model-fix-CORNER-800` of 6655cd0, `doc/model.md`) | about 433 to 185 s (quiet, scaled) | 1.71 to 0.58 GB |
+| `loop` transistor run | a window of 12 fine codes around the start, coarse cells up to one past the turning cell | decision, next fine code and counts equal; L4 less P0 -2.21 to -2.19 ps, `quarter_error_ps` -0.67 to -0.66, `quarter_fall_error_ps` -1.76 to -1.76, power 4.509 to 4.513 mW; at the other five points the quarter figures within 0.01 ps and power within 1% (runs `red-*` of 4cf619d, `doc/loop.md`) | 1028 to 181 s | 4.46 to 1.49 GB |
+| `trial` | the reduced core | tt figures equal to the full core's (CI of f159fa9); now also run at ss and ff | 2002 to 676 s at tt | 4.4 to 1.48 GB |
+| `quarter` | a window of 12 codes instead of 24 | zero-mismatch errors unchanged, margins within 0.03 ps (runs `f-nom667`, `f-nom800` of 8c7dd4f, `doc/quarter.md`) | 47 to 58 s of setup became 29 to 30 s | 1.25 to 0.99 GB |
+| `agreement` | the reduced core with the whole settle path drawn | not compared (preset and host clock changed with it) | 6.7 to 2.9 CPU s a simulated ns | 4.44 to 2.30 GB |
+
+With those decks the loop decks no longer need deck slots, and `.ci/jobs` allows 2.5 GB a run,
+so eight runs go at once on this machine. The quarter samples and the agreement bench are back in
+the sign-off.
+
+**Measured.** The clean-clone `.ci/run` of 28883d1 ended SIGNOFF OPEN (exit 0) in 5375 s on an
+8-core machine with 23 GB and nothing else running, at `-j 8`: install, build and tests about
+2.8 minutes, `spec` 4770 s, `faults` 438 s. The runs with a figure took 529.7 CPU minutes:
+
+| Bench | CPU min | Longest run | Half its `minutes` |
+|---|---|---|---|
+| agreement | 115.2 | 44.6 min (ff) | 30 (45 since) |
+| quarter | 69.8 | 2.5 min | 4 |
+| loop | 69.8 | 13.0 min | 25 |
+| flow | 53.7 (four cores) | | |
+| line | 47.9 | 20.0 min (ff) | 20 (22.5 since) |
+| trial | 35.8 | 15.9 min (ff) | 25 |
+| supply | 35.3 | | |
+| model | 33.3 | 6.3 min | 9 |
+| segment_lock | 33.1 | 12.4 min (tt) | 17.5 |
+| fine_bank | 13.2 | | |
+| the rest | 22.5 | | |
+
+The longest run of a bench is its CPU time, and the wall time of a run beside seven others is
+close to it. The ff agreement run (2674 CPU s) passed half of its bench's 60 minutes, and the ff line
+run sat at half of its 40, so after this run the agreement bench has 90 minutes and the line 45,
+from these runs.
+
+The agreement runs are the stage's end. They come after the line, quarter, loop, supply and model
+runs in the sign-off's order (the benches of the locked rows in the order of those rows), started
+about 30 minutes into the stage and ran for about 45 minutes each. The quarter samples and the
+agreement bench together are 185 CPU minutes, more than a third of the whole.
+
+**Next.** In the order of what they save:
+- Start the agreement's controller in override at the preset from time zero, which leaves out
+  the coarse search and the walk down before the release (about 150 of the deck's 420 ns,
+  `doc/agreement.md`).
+- The quarter samples spend about half of each run expanding the deck, so one expansion for
+  several samples would cut most of the setup, if the mismatch draws can change between
+  transients in one ngspice run.
+- The flow's 54 CPU minutes on four cores run beside eight ngspice runs.
