@@ -59,9 +59,10 @@ First review
      - Every tap node (L0 to L4, P0) has the same output stage and the same
        load, dummies included.
      - ``loop.quarter_error_ps`` at tt; the ``quarter`` bench at ss and ff.
-     - partly covered: ``quarter`` on its reduced deck (``make quarter``, outside the sign-off), -1.89 / -0.90 ps at ss
-       800 / 667 MHz and +0.56 ps at ff 667 MHz at zero mismatch, no lock code at ff 800 MHz yet.
-       ``loop`` gives -0.67 / +1.47 ps at tt (runs ``two-tt800``, ``two-tt667``), schematic.
+     - partly covered: ``loop`` gives ``quarter_error_ps`` within 5 ps at every corner and both
+       frequencies (clean-clone CI of 28883d1, schematic, reduced core). ``quarter`` runs in the
+       sign-off at tt only; at zero mismatch its reduced deck gave -1.89 / -0.90 ps at ss 800 / 667
+       MHz and +0.56 ps at ff 667 MHz outside the sign-off, with no lock code at ff 800 MHz yet.
    * - DR-3
      - With the copy always enabled the detector fired on every reference
        edge, overwrote the trial result, and the loop pulled to 2T at ff 667.
@@ -596,7 +597,7 @@ Review of the corners work
      - serious
      - List each or build it.
      - ``signoff/pending`` read against the configuration.
-     - partly covered: ``signoff/pending`` holds the open rows, the trial at ss and ff, the glitch
+     - partly covered: ``signoff/pending`` holds the open rows, the DR-3 trials, the glitch
        bench without rows and the detector fault outside the sign-off. The controller's share of
        ``power`` and several items of DR-53 to DR-66 are not in it yet.
    * - DR-45
@@ -606,8 +607,8 @@ Review of the corners work
        middle in CI; the sweep as four decks outside CI.
      - ``line`` (``fine_step``, ``fine_monotonic``); ``make line-sweep``.
      - partly covered: the fine rows run in the sign-off on their covering codes, met at tt and ss
-       (runs ``line-tt``, ``line-ss``, schematic); ``quarter`` on its reduced deck ran in the CI of 15ec327
-       and is now outside the sign-off for CI's time.
+       (runs ``line-tt``, ``line-ss``, schematic); ``quarter`` runs in the sign-off on its 12-code
+       reduced deck.
        ``make line-sweep`` ran once at every corner outside CI. CI is over its aim (``ci_time``).
    * - DR-46
      - README figures belonged to withdrawn cells.
