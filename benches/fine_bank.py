@@ -1,6 +1,5 @@
 """fine_bank bench: the steps and the balance of one segment at coarse 0, deck written at run time."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ import gen_fine_bank  # noqa: E402
 import line  # noqa: E402
 import quarter_reduce  # noqa: E402
 import run_cost  # noqa: E402
-from line_measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "fine_bank"
@@ -46,15 +44,7 @@ def run(merged=True):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="fine_bank bench.")
-    parser.add_argument("--full", action="store_true", help="draw every fine unit, code driver and coarse cell")
-    args = parser.parse_args(arguments)
-    try:
-        run(merged=not args.full)
-    except (line.BenchError, MeasureError) as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return line.command(NAME, run, arguments)
 
 
 if __name__ == "__main__":

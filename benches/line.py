@@ -109,16 +109,21 @@ def run(merged=True):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Line bench.")
+def command(name, bench, arguments=None):
+    """Command line of a bench with a merged and a full form; 1 when it fails."""
+    parser = argparse.ArgumentParser(description=f"{name} bench.")
     parser.add_argument("--full", action="store_true", help="draw every fine unit, code driver and coarse cell")
     args = parser.parse_args(arguments)
     try:
-        run(merged=not args.full)
+        bench(merged=not args.full)
     except (BenchError, MeasureError) as error:
-        print(f"line: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(arguments=None):
+    return command("line", run, arguments)
 
 
 if __name__ == "__main__":
