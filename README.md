@@ -58,7 +58,7 @@ specification's. The whole list of what is not met or not built yet is `signoff/
 
 The model's lock code sits within one code of the schematic's at ss and tt and four to five codes
 high at ff (`model_line_offset` in `signoff/pending`). At ff the loop's transistor run therefore
-starts two to three codes above the transistors' lock (L4 1.9 ps ahead of P0 at 667 MHz and 2.6 ps
+starts within a code or two of the transistors' lock (L4 1.9 ps ahead of P0 at 667 MHz and 2.6 ps
 behind it at 800 MHz). Both lie inside the detector's 12 ps band, where either decision is allowed,
 so at ff `locked` shows the count and a held one-code move but not the sign of the correction
 (`loop_sign_ff` in `signoff/pending`).
