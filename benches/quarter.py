@@ -66,11 +66,7 @@ MAX_PROBES = 14
 OUTPUT = "quarter_probe.txt"
 
 FAILURES = (r"^\s*Error", r"simulation\(s\) aborted", r"Timestep too small", r"doAnalyses:",
-            r"can't find", r"unknown subckt")
-# A singular matrix at the first Newton step of the operating point is recovered by
-# gmin or source stepping on some mismatch draws, and only counts where none completed.
-SINGULAR = r"singular matrix"
-RECOVERED = r"^Note: (Source|Dynamic gmin|True gmin) stepping completed"
+            r"singular matrix", r"can't find", r"unknown subckt")
 
 
 def failure(text):
@@ -78,8 +74,6 @@ def failure(text):
     for pattern in FAILURES:
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             return pattern
-    if re.search(SINGULAR, text, re.IGNORECASE) and not re.search(RECOVERED, text, re.MULTILINE):
-        return SINGULAR
     return None
 
 

@@ -156,12 +156,12 @@ def test_groups_cover_every_instance_once(tmp_path, monkeypatch):
     assert quarter.in_group("Xpd", "detector") and not quarter.in_group("Xpd_dummy0", "detector")
 
 
-def test_only_an_unrecovered_singular_matrix_fails():
+def test_a_singular_matrix_fails_even_when_stepping_recovers():
     sys.path.insert(0, str(BENCH.parent))
     import quarter
     singular = "Warning: singular matrix:  check node l4\n\nNote: Starting dynamic gmin stepping\n"
-    assert quarter.failure(singular + "Warning: Dynamic gmin stepping failed\n") == quarter.SINGULAR
-    assert quarter.failure(singular + "Note: Starting source stepping\nNote: Source stepping completed\n") is None
+    assert quarter.failure(singular + "Warning: Dynamic gmin stepping failed\n") is not None
+    assert quarter.failure(singular + "Note: Starting source stepping\nNote: Source stepping completed\n") is not None
     assert quarter.failure("doAnalyses: TRAN:  Timestep too small; time = 1.5e-09\n") is not None
     assert quarter.failure("Note: Source stepping completed\ntran simulation(s) aborted\n") is not None
     assert quarter.failure("Initial Transient Solution\n") is None

@@ -161,8 +161,9 @@ mismatch are then the same in both decks.
 
 Seeds 2 and 3 agree within 0.02 ps on the quarter errors and 0.04 ps on the margins. The 12-code
 run of seed 1 stopped on a "singular matrix" warning that gmin stepping had failed to clear, though
-source stepping then found the operating point. That warning counted as a failure then. It now
-counts only where no stepping completes, and seed 1 was not rerun. With the tails drawn (run
+source stepping then found the operating point. That warning counts as a failure, because a
+singular matrix can point at a node that a reduced deck leaves without a path, and seed 1 was not
+rerun. None of the 40 samples of the clean-clone CI of 28883d1 printed it. With the tails drawn (run
 folders `wide667` and `new667s3`, the same working tree with the reference edge at 40 ps), seeds 1
 and 2 gave quarter errors 0.06 to 0.36 ps apart and margins up to 1.75 ps apart. That is the spread
 of the tail's own draws, which the two decks take differently, and not a change of the circuit.
