@@ -388,6 +388,16 @@ side by side, not timed quiet) and to about 290 s on the loaded machine. Inside 
 beside three other benches' decks, `measurement_cpu_s` read 353 s at tt, 297 s at ss and 384 s at ff, and a whole run 422 to
 518 s at 583 MB, where runs of 15ec327 took 9 to 11 CPU minutes at 1.36 GB.
 
+### Step halving of the segment decks
+
+The segment decks of the fit run at a 10 ps largest step with trtol 1 and reltol 1e-4. We fitted
+the model once more at tt 800 MHz with those decks at 5 ps, on the header and netlist of the model
+run of the clean-clone CI of 28883d1 (run folder `model-halving-tt800`, schematic, outside the
+sign-off). Every delay parameter moved by less than 0.25 ps (the largest `code_ps`, +0.24 ps, then
+`element1_ps`, -0.08 ps), the bows by at most 0.0017 and `fine_gain` from 1.0389 to 1.0365, which
+is about 0.3 ps of fine delay at the tt lock code (1, 36). The detector and flop decks already run
+at 2 to 5 ps.
+
 ## Running it
 
 No parameters are kept in the tree, so every run of the harness starts from a measurement.
