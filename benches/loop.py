@@ -297,7 +297,10 @@ def calibrate(run_dir, codes, vdd):
 # case ends. Its decision is judged against its own L4 less P0, because the model's line can be
 # several codes off the schematic.
 START_OFFSET = 2
-START_CYCLES = 10
+# The vote falls on reference edge 9 (see DIVIDER_START). The power is taken over eight periods
+# that open one period after the first L4 edge (about edge 3), so the run holds 13 periods and
+# ends before edge 17, which would bring a second vote.
+START_CYCLES = 13
 START_STEP = 5e-12
 START_OPTIONS = "method=trap klu bypass=0 reltol=1e-4 trtol=1"
 START_INIT = "set num_threads=1\nset xtrtol=1\n"
@@ -402,7 +405,7 @@ def drawn_core(work, start, full=False):
 
 
 def start_run(run_dir, fref_mhz, start, step=START_STEP, full=False):
-    """Ten reference cycles on transistors from the start code, in lock: waves, trace, CPU s."""
+    """START_CYCLES reference cycles on transistors from the start code, in lock: waves, trace, CPU s."""
     work = run_dir / "start"
     work.mkdir(parents=True, exist_ok=True)
     vvp = compile_controller(work, start, start_in_lock=True)
@@ -451,8 +454,9 @@ def start_figures(waves, trace, period, vdd, model_locked):
         period, start))
     falling = loop_measure.worst(loop_measure.quarter_fall_errors(
         time, ref_wave, quarter_wave, level, period, start))
-    first, second = loop_measure.controller_cycle(div_edges, period)
-    power = loop_measure.average_power(time, supply_current, vdd, first, second)
+    l4_edges = loop_measure.crossings(time, l4_wave, level)
+    power = loop_measure.filled_power(time, supply_current, vdd, loop_measure.filled_cycle(l4_edges, period),
+                                      l4_edges)
     return {
         "locked": int(loop_measure.start_locked(model_locked, judged, divided)),
         "start_coarse": vote["before"][0],
@@ -504,7 +508,7 @@ def two_run(run_dir, corner, fref_mhz, step, given_start=None, fitted=None, full
         if name in figures:
             print(f"model_{name} = {figures[name]:g}")
 
-    # Ten cycles on transistors
+    # START_CYCLES cycles on transistors
     lock_fine = int(figures["lock_fine"])
     if lock_fine < START_OFFSET:
         fail(f"the model locked at fine {lock_fine}, too near the end for a start {START_OFFSET} codes below")
@@ -601,7 +605,7 @@ def main():
     parser.add_argument("--start-step", type=float, default=START_STEP,
                         help="largest time step of the run on transistors in seconds, for a halving check")
     parser.add_argument("--start-from", metavar="COARSE,FINE",
-                        help="run only the ten cycles on transistors, from this code, without locked")
+                        help="run only the cycles on transistors, from this code, without locked")
     parser.add_argument("--model-from", metavar="FOLDER",
                         help="settle the model on the fit in FOLDER/parameters.txt of an earlier run at this "
                              "corner and frequency instead of fitting it again")

@@ -251,11 +251,23 @@ def start_locked(model_locked, judged, divide_errors):
                 and divide_errors == 0)
 
 
-def controller_cycle(div_edges, period):
-    """The first whole controller cycle: two clk_div rising edges eight periods apart."""
-    if len(div_edges) < 2:
-        raise MeasureError("no whole controller cycle between clk_div edges")
-    first, second = div_edges[0], div_edges[1]
-    if round((second - first) / period) != 8:
-        raise MeasureError(f"clk_div edges {(second - first) / period:.2f} periods apart")
-    return first, second
+def filled_cycle(l4_edges, period, ratio=8):
+    """The whole controller cycle over which the power is taken: ratio reference periods that open
+    one period after the first L4 rising edge. Before that edge the first reference edge is still
+    travelling down the line, its later segments have not switched and the supply current reads low;
+    a period later its falling edge has crossed L4 too."""
+    if not l4_edges:
+        raise MeasureError("no L4 rising edge, so the line never filled")
+    start = l4_edges[0] + period
+    return start, start + ratio * period
+
+
+def filled_power(time, current, supply, window, l4_edges):
+    """Mean supply power over window, which must open after the first L4 rising edge."""
+    start, stop = window
+    if not l4_edges:
+        raise MeasureError("no L4 rising edge, so the line never filled")
+    if start <= l4_edges[0]:
+        raise MeasureError(f"power window opens at {start * 1e9:.3f} ns, before the first L4 edge "
+                           f"at {l4_edges[0] * 1e9:.3f} ns has filled the line")
+    return average_power(time, current, supply, start, stop)

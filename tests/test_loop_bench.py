@@ -171,8 +171,9 @@ def test_transistor_run_numerics_are_converged():
     assert float(options["reltol"]) <= 1e-4 and float(options["trtol"]) <= 1
     assert "set xtrtol=1" in loop.START_INIT.splitlines()
     assert loop.START_STEP <= 5e-12
-    # one vote needs two clk_div edges after the divider's start count
-    assert loop.START_CYCLES >= 10
+    # one vote needs two clk_div edges after the divider's start count (reference edges 1 and 9),
+    # the power cycle eight periods after the line has filled, and no second vote on edge 17
+    assert 13 <= loop.START_CYCLES < 17
 
 
 def load_bench():

@@ -229,12 +229,51 @@ def test_divide_count():
         loop_measure.divide_errors(edges[:1], PERIOD)
 
 
-def test_controller_cycle():
-    assert loop_measure.controller_cycle([2e-9, 10e-9, 18e-9], PERIOD) == (2e-9, 10e-9)
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.controller_cycle([2e-9, 6e-9], PERIOD)
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.controller_cycle([2e-9], PERIOD)
+def filling_current(l4_first, stop, step=10e-12):
+    """Supply current of a line that fills: 1 mA until the first L4 edge, then a steady 2.5 mA
+    mean as a square wave of 2 mA and 3 mA, half a period each (source sense: negative)."""
+    time = [k * step for k in range(int(round(stop / step)) + 1)]
+    current = []
+    for t in time:
+        if t < l4_first:
+            current.append(-1e-3)
+        else:
+            current.append(-2e-3 if (t - l4_first) % PERIOD < PERIOD / 2 else -3e-3)
+    return time, current
+
+
+def test_power_of_a_filled_line_is_the_steady_mean():
+    l4_edges = [2.4e-9 + k * PERIOD for k in range(10)]
+    time, current = filling_current(l4_edges[0], 13e-9)
+    window = loop_measure.filled_cycle(l4_edges, PERIOD)
+    assert window == pytest.approx((3.4e-9, 11.4e-9), abs=1e-18)
+    power = loop_measure.filled_power(time, current, 1.8, window, l4_edges)
+    # 1.8 V times the steady 2.5 mA; the square wave's edges fall on the time grid
+    assert power == pytest.approx(4.5e-3, rel=2e-3)
+    # a cycle from 0.4 ns, before the line filled, reads low: 2 ns at 1.8 mW and 6 ns at 4.5 mW
+    early = loop_measure.average_power(time, current, 1.8, 0.4e-9, 8.4e-9)
+    assert early == pytest.approx((2 * 1.8e-3 + 6 * 4.5e-3) / 8, rel=2e-3)
+
+
+def test_power_window_before_the_first_l4_edge_fails():
+    l4_edges = [2.4e-9 + k * PERIOD for k in range(10)]
+    time, current = filling_current(l4_edges[0], 13e-9)
+    with pytest.raises(loop_measure.MeasureError, match="before the first L4 edge"):
+        loop_measure.filled_power(time, current, 1.8, (0.5e-9, 8.5e-9), l4_edges)
+    with pytest.raises(loop_measure.MeasureError, match="before the first L4 edge"):
+        loop_measure.filled_power(time, current, 1.8, (2.4e-9, 10.4e-9), l4_edges)
+
+
+def test_power_without_l4_edge_or_past_the_run_fails():
+    time, current = filling_current(2.4e-9, 13e-9)
+    with pytest.raises(loop_measure.MeasureError, match="no L4"):
+        loop_measure.filled_cycle([], PERIOD)
+    with pytest.raises(loop_measure.MeasureError, match="no L4"):
+        loop_measure.filled_power(time, current, 1.8, (3.4e-9, 11.4e-9), [])
+    # the cycle from a late first L4 edge ends after the run
+    late = [5.5e-9]
+    with pytest.raises(loop_measure.MeasureError, match="outside"):
+        loop_measure.filled_power(time, current, 1.8, loop_measure.filled_cycle(late, PERIOD), late)
 
 
 def test_decision_phase_known_answer():
