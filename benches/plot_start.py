@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ten reference cycles of the loop's transistor run: both quarter-tap errors and the fine code."""
+"""The reference cycles of the loop's transistor run: both quarter-tap errors and the fine code."""
 
 import argparse
 import sys

@@ -589,9 +589,9 @@ Review of the corners work
      - The controller's power from the routed netlist, lock at the lowest fine
        code that keeps 20 codes below.
      - ``power`` with the controller.
-     - partly covered: ``fine_offset`` resets to 22, and ``loop.power_mw`` is 4.509 mW at tt 800 MHz
-       (run ``two-tt800`` of c3b78cc, schematic). The controller's power is not counted yet, and
-       that part is not in ``signoff/pending``.
+     - partly covered: ``fine_offset`` resets to 22, and ``loop.power_mw`` is 5.086 mW at tt 800 MHz
+       over a controller cycle after the line has filled (clean-clone CI of e3fcc83, schematic).
+       The controller's power is not counted yet (``controller_power`` in ``signoff/pending``).
    * - DR-44
      - Unmet parts stood outside the pending list.
      - serious

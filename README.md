@@ -31,7 +31,9 @@ the gate copy, so the gate's delay drops out of the lock condition.
 
 Every figure below comes from the schematic (no block is drawn yet), except where the model is
 named. Unless the last column names another run, a figure comes from the clean-clone `.ci/run` of
-commit 28883d1 on an 8-core machine at eight runs at once, with nothing else running. Limits are the
+commit e3fcc83 on an 8-core machine at eight runs at once, with nothing else running. Every figure
+of the table below but the power and the ff `quarter_error` equals the one that the CI of 28883d1
+gave. Limits are the
 specification's. The whole list of what is not met or not built yet is `signoff/pending`.
 
 | Row | Figure | Limit | ss_125C_1v71 | tt_027C_1v80 | ff_n40C_1v89 | Run, source |
@@ -39,10 +41,10 @@ specification's. The whole list of what is not met or not built yet is `signoff/
 | coarse_range_low | `line.delay_min_ps` | at most 1125 ps | 948.9 | 723.2 | 555.8 | whole line at coarse 0, fine 0 (`doc/line.md`) |
 | coarse_range_high | `line.delay_max_ps` | at least 1650 ps | 8206.3 | 6185.1 | 4974.2 | least delay plus four times segment 1's coarse steps |
 | fine_range, fine_step, fine_monotonic, line_pulse_width, coarse_element_match | `line.*` | at least 1.25; at most 12 ps; at least 0; at least 40%; within 10% | 1.454, 6.95, 2.59, 47.01%, 8.50% | 1.567, 5.94, 2.65, 48.69%, 6.86% | 1.498, 4.72, 1.99, 48.85%, 6.63% | decks with the static code wires joined by class; P0 passes one pulse in eight, as in the core |
-| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | two-run form: the model fitted and settled, then ten cycles on the reduced core from two codes below its lock, the correction judged against the transistors' own phase (`doc/loop.md`) |
-| quarter_error | `loop.quarter_error_ps` | within 20 ps | -4.85 (667), -3.47 (800) | -3.74 (667), -2.51 (800) | +0.44 (667), +1.54 (800) | the ten transistor cycles, 5 ps step, trtol 1, reltol 1e-4, no bypass |
+| lock_typical, lock_corners | `loop.locked` | 1 | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | 1 at 667 and 800 MHz | two-run form: the model fitted and settled, then 13 cycles on the reduced core from two codes below its lock, the correction judged against the transistors' own phase (`doc/loop.md`) |
+| quarter_error | `loop.quarter_error_ps` | within 20 ps | -4.85 (667), -3.47 (800) | -3.74 (667), -2.51 (800) | +0.53 (667), +1.58 (800) | the 13 transistor cycles, 5 ps step, trtol 1, reltol 1e-4, no bypass |
 | quarter_fall (own row) | `loop.quarter_fall_error_ps` | within 20 ps | -7.17 (667), -5.91 (800) | -1.47 (667), -3.29 (800) | -2.82 (667), -5.54 (800) | as above |
-| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | | 4.45 (4.84 at 667 MHz), controller not counted | | as above |
+| power | `loop.power_mw` | at most 8 mW at 800 MHz, tt | 5.15 (5.31 at 667 MHz) | 5.09 (5.60 at 667 MHz), controller not counted | 5.31 (6.28 at 667 MHz) | as above, over eight reference periods from one period after the first L4 edge; the row is judged at tt only |
 | quarter_mismatch | `quarter.error_ps` | within 30 ps (3 sigma) | | -27.09 / +19.00 at 800 MHz; -33.12 / +21.87 at 667 MHz (open) | | 20 samples a frequency on the 12-code reduced deck; the tap buffers' input nfet carries nearly all of the spread (`doc/quarter.md`) |
 | fine_bank, segment_fall_rise (own rows) | `fine_bank.*_step_min_ps`, `fine_bank.rise_fall_mismatch_pct`, `segment_lock.fall_less_rise_lock_worst_ps` | at least 0, within 15%, within 5 ps | 0.978 / 0.712, -1.49%, -3.86 | 0.832 / 0.661, -4.84%, +4.59 | 0.679 / 0.526, -6.12%, -5.38 (open) | one segment where it sits, both ends of the fine range at the lock coarse codes (`doc/line.md`) |
 | supply rows | `supply.jitter_pp_ps`, `supply.ripple_pp_ps`, `supply.isf_error_pct` | at most 25 ps, 25 ps, 20% | 12.89, 12.97, 2.76% | 12.71, 12.75, 4.15% | 8.58, 8.77, 9.00% | 800 MHz at the loop's lock codes, code drivers on the stages' supply; the 12 ps stretch row is missed at ss and tt |
@@ -72,28 +74,30 @@ The supply ISF shows that the first segment dominates the supply sensitivity of 
 edge (`doc/supply.md`). Random jitter is not estimated yet.
 
 CPU time and peak memory of each bench a run, from the cost table of the same clean-clone run
-(one ngspice thread a run, eight runs at once). That CI took 5375 s in all and 529.7 CPU minutes,
-over its 75-minute aim (`doc/notes/ci-time.md`, `ci_time` in `signoff/pending`).
+(one ngspice thread a run, eight runs at once). That CI took 4118 s in all and 369.7 CPU minutes,
+inside its 75-minute aim. The CI of 28883d1, whose decks were the same but for the loop's three
+more cycles, took 5375 s and 529.7 CPU minutes, so one run inside the aim does not yet show that
+every run is (`doc/notes/ci-time.md`, `ci_time` in `signoff/pending`).
 
 | Bench | CPU time, peak memory |
 |---|---|
-| `agreement` | 2178, 2061 and 2674 s at ss, tt and ff (model fit, then 336 reference cycles on the reduced core), 2.68 GB |
-| `line` | 748, 923 and 1201 s at ss, tt and ff (the whole line, then segment 1), 0.97 GB |
-| `loop` | 602 to 781 s a run, six runs (model fit and settle, then ten transistor cycles on the reduced core), 1.54 GB |
-| `quarter` | 4185 s for the 40 samples, 0.99 GB |
-| `trial` | 549, 641 and 955 s at ss, tt and ff, 1.53 GB |
-| `supply` | 2115 s for three corners, 0.39 GB |
-| `segment_lock` | 516, 742 and 730 s, 0.47 GB |
-| `model` | 287 to 378 s a run, 0.58 GB |
-| `logic` | 415 s, 0.58 GB |
-| `flow` | 3220 s on four cores, 0.98 GB |
-| `fine_bank` | 221, 236 and 335 s, 0.46 GB |
-| `pd`, `div8` | 172 to 207 s; 41 to 64 s a frequency, 0.47 and 0.16 GB |
-| `rx`, `step_flop` | under 15 s, 0.12 and 0.15 GB |
+| `agreement` | 1817, 1674 and 2408 s at ss, tt and ff (model fit, then 336 reference cycles on the reduced core), 2.68 GB |
+| `line` | 441, 574 and 756 s at ss, tt and ff (the whole line, then segment 1), 0.97 GB |
+| `loop` | 412 to 560 s a run, six runs (model fit and settle, then 13 transistor cycles on the reduced core), 1.54 GB |
+| `quarter` | 2980 s for the 40 samples, 0.99 GB |
+| `trial` | 486, 528 and 803 s at ss, tt and ff, 1.53 GB |
+| `supply` | 1243 s for three corners, 0.39 GB |
+| `segment_lock` | 269, 348 and 523 s at ss, tt and ff, 0.47 GB |
+| `model` | 199 to 250 s a run, 0.58 GB |
+| `logic` | 241 s, 0.58 GB |
+| `flow` | 1849 s on four cores, 0.99 GB |
+| `fine_bank` | 147, 155 and 238 s at ss, tt and ff, 0.46 GB |
+| `pd`, `div8` | 99 to 126 s; 29 to 37 s a frequency, 0.47 and 0.16 GB |
+| `rx`, `step_flop` | under 6 s, 0.12 and 0.15 GB |
 
 `benches/run_cost.py` prints the table of every run of a whole sign-off, and CI's log holds it.
 
-![Ten reference cycles on transistors at tt, 800 MHz](doc/loop_start_tt_800.png)
+![The 13 reference cycles on transistors at tt, 800 MHz](doc/loop_start_tt_800.png)
 
 ## Running it
 
@@ -102,7 +106,7 @@ On a fresh machine of the project's kind (the EDA tools, the SKY130 PDK under `$
 
 | Command | What it does |
 |---|---|
-| `make lock-typical` | Installs the python packages, compiles the controller, runs the loop bench's two-run form at tt_027C_1v80 at 667 and 800 MHz side by side (the model fitted and settled, then ten reference cycles on transistors from that lock), and prints the table of its figures with the loop rows that are still open; 679 and 743 CPU s in the clean-clone CI of 28883d1, so about 12 minutes, over the 10 minutes it aims at |
+| `make lock-typical` | Installs the python packages, compiles the controller, runs the loop bench's two-run form at tt_027C_1v80 at 667 and 800 MHz side by side (the model fitted and settled, then 13 reference cycles on transistors from that lock), and prints the table of its figures with the loop rows that are still open; 474 and 478 CPU s in the clean-clone CI of e3fcc83, so about 8 minutes of runs side by side (679 and 743 CPU s with ten cycles in the slower CI of 28883d1); the whole command, with the venv's install, has not been timed in a fresh clone against the 10 minutes it aims at |
 | `make test` | The tests: pytest for every measurement script, and the controller's Icarus reset and directed tests with a latch check and the reset test on the synthesised netlist |
 
 Other verbs: `make line`, `make supply`, `make loop` (one bench at `CORNER`, default

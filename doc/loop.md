@@ -9,7 +9,7 @@ A settle on transistors from a few codes off lock takes 35 to 42 CPU minutes at 
 ss and ff, which is more than the sign-off can hold at six points. In the sign-off the bench
 therefore runs in the two-run form that the specification allows where a settle passes 30
 minutes a corner. The loop first settles on the real-number model, fitted to its block benches
-at the same corner in the same run. Then ten reference cycles run on transistors alone, started
+at the same corner in the same run. Then 13 reference cycles run on transistors alone, started
 in the lock that the model found, and show the divider's count and a correction of the right
 sign. The quarter errors and the power come from the transistor run, which is made on a reduced
 core (see Reduced core). The full settle on
@@ -77,7 +77,7 @@ runs its `lock` case at the corner and frequency: reset, the controller's own se
 lock and 2000 reference cycles held in lock. The case must pass every check of the harness, and
 its final coarse and fine code is the model's lock.
 
-### Ten cycles on transistors
+### Cycles on transistors
 
 The transistor run (`start/`) starts two fine codes below the model's lock. The wrapper forces the
 sequencer's registers to tracking at that code and the tracking filter to lock (two reversals,
@@ -85,7 +85,7 @@ unit step) from time zero, and holds the clk_div reset released, because the hos
 about twelve controller cycles to get there. The host clock never runs, so the register block
 keeps its reset values (enable high, no override). The forces end on the first `clk_div` edge.
 
-Ten reference cycles hold one detector decision, and a tracking vote needs three. The wrapper
+The 13 reference cycles hold one detector decision, and a tracking vote needs three. The wrapper
 therefore presets the vote to one early and one late decision after the first `clk_div` edge,
 so the decision at the second edge alone sets the move. We chose this over two agreeing
 decisions because then the move is the transistor detector's answer and not the preset's.
@@ -153,8 +153,11 @@ seen to settle.
 
 The quarter errors are taken over every edge of both taps from two reference periods after the
 first reference edge to the end of the run. The code in force is the start code and, for the
-last edge or two, one code above it. The power is the mean over the one whole controller cycle
-between the two `clk_div` edges.
+last four or five edges, one code above it. The power is the mean over one whole controller cycle,
+eight reference periods, that opens one period after the first L4 rising edge: before that edge
+the first reference edge is still travelling down the line and its later segments have not
+switched. The bench fails where no L4 edge is found or the cycle does not fit in the run. The
+13 cycles hold that window and end before reference edge 17, which would bring a second vote.
 
 ### Full settle
 
@@ -305,10 +308,10 @@ too, with the start code, the decision and L4 less P0.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| `locked` | both | See Ten cycles on transistors |
+| `locked` | both | See Cycles on transistors |
 | `quarter_error_ps` | transistors | Worst (largest magnitude, sign kept) of `clk_q_out` rising less the last `clk_ref_out` rising before it, less T/4 |
 | `quarter_fall_error_ps` | transistors | The same for the falling edges of both buffers |
-| `power_mw` | transistors | Mean power from the core supply over one whole controller cycle |
+| `power_mw` | transistors | Mean power from the core supply over eight reference periods that open one period after the first L4 rising edge |
 | `start_coarse`, `start_fine`, `start_next_fine` | transistors | Code before the vote and the fine code it left |
 | `start_decision_early` | transistors | The decision of the vote, 1 for early |
 | `start_phase_error_ps` | transistors | L4 less P0 at that decision |
@@ -327,6 +330,28 @@ convergence message (DR-14) or leaves a missing or garbled trace or waveform fil
 and prints no figure. A model settle without lock prints `locked = 0` and no transistor figure.
 
 ## Results
+
+### Power
+
+The clean-clone `.ci/run` of e3fcc83 ran the bench at all six points (schematic, reduced core;
+model locks (1, 87), (1, 36), (0, 94), (0, 53), (2, 92) and (2, 27) in the order of the table,
+each run started two fine codes below). `power_mw` is the core supply's mean over eight reference
+periods that open one period after the first L4 edge; the capture flops are on their own supply,
+and the controller is not counted (`controller_power` in `signoff/pending`).
+
+| Figure | tt 667 MHz | tt 800 MHz | ss 667 MHz | ss 800 MHz | ff 667 MHz | ff 800 MHz |
+|---|---|---|---|---|---|---|
+| `power_mw` | 5.600 | 5.086 | 5.305 | 5.148 | 6.280 | 5.308 |
+| Whole command, CPU s | 474 | 478 | 429 | 412 | 560 | 504 |
+| `start_cpu_seconds` | 258 | 259 | 218 | 210 | 325 | 303 |
+
+The `power` row asks at most 8 mW at tt and 800 MHz, and 5.086 mW meets it. Read from the same
+CI's waves, the first L4 edge comes at 2.97 to 3.16 ns at 800 MHz and 3.53 to 3.72 ns at 667 MHz,
+so the window ends 1.84 to 2.47 ns before the end of the run, and eight-period means that open at
+the first L4 edge or two periods after it differ from the figure by at most 0.15% at every point.
+The scratch run `loop-tt` of the same commit gave the tt figures to the digit
+(`doc/notes/loop-power-window.md`). `doc/loop_start_tt_800.png` (the fine code and every quarter error
+of the tt 800 MHz run) is drawn from that CI's run folder by `benches/plot_start.py`.
 
 ### Two-run form on the reduced core
 
@@ -347,7 +372,6 @@ CI's. The transistor run is the reduced core from the code two below the model's
 | `locked` | both | 1 | 1 | 1 | 1 | 1 | 1 |
 | `quarter_error_ps` | transistors | +1.48 | -0.66 | -4.85 | -3.47 | +3.06 | +1.62 |
 | `quarter_fall_error_ps` | transistors | +4.22 | -1.76 | -7.17 | -5.91 | -1.50 | -5.54 |
-| `power_mw` | transistors | 4.904 | 4.513 | 4.578 | 4.496 | 5.504 | 4.711 |
 | `start_cpu_seconds` | transistors | 271 | 181 | 171 | 159 | 320 | 336 |
 | Peak memory (GB) | transistors | 1.49 | 1.49 | 1.44 | 1.44 | 1.54 | 1.54 |
 
@@ -356,8 +380,8 @@ P0, inside the 12 ps band, and the fine code went down by one, which is the move
 transistors' own phase asks for. At ss both starts read early with L4 14 to 19 ps ahead, which is
 judged and right. The quarter figures come from converged numerics (largest step 5 ps, `trtol`
 1, `reltol` 1e-4, no bypass) and serve the rows `quarter_error` and `quarter_fall` at both
-frequencies. The tt power at 800 MHz, 4.51 mW, is inside the specification's 8 mW. The CPU times
-were taken beside other simulations on a shared 8-core machine, and vary by about a third with
+frequencies. These runs held ten reference cycles, before the power window moved (see Power
+above). The CPU times were taken beside other simulations on a shared 8-core machine, and vary by about a third with
 its load.
 
 The reduced core was checked against the full core at tt and 800 MHz from the same start (1, 36).
@@ -370,14 +394,15 @@ core:
 | `start_phase_error_ps` | -2.21 | -2.20 | -2.20 | -2.19 |
 | `quarter_error_ps` | -0.67 | -0.67 | -0.66 | -0.66 |
 | `quarter_fall_error_ps` | -1.76 | -1.76 | -1.76 | -1.76 |
-| `power_mw` | 4.509 | 4.519 | 4.511 | 4.513 |
 | `divide_errors`, `start_count_errors`, `start_sign_errors` | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | `start_cpu_seconds` | 1028 | 215 | 191 | 181 |
 | Peak memory (GB) | 4.46 | 1.76 | 1.58 | 1.49 |
 
 The run folders are `red-tt800-w24`, `red-tt800-w16` and `red-tt800-w12`. At the other five
 points the reduced runs against the CI's full runs moved the quarter errors by at most 0.01 ps,
-L4 less P0 by at most 0.05 ps and the power by -0.97% (ff 667 MHz, 5.558 to 5.504 mW) to +0.18%.
+L4 less P0 by at most 0.05 ps. The power of the two cores was compared only over the earlier
+window, which opened before the line had filled (within 1% at all six points), and not over the
+present one.
 
 ### Two-run form on the full core
 
@@ -403,7 +428,6 @@ frequency, but not in the same process as the transistor run.
 | `locked` | both | 1 | 1 | 1 | 0 |
 | `quarter_error_ps` | transistors | +1.47 | -0.67 | -3.48 | +1.63 |
 | `quarter_fall_error_ps` | transistors | +4.22 | -1.76 | -5.91 | -5.55 |
-| `power_mw` | transistors | 4.911 | 4.509 | 4.488 | 4.727 |
 | Model fit and settle, CPU s | model | 793 | 772 | 602 | 761 |
 | `start_cpu_seconds`, peak memory | transistors | 1065, 4.46 GB | 1136, 4.46 GB | 1046, 4.46 GB | 1128, 4.46 GB |
 
@@ -422,8 +446,7 @@ or five codes off the schematic, more than the start's two codes allow for
 (`doc/notes/loop-two-run-ff-start.md`). The quarter errors were taken at the start code, two codes
 below the model's lock, and they are the converged figures of the rows `quarter_error` and
 `quarter_fall` (largest step 5 ps, `trtol` 1, `reltol` 1e-4, no bypass, so no halving check is
-needed). The tt power at 800 MHz, 4.51 mW over one controller cycle, is inside the specification's
-8 mW.
+needed).
 
 The clean-clone CI of commit 15ec327 ran the bench at all six points, each in one process
 (schematic). It gave the same figures as the table above at the four points there, and at the two
@@ -436,7 +459,6 @@ points that the table lacks:
 | `start_sign_errors` | 0 | 1 |
 | `locked` | 1 | 0 |
 | `quarter_error_ps`, `quarter_fall_error_ps` | -4.84, -7.17 | +3.06, -1.51 |
-| `power_mw` | 4.590 | 5.558 |
 | Model fit and settle, transistor run, CPU s | 550, 944 | 711, 1139 |
 
 So ff failed at 667 MHz for the same reason as at 800 MHz, under the earlier sign rule that
@@ -568,10 +590,10 @@ bypass and KLU and puts `trtol` back to 7 for the XSPICE devices (ngspice cuts i
 bridges are present). At tt a full settle takes 35 to 42 CPU minutes on the present cells, and
 more at ss and ff, so the sign-off runs the two-run form at every corner.
 
-In the two-run form the model fit and settle cost 9 to 12 CPU minutes, nearly all of it in the
-model bench's segment deck. On the full core the transistor run took 15 to 19 CPU minutes at
-4.5 GB, most of it in expanding the deck. On the reduced core it takes 2.6 to 5.6 CPU minutes at
-1.4 to 1.6 GB, so a run of the bench comes to about 12 to 18 CPU minutes. The bench's `minutes`
+In the clean-clone CI of e3fcc83 the model fit and settle of the two-run form took 3.3 to 3.9
+CPU minutes, the 13 transistor cycles on the reduced core 3.5 to 5.4 CPU minutes at 1.4 to 1.6 GB,
+and a whole run of the bench 6.9 to 9.3 CPU minutes. On the full core ten transistor cycles took
+15 to 19 CPU minutes at 4.5 GB (runs of c3b78cc), most of it in expanding the deck. The bench's `minutes`
 is 50, which leaves a run 25 minutes of wall time on a loaded machine. A loop deck no longer needs
 more memory than the other large decks of the sign-off.
 
@@ -579,8 +601,8 @@ more memory than the other large decks of the sign-off.
 reduced transistor run. Timed once at commit 0c6536a beside two other simulations, it took 1420 s
 of wall time and ended with both rows met: 1193 and 1108 CPU s for 667 and 800 MHz, of which the
 model fit and settle took 882 and 805 s and the transistor runs 311 and 303 s, with the figures of
-the table above. So the model fit now sets the command's time, which is still over its 10-minute
-aim.
+the table above, over its 10-minute aim. In the clean-clone CI of e3fcc83 the same two runs took
+474 and 478 CPU s; the whole command has not been timed again.
 
 ## Earlier settle and hold form
 

@@ -62,6 +62,15 @@ and the short benches. That matches the order of each bench's first row in the l
 run (the one project bench over 30 CPU minutes) started 58 minutes into the stage, ran with no
 other run beside it for at least its last 11 minutes, and set the stage's end again.
 
+**Measured again.** The clean-clone `.ci/run` of e3fcc83, whose only change to a deck is the loop's
+transistor run at 13 reference cycles instead of 10, ended SIGNOFF OPEN (exit 0) in 4118 s on the
+same kind of machine at `-j 8`: `spec` 3758 s, `faults` 247 s. The runs with a figure took 369.7
+CPU minutes: agreement 98.3, quarter 49.7, loop 47.6, flow 30.8 (four cores), trial 30.3, line
+29.5, model 21.6, supply 20.7, segment_lock 19.0, the rest 22.2. Every bench took 10 to 53% less
+CPU time than in the run of 28883d1, the loop's too despite its longer run, so the host was faster;
+that run is inside the 75-minute aim by 6.4 minutes, and the one before was 14.6 minutes over it.
+The ff agreement run (2408 CPU s) is again the stage's last.
+
 **Next.** In the order of what they save:
 - The trial flipped between fine 33 and 34, the middle of its window 30 to 38, so three codes a
   side would hold it: 7 codes instead of 9, about 7 CPU minutes, all of it at the stage's end.
@@ -86,7 +95,7 @@ once in both forms at tt (schematic), and the table gives what the cut moved.
 | `line` | whole line, 13 fine codes under the clock then coarse 0 to 15 at fine 0 (131 to 156 ns) | whole line, the 13 fine codes and one slot at coarse 0, fine 0 (63 ns), then segment 1 where it sits at coarse 0 to 15 (37 ns); line delay at coarse k is the line's least delay plus four times the segment's rise from coarse 0 | `delay_min_ps` 723.2 to 723.22, `delay_max_ps` 6192.9 to 6185.0, largest coarse step 386.0 to 383.9 ps, `element_step_spread_pct` 7.06 to 6.85, `fine_step_max_ps` 5.70 to 5.94 and `fine_step_min_ps` 2.81 to 2.61 (P0 now passes one pulse in eight, which changes the detector's kickback on L4), `fine_range_coarse_steps` 1.558 to 1.567, `phase_min_pct` 48.68 to 48.69 (old form from the CI of f159fa9, new form run `line-tt` of 8cc3489; at ss the element steps moved by about 13 ps, run `line-ss` of a1773c4, `doc/line.md`) |
 | `supply` | gate, segment 1 and both tap buffers with every fine unit and capture flop drawn | the same circuit with each group of parallel fine units of one code level, and the eight capture flops of a buffer, written as one copy with `m` on the kit devices | ISF peak and area, Fourier worst, `jitter_pp_ps` (11.326 to 11.327), `ripple_pp_ps` (10.841), scaling and superposition errors moved by under 0.2%, the largest point of the ISF by 0.0016 /V; 2.46 GB to 0.33 GB (runs `supply-main-tt` and `supply-form-tt`, `doc/supply.md`) |
 | `quarter` | whole line, copy, detector and buffers, every unit and driver drawn (about 4100 kit devices, 4.0 GB) | units outside a 24-code window and their drivers joined by wire class with `m` on the kit devices, coarse cells past the turning one left out (about 1260 devices, 1.25 GB) | `error_ps` -0.530 to -0.529 ps and `error_fall_ps` -1.756 to -1.758 ps at (1, 36), 800 MHz; -1.632 to -1.628 and 0.001 to 0.002 ps at (1, 87), 667 MHz; 716 CPU s for both codes against 94 to 100 s a code (runs `q-compare-full`, `q-compare-reduced3`, `doc/quarter.md`) |
-| `loop` | full transistor settle from a preset at tt only, step T/50 with default tolerances and bypass | at every corner and frequency, the model fitted and settled in the run, then ten reference cycles on transistors from the model's lock at a 5 ps step, trtol 1, reltol 1e-4 and no bypass | the two forms run on different numerics, so their quarter figures differ by more than the cut alone: tt 800 MHz `quarter_error_ps` +2.63 (full settle, CI of f159fa9) against -0.67 (run `two-tt800`), `quarter_fall_error_ps` +1.09 against -1.76, power 5.07 against 4.51 mW; at 667 MHz +3.06 / +5.34 against +1.47 / +4.22 (`doc/loop.md`) |
+| `loop` | full transistor settle from a preset at tt only, step T/50 with default tolerances and bypass | at every corner and frequency, the model fitted and settled in the run, then ten reference cycles on transistors from the model's lock at a 5 ps step, trtol 1, reltol 1e-4 and no bypass | the two forms run on different numerics, so their quarter figures differ by more than the cut alone: tt 800 MHz `quarter_error_ps` +2.63 (full settle, CI of f159fa9) against -0.67 (run `two-tt800`), `quarter_fall_error_ps` +1.09 against -1.76; at 667 MHz +3.06 / +5.34 against +1.47 / +4.22 (`doc/loop.md`) |
 
 The loop's new form is not cheaper per run: on a machine running ten to twelve simulations a run
 took 27 to 32 CPU minutes (about 10 for the model fit, 10 for ngspice to expand the whole core's
@@ -148,7 +157,7 @@ Each cut was run in both forms at tt on the schematic; the old form's figures co
 | `segment_lock` | 20 wires, 8 groups, coarse cells 0 to 4 | `fall_less_rise_lock_worst_ps` 4.597 to 4.593 (ff -5.382 to -5.384) | 1715 to 426 s | 1.37 to 0.47 GB |
 | `fine_bank` | the same cut as far as its codes allow | step minima and mismatch within 0.01 ps and 0.02 points (ff 0.07 ps and 0.13 points) | 721 to 290 s | 1.35 to 0.45 GB |
 | `model` fit | segment deck with the wires that switch together joined, coarse 15 in a deck of its own | every delay parameter within 0.1% or 0.2 ps (`tc` -0.063 ps, `code_ps` -0.18 ps because it now times c0 falling) (runs `model-split-tt_027C_1v80-800`, `model-fix-CORNER-800` of 6655cd0, `doc/model.md`) | about 433 to 185 s (quiet, scaled) | 1.71 to 0.58 GB |
-| `loop` transistor run | a window of 12 fine codes around the start, coarse cells up to one past the turning cell | decision, next fine code and counts equal; L4 less P0 -2.21 to -2.19 ps, `quarter_error_ps` -0.67 to -0.66, `quarter_fall_error_ps` -1.76 to -1.76, power 4.509 to 4.513 mW; at the other five points the quarter figures within 0.01 ps and power within 1% (runs `red-*` of 4cf619d, `doc/loop.md`) | 1028 to 181 s | 4.46 to 1.49 GB |
+| `loop` transistor run | a window of 12 fine codes around the start, coarse cells up to one past the turning cell | decision, next fine code and counts equal; L4 less P0 -2.21 to -2.19 ps, `quarter_error_ps` -0.67 to -0.66, `quarter_fall_error_ps` -1.76 to -1.76, power within 0.1% over the earlier window, which opened before the line had filled; at the other five points the quarter figures within 0.01 ps and that power within 1% (runs `red-*` of 4cf619d, `doc/loop.md`) | 1028 to 181 s | 4.46 to 1.49 GB |
 | `trial` | the reduced core | tt figures equal to the full core's (CI of f159fa9); now also run at ss and ff | 2002 to 676 s at tt | 4.4 to 1.48 GB |
 | `quarter` | a window of 12 codes instead of 24 | zero-mismatch errors unchanged, margins within 0.03 ps (runs `f-nom667`, `f-nom800` of 8c7dd4f, `doc/quarter.md`) | 47 to 58 s of setup became 29 to 30 s | 1.25 to 0.99 GB |
 | `agreement` | the reduced core with the whole settle path drawn | not compared (preset and host clock changed with it) | 6.7 to 2.9 CPU s a simulated ns | 4.44 to 2.30 GB |
@@ -184,6 +193,15 @@ The agreement runs are the stage's end. They come after the line, quarter, loop,
 runs in the sign-off's order (the benches of the locked rows in the order of those rows), started
 about 30 minutes into the stage and ran for about 45 minutes each. The quarter samples and the
 agreement bench together are 185 CPU minutes, more than a third of the whole.
+
+**Measured again.** The clean-clone `.ci/run` of e3fcc83, whose only change to a deck is the loop's
+transistor run at 13 reference cycles instead of 10, ended SIGNOFF OPEN (exit 0) in 4118 s on the
+same kind of machine at `-j 8`: `spec` 3758 s, `faults` 247 s. The runs with a figure took 369.7
+CPU minutes: agreement 98.3, quarter 49.7, loop 47.6, flow 30.8 (four cores), trial 30.3, line
+29.5, model 21.6, supply 20.7, segment_lock 19.0, the rest 22.2. Every bench took 10 to 53% less
+CPU time than in the run of 28883d1, the loop's too despite its longer run, so the host was faster;
+that run is inside the 75-minute aim by 6.4 minutes, and the one before was 14.6 minutes over it.
+The ff agreement run (2408 CPU s) is again the stage's last.
 
 **Next.** In the order of what they save:
 - Start the agreement's controller in override at the preset from time zero, which leaves out
