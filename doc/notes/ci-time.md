@@ -62,15 +62,6 @@ and the short benches. That matches the order of each bench's first row in the l
 run (the one project bench over 30 CPU minutes) started 58 minutes into the stage, ran with no
 other run beside it for at least its last 11 minutes, and set the stage's end again.
 
-**Measured again.** The clean-clone `.ci/run` of e3fcc83, whose only change to a deck is the loop's
-transistor run at 13 reference cycles instead of 10, ended SIGNOFF OPEN (exit 0) in 4118 s on the
-same kind of machine at `-j 8`: `spec` 3758 s, `faults` 247 s. The runs with a figure took 369.7
-CPU minutes: agreement 98.3, quarter 49.7, loop 47.6, flow 30.8 (four cores), trial 30.3, line
-29.5, model 21.6, supply 20.7, segment_lock 19.0, the rest 22.2. Every bench took 10 to 53% less
-CPU time than in the run of 28883d1, the loop's too despite its longer run, so the host was faster;
-that run is inside the 75-minute aim by 6.4 minutes, and the one before was 14.6 minutes over it.
-The ff agreement run (2408 CPU s) is again the stage's last.
-
 **Next.** In the order of what they save:
 - The trial flipped between fine 33 and 34, the middle of its window 30 to 38, so three codes a
   side would hold it: 7 codes instead of 9, about 7 CPU minutes, all of it at the stage's end.
